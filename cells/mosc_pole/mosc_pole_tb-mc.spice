@@ -1,0 +1,45 @@
+* mosc_pole_tb-mc -- R mismatch sigma, 30-run fixed-seed Monte Carlo (mismatch section) (written by ipqosc bench)
+.include corner.spice
+.include dut.spice
+Vavdd avdd 0 {vdd}
+Vavss avss 0 0
+Vagnd agnd 0 {agnd}
+Vvc vc 0 1.6863
+* vcb = avdd - vc (ideal source: bench only), measured through Vmcb
+Evcb vcbs 0 avdd vc 1
+Vmcb vcbs vcb 0
+Vn node 0 {agnd}
+Vm1 node n1 0
+X1 n1 agnd vc vcb avdd avss mosc_pole
+Vm2 node n2 0
+X2 n2 agnd vc vcb avdd avss mosc_pole
+.control
+* per run: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV))
+* sigma_single = std(R1)/mean(R1); sigma_pair = std(R1 - R2)/mean(R1)/sqrt(2) (independent estimator)
+setseed 4242
+let n = 0
+let s1 = 0
+let s2 = 0
+let d1 = 0
+let d2 = 0
+while n < 30
+  mc_source
+  dc vn 0.8900 0.9100 0.01
+  let r1 = 0.02 / (i(vm1)[2] - i(vm1)[0])
+  let r2 = 0.02 / (i(vm2)[2] - i(vm2)[0])
+  echo MCRUN $&n $&r1 $&r2
+  let s1 = s1 + r1
+  let s2 = s2 + r1^2
+  let d1 = d1 + (r1 - r2)
+  let d2 = d2 + (r1 - r2)^2
+  let n = n + 1
+end
+let mean1 = s1 / n
+let mm_sigma = sqrt((s2 - s1^2 / n) / (n - 1)) / mean1 * 100
+let mm_pair = sqrt((d2 - d1^2 / n) / (n - 1)) / mean1 / sqrt(2) * 100
+echo RESULT mm_runs $&n
+echo RESULT mm_mean $&mean1
+echo RESULT mm_sigma $&mm_sigma
+echo RESULT mm_pair $&mm_pair
+.endc
+.end

@@ -1,0 +1,40 @@
+# layout_main.tcl -- Magic batch entry: build one own cell (and its own
+# subcells) from its layout script and .params file into the current folder:
+# <cell>.mag (+ subcell .mag files) and <cell>.gds.
+#
+# Inputs (environment):
+#   IPQOSC_ROOT   project root
+#   IPQOSC_CELL   cell name (cells/<cell>/<cell>.tcl and .params)
+#   IPQOSC_FAULT  planted fault knob (default none)
+# Outputs (current folder): the .mag files, <cell>.gds and layout.status
+# ("ok <cell> <bbox um>" or "error <message>").  Magic exits 0 either way:
+# callers judge from layout.status and the GDS file.
+
+proc ::layout_main {} {
+    set root [file normalize $::env(IPQOSC_ROOT)]
+    source [file join $root lib ipqosc magic rules.tcl]
+    set cell $::env(IPQOSC_CELL)
+    set fault none
+    if {[info exists ::env(IPQOSC_FAULT)] && $::env(IPQOSC_FAULT) ne ""} {
+        set fault $::env(IPQOSC_FAULT)
+    }
+    set known {none short_node_vc open_node mim_space met_space noguard_n noguard_p}
+    if {$fault ni $known} { error "unknown fault '$fault' (known: $known)" }
+    ::ipqosc::mag::make_cell $cell $fault
+    load $cell
+    select top cell
+    set bb [::ipqosc::mag::cellsize $cell]
+    set saved [::ipqosc::mag::save_own]
+    gds write $cell.gds
+    set fh [open layout.status w]
+    puts $fh [list ok $cell $bb $saved]
+    close $fh
+}
+
+if {[catch {::layout_main} err]} {
+    puts stderr "layout_main error: $err\n$::errorInfo"
+    set fh [open layout.status w]
+    puts $fh [list error [string map {\n " "} $err]]
+    close $fh
+}
+quit -noprompt

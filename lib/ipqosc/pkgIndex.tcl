@@ -1,0 +1,17 @@
+# pkgIndex.tcl -- one package per stage of the ipqosc flow.
+foreach {pkg file} {
+    ipqosc::util    util.tcl
+    ipqosc::spec    spec.tcl
+    ipqosc::inputs  inputs.tcl
+    ipqosc::table   table.tcl
+    ipqosc::size    size.tcl
+    ipqosc::netlist netlist.tcl
+    ipqosc::bench   bench.tcl
+    ipqosc::layout  layout.tcl
+    ipqosc::lvs     lvs.tcl
+    ipqosc::kdrc    kdrc.tcl
+    ipqosc::guard   guard.tcl
+    ipqosc::flow    flow.tcl
+} {
+    package ifneeded $pkg 0.1 [list source [file join $dir $file]]
+}

@@ -1,0 +1,208 @@
+# util.tcl -- shared helpers for every ipqosc stage: project paths, kit
+# discovery, atomic file writes, one-line errors and tool execution.
+package require Tcl 8.6
+package provide ipqosc::util 0.1
+
+namespace eval ::ipqosc {
+    # Project root: two levels above this file (lib/ipqosc/util.tcl).
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+namespace eval ::ipqosc::util {
+    namespace export *
+}
+
+# ::ipqosc::util::fail --
+#   Raise a one-line, user-facing error that bin/ipqosc prints and exits 1 on.
+# Arguments:
+#   msg   the message (one line)
+# Results:
+#   never returns
+proc ::ipqosc::util::fail {msg} {
+    return -code error -errorcode {IPQOSC USER} [string map {\n " "} $msg]
+}
+
+# ::ipqosc::util::path --
+#   Absolute path of a file relative to the project root.
+proc ::ipqosc::util::path {args} {
+    return [file join $::ipqosc::root {*}$args]
+}
+
+# ::ipqosc::util::pdk_root --
+#   The kit root, or an error naming nokit when sky130A is absent.
+# Results:
+#   $PDK_ROOT (the folder holding sky130A)
+proc ::ipqosc::util::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+        return -code error -errorcode {IPQOSC NOKIT} "nokit: sky130A not found under PDK_ROOT"
+    }
+    return $::env(PDK_ROOT)
+}
+
+# ::ipqosc::util::modellib --
+#   The combined (fast-loading) sky130 model library.
+proc ::ipqosc::util::modellib {} {
+    return [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+}
+
+# ::ipqosc::util::have --
+#   1 if an executable is on PATH.
+proc ::ipqosc::util::have {exe} {
+    return [expr {[auto_execok $exe] ne ""}]
+}
+
+# ::ipqosc::util::kit_ok --
+#   1 if the kit and every named tool are present; used by tests to report nokit.
+# Arguments:
+#   tools  list of executables needed
+proc ::ipqosc::util::kit_ok {{tools {}}} {
+    if {[catch {pdk_root}]} { return 0 }
+    foreach t $tools {
+        if {![have $t]} { return 0 }
+    }
+    return 1
+}
+
+# ::ipqosc::util::atomic_write --
+#   Write text to a file through a temp file and rename, so an existing
+#   file is never left half-written.
+# Arguments:
+#   file  target path
+#   text  contents
+# Results:
+#   the target path
+proc ::ipqosc::util::atomic_write {file text} {
+    file mkdir [file dirname $file]
+    set tmp $file.tmp[pid]
+    set fh [open $tmp w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh $text
+    close $fh
+    file rename -force $tmp $file
+    return $file
+}
+
+# ::ipqosc::util::slurp --
+#   Whole contents of a file; a one-line error if it is missing.
+proc ::ipqosc::util::slurp {file} {
+    if {![file readable $file]} {
+        fail "missing file: $file"
+    }
+    set fh [open $file r]
+    set t [read $fh]
+    close $fh
+    return $t
+}
+
+# ::ipqosc::util::rundir --
+#   Create (fresh) a run folder for one job and seed its .spiceinit
+#   (kit spinit plus one thread per ngspice run).
+# Arguments:
+#   dir    the folder
+#   clean  1 to empty it first
+proc ::ipqosc::util::rundir {dir {clean 1}} {
+    if {$clean && [file exists $dir]} { file delete -force $dir }
+    file mkdir $dir
+    set spinit [file join [pdk_root] sky130A libs.tech ngspice spinit]
+    set t [slurp $spinit]
+    append t "\nset num_threads=1\n"
+    atomic_write [file join $dir .spiceinit] $t
+    return [file normalize $dir]
+}
+
+# ::ipqosc::util::tool_env --
+#   Environment every tool run needs (HOME writable, PDK_ROOT, PDK).
+proc ::ipqosc::util::tool_env {} {
+    if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(HOME)]} {
+        set ::env(HOME) [file join $::ipqosc::root run home]
+        file mkdir $::env(HOME)
+    }
+    set ::env(PDK) sky130A
+    pdk_root
+}
+
+# ::ipqosc::util::run --
+#   Run a command in a folder, logging stdout+stderr to a file. Tool exit
+#   codes are not trusted (Magic, netgen exit 0 on failure); callers judge
+#   the report files.
+# Arguments:
+#   dir   working folder
+#   log   log file name (in dir)
+#   args  command words
+# Results:
+#   the log text
+proc ::ipqosc::util::run {dir log args} {
+    tool_env
+    set here [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec {*}$args >& $log} msg]
+    } finally {
+        cd $here
+    }
+    set text ""
+    catch {set text [slurp [file join $dir $log]]}
+    return $text
+}
+
+# ::ipqosc::util::ngspice --
+#   Run one deck in batch mode in its run folder (one thread, see rundir).
+# Results:
+#   the log text
+proc ::ipqosc::util::ngspice {dir deck} {
+    set log [file rootname [file tail $deck]].log
+    set text [run $dir $log ngspice -b [file tail $deck]]
+    if {[regexp -line {^(Error|ERROR).*$} $text m] && ![regexp {measure|no such vector} $m]} {
+        fail "ngspice failed on $deck: $m"
+    }
+    return $text
+}
+
+# ::ipqosc::util::parallel --
+#   Run ngspice on several decks, at most $n at a time, each in its own
+#   run folder (never two jobs in one folder).
+# Arguments:
+#   jobs   list of {dir deck}
+#   n      concurrency (cores)
+# Results:
+#   list of log texts in the order given
+proc ::ipqosc::util::parallel {jobs {n 2}} {
+    variable par
+    tool_env
+    array unset par
+    set par(running) 0
+    set k 0
+    set queue {}
+    foreach j $jobs { lappend queue [list $k {*}$j]; incr k }
+    set total $k
+    set par(done) 0
+    while {$par(done) < $total} {
+        while {[llength $queue] && $par(running) < $n} {
+            lassign [lindex $queue 0] k dir deck
+            set queue [lrange $queue 1 end]
+            set log [file rootname [file tail $deck]].log
+            set fh [open |[list sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
+            fconfigure $fh -blocking 0
+            set par(log,$k) [file join $dir $log]
+            fileevent $fh readable [list ::ipqosc::util::_pardone $fh $k]
+            incr par(running)
+        }
+        vwait ::ipqosc::util::par(done)
+    }
+    set out {}
+    for {set k 0} {$k < $total} {incr k} {
+        set t ""
+        catch {set t [slurp $par(log,$k)]}
+        lappend out $t
+    }
+    return $out
+}
+
+proc ::ipqosc::util::_pardone {fh k} {
+    variable par
+    read $fh
+    if {![eof $fh]} { return }
+    catch {close $fh}
+    incr par(running) -1
+    incr par(done)
+}

@@ -1,0 +1,134 @@
+# guard_fixture.tcl -- Magic script that draws the guard-ring check fixtures
+# for lib/ipqosc/guard.test. MOS devices come from the kit's generators
+# (magic::gencell ... guard 0|1); only the fixture cells and their generated
+# children are written, as GDS, into $fx_dir (never a .mag, never under
+# $PDK_ROOT).
+#
+# The caller (the test) writes a small driver that sets
+#   fx_dir    output folder (absolute)
+#   fx_cells  list of fixture cells to build (default: all)
+# and then sources this file inside
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+# Each built cell <c> is written to $fx_dir/<c>.gds and "FIXTURE <c> OK" is
+# printed; the driver ends with quit -noprompt.
+#
+# Expected verdicts (guard check):
+#   g_nfet_ok, g_pfet_ok, g_iso_ok          pass
+#   g_nfet_bare, g_pfet_bare                fail, name XM1 / XM2
+#   g_nfet_gap, g_pfet_gap                  fail (ring cut by a 0.2 um gap)
+#   g_mixed                                 fail, names XM3 only
+#   g_iso_outer                             fail: nfet in an isolated p-well
+#                                           whose only p-tap ring is outside
+#                                           the deep n-well
+#   g_empty                                 fail: no gate found
+
+# fx_mos --
+#   Place one generated MOS device with its lower-left near (x, y).
+# Arguments:
+#   type   nfet | pfet
+#   name   instance name (written by Magic as GDS property 61)
+#   guard  1 to draw the tap ring, 0 for none
+#   x y    placement (um)
+# Results:
+#   the generated child cell name
+proc fx_mos {type name guard x y} {
+    # parent: the fixture cell being built (cellname list self would answer
+    # the selected cell, which after a gencell is the new device)
+    set parent $::fx_top
+    set before [cellname list children $parent]
+    # in -dnull mode gencell needs an existing box (else it fails silently)
+    box values 0 0 0 0
+    box position ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w 2 l 1 nf 2 guard $guard
+    foreach c [cellname list children $parent] {
+        if {[lsearch -exact $before $c] < 0} { return $c }
+    }
+    error "fx_mos: gencell drew no cell for $name"
+}
+
+# fx_cut_ring --
+#   Cut a 0.2 um gap into the left side of a generated device's tap ring by
+#   erasing only the tap types (p/n tap and their contacts) in a strip
+#   y = -0.1..0.1 um from the cell's left edge to its centre; the device's
+#   own diffusion is of other types and is untouched.
+# Arguments:
+#   child  generated device cell (centred on 0,0); top  cell to return to
+proc fx_cut_ring {child top} {
+    load $child
+    select top cell
+    lassign [box values] llx lly urx ury
+    # box values answers in internal units (5 nm) under snap internal
+    set x0 [expr {$llx * 0.005}]
+    box ${x0}um -0.1um 0um 0.1um
+    foreach t {ptap psc ntap nsc} { erase $t }
+    load $top
+}
+
+# fx_ring --
+#   Paint a rectangular ring of one layer.
+# Arguments:
+#   type  Magic layer; x0 y0 x1 y1 outer edges (um); w ring width (um)
+proc fx_ring {type x0 y0 x1 y1 w} {
+    box ${x0}um ${y0}um ${x1}um [expr {$y0 + $w}]um;  paint $type
+    box ${x0}um [expr {$y1 - $w}]um ${x1}um ${y1}um;  paint $type
+    box ${x0}um ${y0}um [expr {$x0 + $w}]um ${y1}um;  paint $type
+    box [expr {$x1 - $w}]um ${y0}um ${x1}um ${y1}um;  paint $type
+}
+
+# fx_iso --
+#   Deep n-well 12 x 12 um with its nwell ring (2 um wide, 0.4 um outside
+#   the dnwell edge) and an n-tap ring on it; an nfet inside the isolated
+#   p-well.
+# Arguments:
+#   guard  the nfet's own p-tap ring (1/0)
+#   outer  1: also a p-tap ring in the substrate around the whole well
+proc fx_iso {guard outer} {
+    box 0um 0um 12um 12um
+    paint dnwell
+    fx_ring nwell -0.4 -0.4 12.4 12.4 2.0
+    fx_ring ntap 0.0 0.0 12.0 12.0 0.6
+    if {$outer} {
+        fx_ring ptap -1.5 -1.5 13.5 13.5 0.5
+    }
+    fx_mos nfet XM1 $guard 4.5 4.0
+}
+
+# fx_cell --
+#   Build one fixture cell by name (see the verdict table above).
+proc fx_cell {cell} {
+    set ::fx_top $cell
+    load $cell
+    switch -- $cell {
+        g_nfet_ok   { fx_mos nfet XM1 1 0 0 }
+        g_pfet_ok   { fx_mos pfet XM2 1 0 0 }
+        g_nfet_bare { fx_mos nfet XM1 0 0 0 }
+        g_pfet_bare { fx_mos pfet XM2 0 0 0 }
+        g_nfet_gap  { fx_cut_ring [fx_mos nfet XM1 1 0 0] $cell }
+        g_pfet_gap  { fx_cut_ring [fx_mos pfet XM2 1 0 0] $cell }
+        g_mixed     { fx_mos nfet XM1 1 0 0; fx_mos nfet XM3 0 6 0 }
+        g_iso_ok    { fx_iso 1 0 }
+        g_iso_outer { fx_iso 0 1 }
+        g_empty     { box 0um 0um 1um 2um; paint metal1 }
+        default     { error "unknown fixture $cell" }
+    }
+}
+
+# fx_write --
+#   Write one fixture cell (and its generated children) as GDS.
+proc fx_write {cell} {
+    global fx_dir
+    load $cell
+    select top cell
+    gds write [file join $fx_dir $cell.gds]
+    puts "FIXTURE $cell OK"
+}
+
+snap internal
+drc off
+set fx_all {g_nfet_ok g_pfet_ok g_nfet_bare g_pfet_bare g_nfet_gap g_pfet_gap
+            g_mixed g_iso_ok g_iso_outer g_empty}
+if {![info exists fx_cells]} { set fx_cells $fx_all }
+foreach c $fx_cells {
+    fx_cell $c
+    fx_write $c
+}
