@@ -42,6 +42,9 @@ proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
     }
     if {$side eq "bot"} { set gp {topc 0 botc 1} } else { set gp {topc 1 botc 0} }
     set common [list w $wf l $l guard 0 {*}$gp]
+    # The nfet sits in an isolated p-well: let the generator paint p-well
+    # around its diffusion so the body is the well (agnd), not the substrate.
+    if {![string match *pfet* $dev]} { lappend common dev_sub_type pwell }
     set act [device $dev [list {*}$common nf $nf]]
     set dum ""
     if {$ndum > 0} { set dum [device $dev [list {*}$common nf $ndum]] }
@@ -74,6 +77,15 @@ proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
     if {$ndum > 0} {
         set x [expr {[lindex $abox 2] + $gap}]
         lappend devs dum [place $dum XD${tag}2 $x $y0]
+    }
+    # Flatten the generated devices into this cell: a device in a subcell
+    # would take the global substrate as its body, not this cell's isolated
+    # p-well (agnd).  The geometry stays exactly the generator's.
+    foreach inst [list XD${tag}1 XM${tag} XD${tag}2] {
+        select clear
+        if {[catch {select cell $inst}]} { continue }
+        flatten -doinplace
+        select clear
     }
     lassign [lindex $devs 1] bx1 by1
     lassign [lindex $devs end] - - bx2 by2
@@ -167,7 +179,7 @@ proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
 # Arguments:
 #   params  dict from mosres_pair.params (+ fault key)
 # Results:
-#   dict of pin rectangles and the cell outline
+#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...} (um)
 proc ::ipqosc::mag::draw_mosres_pair {params} {
     variable mosres_pair_defaults
     set p [dict merge [rules] $mosres_pair_defaults $params]
@@ -269,8 +281,8 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
     set xl [expr {[max [lindex $P 0] [lindex $N 0]] + $tw + $sw}]
     set ya [expr {([lindex $A 3] + [lindex $P 3]) / 2.0}]
     set yb [expr {([lindex $N 1] + [lindex $B 1]) / 2.0}]
-    via 1 $xl $ya
-    via 1 $xl $yb
+    via 1 $xl $ya 0 0 0
+    via 1 $xl $yb 0 0 0
     rect m2 [- $xl [/ $sw 2.0]] $ya [+ $xl [/ $sw 2.0]] $yb
     rect m2 $ox1 [- $yg [/ $sw 2.0]] [+ $xl [/ $sw 2.0]] [+ $yg [/ $sw 2.0]]
     set agnd_pin [list $ox1 [- $yg [/ $sw 2.0]] [+ $ox1 $pinl] [+ $yg [/ $sw 2.0]]]
@@ -278,14 +290,14 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
     # avdd: via1 on the deep-n-well tap ring's left side, met2 to the left edge
     set yv [expr {([lindex $Vin 1] + [lindex $Vin 3]) / 2.0}]
     set xv [expr {[lindex $Vin 0] - $tw / 2.0}]
-    via 1 $xv $yv
+    via 1 $xv $yv 0 0 0
     rect m2 $ox1 [- $yv [/ $sw 2.0]] $xv [+ $yv [/ $sw 2.0]]
     set avdd_pin [list $ox1 [- $yv [/ $sw 2.0]] [+ $ox1 $pinl] [+ $yv [/ $sw 2.0]]]
 
     # avss: via1 on the outer ring's right side at the nfet row, met2 stub
     set ys $yv
     set xs [expr {$ox2 - $v1 / 2.0}]
-    via 1 $xs $ys
+    via 1 $xs $ys 0 0 0
     set avss_pin [list [- $ox2 $pinl] [- $ys [/ $sw 2.0]] $ox2 [+ $ys [/ $sw 2.0]]]
 
     # ---- planted faults -----------------------------------------------------
@@ -313,5 +325,10 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
 
     # ---- move the outline's lower-left to 0,0 -------------------------------
     shift [expr {-$ox1}] [expr {-$oy1}]
-    return [dict create outline [list 0 0 [- $ox2 $ox1] [- $oy2 $oy1]]]
+    set pins [dict create]
+    foreach {nm rr} [list node $node_pin agnd $agnd_pin vc $vc_pin vcb $vcb_pin avdd $avdd_pin avss $avss_pin] {
+        lassign $rr a b c d
+        dict set pins $nm [list [- $a $ox1] [- $b $oy1] [- $c $ox1] [- $d $oy1]]
+    }
+    return [dict create outline [list 0 0 [- $ox2 $ox1] [- $oy2 $oy1]] pins $pins]
 }

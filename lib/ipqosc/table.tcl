@@ -106,7 +106,7 @@ proc ::ipqosc::table::write {in {out ""} {rundir ""} {jobs 2}} {
     set agnd [dict get $in agnd]
     set lines {}
     set version "ngspice"
-    regexp -line {ngspice-(\d+)} [lindex $logs 0] -> v
+    catch {regexp {ngspice-(\d+)} [exec ngspice -v] -> v}
     if {[info exists v]} { set version "ngspice-$v" }
     lappend lines "# ipqosc MOS-resistor table (written by: ipqosc table)"
     lappend lines "# how: $version dc sweeps, one device at a time with its source at agnd and its drain on a forced node;"

@@ -53,6 +53,10 @@ namespace eval ::ipqosc::mag {
     dict set ruleset m4_w             0.30   ;# met4 minimum width (met4.1)
     dict set ruleset m4_space         0.30   ;# met4 spacing (met4.2)
     dict set ruleset m4_wide_space    0.40   ;# met4 spacing next to met4 wider than 3 um (met4.5b)
+    dict set ruleset m1_min_area      0.083  ;# met1 minimum area (met1.6)
+    dict set ruleset m2_min_area      0.0676 ;# met2 minimum area (met2.6)
+    dict set ruleset m3_min_area      0.24   ;# met3 minimum area (met3.6)
+    dict set ruleset m4_min_area      0.24   ;# met4 minimum area (met4.4a)
     dict set ruleset strap_w          0.50   ;# routing strap width used for every met1/met2 net strap
     dict set ruleset m4_strap_w       2.00   ;# met4 strap width joining MiM top plates
 
@@ -72,7 +76,8 @@ namespace eval ::ipqosc::mag {
     dict set ruleset capm_m3_space    1.34   ;# MiM cap to unrelated met3 spacing (capm.11)
     dict set ruleset capm_via2_space  0.10   ;# MiM cap to via2 spacing (capm.8)
     dict set ruleset mim_bot_ext      1.00   ;# bottom-plate met3 sheet extension that hosts the avss via2 row
-    dict set ruleset mim_gap          2.50   ;# resistor pair to MiM sheet gap (holds the node via stack, capm.11)
+    dict set ruleset mim_gap          2.50   ;# node via stack to MiM bottom-plate sheet (capm.11 1.34 + met3.3d 0.4, margin)
+    dict set ruleset node_stack_off   1.00   ;# node via stack distance from the resistor pair's outline
 
     # --- pins --------------------------------------------------------------
     dict set ruleset pin_len          0.60   ;# length of a pin stub at the cell edge
@@ -157,6 +162,8 @@ proc ::ipqosc::mag::grow {r d} {
 # Results:
 #   rectangle {x1 y1 x2 y2}
 proc ::ipqosc::mag::cbox {x y w h} {
+    set x [snapv $x]
+    set y [snapv $y]
     return [list [- $x [/ $w 2.0]] [- $y [/ $h 2.0]] [+ $x [/ $w 2.0]] [+ $y [/ $h 2.0]]]
 }
 
@@ -168,9 +175,11 @@ proc ::ipqosc::mag::cbox {x y w h} {
 #   level   1 (met1-met2), 2 (met2-met3) or 3 (met3-met4); "c" for mcon (li-met1)
 #   x y     centre in um
 #   w h     optional cut-area size (default: minimum)
+#   botpad  0 to skip the lower metal pad (landing on a tap ring's met1,
+#           which already encloses the via along the ring)
 # Results:
 #   the outer rectangle of the two metal pads
-proc ::ipqosc::mag::via {level x y {w 0} {h 0}} {
+proc ::ipqosc::mag::via {level x y {w 0} {h 0} {botpad 1}} {
     variable ruleset
     set r $ruleset
     switch -- $level {
@@ -193,10 +202,16 @@ proc ::ipqosc::mag::via {level x y {w 0} {h 0}} {
     foreach {nm rr} [list bot $rb top $rt] {
         set lay [set $nm]
         set minw [expr {$lay eq "m3" ? [dict get $r m3_w] : ($lay eq "m4" ? [dict get $r m4_w] : 0)}]
+        # a lone pad also meets the layer's minimum area (square pad)
+        if {[dict exists $r ${lay}_min_area]} {
+            set minw [max $minw [snapv [sqrt [dict get $r ${lay}_min_area]] up]]
+            set minw [expr {2 * [snapv [/ $minw 2.0] up]}]
+        }
         lassign $rr a b c2 d
         if {$c2 - $a < $minw} { set rr [cbox $x $y $minw [- $d $b]] }
         lassign $rr a b c2 d
         if {$d - $b < $minw} { set rr [cbox $x $y [- $c2 $a] $minw] }
+        if {$nm eq "bot" && !$botpad} { set rr $c }
         rect $lay {*}$rr
         set $nm $rr
     }
@@ -441,7 +456,7 @@ proc ::ipqosc::mag::layer_bbox {cell layers} {
 #   fault   planted fault knob (none by default)
 #   extra   parameter overrides (dict)
 # Results:
-#   the cell name
+#   the cell name (its draw result: [cellinfo cell])
 proc ::ipqosc::mag::make_cell {cell {fault none} {extra {}}} {
     variable built
     if {[info exists built($cell)]} { return $cell }
@@ -453,10 +468,20 @@ proc ::ipqosc::mag::make_cell {cell {fault none} {extra {}}} {
     cellname create $cell
     load $cell
     box values 0 0 0 0
-    ::ipqosc::mag::draw_$cell $params
-    set built($cell) 1
+    set built($cell) [::ipqosc::mag::draw_$cell $params]
     if {$prev ne "" && $prev ne "(UNNAMED)" && $prev ne $cell} { load $prev }
     return $cell
+}
+
+# ::ipqosc::mag::cellinfo --
+#   What a cell's draw proc returned (outline, pins) when make_cell built it.
+# Arguments:
+#   cell   cell name
+# Results:
+#   the dict
+proc ::ipqosc::mag::cellinfo {cell} {
+    variable built
+    return $built($cell)
 }
 
 # ::ipqosc::mag::save_own --
@@ -464,9 +489,20 @@ proc ::ipqosc::mag::make_cell {cell {fault none} {extra {}}} {
 #   current folder; kit library cells are never written.
 # Results:
 #   list of saved cell names
-proc ::ipqosc::mag::save_own {} {
+proc ::ipqosc::mag::save_own {{top {}}} {
     set saved {}
-    foreach c [cellname list allcells] {
+    if {$top eq ""} { set top [cellname list self] }
+    # cells reachable from the top cell
+    set todo [list $top]
+    set used [list $top]
+    while {[llength $todo]} {
+        set c [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        foreach k [cellname list children $c] {
+            if {$k ni $used} { lappend used $k; lappend todo $k }
+        }
+    }
+    foreach c $used {
         if {$c eq "(UNNAMED)"} { continue }
         set fp [cellname list filepath $c]
         if {$fp ne "default" && [file normalize $fp] ne [file normalize [pwd]]} { continue }

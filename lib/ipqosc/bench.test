@@ -1,0 +1,92 @@
+# bench.test -- benches use the spec's corners, temperatures, supplies and
+# Monte Carlo settings; the measurement chain is checked on an ideal R||C
+# against hand formulas; the planted nfet-width fault fails the R row.
+source [file join [file dirname [info script]] .. .. tests common.tcl]
+package require ipqosc::bench
+kit_constraint ngspice
+
+set pp [::ipqosc::size::read_params [file join $::ipqosc_root cells mosc_pole mosc_pole.params]]
+
+test bench-1.1 {each corner.spice carries the spec's model section, MiM corner, temperature and supplies} -body {
+    set bad {}
+    foreach c [::ipqosc::spec::corners] {
+        set d [::ipqosc::spec::corner $c]
+        set t [::ipqosc::bench::corner_text $c]
+        if {![regexp -line "^\\.lib \\S+/sky130\\.lib\\.spice [dict get $d mos]\$" $t]} { lappend bad $c:lib }
+        if {![regexp -line "parameters_cap_[dict get $d cap]\\.spice\$" $t]} { lappend bad $c:cap }
+        if {![regexp -line "^\\.temp [dict get $d temp]\$" $t]} { lappend bad $c:temp }
+        if {![regexp -line "^\\.param vdd=[::ipqosc::spec::cond vdd] agnd=[::ipqosc::spec::cond agnd]\$" $t]} { lappend bad $c:supply }
+    }
+    set bad
+} -result {}
+
+test bench-1.2 {Monte Carlo: the spec's mismatch section, seed and run count} -body {
+    set t [::ipqosc::bench::corner_text mc]
+    set m [dict get [::ipqosc::bench::texts $pp] mc]
+    list [regexp -line "^\\.lib \\S+ [::ipqosc::spec::cond mc_lib]\$" $t] \
+        [regexp -line "^setseed [::ipqosc::spec::cond mc_seed]\$" $m] \
+        [regexp -line "^while n < [::ipqosc::spec::cond mc_runs]\$" $m]
+} -result {1 1 1}
+
+test bench-1.3 {the committed benches are what the generator makes from the params} -body {
+    set bad {}
+    dict for {an text} [::ipqosc::bench::texts $pp] {
+        set f [file join $::ipqosc_root cells mosc_pole mosc_pole_tb-$an.spice]
+        if {$text ne [::ipqosc::util::slurp $f]} { lappend bad $an }
+    }
+    set bad
+} -result {}
+
+test bench-1.4 {benches drive vc at the sized window and the THD amplitude of the spec} -body {
+    set b [::ipqosc::bench::texts $pp]
+    list [regexp -line "^alter vvc dc=[dict get $pp vc_lo]\$" [dict get $b dc]] \
+        [regexp -line "^alter vvc dc=[dict get $pp vc_hi]\$" [dict get $b dc]] \
+        [regexp -line "^let i0 = [::ipqosc::spec::cond thd_vpk] / zc\$" [dict get $b tran]]
+} -result {1 1 1}
+
+test bench-1.5 {RESULT and fourier THD lines are parsed} -body {
+    ::ipqosc::bench::parse "RESULT r_nom 4945.8\nfoo\n  No. Harmonics: 10, THD: 0.615142 %, Gridsize: 200\nRESULT bad xyz\n"
+} -result {r_nom 4945.8 thd_four 0.615142}
+
+# An ideal 5 kohm || 10 pF standing in for the cell: every bench must return
+# the hand values R = 5 kohm, f_c = 1/(2 pi R C) = 3.1831 MHz, THD ~ 0.
+proc ideal_run {} {
+    set d [file join $::ipqosc_root run test-bench]
+    file mkdir $d
+    set dut [file join $d ideal.spice]
+    ::ipqosc::util::atomic_write $dut ".subckt mosc_pole node agnd vc vcb avdd avss\nR1 node agnd 5k\nC1 node avss 10p\n.ends mosc_pole\n"
+    return [dict get [::ipqosc::bench::run mosc_pole sch $dut tt [file join $d ideal] 3 {dc ac tran}] tt]
+}
+
+test bench-2.1 {ideal R||C: R by DC slope and by AC at 1 kHz} -constraints kit -body {
+    set ::ideal [ideal_run]
+    list [dict get $::ideal r_nom] [dict get $::ideal r_ac]
+} -match glob -result {5000* 50*}
+
+test bench-2.2 {ideal R||C: f_c from AC against 1/(2 pi R C)} -constraints kit -body {
+    dict get $::ideal fc_ac
+} -match rel -result {3.18310e6 2e-3}
+
+test bench-2.3 {ideal R||C: f_c from the step time constant} -constraints kit -body {
+    dict get $::ideal fc_step
+} -match rel -result {3.18310e6 1e-2}
+
+test bench-2.4 {ideal R||C: THD below 0.01 % by both methods, amplitude 200 mV} -constraints kit -body {
+    list [expr {[dict get $::ideal thd_dft] < 0.01}] [expr {[dict get $::ideal thd_four] < 0.01}] \
+        [format %.3f [dict get $::ideal vpk]]
+} -result {1 1 0.200}
+
+test bench-3.1 {planted fault: nfet width halved in the sized netlist fails the R row} -constraints kit -body {
+    set d [file join $::ipqosc_root run test-bench fault]
+    file mkdir $d
+    set t [::ipqosc::netlist::flat [file join $::ipqosc_root cells mosc_pole mosc_pole.spice]]
+    regexp -line {^XMN node vc agnd agnd \S+ L=\S+ W=(\S+) } $t -> w
+    set t [regsub -line {^(XMN node vc agnd agnd \S+ L=\S+ W=)\S+} $t "\\1[expr {$w / 2.0}]"]
+    ::ipqosc::util::atomic_write [file join $d dut_src.spice] $t
+    set raw [::ipqosc::bench::run mosc_pole sch [file join $d dut_src.spice] tt [file join $d run] 2 {dc ac}]
+    set f [::ipqosc::bench::figures mosc_pole sch $raw [file join $::ipqosc_root tests cases mosres_table.tsv]]
+    set c [::ipqosc::spec::check $f sch]
+    list [expr {[lsearch -index 0 [dict get $c misses] pole.r_nom] >= 0}] [format %.2f [dict get $f {pole.r_nom sch tt}]]
+} -match glob -result {1 *}
+
+cleanupTests

@@ -1,0 +1,245 @@
+# flow.tcl -- the whole reference example: table, sizing, netlists, benches,
+# schematic simulation, layout, sign-off (Magic DRC, KLayout DRC, guard-ring
+# check, LVS), extraction, re-simulation and the spec check. Results of each
+# step are kept in run/<cell>/results.tsv so steps can be run alone.
+package require Tcl 8.6
+package require ipqosc::util
+package require ipqosc::spec
+package require ipqosc::inputs
+package require ipqosc::table
+package require ipqosc::size
+package require ipqosc::netlist
+package require ipqosc::bench
+package provide ipqosc::flow 0.1
+
+namespace eval ::ipqosc::flow {
+    namespace import ::ipqosc::util::fail
+    # Wall time and peak memory per stage (filled by timed).
+    variable stages {}
+    variable jobs 2
+}
+
+# ::ipqosc::flow::rundir --  run/<cell>/<step>
+proc ::ipqosc::flow::rundir {cell step} {
+    return [::ipqosc::util::path run $cell $step]
+}
+
+# ::ipqosc::flow::results_file --  run/<cell>/results.tsv
+proc ::ipqosc::flow::results_file {cell} {
+    return [::ipqosc::util::path run $cell results.tsv]
+}
+
+# ::ipqosc::flow::load_results --  dict "id stage corner" -> value
+proc ::ipqosc::flow::load_results {cell} {
+    set f [results_file $cell]
+    set r [dict create]
+    if {![file exists $f]} { return $r }
+    foreach line [split [::ipqosc::util::slurp $f] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] id st c v
+        dict set r [list $id $st $c] $v
+    }
+    return $r
+}
+
+# ::ipqosc::flow::store --
+#   Merge figures into run/<cell>/results.tsv (atomic), replacing the keys
+#   of the stages given.
+proc ::ipqosc::flow::store {cell figures {clear_stage ""}} {
+    set r [load_results $cell]
+    if {$clear_stage ne ""} {
+        dict for {k v} $r {
+            if {[lindex $k 1] eq $clear_stage} { dict unset r $k }
+        }
+    }
+    set r [dict merge $r $figures]
+    set lines [list "# id\tstage\tcorner\tvalue"]
+    foreach k [lsort [dict keys $r]] {
+        lappend lines [join [list {*}$k [dict get $r $k]] \t]
+    }
+    ::ipqosc::util::atomic_write [results_file $cell] [join $lines \n]\n
+}
+
+# ::ipqosc::flow::timed --
+#   Run a script as a named stage, recording wall time and the peak resident
+#   memory of this process and its finished children (getrusage via /proc).
+proc ::ipqosc::flow::timed {name script} {
+    variable stages
+    set t0 [clock milliseconds]
+    set code [catch {uplevel 1 $script} res opts]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lappend stages [list $name $dt [peak_mb]]
+    puts [format "stage %-10s %7.1f s" $name $dt]
+    flush stdout
+    return -options $opts $res
+}
+
+# ::ipqosc::flow::peak_mb --  peak RSS (MB) of this process (VmHWM).
+proc ::ipqosc::flow::peak_mb {} {
+    set mb 0
+    catch {
+        regexp {VmHWM:\s+(\d+)} [::ipqosc::util::slurp /proc/self/status] -> kb
+        set mb [expr {$kb / 1024.0}]
+    }
+    return $mb
+}
+
+# ::ipqosc::flow::table --  write the MOS-resistor table from the input file.
+proc ::ipqosc::flow::table {in} {
+    variable jobs
+    return [::ipqosc::table::write $in "" [rundir [dict get $in cell] table] $jobs]
+}
+
+# ::ipqosc::flow::size --
+#   Size the pole, then write params, netlists, benches and the sizing
+#   report. Everything is computed before the first file is written, and
+#   every file is written through a temp file and a rename.
+proc ::ipqosc::flow::size {in} {
+    set cell [dict get $in cell]
+    set r [::ipqosc::size::size $in [rundir $cell size]]
+    set res [dict get $r res]
+    set pole [dict get $r pole]
+    set files [dict create]
+    dict set files [::ipqosc::util::path cells mosres_pair mosres_pair.params] [::ipqosc::size::params_text $res "tunable grounded MOS resistor"]
+    dict set files [::ipqosc::util::path cells $cell $cell.params] [::ipqosc::size::params_text $pole "one oscillator pole"]
+    dict set files [::ipqosc::util::path cells mosres_pair mosres_pair.spice] [::ipqosc::netlist::text $res]
+    dict set files [::ipqosc::util::path cells $cell $cell.spice] [::ipqosc::netlist::text $pole]
+    dict for {an text} [::ipqosc::bench::texts $pole] {
+        dict set files [::ipqosc::util::path cells $cell ${cell}_tb-$an.spice] $text
+    }
+    dict set files [::ipqosc::util::path cells $cell ${cell}_sizing.md] [join [dict get $r report] \n]\n
+    dict for {f text} $files { ::ipqosc::util::atomic_write $f $text }
+    return [dict keys $files]
+}
+
+# ::ipqosc::flow::sim --
+#   Run the benches for one stage (sch: schematic netlist; pex: extracted)
+#   and store the figures.
+proc ::ipqosc::flow::sim {cell stage {corners ""}} {
+    variable jobs
+    if {$corners eq ""} {
+        set corners [expr {$stage eq "pex" ? [::ipqosc::spec::cond pex_corners] : [::ipqosc::spec::corners]}]
+    }
+    if {$stage eq "sch"} {
+        set dut [::ipqosc::util::path cells $cell $cell.spice]
+    } else {
+        set dut [file join [rundir $cell layout] $cell.pex.spice]
+        if {![file exists $dut]} { fail "no extracted netlist $dut (run: ipqosc pex $cell)" }
+    }
+    set in_table [::ipqosc::util::path tests cases mosres_table.tsv]
+    set raw [::ipqosc::bench::run $cell $stage $dut $corners [rundir $cell $stage] $jobs]
+    set f [::ipqosc::bench::figures $cell $stage $raw $in_table]
+    if {$stage eq "pex"} {
+        # pex_fc_dev = |f_c,pex / f_c,sch - 1| in % at tt
+        set r [load_results $cell]
+        set ks [list pole.fc sch tt]
+        set kp [list pole.fc pex tt]
+        if {[dict exists $r $ks] && [dict exists $f $kp]} {
+            dict set f [list pole.pex_fc_dev pex tt] [expr {abs([dict get $f $kp] / [dict get $r $ks] - 1) * 100}]
+        }
+    }
+    store $cell $f $stage
+    return $f
+}
+
+# ::ipqosc::flow::signoff --
+#   Layout, Magic DRC, KLayout DRC, guard-ring check, LVS and extraction of
+#   a cell; stores the sign-off rows and the area.
+# Arguments:
+#   cell   top cell
+#   fault  layout fault knob (none for the real cell)
+#   dir    layout run folder
+# Results:
+#   dict of sign-off figures and details
+proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
+    package require ipqosc::layout
+    package require ipqosc::lvs
+    package require ipqosc::kdrc
+    package require ipqosc::guard
+    if {$dir eq ""} { set dir [rundir $cell layout] }
+    set gds [timed layout {::ipqosc::layout::build $cell $dir $fault}]
+    set d [timed drc {::ipqosc::layout::drc $cell $dir}]
+    set k [timed kdrc {::ipqosc::kdrc::run $gds $cell [file join $dir kdrc]}]
+    set g [timed guard {::ipqosc::guard::check $gds $cell [file join $dir guard]}]
+    set lay [timed extract {::ipqosc::layout::extract $cell $dir lvs}]
+    set sch [::ipqosc::util::path cells $cell $cell.spice]
+    set l [timed lvs {::ipqosc::lvs::run $lay $sch $cell [file join $dir lvs]}]
+    set area [::ipqosc::layout::area $cell $dir]
+    set f [dict create]
+    dict set f [list sign.magic_drc lay tt] [dict get $d errors]
+    dict set f [list sign.klayout_drc lay tt] [dict get $k errors]
+    dict set f [list sign.guard lay tt] [guard_count $g]
+    dict set f [list sign.lvs lay tt] [expr {[dict get $l match] ? 0 : max(1, [llength [dict get $l reasons]])}]
+    dict set f [list pole.area lay tt] $area
+    return [dict create figures $f drc $d kdrc $k guard $g lvs $l gds $gds]
+}
+
+# ::ipqosc::flow::guard_count --  offenders of a guard-ring result.
+proc ::ipqosc::flow::guard_count {g} {
+    if {[catch {dict get $g offenders} offs]} { set offs $g }
+    if {![catch {dict get $g checked} n] && $n == 0} { return 1 }
+    return [llength $offs]
+}
+
+# ::ipqosc::flow::pex --  C extraction of the built layout.
+proc ::ipqosc::flow::pex {cell} {
+    package require ipqosc::layout
+    return [::ipqosc::layout::extract $cell [rundir $cell layout] [::ipqosc::spec::cond pex_mode]]
+}
+
+# ::ipqosc::flow::check --
+#   The spec check over all stored results; prints the table and the unmet
+#   list. Results: 1 on any miss of a binding row (or a stale unmet row).
+proc ::ipqosc::flow::check {cell {stages {sch pex lay}} {out ""}} {
+    set r [load_results $cell]
+    set c [::ipqosc::spec::check $r $stages]
+    set lines [dict get $c lines]
+    lappend lines ""
+    lappend lines {*}[::ipqosc::spec::unmet_report]
+    if {[llength [dict get $c stale]]} {
+        lappend lines "stale unmet rows (met or unknown; remove them from spec/unmet.tsv): [join [dict get $c stale] {, }]"
+    }
+    set nm [llength [dict get $c misses]]
+    lappend lines "spec check: $nm miss(es) of binding rows[expr {[dict get $c released] ? " (released: unmet rows count as misses)" : ""}]"
+    puts [join $lines \n]
+    if {$out ne ""} {
+        ::ipqosc::util::atomic_write $out "```\n[join $lines \n]\n```\n"
+    }
+    return [expr {$nm > 0 || [llength [dict get $c stale]] > 0}]
+}
+
+# ::ipqosc::flow::report --
+#   The short committed report of measured figures: cells/<cell>/<cell>_report.md
+proc ::ipqosc::flow::report {cell} {
+    variable stages
+    set r [load_results $cell]
+    set c [::ipqosc::spec::check $r]
+    set t "# $cell: measured figures\n\n"
+    append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv).\n\n"
+    append t "```\n[join [dict get $c lines] \n]\n```\n"
+    if {[llength $stages]} {
+        append t "\n| stage | wall s | peak MB (tool process) |\n|---|---|---|\n"
+        foreach s $stages { append t [format "| %s | %.1f | %.0f |\n" {*}$s] }
+    }
+    ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t
+}
+
+# ::ipqosc::flow::all --
+#   The main job on an input file: table to re-simulation, then the check.
+# Results:
+#   exit status of the check (0 = every binding row met or listed unmet)
+proc ::ipqosc::flow::all {infile} {
+    set in [::ipqosc::inputs::read $infile]
+    set cell [dict get $in cell]
+    file mkdir [::ipqosc::util::path run $cell]
+    catch {file delete [results_file $cell]}
+    timed table {table $in}
+    timed size {size $in}
+    timed sim_sch {sim $cell sch}
+    set s [signoff $cell]
+    store $cell [dict get $s figures]
+    timed pex {pex $cell}
+    timed sim_pex {sim $cell pex}
+    report $cell
+    return [check $cell]
+}

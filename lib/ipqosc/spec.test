@@ -1,0 +1,158 @@
+# spec.test -- the spec table and the checker: every gated row has a case
+# just past each of its limits that must fail; malformed specs fail loudly.
+source [file join [file dirname [info script]] .. .. tests common.tcl]
+package require ipqosc::spec
+
+# results for one row at every stage and corner it names, all at value v
+proc fill {row v} {
+    set r [dict create]
+    set cs [expr {[dict get $row corners] eq "all" ? [::ipqosc::spec::corners] : {tt}}]
+    foreach st [split [dict get $row stages] ,] {
+        foreach c $cs { dict set r [list [dict get $row id] $st $c] $v }
+    }
+    return $r
+}
+
+# misses of one row only
+proc row_misses {row v} {
+    set c [::ipqosc::spec::check [fill $row $v]]
+    return [llength [lsearch -all -index 0 [dict get $c misses] [dict get $row id]]]
+}
+
+test spec-1.1 {the spec holds every row of the brief's oscillator table} -body {
+    lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup osc.area osc.amp_ratio osc.jitter} {
+        dict get [::ipqosc::spec::row $id] kind
+    }
+} -result {binding binding binding binding binding binding stretch stretch stretch}
+
+test spec-1.2 {the brief's figures stand as limits} -body {
+    list [::ipqosc::spec::limit osc.f0 min] [::ipqosc::spec::limit osc.f0 max] \
+        [::ipqosc::spec::limit osc.tuning min] [::ipqosc::spec::limit osc.quad_err max] \
+        [::ipqosc::spec::limit osc.thd_vo1 max] [::ipqosc::spec::limit osc.idd max] \
+        [::ipqosc::spec::limit osc.startup max]
+} -result {3.0846 3.2754 1.4 3 5 1.5 20}
+
+test spec-1.3 {issue 2 cell rows as written} -body {
+    list [::ipqosc::spec::limit pole.r_nom min] [::ipqosc::spec::limit pole.r_nom max] \
+        [::ipqosc::spec::limit pole.fc min] [::ipqosc::spec::limit pole.fc max] \
+        [::ipqosc::spec::limit pole.r_ratio min] [::ipqosc::spec::limit pole.thd_tt max] \
+        [::ipqosc::spec::limit pole.thd max] [::ipqosc::spec::limit pole.r_mismatch max] \
+        [::ipqosc::spec::limit pole.pex_fc_dev max]
+} -result {4.5 5.5 2.862 3.498 1.4 1 3 1 3}
+
+test spec-1.4 {corners, temperatures and MiM corners of issue 2} -body {
+    lmap c [::ipqosc::spec::corners] {
+        set d [::ipqosc::spec::corner $c]
+        list $c [dict get $d mos] [dict get $d temp] [dict get $d cap]
+    }
+} -result {{tt tt 27 nom} {ss ss 125 high} {ff ff -40 low} {sf sf -40 high} {fs fs 125 low}}
+
+test spec-1.5 {supply, agnd and Monte Carlo settings} -body {
+    list [::ipqosc::spec::cond vdd] [::ipqosc::spec::cond agnd] [::ipqosc::spec::cond mc_lib] \
+        [expr {[::ipqosc::spec::cond mc_runs] >= 20}] [::ipqosc::spec::cond pex_mode] [::ipqosc::spec::cond pex_corners]
+} -result {1.8 0.9 tt_mm 1 c {tt ss ff sf fs}}
+
+# For each binding row with a limit: at the limit passes; just past it
+# (0.1 % of the limit's scale, at least 1e-6) fails, on each side it has.
+set k 0
+foreach row [::ipqosc::spec::rows] {
+    if {[dict get $row kind] ne "binding"} continue
+    set id [dict get $row id]
+    foreach side {min max} dir {-1 1} {
+        set lim [dict get $row $side]
+        if {$lim eq "-"} continue
+        set eps [expr {max(abs($lim) * 1e-3, 1e-6)}]
+        set past [expr {$lim + $dir * $eps}]
+        incr k
+        test spec-2.$k "$id: just past its $side ($past vs $lim) fails" -setup {
+            set ::env(IPQOSC_RELEASED) 1
+        } -body {
+            row_misses $row $past
+        } -cleanup {
+            unset ::env(IPQOSC_RELEASED)
+        } -match glob -result {[1-9]*}
+        incr k
+        test spec-2.$k "$id: at its $side ($lim) passes" -setup {
+            set ::env(IPQOSC_RELEASED) 1
+        } -body {
+            row_misses $row $lim
+        } -cleanup {
+            unset ::env(IPQOSC_RELEASED)
+        } -result 0
+    }
+}
+
+test spec-3.1 {before a release an unmet row is UNMET, not a miss} -setup {
+    set ::env(IPQOSC_RELEASED) 0
+} -body {
+    set c [::ipqosc::spec::check [dict create]]
+    list [expr {"osc.f0" in [dict get $c unmet]}] [lsearch -index 0 [dict get $c misses] osc.f0]
+} -cleanup { unset ::env(IPQOSC_RELEASED) } -result {1 -1}
+
+test spec-3.2 {from the first release on an unmet row is a miss} -setup {
+    set ::env(IPQOSC_RELEASED) 1
+} -body {
+    set c [::ipqosc::spec::check [dict create]]
+    expr {[lsearch -index 0 [dict get $c misses] osc.f0] >= 0}
+} -cleanup { unset ::env(IPQOSC_RELEASED) } -result 1
+
+test spec-3.3 {a row listed unmet that is met is reported stale} -setup {
+    set ::env(IPQOSC_RELEASED) 0
+} -body {
+    set c [::ipqosc::spec::check [fill [::ipqosc::spec::row osc.idd] 1.0]]
+    dict get $c stale
+} -cleanup { unset ::env(IPQOSC_RELEASED) } -result osc.idd
+
+test spec-3.4 {a binding row not measured is a miss (not silently passed)} -body {
+    set c [::ipqosc::spec::check [dict create]]
+    expr {[lsearch -index 0 [dict get $c misses] pole.r_nom] >= 0}
+} -result 1
+
+test spec-3.5 {stretch and info rows gate nothing} -body {
+    set c [::ipqosc::spec::check [dict create {pole.area lay tt} 1e9]]
+    lsearch -index 0 [dict get $c misses] pole.area
+} -result -1
+
+test spec-3.6 {the unmet list is printed with limit and brief figure} -body {
+    string match "*osc.f0*3.0846..3.2754 MHz*3.18 MHz +-3 %*" [join [::ipqosc::spec::unmet_report] \n]
+} -result 1
+
+# malformed specs: copy the spec folder, break one thing, expect one line
+proc broken {file from to} {
+    set d [file join $::ipqosc_root run test-spec broken]
+    file delete -force $d
+    file mkdir $d
+    foreach f [glob [file join $::ipqosc_root spec *.tsv]] { file copy $f $d }
+    set t [::ipqosc::util::slurp [file join $d $file]]
+    ::ipqosc::util::atomic_write [file join $d $file] [string map [list $from $to] $t]
+    set ::env(IPQOSC_SPEC) $d
+    ::ipqosc::spec::reset
+}
+proc unbreak {} {
+    unset -nocomplain ::env(IPQOSC_SPEC)
+    ::ipqosc::spec::reset
+}
+
+test spec-4.1 {non-numeric limit: one-line error} -setup {
+    broken spec.tsv "\t4.5\t5.5\tkohm" "\t4.5\tfive\tkohm"
+} -body {
+    ::ipqosc::spec::rows
+} -cleanup unbreak -returnCodes error -result {malformed spec: row pole.r_nom has non-numeric max 'five'}
+
+test spec-4.2 {missing column: one-line error} -setup {
+    broken corners.tsv "ss\tss\t125\thigh\textreme" "ss\tss\t125\textreme"
+} -body {
+    ::ipqosc::spec::corner ss
+} -cleanup unbreak -returnCodes error -match glob -result {malformed spec: *corners.tsv line * has 4 fields, expected 5*}
+
+test spec-4.3 {unknown corner: one-line error} -body {
+    ::ipqosc::spec::corner xx
+} -returnCodes error -result {unknown corner: xx (known: tt, ss, ff, sf, fs)}
+
+test spec-4.4 {min above max is malformed} -setup {
+    broken spec.tsv "\t4.5\t5.5\tkohm" "\t5.6\t5.5\tkohm"
+} -body {
+    ::ipqosc::spec::rows
+} -cleanup unbreak -returnCodes error -result {malformed spec: row pole.r_nom has min > max}
+
+cleanupTests

@@ -1,0 +1,92 @@
+# table.test -- MOS-resistor table: lookup, interpolation, malformed tables,
+# and (kit) the writer cross-checked by an independent ngspice operating point.
+source [file join [file dirname [info script]] .. .. tests common.tcl]
+package require ipqosc::inputs
+package require ipqosc::table
+kit_constraint ngspice
+
+set tfile [file join $::ipqosc_root tests cases mosres_table.tsv]
+set t [::ipqosc::table::load $tfile]
+
+test table-1.1 {the table holds every structure and corner of the issue} -body {
+    lassign [::ipqosc::table::grid $t] s c v
+    list [lsort $s] [lsort $c] [lindex $v 0] [lindex $v end]
+} -result {{nfet pair pair_lvt pair_lvt_psub pfet} {ff fs sf ss tt} 1.200 1.800}
+
+test table-1.2 {R falls as vc rises (n gate at vc, p gate at vdd - vc)} -body {
+    expr {[::ipqosc::table::r $t pair_lvt tt 1.6 {1 5}] > [::ipqosc::table::r $t pair_lvt tt 1.8 {1 5}]}
+} -result 1
+
+test table-1.3 {R scales as 1/W} -body {
+    expr {[::ipqosc::table::r $t pair_lvt tt 1.7 {1 5}] / [::ipqosc::table::r $t pair_lvt tt 1.7 {2 10}]}
+} -match rel -result {2.0 1e-9}
+
+test table-1.4 {interpolation stays between grid neighbours} -body {
+    set a [::ipqosc::table::r $t pair_lvt tt 1.700 {1 5}]
+    set b [::ipqosc::table::r $t pair_lvt tt 1.725 {1 5}]
+    set m [::ipqosc::table::r $t pair_lvt tt 1.7125 {1 5}]
+    expr {$m < $a && $m > $b}
+} -result 1
+
+test table-1.5 {the table shows the plain devices cannot work on 1.8 V: nfet R ratio and nonlinearity} -body {
+    set nl [::ipqosc::table::nonlin $t nfet tt 1.7 0.2 {1 0}]
+    set nl2 [::ipqosc::table::nonlin $t pair_lvt tt 1.7 0.2 {1 5}]
+    list [expr {$nl > 1}] [expr {$nl2 < 0.1}]
+} -result {1 1}
+
+test table-1.6 {small-signal R equals the chord R for tiny signals} -body {
+    set rs [::ipqosc::table::r_at $t pair_lvt tt 1.700 {1 5}]
+    set rc [::ipqosc::table::r_at $t pair_lvt tt 1.700 {1 5} chord 0.01]
+    expr {$rc / $rs}
+} -match rel -result {1.0 0.01}
+
+proc badtable {text} {
+    set f [file join $::ipqosc_root run test-table bad.tsv]
+    file mkdir [file dirname $f]
+    ::ipqosc::util::atomic_write $f $text
+    return $f
+}
+
+test table-2.1 {missing table} -body {
+    ::ipqosc::table::load /no/table.tsv
+} -returnCodes error -result {missing table: /no/table.tsv (run: ipqosc table)}
+
+test table-2.2 {wrong header} -body {
+    ::ipqosc::table::load [badtable "# x\nstructure\tcorner\n"]
+} -returnCodes error -match glob -result {malformed table *: header line 2 is not *}
+
+test table-2.3 {non-numeric entry} -body {
+    ::ipqosc::table::load [badtable "structure\tcorner\ttemp\tvc\tvsig\ti_n\ti_p\npair\ttt\t27\t1.8\t0.0\tabc\t0\n"]
+} -returnCodes error -match glob -result {malformed table *: line 2 has non-numeric 'abc'}
+
+test table-2.4 {empty table} -body {
+    ::ipqosc::table::load [badtable "# only comments\n"]
+} -returnCodes error -match glob -result {malformed table *: no data}
+
+test table-3.1 {writer: one corner, header says how it was made, rows per grid point} -constraints kit -body {
+    set in [::ipqosc::inputs::read [file join $::ipqosc_root tests cases ref_pole.in]]
+    dict set in corners {ss}
+    dict set in structures {pair_lvt}
+    set out [file join $::ipqosc_root run test-table small.tsv]
+    ::ipqosc::table::write $in $out [file join $::ipqosc_root run test-table sweep] 1
+    set text [::ipqosc::util::slurp $out]
+    set rows [llength [lsearch -all [split $text \n] pair_lvt\t*]]
+    list [string match "*# how: ngspice-*dc sweeps*" $text] $rows
+} -result {1 325}
+
+test table-3.2 {writer agrees with an independent ngspice operating point (ss, 125 C, vc 1.7 V, +100 mV)} -constraints kit -body {
+    set t2 [::ipqosc::table::load [file join $::ipqosc_root run test-table small.tsv]]
+    set rc [::ipqosc::table::r_at $t2 pair_lvt ss 1.700 {2.5 4.0} chord 0.1]
+    set d [::ipqosc::util::rundir [file join $::ipqosc_root run test-table op]]
+    set lib [::ipqosc::util::modellib]
+    ::ipqosc::util::atomic_write $d/op.spice [join [list "* op" ".lib $lib ss" ".temp 125" \
+        "V1 node 0 1.0" "Vagnd agnd 0 0.9" "Vvc vc 0 1.7" "Vvcb vcb 0 0.1" \
+        "XN node vc agnd agnd sky130_fd_pr__nfet_01v8_lvt W=2.5 L=2" \
+        "XP node vcb agnd agnd sky130_fd_pr__pfet_01v8_lvt W=4 L=2" \
+        ".control" "op" "let r = -0.1 / i(v1)" "echo RESULT r \$&r" ".endc" ".end"] \n]\n
+    set log [::ipqosc::util::ngspice $d op.spice]
+    regexp -line {^RESULT r (\S+)} $log -> r
+    expr {$rc / $r}
+} -match rel -result {1.0 0.002}
+
+cleanupTests

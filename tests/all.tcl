@@ -1,0 +1,44 @@
+#!/usr/bin/env tclsh
+# all.tcl -- run every tcltest suite (lib/ipqosc/*.test, then tests/*.test),
+# each in its own tclsh, and print the plain closing line "N passed, N failed".
+# A skipped test (e.g. nokit) counts as failed when CI=true: CI has the kit.
+# Usage: tclsh tests/all.tcl ?pattern ...?   (patterns match suite file names)
+set root [file normalize [file join [file dirname [info script]] ..]]
+set order {spec inputs table size netlist bench kdrc guard layout lvs flow}
+set suites {}
+foreach name $order {
+    set f [file join $root lib ipqosc $name.test]
+    if {[file exists $f]} { lappend suites $f }
+}
+foreach f [lsort [glob -nocomplain [file join $root lib ipqosc *.test] [file join $root tests *.test]]] {
+    if {$f ni $suites} { lappend suites $f }
+}
+if {[llength $argv]} {
+    set suites [lmap f $suites {
+        set keep 0
+        foreach p $argv { if {[string match *$p* [file tail $f]]} { set keep 1 } }
+        if {$keep} { set f } else continue
+    }]
+}
+set ci [expr {[info exists env(CI)] && $env(CI) in {true 1 yes}}]
+set passed 0; set failed 0; set skipped 0
+foreach f $suites {
+    set t0 [clock milliseconds]
+    set rc [catch {exec tclsh $f 2>@1} out]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    puts $out
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> n p s x]} {
+        incr passed $p; incr failed $x; incr skipped $s
+        if {$rc && !$x} { incr failed; puts "[file tail $f]: exited non-zero" }
+    } else {
+        incr failed
+        puts "[file tail $f]: no tcltest summary (crashed?)"
+    }
+    puts [format "== %s: %.1f s" [file tail $f] $dt]
+}
+if {$skipped} {
+    puts "$skipped test(s) skipped[expr {$ci ? { -- counted as failed under CI} : { (nokit)}}]"
+    if {$ci} { incr failed $skipped }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,25 @@
+# common.tcl -- shared set-up for the tcltest suites: auto_path, tcltest,
+# the relative-tolerance matcher and the kit constraint (prints nokit).
+package require tcltest
+namespace import ::tcltest::*
+set ::ipqosc_root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $::ipqosc_root lib]
+package require ipqosc::util
+configure -verbose {body error skip}
+
+# rel: expected is {value reltol}; passes when |actual/value - 1| <= reltol
+proc ::relmatch {expected actual} {
+    lassign $expected v tol
+    if {![string is double -strict $actual]} { return 0 }
+    if {$v == 0} { return [expr {abs($actual) <= $tol}] }
+    return [expr {abs($actual / double($v) - 1) <= $tol}]
+}
+customMatch rel ::relmatch
+
+# kit: sky130A and the named tools are present; otherwise say nokit (CI fails on any skip)
+proc ::kit_constraint {tools} {
+    set ok [::ipqosc::util::kit_ok $tools]
+    if {!$ok} { puts "nokit: sky130A or one of {$tools} is missing; kit tests of [file tail [info script]] are skipped" }
+    testConstraint kit $ok
+    return $ok
+}
