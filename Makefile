@@ -1,0 +1,64 @@
+# ipqosc -- make targets for the reference example (one pole of the oscillator).
+# GDS, extraction output and waveforms are built under run/, never committed.
+SHELL   := /bin/bash
+TCLSH   ?= tclsh
+IPQOSC  := $(TCLSH) bin/ipqosc
+INPUT   ?= tests/cases/ref_pole.in
+CELL    ?= mosc_pole
+CELLS   := mosres_pair mosc_pole
+JOBS    ?= 2
+export PDK_ROOT ?= /opt/pdk
+export PDK      := sky130A
+
+.PHONY: help all table size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+
+help:            ## list the targets
+	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
+
+all:             ## the main job: table .. re-simulation, then the spec check
+	$(IPQOSC) flow $(INPUT) -j $(JOBS)
+
+table:           ## MOS-resistor table (ngspice sweeps) -> tests/cases/mosres_table.tsv
+	$(IPQOSC) table $(INPUT) -j $(JOBS)
+
+size:            ## size the cells: params, netlists, benches, sizing report
+	$(IPQOSC) size $(INPUT)
+
+netlist: $(addprefix netlist-,$(CELLS))  ## rewrite every cell netlist from its params
+netlist-%:
+	$(IPQOSC) netlist $*
+
+views: size      ## every committed view the tool writes (params, netlists, benches, reports)
+
+sim:             ## schematic benches at every corner + Monte Carlo
+	$(IPQOSC) sim $(CELL) sch -j $(JOBS)
+
+layout drc kdrc guard lvs: signoff
+signoff:         ## layout and sign-off: Magic DRC, KLayout DRC, guard rings, LVS (also: layout drc kdrc guard lvs)
+	$(IPQOSC) signoff $(CELL)
+
+signoff-%:       ## sign-off of the cell with a planted layout fault, e.g. make signoff-noguard_n
+	-$(IPQOSC) signoff $(CELL) $*
+
+pex:             ## C extraction of the built layout
+	$(IPQOSC) pex $(CELL)
+
+sim-pex: pex     ## extracted netlist through the same benches
+	$(IPQOSC) sim $(CELL) pex -j $(JOBS)
+
+check:           ## hold stored figures against spec/spec.tsv; print the unmet list
+	$(IPQOSC) check $(CELL)
+
+unmet:           ## print the unmet list
+	$(IPQOSC) unmet
+
+test:            ## every tcltest suite; closes with "N passed, N failed"
+	$(TCLSH) tests/all.tcl
+
+bench:           ## wall time and peak memory of each stage of the main job
+	@mkdir -p run
+	/usr/bin/time -v -o run/bench.time $(IPQOSC) flow $(INPUT) -j $(JOBS) | grep -E '^stage|spec check'
+	@grep -E 'Elapsed|Maximum resident' run/bench.time
+
+clean:           ## remove run folders
+	rm -rf run
