@@ -1,0 +1,77 @@
+# ipqosc
+
+A Tcl sizing tool for a MOS-C third-order quadrature oscillator on SKY130
+(three current conveyors, five equal grounded MOS resistors tuned by one
+control voltage VC, three grounded MiM capacitors; 3.18 MHz, 1.8 V single
+rail, mid-rail analog ground), and next the passive I/Q mixer and LP/BP IF
+biquad it drives. The tool writes its own MOS-resistor tables from ngspice
+sweeps, sizes the cells from the characteristic equation, writes one SPICE
+cell per file, ngspice benches and Magic Tcl layout scripts, and runs DRC,
+LVS, extraction and re-simulation. Every figure is held against one spec
+table (`spec/`).
+
+Today it carries the spine: one oscillator pole, `mosc_pole` = the tunable
+MOS-resistor pair `mosres_pair` (node to agnd) in parallel with a 10 pF
+`cap_mim_m3_1` array (node to avss), from the table to the re-simulated
+extracted layout. With equal resistors and C2 = C4 = C the oscillator's
+f0 = 1/sqrt(R2 R4 C2 C4) = 1/(2 pi R C), which is this pole's f_c.
+
+## Two commands on a fresh machine
+
+```
+make all     # the main job on the reference example: size, lay out, sign off mosc_pole
+make test    # every test; ends with "N passed, N failed"
+```
+
+Both need the preinstalled sky130A kit (`PDK_ROOT`, default /opt/pdk),
+ngspice 45, Magic 8.3, netgen 1.5 and KLayout 0.30, and Debian's `tcl tcllib
+make` (`.ci/run` installs those and checks the versions; a missing tool or kit
+is reported as `nokit`). `make help` lists every target; `make bench` prints
+the wall time of each stage and the peak memory.
+
+## Layout of the tree
+
+| path | what |
+|---|---|
+| `bin/ipqosc` | the CLI (`ipqosc help`) |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `flow`), its tcltest suite beside it |
+| `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
+| `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check |
+| `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
+| `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
+| `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner), supply, agnd, Monte Carlo and extraction settings |
+| `spec/unmet.tsv` | the one list of figures not yet met, printed by CI |
+| `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, layout fixtures |
+| `tests/fixtures/` | files taken from elsewhere (none yet) |
+| `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
+
+## The flow (`ipqosc flow tests/cases/ref_pole.in`)
+
+1. **table**: ngspice DC sweeps of five candidate grounded MOS-resistor
+   structures (plain nfet_01v8, plain pfet_01v8, their pair, the lvt pair with
+   both bodies at agnd, the lvt pair with the nfet body on the substrate) over
+   VC, signal voltage and the five corners, per device and per um of width:
+   `tests/cases/mosres_table.tsv`. The table itself shows that only the lvt
+   pair (nfet in an isolated p-well over deep n-well, pfet in an n-well, both
+   at agnd) gives a usable R range and linearity on a 1.8 V rail.
+2. **size**: R = 1/(2 pi f0 C); for every structure and pfet/nfet ratio the
+   solver checks the R ratio over the VC window at every corner, the
+   linearity at the THD amplitude and the width limits, puts R at the
+   geometric middle of the window, picks the feasible choice with the least
+   gate area, refines the width by an AC simulation, and sizes the MiM array.
+   Writes the params, netlists, benches and `cells/mosc_pole/mosc_pole_sizing.md`.
+3. **sim sch**: benches at every corner (DC slope R, window ratio, current
+   from VC; AC f_c and R at 1 kHz; THD by coherent DFT and by ngspice
+   `fourier`, step time constant) and a fixed-seed Monte Carlo.
+4. **signoff**: Magic layout from the same params, Magic `drc(full)`,
+   KLayout `sky130A_mr.drc` (feol, beol, offgrid), the guard-ring check,
+   netgen LVS with device sizes (judged from its JSON report).
+5. **pex, sim pex**: Magic C extraction and the same benches on it.
+6. **check**: every row, stage and corner against `spec/spec.tsv`, then the
+   unmet list; non-zero exit on a miss of a binding row.
+
+## Notes
+
+- Preferred packages: the brief names tcllib (installed from Debian as
+  `tcllib`); the sympy check comes with the oscillator.
+- The spec was not revised: every limit is the brief's or the issue's figure.
