@@ -37,6 +37,11 @@ namespace eval ::ipqosc::mag {
 proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
     set ndum [dict get $p ndum]
     set wf   [snapv [expr {double($w) / $nf}]]
+    # the kit generator would silently raise a size below its minimum
+    set kd [::sky130::${dev}_defaults]
+    if {$wf < [dict get $kd wmin] || $l < [dict get $kd lmin]} {
+        error "mosres_pair: $dev W/finger=$wf L=$l below the kit minimum W=[dict get $kd wmin] L=[dict get $kd lmin]"
+    }
     if {$l < [dict get $p poly_cont_lmin]} {
         error "mosres_pair: L=$l below [dict get $p poly_cont_lmin] (gate contact inside the gate length)"
     }
@@ -77,15 +82,6 @@ proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
     if {$ndum > 0} {
         set x [expr {[lindex $abox 2] + $gap}]
         lappend devs dum [place $dum XD${tag}2 $x $y0]
-    }
-    # Flatten the generated devices into this cell: a device in a subcell
-    # would take the global substrate as its body, not this cell's isolated
-    # p-well (agnd).  The geometry stays exactly the generator's.
-    foreach inst [list XD${tag}1 XM${tag} XD${tag}2] {
-        select clear
-        if {[catch {select cell $inst}]} { continue }
-        flatten -doinplace
-        select clear
     }
     lassign [lindex $devs 1] bx1 by1
     lassign [lindex $devs end] - - bx2 by2

@@ -66,10 +66,12 @@ proc ::ipqosc::flow::store {cell figures {clear_stage ""}} {
 proc ::ipqosc::flow::timed {name script} {
     variable stages
     set t0 [clock milliseconds]
+    ::ipqosc::util::peak_reset
     set code [catch {uplevel 1 $script} res opts]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    lappend stages [list $name $dt [peak_mb]]
-    puts [format "stage %-10s %7.1f s" $name $dt]
+    set mb [expr {max([::ipqosc::util::peak_reset] / 1024.0, [peak_mb])}]
+    lappend stages [list $name $dt $mb]
+    puts [format "stage %-10s %7.1f s  peak %6.0f MB" $name $dt $mb]
     flush stdout
     return -options $opts $res
 }
@@ -176,9 +178,9 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
 
 # ::ipqosc::flow::guard_count --  offenders of a guard-ring result.
 proc ::ipqosc::flow::guard_count {g} {
-    if {[catch {dict get $g offenders} offs]} { set offs $g }
-    if {![catch {dict get $g checked} n] && $n == 0} { return 1 }
-    return [llength $offs]
+    set n [llength [dict get $g offenders]]
+    if {[dict get $g gates] == 0} { set n [expr {max($n, 1)}] }
+    return $n
 }
 
 # ::ipqosc::flow::pex --  C extraction of the built layout.
@@ -218,7 +220,7 @@ proc ::ipqosc::flow::report {cell} {
     append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv).\n\n"
     append t "```\n[join [dict get $c lines] \n]\n```\n"
     if {[llength $stages]} {
-        append t "\n| stage | wall s | peak MB (tool process) |\n|---|---|---|\n"
+        append t "\n| stage | wall s | peak MB (largest tool process) |\n|---|---|---|\n"
         foreach s $stages { append t [format "| %s | %.1f | %.0f |\n" {*}$s] }
     }
     ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t

@@ -154,7 +154,11 @@ test guard-2.12 {runtime per check is small} -constraints kit -body {
 } -result 1
 
 # ---- the real cells (helper A's layout) ---------------------------------
-# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path.
+# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path. The
+# layout flattens its generated devices (so the nfet body is the isolated
+# p-well), so the GDS carries no instance names inside mosres_pair: a device
+# is then named by kind and gate centre ("nfet gate at (x, y) um in ...");
+# an instance name ("nfet XM1 (cell ...") is accepted as well.
 
 testConstraint layout [expr {[testConstraint kit] &&
     ![catch {package require ipqosc::layout}]}]
@@ -184,13 +188,13 @@ foreach cell {mosres_pair mosc_pole} {
         set r [real $cell noguard_n]
         set off [dict get $r offenders]
         list [::ipqosc::guard::ok $r] [expr {[llength $off] > 0}] \
-            [llength [lsearch -all -regexp $off {^nfet X\S+ }]] [llength [lsearch -all -glob $off pfet*]]
+            [llength [lsearch -all -regexp $off {^nfet (X\S+ \(cell|gate at \()}]] [llength [lsearch -all -glob $off pfet*]]
     } -match regexp -result {^0 1 [1-9][0-9]* 0$}
     test guard-3.$cell.noguard_p "$cell without the pfet ring: a pfet is named" -constraints layout -body {
         set r [real $cell noguard_p]
         set off [dict get $r offenders]
         list [::ipqosc::guard::ok $r] [expr {[llength $off] > 0}] \
-            [llength [lsearch -all -regexp $off {^pfet X\S+ }]] [llength [lsearch -all -glob $off nfet*]]
+            [llength [lsearch -all -regexp $off {^pfet (X\S+ \(cell|gate at \()}]] [llength [lsearch -all -glob $off nfet*]]
     } -match regexp -result {^0 1 [1-9][0-9]* 0$}
 }
 

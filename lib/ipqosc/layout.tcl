@@ -57,10 +57,11 @@ proc ::ipqosc::layout::magic {rundir log script envd} {
 #   rundir  run folder (emptied first)
 #   fault   planted fault knob: none short_node_vc open_node mim_space
 #           met_space noguard_n noguard_p
+#   params  optional .params file whose keys override cells/<cell>/<cell>.params
 # Results:
 #   path of <rundir>/<cell>.gds.  Raises {IPQOSC LAYOUT} if Magic reported
 #   an error or wrote no GDS.
-proc ::ipqosc::layout::build {cell rundir {fault none}} {
+proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
     variable faults
     if {$fault ni $faults} {
         ::ipqosc::util::fail "layout: unknown fault '$fault' (known: $faults)"
@@ -68,9 +69,13 @@ proc ::ipqosc::layout::build {cell rundir {fault none}} {
     if {![file readable [::ipqosc::util::path cells $cell $cell.tcl]]} {
         ::ipqosc::util::fail "layout: no layout script cells/$cell/$cell.tcl"
     }
+    if {$params ne ""} {
+        set params [file normalize $params]
+        if {![file readable $params]} { ::ipqosc::util::fail "layout: no parameter file $params" }
+    }
     set rundir [::ipqosc::util::rundir $rundir 1]
     set log [magic $rundir layout.log layout_main.tcl \
-                 [dict create IPQOSC_CELL $cell IPQOSC_FAULT $fault]]
+                 [dict create IPQOSC_CELL $cell IPQOSC_FAULT $fault IPQOSC_PARAMS $params]]
     set status [file join $rundir layout.status]
     set gds [file join $rundir $cell.gds]
     if {![file exists $status]} {

@@ -10,6 +10,28 @@ namespace eval ::ipqosc {
 
 namespace eval ::ipqosc::util {
     namespace export *
+    # Largest peak RSS (kB) of any tool run since the last peak_reset.
+    variable peak_kb 0
+}
+
+# ::ipqosc::util::note_rss --
+#   Fold one tool run's peak RSS (GNU time %M output file, kB) into peak_kb.
+proc ::ipqosc::util::note_rss {file} {
+    variable peak_kb
+    if {[catch {open $file r} fh]} return
+    set t [read $fh]
+    close $fh
+    foreach w [split $t] {
+        if {[string is integer -strict $w] && $w > $peak_kb} { set peak_kb $w }
+    }
+}
+
+# ::ipqosc::util::peak_reset --  start a new peak-memory window; returns the last peak (kB).
+proc ::ipqosc::util::peak_reset {} {
+    variable peak_kb
+    set p $peak_kb
+    set peak_kb 0
+    return $p
 }
 
 # ::ipqosc::util::fail --
@@ -135,11 +157,17 @@ proc ::ipqosc::util::run {dir log args} {
     tool_env
     set here [pwd]
     cd $dir
+    set rss [file join $dir $log.rss]
     try {
-        set rc [catch {exec {*}$args >& $log} msg]
+        if {[file executable /usr/bin/time]} {
+            set rc [catch {exec /usr/bin/time -f %M -o $rss {*}$args >& $log} msg]
+        } else {
+            set rc [catch {exec {*}$args >& $log} msg]
+        }
     } finally {
         cd $here
     }
+    note_rss $rss
     set text ""
     catch {set text [slurp [file join $dir $log]]}
     return $text
@@ -181,7 +209,8 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
             lassign [lindex $queue 0] k dir deck
             set queue [lrange $queue 1 end]
             set log [file rootname [file tail $deck]].log
-            set fh [open |[list sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
+            set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f %M -o '$log.rss' " : ""}]
+            set fh [open |[list sh -c "cd '$dir' && ${tm}ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
             fconfigure $fh -blocking 0
             set par(log,$k) [file join $dir $log]
             fileevent $fh readable [list ::ipqosc::util::_pardone $fh $k]
@@ -191,6 +220,7 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
     }
     set out {}
     for {set k 0} {$k < $total} {incr k} {
+        note_rss $par(log,$k).rss
         set t ""
         catch {set t [slurp $par(log,$k)]}
         lappend out $t

@@ -168,33 +168,39 @@ def check(gds, top_name, out):
         "pfet": "not inside a closed n-tap ring (tap AND nsdm, in nwell) in its own n-well",
         "other": "gate of unknown kind (poly over diff, neither nsdm outside nwell nor psdm in nwell)",
     }
-    # One offender line per named device (all its failing gates), one per
-    # gate when the GDS carries no instance name.
+    # One offender line per named device instance (a kit device cell, e.g.
+    # XM1 -> sky130_fd_pr__nfet_01v8_*, all its failing gates); otherwise one
+    # line per gate, by kind and gate centre, with the named instance path
+    # and cell that hold the flattened device.
     groups = {}
     order = []
     for st, kind, name, cell, x, y in recs:
         if st != "bad":
             continue
-        key = (kind, name, cell) if name else (kind, "", "%s@%.3f,%.3f" % (cell, x, y))
+        if name and cell.startswith("sky130_fd_pr__"):
+            key = (kind, name, cell, None)
+        else:
+            key = (kind, name, cell, (x, y))
         if key not in groups:
             groups[key] = []
             order.append(key)
         groups[key].append((x, y))
     offenders = []
     for key in order:
-        kind, name, cell = key
+        kind, name, cell, one = key
         pts = groups[key]
-        at = ", ".join("(%.3f, %.3f)" % p for p in pts[:4])
-        if len(pts) > 4:
-            at += ", ..."
         base = kind.split("(")[0]
-        if name:
+        if one is None:
+            at = ", ".join("(%.3f, %.3f)" % p for p in pts[:4])
+            if len(pts) > 4:
+                at += ", ..."
             offenders.append("%s %s (cell %s, %d gate%s at %s um): %s" % (
-                base, name, cell.split("@")[0], len(pts),
-                "" if len(pts) == 1 else "s", at, reason[kind]))
+                base, name, cell, len(pts), "" if len(pts) == 1 else "s",
+                at, reason[kind]))
         else:
-            offenders.append("%s gate at %s um in cell %s: %s" % (
-                base, at, cell.split("@")[0], reason[kind]))
+            where = ("in %s (cell %s)" % (name, cell)) if name else ("in cell %s" % cell)
+            offenders.append("%s gate at (%.3f, %.3f) um %s: %s" % (
+                base, one[0], one[1], where, reason[kind]))
 
     pc, po = closed_open(ptap)
     nc, no = closed_open(ntap)

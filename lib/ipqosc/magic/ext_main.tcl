@@ -7,10 +7,52 @@
 # current folder (extract do local).  Magic exits 0 on errors: callers judge
 # from the output file.
 
+# ::flatten_mos --
+#   Flatten every generated transistor instance into its parent cell (in
+#   memory only; the .mag/GDS keep the named device instances).  A kit MOS
+#   cell extracted on its own takes the global substrate as its body; in
+#   its parent it takes the parent's well (the nfet's isolated p-well on
+#   agnd).
+# Arguments:
+#   top   top cell
+# Results:
+#   list of flattened instances
+proc ::flatten_mos {top} {
+    set done {}
+    set todo [list $top]
+    set seen {}
+    while {[llength $todo]} {
+        set c [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        if {$c in $seen} { continue }
+        lappend seen $c
+        load $c
+        select top cell
+        set insts [instance list children]
+        foreach inst $insts {
+            set def [instance list celldef $inst]
+            if {[regexp {^sky130_fd_pr__[np]fet_} $def]} {
+                select clear
+                select cell $inst
+                flatten -doinplace
+                select clear
+                lappend done $c/$inst
+            } else {
+                lappend todo $def
+            }
+        }
+    }
+    load $top
+    return $done
+}
+
 proc ::ext_main {} {
     set cell $::env(IPQOSC_CELL)
     set mode $::env(IPQOSC_MODE)
     load $cell
+    select top cell
+    expand
+    ::flatten_mos $cell
     select top cell
     expand
     extract do local

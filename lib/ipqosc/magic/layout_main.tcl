@@ -6,6 +6,7 @@
 #   IPQOSC_ROOT   project root
 #   IPQOSC_CELL   cell name (cells/<cell>/<cell>.tcl and .params)
 #   IPQOSC_FAULT  planted fault knob (default none)
+#   IPQOSC_PARAMS optional .params file whose keys override the top cell's
 # Outputs (current folder): the .mag files, <cell>.gds and layout.status
 # ("ok <cell> <bbox um>" or "error <message>").  Magic exits 0 either way:
 # callers judge from layout.status and the GDS file.
@@ -20,7 +21,12 @@ proc ::layout_main {} {
     }
     set known {none short_node_vc open_node mim_space met_space noguard_n noguard_p}
     if {$fault ni $known} { error "unknown fault '$fault' (known: $known)" }
-    ::ipqosc::mag::make_cell $cell $fault
+    # optional parameter file overriding the top cell's .params (tests)
+    set extra {}
+    if {[info exists ::env(IPQOSC_PARAMS)] && $::env(IPQOSC_PARAMS) ne ""} {
+        set extra [::ipqosc::mag::read_params $::env(IPQOSC_PARAMS)]
+    }
+    ::ipqosc::mag::make_cell $cell $fault $extra
     load $cell
     select top cell
     set bb [::ipqosc::mag::cellsize $cell]

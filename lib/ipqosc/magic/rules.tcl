@@ -78,6 +78,9 @@ namespace eval ::ipqosc::mag {
     dict set ruleset mim_bot_ext      1.00   ;# bottom-plate met3 sheet extension that hosts the avss via2 row
     dict set ruleset mim_gap          2.50   ;# node via stack to MiM bottom-plate sheet (capm.11 1.34 + met3.3d 0.4, margin)
     dict set ruleset node_stack_off   1.00   ;# node via stack distance from the resistor pair's outline
+    dict set ruleset mim_ccov         10     ;# top-plate contact coverage, % of the plate width (kit generator's ccov):
+                                             ;# a narrow met4 strap keeps met4 off the met3 bottom plate, whose
+                                             ;# overlap Magic extracts as node-avss capacitance (capm shields it in silicon)
 
     # --- pins --------------------------------------------------------------
     dict set ruleset pin_len          0.60   ;# length of a pin stub at the cell edge
@@ -386,7 +389,7 @@ proc ::ipqosc::mag::place {cell inst x y} {
     setbox $x $y $x $y
     set i [getcell $cell]
     select cell $i
-    catch {identify $inst}
+    identify $inst
     set b [box values]
     set out {}
     foreach v $b { lappend out [format %.3f [expr {$v * [cif scale out]}]] }
