@@ -57,7 +57,7 @@ test:            ## every tcltest suite; closes with "N passed, N failed"
 
 bench:           ## wall time and peak memory of each stage of the main job
 	@mkdir -p run
-	/usr/bin/time -v -o run/bench.time $(IPQOSC) flow $(INPUT) -j $(JOBS) | grep -E '^stage|spec check'
+	/usr/bin/time -v -o run/bench.time $(IPQOSC) flow $(INPUT) -j $(JOBS) | grep -E "^stage|spec check"
 	@grep -E 'Elapsed|Maximum resident' run/bench.time
 
 clean:           ## remove run folders

@@ -60,7 +60,23 @@ test flow-1.6 {f_c against R and C measured separately: f_c = 1/(2 pi R C_model)
 } -match rel -result {1.0 0.05}
 
 test flow-2.1 {the committed views are what the tool writes (table, params, netlists, benches)} -constraints kit -body {
-    exec git -C $::ipqosc_root status --porcelain -- cells tests/cases spec {:(exclude)cells/*/*_report.md}
+    exec git -C $::ipqosc_root status --porcelain -- cells tests/cases spec
 } -result {}
+
+test flow-2.2 {extraction for re-simulation uses the spec's style: C only, every cap kept} -constraints kit -body {
+    set t [::ipqosc::util::slurp [file join $::ipqosc_root run mosc_pole layout mosc_pole.pex.spice]]
+    list [::ipqosc::spec::cond pex_mode] [expr {[llength [regexp -all -inline -line {^C\d+ } $t]] > 5}] \
+        [llength [regexp -all -inline -line {^R\d+ } $t]] [regexp -line {^\.subckt mosc_pole node agnd vc vcb avdd avss$} $t]
+} -result {c 1 0 1}
+
+test flow-2.3 {flow::pex passes the spec's extraction mode to the extractor} -body {
+    package require ipqosc::layout
+    rename ::ipqosc::layout::extract ::ipqosc::layout::extract_real
+    proc ::ipqosc::layout::extract {cell dir mode} { return $mode }
+    set m [::ipqosc::flow::pex mosc_pole]
+    rename ::ipqosc::layout::extract {}
+    rename ::ipqosc::layout::extract_real ::ipqosc::layout::extract
+    set m
+} -result [::ipqosc::spec::cond pex_mode]
 
 cleanupTests

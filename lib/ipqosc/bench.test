@@ -89,4 +89,19 @@ test bench-3.1 {planted fault: nfet width halved in the sized netlist fails the 
     list [expr {[lsearch -index 0 [dict get $c misses] pole.r_nom] >= 0}] [format %.2f [dict get $f {pole.r_nom sch tt}]]
 } -match glob -result {1 *}
 
+test bench-3.2 {planted fault: the MiM array doubled in the netlist drops f_c by 2 and fails the f_c row} -constraints kit -body {
+    set d [file join $::ipqosc_root run test-bench cap2]
+    file mkdir $d
+    set t [::ipqosc::netlist::flat [file join $::ipqosc_root cells mosc_pole mosc_pole.spice]]
+    regexp -line {^XC1 .* m=(\d+)$} $t -> m
+    set t [regsub -line {^(XC1 .* m=)\d+$} $t "\\1[expr {2 * $m}]"]
+    ::ipqosc::util::atomic_write [file join $d dut_src.spice] $t
+    set raw [::ipqosc::bench::run mosc_pole sch [file join $d dut_src.spice] tt [file join $d run] 2 {ac}]
+    set f [::ipqosc::bench::figures mosc_pole sch $raw [file join $::ipqosc_root tests cases mosres_table.tsv]]
+    set c [::ipqosc::spec::check $f sch]
+    # f0 target / f_c(fault) = 2 within 5 % (C doubled, R unchanged)
+    list [expr {[lsearch -index 0 [dict get $c misses] pole.fc] >= 0}] \
+        [expr {abs([dict get $pp f0_target] / ([dict get $f {pole.fc sch tt}] * 1e6) / 2 - 1) < 0.05}]
+} -result {1 1}
+
 cleanupTests

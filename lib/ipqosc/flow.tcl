@@ -219,11 +219,11 @@ proc ::ipqosc::flow::report {cell} {
     set t "# $cell: measured figures\n\n"
     append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv).\n\n"
     append t "```\n[join [dict get $c lines] \n]\n```\n"
-    if {[llength $stages]} {
-        append t "\n| stage | wall s | peak MB (largest tool process) |\n|---|---|---|\n"
-        foreach s $stages { append t [format "| %s | %.1f | %.0f |\n" {*}$s] }
-    }
     ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t
+    # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)
+    set b "| stage | wall s | peak MB (largest process) |\n|---|---|---|\n"
+    foreach s $stages { append b [format "| %s | %.1f | %.0f |\n" {*}$s] }
+    ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell stages.md] $b
 }
 
 # ::ipqosc::flow::all --

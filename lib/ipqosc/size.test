@@ -77,4 +77,21 @@ test size-3.5 {missing table} -body {
     string match "ipqosc: error: missing table: */tests/cases/none.tsv (run: ipqosc table)" $msg
 } -result 1
 
+test size-4.1 {the solver reads its R-ratio limit from the spec: raise it past every structure and sizing fails} -constraints kit -setup {
+    set d [file join $::ipqosc_root run test-size spec]
+    file delete -force $d
+    file mkdir $d
+    foreach f [glob [file join $::ipqosc_root spec *.tsv]] { file copy $f $d }
+    set t [::ipqosc::util::slurp [file join $d spec.tsv]]
+    ::ipqosc::util::atomic_write [file join $d spec.tsv] [regsub -line {^(pole\.r_ratio(\t[^\t]*){4})\t1\.4\t} $t "\\1\t2.8\t"]
+    set ::env(IPQOSC_SPEC) $d
+    ::ipqosc::spec::reset
+} -body {
+    catch {::ipqosc::size::size [::ipqosc::inputs::read $ref] [file join $::ipqosc_root run test-size solve2]} msg
+    list [::ipqosc::spec::limit pole.r_ratio min] [string match "infeasible:*pair_lvt: R ratio * < 3.080 at *" $msg]
+} -cleanup {
+    unset ::env(IPQOSC_SPEC)
+    ::ipqosc::spec::reset
+} -result {2.8 1}
+
 cleanupTests

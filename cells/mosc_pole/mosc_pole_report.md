@@ -105,17 +105,3 @@ sign.klayout_drc   lay   tt                0         -..0 -            0  pass  
 sign.lvs           lay   tt                0         -..0 -            0  pass   match with sizes
 sign.guard         lay   tt                0         -..0 -            0  pass   every device ringed
 ```
-
-| stage | wall s | peak MB (largest tool process) |
-|---|---|---|
-| table | 8.8 | 77 |
-| size | 5.8 | 77 |
-| sim_sch | 23.4 | 100 |
-| layout | 0.4 | 67 |
-| drc | 0.8 | 82 |
-| kdrc | 2.6 | 402 |
-| guard | 1.5 | 374 |
-| extract | 0.4 | 67 |
-| lvs | 0.0 | 19 |
-| pex | 0.4 | 67 |
-| sim_pex | 23.7 | 109 |
