@@ -41,13 +41,8 @@ namespace eval ::ipqosc::guard {
 proc ::ipqosc::guard::check {gds top rundir} {
     variable script
     ::ipqosc::util::tool_env
-    if {![::ipqosc::util::have klayout]} {
-        return -code error -errorcode {IPQOSC NOKIT} "nokit: klayout not on PATH"
-    }
-    set gds [file normalize $gds]
-    if {![file readable $gds]} {
-        return -code error -errorcode {IPQOSC GUARD NOGDS} "guard: GDS not found: $gds"
-    }
+    ::ipqosc::util::need_tool klayout
+    set gds [::ipqosc::util::need_gds $gds guard]
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set report [file join $rundir $top.guard.txt]

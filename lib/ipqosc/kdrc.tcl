@@ -57,13 +57,8 @@ proc ::ipqosc::kdrc::run {gds top rundir} {
     variable switches
     variable sections
     set deck [deck]
-    if {![::ipqosc::util::have klayout]} {
-        return -code error -errorcode {IPQOSC NOKIT} "nokit: klayout not on PATH"
-    }
-    set gds [file normalize $gds]
-    if {![file readable $gds]} {
-        return -code error -errorcode {IPQOSC KDRC NOGDS} "kdrc: GDS not found: $gds"
-    }
+    ::ipqosc::util::need_tool klayout
+    set gds [::ipqosc::util::need_gds $gds kdrc]
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set report [file join $rundir $top.lyrdb]

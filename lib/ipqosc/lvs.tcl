@@ -10,31 +10,6 @@ namespace eval ::ipqosc::lvs {
     namespace export run schematic judge
 }
 
-# ::ipqosc::lvs::inline --
-#   Text of a SPICE file with every .include replaced by the included
-#   file's text (recursively; paths relative to the including file).
-# Arguments:
-#   file   SPICE file
-#   seen   files already inlined (guards against include loops)
-# Results:
-#   the text
-proc ::ipqosc::lvs::inline {file {seen {}}} {
-    set file [file normalize $file]
-    if {$file in $seen} { return "" }
-    lappend seen $file
-    set out ""
-    foreach line [split [::ipqosc::util::slurp $file] \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> inc]} {
-            set path [file join [file dirname $file] $inc]
-            append out "* inlined from $inc\n" [inline $path $seen] \n
-            continue
-        }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} { continue }
-        append out $line \n
-    }
-    return $out
-}
-
 # ::ipqosc::lvs::schematic --
 #   Write a self-contained schematic netlist (includes inlined) for netgen.
 # Arguments:
@@ -45,7 +20,7 @@ proc ::ipqosc::lvs::inline {file {seen {}}} {
 #   path of the written file
 proc ::ipqosc::lvs::schematic {schspice cell rundir} {
     set t "* $cell schematic for LVS, self-contained copy of [file tail $schspice]\n"
-    append t [inline $schspice]
+    append t [::ipqosc::util::inline $schspice]
     return [::ipqosc::util::atomic_write [file join $rundir $cell.sch.spice] $t]
 }
 
@@ -64,9 +39,7 @@ proc ::ipqosc::lvs::schematic {schspice cell rundir} {
 proc ::ipqosc::lvs::run {layspice schspice cell rundir} {
     ::ipqosc::util::tool_env
     set pdk [::ipqosc::util::pdk_root]
-    if {![::ipqosc::util::have netgen]} {
-        return -code error -errorcode {IPQOSC NOKIT} "nokit: netgen not on PATH"
-    }
+    ::ipqosc::util::need_tool netgen
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set lay [file normalize $layspice]

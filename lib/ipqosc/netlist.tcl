@@ -87,16 +87,5 @@ proc ::ipqosc::netlist::write {cell {root ""}} {
 #   A self-contained netlist of a cell: its .include lines inlined
 #   (for netgen and for run folders).
 proc ::ipqosc::netlist::flat {file} {
-    set out ""
-    set dir [file dirname $file]
-    foreach line [split [::ipqosc::util::slurp $file] \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> inc]} {
-            set inc [string trim $inc {"'}]
-            if {![string match /* $inc]} { set inc [file join $dir $inc] }
-            append out [flat $inc]
-        } else {
-            append out $line \n
-        }
-    }
-    return $out
+    return [::ipqosc::util::inline $file]
 }

@@ -184,6 +184,17 @@ proc ::ipqosc::spec::judge {row value} {
     return [list [expr {$m >= 0}] $m]
 }
 
+# ::ipqosc::spec::miss --
+#   Verdict of a binding row that missed (or was not run): UNMET while the
+#   row stands in the unmet list and no release exists, else FAIL (appended
+#   to the caller's misses list).
+proc ::ipqosc::spec::miss {id key unmet released missesVar} {
+    upvar 1 $missesVar misses
+    if {[dict exists $unmet $id] && !$released} { return UNMET }
+    lappend misses $key
+    return FAIL
+}
+
 # ::ipqosc::spec::check --
 #   Hold measured results against every row and stage/corner it names.
 # Arguments:
@@ -217,12 +228,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
         if {!$any} {
             set res -
             if {$kind eq "binding"} {
-                if {[dict exists $unmet $id] && !$released} {
-                    set res UNMET
-                } else {
-                    set res FAIL
-                    lappend misses [list $id [dict get $r stages] [dict get $r corners]]
-                }
+                set res [miss $id [list $id [dict get $r stages] [dict get $r corners]] $unmet $released misses]
             } elseif {[dict exists $unmet $id]} {
                 set res UNMET
             }
@@ -234,16 +240,10 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
             foreach c $cs {
                 set key [list $id $st $c]
                 if {![dict exists $results $key]} {
+                    set res -
                     if {$kind eq "binding"} {
                         set rowmet 0
-                        if {[dict exists $unmet $id] && !$released} {
-                            set res UNMET
-                        } else {
-                            set res FAIL
-                            lappend misses $key
-                        }
-                    } else {
-                        set res -
+                        set res [miss $id $key $unmet $released misses]
                     }
                     lappend lines [format $fmt $id $st $c "not run" $lim - $res [dict get $r brief]]
                     continue
@@ -260,12 +260,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
                     set res pass
                 } else {
                     set rowmet 0
-                    if {[dict exists $unmet $id] && !$released} {
-                        set res UNMET
-                    } else {
-                        set res FAIL
-                        lappend misses $key
-                    }
+                    set res [miss $id $key $unmet $released misses]
                 }
                 lappend lines [format $fmt $id $st $c [format %.5g $v] $lim $margin $res [dict get $r brief]]
             }

@@ -116,6 +116,48 @@ proc ::ipqosc::util::slurp {file} {
     return $t
 }
 
+# ::ipqosc::util::inline --
+#   Text of a SPICE file with every .include replaced by the included file's
+#   text (recursively, paths relative to the including file; include loops
+#   and .end lines dropped): a self-contained netlist for netgen and run folders.
+# Arguments:
+#   file   SPICE file
+#   seen   files already inlined
+proc ::ipqosc::util::inline {file {seen {}}} {
+    set file [file normalize $file]
+    if {$file in $seen} { return "" }
+    lappend seen $file
+    set out ""
+    foreach line [split [slurp $file] \n] {
+        if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)["']?} $line -> inc]} {
+            set path [file join [file dirname $file] $inc]
+            append out "* inlined from $inc\n" [inline $path $seen]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} { continue }
+        append out $line \n
+    }
+    return $out
+}
+
+# ::ipqosc::util::need_tool --
+#   Raise {IPQOSC NOKIT} unless an executable is on PATH.
+proc ::ipqosc::util::need_tool {exe} {
+    if {![have $exe]} {
+        return -code error -errorcode {IPQOSC NOKIT} "nokit: $exe not on PATH"
+    }
+}
+
+# ::ipqosc::util::need_gds --
+#   Normalized path of a readable GDS, or an {IPQOSC <stage> NOGDS} error.
+proc ::ipqosc::util::need_gds {gds stage} {
+    set gds [file normalize $gds]
+    if {![file readable $gds]} {
+        return -code error -errorcode [list IPQOSC [string toupper $stage] NOGDS] "$stage: GDS not found: $gds"
+    }
+    return $gds
+}
+
 # ::ipqosc::util::rundir --
 #   Create (fresh) a run folder for one job and seed its .spiceinit
 #   (kit spinit plus one thread per ngspice run).

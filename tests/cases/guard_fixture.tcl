@@ -113,15 +113,7 @@ proc fx_cell {cell} {
     }
 }
 
-# fx_write --
-#   Write one fixture cell (and its generated children) as GDS.
-proc fx_write {cell} {
-    global fx_dir
-    load $cell
-    select top cell
-    gds write [file join $fx_dir $cell.gds]
-    puts "FIXTURE $cell OK"
-}
+source [file join [file dirname [info script]] fixture_lib.tcl]
 
 snap internal
 drc off

@@ -60,17 +60,7 @@ proc fx_m1_pair {cell s} {
     paint metal1
 }
 
-# fx_write --
-#   Write one fixture cell (and its generated children) as GDS.
-# Arguments:
-#   cell  the loaded fixture cell
-proc fx_write {cell} {
-    global fx_dir
-    load $cell
-    select top cell
-    gds write [file join $fx_dir $cell.gds]
-    puts "FIXTURE $cell OK"
-}
+source [file join [file dirname [info script]] fixture_lib.tcl]
 
 snap internal
 drc off
