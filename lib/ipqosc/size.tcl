@@ -196,10 +196,12 @@ proc ::ipqosc::size::best_ratio {in t s rt} {
 # Arguments:
 #   res    mosres_pair params; pole: pole params; rundir
 # Results:
-#   res params with refined widths, and the measured f_c at tt
+#   list {res-params-with-refined-widths {f_c wn wp f_c wn wp}}: f_c at tt
+#   measured with the widths of each iteration
 proc ::ipqosc::size::refine {res pole rundir} {
     set f0 [dict get $pole f0_target]
     set fc 0
+    set fcs {}
     for {set it 0} {$it < 2} {incr it} {
         set d [::ipqosc::util::rundir [file join $rundir refine$it]]
         set c [::ipqosc::spec::corner tt]
@@ -220,13 +222,14 @@ proc ::ipqosc::size::refine {res pole rundir} {
         if {![regexp -line {^RESULT fc (\S+)} $log -> fc] || ![string is double -strict $fc]} {
             fail "width refinement failed (see $d)"
         }
+        lappend fcs $fc [dict get $res wn] [dict get $res wp]
         set k [expr {$f0 / $fc}]
         foreach {w nf} {wn nfn wp nfp} {
             set wf [snap [expr {[dict get $res $w] * $k / [dict get $res $nf]}]]
             dict set res $w [snap [expr {$wf * [dict get $res $nf]}]]
         }
     }
-    return [list $res $fc]
+    return [list $res $fcs]
 }
 
 # ::ipqosc::size::size --
@@ -282,9 +285,7 @@ proc ::ipqosc::size::size {in {rundir ""}} {
         vc_lo $lo vc_hi $hi vc_nom [dict get $best vc_nom] r_target [format %.1f $rt] \
         c_target $c f0_target $f0]
     # width refinement by simulation at tt (table unit widths differ from the sized fingers)
-    set wn_table $wn
-    set wp_table $wp
-    lassign [refine $res $pole $rundir] res fc_refined
+    lassign [refine $res $pole $rundir] res fcs
     set wn [dict get $res wn]
     set wp [dict get $res wp]
     # predicted f_c per corner from the table: 1/(2 pi R_c(vc_nom) C_c)
@@ -301,19 +302,20 @@ proc ::ipqosc::size::size {in {rundir ""}} {
     lappend rep [format "Target: f0 = %.4g MHz, C = %.4g pF -> R = 1/(2 pi f0 C) = %.1f ohm; VC window %s..%s V." \
         [expr {$f0/1e6}] [expr {$c*1e12}] $rt $lo $hi]
     lappend rep ""
-    lappend rep "| structure | feasible | Wp/Wn | R(vc_lo)/R(vc_hi) per corner | nonlinearity at 200 mV per corner | Wn um | reason |"
+    lappend rep "| structure | feasible | Wp/Wn | R(vc_lo)/R(vc_hi) per corner | nonlinearity at 200 mV per corner | Wn, Wp um | reason |"
     lappend rep "|---|---|---|---|---|---|---|"
     foreach e $evals {
         lappend rep [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $e structure] [expr {[dict get $e ok] ? "yes" : "no"}] [dict get $e rho] \
             [expr {[dict exists $e ratios] ? [dict get $e ratios] : "-"}] \
             [expr {[dict exists $e nonlin] ? [dict get $e nonlin] : "-"}] \
-            [expr {[dict exists $e wn] ? [format %.3g [dict get $e wn]] : "-"}] [dict get $e reason]]
+            [expr {[dict exists $e wn] ? [format "%.3g, %.3g" [dict get $e wn] [dict get $e wp]] : "-"}] [dict get $e reason]]
     }
     lappend rep ""
     lappend rep [format "Chosen: %s, vc_nom = %s V (R at the geometric middle of the window), Wn = %s um (nf %d), Wp = %s um (nf %d), L = %s um, %d dummy each side." \
         [dict get $best structure] [dict get $best vc_nom] $wn $nfn $wp $nfp $l [dict get $in ndum]]
-    lappend rep [format "Refinement by simulation at tt (AC of the sized pair with the MiM array): table widths Wn %s, Wp %s um gave f_c %.4g MHz before the last step; W scaled by f0/f_c twice." \
-        $wn_table $wp_table [expr {$fc_refined / 1e6}]]
+    lassign $fcs fa wna wpa fb wnb wpb
+    lappend rep [format "Refinement by simulation at tt (AC of the sized pair, fingers included, with the MiM array; W <- W f0/f_c): Wn %s / Wp %s um (table) gave f_c = %.4g MHz; Wn %s / Wp %s um gave %.4g MHz; final Wn %s / Wp %s um." \
+        $wna $wpa [expr {$fa / 1e6}] $wnb $wpb [expr {$fb / 1e6}] $wn $wp]
     lappend rep [format "MiM: %d x %d units of %s x %s um = %.4g pF (nominal model)." [dict get $capd cap_nx] [dict get $capd cap_ny] \
         [dict get $capd cap_w] [dict get $capd cap_l] [expr {[mim_c [dict get $capd cap_w] [dict get $capd cap_l] $n] * 1e12}]]
     lappend rep ""
