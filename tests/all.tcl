@@ -24,7 +24,21 @@ set ci [expr {[info exists env(CI)] && $env(CI) in {true 1 yes}}]
 set passed 0; set failed 0; set skipped 0
 foreach f $suites {
     set t0 [clock milliseconds]
-    set rc [catch {exec tclsh $f 2>@1} out]
+    # each passing test prints "ok   <name> -- <description>", so the log
+    # shows every gate, planted fault and just-past-limit case by name
+    set wrap [string map [list @FILE@ [list $f]] {
+        package require tcltest
+        rename ::tcltest::test ::tcltest::_test_orig
+        proc ::tcltest::test {name desc args} {
+            set before $::tcltest::numTests(Passed)
+            uplevel 1 [list ::tcltest::_test_orig $name $desc {*}$args]
+            if {$::tcltest::numTests(Passed) > $before} { puts "ok   $name -- $desc" }
+        }
+        set argv {}
+        set argc 0
+        source @FILE@
+    }]
+    set rc [catch {exec tclsh << $wrap 2>@1} out]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     puts $out
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> n p s x]} {

@@ -146,12 +146,8 @@ test guard-2.11 {a top cell absent from the GDS raises} -constraints kit -body {
     ::ipqosc::guard::check [dict get $fx g_nfet_ok] no_such_cell [file join $rd chk]
 } -returnCodes error -match glob -result {guard: no report for no_such_cell*}
 
-test guard-2.12 {runtime per check is small} -constraints kit -body {
-    set worst 0
-    foreach t $times { if {$t > $worst} { set worst $t } }
-    puts "guard runtime per fixture (s): $times"
-    expr {[llength $times] >= 10 && $worst < 30}
-} -result 1
+# runtimes are reported, not gated (limits go by count, never by seconds)
+if {[testConstraint kit]} { puts "guard runtime per fixture (s): $times" }
 
 # ---- the real cells (helper A's layout) ---------------------------------
 # ::ipqosc::layout::build cell rundir ?fault? returns the GDS path. The

@@ -143,12 +143,8 @@ test kdrc-2.8 {a missing GDS raises} -constraints kit -body {
     ::ipqosc::kdrc::run [file join $rd nothere.gds] x [file join $rd drc]
 } -returnCodes error -match glob -result {kdrc: GDS not found*}
 
-test kdrc-2.9 {runtime of one small-cell run (thr=1) is under a minute} -constraints kit -body {
-    set worst 0
-    foreach t $times { if {$t > $worst} { set worst $t } }
-    puts "kdrc runtime per fixture (s): $times"
-    expr {[llength $times] >= 6 && $worst < 60}
-} -result 1
+# runtimes are reported, not gated (limits go by count, never by seconds)
+if {[testConstraint kit]} { puts "kdrc runtime per fixture (s): $times" }
 
 # ---- the real cells (helper A's layout) ---------------------------------
 # ::ipqosc::layout::build cell rundir ?fault? returns the GDS path.

@@ -61,7 +61,8 @@ foreach row [::ipqosc::spec::rows] {
     foreach side {min max} dir {-1 1} {
         set lim [dict get $row $side]
         if {$lim eq "-"} continue
-        set eps [expr {max(abs($lim) * 1e-3, 1e-6)}]
+        # counts (sign-off rows) step by one error; figures by 0.1 % of the limit
+        set eps [expr {[string match sign.* $id] ? 1 : max(abs($lim) * 1e-3, 1e-6)}]
         set past [expr {$lim + $dir * $eps}]
         incr k
         test spec-2.$k "$id: just past its $side ($past vs $lim) fails" -setup {
