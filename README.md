@@ -70,6 +70,18 @@ the wall time of each stage and the peak memory.
 6. **check**: every row, stage and corner against `spec/spec.tsv`, then the
    unmet list; non-zero exit on a miss of a binding row.
 
+## Where the figures are
+
+- `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
+- `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
+- `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time and peak memory per stage.
+
+## Design notes
+
+- The nfet of the resistor pair sits in an isolated p-well on agnd (deep n-well on avdd); the pfet in an n-well on agnd. Bodies at the source remove the body effect that makes the plain devices too nonlinear (see the sizing report's table).
+- The MiM top plates are contacted by a narrow via3/met4 strip (`mim_ccov` in `lib/ipqosc/magic/rules.tcl`): Magic's extraction counts met4 over the met3 bottom plate as node-avss capacitance although the capm plate shields it in silicon; a full-plate met4 added 0.4 pF (4.5 % f_c shift after extraction), the strip 0.08 pF.
+- Extraction flattens the generated MOS cells in memory before extracting (the .mag and GDS keep them as named instances, which the guard-ring check reports by name), so the nfet body comes out as the isolated p-well.
+
 ## Notes
 
 - Preferred packages: the brief names tcllib (installed from Debian as
