@@ -18,8 +18,10 @@ X2 node2 agnd vc vcb avdd avss mosc_pole
 .control
 * 1) f_c and |Z(f_c)| of this corner from AC, so the sine gives 0.2 V peak at f_c
 ac dec 200 1e3 1e9
+* |Z| = |v(node)| / 1 A; R_ac = |Z(1 kHz)| (C impedance there is > 1000 R); f_c where |Z| = R_ac / sqrt(2)
 let z = mag(v(node))
-let zc = z[0] / sqrt(2)
+let r_ac = z[0]
+let zc = r_ac / sqrt(2)
 meas ac fc when z=$&zc fall=1
 * i0 = vpk / |Z(f_c)|
 let i0 = 0.2 / zc

@@ -4,9 +4,9 @@
 * gates at vc and vcb = avdd - vc; dummies (all terminals on agnd) beside each device
 .subckt mosres_pair node agnd vc vcb avdd avss
 XMN node vc agnd agnd sky130_fd_pr__nfet_01v8_lvt L=2 W=2.41 nf=1
-XMP node vcb agnd agnd sky130_fd_pr__pfet_01v8_lvt L=2 W=12.06 nf=3
+XMP node vcb agnd agnd sky130_fd_pr__pfet_01v8_lvt L=2 W=12.09 nf=3
 XDN1 agnd agnd agnd agnd sky130_fd_pr__nfet_01v8_lvt L=2 W=2.41 nf=1
 XDN2 agnd agnd agnd agnd sky130_fd_pr__nfet_01v8_lvt L=2 W=2.41 nf=1
-XDP1 agnd agnd agnd agnd sky130_fd_pr__pfet_01v8_lvt L=2 W=4.02 nf=1
-XDP2 agnd agnd agnd agnd sky130_fd_pr__pfet_01v8_lvt L=2 W=4.02 nf=1
+XDP1 agnd agnd agnd agnd sky130_fd_pr__pfet_01v8_lvt L=2 W=4.03 nf=1
+XDP2 agnd agnd agnd agnd sky130_fd_pr__pfet_01v8_lvt L=2 W=4.03 nf=1
 .ends mosres_pair

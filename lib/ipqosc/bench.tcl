@@ -38,6 +38,19 @@ proc ::ipqosc::bench::corner_text {corner} {
     return $t
 }
 
+# ::ipqosc::bench::ac_fc --
+#   Control lines of the AC measurement shared by the benches and the
+#   sizing refinement: 1 A AC into node, R_ac and the -3 dB frequency.
+# Arguments:
+#   name   vector the -3 dB frequency is measured into
+proc ::ipqosc::bench::ac_fc {name} {
+    set t "ac dec 200 1e3 1e9\n"
+    append t "* |Z| = |v(node)| / 1 A; R_ac = |Z(1 kHz)| (C impedance there is > 1000 R); f_c where |Z| = R_ac / sqrt(2)\n"
+    append t "let z = mag(v(node))\nlet r_ac = z\[0\]\nlet zc = r_ac / sqrt(2)\n"
+    append t "meas ac $name when z=\$&zc fall=1\n"
+    return $t
+}
+
 # ::ipqosc::bench::header --  common bench part: supplies, vc/vcb, the DUT pins.
 proc ::ipqosc::bench::supplies {vc} {
     set t ".include corner.spice\n.include dut.spice\n"
@@ -90,10 +103,7 @@ proc ::ipqosc::bench::texts {p} {
     append t [supplies $vnom]
     append t "Iin 0 node dc 0 ac 1\nX1 node agnd vc vcb avdd avss $cell\n"
     append t ".control\n"
-    append t "ac dec 200 1e3 1e9\n"
-    append t "* |Z| = |v(node)| / 1 A; R_ac = |Z(1 kHz)| (C impedance there is > 1000 R); f_c where |Z| = R_ac / sqrt(2)\n"
-    append t "let z = mag(v(node))\nlet r_ac = z\[0\]\nlet zc = r_ac / sqrt(2)\n"
-    append t "meas ac fc_ac when z=\$&zc fall=1\n"
+    append t [ac_fc fc_ac]
     append t "echo RESULT r_ac \$&r_ac\necho RESULT fc_ac \$&fc_ac\n"
     append t ".endc\n.end\n"
     dict set out ac $t
@@ -114,8 +124,7 @@ proc ::ipqosc::bench::texts {p} {
     append t ".options reltol=1e-5 vntol=1e-7 abstol=1e-13\n"
     append t ".control\n"
     append t "* 1) f_c and |Z(f_c)| of this corner from AC, so the sine gives $vpk V peak at f_c\n"
-    append t "ac dec 200 1e3 1e9\nlet z = mag(v(node))\nlet zc = z\[0\] / sqrt(2)\n"
-    append t "meas ac fc when z=\$&zc fall=1\n"
+    append t [ac_fc fc]
     append t "* i0 = vpk / |Z(f_c)|\nlet i0 = $vpk / zc\n"
     append t "* keep the AC figures as variables: vectors stay in the AC plot once tran runs\n"
     append t "set fcv = \$&fc\nset i0v = \$&i0\n"

@@ -192,7 +192,7 @@ proc ::ipqosc::flow::pex {cell} {
 # ::ipqosc::flow::check --
 #   The spec check over all stored results; prints the table and the unmet
 #   list. Results: 1 on any miss of a binding row (or a stale unmet row).
-proc ::ipqosc::flow::check {cell {stages {sch pex lay}} {out ""}} {
+proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
     set r [load_results $cell]
     set c [::ipqosc::spec::check $r $stages]
     set lines [dict get $c lines]
@@ -204,9 +204,6 @@ proc ::ipqosc::flow::check {cell {stages {sch pex lay}} {out ""}} {
     set nm [llength [dict get $c misses]]
     lappend lines "spec check: $nm miss(es) of binding rows[expr {[dict get $c released] ? " (released: unmet rows count as misses)" : ""}]"
     puts [join $lines \n]
-    if {$out ne ""} {
-        ::ipqosc::util::atomic_write $out "```\n[join $lines \n]\n```\n"
-    }
     return [expr {$nm > 0 || [llength [dict get $c stale]] > 0}]
 }
 

@@ -215,8 +215,7 @@ proc ::ipqosc::size::refine {res pole rundir} {
         set n [expr {[dict get $pole cap_nx] * [dict get $pole cap_ny]}]
         append t "XC1 node avss [dict get $pole cap] W=[dict get $pole cap_w] L=[dict get $pole cap_l] m=$n\n"
         append t "Iin 0 node dc 0 ac 1\n"
-        append t ".control\nac dec 200 1e5 1e8\nlet z = mag(v(node))\nlet zc = z\[0\] / sqrt(2)\n"
-        append t "meas ac fc when z=\$&zc fall=1\necho RESULT fc \$&fc\n.endc\n.end\n"
+        append t ".control\n[::ipqosc::bench::ac_fc fc]echo RESULT fc \$&fc\n.endc\n.end\n"
         ::ipqosc::util::atomic_write [file join $d refine.spice] $t
         set log [::ipqosc::util::ngspice $d refine.spice]
         if {![regexp -line {^RESULT fc (\S+)} $log -> fc] || ![string is double -strict $fc]} {
@@ -241,6 +240,7 @@ proc ::ipqosc::size::refine {res pole rundir} {
 #   one-line error when no structure fits
 proc ::ipqosc::size::size {in {rundir ""}} {
     package require ipqosc::netlist
+    package require ipqosc::bench
     if {$rundir eq ""} { set rundir [::ipqosc::util::path run size] }
     set t [::ipqosc::table::load [dict get $in table]]
     lassign [::ipqosc::table::grid $t] ts tc tv

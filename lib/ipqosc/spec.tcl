@@ -145,7 +145,6 @@ proc ::ipqosc::spec::unmet {} {
     set out [dict create]
     set file [file join [dir] unmet.tsv]
     if {![file exists $file]} { return $out }
-    variable cache
     # an empty unmet list is legal: read it without the no-rows check
     foreach line [split [::ipqosc::util::slurp $file] \n] {
         if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue

@@ -89,7 +89,6 @@ proc ::ipqosc::table::deck {in corner} {
 #   the table path
 proc ::ipqosc::table::write {in {out ""} {rundir ""} {jobs 2}} {
     variable vsig_keep
-    variable structures
     if {$out eq ""} { set out [dict get $in table] }
     if {$rundir eq ""} { set rundir [::ipqosc::util::path run table] }
     lassign [dict get $in table_w] wn wp

@@ -13,93 +13,93 @@ osc.startup        pex   all         not run       -..20 us            -  UNMET 
 osc.area           lay   tt          not run    -..0.06 mm2            -  UNMET  <= 0.06 mm2
 osc.amp_ratio      pex   all         not run         -..- -            -  UNMET  reported
 osc.jitter         pex   tt          not run        -..- ps            -  UNMET  reported
-pole.r_nom         sch   tt           4.9458  4.5..5.5 kohm       0.4458  pass   5.0 kohm +-10 %
-pole.r_nom         pex   tt           4.9458  4.5..5.5 kohm       0.4458  pass   5.0 kohm +-10 %
-pole.fc            sch   tt           3.1762 2.862..3.498 MHz       0.3142  pass   3.18 MHz +-10 %
-pole.fc            pex   tt           3.1484 2.862..3.498 MHz       0.2864  pass   3.18 MHz +-10 %
-pole.fc_corner     sch   tt           3.1762       -..- MHz            -  info   reported at every corner
-pole.fc_corner     sch   ss           2.4486       -..- MHz            -  info   reported at every corner
-pole.fc_corner     sch   ff           4.4165       -..- MHz            -  info   reported at every corner
-pole.fc_corner     sch   sf           2.4531       -..- MHz            -  info   reported at every corner
-pole.fc_corner     sch   fs           3.7809       -..- MHz            -  info   reported at every corner
-pole.fc_corner     pex   tt           3.1484       -..- MHz            -  info   reported at every corner
-pole.fc_corner     pex   ss           2.4263       -..- MHz            -  info   reported at every corner
-pole.fc_corner     pex   ff           4.3644       -..- MHz            -  info   reported at every corner
-pole.fc_corner     pex   sf           2.4267       -..- MHz            -  info   reported at every corner
-pole.fc_corner     pex   fs           3.7334       -..- MHz            -  info   reported at every corner
-pole.r_ratio       sch   tt           1.9774       1.4..- -       0.5774  pass   >= 1.4 at every corner
-pole.r_ratio       sch   ss           1.7421       1.4..- -       0.3421  pass   >= 1.4 at every corner
-pole.r_ratio       sch   ff            2.165       1.4..- -        0.765  pass   >= 1.4 at every corner
-pole.r_ratio       sch   sf           2.5342       1.4..- -        1.134  pass   >= 1.4 at every corner
-pole.r_ratio       sch   fs           1.5879       1.4..- -       0.1879  pass   >= 1.4 at every corner
-pole.r_ratio       pex   tt           1.9774       1.4..- -       0.5774  pass   >= 1.4 at every corner
-pole.r_ratio       pex   ss           1.7431       1.4..- -       0.3431  pass   >= 1.4 at every corner
-pole.r_ratio       pex   ff            2.163       1.4..- -        0.763  pass   >= 1.4 at every corner
-pole.r_ratio       pex   sf           2.5331       1.4..- -        1.133  pass   >= 1.4 at every corner
+pole.r_nom         sch   tt           4.9397  4.5..5.5 kohm       0.4397  pass   5.0 kohm +-10 %
+pole.r_nom         pex   tt           4.9397  4.5..5.5 kohm       0.4397  pass   5.0 kohm +-10 %
+pole.fc            sch   tt             3.18 2.862..3.498 MHz        0.318  pass   3.18 MHz +-10 %
+pole.fc            pex   tt           3.1522 2.862..3.498 MHz       0.2902  pass   3.18 MHz +-10 %
+pole.fc_corner     sch   tt             3.18       -..- MHz            -  info   reported at every corner
+pole.fc_corner     sch   ss           2.4521       -..- MHz            -  info   reported at every corner
+pole.fc_corner     sch   ff           4.4212       -..- MHz            -  info   reported at every corner
+pole.fc_corner     sch   sf            2.454       -..- MHz            -  info   reported at every corner
+pole.fc_corner     sch   fs            3.787       -..- MHz            -  info   reported at every corner
+pole.fc_corner     pex   tt           3.1522       -..- MHz            -  info   reported at every corner
+pole.fc_corner     pex   ss           2.4298       -..- MHz            -  info   reported at every corner
+pole.fc_corner     pex   ff            4.369       -..- MHz            -  info   reported at every corner
+pole.fc_corner     pex   sf           2.4276       -..- MHz            -  info   reported at every corner
+pole.fc_corner     pex   fs           3.7393       -..- MHz            -  info   reported at every corner
+pole.r_ratio       sch   tt           1.9777       1.4..- -       0.5777  pass   >= 1.4 at every corner
+pole.r_ratio       sch   ss           1.7422       1.4..- -       0.3422  pass   >= 1.4 at every corner
+pole.r_ratio       sch   ff           2.1654       1.4..- -       0.7654  pass   >= 1.4 at every corner
+pole.r_ratio       sch   sf           2.5356       1.4..- -        1.136  pass   >= 1.4 at every corner
+pole.r_ratio       sch   fs           1.5878       1.4..- -       0.1878  pass   >= 1.4 at every corner
+pole.r_ratio       pex   tt           1.9777       1.4..- -       0.5777  pass   >= 1.4 at every corner
+pole.r_ratio       pex   ss           1.7432       1.4..- -       0.3432  pass   >= 1.4 at every corner
+pole.r_ratio       pex   ff           2.1634       1.4..- -       0.7634  pass   >= 1.4 at every corner
+pole.r_ratio       pex   sf           2.5345       1.4..- -        1.135  pass   >= 1.4 at every corner
 pole.r_ratio       pex   fs            1.587       1.4..- -        0.187  pass   >= 1.4 at every corner
-pole.thd_tt        sch   tt           0.6152         -..1 %       0.3848  pass   <= 1 % at tt
-pole.thd_tt        pex   tt          0.61264         -..1 %       0.3874  pass   <= 1 % at tt
-pole.thd           sch   tt           0.6152         -..3 %        2.385  pass   <= 3 % at every corner
-pole.thd           sch   ss           1.3117         -..3 %        1.688  pass   <= 3 % at every corner
-pole.thd           sch   ff          0.45008         -..3 %         2.55  pass   <= 3 % at every corner
-pole.thd           sch   sf           1.8724         -..3 %        1.128  pass   <= 3 % at every corner
-pole.thd           sch   fs          0.94618         -..3 %        2.054  pass   <= 3 % at every corner
-pole.thd           pex   tt          0.61264         -..3 %        2.387  pass   <= 3 % at every corner
-pole.thd           pex   ss           1.3128         -..3 %        1.687  pass   <= 3 % at every corner
-pole.thd           pex   ff          0.44982         -..3 %         2.55  pass   <= 3 % at every corner
-pole.thd           pex   sf            1.894         -..3 %        1.106  pass   <= 3 % at every corner
-pole.thd           pex   fs          0.94375         -..3 %        2.056  pass   <= 3 % at every corner
-pole.r_mismatch    sch   tt           0.4966         -..1 %       0.5034  pass   <= 1 %
-pole.r_mismatch    pex   tt          0.41456         -..1 %       0.5854  pass   <= 1 %
+pole.thd_tt        sch   tt          0.62501         -..1 %        0.375  pass   <= 1 % at tt
+pole.thd_tt        pex   tt          0.62315         -..1 %       0.3769  pass   <= 1 % at tt
+pole.thd           sch   tt          0.62501         -..3 %        2.375  pass   <= 3 % at every corner
+pole.thd           sch   ss           1.3157         -..3 %        1.684  pass   <= 3 % at every corner
+pole.thd           sch   ff           0.4384         -..3 %        2.562  pass   <= 3 % at every corner
+pole.thd           sch   sf           1.8611         -..3 %        1.139  pass   <= 3 % at every corner
+pole.thd           sch   fs          0.95332         -..3 %        2.047  pass   <= 3 % at every corner
+pole.thd           pex   tt          0.62315         -..3 %        2.377  pass   <= 3 % at every corner
+pole.thd           pex   ss           1.3218         -..3 %        1.678  pass   <= 3 % at every corner
+pole.thd           pex   ff          0.43977         -..3 %         2.56  pass   <= 3 % at every corner
+pole.thd           pex   sf           1.8877         -..3 %        1.112  pass   <= 3 % at every corner
+pole.thd           pex   fs           0.9552         -..3 %        2.045  pass   <= 3 % at every corner
+pole.r_mismatch    sch   tt          0.49619         -..1 %       0.5038  pass   <= 1 %
+pole.r_mismatch    pex   tt          0.41418         -..1 %       0.5858  pass   <= 1 %
 pole.ivc           sch   tt                0        -..- nA            -  info   reported
 pole.ivc           sch   ss                0        -..- nA            -  info   reported
 pole.ivc           sch   ff                0        -..- nA            -  info   reported
 pole.ivc           sch   sf                0        -..- nA            -  info   reported
 pole.ivc           sch   fs                0        -..- nA            -  info   reported
-pole.pex_fc_dev    pex   tt          0.87526         -..3 %        2.125  pass   within 3 % of the schematic
+pole.pex_fc_dev    pex   tt          0.87546         -..3 %        2.125  pass   within 3 % of the schematic
 pole.area          lay   tt           6903.1       -..- um2            -  ok     reported
-pole.xchk_r        sch   tt           0.2032         -..2 %        1.797  pass   cross-check
-pole.xchk_r        sch   ss          0.22395         -..2 %        1.776  pass   cross-check
-pole.xchk_r        sch   ff          0.13883         -..2 %        1.861  pass   cross-check
-pole.xchk_r        sch   sf          0.12925         -..2 %        1.871  pass   cross-check
-pole.xchk_r        sch   fs          0.21338         -..2 %        1.787  pass   cross-check
-pole.xchk_r        pex   tt           0.2032         -..2 %        1.797  pass   cross-check
-pole.xchk_r        pex   ss          0.22405         -..2 %        1.776  pass   cross-check
-pole.xchk_r        pex   ff          0.13875         -..2 %        1.861  pass   cross-check
-pole.xchk_r        pex   sf          0.12748         -..2 %        1.873  pass   cross-check
-pole.xchk_r        pex   fs          0.21339         -..2 %        1.787  pass   cross-check
-pole.xchk_fc_step  sch   tt           2.2785         -..5 %        2.721  pass   cross-check
-pole.xchk_fc_step  sch   ss           3.8271         -..5 %        1.173  pass   cross-check
-pole.xchk_fc_step  sch   ff          0.13925         -..5 %        4.861  pass   cross-check
-pole.xchk_fc_step  sch   sf            1.598         -..5 %        3.402  pass   cross-check
-pole.xchk_fc_step  sch   fs           2.4949         -..5 %        2.505  pass   cross-check
-pole.xchk_fc_step  pex   tt           2.2631         -..5 %        2.737  pass   cross-check
-pole.xchk_fc_step  pex   ss           3.8383         -..5 %        1.162  pass   cross-check
-pole.xchk_fc_step  pex   ff          0.16359         -..5 %        4.836  pass   cross-check
-pole.xchk_fc_step  pex   sf           1.6879         -..5 %        3.312  pass   cross-check
-pole.xchk_fc_step  pex   fs           2.8631         -..5 %        2.137  pass   cross-check
-pole.xchk_fc_table sch   tt           1.3229         -..8 %        6.677  pass   cross-check
-pole.xchk_fc_table sch   ss          0.83014         -..8 %         7.17  pass   cross-check
-pole.xchk_fc_table sch   ff           1.1683         -..8 %        6.832  pass   cross-check
-pole.xchk_fc_table sch   sf          0.53714         -..8 %        7.463  pass   cross-check
-pole.xchk_fc_table sch   fs           1.2798         -..8 %         6.72  pass   cross-check
-pole.xchk_fc_table pex   tt           2.1866         -..8 %        5.813  pass   cross-check
-pole.xchk_fc_table pex   ss           1.7325         -..8 %        6.268  pass   cross-check
-pole.xchk_fc_table pex   ff           2.3337         -..8 %        5.666  pass   cross-check
-pole.xchk_fc_table pex   sf           1.6051         -..8 %        6.395  pass   cross-check
-pole.xchk_fc_table pex   fs           2.5208         -..8 %        5.479  pass   cross-check
-pole.xchk_thd      sch   tt          0.99991     0.9..1.1 -      0.09991  pass   cross-check
-pole.xchk_thd      sch   ss          0.99984     0.9..1.1 -      0.09984  pass   cross-check
-pole.xchk_thd      sch   ff                1     0.9..1.1 -      0.09999  pass   cross-check
-pole.xchk_thd      sch   sf          0.99997     0.9..1.1 -      0.09997  pass   cross-check
-pole.xchk_thd      sch   fs           1.0003     0.9..1.1 -      0.09971  pass   cross-check
-pole.xchk_thd      pex   tt           1.0001     0.9..1.1 -       0.0999  pass   cross-check
-pole.xchk_thd      pex   ss          0.99982     0.9..1.1 -      0.09982  pass   cross-check
-pole.xchk_thd      pex   ff           0.9997     0.9..1.1 -       0.0997  pass   cross-check
-pole.xchk_thd      pex   sf          0.99997     0.9..1.1 -      0.09997  pass   cross-check
-pole.xchk_thd      pex   fs          0.99985     0.9..1.1 -      0.09985  pass   cross-check
-pole.xchk_mm       sch   tt           1.1169     0.6..1.6 -       0.4831  pass   cross-check
-pole.xchk_mm       pex   tt           1.1661     0.6..1.6 -       0.4339  pass   cross-check
+pole.xchk_r        sch   tt          0.20325         -..2 %        1.797  pass   cross-check
+pole.xchk_r        sch   ss          0.22393         -..2 %        1.776  pass   cross-check
+pole.xchk_r        sch   ff          0.13898         -..2 %        1.861  pass   cross-check
+pole.xchk_r        sch   sf           0.1293         -..2 %        1.871  pass   cross-check
+pole.xchk_r        sch   fs          0.21351         -..2 %        1.786  pass   cross-check
+pole.xchk_r        pex   tt          0.20325         -..2 %        1.797  pass   cross-check
+pole.xchk_r        pex   ss           0.2242         -..2 %        1.776  pass   cross-check
+pole.xchk_r        pex   ff           0.1389         -..2 %        1.861  pass   cross-check
+pole.xchk_r        pex   sf          0.12735         -..2 %        1.873  pass   cross-check
+pole.xchk_r        pex   fs          0.21352         -..2 %        1.786  pass   cross-check
+pole.xchk_fc_step  sch   tt           2.2918         -..5 %        2.708  pass   cross-check
+pole.xchk_fc_step  sch   ss           3.8465         -..5 %        1.154  pass   cross-check
+pole.xchk_fc_step  sch   ff          0.12033         -..5 %         4.88  pass   cross-check
+pole.xchk_fc_step  sch   sf            1.564         -..5 %        3.436  pass   cross-check
+pole.xchk_fc_step  sch   fs            2.502         -..5 %        2.498  pass   cross-check
+pole.xchk_fc_step  pex   tt           2.2762         -..5 %        2.724  pass   cross-check
+pole.xchk_fc_step  pex   ss           3.8484         -..5 %        1.152  pass   cross-check
+pole.xchk_fc_step  pex   ff          0.18425         -..5 %        4.816  pass   cross-check
+pole.xchk_fc_step  pex   sf            1.653         -..5 %        3.347  pass   cross-check
+pole.xchk_fc_step  pex   fs           2.8652         -..5 %        2.135  pass   cross-check
+pole.xchk_fc_table sch   tt           1.3213         -..8 %        6.679  pass   cross-check
+pole.xchk_fc_table sch   ss          0.82733         -..8 %        7.173  pass   cross-check
+pole.xchk_fc_table sch   ff           1.1665         -..8 %        6.834  pass   cross-check
+pole.xchk_fc_table sch   sf          0.54052         -..8 %        7.459  pass   cross-check
+pole.xchk_fc_table sch   fs           1.2794         -..8 %        6.721  pass   cross-check
+pole.xchk_fc_table pex   tt           2.1852         -..8 %        5.815  pass   cross-check
+pole.xchk_fc_table pex   ss           1.7288         -..8 %        6.271  pass   cross-check
+pole.xchk_fc_table pex   ff           2.3336         -..8 %        5.666  pass   cross-check
+pole.xchk_fc_table pex   sf           1.6081         -..8 %        6.392  pass   cross-check
+pole.xchk_fc_table pex   fs           2.5226         -..8 %        5.477  pass   cross-check
+pole.xchk_thd      sch   tt           1.0008     0.9..1.1 -      0.09924  pass   cross-check
+pole.xchk_thd      sch   ss          0.99975     0.9..1.1 -      0.09975  pass   cross-check
+pole.xchk_thd      sch   ff           1.0003     0.9..1.1 -      0.09968  pass   cross-check
+pole.xchk_thd      sch   sf          0.99999     0.9..1.1 -      0.09999  pass   cross-check
+pole.xchk_thd      sch   fs           1.0001     0.9..1.1 -      0.09991  pass   cross-check
+pole.xchk_thd      pex   tt          0.99976     0.9..1.1 -      0.09976  pass   cross-check
+pole.xchk_thd      pex   ss          0.99991     0.9..1.1 -      0.09991  pass   cross-check
+pole.xchk_thd      pex   ff          0.99972     0.9..1.1 -      0.09972  pass   cross-check
+pole.xchk_thd      pex   sf           1.0002     0.9..1.1 -       0.0998  pass   cross-check
+pole.xchk_thd      pex   fs          0.99988     0.9..1.1 -      0.09988  pass   cross-check
+pole.xchk_mm       sch   tt            1.117     0.6..1.6 -        0.483  pass   cross-check
+pole.xchk_mm       pex   tt           1.1659     0.6..1.6 -       0.4341  pass   cross-check
 sign.magic_drc     lay   tt                0         -..0 -            0  pass   zero errors
 sign.klayout_drc   lay   tt                0         -..0 -            0  pass   zero errors
 sign.lvs           lay   tt                0         -..0 -            0  pass   match with sizes

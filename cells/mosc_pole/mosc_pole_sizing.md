@@ -10,14 +10,14 @@ Target: f0 = 3.18 MHz, C = 10 pF -> R = 1/(2 pi f0 C) = 5004.9 ohm; VC window 1.
 | pair_lvt | yes | 5 | tt 1.977 ss 1.743 ff 2.162 sf 2.530 fs 1.587 | tt 0.066 ss 0.096 ff 0.058 sf 0.183 fs 0.080 | 2.38, 11.9 | ok |
 | pair_lvt_psub | no | 4 | tt 2.500 ss 2.021 ff 3.016 sf 4.742 fs 1.766 | tt 0.112 ss 0.126 ff 0.164 sf 0.341 fs 0.104 | 3.71, 14.8 | nonlinearity 0.112 > 0.100 at tt |
 
-Chosen: pair_lvt, vc_nom = 1.6863 V (R at the geometric middle of the window), Wn = 2.41 um (nf 1), Wp = 12.06 um (nf 3), L = 2.00 um, 1 dummy each side.
-Refinement by simulation at tt (AC of the sized pair, fingers included, with the MiM array; W <- W f0/f_c): Wn 2.38 / Wp 11.91 um (table) gave f_c = 3.139 MHz; Wn 2.41 / Wp 12.06 um gave 3.179 MHz; final Wn 2.41 / Wp 12.06 um.
+Chosen: pair_lvt, vc_nom = 1.6863 V (R at the geometric middle of the window), Wn = 2.41 um (nf 1), Wp = 12.09 um (nf 3), L = 2.00 um, 1 dummy each side.
+Refinement by simulation at tt (AC of the sized pair, fingers included, with the MiM array; W <- W f0/f_c): Wn 2.38 / Wp 11.91 um (table) gave f_c = 3.135 MHz; Wn 2.41 / Wp 12.09 um gave 3.18 MHz; final Wn 2.41 / Wp 12.09 um.
 MiM: 3 x 2 units of 30.00 x 27.49 um = 10 pF (nominal model).
 
 | corner | R table (ohm) | C model (pF) | predicted f_c (MHz) |
 |---|---|---|---|
-| tt | 4944.5 | 10 | 3.219 |
-| ss | 5743.0 | 11.22 | 2.469 |
-| ff | 4028.1 | 8.842 | 4.469 |
-| sf | 5749.6 | 11.22 | 2.466 |
-| fs | 4700.0 | 8.842 | 3.83 |
+| tt | 4938.6 | 10 | 3.223 |
+| ss | 5735.0 | 11.22 | 2.473 |
+| ff | 4023.9 | 8.842 | 4.473 |
+| sf | 5747.2 | 11.22 | 2.467 |
+| fs | 4692.5 | 8.842 | 3.836 |
