@@ -4,8 +4,9 @@
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 Vagnd agnd 0 {agnd}
-Vvc vc 0 1.6863
-* vcb = avdd - vc (ideal source: bench only), measured through Vmcb
+* vc = agnd + vov, vcb = avdd - vc; measured through Vmc, Vmcb
+Vvc vcs agnd 0.7863
+Vmc vcs vc 0
 Evcb vcbs 0 avdd vc 1
 Vmcb vcbs vcb 0
 Iin 0 node dc 0 ac 1

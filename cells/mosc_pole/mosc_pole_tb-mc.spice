@@ -4,8 +4,9 @@
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 Vagnd agnd 0 {agnd}
-Vvc vc 0 1.6863
-* vcb = avdd - vc (ideal source: bench only), measured through Vmcb
+* vc = agnd + vov, vcb = avdd - vc; measured through Vmc, Vmcb
+Vvc vcs agnd 0.7863
+Vmc vcs vc 0
 Evcb vcbs 0 avdd vc 1
 Vmcb vcbs vcb 0
 Vn node 0 {agnd}
@@ -16,6 +17,17 @@ X2 n2 agnd vc vcb avdd avss mosc_pole
 .control
 * per run: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV))
 * sigma_single = std(R1)/mean(R1); sigma_pair = std(R1 - R2)/mean(R1)/sqrt(2) (independent estimator)
+op
+let ag = v(agnd)
+let vdd0 = v(avdd)
+let vsa = ag - 0.01
+let vsb = ag + 0.01
+set agv = $&ag
+set vdd0v = $&vdd0
+set vsav = $&vsa
+set vsbv = $&vsb
+* later vectors go to the const plot, seen from every analysis' plot
+setplot const
 setseed 4242
 let n = 0
 let s1 = 0
@@ -24,7 +36,7 @@ let d1 = 0
 let d2 = 0
 while n < 30
   mc_source
-  dc vn 0.8900 0.9100 0.01
+  dc vn $vsav $vsbv 0.01
   let r1 = 0.02 / (i(vm1)[2] - i(vm1)[0])
   let r2 = 0.02 / (i(vm2)[2] - i(vm2)[0])
   echo MCRUN $&n $&r1 $&r2

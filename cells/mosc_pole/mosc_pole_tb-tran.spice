@@ -4,8 +4,9 @@
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 Vagnd agnd 0 {agnd}
-Vvc vc 0 1.6863
-* vcb = avdd - vc (ideal source: bench only), measured through Vmcb
+* vc = agnd + vov, vcb = avdd - vc; measured through Vmc, Vmcb
+Vvc vcs agnd 0.7863
+Vmc vcs vc 0
 Evcb vcbs 0 avdd vc 1
 Vmcb vcbs vcb 0
 * X1: sine current drive (amplitude and frequency set in .control from an AC run)
@@ -16,6 +17,18 @@ Istep 0 node2 pwl(0 0 100n 0 100.1n 10e-6)
 X2 node2 agnd vc vcb avdd avss mosc_pole
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
+* this corner's agnd (corner.spice)
+op
+let ag = v(agnd)
+let vdd0 = v(avdd)
+let vsa = ag - 0.01
+let vsb = ag + 0.01
+set agv = $&ag
+set vdd0v = $&vdd0
+set vsav = $&vsa
+set vsbv = $&vsb
+* later vectors go to the const plot, seen from every analysis' plot
+setplot const
 * 1) f_c and |Z(f_c)| of this corner from AC, so the sine gives 0.2 V peak at f_c
 ac dec 200 1e3 1e9
 * |Z| = |v(node)| / 1 A; R_ac = |Z(1 kHz)| (C impedance there is > 1000 R); f_c where |Z| = R_ac / sqrt(2)
@@ -35,7 +48,7 @@ let tstop = 14 * tper
 tran $&tstep $&tstop 0 $&tstep
 * 2) step response: v = agnd + I R (1 - exp(-t/tau)); tau at 1 - 1/e of the final step, f_c_step = 1/(2 pi tau)
 let vfin = v(node2)[length(v(node2)) - 1]
-let v63 = 0.9 + (vfin - 0.9) * (1 - exp(-1))
+let v63 = $agv + (vfin - $agv) * (1 - exp(-1))
 meas tran t63 when v(node2)=$&v63 rise=1
 let tau = t63 - 100.05e-9
 let fc_step = 1 / (2 * pi * tau)
@@ -50,7 +63,7 @@ fourier $fcv v(node)
 linearize v(node)
 let x0 = 1536
 let x1 = x0 + 2048 - 1
-let x = v(node)[x0,x1] - 0.9
+let x = v(node)[x0,x1] - $agv
 let k = vector(2048)
 let ph = 2 * pi * k / 256
 let h1 = sqrt((2*mean(x*cos(ph)))^2 + (2*mean(x*sin(ph)))^2)

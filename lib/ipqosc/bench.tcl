@@ -30,11 +30,11 @@ proc ::ipqosc::bench::corner_text {corner} {
         set mos [dict get $c mos]
     }
     set capfile [file join [file dirname $lib] continuous parameters_cap_[dict get $c cap].spice]
-    set t "* corner $corner: MOS [dict get $c mos] ($mos), MiM [dict get $c cap], [dict get $c temp] C (spec/corners.tsv)\n"
+    set t "* corner $corner: MOS [dict get $c mos] ($mos), MiM [dict get $c cap], [dict get $c temp] C, avdd [dict get $c vdd] V (spec/corners.tsv)\n"
     append t ".lib $lib $mos\n"
     append t ".include $capfile\n"
     append t ".temp [dict get $c temp]\n"
-    append t ".param vdd=[::ipqosc::spec::cond vdd] agnd=[::ipqosc::spec::cond agnd]\n"
+    append t ".param vdd=[dict get $c vdd] agnd=[format %.4g [dict get $c agnd]]\n"
     return $t
 }
 
@@ -51,13 +51,34 @@ proc ::ipqosc::bench::ac_fc {name} {
     return $t
 }
 
-# ::ipqosc::bench::header --  common bench part: supplies, vc/vcb, the DUT pins.
-proc ::ipqosc::bench::supplies {vc} {
+# ::ipqosc::bench::supplies --
+#   Common bench part: supplies from corner.spice and the control voltages
+#   as the calibration DAC makes them (spec/milestone.md): referred to agnd,
+#   vc = agnd + vov, vcb = avdd - vc = agnd - vov, so R depends on vov only
+#   and not on the rail. Ideal sources (bench only), each through an ammeter.
+# Arguments:
+#   vov   vc - agnd (the pole's vc at the nominal rail less the nominal agnd)
+proc ::ipqosc::bench::supplies {vov} {
     set t ".include corner.spice\n.include dut.spice\n"
     append t "Vavdd avdd 0 {vdd}\nVavss avss 0 0\nVagnd agnd 0 {agnd}\n"
-    append t "Vvc vc 0 $vc\n"
-    append t "* vcb = avdd - vc (ideal source: bench only), measured through Vmcb\n"
+    append t "* vc = agnd + vov, vcb = avdd - vc; measured through Vmc, Vmcb\n"
+    append t "Vvc vcs agnd [format %.4f $vov]\nVmc vcs vc 0\n"
     append t "Evcb vcbs 0 avdd vc 1\nVmcb vcbs vcb 0\n"
+    return $t
+}
+
+# ::ipqosc::bench::vov --  vc - agnd at the nominal rail (spec/conditions.tsv agnd).
+proc ::ipqosc::bench::vov {vc} {
+    return [expr {$vc - [::ipqosc::spec::cond agnd]}]
+}
+
+# ::ipqosc::bench::agnd_op --
+#   Control lines that read this corner's agnd from an operating point
+#   (the bench text is shared by every corner; corner.spice sets the rail).
+proc ::ipqosc::bench::agnd_op {} {
+    set t "op\nlet ag = v(agnd)\nlet vdd0 = v(avdd)\nlet vsa = ag - 0.01\nlet vsb = ag + 0.01\n"
+    append t "set agv = \$&ag\nset vdd0v = \$&vdd0\nset vsav = \$&vsa\nset vsbv = \$&vsb\n"
+    append t "* later vectors go to the const plot, seen from every analysis' plot\nsetplot const\n"
     return $t
 }
 
@@ -74,25 +95,43 @@ proc ::ipqosc::bench::texts {p} {
     set vnom [dict get $p vc_nom]
     set vhi [dict get $p vc_hi]
     set f0 [dict get $p f0_target]
-    set a [format %.4f [expr {$agnd - 0.01}]]
-    set b [format %.4f [expr {$agnd + 0.01}]]
     set out [dict create]
 
-    # --- DC: R by slope, window ratio, current drawn from vc/vcb
-    set t "* ${cell}_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; current drawn from vc (written by ipqosc bench)\n"
-    append t [supplies $vnom]
+    # --- DC: R by slope, window ratio, current drawn from vc/vcb; R against the rail
+    set t "* ${cell}_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; current drawn from vc; R against avdd +-10 % (written by ipqosc bench)\n"
+    append t [supplies [vov $vnom]]
     append t "Vn node 0 {agnd}\nX1 node agnd vc vcb avdd avss $cell\n"
     append t ".control\n"
+    append t "* this corner's agnd (corner.spice), and the sweep agnd +- 10 mV\n"
+    append t [agnd_op]
     append t "* R = -(v2 - v0) / (i(vn)2 - i(vn)0): i(vn) is the current out of the DUT's node pin\n"
     foreach {name v} [list lo $vlo nom $vnom hi $vhi] {
-        append t "alter vvc dc=$v\n"
-        append t "dc vn $a $b 0.01\n"
+        append t "* vov = [format %.4f [vov $v]] V, held at or below the rail: vc = agnd + vov <= avdd\n"
+        append t "let vovc = [format %.4f [vov $v]]\nif vovc > \$agv\n  let vovc = \$agv\nend\nset vovcv = \$&vovc\n"
+        append t "alter vvc dc=\$vovcv\n"
+        append t "dc vn \$vsav \$vsbv 0.01\n"
         append t "let r_$name = -(v(node)\[2\] - v(node)\[0\]) / (i(vn)\[2\] - i(vn)\[0\])\n"
-        append t "echo RESULT r_$name \$&r_$name\n"
+        append t "echo RESULT r_$name \$&r_$name\nset r_${name}v = \$&r_$name\n"
         if {$name eq "nom"} {
             append t "* current drawn from vc and vcb at node = agnd, nA (sources report current into their + pin)\n"
-            append t "let ivc = max(abs(i(vvc)\[1\]), abs(i(vmcb)\[1\])) * 1e9\n"
+            append t "let ivc = max(abs(i(vmc)\[1\]), abs(i(vmcb)\[1\])) * 1e9\n"
             append t "echo RESULT ivc \$&ivc\n"
+        }
+    }
+    append t "* R against the rail at vc_nom: avdd and agnd scaled by 0.9 (m) and 1.1 (p), agnd = avdd/2;\n"
+    append t "*   dr_<m|p>_vov = R/R_nom - 1 in %, vc - agnd held (the DAC as designed)\n"
+    append t "*   dr_<m|p>_vc  = R/R_nom - 1 in %, vc held at its absolute value\n"
+    append t "*   dr_<m|p>_x   = R/R_nom - 1 in %, vc held at the same fraction of avdd (ratiometric DAC)\n"
+    set v0 [format %.4f [vov $vnom]]
+    foreach {tag f} {m 0.9 p 1.1} {
+        append t "setplot const\nlet vdds = \$vdd0v * $f\nlet ags = \$agv * $f\nlet vsa = ags - 0.01\nlet vsb = ags + 0.01\n"
+        append t "let vov_vc = \$agv + $v0 - ags\nlet vov_x = (\$agv + $v0) / \$vdd0v * vdds - ags\n"
+        append t "set vov_vcv = \$&vov_vc\nset vov_xv = \$&vov_x\nset vsav2 = \$&vsa\nset vsbv2 = \$&vsb\n"
+        append t "alter vavdd dc=\$&vdds\nalter vagnd dc=\$&ags\n"
+        foreach {kind v} [list vov $v0 vc \$vov_vcv x \$vov_xv] {
+            append t "alter vvc dc=$v\ndc vn \$vsav2 \$vsbv2 0.01\n"
+            append t "let dr_${tag}_$kind = (-(v(node)\[2\] - v(node)\[0\]) / (i(vn)\[2\] - i(vn)\[0\]) / \$r_nomv - 1) * 100\n"
+            append t "echo RESULT dr_${tag}_$kind \$&dr_${tag}_$kind\n"
         }
     }
     append t ".endc\n.end\n"
@@ -100,7 +139,7 @@ proc ::ipqosc::bench::texts {p} {
 
     # --- AC: f_c at -3 dB under current drive; R from |Z| at 1 kHz
     set t "* ${cell}_tb-ac -- f_c (AC, -3 dB, current drive) and R from |Z(1 kHz)| (written by ipqosc bench)\n"
-    append t [supplies $vnom]
+    append t [supplies [vov $vnom]]
     append t "Iin 0 node dc 0 ac 1\nX1 node agnd vc vcb avdd avss $cell\n"
     append t ".control\n"
     append t [ac_fc fc_ac]
@@ -116,13 +155,15 @@ proc ::ipqosc::bench::texts {p} {
     set istep [::ipqosc::spec::cond step_amp]
     set spp 256
     set t "* ${cell}_tb-tran -- THD of the node at $vpk V peak and f_c; f_c from the step time constant (written by ipqosc bench)\n"
-    append t [supplies $vnom]
+    append t [supplies [vov $vnom]]
     append t "* X1: sine current drive (amplitude and frequency set in .control from an AC run)\n"
     append t "Isin 0 node dc 0 ac 1 sin(0 1e-6 $f0)\nX1 node agnd vc vcb avdd avss $cell\n"
     append t "* X2: current step $istep A at 100 ns, 0.1 ns edge\n"
     append t "Istep 0 node2 pwl(0 0 100n 0 100.1n $istep)\nX2 node2 agnd vc vcb avdd avss $cell\n"
     append t ".options reltol=1e-5 vntol=1e-7 abstol=1e-13\n"
     append t ".control\n"
+    append t "* this corner's agnd (corner.spice)\n"
+    append t [agnd_op]
     append t "* 1) f_c and |Z(f_c)| of this corner from AC, so the sine gives $vpk V peak at f_c\n"
     append t [ac_fc fc]
     append t "* i0 = vpk / |Z(f_c)|\nlet i0 = $vpk / zc\n"
@@ -133,7 +174,7 @@ proc ::ipqosc::bench::texts {p} {
     append t "tran \$&tstep \$&tstop 0 \$&tstep\n"
     append t "* 2) step response: v = agnd + I R (1 - exp(-t/tau)); tau at 1 - 1/e of the final step, f_c_step = 1/(2 pi tau)\n"
     append t "let vfin = v(node2)\[length(v(node2)) - 1\]\n"
-    append t "let v63 = $agnd + (vfin - $agnd) * (1 - exp(-1))\n"
+    append t "let v63 = \$agv + (vfin - \$agv) * (1 - exp(-1))\n"
     append t "meas tran t63 when v(node2)=\$&v63 rise=1\n"
     append t "let tau = t63 - 100.05e-9\nlet fc_step = 1 / (2 * pi * tau)\n"
     append t "echo RESULT fc \$fcv\necho RESULT i0 \$i0v\necho RESULT fc_step \$&fc_step\n"
@@ -144,7 +185,7 @@ proc ::ipqosc::bench::texts {p} {
     append t "*    THD = sqrt(sum_{h=2..$nh} (a_h^2 + b_h^2)) / sqrt(a_1^2 + b_1^2) * 100 %\n"
     append t "linearize v(node)\n"
     append t "let x0 = [expr {$ns * $spp}]\nlet x1 = x0 + [expr {$np * $spp}] - 1\n"
-    append t "let x = v(node)\[x0,x1\] - $agnd\n"
+    append t "let x = v(node)\[x0,x1\] - \$agv\n"
     append t "let k = vector([expr {$np * $spp}])\nlet ph = 2 * pi * k / $spp\n"
     append t "let h1 = sqrt((2*mean(x*cos(ph)))^2 + (2*mean(x*sin(ph)))^2)\n"
     append t "let hsum = 0\n"
@@ -160,16 +201,17 @@ proc ::ipqosc::bench::texts {p} {
     set runs [::ipqosc::spec::cond mc_runs]
     set seed [::ipqosc::spec::cond mc_seed]
     set t "* ${cell}_tb-mc -- R mismatch sigma, $runs-run fixed-seed Monte Carlo (mismatch section) (written by ipqosc bench)\n"
-    append t [supplies $vnom]
+    append t [supplies [vov $vnom]]
     append t "Vn node 0 {agnd}\n"
     append t "Vm1 node n1 0\nX1 n1 agnd vc vcb avdd avss $cell\n"
     append t "Vm2 node n2 0\nX2 n2 agnd vc vcb avdd avss $cell\n"
     append t ".control\n"
     append t "* per run: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV))\n"
     append t "* sigma_single = std(R1)/mean(R1); sigma_pair = std(R1 - R2)/mean(R1)/sqrt(2) (independent estimator)\n"
+    append t [agnd_op]
     append t "setseed $seed\n"
     append t "let n = 0\nlet s1 = 0\nlet s2 = 0\nlet d1 = 0\nlet d2 = 0\n"
-    append t "while n < $runs\n  mc_source\n  dc vn $a $b 0.01\n"
+    append t "while n < $runs\n  mc_source\n  dc vn \$vsav \$vsbv 0.01\n"
     append t "  let r1 = 0.02 / (i(vm1)\[2\] - i(vm1)\[0\])\n  let r2 = 0.02 / (i(vm2)\[2\] - i(vm2)\[0\])\n"
     append t "  echo MCRUN \$&n \$&r1 \$&r2\n"
     append t "  let s1 = s1 + r1\n  let s2 = s2 + r1^2\n  let d1 = d1 + (r1 - r2)\n  let d2 = d2 + (r1 - r2)^2\n"
@@ -285,6 +327,14 @@ proc ::ipqosc::bench::figures {cell stage raw tfile} {
             if {$c eq "tt"} { dict set f [list pole.r_nom {*}$k] [expr {[dict get $m r_nom] / 1e3}] }
             dict set f [list pole.r_ratio {*}$k] [expr {[dict get $m r_lo] / [dict get $m r_hi]}]
             if {$stage eq "sch"} { dict set f [list pole.ivc {*}$k] [dict get $m ivc] }
+            # R against avdd +-10 %: r_vdd = max |R/R_nom - 1| in % with vc - agnd held (the design);
+            # info rows: the same with vc held absolute and held ratiometric (signed, -10 % and +10 %)
+            if {[dict exists $m dr_m_vov]} {
+                dict set f [list pole.r_vdd {*}$k] [expr {max(abs([dict get $m dr_m_vov]), abs([dict get $m dr_p_vov]))}]
+                foreach {row key} {r_vddm_vc dr_m_vc r_vddp_vc dr_p_vc r_vddm_x dr_m_x r_vddp_x dr_p_x} {
+                    dict set f [list pole.$row {*}$k] [dict get $m $key]
+                }
+            }
         }
         if {[dict exists $m fc_ac]} {
             set fc [dict get $m fc_ac]

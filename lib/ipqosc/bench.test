@@ -15,7 +15,9 @@ test bench-1.1 {each corner.spice carries the spec's model section, MiM corner, 
         if {![regexp -line "^\\.lib \\S+/sky130\\.lib\\.spice [dict get $d mos]\$" $t]} { lappend bad $c:lib }
         if {![regexp -line "parameters_cap_[dict get $d cap]\\.spice\$" $t]} { lappend bad $c:cap }
         if {![regexp -line "^\\.temp [dict get $d temp]\$" $t]} { lappend bad $c:temp }
-        if {![regexp -line "^\\.param vdd=[::ipqosc::spec::cond vdd] agnd=[::ipqosc::spec::cond agnd]\$" $t]} { lappend bad $c:supply }
+        # the corner's rail, agnd mid-rail (conditions.tsv's agnd/vdd)
+        set ag [format %.4g [expr {[dict get $d vdd] * [::ipqosc::spec::cond agnd] / [::ipqosc::spec::cond vdd]}]]
+        if {![regexp -line "^\\.param vdd=[dict get $d vdd] agnd=$ag\$" $t]} { lappend bad $c:supply }
     }
     set bad
 } -result {}
@@ -37,10 +39,11 @@ test bench-1.3 {the committed benches are what the generator makes from the para
     set bad
 } -result {}
 
-test bench-1.4 {benches drive vc at the sized window and the THD amplitude of the spec} -body {
+test bench-1.4 {benches drive vc - agnd at the sized window (nominal agnd) and the THD amplitude of the spec} -body {
     set b [::ipqosc::bench::texts $pp]
-    list [regexp -line "^alter vvc dc=[dict get $pp vc_lo]\$" [dict get $b dc]] \
-        [regexp -line "^alter vvc dc=[dict get $pp vc_hi]\$" [dict get $b dc]] \
+    set ag [::ipqosc::spec::cond agnd]
+    list [regexp -line "^let vovc = [format %.4f [expr {[dict get $pp vc_lo] - $ag}]]\$" [dict get $b dc]] \
+        [regexp -line "^let vovc = [format %.4f [expr {[dict get $pp vc_hi] - $ag}]]\$" [dict get $b dc]] \
         [regexp -line "^let i0 = [::ipqosc::spec::cond thd_vpk] / zc\$" [dict get $b tran]]
 } -result {1 1 1}
 

@@ -11,7 +11,7 @@ namespace eval ::ipqosc::spec {
     # Columns of each table, in file order.
     variable columns {
         spec.tsv       {id cell parameter corners stages min max unit brief kind note}
-        corners.tsv    {corner mos temp cap role}
+        corners.tsv    {corner mos temp cap vdd role}
         conditions.tsv {name value unit note}
         unmet.tsv      {id measured reason}
     }
@@ -114,7 +114,8 @@ proc ::ipqosc::spec::corners {} {
 }
 
 # ::ipqosc::spec::corner --
-#   One corner's dict {corner mos temp cap role}; one-line error if unknown.
+#   One corner's dict {corner mos temp cap vdd role agnd}; agnd = vdd * agnd/vdd of
+#   conditions.tsv (mid-rail). One-line error if unknown or malformed.
 proc ::ipqosc::spec::corner {name} {
     foreach c [read_tsv corners.tsv] {
         if {[dict get $c corner] eq $name} {
@@ -124,6 +125,11 @@ proc ::ipqosc::spec::corner {name} {
             if {![string is double -strict [dict get $c temp]]} {
                 fail "malformed spec: corner $name has non-numeric temp"
             }
+            set v [dict get $c vdd]
+            if {![string is double -strict $v] || $v <= 0} {
+                fail "malformed spec: corner $name has non-numeric or non-positive vdd '$v'"
+            }
+            dict set c agnd [expr {$v * [cond agnd] / [cond vdd]}]
             return $c
         }
     }
