@@ -278,3 +278,23 @@ proc ::ipqosc::util::_pardone {fh k} {
     incr par(running) -1
     incr par(done)
 }
+
+# ::ipqosc::util::python --
+#   A Python interpreter that imports the named modules (IPQOSC_PYTHON
+#   first, then python3 on PATH, then /usr/bin/python3, where Debian's
+#   python3-sympy installs); a one-line error naming the modules otherwise.
+# Arguments:
+#   mods   module names
+# Results:
+#   the interpreter's path
+proc ::ipqosc::util::python {{mods sympy}} {
+    set cands {}
+    if {[info exists ::env(IPQOSC_PYTHON)]} { lappend cands $::env(IPQOSC_PYTHON) }
+    lappend cands python3 /usr/bin/python3
+    foreach p $cands {
+        set exe [auto_execok $p]
+        if {$exe eq ""} continue
+        if {![catch {exec {*}$exe -c "import [join $mods ,]" 2>@1}]} { return [lindex $exe 0] }
+    }
+    fail "no python3 with [join $mods {, }] (apt-get install python3-sympy)"
+}
