@@ -101,7 +101,7 @@ test osc-4.2 {the CLI reports a non-physical point in one line and exits non-zer
 
 test osc-4.3 {the CLI prints a non-starting point as a finding (exit 1), not a crash} -body {
     set rc [catch {exec tclsh [file join $::ipqosc_root bin ipqosc] solve r1 5e3 r2 5e3 r3 5e3 r4 5e3 r5 5e3 c2 1e-11 c4 1e-11 c5 5e-12 p 0.9} msg opts]
-    list [lindex [dict get $opts -errorcode] end] [lindex [split $msg \n] end]
+    list [lindex [dict get $opts -errorcode] end] [lindex [split $msg \n] end-1]
 } -result {1 {does not start: margin -10.0 %}}
 
 test osc-5.1 {sympy re-derives eq. (12)-(14), (17), (23)-(27), Rx and Rz forms: every identity holds} -constraints sympy -body {
