@@ -4,6 +4,7 @@ foreach {pkg file} {
     ipqosc::spec    spec.tcl
     ipqosc::inputs  inputs.tcl
     ipqosc::table   table.tcl
+    ipqosc::gmid    gmid.tcl
     ipqosc::size    size.tcl
     ipqosc::netlist netlist.tcl
     ipqosc::bench   bench.tcl
