@@ -10,7 +10,7 @@ JOBS    ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK      := sky130A
 
-.PHONY: help all table size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+.PHONY: help all table gmid size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
@@ -20,6 +20,9 @@ all:             ## the main job: table .. re-simulation, then the spec check
 
 table:           ## MOS-resistor table (ngspice sweeps) -> tests/cases/mosres_table.tsv
 	$(IPQOSC) table $(INPUT) -j $(JOBS)
+
+gmid:            ## gm/ID tables of the core devices (ngspice sweeps) -> tests/cases/gmid_<device>.tsv
+	$(IPQOSC) gmid tests/cases/gmid.in -j $(JOBS)
 
 size:            ## size the cells: params, netlists, benches, sizing report
 	$(IPQOSC) size $(INPUT)
