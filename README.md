@@ -34,14 +34,14 @@ the wall time of each stage and the peak memory.
 | path | what |
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
-| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `flow`), its tcltest suite beside it |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `flow`), its tcltest suite beside it |
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check |
 | `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
 | `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner), supply, agnd, Monte Carlo and extraction settings |
 | `spec/unmet.tsv` | the one list of figures not yet met, printed by CI |
-| `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, layout fixtures |
+| `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
 
@@ -75,6 +75,7 @@ the wall time of each stage and the peak memory.
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time and peak memory per stage.
+- `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 75 CPU s, 40 s wall at `-j 2`.
 
 ## Design notes
 
