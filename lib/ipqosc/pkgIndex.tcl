@@ -5,6 +5,7 @@ foreach {pkg file} {
     ipqosc::inputs  inputs.tcl
     ipqosc::table   table.tcl
     ipqosc::osc     osc.tcl
+    ipqosc::gmid    gmid.tcl
     ipqosc::size    size.tcl
     ipqosc::netlist netlist.tcl
     ipqosc::bench   bench.tcl
