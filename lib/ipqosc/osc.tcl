@@ -369,7 +369,7 @@ proc ::ipqosc::osc::t90 {d a0 {ilim inf} {af ""} {beta1 1.0}} {
     lassign [amp_final $d $ilim $beta1] af
     set a1 [expr {0.9 * $af}]
     if {$a0 >= $a1} { return 0.0 }
-    set n 400
+    set n 100
     set t 0.0
     set r1x [expr {[dict get $d r1] + [dict get $d rx]}]
     set p [dict get $d p]

@@ -6,6 +6,7 @@ foreach {pkg file} {
     ipqosc::table   table.tcl
     ipqosc::osc     osc.tcl
     ipqosc::gmid    gmid.tcl
+    ipqosc::milestone milestone.tcl
     ipqosc::size    size.tcl
     ipqosc::netlist netlist.tcl
     ipqosc::bench   bench.tcl
