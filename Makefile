@@ -7,10 +7,11 @@ INPUT   ?= tests/cases/ref_pole.in
 CELL    ?= mosc_pole
 CELLS   := mosres_pair mosc_pole
 JOBS    ?= 2
+PYTHON  ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import sympy' 2>/dev/null && { echo $$p; break; }; done)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := sky130A
 
-.PHONY: help all table gmid size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+.PHONY: help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
@@ -20,6 +21,12 @@ all:             ## the main job: table .. re-simulation, then the spec check
 
 table:           ## MOS-resistor table (ngspice sweeps) -> tests/cases/mosres_table.tsv
 	$(IPQOSC) table $(INPUT) -j $(JOBS)
+
+milestone:       ## first milestone: spec/milestone.md and .tsv from spec/milestone.in (k, C5, budgets, conveyor rows)
+	$(IPQOSC) milestone spec/milestone.in
+
+sympy:           ## independent sympy re-derivation of the characteristic equation, held at tests/cases/osc_points.tsv
+	$(PYTHON) lib/ipqosc/sympy/osc_check.py --points tests/cases/osc_points.tsv
 
 gmid:            ## gm/ID tables of the core devices (ngspice sweeps) -> tests/cases/gmid_<device>.tsv
 	$(IPQOSC) gmid tests/cases/gmid.in -j $(JOBS)

@@ -69,9 +69,10 @@ proc ::ipqosc::flow::timed {name script} {
     ::ipqosc::util::peak_reset
     set code [catch {uplevel 1 $script} res opts]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set mb [expr {max([::ipqosc::util::peak_reset] / 1024.0, [peak_mb])}]
-    lappend stages [list $name $dt $mb]
-    puts [format "stage %-10s %7.1f s  peak %6.0f MB" $name $dt $mb]
+    lassign [::ipqosc::util::peak_reset] kb np cpu
+    set mb [expr {max($kb / 1024.0, [peak_mb])}]
+    lappend stages [list $name $dt $mb $np $cpu]
+    puts [format "stage %-10s %7.1f s  peak %6.0f MB  ngspice %3d processes %7.1f CPU-s" $name $dt $mb $np $cpu]
     flush stdout
     return -options $opts $res
 }
@@ -218,8 +219,8 @@ proc ::ipqosc::flow::report {cell} {
     append t "```\n[join [dict get $c lines] \n]\n```\n"
     ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t
     # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)
-    set b "| stage | wall s | peak MB (largest process) |\n|---|---|---|\n"
-    foreach s $stages { append b [format "| %s | %.1f | %.0f |\n" {*}$s] }
+    set b "| stage | wall s | peak MB (largest process) | ngspice processes | ngspice CPU-s |\n|---|---|---|---|---|\n"
+    foreach s $stages { append b [format "| %s | %.1f | %.0f | %d | %.1f |\n" {*}$s] }
     ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell stages.md] $b
 }
 

@@ -12,25 +12,43 @@ namespace eval ::ipqosc::util {
     namespace export *
     # Largest peak RSS (kB) of any tool run since the last peak_reset.
     variable peak_kb 0
+    # ngspice processes run and their CPU seconds (user + system) since the last peak_reset.
+    variable ng_count 0
+    variable ng_cpu 0.0
 }
 
 # ::ipqosc::util::note_rss --
-#   Fold one tool run's peak RSS (GNU time %M output file, kB) into peak_kb.
-proc ::ipqosc::util::note_rss {file} {
+#   Fold one tool run's GNU time record (format "%M %U %S": peak RSS in kB,
+#   user and system CPU seconds) into peak_kb; count it as an ngspice run
+#   (processes, CPU seconds) when ng is 1.
+proc ::ipqosc::util::note_rss {file {ng 0}} {
     variable peak_kb
+    variable ng_count
+    variable ng_cpu
     if {[catch {open $file r} fh]} return
     set t [read $fh]
     close $fh
-    foreach w [split $t] {
-        if {[string is integer -strict $w] && $w > $peak_kb} { set peak_kb $w }
+    set w [regexp -all -inline {[0-9.]+} [lindex [split [string trim $t] \n] end]]
+    lassign $w kb us ss
+    if {[string is integer -strict $kb] && $kb > $peak_kb} { set peak_kb $kb }
+    if {$ng} {
+        incr ng_count
+        if {[string is double -strict $us] && [string is double -strict $ss]} { set ng_cpu [expr {$ng_cpu + $us + $ss}] }
     }
 }
 
-# ::ipqosc::util::peak_reset --  start a new peak-memory window; returns the last peak (kB).
+# ::ipqosc::util::peak_reset --
+#   Start a new window for peak memory and ngspice counts.
+# Results:
+#   {peak-kB ngspice-processes ngspice-CPU-seconds} of the window that ends
 proc ::ipqosc::util::peak_reset {} {
     variable peak_kb
-    set p $peak_kb
+    variable ng_count
+    variable ng_cpu
+    set p [list $peak_kb $ng_count $ng_cpu]
     set peak_kb 0
+    set ng_count 0
+    set ng_cpu 0.0
     return $p
 }
 
@@ -202,14 +220,14 @@ proc ::ipqosc::util::run {dir log args} {
     set rss [file join $dir $log.rss]
     try {
         if {[file executable /usr/bin/time]} {
-            set rc [catch {exec /usr/bin/time -f %M -o $rss {*}$args >& $log} msg]
+            set rc [catch {exec /usr/bin/time -f "%M %U %S" -o $rss {*}$args >& $log} msg]
         } else {
             set rc [catch {exec {*}$args >& $log} msg]
         }
     } finally {
         cd $here
     }
-    note_rss $rss
+    note_rss $rss [expr {[file tail [lindex $args 0]] eq "ngspice"}]
     set text ""
     catch {set text [slurp [file join $dir $log]]}
     return $text
@@ -251,7 +269,7 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
             lassign [lindex $queue 0] k dir deck
             set queue [lrange $queue 1 end]
             set log [file rootname [file tail $deck]].log
-            set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f %M -o '$log.rss' " : ""}]
+            set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f '%M %U %S' -o '$log.rss' " : ""}]
             set fh [open |[list sh -c "cd '$dir' && ${tm}ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
             fconfigure $fh -blocking 0
             set par(log,$k) [file join $dir $log]
@@ -262,7 +280,7 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
     }
     set out {}
     for {set k 0} {$k < $total} {incr k} {
-        note_rss $par(log,$k).rss
+        note_rss $par(log,$k).rss 1
         set t ""
         catch {set t [slurp $par(log,$k)]}
         lappend out $t

@@ -16,6 +16,11 @@ MOS-resistor pair `mosres_pair` (node to agnd) in parallel with a 10 pF
 extracted layout. With equal resistors and C2 = C4 = C the oscillator's
 f0 = 1/sqrt(R2 R4 C2 C4) = 1/(2 pi R C), which is this pole's f_c.
 
+Beside it stand the first milestone (`spec/milestone.md`: the hand analysis
+that confirms the brief's rows, chooses k and C5, the amplitude limit and the
+VC window, and fixes the conveyor rows), the equation solver (`ipqosc solve`),
+its independent sympy re-derivation, and gm/ID tables of the core devices.
+
 ## Two commands on a fresh machine
 
 ```
@@ -25,21 +30,32 @@ make test    # every test; ends with "N passed, N failed"
 
 Both need the preinstalled sky130A kit (`PDK_ROOT`, default /opt/pdk),
 ngspice 45, Magic 8.3, netgen 1.5 and KLayout 0.30, and Debian's `tcl tcllib
-make` (`.ci/run` installs those and checks the versions; a missing tool or kit
-is reported as `nokit`). `make help` lists every target; `make bench` prints
-the wall time of each stage and the peak memory.
+make python3-sympy` (`.ci/run` installs those and checks the versions; a
+missing tool or kit is reported as `nokit`). `make help` lists every target;
+`make bench` prints, per stage, the wall time, the peak memory, and the
+ngspice processes and their CPU seconds.
+
+Other commands: `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
+`make sympy` (the equation check), `make gmid` (the gm/ID tables),
+`tclsh bin/ipqosc solve r1 5e3 r2 5e3 r3 5e3 r4 5e3 r5 5e3 c2 10e-12 c4 10e-12 c5 2.857e-12 p 0.95`
+(roots, margin, Vo2/Vo1 of one point; exit 1 when it does not start).
+Every committed bench runs by hand from a run folder holding `corner.spice`
+and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analysis>/`):
+`cd run/mosc_pole/sch/tt/dc && ngspice -b mosc_pole_tb-dc.spice`.
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
-| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `flow`), its tcltest suite beside it |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver), `milestone`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `flow`), its tcltest suite beside it |
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check |
+| `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
 | `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
 | `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
-| `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner), supply, agnd, Monte Carlo and extraction settings |
+| `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
+| `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, printed by CI |
 | `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
@@ -74,17 +90,22 @@ the wall time of each stage and the peak memory.
 
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
-- `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time and peak memory per stage.
+- `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.
+- `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, and the rows it fixed.
 - `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 75 CPU s, 40 s wall at `-j 2`.
 
 ## Design notes
 
 - The nfet of the resistor pair sits in an isolated p-well on agnd (deep n-well on avdd); the pfet in an n-well on agnd. Bodies at the source remove the body effect that makes the plain devices too nonlinear (see the sizing report's table).
 - The MiM top plates are contacted by a narrow via3/met4 strip (`mim_ccov` in `lib/ipqosc/magic/rules.tcl`): Magic's extraction counts met4 over the met3 bottom plate as node-avss capacitance although the capm plate shields it in silicon; a full-plate met4 added 0.4 pF (4.5 % f_c shift after extraction), the strip 0.08 pF.
+- The control voltages are referred to agnd (vc = agnd + vov, vcb = agnd - vov): R then depends on vov alone (row `pole.r_vdd`, < 0.01 % for avdd +-10 %), where a vc held absolute moves R by -24 %/+43 % and a ratiometric one by +36 %/-22 % (info rows). The benches drive it so at every corner's rail and never above avdd.
 - Extraction flattens the generated MOS cells in memory before extracting (the .mag and GDS keep them as named instances, which the guard-ring check reports by name), so the nfet body comes out as the isolated p-well.
 
 ## Notes
 
 - Preferred packages: the brief names tcllib (installed from Debian as
-  `tcllib`); the sympy check comes with the oscillator.
-- The spec was not revised: every limit is the brief's or the issue's figure.
+  `tcllib`) and sympy (Debian's `python3-sympy`; the check also runs with any
+  python3 that imports sympy, `IPQOSC_PYTHON` picks one).
+- The spec was not revised: every limit is the brief's or an issue's figure;
+  the first milestone confirmed the brief's six rows and added the start-up
+  margin and conveyor rows (`spec/milestone.md`).

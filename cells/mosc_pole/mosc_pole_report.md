@@ -10,6 +10,21 @@ osc.quad_err       pex   all         not run       -..3 deg            -  UNMET 
 osc.thd_vo1        pex   all         not run         -..5 %            -  UNMET  <= 5 %
 osc.idd            pex   all         not run      -..1.5 mA            -  UNMET  <= 1.5 mA
 osc.startup        pex   all         not run       -..20 us            -  UNMET  <= 20 us
+osc.margin         sch,pex all         not run      7.04..- %            -  UNMET  held at every corner (invariant)
+cc.beta            sch,pex all         not run    0.97..1.0 -            -  UNMET  issue 5 milestone
+cc.beta_ph         sch,pex all         not run     -..1.5 deg            -  UNMET  issue 5 milestone
+cc.alpha           sch,pex all         not run   0.98..1.02 -            -  UNMET  issue 5 milestone
+cc.alpha_ph        sch,pex all         not run     -..0.5 deg            -  UNMET  issue 5 milestone
+cc.gain            sch,pex all         not run 0.9229..1.02 -            -  UNMET  issue 5 milestone
+cc.rx              sch,pex all         not run     -..150 ohm            -  UNMET  issue 5 milestone
+cc.rz              sch,pex all         not run  501.6..- kohm            -  UNMET  issue 5 milestone
+cc.lin             sch,pex all         not run    336.6..- mV            -  UNMET  issue 5 milestone
+cc.ix              sch,pex all         not run    27.02..- uA            -  UNMET  issue 5 milestone
+cc.ilim            sch,pex all         not run 13.49..20.24 uA            -  UNMET  issue 5 milestone
+cc.ilim_sym        sch,pex all         not run         -..5 %            -  UNMET  issue 5 milestone
+cc.vos             sch,pex all         not run       -..10 mV            -  UNMET  issue 5 milestone
+cc.pm              sch,pex all         not run      60..- deg            -  UNMET  issue 5 milestone
+cc.idd             sch,pex all         not run      -..0.3 mA            -  UNMET  issue 5 milestone
 osc.area           lay   tt          not run    -..0.06 mm2            -  UNMET  <= 0.06 mm2
 osc.amp_ratio      pex   all         not run         -..- -            -  UNMET  reported
 osc.jitter         pex   tt          not run        -..- ps            -  UNMET  reported
@@ -28,29 +43,59 @@ pole.fc_corner     pex   ff            4.369       -..- MHz            -  info  
 pole.fc_corner     pex   sf           2.4276       -..- MHz            -  info   reported at every corner
 pole.fc_corner     pex   fs           3.7393       -..- MHz            -  info   reported at every corner
 pole.r_ratio       sch   tt           1.9777       1.4..- -       0.5777  pass   >= 1.4 at every corner
-pole.r_ratio       sch   ss           1.7422       1.4..- -       0.3422  pass   >= 1.4 at every corner
+pole.r_ratio       sch   ss           1.4011       1.4..- -     0.001083  pass   >= 1.4 at every corner
 pole.r_ratio       sch   ff           2.1654       1.4..- -       0.7654  pass   >= 1.4 at every corner
-pole.r_ratio       sch   sf           2.5356       1.4..- -        1.136  pass   >= 1.4 at every corner
+pole.r_ratio       sch   sf            1.765       1.4..- -        0.365  pass   >= 1.4 at every corner
 pole.r_ratio       sch   fs           1.5878       1.4..- -       0.1878  pass   >= 1.4 at every corner
 pole.r_ratio       pex   tt           1.9777       1.4..- -       0.5777  pass   >= 1.4 at every corner
-pole.r_ratio       pex   ss           1.7432       1.4..- -       0.3432  pass   >= 1.4 at every corner
+pole.r_ratio       pex   ss           1.4016       1.4..- -     0.001649  pass   >= 1.4 at every corner
 pole.r_ratio       pex   ff           2.1634       1.4..- -       0.7634  pass   >= 1.4 at every corner
-pole.r_ratio       pex   sf           2.5345       1.4..- -        1.135  pass   >= 1.4 at every corner
+pole.r_ratio       pex   sf           1.7635       1.4..- -       0.3635  pass   >= 1.4 at every corner
 pole.r_ratio       pex   fs            1.587       1.4..- -        0.187  pass   >= 1.4 at every corner
 pole.thd_tt        sch   tt          0.62501         -..1 %        0.375  pass   <= 1 % at tt
-pole.thd_tt        pex   tt          0.62315         -..1 %       0.3769  pass   <= 1 % at tt
+pole.thd_tt        pex   tt          0.62523         -..1 %       0.3748  pass   <= 1 % at tt
 pole.thd           sch   tt          0.62501         -..3 %        2.375  pass   <= 3 % at every corner
 pole.thd           sch   ss           1.3157         -..3 %        1.684  pass   <= 3 % at every corner
-pole.thd           sch   ff           0.4384         -..3 %        2.562  pass   <= 3 % at every corner
+pole.thd           sch   ff          0.43992         -..3 %         2.56  pass   <= 3 % at every corner
 pole.thd           sch   sf           1.8611         -..3 %        1.139  pass   <= 3 % at every corner
 pole.thd           sch   fs          0.95332         -..3 %        2.047  pass   <= 3 % at every corner
-pole.thd           pex   tt          0.62315         -..3 %        2.377  pass   <= 3 % at every corner
-pole.thd           pex   ss           1.3218         -..3 %        1.678  pass   <= 3 % at every corner
+pole.thd           pex   tt          0.62523         -..3 %        2.375  pass   <= 3 % at every corner
+pole.thd           pex   ss           1.3165         -..3 %        1.683  pass   <= 3 % at every corner
 pole.thd           pex   ff          0.43977         -..3 %         2.56  pass   <= 3 % at every corner
 pole.thd           pex   sf           1.8877         -..3 %        1.112  pass   <= 3 % at every corner
 pole.thd           pex   fs           0.9552         -..3 %        2.045  pass   <= 3 % at every corner
 pole.r_mismatch    sch   tt          0.49619         -..1 %       0.5038  pass   <= 1 %
 pole.r_mismatch    pex   tt          0.41418         -..1 %       0.5858  pass   <= 1 %
+pole.r_vdd         sch   tt       3.6758e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         sch   ss        7.172e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         sch   ff       8.1887e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         sch   sf       3.4856e-06         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         sch   fs       2.6163e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         pex   tt       3.6017e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         pex   ss       8.8606e-06         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         pex   ff       3.2878e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         pex   sf       7.8546e-05         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vdd         pex   fs       4.7006e-06         -..2 %            2  pass   R set by vc - agnd alone
+pole.r_vddm_vc     sch   tt          -24.182         -..- %            -  info   reported
+pole.r_vddm_vc     sch   ss          -18.797         -..- %            -  info   reported
+pole.r_vddm_vc     sch   ff          -28.541         -..- %            -  info   reported
+pole.r_vddm_vc     sch   sf          -29.601         -..- %            -  info   reported
+pole.r_vddm_vc     sch   fs          -19.142         -..- %            -  info   reported
+pole.r_vddp_vc     sch   tt           43.123         -..- %            -  info   reported
+pole.r_vddp_vc     sch   ss           28.878         -..- %            -  info   reported
+pole.r_vddp_vc     sch   ff            59.01         -..- %            -  info   reported
+pole.r_vddp_vc     sch   sf           53.248         -..- %            -  info   reported
+pole.r_vddp_vc     sch   fs            29.37         -..- %            -  info   reported
+pole.r_vddm_x      sch   tt           35.939         -..- %            -  info   reported
+pole.r_vddm_x      sch   ss           27.817         -..- %            -  info   reported
+pole.r_vddm_x      sch   ff           42.344         -..- %            -  info   reported
+pole.r_vddm_x      sch   sf           51.168         -..- %            -  info   reported
+pole.r_vddm_x      sch   fs           22.122         -..- %            -  info   reported
+pole.r_vddp_x      sch   tt           -21.74         -..- %            -  info   reported
+pole.r_vddp_x      sch   ss          -18.341         -..- %            -  info   reported
+pole.r_vddp_x      sch   ff          -23.964         -..- %            -  info   reported
+pole.r_vddp_x      sch   sf          -28.948         -..- %            -  info   reported
+pole.r_vddp_x      sch   fs          -15.772         -..- %            -  info   reported
 pole.ivc           sch   tt                0        -..- nA            -  info   reported
 pole.ivc           sch   ss                0        -..- nA            -  info   reported
 pole.ivc           sch   ff                0        -..- nA            -  info   reported
@@ -70,14 +115,14 @@ pole.xchk_r        pex   sf          0.12735         -..2 %        1.873  pass  
 pole.xchk_r        pex   fs          0.21352         -..2 %        1.786  pass   cross-check
 pole.xchk_fc_step  sch   tt           2.2918         -..5 %        2.708  pass   cross-check
 pole.xchk_fc_step  sch   ss           3.8465         -..5 %        1.154  pass   cross-check
-pole.xchk_fc_step  sch   ff          0.12033         -..5 %         4.88  pass   cross-check
+pole.xchk_fc_step  sch   ff          0.11354         -..5 %        4.886  pass   cross-check
 pole.xchk_fc_step  sch   sf            1.564         -..5 %        3.436  pass   cross-check
-pole.xchk_fc_step  sch   fs            2.502         -..5 %        2.498  pass   cross-check
-pole.xchk_fc_step  pex   tt           2.2762         -..5 %        2.724  pass   cross-check
-pole.xchk_fc_step  pex   ss           3.8484         -..5 %        1.152  pass   cross-check
-pole.xchk_fc_step  pex   ff          0.18425         -..5 %        4.816  pass   cross-check
+pole.xchk_fc_step  sch   fs           2.5141         -..5 %        2.486  pass   cross-check
+pole.xchk_fc_step  pex   tt           2.2784         -..5 %        2.722  pass   cross-check
+pole.xchk_fc_step  pex   ss           3.8509         -..5 %        1.149  pass   cross-check
+pole.xchk_fc_step  pex   ff          0.19135         -..5 %        4.809  pass   cross-check
 pole.xchk_fc_step  pex   sf            1.653         -..5 %        3.347  pass   cross-check
-pole.xchk_fc_step  pex   fs           2.8652         -..5 %        2.135  pass   cross-check
+pole.xchk_fc_step  pex   fs           2.8834         -..5 %        2.117  pass   cross-check
 pole.xchk_fc_table sch   tt           1.3213         -..8 %        6.679  pass   cross-check
 pole.xchk_fc_table sch   ss          0.82733         -..8 %        7.173  pass   cross-check
 pole.xchk_fc_table sch   ff           1.1665         -..8 %        6.834  pass   cross-check
@@ -90,11 +135,11 @@ pole.xchk_fc_table pex   sf           1.6081         -..8 %        6.392  pass  
 pole.xchk_fc_table pex   fs           2.5226         -..8 %        5.477  pass   cross-check
 pole.xchk_thd      sch   tt           1.0008     0.9..1.1 -      0.09924  pass   cross-check
 pole.xchk_thd      sch   ss          0.99975     0.9..1.1 -      0.09975  pass   cross-check
-pole.xchk_thd      sch   ff           1.0003     0.9..1.1 -      0.09968  pass   cross-check
+pole.xchk_thd      sch   ff           1.0003     0.9..1.1 -      0.09974  pass   cross-check
 pole.xchk_thd      sch   sf          0.99999     0.9..1.1 -      0.09999  pass   cross-check
 pole.xchk_thd      sch   fs           1.0001     0.9..1.1 -      0.09991  pass   cross-check
-pole.xchk_thd      pex   tt          0.99976     0.9..1.1 -      0.09976  pass   cross-check
-pole.xchk_thd      pex   ss          0.99991     0.9..1.1 -      0.09991  pass   cross-check
+pole.xchk_thd      pex   tt           1.0006     0.9..1.1 -      0.09943  pass   cross-check
+pole.xchk_thd      pex   ss                1     0.9..1.1 -      0.09995  pass   cross-check
 pole.xchk_thd      pex   ff          0.99972     0.9..1.1 -      0.09972  pass   cross-check
 pole.xchk_thd      pex   sf           1.0002     0.9..1.1 -       0.0998  pass   cross-check
 pole.xchk_thd      pex   fs          0.99988     0.9..1.1 -      0.09988  pass   cross-check
