@@ -72,13 +72,7 @@ proc ::ipqosc::gmid::short {dev} {
 proc ::ipqosc::gmid::read_input {file} {
     variable schema
     variable devices
-    set body {}
-    foreach line [split [::ipqosc::util::slurp $file] \n] {
-        if {[string index [string trimleft $line] 0] eq "#"} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} { fail "malformed gm/ID input $file: not a key/value list" }
-    set in $body
+    set in [::ipqosc::util::read_dict $file "gm/ID input"]
     foreach k [dict keys $in] {
         if {![dict exists $schema $k]} { fail "malformed gm/ID input $file: unknown key '$k'" }
     }

@@ -41,14 +41,7 @@ namespace eval ::ipqosc::inputs {
 #   spec/conditions.tsv
 proc ::ipqosc::inputs::read {file} {
     variable schema
-    set text [::ipqosc::util::slurp $file]
-    set body {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "#"} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} { fail "malformed input file $file: not a key/value list" }
-    set in $body
+    set in [::ipqosc::util::read_dict $file "input file"]
     dict for {k kind} $schema {
         if {![dict exists $in $k]} { fail "malformed input file $file: missing '$k'" }
         set v [dict get $in $k]

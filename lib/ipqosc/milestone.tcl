@@ -38,12 +38,7 @@ namespace eval ::ipqosc::milestone {
 #   the input dict; one-line error for a missing, unknown or non-numeric key
 proc ::ipqosc::milestone::read_in {file} {
     variable schema
-    set body ""
-    foreach line [split [::ipqosc::util::slurp $file] \n] {
-        if {[string index [string trimleft $line] 0] eq "#"} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} { fail "malformed milestone input $file: not a key/value list" }
+    set body [::ipqosc::util::read_dict $file "milestone input"]
     dict for {k kind} $schema {
         if {![dict exists $body $k]} { fail "malformed milestone input $file: missing '$k'" }
         set v [dict get $body $k]

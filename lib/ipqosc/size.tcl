@@ -341,11 +341,5 @@ proc ::ipqosc::size::params_text {d title} {
 # ::ipqosc::size::read_params --
 #   Read a params file (Tcl dict, # comments).
 proc ::ipqosc::size::read_params {file} {
-    set body ""
-    foreach line [split [::ipqosc::util::slurp $file] \n] {
-        if {[string index [string trimleft $line] 0] eq "#"} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} { fail "malformed params file $file" }
-    return $body
+    return [::ipqosc::util::read_dict $file "params file"]
 }

@@ -134,6 +134,23 @@ proc ::ipqosc::util::slurp {file} {
     return $t
 }
 
+# ::ipqosc::util::read_dict --
+#   Read a file that holds a Tcl dict with # comment lines (inputs, params).
+# Arguments:
+#   file   path
+#   what   what the file is, for the one-line error ("input file", ...)
+# Results:
+#   the dict; a one-line error for a missing file or one that is not a key/value list
+proc ::ipqosc::util::read_dict {file what} {
+    set body ""
+    foreach line [split [slurp $file] \n] {
+        if {[string index [string trimleft $line] 0] eq "#"} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} { fail "malformed $what $file: not a key/value list" }
+    return $body
+}
+
 # ::ipqosc::util::inline --
 #   Text of a SPICE file with every .include replaced by the included file's
 #   text (recursively, paths relative to the including file; include loops
