@@ -671,3 +671,21 @@ proc ::ipqosc::milestone::write {infile {dir ""}} {
     set tv [tsv $res]
     return [list [::ipqosc::util::atomic_write [file join $dir milestone.md] $md] [::ipqosc::util::atomic_write [file join $dir milestone.tsv] $tv]]
 }
+
+# ::ipqosc::milestone::pole_thd --
+#   THD the table predicts for the pole's THD bench (R || C driven by a sine
+#   current at f_c = 1/(2 pi R C) to amplitude amp): the pair's harmonic
+#   currents I_h flow into G + j h w C, so |V_h| = |I_h| R / sqrt(1 + h^2);
+#   THD = sqrt(sum_h |V_h|^2) / amp in %. The same polynomial and harmonic
+#   code as the oscillator's THD estimate, held against ngspice in milestone.test.
+proc ::ipqosc::milestone::pole_thd {x c vov amp} {
+    variable nharm
+    set coef [pair_poly $x $c $vov]
+    set r [expr {1.0 / [lindex $coef 0]}]
+    set h [pair_harm $coef $amp 0.0 0.0]
+    set sq 0.0
+    for {set k 2} {$k <= $nharm} {incr k} {
+        set sq [expr {$sq + ([::ipqosc::osc::cabs [lindex $h $k-1]] * $r) ** 2 / (1 + $k * $k)}]
+    }
+    return [expr {sqrt($sq) / $amp * 100}]
+}

@@ -140,6 +140,21 @@ test milestone-3.3 {the pair's polynomial fit reproduces a synthetic cubic exact
     list [format %.4e $a1] [format %.4e $a3] [expr {abs($a2) < 1e-12 && abs($a4) < 1e-12 && abs($a5) < 1e-12}]
 } -result {1.0000e-04 3.0000e-05 1}
 
+test milestone-3.4 {cross-check: the table's polynomial and harmonic code predict the pole's THD bench (ngspice, committed report) within -20/+25 % at every corner} -body {
+    set in [::ipqosc::milestone::read_in [file join $::ipqosc_root spec milestone.in]]
+    set x [::ipqosc::milestone::ctx $in]
+    set rep [::ipqosc::util::slurp [file join $::ipqosc_root cells [dict get $in pole] [dict get $in pole]_report.md]]
+    set bad {}
+    foreach c [::ipqosc::spec::corners] {
+        if {![regexp -line "^pole\\.thd\\s+sch\\s+$c\\s+(\\S+)" $rep -> meas]} { lappend bad "$c: no measured THD"; continue }
+        set mos [dict get [::ipqosc::spec::corner $c] mos]
+        set pred [::ipqosc::milestone::pole_thd $x $mos [dict get $x vov_nom] [::ipqosc::spec::cond thd_vpk]]
+        puts [format "  pole THD at %s: table %.3f %%, ngspice %.3f %%, ratio %.3f" $c $pred $meas [expr {$pred / $meas}]]
+        if {$pred / $meas < 0.8 || $pred / $meas > 1.25} { lappend bad "$c $pred $meas" }
+    }
+    set bad
+} -result {}
+
 test milestone-4.1 {malformed milestone input: one line naming the key, exit non-zero, nothing written} -body {
     set d [file join $::ipqosc_root run test-milestone bad]
     file mkdir $d
