@@ -286,12 +286,14 @@ proc ::ipqosc::milestone::vtop {x in vdd} {
 #   calibration at the window's nominal vov, the vov that gives f0, whether
 #   the window reaches it (codes above the rail are unusable), and f0 at the
 #   nearest of the 2^bits codes spread evenly over the window.
-#   f = 1 / (2 pi R_c(vov)/s C_m)   (equal R, C2 = C4: f0 = 1/(2 pi R C))
+#   f = kappa / (2 pi R_c(vov)/s C_m)   (equal R, C2 = C4: f0 = kappa/(2 pi R C);
+#   kappa = f_osc / f0_ideal of the solver, the shift that Rx, Rz and the
+#   conveyors give the frequency)
 # Arguments:
 #   x ctx; in input; s width scale of the pair; vlo vhi vnom the window (V, vc - agnd)
 # Results:
 #   dict {rows <list of dicts> max_err % max_step % unreached <count> ratio <dict corner -> R(vlo)/R(vhi)>}
-proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom} {
+proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom {kappa 1.0}} {
     variable pi
     set f0 [dict get $in f0]
     set n [expr {1 << int([dict get $in dac_bits])}]
@@ -309,8 +311,8 @@ proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom} {
             set cc [cm $x $m]
             foreach vdd [dict get $in supplies] {
                 set top [vtop $x $in $vdd]
-                set fpre [expr {1.0 / (2 * $pi * [r $x $c $vnom $s] * $cc)}]
-                set rneed [expr {1.0 / (2 * $pi * $f0 * $cc)}]
+                set fpre [expr {$kappa / (2 * $pi * [r $x $c $vnom $s] * $cc)}]
+                set rneed [expr {$kappa / (2 * $pi * $f0 * $cc)}]
                 set vneed [vov_for $x $c $rneed $s]
                 set reach [expr {$vneed ne "" && $vneed >= $vlo - 1e-9 && $vneed <= min($vhi, $top) + 1e-9}]
                 # nearest usable code
@@ -318,7 +320,7 @@ proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom} {
                 set k 0
                 foreach v $codes rr $rc {
                     if {$v > $top + 1e-9 || $rr == Inf} { incr k; continue }
-                    set f [expr {1.0 / (2 * $pi * $rr * $cc)}]
+                    set f [expr {$kappa / (2 * $pi * $rr * $cc)}]
                     if {$prevf ne ""} { set maxstep [expr {max($maxstep, ($f / $prevf - 1) * 100)}] }
                     set prevf $f
                     if {$best eq "" || abs($f / $f0 - 1) < abs($bf / $f0 - 1)} { set best $k; set bf $f }
@@ -331,15 +333,15 @@ proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom} {
             }
         }
     }
-    return [dict create rows $rows max_err $maxerr max_step $maxstep unreached $unreached ratio $ratio codes $n]
+    return [dict create rows $rows max_err $maxerr max_step $maxstep unreached $unreached ratio $ratio codes $n kappa $kappa]
 }
 
 # ::ipqosc::milestone::revise_window --
 #   The smallest width scale s of the pair for which every MOS x MiM x supply
 #   combination reaches f0 (1 + g) at or below the top usable vov of its rail:
-#   s = max over combinations of R_c(vtop) / (R_need (1 - g)); the window is
-#   then [min vov for f0 (1 - g), max vov for f0 (1 + g)].
-proc ::ipqosc::milestone::revise_window {x in} {
+#   s = max over combinations of R_c(vtop) / (R_need (1 - g)), R_need =
+#   kappa/(2 pi f0 C_m); the window is then [min vov for f0 (1 - g), max vov for f0 (1 + g)].
+proc ::ipqosc::milestone::revise_window {x in {kappa 1.0}} {
     variable pi
     set g [dict get $in cal_guard]
     set f0 [dict get $in f0]
@@ -347,7 +349,7 @@ proc ::ipqosc::milestone::revise_window {x in} {
     set mos [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]
     foreach c $mos {
         foreach m [dict get $in mim_corners] {
-            set rneed [expr {1.0 / (2 * $pi * $f0 * [cm $x $m])}]
+            set rneed [expr {$kappa / (2 * $pi * $f0 * [cm $x $m])}]
             foreach vdd [dict get $in supplies] {
                 set s [expr {max($s, [r $x $c [vtop $x $in $vdd]] / ($rneed * (1 - $g)))}]
             }
@@ -356,7 +358,7 @@ proc ::ipqosc::milestone::revise_window {x in} {
     set lo Inf; set hi -Inf
     foreach c $mos {
         foreach m [dict get $in mim_corners] {
-            set rneed [expr {1.0 / (2 * $pi * $f0 * [cm $x $m])}]
+            set rneed [expr {$kappa / (2 * $pi * $f0 * [cm $x $m])}]
             set a [vov_for $x $c [expr {$rneed * (1 + $g)}] $s]
             set b [vov_for $x $c [expr {$rneed * (1 - $g)}] $s]
             if {$a eq "" || $b eq ""} { fail "calibration: corner $c, MiM $m needs a vov outside the table's grid at width scale $s" }
@@ -370,13 +372,13 @@ proc ::ipqosc::milestone::revise_window {x in} {
 # ---------------------------------------------------------------- the analysis
 # ::ipqosc::milestone::comps --
 #   Oscillator components at one corner after calibration: every R equal to
-#   R_need = 1/(2 pi f0 C_m) (calibration sets it), C2 = C4 = the MiM array at
+#   R_need = kappa/(2 pi f0 C_m) (calibration sets it; kappa = f_osc/f0_ideal), C2 = C4 = the MiM array at
 #   the corner's MiM corner, C5 = C2/k (same MiM corner), P, Rx, Rz.
-proc ::ipqosc::milestone::comps {x in corner k p rx rz} {
+proc ::ipqosc::milestone::comps {x in corner k p rx rz {kappa 1.0}} {
     variable pi
     set m [dict get [::ipqosc::spec::corner $corner] cap]
     set cc [expr {[cm $x $m] * [dict get $in c] / [cm $x nom]}]
-    set rr [expr {1.0 / (2 * $pi * [dict get $in f0] * $cc)}]
+    set rr [expr {$kappa / (2 * $pi * [dict get $in f0] * $cc)}]
     return [dict create r1 $rr r2 $rr r3 $rr r4 $rr r5 $rr c2 $cc c4 $cc c5 [expr {$cc / $k}] p $p rx $rx rz $rz]
 }
 
@@ -386,43 +388,25 @@ proc ::ipqosc::milestone::comps {x in corner k p rx rz} {
 #   in   milestone input dict (read_in)
 # Results:
 #   dict of every figure the report and the rows need
-proc ::ipqosc::milestone::analyse {in} {
+# ::ipqosc::milestone::eval_ks --
+#   Every k candidate at every corner: margins (least, nominal, most), start-up,
+#   Vo1 amplitude range, THD (nominal and worst), quadrature error.
+# Arguments:
+#   x ctx; in input; coef dict corner -> pair polynomial at the calibrated vov;
+#   kappa f_osc/f0_ideal (the calibrated R is kappa/(2 pi f0 C))
+# Results:
+#   list of per-k dicts
+proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
     variable pi
-    set x [ctx $in]
     set f0 [dict get $in f0]
     set w0 [expr {2 * $pi * $f0}]
     set corners [::ipqosc::spec::corners]
-    set res [dict create in $in]
-    # ---- conveyor gain product: P = (alpha beta)^3 over the alpha, beta budgets
     lassign [dict get $in alpha] alo ahi
     lassign [dict get $in beta] blo bhi
     set ab_min [expr {$alo * $blo}]
     set ab_max [expr {$ahi * $bhi}]
     set ab_nom [expr {sqrt($ab_min * $ab_max)}]
-    dict set res ab [list $ab_min $ab_nom $ab_max]
     set rxm [dict get $in rx_max]
-    # ---- calibration: the pole as signed off, then the revised window and widths
-    set cur [cal_span $x $in 1.0 [dict get $x vov_lo] [dict get $x vov_hi] [dict get $x vov_nom]]
-    lassign [revise_window $x $in] s vlo vhi
-    set vnom [expr {($vlo + $vhi) / 2}]
-    set rev [cal_span $x $in $s $vlo $vhi $vnom]
-    dict set res cal_cur $cur
-    dict set res cal_rev $rev
-    dict set res window [list $s $vlo $vhi]
-    dict set res pole [list [dict get $x vov_lo] [dict get $x vov_hi] [dict get $x vov_nom] [dict get $x w]]
-    # calibrated vov per spec corner (revised design) and the pair's polynomial there
-    set vcal [dict create]
-    set coef [dict create]
-    foreach c $corners {
-        set cd [::ipqosc::spec::corner $c]
-        set cc [expr {[cm $x [dict get $cd cap]] * [dict get $in c] / [cm $x nom]}]
-        set rneed [expr {1.0 / (2 * $pi * $f0 * $cc)}]
-        set v [vov_for $x [dict get $cd mos] $rneed $s]
-        dict set vcal $c $v
-        dict set coef $c [pair_poly $x [dict get $cd mos] $v $s]
-    }
-    dict set res vcal $vcal
-    # ---- k: start-up, THD and gain product
     set qe [expr {[dict get $in quad_each] * $pi / 180}]
     set sr [dict get $in sigma_r]
     set ns [dict get $in nsigma]
@@ -433,20 +417,22 @@ proc ::ipqosc::milestone::analyse {in} {
     set ks {}
     foreach k [dict get $in k_candidates] {
         set c5 [expr {[dict get $in c] / $k}]
-        set rzmin [expr {1.0 / ($w0 * $c5 * tan($qe))}]
+        # Rz for quad_each at the smallest C5 (the low MiM corner)
+        set c5min [expr {$c5 * [tcl::mathfunc::min {*}[lmap m [dict get $in mim_corners] {cm $x $m}]] / [cm $x nom]}]
+        set rzmin [expr {1.0 / ($w0 * $c5min * tan($qe))}]
         # nominal limit: Vo1 = amp_vo1 at tt, nominal P, Rx = rx_max/2, Rz = rz_min
-        set dn [comps $x $in tt $k [expr {$ab_nom ** 3}] [expr {$rxm / 2.0}] $rzmin]
+        set dn [comps $x $in tt $k [expr {$ab_nom ** 3}] [expr {$rxm / 2.0}] $rzmin $kappa]
         lassign [::ipqosc::osc::amp_final $dn 1.0 [expr {sqrt($ab_nom)}]] a1
         set ilim [expr {$amp / $a1}]
         set per [dict create]
         set worst [dict create mmin Inf mmax -Inf t90 0 thd 0 amax 0 amin Inf]
         foreach c $corners {
             # the margin's mismatch spread: (1 + m) -> (1 + m)(1 -+ n sigma_gain), applied to P
-            set dmin [comps $x $in $c $k [expr {$ab_min ** 3}] $rxm $rzmin]
+            set dmin [comps $x $in $c $k [expr {$ab_min ** 3}] $rxm $rzmin $kappa]
             set sg [::ipqosc::osc::margin_sigma $dmin $sr]
             dict set dmin p [expr {[dict get $dmin p] * (1 - $ns * $sg)}]
-            set dnom [comps $x $in $c $k [expr {$ab_nom ** 3}] [expr {$rxm / 2.0}] $rzmin]
-            set dmax [comps $x $in $c $k [expr {($ab_max ** 3) * (1 + $ns * $sg)}] 0.0 inf]
+            set dnom [comps $x $in $c $k [expr {$ab_nom ** 3}] [expr {$rxm / 2.0}] $rzmin $kappa]
+            set dmax [comps $x $in $c $k [expr {($ab_max ** 3) * (1 + $ns * $sg)}] 0.0 inf $kappa]
             set mmin [dict get [::ipqosc::osc::solve $dmin] margin]
             set snom [::ipqosc::osc::solve $dnom]
             set mmax [dict get [::ipqosc::osc::solve $dmax] margin]
@@ -476,7 +462,7 @@ proc ::ipqosc::milestone::analyse {in} {
             set thdw [expr {max($thdw, $thdn)}]
             dict set per $c [dict create mmin $mmin mnom [dict get $snom margin] mmax $mmax t90 $t90 tnom $tnom \
                 thd $thdw thdn $thdn thdlim [dict get $thl thd] hworst $hw amax $amax amin $amin anom $anom sg $sg \
-                qnom [dict get $snom quad_err] fosc [dict get $snom f_osc] v2 [dict get $thn v2] v4 [dict get $thn v4] v2max $v2m v4max $v4m rcal [dict get $dnom r3] \
+                qnom [dict get $snom quad_err] rnom [dict get $snom vo2_vo1] fosc [dict get $snom f_osc] v2 [dict get $thn v2] v4 [dict get $thn v4] v2max $v2m v4max $v4m rcal [dict get $dnom r3] \
                 sigma [dict get $snom sigma]]
             foreach {key f} {mmin min mmax max t90 max thd max amax max amin min} {
                 dict set worst $key [expr "${f}([dict get $worst $key], [dict get $per $c $key])"]
@@ -485,24 +471,87 @@ proc ::ipqosc::milestone::analyse {in} {
         set ok [expr {[dict get $worst mmin] > 0 && [dict get $worst t90] <= $tlim && [dict get $worst thd] <= [dict get $in thd_target]}]
         lappend ks [dict create k $k c5 $c5 rzmin $rzmin ilim $ilim per $per worst $worst ok $ok]
     }
-    dict set res ks $ks
-    # choose: the smallest k (largest Vo2/Vo1 = 1/k, least Rz needed, least THD) that starts at every
-    # corner within half its start-up budget and keeps the THD target
-    set best ""
+    return $ks
+}
+
+# ::ipqosc::milestone::choose --
+#   The smallest k (largest Vo2/Vo1 = 1/k, least Rz needed, least THD) that
+#   starts at every corner within half its start-up budget and keeps the THD target.
+# Results:
+#   {ks-with-half-flags chosen}
+proc ::ipqosc::milestone::choose {in ks tlim} {
     set ks [lmap kd $ks { dict set kd half [expr {[dict get $kd ok] && [dict get $kd worst t90] <= $tlim / 2}] }]
-    dict set res ks $ks
     foreach kd $ks {
-        if {$best eq "" && [dict get $kd half]} { set best $kd }
+        if {[dict get $kd half]} { return [list $ks $kd] }
     }
-    if {$best eq ""} { fail "milestone: no k in {[dict get $in k_candidates]} meets start-up (within half its budget), THD and margin at every corner" }
+    fail "milestone: no k in {[dict get $in k_candidates]} meets start-up (within half its budget), THD and margin at every corner"
+}
+
+# calibrated vov per spec corner (pair widths x s) and the pair's polynomial there
+proc ::ipqosc::milestone::cal_points {x in s kappa} {
+    variable pi
+    set vcal [dict create]
+    set coef [dict create]
+    foreach c [::ipqosc::spec::corners] {
+        set cd [::ipqosc::spec::corner $c]
+        set cc [expr {[cm $x [dict get $cd cap]] * [dict get $in c] / [cm $x nom]}]
+        set rneed [expr {$kappa / (2 * $pi * [dict get $in f0] * $cc)}]
+        set v [vov_for $x [dict get $cd mos] $rneed $s]
+        if {$v eq ""} { fail "calibration: corner $c needs a vov outside the table's grid" }
+        dict set vcal $c $v
+        dict set coef $c [pair_poly $x [dict get $cd mos] $v $s]
+    }
+    return [list $vcal $coef]
+}
+
+# ::ipqosc::milestone::analyse --
+#   The whole first-milestone analysis, in two passes: the window without the
+#   frequency shift (kappa = 1) gives the resistors' operating points for the
+#   choice of k; the chosen k's kappa = f_osc/f0_ideal (solver, tt, nominal)
+#   then fixes the window, the calibrated points and every figure.
+# Arguments:
+#   in   milestone input dict (read_in)
+# Results:
+#   dict of every figure the report and the rows need
+proc ::ipqosc::milestone::analyse {in} {
+    variable pi
+    set x [ctx $in]
+    set res [dict create in $in]
+    lassign [dict get $in alpha] alo ahi
+    lassign [dict get $in beta] blo bhi
+    set ab_min [expr {$alo * $blo}]
+    set ab_max [expr {$ahi * $bhi}]
+    set ab_nom [expr {sqrt($ab_min * $ab_max)}]
+    dict set res ab [list $ab_min $ab_nom $ab_max]
+    set tlim [expr {[::ipqosc::spec::limit osc.startup max] * 1e-6 - [dict get $in startup_settle]}]
     dict set res tlim $tlim
+    # pass 1
+    lassign [revise_window $x $in 1.0] s vlo vhi
+    lassign [cal_points $x $in $s 1.0] vcal coef
+    lassign [choose $in [eval_ks $x $in $coef 1.0] $tlim] ks best
+    set d [comps $x $in tt [dict get $best k] [expr {$ab_nom ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $best rzmin]]
+    set sv [::ipqosc::osc::solve $d]
+    set kappa [expr {[dict get $sv f_osc] / [dict get $sv f0_ideal]}]
+    # pass 2
+    lassign [revise_window $x $in $kappa] s vlo vhi
+    lassign [cal_points $x $in $s $kappa] vcal coef
+    lassign [choose $in [eval_ks $x $in $coef $kappa] $tlim] ks best
+    dict set res kappa $kappa
+    dict set res cal_cur [cal_span $x $in 1.0 [dict get $x vov_lo] [dict get $x vov_hi] [dict get $x vov_nom] $kappa]
+    dict set res cal_rev [cal_span $x $in $s $vlo $vhi [expr {($vlo + $vhi) / 2}] $kappa]
+    dict set res window [list $s $vlo $vhi]
+    dict set res pole [list [dict get $x vov_lo] [dict get $x vov_hi] [dict get $x vov_nom] [dict get $x w]]
+    dict set res vcal $vcal
+    dict set res ks $ks
     dict set res k $best
     # least margin that still meets the start-up budget at the worst corner: bisection on P at tt
     set k [dict get $best k]
+    set a0 [dict get $in startup_a0]
+    set sp [dict get $in ilim_spread]
     set lo 1e-4; set hi 1.0
     for {set it 0} {$it < 30} {incr it} {
         set m [expr {($lo + $hi) / 2}]
-        set d [comps $x $in tt $k 1.0 0.0 inf]
+        set d [comps $x $in tt $k 1.0 0.0 inf $kappa]
         set pc [dict get [::ipqosc::osc::solve $d] pcrit]
         dict set d p [expr {$pc * (1 + $m)}]
         if {[::ipqosc::osc::t90 $d $a0 [expr {[dict get $best ilim] * (1 + $sp)}] "" 1.0] > $tlim} { set lo $m } else { set hi $m }
@@ -510,6 +559,7 @@ proc ::ipqosc::milestone::analyse {in} {
     dict set res m_req $hi
     return $res
 }
+
 
 # ---------------------------------------------------------------- rows and report
 # ::ipqosc::milestone::rows --
@@ -547,7 +597,7 @@ proc ::ipqosc::milestone::rows {res} {
     lappend out [list cc.alpha_ph - [dict get $in alpha_ph] deg "alpha3 beta3's lag <= [dict get $in quad_each] deg of quadrature"]
     lappend out [list cc.gain [format %.4g [expr {$abmin * $rr / ($rr + $rxm)}]] [format %.4g $abmax] - "|Iz R / Vy| = alpha beta R/(R + Rx) per stage"]
     lappend out [list cc.rx - $rxm ohm "in series with R1 R3 R5: margin falls as (R/(R+Rx))^3"]
-    lappend out [list cc.rz [format %.4g [expr {[dict get $kd rzmin] / 1e3}]] - kohm "atan(1/(w0 C5 Rz)) <= [dict get $in quad_each] deg with C5 = C/[dict get $kd k]"]
+    lappend out [list cc.rz [format %.4g [expr {[dict get $kd rzmin] / 1e3}]] - kohm "atan(1/(w0 C5 Rz)) <= [dict get $in quad_each] deg with C5 = C/[dict get $kd k] at its low MiM corner"]
     lappend out [list cc.lin [format %.4g [expr {[dict get $in lin_margin] * ($amax + [dict get $in vos_max]) * 1e3}]] - mV "|beta| within 1 % over +-(largest Vo1 amplitude + offset) x [dict get $in lin_margin]"]
     lappend out [list cc.ix [format %.4g [expr {[dict get $in ix_margin] * $ix * 1e6}]] - uA "stage 2 and the integrator never limit: [dict get $in ix_margin] x their peak x current"]
     lappend out [list cc.ilim [format %.4g [expr {$ilim * (1 - $sp) * 1e6}]] [format %.4g [expr {$ilim * (1 + $sp) * 1e6}]] uA "stage-1 x-current limit: Vo1 = [dict get $in amp_vo1] V at tt, bias spread +-[expr {$sp * 100}] %"]
@@ -621,7 +671,8 @@ proc ::ipqosc::milestone::report {res} {
     lappend L "" "## Calibration span" ""
     set cur [dict get $res cal_cur]
     set rev [dict get $res cal_rev]
-    lappend L "f = 1/(2 pi R_c(vov) C_m) for every MOS corner c (at its temperature) x MiM corner m x supply; the DAC's [dict get $cur codes] codes spread evenly over the window; codes whose vc = agnd + vov exceeds avdd are unusable at that supply; error = f at the nearest usable code / f0 - 1."
+    lappend L [format "f = kappa/(2 pi R_c(vov) C_m), kappa = f_osc/f0_ideal = %.4f from the solver (chosen k, nominal conveyors: Rx and Rz raise the frequency), for every MOS corner c (at its temperature) x MiM corner m x supply; the guard of %.0f %% at each end of the window covers the behavioural check's frequency against the estimate (below)." [dict get $res kappa] [expr {[dict get $in cal_guard] * 100}]]
+    lappend L "The calibration: the DAC's [dict get $cur codes] codes spread evenly over the window; codes whose vc = agnd + vov exceeds avdd are unusable at that supply; error = f at the nearest usable code / f0 - 1."
     lappend L "" [format "**The pole as signed off** (widths %s um, window vov %.2f..%.2f V): %d of %d combinations cannot reach f0, the worst error is %.1f %%, the largest step between codes %.2f %%." $pw $plo $phi [dict get $cur unreached] [llength [dict get $cur rows]] [dict get $cur max_err] [dict get $cur max_step]]
     lappend L "" [format "**Revised** (widths x %.3f, window vov %.3f..%.3f V, the top at vc = avdd at 1.62 V): %d unreached, worst error %.2f %%, largest step %.2f %%; with the counter's %s %% the calibrated f0 stays within %.2f %% of 3.18 MHz against the brief's 3 %%." $s $vlo $vhi [dict get $rev unreached] [dict get $rev max_err] [dict get $rev max_step] [dict get $in counter_err] [expr {[dict get $rev max_err] + [dict get $in counter_err]}]]
     lappend L "" "| MOS | MiM | avdd V | f0 before cal. MHz (signed off / revised) | vov for f0 V (signed off / revised) | reached (signed off / revised) | f0 error at the nearest code % (signed off / revised) |" "|---|---|---|---|---|---|---|"
@@ -637,7 +688,7 @@ proc ::ipqosc::milestone::report {res} {
     # budgets
     set qe [dict get $in quad_each]
     lappend L "" "## Budgets" ""
-    lappend L [format "- **Quadrature (brief 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to %s deg, so their difference stays within %s deg; %s deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan %s deg) = %.0f kohm; |phase(alpha)| <= %s deg, |phase(beta)| <= %s deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature." $qe $qe [dict get $in quad_reserve] $qe [expr {[dict get $kd rzmin] / 1e3}] [dict get $in alpha_ph] [dict get $in beta_ph]]
+    lappend L [format "- **Quadrature (brief 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to %s deg, so their difference stays within %s deg; %s deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan %s deg) = %.0f kohm at the low MiM corner's C5; |phase(alpha)| <= %s deg, |phase(beta)| <= %s deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature." $qe $qe [dict get $in quad_reserve] $qe [expr {[dict get $kd rzmin] / 1e3}] [dict get $in alpha_ph] [dict get $in beta_ph]]
     set itot [expr {3 * [dict get $in idd_conveyor] + [dict get $in idd_bias] + [dict get $in idd_dac] + [dict get $in idd_counter]}]
     lappend L [format "- **Supply current (brief 1.5 mA).** 3 conveyors x %.2f mA + bias %.2f mA + DAC %.2f mA + counter %.2f mA = %.2f mA; %.2f mA reserve." \
         [expr {[dict get $in idd_conveyor] * 1e3}] [expr {[dict get $in idd_bias] * 1e3}] [expr {[dict get $in idd_dac] * 1e3}] [expr {[dict get $in idd_counter] * 1e3}] [expr {$itot * 1e3}] [expr {1.5 - $itot * 1e3}]]
@@ -651,7 +702,7 @@ proc ::ipqosc::milestone::report {res} {
     lappend L "| row | min | max | unit | reason |" "|---|---|---|---|---|"
     foreach r [rows $res] { lappend L "| [join $r { | }] |" }
     lappend L "" "## Sensitivities at tt (chosen k, nominal P)" ""
-    set d [comps [ctx $in] $in tt $k [expr {$abnom ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $kd rzmin]]
+    set d [comps [ctx $in] $in tt $k [expr {$abnom ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $kd rzmin] [dict get $res kappa]]
     lappend L "| x | S(f0) | S(f_osc) | S(1 + margin) |" "|---|---|---|---|"
     dict for {xn v} [::ipqosc::osc::sens $d] {
         lappend L [format "| %s | %+.3f | %+.3f | %+.3f |" $xn [dict get $v f0] [dict get $v fosc] [dict get $v gain]]
@@ -660,16 +711,27 @@ proc ::ipqosc::milestone::report {res} {
 }
 
 # ::ipqosc::milestone::write --
-#   Analyse and write spec/milestone.md and spec/milestone.tsv (both
-#   computed before either is written; temp file, then rename).
+#   Analyse, check by simulation, and write spec/milestone.md, .tsv and the
+#   behavioural bench (all computed before any is written; temp file, then
+#   rename). A disagreement of the check is written into the report and
+#   raised as an error (non-zero exit).
 # Results:
-#   the two paths
-proc ::ipqosc::milestone::write {infile {dir ""}} {
+#   the three paths
+proc ::ipqosc::milestone::write {infile {dir ""} {rundir ""}} {
     if {$dir eq ""} { set dir [::ipqosc::spec::dir] }
+    if {$rundir eq ""} { set rundir [::ipqosc::util::path run milestone] }
     set res [analyse [read_in $infile]]
+    set bc [beh_check $res $rundir]
     set md [report $res]
+    append md [join [beh_md $bc [dict get $res in]] \n] \n
     set tv [tsv $res]
-    return [list [::ipqosc::util::atomic_write [file join $dir milestone.md] $md] [::ipqosc::util::atomic_write [file join $dir milestone.tsv] $tv]]
+    set deck [beh_deck $res]
+    set out {}
+    foreach {f t} [list milestone.md $md milestone.tsv $tv milestone_tb-tran.spice $deck] {
+        lappend out [::ipqosc::util::atomic_write [file join $dir $f] $t]
+    }
+    if {![dict get $bc ok]} { fail "milestone: the behavioural check disagrees with the estimates (see [file join $dir milestone.md])" }
+    return $out
 }
 
 # ::ipqosc::milestone::pole_thd --
@@ -688,4 +750,192 @@ proc ::ipqosc::milestone::pole_thd {x c vov amp} {
         set sq [expr {$sq + ([::ipqosc::osc::cabs [lindex $h $k-1]] * $r) ** 2 / (1 + $k * $k)}]
     }
     return [expr {sqrt($sq) / $amp * 100}]
+}
+
+# ---------------------------------------------------------------- behavioural check
+# ::ipqosc::milestone::beh_deck --
+#   A behavioural oscillator at tt that checks the milestone's estimates by
+#   simulation: ideal conveyors (E, F and B sources: a bench, not a cell) with
+#   the nominal case's beta, alpha, Rx, Rz and stage-1 x-current limit, around
+#   five real MOS-resistor pairs (the signed-off pair's devices, widths x s,
+#   at the calibrated vov) and real MiM arrays (C2 = C4 the pole's, C5 = C/k).
+# Arguments:
+#   res   analyse result
+#   r1w   width factor of R1's pair (0.5: the brief's planted fault)
+# Results:
+#   deck text (needs corner.spice beside it)
+proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
+    package require ipqosc::size
+    set in [dict get $res in]
+    set x [ctx $in]
+    set kd [dict get $res k]
+    lassign [dict get $res ab] - abnom -
+    lassign [dict get $res window] s - -
+    set p [dict get $x p]
+    set rp [dict get $x rp]
+    set c5 [::ipqosc::size::cap [dict get $kd c5] [dict get $p cap_w]]
+    set f0 [dict get $in f0]
+    set a0 [dict get $in startup_a0]
+    set tstop 25e-6
+    set tw [expr {$tstop - 10.0 / $f0}]
+    set t "* milestone_tb-tran -- behavioural oscillator at tt checking the first milestone's estimates (written by ipqosc milestone)\n"
+    append t "* Ideal conveyors (E, F, B sources: bench only) with the nominal case's alpha, beta, Rx, Rz and the stage-1\n"
+    append t "* x-current limit, around five real MOS-resistor pairs (the signed-off devices, widths x ws, at the calibrated\n"
+    append t "* vov) and real MiM arrays (C2 = C4 = the pole's, C5 = C/k = [format %.4g [expr {[dict get $kd c5] * 1e12}]] pF).\n"
+    append t "* By hand: a folder with this deck and corner.spice (tt), then: ngspice -b milestone_tb-tran.spice\n"
+    append t ".include corner.spice\n"
+    append t [format ".param alpha=1 beta=%.6f ilim=%.6g rz=%.6g rx=%.6g ws=%.6f r1w=%s vov=%.5f\n" \
+        $abnom [dict get $kd ilim] [dict get $kd rzmin] [expr {[dict get $in rx_max] / 2.0}] $s $r1w [dict get $res vcal tt]]
+    append t "* the signed-off pair, widths scaled by w (dummies left out: all their terminals sit on agnd)\n"
+    append t ".subckt rpair node agnd vc vcb avdd avss w=1\n"
+    append t "XMN node vc agnd agnd [dict get $rp nfet] L=[dict get $rp ln] W={[dict get $rp wn]*w} nf=[dict get $rp nfn]\n"
+    append t "XMP node vcb agnd agnd [dict get $rp pfet] L=[dict get $rp lp] W={[dict get $rp wp]*w} nf=[dict get $rp nfp]\n"
+    append t ".ends rpair\n"
+    append t "Vavdd avdd 0 {vdd}\nVavss avss 0 0\nVagnd agnd 0 {agnd}\n"
+    append t "* vc = agnd + vov, vcb = avdd - vc\nVvc vc agnd {vov}\nEvcb vcb 0 avdd vc 1\n"
+    set mim "[dict get $p cap] W=[dict get $p cap_w] L=[dict get $p cap_l] m=[dict get $x n]"
+    append t "* stage 1, CCII+: x follows y = vo1 through Rx; the x current into R1, clipped at +-ilim, leaves z into n2\n"
+    append t "E1 x1e agnd vo1 agnd {beta}\nRx1 x1e x1 {rx}\nVmx1 x1 x1n 0\nXR1 x1n agnd vc vcb avdd avss rpair w={ws*r1w}\n"
+    append t "B1 agnd n2 I = alpha*min(max(i(vmx1), -ilim), ilim)\nRz1 n2 agnd {rz}\n"
+    append t "XR2 n2 agnd vc vcb avdd avss rpair w={ws}\nXC2 n2 avss $mim\n"
+    append t "* stage 2, CCII+: y = n2, z into vo2 (R4 || C4)\n"
+    append t "E2 x2e agnd n2 agnd {beta}\nRx2 x2e x2 {rx}\nVmx2 x2 x2n 0\nXR3 x2n agnd vc vcb avdd avss rpair w={ws}\n"
+    append t "F2 agnd vo2 Vmx2 {alpha}\nRz2 vo2 agnd {rz}\nXR4 vo2 agnd vc vcb avdd avss rpair w={ws}\nXC4 vo2 avss $mim\n"
+    append t "* integrator, inverting z: y = vo2, x to R5, z- into C5 (vo1)\n"
+    append t "E3 x3e agnd vo2 agnd {beta}\nRx3 x3e x3 {rx}\nVmx3 x3 x3n 0\nXR5 x3n agnd vc vcb avdd avss rpair w={ws}\n"
+    append t "F3 vo1 agnd Vmx3 {alpha}\nRz3 vo1 agnd {rz}\n"
+    append t "XC5 vo1 avss [dict get $p cap] W=[dict get $c5 cap_w] L=[dict get $c5 cap_l] m=[expr {[dict get $c5 cap_nx] * [dict get $c5 cap_ny]}]\n"
+    append t [format "* kick: %.3g C into vo1 (%.3g V on C5) at 20 ns\n" [expr {$a0 * [dict get $kd c5]}] $a0]
+    append t [format "Ik agnd vo1 pulse(0 %.6g 20n 0.1n 0.1n 1n 1)\n" [expr {$a0 * [dict get $kd c5] / 1.1e-9}]]
+    append t ".options reltol=1e-4\n"
+    append t ".control\n"
+    append t "tran 0.5n [format %.6g $tstop] 0 0.5n\n"
+    append t "* agnd of this corner, and the steady window: the last 10 nominal periods\n"
+    append t "let ag = v(agnd)\[0\]\nset agv = \$&ag\n"
+    append t [format "meas tran v1max max v(vo1) from=%.6g to=%.6g\nmeas tran v1min min v(vo1) from=%.6g to=%.6g\n" $tw $tstop $tw $tstop]
+    append t [format "meas tran v2max max v(vo2) from=%.6g to=%.6g\nmeas tran v2min min v(vo2) from=%.6g to=%.6g\n" $tw $tstop $tw $tstop]
+    append t "* amplitudes (peak) = (max - min)/2; vo2/vo1 their ratio\n"
+    append t "let a1 = (v1max - v1min) / 2\nlet a2 = (v2max - v2min) / 2\nlet ratio = a2 / a1\n"
+    append t "echo RESULT amp1 \$&a1\necho RESULT amp2 \$&a2\necho RESULT ratio \$&ratio\n"
+    append t "* start-up: the first rising crossing of agnd + 0.9 a1 (the first cycle whose peak reaches 90 %), less the kick time\n"
+    append t "let lev = ag + 0.9 * a1\nmeas tran t90 when v(vo1)=\$&lev rise=1\nlet t90s = t90 - 20n\necho RESULT t90 \$&t90s\n"
+    append t "* frequency: 20 periods between rising crossings of agnd after 15 us\n"
+    append t "meas tran ta when v(vo1)=\$agv rise=1 td=15u\nmeas tran tb when v(vo1)=\$agv rise=21 td=15u\n"
+    append t "let fosc = 20 / (tb - ta)\necho RESULT fosc \$&fosc\n"
+    append t "* quadrature: delay of vo2's crossings after vo1's, rising and falling, in degrees of the period; lag = the mean\n"
+    append t "set tav = \$&ta\n"
+    append t "meas tran qr when v(vo2)=\$agv rise=1 td=\$tav\n"
+    append t "meas tran tf when v(vo1)=\$agv fall=1 td=\$tav\nset tfv = \$&tf\n"
+    append t "meas tran qf when v(vo2)=\$agv fall=1 td=\$tfv\n"
+    append t "let lag = ((qr - ta) + (qf - tf)) / 2 * fosc * 360\necho RESULT lag \$&lag\n"
+    append t "* THD of vo1, and the fundamentals of vo1 and vo2 (magnitude, phase), by ngspice fourier at the measured frequency (last period)\n"
+    append t "set fv = \$&fosc\nfourier \$fv v(vo1) v(vo2)\n"
+    append t ".endc\n.end\n"
+    return $t
+}
+
+# ::ipqosc::milestone::beh_run --
+#   Run the behavioural check in its own run folder.
+# Results:
+#   dict of RESULT figures and thd_four; {started 0 reason <why>} when the
+#   oscillator never reaches a steady amplitude (a FAIL, never a number)
+proc ::ipqosc::milestone::beh_run {res dir {r1w 1}} {
+    package require ipqosc::bench
+    set d [::ipqosc::util::rundir $dir]
+    ::ipqosc::util::atomic_write [file join $d corner.spice] [::ipqosc::bench::corner_text tt]
+    ::ipqosc::util::atomic_write [file join $d milestone_tb-tran.spice] [beh_deck $res $r1w]
+    # the log is judged here (a loop that never starts leaves the later measures undefined)
+    set log [::ipqosc::util::run $d milestone_tb-tran.log ngspice -b milestone_tb-tran.spice]
+    set r [::ipqosc::bench::parse $log]
+    set a0 [dict get $res in startup_a0]
+    if {![dict exists $r amp1]} {
+        set err [lsearch -inline -regexp [split $log \n] {(?i)error}]
+        return [dict create started 0 reason "no amplitude measured: $err (see $d)"]
+    }
+    if {[dict get $r amp1] < 10 * $a0} {
+        return [dict create started 0 reason [format "did not start: vo1 amplitude %.3g V after 25 us from a %.3g mV kick" [dict get $r amp1] [expr {$a0 * 1e3}]]]
+    }
+    # fourier blocks: the fundamental's magnitude and phase of each output;
+    # fund_ratio = |Vo2|/|Vo1|, lag_dft = phase(Vo1) - phase(Vo2) in degrees (0..360)
+    foreach blk [lrange [split [string map [list "Fourier analysis for " \x01] $log] \x01] 1 end] {
+        if {![regexp {^v\((\w+)\):(.*)$} $blk -> node body]} continue
+        if {[regexp -line {^\s*1\s+\S+\s+(\S+)\s+(\S+)} $body -> mag ph]} {
+            dict set r mag_$node $mag
+            dict set r ph_$node $ph
+        }
+        if {[regexp {THD:\s*([-0-9.eE+]+)\s*%} $body -> th]} { dict set r thd_$node $th }
+    }
+    if {[dict exists $r mag_vo1] && [dict exists $r mag_vo2]} {
+        dict set r fund_ratio [expr {[dict get $r mag_vo2] / [dict get $r mag_vo1]}]
+        set lg [expr {fmod([dict get $r ph_vo1] - [dict get $r ph_vo2] + 720.0, 360.0)}]
+        dict set r lag_dft $lg
+        dict set r thd_four [dict get $r thd_vo1]
+    }
+    foreach k {t90 fosc lag thd_four fund_ratio lag_dft} {
+        if {![dict exists $r $k]} { return [dict create started 0 reason "no steady oscillation: $k not measured (see $d)"] }
+    }
+    dict set r started 1
+    return $r
+}
+
+# ::ipqosc::milestone::beh_check --
+#   The behavioural bench against the milestone's nominal tt estimates, and
+#   the brief's planted fault (R1's width halved) in both the solver and the bench.
+#   Tolerances (each catches a factor of 2, a swapped sign, min for max):
+#     f_osc within 5 %, Vo1 amplitude within 15 %, |Vo2/Vo1| within 5 %,
+#     start-up and THD within a factor 1.5, Vo2's lag within 1.5 degrees of the estimate.
+# Results:
+#   dict {rows {{figure predicted measured unit ok} ...} fault {bench <dict> verdict <solver line>} ok 0|1}
+proc ::ipqosc::milestone::beh_check {res dir} {
+    set p [dict get $res k per tt]
+    set b [beh_run $res [file join $dir nominal]]
+    set rows {}
+    if {![dict get $b started]} {
+        lappend rows [list "start-up" - [dict get $b reason] - 0]
+    } else {
+        set lagp [expr {90 + [dict get $p qnom]}]
+        foreach {fig pr me unit tol kind} [list \
+            "frequency f_osc" [expr {[dict get $p fosc] / 1e6}] [expr {[dict get $b fosc] / 1e6}] MHz 0.05 rel \
+            "Vo1 amplitude" [expr {[dict get $p anom] * 1e3}] [expr {[dict get $b amp1] * 1e3}] mV 0.15 rel \
+            "Vo2/Vo1, fundamentals" [dict get $p rnom] [dict get $b fund_ratio] - 0.05 rel \
+            "start-up to 90 %" [expr {[dict get $p tnom] * 1e6}] [expr {[dict get $b t90] * 1e6}] us 1.5 fac \
+            "THD of Vo1" [dict get $p thdn] [dict get $b thd_four] % 1.5 fac \
+            "Vo2 lag behind Vo1, zero crossings" $lagp [dict get $b lag] deg 1.5 abs \
+            "Vo2 lag behind Vo1, fundamentals' phase" $lagp [dict get $b lag_dft] deg 1.5 abs] {
+            switch $kind {
+                rel { set ok [expr {abs($me / $pr - 1) <= $tol}] }
+                fac { set ok [expr {$me / $pr <= $tol && $pr / $me <= $tol}] }
+                abs { set ok [expr {abs($me - $pr) <= $tol}] }
+            }
+            lappend rows [list $fig $pr $me $unit $ok $tol $kind]
+        }
+    }
+    # the brief's planted fault: R1's width halved (R1 doubles)
+    set fb [beh_run $res [file join $dir r1_half] 0.5]
+    set in [dict get $res in]
+    set d [comps [ctx $in] $in tt [dict get $res k k] [expr {[lindex [dict get $res ab] 1] ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $res k rzmin] [dict get $res kappa]]
+    dict set d r1 [expr {2 * [dict get $d r1]}]
+    set v [::ipqosc::osc::verdict $d]
+    set ok [expr {[llength [lsearch -all -index 4 $rows 0]] == 0 && ![dict get $fb started] && [string match "does not start*" $v]}]
+    return [dict create rows $rows fault [dict create bench $fb verdict $v] ok $ok]
+}
+
+# ::ipqosc::milestone::beh_md --  report lines of a beh_check result.
+proc ::ipqosc::milestone::beh_md {bc in} {
+    set L {}
+    lappend L "" "## Check by simulation" ""
+    lappend L "`spec/milestone_tb-tran.spice` (written by the tool) closes the loop at tt with ideal conveyors (E, F, B sources: a bench, not a cell) carrying the nominal case's alpha, beta, Rx, Rz and stage-1 limit, around five real MOS-resistor pairs at the revised widths and calibrated vov and real MiM arrays, kicked by 1 mV on C5. It measures what the estimates above predict for the tt nominal row:" ""
+    lappend L "| figure | estimate | ngspice | tolerance | result |" "|---|---|---|---|---|"
+    foreach r [dict get $bc rows] {
+        lassign $r fig pr me unit ok tol kind
+        if {$pr eq "-"} { lappend L "| $fig | - | $me | - | FAIL |"; continue }
+        set tt [switch $kind { rel { format "within %g %%" [expr {$tol * 100}] } fac { format "within x%g" $tol } abs { format "within %g %s" $tol $unit } }]
+        lappend L [format "| %s | %.4g %s | %.4g %s | %s | %s |" $fig $pr $unit $me $unit $tt [expr {$ok ? "pass" : "FAIL"}]]
+    }
+    set f [dict get $bc fault]
+    set fb [dict get $f bench]
+    lappend L "" "The brief's planted fault, R1's device width halved: the solver says \"[dict get $f verdict]\"; the bench says \"[expr {[dict get $fb started] ? "it started" : [dict get $fb reason]}]\"."
+    lappend L "" "The two quadrature measures differ: Vo2 carries the limiter's harmonics through two poles only, and they move its zero crossings; the fundamentals' phase is the quadrature of the tones themselves. The estimate (fundamentals, Rz at its row limit, no device capacitance) lies between them. The oscillator's benches (issue 8) gate on the larger of the two, against 3 degrees: with Rz at its limit the reserve of 1 degree is partly used, so the conveyors should beat the Rz row."
+    lappend L "" "The frequency comes out above the estimate (the pairs' device capacitance at the x nodes leads the stages' currents); the calibration window keeps a guard of [expr {[dict get $in cal_guard] * 100}] % at each end for it."
+    return $L
 }

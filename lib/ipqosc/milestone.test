@@ -41,7 +41,7 @@ test milestone-1.1 {spec/spec.tsv holds every limit the milestone fixed, unchang
     disagreements $msfile
 } -result {}
 
-test milestone-1.2 {the table is fixed: a conveyor limit changed in spec.tsv (cc.rz 501.6 -> 250) fails} -setup {
+test milestone-1.2 {the table is fixed: a conveyor limit changed in spec.tsv (cc.rz 567.4 -> 250) fails} -setup {
     set d [file join $::ipqosc_root run test-milestone spec]
     file delete -force $d; file mkdir $d
     foreach f [glob [file join $::ipqosc_root spec *.tsv]] { file copy $f $d }
@@ -78,13 +78,22 @@ test milestone-1.4 {the brief's limits stand: every oscillator row of the milest
     }
 } -result {{osc.f0 3.0846 3.2754} {osc.tuning 1.4 -} {osc.quad_err - 3} {osc.thd_vo1 - 5} {osc.idd - 1.5} {osc.startup - 20}}
 
-test milestone-2.1 {the committed spec/milestone.md and .tsv are what the tool writes} -constraints kit -body {
+test milestone-2.1 {the committed spec/milestone.md, .tsv and behavioural bench are what the tool writes (its simulation check passes)} -constraints kit -body {
     set d [file join $::ipqosc_root run test-milestone out]
     file delete -force $d; file mkdir $d
-    set ::msout [::ipqosc::milestone::write [file join $::ipqosc_root spec milestone.in] $d]
-    list [expr {[::ipqosc::util::slurp [file join $d milestone.tsv]] eq [::ipqosc::util::slurp $msfile]}] \
-         [expr {[::ipqosc::util::slurp [file join $d milestone.md]] eq [::ipqosc::util::slurp [file join $::ipqosc_root spec milestone.md]]}]
-} -result {1 1}
+    set ::msout [::ipqosc::milestone::write [file join $::ipqosc_root spec milestone.in] $d [file join $d beh]]
+    lmap f {milestone.tsv milestone.md milestone_tb-tran.spice} {
+        expr {[::ipqosc::util::slurp [file join $d $f]] eq [::ipqosc::util::slurp [file join $::ipqosc_root spec $f]]}
+    }
+} -result {1 1 1}
+
+test milestone-2.4 {check by simulation: every estimate within its tolerance of the behavioural bench; the brief's fault (R1 width halved) does not start in the solver nor in the bench} -body {
+    set md [::ipqosc::util::slurp [file join $::ipqosc_root spec milestone.md]]
+    set sec [string range $md [string first "## Check by simulation" $md] end]
+    puts [join [lsearch -all -inline -regexp [split $sec \n] {^\| [a-zA-Z]}] \n]
+    list [llength [regexp -all -inline -line {\| pass \|$} $sec]] [regexp {FAIL} $sec] \
+        [regexp {the solver says "does not start: margin -[0-9.]+ %"; the bench says "did not start: } $sec]
+} -result {7 0 1}
 
 set ::res ""
 proc res {} {
@@ -104,10 +113,11 @@ test milestone-2.3 {finding: the signed-off pole cannot reach f0 at 1.62 V; the 
     set r [res]
     set cur [dict get $r cal_cur]
     set rev [dict get $r cal_rev]
-    set low [lsort -unique [lmap row [dict get $cur rows] {expr {[dict get $row reach] ? [continue] : [dict get $row vdd]}}]]
-    list [dict get $cur unreached] $low [dict get $rev unreached] [expr {[dict get $rev max_err] + [dict get $r in counter_err] <= 3}] \
+    # cases the signed-off pole calibrates no closer than 3 %: all at the low rail, where vc may not pass avdd
+    set miss [lmap row [dict get $cur rows] {expr {abs([dict get $row err]) > 3 ? "[dict get $row mos]/[dict get $row mim]/[dict get $row vdd]" : [continue]}}]
+    list [dict get $cur unreached] $miss [dict get $rev unreached] [expr {[dict get $rev max_err] + [dict get $r in counter_err] <= 3}] \
         [expr {[lindex [dict get $r window] 2] <= 0.81 + 1e-9}]
-} -result {5 1.62 0 1 1}
+} -result {6 {ss/nom/1.62 ss/high/1.62 sf/high/1.62} 0 1 1}
 
 test milestone-3.1 {limiter: the DFT's fundamental of a clipped cosine equals the describing function (closed form) and its 3rd harmonic the trapezoid integral} -body {
     set a 0.6
@@ -154,6 +164,13 @@ test milestone-3.4 {cross-check: the table's polynomial and harmonic code predic
     }
     set bad
 } -result {}
+
+test milestone-3.5 {the mismatch sigma the milestone assumes is the pole's measured one (committed report, schematic Monte Carlo)} -body {
+    set in [::ipqosc::milestone::read_in [file join $::ipqosc_root spec milestone.in]]
+    set rep [::ipqosc::util::slurp [file join $::ipqosc_root cells [dict get $in pole] [dict get $in pole]_report.md]]
+    regexp -line {^pole\.r_mismatch\s+sch\s+tt\s+(\S+)} $rep -> meas
+    expr {abs([dict get $in sigma_r] * 100 - $meas) < 0.05}
+} -result 1
 
 test milestone-4.1 {malformed milestone input: one line naming the key, exit non-zero, nothing written} -body {
     set d [file join $::ipqosc_root run test-milestone bad]

@@ -7,9 +7,9 @@ Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `mos
 | decision | value | why |
 |---|---|---|
 | C5 = C/k | k = 3.5, C5 = 2.857 pF (C2 = C4 = 10 pF, R = 5004.9 ohm) | the smallest k that starts at every corner within half the start-up budget and keeps the THD target; k = 2 (the brief's 5 pF) sits on the boundary of eq. (14) and never starts |
-| amplitude mechanism | a symmetric limit on the stage-1 conveyor's x current, Ilim = 16.9 uA nominal (follows its bias) | the loop has no limit below the rails; clipping where the loop is driven leaves three poles (R2C2, R4C4, the integrator) between the clipping and Vo1. Vo1 = 0.15 V peak at tt |
+| amplitude mechanism | a symmetric limit on the stage-1 conveyor's x current, Ilim = 16.1 uA nominal (follows its bias) | the loop has no limit below the rails; clipping where the loop is driven leaves three poles (R2C2, R4C4, the integrator) between the clipping and Vo1. Vo1 = 0.15 V peak at tt |
 | VC generation | vc = agnd + vov, vcb = agnd - vov from a 5-bit DAC referred to agnd | measured (pole benches, row pole.r_vdd): R moves < 0.01 % for avdd +-10 % at fixed vov, but -24 % / +43 % at fixed absolute vc and +36 % / -22 % with a ratiometric string: calibrated once, a rail-referred DAC would detune f0 by ~3 % per 1 % of supply |
-| VC window and widths | vov 0.636..0.810 V (vc 1.536..1.710 V at 1.8 V), pair widths x 1.230 (Wn 2.96, Wp 14.9 um) | the pole as signed off (window vov 0.70..0.90 V) cannot reach 3.18 MHz at 1.62 V: vc may not pass avdd |
+| VC window and widths | vov 0.624..0.810 V (vc 1.524..1.710 V at 1.8 V), pair widths x 1.208 (Wn 2.91, Wp 14.6 um) | the pole as signed off (window vov 0.70..0.90 V) cannot reach 3.18 MHz at 1.62 V: vc may not pass avdd |
 
 ## The equation
 
@@ -25,93 +25,94 @@ Gain product over the conveyor budgets: P = (alpha beta)^3 = 0.859 (alpha 0.98, 
 
 | k | C5 pF | Vo2/Vo1 | Rz min kohm | Ilim uA | margin min % | margin max % | start-up worst us | THD worst % | feasible | within half the start-up budget |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2.5 | 4.000 | 0.400 | 358 | 27.21 | -15.7 | 37.9 | does not start | 3.17 | no | no |
-| 2.75 | 3.636 | 0.364 | 394 | 23.04 | -6.9 | 51.7 | does not start | 3.12 | no | no |
-| 3 | 3.333 | 0.333 | 430 | 20.42 | 1.9 | 65.5 | 62.93 | 3.14 | no | no |
-| 3.25 | 3.077 | 0.308 | 466 | 18.44 | 10.7 | 79.3 | 11.6 | 3.18 | yes | no |
-| 3.5 | 2.857 | 0.286 | 502 | 16.87 | 19.5 | 93.1 | 6.64 | 3.23 | yes | yes |
-| 4 | 2.500 | 0.250 | 573 | 14.46 | 37.1 | 120.7 | 3.79 | 3.35 | yes | yes |
+| 2.5 | 4.000 | 0.400 | 405 | 25.63 | -14.7 | 37.9 | does not start | 2.83 | no | no |
+| 2.75 | 3.636 | 0.364 | 446 | 21.87 | -5.8 | 51.7 | does not start | 2.80 | no | no |
+| 3 | 3.333 | 0.333 | 486 | 19.41 | 3.1 | 65.5 | 40.01 | 2.82 | no | no |
+| 3.25 | 3.077 | 0.308 | 527 | 17.55 | 12.0 | 79.3 | 10.84 | 2.85 | yes | no |
+| 3.5 | 2.857 | 0.286 | 567 | 16.06 | 20.9 | 93.1 | 6.5 | 2.90 | yes | yes |
+| 4 | 2.500 | 0.250 | 648 | 13.78 | 38.7 | 120.7 | 3.82 | 3.00 | yes | yes |
 
 Chosen k = 3.5. Per corner (calibrated: R = 1/(2 pi f0 C) at the corner's MiM C; the MOS corner enters through the resistors' nonlinearity at the calibrated vov):
 
 | corner | C pF | vov cal V | margin min / nom / max % | start-up nom / worst us | Vo1 amplitude min / nom / max mV | THD nom % (limiter alone) | THD worst % | quad. error nom deg |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.000 | 0.728 | 19.8 / 44.9 / 93.1 | 3.19 / 6.43 | 98 / 150 / 239 | 1.42 (1.48) | 1.80 | 1.92 |
-| ss | 11.224 | 0.802 | 19.8 / 45.6 / 93.1 | 3.10 / 6.32 | 88 / 135 / 213 | 2.07 (1.48) | 3.04 | 1.71 |
-| ff | 8.841 | 0.673 | 19.5 / 43.8 / 93.1 | 3.31 / 6.64 | 110 / 168 / 270 | 3.23 (1.49) | 3.23 | 2.15 |
-| sf | 11.224 | 0.796 | 19.8 / 45.6 / 93.1 | 3.10 / 6.32 | 88 / 135 / 213 | 2.44 (1.48) | 2.63 | 1.71 |
-| fs | 8.841 | 0.642 | 19.5 / 43.8 / 93.1 | 3.31 / 6.64 | 110 / 168 / 270 | 1.71 (1.49) | 2.78 | 2.15 |
+| tt | 10.000 | 0.723 | 21.1 / 46.3 / 93.1 | 3.24 / 6.32 | 99 / 150 / 237 | 1.27 (1.33) | 1.58 | 1.77 |
+| ss | 11.224 | 0.795 | 21.0 / 46.9 / 93.1 | 3.15 / 6.22 | 88 / 135 / 211 | 1.83 (1.33) | 2.67 | 1.58 |
+| ff | 8.841 | 0.670 | 20.9 / 45.3 / 93.1 | 3.36 / 6.50 | 111 / 168 / 268 | 2.90 (1.33) | 2.90 | 1.99 |
+| sf | 11.224 | 0.792 | 21.0 / 46.9 / 93.1 | 3.15 / 6.22 | 88 / 135 / 211 | 2.27 (1.33) | 2.46 | 1.58 |
+| fs | 8.841 | 0.636 | 20.9 / 45.3 / 93.1 | 3.36 / 6.50 | 111 / 168 / 268 | 1.51 (1.33) | 2.45 | 1.99 |
 
-THD estimate: the harmonic currents of the stage-1 limiter (the DFT of the clipped x current) and of each of the five MOS-resistor pairs (a 5th-order fit of the table's i(v) at the calibrated vov, driven at its node's amplitude and phase) are propagated to Vo1 through the closed linear loop at h f0 (h = 2..7) and summed as phasors. The MOS resistors dominate at the fast corners, where calibration puts them at the lowest overdrive; the limiter alone gives the figure in brackets. The brief's 5 % holds with the estimate's worst at 3.23 %; the benches of the oscillator (issue 8) measure it.
+THD estimate: the harmonic currents of the stage-1 limiter (the DFT of the clipped x current) and of each of the five MOS-resistor pairs (a 5th-order fit of the table's i(v) at the calibrated vov, driven at its node's amplitude and phase) are propagated to Vo1 through the closed linear loop at h f0 (h = 2..7) and summed as phasors. The MOS resistors dominate at the fast corners, where calibration puts them at the lowest overdrive; the limiter alone gives the figure in brackets. The brief's 5 % holds with the estimate's worst at 2.90 %; the benches of the oscillator (issue 8) measure it.
 
 ## Calibration span
 
-f = 1/(2 pi R_c(vov) C_m) for every MOS corner c (at its temperature) x MiM corner m x supply; the DAC's 32 codes spread evenly over the window; codes whose vc = agnd + vov exceeds avdd are unusable at that supply; error = f at the nearest usable code / f0 - 1.
+f = kappa/(2 pi R_c(vov) C_m), kappa = f_osc/f0_ideal = 1.0392 from the solver (chosen k, nominal conveyors: Rx and Rz raise the frequency), for every MOS corner c (at its temperature) x MiM corner m x supply; the guard of 4 % at each end of the window covers the behavioural check's frequency against the estimate (below).
+The calibration: the DAC's 32 codes spread evenly over the window; codes whose vc = agnd + vov exceeds avdd are unusable at that supply; error = f at the nearest usable code / f0 - 1.
 
-**The pole as signed off** (widths 2.41 12.09 um, window vov 0.70..0.90 V): 5 of 45 combinations cannot reach f0, the worst error is 17.1 %, the largest step between codes 3.72 %.
+**The pole as signed off** (widths 2.41 12.09 um, window vov 0.70..0.90 V): 6 of 45 combinations cannot reach f0, the worst error is 13.8 %, the largest step between codes 3.72 %.
 
-**Revised** (widths x 1.230, window vov 0.636..0.810 V, the top at vc = avdd at 1.62 V): 0 unreached, worst error 1.71 %, largest step 4.19 %; with the counter's 0.5 % the calibrated f0 stays within 2.21 % of 3.18 MHz against the brief's 3 %.
+**Revised** (widths x 1.208, window vov 0.624..0.810 V, the top at vc = avdd at 1.62 V): 0 unreached, worst error 1.74 %, largest step 4.57 %; with the counter's 0.5 % the calibrated f0 stays within 2.24 % of 3.18 MHz against the brief's 3 %.
 
 | MOS | MiM | avdd V | f0 before cal. MHz (signed off / revised) | vov for f0 V (signed off / revised) | reached (signed off / revised) | f0 error at the nearest code % (signed off / revised) |
 |---|---|---|---|---|---|---|
-| tt | nom | 1.62 | 3.223 / 3.120 | 0.782 / 0.728 | yes / yes | +0.50 / -0.73 |
-| tt | nom | 1.8 | 3.223 / 3.120 | 0.782 / 0.728 | yes / yes | +0.50 / -0.73 |
-| tt | nom | 1.98 | 3.223 / 3.120 | 0.782 / 0.728 | yes / yes | +0.50 / -0.73 |
-| tt | high | 1.62 | 2.871 / 2.779 | 0.817 / 0.757 | NO / yes | -2.36 / +0.89 |
-| tt | high | 1.8 | 2.871 / 2.779 | 0.817 / 0.757 | yes / yes | -0.31 / +0.89 |
-| tt | high | 1.98 | 2.871 / 2.779 | 0.817 / 0.757 | yes / yes | -0.31 / +0.89 |
-| tt | low | 1.62 | 3.645 / 3.528 | 0.749 / 0.699 | yes / yes | +1.10 / -0.67 |
-| tt | low | 1.8 | 3.645 / 3.528 | 0.749 / 0.699 | yes / yes | +1.10 / -0.67 |
-| tt | low | 1.98 | 3.645 / 3.528 | 0.749 / 0.699 | yes / yes | +1.10 / -0.67 |
-| ss | nom | 1.62 | 2.775 / 2.815 | 0.838 / 0.762 | NO / yes | -6.95 / -0.71 |
-| ss | nom | 1.8 | 2.775 / 2.815 | 0.838 / 0.762 | yes / yes | -0.52 / -0.71 |
-| ss | nom | 1.98 | 2.775 / 2.815 | 0.838 / 0.762 | yes / yes | -0.52 / -0.71 |
-| ss | high | 1.62 | 2.473 / 2.508 | 0.886 / 0.802 | NO / yes | -17.10 / +0.54 |
-| ss | high | 1.8 | 2.473 / 2.508 | 0.886 / 0.802 | yes / yes | +0.26 / +0.54 |
-| ss | high | 1.98 | 2.473 / 2.508 | 0.886 / 0.802 | yes / yes | +0.26 / +0.54 |
-| ss | low | 1.62 | 3.139 / 3.184 | 0.791 / 0.723 | yes / yes | -0.17 / -0.82 |
-| ss | low | 1.8 | 3.139 / 3.184 | 0.791 / 0.723 | yes / yes | -0.17 / -0.82 |
-| ss | low | 1.98 | 3.139 / 3.184 | 0.791 / 0.723 | yes / yes | -0.17 / -0.82 |
-| ff | nom | 1.62 | 3.955 / 3.699 | 0.735 / 0.694 | yes / yes | -1.29 / -0.98 |
-| ff | nom | 1.8 | 3.955 / 3.699 | 0.735 / 0.694 | yes / yes | -1.29 / -0.98 |
-| ff | nom | 1.98 | 3.955 / 3.699 | 0.735 / 0.694 | yes / yes | -1.29 / -0.98 |
-| ff | high | 1.62 | 3.524 / 3.296 | 0.761 / 0.716 | yes / yes | -1.25 / -0.68 |
-| ff | high | 1.8 | 3.524 / 3.296 | 0.761 / 0.716 | yes / yes | -1.25 / -0.68 |
-| ff | high | 1.98 | 3.524 / 3.296 | 0.761 / 0.716 | yes / yes | -1.25 / -0.68 |
-| ff | low | 1.62 | 4.473 / 4.184 | 0.71 / 0.673 | yes / yes | +1.52 / -1.71 |
-| ff | low | 1.8 | 4.473 / 4.184 | 0.71 / 0.673 | yes / yes | +1.52 / -1.71 |
-| ff | low | 1.98 | 4.473 / 4.184 | 0.71 / 0.673 | yes / yes | +1.52 / -1.71 |
-| sf | nom | 1.62 | 2.769 / 2.463 | 0.816 / 0.772 | NO / yes | -2.90 / -0.66 |
-| sf | nom | 1.8 | 2.769 / 2.463 | 0.816 / 0.772 | yes / yes | -0.05 / -0.66 |
-| sf | nom | 1.98 | 2.769 / 2.463 | 0.816 / 0.772 | yes / yes | -0.05 / -0.66 |
-| sf | high | 1.62 | 2.467 / 2.194 | 0.843 / 0.796 | NO / yes | -13.49 / +1.29 |
-| sf | high | 1.8 | 2.467 / 2.194 | 0.843 / 0.796 | yes / yes | -0.48 / +1.29 |
-| sf | high | 1.98 | 2.467 / 2.194 | 0.843 / 0.796 | yes / yes | -0.48 / +1.29 |
-| sf | low | 1.62 | 3.132 / 2.786 | 0.789 / 0.748 | yes / yes | +0.40 / +0.28 |
-| sf | low | 1.8 | 3.132 / 2.786 | 0.789 / 0.748 | yes / yes | +0.40 / +0.28 |
-| sf | low | 1.98 | 3.132 / 2.786 | 0.789 / 0.748 | yes / yes | +0.40 / +0.28 |
-| fs | nom | 1.62 | 3.392 / 3.564 | 0.759 / 0.682 | yes / yes | -0.35 / -0.36 |
-| fs | nom | 1.8 | 3.392 / 3.564 | 0.759 / 0.682 | yes / yes | -0.35 / -0.36 |
-| fs | nom | 1.98 | 3.392 / 3.564 | 0.759 / 0.682 | yes / yes | -0.35 / -0.36 |
-| fs | high | 1.62 | 3.022 / 3.176 | 0.809 / 0.724 | yes / yes | +0.26 / +0.62 |
-| fs | high | 1.8 | 3.022 / 3.176 | 0.809 / 0.724 | yes / yes | +0.26 / +0.62 |
-| fs | high | 1.98 | 3.022 / 3.176 | 0.809 / 0.724 | yes / yes | +0.26 / +0.62 |
-| fs | low | 1.62 | 3.836 / 4.031 | 0.712 / 0.642 | yes / yes | +0.22 / -0.15 |
-| fs | low | 1.8 | 3.836 / 4.031 | 0.712 / 0.642 | yes / yes | +0.22 / -0.15 |
-| fs | low | 1.98 | 3.836 / 4.031 | 0.712 / 0.642 | yes / yes | +0.22 / -0.15 |
+| tt | nom | 1.62 | 3.349 / 3.101 | 0.772 / 0.723 | yes / yes | -0.20 / -1.20 |
+| tt | nom | 1.8 | 3.349 / 3.101 | 0.772 / 0.723 | yes / yes | -0.20 / -1.20 |
+| tt | nom | 1.98 | 3.349 / 3.101 | 0.772 / 0.723 | yes / yes | -0.20 / -1.20 |
+| tt | high | 1.62 | 2.984 / 2.763 | 0.805 / 0.752 | yes / yes | -0.61 / -0.58 |
+| tt | high | 1.8 | 2.984 / 2.763 | 0.805 / 0.752 | yes / yes | -0.61 / -0.58 |
+| tt | high | 1.98 | 2.984 / 2.763 | 0.805 / 0.752 | yes / yes | -0.61 / -0.58 |
+| tt | low | 1.62 | 3.788 / 3.508 | 0.739 / 0.695 | yes / yes | -0.17 / +0.50 |
+| tt | low | 1.8 | 3.788 / 3.508 | 0.739 / 0.695 | yes / yes | -0.17 / +0.50 |
+| tt | low | 1.98 | 3.788 / 3.508 | 0.739 / 0.695 | yes / yes | -0.17 / +0.50 |
+| ss | nom | 1.62 | 2.884 / 2.815 | 0.822 / 0.755 | NO / yes | -3.30 / +0.30 |
+| ss | nom | 1.8 | 2.884 / 2.815 | 0.822 / 0.755 | yes / yes | +0.06 / +0.30 |
+| ss | nom | 1.98 | 2.884 / 2.815 | 0.822 / 0.755 | yes / yes | +0.06 / +0.30 |
+| ss | high | 1.62 | 2.570 / 2.508 | 0.869 / 0.795 | NO / yes | -13.84 / -0.80 |
+| ss | high | 1.8 | 2.570 / 2.508 | 0.869 / 0.795 | yes / yes | -0.35 / -0.80 |
+| ss | high | 1.98 | 2.570 / 2.508 | 0.869 / 0.795 | yes / yes | -0.35 / -0.80 |
+| ss | low | 1.62 | 3.262 / 3.183 | 0.777 / 0.717 | yes / yes | +0.05 / -0.92 |
+| ss | low | 1.8 | 3.262 / 3.183 | 0.777 / 0.717 | yes / yes | +0.05 / -0.92 |
+| ss | low | 1.98 | 3.262 / 3.183 | 0.777 / 0.717 | yes / yes | +0.05 / -0.92 |
+| ff | nom | 1.62 | 4.110 / 3.661 | 0.727 / 0.691 | yes / yes | -0.43 / -0.20 |
+| ff | nom | 1.8 | 4.110 / 3.661 | 0.727 / 0.691 | yes / yes | -0.43 / -0.20 |
+| ff | nom | 1.98 | 4.110 / 3.661 | 0.727 / 0.691 | yes / yes | -0.43 / -0.20 |
+| ff | high | 1.62 | 3.662 / 3.262 | 0.752 / 0.712 | yes / yes | -0.13 / +1.03 |
+| ff | high | 1.8 | 3.662 / 3.262 | 0.752 / 0.712 | yes / yes | -0.13 / +1.03 |
+| ff | high | 1.98 | 3.662 / 3.262 | 0.752 / 0.712 | yes / yes | -0.13 / +1.03 |
+| ff | low | 1.62 | 4.649 / 4.141 | 0.702 / 0.67 | yes / yes | -1.20 / +1.74 |
+| ff | low | 1.8 | 4.649 / 4.141 | 0.702 / 0.67 | yes / yes | -1.20 / +1.74 |
+| ff | low | 1.98 | 4.649 / 4.141 | 0.702 / 0.67 | yes / yes | -1.20 / +1.74 |
+| sf | nom | 1.62 | 2.878 / 2.429 | 0.808 / 0.768 | yes / yes | +0.91 / +0.01 |
+| sf | nom | 1.8 | 2.878 / 2.429 | 0.808 / 0.768 | yes / yes | +0.91 / +0.01 |
+| sf | nom | 1.98 | 2.878 / 2.429 | 0.808 / 0.768 | yes / yes | +0.91 / +0.01 |
+| sf | high | 1.62 | 2.564 / 2.164 | 0.834 / 0.792 | NO / yes | -10.10 / +0.10 |
+| sf | high | 1.8 | 2.564 / 2.164 | 0.834 / 0.792 | yes / yes | +0.65 / +0.10 |
+| sf | high | 1.98 | 2.564 / 2.164 | 0.834 / 0.792 | yes / yes | +0.65 / +0.10 |
+| sf | low | 1.62 | 3.255 / 2.747 | 0.781 / 0.744 | yes / yes | +1.18 / +0.04 |
+| sf | low | 1.8 | 3.255 / 2.747 | 0.781 / 0.744 | yes / yes | +1.18 / +0.04 |
+| sf | low | 1.98 | 3.255 / 2.747 | 0.781 / 0.744 | yes / yes | +1.18 / +0.04 |
+| fs | nom | 1.62 | 3.525 / 3.579 | 0.744 / 0.675 | yes / yes | +0.27 / +0.83 |
+| fs | nom | 1.8 | 3.525 / 3.579 | 0.744 / 0.675 | yes / yes | +0.27 / +0.83 |
+| fs | nom | 1.98 | 3.525 / 3.579 | 0.744 / 0.675 | yes / yes | +0.27 / +0.83 |
+| fs | high | 1.62 | 3.140 / 3.189 | 0.792 / 0.716 | yes / yes | -0.31 / -0.55 |
+| fs | high | 1.8 | 3.140 / 3.189 | 0.792 / 0.716 | yes / yes | -0.31 / -0.55 |
+| fs | high | 1.98 | 3.140 / 3.189 | 0.792 / 0.716 | yes / yes | -0.31 / -0.55 |
+| fs | low | 1.62 | 3.987 / 4.048 | 0.698 / 0.636 | NO / yes | +0.55 / +0.02 |
+| fs | low | 1.8 | 3.987 / 4.048 | 0.698 / 0.636 | NO / yes | +0.55 / +0.02 |
+| fs | low | 1.98 | 3.987 / 4.048 | 0.698 / 0.636 | NO / yes | +0.55 / +0.02 |
 
-Tuning ratio (f0 ratio = R ratio over the window, per MOS corner): signed off tt 1.98, ss 1.74, ff 2.16, sf 2.53, fs 1.59; revised tt 2.12, ss 1.80, ff 2.41, sf 2.67, fs 1.60 (brief: >= 1.4).
+Tuning ratio (f0 ratio = R ratio over the window, per MOS corner): signed off tt 1.98, ss 1.74, ff 2.16, sf 2.53, fs 1.59; revised tt 2.28, ss 1.90, ff 2.64, sf 2.92, fs 1.66 (brief: >= 1.4).
 
 The pole cell keeps its signed-off sizes (its rows hold); the oscillator (issue 8) sizes its five pairs with the revised widths and window.
 
 ## Budgets
 
-- **Quadrature (brief 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to 2 deg, so their difference stays within 2 deg; 1 deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan 2 deg) = 502 kohm; |phase(alpha)| <= 0.5 deg, |phase(beta)| <= 1.5 deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature.
+- **Quadrature (brief 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to 2 deg, so their difference stays within 2 deg; 1 deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan 2 deg) = 567 kohm at the low MiM corner's C5; |phase(alpha)| <= 0.5 deg, |phase(beta)| <= 1.5 deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature.
 - **Supply current (brief 1.5 mA).** 3 conveyors x 0.30 mA + bias 0.15 mA + DAC 0.10 mA + counter 0.10 mA = 1.25 mA; 0.25 mA reserve.
-- **Start-up (brief 20 us).** Growth rate sigma = Re of the dominant root; the envelope dA/dt = sigma(P N(A)) A with the limiter's describing function N, from 1 mV to 90 % of the final Vo1. Worst corner 6.64 us with the least margin; 3.0 us kept for the bias cell and the DAC. The least margin that meets the budget is 7.0 % (row osc.margin).
-- **THD (brief 5 %).** Target 3.5 % for the estimate; worst 3.23 %.
-- **f0 after calibration (brief +-3 %).** Quantisation 1.71 % + counter 0.5 % = 2.21 %.
-- **Tuning ratio (brief >= 1.4).** The revised window gives 1.60 at the narrowest corner.
+- **Start-up (brief 20 us).** Growth rate sigma = Re of the dominant root; the envelope dA/dt = sigma(P N(A)) A with the limiter's describing function N, from 1 mV to 90 % of the final Vo1. Worst corner 6.50 us with the least margin; 3.0 us kept for the bias cell and the DAC. The least margin that meets the budget is 7.3 % (row osc.margin).
+- **THD (brief 5 %).** Target 3.5 % for the estimate; worst 2.90 %.
+- **f0 after calibration (brief +-3 %).** Quantisation 1.74 % + counter 0.5 % = 2.24 %.
+- **Tuning ratio (brief >= 1.4).** The revised window gives 1.66 at the narrowest corner.
 
 ## The rows it fixes
 
@@ -119,23 +120,23 @@ Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schem
 
 | row | min | max | unit | reason |
 |---|---|---|---|---|
-| osc.f0 | 3.0846 | 3.2754 | MHz | confirmed: calibration error <= 1.71 % (5-bit quantisation) + 0.5 % (counter) |
-| osc.tuning | 1.4 | - | - | confirmed: R ratio over the revised window >= 1.60 at every corner |
+| osc.f0 | 3.0846 | 3.2754 | MHz | confirmed: calibration error <= 1.74 % (5-bit quantisation) + 0.5 % (counter) |
+| osc.tuning | 1.4 | - | - | confirmed: R ratio over the revised window >= 1.66 at every corner |
 | osc.quad_err | - | 3 | deg | confirmed: Rz and alpha3 beta3 each held to 2 deg, opposite in sign |
-| osc.thd_vo1 | - | 5 | % | confirmed: first-order estimate <= 3.23 % at every corner |
+| osc.thd_vo1 | - | 5 | % | confirmed: first-order estimate <= 2.90 % at every corner |
 | osc.idd | - | 1.5 | mA | confirmed: 3 conveyors + bias + DAC + counter = 1.25 mA |
-| osc.startup | - | 20 | us | confirmed: worst 6.64 us + 3 us settling |
-| osc.margin | 7.04 | - | % | least Routh margin that starts within the start-up budget (brief invariant: held at every corner) |
+| osc.startup | - | 20 | us | confirmed: worst 6.5 us + 3 us settling |
+| osc.margin | 7.31 | - | % | least Routh margin that starts within the start-up budget (brief invariant: held at every corner) |
 | cc.beta | 0.97 | 1.0 | - | gain product P = (alpha beta)^3 >= 0.859 keeps the margin > 0 with k = 3.5 |
 | cc.beta_ph | - | 1.5 | deg | alpha3 beta3's lag <= 2 deg of quadrature |
 | cc.alpha | 0.98 | 1.02 | - | with beta: the margin's range (start-up and THD at every corner) |
 | cc.alpha_ph | - | 0.5 | deg | alpha3 beta3's lag <= 2 deg of quadrature |
 | cc.gain | 0.9229 | 1.02 | - | |Iz R / Vy| = alpha beta R/(R + Rx) per stage |
 | cc.rx | - | 150 | ohm | in series with R1 R3 R5: margin falls as (R/(R+Rx))^3 |
-| cc.rz | 501.6 | - | kohm | atan(1/(w0 C5 Rz)) <= 2 deg with C5 = C/3.5 |
-| cc.lin | 336.6 | - | mV | |beta| within 1 % over +-(largest Vo1 amplitude + offset) x 1.2 |
-| cc.ix | 27.02 | - | uA | stage 2 and the integrator never limit: 1.5 x their peak x current |
-| cc.ilim | 13.49 | 20.24 | uA | stage-1 x-current limit: Vo1 = 0.15 V at tt, bias spread +-20.0 % |
+| cc.rz | 567.4 | - | kohm | atan(1/(w0 C5 Rz)) <= 2 deg with C5 = C/3.5 at its low MiM corner |
+| cc.lin | 333.3 | - | mV | |beta| within 1 % over +-(largest Vo1 amplitude + offset) x 1.2 |
+| cc.ix | 25.23 | - | uA | stage 2 and the integrator never limit: 1.5 x their peak x current |
+| cc.ilim | 12.85 | 19.27 | uA | stage-1 x-current limit: Vo1 = 0.15 V at tt, bias spread +-20.0 % |
 | cc.ilim_sym | - | 5 | % | |I+ - I-|/Ilim: even harmonics inside the THD estimate |
 | cc.vos | - | 10 | mV | moves every R off agnd: inside the THD estimate |
 | cc.pm | 60 | - | deg | follower loop with the oscillator's load: < 10 % overshoot, no peaking near f0 |
@@ -145,11 +146,31 @@ Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schem
 
 | x | S(f0) | S(f_osc) | S(1 + margin) |
 |---|---|---|---|
-| r1 | +0.000 | +0.000 | -0.985 |
-| r2 | -0.500 | -0.479 | +1.452 |
-| r3 | +0.000 | +0.000 | -0.985 |
-| r4 | -0.500 | -0.479 | +1.452 |
-| r5 | +0.000 | +0.000 | -0.985 |
-| c2 | -0.500 | -0.484 | +0.467 |
-| c4 | -0.500 | -0.484 | +0.467 |
-| c5 | +0.000 | -0.032 | -0.933 |
+| r1 | +0.000 | +0.000 | -0.986 |
+| r2 | -0.500 | -0.481 | +1.456 |
+| r3 | +0.000 | +0.000 | -0.986 |
+| r4 | -0.500 | -0.481 | +1.456 |
+| r5 | +0.000 | +0.000 | -0.986 |
+| c2 | -0.500 | -0.485 | +0.469 |
+| c4 | -0.500 | -0.485 | +0.469 |
+| c5 | +0.000 | -0.030 | -0.938 |
+
+## Check by simulation
+
+`spec/milestone_tb-tran.spice` (written by the tool) closes the loop at tt with ideal conveyors (E, F, B sources: a bench, not a cell) carrying the nominal case's alpha, beta, Rx, Rz and stage-1 limit, around five real MOS-resistor pairs at the revised widths and calibrated vov and real MiM arrays, kicked by 1 mV on C5. It measures what the estimates above predict for the tt nominal row:
+
+| figure | estimate | ngspice | tolerance | result |
+|---|---|---|---|---|
+| frequency f_osc | 3.185 MHz | 3.286 MHz | within 5 % | pass |
+| Vo1 amplitude | 150 mV | 141 mV | within 15 % | pass |
+| Vo2/Vo1, fundamentals | 0.3065 - | 0.312 - | within 5 % | pass |
+| start-up to 90 % | 3.244 us | 4.08 us | within x1.5 | pass |
+| THD of Vo1 | 1.269 % | 1.247 % | within x1.5 | pass |
+| Vo2 lag behind Vo1, zero crossings | 91.77 deg | 90.4 deg | within 1.5 deg | pass |
+| Vo2 lag behind Vo1, fundamentals' phase | 91.77 deg | 92.33 deg | within 1.5 deg | pass |
+
+The brief's planted fault, R1's device width halved: the solver says "does not start: margin -26.3 %"; the bench says "did not start: vo1 amplitude 0 V after 25 us from a 1 mV kick".
+
+The two quadrature measures differ: Vo2 carries the limiter's harmonics through two poles only, and they move its zero crossings; the fundamentals' phase is the quadrature of the tones themselves. The estimate (fundamentals, Rz at its row limit, no device capacitance) lies between them. The oscillator's benches (issue 8) gate on the larger of the two, against 3 degrees: with Rz at its limit the reserve of 1 degree is partly used, so the conveyors should beat the Rz row.
+
+The frequency comes out above the estimate (the pairs' device capacitance at the x nodes leads the stages' currents); the calibration window keeps a guard of 4.0 % at each end for it.
