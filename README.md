@@ -91,7 +91,7 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.
-- `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, and the rows it fixed.
+- `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, the rows it fixed, and the check of its estimates by `spec/milestone_tb-tran.spice` (ideal conveyors around the real MOS-resistor pairs and MiMs; run by hand from a folder holding it and a tt `corner.spice`).
 - `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 75 CPU s, 40 s wall at `-j 2`.
 
 ## Design notes
