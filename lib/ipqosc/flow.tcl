@@ -214,9 +214,15 @@ proc ::ipqosc::flow::report {cell} {
     variable stages
     set r [load_results $cell]
     set c [::ipqosc::spec::check $r]
+    # this cell's rows only (spec.tsv's cell column), so other cells' rows never make it stale
+    set ids [lmap row [::ipqosc::spec::rows] {expr {$cell in [split [dict get $row cell] ,] ? [dict get $row id] : [continue]}}]
+    set lines [lrange [dict get $c lines] 0 0]
+    foreach l [lrange [dict get $c lines] 1 end] {
+        if {[lindex $l 0] in $ids} { lappend lines $l }
+    }
     set t "# $cell: measured figures\n\n"
-    append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv).\n\n"
-    append t "```\n[join [dict get $c lines] \n]\n```\n"
+    append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv; the rows of $cell).\n\n"
+    append t "```\n[join $lines \n]\n```\n"
     ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t
     # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)
     set b "| stage | wall s | peak MB (largest process) | ngspice processes | ngspice CPU-s |\n|---|---|---|---|---|\n"

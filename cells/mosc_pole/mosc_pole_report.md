@@ -1,33 +1,9 @@
 # mosc_pole: measured figures
 
-Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv).
+Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv; the rows of mosc_pole).
 
 ```
 row                stage corner     measured          limit       margin  result figure
-osc.f0             pex   all         not run 3.0846..3.2754 MHz            -  UNMET  3.18 MHz +-3 % at all corners
-osc.tuning         pex   all         not run       1.4..- -            -  UNMET  >= 1.4
-osc.quad_err       pex   all         not run       -..3 deg            -  UNMET  <= 3 degrees
-osc.thd_vo1        pex   all         not run         -..5 %            -  UNMET  <= 5 %
-osc.idd            pex   all         not run      -..1.5 mA            -  UNMET  <= 1.5 mA
-osc.startup        pex   all         not run       -..20 us            -  UNMET  <= 20 us
-osc.margin         sch,pex all         not run      7.04..- %            -  UNMET  held at every corner (invariant)
-cc.beta            sch,pex all         not run    0.97..1.0 -            -  UNMET  issue 5 milestone
-cc.beta_ph         sch,pex all         not run     -..1.5 deg            -  UNMET  issue 5 milestone
-cc.alpha           sch,pex all         not run   0.98..1.02 -            -  UNMET  issue 5 milestone
-cc.alpha_ph        sch,pex all         not run     -..0.5 deg            -  UNMET  issue 5 milestone
-cc.gain            sch,pex all         not run 0.9229..1.02 -            -  UNMET  issue 5 milestone
-cc.rx              sch,pex all         not run     -..150 ohm            -  UNMET  issue 5 milestone
-cc.rz              sch,pex all         not run  501.6..- kohm            -  UNMET  issue 5 milestone
-cc.lin             sch,pex all         not run    336.6..- mV            -  UNMET  issue 5 milestone
-cc.ix              sch,pex all         not run    27.02..- uA            -  UNMET  issue 5 milestone
-cc.ilim            sch,pex all         not run 13.49..20.24 uA            -  UNMET  issue 5 milestone
-cc.ilim_sym        sch,pex all         not run         -..5 %            -  UNMET  issue 5 milestone
-cc.vos             sch,pex all         not run       -..10 mV            -  UNMET  issue 5 milestone
-cc.pm              sch,pex all         not run      60..- deg            -  UNMET  issue 5 milestone
-cc.idd             sch,pex all         not run      -..0.3 mA            -  UNMET  issue 5 milestone
-osc.area           lay   tt          not run    -..0.06 mm2            -  UNMET  <= 0.06 mm2
-osc.amp_ratio      pex   all         not run         -..- -            -  UNMET  reported
-osc.jitter         pex   tt          not run        -..- ps            -  UNMET  reported
 pole.r_nom         sch   tt           4.9397  4.5..5.5 kohm       0.4397  pass   5.0 kohm +-10 %
 pole.r_nom         pex   tt           4.9397  4.5..5.5 kohm       0.4397  pass   5.0 kohm +-10 %
 pole.fc            sch   tt             3.18 2.862..3.498 MHz        0.318  pass   3.18 MHz +-10 %
