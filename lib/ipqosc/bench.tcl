@@ -90,7 +90,6 @@ proc ::ipqosc::bench::agnd_op {} {
 #   dict analysis -> deck text
 proc ::ipqosc::bench::texts {p} {
     set cell [dict get $p cell]
-    set agnd [::ipqosc::spec::cond agnd]
     set vlo [dict get $p vc_lo]
     set vnom [dict get $p vc_nom]
     set vhi [dict get $p vc_hi]

@@ -232,7 +232,6 @@ proc ::ipqosc::milestone::thd {d ab amp ilim asym coef vos w0} {
     set g1 [expr {1.0 / ($r1 + $rx)}]
     set nd [::ipqosc::osc::df_sat [expr {$ilim / ($g1 * $amp)}]]
     # fundamental: node phasors relative to Vo1 = amp (phase 0)
-    set s1 [list 0.0 $w0]
     set y2 [list [expr {1.0 / $r2 + $gz}] [expr {$w0 * $c2}]]
     set y4 [list [expr {1.0 / $r4 + $gz}] [expr {$w0 * $c4}]]
     set a [expr {$nd * $ab * $g1}]
@@ -299,7 +298,6 @@ proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom {kappa 1.0}} {
     set n [expr {1 << int([dict get $in dac_bits])}]
     set codes {}
     for {set k 0} {$k < $n} {incr k} { lappend codes [expr {$vlo + $k * ($vhi - $vlo) / ($n - 1)}] }
-    set mos [lsort -unique [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]]
     set rows {}
     set maxerr 0.0; set maxstep 0.0; set unreached 0
     set ratio [dict create]
@@ -388,6 +386,21 @@ proc ::ipqosc::milestone::comps {x in corner k p rx rz {kappa 1.0}} {
 #   in   milestone input dict (read_in)
 # Results:
 #   dict of every figure the report and the rows need
+# ::ipqosc::milestone::ab_range --
+#   Per-conveyor alpha*beta over the input's budgets: {min nom max}, nom the geometric mean.
+proc ::ipqosc::milestone::ab_range {in} {
+    lassign [dict get $in alpha] alo ahi
+    lassign [dict get $in beta] blo bhi
+    set lo [expr {$alo * $blo}]
+    set hi [expr {$ahi * $bhi}]
+    return [list $lo [expr {sqrt($lo * $hi)}] $hi]
+}
+
+# ::ipqosc::milestone::tlim --  start-up budget: the spec's osc.startup less the bias and DAC settling (s).
+proc ::ipqosc::milestone::tlim {in} {
+    return [expr {[::ipqosc::spec::limit osc.startup max] * 1e-6 - [dict get $in startup_settle]}]
+}
+
 # ::ipqosc::milestone::eval_ks --
 #   Every k candidate at every corner: margins (least, nominal, most), start-up,
 #   Vo1 amplitude range, THD (nominal and worst), quadrature error.
@@ -401,16 +414,12 @@ proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
     set f0 [dict get $in f0]
     set w0 [expr {2 * $pi * $f0}]
     set corners [::ipqosc::spec::corners]
-    lassign [dict get $in alpha] alo ahi
-    lassign [dict get $in beta] blo bhi
-    set ab_min [expr {$alo * $blo}]
-    set ab_max [expr {$ahi * $bhi}]
-    set ab_nom [expr {sqrt($ab_min * $ab_max)}]
+    lassign [ab_range $in] ab_min ab_nom ab_max
     set rxm [dict get $in rx_max]
     set qe [expr {[dict get $in quad_each] * $pi / 180}]
     set sr [dict get $in sigma_r]
     set ns [dict get $in nsigma]
-    set tlim [expr {[::ipqosc::spec::limit osc.startup max] * 1e-6 - [dict get $in startup_settle]}]
+    set tlim [tlim $in]
     set a0 [dict get $in startup_a0]
     set amp [dict get $in amp_vo1]
     set sp [dict get $in ilim_spread]
@@ -440,14 +449,14 @@ proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
             set t90 [::ipqosc::osc::t90 $dmin $a0 [expr {$ilim * (1 + $sp)}] "" [expr {sqrt($ab_min)}]]
             set tnom [::ipqosc::osc::t90 $dnom $a0 $ilim "" [expr {sqrt($ab_nom)}]]
             # THD over P {min nom max} x limit {lo nom hi}, offset vos_max in the worst case
-            set thdw 0; set thdn 0; set amax 0; set amin Inf; set hw {}; set v2m 0; set v4m 0
+            set thdw 0; set thdn 0; set amax 0; set amin Inf; set v2m 0; set v4m 0
             foreach {d ab} [list $dmin $ab_min $dnom $ab_nom $dmax $ab_max] {
                 foreach il [list [expr {$ilim * (1 - $sp)}] $ilim [expr {$ilim * (1 + $sp)}]] {
                     lassign [::ipqosc::osc::amp_final $d $il [expr {sqrt($ab)}]] av
                     if {$av <= 0} continue
                     set amax [expr {max($amax, $av)}]; set amin [expr {min($amin, $av)}]
                     set th [thd $d $ab $av $il [dict get $in ilim_asym] [dict get $coef $c] [dict get $in vos_max] $w0]
-                    if {[dict get $th thd] > $thdw} { set thdw [dict get $th thd]; set hw $th }
+                    if {[dict get $th thd] > $thdw} { set thdw [dict get $th thd] }
                     set v2m [expr {max($v2m, [dict get $th v2])}]; set v4m [expr {max($v4m, [dict get $th v4])}]
                     if {$d eq $dnom && $il == $ilim} {
                         set thn [thd $d $ab $av $il 0.0 [dict get $coef $c] 0.0 $w0]
@@ -461,7 +470,7 @@ proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
             # the worst case is never below the nominal one
             set thdw [expr {max($thdw, $thdn)}]
             dict set per $c [dict create mmin $mmin mnom [dict get $snom margin] mmax $mmax t90 $t90 tnom $tnom \
-                thd $thdw thdn $thdn thdlim [dict get $thl thd] hworst $hw amax $amax amin $amin anom $anom sg $sg \
+                thd $thdw thdn $thdn thdlim [dict get $thl thd] amax $amax amin $amin anom $anom sg $sg \
                 qnom [dict get $snom quad_err] rnom [dict get $snom vo2_vo1] fosc [dict get $snom f_osc] v2 [dict get $thn v2] v4 [dict get $thn v4] v2max $v2m v4max $v4m rcal [dict get $dnom r3] \
                 sigma [dict get $snom sigma]]
             foreach {key f} {mmin min mmax max t90 max thd max amax max amin min} {
@@ -516,14 +525,9 @@ proc ::ipqosc::milestone::cal_points {x in s kappa} {
 proc ::ipqosc::milestone::analyse {in} {
     variable pi
     set x [ctx $in]
-    set res [dict create in $in]
-    lassign [dict get $in alpha] alo ahi
-    lassign [dict get $in beta] blo bhi
-    set ab_min [expr {$alo * $blo}]
-    set ab_max [expr {$ahi * $bhi}]
-    set ab_nom [expr {sqrt($ab_min * $ab_max)}]
-    dict set res ab [list $ab_min $ab_nom $ab_max]
-    set tlim [expr {[::ipqosc::spec::limit osc.startup max] * 1e-6 - [dict get $in startup_settle]}]
+    set res [dict create in $in x $x ab [ab_range $in]]
+    lassign [dict get $res ab] - ab_nom -
+    set tlim [tlim $in]
     dict set res tlim $tlim
     # pass 1
     lassign [revise_window $x $in 1.0] s vlo vhi
@@ -582,7 +586,6 @@ proc ::ipqosc::milestone::rows {res} {
     }
     set ilim [dict get $kd ilim]
     set sp [dict get $in ilim_spread]
-    set g4 {apply {{x} {format %.4g $x}}}
     set out {}
     lappend out [list osc.f0 3.0846 3.2754 MHz "confirmed: calibration error <= [format %.2f [dict get $res cal_rev max_err]] % (5-bit quantisation) + [dict get $in counter_err] % (counter)"]
     lappend out [list osc.tuning 1.4 - - "confirmed: R ratio over the revised window >= [format %.2f [tcl::mathfunc::min {*}[dict values [dict get $res cal_rev ratio]]]] at every corner"]
@@ -661,7 +664,7 @@ proc ::ipqosc::milestone::report {res} {
     dict for {c p} [dict get $kd per] {
         set cd [::ipqosc::spec::corner $c]
         lappend L [format "| %s | %.3f | %.3f | %s / %s / %s | %.2f / %.2f | %.0f / %.0f / %.0f | %.2f (%.2f) | %.2f | %.2f |" $c \
-            [expr {[dict get $in c] * [cm [ctx $in] [dict get $cd cap]] / [cm [ctx $in] nom] * 1e12}] [dict get $res vcal $c] \
+            [expr {[dict get $in c] * [cm [dict get $res x] [dict get $cd cap]] / [cm [dict get $res x] nom] * 1e12}] [dict get $res vcal $c] \
             [pct [dict get $p mmin]] [pct [dict get $p mnom]] [pct [dict get $p mmax]] [expr {[dict get $p tnom] * 1e6}] [expr {[dict get $p t90] * 1e6}] \
             [expr {[dict get $p amin] * 1e3}] [expr {[dict get $p anom] * 1e3}] [expr {[dict get $p amax] * 1e3}] \
             [dict get $p thdn] [dict get $p thdlim] [dict get $p thd] [dict get $p qnom]]
@@ -702,7 +705,7 @@ proc ::ipqosc::milestone::report {res} {
     lappend L "| row | min | max | unit | reason |" "|---|---|---|---|---|"
     foreach r [rows $res] { lappend L "| [join $r { | }] |" }
     lappend L "" "## Sensitivities at tt (chosen k, nominal P)" ""
-    set d [comps [ctx $in] $in tt $k [expr {$abnom ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $kd rzmin] [dict get $res kappa]]
+    set d [comps [dict get $res x] $in tt $k [expr {$abnom ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $kd rzmin] [dict get $res kappa]]
     lappend L "| x | S(f0) | S(f_osc) | S(1 + margin) |" "|---|---|---|---|"
     dict for {xn v} [::ipqosc::osc::sens $d] {
         lappend L [format "| %s | %+.3f | %+.3f | %+.3f |" $xn [dict get $v f0] [dict get $v fosc] [dict get $v gain]]
@@ -715,12 +718,13 @@ proc ::ipqosc::milestone::report {res} {
 #   behavioural bench (all computed before any is written; temp file, then
 #   rename). A disagreement of the check is written into the report and
 #   raised as an error (non-zero exit).
+#   res (optional) an analyse result of the same input, not computed again
 # Results:
 #   the three paths
-proc ::ipqosc::milestone::write {infile {dir ""} {rundir ""}} {
+proc ::ipqosc::milestone::write {infile {dir ""} {rundir ""} {res ""}} {
     if {$dir eq ""} { set dir [::ipqosc::spec::dir] }
     if {$rundir eq ""} { set rundir [::ipqosc::util::path run milestone] }
-    set res [analyse [read_in $infile]]
+    if {$res eq ""} { set res [analyse [read_in $infile]] }
     set bc [beh_check $res $rundir]
     set md [report $res]
     append md [join [beh_md $bc [dict get $res in]] \n] \n
@@ -765,9 +769,8 @@ proc ::ipqosc::milestone::pole_thd {x c vov amp} {
 # Results:
 #   deck text (needs corner.spice beside it)
 proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
-    package require ipqosc::size
     set in [dict get $res in]
-    set x [ctx $in]
+    set x [dict get $res x]
     set kd [dict get $res k]
     lassign [dict get $res ab] - abnom -
     lassign [dict get $res window] s - -
@@ -913,7 +916,7 @@ proc ::ipqosc::milestone::beh_check {res dir} {
     # the brief's planted fault: R1's width halved (R1 doubles)
     set fb [beh_run $res [file join $dir r1_half] 0.5]
     set in [dict get $res in]
-    set d [comps [ctx $in] $in tt [dict get $res k k] [expr {[lindex [dict get $res ab] 1] ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $res k rzmin] [dict get $res kappa]]
+    set d [comps [dict get $res x] $in tt [dict get $res k k] [expr {[lindex [dict get $res ab] 1] ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $res k rzmin] [dict get $res kappa]]
     dict set d r1 [expr {2 * [dict get $d r1]}]
     set v [::ipqosc::osc::verdict $d]
     set ok [expr {[llength [lsearch -all -index 4 $rows 0]] == 0 && ![dict get $fb started] && [string match "does not start*" $v]}]

@@ -78,10 +78,16 @@ test milestone-1.4 {the brief's limits stand: every oscillator row of the milest
     }
 } -result {{osc.f0 3.0846 3.2754} {osc.tuning 1.4 -} {osc.quad_err - 3} {osc.thd_vo1 - 5} {osc.idd - 1.5} {osc.startup - 20}}
 
+set ::res ""
+proc res {} {
+    if {$::res eq ""} { set ::res [::ipqosc::milestone::analyse [::ipqosc::milestone::read_in [file join $::ipqosc_root spec milestone.in]]] }
+    return $::res
+}
+
 test milestone-2.1 {the committed spec/milestone.md, .tsv and behavioural bench are what the tool writes (its simulation check passes)} -constraints kit -body {
     set d [file join $::ipqosc_root run test-milestone out]
     file delete -force $d; file mkdir $d
-    set ::msout [::ipqosc::milestone::write [file join $::ipqosc_root spec milestone.in] $d [file join $d beh]]
+    set ::msout [::ipqosc::milestone::write [file join $::ipqosc_root spec milestone.in] $d [file join $d beh] [res]]
     lmap f {milestone.tsv milestone.md milestone_tb-tran.spice} {
         expr {[::ipqosc::util::slurp [file join $d $f]] eq [::ipqosc::util::slurp [file join $::ipqosc_root spec $f]]}
     }
@@ -94,12 +100,6 @@ test milestone-2.4 {check by simulation: every estimate within its tolerance of 
     list [llength [regexp -all -inline -line {\| pass \|$} $sec]] [regexp {FAIL} $sec] \
         [regexp {the solver says "does not start: margin -[0-9.]+ %"; the bench says "did not start: } $sec]
 } -result {7 0 1}
-
-set ::res ""
-proc res {} {
-    if {$::res eq ""} { set ::res [::ipqosc::milestone::analyse [::ipqosc::milestone::read_in [file join $::ipqosc_root spec milestone.in]]] }
-    return $::res
-}
 
 test milestone-2.2 {decisions: k = 3.5 (k = 2.5 and 2.75 do not start at the least margin); margin held at every corner} -constraints kit -body {
     set r [res]
