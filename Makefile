@@ -9,7 +9,7 @@ CELLS   := mosres_pair mosc_pole
 JOBS    ?= 2
 PYTHON  ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import sympy' 2>/dev/null && { echo $$p; break; }; done)
 export PDK_ROOT ?= /opt/pdk
-export PDK      := sky130A
+export PDK      ?= sky130A
 
 .PHONY: help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 

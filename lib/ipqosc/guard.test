@@ -41,7 +41,7 @@ proc build_fixtures {dir cells} {
         [list set fx_dir $dir] [list set fx_cells $cells] \
         [list source [file join $root tests cases guard_fixture.tcl]] \
         "quit -noprompt"] \n]\n
-    set rc [file join [::ipqosc::util::pdk_root] sky130A libs.tech magic sky130A.magicrc]
+    set rc [file join [::ipqosc::util::pdk_dir] libs.tech magic [::ipqosc::util::pdk].magicrc]
     set log [::ipqosc::util::run $dir magic.log magic -dnull -noconsole -rcfile $rc $drv]
     set out {}
     foreach c $cells {

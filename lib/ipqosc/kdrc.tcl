@@ -34,7 +34,7 @@ namespace eval ::ipqosc::kdrc {
 # Results:
 #   absolute path; errorcode {IPQOSC NOKIT} if the kit or deck is absent
 proc ::ipqosc::kdrc::deck {} {
-    set d [file join [::ipqosc::util::pdk_root] sky130A libs.tech klayout drc sky130A_mr.drc]
+    set d [file join [::ipqosc::util::pdk_dir] libs.tech klayout drc [::ipqosc::util::pdk]_mr.drc]
     if {![file readable $d]} {
         return -code error -errorcode {IPQOSC NOKIT} "nokit: KLayout deck missing: $d"
     }

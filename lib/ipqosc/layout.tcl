@@ -28,11 +28,11 @@ namespace eval ::ipqosc::layout {
 #   the log text
 proc ::ipqosc::layout::magic {rundir log script envd} {
     variable magicdir
-    set pdk [::ipqosc::util::pdk_root]
+    ::ipqosc::util::pdk_root
     if {![::ipqosc::util::have magic]} {
         return -code error -errorcode {IPQOSC NOKIT} "nokit: magic not on PATH"
     }
-    set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+    set rc [file join [::ipqosc::util::pdk_dir] libs.tech magic [::ipqosc::util::pdk].magicrc]
     dict set envd IPQOSC_ROOT $::ipqosc::root
     set saved {}
     dict for {k v} $envd {

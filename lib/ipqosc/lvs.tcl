@@ -38,14 +38,14 @@ proc ::ipqosc::lvs::schematic {schspice cell rundir} {
 #   pins.
 proc ::ipqosc::lvs::run {layspice schspice cell rundir} {
     ::ipqosc::util::tool_env
-    set pdk [::ipqosc::util::pdk_root]
+    ::ipqosc::util::pdk_root
     ::ipqosc::util::need_tool netgen
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set lay [file normalize $layspice]
     if {![file readable $lay]} { ::ipqosc::util::fail "lvs: no layout netlist $layspice" }
     set sch [schematic $schspice $cell $rundir]
-    set setup [file join $pdk sky130A libs.tech netgen sky130A_setup.tcl]
+    set setup [file join [::ipqosc::util::pdk_dir] libs.tech netgen [::ipqosc::util::pdk]_setup.tcl]
     set out [file join $rundir $cell.lvs.out]
     set json [file join $rundir $cell.lvs.json]
     file delete -force $out $json

@@ -15,6 +15,8 @@ namespace eval ::ipqosc::util {
     # ngspice processes run and their CPU seconds (user + system) since the last peak_reset.
     variable ng_count 0
     variable ng_cpu 0.0
+    # Kits ipqosc draws (rules, device names and decks are sky130A's).
+    variable supported {sky130A}
 }
 
 # ::ipqosc::util::note_rss --
@@ -68,21 +70,46 @@ proc ::ipqosc::util::path {args} {
     return [file join $::ipqosc::root {*}$args]
 }
 
-# ::ipqosc::util::pdk_root --
-#   The kit root, or an error naming nokit when sky130A is absent.
+# ::ipqosc::util::pdk --
+#   The kit's name: $PDK (default sky130A), never overridden. ipqosc draws
+#   sky130A only, so any other name is a one-line error naming it.
 # Results:
-#   $PDK_ROOT (the folder holding sky130A)
+#   the kit name
+proc ::ipqosc::util::pdk {} {
+    variable supported
+    set k sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} { set k $::env(PDK) }
+    return $k
+}
+
+# ::ipqosc::util::pdk_root --
+#   The kit root, or an {IPQOSC NOKIT} error naming the kit when $PDK is not
+#   a folder under $PDK_ROOT or is a kit ipqosc does not draw.
+# Results:
+#   $PDK_ROOT (the folder holding $PDK)
 proc ::ipqosc::util::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-        return -code error -errorcode {IPQOSC NOKIT} "nokit: sky130A not found under PDK_ROOT"
+    variable supported
+    set k [pdk]
+    set r [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    if {$r eq "" || ![file isdirectory [file join $r $k]]} {
+        return -code error -errorcode {IPQOSC NOKIT} "nokit: PDK '$k' not found under PDK_ROOT '$r'"
     }
-    return $::env(PDK_ROOT)
+    if {$k ni $supported} {
+        return -code error -errorcode {IPQOSC NOKIT} "nokit: PDK '$k' is not a kit ipqosc draws (supported: [join $supported {, }])"
+    }
+    return $r
+}
+
+# ::ipqosc::util::pdk_dir --
+#   The kit folder $PDK_ROOT/$PDK (checked as pdk_root does).
+proc ::ipqosc::util::pdk_dir {} {
+    return [file join [pdk_root] [pdk]]
 }
 
 # ::ipqosc::util::modellib --
 #   The combined (fast-loading) sky130 model library.
 proc ::ipqosc::util::modellib {} {
-    return [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    return [file join [pdk_dir] libs.tech combined sky130.lib.spice]
 }
 
 # ::ipqosc::util::have --
@@ -202,7 +229,7 @@ proc ::ipqosc::util::need_gds {gds stage} {
 proc ::ipqosc::util::rundir {dir {clean 1}} {
     if {$clean && [file exists $dir]} { file delete -force $dir }
     file mkdir $dir
-    set spinit [file join [pdk_root] sky130A libs.tech ngspice spinit]
+    set spinit [file join [pdk_dir] libs.tech ngspice spinit]
     set t [slurp $spinit]
     append t "\nset num_threads=1\n"
     atomic_write [file join $dir .spiceinit] $t
@@ -216,7 +243,7 @@ proc ::ipqosc::util::tool_env {} {
         set ::env(HOME) [file join $::ipqosc::root run home]
         file mkdir $::env(HOME)
     }
-    set ::env(PDK) sky130A
+    set ::env(PDK) [pdk]
     pdk_root
 }
 
