@@ -23,3 +23,15 @@ proc ::kit_constraint {tools} {
     testConstraint kit $ok
     return $ok
 }
+
+# planted: print one line for a planted fault or a just-past-limit case that
+# failed as it must, so the CI log shows each by name with its reason.
+# Arguments:
+#   name    the case (e.g. "tie: avdd via onto the deep-n-well ring removed")
+#   reason  the gate's own one-line reason
+# Results:
+#   1 (so a test body can end with it)
+proc ::planted {name reason} {
+    puts "PLANTED $name -> FAIL as it must: [string map {\n { }} $reason]"
+    return 1
+}
