@@ -170,23 +170,54 @@ proc ::ipqosc::spec::released {} {
     return [expr {[string trim $tags] ne ""}]
 }
 
+# ::ipqosc::spec::finite --
+#   1 if v is a finite number (not NaN, not +-Inf, not empty, not text).
+proc ::ipqosc::spec::finite {v} {
+    if {![string is double -strict $v]} { return 0 }
+    if {[catch {expr {abs($v) < Inf}} ok]} { return 0 }
+    return $ok
+}
+
+# ::ipqosc::spec::failure --
+#   A measurement that yielded nothing: the value stored in its place,
+#   "FAIL: <reason>" (one line).
+proc ::ipqosc::spec::failure {reason} {
+    return "FAIL: [string map {\n { } \t { }} $reason]"
+}
+
+# ::ipqosc::spec::why --
+#   Why a stored value is no number: the reason of a failure() value, or
+#   what the value is (NaN, Inf, nothing).
+proc ::ipqosc::spec::why {value} {
+    if {[string match "FAIL: *" $value]} { return [string range $value 6 end] }
+    if {[string trim $value] eq ""} { return "the measurement yielded nothing" }
+    if {[string is double -strict $value]} {
+        if {[catch {expr {$value + 0}} m]} { return "the measurement yielded NaN" }
+        return "the measurement yielded $m"
+    }
+    return "the measurement yielded no number ('$value')"
+}
+
 # ::ipqosc::spec::judge --
 #   Hold one value against one row's limits.
 # Arguments:
 #   row    row dict
-#   value  measured number
+#   value  measured value (a failure(), NaN, Inf or nothing is a FAIL,
+#          whatever the row's limits)
 # Results:
-#   list {pass margin}: pass 1/0; margin = signed distance to the nearest
-#   limit in the row's unit (positive = inside); "-" when the row has no limit
+#   list {pass margin reason}: pass 1/0; margin = signed distance to the
+#   nearest limit in the row's unit (positive = inside), "-" when the row has
+#   no limit or the value is no finite number; reason "" or why it failed
 proc ::ipqosc::spec::judge {row value} {
+    if {![finite $value]} { return [list 0 - [why $value]] }
     set lo [dict get $row min]
     set hi [dict get $row max]
     set margins {}
     if {$lo ne "-"} { lappend margins [expr {$value - $lo}] }
     if {$hi ne "-"} { lappend margins [expr {$hi - $value}] }
-    if {![llength $margins]} { return [list 1 -] }
+    if {![llength $margins]} { return [list 1 - ""] }
     set m [tcl::mathfunc::min {*}$margins]
-    return [list [expr {$m >= 0}] $m]
+    return [list [expr {$m >= 0}] $m ""]
 }
 
 # ::ipqosc::spec::miss --
@@ -203,17 +234,23 @@ proc ::ipqosc::spec::miss {id key unmet released missesVar} {
 # ::ipqosc::spec::check --
 #   Hold measured results against every row and stage/corner it names.
 # Arguments:
-#   results  dict keyed by "id stage corner" -> value (numbers)
-#   stages   which stages were run (rows of other stages are listed as not run)
+#   results  dict keyed by "id stage corner" -> value (a number, or a
+#            failure() value: FAIL with its reason, for every kind of row)
+#   stages   which stages were run: rows of other stages are "not run" and
+#            no miss; a binding row of a run stage without a result is a miss
+#   stale    dict stage -> reason: every result of that stage was measured
+#            on other inputs and is refused (FAIL with the reason)
 # Results:
 #   dict {lines <report lines> misses <list of id/stage/corner> unmet <ids>
-#         stale <ids listed unmet but met>}
-proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
+#         stale <ids listed unmet but met> released 0|1
+#         verdicts {"id stage corner" {result reason} ...}}
+proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}}} {
     set unmet [unmet]
     set released [released]
     set lines {}
     set misses {}
     set stale {}
+    set verdicts [dict create]
     set fmt "%-18s %-5s %-6s %12s %14s %12s  %-6s %s"
     lappend lines [format $fmt row stage corner measured limit margin result figure]
     foreach r [rows] {
@@ -223,9 +260,15 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
         set lim [format "%s..%s %s" [dict get $r min] [dict get $r max] [dict get $r unit]]
         set rowmet 1
         set rowseen 0
-        # a row with no result at any stage or corner prints one line
+        set run [lmap st [split [dict get $r stages] ,] {expr {$st in $stages ? $st : [continue]}}]
+        if {![llength $run]} {
+            # none of the row's stages was run here: listed, never a miss
+            lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - - [dict get $r brief]]
+            continue
+        }
+        # a row with no result at any run stage or corner prints one line
         set any 0
-        foreach st [split [dict get $r stages] ,] {
+        foreach st $run {
             foreach c $cs {
                 if {[dict exists $results [list $id $st $c]]} { set any 1 }
             }
@@ -233,15 +276,14 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
         if {!$any} {
             set res -
             if {$kind eq "binding"} {
-                set res [miss $id [list $id [dict get $r stages] [dict get $r corners]] $unmet $released misses]
+                set res [miss $id [list $id [join $run ,] [dict get $r corners]] $unmet $released misses]
             } elseif {[dict exists $unmet $id]} {
                 set res UNMET
             }
-            lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - $res [dict get $r brief]]
+            lappend lines [format $fmt $id [join $run ,] [dict get $r corners] "not run" $lim - $res [dict get $r brief]]
             continue
         }
-        foreach st [split [dict get $r stages] ,] {
-            if {$st ni $stages} continue
+        foreach st $run {
             foreach c $cs {
                 set key [list $id $st $c]
                 if {![dict exists $results $key]} {
@@ -255,10 +297,22 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
                 }
                 set rowseen 1
                 set v [dict get $results $key]
-                lassign [judge $r $v] ok margin
+                if {[dict exists $stale_stages $st]} {
+                    set v [failure "stale: [dict get $stale_stages $st]"]
+                }
+                lassign [judge $r $v] ok margin why
                 if {$margin ne "-"} { set margin [format %.4g $margin] }
+                if {$why ne ""} {
+                    # no number (nothing, NaN, Inf, a failed or stale run): FAIL for every kind of row
+                    set rowmet 0
+                    set res [expr {$kind eq "binding" ? [miss $id $key $unmet $released misses] : [miss "" $key {} 1 misses]}]
+                    set shown $v
+                    if {[string match "FAIL: *" $v]} { set shown FAIL } elseif {[string trim $v] eq ""} { set shown none }
+                    lappend lines [format $fmt $id $st $c $shown $lim - $res "$why"]
+                    dict set verdicts $key [list $res $why]
+                    continue
+                }
                 if {$kind ne "binding"} {
-                    set res [expr {$ok ? "ok" : "low"}]
                     if {$kind eq "info"} { set res info }
                     if {$kind eq "stretch"} { set res [expr {$ok ? "ok" : "miss"}] }
                 } elseif {$ok} {
@@ -268,6 +322,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
                     set res [miss $id $key $unmet $released misses]
                 }
                 lappend lines [format $fmt $id $st $c [format %.5g $v] $lim $margin $res [dict get $r brief]]
+                dict set verdicts $key [list $res ""]
             }
         }
         if {$kind eq "binding" && $rowseen && $rowmet && [dict exists $unmet $id]} {
@@ -277,7 +332,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}}} {
     foreach id [dict keys $unmet] {
         if {[catch {row $id}]} { lappend stale $id }
     }
-    return [dict create lines $lines misses $misses unmet [dict keys $unmet] stale $stale released $released]
+    return [dict create lines $lines misses $misses unmet [dict keys $unmet] stale $stale released $released verdicts $verdicts]
 }
 
 # ::ipqosc::spec::unmet_report --

@@ -118,6 +118,55 @@ test spec-3.6 {the unmet list is printed with limit and brief figure} -body {
     string match "*osc.f0*3.0846..3.2754 MHz*3.18 MHz +-3 %*" [join [::ipqosc::spec::unmet_report] \n]
 } -result 1
 
+# A measurement that yields nothing, NaN or Inf is a FAIL with its reason,
+# never a number, on every kind of row and each side of a limit.
+proc verdict {id v} {
+    set c [::ipqosc::spec::check [dict create [list $id sch tt] $v] sch]
+    lassign [dict get $c verdicts [list $id sch tt]] res why
+    list [expr {[list $id sch tt] in [dict get $c misses]}] $res $why
+}
+foreach {k id v want} {
+    1 pole.r_ratio NaN  {the measurement yielded NaN}
+    2 pole.r_ratio Inf  {the measurement yielded Inf}
+    3 pole.thd    -Inf  {the measurement yielded -Inf}
+    4 pole.thd    {}    {the measurement yielded nothing}
+    5 pole.r_nom  {FAIL: no r_nom from the dc bench at tt (Error: no such vector)} {no r_nom from the dc bench at tt (Error: no such vector)}
+    6 pole.fc_corner NaN {the measurement yielded NaN}
+    7 pole.r_nom  1e400 {the measurement yielded Inf}
+} {
+    set row [::ipqosc::spec::row $id]
+    test spec-5.$k "$id ([dict get $row kind], [dict get $row min]..[dict get $row max]) measured '$v': FAIL with its reason, never a pass" -setup {
+        set ::env(IPQOSC_RELEASED) 1
+    } -body {
+        lassign [verdict $id $v] missed res why
+        if {$missed && $res eq "FAIL" && $why eq $want} { planted "checker: $id = '$v'" $why }
+        list $missed $res $why
+    } -cleanup {
+        unset ::env(IPQOSC_RELEASED)
+    } -result [list 1 FAIL $want]
+}
+
+test spec-5.8 {judge: finite values keep their margin; Inf on a min-only row is no pass} -body {
+    set r [::ipqosc::spec::row pole.r_ratio]
+    list [::ipqosc::spec::judge $r 1.5] [lindex [::ipqosc::spec::judge $r Inf] 0] [lindex [::ipqosc::spec::judge $r NaN] 0]
+} -result {{1 0.10000000000000009 {}} 0 0}
+
+test spec-5.9 {rows of stages not run are "not run", never a miss; a run stage's missing binding row is one} -body {
+    set c [::ipqosc::spec::check [dict create {sign.lvs lay tt} 0 {sign.magic_drc lay tt} 0 {sign.klayout_drc lay tt} 0 {sign.guard lay tt} 0 {pole.area lay tt} 1] lay]
+    set m [lmap x [dict get $c misses] {lindex $x 0}]
+    list [expr {"pole.r_nom" in $m}] [expr {"osc.f0" in $m}] [regexp {not run .* -  - } [lsearch -inline -regexp [dict get $c lines] {^pole.r_nom }]]
+} -result {0 0 1}
+
+test spec-5.10 {a stale stage's results are refused with the reason} -setup {
+    set ::env(IPQOSC_RELEASED) 1
+} -body {
+    set c [::ipqosc::spec::check [dict create {pole.r_nom sch tt} 5.0] sch [dict create sch "params changed"]]
+    lassign [dict get $c verdicts {pole.r_nom sch tt}] res why
+    list [expr {{pole.r_nom sch tt} in [dict get $c misses]}] $res $why
+} -cleanup {
+    unset ::env(IPQOSC_RELEASED)
+} -result {1 FAIL {stale: params changed}}
+
 # malformed specs: copy the spec folder, break one thing, expect one line
 proc broken {file from to} {
     set d [file join $::ipqosc_root run test-spec broken]
