@@ -1,4 +1,4 @@
-* mosc_pole_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; current drawn from vc; R against avdd +-10 % (written by ipqosc bench)
+* mosc_pole_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; R against avdd +-10 % (written by ipqosc bench)
 .include corner.spice
 .include dut.spice
 Vavdd avdd 0 {vdd}
@@ -47,9 +47,6 @@ dc vn $vsav $vsbv 0.01
 let r_nom = -(v(node)[2] - v(node)[0]) / (i(vn)[2] - i(vn)[0])
 echo RESULT r_nom $&r_nom
 set r_nomv = $&r_nom
-* current drawn from vc and vcb at node = agnd, nA (sources report current into their + pin)
-let ivc = max(abs(i(vmc)[1]), abs(i(vmcb)[1])) * 1e9
-echo RESULT ivc $&ivc
 * vov = 0.9000 V, held at or below the rail: vc = agnd + vov <= avdd
 let vovc = 0.9000
 if vovc > $agv

@@ -82,6 +82,34 @@ proc ::ipqosc::bench::agnd_op {} {
     return $t
 }
 
+# ::ipqosc::bench::thd_dft --
+#   Control lines of the THD routine: coherent DFT of a vector holding np
+#   whole periods of spp samples each (one routine for every bench, tested
+#   on a signal of known distortion in bench.test).
+#     a_h = 2 mean(x cos(2 pi h k / spp)), b_h likewise with sin;
+#     h1 = sqrt(a_1^2 + b_1^2) (the fundamental's amplitude);
+#     THD = sqrt(sum_{h=2..nh} (a_h^2 + b_h^2)) / h1 * 100 %
+# Arguments:
+#   x       vector name (signal less its mean point, e.g. agnd)
+#   np spp  periods and samples per period in it
+#   ind     indent of the lines
+# Results:
+#   the lines; they leave vectors h1 and thd_dft
+proc ::ipqosc::bench::thd_dft {x np spp {ind ""}} {
+    set nh [::ipqosc::spec::cond thd_nharm]
+    set t "${ind}* THD by coherent DFT over $np whole periods, $spp samples per period:\n"
+    append t "${ind}*   a_h = 2 mean(x cos(2 pi h k/$spp)), b_h likewise with sin, h1 = sqrt(a_1^2 + b_1^2);\n"
+    append t "${ind}*   THD = sqrt(sum_{h=2..$nh} (a_h^2 + b_h^2)) / h1 * 100 %\n"
+    append t "${ind}let k = vector([expr {$np * $spp}])\n${ind}let ph = 2 * pi * k / $spp\n"
+    append t "${ind}let h1 = sqrt((2*mean($x*cos(ph)))^2 + (2*mean($x*sin(ph)))^2)\n"
+    append t "${ind}let hsum = 0\n"
+    for {set h 2} {$h <= $nh} {incr h} {
+        append t "${ind}let hsum = hsum + (2*mean($x*cos($h*ph)))^2 + (2*mean($x*sin($h*ph)))^2\n"
+    }
+    append t "${ind}let thd_dft = sqrt(hsum) / h1 * 100\n"
+    return $t
+}
+
 # ::ipqosc::bench::texts --
 #   The four benches of a pole cell.
 # Arguments:
@@ -96,8 +124,8 @@ proc ::ipqosc::bench::texts {p} {
     set f0 [dict get $p f0_target]
     set out [dict create]
 
-    # --- DC: R by slope, window ratio, current drawn from vc/vcb; R against the rail
-    set t "* ${cell}_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; current drawn from vc; R against avdd +-10 % (written by ipqosc bench)\n"
+    # --- DC: R by slope, window ratio; R against the rail
+    set t "* ${cell}_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; R against avdd +-10 % (written by ipqosc bench)\n"
     append t [supplies [vov $vnom]]
     append t "Vn node 0 {agnd}\nX1 node agnd vc vcb avdd avss $cell\n"
     append t ".control\n"
@@ -111,11 +139,6 @@ proc ::ipqosc::bench::texts {p} {
         append t "dc vn \$vsav \$vsbv 0.01\n"
         append t "let r_$name = -(v(node)\[2\] - v(node)\[0\]) / (i(vn)\[2\] - i(vn)\[0\])\n"
         append t "echo RESULT r_$name \$&r_$name\nset r_${name}v = \$&r_$name\n"
-        if {$name eq "nom"} {
-            append t "* current drawn from vc and vcb at node = agnd, nA (sources report current into their + pin)\n"
-            append t "let ivc = max(abs(i(vmc)\[1\]), abs(i(vmcb)\[1\])) * 1e9\n"
-            append t "echo RESULT ivc \$&ivc\n"
-        }
     }
     append t "* R against the rail at vc_nom: avdd and agnd scaled by 0.9 (m) and 1.1 (p), agnd = avdd/2;\n"
     append t "*   dr_<m|p>_vov = R/R_nom - 1 in %, vc - agnd held (the DAC as designed)\n"
@@ -146,11 +169,11 @@ proc ::ipqosc::bench::texts {p} {
     append t ".endc\n.end\n"
     dict set out ac $t
 
-    # --- TRAN: THD at vpk, coherent DFT vs ngspice fourier; step time constant
+    # --- TRAN: THD at vpk (amplitude set by passes), coherent DFT vs ngspice fourier; step time constant
     set vpk [::ipqosc::spec::cond thd_vpk]
     set np [::ipqosc::spec::cond thd_periods]
     set ns [::ipqosc::spec::cond thd_settle]
-    set nh [::ipqosc::spec::cond thd_nharm]
+    set npass [::ipqosc::spec::cond thd_passes]
     set istep [::ipqosc::spec::cond step_amp]
     set spp 256
     set t "* ${cell}_tb-tran -- THD of the node at $vpk V peak and f_c; f_c from the step time constant (written by ipqosc bench)\n"
@@ -163,36 +186,37 @@ proc ::ipqosc::bench::texts {p} {
     append t ".control\n"
     append t "* this corner's agnd (corner.spice)\n"
     append t [agnd_op]
-    append t "* 1) f_c and |Z(f_c)| of this corner from AC, so the sine gives $vpk V peak at f_c\n"
+    append t "* 1) f_c and |Z(f_c)| of this corner from AC; the first pass drives i0 = vpk / |Z(f_c)|\n"
     append t [ac_fc fc]
-    append t "* i0 = vpk / |Z(f_c)|\nlet i0 = $vpk / zc\n"
+    append t "let i0 = $vpk / zc\n"
     append t "* keep the AC figures as variables: vectors stay in the AC plot once tran runs\n"
     append t "set fcv = \$&fc\nset i0v = \$&i0\n"
-    append t "alter @isin\[sin\] = \[ 0 \$&i0 \$&fc \]\n"
     append t "let tper = 1 / fc\nlet tstep = tper / $spp\nlet tstop = [expr {$ns + $np}] * tper\n"
-    append t "tran \$&tstep \$&tstop 0 \$&tstep\n"
-    append t "* 2) step response: v = agnd + I R (1 - exp(-t/tau)); tau at 1 - 1/e of the final step, f_c_step = 1/(2 pi tau)\n"
-    append t "let vfin = v(node2)\[length(v(node2)) - 1\]\n"
-    append t "let v63 = \$agv + (vfin - \$agv) * (1 - exp(-1))\n"
-    append t "meas tran t63 when v(node2)=\$&v63 rise=1\n"
-    append t "let tau = t63 - 100.05e-9\nlet fc_step = 1 / (2 * pi * tau)\n"
-    append t "echo RESULT fc \$fcv\necho RESULT i0 \$i0v\necho RESULT fc_step \$&fc_step\n"
-    append t "* 3) THD by ngspice fourier (last period, harmonics 2..9)\n"
+    append t "set tstepv = \$&tstep\nset tstopv = \$&tstop\n"
+    append t "* 2) $npass passes (a count, not a tolerance): each drives i0, measures the fundamental's amplitude h1\n"
+    append t "*    of the node, and scales i0 by vpk / h1 for the next, so the last pass is at vpk (the device is\n"
+    append t "*    nonlinear: the small-signal |Z| alone gives a few % less). The last pass's figures are stored.\n"
+    append t "repeat $npass\n"
+    append t "  alter @isin\[sin\] = \[ 0 \$i0v \$fcv \]\n"
+    append t "  tran \$tstepv \$tstopv 0 \$tstepv\n"
+    append t "  * step response: v = agnd + I R (1 - exp(-t/tau)); tau at 1 - 1/e of the final step, f_c_step = 1/(2 pi tau)\n"
+    append t "  let vfin = v(node2)\[length(v(node2)) - 1\]\n"
+    append t "  let v63 = \$agv + (vfin - \$agv) * (1 - exp(-1))\n"
+    append t "  meas tran t63 when v(node2)=\$&v63 rise=1\n"
+    append t "  let tau = t63 - 100.05e-9\n  let fc_step = 1 / (2 * pi * tau)\n  set fc_stepv = \$&fc_step\n"
+    append t "  * THD by coherent DFT (see below), on the same pass\n"
+    append t "  linearize v(node)\n"
+    append t "  let x0 = [expr {$ns * $spp}]\n  let x1 = x0 + [expr {$np * $spp}] - 1\n"
+    append t "  let x = v(node)\[x0,x1\] - \$agv\n"
+    append t [thd_dft x $np $spp "  "]
+    append t "  echo PASS i0 \$i0v amplitude \$&h1 thd \$&thd_dft\n"
+    append t "  set h1v = \$&h1\n  set thdv = \$&thd_dft\n  set i0last = \$i0v\n"
+    append t "  let i0n = \$i0v * $vpk / h1\n  set i0v = \$&i0n\n"
+    append t "end\n"
+    append t "* 3) THD by ngspice fourier of the last pass (its last period, harmonics 2..9)\n"
     append t "fourier \$fcv v(node)\n"
-    append t "* 4) THD by coherent DFT over $np whole periods after $ns settling periods, $spp samples per period:\n"
-    append t "*    a_h = 2 mean(x cos(2 pi h k/N')), b_h likewise with sin, N' = samples per period;\n"
-    append t "*    THD = sqrt(sum_{h=2..$nh} (a_h^2 + b_h^2)) / sqrt(a_1^2 + b_1^2) * 100 %\n"
-    append t "linearize v(node)\n"
-    append t "let x0 = [expr {$ns * $spp}]\nlet x1 = x0 + [expr {$np * $spp}] - 1\n"
-    append t "let x = v(node)\[x0,x1\] - \$agv\n"
-    append t "let k = vector([expr {$np * $spp}])\nlet ph = 2 * pi * k / $spp\n"
-    append t "let h1 = sqrt((2*mean(x*cos(ph)))^2 + (2*mean(x*sin(ph)))^2)\n"
-    append t "let hsum = 0\n"
-    for {set h 2} {$h <= $nh} {incr h} {
-        append t "let hsum = hsum + (2*mean(x*cos($h*ph)))^2 + (2*mean(x*sin($h*ph)))^2\n"
-    }
-    append t "let thd_dft = sqrt(hsum) / h1 * 100\nlet vpk_meas = h1\n"
-    append t "echo RESULT thd_dft \$&thd_dft\necho RESULT vpk \$&vpk_meas\n"
+    append t "echo RESULT fc \$fcv\necho RESULT i0 \$i0last\necho RESULT fc_step \$fc_stepv\n"
+    append t "echo RESULT thd_dft \$thdv\necho RESULT vpk \$h1v\n"
     append t ".endc\n.end\n"
     dict set out tran $t
 
@@ -289,77 +313,127 @@ proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses {dc 
     foreach m $meta log $logs {
         lassign $m c an d
         set r [parse $log]
+        set ran [expr {[dict exists $out $c _ran] ? [dict get $out $c _ran] : {}}]
+        dict set out $c _ran [linsert $ran end $an]
         if {![dict size $r]} {
-            set err [lsearch -inline -regexp [split $log \n] {(?i)error}]
-            fail "bench $an at $c ($stage) gave no results: $err (see $d)"
+            # a bench that yields nothing is no crash: its rows FAIL with this reason
+            set err [lsearch -inline -regexp [split $log \n] {(?i)error|not found|singular|timestep too small}]
+            if {$err eq ""} { set err "no RESULT lines" }
+            dict set out $c _err:$an "[string trim $err] (see $d)"
+            continue
         }
         foreach {k v} $r { dict set out $c $k $v }
     }
     return $out
 }
 
+# ::ipqosc::bench::figure_rules --
+#   The spec figures of a pole, each from the raw measurements of one or
+#   more benches: {row corners analyses formula}. corners: tt (the tt run
+#   only), all, or mc (the Monte Carlo, stored at tt). The formula is an
+#   expr over the raw names ($name), stated here once:
+#     r_nom (kohm); r_ratio = R(vc_lo) / R(vc_hi);
+#     r_vdd = max |R/R_nom - 1| in % for avdd -10 %/+10 %, vc - agnd held (the design);
+#     r_vdd{m,p}_{vc,x}: the same, signed, with vc held absolute / ratiometric (info);
+#     fc = f_c (AC -3 dB) in MHz; fc_step = 1/(2 pi tau) of the step in MHz (independent of the sizing's AC);
+#     xchk_r = |R_ac(1 kHz) / R_dc - 1| in %;
+#     xchk_fc_table = |f_c / (1/(2 pi R_table C_model)) - 1| in % (fc_table from the sizing's table);
+#     xchk_fc_step = |f_c,step / f_c,ac - 1| in %;
+#     thd = coherent-DFT THD in %; thd_amp = the amplitude it was measured at, mV;
+#     xchk_thd = THD_fourier / THD_dft;
+#     r_mismatch = sigma(R)/mean(R) in %; xchk_mm = sigma_pair / sigma_single.
+variable ::ipqosc::bench::figure_rules {
+    pole.r_nom          tt  dc      {$r_nom / 1e3}
+    pole.r_ratio        all dc      {$r_lo / $r_hi}
+    pole.r_vdd          all dc      {max(abs($dr_m_vov), abs($dr_p_vov))}
+    pole.r_vddm_vc      all dc      {$dr_m_vc}
+    pole.r_vddp_vc      all dc      {$dr_p_vc}
+    pole.r_vddm_x       all dc      {$dr_m_x}
+    pole.r_vddp_x       all dc      {$dr_p_x}
+    pole.fc             tt  ac      {$fc_ac / 1e6}
+    pole.fc_corner      all ac      {$fc_ac / 1e6}
+    pole.xchk_r         all {ac dc} {abs($r_ac / $r_nom - 1) * 100}
+    pole.xchk_fc_table  all ac      {abs($fc_ac / $fc_table - 1) * 100}
+    pole.fc_step        tt  tran    {$fc_step / 1e6}
+    pole.xchk_fc_step   all {tran ac} {abs($fc_step / $fc_ac - 1) * 100}
+    pole.thd_tt         tt  tran    {$thd_dft}
+    pole.thd            all tran    {$thd_dft}
+    pole.thd_amp        all tran    {$vpk * 1e3}
+    pole.xchk_thd       all tran    {$thd_four / $thd_dft}
+    pole.r_mismatch     mc  mc      {$mm_sigma}
+    pole.xchk_mm        mc  mc      {$mm_pair / $mm_sigma}
+}
+
+# ::ipqosc::bench::figure --
+#   One figure by its formula from one corner's raw measurements.
+# Arguments:
+#   m        raw dict of the corner (name -> value, _err:<analysis> -> reason)
+#   ans      analyses the row reads
+#   formula  expr over $name
+#   where    "<corner> (<stage>)" for the reasons
+# Results:
+#   the number, or a ::ipqosc::spec::failure naming the name that is
+#   missing or not finite and the bench's own error
+proc ::ipqosc::bench::figure {m ans formula where} {
+    foreach name [lsort -unique [regexp -all -inline {\$\w+} $formula]] {
+        set name [string range $name 1 end]
+        if {![dict exists $m $name]} {
+            set err ""
+            foreach an $ans {
+                if {[dict exists $m _err:$an]} { set err ": [dict get $m _err:$an]" }
+            }
+            return [::ipqosc::spec::failure "no $name from the [join $ans /] bench at $where$err"]
+        }
+        set v [dict get $m $name]
+        if {![::ipqosc::spec::finite $v]} {
+            return [::ipqosc::spec::failure "$name = $v from the [join $ans /] bench at $where"]
+        }
+        set $name $v
+    }
+    if {[catch {expr $formula} v] || ![::ipqosc::spec::finite $v]} {
+        return [::ipqosc::spec::failure "[string trim $formula] gives no finite number at $where"]
+    }
+    return $v
+}
+
 # ::ipqosc::bench::figures --
-#   Spec figures from raw measurements (formulas stated per row).
+#   Spec figures from raw measurements (formulas in figure_rules). A row
+#   whose benches ran but yielded nothing, NaN or Inf is stored as a
+#   failure with its reason (never a number, never a crash).
 # Arguments:
 #   cell   pole cell
 #   stage  sch or pex
 #   raw    dict from run
-#   tfile  MOS-resistor table for the table cross-check
 # Results:
 #   dict "id stage corner" -> value
-proc ::ipqosc::bench::figures {cell stage raw tfile} {
+proc ::ipqosc::bench::figures {cell stage raw} {
+    variable figure_rules
     set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
     set rp [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $p res] [dict get $p res].params]]
-    set t [::ipqosc::table::load $tfile]
     set n [expr {[dict get $p cap_nx] * [dict get $p cap_ny]}]
     set f [dict create]
     dict for {c m} $raw {
-        if {$c eq "mc"} {
-            # pole.r_mismatch = sigma(R)/mean(R) in %; xchk_mm = sigma_pair / sigma_single
-            dict set f [list pole.r_mismatch $stage tt] [dict get $m mm_sigma]
-            dict set f [list pole.xchk_mm $stage tt] [expr {[dict get $m mm_pair] / [dict get $m mm_sigma]}]
-            continue
-        }
-        set k [list $stage $c]
-        if {[dict exists $m r_nom]} {
-            # pole.r_nom in kohm; r_ratio = R(vc_lo)/R(vc_hi)
-            if {$c eq "tt"} { dict set f [list pole.r_nom {*}$k] [expr {[dict get $m r_nom] / 1e3}] }
-            dict set f [list pole.r_ratio {*}$k] [expr {[dict get $m r_lo] / [dict get $m r_hi]}]
-            if {$stage eq "sch"} { dict set f [list pole.ivc {*}$k] [dict get $m ivc] }
-            # R against avdd +-10 %: r_vdd = max |R/R_nom - 1| in % with vc - agnd held (the design);
-            # info rows: the same with vc held absolute and held ratiometric (signed, -10 % and +10 %)
-            if {[dict exists $m dr_m_vov]} {
-                dict set f [list pole.r_vdd {*}$k] [expr {max(abs([dict get $m dr_m_vov]), abs([dict get $m dr_p_vov]))}]
-                foreach {row key} {r_vddm_vc dr_m_vc r_vddp_vc dr_p_vc r_vddm_x dr_m_x r_vddp_x dr_p_x} {
-                    dict set f [list pole.$row {*}$k] [dict get $m $key]
-                }
+        set ran [dict get $m _ran]
+        if {$c ne "mc" && [dict exists $m fc_ac]} {
+            # fc_table = 1/(2 pi R_table C_model): R from the table the sizing read (params key table),
+            # R_unit(vc_nom)/W by log interpolation; C from the MiM model at this corner
+            if {[catch {
+                set t [::ipqosc::table::load [::ipqosc::size::table_path $p]]
+                set cc [::ipqosc::size::mim_c [dict get $p cap_w] [dict get $p cap_l] $n [dict get [::ipqosc::spec::corner $c] cap]]
+                set rt [::ipqosc::table::r $t pair_lvt $c [dict get $p vc_nom] [list [dict get $rp wn] [dict get $rp wp]]]
+                dict set m fc_table [expr {1.0 / (2 * acos(-1) * $rt * $cc)}]
+            } err]} {
+                dict set m _err:ac "table: $err"
             }
         }
-        if {[dict exists $m fc_ac]} {
-            set fc [dict get $m fc_ac]
-            if {$c eq "tt"} { dict set f [list pole.fc {*}$k] [expr {$fc / 1e6}] }
-            dict set f [list pole.fc_corner {*}$k] [expr {$fc / 1e6}]
-            if {[dict exists $m r_nom]} {
-                # xchk_r = |R_ac(1 kHz) / R_dc - 1| in %
-                dict set f [list pole.xchk_r {*}$k] [expr {abs([dict get $m r_ac] / [dict get $m r_nom] - 1) * 100}]
-            }
-            # xchk_fc_table = |f_c / (1/(2 pi R_table C_model)) - 1| in %, R_table = R_unit(vc_nom)/Wn
-            set cc [::ipqosc::size::mim_c [dict get $p cap_w] [dict get $p cap_l] $n [dict get [::ipqosc::spec::corner $c] cap]]
-            set rt [::ipqosc::table::r $t pair_lvt $c [dict get $p vc_nom] [list [dict get $rp wn] [dict get $rp wp]]]
-            set ft [expr {1.0 / (2 * acos(-1) * $rt * $cc)}]
-            dict set f [list pole.xchk_fc_table {*}$k] [expr {abs($fc / $ft - 1) * 100}]
-            if {[dict exists $m fc_step]} {
-                # xchk_fc_step = |f_c,step / f_c,ac - 1| in %
-                dict set f [list pole.xchk_fc_step {*}$k] [expr {abs([dict get $m fc_step] / $fc - 1) * 100}]
-            }
-        }
-        if {[dict exists $m thd_dft]} {
-            if {$c eq "tt"} { dict set f [list pole.thd_tt {*}$k] [dict get $m thd_dft] }
-            dict set f [list pole.thd {*}$k] [dict get $m thd_dft]
-            # xchk_thd = THD_fourier / THD_dft
-            if {[dict exists $m thd_four]} {
-                dict set f [list pole.xchk_thd {*}$k] [expr {[dict get $m thd_four] / [dict get $m thd_dft]}]
-            }
+        foreach {id cs ans formula} $figure_rules {
+            if {($cs eq "mc") != ($c eq "mc")} continue
+            if {$cs eq "tt" && $c ne "tt"} continue
+            set run 1
+            foreach an $ans { if {$an ni $ran} { set run 0 } }
+            if {!$run} continue
+            set rc [expr {$c eq "mc" ? "tt" : $c}]
+            dict set f [list $id $stage $rc] [figure $m $ans $formula "$c ($stage)"]
         }
     }
     return $f

@@ -79,6 +79,56 @@ test bench-2.4 {ideal R||C: THD below 0.01 % by both methods, amplitude 200 mV} 
         [format %.3f [dict get $::ideal vpk]]
 } -result {1 1 0.200}
 
+# The THD routine on a signal of known distortion: 200 mV at f, 6 mV at 2f
+# (phase 90 deg), 8 mV at 3f (phase 30 deg): THD = sqrt(6^2 + 8^2)/200 = 5.000 %.
+# A routine that returns 0 (or sums the wrong bins) fails.
+proc known_thd {} {
+    set d [::ipqosc::util::rundir [file join $::ipqosc_root run test-bench known]]
+    set f 3.18e6
+    set np [::ipqosc::spec::cond thd_periods]
+    set spp 256
+    set t "* known distortion: 200 mV + 6 mV at 2f + 8 mV at 3f (THD 5 %)\n"
+    append t "V1 a 0 sin(0 0.2 $f)\nV2 b a sin(0 6e-3 [expr {2*$f}] 0 0 90)\nV3 x b sin(0 8e-3 [expr {3*$f}] 0 0 30)\nR1 x 0 1k\n"
+    append t ".control\nlet tper = 1 / $f\nlet tstep = tper / $spp\nlet tstop = $np * tper\n"
+    append t "tran \$&tstep \$&tstop 0 \$&tstep\nfourier $f v(x)\nlinearize v(x)\nlet xs = v(x)\[1,[expr {$np * $spp}]\]\n"
+    append t [::ipqosc::bench::thd_dft xs $np $spp]
+    append t "echo RESULT thd_dft \$&thd_dft\necho RESULT vpk \$&h1\n.endc\n.end\n"
+    ::ipqosc::util::atomic_write [file join $d known.spice] $t
+    return [::ipqosc::bench::parse [::ipqosc::util::ngspice $d known.spice]]
+}
+
+test bench-2.5 {THD routine on a known distortion (6 mV 2nd + 8 mV 3rd on 200 mV): 5.000 % by the DFT, by fourier, and h1 = 200 mV} -constraints kit -body {
+    set k [known_thd]
+    # the gate of this case: within 1 % of the known 5.000 % (DFT), 3 % (fourier)
+    set known_ok {{dft four} {expr {abs($dft / 5.0 - 1) < 0.01 && abs($four / 5.0 - 1) < 0.03}}}
+    set ok [apply $known_ok [dict get $k thd_dft] [dict get $k thd_four]]
+    # a routine that returns 0, or sums only the 2nd harmonic (3.0 %), fails the same gate
+    foreach {bad v} {"returns 0" 0.0 "sums the 2nd harmonic only" 3.0} {
+        if {![apply $known_ok $v $v]} { planted "THD routine that $bad" "known 5.000 %, it would give $v %" }
+    }
+    list $ok [format %.2f [dict get $k thd_dft]] [format %.4f [dict get $k vpk]] [apply $known_ok 0.0 0.0] [apply $known_ok 3.0 3.0]
+} -result {1 5.00 0.2000 0 0}
+
+test bench-2.6 {a bench that yields nothing: its rows FAIL with the bench's own error, no crash} -constraints kit -body {
+    set d [file join $::ipqosc_root run test-bench empty]
+    file mkdir $d
+    ::ipqosc::util::atomic_write [file join $d nosub.spice] "* a DUT file that defines no mosc_pole\n.subckt other a b\nR1 a b 1k\n.ends other\n"
+    set raw [::ipqosc::bench::run mosc_pole sch [file join $d nosub.spice] tt [file join $d run] 2 {dc ac}]
+    set f [::ipqosc::bench::figures mosc_pole sch $raw]
+    set v [dict get $f {pole.r_nom sch tt}]
+    set c [::ipqosc::spec::check $f sch]
+    set missed [expr {{pole.r_nom sch tt} in [dict get $c misses] || [lsearch -index 0 [dict get $c misses] pole.r_nom] >= 0}]
+    if {$missed} { planted "bench: DUT without the cell (ngspice error)" [::ipqosc::spec::why $v] }
+    list $missed [string match {FAIL: no r_nom from the dc bench at tt (sch)*} $v]
+} -result {1 1}
+
+test bench-2.7 {NaN and Inf from a bench: FAIL with the name and value, never a number} -body {
+    set raw [dict create tt [dict create _ran {dc ac} r_nom nan r_lo 1 r_hi 0 r_ac 5000 fc_ac 3e6 \
+        dr_m_vov 0 dr_p_vov 0 dr_m_vc 0 dr_p_vc 0 dr_m_x 0 dr_p_x 0]]
+    set f [::ipqosc::bench::figures mosc_pole sch $raw]
+    list [dict get $f {pole.r_nom sch tt}] [dict get $f {pole.r_ratio sch tt}] [dict get $f {pole.xchk_r sch tt}]
+} -result {{FAIL: r_nom = nan from the dc bench at tt (sch)} {FAIL: $r_lo / $r_hi gives no finite number at tt (sch)} {FAIL: r_nom = nan from the ac/dc bench at tt (sch)}}
+
 test bench-3.1 {planted fault: nfet width halved in the sized netlist fails the R row} -constraints kit -body {
     set d [file join $::ipqosc_root run test-bench fault]
     file mkdir $d
@@ -87,7 +137,7 @@ test bench-3.1 {planted fault: nfet width halved in the sized netlist fails the 
     set t [regsub -line {^(XMN node vc agnd agnd \S+ L=\S+ W=)\S+} $t "\\1[expr {$w / 2.0}]"]
     ::ipqosc::util::atomic_write [file join $d dut_src.spice] $t
     set raw [::ipqosc::bench::run mosc_pole sch [file join $d dut_src.spice] tt [file join $d run] 2 {dc ac}]
-    set f [::ipqosc::bench::figures mosc_pole sch $raw [file join $::ipqosc_root tests cases mosres_table.tsv]]
+    set f [::ipqosc::bench::figures mosc_pole sch $raw]
     set c [::ipqosc::spec::check $f sch]
     list [expr {[lsearch -index 0 [dict get $c misses] pole.r_nom] >= 0}] [format %.2f [dict get $f {pole.r_nom sch tt}]]
 } -match glob -result {1 *}
@@ -100,7 +150,7 @@ test bench-3.2 {planted fault: the MiM array doubled in the netlist drops f_c by
     set t [regsub -line {^(XC1 .* m=)\d+$} $t "\\1[expr {2 * $m}]"]
     ::ipqosc::util::atomic_write [file join $d dut_src.spice] $t
     set raw [::ipqosc::bench::run mosc_pole sch [file join $d dut_src.spice] tt [file join $d run] 2 {ac}]
-    set f [::ipqosc::bench::figures mosc_pole sch $raw [file join $::ipqosc_root tests cases mosres_table.tsv]]
+    set f [::ipqosc::bench::figures mosc_pole sch $raw]
     set c [::ipqosc::spec::check $f sch]
     # f0 target / f_c(fault) = 2 within 5 % (C doubled, R unchanged)
     list [expr {[lsearch -index 0 [dict get $c misses] pole.fc] >= 0}] \

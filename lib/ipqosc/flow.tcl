@@ -42,18 +42,152 @@ proc ::ipqosc::flow::load_results {cell} {
     return $r
 }
 
-# ::ipqosc::flow::store --
-#   Merge figures into run/<cell>/results.tsv (atomic), replacing the keys
-#   of the stages given.
-proc ::ipqosc::flow::store {cell figures {clear_stage ""}} {
-    set r [load_results $cell]
-    if {$clear_stage ne ""} {
-        dict for {k v} $r {
-            if {[lindex $k 1] eq $clear_stage} { dict unset r $k }
+# ::ipqosc::flow::sha --  sha256 (hex) of a text.
+proc ::ipqosc::flow::sha {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# ::ipqosc::flow::provenance --
+#   What the results of one stage of a cell are measured on: each input by
+#   name with the sha256 of its text. sch and pex: the cell's and its
+#   subcells' params, the netlist simulated (schematic, or the extracted one
+#   under run/), the bench decks as the generator makes them, the MOS-resistor
+#   table the sizing read, the cell's spec rows, corners and conditions, the
+#   kit; lay: the params, the layout scripts and drawing code, the
+#   schematic LVS compares against, the cell's spec rows, the kit.
+# Arguments:
+#   cell   cell name
+#   stage  sch, pex or lay
+# Results:
+#   dict name -> sha256 ("missing" for an input that does not exist)
+proc ::ipqosc::flow::provenance {cell stage} {
+    set text [dict create]
+    set sch [::ipqosc::util::path cells $cell $cell.spice]
+    set flat missing
+    catch {set flat [::ipqosc::netlist::flat $sch]}
+    set cells [list $cell]
+    foreach {- n} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $flat] {
+        if {$n ni $cells && [file exists [::ipqosc::util::path cells $n $n.params]]} { lappend cells $n }
+    }
+    foreach c $cells {
+        set f [::ipqosc::util::path cells $c $c.params]
+        dict set text cells/$c/$c.params [expr {[file exists $f] ? [::ipqosc::util::slurp $f] : "missing"}]
+    }
+    set rows {}
+    foreach r [::ipqosc::spec::rows] {
+        if {$cell in [split [dict get $r cell] ,]} { lappend rows [dict values $r] }
+    }
+    dict set text "spec/spec.tsv rows of $cell" [join $rows \n]
+    foreach f {corners.tsv conditions.tsv} {
+        dict set text spec/$f [::ipqosc::util::slurp [file join [::ipqosc::spec::dir] $f]]
+    }
+    dict set text kit "[::ipqosc::util::pdk] [::ipqosc::util::pdk_root]"
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    switch -- $stage {
+        sch - pex {
+            if {$stage eq "sch"} {
+                dict set text "netlist cells/$cell/$cell.spice (flat)" $flat
+            } else {
+                set x [file join [rundir $cell layout] $cell.pex.spice]
+                dict set text "extracted netlist run/$cell/layout/$cell.pex.spice" \
+                    [expr {[file exists $x] ? [::ipqosc::util::slurp $x] : "missing"}]
+            }
+            dict for {an t} [::ipqosc::bench::texts $p] { dict set text "bench ${cell}_tb-$an" $t }
+            set tf missing
+            catch {set tf [::ipqosc::size::table_path $p]}
+            dict set text "table [::ipqosc::size::rel_path $tf]" [expr {[file exists $tf] ? [::ipqosc::util::slurp $tf] : "missing"}]
+        }
+        lay {
+            dict set text "netlist cells/$cell/$cell.spice (flat)" $flat
+            foreach c $cells {
+                set f [::ipqosc::util::path cells $c $c.tcl]
+                dict set text cells/$c/$c.tcl [expr {[file exists $f] ? [::ipqosc::util::slurp $f] : "missing"}]
+            }
+            foreach f [lsort [glob -nocomplain [::ipqosc::util::path lib ipqosc magic *.tcl] [::ipqosc::util::path lib ipqosc klayout *.py]]] {
+                dict set text [::ipqosc::size::rel_path $f] [::ipqosc::util::slurp $f]
+            }
+        }
+        default { fail "unknown stage '$stage'" }
+    }
+    set out [dict create]
+    dict for {k t} $text { dict set out $k [expr {$t eq "missing" ? "missing" : [sha $t]}] }
+    return $out
+}
+
+# ::ipqosc::flow::load_provenance --
+#   The record stored with a cell's results: dict stage -> {name sha ...}.
+proc ::ipqosc::flow::load_provenance {cell} {
+    set f [results_file $cell]
+    set r [dict create]
+    if {![file exists $f]} { return $r }
+    foreach line [split [::ipqosc::util::slurp $f] \n] {
+        if {[string match "#on\t*" $line]} {
+            lassign [split $line \t] - st name h
+            dict set r $st $name $h
         }
     }
+    return $r
+}
+
+# ::ipqosc::flow::stale --
+#   Stages whose stored results were measured on other inputs than the
+#   cell has now (or carry no record of them).
+# Results:
+#   dict stage -> one-line reason (names the inputs that changed)
+proc ::ipqosc::flow::stale {cell} {
+    set rec [load_provenance $cell]
+    set out [dict create]
+    set stages {}
+    dict for {k v} [load_results $cell] { if {[lindex $k 1] ni $stages} { lappend stages [lindex $k 1] } }
+    foreach st $stages {
+        set how [expr {$st eq "lay" ? "ipqosc signoff $cell" : "ipqosc sim $cell $st"}]
+        if {![dict exists $rec $st]} {
+            dict set out $st "results of stage $st carry no record of what they were measured on (rerun: $how)"
+            continue
+        }
+        set now [provenance $cell $st]
+        set old [dict get $rec $st]
+        set changed {}
+        dict for {k h} $now {
+            if {![dict exists $old $k]} { lappend changed "$k (new)"
+            } elseif {[dict get $old $k] ne $h} { lappend changed $k }
+        }
+        dict for {k h} $old { if {![dict exists $now $k]} { lappend changed "$k (gone)" } }
+        if {[llength $changed]} {
+            dict set out $st "results of stage $st were measured on other inputs: [join $changed {, }] changed since (rerun: $how)"
+        }
+    }
+    return $out
+}
+
+# ::ipqosc::flow::short --  per-row form of stale reasons (the full one is printed once).
+proc ::ipqosc::flow::short {st} {
+    set out [dict create]
+    dict for {k why} $st { dict set out $k "stage $k measured on other inputs (see the stale line below)" }
+    return $out
+}
+
+# ::ipqosc::flow::store --
+#   Merge one stage's figures into run/<cell>/results.tsv (atomic),
+#   replacing that stage's earlier figures, with the record of what they
+#   were measured on (provenance: one "#on" line per input).
+# Arguments:
+#   cell     cell name
+#   figures  dict "id stage corner" -> value
+#   stage    the stage the figures belong to (sch, pex, lay)
+proc ::ipqosc::flow::store {cell figures stage} {
+    set r [load_results $cell]
+    set rec [load_provenance $cell]
+    dict for {k v} $r {
+        if {[lindex $k 1] eq $stage} { dict unset r $k }
+    }
     set r [dict merge $r $figures]
-    set lines [list "# id\tstage\tcorner\tvalue"]
+    dict set rec $stage [provenance $cell $stage]
+    set lines [list "# id\tstage\tcorner\tvalue (a number, or FAIL: reason)" \
+                   "# what each stage was measured on: #on <stage> <input> <sha256> (ipqosc check refuses stale results)"]
+    dict for {st d} $rec {
+        dict for {name h} $d { lappend lines [join [list #on $st $name $h] \t] }
+    }
     foreach k [lsort [dict keys $r]] {
         lappend lines [join [list {*}$k [dict get $r $k]] \t]
     }
@@ -129,9 +263,8 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
         set dut [file join [rundir $cell layout] $cell.pex.spice]
         if {![file exists $dut]} { fail "no extracted netlist $dut (run: ipqosc pex $cell)" }
     }
-    set in_table [::ipqosc::util::path tests cases mosres_table.tsv]
     set raw [::ipqosc::bench::run $cell $stage $dut $corners [rundir $cell $stage] $jobs]
-    set f [::ipqosc::bench::figures $cell $stage $raw $in_table]
+    set f [::ipqosc::bench::figures $cell $stage $raw]
     if {$stage eq "pex"} {
         # pex_fc_dev = |f_c,pex / f_c,sch - 1| in % at tt
         set r [load_results $cell]
@@ -195,8 +328,10 @@ proc ::ipqosc::flow::pex {cell} {
 #   list. Results: 1 on any miss of a binding row (or a stale unmet row).
 proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
     set r [load_results $cell]
-    set c [::ipqosc::spec::check $r $stages]
+    set st [stale $cell]
+    set c [::ipqosc::spec::check $r $stages [short $st]]
     set lines [dict get $c lines]
+    dict for {k why} $st { lappend lines "stale: $why" }
     lappend lines ""
     lappend lines {*}[::ipqosc::spec::unmet_report]
     if {[llength [dict get $c stale]]} {
@@ -213,7 +348,7 @@ proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
 proc ::ipqosc::flow::report {cell} {
     variable stages
     set r [load_results $cell]
-    set c [::ipqosc::spec::check $r]
+    set c [::ipqosc::spec::check $r {sch pex lay} [short [stale $cell]]]
     # this cell's rows only (spec.tsv's cell column), so other cells' rows never make it stale
     set ids [lmap row [::ipqosc::spec::rows] {expr {$cell in [split [dict get $row cell] ,] ? [dict get $row id] : [continue]}}]
     set lines [lrange [dict get $c lines] 0 0]
@@ -243,7 +378,7 @@ proc ::ipqosc::flow::all {infile} {
     timed size {size $in}
     timed sim_sch {sim $cell sch}
     set s [signoff $cell]
-    store $cell [dict get $s figures]
+    store $cell [dict get $s figures] lay
     timed pex {pex $cell}
     timed sim_pex {sim $cell pex}
     report $cell

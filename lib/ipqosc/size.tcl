@@ -283,7 +283,7 @@ proc ::ipqosc::size::size {in {rundir ""}} {
     set pole [dict create cell [dict get $in cell] pins {node agnd vc vcb avdd avss} res mosres_pair \
         cap sky130_fd_pr__cap_mim_m3_1 {*}$capd \
         vc_lo $lo vc_hi $hi vc_nom [dict get $best vc_nom] r_target [format %.1f $rt] \
-        c_target $c f0_target $f0]
+        c_target $c f0_target $f0 table [rel_path [dict get $in table]]]
     # width refinement by simulation at tt (table unit widths differ from the sized fingers)
     lassign [refine $res $pole $rundir] res fcs
     set wn [dict get $res wn]
@@ -336,6 +336,24 @@ proc ::ipqosc::size::params_text {d title} {
         append t [format "%-10s %s\n" $k [list $v]]
     }
     return $t
+}
+
+# ::ipqosc::size::rel_path --  a path relative to the project root when it lies inside it.
+proc ::ipqosc::size::rel_path {f} {
+    set f [file normalize $f]
+    set r [file normalize $::ipqosc::root]
+    if {[string first $r/ $f] == 0} { return [string range $f [string length $r/] end] }
+    return $f
+}
+
+# ::ipqosc::size::table_path --
+#   The MOS-resistor table a cell was sized from (params key table, relative
+#   to the project root): every cross-check reads the same table.
+proc ::ipqosc::size::table_path {p} {
+    if {![dict exists $p table]} { fail "params of [dict get $p cell] name no table (rerun: ipqosc size)" }
+    set f [dict get $p table]
+    if {[file pathtype $f] ne "absolute"} { set f [::ipqosc::util::path $f] }
+    return $f
 }
 
 # ::ipqosc::size::read_params --

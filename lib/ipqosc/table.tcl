@@ -112,6 +112,7 @@ proc ::ipqosc::table::write {in {out ""} {rundir ""} {jobs 2}} {
     lappend lines "#      models [file tail [::ipqosc::util::modellib]] (sky130A combined), temperature per spec/corners.tsv"
     lappend lines "# swept sizes: nfet W = $wn um, pfet W = $wp um, L = [dict get $in l_res] um; gate vc (nfet), vcb = vdd - vc (pfet); vdd = [dict get $in vdd] V, agnd = $agnd V"
     lappend lines "# structures {n {model body}} {p {model body}}: [string map {\n { }} [structure_doc [dict get $in structures]]]"
+    lappend lines "# corners: [join [lmap c [dict get $in corners] {list $c [dict get [::ipqosc::spec::corner $c] temp]}]]"
     lappend lines "# columns: structure corner temp(C) vc(V) vsig(V, node - agnd) i_n i_p (A per um of width, into the node)"
     lappend lines [join {structure corner temp vc vsig i_n i_p} \t]
     foreach m $meta log $logs {
@@ -152,39 +153,100 @@ proc ::ipqosc::table::structure_doc {names} {
 }
 
 # ::ipqosc::table::load --
-#   Read a table file (cached).
+#   Read a table file (cached) and check it whole: the header's corners and
+#   temperatures against spec/corners.tsv (every corner, its temperature),
+#   every data row's corner and temperature against the header, and the full
+#   grid: every structure at every corner and vc point with every signal
+#   point of vsig_keep, once; a device column carries current only where the
+#   structure has that device, and it conducts both ways around agnd.
 # Arguments:
 #   file   table path
+#   need   corners it must hold (default: every corner of spec/corners.tsv)
 # Results:
 #   dict {structure corner vc} -> sorted list of {vsig i_n i_p}; one-line error
-#   for a missing or malformed table
-proc ::ipqosc::table::load {file} {
+#   for a missing, malformed or incomplete table
+proc ::ipqosc::table::load {file {need ""}} {
     variable loaded
     variable columns
-    if {[dict exists $loaded $file]} { return [dict get $loaded $file] }
+    variable structures
+    variable vsig_keep
+    if {$need eq ""} { set need [::ipqosc::spec::corners] }
+    if {[dict exists $loaded [list $file $need]]} { return [dict get $loaded [list $file $need]] }
     if {![file exists $file]} { fail "missing table: $file (run: ipqosc table)" }
     set t [dict create]
     set n 0
     set hdr 0
+    set corners ""
     foreach line [split [::ipqosc::util::slurp $file] \n] {
         incr n
+        if {[regexp {^# corners: (.*)$} $line -> cl]} { set corners $cl; continue }
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set f [split $line \t]
         if {!$hdr} {
             if {$f ne $columns} { fail "malformed table $file: header line $n is not '[join $columns { }]'" }
+            if {$corners eq ""} { fail "incomplete table $file: no '# corners:' header line (rerun: ipqosc table)" }
             set hdr 1
             continue
         }
         if {[llength $f] != 7} { fail "malformed table $file: line $n has [llength $f] fields" }
         lassign $f s c temp vc vs in ip
         foreach x [list $temp $vc $vs $in $ip] {
-            if {![string is double -strict $x]} { fail "malformed table $file: line $n has non-numeric '$x'" }
+            if {![::ipqosc::spec::finite $x]} { fail "malformed table $file: line $n has non-numeric '$x'" }
         }
+        if {![dict exists $corners $c]} { fail "malformed table $file: line $n has corner '$c', not in its header's corners" }
+        if {$temp != [dict get $corners $c]} { fail "malformed table $file: line $n has $c at $temp C, its header says [dict get $corners $c] C" }
+        if {![dict exists $structures $s]} { fail "malformed table $file: line $n has unknown structure '$s'" }
         dict lappend t [list $s $c $vc] [list $vs $in $ip]
     }
     if {!$hdr || ![dict size $t]} { fail "malformed table $file: no data" }
+    # the header's corners and temperatures against spec/corners.tsv
+    foreach c $need {
+        if {![dict exists $corners $c]} { fail "incomplete table $file: corner $c of spec/corners.tsv missing (rerun: ipqosc table)" }
+    }
+    # the whole grid: every structure x corner x vc holds every vsig of vsig_keep exactly once
+    lassign [grid $t] ss cs vcs
+    foreach s $ss {
+        set d [dict get $structures $s]
+        foreach c [dict keys $corners] {
+            foreach vc $vcs {
+                if {![dict exists $t [list $s $c $vc]]} { fail "incomplete table $file: no rows for $s at $c, vc $vc V" }
+                set pts [dict get $t [list $s $c $vc]]
+                set have [lmap p $pts {format %.3f [lindex $p 0]}]
+                foreach k $vsig_keep {
+                    set x [format %.3f $k]
+                    set m [llength [lsearch -all -exact $have $x]]
+                    if {$m != 1} {
+                        fail "incomplete table $file: $s at $c, vc $vc V has $m rows at vsig $k V (expected 1)"
+                    }
+                }
+                # device columns: current only where the device exists, conducting both ways
+                set ends {}
+                foreach col {1 2} {
+                    lappend ends [lindex [lsearch -inline -exact -real -index 0 $pts [lindex $vsig_keep 0]] $col] \
+                                 [lindex [lsearch -inline -exact -real -index 0 $pts [lindex $vsig_keep end]] $col]
+                }
+                foreach side {n p} {lo hi} $ends {
+                    if {![llength [dict get $d $side]] && ($lo != 0 || $hi != 0)} {
+                        fail "malformed table $file: $s has no ${side}fet but its i_$side column carries current at $c, vc $vc V (columns i_n and i_p swapped?)"
+                    }
+                }
+                foreach side {n p} {lo hi} $ends {
+                    if {[llength [dict get $d $side]] && ($lo * $hi >= 0 || $hi <= $lo)} {
+                        fail "malformed table $file: $s i_$side does not rise through zero from vsig [lindex $vsig_keep 0] to [lindex $vsig_keep end] V at $c, vc $vc V"
+                    }
+                }
+            }
+        }
+    }
+    foreach c [dict keys $corners] {
+        if {[catch {::ipqosc::spec::corner $c}]} { fail "stale table $file: corner $c is not in spec/corners.tsv (rerun: ipqosc table)" }
+        set st [dict get [::ipqosc::spec::corner $c] temp]
+        if {[dict get $corners $c] != $st} {
+            fail "stale table $file: corner $c at [dict get $corners $c] C, spec/corners.tsv says $st C (rerun: ipqosc table)"
+        }
+    }
     dict for {k v} $t { dict set t $k [lsort -real -index 0 $v] }
-    dict set loaded $file $t
+    dict set loaded [list $file $need] $t
     return $t
 }
 

@@ -56,12 +56,57 @@ test table-2.2 {wrong header} -body {
 } -returnCodes error -match glob -result {malformed table *: header line 2 is not *}
 
 test table-2.3 {non-numeric entry} -body {
-    ::ipqosc::table::load [badtable "structure\tcorner\ttemp\tvc\tvsig\ti_n\ti_p\npair\ttt\t27\t1.8\t0.0\tabc\t0\n"]
-} -returnCodes error -match glob -result {malformed table *: line 2 has non-numeric 'abc'}
+    ::ipqosc::table::load [badtable "# corners: tt 27\nstructure\tcorner\ttemp\tvc\tvsig\ti_n\ti_p\npair\ttt\t27\t1.8\t0.0\tabc\t0\n"]
+} -returnCodes error -match glob -result {malformed table *: line 3 has non-numeric 'abc'}
 
 test table-2.4 {empty table} -body {
     ::ipqosc::table::load [badtable "# only comments\n"]
 } -returnCodes error -match glob -result {malformed table *: no data}
+
+# Completeness: a copy of the committed table with one thing wrong must be
+# refused with a one-line reason, before any sizing decision reads it.
+proc mangled {name script} {
+    set lines [split [::ipqosc::util::slurp $::tfile] \n]
+    set out [apply [list {lines} $script] $lines]
+    ::ipqosc::table::load [badtable [join $out \n]]
+}
+foreach {k name script want} {
+    1 {every +-0.20 V row deleted}
+      {lmap l $lines {expr {[regexp {\t-?0\.20\t} $l] ? [continue] : $l}}}
+      {incomplete table *: nfet at tt, vc 1.200 V has 0 rows at vsig -0.2 V (expected 1)}
+    2 {i_n and i_p swapped in every row}
+      {lmap l $lines {if {$l eq "" || [string index $l 0] eq "#" || [string match structure* $l]} {set l} else {set f [split $l \t]; join [lreplace $f 5 6 [lindex $f 6] [lindex $f 5]] \t}}}
+      {malformed table *: nfet has no pfet but its i_p column carries current at tt, vc 1.200 V (columns i_n and i_p swapped?)}
+    3 {corner ss at 100 C in its header and rows (spec: 125 C)}
+      {lmap l $lines {string map {"ss 125" "ss 100" "\tss\t125\t" "\tss\t100\t"} $l}}
+      {stale table *: corner ss at 100 C, spec/corners.tsv says 125 C (rerun: ipqosc table)}
+    4 {corner fs dropped (header and rows)}
+      {lmap l $lines {if {[regexp {\tfs\t} $l]} continue; string map {" fs 125" ""} $l}}
+      {incomplete table *: corner fs of spec/corners.tsv missing (rerun: ipqosc table)}
+    5 {one row duplicated}
+      {set i [lsearch -regexp $lines {^pair_lvt\ttt\t27\t1.700\t0.10\t}]; linsert $lines $i [lindex $lines $i]}
+      {incomplete table *: pair_lvt at tt, vc 1.700 V has 2 rows at vsig 0.1 V (expected 1)}
+    6 {no corners header line}
+      {lmap l $lines {expr {[string match "# corners:*" $l] ? [continue] : $l}}}
+      {incomplete table *: no '# corners:' header line (rerun: ipqosc table)}
+    7 {a row's temperature disagrees with its header}
+      {set i [lsearch -regexp $lines {^pair\tsf\t-40\t1.500\t0.00\t}]; lset lines $i [string map {"\t-40\t" "\t27\t"} [lindex $lines $i]]; set lines}
+      {malformed table *: line * has sf at 27 C, its header says -40 C}
+    8 {the pfet's current of the lvt pair zeroed}
+      {lmap l $lines {if {[string match pair_lvt\t* $l]} {set f [split $l \t]; join [lreplace $f 6 6 0.000000e+00] \t} else {set l}}}
+      {malformed table *: pair_lvt i_p does not rise through zero from vsig -0.3 to 0.3 V at tt, vc 1.200 V}
+} {
+    test table-2.5.$k "table with $name: refused in one line" -body {
+        set rc [catch {mangled $name $script} msg]
+        if {$rc && [string match $want $msg]} { planted "table: $name" $msg }
+        list $rc $msg
+    } -match glob -result [list 1 $want]
+}
+
+test table-2.6 {the committed table passes the same checks (every corner, the whole grid)} -body {
+    lassign [::ipqosc::table::grid $t] s c v
+    list [llength $s] [llength $c] [llength $v]
+} -result {5 5 25}
 
 test table-3.1 {writer: one corner, header says how it was made, rows per grid point} -constraints kit -body {
     set in [::ipqosc::inputs::read [file join $::ipqosc_root tests cases ref_pole.in]]
@@ -75,7 +120,7 @@ test table-3.1 {writer: one corner, header says how it was made, rows per grid p
 } -result {1 325}
 
 test table-3.2 {writer agrees with an independent ngspice operating point (ss, 125 C, vc 1.7 V, +100 mV)} -constraints kit -body {
-    set t2 [::ipqosc::table::load [file join $::ipqosc_root run test-table small.tsv]]
+    set t2 [::ipqosc::table::load [file join $::ipqosc_root run test-table small.tsv] ss]
     set rc [::ipqosc::table::r_at $t2 pair_lvt ss 1.700 {2.5 4.0} chord 0.1]
     set d [::ipqosc::util::rundir [file join $::ipqosc_root run test-table op]]
     set lib [::ipqosc::util::modellib]
