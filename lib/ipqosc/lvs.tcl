@@ -1,13 +1,36 @@
 # lvs.tcl -- netgen LVS of an extracted layout netlist against the
 # schematic netlist, judged from netgen's JSON report only (netgen prints
 # "Circuits match uniquely." even when property errors follow).
+#
+# Device sizes are compared by netgen with the tolerance the kit's setup
+# file sets per device model ($PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl;
+# read by ::ipqosc::lvs::tolerance, never hard-coded here).  For sky130A and
+# sky130_fd_pr__nfet_01v8_lvt / pfet_01v8_lvt (the "(MOS) transistors" list)
+# that file says, once per netlist (lines 183 and 192 of the installed copy):
+#     property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}
+#     property "-circuit2 $dev" tolerance {w 0.01} {l 0.01}
+# i.e. W and L each 0.01, and the same block sets "parallel {w add}",
+# "parallel {l critical}": parallel devices (same nets, source/drain
+# permutable) with equal L are merged into one device with the summed W
+# before the comparison, so fingers and the two dummies of a side are
+# compared as one device each.  The tolerance is relative, to the MEAN of
+# the two values: netgen 1.5 (base/netcmp.c, PropertyCheckMismatch) flags
+# a double property when 2*|a-b|/(a+b) > tol, so for a layout value a the
+# accepted schematic range is a*(2-tol)/(2+tol) .. a*(2+tol)/(2-tol)
+# (-0.995 % .. +1.005 % for tol 0.01); see ::ipqosc::lvs::prop_within and
+# ::ipqosc::lvs::prop_edges.  netgen compares at full double precision
+# (a schematic W 1e-10 relative inside that edge matched, 1e-10 outside
+# failed on mosres_pair), so there is no grid step to it.  A model swap
+# (e.g. nfet_01v8_lvt -> nfet_01v8) is a different device class: netgen
+# reports unequal per-class device counts and bad elements, never a
+# property error.
 package require Tcl 8.6
 package require ipqosc::util
 package require json
 package provide ipqosc::lvs 0.1
 
 namespace eval ::ipqosc::lvs {
-    namespace export run schematic judge
+    namespace export run schematic judge tolerance prop_within prop_edges
 }
 
 # ::ipqosc::lvs::schematic --
@@ -65,7 +88,9 @@ proc ::ipqosc::lvs::run {layspice schspice cell rundir} {
 # Results:
 #   dict {match 0|1 reasons {...}}: match is 1 only if the report holds the
 #   top cell and no compared cell has bad nets, bad elements, property
-#   errors, unequal device or net counts, or unpaired pins
+#   errors, unequal device or net counts, or unpaired pins.  Property
+#   errors give one reason per mismatched device pair, naming both values
+#   (see prop_reasons).
 proc ::ipqosc::lvs::judge {json cell} {
     set reasons {}
     if {[catch {::json::json2dict [::ipqosc::util::slurp $json]} data]} {
@@ -76,10 +101,13 @@ proc ::ipqosc::lvs::judge {json cell} {
         if {![dict exists $c name]} { continue }
         set nm [lindex [dict get $c name] 0]
         if {[lindex [dict get $c name] 1] eq $cell || $nm eq $cell} { set top 1 }
-        foreach k {badnets badelements properties} {
+        foreach k {badnets badelements} {
             if {[dict exists $c $k] && [llength [dict get $c $k]] > 0} {
                 lappend reasons "$nm: $k [dict get $c $k]"
             }
+        }
+        if {[dict exists $c properties] && [llength [dict get $c properties]] > 0} {
+            lappend reasons {*}[prop_reasons $nm [dict get $c properties]]
         }
         if {[dict exists $c devices]} {
             lassign [dict get $c devices] d1 d2
@@ -109,4 +137,132 @@ proc ::ipqosc::lvs::judge {json cell} {
     if {!$top} { lappend reasons "cell $cell not compared in $json" }
     set match [expr {[llength $reasons] == 0}]
     return [dict create match $match reasons $reasons]
+}
+
+# ::ipqosc::lvs::prop_reasons --
+#   One reason per mismatched device pair of a netgen "properties" entry.
+# Arguments:
+#   cellname  compared cell (prefix of each reason)
+#   props     the JSON "properties" list: each item a pair
+#             {{inst1 {{key value} ...}} {inst2 {{key value} ...}}}
+# Results:
+#   list of reasons "<cell>: properties: <inst1> w=2.41 (layout) vs <inst2>
+#   W=2.435 (schematic)"; an item of another shape is quoted as it is
+proc ::ipqosc::lvs::prop_reasons {cellname props} {
+    set out {}
+    foreach item $props {
+        set txt {}
+        if {[llength $item] == 2 && ![catch {
+            foreach side $item where {layout schematic} {
+                lassign $side inst kv
+                set vals [lmap p $kv { if {[llength $p] != 2} { error shape }; join $p = }]
+                lappend txt "$inst [join $vals { }] ($where)"
+            }
+        }]} {
+            lappend out "$cellname: properties: [join $txt { vs }]"
+        } else {
+            lappend out "$cellname: properties $item"
+        }
+    }
+    return $out
+}
+
+# ::ipqosc::lvs::tolerance --
+#   netgen's property tolerance for a device model, as the kit's netgen
+#   setup file sets it.  The setup file is run in a safe child interpreter
+#   in which netgen's commands are stubs ("cells list" answers the model
+#   for both netlists, so every per-device block for it runs); the last
+#   "property <circuit> tolerance {key value} ..." call for the model wins,
+#   as in netgen.
+# Arguments:
+#   model  device model, e.g. sky130_fd_pr__nfet_01v8_lvt
+#   setup  setup file (default $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl)
+# Results:
+#   dict {model <m> file <setup> w <tol> l <tol> line <n> line2 <n>
+#   circuit2 {w <tol> l <tol>}}: w and l are the values set for -circuit1
+#   (the layout; netgen compares doubles with circuit1's value) at line
+#   <line>, circuit2 those for -circuit2 at line2.  Tolerances are relative
+#   (see prop_within).  A one-line error if the file is unreadable, fails
+#   to run, or sets no W or L tolerance for the model.
+proc ::ipqosc::lvs::tolerance {model {setup {}}} {
+    if {$setup eq ""} {
+        set setup [file join [::ipqosc::util::pdk_dir] libs.tech netgen [::ipqosc::util::pdk]_setup.tcl]
+    }
+    if {![file readable $setup]} { ::ipqosc::util::fail "lvs: netgen setup file $setup not readable" }
+    set i [interp create -safe]
+    try {
+        $i eval {
+            set ::calls {}
+            proc cells {args} { return [list $::model] }
+            proc model {args} { return 0 }
+            proc puts {args} {}
+            proc property {args} {
+                set fr [info frame -1]
+                set line [expr {[dict exists $fr line] ? [dict get $fr line] : ""}]
+                lappend ::calls [list $line $args]
+            }
+            proc unknown {args} { return "" }
+        }
+        $i eval [list set ::model $model]
+        if {[catch {interp invokehidden $i source $setup} err]} {
+            ::ipqosc::util::fail "lvs: netgen setup file $setup failed to run: $err"
+        }
+        set calls [$i eval {set ::calls}]
+    } finally {
+        interp delete $i
+    }
+    set tol [dict create -circuit1 {} -circuit2 {}]
+    set at [dict create -circuit1 {} -circuit2 {}]
+    foreach c $calls {
+        lassign $c line argv
+        lassign $argv target verb
+        if {$verb ne "tolerance" || [llength $target] != 2 || [lindex $target 1] ne $model} { continue }
+        set circ [lindex $target 0]
+        if {![dict exists $tol $circ]} { continue }
+        foreach kv [lrange $argv 2 end] {
+            lassign $kv k v
+            dict set tol $circ [string tolower $k] $v
+        }
+        dict set at $circ $line
+    }
+    foreach circ {-circuit1 -circuit2} {
+        foreach k {w l} {
+            if {![dict exists $tol $circ $k] || ![string is double -strict [dict get $tol $circ $k]]} {
+                ::ipqosc::util::fail "lvs: $setup sets no numeric [string toupper $k] tolerance for $model ($circ)"
+            }
+        }
+    }
+    set c1 [dict get $tol -circuit1]
+    return [dict create model $model file $setup w [dict get $c1 w] l [dict get $c1 l] \
+                line [dict get $at -circuit1] line2 [dict get $at -circuit2] \
+                circuit2 [dict filter [dict get $tol -circuit2] key w l]]
+}
+
+# ::ipqosc::lvs::prop_within --
+#   Would netgen accept a double property pair under a tolerance?  netgen
+#   1.5 flags a mismatch when 2*|a-b|/(a+b) > tol (relative to the mean).
+# Arguments:
+#   tol  tolerance as the setup file sets it (e.g. 0.01)
+#   a    layout value
+#   b    schematic value
+# Results:
+#   list {ok delta}: ok 1 if accepted, delta = 2*|a-b|/(a+b)
+proc ::ipqosc::lvs::prop_within {tol a b} {
+    set d [expr {2.0 * abs($a - $b) / ($a + $b)}]
+    return [list [expr {$d <= $tol}] $d]
+}
+
+# ::ipqosc::lvs::prop_edges --
+#   The schematic values at which netgen's delta equals a given fraction of
+#   the tolerance, below and above a layout value.
+# Arguments:
+#   tol   tolerance (e.g. 0.01)
+#   a     layout value
+#   frac  fraction of the tolerance (1 = the edge; 0.99 just inside,
+#         1.01 just outside)
+# Results:
+#   list {lo hi}: lo = a*(2-d)/(2+d), hi = a*(2+d)/(2-d) with d = frac*tol
+proc ::ipqosc::lvs::prop_edges {tol a {frac 1.0}} {
+    set d [expr {double($frac) * $tol}]
+    return [list [expr {$a * (2.0 - $d) / (2.0 + $d)}] [expr {$a * (2.0 + $d) / (2.0 - $d)}]]
 }

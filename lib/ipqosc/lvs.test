@@ -5,15 +5,20 @@
 # netlists in pins and device sizes; planted faults must fail: a met3
 # bridge node-vc (short_node_vc), the node cut between the MiM top plate and
 # the resistor (open_node), and a schematic copy with the nfet's W halved
-# (a property error).  Builds go to run/test-lvs-<cell>-<fault>/ (never
-# committed), each once.  Tests needing the kit and tools carry the
-# constraint "kit"; when it is absent a line containing "nokit" is printed
-# (CI treats a skip as a failure, and so does this file's exit code).
-package require tcltest
-namespace import ::tcltest::*
+# (a property error).  Size tolerance (lvs-3.*): schematic copies of
+# mosres_pair whose nfet W, nfet L, pfet W or pfet L is moved just inside
+# (netgen delta 0.99 x the tolerance: match) and just outside (1.01 x: a
+# property error) of the tolerance the kit's netgen setup file sets, up and
+# down, computed from that tolerance and the extracted size after netgen's
+# parallel merge (the pfet's three fingers are one device of summed W);
+# lvt -> standard model swaps (lvs-4.*) fail.  Builds go to
+# run/test-lvs-<cell>-<fault>/ (never committed), each once.  Tests needing
+# the kit and tools carry the constraint "kit"; when it is absent a line
+# containing "nokit" is printed (CI treats a skip as a failure, and so does
+# this file's exit code).  Each planted or just-outside case that fails as
+# it must prints one "PLANTED ..." line (::planted, tests/common.tcl).
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-lappend auto_path [file join $root lib]
-package require ipqosc::util
+source [file join $root tests common.tcl]
 package require ipqosc::lvs
 
 testConstraint kit [::ipqosc::util::kit_ok {magic netgen}]
@@ -36,19 +41,27 @@ proc sch {cell} {
     return [::ipqosc::util::path cells $cell $cell.spice]
 }
 
-# lvs --
-#   Build (once), extract and compare a cell; print the verdict.
+# laynet --
+#   Build (once) and extract a cell for LVS.
 # Results:
-#   the ipqosc::lvs::run dict
-proc lvs {cell fault {schematic {}}} {
+#   path of the extracted layout netlist
+proc laynet {cell fault} {
     global laynet
     if {![info exists laynet($cell,$fault)]} {
         package require ipqosc::layout
         ::ipqosc::layout::build $cell [rd $cell $fault] $fault
         set laynet($cell,$fault) [::ipqosc::layout::extract $cell [rd $cell $fault] lvs]
     }
+    return $laynet($cell,$fault)
+}
+
+# lvs --
+#   Build (once), extract and compare a cell; print the verdict.
+# Results:
+#   the ipqosc::lvs::run dict
+proc lvs {cell fault {schematic {}}} {
     if {$schematic eq ""} { set schematic [sch $cell] }
-    set r [::ipqosc::lvs::run $laynet($cell,$fault) $schematic $cell [rd $cell $fault]]
+    set r [::ipqosc::lvs::run [laynet $cell $fault] $schematic $cell [rd $cell $fault]]
     puts "lvs $cell fault=$fault schematic=[file tail $schematic]: match [dict get $r match]"
     foreach x [dict get $r reasons] { puts "  [string range $x 0 300]" }
     return $r
@@ -76,11 +89,38 @@ test lvs-0.2 {judge: a clean report matches} -body {
     dict get [::ipqosc::lvs::judge [json good $good] c] match
 } -result 1
 
-test lvs-0.3 {judge: a property error fails although netgen says "match uniquely"} -body {
+test lvs-0.3 {judge: a property error fails although netgen says "match uniquely"; the reason names both values} -body {
     set t [string map {{"pins"} {"properties":[[["n:1",[["w","2"]]],["n:M",[["W","1"]]]]],"pins"}} $good]
     set r [::ipqosc::lvs::judge [json prop $t] c]
-    list [dict get $r match] [string match *properties* [dict get $r reasons]]
-} -result {0 1}
+    list [dict get $r match] [dict get $r reasons]
+} -result {0 {{c: properties: n:1 w=2 (layout) vs n:M W=1 (schematic)}}}
+
+test lvs-0.5 {tolerance: read from a setup file run with stub netgen commands (last call wins, per netlist, with its line)} -body {
+    set f [::ipqosc::util::atomic_write [file join $tmp setup.tcl] {set cells1 [cells list -all -circuit1]
+set cells2 [cells list -all -circuit2]
+foreach dev {m1 m2} {
+    if {[lsearch $cells1 $dev] >= 0} {
+        property "-circuit1 $dev" tolerance {w 0.5} {l 0.5}
+        property "-circuit1 $dev" tolerance {w 0.02} {L 0.03}
+    }
+    if {[lsearch $cells2 $dev] >= 0} {
+        property "-circuit2 $dev" tolerance {w 0.04} {l 0.05}
+    }
+}
+if {[llength [info commands exec]]} { property "-circuit1 m2" tolerance {w 9} {l 9} }
+}]
+    set t [::ipqosc::lvs::tolerance m2 $f]
+    list [dict get $t w] [dict get $t l] [dict get $t line] [dict get $t line2] [dict get $t circuit2] \
+        [catch {::ipqosc::lvs::tolerance other $f} e] [string match {*sets no numeric W tolerance for other*} $e]
+} -result {0.02 0.03 6 9 {w 0.04 l 0.05} 1 1}
+
+test lvs-0.6 {netgen's relative compare: 2|a-b|/(a+b) against the tolerance; the edges around a value are asymmetric} -body {
+    lassign [::ipqosc::lvs::prop_edges 0.01 2.41] lo hi
+    list [format %.6f $lo] [format %.6f $hi] \
+        [lindex [::ipqosc::lvs::prop_within 0.01 2.41 2.434] 0] [lindex [::ipqosc::lvs::prop_within 0.01 2.41 2.435] 0] \
+        [lindex [::ipqosc::lvs::prop_within 0.01 2.41 [lindex [::ipqosc::lvs::prop_edges 0.01 2.41 0.99] 1]] 0] \
+        [lindex [::ipqosc::lvs::prop_within 0.01 2.41 [lindex [::ipqosc::lvs::prop_edges 0.01 2.41 1.01] 0]] 0]
+} -result {2.386020 2.434221 1 0 1 0}
 
 test lvs-0.4 {judge: unpaired pin, bad net, unequal counts, missing top cell all fail} -body {
     set out {}
@@ -134,6 +174,175 @@ test lvs-2.4 {short_node_vc inside the subcell also fails mosc_pole} -constraint
     set r [lvs mosc_pole short_node_vc]
     dict get $r match
 } -result 0
+
+# ---- size tolerance and model swaps (mosres_pair) ------------------------------
+#
+# netgen merges parallel devices (same nets, source/drain permutable, equal
+# L: "parallel {w add} {l critical}" in the setup file) before comparing
+# sizes, so the reference for a schematic device line is the extracted
+# size after that merge: the nfet XMN (gate vc) is one finger, the pfet XMP
+# (gate vcb, nf=3) three fingers of summed W.  The schematic copy moves the
+# one schematic line of that device.
+
+# merged --
+#   Extracted size of the devices of a model on a gate net after netgen's
+#   parallel merge: W summed, L common.
+# Arguments:
+#   spice  extracted layout netlist
+#   model  device model
+#   gate   gate net
+#   key    w or l
+# Results:
+#   the merged value (error unless the devices form one parallel group)
+proc merged {spice model gate key} {
+    set groups [dict create]
+    set text [string map {"\n+" " "} [::ipqosc::util::slurp $spice]]
+    foreach line [split $text \n] {
+        if {![regexp {^X\S*\s} $line] || [lindex $line 5] ne $model || [lindex $line 2] ne $gate} { continue }
+        set p [dict create]
+        foreach w [lrange $line 6 end] {
+            if {[regexp {^([^=]+)=(.*)$} $w -> k v]} { dict set p [string tolower $k] $v }
+        }
+        dict lappend groups [list [lsort [lrange $line 1 3 ]] [lindex $line 4] [dict get $p l]] [dict get $p w]
+    }
+    if {[dict size $groups] != 1} { error "merged: $model on gate $gate forms [dict size $groups] parallel groups in $spice" }
+    dict for {g ws} $groups {
+        if {$key eq "l"} { return [lindex $g 2] }
+        return [::tcl::mathop::+ {*}$ws]
+    }
+}
+
+# sch_copy --
+#   A copy of mosres_pair's schematic with one device line changed.
+# Arguments:
+#   name   file name stem (in the tmp folder)
+#   inst   instance name pattern (regexp on the first word, e.g. XMN, XD?N\d|XMN)
+#   what   {key value} to set a size, or {model newmodel} to swap the model
+# Results:
+#   path of the copy (error unless exactly the expected lines changed)
+proc sch_copy {name inst what} {
+    global tmp
+    lassign $what key value
+    set out ""
+    set n 0
+    foreach line [split [::ipqosc::util::slurp [sch mosres_pair]] \n] {
+        if {[regexp "^($inst)\\s" $line]} {
+            if {$key eq "model"} {
+                set new [regsub {\msky130_fd_pr__\S+} $line $value]
+            } else {
+                set new [regsub -nocase "\\m$key=\\S+" $line "[string toupper $key]=$value"]
+            }
+            if {$new ne $line} { incr n; set line $new }
+        }
+        append out $line \n
+    }
+    if {$n == 0} { error "sch_copy: no line of $inst changed" }
+    return [::ipqosc::util::atomic_write [file join $tmp mosres_pair_$name.spice] $out]
+}
+
+# Cases: {id side model inst gate key dir frac}; frac is netgen's delta as a
+# fraction of the tolerance (0.99 just inside, 1.01 just outside), dir +1/-1.
+set tolcases {}
+foreach {side model inst gate} {
+    nfet sky130_fd_pr__nfet_01v8_lvt XMN vc
+    pfet sky130_fd_pr__pfet_01v8_lvt XMP vcb
+} {
+    foreach key {w l} {
+        foreach dir {1 -1} {
+            foreach frac {0.99 1.01} {
+                lappend tolcases [list $side $model $inst $gate $key $dir $frac]
+            }
+        }
+    }
+}
+
+# tolcase --
+#   The numbers of one case: dict {a b pct delta tol line file label}.
+proc tolcase {c} {
+    lassign $c side model inst gate key dir frac
+    set t [::ipqosc::lvs::tolerance $model]
+    set tol [dict get $t $key]
+    set a [merged [laynet mosres_pair none] $model $gate $key]
+    lassign [::ipqosc::lvs::prop_edges $tol $a $frac] lo hi
+    set b [format %.12g [expr {$dir > 0 ? $hi : $lo}]]
+    set delta [lindex [::ipqosc::lvs::prop_within $tol $a $b] 1]
+    set pct [expr {($b / double($a) - 1) * 100}]
+    set label [format {%s %s %s%.4f %% (%s -> %s um; netgen delta %.4f %% vs tolerance %g %%, %s line %s)} \
+                   $side [string toupper $key] [expr {$dir > 0 ? "+" : ""}] $pct $a $b \
+                   [expr {$delta * 100}] [expr {$tol * 100}] [file tail [dict get $t file]] [dict get $t line]]
+    return [dict create a $a b $b pct $pct delta $delta tol $tol label $label \
+                line [dict get $t line] file [dict get $t file]]
+}
+
+# numbers for the test names (the build happens here once, under the kit)
+set tolinfo [dict create]
+if {[testConstraint kit]} {
+    foreach c $tolcases {
+        if {[catch {dict set tolinfo $c [tolcase $c]} err]} {
+            puts "tolerance case $c: $err"
+            break
+        }
+    }
+}
+
+test lvs-3.0 {tolerance: the kit's netgen setup file sets a relative W and L tolerance for both lvt devices (value, file, line)} -constraints kit -body {
+    set out {}
+    foreach model {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} {
+        set t [::ipqosc::lvs::tolerance $model]
+        set lines [split [::ipqosc::util::slurp [dict get $t file]] \n]
+        set l1 [lindex $lines [dict get $t line]-1]
+        set l2 [lindex $lines [dict get $t line2]-1]
+        puts "netgen tolerance $model: W [dict get $t w] L [dict get $t l] ([dict get $t file] line [dict get $t line]: [string trim $l1]; line [dict get $t line2]: [string trim $l2])"
+        lappend out [expr {[dict get $t w] > 0 && [dict get $t w] < 0.1}] [expr {[dict get $t l] > 0 && [dict get $t l] < 0.1}] \
+            [regexp {^\s*property\s+"-circuit1 \$dev"\s+tolerance\s} $l1] [regexp {^\s*property\s+"-circuit2 \$dev"\s+tolerance\s} $l2] \
+            [expr {[dict get $t circuit2] eq [dict filter $t key w l] || [lsort -stride 2 [dict get $t circuit2]] eq [lsort -stride 2 [dict filter $t key w l]]}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+set n 0
+foreach c $tolcases {
+    lassign $c side model inst gate key dir frac
+    incr n
+    set inside [expr {$frac < 1}]
+    if {[dict exists $tolinfo $c]} {
+        set desc "[dict get $tolinfo $c label]: just [expr {$inside ? {inside matches} : {outside fails with a property error}}]"
+    } else {
+        set desc "$side [string toupper $key] [expr {$dir > 0 ? {up} : {down}}] just [expr {$inside ? {inside the tolerance matches} : {outside fails with a property error}}]"
+    }
+    test lvs-3.$n $desc -constraints kit -body {
+        set d [tolcase $c]
+        set f [sch_copy $side-$key-[expr {$dir > 0 ? {up} : {down}}]-$frac $inst [list $key [dict get $d b]]]
+        set r [lvs mosres_pair none $f]
+        set reasons [dict get $r reasons]
+        if {[dict get $r match]} {
+            puts "inside: [dict get $d label] -> match"
+            list 1 $reasons
+        } else {
+            set hit [lsearch -inline -glob -nocase $reasons "*properties:*$model*$key=*(schematic)*"]
+            if {$hit ne ""} { ::planted "lvs: [dict get $d label]" $hit }
+            list 0 [expr {$hit ne ""}]
+        }
+    } -result [expr {$inside ? {1 {}} : {0 1}}]
+}
+
+foreach {id what inst from to} {
+    4.1 {nfet XMN} XMN sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8
+    4.2 {pfet XMP} XMP sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8
+    4.3 {every nfet (XMN and both dummies)} {XMN|XDN\d} sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8
+    4.4 {every pfet (XMP and both dummies)} {XMP|XDP\d} sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8
+} {
+    test lvs-$id "model swap $from -> $to on $what in the schematic copy fails" -constraints kit -body {
+        set f [sch_copy swap-[string map {{ } _ ( {} ) {}} [lindex $what 0]]-$id $inst [list model $to]]
+        set n [regexp -all -line "^($inst)\\s.*\\m$to\\s" [::ipqosc::util::slurp $f]]
+        set r [lvs mosres_pair none $f]
+        # the clearest reason first: the device classes counted per netlist
+        set hit [lsearch -inline -glob [dict get $r reasons] "*device counts differ*$to *"]
+        if {$hit eq ""} { set hit [lsearch -inline -glob [dict get $r reasons] "*$to\[ \]*"] }
+        if {![dict get $r match] && $hit ne ""} { ::planted "lvs: $what $from -> $to" $hit }
+        list [expr {$n > 0}] [dict get $r match] [expr {$hit ne ""}]
+    } -result {1 0 1}
+}
 
 set failed $::tcltest::numTests(Failed)
 set skipped $::tcltest::numTests(Skipped)
