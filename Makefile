@@ -11,7 +11,10 @@ PYTHON  ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import sympy' 2
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+TB      ?= cells/$(CELL)/$(CELL)_tb-ac.spice
+CORNER  ?=
+
+.PHONY: tb help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
@@ -65,10 +68,13 @@ unmet:           ## print the unmet list
 test:            ## every tcltest suite; closes with "N passed, N failed"
 	$(TCLSH) tests/all.tcl
 
-bench:           ## wall time and peak memory of each stage of the main job
+bench:           ## wall time, peak memory, ngspice processes and CPU-s of each stage of the main job (non-zero exit when the flow fails)
 	@mkdir -p run
-	/usr/bin/time -v -o run/bench.time $(IPQOSC) flow $(INPUT) -j $(JOBS) | grep -E "^stage|spec check"
+	set -o pipefail; /usr/bin/time -v -o run/bench.time $(IPQOSC) flow $(INPUT) -j $(JOBS) | grep -E "^stage|spec check"
 	@grep -E 'Elapsed|Maximum resident' run/bench.time
+
+tb:              ## one committed bench by hand, e.g. make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=ss
+	$(IPQOSC) tb $(TB) $(CORNER)
 
 clean:           ## remove run folders
 	rm -rf run

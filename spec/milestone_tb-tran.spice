@@ -2,7 +2,7 @@
 * Ideal conveyors (E, F, B sources: bench only) with the nominal case's alpha, beta, Rx, Rz and the stage-1
 * x-current limit, around five real MOS-resistor pairs (the signed-off devices, widths x ws, at the calibrated
 * vov) and real MiM arrays (C2 = C4 = the pole's, C5 = C/k = 2.857 pF).
-* By hand: a folder with this deck and corner.spice (tt), then: ngspice -b milestone_tb-tran.spice
+* By hand: tclsh bin/ipqosc tb spec/milestone_tb-tran.spice (the tt corner; or: make tb TB=spec/milestone_tb-tran.spice)
 .include corner.spice
 .param alpha=1 beta=0.984689 ilim=1.60619e-05 rz=567353 rx=75 ws=1.208001 r1w=1 vov=0.72289
 * the signed-off pair, widths scaled by w (dummies left out: all their terminals sit on agnd)

@@ -2,6 +2,7 @@
 # all.tcl -- run every tcltest suite (lib/ipqosc/*.test, then tests/*.test),
 # each in its own tclsh, and print the plain closing line "N passed, N failed".
 # A skipped test (e.g. nokit) counts as failed when CI=true: CI has the kit.
+# A tracked file that a suite rewrote (its time or size changed) counts as a failure.
 # Usage: tclsh tests/all.tcl ?pattern ...?   (patterns match suite file names)
 set root [file normalize [file join [file dirname [info script]] ..]]
 set order {spec inputs table gmid osc milestone size netlist bench kdrc guard layout lvs flow}
@@ -21,6 +22,17 @@ if {[llength $argv]} {
     }]
 }
 set ci [expr {[info exists env(CI)] && $env(CI) in {true 1 yes}}]
+# make test rewrites no tracked file: modification time and size of each, before and after
+proc tracked_stamp {root} {
+    set out [dict create]
+    if {[catch {exec git -C $root ls-files} files]} { return $out }
+    foreach f [split $files \n] {
+        set p [file join $root $f]
+        if {[file exists $p]} { dict set out $f [list [file mtime $p] [file size $p]] }
+    }
+    return $out
+}
+set stamp0 [tracked_stamp $root]
 set passed 0; set failed 0; set skipped 0
 foreach f $suites {
     set t0 [clock milliseconds]
@@ -49,6 +61,14 @@ foreach f $suites {
         puts "[file tail $f]: no tcltest summary (crashed?)"
     }
     puts [format "== %s: %.1f s" [file tail $f] $dt]
+}
+set rewritten {}
+dict for {f st} [tracked_stamp $root] {
+    if {![dict exists $stamp0 $f] || [dict get $stamp0 $f] ne $st} { lappend rewritten $f }
+}
+if {[llength $rewritten]} {
+    puts "the tests rewrote tracked file(s): [join $rewritten {, }] -- counted as failed"
+    incr failed
 }
 if {$skipped} {
     puts "$skipped test(s) skipped[expr {$ci ? { -- counted as failed under CI} : { (nokit)}}]"

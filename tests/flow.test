@@ -2,11 +2,14 @@
 # sizing, schematic benches at every corner and the Monte Carlo, layout,
 # Magic and KLayout DRC, guard-ring check, LVS, C extraction, re-simulation
 # and the spec check; then that the committed views are what the tool makes.
+# Everything runs in a copy of the tree (run/test-flow/tree): make test
+# rewrites no tracked file (tests/all.tcl checks that for every suite).
 source [file join [file dirname [info script]] common.tcl]
 package require ipqosc::spec
 package require ipqosc::flow
 kit_constraint {ngspice magic netgen klayout}
 
+set ::ipqosc_original $::ipqosc_root
 set ipq [file join $::ipqosc_root bin ipqosc]
 set ref [file join $::ipqosc_root tests cases ref_pole.in]
 
@@ -20,12 +23,73 @@ test flow-0.2 {absent kit: a kit test reports nokit} -body {
     list [string match "*nokit*" $out] [regexp {Skipped\s+[1-9]} $out]
 } -result {1 1}
 
+test flow-0.3 {PDK names the kit: PDK=nokit is a one-line error naming it, exit 2} -body {
+    set rc [catch {exec env PDK=nokit tclsh $ipq table $ref} msg opts]
+    set ok [expr {[lindex [dict get $opts -errorcode] end] == 2 && [llength [split [string trim $msg] \n]] == 1}]
+    if {$ok} { planted "kit: PDK=nokit" $msg }
+    list [lindex [dict get $opts -errorcode] end] $msg
+} -result {2 {ipqosc: nokit: PDK 'nokit' not found under PDK_ROOT '/opt/pdk'}}
+
+test flow-0.4 {ipqosc --help, -h and help print the usage and exit 0; an unknown command exits 1} -body {
+    set out {}
+    foreach a {--help -h help} { lappend out [string match "usage: ipqosc*" [exec tclsh $ipq $a]] }
+    lappend out [catch {exec tclsh $ipq nosuch} msg] $msg
+} -result {1 1 1 1 {ipqosc: error: unknown command 'nosuch' (ipqosc help)}}
+
+test flow-0.5 {README names only paths that exist} -body {
+    set t [::ipqosc::util::slurp [file join $::ipqosc_root README.md]]
+    set bad {}
+    foreach {- p} [regexp -all -inline {\| `([^`]+)`} $t] {
+        foreach q [split $p ,] {
+            set q [string trim [string map {` ""} $q]]
+            # <cell>, <stage> and the like stand for any name
+            set g [regsub -all {<[^>]+>} $q *]
+            if {[string match run/* $q]} continue
+            if {![llength [glob -nocomplain [file join $::ipqosc_root $g]]]} { lappend bad $q }
+        }
+    }
+    set bad
+} -result {}
+
+# ---- the main job in a copy of the tree -------------------------------------
+set tree [file join $::ipqosc_root run test-flow tree]
+set released [::ipqosc::spec::released]
+proc copy_tree {} {
+    global tree
+    file delete -force $tree
+    foreach f [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n] {
+        if {$f eq "" || [string match run/* $f] || ![file exists [file join $::ipqosc_root $f]]} continue
+        file mkdir [file dirname [file join $tree $f]]
+        file copy [file join $::ipqosc_root $f] [file join $tree $f]
+    }
+}
+# run the tool of the copy; returns {exit-code output}
+proc ipq {args} {
+    global tree released
+    set rc [catch {exec env IPQOSC_RELEASED=$released tclsh [file join $tree bin ipqosc] {*}$args 2>@1} out opts]
+    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
+    return [list $rc $out]
+}
+if {[testConstraint kit]} { copy_tree }
+
+test flow-1.0 {make signoff on a fresh tree exits 0 when its gates pass (rows of stages not run are not run, no miss)} -constraints kit -body {
+    set rc [catch {exec env IPQOSC_RELEASED=$released make -s -C $tree signoff 2>@1} out]
+    list $rc [regexp {spec check: 0 miss} $out] [regexp -line {^pole\.r_nom +sch,pex +tt +not run .* -  - } $out]
+} -result {0 1 1}
+
 test flow-1.1 {the main job runs clean: every binding row met or listed unmet} -constraints kit -body {
-    set rc [catch {exec tclsh $ipq flow $ref 2>@1} ::flowout]
+    lassign [ipq flow [file join $tree tests cases ref_pole.in]] rc ::flowout
     puts $::flowout
     set rc
 } -result 0
 
+test flow-1.1b {long stages print a line as each job ends} -constraints kit -body {
+    llength [regexp -all -line -inline {^  ngspice +\d+/\d+ +run/mosc_pole/sch/\S+ } $::flowout]
+} -result [expr {[llength [::ipqosc::spec::corners]] * 3 + 1}]
+
+# from here on the packages work on the copy
+set ::ipqosc::root $tree
+::ipqosc::spec::reset
 set r [::ipqosc::flow::load_results mosc_pole]
 
 test flow-1.2 {schematic figures at every spec corner, extracted at every pex corner} -constraints kit -body {
@@ -40,8 +104,8 @@ test flow-1.2 {schematic figures at every spec corner, extracted at every pex co
 } -result {}
 
 test flow-1.3 {the run folders are exactly the spec's corners (code uses the spec's corner lists)} -constraints kit -body {
-    list [lsort [lsearch -all -inline -not [lmap d [glob -type d [file join $::ipqosc_root run mosc_pole sch *]] {file tail $d}] mc]] \
-         [lsort [lsearch -all -inline -not [lmap d [glob -type d [file join $::ipqosc_root run mosc_pole pex *]] {file tail $d}] mc]]
+    list [lsort [lsearch -all -inline -not [lmap d [glob -type d [file join $tree run mosc_pole sch *]] {file tail $d}] mc]] \
+         [lsort [lsearch -all -inline -not [lmap d [glob -type d [file join $tree run mosc_pole pex *]] {file tail $d}] mc]]
 } -result [list [lsort [::ipqosc::spec::corners]] [lsort [::ipqosc::spec::cond pex_corners]]]
 
 test flow-1.4 {sign-off rows: zero DRC errors on both decks, LVS match, every device ringed} -constraints kit -body {
@@ -53,18 +117,31 @@ test flow-1.5 {extracted f_c within 3 % of the schematic's (recomputed here)} -c
 } -result 1
 
 test flow-1.6 {f_c against R and C measured separately: f_c = 1/(2 pi R C_model) within 5 % (catches 2x, swapped R/C)} -constraints kit -body {
-    set p [::ipqosc::size::read_params [file join $::ipqosc_root cells mosc_pole mosc_pole.params]]
+    set p [::ipqosc::size::read_params [file join $tree cells mosc_pole mosc_pole.params]]
     set c [::ipqosc::size::mim_c [dict get $p cap_w] [dict get $p cap_l] [expr {[dict get $p cap_nx] * [dict get $p cap_ny]}]]
     set rr [expr {[dict get $r {pole.r_nom sch tt}] * 1e3}]
     expr {[dict get $r {pole.fc sch tt}] * 1e6 * 2 * acos(-1) * $rr * $c}
 } -match rel -result {1.0 0.05}
 
-test flow-2.1 {the committed views are what the tool writes (table, params, netlists, benches)} -constraints kit -body {
-    exec git -C $::ipqosc_root status --porcelain -- cells tests/cases spec
+test flow-2.1 {the committed views are what the tool writes (table, params, netlists, benches, reports)} -constraints kit -body {
+    set diff {}
+    foreach dir {cells tests/cases spec} {
+        foreach f [split [exec git -C $::ipqosc_original ls-files -co --exclude-standard -- $dir] \n] {
+            if {$f eq ""} continue
+            set a [file join $::ipqosc_original $f]
+            set b [file join $tree $f]
+            if {![file exists $b] || [::ipqosc::util::slurp $a] ne [::ipqosc::util::slurp $b]} { lappend diff $f }
+        }
+        foreach b [glob -nocomplain -directory [file join $tree $dir] -type f * */* */*/*] {
+            set f [string range $b [string length $tree/] end]
+            if {![file exists [file join $::ipqosc_original $f]]} { lappend diff "$f (new)" }
+        }
+    }
+    set diff
 } -result {}
 
 test flow-2.2 {extraction for re-simulation uses the spec's style: C only, every cap kept} -constraints kit -body {
-    set t [::ipqosc::util::slurp [file join $::ipqosc_root run mosc_pole layout mosc_pole.pex.spice]]
+    set t [::ipqosc::util::slurp [file join $tree run mosc_pole layout mosc_pole.pex.spice]]
     list [::ipqosc::spec::cond pex_mode] [expr {[llength [regexp -all -inline -line {^C\d+ } $t]] > 5}] \
         [llength [regexp -all -inline -line {^R\d+ } $t]] [regexp -line {^\.subckt mosc_pole node agnd vc vcb avdd avss$} $t]
 } -result {c 1 0 1}
@@ -79,4 +156,40 @@ test flow-2.3 {flow::pex passes the spec's extraction mode to the extractor} -bo
     set m
 } -result [::ipqosc::spec::cond pex_mode]
 
+test flow-3.1 {check on the flow's own results: exit 0, nothing stale} -constraints kit -body {
+    lassign [ipq check mosc_pole] rc out
+    list $rc [regexp {stale} $out]
+} -result {0 0}
+
+test flow-3.2 {a NaN stored for a binding row: check exits 1 naming it (no crash, exit 3 was the bug)} -constraints kit -body {
+    set f [file join $tree run mosc_pole results.tsv]
+    set keep [::ipqosc::util::slurp $f]
+    ::ipqosc::util::atomic_write $f [regsub -line {^(pole\.thd\tsch\tss\t).*$} $keep {\1nan}]
+    lassign [ipq check mosc_pole] rc out
+    ::ipqosc::util::atomic_write $f $keep
+    set line [lsearch -inline -regexp [split $out \n] {^pole\.thd +sch +ss }]
+    if {$rc == 1} { planted "check: NaN stored for pole.thd sch ss" $line }
+    list $rc [regexp {FAIL +the measurement yielded NaN} $line]
+} -result {1 1}
+
+test flow-3.3 {make bench exits non-zero when the flow fails (a malformed input)} -constraints kit -body {
+    set bad [file join $tree run bad.in]
+    ::ipqosc::util::atomic_write $bad [string map {"f0         3.18e6" "f0         fast"} [::ipqosc::util::slurp [file join $tree tests cases ref_pole.in]]]
+    set rc [catch {exec make -s -C $tree bench INPUT=$bad 2>@1} out]
+    if {$rc} { planted "make bench on a failing flow" [lindex [split [string trim $out] \n] 0] }
+    set rc
+} -result 1
+
+test flow-3.4 {stale results: resized (C = 20 pF) after the run, check refuses the old figures in one line, exit 1} -constraints kit -body {
+    set in [file join $tree run c20.in]
+    ::ipqosc::util::atomic_write $in [string map {"c          10e-12" "c          20e-12"} [::ipqosc::util::slurp [file join $tree tests cases ref_pole.in]]]
+    lassign [ipq size $in] rc0 out0
+    lassign [ipq check mosc_pole] rc out
+    set st [lsearch -all -inline -regexp [split $out \n] {^stale: }]
+    if {$rc == 1 && [llength $st]} { planted "stale results after a resize (C 20 pF)" [lindex $st 0] }
+    list $rc0 $rc [llength $st] [regexp {^stale: results of stage sch were measured on other inputs: cells/mosc_pole/mosc_pole.params, cells/mosres_pair/mosres_pair.params, .*changed since \(rerun: ipqosc sim mosc_pole sch\)$} [lindex $st [lsearch -regexp $st {stage sch}]]]
+} -result {0 1 3 1}
+
+set ::ipqosc::root $::ipqosc_original
+::ipqosc::spec::reset
 cleanupTests

@@ -1,4 +1,5 @@
 * mosc_pole_tb-ac -- f_c (AC, -3 dB, current drive) and R from |Z(1 kHz)| (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/mosc_pole/mosc_pole_tb-ac.spice ?corner? (or: make tb TB=cells/mosc_pole/mosc_pole_tb-ac.spice CORNER=..)
 .include corner.spice
 .include dut.spice
 Vavdd avdd 0 {vdd}

@@ -1,4 +1,5 @@
 * mosc_pole_tb-dc -- R by DC slope at vc_lo, vc_nom, vc_hi; R against avdd +-10 % (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/mosc_pole/mosc_pole_tb-dc.spice ?corner? (or: make tb TB=cells/mosc_pole/mosc_pole_tb-dc.spice CORNER=..)
 .include corner.spice
 .include dut.spice
 Vavdd avdd 0 {vdd}

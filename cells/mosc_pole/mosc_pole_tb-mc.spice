@@ -1,4 +1,5 @@
 * mosc_pole_tb-mc -- R mismatch sigma, 30-run fixed-seed Monte Carlo (mismatch section) (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/mosc_pole/mosc_pole_tb-mc.spice ?corner? (or: make tb TB=cells/mosc_pole/mosc_pole_tb-mc.spice CORNER=..)
 .include corner.spice
 .include dut.spice
 Vavdd avdd 0 {vdd}

@@ -1,4 +1,5 @@
 * mosc_pole_tb-tran -- THD of the node at 0.2 V peak and f_c; f_c from the step time constant (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/mosc_pole/mosc_pole_tb-tran.spice ?corner? (or: make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=..)
 .include corner.spice
 .include dut.spice
 Vavdd avdd 0 {vdd}

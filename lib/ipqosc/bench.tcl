@@ -246,6 +246,12 @@ proc ::ipqosc::bench::texts {p} {
     append t "echo RESULT mm_sigma \$&mm_sigma\necho RESULT mm_pair \$&mm_pair\n"
     append t ".endc\n.end\n"
     dict set out mc $t
+    # second line of each bench: how to run it by hand
+    dict for {an t} $out {
+        set i [string first \n $t]
+        set how "* by hand: tclsh bin/ipqosc tb cells/$cell/${cell}_tb-$an.spice ?corner? (or: make tb TB=cells/$cell/${cell}_tb-$an.spice CORNER=..)\n"
+        dict set out $an [string range $t 0 $i]$how[string range $t $i+1 end]
+    }
     return $out
 }
 

@@ -365,6 +365,49 @@ proc ::ipqosc::flow::report {cell} {
     ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell stages.md] $b
 }
 
+# ::ipqosc::flow::tb --
+#   Run one committed bench by hand: a fresh run folder
+#   run/hand/<bench>/<corner>/ with the bench, corner.spice (the corner's
+#   MOS section, MiM corner, temperature and rail, as the flow writes it) and,
+#   when the bench includes it, dut.spice (the cell's schematic, flat).
+# Arguments:
+#   file    bench file, named <cell>_tb-<analysis>.spice
+#   corner  a corner of spec/corners.tsv, or mc (default: mc for a
+#           Monte Carlo bench, else tt)
+#   dry     1: prepare the folder only
+# Results:
+#   the folder (dry), else the bench's RESULT lines; one-line error for a
+#   file that is no bench, an unknown corner or an include that is missing
+proc ::ipqosc::flow::tb {file {corner ""} {dry 0}} {
+    set file [file normalize $file]
+    set name [file rootname [file tail $file]]
+    if {![regexp {^(.+)_tb-(\w+)$} $name -> cell an] || [file extension $file] ne ".spice"} {
+        fail "not a bench: $file (expected <cell>_tb-<analysis>.spice)"
+    }
+    set deck [::ipqosc::util::slurp $file]
+    if {$corner eq ""} { set corner [expr {$an eq "mc" ? "mc" : "tt"}] }
+    if {$corner ne "mc"} { ::ipqosc::spec::corner $corner }
+    set d [::ipqosc::util::rundir [::ipqosc::util::path run hand $name $corner]]
+    ::ipqosc::util::atomic_write [file join $d corner.spice] [::ipqosc::bench::corner_text $corner]
+    foreach {- inc} [regexp -all -inline -line -nocase {^\s*\.include\s+["']?([^"'\s]+)} $deck] {
+        if {$inc eq "corner.spice"} continue
+        if {$inc eq "dut.spice"} {
+            set sch [::ipqosc::util::path cells $cell $cell.spice]
+            if {![file exists $sch]} { fail "bench $name includes dut.spice but cells/$cell/$cell.spice does not exist" }
+            ::ipqosc::util::atomic_write [file join $d dut.spice] [::ipqosc::netlist::flat $sch]
+            continue
+        }
+        if {![file exists [file join [file dirname $file] $inc]]} { fail "bench $name includes $inc, which does not exist" }
+        file copy -force [file join [file dirname $file] $inc] $d
+    }
+    ::ipqosc::util::atomic_write [file join $d [file tail $file]] $deck
+    if {$dry} { return $d }
+    set log [::ipqosc::util::ngspice $d [file tail $file]]
+    set out [lsearch -all -inline -regexp [split $log \n] {^RESULT |THD:}]
+    if {![llength $out]} { fail "bench $name at $corner gave no results (see $d)" }
+    return [join [linsert $out 0 "# $name at $corner in $d"] \n]
+}
+
 # ::ipqosc::flow::all --
 #   The main job on an input file: table to re-simulation, then the check.
 # Results:

@@ -785,7 +785,7 @@ proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
     append t "* Ideal conveyors (E, F, B sources: bench only) with the nominal case's alpha, beta, Rx, Rz and the stage-1\n"
     append t "* x-current limit, around five real MOS-resistor pairs (the signed-off devices, widths x ws, at the calibrated\n"
     append t "* vov) and real MiM arrays (C2 = C4 = the pole's, C5 = C/k = [format %.4g [expr {[dict get $kd c5] * 1e12}]] pF).\n"
-    append t "* By hand: a folder with this deck and corner.spice (tt), then: ngspice -b milestone_tb-tran.spice\n"
+    append t "* By hand: tclsh bin/ipqosc tb spec/milestone_tb-tran.spice (the tt corner; or: make tb TB=spec/milestone_tb-tran.spice)\n"
     append t ".include corner.spice\n"
     append t [format ".param alpha=1 beta=%.6f ilim=%.6g rz=%.6g rx=%.6g ws=%.6f r1w=%s vov=%.5f\n" \
         $abnom [dict get $kd ilim] [dict get $kd rzmin] [expr {[dict get $in rx_max] / 2.0}] $s $r1w [dict get $res vcal tt]]

@@ -15,6 +15,8 @@ namespace eval ::ipqosc::util {
     # ngspice processes run and their CPU seconds (user + system) since the last peak_reset.
     variable ng_count 0
     variable ng_cpu 0.0
+    # 1: long stages print a line as each job ends (the CLI sets it; tests keep 0).
+    variable verbose 0
     # Kits ipqosc draws (rules, device names and decks are sky130A's).
     variable supported {sky130A}
 }
@@ -317,6 +319,9 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
             set fh [open |[list sh -c "cd '$dir' && ${tm}ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
             fconfigure $fh -blocking 0
             set par(log,$k) [file join $dir $log]
+            set par(t0,$k) [clock milliseconds]
+            set par(dir,$k) $dir
+            set par(total) $total
             fileevent $fh readable [list ::ipqosc::util::_pardone $fh $k]
             incr par(running)
         }
@@ -334,10 +339,20 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
 
 proc ::ipqosc::util::_pardone {fh k} {
     variable par
+    variable verbose
     read $fh
     if {![eof $fh]} { return }
     catch {close $fh}
     incr par(running) -1
+    if {$verbose} {
+        # one line as each job ends: which, how long
+        set d $par(dir,$k)
+        set r [file normalize $::ipqosc::root]
+        if {[string first $r/ $d] == 0} { set d [string range $d [string length $r/] end] }
+        puts [format "  ngspice %3d/%-3d %-44s %6.1f s" [expr {$par(done) + 1}] $par(total) $d \
+                  [expr {([clock milliseconds] - $par(t0,$k)) / 1000.0}]]
+        flush stdout
+    }
     incr par(done)
 }
 
