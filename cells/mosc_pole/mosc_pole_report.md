@@ -8,6 +8,8 @@ pole.r_nom         sch   tt           4.9397  4.5..5.5 kohm       0.4397  pass  
 pole.r_nom         pex   tt           4.9397  4.5..5.5 kohm       0.4397  pass   5.0 kohm +-10 %
 pole.fc            sch   tt             3.18 2.862..3.498 MHz        0.318  pass   3.18 MHz +-10 %
 pole.fc            pex   tt           3.1522 2.862..3.498 MHz       0.2902  pass   3.18 MHz +-10 %
+pole.fc_step       sch   tt           3.2529 2.862..3.498 MHz       0.2451  pass   3.18 MHz +-10 %
+pole.fc_step       pex   tt            3.224 2.862..3.498 MHz        0.274  pass   3.18 MHz +-10 %
 pole.fc_corner     sch   tt             3.18       -..- MHz            -  info   reported at every corner
 pole.fc_corner     sch   ss           2.4521       -..- MHz            -  info   reported at every corner
 pole.fc_corner     sch   ff           4.4212       -..- MHz            -  info   reported at every corner
@@ -28,18 +30,18 @@ pole.r_ratio       pex   ss           1.4016       1.4..- -     0.001649  pass  
 pole.r_ratio       pex   ff           2.1634       1.4..- -       0.7634  pass   >= 1.4 at every corner
 pole.r_ratio       pex   sf           1.7635       1.4..- -       0.3635  pass   >= 1.4 at every corner
 pole.r_ratio       pex   fs            1.587       1.4..- -        0.187  pass   >= 1.4 at every corner
-pole.thd_tt        sch   tt          0.62501         -..1 %        0.375  pass   <= 1 % at tt
-pole.thd_tt        pex   tt          0.62523         -..1 %       0.3748  pass   <= 1 % at tt
-pole.thd           sch   tt          0.62501         -..3 %        2.375  pass   <= 3 % at every corner
-pole.thd           sch   ss           1.3157         -..3 %        1.684  pass   <= 3 % at every corner
-pole.thd           sch   ff          0.43992         -..3 %         2.56  pass   <= 3 % at every corner
-pole.thd           sch   sf           1.8611         -..3 %        1.139  pass   <= 3 % at every corner
-pole.thd           sch   fs          0.95332         -..3 %        2.047  pass   <= 3 % at every corner
-pole.thd           pex   tt          0.62523         -..3 %        2.375  pass   <= 3 % at every corner
-pole.thd           pex   ss           1.3165         -..3 %        1.683  pass   <= 3 % at every corner
-pole.thd           pex   ff          0.43977         -..3 %         2.56  pass   <= 3 % at every corner
-pole.thd           pex   sf           1.8877         -..3 %        1.112  pass   <= 3 % at every corner
-pole.thd           pex   fs           0.9552         -..3 %        2.045  pass   <= 3 % at every corner
+pole.thd_tt        sch   tt          0.63793         -..1 %       0.3621  pass   <= 1 % at tt
+pole.thd_tt        pex   tt          0.63809         -..1 %       0.3619  pass   <= 1 % at tt
+pole.thd           sch   tt          0.63793         -..3 %        2.362  pass   <= 3 % at every corner
+pole.thd           sch   ss           1.3392         -..3 %        1.661  pass   <= 3 % at every corner
+pole.thd           sch   ff          0.44383         -..3 %        2.556  pass   <= 3 % at every corner
+pole.thd           sch   sf           1.9176         -..3 %        1.082  pass   <= 3 % at every corner
+pole.thd           sch   fs          0.97285         -..3 %        2.027  pass   <= 3 % at every corner
+pole.thd           pex   tt          0.63809         -..3 %        2.362  pass   <= 3 % at every corner
+pole.thd           pex   ss             1.34         -..3 %         1.66  pass   <= 3 % at every corner
+pole.thd           pex   ff          0.44368         -..3 %        2.556  pass   <= 3 % at every corner
+pole.thd           pex   sf           1.9449         -..3 %        1.055  pass   <= 3 % at every corner
+pole.thd           pex   fs          0.97293         -..3 %        2.027  pass   <= 3 % at every corner
 pole.r_mismatch    sch   tt          0.49619         -..1 %       0.5038  pass   <= 1 %
 pole.r_mismatch    pex   tt          0.41418         -..1 %       0.5858  pass   <= 1 %
 pole.r_vdd         sch   tt       3.6758e-05         -..2 %            2  pass   R set by vc - agnd alone
@@ -72,11 +74,6 @@ pole.r_vddp_x      sch   ss          -18.341         -..- %            -  info  
 pole.r_vddp_x      sch   ff          -23.964         -..- %            -  info   reported
 pole.r_vddp_x      sch   sf          -28.948         -..- %            -  info   reported
 pole.r_vddp_x      sch   fs          -15.772         -..- %            -  info   reported
-pole.ivc           sch   tt                0        -..- nA            -  info   reported
-pole.ivc           sch   ss                0        -..- nA            -  info   reported
-pole.ivc           sch   ff                0        -..- nA            -  info   reported
-pole.ivc           sch   sf                0        -..- nA            -  info   reported
-pole.ivc           sch   fs                0        -..- nA            -  info   reported
 pole.pex_fc_dev    pex   tt          0.87546         -..3 %        2.125  pass   within 3 % of the schematic
 pole.area          lay   tt           6903.1       -..- um2            -  ok     reported
 pole.xchk_r        sch   tt          0.20325         -..2 %        1.797  pass   cross-check
@@ -109,16 +106,26 @@ pole.xchk_fc_table pex   ss           1.7288         -..8 %        6.271  pass  
 pole.xchk_fc_table pex   ff           2.3336         -..8 %        5.666  pass   cross-check
 pole.xchk_fc_table pex   sf           1.6081         -..8 %        6.392  pass   cross-check
 pole.xchk_fc_table pex   fs           2.5226         -..8 %        5.477  pass   cross-check
-pole.xchk_thd      sch   tt           1.0008     0.9..1.1 -      0.09924  pass   cross-check
-pole.xchk_thd      sch   ss          0.99975     0.9..1.1 -      0.09975  pass   cross-check
-pole.xchk_thd      sch   ff           1.0003     0.9..1.1 -      0.09974  pass   cross-check
-pole.xchk_thd      sch   sf          0.99999     0.9..1.1 -      0.09999  pass   cross-check
-pole.xchk_thd      sch   fs           1.0001     0.9..1.1 -      0.09991  pass   cross-check
-pole.xchk_thd      pex   tt           1.0006     0.9..1.1 -      0.09943  pass   cross-check
-pole.xchk_thd      pex   ss                1     0.9..1.1 -      0.09995  pass   cross-check
-pole.xchk_thd      pex   ff          0.99972     0.9..1.1 -      0.09972  pass   cross-check
-pole.xchk_thd      pex   sf           1.0002     0.9..1.1 -       0.0998  pass   cross-check
-pole.xchk_thd      pex   fs          0.99988     0.9..1.1 -      0.09988  pass   cross-check
+pole.thd_amp       sch   tt              200    199..201 mV        0.998  pass   200 mV pk
+pole.thd_amp       sch   ss              200    199..201 mV        0.999  pass   200 mV pk
+pole.thd_amp       sch   ff              200    199..201 mV        0.999  pass   200 mV pk
+pole.thd_amp       sch   sf           199.98    199..201 mV        0.975  pass   200 mV pk
+pole.thd_amp       sch   fs              200    199..201 mV        0.999  pass   200 mV pk
+pole.thd_amp       pex   tt              200    199..201 mV        0.998  pass   200 mV pk
+pole.thd_amp       pex   ss              200    199..201 mV        0.999  pass   200 mV pk
+pole.thd_amp       pex   ff              200    199..201 mV        0.999  pass   200 mV pk
+pole.thd_amp       pex   sf           199.98    199..201 mV        0.978  pass   200 mV pk
+pole.thd_amp       pex   fs              200    199..201 mV        0.999  pass   200 mV pk
+pole.xchk_thd      sch   tt           0.9994     0.9..1.1 -       0.0994  pass   cross-check
+pole.xchk_thd      sch   ss          0.99974     0.9..1.1 -      0.09974  pass   cross-check
+pole.xchk_thd      sch   ff           1.0005     0.9..1.1 -      0.09951  pass   cross-check
+pole.xchk_thd      sch   sf                1     0.9..1.1 -      0.09995  pass   cross-check
+pole.xchk_thd      sch   fs           1.0001     0.9..1.1 -      0.09993  pass   cross-check
+pole.xchk_thd      pex   tt           1.0003     0.9..1.1 -      0.09971  pass   cross-check
+pole.xchk_thd      pex   ss          0.99998     0.9..1.1 -      0.09998  pass   cross-check
+pole.xchk_thd      pex   ff          0.99963     0.9..1.1 -      0.09963  pass   cross-check
+pole.xchk_thd      pex   sf          0.99991     0.9..1.1 -      0.09991  pass   cross-check
+pole.xchk_thd      pex   fs          0.99971     0.9..1.1 -      0.09971  pass   cross-check
 pole.xchk_mm       sch   tt            1.117     0.6..1.6 -        0.483  pass   cross-check
 pole.xchk_mm       pex   tt           1.1659     0.6..1.6 -       0.4341  pass   cross-check
 sign.magic_drc     lay   tt                0         -..0 -            0  pass   zero errors
