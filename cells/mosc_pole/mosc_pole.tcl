@@ -8,6 +8,12 @@
 # sheet.  The top plates are joined by met4 column straps and a met4 bus
 # under the array that runs back to the node stack; avss reaches the sheet
 # through a via2 in the sheet's left extension.
+#
+# Ties: this cell draws no tap of its own; the subcell's tie declarations
+# are carried into this cell (moved by the subcell's placement, nets mapped
+# through the pins this cell paints over the subcell's pins, which keep
+# their names), so the tie check of mosc_pole checks the subcell's rings
+# against mosc_pole's own pins.
 
 namespace eval ::ipqosc::mag {
     # Defaults of this cell; the .params file overrides them.
@@ -36,7 +42,8 @@ proc ::ipqosc::mag::unit_at {r ub x y} {
 # Arguments:
 #   params  dict from mosc_pole.params (+ fault key)
 # Results:
-#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...} (um)
+#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...},
+#   ties {{net x y} ...} (the subcell's, carried; um)
 proc ::ipqosc::mag::draw_mosc_pole {params} {
     variable mosc_pole_defaults
     set p [dict merge [rules] $mosc_pole_defaults $params]
@@ -91,7 +98,7 @@ proc ::ipqosc::mag::draw_mosc_pole {params} {
     set yu0 [snapv $yu0 up]
 
     # ---- place the resistor pair and the MiM units --------------------------
-    place $res XR 0 0
+    set rbb [place $res XR 0 0]
     set units {}
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
@@ -162,5 +169,9 @@ proc ::ipqosc::mag::draw_mosc_pole {params} {
         incr i
     }
     set xmax [lindex $sheet 2]
-    return [dict create outline [list 0 0 $xmax $top] pins $pins]
+    # the subcell's ties, in this cell: its pins are this cell's pins by name
+    set netmap [dict create]
+    foreach nm [dict keys $rpins] { dict set netmap $nm $nm }
+    set ties [carry_ties $res $rbb $netmap]
+    return [dict create outline [list 0 0 $xmax $top] pins $pins ties $ties]
 }

@@ -9,6 +9,11 @@
 # (mirrored).  met1: device straps and rings; met2: nets between rows and
 # pins (vc bottom edge, vcb top edge, node and avss right edge, agnd and
 # avdd left edge).
+#
+# Ties (declared to the tie check, lib/ipqosc/ties.tcl): the nfet's p-tap
+# ring in the isolated p-well -> agnd, the deep n-well's n-tap ring -> avdd,
+# the pfet's n-tap ring -> agnd, the outer substrate p-tap ring -> avss; each
+# declared by a point on the middle of the ring's left side.
 
 namespace eval ::ipqosc::mag {
     # Defaults of this cell; the .params file overrides them.
@@ -175,7 +180,14 @@ proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
 # Arguments:
 #   params  dict from mosres_pair.params (+ fault key)
 # Results:
-#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...} (um)
+#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...},
+#   ties {{net x y} ...} (a point on each tap ring and the net it must
+#   reach; um)
+# Faults (params key fault): noguard_n / noguard_p open the nfet / pfet
+#   ring; notie_avdd drops the via1 from the avdd met2 onto the deep-n-well's
+#   n-tap ring, notie_avss the via1 from the avss met2 onto the outer
+#   substrate p-tap ring (both DRC- and LVS-clean: only the tie check sees
+#   them); short_node_vc, met_space: see below.
 proc ::ipqosc::mag::draw_mosres_pair {params} {
     variable mosres_pair_defaults
     set p [dict merge [rules] $mosres_pair_defaults $params]
@@ -244,6 +256,12 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
     tap_ring n $Vin
     tap_ring n $B [expr {$fault eq "noguard_p"}]
     tap_ring p $U
+    # tie declarations: the middle of each ring's left side (on the tap)
+    set ties {}
+    foreach {net inner} [list agnd $A avdd $Vin agnd $B avss $U] {
+        lassign $inner ix1 iy1 ix2 iy2
+        lappend ties [list $net [expr {$ix1 - $tw / 2.0}] [expr {($iy1 + $iy2) / 2.0}]]
+    }
 
     # ---- nets ---------------------------------------------------------------
     set v1 [expr {[dict get $p via1_size] + 2 * [dict get $p via1_bot_enc]}]
@@ -286,14 +304,14 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
     # avdd: via1 on the deep-n-well tap ring's left side, met2 to the left edge
     set yv [expr {([lindex $Vin 1] + [lindex $Vin 3]) / 2.0}]
     set xv [expr {[lindex $Vin 0] - $tw / 2.0}]
-    via 1 $xv $yv 0 0 0
+    if {$fault ne "notie_avdd"} { via 1 $xv $yv 0 0 0 }
     rect m2 $ox1 [- $yv [/ $sw 2.0]] $xv [+ $yv [/ $sw 2.0]]
     set avdd_pin [list $ox1 [- $yv [/ $sw 2.0]] [+ $ox1 $pinl] [+ $yv [/ $sw 2.0]]]
 
     # avss: via1 on the outer ring's right side at the nfet row, met2 stub
     set ys $yv
     set xs [expr {$ox2 - $v1 / 2.0}]
-    via 1 $xs $ys 0 0 0
+    if {$fault ne "notie_avss"} { via 1 $xs $ys 0 0 0 }
     set avss_pin [list [- $ox2 $pinl] [- $ys [/ $sw 2.0]] $ox2 [+ $ys [/ $sw 2.0]]]
 
     # ---- planted faults -----------------------------------------------------
@@ -326,5 +344,9 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
         lassign $rr a b c d
         dict set pins $nm [list [- $a $ox1] [- $b $oy1] [- $c $ox1] [- $d $oy1]]
     }
-    return [dict create outline [list 0 0 [- $ox2 $ox1] [- $oy2 $oy1]] pins $pins]
+    set ties [lmap t $ties {
+        lassign $t net x y
+        list $net [format %.3f [- $x $ox1]] [format %.3f [- $y $oy1]]
+    }]
+    return [dict create outline [list 0 0 [- $ox2 $ox1] [- $oy2 $oy1]] pins $pins ties $ties]
 }

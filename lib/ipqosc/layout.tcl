@@ -14,7 +14,7 @@ package provide ipqosc::layout 0.1
 namespace eval ::ipqosc::layout {
     namespace export build drc extract area
     variable magicdir [file join [file dirname [file normalize [info script]]] magic]
-    variable faults {none short_node_vc open_node mim_space met_space noguard_n noguard_p}
+    variable faults {none short_node_vc open_node mim_space met_space noguard_n noguard_p notie_avdd notie_avss}
 }
 
 # ::ipqosc::layout::magic --
@@ -56,7 +56,7 @@ proc ::ipqosc::layout::magic {rundir log script envd} {
 #   cell    cell name (cells/<cell>/<cell>.tcl, .params)
 #   rundir  run folder (emptied first)
 #   fault   planted fault knob: none short_node_vc open_node mim_space
-#           met_space noguard_n noguard_p
+#           met_space noguard_n noguard_p notie_avdd notie_avss
 #   params  optional .params file whose keys override cells/<cell>/<cell>.params
 # Results:
 #   path of <rundir>/<cell>.gds.  Raises {IPQOSC LAYOUT} if Magic reported

@@ -6,7 +6,8 @@
 # committed).  Checks: zero Magic DRC errors on the real cells; extracted
 # device sizes equal the .params values (and follow a changed .params);
 # the MiM array is nx*ny units of the .params size; planted spacing faults
-# (mim_space, met_space) give Magic DRC errors; every fault knob builds;
+# (mim_space, met_space) give Magic DRC errors; every fault knob of
+# ::ipqosc::layout::faults (notie_avdd, notie_avss too) builds;
 # the C-extracted netlist simulates in ngspice with a sensible node
 # capacitance.  Tests needing the kit and tools carry the constraint "kit";
 # when it is absent a line containing "nokit" is printed (CI treats a skip
@@ -172,6 +173,23 @@ test layout-1.5 {a changed .params changes the layout: wn doubled -> extracted W
     list [expr {abs([lindex $n 0] - $wn2) < 0.006}] [dict get $d errors]
 } -result {1 0}
 
+test layout-1.6 {the build writes the draw proc's tie declarations beside the GDS} -constraints kit -body {
+    set out {}
+    foreach cell {mosres_pair mosc_pole} {
+        built_ok $cell none
+        set decl {}
+        foreach line [split [::ipqosc::util::slurp [file join [rd $cell none] $cell.ties]] \n] {
+            if {[string trim $line] eq "" || [string match #* $line]} { continue }
+            lassign $line net x y
+            lappend decl [list $net [string is double -strict $x] [string is double -strict $y]]
+        }
+        lappend out [lsort $decl]
+    }
+    # mosc_pole carries its subcell's declarations (placed at the origin)
+    lappend out [expr {[::ipqosc::util::slurp [file join [rd mosc_pole none] mosc_pole.ties]] eq
+                       [string map {mosres_pair mosc_pole} [::ipqosc::util::slurp [file join [rd mosres_pair none] mosres_pair.ties]]]}]
+} -result {{{agnd 1 1} {agnd 1 1} {avdd 1 1} {avss 1 1}} {{agnd 1 1} {agnd 1 1} {avdd 1 1} {avss 1 1}} 1}
+
 # ---- mosc_pole --------------------------------------------------------------
 
 test layout-2.1 {mosc_pole: zero Magic DRC errors (drc(full))} -constraints kit -body {
@@ -240,7 +258,7 @@ test layout-3.2 {met_space fault: Magic DRC flags the metal spacing (met1.2)} -c
 
 test layout-3.3 {every fault knob builds both cells} -constraints kit -body {
     set bad {}
-    foreach fault {short_node_vc open_node noguard_n noguard_p} {
+    foreach fault [lsearch -all -inline -not -exact $::ipqosc::layout::faults none] {
         foreach cell {mosres_pair mosc_pole} {
             if {[catch {::ipqosc::layout::build $cell [rd $cell $fault] $fault} e]} {
                 lappend bad "$cell $fault: $e"

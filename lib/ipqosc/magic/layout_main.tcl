@@ -7,7 +7,9 @@
 #   IPQOSC_CELL   cell name (cells/<cell>/<cell>.tcl and .params)
 #   IPQOSC_FAULT  planted fault knob (default none)
 #   IPQOSC_PARAMS optional .params file whose keys override the top cell's
-# Outputs (current folder): the .mag files, <cell>.gds and layout.status
+# Outputs (current folder): the .mag files, <cell>.gds, <cell>.ties (the
+# tie declarations the draw proc returned as ties {{net x y} ...}: one
+# "net x y" line each, um; read by lib/ipqosc/ties.tcl) and layout.status
 # ("ok <cell> <bbox um>" or "error <message>").  Magic exits 0 either way:
 # callers judge from layout.status and the GDS file.
 
@@ -19,7 +21,7 @@ proc ::layout_main {} {
     if {[info exists ::env(IPQOSC_FAULT)] && $::env(IPQOSC_FAULT) ne ""} {
         set fault $::env(IPQOSC_FAULT)
     }
-    set known {none short_node_vc open_node mim_space met_space noguard_n noguard_p}
+    set known {none short_node_vc open_node mim_space met_space noguard_n noguard_p notie_avdd notie_avss}
     if {$fault ni $known} { error "unknown fault '$fault' (known: $known)" }
     # optional parameter file overriding the top cell's .params (tests)
     set extra {}
@@ -32,6 +34,16 @@ proc ::layout_main {} {
     set bb [::ipqosc::mag::cellsize $cell]
     set saved [::ipqosc::mag::save_own]
     gds write $cell.gds
+    # tie declarations (always written: a cell that declares none has every
+    # tap undeclared, which the tie check names)
+    set info [::ipqosc::mag::cellinfo $cell]
+    set t "# $cell tie declarations (from draw_$cell): net x y (um), a point on a tap\n"
+    if {[dict exists $info ties]} {
+        foreach tie [dict get $info ties] { append t [join $tie " "] \n }
+    }
+    set fh [open $cell.ties w]
+    puts -nonewline $fh $t
+    close $fh
     set fh [open layout.status w]
     puts $fh [list ok $cell $bb $saved]
     close $fh

@@ -487,6 +487,36 @@ proc ::ipqosc::mag::cellinfo {cell} {
     return $built($cell)
 }
 
+# ::ipqosc::mag::carry_ties --
+#   A placed subcell's tie declarations (its draw result's ties) in the
+#   parent's coordinates, for a parent that declares its subcells' ties.
+#   place never rotates or mirrors, so the move is the translation from the
+#   subcell's bounding box to the placed instance's.
+# Arguments:
+#   cell    subcell built by make_cell in this process
+#   bbox    the instance's bounding box in the parent (what place returned)
+#   netmap  dict subcell net -> parent net; a net not in it is an error
+#           (a tie must reach a pin the parent has)
+# Results:
+#   list of {net x y} (um)
+proc ::ipqosc::mag::carry_ties {cell bbox netmap} {
+    set info [cellinfo $cell]
+    if {![dict exists $info ties]} { return {} }
+    lassign [cellsize $cell] cx1 cy1
+    set dx [expr {[lindex $bbox 0] - $cx1}]
+    set dy [expr {[lindex $bbox 1] - $cy1}]
+    set out {}
+    foreach t [dict get $info ties] {
+        lassign $t net x y
+        if {![dict exists $netmap $net]} {
+            error "carry_ties: $cell's tie net '$net' maps to no net of the parent"
+        }
+        lappend out [list [dict get $netmap $net] [format %.3f [expr {$x + $dx}]] \
+                         [format %.3f [expr {$y + $dy}]]]
+    }
+    return $out
+}
+
 # ::ipqosc::mag::save_own --
 #   Save every cell created in this process (file path "default") into the
 #   current folder; kit library cells are never written.
