@@ -4,7 +4,7 @@
 # A skipped test (e.g. nokit) counts as failed when CI=true: CI has the kit.
 # Usage: tclsh tests/all.tcl ?pattern ...?   (patterns match suite file names)
 set root [file normalize [file join [file dirname [info script]] ..]]
-set order {spec inputs table gmid osc milestone size netlist bench kdrc guard layout lvs flow}
+set order {spec inputs table gmid osc milestone size netlist bench kdrc guard ties layout lvs flow}
 set suites {}
 foreach name $order {
     set f [file join $root lib ipqosc $name.test]

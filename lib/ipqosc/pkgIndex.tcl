@@ -14,6 +14,7 @@ foreach {pkg file} {
     ipqosc::lvs     lvs.tcl
     ipqosc::kdrc    kdrc.tcl
     ipqosc::guard   guard.tcl
+    ipqosc::ties    ties.tcl
     ipqosc::flow    flow.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]

@@ -48,9 +48,9 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
 | path | what |
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
-| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver), `milestone`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `flow`), its tcltest suite beside it |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver), `milestone`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it |
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
-| `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check |
+| `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
 | `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
 | `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
@@ -99,6 +99,7 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
 - The nfet of the resistor pair sits in an isolated p-well on agnd (deep n-well on avdd); the pfet in an n-well on agnd. Bodies at the source remove the body effect that makes the plain devices too nonlinear (see the sizing report's table).
 - The MiM top plates are contacted by a narrow via3/met4 strip (`mim_ccov` in `lib/ipqosc/magic/rules.tcl`): Magic's extraction counts met4 over the met3 bottom plate as node-avss capacitance although the capm plate shields it in silicon; a full-plate met4 added 0.4 pF (4.5 % f_c shift after extraction), the strip 0.08 pF.
 - The control voltages are referred to agnd (vc = agnd + vov, vcb = agnd - vov): R then depends on vov alone (row `pole.r_vdd`, < 0.01 % for avdd +-10 %), where a vc held absolute moves R by -24 %/+43 % and a ratiometric one by +36 %/-22 % (info rows). The benches drive it so at every corner's rail and never above avdd.
+- Well and substrate ties are checked by `ipqosc::ties` (`::ipqosc::ties::check gds top rundir`, figure `::ipqosc::ties::count`): every n-well (a deep n-well with its ring counts as one), isolated p-well and the substrate holds a tap, and every tap reaches, through the cell's own wiring, exactly the pin its cell declares. The declaration is the cell's: the draw proc returns `ties {{net x y} ...}` (a point on each tap ring), the build writes it to `<cell>.ties` beside the GDS, and `mosc_pole` carries its subcell's. DRC, LVS and the guard check do not see a floating tie (`notie_avdd` and `notie_avss` pass all of them); a new tap ring needs a new declaration or the check names it as undeclared.
 - Extraction flattens the generated MOS cells in memory before extracting (the .mag and GDS keep them as named instances, which the guard-ring check reports by name), so the nfet body comes out as the isolated p-well.
 
 ## Notes
