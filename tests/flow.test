@@ -39,9 +39,12 @@ test flow-0.4 {ipqosc --help, -h and help print the usage and exit 0; an unknown
 test flow-0.5 {README names only paths that exist} -body {
     set t [::ipqosc::util::slurp [file join $::ipqosc_root README.md]]
     set bad {}
-    foreach {- p} [regexp -all -inline {\| `([^`]+)`} $t] {
+    # the first column of each table row of the tree
+    foreach {- p} [regexp -all -inline -line {^\| (`[^|]+`) \|} $t] {
         foreach q [split $p ,] {
             set q [string trim [string map {` ""} $q]]
+            if {[string first / $q] < 0} { set q [file join [file dirname $prev] $q] }
+            set prev $q
             # <cell>, <stage> and the like stand for any name
             set g [regsub -all {<[^>]+>} $q *]
             if {[string match run/* $q]} continue
@@ -108,9 +111,9 @@ test flow-1.3 {the run folders are exactly the spec's corners (code uses the spe
          [lsort [lsearch -all -inline -not [lmap d [glob -type d [file join $tree run mosc_pole pex *]] {file tail $d}] mc]]
 } -result [list [lsort [::ipqosc::spec::corners]] [lsort [::ipqosc::spec::cond pex_corners]]]
 
-test flow-1.4 {sign-off rows: zero DRC errors on both decks, LVS match, every device ringed} -constraints kit -body {
-    lmap id {sign.magic_drc sign.klayout_drc sign.lvs sign.guard} { dict get $r [list $id lay tt] }
-} -result {0 0 0 0}
+test flow-1.4 {sign-off rows: zero DRC errors on both decks, LVS match, every device ringed, every tie on its net} -constraints kit -body {
+    lmap id {sign.magic_drc sign.klayout_drc sign.lvs sign.guard sign.ties} { dict get $r [list $id lay tt] }
+} -result {0 0 0 0 0}
 
 test flow-1.5 {extracted f_c within 3 % of the schematic's (recomputed here)} -constraints kit -body {
     expr {abs([dict get $r {pole.fc pex tt}] / [dict get $r {pole.fc sch tt}] - 1) * 100 <= [::ipqosc::spec::limit pole.pex_fc_dev max]}

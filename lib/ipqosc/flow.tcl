@@ -279,7 +279,7 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
 }
 
 # ::ipqosc::flow::signoff --
-#   Layout, Magic DRC, KLayout DRC, guard-ring check, LVS and extraction of
+#   Layout, Magic DRC, KLayout DRC, guard-ring check, tie check, LVS and extraction of
 #   a cell; stores the sign-off rows and the area.
 # Arguments:
 #   cell   top cell
@@ -292,11 +292,13 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     package require ipqosc::lvs
     package require ipqosc::kdrc
     package require ipqosc::guard
+    package require ipqosc::ties
     if {$dir eq ""} { set dir [rundir $cell layout] }
     set gds [timed layout {::ipqosc::layout::build $cell $dir $fault}]
     set d [timed drc {::ipqosc::layout::drc $cell $dir}]
     set k [timed kdrc {::ipqosc::kdrc::run $gds $cell [file join $dir kdrc]}]
     set g [timed guard {::ipqosc::guard::check $gds $cell [file join $dir guard]}]
+    set ti [timed ties {::ipqosc::ties::check $gds $cell [file join $dir ties]}]
     set lay [timed extract {::ipqosc::layout::extract $cell $dir lvs}]
     set sch [::ipqosc::util::path cells $cell $cell.spice]
     set l [timed lvs {::ipqosc::lvs::run $lay $sch $cell [file join $dir lvs]}]
@@ -305,9 +307,10 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     dict set f [list sign.magic_drc lay tt] [dict get $d errors]
     dict set f [list sign.klayout_drc lay tt] [dict get $k errors]
     dict set f [list sign.guard lay tt] [guard_count $g]
+    dict set f [list sign.ties lay tt] [::ipqosc::ties::count $ti]
     dict set f [list sign.lvs lay tt] [expr {[dict get $l match] ? 0 : max(1, [llength [dict get $l reasons]])}]
     dict set f [list pole.area lay tt] $area
-    return [dict create figures $f drc $d kdrc $k guard $g lvs $l gds $gds]
+    return [dict create figures $f drc $d kdrc $k guard $g ties $ti lvs $l gds $gds]
 }
 
 # ::ipqosc::flow::guard_count --  offenders of a guard-ring result.

@@ -58,7 +58,6 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, printed by CI |
 | `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
-| `tests/fixtures/` | files taken from elsewhere (none yet) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
 
 ## The flow (`ipqosc flow tests/cases/ref_pole.in`)
