@@ -39,9 +39,28 @@ Other commands: `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
 `make sympy` (the equation check), `make gmid` (the gm/ID tables),
 `tclsh bin/ipqosc solve r1 5e3 r2 5e3 r3 5e3 r4 5e3 r5 5e3 c2 10e-12 c4 10e-12 c5 2.857e-12 p 0.95`
 (roots, margin, Vo2/Vo1 of one point; exit 1 when it does not start).
-Every committed bench runs by hand from a run folder holding `corner.spice`
-and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analysis>/`):
-`cd run/mosc_pole/sch/tt/dc && ngspice -b mosc_pole_tb-dc.spice`.
+Every committed bench runs by hand with one command, at any corner of
+`spec/corners.tsv` (default tt; `mc` for the Monte Carlo bench), in a fresh
+folder `run/hand/<bench>/<corner>/` that gets the bench, its `corner.spice`
+and the cell's flat schematic as `dut.spice`; it prints the bench's RESULT lines:
+`tclsh bin/ipqosc tb cells/mosc_pole/mosc_pole_tb-tran.spice ss`
+(or `make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=ss`; `-n` only
+prepares the folder). The same works for `spec/milestone_tb-tran.spice`.
+
+The kit is named by `PDK` (default sky130A, the only kit ipqosc draws) under
+`PDK_ROOT`; it is never overridden, and a kit that is absent or not drawn by
+ipqosc gives one line naming it (`nokit: PDK 'X' not found under PDK_ROOT ...`)
+and exit 2. Exit codes: 0 done, 1 a miss, a stale result or bad input, 2 nokit.
+
+Results record what they were measured on: `run/<cell>/results.tsv` keeps,
+per stage, the sha256 of every input (params of the cell and its subcells,
+the netlist simulated, the bench decks, the MOS-resistor table the sizing
+read, the cell's spec rows, corners, conditions, kit; for the layout stage
+the layout scripts and drawing code). `ipqosc check` refuses the figures of
+a stage whose inputs changed since (e.g. after `ipqosc size` with another C),
+naming what changed and the command to rerun. A measurement that yields
+nothing, NaN or Inf is stored as `FAIL: <reason>` and fails its row, whatever
+its kind.
 
 ## Layout of the tree
 
@@ -75,12 +94,18 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
    geometric middle of the window, picks the feasible choice with the least
    gate area, refines the width by an AC simulation, and sizes the MiM array.
    Writes the params, netlists, benches and `cells/mosc_pole/mosc_pole_sizing.md`.
-3. **sim sch**: benches at every corner (DC slope R, window ratio, current
-   from VC; AC f_c and R at 1 kHz; THD by coherent DFT and by ngspice
-   `fourier`, step time constant) and a fixed-seed Monte Carlo.
+3. **sim sch**: benches at every corner (DC slope R, window ratio, R
+   against the rail; AC f_c and R at 1 kHz; THD at 200 mV by coherent DFT and
+   by ngspice `fourier`, the drive set by three transient passes so the node
+   swings the stated amplitude, which is stored (row `pole.thd_amp`); f_c
+   from the step time constant, a gate of its own (`pole.fc_step`) since the
+   sizing refines W on the AC f_c) and a fixed-seed Monte Carlo. A line is
+   printed as each ngspice job ends.
 4. **signoff**: Magic layout from the same params, Magic `drc(full)`,
-   KLayout `sky130A_mr.drc` (feol, beol, offgrid), the guard-ring check,
-   netgen LVS with device sizes (judged from its JSON report).
+   KLayout `sky130A_mr.drc` (feol, beol, offgrid), the guard-ring check, the
+   well/substrate tie check (every well and the substrate hold a tap that
+   reaches the pin the cell declares), netgen LVS with device sizes (judged
+   from its JSON report; W and L within the kit setup's 1 % tolerance).
 5. **pex, sim pex**: Magic C extraction and the same benches on it.
 6. **check**: every row, stage and corner against `spec/spec.tsv`, then the
    unmet list; non-zero exit on a miss of a binding row.
@@ -90,7 +115,7 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.
-- `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, the rows it fixed, and the check of its estimates by `spec/milestone_tb-tran.spice` (ideal conveyors around the real MOS-resistor pairs and MiMs; run by hand from a folder holding it and a tt `corner.spice`).
+- `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, the rows it fixed, and the check of its estimates by `spec/milestone_tb-tran.spice` (ideal conveyors around the real MOS-resistor pairs and MiMs; run by hand: `tclsh bin/ipqosc tb spec/milestone_tb-tran.spice`).
 - `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 75 CPU s, 40 s wall at `-j 2`.
 
 ## Design notes

@@ -132,4 +132,5 @@ sign.magic_drc     lay   tt                0         -..0 -            0  pass  
 sign.klayout_drc   lay   tt                0         -..0 -            0  pass   zero errors
 sign.lvs           lay   tt                0         -..0 -            0  pass   match with sizes
 sign.guard         lay   tt                0         -..0 -            0  pass   every device ringed
+sign.ties          lay   tt                0         -..0 -            0  pass   every tie on its named net
 ```
