@@ -61,7 +61,8 @@ proc ::ipqosc::milestone::ctx {in} {
     set cell [dict get $in pole]
     set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
     set rp [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $p res] [dict get $p res].params]]
-    set tfile [::ipqosc::util::path tests cases mosres_table.tsv]
+    # the table the pole was sized from (its params), as every cross-check reads it
+    set tfile [::ipqosc::size::table_path $p]
     set t [::ipqosc::table::load $tfile]
     lassign [::ipqosc::table::grid $t] - - vcs
     set ag [::ipqosc::spec::cond agnd]
@@ -636,7 +637,7 @@ proc ::ipqosc::milestone::report {res} {
     set ag [::ipqosc::spec::cond agnd]
     set L {}
     lappend L "# First milestone: hand analysis of the oscillator rows (issue 5)" ""
-    lappend L "Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `[dict get $in pole]` (its MOS-resistor pair and MiM array), the MOS-resistor table `tests/cases/mosres_table.tsv`, `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the brief is revised.**" ""
+    lappend L "Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `[dict get $in pole]` (its MOS-resistor pair and MiM array), the MOS-resistor table `[::ipqosc::size::rel_path [::ipqosc::size::table_path [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $in pole] [dict get $in pole].params]]]]` (the one the pole was sized from), `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the brief is revised.**" ""
     lappend L "## Decisions" ""
     lappend L "| decision | value | why |" "|---|---|---|"
     lappend L [format "| C5 = C/k | k = %s, C5 = %.4g pF (C2 = C4 = %.4g pF, R = %.1f ohm) | the smallest k that starts at every corner within half the start-up budget and keeps the THD target; k = 2 (the brief's 5 pF) sits on the boundary of eq. (14) and never starts |" $k [expr {[dict get $kd c5] * 1e12}] [expr {[dict get $in c] * 1e12}] $rr]

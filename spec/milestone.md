@@ -1,6 +1,6 @@
 # First milestone: hand analysis of the oscillator rows (issue 5)
 
-Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `mosc_pole` (its MOS-resistor pair and MiM array), the MOS-resistor table `tests/cases/mosres_table.tsv`, `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the brief is revised.**
+Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `mosc_pole` (its MOS-resistor pair and MiM array), the MOS-resistor table `tests/cases/mosres_table.tsv` (the one the pole was sized from), `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the brief is revised.**
 
 ## Decisions
 
