@@ -93,18 +93,30 @@ proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
 }
 
 # ::ipqosc::layout::drc --
-#   Magic full DRC (drc(full), euclidean) of a built cell.
+#   Magic full DRC (drc(full), euclidean) of a built cell, or of a cell
+#   read from a GDS file (the same counting either way, drc_main.tcl).
 # Arguments:
 #   cell    cell name
-#   rundir  run folder of a build
+#   rundir  run folder of a build (the report and log are written there)
+#   gds     optional GDS file holding cell (e.g. a DRC edge fixture); when
+#           empty, <rundir>/<cell>.mag as left by build is checked
 # Results:
 #   dict {errors N rules {<rule text> count ...} report <file>}.
-#   Raises {IPQOSC DRC} if Magic left no report.
-proc ::ipqosc::layout::drc {cell rundir} {
+#   Raises {IPQOSC DRC} if Magic left no report (also when the cell is
+#   missing from the GDS or the folder).
+proc ::ipqosc::layout::drc {cell rundir {gds {}}} {
+    file mkdir $rundir
     set rundir [file normalize $rundir]
     set rpt [file join $rundir $cell.drc.rpt]
     file delete -force $rpt
-    magic $rundir $cell.drc.log drc_main.tcl [dict create IPQOSC_CELL $cell]
+    set envd [dict create IPQOSC_CELL $cell]
+    if {$gds ne ""} {
+        set gds [::ipqosc::util::need_gds $gds drc]
+        dict set envd IPQOSC_GDS $gds
+    } else {
+        dict set envd IPQOSC_GDS ""
+    }
+    magic $rundir $cell.drc.log drc_main.tcl $envd
     if {![file exists $rpt]} {
         return -code error -errorcode {IPQOSC DRC} \
             "drc: Magic left no report for $cell (see $rundir/$cell.drc.log)"
