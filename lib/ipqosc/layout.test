@@ -5,17 +5,18 @@
 # Each layout is built once (run/test-layout-<cell>-<fault>/, never
 # committed).  Checks: zero Magic DRC errors on the real cells; extracted
 # device sizes equal the .params values (and follow a changed .params);
-# the MiM array is nx*ny units of the .params size; planted spacing faults
-# (mim_space, met_space) give Magic DRC errors; every fault knob builds;
-# the C-extracted netlist simulates in ngspice with a sensible node
-# capacitance.  Tests needing the kit and tools carry the constraint "kit";
-# when it is absent a line containing "nokit" is printed (CI treats a skip
-# as a failure, and so does this file's exit code).
-package require tcltest
-namespace import ::tcltest::*
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-lappend auto_path [file join $root lib]
-package require ipqosc::util
+# the MiM array is nx*ny units of the .params size; the planted spacing
+# faults sit ONE grid step under their rule (rules.tcl fault_cut = grid =
+# 0.005 um: mim_space MiM capm spacing 0.835 um under capm.2a 0.84,
+# met_space met1 spacing 0.135 um under met1.2 0.14) and Magic's drc(full)
+# names exactly that rule, each printing a PLANTED line (::planted,
+# tests/common.tcl); every fault knob builds; the C-extracted netlist
+# simulates in ngspice with a sensible node capacitance.  Tests needing the
+# kit and tools carry the constraint "kit"; when it is absent a line
+# containing "nokit" is printed (CI treats a skip as a failure, and so does
+# this file's exit code).
+source [file join [file dirname [info script]] .. .. tests common.tcl]
+set root $::ipqosc_root
 package require ipqosc::layout
 
 testConstraint kit [::ipqosc::util::kit_ok {magic netgen ngspice}]
@@ -223,20 +224,59 @@ test layout-2.3 {mosc_pole: area} -constraints kit -body {
 } -result 1
 
 # ---- planted spacing faults -------------------------------------------------
+# The fault knobs cut a spacing by fault_cut (one grid step) under its rule.
 
-test layout-3.1 {mim_space fault: Magic DRC flags the MiM spacing (capm.2a)} -constraints kit -body {
+set R [::ipqosc::mag::rules]
+set mim_gap [format %.3f [expr {[dict get $R capm_space] - [dict get $R fault_cut]}]]
+set m1_gap  [format %.3f [expr {[dict get $R m1_space] - [dict get $R fault_cut]}]]
+
+# mnames --
+#   Rule names of Magic's rule texts (the last parenthesised part, e.g.
+#   "Metal1 spacing < 0.14um (met1.2)" -> met1.2), sorted.
+proc mnames {rules} {
+    set out {}
+    dict for {text n} $rules {
+        if {![regexp {\(([^()]+)\)\s*$} $text -> name]} { set name $text }
+        if {$name ni $out} { lappend out $name }
+    }
+    return [lsort $out]
+}
+
+# msummary --
+#   One-line reason for a planted line: Magic's rules and box counts.
+proc msummary {d} {
+    set out {}
+    dict for {text n} [dict get $d rules] { lappend out "$text x$n" }
+    return "Magic [dict get $d errors] error box(es): [join $out {; }]"
+}
+
+test layout-3.0 {planted faults are cut by one grid step: fault_cut = grid = 0.005 um} -body {
+    list [dict get $R fault_cut] [dict get $R grid]
+} -result {0.005 0.005}
+
+test layout-3.1 "mim_space fault, MiM capm spacing $mim_gap um (one grid step under capm.2a [dict get $R capm_space]): Magic drc(full) names capm.2a" -constraints kit -body {
     built_ok mosc_pole mim_space
     set d [::ipqosc::layout::drc mosc_pole [rd mosc_pole mim_space]]
     puts "mim_space Magic DRC: [dict get $d errors] [dict get $d rules]"
-    list [expr {[dict get $d errors] > 0}] [llength [lsearch -all -glob [dict keys [dict get $d rules]] *capm.2a*]]
-} -result {1 1}
+    set out [list [expr {[dict get $d errors] > 0}] [mnames [dict get $d rules]]]
+    if {$out eq {1 capm.2a}} {
+        ::planted "layout Magic: mosc_pole mim_space, MiM capm spacing $mim_gap um (one grid step under capm.2a)" \
+            [msummary $d]
+    }
+    set out
+} -result {1 capm.2a}
 
-test layout-3.2 {met_space fault: Magic DRC flags the metal spacing (met1.2)} -constraints kit -body {
+test layout-3.2 "met_space fault, met1 spacing $m1_gap um (one grid step under met1.2 [dict get $R m1_space]): Magic drc(full) names met1.2" -constraints kit -body {
     built_ok mosres_pair met_space
     set d [::ipqosc::layout::drc mosres_pair [rd mosres_pair met_space]]
     puts "met_space Magic DRC: [dict get $d errors] [dict get $d rules]"
-    list [expr {[dict get $d errors] > 0}] [llength [lsearch -all -glob [dict keys [dict get $d rules]] *met1.2*]]
-} -result {1 1}
+    set out [list [expr {[dict get $d errors] > 0}] [mnames [dict get $d rules]]]
+    if {$out eq {1 met1.2}} {
+        ::planted "layout Magic: mosres_pair met_space, met1 spacing $m1_gap um (one grid step under met1.2)" \
+            [msummary $d]
+    }
+    set out
+} -result {1 met1.2}
 
 test layout-3.3 {every fault knob builds both cells} -constraints kit -body {
     set bad {}

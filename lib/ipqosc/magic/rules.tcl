@@ -87,7 +87,7 @@ namespace eval ::ipqosc::mag {
     dict set ruleset edge_margin      0.30   ;# clearance of routing from the cell outline
 
     # --- planted faults ----------------------------------------------------
-    dict set ruleset fault_cut        0.07   ;# how far a planted spacing fault sits below its rule
+    dict set ruleset fault_cut        0.005  ;# how far a planted spacing fault sits below its rule: one grid step
 }
 
 # ::ipqosc::mag::rules --
