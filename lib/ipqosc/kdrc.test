@@ -1,19 +1,40 @@
-# kdrc.test -- tcltest suite for ipqosc::kdrc (KLayout DRC gate on the kit's
-# full deck). Standalone: tclsh lib/ipqosc/kdrc.test
+# kdrc.test -- tcltest suite for the DRC gates at ONE manufacturing grid
+# step (0.005 um): ipqosc::kdrc (KLayout, the kit's full deck
+# sky130A_mr.drc) and Magic's drc(full) as ipqosc::layout::drc runs it
+# (lib/ipqosc/magic/drc_main.tcl, here on the fixture's GDS).
+# Standalone: tclsh lib/ipqosc/kdrc.test
 #
-# Fixtures are drawn by Magic's kit generators from tests/cases/
-# kdrc_fixture.tcl into run/test_kdrc/ (built here, never committed). Each
-# rule has a case at its limit (0 errors) and one 0.05 um past it (> 0,
-# naming the rule): capm.2a (shared bottom plate), capm.2b (separate plates),
-# m1.2. Tests that need the kit and tools carry the constraint "kit"; when it
-# is absent a line containing "nokit" is printed (CI treats a skip as a
+# Fixtures are drawn by Magic (kit MiM generator and paint) from
+# tests/cases/kdrc_fixture.tcl into run/test_kdrc/ (built here, never
+# committed); both decks check the same GDS of each. The cases and their
+# limits, taken by name from the ruleset of lib/ipqosc/magic/rules.tcl, are
+# listed once in tests/cases/kdrc_cases.tcl. For every KIND of rule the
+# cells use there is a case exactly at the limit (0 errors on both decks)
+# and one 0.005 um past it (> 0 errors, the report names the rule and
+# nothing else; KLayout's edge-pair marker measures the cut dimension):
+#   width      met1.1 0.140 / 0.135, met3.1 0.300 / 0.295,
+#              met4.1 0.300 / 0.295
+#   spacing    met1.2 0.140 / 0.135; capm.2a (shared bottom plate)
+#              0.840 / 0.835; separate bottom plates: KLayout capm.2b
+#              1.480 / 1.475, Magic capm.11 (capm to the other plate's m3)
+#              1.540 / 1.535 (the decks disagree: 1.48 passes KLayout and
+#              fails Magic)
+#   enclosure  capm.3 (m3 around capm) 0.140 / 0.135 on both decks;
+#              diff/tap.8 (n-well around P+ diffusion) and diff/tap.10
+#              (n-well around N+ tap) 0.180 / 0.175: Magic only, the kit's
+#              KLayout deck has no such rule (its 0.175 case is clean, and a
+#              test holds that, so a kit update that adds it is noticed)
+# The real cells' planted spacing faults (rules.tcl fault_cut = the grid,
+# 0.005 um) must be flagged too: mim_space capm.2a at 0.835 um, met_space
+# m1.2 at 0.135 um. Every case that fails as it must prints one "PLANTED"
+# line (::planted, tests/common.tcl) naming it and the rules reported.
+# Tests that need the kit and tools carry the constraint "kit"; when it is
+# absent a line containing "nokit" is printed (CI treats a skip as a
 # failure, and so does this file's exit code).
-package require tcltest
-namespace import ::tcltest::*
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-lappend auto_path [file join $root lib]
-package require ipqosc::util
+source [file join [file dirname [info script]] .. .. tests common.tcl]
+set root $::ipqosc_root
 package require ipqosc::kdrc
+package require ipqosc::layout
 
 testConstraint kit [::ipqosc::util::kit_ok {magic klayout}]
 if {![testConstraint kit]} {
@@ -52,19 +73,138 @@ proc build_fixtures {dir cells} {
     return $out
 }
 
-# drc --
-#   Run the gate on one fixture and keep the timing for the summary line.
-proc drc {c} {
-    global fx rd times
-    set r [::ipqosc::kdrc::run [dict get $fx $c] $c [file join $rd drc]]
-    lappend times [dict get $r seconds]
+# kdrc --
+#   Run the KLayout gate on one fixture and keep the timing.
+proc kdrc {c} {
+    global fx rd ktimes
+    set r [::ipqosc::kdrc::run [dict get $fx $c] $c [file join $rd kdrc]]
+    lappend ktimes [dict get $r seconds]
     return $r
 }
-set times {}
+
+# mdrc --
+#   Run Magic's drc(full) gate (ipqosc::layout::drc, counted by
+#   drc_main.tcl) on the GDS of one fixture and keep the timing.
+# Results:
+#   the layout::drc dict plus names {<rule name> count ...}: the rule name
+#   is the last parenthesised part of Magic's rule text, e.g.
+#   "Metal1 spacing < 0.14um (met1.2)" -> met1.2
+proc mdrc {c} {
+    global fx rd mtimes
+    set t0 [clock milliseconds]
+    set r [::ipqosc::layout::drc $c [file join $rd magic] [dict get $fx $c]]
+    lappend mtimes [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set r names [mnames [dict get $r rules]]
+    return $r
+}
+
+# mnames --
+#   Rule names of Magic's rule texts (dict text -> count).
+proc mnames {rules} {
+    set out [dict create]
+    dict for {text n} $rules {
+        if {![regexp {\(([^()]+)\)\s*$} $text -> name]} { set name $text }
+        dict incr out $name $n
+    }
+    return $out
+}
+
+# segdist --
+#   Shortest distance between two segments {x1 y1 x2 y2} (um).
+proc segdist {a b} {
+    set d {}
+    foreach {p q} [list $a $b $b $a] {
+        lassign $q x1 y1 x2 y2
+        foreach {px py} [lrange $p 0 3] {
+            set dx [expr {$x2 - $x1}]; set dy [expr {$y2 - $y1}]
+            set l2 [expr {$dx * $dx + $dy * $dy}]
+            set t [expr {$l2 > 0 ? (($px - $x1) * $dx + ($py - $y1) * $dy) / $l2 : 0}]
+            set t [expr {min(1.0, max(0.0, $t))}]
+            lappend d [expr {hypot($px - $x1 - $t * $dx, $py - $y1 - $t * $dy)}]
+        }
+    }
+    return [tcl::mathfunc::min {*}$d]
+}
+
+# marker_dims --
+#   The distances (um, %.3f) measured by the edge-pair markers of a KLayout
+#   result, sorted and unique; "" when no marker is an edge pair (e.g.
+#   capm.2b reports a polygon).
+proc marker_dims {res} {
+    set out {}
+    dict for {rule vals} [dict get $res where] {
+        foreach v $vals {
+            set n {-?[0-9.]+}
+            if {[regexp "^edge-pair: \\(($n),($n);($n),($n)\\)\[|/\]\\(($n),($n);($n),($n)\\)" $v \
+                     -> a1 a2 a3 a4 b1 b2 b3 b4]} {
+                lappend out [format %.3f [segdist [list $a1 $a2 $a3 $a4] [list $b1 $b2 $b3 $b4]]]
+            }
+        }
+    }
+    return [lsort -unique -real $out]
+}
+
+# ksummary / msummary --
+#   One-line reason for a planted line: the rules named, their counts and
+#   the first marker.
+proc ksummary {r} {
+    set out {}
+    dict for {rule n} [dict get $r rules] {
+        set at ""
+        if {[dict exists $r where $rule]} { set at " at [lindex [dict get $r where $rule] 0]" }
+        lappend out "$rule x$n$at"
+    }
+    return "KLayout [dict get $r errors] marker(s): [join $out {; }]"
+}
+proc msummary {r} {
+    set out {}
+    dict for {text n} [dict get $r rules] { lappend out "$text x$n" }
+    return "Magic [dict get $r errors] error box(es): [join $out {; }]"
+}
+set ktimes {}
+set mtimes {}
+
+# The edge cases (tests/cases/kdrc_cases.tcl: fixture, limit from the
+# ruleset, drawn dimension). Per case base: what is drawn, and the rule
+# whose limit it is (for the description).
+source [file join $root tests cases kdrc_cases.tcl]
+set what {
+    k_m1w     {{met1 width} {met1.1}}
+    k_m3w     {{met3 width} {met3.1}}
+    k_m4w     {{met4 width} {met4.1}}
+    k_m1      {{met1 spacing} {met1.2}}
+    k_mim     {{MiM capm spacing, shared bottom plate,} {capm.2a}}
+    k_mimsep  {{MiM capm spacing, separate plates,} {KLayout capm.2b}}
+    k_mimsepm {{MiM capm spacing, separate plates,} {Magic capm.11}}
+    k_capm3   {{met3 enclosure of capm} {capm.3}}
+    k_nwpd    {{n-well enclosure of P+ diffusion} {diff/tap.8}}
+    k_nwnt    {{n-well enclosure of N+ tap} {diff/tap.10}}
+}
+# Per fixture: the rule KLayout must name and the rule Magic must name
+# (empty: clean).
+set expect {
+    k_m1w_ok      {{}      {}}          k_m1w_cut      {m1.1    met1.1}
+    k_m3w_ok      {{}      {}}          k_m3w_cut      {m3.1    met3.1}
+    k_m4w_ok      {{}      {}}          k_m4w_cut      {m4.1    met4.1}
+    k_m1_ok       {{}      {}}          k_m1_cut       {m1.2    met1.2}
+    k_mim_ok      {{}      {}}          k_mim_cut      {capm.2a capm.2a}
+    k_mimsep_ok   {{}      capm.11}     k_mimsep_cut   {capm.2b capm.11}
+    k_mimsepm_ok  {{}      {}}          k_mimsepm_cut  {{}      capm.11}
+    k_capm3_ok    {{}      {}}          k_capm3_cut    {capm.3  capm.3}
+    k_nwpd_ok     {{}      {}}          k_nwpd_cut     {{}      diff/tap.8}
+    k_nwnt_ok     {{}      {}}          k_nwnt_cut     {{}      diff/tap.10}
+}
+# Why a deck disagrees with the case's own rule (test description).
+set notes {
+    k_mimsep_ok,magic     {Magic's capm.11 limit for separate plates is 1.54: the decks disagree}
+    k_mimsep_cut,magic    {Magic has no capm.2b; its capm.11 flags it}
+    k_mimsepm_cut,klayout {above KLayout's capm.2b limit 1.48: the decks disagree}
+    k_nwpd_cut,klayout    {the kit's KLayout deck has no diff/tap.8 rule; Magic is the only check}
+    k_nwnt_cut,klayout    {the kit's KLayout deck has no diff/tap.10 rule; Magic is the only check}
+}
 
 if {[testConstraint kit]} {
-    set fx [build_fixtures [file join $rd fx] \
-                {k_mim_ok k_mim_cut k_mimsep_ok k_mimsep_cut k_m1_ok k_m1_cut}]
+    set fx [build_fixtures [file join $rd fx] [lmap {- c - - -} [kdrc_cases] {set c}]]
 }
 
 # ---- report parsing (no kit needed) -------------------------------------
@@ -103,51 +243,80 @@ test kdrc-1.5 {an item without a rule category is an error} -setup {
     ::ipqosc::kdrc::parse $f c
 } -returnCodes error -match glob -result {*without a rule category*}
 
-# ---- the deck on fixtures ------------------------------------------------
+# ---- both decks on the edge fixtures ------------------------------------
 
-test kdrc-2.1 {MiM pair on one bottom plate at capm.2a limit 0.84 um: clean} -constraints kit -body {
-    set r [drc k_mim_ok]
-    list [dict get $r errors] [dict get $r rules]
-} -result {0 {}}
-
-test kdrc-2.2 {MiM capm spacing cut by 0.05 um (0.79): capm.2a named} -constraints kit -body {
-    set r [drc k_mim_cut]
-    list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]]
-} -result {1 capm.2a}
-
-test kdrc-2.3 {MiM pair, separate plates, at the deck's capm.2b limit 1.48 um: clean} -constraints kit -body {
-    set r [drc k_mimsep_ok]
-    list [dict get $r errors] [dict get $r rules]
-} -result {0 {}}
-
-test kdrc-2.4 {MiM separate plates cut by 0.05 um (1.43): capm.2b named} -constraints kit -body {
-    set r [drc k_mimsep_cut]
-    list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]]
-} -result {1 capm.2b}
-
-test kdrc-2.5 {metal1 at m1.2 limit 0.14 um: clean} -constraints kit -body {
-    set r [drc k_m1_ok]
-    list [dict get $r errors] [dict get $r rules]
-} -result {0 {}}
-
-test kdrc-2.6 {metal1 spacing cut by 0.05 um (0.09): m1.2 named} -constraints kit -body {
-    set r [drc k_m1_cut]
-    list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]]
-} -result {1 m1.2}
+foreach {base c limit dim draw} [kdrc_cases] {
+    lassign [dict get $what $base] thing rule
+    set side [expr {$dim == $limit ? "at $rule $limit" : "one grid step under $rule $limit"}]
+    set case "$thing $dim um ($side)"
+    foreach deck {klayout magic} {
+        set exp [lindex [dict get $expect $c] [expr {$deck eq "klayout" ? 0 : 1}]]
+        set Deck [expr {$deck eq "klayout" ? "KLayout" : "Magic"}]
+        if {$exp eq ""} {
+            set desc "$Deck: $case: clean"
+            set result {0 {}}
+        } else {
+            set desc "$Deck: $case: $exp named"
+            set result [list 1 $exp]
+        }
+        if {[dict exists $notes $c,$deck]} { append desc " ([dict get $notes $c,$deck])" }
+        # KLayout edge-pair markers of a failing case measure the cut
+        if {$deck eq "klayout" && $exp ne "" && $exp ne "capm.2b"} {
+            append desc ", marker [format %.3f $dim] um"
+            lappend result [format %.3f $dim]
+        }
+        test kdrc-2.$c.$deck $desc -constraints kit -body {
+            if {$deck eq "klayout"} {
+                set r [kdrc $c]
+                set names [dict keys [dict get $r rules]]
+                set sum [ksummary $r]
+            } else {
+                set r [mdrc $c]
+                set names [dict keys [dict get $r names]]
+                set sum [msummary $r]
+            }
+            set n [dict get $r errors]
+            if {$exp eq ""} {
+                set out [list $n $names]
+            } else {
+                set out [list [expr {$n > 0}] $names]
+                if {$deck eq "klayout" && $exp ne "capm.2b"} { lappend out {*}[marker_dims $r] }
+                if {$n > 0 && $names eq [list $exp]} { ::planted "kdrc $Deck: $case" $sum }
+            }
+            set out
+        } -result $result
+    }
+}
 
 test kdrc-2.7 {a top cell absent from the GDS raises, never reports zero} -constraints kit -body {
-    ::ipqosc::kdrc::run [dict get $fx k_m1_ok] no_such_cell [file join $rd drc]
+    ::ipqosc::kdrc::run [dict get $fx k_m1_ok] no_such_cell [file join $rd kdrc]
 } -returnCodes error -match glob -result {kdrc: no report for no_such_cell*}
 
 test kdrc-2.8 {a missing GDS raises} -constraints kit -body {
-    ::ipqosc::kdrc::run [file join $rd nothere.gds] x [file join $rd drc]
+    ::ipqosc::kdrc::run [file join $rd nothere.gds] x [file join $rd kdrc]
 } -returnCodes error -match glob -result {kdrc: GDS not found*}
 
+test kdrc-2.9 {Magic: a top cell absent from the GDS raises, never reports zero} -constraints kit -body {
+    ::ipqosc::layout::drc no_such_cell [file join $rd magic] [dict get $fx k_m1_ok]
+} -returnCodes error -match glob -result {drc: Magic left no report for no_such_cell*}
+
 # runtimes are reported, not gated (limits go by count, never by seconds)
-if {[testConstraint kit]} { puts "kdrc runtime per fixture (s): $times" }
+if {[testConstraint kit]} {
+    puts "kdrc runtime per fixture (s), KLayout: $ktimes"
+    puts "kdrc runtime per fixture (s), Magic: $mtimes"
+}
 
 # ---- the real cells (helper A's layout) ---------------------------------
-# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path.
+# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path. The
+# planted spacing faults sit fault_cut (rules.tcl: one grid step, 0.005 um)
+# under their rule; the dimensions below come from the same ruleset.
+
+namespace eval ::ipqosc::mag {}
+source [file join $root lib ipqosc magic rules.tcl]
+set R [::ipqosc::mag::rules]
+set cut [dict get $R fault_cut]
+set mim_gap [format %.3f [expr {[dict get $R capm_space] - $cut}]]
+set m1_gap  [format %.3f [expr {[dict get $R m1_space] - $cut}]]
 
 testConstraint layout [expr {[testConstraint kit] &&
     ![catch {package require ipqosc::layout}]}]
@@ -158,7 +327,7 @@ if {[testConstraint kit] && ![testConstraint layout]} {
 # real --
 #   Build a real cell (optionally with a planted fault) and run the gate.
 proc real {cell fault} {
-    global rd times
+    global rd
     set dir [file join $rd real $cell.$fault]
     set gds [::ipqosc::layout::build $cell $dir $fault]
     set r [::ipqosc::kdrc::run $gds $cell [file join $dir kdrc]]
@@ -166,24 +335,35 @@ proc real {cell fault} {
     return $r
 }
 
+test kdrc-3.0 {the planted faults are cut by one grid step: fault_cut = grid = 0.005 um} -body {
+    list [dict get $R fault_cut] [dict get $R grid]
+} -result {0.005 0.005}
+
 foreach cell {mosres_pair mosc_pole} {
-    test kdrc-3.$cell.clean "$cell as laid out: zero errors on the full deck" -constraints layout -body {
+    test kdrc-3.$cell.clean "KLayout: $cell as laid out: zero errors on the full deck" -constraints layout -body {
         set r [real $cell none]
         list [dict get $r errors] [dict get $r rules]
     } -result {0 {}}
 }
 
-test kdrc-3.mim_space {mosc_pole with the MiM spacing cut: capm rule fails} -constraints layout -body {
+test kdrc-3.mim_space "KLayout: mosc_pole mim_space, MiM capm spacing $mim_gap um (one grid step under capm.2a [dict get $R capm_space]): capm.2a named, markers $mim_gap um" -constraints layout -body {
     set r [real mosc_pole mim_space]
-    list [expr {[dict get $r errors] > 0}] \
-        [expr {[llength [lsearch -all -glob [dict keys [dict get $r rules]] capm.*]] > 0}]
-} -result {1 1}
+    set out [list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]] [marker_dims $r]]
+    if {[lrange $out 0 1] eq {1 capm.2a}} {
+        ::planted "kdrc KLayout: mosc_pole mim_space, MiM capm spacing $mim_gap um (one grid step under capm.2a)" [ksummary $r]
+    }
+    set out
+} -result [list 1 capm.2a $mim_gap]
 
 foreach cell {mosres_pair mosc_pole} {
-    test kdrc-3.$cell.met_space "$cell with a metal spacing cut: DRC > 0" -constraints layout -body {
+    test kdrc-3.$cell.met_space "KLayout: $cell met_space, met1 spacing $m1_gap um (one grid step under m1.2 [dict get $R m1_space]): m1.2 named, marker $m1_gap um" -constraints layout -body {
         set r [real $cell met_space]
-        expr {[dict get $r errors] > 0}
-    } -result 1
+        set out [list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]] [marker_dims $r]]
+        if {[lrange $out 0 1] eq {1 m1.2}} {
+            ::planted "kdrc KLayout: $cell met_space, met1 spacing $m1_gap um (one grid step under m1.2)" [ksummary $r]
+        }
+        set out
+    } -result [list 1 m1.2 $m1_gap]
 }
 
 set failed $::tcltest::numTests(Failed)

@@ -73,6 +73,8 @@ namespace eval ::ipqosc::mag {
 
     # --- MiM capacitor (cap_mim_m3_1) --------------------------------------
     dict set ruleset capm_space       0.84   ;# MiM cap to MiM cap spacing (capm.2a)
+    dict set ruleset capm_m3_enc      0.14   ;# met3 bottom plate surrounds the MiM cap (capm.3; the kit generator keeps 0.2)
+    dict set ruleset capm_plate_space 1.20   ;# separate bottom plates, (capm AND met3) grown by capm_m3_enc, spacing (capm.2b, KLayout deck)
     dict set ruleset capm_m3_space    1.34   ;# MiM cap to unrelated met3 spacing (capm.11)
     dict set ruleset capm_via2_space  0.10   ;# MiM cap to via2 spacing (capm.8)
     dict set ruleset mim_bot_ext      1.00   ;# bottom-plate met3 sheet extension that hosts the avss via2 row
