@@ -3,18 +3,20 @@
 #
 # Fixtures are drawn by Magic's kit generators from tests/cases/
 # guard_fixture.tcl into run/test_guard/ (built here, never committed):
-# nfet/pfet with guard 1 (pass), guard 0 (fail, device named), ring with a
-# 0.2 um gap (fail), one good and one bare nfet side by side (only the bare
-# one named), an nfet in an isolated p-well (deep n-well) with its own ring
-# (pass) and with only a substrate ring outside the well (fail), and a cell
-# with no gate (fail). Tests that need the kit and tools carry the
-# constraint "kit"; when it is absent a line containing "nokit" is printed
-# (CI treats a skip as a failure, and so does this file's exit code).
-package require tcltest
-namespace import ::tcltest::*
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-lappend auto_path [file join $root lib]
-package require ipqosc::util
+# nfet/pfet with guard 1 (pass), guard 0 (fail, device named), a ring whose
+# tap is cut by a gap of ONE grid step, 0.005 um (fail, device named; the
+# gap is measured on the GDS by tests/cases/tap_gap.py), a ring of the
+# wrong tap type (nfet inside an N+ tap ring, pfet inside a P+ tap ring:
+# fail, device named, the wrong type told), one good and one bare nfet side
+# by side (only the bare one named), an nfet in an isolated p-well (deep
+# n-well) with its own ring (pass) and with only a substrate ring outside
+# the well (fail), and a cell with no gate (fail). Every case that fails as
+# it must prints one "PLANTED" line (::planted, tests/common.tcl) with the
+# offenders. Tests that need the kit and tools carry the constraint "kit";
+# when it is absent a line containing "nokit" is printed (CI treats a skip
+# as a failure, and so does this file's exit code).
+source [file join [file dirname [info script]] .. .. tests common.tcl]
+set root $::ipqosc_root
 package require ipqosc::guard
 
 testConstraint kit [::ipqosc::util::kit_ok {magic klayout}]
@@ -59,17 +61,44 @@ proc build_fixtures {dir cells} {
 # Results:
 #   list {ok gates offenders}
 proc chk {c} {
-    global fx rd times
+    global fx rd times last
     set r [::ipqosc::guard::check [dict get $fx $c] $c [file join $rd chk]]
     lappend times [dict get $r seconds]
+    set last $r
     return [list [::ipqosc::guard::ok $r] [dict get $r gates] [dict get $r offenders]]
 }
 set times {}
 
+# planted_if --
+#   Print the PLANTED line of a failing case when the check failed as it
+#   must (not ok, at least one offender).
+# Arguments:
+#   name  the case
+#   res   {ok gates offenders} as chk returns
+proc planted_if {name res} {
+    lassign $res ok n off
+    if {!$ok && [llength $off]} { ::planted "guard: $name" [join $off { | }] }
+}
+
+# gaps --
+#   Tap-to-tap gaps under 0.27 um (difftap.3) in a fixture's GDS, measured
+#   by tests/cases/tap_gap.py: sorted list of distances (um, %.3f).
+proc gaps {c} {
+    global fx root rd
+    set dir [file join $rd gap]
+    file mkdir $dir
+    set text [::ipqosc::util::run $dir $c.gap.log klayout -b -r \
+                  [file join $root tests cases tap_gap.py] -rd gds=[dict get $fx $c] -rd top=$c]
+    if {![regexp -line {^END$} $text]} { error "tap_gap.py failed on $c: $text" }
+    set out {}
+    foreach {- d} [regexp -all -line -inline {^GAP ([0-9.]+)$} $text] { lappend out $d }
+    return [lsort -real $out]
+}
+
 if {[testConstraint kit]} {
     set fx [build_fixtures [file join $rd fx] {
         g_nfet_ok g_pfet_ok g_nfet_bare g_pfet_bare g_nfet_gap g_pfet_gap
-        g_mixed g_iso_ok g_iso_outer g_empty}]
+        g_nfet_ntap g_pfet_ptap g_mixed g_iso_ok g_iso_outer g_empty}]
 }
 
 # ---- report parsing (no kit needed) -------------------------------------
@@ -104,27 +133,39 @@ test guard-2.2 {pfet with guard 1 passes} -constraints kit -body {
 } -result {1 2 {}}
 
 test guard-2.3 {nfet with guard 0 fails and is named XM1} -constraints kit -body {
-    lassign [chk g_nfet_bare] ok n off
+    set res [chk g_nfet_bare]
+    lassign $res ok n off
+    planted_if "nfet XM1 drawn without a ring (guard 0)" $res
     list $ok $n [llength $off] [string match {nfet XM1 *not inside a closed p-tap ring*} [lindex $off 0]]
 } -result {0 2 1 1}
 
 test guard-2.4 {pfet with guard 0 fails and is named XM2} -constraints kit -body {
-    lassign [chk g_pfet_bare] ok n off
+    set res [chk g_pfet_bare]
+    lassign $res ok n off
+    planted_if "pfet XM2 drawn without a ring (guard 0)" $res
     list $ok $n [llength $off] [string match {pfet XM2 *not inside a closed n-tap ring*} [lindex $off 0]]
 } -result {0 2 1 1}
 
-test guard-2.5 {nfet ring with a gap is not closed: fails} -constraints kit -body {
-    lassign [chk g_nfet_gap] ok n off
-    list $ok $n [string match {nfet XM1 *} [lindex $off 0]]
-} -result {0 2 1}
+test guard-2.5 {nfet p-tap ring cut by a gap of one grid step (0.005 um measured): open, XM1 named} -constraints kit -body {
+    set res [chk g_nfet_gap]
+    lassign $res ok n off
+    planted_if "nfet XM1 p-tap ring with a 0.005 um (one grid step) gap" $res
+    list [gaps g_nfet_gap] [dict get $last rings] $ok $n [llength $off] \
+        [string match {nfet XM1 *not inside a closed p-tap ring*} [lindex $off 0]]
+} -result {0.005 {ptap_closed 0 ptap_open 1 ntap_closed 0 ntap_open 0} 0 2 1 1}
 
-test guard-2.6 {pfet ring with a gap is not closed: fails} -constraints kit -body {
-    lassign [chk g_pfet_gap] ok n off
-    list $ok $n [string match {pfet XM2 *} [lindex $off 0]]
-} -result {0 2 1}
+test guard-2.6 {pfet n-tap ring cut by a gap of one grid step (0.005 um measured): open, XM2 named} -constraints kit -body {
+    set res [chk g_pfet_gap]
+    lassign $res ok n off
+    planted_if "pfet XM2 n-tap ring with a 0.005 um (one grid step) gap" $res
+    list [gaps g_pfet_gap] [dict get $last rings] $ok $n [llength $off] \
+        [string match {pfet XM2 *not inside a closed n-tap ring*} [lindex $off 0]]
+} -result {0.005 {ptap_closed 0 ptap_open 0 ntap_closed 0 ntap_open 1} 0 2 1 1}
 
 test guard-2.7 {good XM1 beside bare XM3: only XM3 is named} -constraints kit -body {
-    lassign [chk g_mixed] ok n off
+    set res [chk g_mixed]
+    lassign $res ok n off
+    planted_if "bare nfet XM3 beside a ringed nfet XM1" $res
     list $ok $n [llength $off] [lindex [lindex $off 0] 1]
 } -result {0 4 1 XM3}
 
@@ -133,18 +174,42 @@ test guard-2.8 {nfet with its ring in an isolated p-well (deep n-well) passes} -
 } -result {1 2 {}}
 
 test guard-2.9 {isolated-p-well nfet with only a substrate ring outside the well fails} -constraints kit -body {
-    lassign [chk g_iso_outer] ok n off
+    set res [chk g_iso_outer]
+    lassign $res ok n off
+    planted_if "isolated-p-well nfet XM1 with only a substrate ring outside its well" $res
     list $ok $n [string match {nfet XM1 *isolated p-well*} [lindex $off 0]]
 } -result {0 2 1}
 
 test guard-2.10 {a cell without any gate fails (zero gates checked)} -constraints kit -body {
-    lassign [chk g_empty] ok n off
+    set res [chk g_empty]
+    lassign $res ok n off
+    planted_if "a cell without any gate" $res
     list $ok $n [string match {no MOS gate found*} [lindex $off 0]]
 } -result {0 0 1}
 
 test guard-2.11 {a top cell absent from the GDS raises} -constraints kit -body {
     ::ipqosc::guard::check [dict get $fx g_nfet_ok] no_such_cell [file join $rd chk]
 } -returnCodes error -match glob -result {guard: no report for no_such_cell*}
+
+test guard-2.12 {wrong tap type: nfet XM1 inside a closed N+ tap ring (on an n-well ring) fails, named, wrong type told} -constraints kit -body {
+    set res [chk g_nfet_ntap]
+    lassign $res ok n off
+    planted_if "nfet XM1 inside an N+ tap ring (wrong tap type)" $res
+    list [dict get $last rings] $ok $n [llength $off] \
+        [string match {nfet XM1 *not inside a closed p-tap ring*innermost closed tap ring around it is N+*no P+ tap: wrong tap type for an nfet} [lindex $off 0]]
+} -result {{ptap_closed 0 ptap_open 0 ntap_closed 1 ntap_open 0} 0 2 1 1}
+
+test guard-2.13 {wrong tap type: pfet XM2 inside a closed P+ tap ring (in the substrate) fails, named, wrong type told} -constraints kit -body {
+    set res [chk g_pfet_ptap]
+    lassign $res ok n off
+    planted_if "pfet XM2 inside a P+ tap ring (wrong tap type)" $res
+    list [dict get $last rings] $ok $n [llength $off] \
+        [string match {pfet XM2 *not inside a closed n-tap ring*innermost closed tap ring around it is P+*no N+ tap: wrong tap type for a pfet} [lindex $off 0]]
+} -result {{ptap_closed 1 ptap_open 0 ntap_closed 0 ntap_open 0} 0 2 1 1}
+
+test guard-2.14 {the good fixtures have no tap gap under 0.27 um (the 0.005 um gap is the cut alone)} -constraints kit -body {
+    list [gaps g_nfet_ok] [gaps g_pfet_ok]
+} -result {{} {}}
 
 # runtimes are reported, not gated (limits go by count, never by seconds)
 if {[testConstraint kit]} { puts "guard runtime per fixture (s): $times" }
@@ -183,12 +248,14 @@ foreach cell {mosres_pair mosc_pole} {
     test guard-3.$cell.noguard_n "$cell without the nfet ring: an nfet is named" -constraints layout -body {
         set r [real $cell noguard_n]
         set off [dict get $r offenders]
+        planted_if "$cell noguard_n (nfet p-tap ring left open)" [list [::ipqosc::guard::ok $r] [dict get $r gates] $off]
         list [::ipqosc::guard::ok $r] [expr {[llength $off] > 0}] \
             [llength [lsearch -all -regexp $off {^nfet (X\S+ \(cell|gate at \()}]] [llength [lsearch -all -glob $off pfet*]]
     } -match regexp -result {^0 1 [1-9][0-9]* 0$}
     test guard-3.$cell.noguard_p "$cell without the pfet ring: a pfet is named" -constraints layout -body {
         set r [real $cell noguard_p]
         set off [dict get $r offenders]
+        planted_if "$cell noguard_p (pfet n-tap ring left open)" [list [::ipqosc::guard::ok $r] [dict get $r gates] $off]
         list [::ipqosc::guard::ok $r] [expr {[llength $off] > 0}] \
             [llength [lsearch -all -regexp $off {^pfet (X\S+ \(cell|gate at \()}]] [llength [lsearch -all -glob $off nfet*]]
     } -match regexp -result {^0 1 [1-9][0-9]* 0$}

@@ -15,7 +15,15 @@
 # Expected verdicts (guard check):
 #   g_nfet_ok, g_pfet_ok, g_iso_ok          pass
 #   g_nfet_bare, g_pfet_bare                fail, name XM1 / XM2
-#   g_nfet_gap, g_pfet_gap                  fail (ring cut by a 0.2 um gap)
+#   g_nfet_gap, g_pfet_gap                  fail, name XM1 / XM2: the ring's
+#                                           tap is cut by a gap of one grid
+#                                           step, 0.005 um
+#   g_nfet_ntap                             fail, name XM1: nfet (guard 0)
+#                                           inside a closed N+ tap ring on an
+#                                           n-well ring (wrong tap type)
+#   g_pfet_ptap                             fail, name XM2: pfet (guard 0)
+#                                           inside a closed P+ tap ring in
+#                                           the substrate (wrong tap type)
 #   g_mixed                                 fail, names XM3 only
 #   g_iso_outer                             fail: nfet in an isolated p-well
 #                                           whose only p-tap ring is outside
@@ -47,10 +55,12 @@ proc fx_mos {type name guard x y} {
 }
 
 # fx_cut_ring --
-#   Cut a 0.2 um gap into the left side of a generated device's tap ring by
-#   erasing only the tap types (p/n tap and their contacts) in a strip
-#   y = -0.1..0.1 um from the cell's left edge to its centre; the device's
-#   own diffusion is of other types and is untouched.
+#   Cut a gap of ONE manufacturing grid step (0.005 um) into the left side
+#   of a generated device's tap ring by erasing only the tap types (p/n tap
+#   and their contacts) in a strip y = 0..0.005 um from the cell's left edge
+#   to its centre; the device's own diffusion is of other types and is
+#   untouched. The li and met1 over the ring stay whole: only the tap
+#   diffusion is open, as in a ring drawn one grid step short.
 # Arguments:
 #   child  generated device cell (centred on 0,0); top  cell to return to
 proc fx_cut_ring {child top} {
@@ -59,9 +69,37 @@ proc fx_cut_ring {child top} {
     lassign [box values] llx lly urx ury
     # box values answers in internal units (5 nm) under snap internal
     set x0 [expr {$llx * 0.005}]
-    box ${x0}um -0.1um 0um 0.1um
+    box ${x0}um 0um 0um 0.005um
     foreach t {ptap psc ntap nsc} { erase $t }
     load $top
+}
+
+# fx_wrong_ring --
+#   A generated device without its own ring (guard 0) inside a closed tap
+#   ring of the WRONG type: an nfet inside an N+ tap ring (on an n-well
+#   ring, as a well tap ring is drawn), a pfet inside a P+ tap ring (in the
+#   substrate, outside the pfet's n-well). The ring is 0.5 um wide, 0.6 um
+#   outside the placed device's bounding box.
+# Arguments:
+#   type   nfet | pfet
+#   name   instance name
+proc fx_wrong_ring {type name} {
+    fx_mos $type $name 0 0 0
+    # the device's bounding box as placed (the fixture holds only it)
+    load $::fx_top
+    select top cell
+    lassign [box values] llx lly urx ury
+    select clear
+    foreach v {llx lly urx ury} { set $v [expr {[set $v] * 0.005}] }
+    set x0 [expr {$llx - 1.1}]; set y0 [expr {$lly - 1.1}]
+    set x1 [expr {$urx + 1.1}]; set y1 [expr {$ury + 1.1}]
+    if {$type eq "nfet"} {
+        fx_ring nwell [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] \
+            [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] 0.86
+        fx_ring ntap $x0 $y0 $x1 $y1 0.5
+    } else {
+        fx_ring ptap $x0 $y0 $x1 $y1 0.5
+    }
 }
 
 # fx_ring --
@@ -105,6 +143,8 @@ proc fx_cell {cell} {
         g_pfet_bare { fx_mos pfet XM2 0 0 0 }
         g_nfet_gap  { fx_cut_ring [fx_mos nfet XM1 1 0 0] $cell }
         g_pfet_gap  { fx_cut_ring [fx_mos pfet XM2 1 0 0] $cell }
+        g_nfet_ntap { fx_wrong_ring nfet XM1 }
+        g_pfet_ptap { fx_wrong_ring pfet XM2 }
         g_mixed     { fx_mos nfet XM1 1 0 0; fx_mos nfet XM3 0 6 0 }
         g_iso_ok    { fx_iso 1 0 }
         g_iso_outer { fx_iso 0 1 }
@@ -118,7 +158,7 @@ source [file join [file dirname [info script]] fixture_lib.tcl]
 snap internal
 drc off
 set fx_all {g_nfet_ok g_pfet_ok g_nfet_bare g_pfet_bare g_nfet_gap g_pfet_gap
-            g_mixed g_iso_ok g_iso_outer g_empty}
+            g_nfet_ntap g_pfet_ptap g_mixed g_iso_ok g_iso_outer g_empty}
 if {![info exists fx_cells]} { set fx_cells $fx_all }
 foreach c $fx_cells {
     fx_cell $c

@@ -16,6 +16,15 @@
 # of a p-tap ring that sits in the same p-body polygon as the gate; a pfet
 # gate likewise with an n-tap ring in the same n-well. A gate of neither kind
 # (poly over diff with another implant/well combination) fails.
+# A gap of one grid step (0.005 um = 5 database units) in a ring's tap
+# leaves it without a hole: regions are merged exactly (touching shapes
+# join, shapes 1 dbu apart do not; no sizing), so such a ring is open.
+# A failing nfet (pfet) whose innermost closed tap ring of either implant
+# (tap AND nsdm / tap AND psdm, any well) is N+ (P+) while its own p-well
+# (n-well) holds no tap of the right kind is also told that its ring is of
+# the wrong tap type (not for an nfet in deep n-well, whose well's N+ ring
+# is meant to surround its own p-tap ring; not for a device whose own ring
+# is merely open: its well still holds that ring's tap).
 # Devices are named by the GDS property 61 that Magic writes on each SREF
 # (the instance name, e.g. XM1), joined over the hierarchy with "/";
 # otherwise by kind and gate centre.
@@ -72,6 +81,42 @@ def closed_open(rings):
         else:
             o += 1
     return c, o
+
+
+def hole_list(rings):
+    """[(hole polygon, area)] of every closed ring (merged polygon with a
+    hole) of rings."""
+    out = []
+    for p in rings.each_merged():
+        for h in range(p.holes()):
+            hp = db.Polygon(list(p.each_point_hole(h)))
+            out.append((hp, hp.area()))
+    return out
+
+
+def innermost_ring(g, typed_holes):
+    """Type ("P+" or "N+") of the innermost closed tap ring whose hole holds
+    gate polygon g wholly, or None. typed_holes: [(type, [(hole, area)])]."""
+    best = None
+    rg = db.Region(g)
+    for typ, lst in typed_holes:
+        for h, a in lst:
+            if not g.bbox().inside(h.bbox()):
+                continue
+            if (rg - db.Region(h)).is_empty() and (best is None or a < best[1]):
+                best = (typ, a)
+    return best[0] if best else None
+
+
+def body_has_tap(g, bodies, taps):
+    """True if the body polygon (p-well or n-well) that holds gate polygon g
+    also holds some tap of taps (a ring, open or closed, or a bar)."""
+    rg = db.Region(g)
+    for b in bodies.each_merged():
+        rb = db.Region(b)
+        if not rg.inside(rb).is_empty():
+            return not taps.interacting(rb).is_empty()
+    return False
 
 
 def passing(gates, bodies, taps):
@@ -146,8 +191,21 @@ def check(gds, top_name, out):
     n_ok = passing(ngates, pbody, ptap)
     p_ok = passing(pgates, nwell, ntap)
     owners = poly_owners(ly, top)
+    wrong_note = {
+        "nfet": "; the innermost closed tap ring around it is N+ (tap AND nsdm)"
+                " and its p-well holds no P+ tap: wrong tap type for an nfet",
+        "pfet": "; the innermost closed tap ring around it is P+ (tap AND psdm)"
+                " and its n-well holds no N+ tap: wrong tap type for a pfet",
+    }
 
-    recs = []      # (status, kind, name, cell, x, y)
+    # closed tap rings of either implant, whatever the well: a failing gate
+    # whose innermost closed ring is of the other implant is told so
+    typed_holes = [("P+", hole_list(L["tap"] & L["psdm"])),
+                   ("N+", hole_list(L["tap"] & L["nsdm"]))]
+    wrong = {"nfet": "N+", "pfet": "P+"}
+    own = {"nfet": (pbody, ptap), "pfet": (nwell, ntap)}
+
+    recs = []      # (status, kind, name, cell, x, y, note)
     for kind, reg, ok in (("nfet", ngates, n_ok), ("pfet", pgates, p_ok),
                           ("other", ogates, db.Region())):
         for g in reg.each():
@@ -159,8 +217,15 @@ def check(gds, top_name, out):
                 kind_s = "nfet(dnwell)"
             else:
                 kind_s = kind
+            # (an nfet in an isolated p-well sits inside its deep n-well's
+            # N+ ring by design: no wrong-type note there)
+            note = ""
+            if not good and kind_s in wrong \
+                    and innermost_ring(g, typed_holes) == wrong[kind_s] \
+                    and not body_has_tap(g, *own[kind_s]):
+                note = wrong_note[kind_s]
             recs.append(("ok" if good else "bad", kind_s, name, cell,
-                         c.x * um, c.y * um))
+                         c.x * um, c.y * um, note))
 
     reason = {
         "nfet": "not inside a closed p-tap ring (tap AND psdm, outside nwell) in its own p-well",
@@ -174,20 +239,20 @@ def check(gds, top_name, out):
     # and cell that hold the flattened device.
     groups = {}
     order = []
-    for st, kind, name, cell, x, y in recs:
+    for st, kind, name, cell, x, y, note in recs:
         if st != "bad":
             continue
         if name and cell.startswith("sky130_fd_pr__"):
-            key = (kind, name, cell, None)
+            key = (kind, name, cell, None, note)
         else:
-            key = (kind, name, cell, (x, y))
+            key = (kind, name, cell, (x, y), note)
         if key not in groups:
             groups[key] = []
             order.append(key)
         groups[key].append((x, y))
     offenders = []
     for key in order:
-        kind, name, cell, one = key
+        kind, name, cell, one, note = key
         pts = groups[key]
         base = kind.split("(")[0]
         if one is None:
@@ -196,18 +261,18 @@ def check(gds, top_name, out):
                 at += ", ..."
             offenders.append("%s %s (cell %s, %d gate%s at %s um): %s" % (
                 base, name, cell, len(pts), "" if len(pts) == 1 else "s",
-                at, reason[kind]))
+                at, reason[kind] + note))
         else:
             where = ("in %s (cell %s)" % (name, cell)) if name else ("in cell %s" % cell)
             offenders.append("%s gate at (%.3f, %.3f) um %s: %s" % (
-                base, one[0], one[1], where, reason[kind]))
+                base, one[0], one[1], where, reason[kind] + note))
 
     pc, po = closed_open(ptap)
     nc, no = closed_open(ntap)
     lines = ["GATES\t%d\t%d\t%d\t%d" % (gates.count(), ngates.count(),
                                           pgates.count(), ogates.count()),
              "RINGS\t%d\t%d\t%d\t%d" % (pc, po, nc, no)]
-    for st, kind, name, cell, x, y in recs:
+    for st, kind, name, cell, x, y, note in recs:
         lines.append("GATE\t%s\t%s\t%s\t%s\t%.3f\t%.3f" % (
             st, kind, name or "-", cell, x, y))
     for o in offenders:
