@@ -7,7 +7,11 @@
 #   p-well polygon (an isolated p-well in deep n-well counts as its own);
 #   pfet gate (poly AND diff, under psdm, in nwell) likewise in a hole of an
 #   n-tap ring (tap AND nsdm, in nwell) in the same nwell polygon. A ring with
-#   a gap has no hole and is not closed. Any other poly-over-diff gate fails.
+#   a gap has no hole and is not closed: one grid step (0.005 um) is enough,
+#   as guard.test proves on both ring kinds. Any other poly-over-diff gate
+#   fails. A failing device whose innermost closed ring is of the other tap
+#   type (nfet in N+, pfet in P+) while its own well holds no tap of its
+#   kind is told "wrong tap type".
 # KLayout DRC and netgen LVS do not notice a missing ring (toolchain.md);
 # this check does.
 #

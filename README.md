@@ -99,6 +99,7 @@ and `dut.spice` (the flow writes them under `run/<cell>/<stage>/<corner>/<analys
 - The nfet of the resistor pair sits in an isolated p-well on agnd (deep n-well on avdd); the pfet in an n-well on agnd. Bodies at the source remove the body effect that makes the plain devices too nonlinear (see the sizing report's table).
 - The MiM top plates are contacted by a narrow via3/met4 strip (`mim_ccov` in `lib/ipqosc/magic/rules.tcl`): Magic's extraction counts met4 over the met3 bottom plate as node-avss capacitance although the capm plate shields it in silicon; a full-plate met4 added 0.4 pF (4.5 % f_c shift after extraction), the strip 0.08 pF.
 - The control voltages are referred to agnd (vc = agnd + vov, vcb = agnd - vov): R then depends on vov alone (row `pole.r_vdd`, < 0.01 % for avdd +-10 %), where a vc held absolute moves R by -24 %/+43 % and a ratiometric one by +36 %/-22 % (info rows). The benches drive it so at every corner's rail and never above avdd.
+- The layout gates are proven at one manufacturing grid step (0.005 um): `kdrc.test` draws for each kind of rule the cells use (width met1/met3/met4, spacing met1 and capm, enclosure capm.3 and n-well diff/tap.8/.10) a fixture at the limit and one 0.005 um past it (`tests/cases/kdrc_cases.tcl`, limits from `rules.tcl`) and runs Magic's `drc(full)` and KLayout's `sky130A_mr.drc` on the same GDS; the planted `mim_space`/`met_space` faults sit `fault_cut` = 0.005 um under capm.2a/met1.2; `guard.test` cuts a ring's tap by 0.005 um and puts devices in rings of the wrong tap type. Where the decks disagree: MiMs on separate bottom plates pass KLayout's capm.2b from a capm spacing of 1.48 um, but Magic's capm.11 (capm to the other plate's met3, 1.34 um) wants 1.54 um with the kit generator's 0.2 um plate margin; the kit's KLayout deck has no n-well enclosure rule (diff/tap.8 P+ diffusion, diff/tap.10 N+ tap, 0.18 um), so only Magic checks it.
 - Extraction flattens the generated MOS cells in memory before extracting (the .mag and GDS keep them as named instances, which the guard-ring check reports by name), so the nfet body comes out as the isolated p-well.
 
 ## Notes
