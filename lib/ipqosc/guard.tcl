@@ -44,26 +44,8 @@ namespace eval ::ipqosc::guard {
 #   report; {IPQOSC NOKIT} if klayout is missing.
 proc ::ipqosc::guard::check {gds top rundir} {
     variable script
-    ::ipqosc::util::tool_env
-    ::ipqosc::util::need_tool klayout
-    set gds [::ipqosc::util::need_gds $gds guard]
-    file mkdir $rundir
-    set rundir [file normalize $rundir]
-    set report [file join $rundir $top.guard.txt]
-    set log $top.guard.log
-    # A report left from an earlier run must never be read as this run's.
-    file delete -force $report
-    set t0 [clock milliseconds]
-    set text [::ipqosc::util::run $rundir $log klayout -b -r $script \
-                  -rd gds=$gds -rd top=$top -rd out=$report]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {![file exists $report]} {
-        set why ""
-        regexp -line {^.*ERROR.*$} $text why
-        return -code error -errorcode {IPQOSC GUARD NOREPORT} \
-            "guard: no report for $top (see [file join $rundir $log]) $why"
-    }
-    set res [parse $report $top]
+    lassign [::ipqosc::util::klayout_report guard $script $gds $top $rundir] lines report secs
+    set res [records $lines $report $top]
     dict set res seconds $secs
     return $res
 }
@@ -76,20 +58,14 @@ proc ::ipqosc::guard::check {gds top rundir} {
 # Results:
 #   the dict described at check (without seconds)
 proc ::ipqosc::guard::parse {report top} {
-    if {![file readable $report]} {
-        return -code error -errorcode {IPQOSC GUARD NOREPORT} \
-            "guard: no report for $top (see [file rootname [file rootname $report]].guard.log)"
-    }
-    set fh [open $report r]
-    set lines [split [string trimright [read $fh] \n] \n]
-    close $fh
-    if {[lindex $lines end] ne "END"} {
-        return -code error -errorcode {IPQOSC GUARD BADREPORT} \
-            "guard: report for $top is incomplete: $report"
-    }
+    return [records [::ipqosc::util::report_lines guard $report $top] $report $top]
+}
+
+# ::ipqosc::guard::records --  the result dict from a report's records.
+proc ::ipqosc::guard::records {lines report top} {
     set res [dict create offenders {} report $report]
     set seen 0
-    foreach line [lrange $lines 0 end-1] {
+    foreach line $lines {
         set f [split $line \t]
         switch -- [lindex $f 0] {
             GATES {

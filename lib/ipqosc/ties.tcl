@@ -57,7 +57,6 @@ namespace eval ::ipqosc::ties {
 proc ::ipqosc::ties::check {gds top rundir {decl {}}} {
     variable script
     ::ipqosc::util::tool_env
-    ::ipqosc::util::need_tool klayout
     set gds [::ipqosc::util::need_gds $gds ties]
     if {$decl eq ""} { set decl [file join [file dirname $gds] $top.ties] }
     set decl [file normalize $decl]
@@ -65,23 +64,8 @@ proc ::ipqosc::ties::check {gds top rundir {decl {}}} {
         return -code error -errorcode {IPQOSC TIES NODECL} \
             "ties: no tie declarations for $top: $decl (the layout build writes them from the draw proc's ties)"
     }
-    file mkdir $rundir
-    set rundir [file normalize $rundir]
-    set report [file join $rundir $top.ties.txt]
-    set log $top.ties.log
-    # A report left from an earlier run must never be read as this run's.
-    file delete -force $report
-    set t0 [clock milliseconds]
-    set text [::ipqosc::util::run $rundir $log klayout -b -r $script \
-                  -rd gds=$gds -rd top=$top -rd ties=$decl -rd out=$report]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {![file exists $report]} {
-        set why ""
-        regexp -line {^.*ERROR.*$} $text why
-        return -code error -errorcode {IPQOSC TIES NOREPORT} \
-            "ties: no report for $top (see [file join $rundir $log]) $why"
-    }
-    set res [parse $report $top]
+    lassign [::ipqosc::util::klayout_report ties $script $gds $top $rundir [list ties $decl]] lines report secs
+    set res [records $lines $report $top]
     dict set res seconds $secs
     return $res
 }
@@ -94,20 +78,14 @@ proc ::ipqosc::ties::check {gds top rundir {decl {}}} {
 # Results:
 #   the dict described at check (without seconds)
 proc ::ipqosc::ties::parse {report top} {
-    if {![file readable $report]} {
-        return -code error -errorcode {IPQOSC TIES NOREPORT} \
-            "ties: no report for $top (see [file rootname [file rootname $report]].ties.log)"
-    }
-    set fh [open $report r]
-    set lines [split [string trimright [read $fh] \n] \n]
-    close $fh
-    if {[lindex $lines end] ne "END"} {
-        return -code error -errorcode {IPQOSC TIES BADREPORT} \
-            "ties: report for $top is incomplete: $report"
-    }
+    return [records [::ipqosc::util::report_lines ties $report $top] $report $top]
+}
+
+# ::ipqosc::ties::records --  the result dict from a report's records.
+proc ::ipqosc::ties::records {lines report top} {
     set res [dict create offenders {} report $report pins {} tielist {}]
     set seen 0
-    foreach line [lrange $lines 0 end-1] {
+    foreach line $lines {
         set f [split $line \t]
         switch -- [lindex $f 0] {
             TAPS  { dict set res taps [lindex $f 1]; incr seen }

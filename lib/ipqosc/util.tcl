@@ -222,6 +222,59 @@ proc ::ipqosc::util::need_gds {gds stage} {
     return $gds
 }
 
+# ::ipqosc::util::klayout_report --
+#   Run one KLayout layout check (lib/ipqosc/klayout/<script>) on a GDS cell
+#   and read its report: tab-separated records whose last line is END. A
+#   report left from an earlier run is deleted first; KLayout's exit code
+#   is not trusted.
+# Arguments:
+#   stage   gate name for messages and error codes (guard, ties)
+#   script  the Python script
+#   gds top GDS file (checked readable) and its top cell
+#   rundir  folder for <top>.<stage>.txt and <top>.<stage>.log
+#   rd      further -rd variables {name value ...}
+# Results:
+#   {lines report seconds}: the records without END; errorcode
+#   {IPQOSC <STAGE> NOREPORT|BADREPORT} when no complete report was left,
+#   {IPQOSC NOKIT} when klayout is missing
+proc ::ipqosc::util::klayout_report {stage script gds top rundir {rd {}}} {
+    tool_env
+    need_tool klayout
+    set gds [need_gds $gds $stage]
+    file mkdir $rundir
+    set rundir [file normalize $rundir]
+    set report [file join $rundir $top.$stage.txt]
+    set log $top.$stage.log
+    file delete -force $report
+    set cmd [list klayout -b -r $script -rd gds=$gds -rd top=$top]
+    foreach {k v} $rd { lappend cmd -rd $k=$v }
+    lappend cmd -rd out=$report
+    set t0 [clock milliseconds]
+    set text [run $rundir $log {*}$cmd]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set up [string toupper $stage]
+    if {![file exists $report]} {
+        set why ""
+        regexp -line {^.*ERROR.*$} $text why
+        return -code error -errorcode [list IPQOSC $up NOREPORT] "$stage: no report for $top (see [file join $rundir $log]) $why"
+    }
+    return [list [report_lines $stage $report $top] $report $secs]
+}
+
+# ::ipqosc::util::report_lines --
+#   The records of a layout-check report (see klayout_report), END checked.
+proc ::ipqosc::util::report_lines {stage report top} {
+    set up [string toupper $stage]
+    if {![file readable $report]} {
+        return -code error -errorcode [list IPQOSC $up NOREPORT] "$stage: no report for $top ($report)"
+    }
+    set lines [split [string trimright [slurp $report] \n] \n]
+    if {[lindex $lines end] ne "END"} {
+        return -code error -errorcode [list IPQOSC $up BADREPORT] "$stage: report for $top is incomplete: $report"
+    }
+    return [lrange $lines 0 end-1]
+}
+
 # ::ipqosc::util::rundir --
 #   Create (fresh) a run folder for one job and seed its .spiceinit
 #   (kit spinit plus one thread per ngspice run).

@@ -37,29 +37,13 @@
 #   GATE   <ok|bad> <kind> <name|-> <cell> <x_um> <y_um>
 #   OFFENDER <description>
 #   END
+import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:  # running inside klayout -b -r
-    import pya as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import db, LAYERS, region, write_report, main  # noqa: E402
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
-    "dnwell": (64, 18), "nsdm": (93, 44), "psdm": (94, 20),
-}
 NAME_PROP = 61  # GDS property attribute holding Magic's instance name
-
-
-def region(ly, top, name):
-    """Flattened, merged region of one kit layer (empty if absent)."""
-    ln, dt = LAYERS[name]
-    li = ly.find_layer(ln, dt)
-    if li is None:
-        return db.Region()
-    r = db.Region(top.begin_shapes_rec(li))
-    r.merge()
-    return r
 
 
 def holes(rings):
@@ -176,7 +160,7 @@ def check(gds, top_name, out):
         sys.stderr.write("ERROR: guard_ring: cell %s not in %s\n" % (top_name, gds))
         raise SystemExit(1)
     um = ly.dbu
-    L = {k: region(ly, top, k) for k in LAYERS}
+    L = {k: region(ly, top, k) for k in ("diff", "tap", "poly", "nwell", "dnwell", "nsdm", "psdm")}
     nwell, dnwell = L["nwell"], L["dnwell"]
     gates = L["poly"] & L["diff"]
     gates.merge()
@@ -275,22 +259,7 @@ def check(gds, top_name, out):
     for st, kind, name, cell, x, y, note in recs:
         lines.append("GATE\t%s\t%s\t%s\t%s\t%.3f\t%.3f" % (
             st, kind, name or "-", cell, x, y))
-    for o in offenders:
-        lines.append("OFFENDER\t" + o.replace("\t", " "))
-    lines.append("END")
-    with open(out, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    return offenders
+    return write_report(out, lines, offenders)
 
 
-def main():
-    g = globals()
-    if all(k in g for k in ("gds", "top", "out")):   # klayout -b -r ... -rd
-        check(g["gds"], g["top"], g["out"])
-    elif len(sys.argv) == 4:
-        check(*sys.argv[1:4])
-    else:
-        raise SystemExit("usage: guard_ring.py GDS TOP REPORT")
-
-
-main()
+main(check, ('gds', 'top', 'out'), globals())

@@ -42,38 +42,18 @@
 #          or "tap without nsdm/psdm")
 #   OFFENDER <description>
 #   END
+import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:  # running inside klayout -b -r
-    import pya as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import db, LAYERS, region, write_report, main  # noqa: E402
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
-    "dnwell": (64, 18), "nsdm": (93, 44), "psdm": (94, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "capm": (89, 44), "cap2m": (97, 44),
-}
 # conductor -> its text layers (label purpose 5, pin purpose 16)
 LABELS = {
     "li": ((67, 5), (67, 16)), "met1": ((68, 5), (68, 16)),
     "met2": ((69, 5), (69, 16)), "met3": ((70, 5), (70, 16)),
     "met4": ((71, 5), (71, 16)), "met5": ((72, 5), (72, 16)),
 }
-
-
-def region(ly, top, name):
-    """Flattened, merged region of one kit layer (empty if absent)."""
-    ln, dt = LAYERS[name]
-    li = ly.find_layer(ln, dt)
-    if li is None:
-        return db.Region()
-    r = db.Region(top.begin_shapes_rec(li))
-    r.merge()
-    return r
 
 
 def top_texts(ly, top, ln, dt):
@@ -305,22 +285,7 @@ def check(gds, top_name, decl_file, out):
             st, kind, bb.left * um, bb.bottom * um, bb.right * um, bb.top * um, n))
     for kind, x, y, w, got, exp, st in recs_tap:
         lines.append("TAP\t%s\t%s\t%.3f\t%.3f\t%s\t%s\t%s" % (st, kind, x, y, w, got, exp))
-    for o in offenders:
-        lines.append("OFFENDER\t" + o.replace("\t", " "))
-    lines.append("END")
-    with open(out, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    return offenders
+    return write_report(out, lines, offenders)
 
 
-def main():
-    g = globals()
-    if all(k in g for k in ("gds", "top", "ties", "out")):   # klayout -b -r ... -rd
-        check(g["gds"], g["top"], g["ties"], g["out"])
-    elif len(sys.argv) == 5:
-        check(*sys.argv[1:5])
-    else:
-        raise SystemExit("usage: ties.py GDS TOP DECL REPORT")
-
-
-main()
+main(check, ('gds', 'top', 'ties', 'out'), globals())
