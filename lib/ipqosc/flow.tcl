@@ -51,9 +51,10 @@ proc ::ipqosc::flow::sha {text} {
 #   What the results of one stage of a cell are measured on: each input by
 #   name with the sha256 of its text. sch and pex: the cell's and its
 #   subcells' params, the netlist simulated (schematic, or the extracted one
-#   under run/), the bench decks as the generator makes them, the MOS-resistor
-#   table the sizing read, the cell's spec rows, corners and conditions, the
-#   kit; lay: the params, the layout scripts and drawing code, the
+#   under run/), the bench decks as the generator makes them, the formulas
+#   that turn their measurements into figures, the ngspice version, the
+#   MOS-resistor table the sizing read, the cell's spec rows, corners and
+#   conditions, the kit; lay: the params, the layout scripts and drawing code, the
 #   schematic LVS compares against, the cell's spec rows, the kit.
 # Arguments:
 #   cell   cell name
@@ -93,6 +94,10 @@ proc ::ipqosc::flow::provenance {cell stage} {
                     [expr {[file exists $x] ? [::ipqosc::util::slurp $x] : "missing"}]
             }
             dict for {an t} [::ipqosc::bench::texts $p] { dict set text "bench ${cell}_tb-$an" $t }
+            dict set text "figure formulas (bench::figure_rules)" $::ipqosc::bench::figure_rules
+            set v missing
+            catch {set v [lindex [split [exec ngspice -v] \n] 1]}
+            dict set text "ngspice version" $v
             set tf missing
             catch {set tf [::ipqosc::size::table_path $p]}
             dict set text "table [::ipqosc::size::rel_path $tf]" [expr {[file exists $tf] ? [::ipqosc::util::slurp $tf] : "missing"}]

@@ -54,7 +54,8 @@ and exit 2. Exit codes: 0 done, 1 a miss, a stale result or bad input, 2 nokit.
 
 Results record what they were measured on: `run/<cell>/results.tsv` keeps,
 per stage, the sha256 of every input (params of the cell and its subcells,
-the netlist simulated, the bench decks, the MOS-resistor table the sizing
+the netlist simulated, the bench decks and the formulas that make figures of
+them, the ngspice version, the MOS-resistor table the sizing
 read, the cell's spec rows, corners, conditions, kit; for the layout stage
 the layout scripts and drawing code). `ipqosc check` refuses the figures of
 a stage whose inputs changed since (e.g. after `ipqosc size` with another C),
