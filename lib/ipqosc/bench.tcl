@@ -381,6 +381,7 @@ variable ::ipqosc::bench::figure_rules {
 #   the number, or a ::ipqosc::spec::failure naming the name that is
 #   missing or not finite and the bench's own error
 proc ::ipqosc::bench::figure {m ans formula where} {
+    set vals [dict create]
     foreach name [lsort -unique [regexp -all -inline {\$\w+} $formula]] {
         set name [string range $name 1 end]
         if {![dict exists $m $name]} {
@@ -394,9 +395,10 @@ proc ::ipqosc::bench::figure {m ans formula where} {
         if {![::ipqosc::spec::finite $v]} {
             return [::ipqosc::spec::failure "$name = $v from the [join $ans /] bench at $where"]
         }
-        set $name $v
+        dict set vals $name $v
     }
-    if {[catch {expr $formula} v] || ![::ipqosc::spec::finite $v]} {
+    # the formula sees only the raw names it reads (no proc-local names)
+    if {[catch {apply {{vals formula} {dict with vals {}; expr $formula}} $vals $formula} v] || ![::ipqosc::spec::finite $v]} {
         return [::ipqosc::spec::failure "[string trim $formula] gives no finite number at $where"]
     }
     return $v

@@ -305,7 +305,12 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}}} {
                 if {$why ne ""} {
                     # no number (nothing, NaN, Inf, a failed or stale run): FAIL for every kind of row
                     set rowmet 0
-                    set res [expr {$kind eq "binding" ? [miss $id $key $unmet $released misses] : [miss "" $key {} 1 misses]}]
+                    if {$kind eq "binding"} {
+                        set res [miss $id $key $unmet $released misses]
+                    } else {
+                        lappend misses $key
+                        set res FAIL
+                    }
                     set shown $v
                     if {[string match "FAIL: *" $v]} { set shown FAIL } elseif {[string trim $v] eq ""} { set shown none }
                     lappend lines [format $fmt $id $st $c $shown $lim - $res "$why"]
