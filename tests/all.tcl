@@ -5,7 +5,7 @@
 # A tracked file that a suite rewrote (its time or size changed) counts as a failure.
 # Usage: tclsh tests/all.tcl ?pattern ...?   (patterns match suite file names)
 set root [file normalize [file join [file dirname [info script]] ..]]
-set order {spec inputs table gmid osc milestone size netlist bench kdrc guard ties layout lvs flow}
+set order {spec inputs models table gmid osc milestone size netlist bench kdrc guard ties layout lvs flow}
 set suites {}
 foreach name $order {
     set f [file join $root lib ipqosc $name.test]

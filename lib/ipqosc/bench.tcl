@@ -31,7 +31,8 @@ proc ::ipqosc::bench::corner_text {corner} {
     }
     set capfile [file join [file dirname $lib] continuous parameters_cap_[dict get $c cap].spice]
     set t "* corner $corner: MOS [dict get $c mos] ($mos), MiM [dict get $c cap], [dict get $c temp] C, avdd [dict get $c vdd] V (spec/corners.tsv)\n"
-    append t ".lib $lib $mos\n"
+    append t "* section $mos of [file tail $lib], less its legacy discrete models (util::models)\n"
+    append t ".include [::ipqosc::util::models $mos]\n"
     append t ".include $capfile\n"
     append t ".temp [dict get $c temp]\n"
     append t ".param vdd=[dict get $c vdd] agnd=[format %.4g [dict get $c agnd]]\n"

@@ -12,7 +12,7 @@ test bench-1.1 {each corner.spice carries the spec's model section, MiM corner, 
     foreach c [::ipqosc::spec::corners] {
         set d [::ipqosc::spec::corner $c]
         set t [::ipqosc::bench::corner_text $c]
-        if {![regexp -line "^\\.lib \\S+/sky130\\.lib\\.spice [dict get $d mos]\$" $t]} { lappend bad $c:lib }
+        if {![regexp -line "^\\.include (\\S+/run/models/sky130A/[dict get $d mos]\\.spice)\$" $t -> m] || ![file exists $m]} { lappend bad $c:lib }
         if {![regexp -line "parameters_cap_[dict get $d cap]\\.spice\$" $t]} { lappend bad $c:cap }
         if {![regexp -line "^\\.temp [dict get $d temp]\$" $t]} { lappend bad $c:temp }
         # the corner's rail, agnd mid-rail (conditions.tsv's agnd/vdd)
@@ -25,7 +25,7 @@ test bench-1.1 {each corner.spice carries the spec's model section, MiM corner, 
 test bench-1.2 {Monte Carlo: the spec's mismatch section, seed and run count} -body {
     set t [::ipqosc::bench::corner_text mc]
     set m [dict get [::ipqosc::bench::texts $pp] mc]
-    list [regexp -line "^\\.lib \\S+ [::ipqosc::spec::cond mc_lib]\$" $t] \
+    list [regexp -line "^\\.include \\S+/[::ipqosc::spec::cond mc_lib]\\.spice\$" $t] \
         [regexp -line "^setseed [::ipqosc::spec::cond mc_seed]\$" $m] \
         [regexp -line "^while n < [::ipqosc::spec::cond mc_runs]\$" $m]
 } -result {1 1 1}

@@ -152,7 +152,7 @@ proc ::ipqosc::gmid::deck {in dev corner} {
     set pol [dict get $devices $dev pol]
     set w [dict get $in w]
     set t "* ipqosc gm/ID sweep: $dev, corner $corner\n"
-    append t ".lib [::ipqosc::util::modellib] [dict get $c mos]\n"
+    append t ".include [::ipqosc::util::models [dict get $c mos]]\n"
     append t ".temp [dict get $c temp]\n"
     # n: node = +value; p: node = -value (source terminals swapped)
     set pair [expr {$pol eq "n" ? "%s 0" : "0 %s"}]

@@ -341,8 +341,8 @@ test gmid-4.2 {kit: L bin edges 0.5, 1, 2 um are continuous (tt, VDS 0.9, VSB 0)
 proc ac_measure {name dev pol l w vgs vds vsb} {
     set d [::ipqosc::util::rundir [file join $::scratch ac_$name]]
     set s [expr {$pol eq "n" ? 1 : -1}]
-    set lib [::ipqosc::util::modellib]
-    ::ipqosc::util::atomic_write $d/ac.spice [join [list "* gm and Cgg by AC" ".lib $lib tt" ".temp 27" \
+    # trimmed models (models.test holds them equal to the full .lib)
+    ::ipqosc::util::atomic_write $d/ac.spice [join [list "* gm and Cgg by AC" ".include [::ipqosc::util::models tt]" ".temp 27" \
         "Vg g 0 dc [expr {$s * $vgs}] ac 1" "Vd d 0 [expr {$s * $vds}]" "Vb b 0 [expr {-$s * $vsb}]" \
         "X1 d g 0 b $dev W=$w L=$l" \
         ".control" "ac lin 1 1e6 1e6" "let gmac = abs(real(i(vd)))" "let cgac = abs(imag(i(vg))) / (2 * pi * 1e6)" \

@@ -317,7 +317,7 @@ test layout-4.1 {C-extracted mosc_pole simulates in ngspice: node capacitance ab
     set deck [file join $dir pex_tb.spice]
     ::ipqosc::util::atomic_write $deck [join [list \
         "* mosc_pole C-extracted: op and node capacitance (MOS resistor off)" \
-        ".lib [::ipqosc::util::modellib] tt" \
+        ".include [::ipqosc::util::models tt]" \
         ".include [file tail $pex]" \
         "Vdd avdd 0 1.8" "Vss avss 0 0" "Vag agnd 0 0.9" \
         "Vvc vc 0 0" "Vvcb vcb 0 1.8" \

@@ -206,7 +206,7 @@ proc ::ipqosc::size::refine {res pole rundir} {
         set d [::ipqosc::util::rundir [file join $rundir refine$it]]
         set c [::ipqosc::spec::corner tt]
         set t "* ipqosc size: width refinement at tt\n"
-        append t ".lib [::ipqosc::util::modellib] [dict get $c mos]\n.temp [dict get $c temp]\n"
+        append t ".include [::ipqosc::util::models [dict get $c mos]]\n.temp [dict get $c temp]\n"
         append t "Vavdd avdd 0 [::ipqosc::spec::cond vdd]\nVagnd agnd 0 [::ipqosc::spec::cond agnd]\nVavss avss 0 0\n"
         append t "Vvc vc 0 [dict get $pole vc_nom]\nEvcb vcb 0 avdd vc 1\n"
         foreach line [split [::ipqosc::netlist::mosres_pair $res] \n] {

@@ -48,7 +48,7 @@ proc ::ipqosc::table::deck {in corner} {
     set l [dict get $in l_res]
     lassign [dict get $in table_w] wn wp
     set t "* ipqosc MOS-resistor table sweep, corner $corner\n"
-    append t ".lib [::ipqosc::util::modellib] [dict get $c mos]\n"
+    append t ".include [::ipqosc::util::models [dict get $c mos]]\n"
     append t ".temp [dict get $c temp]\n"
     append t "Vavdd avdd 0 $vdd\nVagnd agnd 0 $agnd\nVavss avss 0 0\n"
     append t "Vvc vc 0 $vdd\n"

@@ -123,8 +123,8 @@ test table-3.2 {writer agrees with an independent ngspice operating point (ss, 1
     set t2 [::ipqosc::table::load [file join $::ipqosc_root run test-table small.tsv] ss]
     set rc [::ipqosc::table::r_at $t2 pair_lvt ss 1.700 {2.5 4.0} chord 0.1]
     set d [::ipqosc::util::rundir [file join $::ipqosc_root run test-table op]]
-    set lib [::ipqosc::util::modellib]
-    ::ipqosc::util::atomic_write $d/op.spice [join [list "* op" ".lib $lib ss" ".temp 125" \
+    # trimmed models (models.test holds them equal to the full .lib)
+    ::ipqosc::util::atomic_write $d/op.spice [join [list "* op" ".include [::ipqosc::util::models ss]" ".temp 125" \
         "V1 node 0 1.0" "Vagnd agnd 0 0.9" "Vvc vc 0 1.7" "Vvcb vcb 0 0.1" \
         "XN node vc agnd agnd sky130_fd_pr__nfet_01v8_lvt W=2.5 L=2" \
         "XP node vcb agnd agnd sky130_fd_pr__pfet_01v8_lvt W=4 L=2" \

@@ -114,6 +114,59 @@ proc ::ipqosc::util::modellib {} {
     return [file join [pdk_dir] libs.tech combined sky130.lib.spice]
 }
 
+# ::ipqosc::util::models --
+#   A trimmed model include for one section of the combined library: the
+#   section's own .param lines and every include it names except the legacy
+#   discrete models (corners/<c>.spice, corners/<c>/specialized_cells.spice,
+#   rescap/*__lin.spice: RF, vpp caps, SONOS, SRAM), which take almost all of
+#   a section's load time and hold no device ipqosc uses. What is left is the
+#   section's parameter files, continuous/models_{global,fet,bjt,diodes,
+#   resistors,capacitors}.spice and rescap/res_<r>__cap_<c>.spice, in the
+#   section's order (so AGAUSS draws the same numbers), with absolute paths.
+#   Written at run time (it names $PDK_ROOT, so never committed) to
+#   run/models/<pdk>/<section>.spice, rewritten only when its text changes.
+#   lib/ipqosc/table.test holds it against the full .lib per device and corner.
+# Arguments:
+#   section  a section of sky130.lib.spice (tt ss ff sf fs tt_mm ...)
+# Results:
+#   the absolute path of the include; a one-line error for an unknown section
+proc ::ipqosc::util::models {section} {
+    variable models_done
+    set out [file join $::ipqosc::root run models [pdk] $section.spice]
+    set lib [modellib]
+    if {[info exists models_done($out)] && $models_done($out) eq $lib} { return $out }
+    set dir [file dirname $lib]
+    set in 0
+    set found 0
+    set keep 1
+    set t "* ipqosc trimmed models: section $section of $lib\n"
+    append t "* (the section's .param lines and includes less the legacy discrete models; written by ipqosc util::models)\n"
+    foreach line [split [slurp $lib] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> s]} {
+            set in [expr {$s eq $section}]
+            if {$in} { set found 1 }
+            continue
+        }
+        if {!$in} continue
+        if {[regexp -nocase {^\s*\.endl} $line]} { set in 0; continue }
+        if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)} $line -> f]} {
+            set keep [expr {![string match corners/* $f] && ![string match *__lin.spice $f]}]
+            if {$keep} { append t ".include [file join $dir $f]\n" }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.param\M} $line]} { set keep 1; append t $line \n; continue }
+        if {[string match +* [string trimleft $line]]} {
+            if {$keep} { append t $line \n }
+            continue
+        }
+        set keep 0
+    }
+    if {!$found} { fail "no section '$section' in $lib" }
+    if {![file exists $out] || [slurp $out] ne $t} { atomic_write $out $t }
+    set models_done($out) $lib
+    return $out
+}
+
 # ::ipqosc::util::have --
 #   1 if an executable is on PATH.
 proc ::ipqosc::util::have {exe} {
