@@ -1,10 +1,14 @@
-# flow.tcl -- the whole reference example: table, sizing, netlists, benches,
-# schematic simulation, layout, sign-off (Magic DRC, KLayout DRC, guard-ring
-# check, LVS), extraction, re-simulation and the spec check. Results of each
-# step are kept in run/<cell>/results.tsv so steps can be run alone.
+# flow.tcl -- the main job on one input file, for the cell it names: the
+# cell's steps (e.g. the MOS-resistor table), its sizing rule, netlists,
+# benches, schematic simulation, layout, sign-off (Magic DRC, KLayout DRC,
+# guard-ring check, tie check, LVS), extraction, re-simulation and the spec
+# check. Results of each step are kept in run/<cell>/results.tsv so steps
+# can be run alone. No cell is named here: each is reached through
+# ::ipqosc::cell.
 package require Tcl 8.6
 package require ipqosc::util
 package require ipqosc::spec
+package require ipqosc::cell
 package require ipqosc::inputs
 package require ipqosc::table
 package require ipqosc::size
@@ -14,8 +18,10 @@ package provide ipqosc::flow 0.1
 
 namespace eval ::ipqosc::flow {
     namespace import ::ipqosc::util::fail
-    # Wall time and peak memory per stage (filled by timed).
+    # Wall time and peak memory per stage (filled by timed): {cell stage s MB processes CPU-s}.
     variable stages {}
+    # the cell timed stages belong to
+    variable current -
     variable jobs 2
 }
 
@@ -51,9 +57,10 @@ proc ::ipqosc::flow::sha {text} {
 #   What the results of one stage of a cell are measured on: each input by
 #   name with the sha256 of its text. sch and pex: the cell's and its
 #   subcells' params, the netlist simulated (schematic, or the extracted one
-#   under run/), the bench decks as the generator makes them, the formulas
-#   that turn their measurements into figures, the ngspice version, the
-#   MOS-resistor table the sizing read, the cell's spec rows, corners and
+#   under run/), the bench decks as the generator makes them, the cell's
+#   rule files (<cell>_size.tcl, <cell>_bench.tcl: benches and the formulas
+#   that turn their measurements into figures), the ngspice version, the
+#   table the sizing read (params key table), the cell's spec rows, corners and
 #   conditions, the kit; lay: the params, the layout scripts and drawing code, the
 #   schematic LVS compares against, the cell's spec rows, the kit.
 # Arguments:
@@ -93,14 +100,22 @@ proc ::ipqosc::flow::provenance {cell stage} {
                 dict set text "extracted netlist run/$cell/layout/$cell.pex.spice" \
                     [expr {[file exists $x] ? [::ipqosc::util::slurp $x] : "missing"}]
             }
-            dict for {an t} [::ipqosc::bench::texts $p] { dict set text "bench ${cell}_tb-$an" $t }
-            dict set text "figure formulas (bench::figure_rules)" $::ipqosc::bench::figure_rules
+            set bt missing
+            catch {set bt [::ipqosc::bench::texts $p]}
+            if {$bt eq "missing"} {
+                dict set text "benches of $cell" missing
+            } else {
+                dict for {an t} $bt { dict set text "bench ${cell}_tb-$an" $t }
+            }
+            foreach {f t} [::ipqosc::cell::sources $cell] { dict set text $f $t }
             set v missing
             catch {set v [lindex [split [exec ngspice -v] \n] 1]}
             dict set text "ngspice version" $v
-            set tf missing
-            catch {set tf [::ipqosc::size::table_path $p]}
-            dict set text "table [::ipqosc::size::rel_path $tf]" [expr {[file exists $tf] ? [::ipqosc::util::slurp $tf] : "missing"}]
+            if {[dict exists $p table]} {
+                set tf missing
+                catch {set tf [::ipqosc::size::table_path $p]}
+                dict set text "table [::ipqosc::size::rel_path $tf]" [expr {[file exists $tf] ? [::ipqosc::util::slurp $tf] : "missing"}]
+            }
         }
         lay {
             dict set text "netlist cells/$cell/$cell.spice (flat)" $flat
@@ -108,6 +123,8 @@ proc ::ipqosc::flow::provenance {cell stage} {
                 set f [::ipqosc::util::path cells $c $c.tcl]
                 dict set text cells/$c/$c.tcl [expr {[file exists $f] ? [::ipqosc::util::slurp $f] : "missing"}]
             }
+            # the fault knobs and the area row live in the bench rules
+            foreach {f t} [::ipqosc::cell::sources $cell] { dict set text $f $t }
             foreach f [lsort [glob -nocomplain [::ipqosc::util::path lib ipqosc magic *.tcl] [::ipqosc::util::path lib ipqosc klayout *.py]]] {
                 dict set text [::ipqosc::size::rel_path $f] [::ipqosc::util::slurp $f]
             }
@@ -200,18 +217,20 @@ proc ::ipqosc::flow::store {cell figures stage} {
 }
 
 # ::ipqosc::flow::timed --
-#   Run a script as a named stage, recording wall time and the peak resident
-#   memory of this process and its finished children (getrusage via /proc).
+#   Run a script as a named stage of the current cell, recording wall time,
+#   the peak resident memory of this process and its finished children
+#   (getrusage via /proc), and the ngspice processes and their CPU seconds.
 proc ::ipqosc::flow::timed {name script} {
     variable stages
+    variable current
     set t0 [clock milliseconds]
     ::ipqosc::util::peak_reset
     set code [catch {uplevel 1 $script} res opts]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     lassign [::ipqosc::util::peak_reset] kb np cpu
     set mb [expr {max($kb / 1024.0, [peak_mb])}]
-    lappend stages [list $name $dt $mb $np $cpu]
-    puts [format "stage %-10s %7.1f s  peak %6.0f MB  ngspice %3d processes %7.1f CPU-s" $name $dt $mb $np $cpu]
+    lappend stages [list $current $name $dt $mb $np $cpu]
+    puts [format "stage %-12s %-10s %7.1f s  peak %6.0f MB  ngspice %3d processes %7.1f CPU-s" $current $name $dt $mb $np $cpu]
     flush stdout
     return -options $opts $res
 }
@@ -233,21 +252,23 @@ proc ::ipqosc::flow::table {in} {
 }
 
 # ::ipqosc::flow::size --
-#   Size the pole, then write params, netlists, benches and the sizing
-#   report. Everything is computed before the first file is written, and
-#   every file is written through a temp file and a rename.
+#   Run the input's cell's sizing rule, then write the params and netlist
+#   of every cell it returns (the cell and the subcells it sizes), the
+#   benches of those that have any, and the cell's sizing report.
+#   Everything is computed before the first file is written, and every file
+#   is written through a temp file and a rename.
 proc ::ipqosc::flow::size {in} {
     set cell [dict get $in cell]
     set r [::ipqosc::size::size $in [rundir $cell size]]
-    set res [dict get $r res]
-    set pole [dict get $r pole]
     set files [dict create]
-    dict set files [::ipqosc::util::path cells mosres_pair mosres_pair.params] [::ipqosc::size::params_text $res "tunable grounded MOS resistor"]
-    dict set files [::ipqosc::util::path cells $cell $cell.params] [::ipqosc::size::params_text $pole "one oscillator pole"]
-    dict set files [::ipqosc::util::path cells mosres_pair mosres_pair.spice] [::ipqosc::netlist::text $res]
-    dict set files [::ipqosc::util::path cells $cell $cell.spice] [::ipqosc::netlist::text $pole]
-    dict for {an text} [::ipqosc::bench::texts $pole] {
-        dict set files [::ipqosc::util::path cells $cell ${cell}_tb-$an.spice] $text
+    dict for {c p} [dict get $r params] {
+        dict set files [::ipqosc::util::path cells $c $c.params] [::ipqosc::size::params_text $p]
+        dict set files [::ipqosc::util::path cells $c $c.spice] [::ipqosc::netlist::text $p]
+        if {[::ipqosc::cell::has $c benches]} {
+            dict for {an text} [::ipqosc::bench::texts $p] {
+                dict set files [::ipqosc::util::path cells $c ${c}_tb-$an.spice] $text
+            }
+        }
     }
     dict set files [::ipqosc::util::path cells $cell ${cell}_sizing.md] [join [dict get $r report] \n]\n
     dict for {f text} $files { ::ipqosc::util::atomic_write $f $text }
@@ -270,14 +291,9 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
     }
     set raw [::ipqosc::bench::run $cell $stage $dut $corners [rundir $cell $stage] $jobs]
     set f [::ipqosc::bench::figures $cell $stage $raw]
-    if {$stage eq "pex"} {
-        # pex_fc_dev = |f_c,pex / f_c,sch - 1| in % at tt
-        set r [load_results $cell]
-        set ks [list pole.fc sch tt]
-        set kp [list pole.fc pex tt]
-        if {[dict exists $r $ks] && [dict exists $f $kp]} {
-            dict set f [list pole.pex_fc_dev pex tt] [expr {abs([dict get $f $kp] / [dict get $r $ks] - 1) * 100}]
-        }
+    if {[::ipqosc::cell::has $cell cross]} {
+        # rows that compare this stage with a stored one (the cell's rule)
+        set f [dict merge $f [::ipqosc::cell::call $cell cross $stage $f [load_results $cell]]]
     }
     store $cell $f $stage
     return $f
@@ -285,7 +301,8 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
 
 # ::ipqosc::flow::signoff --
 #   Layout, Magic DRC, KLayout DRC, guard-ring check, tie check, LVS and extraction of
-#   a cell; stores the sign-off rows and the area.
+#   a cell; the sign-off rows and the area (in the cell's area_row, when it
+#   names one).
 # Arguments:
 #   cell   top cell
 #   fault  layout fault knob (none for the real cell)
@@ -293,12 +310,15 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
 # Results:
 #   dict of sign-off figures and details
 proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
+    variable current
+    set current $cell
     package require ipqosc::layout
     package require ipqosc::lvs
     package require ipqosc::kdrc
     package require ipqosc::guard
     package require ipqosc::ties
     if {$dir eq ""} { set dir [rundir $cell layout] }
+    ::ipqosc::cell::load $cell
     set gds [timed layout {::ipqosc::layout::build $cell $dir $fault}]
     set d [timed drc {::ipqosc::layout::drc $cell $dir}]
     set k [timed kdrc {::ipqosc::kdrc::run $gds $cell [file join $dir kdrc]}]
@@ -314,7 +334,8 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     dict set f [list sign.guard lay tt] [guard_count $g]
     dict set f [list sign.ties lay tt] [::ipqosc::ties::count $ti]
     dict set f [list sign.lvs lay tt] [expr {[dict get $l match] ? 0 : max(1, [llength [dict get $l reasons]])}]
-    dict set f [list pole.area lay tt] $area
+    set arow [::ipqosc::cell::var $cell area_row]
+    if {$arow ne ""} { dict set f [list $arow lay tt] $area }
     return [dict create figures $f drc $d kdrc $k guard $g ties $ti lvs $l gds $gds]
 }
 
@@ -369,7 +390,9 @@ proc ::ipqosc::flow::report {cell} {
     ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t
     # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)
     set b "| stage | wall s | peak MB (largest process) | ngspice processes | ngspice CPU-s |\n|---|---|---|---|---|\n"
-    foreach s $stages { append b [format "| %s | %.1f | %.0f | %d | %.1f |\n" {*}$s] }
+    foreach s $stages {
+        if {[lindex $s 0] eq $cell} { append b [format "| %s | %.1f | %.0f | %d | %.1f |\n" {*}[lrange $s 1 end]] }
+    }
     ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell stages.md] $b
 }
 
@@ -421,11 +444,16 @@ proc ::ipqosc::flow::tb {file {corner ""} {dry 0}} {
 # Results:
 #   exit status of the check (0 = every binding row met or listed unmet)
 proc ::ipqosc::flow::all {infile} {
+    variable current
     set in [::ipqosc::inputs::read $infile]
     set cell [dict get $in cell]
+    set current $cell
     file mkdir [::ipqosc::util::path run $cell]
     catch {file delete [results_file $cell]}
-    timed table {table $in}
+    foreach step [::ipqosc::cell::var $cell steps] {
+        if {$step ni {table}} { fail "cell $cell: unknown step '$step' (known: table)" }
+        timed $step [list $step $in]
+    }
     timed size {size $in}
     timed sim_sch {sim $cell sch}
     set s [signoff $cell]

@@ -9,12 +9,22 @@
 # file it must leave (layout.status + GDS, DRC report, netlist).
 package require Tcl 8.6
 package require ipqosc::util
+package require ipqosc::cell
 package provide ipqosc::layout 0.1
 
 namespace eval ::ipqosc::layout {
     namespace export build drc extract area
     variable magicdir [file join [file dirname [file normalize [info script]]] magic]
-    variable faults {none short_node_vc open_node mim_space met_space noguard_n noguard_p notie_avdd notie_avss}
+}
+
+# ::ipqosc::layout::faults --
+#   The planted fault knobs a cell's layout script understands: none, then
+#   the cell's variable faults (cells/<cell>/<cell>_bench.tcl; a cell
+#   without rule files has none).
+proc ::ipqosc::layout::faults {cell} {
+    set f {}
+    if {[::ipqosc::cell::exists $cell]} { set f [::ipqosc::cell::var $cell faults] }
+    return [linsert [lsearch -all -inline -not -exact $f none] 0 none]
 }
 
 # ::ipqosc::layout::magic --
@@ -55,16 +65,15 @@ proc ::ipqosc::layout::magic {rundir log script envd} {
 # Arguments:
 #   cell    cell name (cells/<cell>/<cell>.tcl, .params)
 #   rundir  run folder (emptied first)
-#   fault   planted fault knob: none short_node_vc open_node mim_space
-#           met_space noguard_n noguard_p notie_avdd notie_avss
+#   fault   planted fault knob: none, or one of the cell's (faults)
 #   params  optional .params file whose keys override cells/<cell>/<cell>.params
 # Results:
 #   path of <rundir>/<cell>.gds.  Raises {IPQOSC LAYOUT} if Magic reported
 #   an error or wrote no GDS.
 proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
-    variable faults
+    set faults [faults $cell]
     if {$fault ni $faults} {
-        ::ipqosc::util::fail "layout: unknown fault '$fault' (known: $faults)"
+        ::ipqosc::util::fail "layout: unknown fault '$fault' for $cell (known: $faults)"
     }
     if {![file readable [::ipqosc::util::path cells $cell $cell.tcl]]} {
         ::ipqosc::util::fail "layout: no layout script cells/$cell/$cell.tcl"
@@ -75,7 +84,7 @@ proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
     }
     set rundir [::ipqosc::util::rundir $rundir 1]
     set log [magic $rundir layout.log layout_main.tcl \
-                 [dict create IPQOSC_CELL $cell IPQOSC_FAULT $fault IPQOSC_PARAMS $params]]
+                 [dict create IPQOSC_CELL $cell IPQOSC_FAULT $fault IPQOSC_FAULTS $faults IPQOSC_PARAMS $params]]
     set status [file join $rundir layout.status]
     set gds [file join $rundir $cell.gds]
     if {![file exists $status]} {

@@ -10,7 +10,7 @@
 # 0.005 um: mim_space MiM capm spacing 0.835 um under capm.2a 0.84,
 # met_space met1 spacing 0.135 um under met1.2 0.14) and Magic's drc(full)
 # names exactly that rule, each printing a PLANTED line (::planted,
-# tests/common.tcl); every fault knob of ::ipqosc::layout::faults
+# tests/common.tcl); every fault knob of each cell (::ipqosc::layout::faults)
 # (notie_avdd, notie_avss too) builds; the C-extracted netlist simulates in
 # ngspice with a sensible node capacitance.  Tests needing the kit and tools
 # carry the constraint "kit"; when it is absent a line containing "nokit" is
@@ -295,10 +295,10 @@ test layout-3.2 "met_space fault, met1 spacing $m1_gap um (one grid step under m
     set out
 } -result {1 met1.2}
 
-test layout-3.3 {every fault knob builds both cells} -constraints kit -body {
+test layout-3.3 {every fault knob of each cell (its variable faults) builds} -constraints kit -body {
     set bad {}
-    foreach fault [lsearch -all -inline -not -exact $::ipqosc::layout::faults none] {
-        foreach cell {mosres_pair mosc_pole} {
+    foreach cell {mosres_pair mosc_pole} {
+        foreach fault [lsearch -all -inline -not -exact [::ipqosc::layout::faults $cell] none] {
             if {[catch {::ipqosc::layout::build $cell [rd $cell $fault] $fault} e]} {
                 lappend bad "$cell $fault: $e"
             }
@@ -306,6 +306,11 @@ test layout-3.3 {every fault knob builds both cells} -constraints kit -body {
     }
     set bad
 } -result {}
+
+test layout-3.4 {a knob the cell does not declare is refused in one line (mim_space is the pole's, not the pair's); none always builds} -body {
+    list [catch {::ipqosc::layout::build mosres_pair [rd mosres_pair refused] mim_space} msg] $msg \
+        [lindex [::ipqosc::layout::faults mosres_pair] 0] [expr {"mim_space" in [::ipqosc::layout::faults mosc_pole]}]
+} -result {1 {layout: unknown fault 'mim_space' for mosres_pair (known: none short_node_vc met_space noguard_n noguard_p notie_avdd notie_avss)} none 1}
 
 # ---- C extraction and re-simulation -----------------------------------------
 

@@ -1,7 +1,9 @@
-# netlist.tcl -- the netlist writer: one .subckt per file, from one
-# parameter dict per cell (the same dict the layout script reads).
+# netlist.tcl -- the netlist stage: one .subckt per file, from one
+# parameter dict per cell (the same dict the layout script reads), written
+# by the cell's own rule (proc netlist of cells/<cell>/<cell>_size.tcl).
 package require Tcl 8.6
 package require ipqosc::util
+package require ipqosc::cell
 package require ipqosc::size
 package provide ipqosc::netlist 0.1
 
@@ -16,57 +18,11 @@ proc ::ipqosc::netlist::num {x} {
     return $s
 }
 
-# ::ipqosc::netlist::mosres_pair --
-#   The tunable MOS resistor, node to agnd: complementary lvt pair (nfet in
-#   an isolated p-well at agnd over deep n-well at avdd, pfet in an n-well at
-#   agnd), gates at vc and vcb, ndum dummies on each side of each device.
-# Arguments:
-#   p   params dict (wn ln nfn wp lp nfp ndum nfet pfet)
-# Results:
-#   netlist text
-proc ::ipqosc::netlist::mosres_pair {p} {
-    dict with p {}
-    set t "* mosres_pair -- tunable grounded MOS resistor, node to agnd (stage: schematic)\n"
-    append t "* written by ipqosc netlist from cells/mosres_pair/mosres_pair.params\n"
-    append t "* nfet: isolated p-well (body agnd) over deep n-well (avdd); pfet: n-well at agnd\n"
-    append t "* gates at vc and vcb = avdd - vc; dummies (all terminals on agnd) beside each device\n"
-    append t ".subckt mosres_pair node agnd vc vcb avdd avss\n"
-    append t "XMN node vc agnd agnd $nfet L=[num $ln] W=[num $wn] nf=$nfn\n"
-    append t "XMP node vcb agnd agnd $pfet L=[num $lp] W=[num $wp] nf=$nfp\n"
-    set wfn [expr {$wn / $nfn}]
-    set wfp [expr {$wp / $nfp}]
-    for {set k 1} {$k <= 2 * $ndum} {incr k} {
-        append t "XDN$k agnd agnd agnd agnd $nfet L=[num $ln] W=[num $wfn] nf=1\n"
-    }
-    for {set k 1} {$k <= 2 * $ndum} {incr k} {
-        append t "XDP$k agnd agnd agnd agnd $pfet L=[num $lp] W=[num $wfp] nf=1\n"
-    }
-    append t ".ends mosres_pair\n"
-    return $t
-}
-
-# ::ipqosc::netlist::mosc_pole --
-#   One oscillator pole: mosres_pair node-agnd in parallel with the MiM
-#   array node-avss (top plate node, bottom plate avss).
-proc ::ipqosc::netlist::mosc_pole {p} {
-    dict with p {}
-    set n [expr {$cap_nx * $cap_ny}]
-    set t "* $cell -- one oscillator pole: MOS resistor node-agnd || MiM node-avss (stage: schematic)\n"
-    append t "* written by ipqosc netlist from cells/$cell/$cell.params\n"
-    append t ".include ../$res/$res.spice\n"
-    append t ".subckt $cell node agnd vc vcb avdd avss\n"
-    append t "XR node agnd vc vcb avdd avss $res\n"
-    append t "XC1 node avss $cap W=[num $cap_w] L=[num $cap_l] m=$n\n"
-    append t ".ends $cell\n"
-    return $t
-}
-
-# ::ipqosc::netlist::text --  dispatch on the params' cell kind.
+# ::ipqosc::netlist::text --
+#   The netlist text of a cell from its params: the rule netlist of the
+#   cell the params name (key cell), cells/<cell>/<cell>_size.tcl.
 proc ::ipqosc::netlist::text {p} {
-    set cell [dict get $p cell]
-    if {$cell eq "mosres_pair"} { return [mosres_pair $p] }
-    if {[dict exists $p cap] && [dict exists $p res]} { return [mosc_pole $p] }
-    fail "no netlist writer for cell $cell"
+    return [::ipqosc::cell::call [dict get $p cell] netlist $p]
 }
 
 # ::ipqosc::netlist::write --

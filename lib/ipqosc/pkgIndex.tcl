@@ -1,6 +1,7 @@
 # pkgIndex.tcl -- one package per stage of the ipqosc flow.
 foreach {pkg file} {
     ipqosc::util    util.tcl
+    ipqosc::cell    cell.tcl
     ipqosc::spec    spec.tcl
     ipqosc::inputs  inputs.tcl
     ipqosc::table   table.tcl

@@ -32,12 +32,12 @@ test size-1.3 {MiM corners move C by the kit's +-11 %} -body {
 test size-2.1 {the reference example picks the lvt pair; widths and vc_nom as committed} -constraints kit -body {
     set in [::ipqosc::inputs::read $ref]
     set r [::ipqosc::size::size $in [file join $::ipqosc_root run test-size solve]]
-    set res [dict get $r res]
+    set res [dict get $r params mosres_pair]
     set com [::ipqosc::size::read_params [file join $::ipqosc_root cells mosres_pair mosres_pair.params]]
     set pole [::ipqosc::size::read_params [file join $::ipqosc_root cells mosc_pole mosc_pole.params]]
     list [lindex [lsearch -inline -index 1 [lmap e [dict get $r evals] {list [dict get $e ok] [dict get $e structure]}] pair_lvt] 0] \
         [expr {[dict get $res wn] == [dict get $com wn]}] [expr {[dict get $res wp] == [dict get $com wp]}] \
-        [expr {[dict get [dict get $r pole] vc_nom] == [dict get $pole vc_nom]}]
+        [expr {[dict get $r params mosc_pole vc_nom] == [dict get $pole vc_nom]}]
 } -result {1 1 1 1}
 
 test size-2.2 {only the lvt pair is feasible: the table shows why the others fail} -constraints kit -body {

@@ -6,6 +6,8 @@
 #   IPQOSC_ROOT   project root
 #   IPQOSC_CELL   cell name (cells/<cell>/<cell>.tcl and .params)
 #   IPQOSC_FAULT  planted fault knob (default none)
+#   IPQOSC_FAULTS the knobs the cell's layout script understands (none is
+#                 always allowed; the cell declares them, layout.tcl passes them)
 #   IPQOSC_PARAMS optional .params file whose keys override the top cell's
 # Outputs (current folder): the .mag files, <cell>.gds, <cell>.ties (the
 # tie declarations the draw proc returned as ties {{net x y} ...}: one
@@ -21,8 +23,9 @@ proc ::layout_main {} {
     if {[info exists ::env(IPQOSC_FAULT)] && $::env(IPQOSC_FAULT) ne ""} {
         set fault $::env(IPQOSC_FAULT)
     }
-    set known {none short_node_vc open_node mim_space met_space noguard_n noguard_p notie_avdd notie_avss}
-    if {$fault ni $known} { error "unknown fault '$fault' (known: $known)" }
+    set known none
+    if {[info exists ::env(IPQOSC_FAULTS)]} { set known [lsort -unique [concat none $::env(IPQOSC_FAULTS)]] }
+    if {$fault ni $known} { error "unknown fault '$fault' for $cell (known: $known)" }
     # optional parameter file overriding the top cell's .params (tests)
     set extra {}
     if {[info exists ::env(IPQOSC_PARAMS)] && $::env(IPQOSC_PARAMS) ne ""} {
