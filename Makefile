@@ -1,11 +1,16 @@
-# ipqosc -- make targets for the reference example (one pole of the oscillator).
+# ipqosc -- make targets for the reference inputs (one per laid-out cell).
 # GDS, extraction output and waveforms are built under run/, never committed.
 SHELL   := /bin/bash
 TCLSH   ?= tclsh
 IPQOSC  := $(TCLSH) bin/ipqosc
-INPUT   ?= tests/cases/ref_pole.in
+# the main job: one flow per reference input (each names its cell); a listed file that is missing is an error
+INPUTS  ?= tests/cases/ref_pole.in
+# single-input targets (table, size) take the first
+INPUT   ?= $(firstword $(INPUTS))
+# cell of the single-cell targets (sim, signoff, signoff-<fault>, pex, sim-pex, check, tb)
 CELL    ?= mosc_pole
-CELLS   := mosres_pair mosc_pole
+# every cell folder with its rule files
+CELLS   := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_size.tcl)))
 JOBS    ?= 2
 PYTHON  ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import sympy' 2>/dev/null && { echo $$p; break; }; done)
 export PDK_ROOT ?= /opt/pdk
@@ -14,13 +19,16 @@ export PDK      ?= sky130A
 TB      ?= cells/$(CELL)/$(CELL)_tb-ac.spice
 CORNER  ?=
 
-.PHONY: tb help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+.PHONY: inputs-exist tb help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
 
-all:             ## the main job: table .. re-simulation, then the spec check
-	$(IPQOSC) flow $(INPUT) -j $(JOBS)
+inputs-exist:
+	@for f in $(INPUTS); do [ -f "$$f" ] || { echo "make: reference input $$f (INPUTS) does not exist"; exit 1; }; done
+
+all: inputs-exist ## the main job: for each input of INPUTS, its cell's steps, sizing .. re-simulation, then the spec check
+	@rc=0; for f in $(INPUTS); do echo "== flow $$f"; $(IPQOSC) flow $$f -j $(JOBS) || rc=1; done; exit $$rc
 
 table:           ## MOS-resistor table (ngspice sweeps) -> tests/cases/mosres_table.tsv
 	$(IPQOSC) table $(INPUT) -j $(JOBS)
@@ -68,10 +76,11 @@ unmet:           ## print the unmet list
 test:            ## every tcltest suite; closes with "N passed, N failed"
 	$(TCLSH) tests/all.tcl
 
-bench:           ## wall time, peak memory, ngspice processes and CPU-s of each stage of the main job (non-zero exit when the flow fails)
+bench: inputs-exist ## per input of INPUTS: wall time, peak memory, ngspice processes and CPU-s of each stage of its cell (non-zero exit when a flow fails)
 	@mkdir -p run
-	set -o pipefail; /usr/bin/time -v -o run/bench.time $(IPQOSC) flow $(INPUT) -j $(JOBS) | grep -E "^stage|spec check"
-	@grep -E 'Elapsed|Maximum resident' run/bench.time
+	@set -o pipefail; rc=0; for f in $(INPUTS); do b=$$(basename $$f .in); echo "== flow $$f"; \
+	  /usr/bin/time -v -o run/bench-$$b.time $(IPQOSC) flow $$f -j $(JOBS) | grep -E "^stage|spec check" || rc=1; \
+	  grep -E 'Elapsed|Maximum resident' run/bench-$$b.time; done; exit $$rc
 
 tb:              ## one committed bench by hand, e.g. make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=ss
 	$(IPQOSC) tb $(TB) $(CORNER)

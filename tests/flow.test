@@ -86,9 +86,15 @@ test flow-1.1 {the main job runs clean: every binding row met or listed unmet} -
     set rc
 } -result 0
 
-test flow-1.1b {long stages print a line as each job ends} -constraints kit -body {
+test flow-1.1b {long stages print a line as each job ends: one ngspice process per corner (all its benches) and one for the Monte Carlo} -constraints kit -body {
     llength [regexp -all -line -inline {^  ngspice +\d+/\d+ +run/mosc_pole/sch/\S+ } $::flowout]
-} -result [expr {[llength [::ipqosc::spec::corners]] * 3 + 1}]
+} -result [expr {[llength [::ipqosc::spec::corners]] + 1}]
+
+test flow-1.1c {the flow prints per stage and in total the ngspice processes and CPU-s of its cell} -constraints kit -body {
+    set sim [lsearch -inline -regexp [split $::flowout \n] {^stage mosc_pole +sim_sch }]
+    set tot [lsearch -inline -regexp [split $::flowout \n] {^stage mosc_pole +total }]
+    list [regexp {ngspice +(\d+) processes +[0-9.]+ CPU-s} $sim -> n] $n [regexp {ngspice +\d+ processes +[0-9.]+ CPU-s} $tot]
+} -result [list 1 [expr {[llength [::ipqosc::spec::corners]] + 1}] 1]
 
 # from here on the packages work on the copy
 set ::ipqosc::root $tree
@@ -178,10 +184,15 @@ test flow-3.2 {a NaN stored for a binding row: check exits 1 naming it (no crash
 test flow-3.3 {make bench exits non-zero when the flow fails (a malformed input)} -constraints kit -body {
     set bad [file join $tree run bad.in]
     ::ipqosc::util::atomic_write $bad [string map {"f0         3.18e6" "f0         fast"} [::ipqosc::util::slurp [file join $tree tests cases ref_pole.in]]]
-    set rc [catch {exec make -s -C $tree bench INPUT=$bad 2>@1} out]
+    set rc [catch {exec make -s -C $tree bench INPUTS=$bad 2>@1} out]
     if {$rc} { planted "make bench on a failing flow" [lindex [split [string trim $out] \n] 0] }
     set rc
 } -result 1
+
+test flow-3.3b {make all with a reference input that does not exist: one line naming it, non-zero exit, nothing run} -body {
+    set rc [catch {exec make -s -C $::ipqosc_root all "INPUTS=tests/cases/ref_pole.in tests/cases/nosuch.in" 2>@1} out]
+    list $rc [lindex [split [string trim $out] \n] 0]
+} -result {1 {make: reference input tests/cases/nosuch.in (INPUTS) does not exist}}
 
 test flow-3.4 {stale results: resized (C = 20 pF) after the run, check refuses the old figures in one line, exit 1} -constraints kit -body {
     set in [file join $tree run c20.in]

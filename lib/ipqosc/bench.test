@@ -129,6 +129,42 @@ test bench-2.7 {NaN and Inf from a bench: FAIL with the name and value, never a 
     list [dict get $f {pole.r_nom sch tt}] [dict get $f {pole.r_ratio sch tt}] [dict get $f {pole.xchk_r sch tt}]
 } -result {{FAIL: r_nom = nan from the dc bench at tt (sch)} {FAIL: $r_lo / $r_hi gives no finite number at tt (sch)} {FAIL: r_nom = nan from the ac/dc bench at tt (sch)}}
 
+# One ngspice process per corner: the driver deck sources each bench deck in
+# turn. Decks: a (works, leaves a vector in the const plot and a variable),
+# b (does not parse: unknown subckt), c (works, echoes a's leftovers only if
+# they leak), d (parses, its command fails: no such vector).
+proc driver_run {} {
+    set d [::ipqosc::util::rundir [file join $::ipqosc_root run test-bench driver]]
+    set decks {}
+    foreach {an text} {
+        a "* a\nR1 n 0 1k\nV1 n 0 1\n.control\nop\nlet ia = -i(v1)\necho RESULT ia $&ia\nsetplot const\nlet left = 42\nset leftv = 43\necho RESULT left $&left\n.endc\n.end\n"
+        b "* b\nX1 n 0 nosuch\nV1 n 0 1\n.control\nop\necho RESULT ib 1\n.endc\n.end\n"
+        c "* c\nR1 n 0 2k\nV1 n 0 1\n.control\nop\nlet ic = -i(v1)\necho RESULT ic $&ic\necho RESULT left $&left\necho RESULT leftv $leftv\n.endc\n.end\n"
+        d "* d\nR1 n 0 4k\nV1 n 0 1\n.control\nop\nlet id = -i(nosuch)\necho RESULT id $&id\n.endc\n.end\n"
+    } {
+        set text [subst -nocommands -novariables $text]
+        ::ipqosc::util::atomic_write [file join $d $an.spice] $text
+        lappend decks [list $an $an.spice $text]
+    }
+    ::ipqosc::util::atomic_write [file join $d run.spice] [::ipqosc::bench::driver test tt $decks]
+    set log [lindex [::ipqosc::util::parallel [list [list $d run.spice]] 1] 0]
+    set out {}
+    dict for {an s} [::ipqosc::bench::segments $log] {
+        lappend out $an [::ipqosc::bench::parse $s] [expr {[regexp -line {^Error: unknown subckt} $s]}]
+    }
+    return $out
+}
+
+test bench-2.8 {one process, many benches: sourcing runs each deck's .control; a deck that does not parse or whose command fails yields no result and the next still runs; no vector or variable leaks from one deck to the next; errors land in their deck's segment} -constraints kit -body {
+    driver_run
+} -result {a {ia 0.001 left 42} 0 b {} 1 c {ic 0.0005} 0 d {} 0}
+
+test bench-2.9 {a corner's benches run in one ngspice process: run/<cell>/<stage>/<corner>/run.spice sources each bench} -constraints kit -body {
+    set d [file join $::ipqosc_root run test-bench ideal tt]
+    set t [::ipqosc::util::slurp [file join $d run.spice]]
+    list [regexp -all -line {^source mosc_pole_tb-\w+\.spice$} $t] [llength [glob -nocomplain -directory [file join $::ipqosc_root run test-bench ideal] -type d *]]
+} -result {3 1}
+
 test bench-3.1 {planted fault: nfet width halved in the sized netlist fails the R row} -constraints kit -body {
     set d [file join $::ipqosc_root run test-bench fault]
     file mkdir $d

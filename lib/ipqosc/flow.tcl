@@ -235,6 +235,21 @@ proc ::ipqosc::flow::timed {name script} {
     return -options $opts $res
 }
 
+# ::ipqosc::flow::total --
+#   One line summing the timed stages of a cell: wall time, largest peak,
+#   ngspice processes and their CPU seconds.
+proc ::ipqosc::flow::total {cell} {
+    variable stages
+    set dt 0; set mb 0; set np 0; set cpu 0
+    foreach s $stages {
+        lassign $s c - t m n u
+        if {$c ne $cell} continue
+        set dt [expr {$dt + $t}]; set mb [expr {max($mb, $m)}]; incr np $n; set cpu [expr {$cpu + $u}]
+    }
+    puts [format "stage %-12s %-10s %7.1f s  peak %6.0f MB  ngspice %3d processes %7.1f CPU-s" $cell total $dt $mb $np $cpu]
+    flush stdout
+}
+
 # ::ipqosc::flow::peak_mb --  peak RSS (MB) of this process (VmHWM).
 proc ::ipqosc::flow::peak_mb {} {
     set mb 0
@@ -461,5 +476,6 @@ proc ::ipqosc::flow::all {infile} {
     timed pex {pex $cell}
     timed sim_pex {sim $cell pex}
     report $cell
+    total $cell
     return [check $cell]
 }

@@ -20,7 +20,7 @@
 # (-0.995 % .. +1.005 % for tol 0.01); see ::ipqosc::lvs::prop_within and
 # ::ipqosc::lvs::prop_edges.  netgen compares at full double precision
 # (a schematic W 1e-10 relative inside that edge matched, 1e-10 outside
-# failed on mosres_pair), so there is no grid step to it.  A model swap
+# failed on the MOS-resistor cell), so there is no grid step to it.  A model swap
 # (e.g. nfet_01v8_lvt -> nfet_01v8) is a different device class: netgen
 # reports unequal per-class device counts and bad elements, never a
 # property error.

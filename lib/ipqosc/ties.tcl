@@ -22,7 +22,7 @@
 # proc of cells/<cell>/<cell>.tcl returns ties {{net x y} ...} (a point on
 # each tap ring and the net it must reach) and lib/ipqosc/magic/
 # layout_main.tcl writes it to <build folder>/<cell>.ties beside the GDS.
-# A hierarchical cell (mosc_pole) carries its subcell's declarations into
+# A hierarchical cell (e.g. the pole) carries its subcell's declarations into
 # its own coordinates and nets (::ipqosc::mag::carry_ties), so the check of
 # the top cell judges the subcell's rings against the top cell's pins.
 # Magic DRC, KLayout DRC, the guard-ring check and netgen LVS do not notice

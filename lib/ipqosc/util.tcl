@@ -422,7 +422,9 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
             set queue [lrange $queue 1 end]
             set log [file rootname [file tail $deck]].log
             set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f '%M %U %S' -o '$log.rss' " : ""}]
-            set fh [open |[list sh -c "cd '$dir' && ${tm}ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
+            # unbuffered stdout: ngspice's errors (stderr) land in the log where they happened
+            set sb [expr {[auto_execok stdbuf] ne "" ? "stdbuf -o0 -e0 " : ""}]
+            set fh [open |[list sh -c "cd '$dir' && ${tm}${sb}ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
             fconfigure $fh -blocking 0
             set par(log,$k) [file join $dir $log]
             set par(t0,$k) [clock milliseconds]
