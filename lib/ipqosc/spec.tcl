@@ -240,11 +240,13 @@ proc ::ipqosc::spec::miss {id key unmet released missesVar} {
 #            no miss; a binding row of a run stage without a result is a miss
 #   stale    dict stage -> reason: every result of that stage was measured
 #            on other inputs and is refused (FAIL with the reason)
+#   cell     when given, only the rows whose cell column names it (a cell's
+#            check never counts another cell's rows)
 # Results:
 #   dict {lines <report lines> misses <list of id/stage/corner> unmet <ids>
 #         stale <ids listed unmet but met> released 0|1
 #         verdicts {"id stage corner" {result reason} ...}}
-proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}}} {
+proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {cell ""}} {
     set unmet [unmet]
     set released [released]
     set lines {}
@@ -254,6 +256,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}}} {
     set fmt "%-18s %-5s %-6s %12s %14s %12s  %-6s %s"
     lappend lines [format $fmt row stage corner measured limit margin result figure]
     foreach r [rows] {
+        if {$cell ne "" && $cell ni [split [dict get $r cell] ,]} continue
         set id [dict get $r id]
         set kind [dict get $r kind]
         set cs [expr {[dict get $r corners] eq "all" ? [corners] : {tt}}]
