@@ -24,7 +24,7 @@ its independent sympy re-derivation, and gm/ID tables of the core devices.
 ## Two commands on a fresh machine
 
 ```
-make all     # the main job on the reference example: size, lay out, sign off mosc_pole
+make all     # the main job: for each reference input of INPUTS (today tests/cases/ref_pole.in), its cell's flow
 make test    # every test; ends with "N passed, N failed"
 ```
 
@@ -32,8 +32,12 @@ Both need the preinstalled sky130A kit (`PDK_ROOT`, default /opt/pdk),
 ngspice 45, Magic 8.3, netgen 1.5 and KLayout 0.30, and Debian's `tcl tcllib
 make python3-sympy` (`.ci/run` installs those and checks the versions; a
 missing tool or kit is reported as `nokit`). `make help` lists every target;
-`make bench` prints, per stage, the wall time, the peak memory, and the
-ngspice processes and their CPU seconds.
+`make bench` prints, for each input of `INPUTS` and per stage of its cell
+(and in total), the wall time, the peak memory, and the ngspice processes
+and their CPU seconds. `INPUTS` is a list (`make all INPUTS="tests/cases/ref_pole.in
+tests/cases/ref_ccii.in"`); a listed file that does not exist is an error
+before anything runs. Targets that take one cell take `CELL` (default
+mosc_pole): `make sim signoff signoff-<fault> pex sim-pex check CELL=...`.
 
 Other commands: `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
 `make sympy` (the equation check), `make gmid` (the gm/ID tables),
@@ -54,10 +58,11 @@ and exit 2. Exit codes: 0 done, 1 a miss, a stale result or bad input, 2 nokit.
 
 Results record what they were measured on: `run/<cell>/results.tsv` keeps,
 per stage, the sha256 of every input (params of the cell and its subcells,
-the netlist simulated, the bench decks and the formulas that make figures of
-them, the ngspice version, the MOS-resistor table the sizing
-read, the cell's spec rows, corners, conditions, kit; for the layout stage
-the layout scripts and drawing code). `ipqosc check` refuses the figures of
+the netlist simulated, the bench decks, the cell's rule files
+`<cell>_size.tcl` and `<cell>_bench.tcl` (which hold the formulas that make
+figures of them), the ngspice version, the table the sizing read (params key
+`table`), the cell's spec rows, corners, conditions, kit; for the layout
+stage the layout scripts, the rule files and drawing code). `ipqosc check` refuses the figures of
 a stage whose inputs changed since (e.g. after `ipqosc size` with another C),
 naming what changed and the command to rerun. A measurement that yields
 nothing, NaN or Inf is stored as `FAIL: <reason>` and fails its row, whatever
@@ -68,19 +73,80 @@ its kind.
 | path | what |
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
-| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver), `milestone`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver), `milestone`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it; `ipqosc::cell` (`cell.tcl`) loads a cell's rules; `models.test` holds the trimmed model includes against the full library |
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
-| `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
+| `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_size.tcl` and `<cell>_bench.tcl` (the cell's rules, see "Cells"), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
 | `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, printed by CI |
 | `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
+| `tests/fixtures/cells/` | throw-away cells for `tests/cell.test` (`fxdiv`: a res_xhigh_po divider with its own rules, params, input and spec rows) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
 
+## Cells
+
+A cell is its folder `cells/<cell>/` plus its rows in `spec/spec.tsv`
+(column cell). Beside the params, netlist, layout script, benches and
+reports it holds two Tcl files that `::ipqosc::cell::load <cell> ?root?`
+sources into the namespace `::ipqosc::cells::<cell>`; the stage packages
+reach a cell only through them and name none:
+
+- `<cell>_size.tcl`: `proc size {in rundir}` returns `{params {<cell> <dict>
+  ?<subcell> <dict>? ...} report {<lines>}}` (the sizing rule; the pole's
+  also sizes `mosres_pair`); `proc netlist {p}` returns the text of the
+  cell's one `.subckt`; optional `variable inputs {key kind ...}` (the input
+  file's schema; kinds `pos int pair rail list word path`, plus the key
+  `cell`; `corners`, `vdd`, `agnd` are held against `spec/`), `variable
+  steps {table}` (stages the flow runs before sizing), `variable title`
+  (the params file's first line).
+- `<cell>_bench.tcl`: `proc benches {p}` returns analysis -> hand-runnable
+  deck (`.include corner.spice`, `.include dut.spice`, sources, DUT,
+  `.control` ... `echo RESULT <name> <value>` ... `.endc`); analysis `mc`
+  runs once at the Monte Carlo corner, every other at every corner of the
+  stage; `variable figures {row corners analyses formula ...}` (corners
+  `tt|all|mc`, formula an expr over `$rawname`); optional `proc derive {p
+  corner raw}` (computed names, e.g. the pole's `fc_table`), `proc cross
+  {stage figures results}` (rows that compare stages, e.g. `pole.pex_fc_dev`),
+  `variable area_row` (row sign-off stores the area in), `variable faults`
+  (the planted layout fault knobs the layout script understands; `none` is
+  always allowed, another knob is refused in one line).
+
+Any folder under `cells/` with these files works with every command that
+takes a CELL. `tests/cell.test` runs a fixture cell through size, netlist,
+bench, sim and check in a copy of the tree.
+
+## Speed
+
+- Models: each `.lib sky130.lib.spice <section>` load costs seconds, almost
+  all in the legacy discrete models (RF, vpp caps, SONOS, SRAM) no cell here
+  uses. `::ipqosc::util::models <section>` writes, at run time,
+  `run/models/sky130A/<section>.spice`: the section's own `.param` lines and
+  its includes less `corners/*` and `rescap/*__lin.spice`, with absolute
+  paths (never committed: it names `$PDK_ROOT`); it loads in about 0.1 s.
+  `corner.spice`, the sizing refinement, the table and gm/ID sweeps and the
+  milestone bench include it. `lib/ipqosc/models.test` holds it equal to
+  the full `.lib` (1e-6) for nfet/pfet_01v8 and their lvt twins,
+  res_xhigh_po and cap_mim_m3_1 at every corner and its temperature, and in
+  the mismatch section `tt_mm` (two seeded draws; `MC_MM_SWITCH=1` kept, the
+  draws differ from tt).
+- One ngspice process per cell and corner: `run/<cell>/<stage>/<corner>/run.spice`
+  sources each bench deck in turn between `IPQOSC-BEGIN/END <analysis>`
+  lines, and clears the plots, the vectors a deck left in the const plot
+  and the variables it set before the next, so RESULT lines and errors are
+  attributed to their analysis; a deck that does not parse or whose
+  command fails yields no result and the next still runs (`bench.test`).
+  The Monte Carlo bench runs in its own process at the mismatch corner
+  (folder `mc`). The committed benches stay hand-runnable (`ipqosc tb`).
+
 ## The flow (`ipqosc flow tests/cases/ref_pole.in`)
+
+`flow INPUT` reads the input's `cell`, runs the cell's steps, its sizing
+rule and writes the params, netlists, benches and sizing report of every
+cell the rule returns, then sim sch, signoff, pex, sim pex, report and
+check for that cell. For the pole:
 
 1. **table**: ngspice DC sweeps of five candidate grounded MOS-resistor
    structures (plain nfet_01v8, plain pfet_01v8, their pair, the lvt pair with
@@ -100,16 +166,18 @@ its kind.
    by ngspice `fourier`, the drive set by three transient passes so the node
    swings the stated amplitude, which is stored (row `pole.thd_amp`); f_c
    from the step time constant, a gate of its own (`pole.fc_step`) since the
-   sizing refines W on the AC f_c) and a fixed-seed Monte Carlo. A line is
-   printed as each ngspice job ends.
+   sizing refines W on the AC f_c) and a fixed-seed Monte Carlo; one ngspice
+   process per corner. A line is printed as each ngspice job ends.
 4. **signoff**: Magic layout from the same params, Magic `drc(full)`,
    KLayout `sky130A_mr.drc` (feol, beol, offgrid), the guard-ring check, the
    well/substrate tie check (every well and the substrate hold a tap that
    reaches the pin the cell declares), netgen LVS with device sizes (judged
    from its JSON report; W and L within the kit setup's 1 % tolerance).
 5. **pex, sim pex**: Magic C extraction and the same benches on it.
-6. **check**: every row, stage and corner against `spec/spec.tsv`, then the
-   unmet list; non-zero exit on a miss of a binding row.
+6. **check**: every row of the cell (spec.tsv's cell column), stage and
+   corner against `spec/spec.tsv`, then the unmet list; non-zero exit on a
+   miss of a binding row. The sign-off rows (`sign.*`) apply to every
+   laid-out cell (`mosc_pole,ccii,moccii`).
 
 ## Where the figures are
 
