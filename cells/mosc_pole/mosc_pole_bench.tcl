@@ -33,8 +33,7 @@ proc ac_fc {name} {
 # Arguments:
 #   vov   vc - agnd (the pole's vc at the nominal rail less the nominal agnd)
 proc supplies {vov} {
-    set t ".include corner.spice\n.include dut.spice\n"
-    append t "Vavdd avdd 0 {vdd}\nVavss avss 0 0\nVagnd agnd 0 {agnd}\n"
+    set t [::ipqosc::bench::rails]
     append t "* vc = agnd + vov, vcb = avdd - vc; measured through Vmc, Vmcb\n"
     append t "Vvc vcs agnd [format %.4f $vov]\nVmc vcs vc 0\n"
     append t "Evcb vcbs 0 avdd vc 1\nVmcb vcbs vcb 0\n"

@@ -42,6 +42,14 @@ proc ::ipqosc::bench::corner_text {corner} {
     return $t
 }
 
+# ::ipqosc::bench::rails --
+#   The common head of a bench: corner.spice (models, temperature, the
+#   corner's vdd and agnd as parameters), dut.spice, and ideal rails avdd,
+#   avss and agnd from those parameters (bench only).
+proc ::ipqosc::bench::rails {} {
+    return ".include corner.spice\n.include dut.spice\nVavdd avdd 0 {vdd}\nVavss avss 0 0\nVagnd agnd 0 {agnd}\n"
+}
+
 # ::ipqosc::bench::thd_dft --
 #   Control lines of the THD routine: coherent DFT of a vector holding np
 #   whole periods of spp samples each (one routine for every bench, tested

@@ -263,6 +263,8 @@ proc ::ipqosc::flow::peak_mb {} {
 # ::ipqosc::flow::table --  write the MOS-resistor table from the input file.
 proc ::ipqosc::flow::table {in} {
     variable jobs
+    set cell [dict get $in cell]
+    if {"table" ni [::ipqosc::cell::var $cell steps]} { fail "cell $cell has no table step (its variable steps)" }
     return [::ipqosc::table::write $in "" [rundir [dict get $in cell] table] $jobs]
 }
 
