@@ -140,6 +140,11 @@ bench, sim and check in a copy of the tree.
   command fails yields no result and the next still runs (`bench.test`).
   The Monte Carlo bench runs in its own process at the mismatch corner
   (folder `mc`). The committed benches stay hand-runnable (`ipqosc tb`).
+- Measured (`make bench`, 8 cores, `-j 2`): the main job on `ref_pole.in`
+  took 2 min 0 s wall, 39 ngspice processes, 200.7 ngspice CPU-s before;
+  22 s wall, 19 processes, 16.9 CPU-s after (table 24.5 -> 1.1 CPU-s, size
+  9.0 -> 0.2, sim sch 82.9 -> 6.3, sim pex 84.3 -> 9.3), with the same
+  params, netlists, benches, table and reports.
 
 ## The flow (`ipqosc flow tests/cases/ref_pole.in`)
 
@@ -185,7 +190,7 @@ check for that cell. For the pole:
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.
 - `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, the rows it fixed, and the check of its estimates by `spec/milestone_tb-tran.spice` (ideal conveyors around the real MOS-resistor pairs and MiMs; run by hand: `tclsh bin/ipqosc tb spec/milestone_tb-tran.spice`).
-- `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 75 CPU s, 40 s wall at `-j 2`.
+- `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 3.5 CPU s, 2.3 s wall at `-j 2` with the trimmed models (75 CPU s, 40 s wall with the full `.lib`).
 
 ## Design notes
 
