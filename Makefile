@@ -42,7 +42,7 @@ sympy:           ## independent sympy re-derivation of the characteristic equati
 gmid:            ## gm/ID tables of the core devices (ngspice sweeps) -> tests/cases/gmid_<device>.tsv
 	$(IPQOSC) gmid tests/cases/gmid.in -j $(JOBS)
 
-size:            ## size the cells: params, netlists, benches, sizing report
+size:            ## size the cell of INPUT (and the subcells its rule sizes): params, netlists, benches, sizing report
 	$(IPQOSC) size $(INPUT)
 
 netlist: $(addprefix netlist-,$(CELLS))  ## rewrite every cell netlist from its params
@@ -51,14 +51,14 @@ netlist-%:
 
 views: size      ## every committed view the tool writes (params, netlists, benches, reports)
 
-sim:             ## schematic benches at every corner + Monte Carlo
+sim:             ## schematic benches of CELL at every corner (one ngspice process each) + Monte Carlo
 	$(IPQOSC) sim $(CELL) sch -j $(JOBS)
 
 layout drc kdrc guard lvs: signoff
-signoff:         ## layout and sign-off: Magic DRC, KLayout DRC, guard rings, LVS (also: layout drc kdrc guard lvs)
+signoff:         ## layout and sign-off of CELL: Magic DRC, KLayout DRC, guard rings, LVS (also: layout drc kdrc guard lvs)
 	$(IPQOSC) signoff $(CELL)
 
-signoff-%:       ## sign-off of the cell with a planted layout fault, e.g. make signoff-noguard_n
+signoff-%:       ## sign-off of CELL with a planted layout fault (one of its faults), e.g. make signoff-noguard_n
 	-$(IPQOSC) signoff $(CELL) $*
 
 pex:             ## C extraction of the built layout
