@@ -1,0 +1,140 @@
+# conveyor.test -- the current conveyors ccii and moccii (issue 7): their
+# figure rules catch a swapped sign, a factor of 2 and min taken for max;
+# the planted netlist fault (a mirror transistor's W halved: the z copy of
+# the x driver) makes the alpha row fail in simulation while the real cell
+# meets it; the sizing rule reproduces the committed params.
+source [file join [file dirname [info script]] common.tcl]
+package require ipqosc::cell
+package require ipqosc::spec
+package require ipqosc::bench
+package require ipqosc::inputs
+package require ipqosc::size
+package require ipqosc::netlist
+kit_constraint ngspice
+
+# judge one row on a figure computed by the cell's own rule from raw values
+proc fig {cell id raw} {
+    foreach {rid cs ans formula} [::ipqosc::cell::var $cell figures] {
+        if {$rid eq $id} {
+            set v [::ipqosc::bench::figure $raw $ans $formula "tt (test)"]
+            return [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0]
+        }
+    }
+    error "no rule $id in $cell"
+}
+# a raw set that meets every gated row (one bias point, output z)
+proc nominal {} {
+    return [dict create _ran {ac dc tran} beta_b1 0.985 bph_b1 -1.0 bw_b1 3e8 fu_b1 1.8e8 pm_b1 66 rx_b1 70 rx1k_b1 69 \
+        am_z_b1 1.003 ap_z_b1 0.06 ar_z_b1 1.003 gain_z_b1 0.97 vos_b1 -0.7 idd_b1 147 lin_up_b1 440 lin_dn_b1 480 \
+        adc_z_b1 1.003 rxdc_b1 70 ilp_b1 27.4 iln_b1 27.0 rz_z_b1 1150 bph_tr_b1 -1.05 os_b1 4 pms_b1 70 \
+        ilpt_b1 27.7 ilnt_b1 27.1 thdx_b1 0.5 thdz_z_b1 0.5 ib_b1 28 idd_ratio 5.25]
+}
+
+test conveyor-1.0 {the nominal raw set meets every gated row of ccii} -body {
+    set bad {}
+    foreach {id cs ans formula} [::ipqosc::cell::var ccii figures] {
+        if {$cs eq "mc"} continue
+        set row [::ipqosc::spec::row $id]
+        if {[dict get $row kind] ne "binding"} continue
+        if {![fig ccii $id [nominal]]} { lappend bad $id }
+    }
+    set bad
+} -result {}
+
+test conveyor-1.1 {a swapped z sign (alpha = -1) fails the alpha row} -body {
+    set r [nominal]
+    dict set r ar_z_b1 -1.003
+    dict set r ap_z_b1 179.9
+    planted conveyor-1.1 "alpha -1 instead of +1: cc.alpha fails"
+    list [fig ccii cc.alpha $r] [fig ccii cc.alpha_ph $r]
+} -result {0 0}
+
+test conveyor-1.2 {Rx by DC twice the AC one fails its cross-check; half of it too} -body {
+    set r [nominal]
+    set out {}
+    foreach k {2.0 0.5} {
+        dict set r rxdc_b1 [expr {69 * $k}]
+        lappend out [fig ccii cc.xchk_rx $r]
+    }
+    planted conveyor-1.2 "Rx DC slope x2 and x0.5 against AC: cc.xchk_rx fails"
+    set out
+} -result {0 0}
+
+test conveyor-1.3 {the transient phase of the other sign fails the phase cross-check} -body {
+    set r [nominal]
+    dict set r bph_tr_b1 1.05
+    planted conveyor-1.3 "beta phase +1.05 deg by zero crossings vs -1.0 deg by AC: cc.xchk_ph fails"
+    fig ccii cc.xchk_ph $r
+} -result 0
+
+test conveyor-1.4 {the capability row takes the weaker direction (min, not max)} -body {
+    set r [nominal]
+    dict set r iln_b1 20.0
+    planted conveyor-1.4 "sink capability 20 uA, source 27.4 uA: cc.ix fails on the weaker direction"
+    fig ccii cc.ix $r
+} -result 0
+
+test conveyor-1.5 {the linear range takes the shorter side; the limit rows (moccii) both directions} -body {
+    set r [nominal]
+    dict set r lin_dn_b1 300
+    set a [fig ccii cc.lin $r]
+    set m [dict create _ran {ac dc tran}]
+    foreach {k v} [nominal] {
+        if {[string match *_z_* $k]} {
+            foreach z {zp zp2} { dict set m [string map [list _z_ _${z}_] $k] $v }
+            dict set m [string map {_z_ _zn_} $k] $v
+        } else { dict set m $k $v }
+        if {[string match *_b1 $k]} { dict set m [string map {_b1 _b2} $k] $v }
+    }
+    dict set m ar_zn_b1 -1.003; dict set m ar_zn_b2 -1.003
+    dict set m ap_zn_b1 179.9; dict set m ap_zn_b2 179.9
+    dict set m ilp_b1 16.1; dict set m iln_b1 16.0
+    set ok [list [fig moccii cc.alpha $m] [fig moccii cc.ilim $m] [fig moccii cc.ilim_sym $m]]
+    dict set m iln_b1 12.0
+    planted conveyor-1.5 "lin -300 mV side; stage-1 sink limit 12 uA (source 16.1): cc.lin, cc.ilim, cc.ilim_sym fail"
+    list $a $ok [fig moccii cc.ilim $m] [fig moccii cc.ilim_sym $m]
+} -result {0 {1 1 1} 0 0}
+
+test conveyor-1.6 {supply current twice the mirror ratios' sum fails its cross-check} -body {
+    set r [nominal]
+    dict set r idd_b1 [expr {2 * 147}]
+    planted conveyor-1.6 "idd x2 against the mirror ratios: cc.xchk_idd fails"
+    fig ccii cc.xchk_idd $r
+} -result 0
+
+test conveyor-2.0 {the sizing rule reproduces the committed params of both conveyors} -body {
+    set out {}
+    foreach c {ccii moccii} {
+        set in [::ipqosc::inputs::read [::ipqosc::util::path tests cases ref_$c.in]]
+        set r [::ipqosc::size::size $in [::ipqosc::util::path run test-conveyor size]]
+        set p [dict get $r params $c]
+        set have [::ipqosc::size::read_params [::ipqosc::util::path cells $c $c.params]]
+        lappend out [expr {[dict get $p devices] eq [dict get $have devices]}]
+    }
+    set out
+} -result {1 1}
+
+# the planted netlist fault: W of the z copy of the x driver halved
+proc alpha_at_tt {cell netlist tag} {
+    set dir [::ipqosc::util::path run test-conveyor $tag]
+    file mkdir $dir
+    set f [file join $dir $cell.spice]
+    ::ipqosc::util::atomic_write $f $netlist
+    set raw [::ipqosc::bench::run $cell sch $f {tt} [file join $dir sim] 1 {ac}]
+    set figs [::ipqosc::bench::figures $cell sch $raw]
+    set v [dict get $figs [list cc.alpha sch tt]]
+    return [list [lindex [::ipqosc::spec::judge [::ipqosc::spec::row cc.alpha] $v] 0] $v]
+}
+test conveyor-3.0 {the real ccii meets the alpha row at tt} -constraints kit -body {
+    lindex [alpha_at_tt ccii [::ipqosc::util::slurp [::ipqosc::util::path cells ccii ccii.spice]] real] 0
+} -result 1
+test conveyor-3.1 {planted: the z driver's W halved in the netlist fails the alpha row} -constraints kit -body {
+    set t [::ipqosc::util::slurp [::ipqosc::util::path cells ccii ccii.spice]]
+    regexp -line {^XMDZ .* W=(\S+)} $t -> w
+    set t2 [regsub -line {^(XMDZ .* W=)\S+} $t "\\1[::ipqosc::netlist::num [expr {$w / 2.0}]]"]
+    lassign [alpha_at_tt ccii $t2 halved] ok v
+    planted conveyor-3.1 "XMDZ W $w -> [expr {$w / 2.0}] um: alpha = [format %.3f $v], cc.alpha fails"
+    set ok
+} -result 0
+
+cleanupTests
