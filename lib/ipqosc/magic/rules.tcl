@@ -84,6 +84,16 @@ namespace eval ::ipqosc::mag {
                                              ;# a narrow met4 strap keeps met4 off the met3 bottom plate, whose
                                              ;# overlap Magic extracts as node-avss capacitance (capm shields it in silicon)
 
+    # --- row / channel floorplan (conveyors: cells/ccii/ccii.tcl) ------------
+    dict set ruleset ring_strap_gap   0.34   ;# tap ring inner edge to the nearest met2 strap row (via1 met1 pads 0.14 off the
+                                             ;# ring's met1 (met1.2), the ring's via1/via2 met2 pads 0.14 off a row (met2.2), margin)
+    dict set ruleset row_dev_gap      0.20   ;# met2 strap row to a generated device's bounding box (keeps the row's via1 met1
+                                             ;# pads below the generator's poly-contact met1 pads: met1.2 0.14, margin)
+    dict set ruleset gate_stub_max    1.00   ;# widest met1 gate stub below a poly-contact pad (long gates: keeps the stub and the
+                                             ;# pad under met1.3b's 3 um wide-metal class, whose spacing 0.28 the S/D stripes do not keep)
+    dict set ruleset chan_margin      0.50   ;# ring outer edge to the nearest channel track (met2.2 to the ring's via pads,
+                                             ;# the pfet row's n-well 0.18 beyond its ring, diff/tap.11 0.13 to the nfet ring)
+
     # --- pins --------------------------------------------------------------
     dict set ruleset pin_len          0.60   ;# length of a pin stub at the cell edge
     dict set ruleset edge_margin      0.30   ;# clearance of routing from the cell outline

@@ -1,0 +1,1 @@
+variable faults {short_x_y space_cut noguard}
