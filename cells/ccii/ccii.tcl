@@ -43,8 +43,10 @@
 #   space_cut  the second channel track row one grid step (fault_cut) closer
 #              to the first: met2 spacing m2_space - 0.005 um (met2.2) on
 #              both DRC decks;
-#   noguard    the pair's n-tap ring drawn open (tap_ring open=1): only its
-#              left side stays a tap; the guard check fails.
+#   noguard    one side of the pair's n-tap ring removed (its far side, away
+#              from the channel: tap_ring open=top; its met1 stays): the ring
+#              is not closed and the guard check fails; the other three
+#              sides keep the well tied (ties, LU.3 and LVS unchanged).
 
 namespace eval ::ipqosc::mag {
     # Defaults of the conveyors; the .params file overrides them.
@@ -422,7 +424,11 @@ proc ::ipqosc::mag::draw_conveyor {params} {
     foreach r $rings {
         lassign $r row u inner
         set kind [dict get $u kind]
-        set open [expr {$fault eq "noguard" && [dict get $u name] eq "pair"}]
+        # noguard: the pair ring's far side (away from the channel) left out
+        set open 0
+        if {$fault eq "noguard" && [dict get $u name] eq "pair"} {
+            set open [expr {$row eq "prow" ? "top" : "bottom"}]
+        }
         # nfets in a P+ ring, pfets in an N+ ring
         set outer [tap_ring [expr {$kind eq "n" ? "p" : "n"}] $inner $open]
         lassign $inner ix1 iy1 ix2 iy2

@@ -253,11 +253,15 @@ proc ::ipqosc::mag::stack {from to x y} {
 #   Draw a closed tap guard ring (tap diffusion, licon, li, mcon and a met1
 #   ring) around an inner clear rectangle.  With open=1 only the left side
 #   is drawn as a tap (the other sides keep only the met1 routing ring):
-#   this is the planted "guard ring removed" fault.
+#   this is the planted "guard ring removed" fault.  With open set to a
+#   side name (bottom, top, left or right) only that side is left out as
+#   a tap (its met1 stays): one side of the ring removed, the other three
+#   still tie the well within the latch-up distance (LU.2/LU.3).
 # Arguments:
 #   kind    p (P+ tap, psd/psc) or n (N+ tap, nsd/nsc)
 #   inner   rectangle {x1 y1 x2 y2} the ring encloses (its inner edge)
-#   open    1 to draw the open (faulty) ring
+#   open    1 to draw the open (faulty) ring; a side name to leave out
+#           that side only
 # Results:
 #   outer rectangle of the ring
 proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
@@ -276,8 +280,11 @@ proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
         top    [list $ox1 $iy2 $ox2 $oy2] \
         left   [list $ox1 $iy1 $ix1 $iy2] \
         right  [list $ix2 $iy1 $ox2 $iy2]]
+    set gone [expr {$open in {bottom top left right} ? $open : ""}]
+    if {$gone ne ""} { set open 0 }
     foreach {side rr} $sides {
         rect m1 {*}$rr
+        if {$side eq $gone} { continue }
         if {$open && $side ne "left"} { continue }
         if {$open} {
             # the single left tap bar still needs end caps of tap width
@@ -296,6 +303,7 @@ proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
         left   [list [- $cx1 $hc] [+ $iy1 $ci] [+ $cx1 $hc] [- $iy2 $ci]] \
         right  [list [- $cx2 $hc] [+ $iy1 $ci] [+ $cx2 $hc] [- $iy2 $ci]]]
     foreach {side rr} $strips {
+        if {$side eq $gone} { continue }
         if {$open && $side ne "left"} { continue }
         rect $cont {*}$rr
         rect mcon {*}$rr
