@@ -339,6 +339,105 @@ test layout-4.1 {C-extracted mosc_pole simulates in ngspice: node capacitance ab
     list [string match *FLOATING* $t] [expr {abs($v - 0.9) < 1e-3}] [expr {$c > 9.5e-12 && $c < 12e-12}]
 } -result {0 1 1}
 
+# ---- conveyors (ccii, moccii) ------------------------------------------------
+# Each (cell, fault) is signed off once (::ipqosc::flow::signoff: layout,
+# Magic DRC, KLayout DRC, guard rings, ties, LVS with sizes) in its own run
+# folder; the clean cells pass every gate and each planted knob fails
+# exactly its own gate.
+
+package require ipqosc::flow
+testConstraint klayout [expr {[testConstraint kit] && [::ipqosc::util::have klayout]}]
+if {[testConstraint kit] && ![testConstraint klayout]} {
+    puts "nokit: layout.test's conveyor sign-off needs klayout; those tests are skipped"
+}
+set cvso [dict create]
+if {[testConstraint klayout]} {
+    foreach {cell fault} {ccii none moccii none ccii short_x_y ccii space_cut ccii noguard} {
+        if {[catch {::ipqosc::flow::signoff $cell $fault [rd $cell $fault]} s]} {
+            puts "signoff $cell $fault failed: $s"
+        } else {
+            dict set cvso $cell,$fault $s
+        }
+    }
+}
+
+# gates --
+#   The sign-off gate counts of one (cell, fault): magic klayout guard ties lvs.
+proc gates {cell fault} {
+    global cvso
+    if {![dict exists $cvso $cell,$fault]} { error "no sign-off of $cell ($fault)" }
+    set f [dict get [dict get $cvso $cell,$fault] figures]
+    return [lmap k {sign.magic_drc sign.klayout_drc sign.guard sign.ties sign.lvs} {dict get $f [list $k lay tt]}]
+}
+
+test layout-5.1 {ccii and moccii sign off clean: Magic DRC, KLayout DRC, guard, ties 0 and LVS match with sizes} -constraints klayout -body {
+    set out {}
+    foreach cell {ccii moccii} {
+        set g [gates $cell none]
+        puts "$cell sign-off (magic klayout guard ties lvs): $g, area [::ipqosc::layout::area $cell [rd $cell none]] um^2"
+        lappend out $g
+    }
+    set out
+} -result {{0 0 0 0 0} {0 0 0 0 0}}
+
+test layout-5.2 {conveyor pins keep their net names and the schematic's order in the LVS and the C-extracted netlists} -constraints klayout -body {
+    set out {}
+    foreach cell {ccii moccii} {
+        set pins [dict get [params $cell] pins]
+        foreach mode {lvs pex} {
+            set f [::ipqosc::layout::extract $cell [rd $cell none] $mode]
+            regexp -line "^\\.subckt $cell (.*)$" [::ipqosc::util::slurp $f] -> got
+            lappend out [expr {[string trim $got] eq $pins}]
+        }
+    }
+    set out
+} -result {1 1 1 1}
+
+test layout-5.3 {the netlists carry the layout's dummies: the plan's dummy lines are in cells/<cell>/<cell>.spice} -body {
+    source [file join $root cells ccii conveyor.tcl]
+    set out {}
+    foreach cell {ccii moccii} {
+        set t [::ipqosc::util::slurp [::ipqosc::util::path cells $cell $cell.spice]]
+        set body [lindex [regexp -inline {(?s)^(.*?)\* layout dummies} $t] 1]
+        set want [::ipqosc::conveyor::dummy_lines [params $cell] $body]
+        lappend out [expr {$want ne "" && [string first $want $t] >= 0}]
+    }
+    set out
+} -result {1 1}
+
+test layout-5.4 {ccii short_x_y (x shorted to y by a met3 jumper): LVS fails, DRC, guard and ties pass} -constraints klayout -body {
+    set g [gates ccii short_x_y]
+    set l [dict get [dict get $cvso ccii,short_x_y] lvs]
+    if {[lrange $g 0 3] eq {0 0 0 0} && [lindex $g 4] > 0} {
+        ::planted "layout LVS: ccii short_x_y, x shorted to y" [join [lrange [dict get $l reasons] 0 2] {; }]
+    }
+    list [lrange $g 0 3] [expr {[lindex $g 4] > 0}]
+} -result {{0 0 0 0} 1}
+
+test layout-5.5 "ccii space_cut, channel met2 spacing [format %.3f [expr {[dict get $R m2_space] - [dict get $R fault_cut]}]] um (one grid step under met2.2 [dict get $R m2_space]): Magic and KLayout DRC name met2.2 / m2.2, guard, ties and LVS pass" -constraints klayout -body {
+    set s [dict get $cvso ccii,space_cut]
+    set g [gates ccii space_cut]
+    set m [mnames [dict get [dict get $s drc] rules]]
+    set k [lsort [dict keys [dict get [dict get $s kdrc] rules]]]
+    set out [list [expr {[lindex $g 0] > 0}] $m [expr {[lindex $g 1] > 0}] $k [lrange $g 2 4]]
+    if {$out eq {1 met2.2 1 m2.2 {0 0 0}}} {
+        ::planted "layout DRC: ccii space_cut, met2 track spacing one grid step under met2.2" \
+            "[msummary [dict get $s drc]]; KLayout [lindex $g 1] item(s): $k"
+    }
+    set out
+} -result {1 met2.2 1 m2.2 {0 0 0}}
+
+test layout-5.6 {ccii noguard (far side of the pair's n-tap ring removed): the guard check names the pair, every other gate passes} -constraints klayout -body {
+    set s [dict get $cvso ccii,noguard]
+    set g [gates ccii noguard]
+    set offs [dict get [dict get $s guard] offenders]
+    set pair [expr {[llength [lsearch -all -glob $offs {pfet XMA1_MA2 *}]] == 1}]
+    if {[lindex $g 2] > 0 && $pair} {
+        ::planted "layout guard: ccii noguard, pair ring open on one side" [lindex $offs 0]
+    }
+    list [lrange $g 0 1] [expr {[lindex $g 2] > 0}] $pair [lrange $g 3 4]
+} -result {{0 0} 1 1 {0 0}}
+
 set failed $::tcltest::numTests(Failed)
 set skipped $::tcltest::numTests(Skipped)
 cleanupTests
