@@ -28,4 +28,17 @@ XMPZ z vbp avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=18.88 nf=4
 XMCZ z vbnc c_z avss sky130_fd_pr__nfet_01v8 L=0.5 W=5.72 nf=2
 XMDZ c_z va l_z avss sky130_fd_pr__nfet_01v8 L=0.5 W=11.28 nf=3
 XMLZ l_z ibias avss avss sky130_fd_pr__nfet_01v8 L=1 W=84.42 nf=18
+* layout dummies: 1 finger(s) at each end of each guard-ring unit, all terminals on the unit's rail
+XDUMNMIRL avss avss avss avss sky130_fd_pr__nfet_01v8 L=1 W=4.69 nf=1
+XDUMNMIRR avss avss avss avss sky130_fd_pr__nfet_01v8 L=1 W=4.69 nf=1
+XDUMNLOADL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=4.45 nf=1
+XDUMNLOADR avss avss avss avss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1
+XDUMNXL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=2.86 nf=1
+XDUMNXR avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=3.76 nf=1
+XDUMNZL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=2.86 nf=1
+XDUMNZR avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=3.76 nf=1
+XDUMPAIRL ta ta ta ta sky130_fd_pr__pfet_01v8_lvt L=1 W=4.39 nf=1
+XDUMPAIRR ta ta ta ta sky130_fd_pr__pfet_01v8_lvt L=1 W=4.39 nf=1
+XDUMPMIRL avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=4.72 nf=1
+XDUMPMIRR avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=4.72 nf=1
 .ends ccii

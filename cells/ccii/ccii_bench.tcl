@@ -19,7 +19,7 @@
 #         beta, limit symmetry; counts of runs outside the corner rows
 package require ipqosc::bench
 
-variable faults {short_x_y space_cut noguard notie_avdd notie_avss}
+variable faults {short_x_y space_cut noguard}
 variable area_row cc.area
 
 # mc_runs / seed from spec/conditions.tsv

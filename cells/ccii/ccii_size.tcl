@@ -24,6 +24,8 @@
 #             gates vbnc (long nfet diode) and vbpc (long pfet diode).
 namespace import ::ipqosc::util::fail
 package require ipqosc::gmid
+# the layout plan shared with the layout script (plain Tcl): dummy lines of the netlist
+source [file join [file dirname [info script]] conveyor.tcl]
 
 variable title "second-generation current conveyor (y, x, z+)"
 # the input file (::ipqosc::inputs::read): key kind
@@ -198,6 +200,8 @@ proc conveyor_netlist {p} {
             append t [dev $p MSN$N s_$n ibias avss avss nu]
         }
     }
+    # the layout's dummy devices (cells/ccii/conveyor.tcl), so that LVS compares what the layout draws
+    append t [::ipqosc::conveyor::dummy_lines $p $t]
     append t ".ends $cell\n"
     return $t
 }

@@ -46,4 +46,23 @@ XMRDZN r_zn d_zn avdd avdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.72 nf=2
 XMRCZN zn vbpc r_zn avdd sky130_fd_pr__pfet_01v8 L=0.5 W=7.72 nf=2
 XMSCZN zn vbnc s_zn avss sky130_fd_pr__nfet_01v8 L=0.5 W=5.72 nf=2
 XMSNZN s_zn ibias avss avss sky130_fd_pr__nfet_01v8 L=1 W=42.21 nf=9
+* layout dummies: 1 finger(s) at each end of each guard-ring unit, all terminals on the unit's rail
+XDUMNMIRL avss avss avss avss sky130_fd_pr__nfet_01v8 L=1 W=4.69 nf=1
+XDUMNMIRR avss avss avss avss sky130_fd_pr__nfet_01v8 L=1 W=4.69 nf=1
+XDUMNLOADL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=4.45 nf=1
+XDUMNLOADR avss avss avss avss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1
+XDUMNXL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=2.86 nf=1
+XDUMNXR avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=3.76 nf=1
+XDUMNZPL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=2.86 nf=1
+XDUMNZPR avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=3.76 nf=1
+XDUMNZP2L avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=2.86 nf=1
+XDUMNZP2R avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=3.76 nf=1
+XDUMNZNL avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=3.76 nf=1
+XDUMNZNR avss avss avss avss sky130_fd_pr__nfet_01v8 L=0.5 W=2.86 nf=1
+XDUMPAIRL ta ta ta ta sky130_fd_pr__pfet_01v8_lvt L=1 W=4.39 nf=1
+XDUMPAIRR ta ta ta ta sky130_fd_pr__pfet_01v8_lvt L=1 W=4.39 nf=1
+XDUMPMIRL avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=4.72 nf=1
+XDUMPMIRR avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=4.72 nf=1
+XDUMPRESTL avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1
+XDUMPRESTR avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 L=0.5 W=3.86 nf=1
 .ends moccii

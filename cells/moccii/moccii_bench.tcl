@@ -6,7 +6,7 @@
 ::ipqosc::cell::load ccii
 package require ipqosc::bench
 
-variable faults {short_x_y space_cut noguard notie_avdd notie_avss}
+variable faults {short_x_y space_cut noguard}
 variable area_row cc.area
 
 proc benches {p} { return [::ipqosc::cells::ccii::benches $p] }

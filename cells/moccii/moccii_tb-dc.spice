@@ -6,7 +6,8 @@ Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 Vagnd agnd 0 {agnd}
 * this corner's agnd and rail come from corner.spice; bias points (params ib_uses): 16.06e-6 28e-6 A
-* bias 1: A1 y swept (Vya1), x into R; R1 1 uA-range current into x; L1 x forced by Vxl1; Z1 outputs forced
+* bias 1: A1 y swept (Vya1), x into R (offset, alpha) and Y1 y swept with x into 10 R (linear range of y: small x current;
+*   the x current's own range is the limit row); R1 1 uA-range current into x; L1 x forced by Vxl1; Z1 outputs forced
 Vya1 ya1 0 dc {agnd}
 Rla1 xa1 agnd 5004.9
 Iib_a1 avdd ib_a1 dc 1.606e-05
@@ -15,6 +16,14 @@ Vz_a1_zp z_a1_zp agnd 0
 Vz_a1_zp2 z_a1_zp2 agnd 0
 Vz_a1_zn z_a1_zn agnd 0
 Xa1 ya1 xa1 z_a1_zp z_a1_zp2 z_a1_zn ib_a1 dd_a1 avss moccii
+Vyy1 yy1 0 dc {agnd}
+Rly1 xy1 agnd 50049.0
+Iib_y1 avdd ib_y1 dc 1.606e-05
+Vdd_y1 avdd dd_y1 0
+Vz_y1_zp z_y1_zp agnd 0
+Vz_y1_zp2 z_y1_zp2 agnd 0
+Vz_y1_zn z_y1_zn agnd 0
+Xy1 yy1 xy1 z_y1_zp z_y1_zp2 z_y1_zn ib_y1 dd_y1 avss moccii
 Rlr1 xr1 agnd 5004.9
 Iinr1 0 xr1 dc 0
 Iib_r1 avdd ib_r1 dc 1.606e-05
@@ -36,7 +45,8 @@ Vzz1_zn zz1_zn 0 dc {agnd}
 Rlz1 xz1 agnd 5004.9
 Iib_z1 avdd ib_z1 dc 1.606e-05
 Xz1 agnd xz1 zz1_zp zz1_zp2 zz1_zn ib_z1 avdd avss moccii
-* bias 2: A2 y swept (Vya2), x into R; R2 1 uA-range current into x; L2 x forced by Vxl2; Z2 outputs forced
+* bias 2: A2 y swept (Vya2), x into R (offset, alpha) and Y2 y swept with x into 10 R (linear range of y: small x current;
+*   the x current's own range is the limit row); R2 1 uA-range current into x; L2 x forced by Vxl2; Z2 outputs forced
 Vya2 ya2 0 dc {agnd}
 Rla2 xa2 agnd 5004.9
 Iib_a2 avdd ib_a2 dc 2.8e-05
@@ -45,6 +55,14 @@ Vz_a2_zp z_a2_zp agnd 0
 Vz_a2_zp2 z_a2_zp2 agnd 0
 Vz_a2_zn z_a2_zn agnd 0
 Xa2 ya2 xa2 z_a2_zp z_a2_zp2 z_a2_zn ib_a2 dd_a2 avss moccii
+Vyy2 yy2 0 dc {agnd}
+Rly2 xy2 agnd 50049.0
+Iib_y2 avdd ib_y2 dc 2.8e-05
+Vdd_y2 avdd dd_y2 0
+Vz_y2_zp z_y2_zp agnd 0
+Vz_y2_zp2 z_y2_zp2 agnd 0
+Vz_y2_zn z_y2_zn agnd 0
+Xy2 yy2 xy2 z_y2_zp z_y2_zp2 z_y2_zn ib_y2 dd_y2 avss moccii
 Rlr2 xr2 agnd 5004.9
 Iinr2 0 xr2 dc 0
 Iib_r2 avdd ib_r2 dc 2.8e-05
@@ -88,10 +106,11 @@ let xa = ag - 0.3
 let xb = ag + 0.3
 set xav = $&xa
 set xbv = $&xb
+setplot const
 * bias 1: y from agnd - 0.5 V to agnd + 0.5 V in 5 mV steps (index 100 = agnd)
-dc vya1 $yav $ybv 0.005
+dc vyy1 $yav $ybv 0.005
 * beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %
-let vx = v(xa1)
+let vx = v(xy1)
 let bb = vx * 0
 let n = 1
 while n < 200
@@ -121,6 +140,7 @@ let lin_up_b1 = up
 let lin_dn_b1 = dn
 echo RESULT lin_up_b1 $&lin_up_b1
 echo RESULT lin_dn_b1 $&lin_dn_b1
+dc vya1 $yav $ybv 0.005
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
 let adc_zp_b1 = (i(vz_a1_zp)[104] - i(vz_a1_zp)[96]) / ((v(xa1)[104] - v(xa1)[96]) / 5004.9)
 echo RESULT adc_zp_b1 $&adc_zp_b1
@@ -143,8 +163,8 @@ let iln_b1 = -i(vxl1)[45] * 1e6
 echo RESULT ilp_b1 $&ilp_b1
 echo RESULT iln_b1 $&iln_b1
 * Rz of zp: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = ag - 0.278 - 0.01
-let zb = ag + 0.278 + 0.01
+let za = $agv - 0.278 - 0.01
+let zb = $agv + 0.278 + 0.01
 set zav = $&za
 set zbv = $&zb
 dc vzz1_zp $zav $zbv 0.01
@@ -157,8 +177,8 @@ let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
 let rz_zp_b1 = min(min(r1, r2), r3) / 1e3
 echo RESULT rz_zp_b1 $&rz_zp_b1
 * Rz of zp2: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = ag - 0.278 - 0.01
-let zb = ag + 0.278 + 0.01
+let za = $agv - 0.278 - 0.01
+let zb = $agv + 0.278 + 0.01
 set zav = $&za
 set zbv = $&zb
 dc vzz1_zp2 $zav $zbv 0.01
@@ -171,8 +191,8 @@ let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
 let rz_zp2_b1 = min(min(r1, r2), r3) / 1e3
 echo RESULT rz_zp2_b1 $&rz_zp2_b1
 * Rz of zn: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = ag - 0.278 - 0.01
-let zb = ag + 0.278 + 0.01
+let za = $agv - 0.278 - 0.01
+let zb = $agv + 0.278 + 0.01
 set zav = $&za
 set zbv = $&zb
 dc vzz1_zn $zav $zbv 0.01
@@ -185,9 +205,9 @@ let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
 let rz_zn_b1 = min(min(r1, r2), r3) / 1e3
 echo RESULT rz_zn_b1 $&rz_zn_b1
 * bias 2: y from agnd - 0.5 V to agnd + 0.5 V in 5 mV steps (index 100 = agnd)
-dc vya2 $yav $ybv 0.005
+dc vyy2 $yav $ybv 0.005
 * beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %
-let vx = v(xa2)
+let vx = v(xy2)
 let bb = vx * 0
 let n = 1
 while n < 200
@@ -217,6 +237,7 @@ let lin_up_b2 = up
 let lin_dn_b2 = dn
 echo RESULT lin_up_b2 $&lin_up_b2
 echo RESULT lin_dn_b2 $&lin_dn_b2
+dc vya2 $yav $ybv 0.005
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
 let adc_zp_b2 = (i(vz_a2_zp)[104] - i(vz_a2_zp)[96]) / ((v(xa2)[104] - v(xa2)[96]) / 5004.9)
 echo RESULT adc_zp_b2 $&adc_zp_b2
@@ -239,8 +260,8 @@ let iln_b2 = -i(vxl2)[45] * 1e6
 echo RESULT ilp_b2 $&ilp_b2
 echo RESULT iln_b2 $&iln_b2
 * Rz of zp: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = ag - 0.278 - 0.01
-let zb = ag + 0.278 + 0.01
+let za = $agv - 0.278 - 0.01
+let zb = $agv + 0.278 + 0.01
 set zav = $&za
 set zbv = $&zb
 dc vzz2_zp $zav $zbv 0.01
@@ -253,8 +274,8 @@ let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
 let rz_zp_b2 = min(min(r1, r2), r3) / 1e3
 echo RESULT rz_zp_b2 $&rz_zp_b2
 * Rz of zp2: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = ag - 0.278 - 0.01
-let zb = ag + 0.278 + 0.01
+let za = $agv - 0.278 - 0.01
+let zb = $agv + 0.278 + 0.01
 set zav = $&za
 set zbv = $&zb
 dc vzz2_zp2 $zav $zbv 0.01
@@ -267,8 +288,8 @@ let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
 let rz_zp2_b2 = min(min(r1, r2), r3) / 1e3
 echo RESULT rz_zp2_b2 $&rz_zp2_b2
 * Rz of zn: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = ag - 0.278 - 0.01
-let zb = ag + 0.278 + 0.01
+let za = $agv - 0.278 - 0.01
+let zb = $agv + 0.278 + 0.01
 set zav = $&za
 set zbv = $&zb
 dc vzz2_zn $zav $zbv 0.01

@@ -6,7 +6,7 @@ Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 Vagnd agnd 0 {agnd}
 * this corner's agnd and rail come from corner.spice; bias points (params ib_uses): 16.06e-6 28e-6 A
-* bias 1: T1 sine 0.06028 V (= 0.75 Ib R) for THD; P1 20 mV sine for the phase; S1 20 mV step at 50 ns; G1 0.3 V sine, x into R/2.5
+* bias 1: T1 sine 0.06028 V (= 0.75 Ib R) for THD; P1 20 mV sine for the phase; S1 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); G1 0.3 V sine, x into R/2.5
 Vyt1 yt1 agnd dc 0 sin(0 0.06028 3.18e6)
 Rlt1 xt1 agnd 5004.9
 Iib_t1 avdd ib_t1 dc 1.606e-05
@@ -23,7 +23,7 @@ Vz_p1_zp z_p1_zp agnd 0
 Vz_p1_zp2 z_p1_zp2 agnd 0
 Vz_p1_zn z_p1_zn agnd 0
 Xp1 yp1 xp1 z_p1_zp z_p1_zp2 z_p1_zn ib_p1 dd_p1 avss moccii
-Vys1 ys1 agnd dc 0 pwl(0 0 50n 0 50.1n 0.02)
+Vys1 ys1 agnd dc 0 pwl(0 0 50n 0 51n 0.005)
 Rls1 xs1 agnd 5004.9
 Iib_s1 avdd ib_s1 dc 1.606e-05
 Vdd_s1 avdd dd_s1 0
@@ -39,7 +39,7 @@ Vz_g1_zp z_g1_zp agnd 0
 Vz_g1_zp2 z_g1_zp2 agnd 0
 Vz_g1_zn z_g1_zn agnd 0
 Xg1 yg1 xg1 z_g1_zp z_g1_zp2 z_g1_zn ib_g1 dd_g1 avss moccii
-* bias 2: T2 sine 0.1051 V (= 0.75 Ib R) for THD; P2 20 mV sine for the phase; S2 20 mV step at 50 ns; G2 0.3 V sine, x into R/2.5
+* bias 2: T2 sine 0.1051 V (= 0.75 Ib R) for THD; P2 20 mV sine for the phase; S2 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); G2 0.3 V sine, x into R/2.5
 Vyt2 yt2 agnd dc 0 sin(0 0.1051 3.18e6)
 Rlt2 xt2 agnd 5004.9
 Iib_t2 avdd ib_t2 dc 2.8e-05
@@ -56,7 +56,7 @@ Vz_p2_zp z_p2_zp agnd 0
 Vz_p2_zp2 z_p2_zp2 agnd 0
 Vz_p2_zn z_p2_zn agnd 0
 Xp2 yp2 xp2 z_p2_zp z_p2_zp2 z_p2_zn ib_p2 dd_p2 avss moccii
-Vys2 ys2 agnd dc 0 pwl(0 0 50n 0 50.1n 0.02)
+Vys2 ys2 agnd dc 0 pwl(0 0 50n 0 51n 0.005)
 Rls2 xs2 agnd 5004.9
 Iib_s2 avdd ib_s2 dc 2.8e-05
 Vdd_s2 avdd dd_s2 0
@@ -78,20 +78,49 @@ op
 let ag = v(agnd)
 set agv = $&ag
 tran 1.228e-09 3.145e-06 0 1.228e-09
-* bias 1: beta's phase by zero crossings: rising crossings 6..9 of y and x, phase = -(t_x - t_y) f0 360 deg
+* bias 1: beta's phase by zero crossings: crossings 6..9 of y and x through agnd, rising and falling averaged
+*   (an offset moves them in opposite directions), each (t_x - t_y) f0 taken within half a period, phase = -mean(t_x - t_y) f0 360 deg
 let ph = 0
-meas tran ty6 when v(yp1)=$agv rise=6
-meas tran tx6 when v(xp1)=$agv rise=6
-let ph = ph - (tx6 - ty6) * 3.18e6 * 360 / 4
-meas tran ty7 when v(yp1)=$agv rise=7
-meas tran tx7 when v(xp1)=$agv rise=7
-let ph = ph - (tx7 - ty7) * 3.18e6 * 360 / 4
-meas tran ty8 when v(yp1)=$agv rise=8
-meas tran tx8 when v(xp1)=$agv rise=8
-let ph = ph - (tx8 - ty8) * 3.18e6 * 360 / 4
-meas tran ty9 when v(yp1)=$agv rise=9
-meas tran tx9 when v(xp1)=$agv rise=9
-let ph = ph - (tx9 - ty9) * 3.18e6 * 360 / 4
+meas tran tyrise6 when v(yp1)=$agv rise=6
+meas tran txrise6 when v(xp1)=$agv rise=6
+let d = (txrise6 - tyrise6) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall6 when v(yp1)=$agv fall=6
+meas tran txfall6 when v(xp1)=$agv fall=6
+let d = (txfall6 - tyfall6) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyrise7 when v(yp1)=$agv rise=7
+meas tran txrise7 when v(xp1)=$agv rise=7
+let d = (txrise7 - tyrise7) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall7 when v(yp1)=$agv fall=7
+meas tran txfall7 when v(xp1)=$agv fall=7
+let d = (txfall7 - tyfall7) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyrise8 when v(yp1)=$agv rise=8
+meas tran txrise8 when v(xp1)=$agv rise=8
+let d = (txrise8 - tyrise8) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall8 when v(yp1)=$agv fall=8
+meas tran txfall8 when v(xp1)=$agv fall=8
+let d = (txfall8 - tyfall8) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyrise9 when v(yp1)=$agv rise=9
+meas tran txrise9 when v(xp1)=$agv rise=9
+let d = (txrise9 - tyrise9) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall9 when v(yp1)=$agv fall=9
+meas tran txfall9 when v(xp1)=$agv fall=9
+let d = (txfall9 - tyfall9) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
 let bph_tr_b1 = ph
 echo RESULT bph_tr_b1 $&bph_tr_b1
 * step: overshoot % = (max - final) / (final - start) * 100 after the step; 2nd-order phase margin from it:
@@ -116,20 +145,49 @@ let ilpt_b1 = (ixmax - $agv) / 2001.9599999999998 * 1e6
 let ilnt_b1 = -(ixmin - $agv) / 2001.9599999999998 * 1e6
 echo RESULT ilpt_b1 $&ilpt_b1
 echo RESULT ilnt_b1 $&ilnt_b1
-* bias 2: beta's phase by zero crossings: rising crossings 6..9 of y and x, phase = -(t_x - t_y) f0 360 deg
+* bias 2: beta's phase by zero crossings: crossings 6..9 of y and x through agnd, rising and falling averaged
+*   (an offset moves them in opposite directions), each (t_x - t_y) f0 taken within half a period, phase = -mean(t_x - t_y) f0 360 deg
 let ph = 0
-meas tran ty6 when v(yp2)=$agv rise=6
-meas tran tx6 when v(xp2)=$agv rise=6
-let ph = ph - (tx6 - ty6) * 3.18e6 * 360 / 4
-meas tran ty7 when v(yp2)=$agv rise=7
-meas tran tx7 when v(xp2)=$agv rise=7
-let ph = ph - (tx7 - ty7) * 3.18e6 * 360 / 4
-meas tran ty8 when v(yp2)=$agv rise=8
-meas tran tx8 when v(xp2)=$agv rise=8
-let ph = ph - (tx8 - ty8) * 3.18e6 * 360 / 4
-meas tran ty9 when v(yp2)=$agv rise=9
-meas tran tx9 when v(xp2)=$agv rise=9
-let ph = ph - (tx9 - ty9) * 3.18e6 * 360 / 4
+meas tran tyrise6 when v(yp2)=$agv rise=6
+meas tran txrise6 when v(xp2)=$agv rise=6
+let d = (txrise6 - tyrise6) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall6 when v(yp2)=$agv fall=6
+meas tran txfall6 when v(xp2)=$agv fall=6
+let d = (txfall6 - tyfall6) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyrise7 when v(yp2)=$agv rise=7
+meas tran txrise7 when v(xp2)=$agv rise=7
+let d = (txrise7 - tyrise7) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall7 when v(yp2)=$agv fall=7
+meas tran txfall7 when v(xp2)=$agv fall=7
+let d = (txfall7 - tyfall7) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyrise8 when v(yp2)=$agv rise=8
+meas tran txrise8 when v(xp2)=$agv rise=8
+let d = (txrise8 - tyrise8) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall8 when v(yp2)=$agv fall=8
+meas tran txfall8 when v(xp2)=$agv fall=8
+let d = (txfall8 - tyfall8) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyrise9 when v(yp2)=$agv rise=9
+meas tran txrise9 when v(xp2)=$agv rise=9
+let d = (txrise9 - tyrise9) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
+meas tran tyfall9 when v(yp2)=$agv fall=9
+meas tran txfall9 when v(xp2)=$agv fall=9
+let d = (txfall9 - tyfall9) * 3.18e6
+let d = d - floor(d + 0.5)
+let ph = ph - d * 360 / 8
 let bph_tr_b2 = ph
 echo RESULT bph_tr_b2 $&bph_tr_b2
 * step: overshoot % = (max - final) / (final - start) * 100 after the step; 2nd-order phase margin from it:

@@ -84,6 +84,16 @@ namespace eval ::ipqosc::mag {
                                              ;# a narrow met4 strap keeps met4 off the met3 bottom plate, whose
                                              ;# overlap Magic extracts as node-avss capacitance (capm shields it in silicon)
 
+    # --- row / channel floorplan (conveyors: cells/ccii/ccii.tcl) ------------
+    dict set ruleset ring_strap_gap   0.34   ;# tap ring inner edge to the nearest met2 strap row (via1 met1 pads 0.14 off the
+                                             ;# ring's met1 (met1.2), the ring's via1/via2 met2 pads 0.14 off a row (met2.2), margin)
+    dict set ruleset row_dev_gap      0.20   ;# met2 strap row to a generated device's bounding box (keeps the row's via1 met1
+                                             ;# pads below the generator's poly-contact met1 pads: met1.2 0.14, margin)
+    dict set ruleset gate_stub_max    1.00   ;# widest met1 gate stub below a poly-contact pad (long gates: keeps the stub and the
+                                             ;# pad under met1.3b's 3 um wide-metal class, whose spacing 0.28 the S/D stripes do not keep)
+    dict set ruleset chan_margin      0.50   ;# ring outer edge to the nearest channel track (met2.2 to the ring's via pads,
+                                             ;# the pfet row's n-well 0.18 beyond its ring, diff/tap.11 0.13 to the nfet ring)
+
     # --- pins --------------------------------------------------------------
     dict set ruleset pin_len          0.60   ;# length of a pin stub at the cell edge
     dict set ruleset edge_margin      0.30   ;# clearance of routing from the cell outline
@@ -243,11 +253,15 @@ proc ::ipqosc::mag::stack {from to x y} {
 #   Draw a closed tap guard ring (tap diffusion, licon, li, mcon and a met1
 #   ring) around an inner clear rectangle.  With open=1 only the left side
 #   is drawn as a tap (the other sides keep only the met1 routing ring):
-#   this is the planted "guard ring removed" fault.
+#   this is the planted "guard ring removed" fault.  With open set to a
+#   side name (bottom, top, left or right) only that side is left out as
+#   a tap (its met1 stays): one side of the ring removed, the other three
+#   still tie the well within the latch-up distance (LU.2/LU.3).
 # Arguments:
 #   kind    p (P+ tap, psd/psc) or n (N+ tap, nsd/nsc)
 #   inner   rectangle {x1 y1 x2 y2} the ring encloses (its inner edge)
-#   open    1 to draw the open (faulty) ring
+#   open    1 to draw the open (faulty) ring; a side name to leave out
+#           that side only
 # Results:
 #   outer rectangle of the ring
 proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
@@ -266,8 +280,11 @@ proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
         top    [list $ox1 $iy2 $ox2 $oy2] \
         left   [list $ox1 $iy1 $ix1 $iy2] \
         right  [list $ix2 $iy1 $ox2 $iy2]]
+    set gone [expr {$open in {bottom top left right} ? $open : ""}]
+    if {$gone ne ""} { set open 0 }
     foreach {side rr} $sides {
         rect m1 {*}$rr
+        if {$side eq $gone} { continue }
         if {$open && $side ne "left"} { continue }
         if {$open} {
             # the single left tap bar still needs end caps of tap width
@@ -286,6 +303,7 @@ proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
         left   [list [- $cx1 $hc] [+ $iy1 $ci] [+ $cx1 $hc] [- $iy2 $ci]] \
         right  [list [- $cx2 $hc] [+ $iy1 $ci] [+ $cx2 $hc] [- $iy2 $ci]]]
     foreach {side rr} $strips {
+        if {$side eq $gone} { continue }
         if {$open && $side ne "left"} { continue }
         rect $cont {*}$rr
         rect mcon {*}$rr
