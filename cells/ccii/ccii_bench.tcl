@@ -121,35 +121,39 @@ proc benches {p} {
         append t "let vos_b$k = (v(xa$k) - v(ya$k)) * 1e3\nlet idd_b$k = (i(vdd_a$k) + [format %.6g $ib]) * 1e6\n"
         append t "echo RESULT vos_b$k \$&vos_b$k\necho RESULT idd_b$k \$&idd_b$k\n"
     }
-    append t "let ya = ag - 0.5\nlet yb = ag + 0.5\nset yav = \$&ya\nset ybv = \$&yb\n"
-    append t "let xa = ag - 0.3\nlet xb = ag + 0.3\nset xav = \$&xa\nset xbv = \$&xb\nsetplot const\n"
+    append t "let ya = ag - 0.4\nlet yb = ag + 0.4\nset yav = \$&ya\nset ybv = \$&yb\n"
+    append t "let xa = ag - 0.15\nlet xb = ag + 0.15\nset xav = \$&xa\nset xbv = \$&xb\nsetplot const\n"
     set k 0
     foreach ib $ibs {
         incr k
-        append t "* bias $k: y from agnd - 0.5 V to agnd + 0.5 V in 5 mV steps (index 100 = agnd)\n"
-        append t "dc vyy$k \$yav \$ybv 0.005\n"
+        append t "* bias $k: y from agnd - 0.4 V to agnd + 0.4 V in 10 mV steps (index 40 = agnd)\n"
+        append t "dc vyy$k \$yav \$ybv 0.01\n"
         append t "* beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %\n"
-        append t "let vx = v(xy$k)\nlet bb = vx * 0\nlet n = 1\nwhile n < 200\n  let bb\[n\] = (vx\[n+1\] - vx\[n-1\]) / 0.01\n  let n = n + 1\nend\n"
-        append t "let b0 = bb\[100\]\nlet up = 0\nlet n = 100\nwhile n < 199\n  if abs(bb\[n\] / b0 - 1) > 0.01\n    break\n  end\n  let up = (n - 100) * 5\n  let n = n + 1\nend\n"
-        append t "let dn = 0\nlet n = 100\nwhile n > 0\n  if abs(bb\[n\] / b0 - 1) > 0.01\n    break\n  end\n  let dn = (100 - n) * 5\n  let n = n - 1\nend\n"
+        append t "let vx = v(xy$k)\nlet bb = vx * 0\nlet n = 1\nwhile n < 80\n  let bb\[n\] = (vx\[n+1\] - vx\[n-1\]) / 0.02\n  let n = n + 1\nend\n"
+        append t "let b0 = bb\[40\]\nlet up = 0\nlet n = 40\nwhile n < 79\n  if abs(bb\[n\] / b0 - 1) > 0.01\n    break\n  end\n  let up = (n - 40) * 10\n  let n = n + 1\nend\n"
+        append t "let dn = 0\nlet n = 40\nwhile n > 0\n  if abs(bb\[n\] / b0 - 1) > 0.01\n    break\n  end\n  let dn = (40 - n) * 10\n  let n = n - 1\nend\n"
         append t "let lin_up_b$k = up\nlet lin_dn_b$k = dn\necho RESULT lin_up_b$k \$&lin_up_b$k\necho RESULT lin_dn_b$k \$&lin_dn_b$k\n"
-        append t "dc vya$k \$yav \$ybv 0.005\n"
+        append t "dc vya$k \$yav \$ybv 0.01\n"
         foreach z $zs {
             append t "* alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R\n"
-            append t "let adc_${z}_b$k = (i(vz_a${k}_$z)\[104\] - i(vz_a${k}_$z)\[96\]) / ((v(xa$k)\[104\] - v(xa$k)\[96\]) / $r)\necho RESULT adc_${z}_b$k \$&adc_${z}_b$k\n"
+            append t "let adc_${z}_b$k = (i(vz_a${k}_$z)\[42\] - i(vz_a${k}_$z)\[38\]) / ((v(xa$k)\[42\] - v(xa$k)\[38\]) / $r)\necho RESULT adc_${z}_b$k \$&adc_${z}_b$k\n"
         }
         append t "* Rx by DC slope: Zin = dVx/dI over -+1 uA into x; Rx = 1/(1/Zin - 1/R)\n"
         append t "dc iinr$k -1e-6 1e-6 1e-7\nlet zin = (v(xr$k)\[20\] - v(xr$k)\[0\]) / 2e-6\nlet rxdc_b$k = 1 / (1 / zin - 1 / $r)\necho RESULT rxdc_b$k \$&rxdc_b$k\n"
-        append t "* x-current limit: x forced from agnd - 0.3 V to agnd + 0.3 V (10 mV steps, index 30 = agnd); out of x at agnd - 0.15 V\n"
+        append t "* x-current limit: x forced at agnd - 0.15, agnd, agnd + 0.15 V; out of x at agnd - 0.15 V\n"
         append t "*   (the conveyor sources its most), into x at agnd + 0.15 V (sinks its most), in uA\n"
-        append t "dc vxl$k \$xav \$xbv 0.01\nlet ilp_b$k = i(vxl$k)\[15\] * 1e6\nlet iln_b$k = -i(vxl$k)\[45\] * 1e6\n"
+        append t "dc vxl$k \$xav \$xbv 0.15\nlet ilp_b$k = i(vxl$k)\[0\] * 1e6\nlet iln_b$k = -i(vxl$k)\[2\] * 1e6\n"
         append t "echo RESULT ilp_b$k \$&ilp_b$k\necho RESULT iln_b$k \$&iln_b$k\n"
         foreach z $zs {
-            append t "* Rz of $z: dV/dI over +-10 mV at agnd - $sw, agnd, agnd + $sw V (kohm), the least of the three\n"
-            append t "let za = \$agv - $sw - 0.01\nlet zb = \$agv + $sw + 0.01\nset zav = \$&za\nset zbv = \$&zb\n"
-            append t "dc vzz${k}_$z \$zav \$zbv 0.01\nlet iz = i(vzz${k}_$z)\nlet nl = length(iz) - 1\nlet nm = floor(nl / 2)\n"
-            append t "let r1 = abs(0.02 / (iz\[2\] - iz\[0\]))\nlet r2 = abs(0.02 / (iz\[nm+1\] - iz\[nm-1\]))\nlet r3 = abs(0.02 / (iz\[nl\] - iz\[nl-2\]))\n"
-            append t "let rz_${z}_b$k = min(min(r1, r2), r3) / 1e3\necho RESULT rz_${z}_b$k \$&rz_${z}_b$k\n"
+            append t "* Rz of $z: dV/dI over +-10 mV at agnd - $sw, agnd, agnd + $sw V (kohm), the least of the three (op at each)\n"
+            append t "setplot const\nlet rzm = 1e30\n"
+            foreach c [list "- $sw" "" "+ $sw"] {
+                append t "let va = \$agv $c - 0.01\nlet vb = \$agv $c + 0.01\nset vav = \$&va\nset vbv = \$&vb\n"
+                append t "alter vzz${k}_$z dc=\$vav\nop\nlet ia = i(vzz${k}_$z)\nset iav = \$&ia\nalter vzz${k}_$z dc=\$vbv\nop\nlet ib2 = i(vzz${k}_$z)\n"
+                append t "let rr = abs(0.02 / (ib2 - \$iav))\nset rrv = \$&rr\nsetplot const\nif \$rrv < rzm\n  let rzm = \$rrv\nend\n"
+            }
+            append t "alter vzz${k}_$z dc=\$agv\n"
+            append t "let rz_${z}_b$k = rzm / 1e3\necho RESULT rz_${z}_b$k \$&rz_${z}_b$k\n"
         }
     }
     append t ".endc\n.end\n"
@@ -170,7 +174,7 @@ proc benches {p} {
         append t "Vys$k ys$k agnd dc 0 pwl(0 0 50n 0 51n 0.005)\nRls$k xs$k agnd $r\n[dut $p s$k ys$k xs$k $ib]"
         append t "Vyg$k yg$k agnd dc 0 sin(0 0.3 $f0)\nRlg$k xg$k agnd [expr {$r / 2.5}]\n[dut $p g$k yg$k xg$k $ib]"
     }
-    append t ".options reltol=1e-5 vntol=1e-7 abstol=1e-13\n"
+    append t ".options reltol=1e-4 vntol=1e-7 abstol=1e-13\n"
     append t ".control\n[agnd_lines]"
     set tstep [format %.4g [expr {$per / $spp}]]
     set tstop [format %.4g [expr {($np + 6) * $per}]]

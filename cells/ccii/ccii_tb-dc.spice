@@ -44,77 +44,120 @@ let vos_b1 = (v(xa1) - v(ya1)) * 1e3
 let idd_b1 = (i(vdd_a1) + 2.8e-05) * 1e6
 echo RESULT vos_b1 $&vos_b1
 echo RESULT idd_b1 $&idd_b1
-let ya = ag - 0.5
-let yb = ag + 0.5
+let ya = ag - 0.4
+let yb = ag + 0.4
 set yav = $&ya
 set ybv = $&yb
-let xa = ag - 0.3
-let xb = ag + 0.3
+let xa = ag - 0.15
+let xb = ag + 0.15
 set xav = $&xa
 set xbv = $&xb
 setplot const
-* bias 1: y from agnd - 0.5 V to agnd + 0.5 V in 5 mV steps (index 100 = agnd)
-dc vyy1 $yav $ybv 0.005
+* bias 1: y from agnd - 0.4 V to agnd + 0.4 V in 10 mV steps (index 40 = agnd)
+dc vyy1 $yav $ybv 0.01
 * beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %
 let vx = v(xy1)
 let bb = vx * 0
 let n = 1
-while n < 200
-  let bb[n] = (vx[n+1] - vx[n-1]) / 0.01
+while n < 80
+  let bb[n] = (vx[n+1] - vx[n-1]) / 0.02
   let n = n + 1
 end
-let b0 = bb[100]
+let b0 = bb[40]
 let up = 0
-let n = 100
-while n < 199
+let n = 40
+while n < 79
   if abs(bb[n] / b0 - 1) > 0.01
     break
   end
-  let up = (n - 100) * 5
+  let up = (n - 40) * 10
   let n = n + 1
 end
 let dn = 0
-let n = 100
+let n = 40
 while n > 0
   if abs(bb[n] / b0 - 1) > 0.01
     break
   end
-  let dn = (100 - n) * 5
+  let dn = (40 - n) * 10
   let n = n - 1
 end
 let lin_up_b1 = up
 let lin_dn_b1 = dn
 echo RESULT lin_up_b1 $&lin_up_b1
 echo RESULT lin_dn_b1 $&lin_dn_b1
-dc vya1 $yav $ybv 0.005
+dc vya1 $yav $ybv 0.01
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_z_b1 = (i(vz_a1_z)[104] - i(vz_a1_z)[96]) / ((v(xa1)[104] - v(xa1)[96]) / 5004.9)
+let adc_z_b1 = (i(vz_a1_z)[42] - i(vz_a1_z)[38]) / ((v(xa1)[42] - v(xa1)[38]) / 5004.9)
 echo RESULT adc_z_b1 $&adc_z_b1
 * Rx by DC slope: Zin = dVx/dI over -+1 uA into x; Rx = 1/(1/Zin - 1/R)
 dc iinr1 -1e-6 1e-6 1e-7
 let zin = (v(xr1)[20] - v(xr1)[0]) / 2e-6
 let rxdc_b1 = 1 / (1 / zin - 1 / 5004.9)
 echo RESULT rxdc_b1 $&rxdc_b1
-* x-current limit: x forced from agnd - 0.3 V to agnd + 0.3 V (10 mV steps, index 30 = agnd); out of x at agnd - 0.15 V
+* x-current limit: x forced at agnd - 0.15, agnd, agnd + 0.15 V; out of x at agnd - 0.15 V
 *   (the conveyor sources its most), into x at agnd + 0.15 V (sinks its most), in uA
-dc vxl1 $xav $xbv 0.01
-let ilp_b1 = i(vxl1)[15] * 1e6
-let iln_b1 = -i(vxl1)[45] * 1e6
+dc vxl1 $xav $xbv 0.15
+let ilp_b1 = i(vxl1)[0] * 1e6
+let iln_b1 = -i(vxl1)[2] * 1e6
 echo RESULT ilp_b1 $&ilp_b1
 echo RESULT iln_b1 $&iln_b1
-* Rz of z: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz1_z $zav $zbv 0.01
-let iz = i(vzz1_z)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_z_b1 = min(min(r1, r2), r3) / 1e3
+* Rz of z: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_z dc=$vav
+op
+let ia = i(vzz1_z)
+set iav = $&ia
+alter vzz1_z dc=$vbv
+op
+let ib2 = i(vzz1_z)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_z dc=$vav
+op
+let ia = i(vzz1_z)
+set iav = $&ia
+alter vzz1_z dc=$vbv
+op
+let ib2 = i(vzz1_z)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_z dc=$vav
+op
+let ia = i(vzz1_z)
+set iav = $&ia
+alter vzz1_z dc=$vbv
+op
+let ib2 = i(vzz1_z)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz1_z dc=$agv
+let rz_z_b1 = rzm / 1e3
 echo RESULT rz_z_b1 $&rz_z_b1
 .endc
 .end

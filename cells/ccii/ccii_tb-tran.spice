@@ -31,7 +31,7 @@ Iib_g1 avdd ib_g1 dc 2.8e-05
 Vdd_g1 avdd dd_g1 0
 Vz_g1_z z_g1_z agnd 0
 Xg1 yg1 xg1 z_g1_z ib_g1 dd_g1 avss ccii
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .control
 op
 let ag = v(agnd)

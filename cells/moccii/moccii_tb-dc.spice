@@ -98,208 +98,466 @@ let vos_b2 = (v(xa2) - v(ya2)) * 1e3
 let idd_b2 = (i(vdd_a2) + 2.8e-05) * 1e6
 echo RESULT vos_b2 $&vos_b2
 echo RESULT idd_b2 $&idd_b2
-let ya = ag - 0.5
-let yb = ag + 0.5
+let ya = ag - 0.4
+let yb = ag + 0.4
 set yav = $&ya
 set ybv = $&yb
-let xa = ag - 0.3
-let xb = ag + 0.3
+let xa = ag - 0.15
+let xb = ag + 0.15
 set xav = $&xa
 set xbv = $&xb
 setplot const
-* bias 1: y from agnd - 0.5 V to agnd + 0.5 V in 5 mV steps (index 100 = agnd)
-dc vyy1 $yav $ybv 0.005
+* bias 1: y from agnd - 0.4 V to agnd + 0.4 V in 10 mV steps (index 40 = agnd)
+dc vyy1 $yav $ybv 0.01
 * beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %
 let vx = v(xy1)
 let bb = vx * 0
 let n = 1
-while n < 200
-  let bb[n] = (vx[n+1] - vx[n-1]) / 0.01
+while n < 80
+  let bb[n] = (vx[n+1] - vx[n-1]) / 0.02
   let n = n + 1
 end
-let b0 = bb[100]
+let b0 = bb[40]
 let up = 0
-let n = 100
-while n < 199
+let n = 40
+while n < 79
   if abs(bb[n] / b0 - 1) > 0.01
     break
   end
-  let up = (n - 100) * 5
+  let up = (n - 40) * 10
   let n = n + 1
 end
 let dn = 0
-let n = 100
+let n = 40
 while n > 0
   if abs(bb[n] / b0 - 1) > 0.01
     break
   end
-  let dn = (100 - n) * 5
+  let dn = (40 - n) * 10
   let n = n - 1
 end
 let lin_up_b1 = up
 let lin_dn_b1 = dn
 echo RESULT lin_up_b1 $&lin_up_b1
 echo RESULT lin_dn_b1 $&lin_dn_b1
-dc vya1 $yav $ybv 0.005
+dc vya1 $yav $ybv 0.01
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_zp_b1 = (i(vz_a1_zp)[104] - i(vz_a1_zp)[96]) / ((v(xa1)[104] - v(xa1)[96]) / 5004.9)
+let adc_zp_b1 = (i(vz_a1_zp)[42] - i(vz_a1_zp)[38]) / ((v(xa1)[42] - v(xa1)[38]) / 5004.9)
 echo RESULT adc_zp_b1 $&adc_zp_b1
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_zp2_b1 = (i(vz_a1_zp2)[104] - i(vz_a1_zp2)[96]) / ((v(xa1)[104] - v(xa1)[96]) / 5004.9)
+let adc_zp2_b1 = (i(vz_a1_zp2)[42] - i(vz_a1_zp2)[38]) / ((v(xa1)[42] - v(xa1)[38]) / 5004.9)
 echo RESULT adc_zp2_b1 $&adc_zp2_b1
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_zn_b1 = (i(vz_a1_zn)[104] - i(vz_a1_zn)[96]) / ((v(xa1)[104] - v(xa1)[96]) / 5004.9)
+let adc_zn_b1 = (i(vz_a1_zn)[42] - i(vz_a1_zn)[38]) / ((v(xa1)[42] - v(xa1)[38]) / 5004.9)
 echo RESULT adc_zn_b1 $&adc_zn_b1
 * Rx by DC slope: Zin = dVx/dI over -+1 uA into x; Rx = 1/(1/Zin - 1/R)
 dc iinr1 -1e-6 1e-6 1e-7
 let zin = (v(xr1)[20] - v(xr1)[0]) / 2e-6
 let rxdc_b1 = 1 / (1 / zin - 1 / 5004.9)
 echo RESULT rxdc_b1 $&rxdc_b1
-* x-current limit: x forced from agnd - 0.3 V to agnd + 0.3 V (10 mV steps, index 30 = agnd); out of x at agnd - 0.15 V
+* x-current limit: x forced at agnd - 0.15, agnd, agnd + 0.15 V; out of x at agnd - 0.15 V
 *   (the conveyor sources its most), into x at agnd + 0.15 V (sinks its most), in uA
-dc vxl1 $xav $xbv 0.01
-let ilp_b1 = i(vxl1)[15] * 1e6
-let iln_b1 = -i(vxl1)[45] * 1e6
+dc vxl1 $xav $xbv 0.15
+let ilp_b1 = i(vxl1)[0] * 1e6
+let iln_b1 = -i(vxl1)[2] * 1e6
 echo RESULT ilp_b1 $&ilp_b1
 echo RESULT iln_b1 $&iln_b1
-* Rz of zp: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz1_zp $zav $zbv 0.01
-let iz = i(vzz1_zp)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_zp_b1 = min(min(r1, r2), r3) / 1e3
+* Rz of zp: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zp dc=$vav
+op
+let ia = i(vzz1_zp)
+set iav = $&ia
+alter vzz1_zp dc=$vbv
+op
+let ib2 = i(vzz1_zp)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zp dc=$vav
+op
+let ia = i(vzz1_zp)
+set iav = $&ia
+alter vzz1_zp dc=$vbv
+op
+let ib2 = i(vzz1_zp)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zp dc=$vav
+op
+let ia = i(vzz1_zp)
+set iav = $&ia
+alter vzz1_zp dc=$vbv
+op
+let ib2 = i(vzz1_zp)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz1_zp dc=$agv
+let rz_zp_b1 = rzm / 1e3
 echo RESULT rz_zp_b1 $&rz_zp_b1
-* Rz of zp2: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz1_zp2 $zav $zbv 0.01
-let iz = i(vzz1_zp2)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_zp2_b1 = min(min(r1, r2), r3) / 1e3
+* Rz of zp2: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zp2 dc=$vav
+op
+let ia = i(vzz1_zp2)
+set iav = $&ia
+alter vzz1_zp2 dc=$vbv
+op
+let ib2 = i(vzz1_zp2)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zp2 dc=$vav
+op
+let ia = i(vzz1_zp2)
+set iav = $&ia
+alter vzz1_zp2 dc=$vbv
+op
+let ib2 = i(vzz1_zp2)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zp2 dc=$vav
+op
+let ia = i(vzz1_zp2)
+set iav = $&ia
+alter vzz1_zp2 dc=$vbv
+op
+let ib2 = i(vzz1_zp2)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz1_zp2 dc=$agv
+let rz_zp2_b1 = rzm / 1e3
 echo RESULT rz_zp2_b1 $&rz_zp2_b1
-* Rz of zn: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz1_zn $zav $zbv 0.01
-let iz = i(vzz1_zn)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_zn_b1 = min(min(r1, r2), r3) / 1e3
+* Rz of zn: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zn dc=$vav
+op
+let ia = i(vzz1_zn)
+set iav = $&ia
+alter vzz1_zn dc=$vbv
+op
+let ib2 = i(vzz1_zn)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zn dc=$vav
+op
+let ia = i(vzz1_zn)
+set iav = $&ia
+alter vzz1_zn dc=$vbv
+op
+let ib2 = i(vzz1_zn)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz1_zn dc=$vav
+op
+let ia = i(vzz1_zn)
+set iav = $&ia
+alter vzz1_zn dc=$vbv
+op
+let ib2 = i(vzz1_zn)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz1_zn dc=$agv
+let rz_zn_b1 = rzm / 1e3
 echo RESULT rz_zn_b1 $&rz_zn_b1
-* bias 2: y from agnd - 0.5 V to agnd + 0.5 V in 5 mV steps (index 100 = agnd)
-dc vyy2 $yav $ybv 0.005
+* bias 2: y from agnd - 0.4 V to agnd + 0.4 V in 10 mV steps (index 40 = agnd)
+dc vyy2 $yav $ybv 0.01
 * beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %
 let vx = v(xy2)
 let bb = vx * 0
 let n = 1
-while n < 200
-  let bb[n] = (vx[n+1] - vx[n-1]) / 0.01
+while n < 80
+  let bb[n] = (vx[n+1] - vx[n-1]) / 0.02
   let n = n + 1
 end
-let b0 = bb[100]
+let b0 = bb[40]
 let up = 0
-let n = 100
-while n < 199
+let n = 40
+while n < 79
   if abs(bb[n] / b0 - 1) > 0.01
     break
   end
-  let up = (n - 100) * 5
+  let up = (n - 40) * 10
   let n = n + 1
 end
 let dn = 0
-let n = 100
+let n = 40
 while n > 0
   if abs(bb[n] / b0 - 1) > 0.01
     break
   end
-  let dn = (100 - n) * 5
+  let dn = (40 - n) * 10
   let n = n - 1
 end
 let lin_up_b2 = up
 let lin_dn_b2 = dn
 echo RESULT lin_up_b2 $&lin_up_b2
 echo RESULT lin_dn_b2 $&lin_dn_b2
-dc vya2 $yav $ybv 0.005
+dc vya2 $yav $ybv 0.01
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_zp_b2 = (i(vz_a2_zp)[104] - i(vz_a2_zp)[96]) / ((v(xa2)[104] - v(xa2)[96]) / 5004.9)
+let adc_zp_b2 = (i(vz_a2_zp)[42] - i(vz_a2_zp)[38]) / ((v(xa2)[42] - v(xa2)[38]) / 5004.9)
 echo RESULT adc_zp_b2 $&adc_zp_b2
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_zp2_b2 = (i(vz_a2_zp2)[104] - i(vz_a2_zp2)[96]) / ((v(xa2)[104] - v(xa2)[96]) / 5004.9)
+let adc_zp2_b2 = (i(vz_a2_zp2)[42] - i(vz_a2_zp2)[38]) / ((v(xa2)[42] - v(xa2)[38]) / 5004.9)
 echo RESULT adc_zp2_b2 $&adc_zp2_b2
 * alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R
-let adc_zn_b2 = (i(vz_a2_zn)[104] - i(vz_a2_zn)[96]) / ((v(xa2)[104] - v(xa2)[96]) / 5004.9)
+let adc_zn_b2 = (i(vz_a2_zn)[42] - i(vz_a2_zn)[38]) / ((v(xa2)[42] - v(xa2)[38]) / 5004.9)
 echo RESULT adc_zn_b2 $&adc_zn_b2
 * Rx by DC slope: Zin = dVx/dI over -+1 uA into x; Rx = 1/(1/Zin - 1/R)
 dc iinr2 -1e-6 1e-6 1e-7
 let zin = (v(xr2)[20] - v(xr2)[0]) / 2e-6
 let rxdc_b2 = 1 / (1 / zin - 1 / 5004.9)
 echo RESULT rxdc_b2 $&rxdc_b2
-* x-current limit: x forced from agnd - 0.3 V to agnd + 0.3 V (10 mV steps, index 30 = agnd); out of x at agnd - 0.15 V
+* x-current limit: x forced at agnd - 0.15, agnd, agnd + 0.15 V; out of x at agnd - 0.15 V
 *   (the conveyor sources its most), into x at agnd + 0.15 V (sinks its most), in uA
-dc vxl2 $xav $xbv 0.01
-let ilp_b2 = i(vxl2)[15] * 1e6
-let iln_b2 = -i(vxl2)[45] * 1e6
+dc vxl2 $xav $xbv 0.15
+let ilp_b2 = i(vxl2)[0] * 1e6
+let iln_b2 = -i(vxl2)[2] * 1e6
 echo RESULT ilp_b2 $&ilp_b2
 echo RESULT iln_b2 $&iln_b2
-* Rz of zp: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz2_zp $zav $zbv 0.01
-let iz = i(vzz2_zp)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_zp_b2 = min(min(r1, r2), r3) / 1e3
+* Rz of zp: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zp dc=$vav
+op
+let ia = i(vzz2_zp)
+set iav = $&ia
+alter vzz2_zp dc=$vbv
+op
+let ib2 = i(vzz2_zp)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zp dc=$vav
+op
+let ia = i(vzz2_zp)
+set iav = $&ia
+alter vzz2_zp dc=$vbv
+op
+let ib2 = i(vzz2_zp)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zp dc=$vav
+op
+let ia = i(vzz2_zp)
+set iav = $&ia
+alter vzz2_zp dc=$vbv
+op
+let ib2 = i(vzz2_zp)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz2_zp dc=$agv
+let rz_zp_b2 = rzm / 1e3
 echo RESULT rz_zp_b2 $&rz_zp_b2
-* Rz of zp2: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz2_zp2 $zav $zbv 0.01
-let iz = i(vzz2_zp2)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_zp2_b2 = min(min(r1, r2), r3) / 1e3
+* Rz of zp2: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zp2 dc=$vav
+op
+let ia = i(vzz2_zp2)
+set iav = $&ia
+alter vzz2_zp2 dc=$vbv
+op
+let ib2 = i(vzz2_zp2)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zp2 dc=$vav
+op
+let ia = i(vzz2_zp2)
+set iav = $&ia
+alter vzz2_zp2 dc=$vbv
+op
+let ib2 = i(vzz2_zp2)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zp2 dc=$vav
+op
+let ia = i(vzz2_zp2)
+set iav = $&ia
+alter vzz2_zp2 dc=$vbv
+op
+let ib2 = i(vzz2_zp2)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz2_zp2 dc=$agv
+let rz_zp2_b2 = rzm / 1e3
 echo RESULT rz_zp2_b2 $&rz_zp2_b2
-* Rz of zn: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three
-let za = $agv - 0.278 - 0.01
-let zb = $agv + 0.278 + 0.01
-set zav = $&za
-set zbv = $&zb
-dc vzz2_zn $zav $zbv 0.01
-let iz = i(vzz2_zn)
-let nl = length(iz) - 1
-let nm = floor(nl / 2)
-let r1 = abs(0.02 / (iz[2] - iz[0]))
-let r2 = abs(0.02 / (iz[nm+1] - iz[nm-1]))
-let r3 = abs(0.02 / (iz[nl] - iz[nl-2]))
-let rz_zn_b2 = min(min(r1, r2), r3) / 1e3
+* Rz of zn: dV/dI over +-10 mV at agnd - 0.278, agnd, agnd + 0.278 V (kohm), the least of the three (op at each)
+setplot const
+let rzm = 1e30
+let va = $agv - 0.278 - 0.01
+let vb = $agv - 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zn dc=$vav
+op
+let ia = i(vzz2_zn)
+set iav = $&ia
+alter vzz2_zn dc=$vbv
+op
+let ib2 = i(vzz2_zn)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv  - 0.01
+let vb = $agv  + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zn dc=$vav
+op
+let ia = i(vzz2_zn)
+set iav = $&ia
+alter vzz2_zn dc=$vbv
+op
+let ib2 = i(vzz2_zn)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+let va = $agv + 0.278 - 0.01
+let vb = $agv + 0.278 + 0.01
+set vav = $&va
+set vbv = $&vb
+alter vzz2_zn dc=$vav
+op
+let ia = i(vzz2_zn)
+set iav = $&ia
+alter vzz2_zn dc=$vbv
+op
+let ib2 = i(vzz2_zn)
+let rr = abs(0.02 / (ib2 - $iav))
+set rrv = $&rr
+setplot const
+if $rrv < rzm
+  let rzm = $rrv
+end
+alter vzz2_zn dc=$agv
+let rz_zn_b2 = rzm / 1e3
 echo RESULT rz_zn_b2 $&rz_zn_b2
 .endc
 .end

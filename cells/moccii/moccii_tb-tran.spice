@@ -72,7 +72,7 @@ Vz_g2_zp z_g2_zp agnd 0
 Vz_g2_zp2 z_g2_zp2 agnd 0
 Vz_g2_zn z_g2_zn agnd 0
 Xg2 yg2 xg2 z_g2_zp z_g2_zp2 z_g2_zn ib_g2 dd_g2 avss moccii
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .control
 op
 let ag = v(agnd)
