@@ -80,11 +80,12 @@ test conveyor-1.5 {the linear range takes the shorter side; the limit rows (mocc
     set a [fig ccii cc.lin $r]
     set m [dict create _ran {ac dc tran}]
     foreach {k v} [nominal] {
-        if {[string match *_z_* $k]} {
-            foreach z {zp zp2} { dict set m [string map [list _z_ _${z}_] $k] $v }
-            dict set m [string map {_z_ _zn_} $k] $v
-        } else { dict set m $k $v }
-        if {[string match *_b1 $k]} { dict set m [string map {_b1 _b2} $k] $v }
+        foreach b {_b1 _b2} {
+            set kb [string map [list _b1 $b] $k]
+            if {[string match *_z_* $k]} {
+                foreach z {zp zp2 zn} { dict set m [string map [list _z_ _${z}_] $kb] $v }
+            } else { dict set m $kb $v }
+        }
     }
     dict set m ar_zn_b1 -1.003; dict set m ar_zn_b2 -1.003
     dict set m ap_zn_b1 179.9; dict set m ap_zn_b2 179.9

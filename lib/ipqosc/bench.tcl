@@ -274,7 +274,8 @@ proc ::ipqosc::bench::figure {m ans formula where} {
         if {![::ipqosc::spec::finite $v]} {
             return [::ipqosc::spec::failure "$name = $v from the [join $ans /] bench at $where"]
         }
-        dict set vals $name $v
+        # as a double: a formula never divides integers (69 / 70 would be 0)
+        dict set vals $name [expr {double($v)}]
     }
     # the formula sees only the raw names it reads (no proc-local names)
     if {[catch {apply {{vals formula} {dict with vals {}; expr $formula}} $vals $formula} v] || ![::ipqosc::spec::finite $v]} {

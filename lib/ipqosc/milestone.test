@@ -28,10 +28,11 @@ proc disagreements {msfile} {
             if {[dict get $row kind] ne "binding"} { lappend bad "$id not binding" }
         }
     }
-    # every binding oscillator or conveyor row of the spec comes from the milestone
+    # every binding oscillator or conveyor row of the spec comes from the milestone (the cross-check
+    # rows *.xchk_* hold two measurements of one figure against each other, not a limit of the block)
     foreach row [::ipqosc::spec::rows] {
         set id [dict get $row id]
-        if {[dict get $row kind] eq "binding" && [regexp {^(osc|cc)\.} $id] && $id ni $ids} { lappend bad "$id not in the milestone" }
+        if {[dict get $row kind] eq "binding" && [regexp {^(osc|cc)\.} $id] && ![string match *.xchk_* $id] && $id ni $ids} { lappend bad "$id not in the milestone" }
     }
     return [lsort -unique $bad]
 }

@@ -118,6 +118,40 @@ Any folder under `cells/` with these files works with every command that
 takes a CELL. `tests/cell.test` runs a fixture cell through size, netlist,
 bench, sim and check in a copy of the tree.
 
+## The conveyors (issue 7)
+
+`ccii` (y, x, z+) and `moccii` (y, x, zp, zp2 = z+, zn = z-) share one params
+form and one drawing: `cells/ccii/ccii_size.tcl` (sizing rule and netlist
+writer), `cells/ccii/ccii_bench.tcl` (benches and figure rules),
+`cells/ccii/ccii.tcl` + `conveyor.tcl` (layout). The moccii's files call
+them with its outputs and bias points. `tests/cases/ref_ccii.in` and
+`ref_moccii.in` are their inputs (`tclsh bin/ipqosc flow tests/cases/ref_ccii.in`).
+
+- Circuit: a pfet_01v8_lvt pair (body at its tail) with a cascoded nfet load
+  drives, per output, an nfet driver over a weak-inversion limiter (2 Ib)
+  against a pfet source Ib: the x current is limited to +-ibias, symmetric,
+  set by the bias (the stage-1 amplitude mechanism of spec/milestone.md);
+  z+ outputs copy the x branch from the same gate, z- goes through a cascoded
+  pfet mirror; an nfet gate capacitor on the pair's output sets the loop's
+  unity-gain frequency. Every bias mirrors ibias; no ideal element.
+- Widths come from the gm/ID tables (`tests/cases/gmid_*.tsv`) at each role's
+  gm/ID and current (`ccii_sizing.md`).
+- Bias points: ccii at ibias = 28 uA (stage 2: cc.ix); moccii at 16.06 uA
+  (stage 1: the limit rows) and 28 uA (the integrator: cc.ix). Every other
+  row takes the worse of the two.
+- Benches (`<cell>_tb-{ac,dc,tran,mc}.spice`, by hand with `ipqosc tb`):
+  beta and its phase, bandwidth, loop gain T = B/(1-B) and phase margin,
+  alpha and |Iz R/Vy| per z, Rx (AC); offset, supply current, linear range,
+  alpha (DC transfer), Rx (DC slope), x-current limit, Rz at agnd and
+  agnd +- the swing; THD, phase by zero crossings, step overshoot, the limit
+  in a large-signal transient; a 30-run fixed-seed Monte Carlo. Each reported
+  figure has its cross-check row (`cc.xchk_*`).
+- Planted: `tests/conveyor.test` (the z driver's W halved in the netlist:
+  cc.alpha fails; swapped signs, factors of 2, min for max in the figure
+  rules), `lib/ipqosc/layout.test` (short_x_y: LVS; space_cut: both DRC
+  decks; noguard: guard).
+- Rows not met stand in `spec/unmet.tsv` with the measured value and why.
+
 ## Speed
 
 - Models: each `.lib sky130.lib.spice <section>` load costs seconds, almost
