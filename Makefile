@@ -4,7 +4,7 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 IPQOSC  := $(TCLSH) bin/ipqosc
 # the main job: one flow per reference input (each names its cell); a listed file that is missing is an error
-INPUTS  ?= tests/cases/ref_pole.in
+INPUTS  ?= tests/cases/ref_pole.in tests/cases/ref_osc.in
 # single-input targets (table, size) take the first
 INPUT   ?= $(firstword $(INPUTS))
 # cell of the single-cell targets (sim, signoff, signoff-<fault>, pex, sim-pex, check, tb)
@@ -19,7 +19,7 @@ export PDK      ?= sky130A
 TB      ?= cells/$(CELL)/$(CELL)_tb-ac.spice
 CORNER  ?=
 
-.PHONY: inputs-exist tb help all table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+.PHONY: inputs-exist tb help all characterise converge-osc fixture-osc table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
@@ -29,6 +29,15 @@ inputs-exist:
 
 all: inputs-exist ## the main job: for each input of INPUTS, its cell's steps, sizing .. re-simulation, then the spec check
 	@rc=0; for f in $(INPUTS); do echo "== flow $$f"; $(IPQOSC) flow $$f -j $(JOBS) || rc=1; done; exit $$rc
+
+characterise:    ## the oscillator's full characterisation: every corner, the 20-run Monte Carlo -> cells/mosc_osc/mosc_osc_datasheet.md (CI runs the short form)
+	$(IPQOSC) flow tests/cases/ref_osc.in -j $(JOBS)
+
+converge-osc:    ## the time-step convergence test of the oscillator's transient bench at tt -> cells/mosc_osc/mosc_osc_convergence.md
+	$(IPQOSC) converge mosc_osc tt -j $(JOBS)
+
+fixture-osc:     ## the oscillator's measured tt table (after characterise) -> tests/cases/mosc_osc_tt.tsv
+	$(IPQOSC) figures mosc_osc sch tt > tests/cases/mosc_osc_tt.tsv.tmp && mv tests/cases/mosc_osc_tt.tsv.tmp tests/cases/mosc_osc_tt.tsv
 
 table:           ## MOS-resistor table (ngspice sweeps) -> tests/cases/mosres_table.tsv
 	$(IPQOSC) table $(INPUT) -j $(JOBS)

@@ -183,7 +183,14 @@ proc ::ipqosc::bench::segments {log} {
 #   Run the benches of a cell for one stage: one ngspice process per corner
 #   (run/<cell>/<stage>/<corner>/, a driver deck sourcing each bench deck in
 #   turn) and one for the Monte Carlo bench (analysis mc) at the mismatch
-#   corner (folder mc).
+#   corner (folder mc). An analysis the cell's variable carry names
+#   (analysis {corner analysis {raw param ...}}; corner "" = its own) runs in a
+#   second round, in its own process (folder <corner>-<analysis>), after the
+#   analysis it reads: each raw value it carries replaces the deck's line
+#   ".param <param>=..." (e.g. the calibrated code's vov measured by tran).
+#   A carried value that is missing leaves the analysis unrun, with the reason.
+#   An analysis the cell's variable only names (analysis {corners}) runs at
+#   those corners alone.
 # Arguments:
 #   cell      cell name
 #   stage     sch or pex
@@ -199,30 +206,96 @@ proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses ""}}
     set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
     set texts [texts $p]
     if {$analyses eq ""} { set analyses [dict keys $texts] }
+    set carry [::ipqosc::cell::var $cell carry]
     set duttext [::ipqosc::netlist::flat $dut]
     set groups [dict create]
+    set later {}
+    # analyses that run at some corners only (variable only: analysis {corners})
+    set only [::ipqosc::cell::var $cell only]
     foreach an $analyses {
         if {![dict exists $texts $an]} { fail "cell $cell has no $an bench" }
-        foreach c [expr {$an eq "mc" ? {mc} : $corners}] { dict lappend groups $c $an }
+        set cs [expr {$an eq "mc" ? {mc} : $corners}]
+        if {[dict exists $only $an]} { set cs [lmap c $cs {expr {$c in [dict get $only $an] ? $c : [continue]}}] }
+        foreach c $cs {
+            if {[dict exists $carry $an]} { lappend later [list $c $an] } else { dict lappend groups $c $an }
+        }
     }
+    set out [dict create]
+    run_groups $cell $groups $texts $duttext $rundir $jobs out
+    if {[llength $later]} {
+        set groups [dict create]
+        set decks [dict create]
+        foreach ca $later {
+            lassign $ca c an
+            lassign [dict get $carry $an] sc san pairs
+            if {$sc eq ""} { set sc $c }
+            set text [dict get $texts $an]
+            set miss ""
+            foreach {raw par} $pairs {
+                if {![dict exists $out $sc $raw]} {
+                    set why [expr {[dict exists $out $sc _err:$san] ? ": [dict get $out $sc _err:$san]" : ""}]
+                    set miss "no $raw from the $san bench at $sc to carry into the $an bench$why"
+                    break
+                }
+                set re "(?m)^\\.param $par=\\S+\\s*$"
+                if {![regexp $re $text]} { fail "cell $cell: the $an bench has no line '.param $par=...' to carry $raw into" }
+                regsub $re $text ".param $par=[format %.6g [dict get $out $sc $raw]]" text
+            }
+            if {$miss ne ""} {
+                set ran [expr {[dict exists $out $c _ran] ? [dict get $out $c _ran] : {}}]
+                dict set out $c _ran [linsert $ran end $an]
+                dict set out $c _err:$an $miss
+                continue
+            }
+            dict set groups $c-$an $an
+            dict set decks $c-$an $an $text
+        }
+        set t2 [dict create]
+        dict for {g ans} $groups { dict set t2 $g [dict get $decks $g] }
+        run_groups $cell $groups $t2 $duttext $rundir $jobs out2 1
+        dict for {g m} $out2 {
+            set c [join [lrange [split $g -] 0 end-1] -]
+            dict for {k v} $m {
+                if {$k eq "_ran"} {
+                    set ran [expr {[dict exists $out $c _ran] ? [dict get $out $c _ran] : {}}]
+                    dict set out $c _ran [concat $ran $v]
+                } else {
+                    dict set out $c $k $v
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# ::ipqosc::bench::run_groups --
+#   One ngspice process per group (folder rundir/<group>): corner.spice of the
+#   group's corner, the DUT, its decks and the driver; raw results into outVar.
+# Arguments:
+#   groups   dict group -> analyses (group = corner, or corner-analysis when after is 1)
+#   texts    dict analysis -> deck text (after: dict group -> {analysis text})
+proc ::ipqosc::bench::run_groups {cell groups texts duttext rundir jobs outVar {after 0}} {
+    upvar 1 $outVar out
+    if {![info exists out]} { set out [dict create] }
     set runs {}
     set meta {}
     dict for {c ans} $groups {
+        set corner [expr {$after ? [join [lrange [split $c -] 0 end-1] -] : $c}]
         set d [::ipqosc::util::rundir [file join $rundir $c]]
-        ::ipqosc::util::atomic_write [file join $d corner.spice] [corner_text $c]
+        ::ipqosc::util::atomic_write [file join $d corner.spice] [corner_text $corner]
         ::ipqosc::util::atomic_write [file join $d dut.spice] $duttext
         set decks {}
         foreach an $ans {
             set deck ${cell}_tb-$an.spice
-            ::ipqosc::util::atomic_write [file join $d $deck] [dict get $texts $an]
-            lappend decks [list $an $deck [dict get $texts $an]]
+            set text [expr {$after ? [dict get $texts $c $an] : [dict get $texts $an]}]
+            ::ipqosc::util::atomic_write [file join $d $deck] $text
+            lappend decks [list $an $deck $text]
         }
         ::ipqosc::util::atomic_write [file join $d run.spice] [driver $cell $c $decks]
         lappend runs [list $d run.spice]
         lappend meta [list $c $ans $d]
     }
     set logs [::ipqosc::util::parallel $runs $jobs]
-    set out [dict create]
     foreach m $meta log $logs {
         lassign $m c ans d
         set seg [segments $log]
@@ -246,7 +319,6 @@ proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses ""}}
             foreach {k v} $r { dict set out $c $k $v }
         }
     }
-    return $out
 }
 
 # ::ipqosc::bench::figure --

@@ -197,9 +197,11 @@ proc ::ipqosc::flow::short {st} {
 #   cell     cell name
 #   figures  dict "id stage corner" -> value
 #   stage    the stage the figures belong to (sch, pex, lay)
-proc ::ipqosc::flow::store {cell figures stage} {
+proc ::ipqosc::flow::store {cell figures stage {corners ""}} {
     set r [load_results $cell]
     set rec [load_provenance $cell]
+    set cr [corners_run $cell]
+    if {$corners ne ""} { dict set cr $stage $corners } else { dict unset cr $stage }
     dict for {k v} $r {
         if {[lindex $k 1] eq $stage} { dict unset r $k }
     }
@@ -210,6 +212,8 @@ proc ::ipqosc::flow::store {cell figures stage} {
     dict for {st d} $rec {
         dict for {name h} $d { lappend lines [join [list #on $st $name $h] \t] }
     }
+    # the corners a stage ran at (the short form runs fewer; the check calls the others not run)
+    dict for {st cs} $cr { lappend lines [join [list #corners $st $cs] \t] }
     foreach k [lsort [dict keys $r]] {
         lappend lines [join [list {*}$k [dict get $r $k]] \t]
     }
@@ -299,6 +303,7 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
     variable jobs
     if {$corners eq ""} {
         set corners [expr {$stage eq "pex" ? [::ipqosc::spec::cond pex_corners] : [::ipqosc::spec::corners]}]
+        if {[short_form]} { set corners [lmap c $corners {expr {$c in [::ipqosc::spec::cond short_corners] ? $c : [continue]}}] }
     }
     if {$stage eq "sch"} {
         set dut [::ipqosc::util::path cells $cell $cell.spice]
@@ -312,8 +317,35 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
         # rows that compare this stage with a stored one (the cell's rule)
         set f [dict merge $f [::ipqosc::cell::call $cell cross $stage $f [load_results $cell]]]
     }
-    store $cell $f $stage
+    store $cell $f $stage $corners
+    if {[::ipqosc::cell::has $cell notes]} {
+        # the cell's notes on this stage (e.g. the seed of each failing Monte Carlo run)
+        ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell $stage.notes] [join [::ipqosc::cell::call $cell notes $stage $raw] \n]\n
+    }
     return $f
+}
+
+# ::ipqosc::flow::short_form --
+#   1 when the short form runs (env IPQOSC_SHORT=1, as CI sets it): the
+#   corners of spec/conditions.tsv short_corners and the cells' short Monte Carlo.
+proc ::ipqosc::flow::short_form {} {
+    return [expr {[info exists ::env(IPQOSC_SHORT)] && $::env(IPQOSC_SHORT) in {1 true yes}}]
+}
+
+# ::ipqosc::flow::corners_run --
+#   The corners each stage of a cell's stored results was run at (dict stage
+#   -> corners; a stage without the record ran at all of them).
+proc ::ipqosc::flow::corners_run {cell} {
+    set f [results_file $cell]
+    set r [dict create]
+    if {![file exists $f]} { return $r }
+    foreach line [split [::ipqosc::util::slurp $f] \n] {
+        if {[string match "#corners\t*" $line]} {
+            lassign [split $line \t] - st cs
+            dict set r $st $cs
+        }
+    }
+    return $r
 }
 
 # ::ipqosc::flow::signoff --
@@ -413,6 +445,134 @@ proc ::ipqosc::flow::report {cell} {
     ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell stages.md] $b
 }
 
+# ::ipqosc::flow::datasheet --
+#   The characterisation table of a cell: cells/<cell>/<cell>_datasheet.md.
+#   Per row of the cell (spec order) and stage: the spec's min/max, the
+#   measured value at each corner, min/typ(tt)/max over the corners run, and
+#   pass/fail/failed-run counts (failed run: no number, nothing or NaN); the
+#   Monte Carlo rows; the stage's notes (run/<cell>/<stage>.notes: e.g. the
+#   calibration per corner and the seed of each failing Monte Carlo run).
+#   Written by the full form only (make characterise); the short form writes
+#   run/<cell>/datasheet-short.md.
+proc ::ipqosc::flow::datasheet {cell} {
+    set r [load_results $cell]
+    set cr [corners_run $cell]
+    set corners [::ipqosc::spec::corners]
+    set t "# $cell: characterisation\n\n"
+    append t "Written by `ipqosc flow` ([expr {[short_form] ? "short form: corners [::ipqosc::spec::cond short_corners]" : "full form: every corner of spec/corners.tsv"}], "
+    append t "Monte Carlo at [::ipqosc::spec::cond mc_lib]). Limits from spec/spec.tsv; a failed run is a measurement that yielded no number (its reason in the check).\n\n"
+    foreach st {sch pex lay} {
+        set rows {}
+        foreach row [::ipqosc::spec::rows] {
+            if {$cell ni [split [dict get $row cell] ,]} continue
+            set id [dict get $row id]
+            set any 0
+            foreach c $corners { if {[dict exists $r [list $id $st $c]]} { set any 1 } }
+            if {$any} { lappend rows $row }
+        }
+        if {![llength $rows]} continue
+        set run [expr {[dict exists $cr $st] ? [dict get $cr $st] : $corners}]
+        append t "## Stage $st (corners run: [join $run {, }])\n\n"
+        append t "| row | unit | spec min | spec max | [join $corners { | }] | min | typ (tt) | max | pass | fail | failed runs | kind |\n"
+        append t "|---|---|---|---|[string repeat ---| [llength $corners]]---|---|---|---|---|---|---|\n"
+        foreach row $rows {
+            set id [dict get $row id]
+            set vals {}
+            set nums {}
+            set np 0; set nf 0; set nx 0
+            foreach c $corners {
+                set k [list $id $st $c]
+                if {![dict exists $r $k]} { lappend vals - ; continue }
+                set v [dict get $r $k]
+                lassign [::ipqosc::spec::judge $row $v] ok - why
+                if {$why ne ""} { incr nx; lappend vals FAIL; continue }
+                lappend nums $v
+                lappend vals [format %.4g $v]
+                if {[dict get $row kind] eq "info" || $ok} { incr np } else { incr nf; set vals [lreplace $vals end end "**[lindex $vals end]**"] }
+            }
+            set mn [expr {[llength $nums] ? [format %.4g [tcl::mathfunc::min {*}$nums]] : "-"}]
+            set mx [expr {[llength $nums] ? [format %.4g [tcl::mathfunc::max {*}$nums]] : "-"}]
+            set ty [expr {[dict exists $r [list $id $st tt]] && [::ipqosc::spec::finite [dict get $r [list $id $st tt]]] ? [format %.4g [dict get $r [list $id $st tt]]] : "-"}]
+            append t "| $id | [dict get $row unit] | [dict get $row min] | [dict get $row max] | [join $vals { | }] | $mn | $ty | $mx | $np | $nf | $nx | [dict get $row kind] |\n"
+        }
+        append t "\n"
+        set nf [::ipqosc::util::path run $cell $st.notes]
+        if {[file exists $nf]} {
+            append t "Notes ($st):\n\n"
+            foreach l [split [string trim [::ipqosc::util::slurp $nf]] \n] {
+                if {[string index $l 0] eq "#"} continue
+                append t "- $l\n"
+            }
+            append t "\n"
+        }
+    }
+    set f [expr {[short_form] ? [::ipqosc::util::path run $cell datasheet-short.md] : [::ipqosc::util::path cells $cell ${cell}_datasheet.md]}]
+    ::ipqosc::util::atomic_write $f $t
+    return $f
+}
+
+# ::ipqosc::flow::converge --
+#   The time-step convergence test of a cell's transient bench (the cell's
+#   variable converge {analysis figures {name rel|abs tol ...} report {names}}
+#   and proc halve_step {p}): the bench at one corner with the committed step
+#   and with it halved, one ngspice process each (run/<cell>/converge/), the
+#   named figures compared: rel: |b/a - 1| * 100 <= tol (%), abs: |b - a| <= tol.
+#   Writes cells/<cell>/<cell>_convergence.md.
+# Results:
+#   1 when every figure holds, else 0
+proc ::ipqosc::flow::converge {cell corner} {
+    variable jobs
+    set cv [::ipqosc::cell::var $cell converge]
+    if {$cv eq ""} { fail "cell $cell has no convergence test (variable converge)" }
+    ::ipqosc::spec::corner $corner
+    set an [dict get $cv analysis]
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    set p2 [::ipqosc::cell::call $cell halve_step $p]
+    set dut [::ipqosc::netlist::flat [::ipqosc::util::path cells $cell $cell.spice]]
+    set runs {}
+    foreach tag {step half} pp [list $p $p2] {
+        set d [::ipqosc::util::rundir [::ipqosc::util::path run $cell converge $corner-$tag]]
+        ::ipqosc::util::atomic_write [file join $d corner.spice] [::ipqosc::bench::corner_text $corner]
+        ::ipqosc::util::atomic_write [file join $d dut.spice] $dut
+        set deck ${cell}_tb-$an.spice
+        ::ipqosc::util::atomic_write [file join $d $deck] [dict get [::ipqosc::bench::texts $pp] $an]
+        lappend runs [list $d $deck]
+    }
+    ::ipqosc::util::peak_reset
+    set logs [::ipqosc::util::parallel $runs $jobs]
+    lassign [lmap l $logs {::ipqosc::bench::parse $l}] a b
+    set ok 1
+    set t "# $cell: time-step convergence of the $an bench at $corner\n\n"
+    append t "Written by `ipqosc converge $cell $corner`: the bench with the committed time step and with it halved (proc halve_step), "
+    append t "one ngspice process each; the gated figures must agree within their tolerance (rel: |b/a - 1| in %, abs: |b - a|).\n\n"
+    append t "| figure | committed step | halved step | difference | tolerance | result |\n|---|---|---|---|---|---|\n"
+    set gated [dict get $cv figures]
+    foreach n [dict get $cv report] {
+        if {![dict exists $a $n] || ![dict exists $b $n]} {
+            append t "| $n | - | - | - | - | FAIL: no value |\n"
+            if {[dict exists $gated $n]} { set ok 0 }
+            continue
+        }
+        set va [dict get $a $n]; set vb [dict get $b $n]
+        set res info; set tol -
+        if {[dict exists $gated $n]} {
+            lassign [dict get $gated $n] kind tol
+            set diff [expr {$kind eq "rel" ? abs($vb / $va - 1) * 100 : abs($vb - $va)}]
+            set res [expr {$diff <= $tol ? "pass" : "FAIL"}]
+            if {$res ne "pass"} { set ok 0 }
+            set tol "$tol[expr {$kind eq "rel" ? " %" : ""}]"
+            set d [format "%.3g%s" $diff [expr {$kind eq "rel" ? " %" : ""}]]
+        } else {
+            set d [format "%.3g" [expr {$vb - $va}]]
+        }
+        append t "| $n | [format %.6g $va] | [format %.6g $vb] | $d | $tol | $res |\n"
+    }
+    append t "\nCPU: [format %.1f [lindex [::ipqosc::util::peak_reset] 2]] ngspice CPU-s for both runs.\n"
+    ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_convergence.md] $t
+    puts $t
+    return $ok
+}
+
 # ::ipqosc::flow::tb --
 #   Run one committed bench by hand: a fresh run folder
 #   run/hand/<bench>/<corner>/ with the bench, corner.spice (the corner's
@@ -473,6 +633,13 @@ proc ::ipqosc::flow::all {infile} {
     }
     timed size {size $in}
     timed sim_sch {sim $cell sch}
+    if {![has_layout $cell]} {
+        # no layout script yet: the schematic stage only (the rows of lay and pex stay "not run")
+        report $cell
+        datasheet $cell
+        total $cell
+        return [check $cell]
+    }
     set s [signoff $cell]
     store $cell [dict get $s figures] lay
     timed pex {pex $cell}
@@ -480,4 +647,9 @@ proc ::ipqosc::flow::all {infile} {
     report $cell
     total $cell
     return [check $cell]
+}
+
+# ::ipqosc::flow::has_layout --  1 if the cell has a layout script (cells/<cell>/<cell>.tcl).
+proc ::ipqosc::flow::has_layout {cell} {
+    return [file exists [::ipqosc::util::path cells $cell $cell.tcl]]
 }

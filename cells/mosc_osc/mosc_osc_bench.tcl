@@ -1,0 +1,551 @@
+# mosc_osc_bench.tcl -- the oscillator's system benches and the rules that
+# turn their measurements into spec figures (sourced by ::ipqosc::cell::load
+# into ::ipqosc::cells::mosc_osc). One DUT per deck.
+#
+#   tran  (every corner; the top as signed off, XOSC)
+#         1. tuning: f0 by zero crossings at tune points over the DAC window
+#            (vov_lo .. vtop, vtop = min(vov_hi, avdd - agnd): vc never above avdd),
+#            each run kicked near the final amplitude (tune_kick_v);
+#         2. calibration: the vov that gives f0 (secant / regula falsi between the
+#            bracketing tune points, at most cal_iter steps, until |f/f0 - 1| <= cal_tol);
+#            a target outside the window is FAIL "cannot reach" with f0 at the window's end;
+#            the nearest DAC code (dac_bits over vov_lo .. vov_hi, at most vtop);
+#         3. the full run from rest at the code's vov, kicked by kick_v on C5:
+#            start-up t90, f0 by zero crossings (win_periods) and by the interpolated
+#            DFT peak (Hann window of fixed length), THD of vo1 and vo2 by coherent DFT
+#            and by ngspice fourier, quadrature by zero crossings (rising and falling)
+#            and by the fundamentals' phases, amplitudes, supply current over whole
+#            periods, stage 1's x swing against its y swing, each stage's phase at f0.
+#   ac    (every corner, after its tran: the code's vov carried) a bench view of the
+#         top (cells/mosc_osc/mosc_osc_size.tcl proc view): the loop broken at vo1
+#         (stage 1's y on y1) and each conveyor's avdd on its own ammeter.
+#         Loop gain by double injection (Middlebrook), T = (Tv Ti - 1)/(Tv + Ti - 2)
+#         with Tv = v(vo1)/v(m) (series voltage injection, m = the y1 side) and
+#         Ti = i_a/i_b (shunt current injection into m; i_a from vo1, i_b into y1):
+#         the frequency where T's phase crosses zero and |T| - 1 there; then a
+#         transient at the same vov: each cell's supply current over whole periods.
+#   c4x2  (tt, after its tran: the code's vov carried) the brief's planted fault C4 doubled
+#         (a bench view of the top, proc view, fault c4x2): f0 by zero crossings at the
+#         code's vov, against the healthy f0 at the same vov (1/sqrt2 for the ideal equation)
+#   mc    (Monte Carlo corner, after tt's tran: tt's code carried) mc_runs draws, the
+#         seed set per run (mc_seed + run), the full run of each: start, f0, THD,
+#         quadrature, amplitude, t90.
+package require ipqosc::bench
+
+# analyses that run after another one and take some of its results as the
+# .param lines of their deck: analysis {corner-or-"" analysis {raw param ...}}
+variable carry {
+    ac {"" tran {vov_code vov f_code fest}}
+    mc {tt tran {vov_code vov f_code fest}}
+    c4x2 {"" tran {vov_code vov f_code fest}}
+}
+# analyses at some corners only: the planted fault C4 doubled at tt
+variable only {c4x2 tt}
+
+proc b {p k} { return [dict get $p bench $k] }
+proc g {x} { return [format %.6g $x] }
+
+# head --  the deck's head: corner, DUT, rails, control voltages, bias, kick.
+proc head {p what an {dut XOSC} {extra ""}} {
+    set cell [dict get $p cell]
+    lassign [dict get $p ib] ib1 ib2 ib3
+    set c5 [dict get $p c5]
+    # the kick: a 1.1 ns current pulse (1 ns flat, 0.1 ns edges) of charge kick_v * C5
+    set ik [expr {[b $p kick_v] * $c5 / 1.1e-9}]
+    set t "* ${cell}_tb-$an -- $what (written by ipqosc bench)\n"
+    append t [::ipqosc::bench::rails]
+    append t "* control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated\n"
+    append t "* code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets\n"
+    append t "* the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)\n"
+    append t ".param vov=[dict get $p vov_pred tt]\n.param fest=[g [b $p f_min]]\n"
+    append t "Vvc vc agnd dc {vov}\nVvcb vcb agnd dc {-vov}\n"
+    append t "* fest as a node voltage, read by the control block\nVfest nfest 0 dc {fest}\n"
+    append t "* bias currents from avdd into the bias pins (the bias cell comes later)\n"
+    append t "Iib1 avdd ib1 dc [g $ib1]\nIib2 avdd ib2 dc [g $ib2]\nIib3 avdd ib3 dc [g $ib3]\n"
+    append t "* current outputs held at agnd\nVio1 io1 agnd 0\nVio2 io2 agnd 0\n"
+    append t "* kick: [g [expr {$ik * 1.1e-9}]] C into vo1 ([b $p kick_v] V on C5) at 20 ns\n"
+    append t "Ikick agnd vo1 pulse(0 [g $ik] 20n 0.1n 0.1n 1n 1)\n"
+    if {$extra ne ""} { append t $extra } else {
+        append t "XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss $cell\n"
+    }
+    append t ".options reltol=[b $p reltol]\n"
+    return $t
+}
+
+# kick_pulse --  the pulse value list of a kick of v volts on C5.
+proc kick_pulse {p v} {
+    set ik [expr {$v * [dict get $p c5] / 1.1e-9}]
+    return "\[ 0 [g $ik] 20n 0.1n 0.1n 1n 1 \]"
+}
+
+# set_vov --  control lines: move vc and vcb to vov = the vector named v.
+proc set_vov {v} {
+    return "let mv_ = -$v\nset vv_ = \$&$v\nset mvv_ = \$&mv_\nalter vvc dc = \$vv_\nalter vvcb dc = \$mvv_\n"
+}
+
+# fz_run --
+#   Control lines of one short run at the vov in vector v: kicked near the final
+#   amplitude, f0 by zero crossings of agnd over tune_periods periods after
+#   tune_settle: fz = n / (t_{n+1} - t_1). fz stays 0 when it yields nothing.
+proc fz_run {p v} {
+    set n [expr {int([b $p tune_periods])}]
+    set ts [b $p tune_settle]
+    set tstop [expr {$ts + ($n + 2) / [b $p f_min]}]
+    set t "setplot const\nlet fz = 0\n[set_vov $v]"
+    append t "alter @ikick\[pulse\] = [kick_pulse $p [b $p tune_kick_v]]\n"
+    append t "tran [b $p tstep] [g $tstop] 0 [b $p tmax]\n"
+    append t "meas tran za when v(vo1)=\$agv rise=1 td=[g $ts]\n"
+    append t "meas tran zb when v(vo1)=\$agv rise=[expr {$n + 1}] td=[g $ts]\n"
+    append t "let fz = $n / (zb - za)\n"
+    append t "destroy all\nsetplot const\n"
+    return $t
+}
+
+# full_run --
+#   Control lines of the full run from rest (the deck's kick of kick_v on C5)
+#   at the vov already set, and its measurements; RESULT names get suffix sfx.
+#   Vectors fe (expected f0, Hz) must exist in const. Formulas:
+#     window: rising zero crossings ta (1st) and tb (win+1-th) of v(vo1) at agnd after
+#             tstop - (win + 3)/fe; f0_zc = win / (tb - ta)
+#     amplitudes: A = (max - min)/2 over the last amp_periods periods (a) and the
+#             amp_periods before (a_prev); started = a > 10 kick_v and |a/a_prev - 1| < 2 %
+#     levels: m1, m2 = mean of v(vo1), v(vo2) over [ta, tb]
+#     t90 = first rise of v(vo1) through m1 + 0.9 a, less the kick time (20 ns);
+#             t90n likewise at the first fall through m1 - 0.9 a (the other edge)
+#     DFT over [ta, tb] of the uniformly resampled signals (linearize, tstep),
+#             ph = 2 pi f0_zc (t - ta): a_h = 2 mean(x cos(h ph)), b_h = 2 mean(x sin(h ph)),
+#             fundamental phase = arg(a_1 - j b_1); THD = sqrt(sum_{h=2..nh} a_h^2 + b_h^2) / h1
+#     f0_dft: Hann window of fixed length W = win/fe ending at tstop, |X(k/W)| at every k from
+#             f_min W to 2 f0 W (no use of the zero crossings), the largest and its neighbours'
+#             log-magnitudes: delta = (L- - L+) / (2 (L- - 2 L0 + L+)), f0_dft = (k + delta)/W
+#     quadrature: lag of vo2 behind vo1 in degrees of the period, rising crossings (at m1, m2)
+#             and falling, qcross; by the fundamentals' phases, qdft; errors = |lag - 90|
+#     idd = -mean(i(vavdd)) over [ta, tb] (whole periods)
+#     stage 1: A(x1)/A(vo1); clip = share of the window where x1 departs from y1 = vo1 (each less its
+#             mean) by more than 5 % of A(vo1): the stage-1 limit holds x instead of following y;
+#             stage phases at f0: arg(n2/vo1), arg(vo2/n2), arg(vo1/vo2), arg(x1/vo1)
+proc full_run {p sfx} {
+    set win [expr {int([b $p win_periods])}]
+    set nap [expr {int([b $p amp_periods])}]
+    set nh [::ipqosc::spec::cond thd_nharm]
+    # scalars the run computes live in the const plot (declared first: a let on a const vector writes it
+    # there, so it stays visible after linearize changes the current plot)
+    set t "setplot const\n"
+    foreach v {ta tb f0zc per m1 m2 a2 ax1} { append t "let $v = 0\n" }
+    append t "let tstop_ = [b $p settle_budget] + ($win + 4) / fe\nlet tdw_ = tstop_ - ($win + 3) / fe\n"
+    append t "let ta1_ = tstop_ - $nap / fe\nlet ta2_ = tstop_ - 2 * $nap / fe\n"
+    append t "set tstopv = \$&tstop_\nset tdwv = \$&tdw_\nset ta1v = \$&ta1_\nset ta2v = \$&ta2_\n"
+    append t "let started = 0\nlet a_ = 0\nlet ap_ = 0\n"
+    append t "tran [b $p tstep] \$tstopv 0 [b $p tmax]\n"
+    append t "meas tran mx1 max v(vo1) from=\$ta1v to=\$tstopv\nmeas tran mn1 min v(vo1) from=\$ta1v to=\$tstopv\n"
+    append t "meas tran mx0 max v(vo1) from=\$ta2v to=\$ta1v\nmeas tran mn0 min v(vo1) from=\$ta2v to=\$ta1v\n"
+    append t "let a_ = (mx1 - mn1) / 2\nlet ap_ = (mx0 - mn0) / 2\n"
+    append t "echo RESULT amp_end$sfx \$&a_\necho RESULT amp_prev$sfx \$&ap_\necho RESULT t_end$sfx \$tstopv\n"
+    append t "if a_ > [g [expr {10 * [b $p kick_v]}]]\n  if abs(a_ / ap_ - 1) < 0.02\n    let started = 1\n  end\nend\n"
+    append t "echo RESULT started$sfx \$&started\n"
+    append t "if started > 0\n"
+    # the window and f0 by zero crossings
+    append t "meas tran mta when v(vo1)=\$agv rise=1 td=\$tdwv\nmeas tran mtb when v(vo1)=\$agv rise=[expr {$win + 1}] td=\$tdwv\n"
+    append t "let ta = mta\nlet tb = mtb\nlet f0zc = $win / (tb - ta)\nlet per = 1 / f0zc\nset tav = \$&ta\nset tbv = \$&tb\n"
+    append t "echo RESULT f0_zc$sfx \$&f0zc\n"
+    append t "meas tran mm1 avg v(vo1) from=\$tav to=\$tbv\nmeas tran mm2 avg v(vo2) from=\$tav to=\$tbv\nlet m1 = mm1\nlet m2 = mm2\n"
+    append t "meas tran iavg avg i(vavdd) from=\$tav to=\$tbv\nlet idd = -iavg\necho RESULT idd$sfx \$&idd\n"
+    append t "meas tran mxv2 max v(vo2) from=\$ta1v to=\$tstopv\nmeas tran mnv2 min v(vo2) from=\$ta1v to=\$tstopv\n"
+    append t "meas tran mxx1 max v(xosc.x1) from=\$ta1v to=\$tstopv\nmeas tran mnx1 min v(xosc.x1) from=\$ta1v to=\$tstopv\n"
+    append t "let a2 = (mxv2 - mnv2) / 2\nlet ax1 = (mxx1 - mnx1) / 2\nlet xy1 = ax1 / a_\n"
+    append t "echo RESULT amp1$sfx \$&a_\necho RESULT amp2$sfx \$&a2\necho RESULT x1_y1$sfx \$&xy1\n"
+    # start-up, both edges
+    append t "let lvp = m1 + 0.9 * a_\nlet lvn = m1 - 0.9 * a_\nset lvpv = \$&lvp\nset lvnv = \$&lvn\n"
+    append t "meas tran t90p when v(vo1)=\$lvpv rise=1 td=20n\nmeas tran t90n when v(vo1)=\$lvnv fall=1 td=20n\n"
+    append t "let t90 = t90p - 20n\nlet t90m = t90n - 20n\necho RESULT t90$sfx \$&t90\necho RESULT t90n$sfx \$&t90m\n"
+    # quadrature by zero crossings at each signal's mean: 5 rising and 5 falling pairs
+    append t "set m1v = \$&m1\nset m2v = \$&m2\nlet qs = 0\n"
+    foreach e {rise fall} {
+        for {set k 1} {$k <= 5} {incr k} {
+            append t "meas tran c1 when v(vo1)=\$m1v $e=$k td=\$tav\nset c1v = \$&c1\nmeas tran c2 when v(vo2)=\$m2v $e=1 td=\$c1v\n"
+            append t "let qs = qs + (c2 - c1) / per\n"
+        }
+    }
+    append t "let qzc = qs / 10 * 360\necho RESULT lag_zc$sfx \$&qzc\n"
+    # fourier (ngspice), on the tran plot
+    append t "set f0v = \$&f0zc\nfourier \$f0v v(vo1)\n"
+    # resample and DFT
+    append t "linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)\n"
+    append t "let dt_ = time\[1\] - time\[0\]\nlet i0 = ceil(ta / dt_)\nlet i1 = floor(tb / dt_) - 1\nset i0v = \$&i0\nset i1v = \$&i1\n"
+    append t "let tw = time\[\$i0v,\$i1v\]\nlet ph = 2 * pi * f0zc * (tw - ta)\n"
+    set sigs {v1 vo1 v2 vo2 x1 xosc.x1 n2 xosc.n2}
+    foreach {n node} $sigs {
+        append t "let w$n = v($node)\[\$i0v,\$i1v\]\nlet w$n = w$n - mean(w$n)\n"
+        append t "let ph$n = cph(2 * mean(w$n * cos(ph)) - j(2 * mean(w$n * sin(ph))))\n"
+        append t "let h1$n = sqrt((2 * mean(w$n * cos(ph)))^2 + (2 * mean(w$n * sin(ph)))^2)\n"
+    }
+    foreach n {v1 v2} {
+        append t "let hs = 0\n"
+        for {set h 2} {$h <= $nh} {incr h} {
+            append t "let hs = hs + (2 * mean(w$n * cos($h * ph)))^2 + (2 * mean(w$n * sin($h * ph)))^2\n"
+        }
+        append t "let thd$n = sqrt(hs) / h1$n * 100\necho RESULT thd_$n$sfx \$&thd$n\necho RESULT h1_$n$sfx \$&h1$n\n"
+    }
+    # phases in degrees, wrapped to (-180, 180]; the lag of vo2 behind vo1 to [0, 360)
+    append t "let d_ = (phv1 - phv2) * 180 / pi\nlet d_ = d_ - 360 * floor(d_ / 360)\necho RESULT lag_dft$sfx \$&d_\n"
+    foreach {nm a bb} {ph_s1 n2 v1 ph_s2 v2 n2 ph_int v1 v2 ph_x1 x1 v1} {
+        append t "let d_ = (ph$a - ph$bb) * 180 / pi\nlet d_ = d_ - 360 * floor((d_ + 180) / 360)\necho RESULT $nm$sfx \$&d_\n"
+    }
+    append t "let clip = mean(abs(wx1 - wv1) gt 0.05 * a_)\necho RESULT clip$sfx \$&clip\n"
+    # f0 by the interpolated DFT peak (fixed window, Hann)
+    append t "let wd_ = $win / fe\nlet j0 = ceil((tstop_ - wd_) / dt_)\nlet j1 = length(time) - 1\nset j0v = \$&j0\nset j1v = \$&j1\n"
+    append t "let td_ = time\[\$j0v,\$j1v\] - time\[\$j0v\]\nlet wd_ = td_\[length(td_) - 1\]\n"
+    append t "let xd = v(vo1)\[\$j0v,\$j1v\]\nlet xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))\n"
+    append t "* the peak: |X(k/W)| over k = floor(f_min W) .. ceil(2 f0 W), the largest and its neighbours\n"
+    append t "let kk = floor([b $p f_min] * wd_)\nlet kmax = ceil([g [expr {2 * [dict get $p f0]}]] * wd_)\nlet kb = kk\nlet lb = -1e30\n"
+    append t "while kk <= kmax\n  let fk = kk / wd_\n"
+    append t "  let lk = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))\n"
+    append t "  if lk > lb\n    let lb = lk\n    let kb = kk\n  end\n  let kk = kk + 1\nend\n"
+    append t "let fk = (kb - 1) / wd_\nlet lm = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))\n"
+    append t "let fk = (kb + 1) / wd_\nlet lp = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))\n"
+    append t "let del = (lm - lp) / (2 * (lm - 2 * lb + lp))\nlet f0dft = (kb + del) / wd_\necho RESULT f0_dft$sfx \$&f0dft\n"
+    append t "end\n"
+    append t "destroy all\nsetplot const\n"
+    return $t
+}
+
+proc benches {p} {
+    set out [dict create]
+    set f0 [dict get $p f0]
+    set bits [dict get $p dac_bits]
+    set ncode [expr {(1 << $bits) - 1}]
+    set vlo [dict get $p vov_lo]
+    set vhi [dict get $p vov_hi]
+    set nt 5
+
+    # ---------------------------------------------------------------- tran
+    set t [head $p "tuning, calibration (secant on vov), and the full run from rest at the code: start-up, f0, THD, quadrature, amplitudes, supply current, stage 1" tran]
+    append t ".control\nsetplot const\nlet ag = 0\nlet vdd0 = 0\nop\nlet ag = v(agnd)\nlet vdd0 = v(avdd)\nset agv = \$&ag\nsetplot const\n"
+    append t "* the DAC window at this rail: vov_lo .. vtop, vtop = min(vov_hi, avdd - agnd) (vc never above avdd)\n"
+    append t "let vlo = $vlo\nlet vhi = $vhi\nlet vtop = vhi\nif vdd0 - ag < vtop\n  let vtop = vdd0 - ag\nend\n"
+    append t "echo RESULT vtop \$&vtop\n"
+    append t "* 1. tuning: f0 by zero crossings at $nt points vov_k = vlo + k (vtop - vlo)/[expr {$nt - 1}]\n"
+    for {set k 0} {$k < $nt} {incr k} {
+        append t "let vk = vlo + $k * (vtop - vlo) / [expr {$nt - 1}]\n[fz_run $p vk]"
+        append t "let vt$k = vk\nlet ft$k = fz\necho RESULT tune_v$k \$&vk\necho RESULT tune_f$k \$&fz\n"
+    }
+    append t "* 2. calibration: bracket f0 between adjacent tune points (f rises with vov), then the secant\n"
+    append t "*    (regula falsi: the new point replaces the bracket end of its side) at most [b $p cal_iter] steps\n"
+    append t "let reach = 0\nlet va = vlo\nlet fa = 0\nlet vb = vtop\nlet fb = 0\n"
+    for {set k [expr {$nt - 2}]} {$k >= 0} {incr k -1} {
+        set k1 [expr {$k + 1}]
+        append t "if ft$k > 0\n  if ft$k <= $f0\n    if ft$k1 >= $f0\n      let reach = 1\n      let va = vt$k\n      let fa = ft$k\n      let vb = vt$k1\n      let fb = ft$k1\n    end\n  end\nend\n"
+    }
+    append t "let vcal = 0\nlet it = 0\nif reach > 0\n"
+    append t "  let vcal = va + ($f0 - fa) * (vb - va) / (fb - fa)\n"
+    append t "  let fcal = 0\n  let go = 1\n  while go > 0\n"
+    append t "    let vk = vcal\n[fz_run $p vk]    let fcal = fz\n    let it = it + 1\n"
+    append t "    echo RESULT cal_v\$&it \$&vcal\n    echo RESULT cal_f\$&it \$&fcal\n"
+    append t "    let go = 0\n    if abs(fcal / $f0 - 1) > [b $p cal_tol]\n      if it < [b $p cal_iter]\n        let go = 1\n      end\n    end\n"
+    append t "    if fcal = 0\n      let go = 0\n    end\n"
+    append t "    if go > 0\n      if fcal < $f0\n        let va = vcal\n        let fa = fcal\n      else\n        let vb = vcal\n        let fb = fcal\n      end\n"
+    append t "      let vcal = va + ($f0 - fa) * (vb - va) / (fb - fa)\n    end\n  end\nend\n"
+    append t "echo RESULT cal_reach \$&reach\necho RESULT cal_iters \$&it\n"
+    append t "if reach > 0\n  echo RESULT vov_cal \$&vcal\nend\n"
+    append t "echo RESULT f_lo \$&ft0\necho RESULT f_top \$&ft[expr {$nt - 1}]\n"
+    append t "* the nearest code: code = round((v - vlo) / step), step = (vhi - vlo)/$ncode, at most the last code <= vtop;\n"
+    append t "* a target outside the window takes the window's end on its side\n"
+    append t "let step = (vhi - vlo) / $ncode\nlet ctop = floor((vtop - vlo) / step + 1e-6)\n"
+    append t "let code = ctop\nif ft0 > $f0\n  let code = 0\nend\nif reach > 0\n  let code = floor((vcal - vlo) / step + 0.5)\nend\n"
+    append t "if code > ctop\n  let code = ctop\nend\nif code < 0\n  let code = 0\nend\n"
+    append t "let vcode = vlo + code * step\necho RESULT code \$&code\necho RESULT vov_code \$&vcode\n"
+    append t "* expected f0 at the code: linear between the tune points\n"
+    append t "let fe = ft[expr {$nt - 1}]\n"
+    for {set k 0} {$k < $nt - 1} {incr k} {
+        set k1 [expr {$k + 1}]
+        append t "if vcode >= vt$k\n  if vcode <= vt$k1\n    let fe = ft$k + (vcode - vt$k) * (ft$k1 - ft$k) / (vt$k1 - vt$k)\n  end\nend\n"
+    }
+    append t "if fe < [b $p f_min]\n  let fe = [b $p f_min]\nend\necho RESULT f_code \$&fe\n"
+    append t "* 3. the full run from rest at the code's vov, the deck's kick ([b $p kick_v] V on C5)\n"
+    append t [set_vov vcode]
+    append t "alter @ikick\[pulse\] = [kick_pulse $p [b $p kick_v]]\n"
+    append t [full_run $p ""]
+    append t ".endc\n.end\n"
+    dict set out tran $t
+
+    # ---------------------------------------------------------------- ac (loop gain, cell currents)
+    set cell [dict get $p cell]
+    set view [::ipqosc::cells::${cell}::view $p ${cell}_view {open 1 ammeters 1}]
+    set inst "* the bench view: the top's instances (cells/$cell/${cell}_size.tcl proc body) with stage 1's y on y1\n"
+    append inst "* and each conveyor's avdd on its own pin\n$view"
+    append inst "XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss y1 dd1 dd2 dd3 ${cell}_view\n"
+    append inst "* each conveyor's supply through an ammeter\nVdd1 avdd dd1 0\nVdd2 avdd dd2 0\nVdd3 avdd dd3 0\n"
+    append inst "* the loop broken at vo1: series voltage injection Vinj (v(m) = v(vo1) + vinj), shunt current\n"
+    append inst "* injection Iinj into m; Vb carries i_b into stage 1's y (y1); i_a = -i(Vinj) arrives from vo1\n"
+    append inst "Vinj m vo1 dc 0 ac 1\nVb m y1 0\nIinj 0 m dc 0 ac 0\n"
+    set t [head $p "loop gain broken at vo1 (double injection), each cell's supply current" ac XOSC $inst]
+    set fl [g [expr {$f0 / 4}]]
+    set fh [g [expr {$f0 * 4}]]
+    append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\nlet fe = \$festv\n"
+    append t "* loop gain at the deck's vov (the calibrated code's): T = (Tv Ti - 1) / (Tv + Ti - 2)\n"
+    append t "ac lin 1501 $fl $fh\nset pv_ = \$curplot\nlet tv = v(vo1) / v(m)\n"
+    append t "alter @vinj\[acmag\] = 0\nalter @iinj\[acmag\] = 1\n"
+    append t "ac lin 1501 $fl $fh\nlet ti = -i(vinj) / i(vb)\nlet tvv = {\$pv_}.tv\n"
+    append t "let tt = (tvv * ti - 1) / (tvv + ti - 2)\nlet tim = imag(tt)\nlet tre = real(tt)\nlet tmg = mag(tt)\n"
+    append t "* the phase of T crosses zero where imag(T) = 0 with real(T) > 0 (the first such crossing)\n"
+    append t "meas ac fx1 when tim=0 cross=1\nset fx1v = \$&fx1\nmeas ac tr1 find tre at=\$fx1v\nmeas ac tm1 find tmg at=\$fx1v\n"
+    append t "meas ac fx2 when tim=0 cross=2\nset fx2v = \$&fx2\nmeas ac tr2 find tre at=\$fx2v\nmeas ac tm2 find tmg at=\$fx2v\n"
+    append t "let fx = fx1\nlet tm = tm1\nif tr1 < 0\n  let fx = fx2\n  let tm = tm2\nend\n"
+    append t "let marg = (tm - 1) * 100\necho RESULT loop_f \$&fx\necho RESULT loop_margin \$&marg\n"
+    append t "meas ac tv0 find tmg at=$f0\necho RESULT loop_t_f0 \$&tv0\n"
+    append t "* Tv alone (the unilateral reading) at the crossing, for comparison\nlet tvm = mag(tvv)\nmeas ac tvx find tvm at=\$fx1v\necho RESULT loop_tv \$&tvx\n"
+    append t "destroy all\nsetplot const\n"
+    append t "* each cell's supply current: transient at the same vov, kicked near the amplitude, mean over\n"
+    append t "* win_periods whole periods (rising zero crossings of vo1) of each ammeter and of the rail\n"
+    set n [expr {int([b $p win_periods])}]
+    set ts [b $p tune_settle]
+    append t "alter @ikick\[pulse\] = [kick_pulse $p [b $p tune_kick_v]]\n"
+    append t "tran [b $p tstep] [g [expr {$ts + ($n + 2) / [b $p f_min]}]] 0 [b $p tmax]\n"
+    append t "meas tran ta when v(vo1)=\$agv rise=1 td=[g $ts]\nmeas tran tb when v(vo1)=\$agv rise=[expr {$n + 1}] td=[g $ts]\n"
+    append t "set tav = \$&ta\nset tbv = \$&tb\n"
+    foreach s {vavdd vdd1 vdd2 vdd3} {
+        append t "meas tran a_$s avg i($s) from=\$tav to=\$tbv\n"
+    }
+    append t "let idd_rail = -a_vavdd\nlet idd_cc1 = a_vdd1\nlet idd_cc2 = a_vdd2\nlet idd_cc3 = a_vdd3\n"
+    foreach s {idd_rail idd_cc1 idd_cc2 idd_cc3} { append t "echo RESULT $s \$&$s\n" }
+    append t "destroy all\n.endc\n.end\n"
+    dict set out ac $t
+
+    # ---------------------------------------------------------------- c4x2 (planted fault)
+    set view [::ipqosc::cells::${cell}::view $p ${cell}_c4x2 {fault c4x2}]
+    set inst "* the bench view with the brief's planted fault: C4's array doubled (proc view, fault c4x2)\n$view"
+    append inst "XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss ${cell}_c4x2\n"
+    set t [head $p "planted fault C4 doubled: f0 at the calibrated code's vov (the healthy f0 there: the tran bench)" c4x2 XOSC $inst]
+    append t ".control\nsetplot const\nlet vk = 0\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet vk = v(vc) - v(agnd)\nsetplot const\n"
+    append t [fz_run $p vk]
+    append t "echo RESULT c4x2_v \$&vk\necho RESULT c4x2_f \$&fz\n.endc\n.end\n"
+    dict set out c4x2 $t
+
+    # ---------------------------------------------------------------- mc
+    set runs [::ipqosc::spec::cond osc_mc_runs]
+    if {[info exists ::env(IPQOSC_SHORT)] && $::env(IPQOSC_SHORT)} { set runs [::ipqosc::spec::cond osc_mc_runs_short] }
+    set seed [expr {int([b $p mc_seed])}]
+    set t [head $p "$runs-run Monte Carlo (mismatch section), the seed set per run: start, f0, THD, quadrature, amplitude, t90" mc]
+    append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\nlet fe = \$festv\n"
+    append t "* per run n: setseed $seed + n, mc_source (a new draw), the full run from rest at the deck's vov\n"
+    append t "let n = 0\nwhile n < $runs\n"
+    append t "  let sd = $seed + n\n  set sdv = \$&sd\n  setseed \$sdv\n  mc_source\n  setplot const\n"
+    append t "  set nv = \$&n\n  echo RESULT mc_seed_\$nv \$sdv\n"
+    append t [full_run $p "_\$nv"]
+    append t "  let n = n + 1\nend\necho RESULT mc_runs \$&n\n.endc\n.end\n"
+    dict set out mc $t
+    return $out
+}
+
+# derive --
+#   Computed names from a corner's raw measurements (formulas inline):
+#     tran: cal_pos = (vov_cal - vov_lo)/(vtop - vov_lo) when the calibration reached f0,
+#           else the reason "cannot reach f0: f0 at the window's end ..." (FAIL of its row);
+#           tune_ratio = f(vtop)/f(vov_lo); tune_nonrise = steps k with f_{k+1} <= f_k (each
+#           tune point that yields nothing counts as one); quad_zc = |lag_zc - 90|,
+#           quad_dft = |lag_dft - 90|; a run that did not start drops its timing and
+#           waveform names with the reason "did not start: ..."
+#     ac:   solver_margin = the equation solver's Routh margin of the sized R and C
+#           (ideal conveyors); idd_cells = idd_cc1 + idd_cc2 + idd_cc3 + the bias currents
+#     mc:   per run n (mc_*_n): runs that did not start, worst THD, worst quadrature error
+#           (the larger of its two measures), worst t90, f0 mean and sigma, amplitude range,
+#           |f0(run 1)/f0(run 0) - 1| (the draws differ); failing runs and their seeds
+proc derive {p corner raw} {
+    set r $raw
+    set f0 [dict get $p f0]
+    dict set r k_design [dict get $p k]
+    set why {}
+    if {[dict exists $r cal_reach]} {
+        if {[dict get $r cal_reach] > 0 && [dict exists $r vov_cal]} {
+            dict set r cal_pos [expr {([dict get $r vov_cal] - [dict get $p vov_lo]) / ([dict get $r vtop] - [dict get $p vov_lo])}]
+        } else {
+            set flo [dict get $r f_lo]
+            set ftop [dict get $r f_top]
+            if {$flo > $f0} {
+                lappend why [format "cannot reach %.4g MHz: f0 at the window's low end (vov %.4g V) is %.4g MHz" [expr {$f0 / 1e6}] [dict get $p vov_lo] [expr {$flo / 1e6}]]
+            } else {
+                lappend why [format "cannot reach %.4g MHz: f0 at the window's top end (vov %.4g V, vc = agnd + vov <= avdd) is %s MHz" \
+                    [expr {$f0 / 1e6}] [dict get $r vtop] [expr {$ftop > 0 ? [format %.4g [expr {$ftop / 1e6}]] : "nothing (did not start)"}]]
+            }
+        }
+        set fs {}
+        for {set k 0} {[dict exists $r tune_f$k]} {incr k} { lappend fs [dict get $r tune_f$k] }
+        set nr 0
+        foreach a [lrange $fs 0 end-1] b [lrange $fs 1 end] { if {$a <= 0 || $b <= $a} { incr nr } }
+        dict set r tune_nonrise $nr
+        if {[lindex $fs 0] > 0 && [lindex $fs end] > 0} { dict set r tune_ratio [expr {[lindex $fs end] / [lindex $fs 0]}] }
+    }
+    if {[dict exists $r started]} {
+        if {[dict get $r started] > 0} {
+            if {[dict exists $r lag_zc]} { dict set r quad_zc [expr {abs([dict get $r lag_zc] - 90)}] }
+            if {[dict exists $r lag_dft]} { dict set r quad_dft [expr {abs([dict get $r lag_dft] - 90)}] }
+        } else {
+            foreach k [dict keys $r] {
+                if {$k ni {started amp_end amp_prev t_end} && ![string match tune_* $k] && ![string match cal_* $k] && $k ni {vtop f_lo f_top code vov_code f_code vov_cal cal_pos tune_ratio tune_nonrise}} {
+                    if {![string match _* $k] && ![string match mc_* $k] && ![string match loop_* $k] && ![string match idd_* $k]} { dict unset r $k }
+                }
+            }
+            lappend why [format "did not start: vo1 amplitude %.3g mV at %.3g us (and %.3g mV one window before) from a %.3g mV kick" \
+                [expr {[dict get $r amp_end] * 1e3}] [expr {[dict get $r t_end] * 1e6}] [expr {[dict get $r amp_prev] * 1e3}] [expr {[b $p kick_v] * 1e3}]]
+        }
+    }
+    if {[llength $why]} {
+        set e [join $why "; "]
+        if {[dict exists $r _err:tran]} { set e "[dict get $r _err:tran]; $e" }
+        dict set r _err:tran $e
+    }
+    if {[dict exists $r loop_margin]} {
+        set d [::ipqosc::cells::mosc_osc::solver_point $p]
+        dict set r solver_margin [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
+    }
+    if {[dict exists $r idd_cc1] && [dict exists $r idd_cc2] && [dict exists $r idd_cc3]} {
+        lassign [dict get $p ib] i1 i2 i3
+        dict set r idd_cells [expr {[dict get $r idd_cc1] + [dict get $r idd_cc2] + [dict get $r idd_cc3] + $i1 + $i2 + $i3}]
+    }
+    if {[dict exists $r mc_runs]} { set r [mc_stats $p $r] }
+    return $r
+}
+
+# mc_stats --  the Monte Carlo figures from the per-run names (see derive).
+proc mc_stats {p r} {
+    set n [expr {int([dict get $r mc_runs])}]
+    set nost 0; set thd 0; set quad 0; set t90 0
+    set fs {}; set amps {}; set fails {}
+    for {set k 0} {$k < $n} {incr k} {
+        set seed [expr {[dict exists $r mc_seed_$k] ? [dict get $r mc_seed_$k] : "?"}]
+        set bad {}
+        if {![dict exists $r started_$k] || [dict get $r started_$k] <= 0} {
+            incr nost
+            lappend fails "run $k seed $seed: did not start"
+            continue
+        }
+        foreach nm {f0_zc thd_v1 lag_zc lag_dft t90 amp1} {
+            if {![dict exists $r ${nm}_$k]} { lappend bad "no $nm" }
+        }
+        if {[llength $bad]} { incr nost; lappend fails "run $k seed $seed: [join $bad {, }]"; continue }
+        set q [expr {max(abs([dict get $r lag_zc_$k] - 90), abs([dict get $r lag_dft_$k] - 90))}]
+        set th [dict get $r thd_v1_$k]
+        set tt [expr {[dict get $r t90_$k] * 1e6}]
+        set thd [expr {max($thd, $th)}]
+        set quad [expr {max($quad, $q)}]
+        set t90 [expr {max($t90, $tt)}]
+        lappend fs [dict get $r f0_zc_$k]
+        lappend amps [dict get $r amp1_$k]
+        if {$th > [::ipqosc::spec::limit osc.thd_vo1 max]} { lappend bad [format "THD %.3g %%" $th] }
+        if {$q > [::ipqosc::spec::limit osc.quad_err max]} { lappend bad [format "quadrature error %.3g deg" $q] }
+        if {$tt > [::ipqosc::spec::limit osc.startup max]} { lappend bad [format "t90 %.3g us" $tt] }
+        if {[llength $bad]} { lappend fails "run $k seed $seed: [join $bad {, }]" }
+    }
+    dict set r mc_nostart $nost
+    dict set r mc_nruns $n
+    dict set r mc_nfail [llength $fails]
+    dict set r mc_fails [join $fails "; "]
+    if {[llength $fs]} {
+        dict set r mc_thd $thd
+        dict set r mc_quad $quad
+        dict set r mc_t90 $t90
+        set m [expr {[::tcl::mathop::+ {*}$fs] / [llength $fs]}]
+        dict set r mc_f0_mean $m
+        if {[llength $fs] > 1} {
+            set v 0
+            foreach f $fs { set v [expr {$v + ($f - $m) ** 2}] }
+            dict set r mc_f0_sigma [expr {sqrt($v / ([llength $fs] - 1)) / $m * 100}]
+            dict set r mc_differ [expr {abs([lindex $fs 1] / [lindex $fs 0] - 1) * 100}]
+        }
+        dict set r mc_amp_min [tcl::mathfunc::min {*}$amps]
+        dict set r mc_amp_max [tcl::mathfunc::max {*}$amps]
+    }
+    return $r
+}
+
+# figures: row corners analyses formula (an expr over raw and derived names)
+variable figures {
+    osc.f0            all tran    {$f0_zc / 1e6}
+    osc.cal_reach     all tran    {$cal_pos}
+    osc.cal_code      all tran    {$code}
+    osc.vov_code      all tran    {$vov_code}
+    osc.tuning        all tran    {$tune_ratio}
+    osc.tuning_mono   all tran    {$tune_nonrise}
+    osc.quad_err      all tran    {max($quad_zc, $quad_dft)}
+    osc.quad_zc       all tran    {$quad_zc}
+    osc.quad_dft      all tran    {$quad_dft}
+    osc.thd_vo1       all tran    {$thd_v1}
+    osc.thd_vo2       all tran    {$thd_v2}
+    osc.startup       all tran    {$t90 * 1e6}
+    osc.amp_vo1       all tran    {$amp1 * 1e3}
+    osc.amp_vo2       all tran    {$amp2 * 1e3}
+    osc.amp_ratio     all tran    {$amp1 / $amp2}
+    osc.amp_k         all tran    {$amp2 / $amp1 * $k_design}
+    osc.idd           all tran    {$idd * 1e3}
+    osc.s1_xy         all tran    {$x1_y1}
+    osc.s1_clip       all tran    {$clip * 100}
+    osc.ph_s1         all tran    {$ph_s1}
+    osc.ph_s2         all tran    {$ph_s2}
+    osc.ph_int        all tran    {$ph_int}
+    osc.ph_x1         all tran    {$ph_x1}
+    osc.margin        all ac      {$loop_margin}
+    osc.loop_f        all ac      {$loop_f / 1e6}
+    osc.margin_solver all ac      {$solver_margin}
+    osc.pull          all {tran ac} {($f0_zc / $loop_f - 1) * 100}
+    osc.xchk_f0       all tran    {abs($f0_dft / $f0_zc - 1) * 100}
+    osc.xchk_thd      all tran    {$thd_four / $thd_v1}
+    osc.xchk_t90      all tran    {abs($t90n - $t90) * 1e6}
+    osc.xchk_amp      all tran    {abs($amp1 / $h1_v1 - 1) * 100}
+    osc.xchk_idd      all {tran ac} {abs($idd / $idd_cells - 1) * 100}
+    osc.c4x2_ratio    tt  {tran c4x2} {$c4x2_f / $f0_zc}
+    osc.mc_nostart    mc  mc      {$mc_nostart}
+    osc.mc_thd        mc  mc      {$mc_thd}
+    osc.mc_quad       mc  mc      {$mc_quad}
+    osc.mc_t90        mc  mc      {$mc_t90}
+    osc.mc_f0_mean    mc  mc      {$mc_f0_mean / 1e6}
+    osc.mc_f0_sigma   mc  mc      {$mc_f0_sigma}
+    osc.mc_amp_min    mc  mc      {$mc_amp_min * 1e3}
+    osc.mc_amp_max    mc  mc      {$mc_amp_max * 1e3}
+    osc.mc_differ     mc  mc      {$mc_differ}
+    osc.mc_fails      mc  mc      {$mc_nfail}
+}
+
+# notes --
+#   Lines kept beside a stage's results (run/mosc_osc/<stage>.notes): per corner
+#   the calibration (tune points, secant steps, code) and why a corner failed;
+#   the Monte Carlo's failing runs with their seeds.
+proc notes {stage raw} {
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells mosc_osc mosc_osc.params]]
+    set out [list "# mosc_osc $stage: calibration per corner and the Monte Carlo's failing runs (written by ipqosc sim)"]
+    dict for {c m} $raw {
+        set m [derive $p $c $m]
+        if {$c eq "mc"} {
+            if {[dict exists $m mc_nruns]} {
+                lappend out "mc: [dict get $m mc_nruns] runs, [dict get $m mc_nfail] failing[expr {[dict get $m mc_nfail] ? ": [dict get $m mc_fails]" : ""}]"
+            }
+            continue
+        }
+        set tp {}
+        for {set k 0} {[dict exists $m tune_f$k]} {incr k} {
+            lappend tp [format "%.4g V %.4g MHz" [dict get $m tune_v$k] [expr {[dict get $m tune_f$k] / 1e6}]]
+        }
+        set cal {}
+        for {set k 1} {[dict exists $m cal_v$k]} {incr k} {
+            lappend cal [format "%.5g V %.5g MHz" [dict get $m cal_v$k] [expr {[dict get $m cal_f$k] / 1e6}]]
+        }
+        set l "$c: tune [join $tp {, }]"
+        if {[llength $cal]} { append l "; secant [join $cal {, }]" }
+        if {[dict exists $m code]} { append l [format "; code %d (vov %.4g V)" [expr {int([dict get $m code])}] [dict get $m vov_code]] }
+        if {[dict exists $m _err:tran]} { append l "; [dict get $m _err:tran]" }
+        lappend out $l
+    }
+    return $out
+}
+
+# convergence: the analysis, the params with the time step halved, and the
+# figures compared with their tolerance {name scale tol} (|a - b| * scale <= tol:
+# f0 within 0.1 %, THD within 0.05 points, issue 13)
+variable converge {
+    analysis tran
+    figures {f0_zc {rel 0.1} thd_v1 {abs 0.05}}
+    report {f0_zc thd_v1 thd_v2 lag_zc lag_dft t90 amp1}
+}
+proc halve_step {p} {
+    dict set p bench tmax [expr {[b $p tmax] / 2}]
+    return $p
+}

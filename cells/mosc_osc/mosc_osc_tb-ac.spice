@@ -1,0 +1,124 @@
+* mosc_osc_tb-ac -- loop gain broken at vo1 (double injection), each cell's supply current (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/mosc_osc/mosc_osc_tb-ac.spice ?corner? (or: make tb TB=cells/mosc_osc/mosc_osc_tb-ac.spice CORNER=..)
+.include corner.spice
+.include dut.spice
+Vavdd avdd 0 {vdd}
+Vavss avss 0 0
+Vagnd agnd 0 {agnd}
+* control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
+* code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
+* the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
+.param vov=0.7229
+.param fest=1e+06
+Vvc vc agnd dc {vov}
+Vvcb vcb agnd dc {-vov}
+* fest as a node voltage, read by the control block
+Vfest nfest 0 dc {fest}
+* bias currents from avdd into the bias pins (the bias cell comes later)
+Iib1 avdd ib1 dc 1.606e-05
+Iib2 avdd ib2 dc 2.8e-05
+Iib3 avdd ib3 dc 2.8e-05
+* current outputs held at agnd
+Vio1 io1 agnd 0
+Vio2 io2 agnd 0
+* kick: 2.8571e-15 C into vo1 (1e-3 V on C5) at 20 ns
+Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
+* the bench view: the top's instances (cells/mosc_osc/mosc_osc_size.tcl proc body) with stage 1's y on y1
+* and each conveyor's avdd on its own pin
+.subckt mosc_osc_view vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2 ibias3 avdd avss y1 avdd_cc1 avdd_cc2 avdd_cc3
+* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 = io1, zn held at agnd
+XCC1 y1 x1 n2 io1 agnd ibias1 avdd_cc1 avss moccii
+XR1 x1 agnd vc vcb avdd avss mosres_osc
+XR2 n2 agnd vc vcb avdd avss mosres_osc
+XC2 n2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
+* stage 2: ccii at ibias2: y = n2, x into R3, z into R4 || C4 (vo2)
+XCC2 n2 x2 vo2 ibias2 avdd_cc2 avss ccii
+XR3 x2 agnd vc vcb avdd avss mosres_osc
+XR4 vo2 agnd vc vcb avdd avss mosres_osc
+XC4 vo2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
+* integrator: moccii at ibias3: y = vo2, x into R5, zn into C5 (vo1), zp = io2, zp2 held at agnd
+XCC3 vo2 x3 io2 agnd vo1 ibias3 avdd_cc3 avss moccii
+XR5 x3 agnd vc vcb avdd avss mosres_osc
+XC5 vo1 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=23.54 m=2
+.ends mosc_osc_view
+XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss y1 dd1 dd2 dd3 mosc_osc_view
+* each conveyor's supply through an ammeter
+Vdd1 avdd dd1 0
+Vdd2 avdd dd2 0
+Vdd3 avdd dd3 0
+* the loop broken at vo1: series voltage injection Vinj (v(m) = v(vo1) + vinj), shunt current
+* injection Iinj into m; Vb carries i_b into stage 1's y (y1); i_a = -i(Vinj) arrives from vo1
+Vinj m vo1 dc 0 ac 1
+Vb m y1 0
+Iinj 0 m dc 0 ac 0
+.options reltol=1e-4
+.control
+op
+let ag = v(agnd)
+set agv = $&ag
+let fest_ = v(nfest)
+set festv = $&fest_
+setplot const
+let fe = $festv
+* loop gain at the deck's vov (the calibrated code's): T = (Tv Ti - 1) / (Tv + Ti - 2)
+ac lin 1501 795000 1.272e+07
+set pv_ = $curplot
+let tv = v(vo1) / v(m)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 1501 795000 1.272e+07
+let ti = -i(vinj) / i(vb)
+let tvv = {$pv_}.tv
+let tt = (tvv * ti - 1) / (tvv + ti - 2)
+let tim = imag(tt)
+let tre = real(tt)
+let tmg = mag(tt)
+* the phase of T crosses zero where imag(T) = 0 with real(T) > 0 (the first such crossing)
+meas ac fx1 when tim=0 cross=1
+set fx1v = $&fx1
+meas ac tr1 find tre at=$fx1v
+meas ac tm1 find tmg at=$fx1v
+meas ac fx2 when tim=0 cross=2
+set fx2v = $&fx2
+meas ac tr2 find tre at=$fx2v
+meas ac tm2 find tmg at=$fx2v
+let fx = fx1
+let tm = tm1
+if tr1 < 0
+  let fx = fx2
+  let tm = tm2
+end
+let marg = (tm - 1) * 100
+echo RESULT loop_f $&fx
+echo RESULT loop_margin $&marg
+meas ac tv0 find tmg at=3.18e6
+echo RESULT loop_t_f0 $&tv0
+* Tv alone (the unilateral reading) at the crossing, for comparison
+let tvm = mag(tvv)
+meas ac tvx find tvm at=$fx1v
+echo RESULT loop_tv $&tvx
+destroy all
+setplot const
+* each cell's supply current: transient at the same vov, kicked near the amplitude, mean over
+* win_periods whole periods (rising zero crossings of vo1) of each ammeter and of the rail
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 2.7e-05 0 4e-9
+meas tran ta when v(vo1)=$agv rise=1 td=5e-06
+meas tran tb when v(vo1)=$agv rise=21 td=5e-06
+set tav = $&ta
+set tbv = $&tb
+meas tran a_vavdd avg i(vavdd) from=$tav to=$tbv
+meas tran a_vdd1 avg i(vdd1) from=$tav to=$tbv
+meas tran a_vdd2 avg i(vdd2) from=$tav to=$tbv
+meas tran a_vdd3 avg i(vdd3) from=$tav to=$tbv
+let idd_rail = -a_vavdd
+let idd_cc1 = a_vdd1
+let idd_cc2 = a_vdd2
+let idd_cc3 = a_vdd3
+echo RESULT idd_rail $&idd_rail
+echo RESULT idd_cc1 $&idd_cc1
+echo RESULT idd_cc2 $&idd_cc2
+echo RESULT idd_cc3 $&idd_cc3
+destroy all
+.endc
+.end

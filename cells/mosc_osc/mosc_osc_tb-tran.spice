@@ -1,0 +1,518 @@
+* mosc_osc_tb-tran -- tuning, calibration (secant on vov), and the full run from rest at the code: start-up, f0, THD, quadrature, amplitudes, supply current, stage 1 (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/mosc_osc/mosc_osc_tb-tran.spice ?corner? (or: make tb TB=cells/mosc_osc/mosc_osc_tb-tran.spice CORNER=..)
+.include corner.spice
+.include dut.spice
+Vavdd avdd 0 {vdd}
+Vavss avss 0 0
+Vagnd agnd 0 {agnd}
+* control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
+* code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
+* the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
+.param vov=0.7229
+.param fest=1e+06
+Vvc vc agnd dc {vov}
+Vvcb vcb agnd dc {-vov}
+* fest as a node voltage, read by the control block
+Vfest nfest 0 dc {fest}
+* bias currents from avdd into the bias pins (the bias cell comes later)
+Iib1 avdd ib1 dc 1.606e-05
+Iib2 avdd ib2 dc 2.8e-05
+Iib3 avdd ib3 dc 2.8e-05
+* current outputs held at agnd
+Vio1 io1 agnd 0
+Vio2 io2 agnd 0
+* kick: 2.8571e-15 C into vo1 (1e-3 V on C5) at 20 ns
+Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
+XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss mosc_osc
+.options reltol=1e-4
+.control
+setplot const
+let ag = 0
+let vdd0 = 0
+op
+let ag = v(agnd)
+let vdd0 = v(avdd)
+set agv = $&ag
+setplot const
+* the DAC window at this rail: vov_lo .. vtop, vtop = min(vov_hi, avdd - agnd) (vc never above avdd)
+let vlo = 0.6243
+let vhi = 0.8100
+let vtop = vhi
+if vdd0 - ag < vtop
+  let vtop = vdd0 - ag
+end
+echo RESULT vtop $&vtop
+* 1. tuning: f0 by zero crossings at 5 points vov_k = vlo + k (vtop - vlo)/4
+let vk = vlo + 0 * (vtop - vlo) / 4
+setplot const
+let fz = 0
+let mv_ = -vk
+set vv_ = $&vk
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 1.7e-05 0 4e-9
+meas tran za when v(vo1)=$agv rise=1 td=5e-06
+meas tran zb when v(vo1)=$agv rise=11 td=5e-06
+let fz = 10 / (zb - za)
+destroy all
+setplot const
+let vt0 = vk
+let ft0 = fz
+echo RESULT tune_v0 $&vk
+echo RESULT tune_f0 $&fz
+let vk = vlo + 1 * (vtop - vlo) / 4
+setplot const
+let fz = 0
+let mv_ = -vk
+set vv_ = $&vk
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 1.7e-05 0 4e-9
+meas tran za when v(vo1)=$agv rise=1 td=5e-06
+meas tran zb when v(vo1)=$agv rise=11 td=5e-06
+let fz = 10 / (zb - za)
+destroy all
+setplot const
+let vt1 = vk
+let ft1 = fz
+echo RESULT tune_v1 $&vk
+echo RESULT tune_f1 $&fz
+let vk = vlo + 2 * (vtop - vlo) / 4
+setplot const
+let fz = 0
+let mv_ = -vk
+set vv_ = $&vk
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 1.7e-05 0 4e-9
+meas tran za when v(vo1)=$agv rise=1 td=5e-06
+meas tran zb when v(vo1)=$agv rise=11 td=5e-06
+let fz = 10 / (zb - za)
+destroy all
+setplot const
+let vt2 = vk
+let ft2 = fz
+echo RESULT tune_v2 $&vk
+echo RESULT tune_f2 $&fz
+let vk = vlo + 3 * (vtop - vlo) / 4
+setplot const
+let fz = 0
+let mv_ = -vk
+set vv_ = $&vk
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 1.7e-05 0 4e-9
+meas tran za when v(vo1)=$agv rise=1 td=5e-06
+meas tran zb when v(vo1)=$agv rise=11 td=5e-06
+let fz = 10 / (zb - za)
+destroy all
+setplot const
+let vt3 = vk
+let ft3 = fz
+echo RESULT tune_v3 $&vk
+echo RESULT tune_f3 $&fz
+let vk = vlo + 4 * (vtop - vlo) / 4
+setplot const
+let fz = 0
+let mv_ = -vk
+set vv_ = $&vk
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 1.7e-05 0 4e-9
+meas tran za when v(vo1)=$agv rise=1 td=5e-06
+meas tran zb when v(vo1)=$agv rise=11 td=5e-06
+let fz = 10 / (zb - za)
+destroy all
+setplot const
+let vt4 = vk
+let ft4 = fz
+echo RESULT tune_v4 $&vk
+echo RESULT tune_f4 $&fz
+* 2. calibration: bracket f0 between adjacent tune points (f rises with vov), then the secant
+*    (regula falsi: the new point replaces the bracket end of its side) at most 4 steps
+let reach = 0
+let va = vlo
+let fa = 0
+let vb = vtop
+let fb = 0
+if ft3 > 0
+  if ft3 <= 3.18e6
+    if ft4 >= 3.18e6
+      let reach = 1
+      let va = vt3
+      let fa = ft3
+      let vb = vt4
+      let fb = ft4
+    end
+  end
+end
+if ft2 > 0
+  if ft2 <= 3.18e6
+    if ft3 >= 3.18e6
+      let reach = 1
+      let va = vt2
+      let fa = ft2
+      let vb = vt3
+      let fb = ft3
+    end
+  end
+end
+if ft1 > 0
+  if ft1 <= 3.18e6
+    if ft2 >= 3.18e6
+      let reach = 1
+      let va = vt1
+      let fa = ft1
+      let vb = vt2
+      let fb = ft2
+    end
+  end
+end
+if ft0 > 0
+  if ft0 <= 3.18e6
+    if ft1 >= 3.18e6
+      let reach = 1
+      let va = vt0
+      let fa = ft0
+      let vb = vt1
+      let fb = ft1
+    end
+  end
+end
+let vcal = 0
+let it = 0
+if reach > 0
+  let vcal = va + (3.18e6 - fa) * (vb - va) / (fb - fa)
+  let fcal = 0
+  let go = 1
+  while go > 0
+    let vk = vcal
+setplot const
+let fz = 0
+let mv_ = -vk
+set vv_ = $&vk
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+tran 1e-9 1.7e-05 0 4e-9
+meas tran za when v(vo1)=$agv rise=1 td=5e-06
+meas tran zb when v(vo1)=$agv rise=11 td=5e-06
+let fz = 10 / (zb - za)
+destroy all
+setplot const
+    let fcal = fz
+    let it = it + 1
+    echo RESULT cal_v$&it $&vcal
+    echo RESULT cal_f$&it $&fcal
+    let go = 0
+    if abs(fcal / 3.18e6 - 1) > 1e-3
+      if it < 4
+        let go = 1
+      end
+    end
+    if fcal = 0
+      let go = 0
+    end
+    if go > 0
+      if fcal < 3.18e6
+        let va = vcal
+        let fa = fcal
+      else
+        let vb = vcal
+        let fb = fcal
+      end
+      let vcal = va + (3.18e6 - fa) * (vb - va) / (fb - fa)
+    end
+  end
+end
+echo RESULT cal_reach $&reach
+echo RESULT cal_iters $&it
+if reach > 0
+  echo RESULT vov_cal $&vcal
+end
+echo RESULT f_lo $&ft0
+echo RESULT f_top $&ft4
+* the nearest code: code = round((v - vlo) / step), step = (vhi - vlo)/31, at most the last code <= vtop;
+* a target outside the window takes the window's end on its side
+let step = (vhi - vlo) / 31
+let ctop = floor((vtop - vlo) / step + 1e-6)
+let code = ctop
+if ft0 > 3.18e6
+  let code = 0
+end
+if reach > 0
+  let code = floor((vcal - vlo) / step + 0.5)
+end
+if code > ctop
+  let code = ctop
+end
+if code < 0
+  let code = 0
+end
+let vcode = vlo + code * step
+echo RESULT code $&code
+echo RESULT vov_code $&vcode
+* expected f0 at the code: linear between the tune points
+let fe = ft4
+if vcode >= vt0
+  if vcode <= vt1
+    let fe = ft0 + (vcode - vt0) * (ft1 - ft0) / (vt1 - vt0)
+  end
+end
+if vcode >= vt1
+  if vcode <= vt2
+    let fe = ft1 + (vcode - vt1) * (ft2 - ft1) / (vt2 - vt1)
+  end
+end
+if vcode >= vt2
+  if vcode <= vt3
+    let fe = ft2 + (vcode - vt2) * (ft3 - ft2) / (vt3 - vt2)
+  end
+end
+if vcode >= vt3
+  if vcode <= vt4
+    let fe = ft3 + (vcode - vt3) * (ft4 - ft3) / (vt4 - vt3)
+  end
+end
+if fe < 1.0e6
+  let fe = 1.0e6
+end
+echo RESULT f_code $&fe
+* 3. the full run from rest at the code's vov, the deck's kick (1e-3 V on C5)
+let mv_ = -vcode
+set vv_ = $&vcode
+set mvv_ = $&mv_
+alter vvc dc = $vv_
+alter vvcb dc = $mvv_
+alter @ikick[pulse] = [ 0 2.59736e-06 20n 0.1n 0.1n 1n 1 ]
+setplot const
+let ta = 0
+let tb = 0
+let f0zc = 0
+let per = 0
+let m1 = 0
+let m2 = 0
+let a2 = 0
+let ax1 = 0
+let tstop_ = 20e-6 + (20 + 4) / fe
+let tdw_ = tstop_ - (20 + 3) / fe
+let ta1_ = tstop_ - 8 / fe
+let ta2_ = tstop_ - 2 * 8 / fe
+set tstopv = $&tstop_
+set tdwv = $&tdw_
+set ta1v = $&ta1_
+set ta2v = $&ta2_
+let started = 0
+let a_ = 0
+let ap_ = 0
+tran 1e-9 $tstopv 0 4e-9
+meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
+meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
+meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
+meas tran mn0 min v(vo1) from=$ta2v to=$ta1v
+let a_ = (mx1 - mn1) / 2
+let ap_ = (mx0 - mn0) / 2
+echo RESULT amp_end $&a_
+echo RESULT amp_prev $&ap_
+echo RESULT t_end $tstopv
+if a_ > 0.01
+  if abs(a_ / ap_ - 1) < 0.02
+    let started = 1
+  end
+end
+echo RESULT started $&started
+if started > 0
+meas tran mta when v(vo1)=$agv rise=1 td=$tdwv
+meas tran mtb when v(vo1)=$agv rise=21 td=$tdwv
+let ta = mta
+let tb = mtb
+let f0zc = 20 / (tb - ta)
+let per = 1 / f0zc
+set tav = $&ta
+set tbv = $&tb
+echo RESULT f0_zc $&f0zc
+meas tran mm1 avg v(vo1) from=$tav to=$tbv
+meas tran mm2 avg v(vo2) from=$tav to=$tbv
+let m1 = mm1
+let m2 = mm2
+meas tran iavg avg i(vavdd) from=$tav to=$tbv
+let idd = -iavg
+echo RESULT idd $&idd
+meas tran mxv2 max v(vo2) from=$ta1v to=$tstopv
+meas tran mnv2 min v(vo2) from=$ta1v to=$tstopv
+meas tran mxx1 max v(xosc.x1) from=$ta1v to=$tstopv
+meas tran mnx1 min v(xosc.x1) from=$ta1v to=$tstopv
+let a2 = (mxv2 - mnv2) / 2
+let ax1 = (mxx1 - mnx1) / 2
+let xy1 = ax1 / a_
+echo RESULT amp1 $&a_
+echo RESULT amp2 $&a2
+echo RESULT x1_y1 $&xy1
+let lvp = m1 + 0.9 * a_
+let lvn = m1 - 0.9 * a_
+set lvpv = $&lvp
+set lvnv = $&lvn
+meas tran t90p when v(vo1)=$lvpv rise=1 td=20n
+meas tran t90n when v(vo1)=$lvnv fall=1 td=20n
+let t90 = t90p - 20n
+let t90m = t90n - 20n
+echo RESULT t90 $&t90
+echo RESULT t90n $&t90m
+set m1v = $&m1
+set m2v = $&m2
+let qs = 0
+meas tran c1 when v(vo1)=$m1v rise=1 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v rise=2 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v rise=3 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v rise=4 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v rise=5 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v fall=1 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v fall=2 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v fall=3 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v fall=4 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+meas tran c1 when v(vo1)=$m1v fall=5 td=$tav
+set c1v = $&c1
+meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+let qs = qs + (c2 - c1) / per
+let qzc = qs / 10 * 360
+echo RESULT lag_zc $&qzc
+set f0v = $&f0zc
+fourier $f0v v(vo1)
+linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)
+let dt_ = time[1] - time[0]
+let i0 = ceil(ta / dt_)
+let i1 = floor(tb / dt_) - 1
+set i0v = $&i0
+set i1v = $&i1
+let tw = time[$i0v,$i1v]
+let ph = 2 * pi * f0zc * (tw - ta)
+let wv1 = v(vo1)[$i0v,$i1v]
+let wv1 = wv1 - mean(wv1)
+let phv1 = cph(2 * mean(wv1 * cos(ph)) - j(2 * mean(wv1 * sin(ph))))
+let h1v1 = sqrt((2 * mean(wv1 * cos(ph)))^2 + (2 * mean(wv1 * sin(ph)))^2)
+let wv2 = v(vo2)[$i0v,$i1v]
+let wv2 = wv2 - mean(wv2)
+let phv2 = cph(2 * mean(wv2 * cos(ph)) - j(2 * mean(wv2 * sin(ph))))
+let h1v2 = sqrt((2 * mean(wv2 * cos(ph)))^2 + (2 * mean(wv2 * sin(ph)))^2)
+let wx1 = v(xosc.x1)[$i0v,$i1v]
+let wx1 = wx1 - mean(wx1)
+let phx1 = cph(2 * mean(wx1 * cos(ph)) - j(2 * mean(wx1 * sin(ph))))
+let h1x1 = sqrt((2 * mean(wx1 * cos(ph)))^2 + (2 * mean(wx1 * sin(ph)))^2)
+let wn2 = v(xosc.n2)[$i0v,$i1v]
+let wn2 = wn2 - mean(wn2)
+let phn2 = cph(2 * mean(wn2 * cos(ph)) - j(2 * mean(wn2 * sin(ph))))
+let h1n2 = sqrt((2 * mean(wn2 * cos(ph)))^2 + (2 * mean(wn2 * sin(ph)))^2)
+let hs = 0
+let hs = hs + (2 * mean(wv1 * cos(2 * ph)))^2 + (2 * mean(wv1 * sin(2 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(3 * ph)))^2 + (2 * mean(wv1 * sin(3 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(4 * ph)))^2 + (2 * mean(wv1 * sin(4 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(5 * ph)))^2 + (2 * mean(wv1 * sin(5 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(6 * ph)))^2 + (2 * mean(wv1 * sin(6 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(7 * ph)))^2 + (2 * mean(wv1 * sin(7 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(8 * ph)))^2 + (2 * mean(wv1 * sin(8 * ph)))^2
+let hs = hs + (2 * mean(wv1 * cos(9 * ph)))^2 + (2 * mean(wv1 * sin(9 * ph)))^2
+let thdv1 = sqrt(hs) / h1v1 * 100
+echo RESULT thd_v1 $&thdv1
+echo RESULT h1_v1 $&h1v1
+let hs = 0
+let hs = hs + (2 * mean(wv2 * cos(2 * ph)))^2 + (2 * mean(wv2 * sin(2 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(3 * ph)))^2 + (2 * mean(wv2 * sin(3 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(4 * ph)))^2 + (2 * mean(wv2 * sin(4 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(5 * ph)))^2 + (2 * mean(wv2 * sin(5 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(6 * ph)))^2 + (2 * mean(wv2 * sin(6 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(7 * ph)))^2 + (2 * mean(wv2 * sin(7 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(8 * ph)))^2 + (2 * mean(wv2 * sin(8 * ph)))^2
+let hs = hs + (2 * mean(wv2 * cos(9 * ph)))^2 + (2 * mean(wv2 * sin(9 * ph)))^2
+let thdv2 = sqrt(hs) / h1v2 * 100
+echo RESULT thd_v2 $&thdv2
+echo RESULT h1_v2 $&h1v2
+let d_ = (phv1 - phv2) * 180 / pi
+let d_ = d_ - 360 * floor(d_ / 360)
+echo RESULT lag_dft $&d_
+let d_ = (phn2 - phv1) * 180 / pi
+let d_ = d_ - 360 * floor((d_ + 180) / 360)
+echo RESULT ph_s1 $&d_
+let d_ = (phv2 - phn2) * 180 / pi
+let d_ = d_ - 360 * floor((d_ + 180) / 360)
+echo RESULT ph_s2 $&d_
+let d_ = (phv1 - phv2) * 180 / pi
+let d_ = d_ - 360 * floor((d_ + 180) / 360)
+echo RESULT ph_int $&d_
+let d_ = (phx1 - phv1) * 180 / pi
+let d_ = d_ - 360 * floor((d_ + 180) / 360)
+echo RESULT ph_x1 $&d_
+let clip = mean(abs(wx1 - wv1) gt 0.05 * a_)
+echo RESULT clip $&clip
+let wd_ = 20 / fe
+let j0 = ceil((tstop_ - wd_) / dt_)
+let j1 = length(time) - 1
+set j0v = $&j0
+set j1v = $&j1
+let td_ = time[$j0v,$j1v] - time[$j0v]
+let wd_ = td_[length(td_) - 1]
+let xd = v(vo1)[$j0v,$j1v]
+let xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))
+* the peak: |X(k/W)| over k = floor(f_min W) .. ceil(2 f0 W), the largest and its neighbours
+let kk = floor(1.0e6 * wd_)
+let kmax = ceil(6.36e+06 * wd_)
+let kb = kk
+let lb = -1e30
+while kk <= kmax
+  let fk = kk / wd_
+  let lk = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+  if lk > lb
+    let lb = lk
+    let kb = kk
+  end
+  let kk = kk + 1
+end
+let fk = (kb - 1) / wd_
+let lm = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+let fk = (kb + 1) / wd_
+let lp = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+let del = (lm - lp) / (2 * (lm - 2 * lb + lp))
+let f0dft = (kb + del) / wd_
+echo RESULT f0_dft $&f0dft
+end
+destroy all
+setplot const
+.endc
+.end

@@ -1,0 +1,316 @@
+# osc.test -- the oscillator top mosc_osc (issue 13): its figure rules catch
+# a factor of 2, a swapped edge or sense, min for max and a wrong method; a
+# run that did not start or a calibration that cannot reach is FAIL with its
+# reason; the short form of its flow (tt and the extremes of short_corners, a
+# short fixed-seed Monte Carlo) in a copy of the tree measures every
+# oscillator row with its cross-check, the loop gain and the Monte Carlo, and
+# reproduces the committed tt table (tests/cases/mosc_osc_tt.tsv); the
+# brief's planted faults fail: C4 doubled (f0 row, ratio against 1/sqrt2) and
+# R1's device width halved (the solver's margin and the start-up bench).
+source [file join [file dirname [info script]] common.tcl]
+package require ipqosc::cell
+package require ipqosc::spec
+package require ipqosc::bench
+package require ipqosc::size
+package require ipqosc::netlist
+package require ipqosc::osc
+package require ipqosc::flow
+kit_constraint {ngspice}
+
+set cell mosc_osc
+::ipqosc::cell::load $cell
+set P [::ipqosc::size::read_params [file join $::ipqosc_root cells $cell $cell.params]]
+
+# figure of one row by the cell's own rule from a raw set (derive applied), judged
+proc fig {id raw {corner tt}} {
+    global cell P
+    set m [::ipqosc::cell::call $cell derive $P $corner $raw]
+    foreach {rid cs ans formula} [::ipqosc::cell::var $cell figures] {
+        if {$rid eq $id} {
+            set v [::ipqosc::bench::figure $m $ans $formula "$corner (test)"]
+            return [list [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0] $v]
+        }
+    }
+    error "no rule $id"
+}
+proc ok {id raw} { lindex [fig $id $raw] 0 }
+
+# a raw set of one corner that meets every gated row of the tran and ac benches
+proc nominal {} {
+    return [dict create _ran {tran ac} vtop 0.81 tune_v0 0.6243 tune_f0 2.0e6 tune_v1 0.67 tune_f1 2.4e6 tune_v2 0.717 tune_f2 2.8e6 \
+        tune_v3 0.76 tune_f3 3.1e6 tune_v4 0.81 tune_f4 3.4e6 cal_reach 1 cal_iters 2 vov_cal 0.77 f_lo 2.0e6 f_top 3.4e6 \
+        code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.19 amp_prev 0.19 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
+        amp1 0.19 amp2 0.054 x1_y1 0.9 t90 4e-6 t90n 4.1e-6 lag_zc 91 thd_four 2.0 thd_v1 2.0 h1_v1 0.19 thd_v2 3 h1_v2 0.054 \
+        lag_dft 90.5 ph_s1 -45 ph_s2 -45 ph_int 90 ph_x1 -1 clip 0.01 f0_dft 3.1801e6 \
+        loop_f 3.2e6 loop_margin 40 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.8786e-4]
+}
+
+test osc-1.0 {the nominal raw set meets every gated row of mosc_osc's tran and ac benches} -body {
+    set bad {}
+    foreach {id cs ans formula} [::ipqosc::cell::var $cell figures] {
+        if {$cs eq "mc"} continue
+        if {[dict get [::ipqosc::spec::row $id] kind] ne "binding"} continue
+        lassign [fig $id [nominal]] k v
+        if {!$k} { lappend bad "$id $v" }
+    }
+    set bad
+} -result {}
+
+test osc-1.1 {quadrature gates the larger of its two measures (max, not min): either one past 3 deg fails} -body {
+    set a [nominal]; dict set a lag_zc 97.3
+    set b [nominal]; dict set b lag_dft 83.5
+    set r [list [ok osc.quad_err $a] [ok osc.quad_err $b]]
+    if {$r eq {0 0}} { planted osc-1.1 "zero crossings 7.3 deg, fundamentals 0.5 deg (and the reverse): osc.quad_err fails on the larger" }
+    set r
+} -result {0 0}
+
+test osc-1.2 {f0: a DFT peak at twice (or half) the zero-crossing f0 fails the cross-check; 0.3 % passes} -body {
+    set out {}
+    foreach k {2.0 0.5 1.003} {
+        set r [nominal]; dict set r f0_dft [expr {3.18e6 * $k}]
+        lappend out [ok osc.xchk_f0 $r]
+    }
+    planted osc-1.2 "f0 by DFT x2 and x0.5 against zero crossings: osc.xchk_f0 fails"
+    set out
+} -result {0 0 1}
+
+test osc-1.3 {amplitude: rms taken for peak (h1 = A sqrt2) or twice the fundamental fails the cross-check} -body {
+    set out {}
+    foreach k {1.41421 2.0 0.5} {
+        set r [nominal]; dict set r h1_v1 [expr {0.19 * $k}]
+        lappend out [ok osc.xchk_amp $r]
+    }
+    planted osc-1.3 "vo1 amplitude against the DFT fundamental off by sqrt2 and 2: osc.xchk_amp fails"
+    set out
+} -result {0 0 0}
+
+test osc-1.4 {THD: fourier twice or half the coherent DFT fails the cross-check} -body {
+    set out {}
+    foreach k {2.0 0.5} { set r [nominal]; dict set r thd_four [expr {2.0 * $k}]; lappend out [ok osc.xchk_thd $r] }
+    planted osc-1.4 "THD by fourier x2 and x0.5 against the DFT: osc.xchk_thd fails"
+    set out
+} -result {0 0}
+
+test osc-1.5 {start-up: the other edge at twice the time fails the cross-check; a t90 past 20 us fails the row} -body {
+    set a [nominal]; dict set a t90n 8e-6
+    set b [nominal]; dict set b t90 20.1e-6; dict set b t90n 20.2e-6
+    set r [list [ok osc.xchk_t90 $a] [ok osc.startup $b]]
+    planted osc-1.5 "t90 by the falling edge at 2x the rising: osc.xchk_t90 fails; t90 20.1 us: osc.startup fails"
+    set r
+} -result {0 0}
+
+test osc-1.6 {supply current: the rail at twice the sum of the cells' ammeters fails the cross-check} -body {
+    set r [nominal]; dict set r idd 1.0e-3
+    set x [ok osc.xchk_idd $r]
+    planted osc-1.6 "rail current 2x the cells' sum: osc.xchk_idd fails"
+    set x
+} -result 0
+
+test osc-1.7 {tuning: a swapped sense (f0 falls with vov) fails monotony and the ratio} -body {
+    set r [nominal]
+    foreach k {0 1 2 3 4} f {3.4e6 3.1e6 2.8e6 2.4e6 2.0e6} { dict set r tune_f$k $f }
+    set x [list [ok osc.tuning_mono $r] [ok osc.tuning $r]]
+    planted osc-1.7 "f0 falling with vov: osc.tuning_mono and osc.tuning fail"
+    set x
+} -result {0 0}
+
+test osc-1.8 {a run that did not start is FAIL "did not start" on every waveform row, never a number} -body {
+    set r [dict create _ran {tran ac} vtop 0.81 tune_f0 0 tune_v0 0.62 tune_f1 0 tune_v1 0.67 tune_f2 0 tune_v2 0.72 tune_f3 0 tune_v3 0.76 tune_f4 0 tune_v4 0.81 \
+        cal_reach 0 cal_iters 0 f_lo 0 f_top 0 code 31 vov_code 0.81 f_code 1.5e6 amp_end 2e-5 amp_prev 3e-5 t_end 3.6e-5 started 0]
+    set out {}
+    foreach id {osc.startup osc.f0 osc.thd_vo1 osc.quad_err osc.idd} {
+        lassign [fig $id $r] k v
+        lappend out $k [string match "FAIL: *did not start*" $v]
+    }
+    planted osc-1.8 [lindex [fig osc.startup $r] 1]
+    set out
+} -result {0 1 0 1 0 1 0 1 0 1}
+
+test osc-1.9 {a calibration that cannot reach is FAIL with f0 at the window's end} -body {
+    set r [nominal]
+    dict set r cal_reach 0
+    dict unset r vov_cal
+    foreach k {0 1 2 3 4} f {1.6e6 1.9e6 2.2e6 2.4e6 2.64e6} { dict set r tune_f$k $f }
+    dict set r f_top 2.64e6
+    lassign [fig osc.cal_reach $r] k v
+    planted osc-1.9 $v
+    list $k [string match "FAIL: *cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V*) is 2.64 MHz*" $v]
+} -result {0 1}
+
+# Monte Carlo raw set: n runs of THD, quadrature lags, f0
+proc mcraw {thds {f0s {}}} {
+    set r [dict create _ran mc mc_runs [llength $thds]]
+    set k 0
+    foreach t $thds {
+        set f [expr {[llength $f0s] ? [lindex $f0s $k] : 3.18e6 * (1 + 0.001 * $k)}]
+        foreach {n v} [list mc_seed $k started 1 f0_zc $f thd_v1 $t lag_zc 90.5 lag_dft 90.2 t90 4e-6 amp1 0.19] { dict set r ${n}_$k $v }
+        incr k
+    }
+    return $r
+}
+test osc-1.10 {Monte Carlo gates the worst run (max, not the mean): one run at 5.2 % THD fails} -body {
+    set r [mcraw {1.0 1.0 5.2 1.0}]
+    set x [list [ok osc.mc_thd $r] [ok osc.mc_thd [mcraw {1.0 1.0 4.9 1.0}]]]
+    planted osc-1.10 "one Monte Carlo run at THD 5.2 % (mean 2.05 %): osc.mc_thd fails"
+    set x
+} -result {0 1}
+
+test osc-1.11 {Monte Carlo: draws that are all the same instance fail (the seed set per run)} -body {
+    set x [ok osc.mc_differ [mcraw {1 1 1} {3.18e6 3.18e6 3.18e6}]]
+    planted osc-1.11 "every Monte Carlo run the same instance: osc.mc_differ fails"
+    set x
+} -result 0
+
+test osc-1.12 {Monte Carlo: a run that does not start is counted and fails} -body {
+    set r [mcraw {1 1 1}]
+    dict set r started_1 0
+    ok osc.mc_nostart $r
+} -result 0
+
+test osc-1.13 {the committed netlist is what the writer makes from the params; the bench view differs from it only in the named nets} -body {
+    set a [::ipqosc::netlist::text $P]
+    set b [::ipqosc::util::slurp [file join $::ipqosc_root cells $cell $cell.spice]]
+    set body [::ipqosc::cells::mosc_osc::body $P]
+    set v [::ipqosc::cells::mosc_osc::body $P {open 1 ammeters 1}]
+    set back [string map {"XCC1 y1 " "XCC1 vo1 " avdd_cc1 avdd avdd_cc2 avdd avdd_cc3 avdd} $v]
+    list [expr {$a eq $b}] [expr {$back eq $body}] [expr {$v ne $body}]
+} -result {1 1 1}
+
+test osc-1.14 {the netlist faults: C4's array doubled, R1's pair at half its widths; an unknown fault is refused} -body {
+    set p $P
+    dict set p fault c4x2
+    set c [::ipqosc::netlist::text $p]
+    dict set p fault r1half
+    set r [::ipqosc::netlist::text $p]
+    dict set p fault nosuch
+    set e [catch {::ipqosc::netlist::text $p} msg]
+    lassign [dict get $P caps c4] - - m
+    list [regexp "XC4 vo2 avss \\S+ W=\\S+ L=\\S+ m=[expr {2 * $m}]" $c] [regexp {XR1 x1 agnd vc vcb avdd avss mosres_osc_r1half} $r] \
+        [regexp {XMN node vc agnd agnd \S+ L=2 W=1.46 } $r] $e
+} -result {1 1 1 1}
+
+test osc-1.15 {R1's width halved: the equation solver's margin fails osc.margin (the design's passes)} -body {
+    set d [::ipqosc::cells::mosc_osc::solver_point $P]
+    set m0 [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
+    dict set d r1 [expr {2 * [dict get $d r1]}]
+    set m1 [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
+    set row [::ipqosc::spec::row osc.margin]
+    set r [list [lindex [::ipqosc::spec::judge $row $m0] 0] [lindex [::ipqosc::spec::judge $row $m1] 0]]
+    if {$r eq {1 0}} { planted osc-1.15 "R1 doubled (width halved): solver margin [format %.1f $m1] % < [::ipqosc::spec::limit osc.margin min] %: [::ipqosc::osc::verdict $d]" }
+    set r
+} -result {1 0}
+
+# ---- the short form of the flow, in a copy of the tree ------------------------------------
+set tree [file join $::ipqosc_root run test-osc tree]
+set released [::ipqosc::spec::released]
+proc copy_tree {} {
+    global tree
+    file delete -force $tree
+    foreach f [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n] {
+        if {$f eq "" || [string match run/* $f] || ![file exists [file join $::ipqosc_root $f]]} continue
+        file mkdir [file dirname [file join $tree $f]]
+        file copy [file join $::ipqosc_root $f] [file join $tree $f]
+    }
+}
+proc ipq {args} {
+    global tree released
+    set rc [catch {exec env IPQOSC_RELEASED=$released IPQOSC_SHORT=1 tclsh [file join $tree bin ipqosc] {*}$args 2>@1} out opts]
+    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
+    return [list $rc $out]
+}
+if {[testConstraint kit] && ![info exists ::env(IPQOSC_OSC_NOFLOW)]} { copy_tree }
+
+test osc-2.1 {the short form of the oscillator's flow: every binding row measured or listed, check exits 0} -constraints kit -body {
+    lassign [ipq flow [file join $tree tests cases ref_osc.in] -j 2] rc ::oscout
+    puts $::oscout
+    set rc
+} -result 0
+
+set short [::ipqosc::spec::cond short_corners]
+set R {}
+if {[testConstraint kit]} {
+    set ::ipqosc::root $tree
+    set R [::ipqosc::flow::load_results $cell]
+    set ::ipqosc::root $::ipqosc_root
+}
+
+test osc-2.2 {every oscillator row with its cross-check, the loop gain and the Monte Carlo at the short corners} -constraints kit -body {
+    set missing {}
+    foreach id {osc.f0 osc.tuning osc.tuning_mono osc.quad_err osc.quad_zc osc.quad_dft osc.thd_vo1 osc.thd_vo2 osc.idd osc.startup
+                osc.amp_vo1 osc.amp_vo2 osc.amp_ratio osc.cal_reach osc.margin osc.loop_f osc.margin_solver osc.s1_xy osc.ph_s1
+                osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd} {
+        foreach c $short {
+            if {![dict exists $R [list $id sch $c]]} { lappend missing $id/$c }
+        }
+    }
+    foreach id {osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_f0_sigma osc.mc_differ} {
+        if {![dict exists $R [list $id sch tt]]} { lappend missing $id/mc }
+    }
+    set missing
+} -result {}
+
+test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, one Monte Carlo} -constraints kit -body {
+    lsort [lmap d [glob -type d [file join $tree run $cell sch *]] {file tail $d}]
+} -result [lsort [concat $short [lmap c $short {set c $c-ac}] mc-mc]]
+
+test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fresh run measures} -constraints kit -body {
+    set bad {}
+    set n 0
+    foreach line [split [::ipqosc::util::slurp [file join $::ipqosc_root tests cases mosc_osc_tt.tsv]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] id v
+        incr n
+        set k [list $id sch tt]
+        if {![dict exists $R $k]} { lappend bad "$id missing"; continue }
+        set w [dict get $R $k]
+        if {[string match FAIL* $v] || [string match FAIL* $w]} {
+            if {![string match FAIL* $v] || ![string match FAIL* $w]} { lappend bad "$id $v -> $w" }
+            continue
+        }
+        if {abs($w - $v) > 1e-3 * max(abs($v), abs($w)) + 0.01} { lappend bad "$id $v -> $w" }
+    }
+    list [expr {$n > 20}] $bad
+} -result {1 {}}
+
+# ---- the brief's planted faults, at tt on the faulted netlist ---------------------------------
+# the tran bench of the faulted top in its own run folder; returns the raw set
+proc fault_run {fault} {
+    global tree cell
+    set p [::ipqosc::size::read_params [file join $tree cells $cell $cell.params]]
+    dict set p fault $fault
+    set dut [file join $tree cells $cell ${cell}_$fault.spice]
+    ::ipqosc::util::atomic_write $dut [::ipqosc::netlist::text $p]
+    set raw [::ipqosc::bench::run $cell sch $dut {tt} [file join $tree run $cell fault-$fault] 2 {tran}]
+    file delete $dut
+    return [dict get $raw tt]
+}
+proc healthy_tt {} {
+    global tree cell
+    set log [::ipqosc::util::slurp [file join $tree run $cell sch tt run.log]]
+    return [::ipqosc::bench::parse [dict get [::ipqosc::bench::segments $log] tran]]
+}
+
+test osc-3.1 {C4 doubled: f0 falls by about 1/sqrt2 and the f0 row fails} -constraints kit -body {
+    set ::ipqosc::root $tree
+    set raw [fault_run c4x2]
+    set h [healthy_tt]
+    set ratio [expr {[dict get $raw tune_f4] / [dict get $h tune_f4]}]
+    lassign [fig osc.f0 $raw] k v
+    set dev [expr {($ratio * sqrt(2) - 1) * 100}]
+    puts [format "C4 doubled at tt: f0(C4 x2)/f0 at the window's top (vov %.4g V) = %.4f against 1/sqrt2 = 0.7071 (%+.2f %%); f0 after calibration %s MHz" \
+        [dict get $raw tune_v4] $ratio $dev $v]
+    set ::ipqosc::root $::ipqosc_root
+    if {!$k} { planted "osc: C4 doubled" [format "osc.f0 = %s MHz, f0 ratio %.4f (1/sqrt2 %+.2f %%)" $v $ratio $dev] }
+    list $k [expr {abs($dev) <= 3}]
+} -result {0 1}
+
+test osc-3.2 {R1's device width halved: the start-up bench says "did not start"} -constraints kit -body {
+    set ::ipqosc::root $tree
+    set raw [fault_run r1half]
+    lassign [fig osc.startup $raw] k v
+    set ::ipqosc::root $::ipqosc_root
+    if {!$k} { planted "osc: R1 width halved" $v }
+    list $k [string match "FAIL: *did not start*" $v]
+} -result {0 1}
+
+cleanupTests

@@ -152,6 +152,64 @@ them with its outputs and bias points. `tests/cases/ref_ccii.in` and
   decks; noguard: guard).
 - Rows not met stand in `spec/unmet.tsv` with the measured value and why.
 
+## The oscillator top (issue 13)
+
+`mosc_osc` (`cells/mosc_osc/`, input `tests/cases/ref_osc.in`) is the loop of
+the brief: stage 1 = `moccii` at ibias1 (y = vo1, x into R1, zp into R2 || C2,
+zp2 = io1), stage 2 = `ccii` at ibias2 (x into R3, z into R4 || C4 = vo2),
+integrator = `moccii` at ibias3 (x into R5, zn into C5 = vo1, zp = io2); the
+unused z outputs are held at agnd. Five `mosres_osc` pairs (the signed-off
+`mosres_pair` netlist at the first milestone's widths: one family, one writer,
+`cells/mosres_osc/`) on one vc and vcb, and three `cap_mim_m3_1` arrays
+(10, 10, 2.857 pF: k = 3.5). Pins `vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2
+ibias3 avdd avss`; no current source inside (the bias cell comes later). The
+sizing rule (`mosc_osc_size.tcl`) reads the milestone's analysis (k, C5, the
+DAC window vov 0.624..0.810 V, the width scale 1.208, the stage-1 limit, the
+predicted calibration) and writes `mosc_osc_sizing.md` with the solver's Routh
+margin (75 % with ideal conveyors; R1's width halved: -12.5 %, does not start).
+
+Benches (`mosc_osc_tb-<analysis>.spice`, one DUT per deck, by hand with
+`tclsh bin/ipqosc tb cells/mosc_osc/mosc_osc_tb-tran.spice ss`):
+
+- `tran`, every corner: tuning (f0 at 5 vov over the window, vc never above
+  avdd), calibration by simulation (secant between the bracketing tune points,
+  at most 4 steps, to 0.1 %; a corner that cannot reach is FAIL with f0 at the
+  window's end), the nearest 5-bit code, then the full run from rest (1 mV on
+  C5): t90 (both edges), f0 by zero crossings over 20 periods and by the
+  interpolated DFT peak (Hann, searched over 1..6.4 MHz), THD of vo1 and vo2 by
+  coherent DFT and ngspice `fourier`, quadrature by zero crossings (rising and
+  falling) and by the fundamentals' phases (the gate takes the larger),
+  amplitudes, supply current over whole periods, stage 1's x swing against its
+  y swing and each stage's phase at f0.
+- `ac`, every corner after its `tran` (the code's vov carried by
+  `bench::run`): a bench view of the top (`proc view`: stage 1's y on its own
+  net, each conveyor's avdd on an ammeter) with the loop broken at vo1 by double
+  injection, T = (Tv Ti - 1)/(Tv + Ti - 2); the frequency where its phase
+  crosses zero and |T| - 1 there (row `osc.margin`, beside the solver's); each
+  cell's supply current (row `osc.xchk_idd`).
+- `c4x2`, tt: the brief's planted fault C4 doubled, f0 against the healthy f0
+  at the same vov (row `osc.c4x2_ratio`, 1/sqrt2 +- 3 %).
+- `mc`, after tt's `tran` (its code carried): 20 runs (5 in the short form),
+  the seed set per run (`setseed 4242 + n` before `mc_source`), the full run of
+  each; THD, quadrature and t90 gate in every run, a run that does not start
+  fails, `osc.mc_differ` proves the draws differ; the failing runs and their
+  seeds go to `run/mosc_osc/sch.notes` and the datasheet.
+
+Short form and characterisation: `IPQOSC_SHORT=1` runs the corners of
+`short_corners` (tt ss ff) and a 5-run MC (CI: `tests/osc.test`, about 4 min on
+2 cores); `make characterise` runs every corner and the 20-run MC and writes
+`cells/mosc_osc/mosc_osc_datasheet.md` (every row by corner with min/typ/max,
+pass/fail/failed-run counts, the calibration per corner, the corner and seed of
+each failure; about 6.5 min wall at -j 4, 623 ngspice CPU-s). `make
+converge-osc` is the time-step test (`mosc_osc_convergence.md`): tmax = 4 ns
+holds f0 within 0.1 % and THD within 0.05 points of tmax = 2 ns. `make
+fixture-osc` writes the tt table `tests/cases/mosc_osc_tt.tsv` that
+`tests/osc.test` holds a fresh run to. Planted in CI (`tests/osc.test`): C4
+doubled (osc.f0 fails; its f0 ratio is printed against 1/sqrt2), R1's width
+halved (the solver's margin fails osc.margin; the start-up bench says "did not
+start"), and figure rules that take a factor of 2, rms for peak, a swapped
+sense, the mean for the worst MC run or the same draw every run.
+
 ## Speed
 
 - Models: each `.lib sky130.lib.spice <section>` load costs seconds, almost
