@@ -61,8 +61,9 @@ proc ::ipqosc::flow::sha {text} {
 #   rule files (<cell>_size.tcl, <cell>_bench.tcl: benches and the formulas
 #   that turn their measurements into figures), the ngspice version, the
 #   table the sizing read (params key table), the cell's spec rows, corners and
-#   conditions, the kit; lay: the params, the layout scripts and drawing code, the
-#   schematic LVS compares against, the cell's spec rows, the kit.
+#   conditions (less the unmet list's tolerance unmet_*), the kit; lay: the
+#   params, the layout scripts and drawing code, the schematic LVS compares
+#   against, the cell's spec rows, the kit.
 # Arguments:
 #   cell   cell name
 #   stage  sch, pex or lay
@@ -89,6 +90,8 @@ proc ::ipqosc::flow::provenance {cell stage} {
     foreach f {corners.tsv conditions.tsv} {
         dict set text spec/$f [::ipqosc::util::slurp [file join [::ipqosc::spec::dir] $f]]
     }
+    # the unmet list's tolerance (unmet_tol, unmet_floor) judges figures, it measures none
+    dict set text spec/conditions.tsv [regsub -all -line {^unmet_[^\n]*\n} [dict get $text spec/conditions.tsv] ""]
     dict set text kit "[::ipqosc::util::pdk] [::ipqosc::util::pdk_root]"
     set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
     switch -- $stage {
@@ -370,8 +373,15 @@ proc ::ipqosc::flow::pex {cell} {
 }
 
 # ::ipqosc::flow::check --
-#   The spec check over all stored results; prints the table and the unmet
-#   list. Results: 1 on any miss of a binding row (or a stale unmet row).
+#   The spec check over the cell's stored results; prints the table, the
+#   cell's entries of the unmet list, the entries improved beyond the
+#   tolerance (notes) and the stale ones.
+# Arguments:
+#   cell    the cell
+#   stages  the stages run (default all)
+# Results:
+#   1 on any miss of a binding row of the cell (a miss not held by its
+#   entry in spec/unmet.tsv) or a stale entry of the cell, else 0
 proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
     set r [load_results $cell]
     set st [stale $cell]
@@ -379,14 +389,30 @@ proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
     set lines [dict get $c lines]
     dict for {k why} $st { lappend lines "stale: $why" }
     lappend lines ""
-    lappend lines {*}[::ipqosc::spec::unmet_report]
-    if {[llength [dict get $c stale]]} {
-        lappend lines "stale unmet rows (met or unknown; remove them from spec/unmet.tsv): [join [dict get $c stale] {, }]"
+    lappend lines {*}[::ipqosc::spec::unmet_report $cell] "  (every cell's entries, the parts and faults: ipqosc unmet)"
+    foreach n [dict get $c notes] { lappend lines "improved: $n: update the recorded value" }
+    set sl [dict get $c stale]
+    if {[llength $sl]} {
+        lappend lines "stale unmet entries (met now: remove them from spec/unmet.tsv): [join $sl {, }]"
     }
     set nm [llength [dict get $c misses]]
-    lappend lines "spec check: $nm miss(es) of binding rows[expr {[dict get $c released] ? " (released: unmet rows count as misses)" : ""}]"
+    lappend lines "spec check: $nm miss(es) of binding rows, [llength [dict get $c unmet]] held by spec/unmet.tsv[expr {[dict get $c released] ? " (released: unmet rows count as misses)" : ""}]"
     puts [join $lines \n]
-    return [expr {$nm > 0 || [llength [dict get $c stale]] > 0}]
+    return [expr {$nm > 0 || [llength $sl] > 0}]
+}
+
+# ::ipqosc::flow::draft --
+#   Entry lines for spec/unmet.tsv from the cell's stored results (ipqosc
+#   unmet draft CELL): every binding miss, with the reason already listed
+#   for the row and cell, else TODO. Writes nothing.
+# Results:
+#   the lines, after one comment per stage whose results are stale
+proc ::ipqosc::flow::draft {cell} {
+    set r [load_results $cell]
+    if {![dict size $r]} { fail "no stored results of $cell (run/$cell/results.tsv): run its flow first" }
+    set lines {}
+    dict for {k why} [stale $cell] { lappend lines "# stale: $why" }
+    return [concat $lines [::ipqosc::spec::draft $cell $r]]
 }
 
 # ::ipqosc::flow::report --
@@ -394,7 +420,7 @@ proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
 proc ::ipqosc::flow::report {cell} {
     variable stages
     set r [load_results $cell]
-    set c [::ipqosc::spec::check $r {sch pex lay} [short [stale $cell]]]
+    set c [::ipqosc::spec::check $r {sch pex lay} [short [stale $cell]] $cell]
     # this cell's rows only (spec.tsv's cell column), so other cells' rows never make it stale
     set ids [lmap row [::ipqosc::spec::rows] {expr {$cell in [split [dict get $row cell] ,] ? [dict get $row id] : [continue]}}]
     set lines [lrange [dict get $c lines] 0 0]

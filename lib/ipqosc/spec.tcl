@@ -13,7 +13,7 @@ namespace eval ::ipqosc::spec {
         spec.tsv       {id cell parameter corners stages min max unit brief kind note}
         corners.tsv    {corner mos temp cap vdd role}
         conditions.tsv {name value unit note}
-        unmet.tsv      {id measured reason}
+        unmet.tsv      {id cell stage corner measured reason}
     }
 }
 
@@ -145,21 +145,190 @@ proc ::ipqosc::spec::cond {name} {
     fail "malformed spec: condition '$name' missing from conditions.tsv"
 }
 
+# ::ipqosc::spec::row_corners --  the corners a row applies to (all: spec/corners.tsv; tt).
+proc ::ipqosc::spec::row_corners {r} {
+    return [expr {[dict get $r corners] eq "all" ? [corners] : {tt}}]
+}
+
+# ::ipqosc::spec::item --  1 if an unmet id is no spec row but a part or a planted fault of the brief (part.*, fault.*).
+proc ::ipqosc::spec::item {id} {
+    return [regexp {^(part|fault)\.\S+$} $id]
+}
+
 # ::ipqosc::spec::unmet --
-#   The unmet list: dict id -> {measured reason}.
+#   The unmet list (spec/unmet.tsv), validated. Each entry is keyed by
+#   (id cell stage corner): cell one of the row's cells, stage one of its
+#   stages, corner one it applies to; measured a number in the row's unit,
+#   FAIL (the stage yielded no number), "not built" or "not run" (no result
+#   exists yet). Items part.* and fault.* (parts and planted faults of the
+#   brief not built yet) are no rows: cell, stage, corner may be "-",
+#   measured is "not built"; they are printed, never judged.
+# Results:
+#   dict {id cell stage corner} -> {measured m reason r line n}, in file
+#   order; a one-line error naming the line for a malformed one (wrong field
+#   count, unknown row, a cell, stage or corner the row does not have, a
+#   duplicated key, a measured value that is no number, FAIL, not built or
+#   not run). A row removed from spec.tsv leaves its entries unknown: the
+#   error names them (remove them).
 proc ::ipqosc::spec::unmet {} {
-    set out [dict create]
+    variable cache
     set file [file join [dir] unmet.tsv]
+    if {[dict exists $cache $file]} { return [dict get $cache $file] }
+    set out [dict create]
     if {![file exists $file]} { return $out }
-    # an empty unmet list is legal: read it without the no-rows check
+    set byid [dict create]
+    foreach r [rows] { dict set byid [dict get $r id] $r }
+    set n 0
+    # an empty unmet list is legal: read it without read_tsv's no-rows check
     foreach line [split [::ipqosc::util::slurp $file] \n] {
+        incr n
         if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
         set f [split $line \t]
-        if {[llength $f] != 3} { fail "malformed spec: unmet.tsv line '$line' needs 3 fields" }
-        lassign $f id m why
-        dict set out $id [dict create measured $m reason $why]
+        set at "malformed spec: unmet.tsv line $n"
+        if {[llength $f] != 6} {
+            fail "$at has [llength $f] fields, expected 6 (id cell stage corner measured reason)"
+        }
+        lassign [lmap x $f {string trim $x}] id cell st c m why
+        set at "$at ($id $cell $st $c)"
+        if {[item $id]} {
+            if {$st ne "-" && $st ni {sch pex lay}} { fail "$at: unknown stage '$st' (sch, pex, lay or -)" }
+            if {$c ne "-" && $c ni [corners]} { fail "$at: unknown corner '$c' ([join [corners] {, }] or -)" }
+            if {$m ne "not built"} { fail "$at: a part or fault of the brief is 'not built', not '$m'" }
+        } else {
+            if {![dict exists $byid $id]} {
+                fail "$at: unknown row '$id' (not in spec/spec.tsv, nor a part.* or fault.* item; a removed row: remove its entries)"
+            }
+            set r [dict get $byid $id]
+            set cells [split [dict get $r cell] ,]
+            set stages [split [dict get $r stages] ,]
+            if {$cell ni $cells} { fail "$at: unknown cell '$cell' for row $id (its cells: [join $cells {, }])" }
+            if {$st ni $stages} { fail "$at: unknown stage '$st' for row $id (its stages: [join $stages {, }])" }
+            if {$c ni [row_corners $r]} { fail "$at: unknown corner '$c' for row $id (its corners: [join [row_corners $r] {, }])" }
+            if {$m ni {FAIL {not built} {not run}} && ![finite $m]} {
+                fail "$at: measured '$m' is no number, FAIL, not built or not run"
+            }
+        }
+        set key [list $id $cell $st $c]
+        if {[dict exists $out $key]} {
+            fail "$at: duplicated key (first on line [dict get $out $key line])"
+        }
+        dict set out $key [dict create measured $m reason $why line $n]
     }
+    dict set cache $file $out
     return $out
+}
+
+# ::ipqosc::spec::unmet_report --
+#   The unmet list as printable lines (CI prints it on every run): entries
+#   grouped by row and cell with the row's limit and the brief's figure,
+#   per stage and reason the corners and their recorded values; then the
+#   parts and faults not built yet.
+# Arguments:
+#   cell   when given, only that cell's entries (and items naming it)
+# Results:
+#   list of lines
+proc ::ipqosc::spec::unmet_report {{cell ""}} {
+    set u [unmet]
+    set groups [dict create]
+    set items {}
+    set n 0
+    dict for {k d} $u {
+        lassign $k id c st co
+        if {$cell ne "" && $c ne $cell} continue
+        incr n
+        if {[item $id]} { lappend items [list $k $d]; continue }
+        dict lappend groups [list $id $c] [list $st $co [dict get $d measured] [dict get $d reason]]
+    }
+    set of [expr {$cell eq "" ? "" : " of $cell"}]
+    if {!$n} { return [list "unmet list (spec/unmet.tsv): no entry$of"] }
+    set lines [list "unmet list (spec/unmet.tsv)$of: [expr {$n - [llength $items]}] entries of [dict size $groups] row(s) by cell, [llength $items] part(s) and fault(s) of the brief not built yet"]
+    dict for {g es} $groups {
+        lassign $g id c
+        set r [row $id]
+        lappend lines [format "  %-14s %-9s limit %s..%s %s (brief: %s)" $id $c \
+            [dict get $r min] [dict get $r max] [dict get $r unit] [dict get $r brief]]
+        # per stage and reason: the corners with their values (one value when all agree)
+        set by [dict create]
+        foreach e $es {
+            lassign $e st co m why
+            dict lappend by [list $st $why] [list $co $m]
+        }
+        dict for {sw cms} $by {
+            lassign $sw st why
+            set ms [lsort -unique [lmap x $cms {lindex $x 1}]]
+            if {[llength $ms] == 1 && [llength $cms] > 1} {
+                set what "[join [lmap x $cms {lindex $x 0}] ,] [lindex $ms 0]"
+            } else {
+                set what [join [lmap x $cms {join $x { }}] {, }]
+            }
+            lappend lines "    $st $what -- $why"
+        }
+    }
+    if {[llength $items]} {
+        lappend lines "  parts and planted faults of the brief not built yet:"
+        foreach it $items {
+            lassign $it k d
+            lassign $k id c st co
+            set where [lsearch -all -inline -not -exact [list $c $st $co] -]
+            lappend lines [format "  %-24s %s -- %s" $id [expr {[llength $where] ? "([join $where { }]) " : ""}][dict get $d measured] [dict get $d reason]]
+        }
+    }
+    return $lines
+}
+
+# ::ipqosc::spec::draft --
+#   Entry lines, in unmet.tsv's format, for every binding miss among one
+#   cell's results: a helper for keeping the list true (writes nothing).
+# Arguments:
+#   cell     the cell
+#   results  its results: dict "id stage corner" -> value
+# Results:
+#   list of lines: per binding row of the cell, stage with results and
+#   corner, the value when it misses (%.5g; FAIL when it is no number), or
+#   "not run" when the stage has results but not this one; the reason
+#   already listed for the row and cell, else TODO. Then, unchanged, the
+#   cell's entries at stages that have no results.
+proc ::ipqosc::spec::draft {cell results} {
+    set u [unmet]
+    set have [lsort -unique [lmap k [dict keys $results] {lindex $k 1}]]
+    set lines [list "# id\tcell\tstage\tcorner\tmeasured\treason"]
+    foreach r [rows] {
+        if {[dict get $r kind] ne "binding" || $cell ni [split [dict get $r cell] ,]} continue
+        set id [dict get $r id]
+        set why TODO
+        dict for {k d} $u {
+            if {[lindex $k 0] eq $id && [lindex $k 1] eq $cell} { set why [dict get $d reason]; break }
+        }
+        foreach st [split [dict get $r stages] ,] {
+            if {$st ni $have} continue
+            foreach c [row_corners $r] {
+                if {![dict exists $results [list $id $st $c]]} {
+                    set m "not run"
+                } else {
+                    set v [dict get $results [list $id $st $c]]
+                    if {![finite $v]} {
+                        set m FAIL
+                    } elseif {[lindex [judge $r $v] 0]} {
+                        continue
+                    } else {
+                        set m [format %.5g $v]
+                    }
+                }
+                lappend lines [join [list $id $cell $st $c $m $why] \t]
+            }
+        }
+    }
+    set kept {}
+    dict for {k d} $u {
+        lassign $k id c st co
+        if {$c eq $cell && ![item $id] && $st ni $have} {
+            lappend kept [join [list {*}$k [dict get $d measured] [dict get $d reason]] \t]
+        }
+    }
+    if {[llength $kept]} {
+        lappend lines "# kept as listed: entries of $cell at stages with no stored results" {*}$kept
+    }
+    return $lines
 }
 
 # ::ipqosc::spec::released --
@@ -220,138 +389,201 @@ proc ::ipqosc::spec::judge {row value} {
     return [list [expr {$m >= 0}] $m ""]
 }
 
-# ::ipqosc::spec::miss --
-#   Verdict of a binding row that missed (or was not run): UNMET while the
-#   row stands in the unmet list and no release exists, else FAIL (appended
-#   to the caller's misses list).
-proc ::ipqosc::spec::miss {id key unmet released missesVar} {
-    upvar 1 $missesVar misses
-    if {[dict exists $unmet $id] && !$released} { return UNMET }
-    lappend misses $key
-    return FAIL
+# ::ipqosc::spec::excess --
+#   How far a value lies outside a row's limits.
+# Results:
+#   {side amount}: side min or max (the limit it misses), amount >= 0 in the
+#   row's unit; {"" 0} when the value meets the row
+proc ::ipqosc::spec::excess {row v} {
+    set lo [dict get $row min]
+    set hi [dict get $row max]
+    if {$lo ne "-" && $v < $lo} { return [list min [expr {$lo - $v}]] }
+    if {$hi ne "-" && $v > $hi} { return [list max [expr {$v - $hi}]] }
+    return [list "" 0]
+}
+
+# ::ipqosc::spec::hold --
+#   Whether an unmet entry holds one key of a binding row that missed.
+# Arguments:
+#   row    row dict
+#   e      the entry with the key's exact (id cell stage corner), or {} when none
+#   have   1 when a result exists (value), 0 when the stage gave none
+#   value  the result: a number that misses the row, or no number (FAIL)
+# Results:
+#   {verdict reason note}: UNMET when the entry is "not built"/"not run" and
+#   there is no result, FAIL and FAIL, or numeric and the value is not worse
+#   (new excess over the limit <= recorded excess + max(unmet_tol x recorded
+#   excess, unmet_floor x |limit|); a value past the other limit, or no
+#   number, is worse); else FAIL with the reason. note: "" or, when the value
+#   is better than recorded by more than that band, "recorded X, now Y".
+proc ::ipqosc::spec::hold {row e have value} {
+    if {![llength $e]} { return [list FAIL "not listed" ""] }
+    set m [dict get $e measured]
+    set shown [expr {![finite $value] ? "FAIL" : [format %.5g $value]}]
+    if {!$have} {
+        if {$m in {{not built} {not run}}} { return [list UNMET "" ""] }
+        return [list FAIL "listed as $m but no result" ""]
+    }
+    if {$m in {{not built} {not run}}} {
+        return [list FAIL "listed as $m but measured $shown: record the value" ""]
+    }
+    if {$m eq "FAIL"} {
+        if {![finite $value]} { return [list UNMET "" ""] }
+        return [list FAIL "listed as FAIL but measured $shown: record the value" ""]
+    }
+    if {![finite $value]} { return [list FAIL "worse than listed: recorded $m, now FAIL" ""] }
+    lassign [excess $row $m] rside rex
+    lassign [excess $row $value] nside nex
+    if {$rside ne "" && $nside ne $rside} {
+        return [list FAIL "worse than listed: recorded $m, now $shown (past the other limit, its $nside)" ""]
+    }
+    set band [expr {max([cond unmet_tol] * $rex, [cond unmet_floor] * abs([dict get $row $nside]))}]
+    if {$nex > $rex + $band} {
+        return [list FAIL "worse than listed: recorded $m, now $shown (beyond the tolerance [format %.3g $band])" ""]
+    }
+    if {$nex < $rex - $band} {
+        return [list UNMET "" "recorded $m, now $shown"]
+    }
+    return [list UNMET "" ""]
 }
 
 # ::ipqosc::spec::check --
-#   Hold measured results against every row and stage/corner it names.
+#   Hold measured results against every row and stage/corner it names, and
+#   a binding row's misses against the unmet list.
 # Arguments:
 #   results  dict keyed by "id stage corner" -> value (a number, or a
 #            failure() value: FAIL with its reason, for every kind of row)
 #   stages   which stages were run: rows of other stages are "not run" and
-#            no miss; a binding row of a run stage without a result is a miss
+#            no miss, their entries neither judged nor stale; a binding row
+#            of a run stage without a result is a miss unless listed
+#            "not built"/"not run"
 #   stale    dict stage -> reason: every result of that stage was measured
-#            on other inputs and is refused (FAIL with the reason)
+#            on other inputs and is refused (FAIL with the reason; no entry
+#            holds it)
 #   cell     when given, only the rows whose cell column names it (a cell's
-#            check never counts another cell's rows)
+#            check never counts another cell's rows) and only that cell's
+#            entries; when not, each row's entries of its own cell when it
+#            names one (a row of several cells is held by none)
 # Results:
-#   dict {lines <report lines> misses <list of id/stage/corner> unmet <ids>
-#         stale <ids listed unmet but met> released 0|1
+#   dict {lines <report lines> misses <list of id/stage/corner>
+#         unmet <keys id cell stage corner held UNMET>
+#         stale <keys of entries met now> released 0|1
+#         notes <"id cell stage corner (recorded X, now Y)" of entries improved beyond the band>
 #         verdicts {"id stage corner" {result reason} ...}}
+#   Before a release a binding row's miss is UNMET while the entry with its
+#   exact key holds it (hold); from the first release every miss fails.
 proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {cell ""}} {
-    set unmet [unmet]
+    set all [unmet]
     set released [released]
     set lines {}
     set misses {}
+    set unmet {}
     set stale {}
+    set notes {}
     set verdicts [dict create]
     set fmt "%-18s %-5s %-6s %12s %14s %12s  %-6s %s"
     lappend lines [format $fmt row stage corner measured limit margin result figure]
     foreach r [rows] {
-        if {$cell ne "" && $cell ni [split [dict get $r cell] ,]} continue
+        set rcells [split [dict get $r cell] ,]
+        if {$cell ne "" && $cell ni $rcells} continue
+        # the cell whose entries apply to this row
+        set ec [expr {$cell ne "" ? $cell : ([llength $rcells] == 1 ? [lindex $rcells 0] : "")}]
         set id [dict get $r id]
         set kind [dict get $r kind]
-        set cs [expr {[dict get $r corners] eq "all" ? [corners] : {tt}}]
+        set cs [row_corners $r]
         set lim [format "%s..%s %s" [dict get $r min] [dict get $r max] [dict get $r unit]]
-        set rowmet 1
-        set rowseen 0
+        set brief [dict get $r brief]
         set run [lmap st [split [dict get $r stages] ,] {expr {$st in $stages ? $st : [continue]}}]
         if {![llength $run]} {
             # none of the row's stages was run here: listed, never a miss
-            lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - - [dict get $r brief]]
+            lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - - $brief]
             continue
         }
-        # a row with no result at any run stage or corner prints one line
+        # the verdict of one key without a result, and of one that missed
+        set none {}
         set any 0
         foreach st $run {
             foreach c $cs {
-                if {[dict exists $results [list $id $st $c]]} { set any 1 }
+                if {[dict exists $results [list $id $st $c]]} { set any 1; continue }
+                set e [expr {$ec ne "" && [dict exists $all [list $id $ec $st $c]] ? [dict get $all [list $id $ec $st $c]] : {}}]
+                if {$kind eq "binding"} {
+                    set v [expr {$released ? {FAIL {} {}} : [hold $r $e 0 {}]}]
+                } else {
+                    set v [list [expr {[llength $e] ? "UNMET" : "-"}] "" ""]
+                }
+                dict set none [list $st $c] $v
             }
         }
-        if {!$any} {
-            set res -
-            if {$kind eq "binding"} {
-                set res [miss $id [list $id [join $run ,] [dict get $r corners]] $unmet $released misses]
-            } elseif {[dict exists $unmet $id]} {
-                set res UNMET
-            }
-            lappend lines [format $fmt $id [join $run ,] [dict get $r corners] "not run" $lim - $res [dict get $r brief]]
+        set held [lsort -unique [dict values $none]]
+        if {!$any && [llength $held] == 1} {
+            # a row with no result at any run stage or corner, one verdict: one line
+            lassign [lindex $held 0] res why
+            dict for {sc v} $none { tally $res $id $ec {*}$sc }
+            lappend lines [format $fmt $id [join $run ,] [dict get $r corners] "not run" $lim - $res [expr {$why ne "" ? $why : $brief}]]
             continue
         }
         foreach st $run {
             foreach c $cs {
                 set key [list $id $st $c]
+                set e [expr {$ec ne "" && [dict exists $all [list $id $ec $st $c]] ? [dict get $all [list $id $ec $st $c]] : {}}]
                 if {![dict exists $results $key]} {
-                    set res -
-                    if {$kind eq "binding"} {
-                        set rowmet 0
-                        set res [miss $id $key $unmet $released misses]
-                    }
-                    lappend lines [format $fmt $id $st $c "not run" $lim - $res [dict get $r brief]]
+                    lassign [dict get $none [list $st $c]] res why
+                    tally $res $id $ec $st $c
+                    lappend lines [format $fmt $id $st $c "not run" $lim - $res [expr {$why ne "" ? $why : $brief}]]
                     continue
                 }
-                set rowseen 1
                 set v [dict get $results $key]
-                if {[dict exists $stale_stages $st]} {
+                set stalestage [dict exists $stale_stages $st]
+                if {$stalestage} {
                     set v [failure "stale: [dict get $stale_stages $st]"]
                 }
                 lassign [judge $r $v] ok margin why
                 if {$margin ne "-"} { set margin [format %.4g $margin] }
                 if {$why ne ""} {
-                    # no number (nothing, NaN, Inf, a failed or stale run): FAIL for every kind of row
-                    set rowmet 0
-                    if {$kind eq "binding"} {
-                        set res [miss $id $key $unmet $released misses]
-                    } else {
-                        lappend misses $key
-                        set res FAIL
+                    # no number (nothing, NaN, Inf, a failed or stale run): FAIL for every kind of row,
+                    # UNMET only for a binding row listed FAIL at this key
+                    set res FAIL
+                    if {$kind eq "binding" && !$released && !$stalestage} {
+                        lassign [hold $r $e 1 $v] res held_why
+                        if {$res eq "FAIL"} { set why "$why; $held_why" }
                     }
+                    tally $res $id $ec $st $c
                     set shown $v
                     if {[string match "FAIL: *" $v]} { set shown FAIL } elseif {[string trim $v] eq ""} { set shown none }
-                    lappend lines [format $fmt $id $st $c $shown $lim - $res "$why"]
+                    lappend lines [format $fmt $id $st $c $shown $lim - $res $why]
                     dict set verdicts $key [list $res $why]
                     continue
                 }
+                set why ""
                 if {$kind ne "binding"} {
                     if {$kind eq "info"} { set res info }
                     if {$kind eq "stretch"} { set res [expr {$ok ? "ok" : "miss"}] }
                 } elseif {$ok} {
                     set res pass
+                } elseif {$released} {
+                    set res FAIL
                 } else {
-                    set rowmet 0
-                    set res [miss $id $key $unmet $released misses]
+                    lassign [hold $r $e 1 $v] res why note
+                    if {$note ne ""} { lappend notes "$id $ec $st $c ($note)" }
                 }
-                lappend lines [format $fmt $id $st $c [format %.5g $v] $lim $margin $res [dict get $r brief]]
-                dict set verdicts $key [list $res ""]
+                if {$ok && [llength $e]} { lappend stale [list $id $ec $st $c] }
+                tally $res $id $ec $st $c
+                lappend lines [format $fmt $id $st $c [format %.5g $v] $lim $margin $res [expr {$why ne "" ? $why : $brief}]]
+                dict set verdicts $key [list $res $why]
             }
         }
-        if {$kind eq "binding" && $rowseen && $rowmet && [dict exists $unmet $id]} {
-            lappend stale $id
-        }
     }
-    foreach id [dict keys $unmet] {
-        if {[catch {row $id}]} { lappend stale $id }
-    }
-    return [dict create lines $lines misses $misses unmet [dict keys $unmet] stale $stale released $released verdicts $verdicts]
+    return [dict create lines $lines misses $misses unmet $unmet stale $stale notes $notes released $released verdicts $verdicts]
 }
 
-# ::ipqosc::spec::unmet_report --
-#   The unmet list as printable lines (CI prints it on every run).
-proc ::ipqosc::spec::unmet_report {} {
-    set u [unmet]
-    set lines [list "unmet list (spec/unmet.tsv): [dict size $u] row(s)"]
-    dict for {id d} $u {
-        set r [row $id]
-        lappend lines [format "  %-14s %-10s limit %s..%s %s (brief: %s) -- %s" $id [dict get $d measured] \
-            [dict get $r min] [dict get $r max] [dict get $r unit] [dict get $r brief] [dict get $d reason]]
+# ::ipqosc::spec::tally --
+#   Count one key's verdict in check's misses (FAIL) or unmet (UNMET) lists.
+proc ::ipqosc::spec::tally {res id cell st c} {
+    if {$res eq "FAIL"} {
+        upvar 1 misses misses
+        lappend misses [list $id $st $c]
+    } elseif {$res eq "UNMET"} {
+        upvar 1 unmet unmet
+        lappend unmet [list $id $cell $st $c]
     }
-    return $lines
 }

@@ -83,12 +83,12 @@ foreach row [::ipqosc::spec::rows] {
     }
 }
 
-test spec-3.1 {before a release an unmet row is UNMET, not a miss} -setup {
+test spec-3.1 {before a release a listed row (not built) without results is UNMET at each of its keys, not a miss} -setup {
     set ::env(IPQOSC_RELEASED) 0
 } -body {
     set c [::ipqosc::spec::check [dict create]]
-    list [expr {"osc.f0" in [dict get $c unmet]}] [lsearch -index 0 [dict get $c misses] osc.f0]
-} -cleanup { unset ::env(IPQOSC_RELEASED) } -result {1 -1}
+    list [llength [lsearch -all -index 0 [dict get $c unmet] osc.f0]] [lsearch -index 0 [dict get $c misses] osc.f0]
+} -cleanup { unset ::env(IPQOSC_RELEASED) } -result [list [llength [::ipqosc::spec::corners]] -1]
 
 test spec-3.2 {from the first release on an unmet row is a miss} -setup {
     set ::env(IPQOSC_RELEASED) 1
@@ -97,12 +97,12 @@ test spec-3.2 {from the first release on an unmet row is a miss} -setup {
     expr {[lsearch -index 0 [dict get $c misses] osc.f0] >= 0}
 } -cleanup { unset ::env(IPQOSC_RELEASED) } -result 1
 
-test spec-3.3 {a row listed unmet that is met is reported stale} -setup {
+test spec-3.3 {a row listed unmet that is met is reported stale, at each listed key} -setup {
     set ::env(IPQOSC_RELEASED) 0
 } -body {
     set c [::ipqosc::spec::check [fill [::ipqosc::spec::row osc.idd] 1.0]]
     dict get $c stale
-} -cleanup { unset ::env(IPQOSC_RELEASED) } -result osc.idd
+} -cleanup { unset ::env(IPQOSC_RELEASED) } -result [lmap c [::ipqosc::spec::corners] {list osc.idd mosc_osc pex $c}]
 
 test spec-3.4 {a binding row not measured is a miss (not silently passed)} -body {
     set c [::ipqosc::spec::check [dict create]]
@@ -210,5 +210,236 @@ test spec-4.4 {min above max is malformed} -setup {
 } -body {
     ::ipqosc::spec::rows
 } -cleanup unbreak -returnCodes error -result {malformed spec: row pole.r_nom has min > max}
+
+# ---- the unmet list (spec/unmet.tsv): keyed by (id cell stage corner) ------
+# A spec folder with the repository's tables and the unmet list given here.
+proc with_unmet {lines} {
+    set d [file join $::ipqosc_root run test-spec unmet]
+    file delete -force $d
+    file mkdir $d
+    foreach f [glob [file join $::ipqosc_root spec *.tsv]] { file copy $f $d }
+    ::ipqosc::util::atomic_write [file join $d unmet.tsv] "# id\tcell\tstage\tcorner\tmeasured\treason\n[join [lmap l $lines {join $l \t}] \n]\n"
+    set ::env(IPQOSC_SPEC) $d
+    set ::env(IPQOSC_RELEASED) 0
+    ::ipqosc::spec::reset
+}
+proc without_unmet {} {
+    unset -nocomplain ::env(IPQOSC_SPEC) ::env(IPQOSC_RELEASED)
+    ::ipqosc::spec::reset
+}
+# the verdict {result reason} of one key when the cell's check holds that one result
+proc held {cell id st c v} {
+    set k [list $id $st $c]
+    set r [::ipqosc::spec::check [dict create $k $v] $st {} $cell]
+    return [list {*}[dict get $r verdicts $k] [expr {$k in [dict get $r misses]}]]
+}
+
+test spec-6.1 {the repository's unmet list reads: every entry names a row's cell, stage and corner, or is a part/fault not built} -body {
+    set u [::ipqosc::spec::unmet]
+    set bad {}
+    dict for {k d} $u {
+        lassign $k id cell st c
+        if {[::ipqosc::spec::item $id]} {
+            if {[dict get $d measured] ne "not built"} { lappend bad $k }
+            continue
+        }
+        set r [::ipqosc::spec::row $id]
+        if {$cell ni [split [dict get $r cell] ,] || $st ni [split [dict get $r stages] ,]} { lappend bad $k }
+    }
+    list [expr {[dict size $u] > 0}] $bad
+} -result {1 {}}
+
+test spec-6.2 {the repository's list holds the brief's parts and planted fault not built yet, and the oscillator rows at every corner and stage} -body {
+    set u [::ipqosc::spec::unmet]
+    set ids [lsort -unique [lmap k [dict keys $u] {lindex $k 0}]]
+    set missing {}
+    foreach id {part.bias part.calibration part.views fault.vo1_vo2_short} { if {$id ni $ids} { lappend missing $id } }
+    foreach r [::ipqosc::spec::rows] {
+        if {[dict get $r cell] ne "mosc_osc"} continue
+        foreach st [split [dict get $r stages] ,] {
+            foreach c [::ipqosc::spec::row_corners $r] {
+                set k [list [dict get $r id] mosc_osc $st $c]
+                if {![dict exists $u $k] || [dict get $u $k measured] ne "not built"} { lappend missing $k }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test spec-6.3 {an entry keyed to another cell masks no miss of the checked cell and is not called stale by it} -setup {
+    with_unmet {{cc.pm moccii pex tt 48.1 "moccii's margin"}}
+} -body {
+    # ccii misses cc.pm at pex tt: moccii's entry does not hold it
+    lassign [held ccii cc.pm pex tt 48.1] res why missed
+    # ccii meets it: moccii's entry is not ccii's to call stale
+    set c [::ipqosc::spec::check [dict create {cc.pm pex tt} 65] pex {} ccii]
+    # the same results checked as moccii: held, and stale once met
+    lassign [held moccii cc.pm pex tt 48.1] mres
+    set m [::ipqosc::spec::check [dict create {cc.pm pex tt} 65] pex {} moccii]
+    if {$res eq "FAIL"} { planted "unmet: moccii's cc.pm entry on a ccii miss" $why }
+    list $res $why $missed [dict get $c stale] $mres [dict get $m stale]
+} -cleanup without_unmet -result {FAIL {not listed} 1 {} UNMET {{cc.pm moccii pex tt}}}
+
+test spec-6.4 {an entry holds its exact key only: another stage or corner of the same row and cell fails} -setup {
+    with_unmet {{cc.pm ccii pex ff 48.1 "extracted wiring"}}
+} -body {
+    list [lindex [held ccii cc.pm pex ff 48.1] 0] [lindex [held ccii cc.pm pex tt 48.1] 0] [lindex [held ccii cc.pm sch ff 48.1] 0]
+} -cleanup without_unmet -result {UNMET FAIL FAIL}
+
+test spec-6.5 {the tolerance figures stand in spec/conditions.tsv} -body {
+    list [::ipqosc::spec::cond unmet_tol] [::ipqosc::spec::cond unmet_floor]
+} -result {0.1 0.005}
+
+# cc.pm (min 60 deg) recorded 50: excess 10, band max(0.1 x 10, 0.005 x 60) = 1 -> worst held 49 deg
+# cc.ix (min 25.23 uA) recorded 25.20: excess 0.03, band max(0.003, 0.005 x 25.23 = 0.12615) -> worst held 25.07385
+# cc.alpha (0.98..1.02) recorded 0.977 (min side) and 1.025 (max side): band 0.0049 and 0.0051
+foreach {k cell id st c rec v want} {
+    1 ccii cc.pm  pex ff 50    49.001 UNMET
+    2 ccii cc.pm  pex ff 50    48.999 FAIL
+    3 ccii cc.ix  sch ff 25.20 25.074 UNMET
+    4 ccii cc.ix  sch ff 25.20 25.073 FAIL
+    5 moccii cc.alpha sch sf 0.977 0.9722 UNMET
+    6 moccii cc.alpha sch sf 0.977 0.9720 FAIL
+    7 moccii cc.alpha sch sf 1.025 1.0300 UNMET
+    8 moccii cc.alpha sch sf 1.025 1.0302 FAIL
+    9 moccii cc.alpha sch sf 0.977 1.0210 FAIL
+    10 moccii cc.alpha sch sf 1.025 0.9790 FAIL
+    11 ccii cc.pm  pex ff 50    {FAIL: no pm from the ac bench at ff (pex)} FAIL
+    12 ccii cc.pm  pex ff 50    50     UNMET
+} {
+    test spec-7.$k "listed $id $cell $st $c = $rec, now $v: $want (worse = farther outside the limit it misses, beyond max(unmet_tol x excess, unmet_floor x |limit|); the other side or no number is worse)" -setup {
+        with_unmet [list [list $id $cell $st $c $rec "test entry"]]
+    } -body {
+        lassign [held $cell $id $st $c $v] res why missed
+        if {$res eq "FAIL" && $want eq "FAIL"} { planted "unmet: $id recorded $rec, now $v" $why }
+        list $res $missed [expr {$res eq "UNMET" || [string match "*worse than listed: recorded $rec, now *" $why]}]
+    } -cleanup without_unmet -result [list $want [expr {$want eq "FAIL"}] 1]
+}
+
+test spec-7.13 {a listed value better than recorded beyond the band stays UNMET with an "improved" note; inside the band no note} -setup {
+    with_unmet {{cc.pm ccii pex ff 50 "extracted wiring"}}
+} -body {
+    set a [::ipqosc::spec::check [dict create {cc.pm pex ff} 55] pex {} ccii]
+    set b [::ipqosc::spec::check [dict create {cc.pm pex ff} 50.5] pex {} ccii]
+    list [lindex [dict get $a verdicts {cc.pm pex ff}] 0] [dict get $a notes] [dict get $b notes] [dict get $a stale]
+} -cleanup without_unmet -result {UNMET {{cc.pm ccii pex ff (recorded 50, now 55)}} {} {}}
+
+test spec-7.14 {planted (the new user's report): a conveyor phase margin of -19 deg where the list records a positive value fails} -setup {
+    with_unmet {{cc.pm ccii pex ff 48.1 "extracted wiring"}}
+} -body {
+    lassign [held ccii cc.pm pex ff -19] res why missed
+    if {$res eq "FAIL"} { planted "unmet: cc.pm collapsed to -19 deg, listed 48.1" $why }
+    list $res $missed $why
+} -cleanup without_unmet -result {FAIL 1 {worse than listed: recorded 48.1, now -19 (beyond the tolerance 1.19)}}
+
+test spec-7.15 {a "not built" or "not run" entry holds a key without a result; a result that misses fails (record the value)} -setup {
+    with_unmet {{osc.idd mosc_osc pex tt {not built} "not built yet"} {cc.vos moccii sch tt {not run} "DC bench"}}
+} -body {
+    set none [::ipqosc::spec::check [dict create] pex {} mosc_osc]
+    lassign [held mosc_osc osc.idd pex tt 2.0] res why missed
+    lassign [held moccii cc.vos sch tt 12] res2 why2
+    if {$res eq "FAIL"} { planted "unmet: osc.idd listed not built, measured 2.0 mA" $why }
+    list [expr {{osc.idd mosc_osc pex tt} in [dict get $none unmet]}] [expr {{osc.idd pex tt} in [dict get $none misses]}] \
+        $res $missed $why $res2 $why2
+} -cleanup without_unmet -result {1 0 FAIL 1 {listed as not built but measured 2: record the value} FAIL {listed as not run but measured 12: record the value}}
+
+test spec-7.16 {FAIL listed and FAIL now is UNMET; FAIL listed and a number now that misses fails (record it); no entry: not listed} -setup {
+    with_unmet {{cc.lin ccii sch ss FAIL "tail out of saturation"}}
+} -body {
+    list [held ccii cc.lin sch ss {FAIL: no lin_up from the dc bench at ss (sch)}] [lrange [held ccii cc.lin sch ss 270] 0 1] \
+        [lrange [held ccii cc.lin sch sf 270] 0 1]
+} -cleanup without_unmet -result {{UNMET {no lin_up from the dc bench at ss (sch)} 0} {FAIL {listed as FAIL but measured 270: record the value}} {FAIL {not listed}}}
+
+test spec-7.17 {a listed key that is met now is stale (remove it); a key of a stage not run is neither judged nor stale} -setup {
+    with_unmet {{cc.pm ccii pex tt 50 "extracted wiring"} {cc.pm ccii sch tt 59 "x"}}
+} -body {
+    set c [::ipqosc::spec::check [dict create {cc.pm pex tt} 61] pex {} ccii]
+    list [lindex [dict get $c verdicts {cc.pm pex tt}] 0] [dict get $c stale]
+} -cleanup without_unmet -result {pass {{cc.pm ccii pex tt}}}
+
+test spec-7.18 {from the first release every miss fails, listed or not} -setup {
+    with_unmet {{cc.pm ccii pex ff 48.1 "extracted wiring"}}
+    set ::env(IPQOSC_RELEASED) 1
+} -body {
+    lrange [held ccii cc.pm pex ff 48.1] 0 2
+} -cleanup without_unmet -result {FAIL {} 1}
+
+test spec-7.19 {parts and faults of the brief are printed, never judged; a cell's report shows its entries only} -setup {
+    with_unmet {{part.bias - - - {not built} "res_xhigh_po reference"} {fault.vo1_vo2_short mosc_osc lay tt {not built} "LVS"}
+                {cc.pm ccii pex ff 48.1 "extracted wiring"} {cc.pm ccii pex sf 50.9 "extracted wiring"} {cc.pm moccii sch tt {not run} "m"}}
+} -body {
+    set all [join [::ipqosc::spec::unmet_report] \n]
+    set cc [join [::ipqosc::spec::unmet_report ccii] \n]
+    set c [::ipqosc::spec::check [dict create] {sch pex lay} {} mosc_osc]
+    list [regexp {part\.bias +not built -- res_xhigh_po reference} $all] [regexp {cc\.pm +moccii} $all] \
+        [regexp {cc\.pm +ccii +limit 60\.\.- deg \(brief: issue 5 milestone\)\n +pex ff 48\.1, sf 50\.9 -- extracted wiring} $cc] \
+        [regexp {moccii|part\.} $cc] [lsearch -index 0 [dict get $c unmet] fault.*] [lsearch -index 0 [dict get $c stale] fault.*]
+} -cleanup without_unmet -result {1 1 1 0 -1 -1}
+
+# malformed lines: one line naming the line
+foreach {k what line want} {
+    1 {unknown cell for the row}   {cc.ilim ccii sch tt 12 x}   {malformed spec: unmet.tsv line 2 (cc.ilim ccii sch tt): unknown cell 'ccii' for row cc.ilim (its cells: moccii)}
+    2 {unknown stage}              {cc.pm ccii lay tt 50 x}     {malformed spec: unmet.tsv line 2 (cc.pm ccii lay tt): unknown stage 'lay' for row cc.pm (its stages: sch, pex)}
+    3 {unknown corner}             {cc.pm ccii pex hot 50 x}    {malformed spec: unmet.tsv line 2 (cc.pm ccii pex hot): unknown corner 'hot' for row cc.pm (its corners: tt, ss, ff, sf, fs)}
+    4 {a corner a tt-only row does not apply to} {pole.fc mosc_pole sch ss 3.0 x} {malformed spec: unmet.tsv line 2 (pole.fc mosc_pole sch ss): unknown corner 'ss' for row pole.fc (its corners: tt)}
+    5 {a word that is not FAIL, not built or not run} {cc.pm ccii pex ff {about 48} x} {malformed spec: unmet.tsv line 2 (cc.pm ccii pex ff): measured 'about 48' is no number, FAIL, not built or not run}
+    6 {unknown row}                {cc.nosuch ccii pex ff 1 x}  {malformed spec: unmet.tsv line 2 (cc.nosuch ccii pex ff): unknown row 'cc.nosuch' (not in spec/spec.tsv, nor a part.* or fault.* item; a removed row: remove its entries)}
+    7 {a part that is not "not built"} {part.bias - - - 3 x}     {malformed spec: unmet.tsv line 2 (part.bias - - -): a part or fault of the brief is 'not built', not '3'}
+    8 {NaN as a value}             {cc.pm ccii pex ff NaN x}    {malformed spec: unmet.tsv line 2 (cc.pm ccii pex ff): measured 'NaN' is no number, FAIL, not built or not run}
+} {
+    test spec-8.$k "unmet.tsv: $what is a one-line error naming the line" -setup {
+        with_unmet [list $line]
+    } -body {
+        set rc [catch {::ipqosc::spec::unmet} msg]
+        if {$rc && $msg eq $want} { planted "unmet.tsv: $what" $msg }
+        list $rc $msg
+    } -cleanup without_unmet -result [list 1 $want]
+}
+
+test spec-8.9 {unmet.tsv: a duplicated key is a one-line error naming both lines} -setup {
+    with_unmet {{cc.pm ccii pex ff 48.1 a} {cc.pm ccii pex sf 50.9 b} {cc.pm ccii pex ff 47 c}}
+} -body {
+    set rc [catch {::ipqosc::spec::unmet} msg]
+    if {$rc} { planted "unmet.tsv: duplicated key" $msg }
+    list $rc $msg
+} -cleanup without_unmet -result {1 {malformed spec: unmet.tsv line 4 (cc.pm ccii pex ff): duplicated key (first on line 2)}}
+
+test spec-8.10 {unmet.tsv: the old three-column line is a one-line error} -setup {
+    with_unmet {{osc.f0 {not built} "old format"}}
+} -body {
+    list [catch {::ipqosc::spec::unmet} msg] $msg
+} -cleanup without_unmet -result {1 {malformed spec: unmet.tsv line 2 has 3 fields, expected 6 (id cell stage corner measured reason)}}
+
+test spec-9.1 {unmet draft: an entry line per binding miss of the cell's results, the listed reason or TODO; met keys and other cells' rows left out} -setup {
+    with_unmet {{cc.pm ccii pex ff 48.1 "extracted wiring"} {cc.pm moccii sch tt {not run} "moccii"}}
+} -body {
+    set res [dict create {cc.pm pex ff} 47.95 {cc.pm pex tt} 61 {cc.rz pex ss} 465.04 {cc.lin pex sf} {FAIL: no lin}]
+    set d [::ipqosc::spec::draft ccii $res]
+    list [lsearch -inline -all -regexp $d {^cc\.pm\tccii\tpex\t(ff|tt)\t}] [lsearch -inline -all -regexp $d {^cc\.rz\tccii\tpex\tss\t}] \
+        [lsearch -inline -all -regexp $d {^cc\.lin\tccii\tpex\tsf\t}] [llength [lsearch -all -regexp $d {^cc\.vos\tccii\tpex\t[a-z]+\tnot run\tTODO$}]] \
+        [llength [lsearch -all -regexp $d {^cc\.ilim|moccii|\tsch\t}]]
+} -cleanup without_unmet -result [list [list "cc.pm\tccii\tpex\tff\t47.95\textracted wiring"] [list "cc.rz\tccii\tpex\tss\t465.04\tTODO"] [list "cc.lin\tccii\tpex\tsf\tFAIL\tTODO"] 5 0]
+
+# the commands: ipqosc unmet ?CELL?, ipqosc unmet draft CELL
+set ::ipq [file join $::ipqosc_root bin ipqosc]
+proc ipq_out {args} {
+    set rc [catch {exec tclsh $::ipq {*}$args 2>@1} out opts]
+    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
+    return [list $rc [regsub {\nchild process exited abnormally$} $out ""]]
+}
+
+test spec-9.2 {ipqosc unmet prints every entry grouped by row and cell, the parts and faults; ipqosc unmet CELL that cell's only} -body {
+    lassign [ipq_out unmet] rc all
+    lassign [ipq_out unmet moccii] rc2 mo
+    list $rc [regexp -line {^  cc\.beta_ph +moccii +limit -\.\.1\.5 deg \(brief: issue 5 milestone\)$} $all] \
+        [regexp -line {^  osc\.f0 +mosc_osc +limit} $all] [regexp -line {^  part\.bias +not built -- } $all] \
+        $rc2 [regexp -line {^  cc\.beta_ph +moccii } $mo] [regexp {mosc_osc|part\.bias|  cc\.\S+ +ccii } $mo]
+} -result {0 1 1 1 0 1 0}
+
+test spec-9.3 {ipqosc unmet with a name that is no cell, or draft without a cell: one-line error, exit 1} -body {
+    lassign [ipq_out unmet nosuch] rc out
+    lassign [ipq_out unmet draft] rc2 out2
+    list $rc [llength [split $out \n]] [string match "ipqosc: error: unknown cell 'nosuch' (cells of spec/spec.tsv: *)" $out] $rc2 $out2
+} -result {1 1 1 1 {ipqosc: error: missing argument (ipqosc help)}}
 
 cleanupTests

@@ -81,7 +81,7 @@ its kind.
 | `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
-| `spec/unmet.tsv` | the one list of figures not yet met, printed by CI |
+| `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
 | `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
 | `tests/fixtures/cells/` | throw-away cells for `tests/cell.test` (`fxdiv`: a res_xhigh_po divider with its own rules, params, input and spec rows) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
@@ -150,7 +150,36 @@ them with its outputs and bias points. `tests/cases/ref_ccii.in` and
   cc.alpha fails; swapped signs, factors of 2, min for max in the figure
   rules), `lib/ipqosc/layout.test` (short_x_y: LVS; space_cut: both DRC
   decks; noguard: guard).
-- Rows not met stand in `spec/unmet.tsv` with the measured value and why.
+- Rows not met stand in `spec/unmet.tsv` per cell, stage and corner with the measured value and why (see "The unmet list").
+
+## The unmet list (`spec/unmet.tsv`)
+
+One line per figure not met yet, tab-separated: `id cell stage corner
+measured reason`, keyed by (id, cell, stage, corner). `cell` is one of the
+row's cells, `stage` one of its stages, `corner` one it applies to (tt-only
+rows: tt); `measured` is the recorded value in the row's unit, `FAIL` (the
+stage yielded no number), or `not built` / `not run` (no result yet). Ids
+`part.*` and `fault.*` name parts and planted faults of the brief not built
+yet (cell, stage, corner may be `-`; `not built`): printed, never judged.
+A malformed line (an unknown row, or a cell, stage or corner the row does
+not have, a duplicated key, a value that is no number, `FAIL`, `not built`
+or `not run`) is a one-line error naming the line. Before the first release
+(a vX.Y tag; `IPQOSC_RELEASED`) `ipqosc check CELL` holds a binding row's
+miss as UNMET only by the entry of CELL with its exact key, and only while
+it is no worse than recorded: the excess over the limit it misses may grow
+by max(`unmet_tol` x recorded excess, `unmet_floor` x |limit|)
+(`spec/conditions.tsv`: 0.1 and 0.005); a value past the other limit, or no
+number where a number was recorded, is worse; `FAIL` holds only `FAIL`;
+`not built`/`not run` hold only the absence of a result. Anything else
+fails with its reason (`worse than listed: recorded X, now Y`, `listed as not
+built but measured Y: record the value`, `not listed`). An entry whose key is
+met now is stale (the check fails and names it); one better than recorded
+beyond the band prints `improved: ... update the recorded value`. Entries
+of other cells are neither judged nor called stale. From the first release
+every miss fails. `ipqosc unmet ?CELL?` prints the list (grouped by row and
+cell, with the limit and the brief's figure); `ipqosc unmet draft CELL`
+prints an entry line for every binding miss among CELL's stored results,
+with the reason listed for that row and cell or `TODO`, and writes nothing.
 
 ## Speed
 
@@ -214,8 +243,9 @@ check for that cell. For the pole:
    from its JSON report; W and L within the kit setup's 1 % tolerance).
 5. **pex, sim pex**: Magic C extraction and the same benches on it.
 6. **check**: every row of the cell (spec.tsv's cell column), stage and
-   corner against `spec/spec.tsv`, then the unmet list; non-zero exit on a
-   miss of a binding row. The sign-off rows (`sign.*`) apply to every
+   corner against `spec/spec.tsv`, then the cell's entries of the unmet list;
+   non-zero exit on a miss of a binding row that its entry does not hold, or
+   on a stale entry. The sign-off rows (`sign.*`) apply to every
    laid-out cell (`mosc_pole,ccii,moccii`).
 
 ## Where the figures are
