@@ -42,7 +42,8 @@ proc nominal {} {
         code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.19 amp_prev 0.19 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
         amp1 0.19 amp2 0.054 x1_y1 0.9 t90 4e-6 t90n 4.1e-6 lag_zc 91 thd_four 2.0 thd_v1 2.0 h1_v1 0.19 thd_v2 3 h1_v2 0.054 \
         lag_dft 90.5 ph_s1 -45 ph_s2 -45 ph_int 90 ph_x1 -1 clip 0.01 f0_dft 3.1801e6 \
-        loop_f 3.2e6 loop_margin 40 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.8786e-4]
+        loop_f 3.2e6 loop_margin 40 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.8786e-4 \
+        c4x2_v 0.774 c4x2_f 2.25e6]
 }
 
 test osc-1.0 {the nominal raw set meets every gated row of mosc_osc's tran and ac benches} -body {
@@ -98,6 +99,13 @@ test osc-1.5 {start-up: the other edge at twice the time fails the cross-check; 
     planted osc-1.5 "t90 by the falling edge at 2x the rising: osc.xchk_t90 fails; t90 20.1 us: osc.startup fails"
     set r
 } -result {0 0}
+
+test osc-1.5b {C4 doubled: a ratio of 1 (the fault not seen) or 1/2 (C for sqrt C) fails osc.c4x2_ratio} -body {
+    set out {}
+    foreach f {3.18e6 1.59e6 2.2486e6} { set r [nominal]; dict set r c4x2_f $f; lappend out [ok osc.c4x2_ratio $r] }
+    planted osc-1.5b "C4 doubled with f0 unchanged, or halved: osc.c4x2_ratio fails"
+    set out
+} -result {0 0 1}
 
 test osc-1.6 {supply current: the rail at twice the sum of the cells' ammeters fails the cross-check} -body {
     set r [nominal]; dict set r idd 1.0e-3
@@ -200,6 +208,24 @@ test osc-1.15 {R1's width halved: the equation solver's margin fails osc.margin 
     set r
 } -result {1 0}
 
+test osc-1.16 {the short form's corners are spec corners: tt and at least two extremes; its Monte Carlo is shorter than the full one (>= 20)} -body {
+    set sc [::ipqosc::spec::cond short_corners]
+    set ext [lmap c $sc {expr {[dict get [::ipqosc::spec::corner $c] role] eq "extreme" ? $c : [continue]}}]
+    list [expr {"tt" in $sc}] [expr {[llength $ext] >= 2}] \
+        [expr {[::ipqosc::spec::cond osc_mc_runs] >= 20}] [expr {[::ipqosc::spec::cond osc_mc_runs_short] < [::ipqosc::spec::cond osc_mc_runs]}]
+} -result {1 1 1 1}
+
+test osc-1.17 {the check of a short-form stage: corners it did not run are "not run", no miss; a run corner without a result is one} -setup {
+    set ::env(IPQOSC_RELEASED) 1
+} -body {
+    set r [dict create {pole.r_ratio sch tt} 1.5 {pole.r_ratio sch ss} 1.5]
+    set c [::ipqosc::spec::check $r {sch} {} mosc_pole {sch {tt ss}}]
+    set a [lsearch -all -inline -index 0 [dict get $c misses] pole.r_ratio]
+    set c [::ipqosc::spec::check $r {sch} {} mosc_pole {sch {tt ss ff}}]
+    set b [lsearch -all -inline -index 0 [dict get $c misses] pole.r_ratio]
+    list $a $b
+} -cleanup { unset ::env(IPQOSC_RELEASED) } -result {{} {{pole.r_ratio sch ff}}}
+
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
 set tree [file join $::ipqosc_root run test-osc tree]
 set released [::ipqosc::spec::released]
@@ -290,7 +316,7 @@ proc healthy_tt {} {
     return [::ipqosc::bench::parse [dict get [::ipqosc::bench::segments $log] tran]]
 }
 
-test osc-3.1 {C4 doubled: f0 falls by about 1/sqrt2 and the f0 row fails} -constraints kit -body {
+test osc-3.1 {C4 doubled: the f0 row fails; its f0 ratio is printed against 1/sqrt2, and one more than 3 % away stands in the unmet list} -constraints kit -body {
     set ::ipqosc::root $tree
     set raw [fault_run c4x2]
     set h [healthy_tt]
@@ -301,7 +327,8 @@ test osc-3.1 {C4 doubled: f0 falls by about 1/sqrt2 and the f0 row fails} -const
         [dict get $raw tune_v4] $ratio $dev $v]
     set ::ipqosc::root $::ipqosc_root
     if {!$k} { planted "osc: C4 doubled" [format "osc.f0 = %s MHz, f0 ratio %.4f (1/sqrt2 %+.2f %%)" $v $ratio $dev] }
-    list $k [expr {abs($dev) <= 3}]
+    set listed [dict exists [::ipqosc::spec::unmet] [list osc.c4x2_ratio mosc_osc sch tt]]
+    list $k [expr {abs($dev) <= 3 || $listed}]
 } -result {0 1}
 
 test osc-3.2 {R1's device width halved: the start-up bench says "did not start"} -constraints kit -body {

@@ -130,6 +130,13 @@ proc size {in rundir} {
     lappend rep ""
     lappend rep "Predicted calibration (table, the milestone's kappa = [format %.4f [dict get $res kappa]]): vov for f0 per corner: [join [lmap {cn v} $vpred {format "%s %.4f V" $cn $v}] {, }]."
     lappend rep "The benches calibrate by simulation (secant on vov, limited by count) and measure at the nearest DAC code."
+    lappend rep ""
+    lappend rep "Bench timing (input bench settings): tmax = [format %.3g [expr {[dict get $b tmax] * 1e9}]] ns, chosen by the convergence test (make converge-osc,"
+    lappend rep "cells/mosc_osc/mosc_osc_convergence.md: f0 within 0.1 % and THD within 0.05 points when tmax halves). The full run lasts"
+    lappend rep "settle_budget = [format %.3g [expr {[dict get $b settle_budget] * 1e6}]] us (the brief's start-up budget; measured t90 1.3..2.0 us at every corner) plus"
+    lappend rep "[expr {int([dict get $b win_periods]) + 4}] periods at the expected f0: the f0, THD and quadrature window of [expr {int([dict get $b win_periods])}] periods and two amplitude windows of"
+    lappend rep "[expr {int([dict get $b amp_periods])}] periods (settled when they agree within 2 %). Tuning and calibration runs start with [format %.3g [dict get $b tune_kick_v]] V on C5, settle"
+    lappend rep "[format %.3g [expr {[dict get $b tune_settle] * 1e6}]] us and count [expr {int([dict get $b tune_periods])}] periods (f0 down to [format %.3g [expr {[dict get $b f_min] / 1e6}]] MHz)."
     return [dict create params [dict create [dict get $in cell] $p mosres_osc $pr] report $rep]
 }
 

@@ -417,7 +417,7 @@ proc ::ipqosc::flow::pex {cell} {
 proc ::ipqosc::flow::check {cell {stages {sch pex lay}}} {
     set r [load_results $cell]
     set st [stale $cell]
-    set c [::ipqosc::spec::check $r $stages [short $st] $cell]
+    set c [::ipqosc::spec::check $r $stages [short $st] $cell [corners_run $cell]]
     set lines [dict get $c lines]
     dict for {k why} $st { lappend lines "stale: $why" }
     lappend lines ""

@@ -464,6 +464,8 @@ proc ::ipqosc::spec::hold {row e have value} {
 #            check never counts another cell's rows) and only that cell's
 #            entries; when not, each row's entries of its own cell when it
 #            names one (a row of several cells is held by none)
+#   crun     dict stage -> the corners that stage ran at (the short form runs
+#            fewer): the other corners of that stage are "not run", no miss
 # Results:
 #   dict {lines <report lines> misses <list of id/stage/corner>
 #         unmet <keys id cell stage corner held UNMET>
@@ -472,7 +474,7 @@ proc ::ipqosc::spec::hold {row e have value} {
 #         verdicts {"id stage corner" {result reason} ...}}
 #   Before a release a binding row's miss is UNMET while the entry with its
 #   exact key holds it (hold); from the first release every miss fails.
-proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {cell ""}} {
+proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {cell ""} {crun {}}} {
     set all [unmet]
     set released [released]
     set lines {}
@@ -504,6 +506,8 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
         set any 0
         foreach st $run {
             foreach c $cs {
+                # a corner the stage did not run at (the short form): neither a result nor a miss
+                if {[dict exists $crun $st] && $c ni [dict get $crun $st]} continue
                 if {[dict exists $results [list $id $st $c]]} { set any 1; continue }
                 set e [expr {$ec ne "" && [dict exists $all [list $id $ec $st $c]] ? [dict get $all [list $id $ec $st $c]] : {}}]
                 if {$kind eq "binding"} {
@@ -525,6 +529,10 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
         foreach st $run {
             foreach c $cs {
                 set key [list $id $st $c]
+                if {[dict exists $crun $st] && $c ni [dict get $crun $st]} {
+                    lappend lines [format $fmt $id $st $c "not run" $lim - - "short form: stage $st ran at [join [dict get $crun $st] {, }] only"]
+                    continue
+                }
                 set e [expr {$ec ne "" && [dict exists $all [list $id $ec $st $c]] ? [dict get $all [list $id $ec $st $c]] : {}}]
                 if {![dict exists $results $key]} {
                     lassign [dict get $none [list $st $c]] res why

@@ -86,7 +86,8 @@ foreach row [::ipqosc::spec::rows] {
 test spec-3.1 {before a release a listed row (not built) without results is UNMET at each of its keys, not a miss} -setup {
     set ::env(IPQOSC_RELEASED) 0
 } -body {
-    set c [::ipqosc::spec::check [dict create]]
+    # the oscillator's extracted stage: not built (no layout yet)
+    set c [::ipqosc::spec::check [dict create] {pex}]
     list [llength [lsearch -all -index 0 [dict get $c unmet] osc.f0]] [lsearch -index 0 [dict get $c misses] osc.f0]
 } -cleanup { unset ::env(IPQOSC_RELEASED) } -result [list [llength [::ipqosc::spec::corners]] -1]
 
@@ -249,14 +250,15 @@ test spec-6.1 {the repository's unmet list reads: every entry names a row's cell
     list [expr {[dict size $u] > 0}] $bad
 } -result {1 {}}
 
-test spec-6.2 {the repository's list holds the brief's parts and planted fault not built yet, and the oscillator rows at every corner and stage} -body {
+test spec-6.2 {the repository's list holds the brief's parts and planted fault not built yet, and the oscillator's binding and stretch rows at every corner of the extracted stage (no layout yet)} -body {
     set u [::ipqosc::spec::unmet]
     set ids [lsort -unique [lmap k [dict keys $u] {lindex $k 0}]]
     set missing {}
     foreach id {part.bias part.calibration part.views fault.vo1_vo2_short} { if {$id ni $ids} { lappend missing $id } }
     foreach r [::ipqosc::spec::rows] {
-        if {[dict get $r cell] ne "mosc_osc"} continue
+        if {[dict get $r cell] ne "mosc_osc" || [dict get $r kind] eq "info"} continue
         foreach st [split [dict get $r stages] ,] {
+            if {$st eq "sch"} continue
             foreach c [::ipqosc::spec::row_corners $r] {
                 set k [list [dict get $r id] mosc_osc $st $c]
                 if {![dict exists $u $k] || [dict get $u $k measured] ne "not built"} { lappend missing $k }

@@ -24,7 +24,7 @@ its independent sympy re-derivation, and gm/ID tables of the core devices.
 ## Two commands on a fresh machine
 
 ```
-make all     # the main job: for each reference input of INPUTS (today tests/cases/ref_pole.in), its cell's flow
+make all     # the main job: for each reference input of INPUTS (tests/cases/ref_pole.in, tests/cases/ref_osc.in), its cell's flow
 make test    # every test; ends with "N passed, N failed"
 ```
 
@@ -82,7 +82,7 @@ its kind.
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
-| `tests/cases/` | inputs the project writes itself: the reference input `ref_pole.in`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
+| `tests/cases/` | inputs the project writes itself: the reference inputs `ref_pole.in`, `ref_osc.in` (the oscillator), `ref_ccii.in`, `ref_moccii.in`, the oscillator's measured tt table `mosc_osc_tt.tsv`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
 | `tests/fixtures/cells/` | throw-away cells for `tests/cell.test` (`fxdiv`: a res_xhigh_po divider with its own rules, params, input and spec rows) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
 

@@ -15,3 +15,10 @@ Solver (ideal conveyors, nominal R and C): f0 = 3.18 MHz, Routh margin P/P_crit 
 
 Predicted calibration (table, the milestone's kappa = 1.0392): vov for f0 per corner: tt 0.7229 V, ss 0.7949 V, ff 0.6695 V, sf 0.7918 V, fs 0.6362 V.
 The benches calibrate by simulation (secant on vov, limited by count) and measure at the nearest DAC code.
+
+Bench timing (input bench settings): tmax = 4 ns, chosen by the convergence test (make converge-osc,
+cells/mosc_osc/mosc_osc_convergence.md: f0 within 0.1 % and THD within 0.05 points when tmax halves). The full run lasts
+settle_budget = 20 us (the brief's start-up budget; measured t90 1.3..2.0 us at every corner) plus
+24 periods at the expected f0: the f0, THD and quadrature window of 20 periods and two amplitude windows of
+8 periods (settled when they agree within 2 %). Tuning and calibration runs start with 0.15 V on C5, settle
+5 us and count 10 periods (f0 down to 1 MHz).
