@@ -364,8 +364,8 @@ proc derive {p corner raw} {
             if {$flo > $f0} {
                 lappend why [format "cannot reach %.4g MHz: f0 at the window's low end (vov %.4g V) is %.4g MHz" [expr {$f0 / 1e6}] [dict get $p vov_lo] [expr {$flo / 1e6}]]
             } else {
-                lappend why [format "cannot reach %.4g MHz: f0 at the window's top end (vov %.4g V, vc = agnd + vov <= avdd) is %s MHz" \
-                    [expr {$f0 / 1e6}] [dict get $r vtop] [expr {$ftop > 0 ? [format %.4g [expr {$ftop / 1e6}]] : "nothing (did not start)"}]]
+                lappend why [format "cannot reach %.4g MHz: f0 at the window's top end (vov %.4g V, vc = agnd + vov <= avdd) is %s" \
+                    [expr {$f0 / 1e6}] [dict get $r vtop] [expr {$ftop > 0 ? "[format %.4g [expr {$ftop / 1e6}]] MHz" : "nothing (it did not oscillate there)"}]]
             }
         }
         set fs {}

@@ -29,9 +29,11 @@ proc disagreements {msfile} {
         }
     }
     # every binding oscillator or conveyor row of the spec comes from the milestone (the cross-check
-    # rows *.xchk_* hold two measurements of one figure against each other, not a limit of the block)
+    # rows *.xchk_* hold two measurements of one figure against each other, not a limit of the block;
+    # rows a later issue added say so in their note, "issue 13: ...", and tests/mosc_osc.test pins their limits)
     foreach row [::ipqosc::spec::rows] {
         set id [dict get $row id]
+        if {[regexp {^issue (\d+):} [dict get $row note] -> n] && $n > 5} continue
         if {[dict get $row kind] eq "binding" && [regexp {^(osc|cc)\.} $id] && ![string match *.xchk_* $id] && $id ni $ids} { lappend bad "$id not in the milestone" }
     }
     return [lsort -unique $bad]

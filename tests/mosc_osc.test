@@ -1,4 +1,4 @@
-# osc.test -- the oscillator top mosc_osc (issue 13): its figure rules catch
+# mosc_osc.test -- the oscillator top mosc_osc (issue 13): its figure rules catch
 # a factor of 2, a swapped edge or sense, min for max and a wrong method; a
 # run that did not start or a calibration that cannot reach is FAIL with its
 # reason; the short form of its flow (tt and the extremes of short_corners, a
@@ -226,6 +226,17 @@ test osc-1.17 {the check of a short-form stage: corners it did not run are "not 
     list $a $b
 } -cleanup { unset ::env(IPQOSC_RELEASED) } -result {{} {{pole.r_ratio sch ff}}}
 
+test osc-1.18 {the limits issue 13 added stand as written (a loosened cross-check or Monte Carlo gate fails here)} -body {
+    lmap id {osc.cal_reach osc.tuning_mono osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd osc.c4x2_ratio
+             osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_differ} {
+        list $id [::ipqosc::spec::limit $id min] [::ipqosc::spec::limit $id max] [dict get [::ipqosc::spec::row $id] kind]
+    }
+} -result {{osc.cal_reach 0 1 binding} {osc.tuning_mono - 0 binding} {osc.xchk_f0 - 0.5 binding} {osc.xchk_thd 0.9 1.1 binding} {osc.xchk_t90 - 0.6 binding} {osc.xchk_amp - 10 binding} {osc.xchk_idd - 5 binding} {osc.c4x2_ratio 0.6859 0.7283 binding} {osc.mc_nostart - 0 binding} {osc.mc_thd - 5 binding} {osc.mc_quad - 3 binding} {osc.mc_t90 - 20 binding} {osc.mc_differ 0.0001 - binding}}
+
+test osc-1.19 {the brief's oscillator rows gate the schematic stage too (judged after extraction, measured before it)} -body {
+    lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup osc.margin} { dict get [::ipqosc::spec::row $id] stages }
+} -result {sch,pex sch,pex sch,pex sch,pex sch,pex sch,pex sch,pex}
+
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
 set tree [file join $::ipqosc_root run test-osc tree]
 set released [::ipqosc::spec::released]
@@ -275,9 +286,9 @@ test osc-2.2 {every oscillator row with its cross-check, the loop gain and the M
     set missing
 } -result {}
 
-test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, one Monte Carlo} -constraints kit -body {
+test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, the planted C4 fault at tt, one Monte Carlo} -constraints kit -body {
     lsort [lmap d [glob -type d [file join $tree run $cell sch *]] {file tail $d}]
-} -result [lsort [concat $short [lmap c $short {set c $c-ac}] mc-mc]]
+} -result [lsort [concat $short [lmap c $short {set c $c-ac}] tt-c4x2 mc-mc]]
 
 test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fresh run measures} -constraints kit -body {
     set bad {}

@@ -225,7 +225,7 @@ Benches (`mosc_osc_tb-<analysis>.spice`, one DUT per deck, by hand with
   seeds go to `run/mosc_osc/sch.notes` and the datasheet.
 
 Short form and characterisation: `IPQOSC_SHORT=1` runs the corners of
-`short_corners` (tt ss ff) and a 5-run MC (CI: `tests/osc.test`, about 4 min on
+`short_corners` (tt ss ff) and a 5-run MC (CI: `tests/mosc_osc.test`, about 4 min on
 2 cores); `make characterise` runs every corner and the 20-run MC and writes
 `cells/mosc_osc/mosc_osc_datasheet.md` (every row by corner with min/typ/max,
 pass/fail/failed-run counts, the calibration per corner, the corner and seed of
@@ -233,7 +233,7 @@ each failure; about 6.5 min wall at -j 4, 623 ngspice CPU-s). `make
 converge-osc` is the time-step test (`mosc_osc_convergence.md`): tmax = 4 ns
 holds f0 within 0.1 % and THD within 0.05 points of tmax = 2 ns. `make
 fixture-osc` writes the tt table `tests/cases/mosc_osc_tt.tsv` that
-`tests/osc.test` holds a fresh run to. Planted in CI (`tests/osc.test`): C4
+`tests/mosc_osc.test` holds a fresh run to. Planted in CI (`tests/mosc_osc.test`): C4
 doubled (osc.f0 fails; its f0 ratio is printed against 1/sqrt2), R1's width
 halved (the solver's margin fails osc.margin; the start-up bench says "did not
 start"), and figure rules that take a factor of 2, rms for peak, a swapped
