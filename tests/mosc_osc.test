@@ -37,13 +37,22 @@ proc ok {id raw} { lindex [fig $id $raw] 0 }
 
 # a raw set of one corner that meets every gated row of the tran and ac benches
 proc nominal {} {
-    return [dict create _ran {tran ac} vtop 0.81 tune_v0 0.6243 tune_f0 2.0e6 tune_v1 0.67 tune_f1 2.4e6 tune_v2 0.717 tune_f2 2.8e6 \
+    return [growing [dict create _ran {tran ac} vtop 0.81 tune_v0 0.6243 tune_f0 2.0e6 tune_v1 0.67 tune_f1 2.4e6 tune_v2 0.717 tune_f2 2.8e6 \
         tune_v3 0.76 tune_f3 3.1e6 tune_v4 0.81 tune_f4 3.4e6 cal_reach 1 cal_iters 2 vov_cal 0.77 f_lo 2.0e6 f_top 3.4e6 \
         code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.19 amp_prev 0.19 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
         amp1 0.19 amp2 0.054 x1_y1 0.9 t90 4e-6 t90n 4.1e-6 lag_zc 91 thd_four 2.0 thd_v1 2.0 h1_v1 0.19 thd_v2 3 h1_v2 0.054 \
         lag_dft 90.5 ph_s1 -45 ph_s2 -45 ph_int 90 ph_x1 -1 clip 0.01 f0_dft 3.1801e6 \
-        loop_f 3.2e6 loop_margin 40 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.8786e-4 \
-        c4x2_v 0.774 c4x2_f 2.25e6]
+        loop_f 3.2e6 loop_margin 55 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.8786e-4 \
+        c4x2_v 0.774 c4x2_f 2.25e6]]
+}
+# growth points of the start-up (xi = 0.0835: margin 58 % by the ideal cubic)
+proc growing {r} {
+    for {set k 1} {$k <= 9} {incr k} {
+        dict set r grow_a$k [expr {0.002 * 1.3 ** $k}]
+        dict set r grow_t$k [expr {$k * 0.16e-6}]
+        dict set r grow_c$k [expr {$k * 0.16e-6 - 0.05e-6}]
+    }
+    return $r
 }
 
 test osc-1.0 {the nominal raw set meets every gated row of mosc_osc's tran and ac benches} -body {
@@ -106,6 +115,15 @@ test osc-1.5b {C4 doubled: a ratio of 1 (the fault not seen) or 1/2 (C for sqrt 
     planted osc-1.5b "C4 doubled with f0 unchanged, or halved: osc.c4x2_ratio fails"
     set out
 } -result {0 0 1}
+
+test osc-1.5c {loop gain: the AC reading twice (or half) the start-up growth's fails the cross-check; the growth's margin by the ideal cubic} -body {
+    set out {}
+    foreach m {216 -21 55} { set r [nominal]; dict set r loop_margin $m; lappend out [ok osc.xchk_margin $r] }
+    lassign [fig osc.margin_growth [nominal]] - g
+    lappend out [format %.1f $g]
+    planted osc-1.5c "1 + margin by AC at 2x and 0.5x the growth's: osc.xchk_margin fails"
+    set out
+} -result {0 0 1 58.3}
 
 test osc-1.6 {supply current: the rail at twice the sum of the cells' ammeters fails the cross-check} -body {
     set r [nominal]; dict set r idd 1.0e-3
@@ -227,15 +245,59 @@ test osc-1.17 {the check of a short-form stage: corners it did not run are "not 
 } -cleanup { unset ::env(IPQOSC_RELEASED) } -result {{} {{pole.r_ratio sch ff}}}
 
 test osc-1.18 {the limits issue 13 added stand as written (a loosened cross-check or Monte Carlo gate fails here)} -body {
-    lmap id {osc.cal_reach osc.tuning_mono osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd osc.c4x2_ratio
+    lmap id {osc.cal_reach osc.tuning_mono osc.xchk_margin osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd osc.c4x2_ratio
              osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_differ} {
         list $id [::ipqosc::spec::limit $id min] [::ipqosc::spec::limit $id max] [dict get [::ipqosc::spec::row $id] kind]
     }
-} -result {{osc.cal_reach 0 1 binding} {osc.tuning_mono - 0 binding} {osc.xchk_f0 - 0.5 binding} {osc.xchk_thd 0.9 1.1 binding} {osc.xchk_t90 - 0.6 binding} {osc.xchk_amp - 10 binding} {osc.xchk_idd - 5 binding} {osc.c4x2_ratio 0.6859 0.7283 binding} {osc.mc_nostart - 0 binding} {osc.mc_thd - 5 binding} {osc.mc_quad - 3 binding} {osc.mc_t90 - 20 binding} {osc.mc_differ 0.0001 - binding}}
+} -result {{osc.cal_reach 0 1 binding} {osc.tuning_mono - 0 binding} {osc.xchk_margin - 25 binding} {osc.xchk_f0 - 0.5 binding} {osc.xchk_thd 0.9 1.1 binding} {osc.xchk_t90 - 0.6 binding} {osc.xchk_amp - 10 binding} {osc.xchk_idd - 5 binding} {osc.c4x2_ratio 0.6859 0.7283 binding} {osc.mc_nostart - 0 binding} {osc.mc_thd - 5 binding} {osc.mc_quad - 3 binding} {osc.mc_t90 - 20 binding} {osc.mc_differ 0.0001 - binding}}
 
 test osc-1.19 {the brief's oscillator rows gate the schematic stage too (judged after extraction, measured before it)} -body {
     lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup osc.margin} { dict get [::ipqosc::spec::row $id] stages }
 } -result {sch,pex sch,pex sch,pex sch,pex sch,pex sch,pex sch,pex}
+
+# A loop of known gain: three transconductance stages (gm into R || C twice, then an inverting
+# integrator into C5 || Rbig) with a load RL at y1, the break of the ac bench (Vinj, Vb, Iinj) and its
+# control lines (proc loop_lines). T(s) = -gm^3 Z(s)^2 Z5(s), Z = R/(1 + sRC), Z5 = 1/(sC5 + 1/Rbig + 1/RL):
+# the frequency where imag T = 0 (real T > 0) and |T| there, by bisection on the formula.
+proc known_loop {g rl} {
+    set r 5000.0; set c 10e-12; set c5 2.857e-12; set rbig 1e9; set gm [expr {$g / $r}]
+    set pi [expr {acos(-1)}]
+    set tf {{w} {
+        upvar r r c c c5 c5 rbig rbig rl rl gm gm
+        set z [::ipqosc::osc::cdiv [list $r 0] [list 1 [expr {$w * $r * $c}]]]
+        set y5 [list [expr {1 / $rbig + 1 / $rl}] [expr {$w * $c5}]]
+        set t [::ipqosc::osc::cdiv [::ipqosc::osc::cmul $z $z] $y5]
+        return [list [expr {-$gm ** 3 * [lindex $t 0]}] [expr {-$gm ** 3 * [lindex $t 1]}]]
+    }}
+    set a [expr {2 * $pi * 1e6}]; set b [expr {2 * $pi * 1e7}]
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {($a + $b) / 2}]
+        if {[lindex [apply $tf $a] 1] * [lindex [apply $tf $m] 1] <= 0} { set b $m } else { set a $m }
+    }
+    set t [apply $tf $m]
+    set deck "* known loop g=$g RL=$rl\nVinj m vo1 dc 0 ac 1\nVb m y1 0\nIinj 0 m dc 0 ac 0\nRL y1 0 $rl\n"
+    append deck "G1 0 n2 y1 0 $gm\nR2 n2 0 $r\nC2 n2 0 $c\nG2 0 vo2 n2 0 $gm\nR4 vo2 0 $r\nC4 vo2 0 $c\n"
+    append deck "G3 vo1 0 vo2 0 $gm\nC5 vo1 0 $c5\nRbig vo1 0 $rbig\n.control\n"
+    append deck [::ipqosc::cells::mosc_osc::loop_lines 3.18e6]
+    append deck ".endc\n.end\n"
+    return [list [expr {$m / 2 / $pi}] [expr {[::ipqosc::osc::cabs $t] - 1}] [lindex $t 0] $deck]
+}
+
+test osc-1.21 {the loop-gain lines read loops of known gain (146 % and -5 %: one that does not start): margin and phase-zero frequency within 0.5 %, where Tv alone is 11 % off (a bilateral break)} -constraints kit -body {
+    set out {}
+    foreach g {2.2 1.6} {
+        lassign [known_loop $g 1e4] fx m re deck
+        set d [::ipqosc::util::rundir [file join $::ipqosc_root run test-osc known-$g]]
+        ::ipqosc::util::atomic_write [file join $d known.spice] $deck
+        set r [::ipqosc::bench::parse [::ipqosc::util::ngspice $d known.spice]]
+        set mm [expr {[dict get $r loop_margin] / 100.0}]
+        lappend out [expr {abs((1 + $mm) / (1 + $m) - 1) < 0.005}] [expr {abs([dict get $r loop_f] / $fx - 1) < 0.005}]
+        if {$g > 2} { lappend out [expr {abs([dict get $r loop_tv] / (1 + $m) - 1) > 0.03}] }
+        puts [format "known loop g = %.2f, RL = 10 kohm: |T| - 1 = %.2f %% (formula %.2f %%) at %.4g MHz (%.4g); Tv alone %.3f" \
+            $g [expr {$mm * 100}] [expr {$m * 100}] [expr {[dict get $r loop_f] / 1e6}] [expr {$fx / 1e6}] [dict get $r loop_tv]]
+    }
+    set out
+} -result {1 1 1 1 1}
 
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
 set tree [file join $::ipqosc_root run test-osc tree]

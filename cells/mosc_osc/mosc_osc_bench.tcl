@@ -131,12 +131,13 @@ proc full_run {p sfx} {
     # scalars the run computes live in the const plot (declared first: a let on a const vector writes it
     # there, so it stays visible after linearize changes the current plot)
     set t "setplot const\n"
-    foreach v {ta tb f0zc per m1 m2 a2 ax1} { append t "let $v = 0\n" }
+    foreach v {ta tb f0zc per m1 m2 a2 ax1 v0 gk gt ga} { append t "let $v = 0\n" }
     append t "let tstop_ = [b $p settle_budget] + ($win + 4) / fe\nlet tdw_ = tstop_ - ($win + 3) / fe\n"
     append t "let ta1_ = tstop_ - $nap / fe\nlet ta2_ = tstop_ - 2 * $nap / fe\n"
     append t "set tstopv = \$&tstop_\nset tdwv = \$&tdw_\nset ta1v = \$&ta1_\nset ta2v = \$&ta2_\n"
     append t "let started = 0\nlet a_ = 0\nlet ap_ = 0\n"
     append t "tran [b $p tstep] \$tstopv 0 [b $p tmax]\n"
+    append t "let v0 = v(vo1)\[0\]\nset v0v = \$&v0\n"
     append t "meas tran mx1 max v(vo1) from=\$ta1v to=\$tstopv\nmeas tran mn1 min v(vo1) from=\$ta1v to=\$tstopv\n"
     append t "meas tran mx0 max v(vo1) from=\$ta2v to=\$ta1v\nmeas tran mn0 min v(vo1) from=\$ta2v to=\$ta1v\n"
     append t "let a_ = (mx1 - mn1) / 2\nlet ap_ = (mx0 - mn0) / 2\n"
@@ -158,6 +159,16 @@ proc full_run {p sfx} {
     append t "let lvp = m1 + 0.9 * a_\nlet lvn = m1 - 0.9 * a_\nset lvpv = \$&lvp\nset lvnv = \$&lvn\n"
     append t "meas tran t90p when v(vo1)=\$lvpv rise=1 td=20n\nmeas tran t90n when v(vo1)=\$lvnv fall=1 td=20n\n"
     append t "let t90 = t90p - 20n\nlet t90m = t90n - 20n\necho RESULT t90$sfx \$&t90\necho RESULT t90n$sfx \$&t90m\n"
+    if {$sfx eq ""} {
+        # growth from the kick: the half-cycle peaks of vo1 about its rest value v0 (the operating point),
+        # |extreme - v0| between consecutive crossings of v0, while they stay under 0.25 a (stage 1 linear)
+        append t "let gk = 1\nlet gt = 20n\nlet ga = 0\nwhile gk <= 24\n  set gkv = \$&gk\n  let gk1 = gk + 1\n  set gk1v = \$&gk1\n"
+        append t "  meas tran gc0 when v(vo1)=\$v0v cross=\$gkv td=20n\n  meas tran gc1 when v(vo1)=\$v0v cross=\$gk1v td=20n\n"
+        append t "  set gc0v = \$&gc0\n  set gc1v = \$&gc1\n  meas tran gmx max v(vo1) from=\$gc0v to=\$gc1v\n  meas tran gmn min v(vo1) from=\$gc0v to=\$gc1v\n"
+        append t "  let ga = abs(gmx - v0)\n  if abs(gmn - v0) > ga\n    let ga = abs(gmn - v0)\n  end\n  let gt = (gc0 + gc1) / 2\n"
+        append t "  echo RESULT grow_t\$gkv \$&gt\n  echo RESULT grow_a\$gkv \$&ga\n  echo RESULT grow_c\$gkv \$&gc0\n"
+        append t "  let gk = gk + 1\n  if ga > 0.25 * a_\n    let gk = 99\n  end\nend\n"
+    }
     # quadrature by zero crossings at each signal's mean: 5 rising and 5 falling pairs
     append t "set m1v = \$&m1\nset m2v = \$&m2\nlet qs = 0\n"
     foreach e {rise fall} {
@@ -206,6 +217,33 @@ proc full_run {p sfx} {
     append t "let del = (lm - lp) / (2 * (lm - 2 * lb + lp))\nlet f0dft = (kb + del) / wd_\necho RESULT f0_dft$sfx \$&f0dft\n"
     append t "end\n"
     append t "destroy all\nsetplot const\n"
+    return $t
+}
+
+# loop_lines --
+#   Control lines of the loop gain broken at vo1 by double injection (the
+#   deck has Vinj m vo1 dc 0 ac 1, Vb m y1 0, Iinj 0 m dc 0 ac 0): Tv = v(vo1)/v(m)
+#   with the series voltage injected, Ti = i_a/i_b = -i(Vinj)/i(Vb) with the shunt
+#   current injected, T = (Tv Ti - 1)/(Tv + Ti - 2) (the positive-feedback sign:
+#   T = 1 at the oscillation), swept linearly over f0/4 .. 4 f0; the first
+#   frequency where imag(T) = 0 with real(T) > 0 and |T| - 1 there (loop_f,
+#   loop_margin in %), |T(f0)| and |Tv| at the crossing. tests/mosc_osc.test holds
+#   these lines to a loop of known gain.
+proc loop_lines {f0} {
+    set fl [g [expr {$f0 / 4}]]
+    set fh [g [expr {$f0 * 4}]]
+    set t "* loop gain at the deck's vov (the calibrated code's): T = (Tv Ti - 1) / (Tv + Ti - 2)\n"
+    append t "ac lin 1501 $fl $fh\nset pv_ = \$curplot\nlet tv = v(vo1) / v(m)\n"
+    append t "alter @vinj\[acmag\] = 0\nalter @iinj\[acmag\] = 1\n"
+    append t "ac lin 1501 $fl $fh\nlet ti = -i(vinj) / i(vb)\nlet tvv = {\$pv_}.tv\n"
+    append t "let tt = (tvv * ti - 1) / (tvv + ti - 2)\nlet tim = imag(tt)\nlet tre = real(tt)\nlet tmg = mag(tt)\n"
+    append t "* the phase of T crosses zero where imag(T) = 0 with real(T) > 0 (the first such crossing)\n"
+    append t "meas ac fx1 when tim=0 cross=1\nset fx1v = \$&fx1\nmeas ac tr1 find tre at=\$fx1v\nmeas ac tm1 find tmg at=\$fx1v\n"
+    append t "meas ac fx2 when tim=0 cross=2\nset fx2v = \$&fx2\nmeas ac tr2 find tre at=\$fx2v\nmeas ac tm2 find tmg at=\$fx2v\n"
+    append t "let fx = fx1\nlet tm = tm1\nif tr1 < 0\n  let fx = fx2\n  let tm = tm2\nend\n"
+    append t "let marg = (tm - 1) * 100\necho RESULT loop_f \$&fx\necho RESULT loop_margin \$&marg\n"
+    append t "meas ac tv0 find tmg at=$f0\necho RESULT loop_t_f0 \$&tv0\n"
+    append t "* Tv alone (the unilateral reading) at the crossing, for comparison\nlet tvm = mag(tvv)\nmeas ac tvx find tvm at=\$fx1v\necho RESULT loop_tv \$&tvx\n"
     return $t
 }
 
@@ -279,21 +317,8 @@ proc benches {p} {
     append inst "* injection Iinj into m; Vb carries i_b into stage 1's y (y1); i_a = -i(Vinj) arrives from vo1\n"
     append inst "Vinj m vo1 dc 0 ac 1\nVb m y1 0\nIinj 0 m dc 0 ac 0\n"
     set t [head $p "loop gain broken at vo1 (double injection), each cell's supply current" ac XOSC $inst]
-    set fl [g [expr {$f0 / 4}]]
-    set fh [g [expr {$f0 * 4}]]
     append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\nlet fe = \$festv\n"
-    append t "* loop gain at the deck's vov (the calibrated code's): T = (Tv Ti - 1) / (Tv + Ti - 2)\n"
-    append t "ac lin 1501 $fl $fh\nset pv_ = \$curplot\nlet tv = v(vo1) / v(m)\n"
-    append t "alter @vinj\[acmag\] = 0\nalter @iinj\[acmag\] = 1\n"
-    append t "ac lin 1501 $fl $fh\nlet ti = -i(vinj) / i(vb)\nlet tvv = {\$pv_}.tv\n"
-    append t "let tt = (tvv * ti - 1) / (tvv + ti - 2)\nlet tim = imag(tt)\nlet tre = real(tt)\nlet tmg = mag(tt)\n"
-    append t "* the phase of T crosses zero where imag(T) = 0 with real(T) > 0 (the first such crossing)\n"
-    append t "meas ac fx1 when tim=0 cross=1\nset fx1v = \$&fx1\nmeas ac tr1 find tre at=\$fx1v\nmeas ac tm1 find tmg at=\$fx1v\n"
-    append t "meas ac fx2 when tim=0 cross=2\nset fx2v = \$&fx2\nmeas ac tr2 find tre at=\$fx2v\nmeas ac tm2 find tmg at=\$fx2v\n"
-    append t "let fx = fx1\nlet tm = tm1\nif tr1 < 0\n  let fx = fx2\n  let tm = tm2\nend\n"
-    append t "let marg = (tm - 1) * 100\necho RESULT loop_f \$&fx\necho RESULT loop_margin \$&marg\n"
-    append t "meas ac tv0 find tmg at=$f0\necho RESULT loop_t_f0 \$&tv0\n"
-    append t "* Tv alone (the unilateral reading) at the crossing, for comparison\nlet tvm = mag(tvv)\nmeas ac tvx find tvm at=\$fx1v\necho RESULT loop_tv \$&tvx\n"
+    append t [loop_lines $f0]
     append t "destroy all\nsetplot const\n"
     append t "* each cell's supply current: transient at the same vov, kicked near the amplitude, mean over\n"
     append t "* win_periods whole periods (rising zero crossings of vo1) of each ammeter and of the rail\n"
@@ -345,6 +370,7 @@ proc benches {p} {
 #           tune point that yields nothing counts as one); quad_zc = |lag_zc - 90|,
 #           quad_dft = |lag_dft - 90|; a run that did not start drops its timing and
 #           waveform names with the reason "did not start: ..."
+#           grow_xi, grow_margin, grow_n: the margin from the start-up's growth (proc growth_margin)
 #     ac:   solver_margin = the equation solver's Routh margin of the sized R and C
 #           (ideal conveyors); idd_cells = idd_cc1 + idd_cc2 + idd_cc3 + the bias currents
 #     mc:   per run n (mc_*_n): runs that did not start, worst THD, worst quadrature error
@@ -394,6 +420,10 @@ proc derive {p corner raw} {
         if {[dict exists $r _err:tran]} { set e "[dict get $r _err:tran]; $e" }
         dict set r _err:tran $e
     }
+    if {[dict exists $r amp1] && [dict exists $r grow_a2]} {
+        set gm [growth_margin $p $r]
+        if {$gm ne ""} { lassign $gm g_xi g_m g_n; dict set r grow_xi $g_xi; dict set r grow_margin $g_m; dict set r grow_n $g_n }
+    }
     if {[dict exists $r loop_margin]} {
         set d [::ipqosc::cells::mosc_osc::solver_point $p]
         dict set r solver_margin [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
@@ -404,6 +434,50 @@ proc derive {p corner raw} {
     }
     if {[dict exists $r mc_runs]} { set r [mc_stats $p $r] }
     return $r
+}
+
+# growth_margin --
+#   The Routh margin from the start-up's growth, independent of the AC loop
+#   gain: the half-cycle peaks a_k (times t_k, crossings c_k) of vo1 about its
+#   rest value with 2 kick_v < a_k < 0.25 A (the loop still linear); sigma =
+#   least-squares slope of ln a_k over t_k, omega = pi / mean(c_{k+1} - c_k),
+#   xi = sigma/omega. With equal R and C2 = C4, C5 = C/k the loop's equation
+#   is x (1 + x)^2 / k + P = 0 in x = s R C, P_crit = 2/k, so the growing root
+#   x = a (xi + j) has arg x + 2 arg(1 + x) = pi (bisection on a) and
+#   1 + margin = P/P_crit = |x (1 + x)^2| / 2, whatever R, C and k.
+# Results:
+#   {xi margin-% points}, or "" with fewer than 3 points
+proc growth_margin {p r} {
+    set lo [expr {2 * [b $p kick_v]}]
+    set hi [expr {0.25 * [dict get $r amp1]}]
+    set ts {}; set ls {}; set cs {}
+    for {set k 2} {[dict exists $r grow_a$k]} {incr k} {
+        set a [dict get $r grow_a$k]
+        if {$a > $lo && $a < $hi} {
+            lappend ts [dict get $r grow_t$k]; lappend ls [expr {log($a)}]; lappend cs [dict get $r grow_c$k]
+        }
+    }
+    set n [llength $ts]
+    if {$n < 3} { return "" }
+    set mt [expr {[::tcl::mathop::+ {*}$ts] / $n}]
+    set ml [expr {[::tcl::mathop::+ {*}$ls] / $n}]
+    set sxy 0; set sxx 0
+    foreach t $ts l $ls { set sxy [expr {$sxy + ($t - $mt) * ($l - $ml)}]; set sxx [expr {$sxx + ($t - $mt) ** 2}] }
+    set sigma [expr {$sxy / $sxx}]
+    set half [expr {([lindex $cs end] - [lindex $cs 0]) / ($n - 1)}]
+    set omega [expr {acos(-1) / $half}]
+    set xi [expr {$sigma / $omega}]
+    set pi [expr {acos(-1)}]
+    # f(a) = atan2(1, xi) + 2 atan2(a, 1 + a xi) - pi rises with a
+    set a0 1e-6; set a1 100.0
+    for {set i 0} {$i < 200} {incr i} {
+        set am [expr {sqrt($a0 * $a1)}]
+        if {atan2(1, $xi) + 2 * atan2($am, 1 + $am * $xi) - $pi > 0} { set a1 $am } else { set a0 $am }
+    }
+    set re [expr {$am * $xi}]; set im $am
+    # |x (1 + x)^2| = |x| |1 + x|^2
+    set mag [expr {hypot($re, $im) * (hypot(1 + $re, $im) ** 2)}]
+    return [list $xi [expr {($mag / 2 - 1) * 100}] $n]
 }
 
 # mc_stats --  the Monte Carlo figures from the per-run names (see derive).
@@ -487,6 +561,8 @@ variable figures {
     osc.loop_f        all ac      {$loop_f / 1e6}
     osc.margin_solver all ac      {$solver_margin}
     osc.pull          all {tran ac} {($f0_zc / $loop_f - 1) * 100}
+    osc.margin_growth all tran    {$grow_margin}
+    osc.xchk_margin   all {tran ac} {abs((1 + $grow_margin / 100) / (1 + $loop_margin / 100) - 1) * 100}
     osc.xchk_f0       all tran    {abs($f0_dft / $f0_zc - 1) * 100}
     osc.xchk_thd      all tran    {$thd_four / $thd_v1}
     osc.xchk_t90      all tran    {abs($t90n - $t90) * 1e6}

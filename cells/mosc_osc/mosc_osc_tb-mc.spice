@@ -52,6 +52,10 @@ let m1 = 0
 let m2 = 0
 let a2 = 0
 let ax1 = 0
+let v0 = 0
+let gk = 0
+let gt = 0
+let ga = 0
 let tstop_ = 20e-6 + (20 + 4) / fe
 let tdw_ = tstop_ - (20 + 3) / fe
 let ta1_ = tstop_ - 8 / fe
@@ -64,6 +68,8 @@ let started = 0
 let a_ = 0
 let ap_ = 0
 tran 1e-9 $tstopv 0 4e-9
+let v0 = v(vo1)[0]
+set v0v = $&v0
 meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
 meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
 meas tran mx0 max v(vo1) from=$ta2v to=$ta1v

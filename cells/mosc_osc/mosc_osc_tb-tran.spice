@@ -305,6 +305,10 @@ let m1 = 0
 let m2 = 0
 let a2 = 0
 let ax1 = 0
+let v0 = 0
+let gk = 0
+let gt = 0
+let ga = 0
 let tstop_ = 20e-6 + (20 + 4) / fe
 let tdw_ = tstop_ - (20 + 3) / fe
 let ta1_ = tstop_ - 8 / fe
@@ -317,6 +321,8 @@ let started = 0
 let a_ = 0
 let ap_ = 0
 tran 1e-9 $tstopv 0 4e-9
+let v0 = v(vo1)[0]
+set v0v = $&v0
 meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
 meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
 meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
@@ -369,6 +375,32 @@ let t90 = t90p - 20n
 let t90m = t90n - 20n
 echo RESULT t90 $&t90
 echo RESULT t90n $&t90m
+let gk = 1
+let gt = 20n
+let ga = 0
+while gk <= 24
+  set gkv = $&gk
+  let gk1 = gk + 1
+  set gk1v = $&gk1
+  meas tran gc0 when v(vo1)=$v0v cross=$gkv td=20n
+  meas tran gc1 when v(vo1)=$v0v cross=$gk1v td=20n
+  set gc0v = $&gc0
+  set gc1v = $&gc1
+  meas tran gmx max v(vo1) from=$gc0v to=$gc1v
+  meas tran gmn min v(vo1) from=$gc0v to=$gc1v
+  let ga = abs(gmx - v0)
+  if abs(gmn - v0) > ga
+    let ga = abs(gmn - v0)
+  end
+  let gt = (gc0 + gc1) / 2
+  echo RESULT grow_t$gkv $&gt
+  echo RESULT grow_a$gkv $&ga
+  echo RESULT grow_c$gkv $&gc0
+  let gk = gk + 1
+  if ga > 0.25 * a_
+    let gk = 99
+  end
+end
 set m1v = $&m1
 set m2v = $&m2
 let qs = 0

@@ -142,14 +142,10 @@ proc ::ipqosc::flow::provenance {cell stage} {
 # ::ipqosc::flow::load_provenance --
 #   The record stored with a cell's results: dict stage -> {name sha ...}.
 proc ::ipqosc::flow::load_provenance {cell} {
-    set f [results_file $cell]
     set r [dict create]
-    if {![file exists $f]} { return $r }
-    foreach line [split [::ipqosc::util::slurp $f] \n] {
-        if {[string match "#on\t*" $line]} {
-            lassign [split $line \t] - st name h
-            dict set r $st $name $h
-        }
+    foreach f [records $cell #on] {
+        lassign $f st name h
+        dict set r $st $name $h
     }
     return $r
 }
@@ -339,16 +335,24 @@ proc ::ipqosc::flow::short_form {} {
 #   The corners each stage of a cell's stored results was run at (dict stage
 #   -> corners; a stage without the record ran at all of them).
 proc ::ipqosc::flow::corners_run {cell} {
-    set f [results_file $cell]
     set r [dict create]
-    if {![file exists $f]} { return $r }
-    foreach line [split [::ipqosc::util::slurp $f] \n] {
-        if {[string match "#corners\t*" $line]} {
-            lassign [split $line \t] - st cs
-            dict set r $st $cs
-        }
+    foreach f [records $cell #corners] {
+        lassign $f st cs
+        dict set r $st $cs
     }
     return $r
+}
+
+# ::ipqosc::flow::records --
+#   The fields (after the tag) of every "<tag>\t..." line of run/<cell>/results.tsv.
+proc ::ipqosc::flow::records {cell tag} {
+    set f [results_file $cell]
+    if {![file exists $f]} { return {} }
+    set out {}
+    foreach line [split [::ipqosc::util::slurp $f] \n] {
+        if {[string match "$tag\t*" $line]} { lappend out [lrange [split $line \t] 1 end] }
+    }
+    return $out
 }
 
 # ::ipqosc::flow::signoff --

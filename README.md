@@ -215,7 +215,11 @@ Benches (`mosc_osc_tb-<analysis>.spice`, one DUT per deck, by hand with
   net, each conveyor's avdd on an ammeter) with the loop broken at vo1 by double
   injection, T = (Tv Ti - 1)/(Tv + Ti - 2); the frequency where its phase
   crosses zero and |T| - 1 there (row `osc.margin`, beside the solver's); each
-  cell's supply current (row `osc.xchk_idd`).
+  cell's supply current (row `osc.xchk_idd`). The margin's independent
+  reading comes from the `tran` bench's start-up: the growth of vo1's
+  half-cycle peaks gives sigma/omega of the growing root, and the ideal cubic
+  x (1 + x)^2 / k + P = 0 maps it to 1 + margin = |x (1 + x)^2| / 2
+  (`osc.margin_growth`, cross-check `osc.xchk_margin`).
 - `c4x2`, tt: the brief's planted fault C4 doubled, f0 against the healthy f0
   at the same vov (row `osc.c4x2_ratio`, 1/sqrt2 +- 3 %).
 - `mc`, after tt's `tran` (its code carried): 20 runs (5 in the short form),
@@ -308,6 +312,7 @@ check for that cell. For the pole:
 
 ## Where the figures are
 
+- `cells/mosc_osc/mosc_osc_datasheet.md` (`make characterise`): the oscillator's rows by corner (min/typ/max, pass/fail/failed runs), the Monte Carlo, the calibration per corner and the seed of each failing run; `mosc_osc_sizing.md`, `mosc_osc_convergence.md`, `mosc_osc_report.md` (the check).
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.

@@ -5,9 +5,9 @@ Written by `ipqosc flow` (schematic and extracted netlists at the corners of spe
 ```
 row                stage corner     measured          limit       margin  result figure
 osc.f0             sch   tt           3.1723 3.0846..3.2754 MHz      0.08773  pass   3.18 MHz +-3 % at all corners
-osc.f0             sch   ss             2.64 3.0846..3.2754 MHz      -0.4446  FAIL   not listed
+osc.f0             sch   ss             2.64 3.0846..3.2754 MHz      -0.4446  UNMET  3.18 MHz +-3 % at all corners
 osc.f0             sch   ff           3.1607 3.0846..3.2754 MHz      0.07611  pass   3.18 MHz +-3 % at all corners
-osc.f0             sch   sf           2.4337 3.0846..3.2754 MHz      -0.6509  FAIL   not listed
+osc.f0             sch   sf           2.4337 3.0846..3.2754 MHz      -0.6509  UNMET  3.18 MHz +-3 % at all corners
 osc.f0             sch   fs           3.1777 3.0846..3.2754 MHz      0.09313  pass   3.18 MHz +-3 % at all corners
 osc.f0             pex   tt          not run 3.0846..3.2754 MHz            -  UNMET  3.18 MHz +-3 % at all corners
 osc.f0             pex   ss          not run 3.0846..3.2754 MHz            -  UNMET  3.18 MHz +-3 % at all corners
@@ -18,17 +18,17 @@ osc.tuning         sch   tt            1.762       1.4..- -        0.362  pass  
 osc.tuning         sch   ss           1.5975       1.4..- -       0.1975  pass   >= 1.4
 osc.tuning         sch   ff           1.8609       1.4..- -       0.4609  pass   >= 1.4
 osc.tuning         sch   sf           2.2346       1.4..- -       0.8346  pass   >= 1.4
-osc.tuning         sch   fs           1.3625       1.4..- -     -0.03745  FAIL   not listed
+osc.tuning         sch   fs           1.3625       1.4..- -     -0.03745  UNMET  >= 1.4
 osc.tuning         pex   tt          not run       1.4..- -            -  UNMET  >= 1.4
 osc.tuning         pex   ss          not run       1.4..- -            -  UNMET  >= 1.4
 osc.tuning         pex   ff          not run       1.4..- -            -  UNMET  >= 1.4
 osc.tuning         pex   sf          not run       1.4..- -            -  UNMET  >= 1.4
 osc.tuning         pex   fs          not run       1.4..- -            -  UNMET  >= 1.4
-osc.quad_err       sch   tt           7.3163       -..3 deg       -4.316  FAIL   not listed
-osc.quad_err       sch   ss           6.2604       -..3 deg        -3.26  FAIL   not listed
-osc.quad_err       sch   ff           6.3687       -..3 deg       -3.369  FAIL   not listed
-osc.quad_err       sch   sf           6.9464       -..3 deg       -3.946  FAIL   not listed
-osc.quad_err       sch   fs           6.8851       -..3 deg       -3.885  FAIL   not listed
+osc.quad_err       sch   tt           7.3163       -..3 deg       -4.316  UNMET  <= 3 degrees
+osc.quad_err       sch   ss           6.2604       -..3 deg        -3.26  UNMET  <= 3 degrees
+osc.quad_err       sch   ff           6.3687       -..3 deg       -3.369  UNMET  <= 3 degrees
+osc.quad_err       sch   sf           6.9464       -..3 deg       -3.946  UNMET  <= 3 degrees
+osc.quad_err       sch   fs           6.8851       -..3 deg       -3.885  UNMET  <= 3 degrees
 osc.quad_err       pex   tt          not run       -..3 deg            -  UNMET  <= 3 degrees
 osc.quad_err       pex   ss          not run       -..3 deg            -  UNMET  <= 3 degrees
 osc.quad_err       pex   ff          not run       -..3 deg            -  UNMET  <= 3 degrees
@@ -37,7 +37,7 @@ osc.quad_err       pex   fs          not run       -..3 deg            -  UNMET 
 osc.thd_vo1        sch   tt           3.0551         -..5 %        1.945  pass   <= 5 %
 osc.thd_vo1        sch   ss           3.1178         -..5 %        1.882  pass   <= 5 %
 osc.thd_vo1        sch   ff            2.946         -..5 %        2.054  pass   <= 5 %
-osc.thd_vo1        sch   sf            5.117         -..5 %       -0.117  FAIL   not listed
+osc.thd_vo1        sch   sf            5.117         -..5 %       -0.117  UNMET  <= 5 %
 osc.thd_vo1        sch   fs           2.8936         -..5 %        2.106  pass   <= 5 %
 osc.thd_vo1        pex   tt          not run         -..5 %            -  UNMET  <= 5 %
 osc.thd_vo1        pex   ss          not run         -..5 %            -  UNMET  <= 5 %
@@ -85,18 +85,17 @@ osc.amp_ratio      pex   ss          not run         -..- -            -  UNMET 
 osc.amp_ratio      pex   ff          not run         -..- -            -  UNMET  reported
 osc.amp_ratio      pex   sf          not run         -..- -            -  UNMET  reported
 osc.amp_ratio      pex   fs          not run         -..- -            -  UNMET  reported
-osc.jitter         sch   tt          not run        -..- ps            -  -      reported
-osc.jitter         pex   tt          not run        -..- ps            -  UNMET  reported
-osc.cal_reach      sch   tt             FAIL         0..1 -            -  FAIL   no cal_pos from the tran bench at tt (sch): cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V, vc = agnd + vov <= avdd) is 3.172 MHz; not listed
-osc.cal_reach      sch   ss             FAIL         0..1 -            -  FAIL   no cal_pos from the tran bench at ss (sch): cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V, vc = agnd + vov <= avdd) is 2.64 MHz; not listed
+osc.jitter         sch,pex tt          not run        -..- ps            -  UNMET  reported
+osc.cal_reach      sch   tt             FAIL         0..1 -            -  UNMET  no cal_pos from the tran bench at tt (sch): cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V, vc = agnd + vov <= avdd) is 3.172 MHz
+osc.cal_reach      sch   ss             FAIL         0..1 -            -  UNMET  no cal_pos from the tran bench at ss (sch): cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V, vc = agnd + vov <= avdd) is 2.64 MHz
 osc.cal_reach      sch   ff          0.52723         0..1 -       0.4728  pass   f0 reached inside the window
-osc.cal_reach      sch   sf             FAIL         0..1 -            -  FAIL   no cal_pos from the tran bench at sf (sch): cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V, vc = agnd + vov <= avdd) is 2.434 MHz; not listed
+osc.cal_reach      sch   sf             FAIL         0..1 -            -  UNMET  no cal_pos from the tran bench at sf (sch): cannot reach 3.18 MHz: f0 at the window's top end (vov 0.81 V, vc = agnd + vov <= avdd) is 2.434 MHz
 osc.cal_reach      sch   fs          0.55289         0..1 -       0.4471  pass   f0 reached inside the window
-osc.cal_reach      pex   tt          not run         0..1 -            -  FAIL   not listed
-osc.cal_reach      pex   ss          not run         0..1 -            -  FAIL   not listed
-osc.cal_reach      pex   ff          not run         0..1 -            -  FAIL   not listed
-osc.cal_reach      pex   sf          not run         0..1 -            -  FAIL   not listed
-osc.cal_reach      pex   fs          not run         0..1 -            -  FAIL   not listed
+osc.cal_reach      pex   tt          not run         0..1 -            -  UNMET  f0 reached inside the window
+osc.cal_reach      pex   ss          not run         0..1 -            -  UNMET  f0 reached inside the window
+osc.cal_reach      pex   ff          not run         0..1 -            -  UNMET  f0 reached inside the window
+osc.cal_reach      pex   sf          not run         0..1 -            -  UNMET  f0 reached inside the window
+osc.cal_reach      pex   fs          not run         0..1 -            -  UNMET  f0 reached inside the window
 osc.cal_code       sch   tt               31         -..- -            -  info   reported
 osc.cal_code       sch   ss               31         -..- -            -  info   reported
 osc.cal_code       sch   ff               16         -..- -            -  info   reported
@@ -122,11 +121,11 @@ osc.tuning_mono    sch   ss                0         -..0 -            0  pass  
 osc.tuning_mono    sch   ff                0         -..0 -            0  pass   monotonic, f0 rises with vov
 osc.tuning_mono    sch   sf                0         -..0 -            0  pass   monotonic, f0 rises with vov
 osc.tuning_mono    sch   fs                0         -..0 -            0  pass   monotonic, f0 rises with vov
-osc.tuning_mono    pex   tt          not run         -..0 -            -  FAIL   not listed
-osc.tuning_mono    pex   ss          not run         -..0 -            -  FAIL   not listed
-osc.tuning_mono    pex   ff          not run         -..0 -            -  FAIL   not listed
-osc.tuning_mono    pex   sf          not run         -..0 -            -  FAIL   not listed
-osc.tuning_mono    pex   fs          not run         -..0 -            -  FAIL   not listed
+osc.tuning_mono    pex   tt          not run         -..0 -            -  UNMET  monotonic, f0 rises with vov
+osc.tuning_mono    pex   ss          not run         -..0 -            -  UNMET  monotonic, f0 rises with vov
+osc.tuning_mono    pex   ff          not run         -..0 -            -  UNMET  monotonic, f0 rises with vov
+osc.tuning_mono    pex   sf          not run         -..0 -            -  UNMET  monotonic, f0 rises with vov
+osc.tuning_mono    pex   fs          not run         -..0 -            -  UNMET  monotonic, f0 rises with vov
 osc.quad_zc        sch   tt           7.3163       -..- deg            -  info   reported
 osc.quad_zc        sch   ss           6.2604       -..- deg            -  info   reported
 osc.quad_zc        sch   ff           6.3687       -..- deg            -  info   reported
@@ -277,66 +276,86 @@ osc.pull           pex   ss          not run         -..- %            -  -     
 osc.pull           pex   ff          not run         -..- %            -  -      reported
 osc.pull           pex   sf          not run         -..- %            -  -      reported
 osc.pull           pex   fs          not run         -..- %            -  -      reported
+osc.margin_growth  sch   tt           140.59         -..- %            -  info   reported
+osc.margin_growth  sch   ss            121.2         -..- %            -  info   reported
+osc.margin_growth  sch   ff           107.33         -..- %            -  info   reported
+osc.margin_growth  sch   sf           126.25         -..- %            -  info   reported
+osc.margin_growth  sch   fs           144.26         -..- %            -  info   reported
+osc.margin_growth  pex   tt          not run         -..- %            -  -      reported
+osc.margin_growth  pex   ss          not run         -..- %            -  -      reported
+osc.margin_growth  pex   ff          not run         -..- %            -  -      reported
+osc.margin_growth  pex   sf          not run         -..- %            -  -      reported
+osc.margin_growth  pex   fs          not run         -..- %            -  -      reported
+osc.xchk_margin    sch   tt           16.929        -..25 %        8.071  pass   cross-check
+osc.xchk_margin    sch   ss           12.353        -..25 %        12.65  pass   cross-check
+osc.xchk_margin    sch   ff           8.4312        -..25 %        16.57  pass   cross-check
+osc.xchk_margin    sch   sf           14.568        -..25 %        10.43  pass   cross-check
+osc.xchk_margin    sch   fs           18.213        -..25 %        6.787  pass   cross-check
+osc.xchk_margin    pex   tt          not run        -..25 %            -  FAIL   not listed
+osc.xchk_margin    pex   ss          not run        -..25 %            -  FAIL   not listed
+osc.xchk_margin    pex   ff          not run        -..25 %            -  FAIL   not listed
+osc.xchk_margin    pex   sf          not run        -..25 %            -  FAIL   not listed
+osc.xchk_margin    pex   fs          not run        -..25 %            -  FAIL   not listed
 osc.xchk_f0        sch   tt       0.00031523       -..0.5 %       0.4997  pass   cross-check
 osc.xchk_f0        sch   ss       0.00075758       -..0.5 %       0.4992  pass   cross-check
 osc.xchk_f0        sch   ff        0.0050622       -..0.5 %       0.4949  pass   cross-check
 osc.xchk_f0        sch   sf                0       -..0.5 %          0.5  pass   cross-check
 osc.xchk_f0        sch   fs         0.004091       -..0.5 %       0.4959  pass   cross-check
-osc.xchk_f0        pex   tt          not run       -..0.5 %            -  FAIL   not listed
-osc.xchk_f0        pex   ss          not run       -..0.5 %            -  FAIL   not listed
-osc.xchk_f0        pex   ff          not run       -..0.5 %            -  FAIL   not listed
-osc.xchk_f0        pex   sf          not run       -..0.5 %            -  FAIL   not listed
-osc.xchk_f0        pex   fs          not run       -..0.5 %            -  FAIL   not listed
+osc.xchk_f0        pex   tt          not run       -..0.5 %            -  UNMET  cross-check
+osc.xchk_f0        pex   ss          not run       -..0.5 %            -  UNMET  cross-check
+osc.xchk_f0        pex   ff          not run       -..0.5 %            -  UNMET  cross-check
+osc.xchk_f0        pex   sf          not run       -..0.5 %            -  UNMET  cross-check
+osc.xchk_f0        pex   fs          not run       -..0.5 %            -  UNMET  cross-check
 osc.xchk_thd       sch   tt           1.0005     0.9..1.1 -      0.09947  pass   cross-check
 osc.xchk_thd       sch   ss           1.0001     0.9..1.1 -      0.09991  pass   cross-check
 osc.xchk_thd       sch   ff           1.0027     0.9..1.1 -      0.09728  pass   cross-check
 osc.xchk_thd       sch   sf          0.99953     0.9..1.1 -      0.09953  pass   cross-check
 osc.xchk_thd       sch   fs           1.0005     0.9..1.1 -      0.09946  pass   cross-check
-osc.xchk_thd       pex   tt          not run     0.9..1.1 -            -  FAIL   not listed
-osc.xchk_thd       pex   ss          not run     0.9..1.1 -            -  FAIL   not listed
-osc.xchk_thd       pex   ff          not run     0.9..1.1 -            -  FAIL   not listed
-osc.xchk_thd       pex   sf          not run     0.9..1.1 -            -  FAIL   not listed
-osc.xchk_thd       pex   fs          not run     0.9..1.1 -            -  FAIL   not listed
+osc.xchk_thd       pex   tt          not run     0.9..1.1 -            -  UNMET  cross-check
+osc.xchk_thd       pex   ss          not run     0.9..1.1 -            -  UNMET  cross-check
+osc.xchk_thd       pex   ff          not run     0.9..1.1 -            -  UNMET  cross-check
+osc.xchk_thd       pex   sf          not run     0.9..1.1 -            -  UNMET  cross-check
+osc.xchk_thd       pex   fs          not run     0.9..1.1 -            -  UNMET  cross-check
 osc.xchk_t90       sch   tt          0.14747      -..0.6 us       0.4525  pass   cross-check
 osc.xchk_t90       sch   ss          0.18178      -..0.6 us       0.4182  pass   cross-check
 osc.xchk_t90       sch   ff          0.15192      -..0.6 us       0.4481  pass   cross-check
 osc.xchk_t90       sch   sf          0.19614      -..0.6 us       0.4039  pass   cross-check
 osc.xchk_t90       sch   fs          0.14532      -..0.6 us       0.4547  pass   cross-check
-osc.xchk_t90       pex   tt          not run      -..0.6 us            -  FAIL   not listed
-osc.xchk_t90       pex   ss          not run      -..0.6 us            -  FAIL   not listed
-osc.xchk_t90       pex   ff          not run      -..0.6 us            -  FAIL   not listed
-osc.xchk_t90       pex   sf          not run      -..0.6 us            -  FAIL   not listed
-osc.xchk_t90       pex   fs          not run      -..0.6 us            -  FAIL   not listed
+osc.xchk_t90       pex   tt          not run      -..0.6 us            -  UNMET  cross-check
+osc.xchk_t90       pex   ss          not run      -..0.6 us            -  UNMET  cross-check
+osc.xchk_t90       pex   ff          not run      -..0.6 us            -  UNMET  cross-check
+osc.xchk_t90       pex   sf          not run      -..0.6 us            -  UNMET  cross-check
+osc.xchk_t90       pex   fs          not run      -..0.6 us            -  UNMET  cross-check
 osc.xchk_amp       sch   tt          0.27297        -..10 %        9.727  pass   cross-check
 osc.xchk_amp       sch   ss          0.64155        -..10 %        9.358  pass   cross-check
 osc.xchk_amp       sch   ff           0.6583        -..10 %        9.342  pass   cross-check
 osc.xchk_amp       sch   sf           0.2784        -..10 %        9.722  pass   cross-check
 osc.xchk_amp       sch   fs           0.5961        -..10 %        9.404  pass   cross-check
-osc.xchk_amp       pex   tt          not run        -..10 %            -  FAIL   not listed
-osc.xchk_amp       pex   ss          not run        -..10 %            -  FAIL   not listed
-osc.xchk_amp       pex   ff          not run        -..10 %            -  FAIL   not listed
-osc.xchk_amp       pex   sf          not run        -..10 %            -  FAIL   not listed
-osc.xchk_amp       pex   fs          not run        -..10 %            -  FAIL   not listed
+osc.xchk_amp       pex   tt          not run        -..10 %            -  UNMET  cross-check
+osc.xchk_amp       pex   ss          not run        -..10 %            -  UNMET  cross-check
+osc.xchk_amp       pex   ff          not run        -..10 %            -  UNMET  cross-check
+osc.xchk_amp       pex   sf          not run        -..10 %            -  UNMET  cross-check
+osc.xchk_amp       pex   fs          not run        -..10 %            -  UNMET  cross-check
 osc.xchk_idd       sch   tt        0.0041447         -..5 %        4.996  pass   cross-check
 osc.xchk_idd       sch   ss                0         -..5 %            5  pass   cross-check
 osc.xchk_idd       sch   ff        0.0049113         -..5 %        4.995  pass   cross-check
 osc.xchk_idd       sch   sf        0.0041216         -..5 %        4.996  pass   cross-check
 osc.xchk_idd       sch   fs       0.00019074         -..5 %            5  pass   cross-check
-osc.xchk_idd       pex   tt          not run         -..5 %            -  FAIL   not listed
-osc.xchk_idd       pex   ss          not run         -..5 %            -  FAIL   not listed
-osc.xchk_idd       pex   ff          not run         -..5 %            -  FAIL   not listed
-osc.xchk_idd       pex   sf          not run         -..5 %            -  FAIL   not listed
-osc.xchk_idd       pex   fs          not run         -..5 %            -  FAIL   not listed
-osc.c4x2_ratio     sch   tt          0.74861 0.6859..0.7283 -     -0.02031  FAIL   not listed
-osc.c4x2_ratio     pex   tt          not run 0.6859..0.7283 -            -  FAIL   not listed
+osc.xchk_idd       pex   tt          not run         -..5 %            -  UNMET  cross-check
+osc.xchk_idd       pex   ss          not run         -..5 %            -  UNMET  cross-check
+osc.xchk_idd       pex   ff          not run         -..5 %            -  UNMET  cross-check
+osc.xchk_idd       pex   sf          not run         -..5 %            -  UNMET  cross-check
+osc.xchk_idd       pex   fs          not run         -..5 %            -  UNMET  cross-check
+osc.c4x2_ratio     sch   tt          0.74861 0.6859..0.7283 -     -0.02031  UNMET  C4 doubled: f0 falls by 1/sqrt2 (0.7071 +- 3 %)
+osc.c4x2_ratio     pex   tt          not run 0.6859..0.7283 -            -  UNMET  C4 doubled: f0 falls by 1/sqrt2 (0.7071 +- 3 %)
 osc.mc_nostart     sch   tt                0         -..0 -            0  pass   every run starts
-osc.mc_nostart     pex   tt          not run         -..0 -            -  FAIL   not listed
-osc.mc_thd         sch   tt           7.9503         -..5 %        -2.95  FAIL   not listed
-osc.mc_thd         pex   tt          not run         -..5 %            -  FAIL   not listed
-osc.mc_quad        sch   tt           7.4392       -..3 deg       -4.439  FAIL   not listed
-osc.mc_quad        pex   tt          not run       -..3 deg            -  FAIL   not listed
+osc.mc_nostart     pex   tt          not run         -..0 -            -  UNMET  every run starts
+osc.mc_thd         sch   tt           7.9503         -..5 %        -2.95  UNMET  <= 5 % in every run
+osc.mc_thd         pex   tt          not run         -..5 %            -  UNMET  <= 5 % in every run
+osc.mc_quad        sch   tt           7.4392       -..3 deg       -4.439  UNMET  <= 3 degrees in every run
+osc.mc_quad        pex   tt          not run       -..3 deg            -  UNMET  <= 3 degrees in every run
 osc.mc_t90         sch   tt            1.615       -..20 us        18.38  pass   <= 20 us in every run
-osc.mc_t90         pex   tt          not run       -..20 us            -  FAIL   not listed
+osc.mc_t90         pex   tt          not run       -..20 us            -  UNMET  <= 20 us in every run
 osc.mc_f0_mean     sch   tt           3.1541       -..- MHz            -  info   reported
 osc.mc_f0_mean     pex   tt          not run       -..- MHz            -  -      reported
 osc.mc_f0_sigma    sch   tt          0.87422         -..- %            -  info   reported
@@ -346,7 +365,7 @@ osc.mc_amp_min     pex   tt          not run        -..- mV            -  -     
 osc.mc_amp_max     sch   tt           203.84        -..- mV            -  info   reported
 osc.mc_amp_max     pex   tt          not run        -..- mV            -  -      reported
 osc.mc_differ      sch   tt          0.32094    0.0001..- %       0.3208  pass   two runs differ
-osc.mc_differ      pex   tt          not run    0.0001..- %            -  FAIL   not listed
+osc.mc_differ      pex   tt          not run    0.0001..- %            -  UNMET  two runs differ
 osc.mc_fails       sch   tt               20         -..- -            -  info   reported
 osc.mc_fails       pex   tt          not run         -..- -            -  -      reported
 ```
