@@ -229,11 +229,13 @@ Benches (`mosc_osc_tb-<analysis>.spice`, one DUT per deck, by hand with
   seeds go to `run/mosc_osc/sch.notes` and the datasheet.
 
 Short form and characterisation: `IPQOSC_SHORT=1` runs the corners of
-`short_corners` (tt ss ff) and a 5-run MC (CI: `tests/mosc_osc.test`, about 4 min on
-2 cores); `make characterise` runs every corner and the 20-run MC and writes
+`short_corners` (tt ss ff) and a 5-run MC (CI: `tests/mosc_osc.test`, 5 min on
+2 cores with its two planted-fault runs; the flow alone about 4 min, 8 ngspice
+processes, 283 CPU-s); `make characterise` runs every corner and the 20-run MC and writes
 `cells/mosc_osc/mosc_osc_datasheet.md` (every row by corner with min/typ/max,
 pass/fail/failed-run counts, the calibration per corner, the corner and seed of
-each failure; about 6.5 min wall at -j 4, 623 ngspice CPU-s). `make
+each failure; 7 min 37 s wall on 2 cores at -j 2, 12 ngspice processes, 600
+ngspice CPU-s; the Monte Carlo's one process, 242 s, is the longest). `make
 converge-osc` is the time-step test (`mosc_osc_convergence.md`): tmax = 4 ns
 holds f0 within 0.1 % and THD within 0.05 points of tmax = 2 ns. `make
 fixture-osc` writes the tt table `tests/cases/mosc_osc_tt.tsv` that

@@ -291,11 +291,11 @@ osc.xchk_margin    sch   ss           12.353        -..25 %        12.65  pass  
 osc.xchk_margin    sch   ff           8.4312        -..25 %        16.57  pass   cross-check
 osc.xchk_margin    sch   sf           14.568        -..25 %        10.43  pass   cross-check
 osc.xchk_margin    sch   fs           18.213        -..25 %        6.787  pass   cross-check
-osc.xchk_margin    pex   tt          not run        -..25 %            -  FAIL   not listed
-osc.xchk_margin    pex   ss          not run        -..25 %            -  FAIL   not listed
-osc.xchk_margin    pex   ff          not run        -..25 %            -  FAIL   not listed
-osc.xchk_margin    pex   sf          not run        -..25 %            -  FAIL   not listed
-osc.xchk_margin    pex   fs          not run        -..25 %            -  FAIL   not listed
+osc.xchk_margin    pex   tt          not run        -..25 %            -  UNMET  cross-check
+osc.xchk_margin    pex   ss          not run        -..25 %            -  UNMET  cross-check
+osc.xchk_margin    pex   ff          not run        -..25 %            -  UNMET  cross-check
+osc.xchk_margin    pex   sf          not run        -..25 %            -  UNMET  cross-check
+osc.xchk_margin    pex   fs          not run        -..25 %            -  UNMET  cross-check
 osc.xchk_f0        sch   tt       0.00031523       -..0.5 %       0.4997  pass   cross-check
 osc.xchk_f0        sch   ss       0.00075758       -..0.5 %       0.4992  pass   cross-check
 osc.xchk_f0        sch   ff        0.0050622       -..0.5 %       0.4949  pass   cross-check
