@@ -342,7 +342,7 @@ test osc-2.2 {every oscillator row with its cross-check, the loop gain and the M
             if {![dict exists $R [list $id sch $c]]} { lappend missing $id/$c }
         }
     }
-    foreach id {osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_f0_sigma osc.mc_differ} {
+    foreach id {osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_thd_mean osc.mc_quad_sigma osc.mc_f0_sigma osc.mc_differ} {
         if {![dict exists $R [list $id sch tt]]} { lappend missing $id/mc }
     }
     set missing

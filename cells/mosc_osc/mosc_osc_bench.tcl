@@ -374,7 +374,8 @@ proc benches {p} {
 #     ac:   solver_margin = the equation solver's Routh margin of the sized R and C
 #           (ideal conveyors); idd_cells = idd_cc1 + idd_cc2 + idd_cc3 + the bias currents
 #     mc:   per run n (mc_*_n): runs that did not start, worst THD, worst quadrature error
-#           (the larger of its two measures), worst t90, f0 mean and sigma, amplitude range,
+#           (the larger of its two measures), their mean and sigma, worst t90, f0 mean and sigma,
+#           amplitude range,
 #           |f0(run 1)/f0(run 0) - 1| (the draws differ); failing runs and their seeds
 proc derive {p corner raw} {
     set r $raw
@@ -484,7 +485,7 @@ proc growth_margin {p r} {
 proc mc_stats {p r} {
     set n [expr {int([dict get $r mc_runs])}]
     set nost 0; set thd 0; set quad 0; set t90 0
-    set fs {}; set amps {}; set fails {}
+    set fs {}; set amps {}; set fails {}; set thds {}; set quads {}
     for {set k 0} {$k < $n} {incr k} {
         set seed [expr {[dict exists $r mc_seed_$k] ? [dict get $r mc_seed_$k] : "?"}]
         set bad {}
@@ -505,6 +506,8 @@ proc mc_stats {p r} {
         set t90 [expr {max($t90, $tt)}]
         lappend fs [dict get $r f0_zc_$k]
         lappend amps [dict get $r amp1_$k]
+        lappend thds $th
+        lappend quads $q
         if {$th > [::ipqosc::spec::limit osc.thd_vo1 max]} { lappend bad [format "THD %.3g %%" $th] }
         if {$q > [::ipqosc::spec::limit osc.quad_err max]} { lappend bad [format "quadrature error %.3g deg" $q] }
         if {$tt > [::ipqosc::spec::limit osc.startup max]} { lappend bad [format "t90 %.3g us" $tt] }
@@ -525,6 +528,15 @@ proc mc_stats {p r} {
             foreach f $fs { set v [expr {$v + ($f - $m) ** 2}] }
             dict set r mc_f0_sigma [expr {sqrt($v / ([llength $fs] - 1)) / $m * 100}]
             dict set r mc_differ [expr {abs([lindex $fs 1] / [lindex $fs 0] - 1) * 100}]
+        }
+        foreach {nm xs} [list thd $thds quad $quads] {
+            set mx [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
+            dict set r mc_${nm}_mean $mx
+            if {[llength $xs] > 1} {
+                set v 0
+                foreach x $xs { set v [expr {$v + ($x - $mx) ** 2}] }
+                dict set r mc_${nm}_sigma [expr {sqrt($v / ([llength $xs] - 1))}]
+            }
         }
         dict set r mc_amp_min [tcl::mathfunc::min {*}$amps]
         dict set r mc_amp_max [tcl::mathfunc::max {*}$amps]
@@ -573,6 +585,10 @@ variable figures {
     osc.mc_thd        mc  mc      {$mc_thd}
     osc.mc_quad       mc  mc      {$mc_quad}
     osc.mc_t90        mc  mc      {$mc_t90}
+    osc.mc_thd_mean   mc  mc      {$mc_thd_mean}
+    osc.mc_thd_sigma  mc  mc      {$mc_thd_sigma}
+    osc.mc_quad_mean  mc  mc      {$mc_quad_mean}
+    osc.mc_quad_sigma mc  mc      {$mc_quad_sigma}
     osc.mc_f0_mean    mc  mc      {$mc_f0_mean / 1e6}
     osc.mc_f0_sigma   mc  mc      {$mc_f0_sigma}
     osc.mc_amp_min    mc  mc      {$mc_amp_min * 1e3}

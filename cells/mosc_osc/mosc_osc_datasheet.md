@@ -45,6 +45,10 @@ Written by `ipqosc flow` (full form: every corner of spec/corners.tsv, Monte Car
 | osc.mc_thd | % | - | 5 | **7.95** | - | - | - | - | 7.95 | 7.95 | 7.95 | 0 | 1 | 0 | binding |
 | osc.mc_quad | deg | - | 3 | **7.439** | - | - | - | - | 7.439 | 7.439 | 7.439 | 0 | 1 | 0 | binding |
 | osc.mc_t90 | us | - | 20 | 1.615 | - | - | - | - | 1.615 | 1.615 | 1.615 | 1 | 0 | 0 | binding |
+| osc.mc_thd_mean | % | - | - | 5.242 | - | - | - | - | 5.242 | 5.242 | 5.242 | 1 | 0 | 0 | info |
+| osc.mc_thd_sigma | % | - | - | 1.784 | - | - | - | - | 1.784 | 1.784 | 1.784 | 1 | 0 | 0 | info |
+| osc.mc_quad_mean | deg | - | - | 6.996 | - | - | - | - | 6.996 | 6.996 | 6.996 | 1 | 0 | 0 | info |
+| osc.mc_quad_sigma | deg | - | - | 0.3119 | - | - | - | - | 0.3119 | 0.3119 | 0.3119 | 1 | 0 | 0 | info |
 | osc.mc_f0_mean | MHz | - | - | 3.154 | - | - | - | - | 3.154 | 3.154 | 3.154 | 1 | 0 | 0 | info |
 | osc.mc_f0_sigma | % | - | - | 0.8742 | - | - | - | - | 0.8742 | 0.8742 | 0.8742 | 1 | 0 | 0 | info |
 | osc.mc_amp_min | mV | - | - | 183.6 | - | - | - | - | 183.6 | 183.6 | 183.6 | 1 | 0 | 0 | info |

@@ -356,6 +356,14 @@ osc.mc_quad        sch   tt           7.4392       -..3 deg       -4.439  UNMET 
 osc.mc_quad        pex   tt          not run       -..3 deg            -  UNMET  <= 3 degrees in every run
 osc.mc_t90         sch   tt            1.615       -..20 us        18.38  pass   <= 20 us in every run
 osc.mc_t90         pex   tt          not run       -..20 us            -  UNMET  <= 20 us in every run
+osc.mc_thd_mean    sch   tt           5.2415         -..- %            -  info   reported
+osc.mc_thd_mean    pex   tt          not run         -..- %            -  -      reported
+osc.mc_thd_sigma   sch   tt           1.7835         -..- %            -  info   reported
+osc.mc_thd_sigma   pex   tt          not run         -..- %            -  -      reported
+osc.mc_quad_mean   sch   tt           6.9964       -..- deg            -  info   reported
+osc.mc_quad_mean   pex   tt          not run       -..- deg            -  -      reported
+osc.mc_quad_sigma  sch   tt          0.31188       -..- deg            -  info   reported
+osc.mc_quad_sigma  pex   tt          not run       -..- deg            -  -      reported
 osc.mc_f0_mean     sch   tt           3.1541       -..- MHz            -  info   reported
 osc.mc_f0_mean     pex   tt          not run       -..- MHz            -  -      reported
 osc.mc_f0_sigma    sch   tt          0.87422         -..- %            -  info   reported
