@@ -299,6 +299,26 @@ test osc-1.21 {the loop-gain lines read loops of known gain (146 % and -5 %: one
     set out
 } -result {1 1 1 1 1}
 
+# bad input: one line, exit 1, nothing written (the committed params keep their time stamp)
+proc size_bad {from to} {
+    set in [file join $::ipqosc_root run test-osc bad.in]
+    file mkdir [file dirname $in]
+    ::ipqosc::util::atomic_write $in [string map [list $from $to] [::ipqosc::util::slurp [file join $::ipqosc_root tests cases ref_osc.in]]]
+    set pf [file join $::ipqosc_root cells mosc_osc mosc_osc.params]
+    set t0 [file mtime $pf]
+    set rc [catch {exec tclsh [file join $::ipqosc_root bin ipqosc] size $in 2>@1} out opts]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    # exec appends its own line on a non-zero exit
+    set out [join [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"] \n]
+    return [list $code [llength [split $out \n]] [expr {[file mtime $pf] == $t0}] $out]
+}
+test osc-1.22 {bad input: a bench setting missing, or stage 1's bias off the milestone's limit, is one line, exit 1, nothing written} -body {
+    lassign [size_bad "cal_iter 4  " ""] c1 n1 k1 o1
+    lassign [size_bad "ib_stage1  16.06e-6" "ib_stage1  17.8e-6"] c2 n2 k2 o2
+    planted osc-1.22 "$o1 / $o2"
+    list $c1 $n1 $k1 [string match "*bench needs 'cal_iter'*" $o1] $c2 $n2 $k2 [string match "*ib_stage1 1.78e-05 A differs from the milestone's stage-1 limit 1.606e-05 A*" $o2]
+} -result {1 1 1 1 1 1 1 1}
+
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
 set tree [file join $::ipqosc_root run test-osc tree]
 set released [::ipqosc::spec::released]

@@ -74,6 +74,11 @@ proc size {in rundir} {
     if {abs([dict get $mi f0] - [dict get $in f0]) > 1e-3} { fail "input f0 [dict get $in f0] differs from the milestone's [dict get $mi f0]" }
     set res [::ipqosc::milestone::analyse $mi]
     set k [dict get $res k k]
+    # stage 1's bias is the milestone's x-current limit (cc.ilim): the input must agree within 1 %
+    set ilim [dict get $res k ilim]
+    if {abs([dict get $in ib_stage1] / $ilim - 1) > 0.01} {
+        fail [format "input ib_stage1 %.4g A differs from the milestone's stage-1 limit %.4g A (spec/milestone.md)" [dict get $in ib_stage1] $ilim]
+    }
     set c [dict get $mi c]
     set f0 [dict get $in f0]
     set r [::ipqosc::size::r_target $f0 $c]
