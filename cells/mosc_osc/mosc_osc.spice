@@ -1,12 +1,16 @@
 * mosc_osc -- MOS-C third-order quadrature oscillator (stage: schematic)
 * written by ipqosc netlist from cells/mosc_osc/mosc_osc.params
-* vo1: the integrator's output (C5), vo2: R4 || C4; io1, io2: current outputs (zp2 of stage 1, zp of the integrator)
+* vo1: the integrator's output (C5), vo2: R4 || C4; io2: current output (zp of the integrator); vagc: the AGC's loop filter
 .include ../ccii/ccii.spice
 .include ../moccii/moccii.spice
+.include ../mosc_agc/mosc_agc.spice
 .include ../mosres_osc/mosres_osc.spice
-.subckt mosc_osc vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2 ibias3 avdd avss
-* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 = io1, zn held at agnd
-XCC1 vo1 x1 n2 io1 agnd ibias1 avdd avss moccii
+.subckt mosc_osc vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss
+* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 into the AGC's detector (idet1),
+* zn into the AGC's steering pair (izn1)
+XCC1 vo1 x1 n2 idet1 izn1 ibias1 avdd avss moccii
+* amplitude control: mosc_agc at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2)
+XAGC izn1 n2 idet1 vagc ibias4 agnd avdd avss mosc_agc
 XR1 x1 agnd vc vcb avdd avss mosres_osc
 XR2 n2 agnd vc vcb avdd avss mosres_osc
 XC2 n2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6

@@ -48,7 +48,7 @@ proc g {x} { return [format %.6g $x] }
 # head --  the deck's head: corner, DUT, rails, control voltages, bias, kick.
 proc head {p what an {dut XOSC} {extra ""}} {
     set cell [dict get $p cell]
-    lassign [dict get $p ib] ib1 ib2 ib3
+    lassign [dict get $p ib] ib1 ib2 ib3 ib4
     set c5 [dict get $p c5]
     # the kick: a 1.1 ns current pulse (1 ns flat, 0.1 ns edges) of charge kick_v * C5
     set ik [expr {[b $p kick_v] * $c5 / 1.1e-9}]
@@ -61,12 +61,12 @@ proc head {p what an {dut XOSC} {extra ""}} {
     append t "Vvc vc agnd dc {vov}\nVvcb vcb agnd dc {-vov}\n"
     append t "* fest as a node voltage, read by the control block\nVfest nfest 0 dc {fest}\n"
     append t "* bias currents from avdd into the bias pins (the bias cell comes later)\n"
-    append t "Iib1 avdd ib1 dc [g $ib1]\nIib2 avdd ib2 dc [g $ib2]\nIib3 avdd ib3 dc [g $ib3]\n"
-    append t "* current outputs held at agnd\nVio1 io1 agnd 0\nVio2 io2 agnd 0\n"
+    append t "Iib1 avdd ib1 dc [g $ib1]\nIib2 avdd ib2 dc [g $ib2]\nIib3 avdd ib3 dc [g $ib3]\nIib4 avdd ib4 dc [g $ib4]\n"
+    append t "* current output held at agnd\nVio2 io2 agnd 0\n"
     append t "* kick: [g [expr {$ik * 1.1e-9}]] C into vo1 ([b $p kick_v] V on C5) at 20 ns\n"
     append t "Ikick agnd vo1 pulse(0 [g $ik] 20n 0.1n 0.1n 1n 1)\n"
     if {$extra ne ""} { append t $extra } else {
-        append t "XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss $cell\n"
+        append t "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss $cell\n"
     }
     append t ".options reltol=[b $p reltol]\n"
     return $t
@@ -310,9 +310,9 @@ proc benches {p} {
     set cell [dict get $p cell]
     set view [::ipqosc::cells::${cell}::view $p ${cell}_view {open 1 ammeters 1}]
     set inst "* the bench view: the top's instances (cells/$cell/${cell}_size.tcl proc body) with stage 1's y on y1\n"
-    append inst "* and each conveyor's avdd on its own pin\n$view"
-    append inst "XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss y1 dd1 dd2 dd3 ${cell}_view\n"
-    append inst "* each conveyor's supply through an ammeter\nVdd1 avdd dd1 0\nVdd2 avdd dd2 0\nVdd3 avdd dd3 0\n"
+    append inst "* and each conveyor's and the AGC's avdd on its own pin\n$view"
+    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss y1 dd1 dd2 dd3 dd4 ${cell}_view\n"
+    append inst "* each cell's supply through an ammeter\nVdd1 avdd dd1 0\nVdd2 avdd dd2 0\nVdd3 avdd dd3 0\nVdd4 avdd dd4 0\n"
     append inst "* the loop broken at vo1: series voltage injection Vinj (v(m) = v(vo1) + vinj), shunt current\n"
     append inst "* injection Iinj into m; Vb carries i_b into stage 1's y (y1); i_a = -i(Vinj) arrives from vo1\n"
     append inst "Vinj m vo1 dc 0 ac 1\nVb m y1 0\nIinj 0 m dc 0 ac 0\n"
@@ -328,18 +328,18 @@ proc benches {p} {
     append t "tran [b $p tstep] [g [expr {$ts + ($n + 2) / [b $p f_min]}]] 0 [b $p tmax]\n"
     append t "meas tran ta when v(vo1)=\$agv rise=1 td=[g $ts]\nmeas tran tb when v(vo1)=\$agv rise=[expr {$n + 1}] td=[g $ts]\n"
     append t "set tav = \$&ta\nset tbv = \$&tb\n"
-    foreach s {vavdd vdd1 vdd2 vdd3} {
+    foreach s {vavdd vdd1 vdd2 vdd3 vdd4} {
         append t "meas tran a_$s avg i($s) from=\$tav to=\$tbv\n"
     }
-    append t "let idd_rail = -a_vavdd\nlet idd_cc1 = a_vdd1\nlet idd_cc2 = a_vdd2\nlet idd_cc3 = a_vdd3\n"
-    foreach s {idd_rail idd_cc1 idd_cc2 idd_cc3} { append t "echo RESULT $s \$&$s\n" }
+    append t "let idd_rail = -a_vavdd\nlet idd_cc1 = a_vdd1\nlet idd_cc2 = a_vdd2\nlet idd_cc3 = a_vdd3\nlet idd_agc = a_vdd4\n"
+    foreach s {idd_rail idd_cc1 idd_cc2 idd_cc3 idd_agc} { append t "echo RESULT $s \$&$s\n" }
     append t "destroy all\n.endc\n.end\n"
     dict set out ac $t
 
     # ---------------------------------------------------------------- c4x2 (planted fault)
     set view [::ipqosc::cells::${cell}::view $p ${cell}_c4x2 {fault c4x2}]
     set inst "* the bench view with the brief's planted fault: C4's array doubled (proc view, fault c4x2)\n$view"
-    append inst "XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss ${cell}_c4x2\n"
+    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss ${cell}_c4x2\n"
     set t [head $p "planted fault C4 doubled: f0 at the calibrated code's vov (the healthy f0 there: the tran bench)" c4x2 XOSC $inst]
     append t ".control\nsetplot const\nlet vk = 0\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet vk = v(vc) - v(agnd)\nsetplot const\n"
     append t [fz_run $p vk]
@@ -372,7 +372,7 @@ proc benches {p} {
 #           waveform names with the reason "did not start: ..."
 #           grow_xi, grow_margin, grow_n: the margin from the start-up's growth (proc growth_margin)
 #     ac:   solver_margin = the equation solver's Routh margin of the sized R and C
-#           (ideal conveyors); idd_cells = idd_cc1 + idd_cc2 + idd_cc3 + the bias currents
+#           (ideal conveyors); idd_cells = idd_cc1 + idd_cc2 + idd_cc3 + idd_agc + the bias currents
 #     mc:   per run n (mc_*_n): runs that did not start, worst THD, worst quadrature error
 #           (the larger of its two measures), their mean and sigma, worst t90, f0 mean and sigma,
 #           amplitude range,
@@ -429,9 +429,9 @@ proc derive {p corner raw} {
         set d [::ipqosc::cells::mosc_osc::solver_point $p]
         dict set r solver_margin [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
     }
-    if {[dict exists $r idd_cc1] && [dict exists $r idd_cc2] && [dict exists $r idd_cc3]} {
-        lassign [dict get $p ib] i1 i2 i3
-        dict set r idd_cells [expr {[dict get $r idd_cc1] + [dict get $r idd_cc2] + [dict get $r idd_cc3] + $i1 + $i2 + $i3}]
+    if {[dict exists $r idd_cc1] && [dict exists $r idd_cc2] && [dict exists $r idd_cc3] && [dict exists $r idd_agc]} {
+        lassign [dict get $p ib] i1 i2 i3 i4
+        dict set r idd_cells [expr {[dict get $r idd_cc1] + [dict get $r idd_cc2] + [dict get $r idd_cc3] + [dict get $r idd_agc] + $i1 + $i2 + $i3 + $i4}]
     }
     if {[dict exists $r mc_runs]} { set r [mc_stats $p $r] }
     return $r

@@ -3,8 +3,12 @@
 #
 # The loop (seed 000, Fig. 3; spec/milestone.md "The equation"):
 #   stage 1     moccii at ibias1 (the stage-1 x-current limit): y = vo1, x into
-#               R1, zp into R2 || C2 (node n2), zp2 = io1 (current output),
-#               zn unused: held at agnd (never floats)
+#               R1, zp into R2 || C2 (node n2), zp2 into the AGC's detector
+#               (idet1), zn into the AGC's steering pair (izn1)
+#   AGC         mosc_agc at ibias4 (spec/milestone.md "Amplitude control"): takes
+#               beta Ix1 back out of n2 (stage 1 then gives alpha Ix1, alpha =
+#               1 - beta <= 1), beta set by the loop filter node vagc from the
+#               full-wave mean of Ix1 against its reference
 #   stage 2     ccii at ibias2: y = n2, x into R3, z into R4 || C4 (vo2)
 #   integrator  moccii at ibias3: y = vo2, x into R5, zn into C5 (vo1),
 #               zp = io2 (current output), zp2 unused: held at agnd
@@ -27,6 +31,8 @@ variable title "MOS-C third-order quadrature oscillator (top)"
 # the input file (::ipqosc::inputs::read): key kind
 variable inputs {
     cell         word
+    agc          word
+    ib_agc       pos
     f0           pos
     vdd          pos
     agnd         pos
@@ -46,7 +52,7 @@ variable bench_keys {tmax tstep reltol kick_v tune_kick_v tune_settle tune_perio
     settle_budget win_periods amp_periods mc_seed}
 
 # pins of the top, in order
-variable pins {vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2 ibias3 avdd avss}
+variable pins {vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss}
 
 # size --
 #   The oscillator from the milestone's analysis: R = 1/(2 pi f0 C), C5 = C/k,
@@ -67,7 +73,7 @@ proc size {in rundir} {
         }
     }
     foreach k [dict keys $b] { if {$k ni $bench_keys} { fail "malformed input: bench has unknown key '$k'" } }
-    foreach k {stage1 stage2 integ res_base} {
+    foreach k {stage1 stage2 integ res_base agc} {
         if {![::ipqosc::cell::exists [dict get $in $k]]} { fail "input $k: unknown cell '[dict get $in $k]'" }
     }
     set mi [::ipqosc::milestone::read_in [dict get $in milestone]]
@@ -84,6 +90,9 @@ proc size {in rundir} {
     set r [::ipqosc::size::r_target $f0 $c]
     set c5 [expr {$c / $k}]
     lassign [dict get $res window] s vlo vhi
+    # issue 14: the window and widths revised against the measured oscillator (milestone input key tuning)
+    set mw [::ipqosc::milestone::measured_window $mi]
+    if {$mw ne ""} { lassign [dict get $mw window] s vlo vhi }
     # the pair: the base pair's widths x s, each finger on the grid
     set bp [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $in res_base] [dict get $in res_base].params]]
     set pr $bp
@@ -101,13 +110,21 @@ proc size {in rundir} {
         dict set caps $n [list [dict get $d cap_w] [dict get $d cap_l] [expr {[dict get $d cap_nx] * [dict get $d cap_ny]}]]
     }
     set vpred [dict create]
-    dict for {cn v} [dict get $res vcal] { dict set vpred $cn [format %.4f $v] }
+    dict for {cn v} [dict get [expr {$mw ne "" ? $mw : $res}] vcal] { dict set vpred $cn [format %.4f $v] }
     set bits [expr {int([dict get $mi dac_bits])}]
+    # the AGC serves this oscillator: its input's stage-1 limit, R, C, k and f0 must be the top's
+    set ap [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $in agc] [dict get $in agc].params]]
+    foreach {key mine tol} [list ilim [dict get $in ib_stage1] 0.01 r $r 0.001 c $c 1e-6 k $k 1e-6 f0 $f0 1e-6 ib [dict get $in ib_agc] 1e-6] {
+        set v [dict get $ap $key]
+        if {abs($v / $mine - 1) > $tol} {
+            fail [format "the AGC (cells/%s) was sized for %s = %.6g, the oscillator has %.6g: resize the AGC (its input)" [dict get $in agc] $key $v $mine]
+        }
+    }
     set p [dict create cell [dict get $in cell] pins $pins \
-        stage1 [dict get $in stage1] stage2 [dict get $in stage2] integ [dict get $in integ] res mosres_osc \
+        stage1 [dict get $in stage1] stage2 [dict get $in stage2] integ [dict get $in integ] res mosres_osc agc [dict get $in agc] \
         cap sky130_fd_pr__cap_mim_m3_1 caps $caps \
         f0 $f0 c $c k $k c5 [format %.5g $c5] r_target [format %.1f $r] \
-        ib [list [dict get $in ib_stage1] [dict get $in ib_stage2] [dict get $in ib_integ]] \
+        ib [list [dict get $in ib_stage1] [dict get $in ib_stage2] [dict get $in ib_integ] [dict get $in ib_agc]] \
         vov_lo [format %.4f $vlo] vov_hi [format %.4f $vhi] dac_bits $bits vov_pred $vpred \
         bench $b]
     # the solver on the design: ideal conveyors, and the R1 width halved (R1 doubled)
@@ -123,17 +140,25 @@ proc size {in rundir} {
     lappend rep [format "| R1..R5 | %.1f ohm | R = 1/(2 pi f0 C), f0 = %.4g MHz, C = %.4g pF |" $r [expr {$f0 / 1e6}] [expr {$c * 1e12}]]
     lappend rep [format "| C2 = C4 | %.4g pF: %s | MiM array, nominal model |" [expr {$c * 1e12}] [dict get $caps c2]]
     lappend rep [format "| C5 = C/k | %.4g pF: %s, k = %s | the milestone's k (start-up within half the budget at the least margin) |" [expr {$c5 * 1e12}] [dict get $caps c5] $k]
-    lappend rep [format "| pair widths | Wn %s um (nf %d), Wp %s um (nf %d), L %s um | %s's widths x %.4f (the milestone's revised window) |" \
-        [dict get $pr wn] [dict get $pr nfn] [dict get $pr wp] [dict get $pr nfp] [dict get $pr ln] [dict get $in res_base] $s]
-    lappend rep [format "| DAC window | vov %.4f .. %.4f V (vc = agnd + vov, vcb = agnd - vov), %d bits | the milestone's calibration span |" $vlo $vhi $bits]
-    lappend rep [format "| bias | ibias1 %.4g uA (stage 1: the x-current limit), ibias2 %.4g uA, ibias3 %.4g uA | the conveyor rows cc.ilim, cc.ix |" \
-        [expr {[dict get $in ib_stage1] * 1e6}] [expr {[dict get $in ib_stage2] * 1e6}] [expr {[dict get $in ib_integ] * 1e6}]]
+    set wfrom [expr {$mw ne "" ? "the window revised against the measured oscillator (spec/milestone.md \"Amplitude control\", [dict get $mw fixture])" : "the milestone's revised window"}]
+    lappend rep [format "| pair widths | Wn %s um (nf %d), Wp %s um (nf %d), L %s um | %s's widths x %.4f (%s) |" \
+        [dict get $pr wn] [dict get $pr nfn] [dict get $pr wp] [dict get $pr nfp] [dict get $pr ln] [dict get $in res_base] $s $wfrom]
+    lappend rep [format "| DAC window | vov %.4f .. %.4f V (vc = agnd + vov, vcb = agnd - vov), %d bits | the calibration span (%s) |" $vlo $vhi $bits $wfrom]
+    lappend rep [format "| bias | ibias1 %.4g uA (stage 1: the x-current limit, a backstop above the AGC's amplitude), ibias2 %.4g uA, ibias3 %.4g uA, ibias4 %.4g uA (the AGC) | the conveyor rows cc.ilim, cc.ix; cells/%s |" \
+        [expr {[dict get $in ib_stage1] * 1e6}] [expr {[dict get $in ib_stage2] * 1e6}] [expr {[dict get $in ib_integ] * 1e6}] [expr {[dict get $in ib_agc] * 1e6}] [dict get $in agc]]
+    lappend rep [format "| amplitude control | %s: held stage-1 x-current peak %.4g uA = %.3f Ilim (vo1 about %.3g mV at R), alpha0 = %s, R_z %.4g kohm, C_i %.4g pF, C_p %.4g pF | spec/milestone.md \"Amplitude control\", cells/%s/%s_sizing.md |" \
+        [dict get $in agc] [expr {[dict get $ap ipk_hold] * 1e6}] [expr {[dict get $ap ipk_hold] / [dict get $in ib_stage1]}] [expr {[dict get $ap ipk_hold] * $r * 1e3}] \
+        [dict get $ap alpha0] [expr {[dict get $ap r_z] / 1e3}] [expr {[dict get $ap c_i] * 1e12}] [expr {[dict get $ap c_p] * 1e12}] [dict get $in agc] [dict get $in agc]]
     lappend rep ""
     lappend rep [format "Solver (ideal conveyors, nominal R and C): f0 = %.4g MHz, Routh margin P/P_crit - 1 = %.1f %% (k/2 - 1 = %.1f %%). R1's device width halved (R1 doubled): margin %.1f %%: %s." \
         [expr {[dict get $sv f0_ideal] / 1e6}] [expr {[dict get $sv margin] * 100}] [expr {($k / 2.0 - 1) * 100}] \
         [expr {[dict get $sf margin] * 100}] [::ipqosc::osc::verdict $d]]
     lappend rep ""
-    lappend rep "Predicted calibration (table, the milestone's kappa = [format %.4f [dict get $res kappa]]): vov for f0 per corner: [join [lmap {cn v} $vpred {format "%s %.4f V" $cn $v}] {, }]."
+    if {$mw ne ""} {
+        lappend rep "Predicted calibration (table, kappa per MOS corner measured at f0: [join [lmap {m d} [dict get $mw kappa] {format "%s %.4f" $m [dict get $d kappa]}] {, }]): vov for f0 per corner: [join [lmap {cn v} $vpred {format "%s %.4f V" $cn $v}] {, }]."
+    } else {
+        lappend rep "Predicted calibration (table, the milestone's kappa = [format %.4f [dict get $res kappa]]): vov for f0 per corner: [join [lmap {cn v} $vpred {format "%s %.4f V" $cn $v}] {, }]."
+    }
     lappend rep "The benches calibrate by simulation (secant on vov, limited by count) and measure at the nearest DAC code."
     lappend rep ""
     lappend rep "Bench timing (input bench settings): tmax = [format %.3g [expr {[dict get $b tmax] * 1e9}]] ns, chosen by the convergence test (make converge-osc,"
@@ -157,9 +182,11 @@ proc solver_point {p} {
 #   The instance lines of the top, from the params. Options (bench views
 #   only; the top itself takes none):
 #     open 1       stage 1's y on its own net y1 (the loop broken at vo1)
-#     ammeters 1   each conveyor's avdd on its own net avdd_<inst>
-#     fault c4x2   C4's array doubled; fault r1half: R1's pair at half its widths
-#                  (planted faults of the brief; never in the committed netlist)
+#     ammeters 1   each conveyor's avdd on its own net avdd_cc<i>, the AGC's on avdd_agc
+#     fault c4x2   C4's array doubled; fault r1half: R1's pair at half its widths;
+#                  fault agcopen: the AGC's loop filter node on avss (beta = 0: the
+#                  gain control pinned at full gain) (planted faults of the brief and
+#                  of issue 14; never in the committed netlist)
 # Results:
 #   the lines (text)
 proc body {p {opts {}}} {
@@ -167,6 +194,8 @@ proc body {p {opts {}}} {
     set num ::ipqosc::netlist::num
     set y1 [expr {[dict get $o open] ? "y1" : "vo1"}]
     foreach i {1 2 3} { set dd($i) [expr {[dict get $o ammeters] ? "avdd_cc$i" : "avdd"}] }
+    set dda [expr {[dict get $o ammeters] ? "avdd_agc" : "avdd"}]
+    set vagc [expr {[dict get $o fault] eq "agcopen" ? "avss" : "vagc"}]
     set cap [dict get $p cap]
     set res [dict get $p res]
     set r1 $res
@@ -180,8 +209,12 @@ proc body {p {opts {}}} {
     set s1 [dict get $p stage1]
     set s2 [dict get $p stage2]
     set s3 [dict get $p integ]
-    set t "* stage 1: $s1 at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 = io1, zn held at agnd\n"
-    append t "XCC1 $y1 x1 n2 io1 agnd ibias1 $dd(1) avss $s1\n"
+    set ag [dict get $p agc]
+    set t "* stage 1: $s1 at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 into the AGC's detector (idet1),\n"
+    append t "* zn into the AGC's steering pair (izn1)\n"
+    append t "XCC1 $y1 x1 n2 idet1 izn1 ibias1 $dd(1) avss $s1\n"
+    append t "* amplitude control: $ag at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2)\n"
+    append t "XAGC izn1 n2 idet1 $vagc ibias4 agnd $dda avss $ag\n"
     append t "XR1 x1 agnd vc vcb avdd avss $r1\n"
     append t "XR2 n2 agnd vc vcb avdd avss $res\n"
     append t "XC2 n2 avss [dict get $cl c2]\n"
@@ -200,7 +233,7 @@ proc body {p {opts {}}} {
 # includes --  .include lines of the subcells (paths relative to the cell folder).
 proc includes {p} {
     set t ""
-    foreach c [lsort -unique [list [dict get $p stage1] [dict get $p stage2] [dict get $p integ] [dict get $p res]]] {
+    foreach c [lsort -unique [list [dict get $p stage1] [dict get $p stage2] [dict get $p integ] [dict get $p res] [dict get $p agc]]] {
         append t ".include ../$c/$c.spice\n"
     }
     return $t
@@ -213,10 +246,10 @@ proc includes {p} {
 proc netlist {p} {
     set cell [dict get $p cell]
     set fault [expr {[dict exists $p fault] ? [dict get $p fault] : "none"}]
-    if {$fault ni {none c4x2 r1half}} { fail "cell $cell: unknown netlist fault '$fault' (c4x2, r1half)" }
+    if {$fault ni {none c4x2 r1half agcopen}} { fail "cell $cell: unknown netlist fault '$fault' (c4x2, r1half, agcopen)" }
     set t "* $cell -- MOS-C third-order quadrature oscillator (stage: schematic)\n"
     append t "* written by ipqosc netlist from cells/$cell/$cell.params\n"
-    append t "* vo1: the integrator's output (C5), vo2: R4 || C4; io1, io2: current outputs (zp2 of stage 1, zp of the integrator)\n"
+    append t "* vo1: the integrator's output (C5), vo2: R4 || C4; io2: current output (zp of the integrator); vagc: the AGC's loop filter\n"
     if {$fault ne "none"} { append t "* PLANTED FAULT $fault (a test's netlist, never committed)\n" }
     append t [includes $p]
     if {$fault eq "r1half"} { append t [half_pair $p] }
@@ -237,14 +270,14 @@ proc half_pair {p} {
 # view --
 #   A bench view of the top (never the signed-off netlist): the same body with
 #   the options of proc body, as a .subckt named name with pins pins (the top's
-#   pins, plus y1 when open, plus avdd_cc1..3 when ammeters), and for fault
+#   pins, plus y1 when open, plus avdd_cc1..3 avdd_agc when ammeters), and for fault
 #   r1half the half-width pair's .subckt. The subcells come from dut.spice
 #   (the top's flat schematic).
 proc view {p name opts} {
     set o [dict merge {open 0 ammeters 0 fault none} $opts]
     set pins [dict get $p pins]
     if {[dict get $o open]} { lappend pins y1 }
-    if {[dict get $o ammeters]} { lappend pins avdd_cc1 avdd_cc2 avdd_cc3 }
+    if {[dict get $o ammeters]} { lappend pins avdd_cc1 avdd_cc2 avdd_cc3 avdd_agc }
     set t ""
     if {[dict get $o fault] eq "r1half"} { append t [half_pair $p] }
     append t ".subckt $name [join $pins { }]\n[body $p $o].ends $name\n"

@@ -8,7 +8,7 @@ Vagnd agnd 0 {agnd}
 * control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
 * code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
 * the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
-.param vov=0.7229
+.param vov=0.7060
 .param fest=1e+06
 Vvc vc agnd dc {vov}
 Vvcb vcb agnd dc {-vov}
@@ -18,16 +18,19 @@ Vfest nfest 0 dc {fest}
 Iib1 avdd ib1 dc 1.606e-05
 Iib2 avdd ib2 dc 2.8e-05
 Iib3 avdd ib3 dc 2.8e-05
-* current outputs held at agnd
-Vio1 io1 agnd 0
+Iib4 avdd ib4 dc 8e-06
+* current output held at agnd
 Vio2 io2 agnd 0
 * kick: 2.8571e-15 C into vo1 (1e-3 V on C5) at 20 ns
 Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
 * the bench view: the top's instances (cells/mosc_osc/mosc_osc_size.tcl proc body) with stage 1's y on y1
-* and each conveyor's avdd on its own pin
-.subckt mosc_osc_view vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2 ibias3 avdd avss y1 avdd_cc1 avdd_cc2 avdd_cc3
-* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 = io1, zn held at agnd
-XCC1 y1 x1 n2 io1 agnd ibias1 avdd_cc1 avss moccii
+* and each conveyor's and the AGC's avdd on its own pin
+.subckt mosc_osc_view vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss y1 avdd_cc1 avdd_cc2 avdd_cc3 avdd_agc
+* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 into the AGC's detector (idet1),
+* zn into the AGC's steering pair (izn1)
+XCC1 y1 x1 n2 idet1 izn1 ibias1 avdd_cc1 avss moccii
+* amplitude control: mosc_agc at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2)
+XAGC izn1 n2 idet1 vagc ibias4 agnd avdd_agc avss mosc_agc
 XR1 x1 agnd vc vcb avdd avss mosres_osc
 XR2 n2 agnd vc vcb avdd avss mosres_osc
 XC2 n2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
@@ -41,11 +44,12 @@ XCC3 vo2 x3 io2 agnd vo1 ibias3 avdd_cc3 avss moccii
 XR5 x3 agnd vc vcb avdd avss mosres_osc
 XC5 vo1 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=23.54 m=2
 .ends mosc_osc_view
-XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss y1 dd1 dd2 dd3 mosc_osc_view
-* each conveyor's supply through an ammeter
+XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss y1 dd1 dd2 dd3 dd4 mosc_osc_view
+* each cell's supply through an ammeter
 Vdd1 avdd dd1 0
 Vdd2 avdd dd2 0
 Vdd3 avdd dd3 0
+Vdd4 avdd dd4 0
 * the loop broken at vo1: series voltage injection Vinj (v(m) = v(vo1) + vinj), shunt current
 * injection Iinj into m; Vb carries i_b into stage 1's y (y1); i_a = -i(Vinj) arrives from vo1
 Vinj m vo1 dc 0 ac 1
@@ -101,7 +105,7 @@ destroy all
 setplot const
 * each cell's supply current: transient at the same vov, kicked near the amplitude, mean over
 * win_periods whole periods (rising zero crossings of vo1) of each ammeter and of the rail
-alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.7e-05 0 4e-9
 meas tran ta when v(vo1)=$agv rise=1 td=5e-06
 meas tran tb when v(vo1)=$agv rise=21 td=5e-06
@@ -111,14 +115,17 @@ meas tran a_vavdd avg i(vavdd) from=$tav to=$tbv
 meas tran a_vdd1 avg i(vdd1) from=$tav to=$tbv
 meas tran a_vdd2 avg i(vdd2) from=$tav to=$tbv
 meas tran a_vdd3 avg i(vdd3) from=$tav to=$tbv
+meas tran a_vdd4 avg i(vdd4) from=$tav to=$tbv
 let idd_rail = -a_vavdd
 let idd_cc1 = a_vdd1
 let idd_cc2 = a_vdd2
 let idd_cc3 = a_vdd3
+let idd_agc = a_vdd4
 echo RESULT idd_rail $&idd_rail
 echo RESULT idd_cc1 $&idd_cc1
 echo RESULT idd_cc2 $&idd_cc2
 echo RESULT idd_cc3 $&idd_cc3
+echo RESULT idd_agc $&idd_agc
 destroy all
 .endc
 .end

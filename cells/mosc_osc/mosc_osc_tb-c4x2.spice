@@ -8,7 +8,7 @@ Vagnd agnd 0 {agnd}
 * control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
 * code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
 * the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
-.param vov=0.7229
+.param vov=0.7060
 .param fest=1e+06
 Vvc vc agnd dc {vov}
 Vvcb vcb agnd dc {-vov}
@@ -18,15 +18,18 @@ Vfest nfest 0 dc {fest}
 Iib1 avdd ib1 dc 1.606e-05
 Iib2 avdd ib2 dc 2.8e-05
 Iib3 avdd ib3 dc 2.8e-05
-* current outputs held at agnd
-Vio1 io1 agnd 0
+Iib4 avdd ib4 dc 8e-06
+* current output held at agnd
 Vio2 io2 agnd 0
 * kick: 2.8571e-15 C into vo1 (1e-3 V on C5) at 20 ns
 Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
 * the bench view with the brief's planted fault: C4's array doubled (proc view, fault c4x2)
-.subckt mosc_osc_c4x2 vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2 ibias3 avdd avss
-* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 = io1, zn held at agnd
-XCC1 vo1 x1 n2 io1 agnd ibias1 avdd avss moccii
+.subckt mosc_osc_c4x2 vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss
+* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 into the AGC's detector (idet1),
+* zn into the AGC's steering pair (izn1)
+XCC1 vo1 x1 n2 idet1 izn1 ibias1 avdd avss moccii
+* amplitude control: mosc_agc at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2)
+XAGC izn1 n2 idet1 vagc ibias4 agnd avdd avss mosc_agc
 XR1 x1 agnd vc vcb avdd avss mosres_osc
 XR2 n2 agnd vc vcb avdd avss mosres_osc
 XC2 n2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
@@ -40,7 +43,7 @@ XCC3 vo2 x3 io2 agnd vo1 ibias3 avdd avss moccii
 XR5 x3 agnd vc vcb avdd avss mosres_osc
 XC5 vo1 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=23.54 m=2
 .ends mosc_osc_c4x2
-XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss mosc_osc_c4x2
+XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss mosc_osc_c4x2
 .options reltol=1e-4
 .control
 setplot const
@@ -57,7 +60,7 @@ set vv_ = $&vk
 set mvv_ = $&mv_
 alter vvc dc = $vv_
 alter vvcb dc = $mvv_
-alter @ikick[pulse] = [ 0 0.000389605 20n 0.1n 0.1n 1n 1 ]
+alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 1.7e-05 0 4e-9
 meas tran za when v(vo1)=$agv rise=1 td=5e-06
 meas tran zb when v(vo1)=$agv rise=11 td=5e-06

@@ -8,7 +8,7 @@ Vagnd agnd 0 {agnd}
 * control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
 * code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
 * the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
-.param vov=0.7229
+.param vov=0.7060
 .param fest=1e+06
 Vvc vc agnd dc {vov}
 Vvcb vcb agnd dc {-vov}
@@ -18,12 +18,12 @@ Vfest nfest 0 dc {fest}
 Iib1 avdd ib1 dc 1.606e-05
 Iib2 avdd ib2 dc 2.8e-05
 Iib3 avdd ib3 dc 2.8e-05
-* current outputs held at agnd
-Vio1 io1 agnd 0
+Iib4 avdd ib4 dc 8e-06
+* current output held at agnd
 Vio2 io2 agnd 0
 * kick: 2.8571e-15 C into vo1 (1e-3 V on C5) at 20 ns
 Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
-XOSC vo1 vo2 io1 io2 vc vcb agnd ib1 ib2 ib3 avdd avss mosc_osc
+XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss mosc_osc
 .options reltol=1e-4
 .control
 op

@@ -27,6 +27,8 @@ namespace eval ::ipqosc::milestone {
         dac_bits num vc_headroom num counter_err num cal_guard num
         idd_conveyor num idd_bias num idd_dac num idd_counter num supplies list mim_corners words
     }
+    # keys a milestone input may omit (issue 14: tuning, the measured oscillator's tuning fixture)
+    variable optional {tuning word}
     # harmonics summed into the THD estimate, and DFT samples per period
     variable nharm 7
     variable nsamp 128
@@ -38,6 +40,7 @@ namespace eval ::ipqosc::milestone {
 #   the input dict; one-line error for a missing, unknown or non-numeric key
 proc ::ipqosc::milestone::read_in {file} {
     variable schema
+    variable optional
     set body [::ipqosc::util::read_dict $file "milestone input"]
     dict for {k kind} $schema {
         if {![dict exists $body $k]} { fail "malformed milestone input $file: missing '$k'" }
@@ -49,7 +52,7 @@ proc ::ipqosc::milestone::read_in {file} {
         }
     }
     foreach k [dict keys $body] {
-        if {![dict exists $schema $k]} { fail "malformed milestone input $file: unknown key '$k'" }
+        if {![dict exists $schema $k] && ![dict exists $optional $k]} { fail "malformed milestone input $file: unknown key '$k'" }
     }
     return $body
 }
@@ -942,4 +945,146 @@ proc ::ipqosc::milestone::beh_md {bc in} {
     lappend L "" "The two quadrature measures differ: Vo2 carries the limiter's harmonics through two poles only, and they move its zero crossings; the fundamentals' phase is the quadrature of the tones themselves. The estimate (fundamentals, Rz at its row limit, no device capacitance) lies between them. The oscillator's benches (issue 8) gate on the larger of the two, against 3 degrees: with Rz at its limit the reserve of 1 degree is partly used, so the conveyors should beat the Rz row."
     lappend L "" "The frequency comes out above the estimate (the pairs' device capacitance at the x nodes leads the stages' currents); the calibration window keeps a guard of [expr {[dict get $in cal_guard] * 100}] % at each end for it."
     return $L
+}
+
+# ---------------------------------------------------------------- the window against the measured oscillator
+# (issue 14, spec/milestone.md "Amplitude control": with the AGC the loop is linear, so its frequency is the
+# loop's phase-zero frequency; the conveyors' phase lags make kappa = f_osc 2 pi R C fall with frequency)
+#
+# ::ipqosc::milestone::read_tuning --
+#   The measured tuning fixture: rows {corner mos cap scale vov f} (tab-separated, # comments).
+# Results:
+#   dict corner -> {mos cap scale points {{vov f} ...}}
+proc ::ipqosc::milestone::read_tuning {file} {
+    set out [dict create]
+    foreach line [split [::ipqosc::util::slurp $file] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        if {[llength $f] != 6} { fail "malformed tuning fixture $file: '$line' (corner mos cap scale vov f)" }
+        lassign $f c mos cap s v fr
+        if {$c eq "corner"} continue
+        foreach n [list $s $v $fr] { if {![string is double -strict $n] || $n <= 0} { fail "malformed tuning fixture $file: '$line'" } }
+        set pts {}
+        if {[dict exists $out $c points]} { set pts [dict get $out $c points] }
+        dict set out $c mos $mos
+        dict set out $c cap $cap
+        dict set out $c scale $s
+        dict set out $c points [lappend pts [list $v $fr]]
+    }
+    if {![dict size $out]} { fail "tuning fixture $file holds no points" }
+    return $out
+}
+
+# ::ipqosc::milestone::kappa_measured --
+#   kappa = f_meas 2 pi R_table(c, vov, scale) C_m at each measured tuning point of
+#   each corner, and kappa at f0 by linear interpolation in f (the end segment
+#   beyond the points). Every MOS corner of spec/corners.tsv must be measured.
+# Results:
+#   dict mos-corner -> {kappa <at f0> points {{f kappa} ...}}
+proc ::ipqosc::milestone::kappa_measured {x in tun} {
+    variable pi
+    set f0 [dict get $in f0]
+    set out [dict create]
+    dict for {c d} $tun {
+        set cc [cm $x [dict get $d cap]]
+        set pts {}
+        foreach vf [dict get $d points] {
+            lassign $vf v fr
+            lappend pts [list $fr [expr {$fr * 2 * $pi * [r $x [dict get $d mos] $v [dict get $d scale]] * $cc}]]
+        }
+        set pts [lsort -real -index 0 $pts]
+        if {[llength $pts] < 2} { fail "tuning fixture: corner $c needs two points at least" }
+        set i 0
+        while {$i < [llength $pts] - 2 && [lindex $pts $i+1 0] < $f0} { incr i }
+        lassign [lindex $pts $i] fa ka
+        lassign [lindex $pts $i+1] fb kb
+        dict set out [dict get $d mos] [dict create kappa [expr {$ka + ($f0 - $fa) * ($kb - $ka) / ($fb - $fa)}] points $pts corner $c]
+    }
+    foreach c [::ipqosc::spec::corners] {
+        set m [dict get [::ipqosc::spec::corner $c] mos]
+        if {![dict exists $out $m]} { fail "tuning fixture: MOS corner $m (corner $c) not measured" }
+    }
+    return $out
+}
+
+# ::ipqosc::milestone::kap --  kappa of a MOS corner: a number, or a dict mos -> {kappa ...}.
+proc ::ipqosc::milestone::kap {kappa c} {
+    if {[string is double -strict $kappa]} { return $kappa }
+    return [dict get $kappa $c kappa]
+}
+
+# ::ipqosc::milestone::window_kappa --
+#   revise_window with a kappa per MOS corner: the smallest width scale s for
+#   which every MOS x MiM x supply combination reaches f0 (1 + g) at or below its
+#   rail's top vov; the window [min vov for f0 (1 - g), max vov for f0 (1 + g)].
+# Results:
+#   {s vlo vhi}
+proc ::ipqosc::milestone::window_kappa {x in kk} {
+    variable pi
+    set g [dict get $in cal_guard]
+    set f0 [dict get $in f0]
+    set s 0.0
+    set mos [lsort -unique [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]]
+    foreach c $mos {
+        foreach m [dict get $in mim_corners] {
+            set rneed [expr {[kap $kk $c] / (2 * $pi * $f0 * [cm $x $m])}]
+            foreach vdd [dict get $in supplies] {
+                set s [expr {max($s, [r $x $c [vtop $x $in $vdd]] / ($rneed * (1 - $g)))}]
+            }
+        }
+    }
+    set lo Inf; set hi -Inf
+    foreach c $mos {
+        foreach m [dict get $in mim_corners] {
+            set rneed [expr {[kap $kk $c] / (2 * $pi * $f0 * [cm $x $m])}]
+            set a [vov_for $x $c [expr {$rneed * (1 + $g)}] $s]
+            set b [vov_for $x $c [expr {$rneed * (1 - $g)}] $s]
+            if {$a eq "" || $b eq ""} { fail "calibration: corner $c, MiM $m needs a vov outside the table's grid at width scale $s" }
+            set lo [expr {min($lo, $a)}]
+            set hi [expr {max($hi, $b)}]
+        }
+    }
+    return [list $s $lo $hi]
+}
+
+# ::ipqosc::milestone::cal_span_kappa --
+#   cal_span with a kappa per MOS corner (the same table: rows, worst error,
+#   largest step, unreached, R ratio).
+proc ::ipqosc::milestone::cal_span_kappa {x in s vlo vhi vnom kk} {
+    set rows {}; set maxerr 0.0; set maxstep 0.0; set unreached 0; set ratio [dict create]
+    foreach c [lsort -unique [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]] {
+        set one [cal_span $x $in $s $vlo $vhi $vnom [kap $kk $c]]
+        foreach row [dict get $one rows] { if {[dict get $row mos] eq $c} { lappend rows $row } }
+        foreach row [dict get $one rows] {
+            if {[dict get $row mos] ne $c} continue
+            set maxerr [expr {max($maxerr, abs([dict get $row err]))}]
+            if {![dict get $row reach]} { incr unreached }
+        }
+        set maxstep [expr {max($maxstep, [dict get $one max_step])}]
+        dict set ratio $c [dict get $one ratio $c]
+    }
+    return [dict create rows $rows max_err $maxerr max_step $maxstep unreached $unreached ratio $ratio]
+}
+
+# ::ipqosc::milestone::measured_window --
+#   The window and widths revised against the measured oscillator (input key
+#   tuning: the fixture), with the calibration span over it and the predicted
+#   calibrated vov per spec corner. "" when the input names no fixture.
+# Results:
+#   dict {kappa <per mos> window {s vlo vhi} span <cal_span> vcal <corner -> vov> fixture <file>}
+proc ::ipqosc::milestone::measured_window {in} {
+    variable pi
+    if {![dict exists $in tuning]} { return "" }
+    set file [::ipqosc::util::path [dict get $in tuning]]
+    set x [ctx $in]
+    set kk [kappa_measured $x $in [read_tuning $file]]
+    lassign [window_kappa $x $in $kk] s vlo vhi
+    set span [cal_span_kappa $x $in $s $vlo $vhi [expr {($vlo + $vhi) / 2}] $kk]
+    set vcal [dict create]
+    foreach c [::ipqosc::spec::corners] {
+        set cd [::ipqosc::spec::corner $c]
+        set rneed [expr {[kap $kk [dict get $cd mos]] / (2 * $pi * [dict get $in f0] * [cm $x [dict get $cd cap]])}]
+        dict set vcal $c [vov_for $x [dict get $cd mos] $rneed $s]
+    }
+    return [dict create kappa $kk window [list $s $vlo $vhi] span $span vcal $vcal fixture [dict get $in tuning]]
 }

@@ -1,0 +1,233 @@
+# mosc_agc_bench.tcl -- the amplitude control's own benches and the rules
+# that turn their measurements into spec figures (sourced by
+# ::ipqosc::cell::load into ::ipqosc::cells::mosc_agc). One DUT per deck.
+# Ideal sources stand for the oscillator around the cell (bench only):
+# stage 1's z- current into iin, the R2 || C2 node held at agnd through an
+# ammeter on iout, stage 1's second z+ current into idet.
+#
+#   dc    (every corner) control range: vagc forced over vb - 0.4 .. vb + 0.4 V
+#         in 0.05 V steps; at each, beta = d i(iout) / d I(iin) from I(iin) =
+#         -1 and +1 uA (i(iout): the current the cell puts into the R2 || C2
+#         node; iin carries -Ix1, so iout carries -beta Ix1), alpha = 1 - beta;
+#         at vagc = vb: the slope G_beta, iout's DC current with I(iin) = 0
+#         (the replica's offset), the supply current, the common source.
+#   rest  (every corner) vagc free: where the start clamp holds it, alpha there.
+#   det   (every corner) vagc forced at vb, a sine current of peak a Ilim at f0
+#         into idet (a = 0, 0.35, 0.55, 0.75): the mean current the cell puts
+#         into vagc over whole periods, i_net(a) = |i_det| / m_det - I_ref. The
+#         detector gain is the slope, the held peak where i_net = 0.
+#   filt  (every corner) the loop filter: vagc held at vb through 1 MH (open
+#         above a few Hz): its AC admittance (R_z, C_p at 10/tau_z; C_tot at
+#         0.1/tau_z) and a current step (C_tot from the slope, R_z from the
+#         intercept).
+#   mc    (Monte Carlo) mc_runs draws, setseed per run: iout's DC current at
+#         vb with I(iin) = 0, beta there.
+package require ipqosc::bench
+
+proc g {x} { return [format %.6g $x] }
+
+# head --  rails, bias, the oscillator's stand-ins (ideal: bench only).
+proc head {p what an {vagc forced}} {
+    set cell [dict get $p cell]
+    set t "* ${cell}_tb-$an -- $what (written by ipqosc bench)\n"
+    append t [::ipqosc::bench::rails]
+    append t "* the AGC's bias from avdd into ibias\n"
+    append t "Iib avdd ib dc [g [dict get $p ib]]\n"
+    append t "* stage 1's z- current into iin (I from node 0 into iin), R2 || C2 held at agnd through Vout (i(vout): out of iout)\n"
+    append t "Iin 0 iin dc 0\nVout iout agnd 0\n"
+    if {$an eq "det"} {
+        append t "* stage 1's second z+ current into idet: a sine of peak ipk at f0 (set in .control)\n"
+        append t "Idet 0 idet dc 0 sin(0 1e-6 [g [dict get $p f0]])\n"
+    } else {
+        append t "* no detector input: idet held at agnd\nVdet idet agnd 0\n"
+    }
+    switch $vagc {
+        forced { append t "* vagc forced (i(vagc): the current the cell puts into the source)\nVagc vagc 0 dc 0.9\n" }
+        held   { append t "* vagc held at its DC through 1 MH (open above a few Hz); Ist: the step or AC current\nVagc va0 0 dc 0.9\nLh va0 vagc 1e6\nIst 0 vagc dc 0 ac 1 pwl(0 0 1u 0 1.001u 3e-7)\n" }
+        free   { append t "* vagc free (the start clamp holds it)\n" }
+    }
+    append t "X1 iin iout idet vagc ib agnd avdd avss $cell\n"
+    return $t
+}
+
+# vb_op --  control lines: an operating point, vb and agnd into variables.
+proc vb_op {{extra ""}} {
+    set t "op\nlet vbx = v(x1.vb)\nlet ag = v(agnd)\nlet vdd0 = v(avdd)\nset vbv = \$&vbx\nset agv = \$&ag\nset vddv = \$&vdd0\n"
+    append t $extra
+    append t "echo RESULT vb \$&vbx\ndestroy all\nsetplot const\n"
+    return $t
+}
+
+proc benches {p} {
+    set cell [dict get $p cell]
+    set ilim [dict get $p ilim]
+    set f0 [dict get $p f0]
+    set out [dict create]
+
+    # --- dc: control range
+    set t [head $p "control range: alpha(vagc), G_beta, iout offset, supply current" dc forced]
+    append t ".control\n"
+    append t "* vb from an operating point with vagc at agnd (vb does not depend on vagc)\n"
+    append t [vb_op]
+    append t "* beta_k = (i(vout)\[1\] - i(vout)\[0\]) / 2 uA at vagc_k = vb + 0.05 (k - 8), k = 0..16; alpha = 1 - beta\n"
+    append t "* alpha_max: the largest alpha (the AGC only lowers the gain: <= 1); alpha_min: the least alpha with vagc\n"
+    append t "*   at most avdd - 0.3 V (the detector's pfet outputs keep 0.3 V)\n"
+    append t "let alpha_max = -1\nlet alpha_min = 2\nlet k = 0\nlet vtop = \$vddv - 0.3\nlet bm = 0\nlet bp = 0\nlet va = 0\n"
+    append t "while k < 17\n"
+    append t "  let va = \$vbv + 0.05 * (k - 8)\n  set vav = \$&va\n  alter vagc dc = \$vav\n"
+    append t "  dc iin -1e-6 1e-6 2e-6\n  let bk = (i(vout)\[1\] - i(vout)\[0\]) / 2e-6\n  let ak = 1 - bk\n"
+    append t "  echo ALPHA \$vav \$&ak\n"
+    append t "  if ak > alpha_max\n    let alpha_max = ak\n  end\n"
+    append t "  if va <= vtop\n    if ak < alpha_min\n      let alpha_min = ak\n    end\n  end\n"
+    append t "  if k = 7\n    let bm = bk\n  end\n  if k = 9\n    let bp = bk\n  end\n"
+    append t "  destroy all\n  setplot const\n  let k = k + 1\nend\n"
+    append t "* G_beta = d beta / d vagc at vb: central difference over +-0.05 V\n"
+    append t "let gbeta = (bp - bm) / 0.1\n"
+    append t "* at vagc = vb, I(iin) = 0: iout's DC current (the replica's offset), supply current (ibias included), common source\n"
+    append t "alter vagc dc = \$vbv\nop\n"
+    append t "let out_dc = i(vout) * 1e6\nlet idd = -i(vavdd) * 1e3\nlet vs = v(iin) - v(agnd)\n"
+    append t "let ibal = @m.x1.xma.msky130_fd_pr__nfet_01v8_lvt\[id\] / (@m.x1.xma.msky130_fd_pr__nfet_01v8_lvt\[id\] + @m.x1.xmb.msky130_fd_pr__nfet_01v8_lvt\[id\])\n"
+    append t "echo RESULT alpha_max \$&alpha_max\necho RESULT alpha_min \$&alpha_min\necho RESULT gbeta \$&gbeta\n"
+    append t "echo RESULT out_dc \$&out_dc\necho RESULT idd \$&idd\necho RESULT vs \$&vs\necho RESULT beta_dc \$&ibal\n"
+    append t "let iref = @m.x1.xmref.msky130_fd_pr__nfet_01v8\[id\]\necho RESULT iref \$&iref\n"
+    append t ".endc\n.end\n"
+    dict set out dc $t
+
+    # --- rest: the start clamp
+    set t [head $p "start: where the clamp holds vagc, alpha there" rest free]
+    append t ".control\n"
+    append t [vb_op "let vrest = v(vagc)\nlet delta = vbx - vrest\nlet idd0 = -i(vavdd) * 1e3\necho RESULT vrest \$&vrest\necho RESULT delta \$&delta\necho RESULT idd_rest \$&idd0\n"]
+    append t "* alpha at rest: beta = (i(vout)(+1 uA) - i(vout)(-1 uA)) / 2 uA\n"
+    append t "dc iin -1e-6 1e-6 2e-6\nlet arest = 1 - (i(vout)\[1\] - i(vout)\[0\]) / 2e-6\n"
+    append t "echo RESULT alpha_rest \$&arest\n"
+    append t ".endc\n.end\n"
+    dict set out rest $t
+
+    # --- det: detector gain and the held peak
+    set np 20
+    set ns 5
+    set tper [expr {1.0 / $f0}]
+    set t [head $p "detector: mean current into vagc against the input peak, the held peak" det forced]
+    append t ".options reltol=1e-4\n"
+    append t ".control\n"
+    append t [vb_op]
+    append t "alter vagc dc = \$vbv\n"
+    append t "* i_net(a) = mean of i(vagc) over $np whole periods after $ns: the current the cell puts into vagc\n"
+    append t "*   (|i_det| / m_det - I_ref); a = input peak / Ilim, Ilim = [g $ilim] A\n"
+    set k 0
+    foreach a {0 0.35 0.55 0.75} {
+        set ipk [expr {$a * $ilim}]
+        append t "alter @idet\[sin\] = \[ 0 [g [expr {max($ipk, 1e-15)}]] [g $f0] \]\n"
+        append t "tran [g [expr {$tper / 200}]] [g [expr {($ns + $np) * $tper}]] 0 [g [expr {$tper / 200}]]\n"
+        append t "meas tran inet$k avg i(vagc) from=[g [expr {$ns * $tper}]] to=[g [expr {($ns + $np) * $tper}]]\n"
+        append t "set iv$k = \$&inet$k\ndestroy all\nsetplot const\n"
+        incr k
+    }
+    append t "* i(vagc): the current through Vagc from vagc to ground, i.e. what the cell puts into vagc\n"
+    append t "let i0 = \$iv0\nlet i1 = \$iv1\nlet i2 = \$iv2\nlet i3 = \$iv3\n"
+    append t "* detector gain: (i_net(0.75) - i_net(0.35)) / (0.4 Ilim) (A/A); held peak: i_net = 0 on the line through\n"
+    append t "*   the bracketing points (0.35..0.55 or 0.55..0.75), in units of Ilim\n"
+    append t "let det_gain = (i3 - i1) / (0.4 * [g $ilim])\n"
+    append t "let ahold = 0\n"
+    append t "if i1 * i2 <= 0\n  let ahold = 0.35 + 0.2 * i1 / (i1 - i2)\nelse\n  if i2 * i3 <= 0\n    let ahold = 0.55 + 0.2 * i2 / (i2 - i3)\n  else\n    let ahold = 0.35 - i1 / det_gain / [g $ilim]\n  end\nend\n"
+    append t "echo RESULT inet0 \$&i0\necho RESULT inet1 \$&i1\necho RESULT inet2 \$&i2\necho RESULT inet3 \$&i3\n"
+    append t "echo RESULT det_gain \$&det_gain\necho RESULT ahold \$&ahold\n"
+    append t ".endc\n.end\n"
+    dict set out det $t
+
+    # --- filt: the loop filter by a step and by AC
+    set rz [dict get $p r_z]
+    set ci [dict get $p c_i]
+    set tau [expr {$rz * $ci}]
+    set pi [expr {acos(-1)}]
+    set t [head $p "loop filter: R_z, C_i, C_p by AC admittance and by a current step" filt held]
+    append t ".control\n"
+    append t [vb_op]
+    append t "alter vagc dc = \$vbv\n"
+    append t "* AC admittance Y = 1/Z of vagc (Z = v(vagc) / 1 A) for (R_z + 1/(s C_i)) || 1/(s C_p):\n"
+    append t "*   at w_hi = 10/tau_z: R_z = 1/Re(Y) (Re Y = (1/R_z) w^2 tau^2/(1 + w^2 tau^2)), C_p = Im(Y)/w_hi;\n"
+    append t "*   at w_lo = 0.1/tau_z: C_tot = Im(Y)/w_lo = C_p + C_i/(1 + w^2 tau^2); C_i = C_tot - C_p (tau_z = [g $tau] s, design)\n"
+    set fh [expr {10.0 / $tau / (2 * $pi)}]
+    set fl [expr {0.1 / $tau / (2 * $pi)}]
+    append t "ac lin 1 [g $fh] [g $fh]\nlet yh = 1 / v(vagc)\nlet rz_ac = 1 / real(yh)\nlet cp_ac = imag(yh) / (2 * pi * [g $fh])\n"
+    append t "set rzav = \$&rz_ac\nset cpav = \$&cp_ac\ndestroy all\nsetplot const\n"
+    append t "ac lin 1 [g $fl] [g $fl]\nlet yl = 1 / v(vagc)\nlet ct_ac = imag(yl) / (2 * pi * [g $fl])\nset ctav = \$&ct_ac\ndestroy all\nsetplot const\n"
+    append t "* step of I = 0.3 uA at 1 us: once C_p has shared its charge, v(t) = v0 + I t'/C_tot + I R_z (C_i/C_tot)^2 (t' = t - 1 us):\n"
+    append t "*   C_tot = I / slope between t1 = 1 us + tau_z/2 and t2 = t1 + tau_z/2; R_z = (v(t1) - v0 - I t1'/C_tot) / I (C_tot/C_i)^2\n"
+    append t "*   with C_i from AC\n"
+    set t1 [expr {1e-6 + $tau / 2}]
+    set t2 [expr {$t1 + $tau / 2}]
+    append t "tran [g [expr {$tau / 400}]] [g [expr {$t2 + $tau / 10}]] 0 [g [expr {$tau / 400}]]\n"
+    append t "meas tran v0 find v(vagc) at=0.9e-6\nmeas tran v1 find v(vagc) at=[g $t1]\nmeas tran v2 find v(vagc) at=[g $t2]\n"
+    append t "let ct_step = 3e-7 * [g [expr {$t2 - $t1}]] / (v2 - v1)\n"
+    append t "let ci_ac = \$ctav - \$cpav\n"
+    append t "let rz_step = (v1 - v0 - 3e-7 * [g [expr {$t1 - 1e-6}]] / ct_step) / 3e-7 * (ct_step / ci_ac)^2\n"
+    append t "set ctsv = \$&ct_step\nset rzsv = \$&rz_step\nset ciav = \$&ci_ac\n"
+    append t "echo RESULT rz_ac \$rzav\necho RESULT cp_ac \$cpav\necho RESULT ct_ac \$ctav\necho RESULT ci_ac \$ciav\n"
+    append t "echo RESULT ct_step \$ctsv\necho RESULT rz_step \$rzsv\n"
+    append t ".endc\n.end\n"
+    dict set out filt $t
+
+    # --- mc: the replica's offset
+    set runs [::ipqosc::spec::cond mc_runs]
+    set seed [::ipqosc::spec::cond mc_seed]
+    set t [head $p "$runs-run fixed-seed Monte Carlo: iout's DC current and beta at vb" mc forced]
+    append t ".control\n"
+    append t "* per run (setseed mc_seed + run before mc_source): vb by op, vagc = vb, iout's DC current with\n"
+    append t "*   I(iin) = 0 (uA) and beta; gated in every run: the worst |out_dc|\n"
+    append t "let n = 0\nlet worst = 0\nlet s1 = 0\nlet s2 = 0\nlet b0 = 0\nlet b1 = 0\n"
+    append t "while n < $runs\n"
+    append t "  let sd = $seed + n\n  set sdv = \$&sd\n  setseed \$sdv\n  mc_source\n"
+    append t "  alter vagc dc = 0.9\n  op\n  let vbx = v(x1.vb)\n  set vbv = \$&vbx\n  destroy all\n  setplot const\n"
+    append t "  alter vagc dc = \$vbv\n  dc iin -1e-6 1e-6 1e-6\n"
+    append t "  let od = i(vout)\[1\] * 1e6\n  let bk = (i(vout)\[2\] - i(vout)\[0\]) / 2e-6\n"
+    append t "  echo MCRUN \$&n seed \$sdv out_dc \$&od beta \$&bk\n"
+    append t "  set odv = \$&od\n  set bkv = \$&bk\n  destroy all\n  setplot const\n  let odc = \$odv\n"
+    append t "  if abs(odc) > worst\n    let worst = abs(odc)\n  end\n"
+    append t "  let s1 = s1 + odc\n  let s2 = s2 + odc^2\n"
+    append t "  if n = 0\n    let b0 = \$bkv\n  end\n  if n = 1\n    let b1 = \$bkv\n  end\n"
+    append t "  let n = n + 1\nend\n"
+    append t "let sig = sqrt((s2 - s1^2 / n) / (n - 1))\nlet differ = abs(b1 / b0 - 1) * 100\n"
+    append t "echo RESULT mc_runs \$&n\necho RESULT mc_out_worst \$&worst\necho RESULT mc_out_sigma \$&sig\necho RESULT mc_differ \$&differ\n"
+    append t ".endc\n.end\n"
+    dict set out mc $t
+    return $out
+}
+
+# derive --  the sizing's design values beside the measurements (for the cross-checks).
+proc derive {p corner raw} {
+    dict set raw ilim [dict get $p ilim]
+    dict set raw mdet [dict get $p mdet]
+    dict set raw gbeta_d [dict get $p g_beta]
+    dict set raw ahold_d [expr {[dict get $p ipk_hold] / [dict get $p ilim]}]
+    dict set raw rz_d [dict get $p r_z]
+    dict set raw ci_d [dict get $p c_i]
+    return $raw
+}
+
+# figures: {row corners analyses formula}; formulas (stated once):
+#   alpha_* = 1 - beta; gbeta = d beta/d vagc at vb (1/V); det_n = detector gain x m_det pi/2 (1: the ideal
+#   full-wave mean 2/pi of the peak through 1:m_det); ahold = held peak / Ilim; tau_z = R_z C_i (us);
+#   xchk_gbeta = measured / design (gm/ID)/4; tau_z = R_z C_i by AC (us), xchk_tau = that / the sizing's R_z C_i;
+#   xchk_ctot = |C_tot(step slope) / C_tot(AC) - 1| %; xchk_rz = |R_z(step intercept) / R_z(AC) - 1| %;
+#   xchk_hold = measured held peak / the sizing's (pi/2) m_det I_ref
+variable figures {
+    agc.alpha_rest   all rest  {$alpha_rest}
+    agc.alpha_max    all dc    {$alpha_max}
+    agc.alpha_min    all dc    {$alpha_min}
+    agc.gbeta        all dc    {$gbeta}
+    agc.xchk_gbeta   all dc    {$gbeta / $gbeta_d}
+    agc.out_dc       all dc    {abs($out_dc)}
+    agc.idd          all dc    {$idd}
+    agc.v_s          all dc    {$vs}
+    agc.v_rest       all rest  {$vb - $vrest}
+    agc.det_n        all det   {$det_gain * $mdet * acos(-1) / 2}
+    agc.ahold        all det   {$ahold}
+    agc.xchk_hold    all det   {$ahold / $ahold_d}
+    agc.tau_z        all filt  {$rz_ac * $ci_ac * 1e6}
+    agc.xchk_tau     all filt  {$rz_ac * $ci_ac / ($rz_d * $ci_d)}
+    agc.xchk_ctot    all filt  {abs($ct_step / $ct_ac - 1) * 100}
+    agc.xchk_rz      all filt  {abs($rz_step / $rz_ac - 1) * 100}
+    agc.mc_out_dc    mc  mc    {$mc_out_worst}
+    agc.mc_differ    mc  mc    {$mc_differ}
+}
