@@ -27,8 +27,9 @@ namespace eval ::ipqosc::milestone {
         dac_bits num vc_headroom num counter_err num cal_guard num
         idd_conveyor num idd_bias num idd_dac num idd_counter num supplies list mim_corners words
     }
-    # keys a milestone input may omit (issue 14: tuning, the measured oscillator's tuning fixture)
-    variable optional {tuning word}
+    # keys a milestone input may omit (issue 14: tuning, the measured oscillator's tuning fixture;
+    # clip_fixture, agc, agc_spread, agc_alpha_rest: the section "Amplitude control", lib/ipqosc/amp.tcl)
+    variable optional {tuning word clip_fixture word agc word agc_spread num agc_alpha_rest list}
     # harmonics summed into the THD estimate, and DFT samples per period
     variable nharm 7
     variable nsamp 128
@@ -732,6 +733,14 @@ proc ::ipqosc::milestone::write {infile {dir ""} {rundir ""} {res ""}} {
     set bc [beh_check $res $rundir]
     set md [report $res]
     append md [join [beh_md $bc [dict get $res in]] \n] \n
+    # issue 14: the section "Amplitude control" (lib/ipqosc/amp.tcl), when the input names its fixtures
+    set an ""
+    if {[llength [lsearch -all -inline -regexp [dict keys [dict get $res in]] {^(tuning|clip_fixture|agc)$}]]} {
+        package require ipqosc::amp
+        set win [measured_window [dict get $res in]]
+        set an [::ipqosc::amp::analyse [dict get $res in] $win]
+        append md [join [::ipqosc::amp::section [dict get $res in] $win $an] \n] \n
+    }
     set tv [tsv $res]
     set deck [beh_deck $res]
     set out {}
@@ -739,6 +748,7 @@ proc ::ipqosc::milestone::write {infile {dir ""} {rundir ""} {res ""}} {
         lappend out [::ipqosc::util::atomic_write [file join $dir $f] $t]
     }
     if {![dict get $bc ok]} { fail "milestone: the behavioural check disagrees with the estimates (see [file join $dir milestone.md])" }
+    if {$an ne "" && ![dict get $an ok]} { fail "milestone: the amplitude analysis disagrees with the issue-13 benches or misses an AGC gate (see [file join $dir milestone.md], \"Amplitude control\")" }
     return $out
 }
 

@@ -99,6 +99,8 @@ test milestone-2.1 {the committed spec/milestone.md, .tsv and behavioural bench 
 test milestone-2.4 {check by simulation: every estimate within its tolerance of the behavioural bench; the brief's fault (R1 width halved) does not start in the solver nor in the bench} -body {
     set md [::ipqosc::util::slurp [file join $::ipqosc_root spec milestone.md]]
     set sec [string range $md [string first "## Check by simulation" $md] end]
+    # up to the next section (issue 14 appends "## Amplitude control")
+    if {[set e [string first "\n## " $sec 5]] > 0} { set sec [string range $sec 0 $e] }
     puts [join [lsearch -all -inline -regexp [split $sec \n] {^\| [a-zA-Z]}] \n]
     list [llength [regexp -all -inline -line {\| pass \|$} $sec]] [regexp {FAIL} $sec] \
         [regexp {the solver says "does not start: margin -[0-9.]+ %"; the bench says "did not start: } $sec]

@@ -5,7 +5,9 @@
 # (in series with R1, R3, R5), their z-output resistance Rz (at the C2, C4
 # and C5 nodes) and an optional single pole fp per conveyor; its roots,
 # growth rate, frequency, Routh margin, Vo2/Vo1, start-up time and the
-# sensitivities. Knows no cell: every number comes in a dict.
+# sensitivities; the envelope with the amplitude control (issue 14: agc_run,
+# fixed-step RK4 from rest; agc_loop, the linearised envelope loop's crossover
+# and phase margin). Knows no cell: every number comes in a dict.
 #
 # Node names: Vo1 is the integrator's output, the C5 node (the stage-1 y
 # input); Vo2 is the integrator's input, the R4||C4 node (seed 000 eq. 17).
@@ -383,4 +385,308 @@ proc ::ipqosc::osc::t90 {d a0 {ilim inf} {af ""} {beta1 1.0}} {
         set t [expr {$t + $da / ($sig * $am)}]
     }
     return $t
+}
+
+# ---------------------------------------------------------------- amplitude control (issue 14)
+# The envelope of the oscillation with an amplitude control (AGC) that scales
+# stage 1's current into R2 || C2 by alpha = 1 - beta(v), v the loop filter
+# node: only the constant term of the characteristic polynomial scales
+# (alpha P G1 G3 G5/(C2 C4 C5)), so the envelope grows as dA/dt = sigma(P_eff) A
+# with P_eff = P_full alpha(v) N(A) (N: the stage-1 clip's describing function).
+# A full-wave detector puts mean|Ix1|/m_det - I_ref into the node v, which a PI
+# filter holds: C_p from v to ground, R_z + C_i across it (vi: the C_i node).
+# A start clamp keeps v at or above v_rest = v_half - delta.
+#
+# Keys of an AGC dict (numbers only; the caller maps a cell's params to them):
+#   margin   optional: full-gain Routh margin; P_full = pcrit (1 + margin) (else d's p)
+#   ilim     stage-1 x-current limit (A), or inf for no clip; beta1 (default 1) stage 1's Vx/Vy
+#   g_beta   d beta/d v at balance (1/V); beta(v) = 1/(1 + exp(-(v - v_half)/v_s)), v_s = 1/(4 g_beta)
+#   v_half   v at beta = 1/2 (V, default 0); delta: v_half - v_rest (V, default v_s ln(clamp_ratio))
+#   clamp_ratio  used for delta when delta is absent (the clamp's density ratio; same n UT as the pair)
+#   m_det    detector ratio (|Ix1|/m_det into v); i_ref (A) the reference sunk from v
+#   r_z c_i c_p  the loop filter (ohm, F, F); r_z = 0: C_p and C_i in parallel
+#   a0       start amplitude of Vo1 (V); v0, vi0 start voltages (default v_rest)
+namespace eval ::ipqosc::osc {
+    variable agc_defaults {ilim inf beta1 1.0 v_half 0.0 a0 1e-3}
+}
+
+# ::ipqosc::osc::agc_norm --
+#   An AGC dict with its defaults and derived keys (v_s, delta, v_rest, p_full, r1x);
+#   one-line error for a missing or non-physical key.
+# Arguments:
+#   d    components (osc dict); agc  AGC dict (keys above)
+# Results:
+#   {d agc}: d with p = P_full; agc with v_s, delta, v_rest, r1x, pcrit added
+proc ::ipqosc::osc::agc_norm {d agc} {
+    variable agc_defaults
+    set d [normalize $d]
+    set agc [dict merge $agc_defaults $agc]
+    foreach k {g_beta m_det i_ref r_z c_i c_p} {
+        if {![dict exists $agc $k]} { fail "AGC: $k missing" }
+        set v [dict get $agc $k]
+        if {![string is double -strict $v] || $v < 0 || $v == Inf} { fail "AGC: $k = '$v' must be a finite number >= 0" }
+    }
+    foreach k {g_beta m_det c_i} {
+        if {[dict get $agc $k] <= 0} { fail "AGC: $k must be positive" }
+    }
+    set pc [pcrit $d]
+    if {[dict exists $agc margin]} { dict set d p [expr {$pc * (1 + [dict get $agc margin])}] }
+    set vs [expr {1.0 / (4.0 * [dict get $agc g_beta])}]
+    dict set agc v_s $vs
+    if {![dict exists $agc delta]} {
+        set cr [expr {[dict exists $agc clamp_ratio] ? [dict get $agc clamp_ratio] : 1.0}]
+        if {$cr < 1} { fail "AGC: clamp_ratio must be >= 1" }
+        dict set agc delta [expr {$vs * log($cr)}]
+    }
+    dict set agc v_rest [expr {[dict get $agc v_half] - [dict get $agc delta]}]
+    dict set agc r1x [expr {[dict get $d r1] + [dict get $d rx]}]
+    dict set agc pcrit $pc
+    if {[dict get $agc ilim] eq "inf"} { dict set agc ilim Inf }
+    return [list $d $agc]
+}
+
+# ::ipqosc::osc::agc_alpha --  alpha(v) = 1 - beta(v), the logistic steering.
+proc ::ipqosc::osc::agc_alpha {agc v} {
+    return [expr {1.0 - 1.0 / (1.0 + exp(-($v - [dict get $agc v_half]) / [dict get $agc v_s]))}]
+}
+
+# ::ipqosc::osc::mean_abs_clip --
+#   Mean of |i| over a period for i = ipk sin(wt) clipped at +-ilim:
+#   (2/pi) (ipk (1 - cos tc) + ilim (pi/2 - tc)), tc = asin(ilim/ipk) (tc = pi/2 unclipped).
+proc ::ipqosc::osc::mean_abs_clip {ipk ilim} {
+    if {$ipk <= 0} { return 0.0 }
+    if {$ilim == Inf || $ipk <= $ilim} { return [expr {2.0 / acos(-1) * $ipk}] }
+    set tc [expr {asin($ilim / $ipk)}]
+    return [expr {2.0 / acos(-1) * ($ipk * (1 - cos($tc)) + $ilim * (acos(-1) / 2 - $tc))}]
+}
+
+# ::ipqosc::osc::sigma_grid --
+#   The dominant root's real part on a grid of the gain product, for
+#   interpolation: n + 1 points P_i = pmax i/n (the largest real root where
+#   no complex pair exists).
+# Results:
+#   {pmax n {sigma_0 .. sigma_n}}
+proc ::ipqosc::osc::sigma_grid {d pmax n} {
+    set d [normalize $d]
+    set s {}
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend s [lindex [dominant [dict replace $d p [expr {max(1e-9, $pmax * $i / double($n))}]]] 0]
+    }
+    return [list $pmax $n $s]
+}
+
+# ::ipqosc::osc::sigma_at --  linear interpolation on a sigma_grid (held at its ends).
+proc ::ipqosc::osc::sigma_at {g p} {
+    lassign $g pmax n s
+    set u [expr {$p / $pmax * $n}]
+    if {$u <= 0} { return [lindex $s 0] }
+    if {$u >= $n} { return [lindex $s end] }
+    set i [expr {int($u)}]
+    set f [expr {$u - $i}]
+    return [expr {(1 - $f) * [lindex $s $i] + $f * [lindex $s $i+1]}]
+}
+
+# ::ipqosc::osc::agc_equilibrium --
+#   Where the AGC holds the loop: the detector balances, mean|Ix1|(A_f)/m_det =
+#   I_ref (Ix1 = beta1 A/(R1 + Rx), clipped at ilim), and the envelope stops
+#   growing, alpha_f N(A_f) P_full = pcrit. When the clip's mean cannot reach
+#   m_det I_ref, or alpha_f would exceed the rest alpha, the AGC rests at its
+#   clamp and the clip holds A (amp_final at P_full alpha_rest).
+# Results:
+#   dict {a_final alpha_final v_final held agc|clip|none}
+proc ::ipqosc::osc::agc_equilibrium {d agc} {
+    set arest [agc_alpha $agc [dict get $agc v_rest]]
+    set target [expr {[dict get $agc m_det] * [dict get $agc i_ref]}]
+    set ilim [dict get $agc ilim]
+    set b1 [dict get $agc beta1]
+    set r1x [dict get $agc r1x]
+    set pc [dict get $agc pcrit]
+    set pf [dict get $d p]
+    if {$pf * $arest <= $pc} { return [dict create a_final 0.0 alpha_final $arest v_final [dict get $agc v_rest] held none] }
+    set reach [expr {$ilim == Inf || $target < $ilim}]
+    if {$reach} {
+        # mean_abs_clip rises with ipk: bisection in ipk over [0, ipk_hi]
+        set lo 0.0; set hi [expr {$target * acos(-1)}]
+        while {[mean_abs_clip $hi $ilim] < $target} { set hi [expr {$hi * 2}] }
+        for {set k 0} {$k < 80} {incr k} {
+            set m [expr {($lo + $hi) / 2}]
+            if {[mean_abs_clip $m $ilim] < $target} { set lo $m } else { set hi $m }
+        }
+        set af [expr {($lo + $hi) / 2 * $r1x / $b1}]
+        set nd [df_sat [expr {$ilim == Inf ? 2.0 : $ilim * $r1x / ($b1 * $af)}]]
+        set al [expr {$pc / ($pf * $nd)}]
+        if {$al <= $arest} {
+            # v from alpha: beta = 1 - alpha = 1/(1 + exp(-(v - v_half)/v_s))
+            set v [expr {[dict get $agc v_half] - [dict get $agc v_s] * log($al / (1 - $al))}]
+            return [dict create a_final $af alpha_final $al v_final $v held agc]
+        }
+    }
+    # the clip holds the amplitude at the rest gain
+    set dd [dict replace $d p [expr {$pf * $arest}]]
+    lassign [amp_final $dd [expr {$ilim == Inf ? 1e30 : $ilim}] $b1] af
+    return [dict create a_final $af alpha_final $arest v_final [dict get $agc v_rest] held clip]
+}
+
+# ::ipqosc::osc::agc_run --
+#   The envelope with the AGC from rest, by fixed-step RK4 (a step count, no
+#   time tolerance): states A (Vo1 amplitude), vi (C_i), v (the filter node):
+#     dA/dt  = sigma(P_full alpha(v) N(A)) A
+#     C_p dv/dt = i_det - (v - vi)/R_z,  C_i dvi/dt = (v - vi)/R_z  (R_z = 0: one node C_p + C_i)
+#     i_det  = mean|Ix1|(A)/m_det - I_ref
+#   with v held at or above v_rest (the start clamp sources what it needs).
+#   sigma is the dominant root's real part, interpolated on a grid of P.
+# Arguments:
+#   d      components (osc dict; p = the full-gain product unless agc has margin)
+#   agc    AGC dict (see agc_norm)
+#   opts   dict: steps (RK4 steps, default 4000), t_end (s, default 20e-6),
+#          grid (sigma grid intervals, default 48), ring_tol (relative deviation an
+#          extremum must reach to count, default 0.01), trace (0/1: also return {t A alpha v} every steps/200)
+# Results:
+#   dict: t90 (first time A >= 0.9 a_final, Inf if never), t_settle10, t_settle5 (last time
+#   |A/a_final - 1| > 0.1, 0.05; Inf when still outside at t_end), overshoot (max A/a_final - 1),
+#   a_final, alpha_final, v_final, held (agc|clip|none), a_end, alpha_end, v_end, extrema
+#   (envelope extrema after the first peak deviating > ring_tol), rings (extrema >= 2),
+#   alpha_rest, sigma_rest (growth at the rest gain, small A), sigma_full, p_full, pcrit, steps, t_end ?trace?
+proc ::ipqosc::osc::agc_run {d agc {opts {}}} {
+    lassign [agc_norm $d $agc] d agc
+    set opts [dict merge {steps 4000 t_end 20e-6 grid 48 ring_tol 0.01 trace 0} $opts]
+    set n [dict get $opts steps]
+    if {![string is integer -strict $n] || $n < 10} { fail "agc_run: steps must be an integer >= 10" }
+    set tend [dict get $opts t_end]
+    set h [expr {$tend / double($n)}]
+    set pf [dict get $d p]
+    set g [sigma_grid $d $pf [dict get $opts grid]]
+    set eq [agc_equilibrium $d $agc]
+    set af [dict get $eq a_final]
+    set vrest [dict get $agc v_rest]
+    set arest [agc_alpha $agc $vrest]
+    dict with agc {}
+    set rz $r_z
+    # derivative of {A vi v}
+    set deriv {{a vi v} {
+        upvar 1 agc agc g g pf pf ilim ilim beta1 beta1 r1x r1x m_det m_det i_ref i_ref rz rz c_i c_i c_p c_p vrest vrest
+        set al [agc_alpha $agc $v]
+        set nd [expr {$a > 0 && $ilim != Inf ? [df_sat [expr {$ilim * $r1x / ($beta1 * $a)}]] : 1.0}]
+        set da [expr {[::ipqosc::osc::sigma_at $g [expr {$pf * $al * $nd}]] * $a}]
+        set idet [expr {[::ipqosc::osc::mean_abs_clip [expr {$beta1 * max($a, 0.0) / $r1x}] $ilim] / $m_det - $i_ref}]
+        if {$rz > 0} {
+            set dv [expr {($idet - ($v - $vi) / $rz) / $c_p}]
+            set dvi [expr {($v - $vi) / ($rz * $c_i)}]
+        } else {
+            set dv [expr {$idet / ($c_p + $c_i)}]
+            set dvi $dv
+        }
+        if {$v <= $vrest && $dv < 0} { set dv 0.0; if {$rz == 0} { set dvi 0.0 } }
+        return [list $da $dvi $dv]
+    } ::ipqosc::osc}
+    set a [dict get $agc a0]
+    set v [expr {[dict exists $agc v0] ? [dict get $agc v0] : $vrest}]
+    set vi [expr {[dict exists $agc vi0] ? [dict get $agc vi0] : $v}]
+    set t90 Inf; set ts10 0.0; set ts5 0.0; set amax $a
+    set trace {}
+    set every [expr {max(1, $n / 200)}]
+    # extrema: sign changes of the envelope's slope after the first peak
+    set prev_da ""; set peaked 0; set ext 0; set lastx $a
+    set out10 0; set out5 0
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {$i * $h}]
+        if {$af > 0} {
+            if {$t90 == Inf && $a >= 0.9 * $af} { set t90 $t }
+            set dev [expr {abs($a / $af - 1)}]
+            if {$dev > 0.1} { set ts10 $t }
+            if {$dev > 0.05} { set ts5 $t }
+        }
+        set amax [expr {max($amax, $a)}]
+        if {[dict get $opts trace] && $i % $every == 0} { lappend trace [list $t $a [agc_alpha $agc $v] $v] }
+        if {$i == $n} break
+        lassign [apply $deriv $a $vi $v] k1a k1i k1v
+        lassign [apply $deriv [expr {$a + $h / 2 * $k1a}] [expr {$vi + $h / 2 * $k1i}] [expr {$v + $h / 2 * $k1v}]] k2a k2i k2v
+        lassign [apply $deriv [expr {$a + $h / 2 * $k2a}] [expr {$vi + $h / 2 * $k2i}] [expr {$v + $h / 2 * $k2v}]] k3a k3i k3v
+        lassign [apply $deriv [expr {$a + $h * $k3a}] [expr {$vi + $h * $k3i}] [expr {$v + $h * $k3v}]] k4a k4i k4v
+        set an [expr {$a + $h / 6 * ($k1a + 2 * $k2a + 2 * $k3a + $k4a)}]
+        set vi [expr {$vi + $h / 6 * ($k1i + 2 * $k2i + 2 * $k3i + $k4i)}]
+        set v [expr {$v + $h / 6 * ($k1v + 2 * $k2v + 2 * $k3v + $k4v)}]
+        if {$v < $vrest} { set v $vrest }
+        set dA [expr {$an - $a}]
+        if {$prev_da ne "" && $dA * $prev_da < 0} {
+            # an extremum at a
+            if {!$peaked} {
+                if {$prev_da > 0} { set peaked 1; set lastx $a }
+            } elseif {$af > 0 && abs($a / $af - 1) > [dict get $opts ring_tol] && abs($a - $lastx) > [dict get $opts ring_tol] * $af} {
+                incr ext
+                set lastx $a
+            }
+        }
+        if {$dA != 0} { set prev_da $dA }
+        set a $an
+    }
+    if {$af > 0} {
+        set dev [expr {abs($a / $af - 1)}]
+        if {$dev > 0.1} { set ts10 Inf }
+        if {$dev > 0.05} { set ts5 Inf }
+        set ov [expr {$amax / $af - 1}]
+    } else {
+        set ts10 Inf; set ts5 Inf; set ov 0.0
+    }
+    set out [dict create t90 $t90 t_settle10 $ts10 t_settle5 $ts5 overshoot $ov \
+        a_final $af alpha_final [dict get $eq alpha_final] v_final [dict get $eq v_final] held [dict get $eq held] \
+        a_end $a alpha_end [agc_alpha $agc $v] v_end $v extrema $ext rings [expr {$ext >= 2}] \
+        alpha_rest $arest sigma_rest [sigma_at $g [expr {$pf * $arest}]] sigma_full [sigma_at $g $pf] \
+        p_full $pf pcrit [dict get $agc pcrit] steps $n t_end $tend]
+    if {[dict get $opts trace]} { dict set out trace $trace }
+    return $out
+}
+
+# ::ipqosc::osc::pi_loop --
+#   Crossover and phase margin of L(s) = K Z_f(s)/s, Z_f = (R_z + 1/(s C_i)) || 1/(s C_p)
+#   (C_p = 0: no ripple pole): |L(j wc)| = 1 by bisection on log w (|L| falls with w).
+# Results:
+#   dict {wc (rad/s) pm (deg) wz (1/(R_z C_i)) wp (the ripple pole, rad/s; Inf without C_p)}
+proc ::ipqosc::osc::pi_loop {k rz ci cp} {
+    set lmag {{w} {
+        upvar 1 k k rz rz ci ci cp cp
+        set z1 [list $rz [expr {-1.0 / ($w * $ci)}]]
+        set zf [cdiv $z1 [cadd {1.0 0.0} [cmul [list 0.0 [expr {$w * $cp}]] $z1]]]
+        return [cdiv [cmul [list $k 0.0] $zf] [list 0.0 $w]]
+    } ::ipqosc::osc}
+    set lo 1.0; set hi 1e12
+    if {[cabs [apply $lmag $lo]] < 1} { fail "pi_loop: |L| < 1 already at 1 rad/s" }
+    for {set i 0} {$i < 200} {incr i} {
+        set m [expr {sqrt($lo * $hi)}]
+        if {[cabs [apply $lmag $m]] > 1} { set lo $m } else { set hi $m }
+        if {$hi / $lo < 1 + 1e-12} break
+    }
+    set wc [expr {sqrt($lo * $hi)}]
+    set ph [carg [apply $lmag $wc]]
+    set wz [expr {$rz > 0 ? 1.0 / ($rz * $ci) : Inf}]
+    set wp [expr {$cp > 0 && $rz > 0 ? ($ci + $cp) / ($rz * $ci * $cp) : Inf}]
+    return [dict create wc $wc pm [expr {180.0 + $ph}] wz $wz wp $wp]
+}
+
+# ::ipqosc::osc::agc_loop --
+#   The AGC's envelope loop linearised where it holds the amplitude:
+#   L(s) = A0 sigma' G_b K_d Z_f(s)/s, A0 = a_final, sigma' = d sigma/d alpha at
+#   alpha_final (central difference on the dominant root), G_b = d beta/d v there
+#   (= g_beta at beta = 1/2: 4 g_beta alpha (1 - alpha)), K_d = d i_det/d A =
+#   2/(pi m_det (R1 + Rx)) beta1 (unclipped).
+# Arguments:
+#   d, agc  as agc_run
+# Results:
+#   dict {k (the loop constant, 1/(s ohm)) a0 sigma_d g_b k_d wc pm wz wp alpha0 held}
+proc ::ipqosc::osc::agc_loop {d agc} {
+    lassign [agc_norm $d $agc] d agc
+    set eq [agc_equilibrium $d $agc]
+    if {[dict get $eq held] ne "agc"} { fail "agc_loop: the AGC does not hold the amplitude ([dict get $eq held])" }
+    set al [dict get $eq alpha_final]
+    set a0 [dict get $eq a_final]
+    set pf [dict get $d p]
+    set hh 1e-3
+    set s1 [lindex [dominant [dict replace $d p [expr {$pf * $al * (1 + $hh)}]]] 0]
+    set s2 [lindex [dominant [dict replace $d p [expr {$pf * $al * (1 - $hh)}]]] 0]
+    set sd [expr {($s1 - $s2) / (2 * $hh * $al)}]
+    set gb [expr {4.0 * [dict get $agc g_beta] * $al * (1 - $al)}]
+    set kd [expr {2.0 / acos(-1) * [dict get $agc beta1] / ([dict get $agc m_det] * [dict get $agc r1x])}]
+    set k [expr {$a0 * $sd * $gb * $kd}]
+    set pl [pi_loop $k [dict get $agc r_z] [dict get $agc c_i] [dict get $agc c_p]]
+    return [dict merge $pl [dict create k $k a0 $a0 sigma_d $sd g_b $gb k_d $kd alpha0 $al held agc]]
 }

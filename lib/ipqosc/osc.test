@@ -1,7 +1,8 @@
 # osc.test -- the equation solver: seed 000's closed forms, the k = 2
 # boundary, start-up as a finding, non-physical input, sensitivities, the
-# brief's two electrical planted faults at equation level, and the sympy
-# re-derivation (lib/ipqosc/sympy/osc_check.py) against the solver at four points.
+# brief's two electrical planted faults at equation level, the sympy
+# re-derivation (lib/ipqosc/sympy/osc_check.py) against the solver at four points,
+# and the envelope with the amplitude control (agc_run, agc_loop; issue 14).
 source [file join [file dirname [info script]] .. .. tests common.tcl]
 package require ipqosc::osc
 
@@ -109,7 +110,7 @@ test osc-5.1 {sympy re-derives eq. (12)-(14), (17), (23)-(27), Rx and Rz forms: 
     set ::sym [exec $py [file join $::ipqosc_root lib ipqosc sympy osc_check.py] --points [file join $::ipqosc_root tests cases osc_points.tsv] 2>@1]
     puts $::sym
     list [regexp -line {^0 identities failed$} $::sym] [llength [regexp -all -inline -line {^ok    } $::sym]] [llength [regexp -all -inline -line {^FAIL} $::sym]]
-} -result {1 15 0}
+} -result {1 18 0}
 
 # the sympy figures at each point against the Tcl solver's
 set k 0
@@ -138,5 +139,90 @@ foreach line [split [::ipqosc::util::slurp [file join $::ipqosc_root tests cases
         set bad
     } -result {}
 }
+
+# ---------------------------------------------------------------- the AGC's envelope (issue 14)
+# the sized AGC of cells/mosc_agc (its numbers, typed here: the solver knows no cell)
+set ::agc0 [dict create margin 1.0 ilim 16.06e-6 g_beta 4.5 clamp_ratio 35.6 m_det 25 i_ref 2.222e-7 r_z 2.502e5 c_i 7.992e-12 c_p 6.66e-13]
+
+test osc-6.1 {PI loop filter by hand: L = K (R_z + 1/(s C_i))/s, K R_z = 1e6, R_z C_i = 1 us: (1e6/w)^2 (1 + (1e6/w)^2) = 1 gives wc = 1e6 sqrt(golden ratio), PM = atan(wc/wz)} -body {
+    set k 8.0
+    set l [::ipqosc::osc::pi_loop $k [expr {1e6 / $k}] [expr {1e-6 * $k / 1e6}] 0.0]
+    set wc [expr {1e6 * sqrt((1 + sqrt(5)) / 2)}]
+    list [format %.5f [expr {[dict get $l wc] / $wc}]] [format %.3f [dict get $l pm]] [format %.3f [expr {atan($wc / 1e6) * 180 / acos(-1)}]] [dict get $l wp]
+} -result {1.00000 51.827 51.827 Inf}
+
+test osc-6.2 {envelope loop constant: K = A0 sigma' G_b K_d = I_ref sigma' G_beta at alpha0 = 1/2 (A0 K_d = I_ref), sigma' = 0.2 (1 + m) w0 for the ideal cubic (equal R, margin 1); A0 = (pi/2) m_det I_ref R} -body {
+    set l [::ipqosc::osc::agc_loop [comp 3.5] $::agc0]
+    set w0 [expr {1.0 / ($::R * $::C)}]
+    list [format %.4f [dict get $l alpha0]] [format %.4f [expr {[dict get $l sigma_d] / (0.4 * $w0)}]] \
+        [format %.4f [expr {[dict get $l k] / (2.222e-7 * 0.4 * $w0 * 4.5)}]] [format %.5f [expr {[dict get $l a0] / (acos(-1) / 2 * 25 * 2.222e-7 * $::R)}]]
+} -result {0.5000 1.0000 1.0000 1.00000}
+
+test osc-6.3 {the sized AGC's loop: crossover near wc = K R_z = 2e6 rad/s (the zero at wc/4 lifts, the ripple pole at 3 wc lowers it), phase margin atan(4) - atan(1/3) = 57.5 deg to first order} -body {
+    set l [::ipqosc::osc::agc_loop [comp 3.5] $::agc0]
+    list [expr {[dict get $l wc] > 1.7e6 && [dict get $l wc] < 2.1e6}] [expr {abs([dict get $l pm] - 57.5) < 3}]
+} -result {1 1}
+
+test osc-6.4 {detector: mean |i| of a clipped sine, closed form against a 20000-point average; 2/pi of the peak unclipped} -body {
+    set out {}
+    foreach {ipk ilim} {10e-6 16e-6 30e-6 16e-6 100e-6 16e-6} {
+        set s 0.0
+        for {set i 0} {$i < 20000} {incr i} { set s [expr {$s + min($ilim, abs($ipk * sin(2 * acos(-1) * ($i + 0.5) / 20000)))}] }
+        lappend out [format %.5f [expr {[::ipqosc::osc::mean_abs_clip $ipk $ilim] / ($s / 20000)}]]
+    }
+    set out
+} -result {1.00000 1.00000 1.00000}
+
+test osc-6.5 {agc_run with the AGC out of reach (m_det I_ref above the clip's mean): the clip holds; t90 and A_final equal osc::t90 and amp_final at P_full alpha_rest (two integrators)} -body {
+    set agc [dict replace $::agc0 i_ref 1e-6]
+    set r [::ipqosc::osc::agc_run [comp 3.5] $agc {steps 4000 t_end 20e-6}]
+    set d [comp 3.5 [expr {2 * 2 / 3.5 * [dict get $r alpha_rest]}]]
+    lassign [::ipqosc::osc::amp_final $d 16.06e-6] af
+    set t [::ipqosc::osc::t90 $d 1e-3 16.06e-6]
+    list [dict get $r held] [format %.3f [expr {[dict get $r a_final] / $af}]] [expr {abs([dict get $r t90] / $t - 1) < 0.03}] [expr {abs([dict get $r a_end] / $af - 1) < 0.01}]
+} -result {clip 1.000 1 1}
+
+test osc-6.6 {agc_run, the sized AGC from 1 mV: t90 no shorter than the growth at rest allows, ln(0.9 A_f/a0)/sigma_rest, and within 0.3 us of it; settles to A_final, alpha 1/2; no ringing; the step count halved moves t90 < 1 %} -body {
+    set r [::ipqosc::osc::agc_run [comp 3.5] $::agc0 {steps 6000 t_end 30e-6}]
+    set r2 [::ipqosc::osc::agc_run [comp 3.5] $::agc0 {steps 3000 t_end 30e-6}]
+    set tb [expr {log(0.9 * [dict get $r a_final] / 1e-3) / [dict get $r sigma_rest]}]
+    puts [format "agc_run: t90 %.3f us (bound %.3f us), overshoot %.0f %%, settled 5 %% at %.2f us, extrema %d" [expr {[dict get $r t90] * 1e6}] [expr {$tb * 1e6}] [expr {[dict get $r overshoot] * 100}] [expr {[dict get $r t_settle5] * 1e6}] [dict get $r extrema]]
+    list [dict get $r held] [expr {[dict get $r t90] >= $tb && [dict get $r t90] <= $tb + 0.3e-6}] [expr {[dict get $r t_settle5] < 20e-6}] \
+        [expr {abs([dict get $r a_end] / [dict get $r a_final] - 1) < 0.01}] [format %.3f [dict get $r alpha_end]] [dict get $r extrema] [dict get $r rings] \
+        [expr {abs([dict get $r2 t90] / [dict get $r t90] - 1) < 0.01}]
+} -result {agc 1 1 1 0.500 0 0 1}
+
+test osc-6.7 {ringing: without R_z (pure integral control on the integrating envelope) the loop is undamped and rings on; the count flags it} -body {
+    set r [::ipqosc::osc::agc_run [comp 3.5] [dict replace $::agc0 r_z 0] {steps 6000 t_end 30e-6}]
+    planted "agc: R_z = 0" "[dict get $r extrema] envelope extrema after the first peak, never settles to 5 %"
+    list [expr {[dict get $r extrema] >= 4}] [dict get $r rings] [dict get $r t_settle5]
+} -result {1 1 Inf}
+
+test osc-6.8 {ringing gate just past its limit (at most one extremum): R_z x 0.5 gives 2 extrema (fails), R_z x 0.7 gives 1 (passes)} -body {
+    set out {}
+    foreach f {0.5 0.7} {
+        set r [::ipqosc::osc::agc_run [comp 3.5] [dict replace $::agc0 r_z [expr {2.502e5 * $f}]] {steps 6000 t_end 30e-6}]
+        lappend out [dict get $r extrema] [dict get $r rings]
+    }
+    set out
+} -result {2 1 1 0}
+
+test osc-6.9 {f0 and the quadrature untouched by the AGC: at P = pcrit the frequency is 1/(2 pi sqrt(R2R4C2C4)) for any P_full, and Vo2/Vo1 stays -s R5 C5} -body {
+    set out {}
+    foreach m {0.5 1.0 2.0} {
+        set s [::ipqosc::osc::solve [comp 3.5 [expr {2 / 3.5 * (1 + $m)}]]]
+        lappend out [format %.6f [expr {[dict get $s f_osc] / [dict get $s f0_ideal]}]] [format %.4f [dict get $s ph_vo2_vo1]]
+    }
+    set out
+} -result {1.000000 -90.0000 1.000000 -90.0000 1.000000 -90.0000}
+
+test osc-6.10 {AGC input: a missing or negative key is one line; steps must be a count} -body {
+    set out {}
+    catch {::ipqosc::osc::agc_run [comp 3.5] [dict remove $::agc0 i_ref]} m; lappend out $m
+    catch {::ipqosc::osc::agc_run [comp 3.5] [dict replace $::agc0 c_p -1]} m; lappend out $m
+    catch {::ipqosc::osc::agc_run [comp 3.5] $::agc0 {steps 2.5}} m; lappend out $m
+    catch {::ipqosc::osc::agc_loop [comp 3.5] [dict replace $::agc0 i_ref 1e-6]} m; lappend out $m
+    set out
+} -result {{AGC: i_ref missing} {AGC: c_p = '-1' must be a finite number >= 0} {agc_run: steps must be an integer >= 10} {agc_loop: the AGC does not hold the amplitude (clip)}}
 
 cleanupTests

@@ -8,6 +8,7 @@ foreach {pkg file} {
     ipqosc::osc     osc.tcl
     ipqosc::gmid    gmid.tcl
     ipqosc::milestone milestone.tcl
+    ipqosc::amp     amp.tcl
     ipqosc::size    size.tcl
     ipqosc::netlist netlist.tcl
     ipqosc::bench   bench.tcl

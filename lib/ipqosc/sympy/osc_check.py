@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """osc_check.py -- independent sympy re-derivation of the third-order MOS-C
-quadrature oscillator (seed 000), from the conveyors' port equations and
+quadrature oscillator (seed 000) and of where its amplitude control acts (issue 14), from the conveyors' port equations and
 nodal analysis of the loop. It shares no code with the Tcl tool.
 
 Loop (seed 000 Fig. 5):
@@ -147,6 +147,21 @@ Pz = char_poly(gz=Gz)
 ideal_z = (s * C5 + Gz) * (s * C2 + 1 / R2 + Gz) * (s * C4 + 1 / R4 + Gz) + 1 / (R1 * R3 * R5)
 check("Rz everywhere: (sC5 + Gz)(sC2 + G2 + Gz)(sC4 + G4 + Gz) + G1G3G5 = 0",
       sp.simplify(Pz.as_expr() - sp.Poly(sp.expand(ideal_z), s).monic().as_expr()))
+
+
+# ---- the amplitude control (issue 14): stage 1's current into R2 || C2 scaled by alpha = 1 - beta
+print("== AGC (issue 14): stage 1's z current scaled by alpha (the steering takes beta of it)")
+al = sp.symbols('alpha_agc', positive=True)
+Pa = char_poly(alpha=(al, 1, 1))
+check("AGC: only the constant term scales, s^3 + s^2 (C2G4+C4G2)/(C2C4) + s G2G4/(C2C4) + alpha G1G3G5/(C2C4C5)",
+      Pa.as_expr().subs(G) - (eq12 - (1 - al) * G1 * G3 * G5 / (C2 * C4 * C5)))
+ev = sp.expand(Pa.as_expr().subs(G).subs(s, sp.I * w))
+wa = [x for x in sp.solve(sp.Eq(sp.im(ev) / w, 0), w) if x != 0][0]
+check("AGC: the boundary frequency holds no alpha, omega0 = 1/sqrt(R2 R4 C2 C4) (f0 untouched)",
+      sp.diff(wa, al) + (wa - 1 / sp.sqrt(R2 * R4 * C2 * C4)).subs({G2: 1 / R2, G4: 1 / R4}))
+M, u, eqs = loop_matrix(alpha=(al, 1, 1))
+sol = sp.solve(eqs[8:], [u[9], u[10], u[11], u[8]], dict=True)[0]
+check("AGC: Vo2/Vo1 = -s R5 C5 whatever alpha (the quadrature untouched)", sp.simplify(sol[u[8]] / u[0]) + s * R5 * C5)
 
 
 # ---- numeric points against the Tcl solver

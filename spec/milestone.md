@@ -174,3 +174,120 @@ The brief's planted fault, R1's device width halved: the solver says "does not s
 The two quadrature measures differ: Vo2 carries the limiter's harmonics through two poles only, and they move its zero crossings; the fundamentals' phase is the quadrature of the tones themselves. The estimate (fundamentals, Rz at its row limit, no device capacitance) lies between them. The oscillator's benches (issue 8) gate on the larger of the two, against 3 degrees: with Rz at its limit the reserve of 1 degree is partly used, so the conveyors should beat the Rz row.
 
 The frequency comes out above the estimate (the pairs' device capacitance at the x nodes leads the stages' currents); the calibration window keeps a guard of 4.0 % at each end for it.
+
+## Amplitude control (issue 14)
+
+Written by `ipqosc milestone` (lib/ipqosc/amp.tcl, the solver's `::ipqosc::osc::agc_run` and `agc_loop`) from `spec/milestone.in` keys `clip_fixture` (the issue-13 oscillator measured with the stage-1 clip alone), `agc` (the amplitude control's sized parameters) and `tuning` (the oscillator with the AGC, for the window).
+
+### 1. The clip: why THD, zero-crossing quadrature and f0 pull follow the excess gain
+
+In issue 13 the amplitude was held only by stage 1's x-current limit Ilim. With the loop gain ratio G = |T| at the oscillation (G = 1 + margin at the loop's phase zero), the x current clips at the ratio a = Ilim (R1 + Rx)/(beta1 A) that solves N(a) G = 1, N(a) = (2/pi)(asin a + a sqrt(1 - a^2)) the describing function of the symmetric clip. The clipped current cos(theta) clipped at +-a carries odd harmonics c_k = (-1)^((k-1)/2) (4/pi) ((sin((k-1) t_c)/(k-1) - sin((k+1) t_c)/(k+1))/2 + a cos(k t_c)/k), t_c = asin a, into R2 || C2; the loop carries them with ideal conveyors (equal R, C2 = C4 = C, C5 = C/k) to Vo2 = I R/(1 + jx)^2 and Vo1 = Vo2 jk/x, x = f/f_RC, f_RC = 1/(2 pi R C). Each output's zero crossings move by delta = sum over odd h of r_h cos(h pi/2 + phi_h) (radians; r_h, phi_h the harmonic's size and phase against h times the fundamental's; the average of the rising and falling crossings, where even harmonics cancel), so the zero-crossing lag of Vo2 behind Vo1 is the fundamentals' lag plus delta(Vo2) - delta(Vo1).
+
+**The scaling law** (x = 1): as G grows, a falls and the current tends to a square wave, whose |h3/h1| = 1/3 bounds every figure; near G = 1 they grow as the clipped share: |h3/h1| = 1.09 (1 - a)^(3/2) = 0.90 (G - 1) at G = 1.02, in proportion to the margin; THD of Vo1 is about |h3/h1| |S1(3x)/S1(x)| = |h3/h1| (1 + x^2)/(3 (1 + 9 x^2)) (1/15 at x = 1), of Vo2 three times that, and the zero-crossing shift about r3(Vo2) + r3(Vo1) radians.
+
+| G = 1 + margin | a | current \|h3/h1\| % | THD Vo1 % | THD Vo2 % | zero-crossing shift deg |
+|---|---|---|---|---|---|
+| 1.02 | 0.935 | 1.8 | 0.12 | 0.38 | -0.29 |
+| 1.05 | 0.882 | 4.1 | 0.28 | 0.85 | -0.62 |
+| 1.10 | 0.818 | 7.3 | 0.49 | 1.48 | -1.01 |
+| 1.20 | 0.724 | 12.1 | 0.81 | 2.43 | -1.53 |
+| 1.50 | 0.553 | 20.4 | 1.36 | 4.08 | -2.35 |
+| 2.00 | 0.404 | 26.2 | 1.76 | 5.29 | -2.95 |
+| 2.50 | 0.320 | 28.9 | 1.93 | 5.86 | -3.24 |
+| 3.00 | 0.265 | 30.2 | 2.03 | 6.16 | -3.40 |
+
+At the issue-13 margins (91..107 %, G about 2) the clipped current's |h3/h1| is only 10..15 % short of the square wave's 1/3: a smaller margin would hardly help; only a control that keeps the x current inside its limit removes the distortion (the AGC below).
+
+**The pull.** A static clip has no phase; the conveyor's does: while clipping, stage 1's x follows y late (osc.ph_x1), and the oscillation moves to where the loop makes the lag up. First-order form: pull = -phi/S, S = 2 x_l/(1 + x_l^2) the ideal loop's phase slope (rad per unit of ln f) at its phase zero x_l = f_loop/f_RC, phi = |ph_x1|. Measured, the stages are ideal R || C poles while oscillating (ph_s2 = -atan(f_osc/f_RC) within 0.8 deg at every corner), and the phases sum to zero: 2 atan(x_o) = 90 - |ph_x1| - (90 - ph_int). The small-signal loop the AC bench breaks already holds a lag of its own at its phase zero, 90 - 2 atan(x_l) = 4.1..6.9 deg (the conveyors' linear lags), which the first-order form counts twice: **revised**, x_o = tan(45 deg - (|ph_x1| + 90 - ph_int)/2) and pull = x_o/x_l - 1. The loop gain at the pulled frequency is larger, |S1(x_o)/S1(x_l)| = x_l (1 + x_l^2)/(x_o (1 + x_o^2)), and the clip settles at N(a) G |S1(x_o)/S1(x_l)| = 1 (first order: N(a) G = 1).
+
+**Against the benches** (`tests/cases/mosc_osc_clip.tsv`: commit cd88096, issue 13; f_RC from the MOS-resistor table at the code's vov and the pair widths x scale, C the corner's MiM array). Tolerances: a within 15 %, pull within a third, zero-crossing quadrature within 1.5 deg, THD within a factor 1.5. THD of Vo1 is revised: the symmetric clip gives odd harmonics only, and the bench's Vo1/Vo2 THD ratio (0.37..0.45 against the odd model's 0.33..0.33) shows an even part; an even-order current into R2 || C2 (attributed to stage 1: its two limits and its recovery from them are not symmetric) reaches Vo1 through the integrator halved (second harmonic against the fundamental), so THD_Vo1 = sqrt(odd1^2 + (e2/2)^2) with e2 = sqrt(THD_Vo2,bench^2 - odd2^2) Vo2's even part.
+
+| corner | G | f_RC MHz | x_l / x_o | a pred (first order) / bench | A pred / bench mV | pull pred (first order) / bench % | THD Vo2 pred / bench % | THD Vo1 pred odd / revised / bench % | quad. zc pred (first order) / bench deg | check |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.058 | 4.214 | 0.893 / 0.754 | 0.285 (0.392) / 0.305 | 213 / 194 | -15.6 (-25.6) / -15.7 | 7.77 / 8.36 | 2.56 / 2.99 / 3.06 | 6.78 (5.22) / 7.32 | pass |
+| ss | 1.969 | 3.187 | 0.911 / 0.827 | 0.339 (0.411) / 0.357 | 210 / 195 | -9.3 (-17.0) / -9.1 | 6.75 / 7.54 | 2.23 / 2.79 / 3.12 | 5.77 (4.78) / 6.26 | pass |
+| ff | 1.912 | 4.045 | 0.930 / 0.782 | 0.303 (0.424) / 0.317 | 236 / 208 | -16.0 (-23.3) / -16.0 | 7.39 / 7.97 | 2.44 / 2.86 / 2.95 | 5.82 (4.10) / 6.37 | pass |
+| sf | 1.975 | 3.328 | 0.913 / 0.730 | 0.269 (0.409) / 0.289 | 254 / 217 | -20.1 (-29.2) / -19.9 | 8.14 / 11.29 | 2.68 / 4.74 / 5.12 | 6.70 (4.67) / 6.95 | pass |
+| fs | 2.066 | 3.991 | 0.886 / 0.801 | 0.322 (0.390) / 0.344 | 225 / 210 | -9.6 (-19.5) / -10.1 | 7.09 / 7.78 | 2.34 / 2.84 / 2.89 | 6.45 (5.46) / 6.88 | pass |
+
+Every revised prediction agrees with its bench within its tolerance.
+
+What the first-order forms miss: the pull taken from |ph_x1| alone comes out 1.45..1.94 times the bench's (the AC loop's own lag counted twice); a from N(a) G = 1 alone is 13..42 % above the bench (the loop gain rises at the pulled frequency); the odd-only THD of Vo1 is up to 1.91 times low (sf), where Vo1's even part is largest. What the revised model still leaves out: the conveyor's recovery from the limit, which lags the x current, also reshapes it (its edges, hence its higher harmonics), which the ideal clip does not hold; the x follower's overshoot past Ilim at f0 (the bench's a is 4.8..7.3 % above the prediction, as if Ilim were that much larger); the MOS resistors, whose nodes swing only a A (x1) and the stage outputs' amplitudes.
+
+### 2. Where the AGC acts, and why f0 and the quadrature are untouched
+
+The AGC steers a share beta(v) of stage 1's z current away from R2 || C2 (v: its loop filter node); stage 1 then puts alpha Ix1 into it, alpha = 1 - beta. Only the product of the loop's gains carries alpha:
+
+    s^3 + s^2 (C2 G4 + C4 G2)/(C2 C4) + s G2 G4/(C2 C4) + alpha P G1 G3 G5/(C2 C4 C5) = 0
+
+On the boundary s = j w the imaginary part, w (G2 G4/(C2 C4) - w^2) = 0, holds no alpha: w0^2 = G2 G4/(C2 C4), f0 = 1/(2 pi sqrt(R2 R4 C2 C4)) whatever alpha the AGC settles at; the real part fixes alpha P G1 G3 G5 C2 C4 = G2 G4 C5 (C2 G4 + C4 G2). The integrator's relation Vo2/Vo1 = -s R5 C5/(alpha3 beta3) holds no alpha either, so the quadrature stays the integrator's. `lib/ipqosc/sympy/osc_check.py` derives both from the port equations with stage 1's z current scaled by alpha (its checks "AGC: ..."). The AGC can only lower the gain (alpha <= 1): the loop starts at the rest alpha and the AGC takes the excess away; with the amplitude held below the clip, the loop is linear and oscillates at its phase zero, where the clip of issue 13 pulled it 9..20 % down.
+
+The solver at tt (R = 4852.8 ohm, C = 10.000 pF, k = 3.5, full-gain margin 105.8 %): the dominant pair as alpha falls; on the boundary (alpha = P_crit/P_full) its frequency is 1/(2 pi sqrt(R2 R4 C2 C4)) (with the solver's ideal conveyors f0/kappa; the conveyors' lags bring the real loop's to f0).
+
+| alpha | alpha P/P_crit | sigma 1/us | f of the pair MHz |
+|---|---|---|---|
+| 1.000 | 2.058 | +3.393 | 4.3260 |
+| 0.750 | 1.544 | +1.935 | 3.8835 |
+| 0.486 | 1.000 | +0.000 | 3.2796 |
+| 0.400 | 0.823 | -0.774 | 3.0306 |
+
+f0 = 1/(2 pi sqrt(R2 R4 C2 C4)) = 3.2796 MHz.
+
+### 3. The envelope loop
+
+The envelope grows as dA/dt = sigma(alpha P_full N(A)) A (sigma the dominant root's real part): a plant that integrates. Linearised where the AGC holds it, d(dA/dt)/d alpha = A0 sigma', sigma' = d sigma/d alpha (at tt 8.48e+06 /s per unit alpha; for the ideal cubic at the boundary sigma' = 0.2 (1 + margin) w0 exactly). The growth from rest: the start clamp holds v at v_rest = v_half - n U_T ln(clamp_ratio) (n U_T = 1/(4 G_beta) = 55.6 mV, the steering pair's slope G_beta = 4.5 /V; the clamp at the same inversion level), alpha_rest = 1 - 1/(1 + clamp_ratio) = 0.973 (or the input's agc_alpha_rest), sigma_rest = 3.25e+06 /s at tt against 3.39e+06 /s at full gain.
+
+The detector puts mean|Ix1|/m_det - I_ref into v (K_d = dI/dA = 2/(pi m_det R) = 5.247e-06 A/V at tt); the PI filter, C_p from v to ground and R_z + C_i across it (R_z 250.2 kohm, C_i 7.992 pF, C_p 0.666 pF: zero w_z = 1/(R_z C_i) = 5e+05 rad/s, ripple pole (C_i + C_p)/(R_z C_i C_p) = 6.5e+06 rad/s), closes L(s) = A0 sigma' G_b K_d Z_f(s)/s, Z_f = (R_z + 1/(s C_i)) || 1/(s C_p), G_b = 4 G_beta alpha0 (1 - alpha0) the steering slope where it holds. Crossover and phase margin per corner are in the table below (the full-gain margin of each corner from the issue-13 AC bench, R = kappa/(2 pi f0 C_m) after calibration).
+
+The start-up is `agc_run` from 1 mV at rest (fixed-step RK4, 6000 steps over 25.5 us): t90 the first time A >= 0.9 A_final, settled when |A/A_final - 1| stays within 10 % and 5 %, ringing the envelope's extrema after the first peak (more than 1 % from A_final). Gates: phase margin >= 45 deg, t90 and the 5 % settling within 17 us (20 us less 3 us for the bias cell and the DAC), at most 1 extremum (one undershoot; squegging or an undamped envelope rings on).
+
+| corner | margin % | sigma' 1/us | A0 mV | alpha0 | crossover krad/s | phase margin deg | t90 us | overshoot % | settled 10 % / 5 % us | extrema | gates |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 105.8 | 8.482 | 42.3 | 0.486 | 1937 | 58.9 | 1.12 | 297 | 9.92 / 10.96 | 0 | pass |
+| ss | 96.9 | 8.733 | 35.1 | 0.508 | 1988 | 58.9 | 1.07 | 282 | 9.78 / 10.83 | 0 | pass |
+| ff | 91.2 | 7.630 | 49.5 | 0.523 | 1764 | 59.0 | 1.37 | 268 | 10.0 / 10.99 | 0 | pass |
+| sf | 97.5 | 7.504 | 40.9 | 0.506 | 1741 | 59.0 | 1.29 | 279 | 9.98 / 10.96 | 0 | pass |
+| fs | 106.6 | 8.805 | 46.3 | 0.484 | 2001 | 58.9 | 1.1 | 300 | 9.92 / 10.97 | 0 | pass |
+
+The overshoot is the start-up's: while A < A_final the detector's current is negative and the clamp holds v (no wind-up), so the AGC only starts to pull when A passes A_final; v then has delta = n U_T ln(clamp_ratio) to travel, and the envelope, growing at sigma_rest, reaches the clip first. The clip holds it (the issue-13 amplitude) until the AGC takes over; the PI zero's slow tail (1/w_z) sets the 5 % settling. A faster return needs a smaller delta (a smaller clamp ratio: less start-up gain) or a detector that sees A before A_final (a lead in the detector). Without R_z (pure integral control on the integrating envelope) the loop is undamped and rings on: `osc.test` holds that case.
+
+The start-up against the rest alpha at tt (the clamp's travel delta = n U_T ln(alpha_rest/(1 - alpha_rest))): the AGC's rest bench fixes it; the benches' t90 tells which row the circuit is on.
+
+| alpha_rest | delta mV | t90 us | overshoot % | settled 10 % / 5 % us | extrema |
+|---|---|---|---|---|---|
+| 0.973 | 198 | 1.12 | 297 | 9.92 / 10.96 | 0 |
+| 0.900 | 122 | 1.28 | 208 | 8.04 / 9.07 | 0 |
+| 0.800 | 77 | 1.62 | 141 | 7.07 / 8.1 | 0 |
+| 0.700 | 47 | 2.27 | 93 | 6.74 / 7.77 | 0 |
+
+### 4. The amplitude it holds
+
+The detector balances where mean|Ix1| = m_det I_ref: the x-current peak is (pi/2) m_det I_ref = (pi/2) x 25 x 222.2 nA = 8.726 uA (0.54 Ilim), below the clip, and Vo1 = Ix1 R/beta1 with R = kappa/(2 pi f0 C_m) after calibration (kappa per MOS corner from the measured tuning, C_m the MiM corner's):
+
+| MOS corner | Vo1 mV, MiM nom | Vo1 mV, MiM high | Vo1 mV, MiM low |
+|---|---|---|---|
+| ff | 43.7 | 39.0 | 49.5 |
+| fs | 40.9 | 36.5 | 46.3 |
+| sf | 45.9 | 40.9 | 51.9 |
+| ss | 39.3 | 35.1 | 44.5 |
+| tt | 42.3 | 37.7 | 47.9 |
+
+The detector gain (m_det: the rectifier's mirrors) and the reference (I_ref: a mirror of the bias) spread the product m_det I_ref by +-15 % (input agc_spread, a stated assumption: mirror mismatch, the class-AB rectifier's crossover); the held Vo1 lies in **30..60 mV** (35..52 mV from R and C alone). The AGC holds the x current, not Vo1: R's calibration error and the MiM corner pass straight into the amplitude.
+
+### 5. Residual THD and quadrature
+
+The full-wave rectified x current carries (4/(3 pi)) of its peak at 2 f0; through 1:m_det into Z_f(j 2 w0) (C_p's) it ripples v by v_rip = (4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)| = 5.49 mV at tt, the gain by d_alpha = G_b v_rip = 2.47 %, and alpha(t) Ix1(t) puts a third harmonic d_alpha/(2 alpha0) = 2.54 % of the current into R2 || C2, carried through the loop as in section 1 (x = 1: the loop is linear and oscillates at its phase zero). The MOS resistors at the held amplitude: each pair's table polynomial at the calibrated vov (the revised window's widths), at its node's amplitude, through the closed loop with alpha (lib/ipqosc/amp.tcl `pairs`). Quadrature by zero crossings: the ripple's third harmonic moves the crossings; the fundamentals' quadrature is the integrator's (the issue-13 bench's ph_int per corner; the integrator is unchanged).
+
+| corner | A0 mV | v_rip mV | THD Vo1 from the ripple % | THD Vo1 from the MOS resistors % | THD Vo1 % | THD Vo2 from the ripple % | zero-crossing shift deg | quad. zc deg |
+|---|---|---|---|---|---|---|---|---|
+| tt | 42.3 | 5.49 | 0.169 | 0.006 | 0.170 | 0.508 | -0.277 | 1.66 |
+| ss | 35.1 | 5.49 | 0.162 | 0.22 | 0.273 | 0.487 | -0.265 | 1.42 |
+| ff | 49.5 | 5.49 | 0.157 | 0.663 | 0.681 | 0.472 | -0.257 | 0.95 |
+| sf | 40.9 | 5.49 | 0.163 | 0.64 | 0.660 | 0.488 | -0.266 | 1.33 |
+| fs | 46.3 | 5.49 | 0.170 | 0.12 | 0.208 | 0.510 | -0.278 | 1.83 |
+
+The residual THD of Vo1 stays below 0.68 % (brief: 5 %), the quadrature by zero crossings 0.9..1.8 deg (brief: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures.
+
+### 6. The window against the measured oscillator
+
+With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`tests/cases/mosc_osc_tuning.tsv`), kappa at f0 per MOS corner: tt 0.9696, ss 0.9009, ff 1.0014, sf 1.0516, fs 0.9376. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x 1.3935, window vov 0.6129..0.8100 V; over MOS x MiM x supply 0 combinations unreached, worst calibration error 1.72 %, largest step 5.47 %; tuning ratio ff 2.90, fs 1.73, sf 3.21, ss 2.01, tt 2.46 (brief: >= 1.4). Calibrated vov per corner: tt 0.7060 V, ss 0.7949 V, ff 0.6529 V, sf 0.7603 V, fs 0.6241 V.
