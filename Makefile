@@ -4,7 +4,7 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 IPQOSC  := $(TCLSH) bin/ipqosc
 # the main job: one flow per reference input (each names its cell); a listed file that is missing is an error
-INPUTS  ?= tests/cases/ref_pole.in tests/cases/ref_osc.in
+INPUTS  ?= tests/cases/ref_pole.in tests/cases/ref_agc.in tests/cases/ref_osc.in
 # single-input targets (table, size) take the first
 INPUT   ?= $(firstword $(INPUTS))
 # cell of the single-cell targets (sim, signoff, signoff-<fault>, pex, sim-pex, check, tb)
@@ -19,7 +19,7 @@ export PDK      ?= sky130A
 TB      ?= cells/$(CELL)/$(CELL)_tb-ac.spice
 CORNER  ?=
 
-.PHONY: inputs-exist tb help all characterise converge-osc fixture-osc table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+.PHONY: inputs-exist tb help all characterise converge-osc fixture-osc fixture-tuning table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
@@ -35,6 +35,9 @@ characterise:    ## the oscillator's full characterisation: every corner, the 20
 
 converge-osc:    ## the time-step convergence test of the oscillator's transient bench at tt -> cells/mosc_osc/mosc_osc_convergence.md
 	$(IPQOSC) converge mosc_osc tt -j $(JOBS)
+
+fixture-tuning:  ## the oscillator's measured tuning points per corner (after characterise) -> tests/cases/mosc_osc_tuning.tsv (spec/milestone.in key tuning: the window and widths)
+	$(IPQOSC) tuning > tests/cases/mosc_osc_tuning.tsv.tmp && mv tests/cases/mosc_osc_tuning.tsv.tmp tests/cases/mosc_osc_tuning.tsv
 
 fixture-osc:     ## the oscillator's measured tt table (after characterise) -> tests/cases/mosc_osc_tt.tsv
 	$(IPQOSC) figures mosc_osc sch tt > tests/cases/mosc_osc_tt.tsv.tmp && mv tests/cases/mosc_osc_tt.tsv.tmp tests/cases/mosc_osc_tt.tsv

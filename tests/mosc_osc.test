@@ -1,12 +1,13 @@
-# mosc_osc.test -- the oscillator top mosc_osc (issue 13): its figure rules catch
+# mosc_osc.test -- the oscillator top mosc_osc (issues 13, 14): its figure rules catch
 # a factor of 2, a swapped edge or sense, min for max and a wrong method; a
 # run that did not start or a calibration that cannot reach is FAIL with its
 # reason; the short form of its flow (tt and the extremes of short_corners, a
 # short fixed-seed Monte Carlo) in a copy of the tree measures every
 # oscillator row with its cross-check, the loop gain and the Monte Carlo, and
 # reproduces the committed tt table (tests/cases/mosc_osc_tt.tsv); the
-# brief's planted faults fail: C4 doubled (f0 row, ratio against 1/sqrt2) and
-# R1's device width halved (the solver's margin and the start-up bench).
+# planted faults fail: C4 doubled (f0 row, ratio against 1/sqrt2), R1's device
+# width halved (the solver's margin and the start-up bench) and the AGC opened
+# (THD or quadrature), each from the flow's own run at tt.
 source [file join [file dirname [info script]] common.tcl]
 package require ipqosc::cell
 package require ipqosc::spec
@@ -38,12 +39,13 @@ proc ok {id raw} { lindex [fig $id $raw] 0 }
 # a raw set of one corner that meets every gated row of the tran and ac benches
 proc nominal {} {
     return [growing [dict create _ran {tran ac} vtop 0.81 tune_v0 0.6243 tune_f0 2.0e6 tune_v1 0.67 tune_f1 2.4e6 tune_v2 0.717 tune_f2 2.8e6 \
-        tune_v3 0.76 tune_f3 3.1e6 tune_v4 0.81 tune_f4 3.4e6 cal_reach 1 cal_iters 2 vov_cal 0.77 f_lo 2.0e6 f_top 3.4e6 \
-        code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.19 amp_prev 0.19 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
-        amp1 0.19 amp2 0.054 x1_y1 0.9 t90 4e-6 t90n 4.1e-6 lag_zc 91 thd_four 2.0 thd_v1 2.0 h1_v1 0.19 thd_v2 3 h1_v2 0.054 \
+        tune_v3 0.76 tune_f3 3.1e6 tune_v4 0.81 tune_f4 3.4e6 cal_reach 1 cal_iters 2 vov_cal 0.71 f_lo 2.0e6 f_top 3.4e6 \
+        code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.045 amp_end_r1h 1e-6 amp_prev 0.045 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
+        amp1 0.045 amp2 0.0125 x1_y1 0.97 t90 1.6e-6 t90n 1.7e-6 lag_zc 91 thd_four 2.0 thd_v1 2.0 h1_v1 0.045 thd_v2 3 h1_v2 0.0125 \
         lag_dft 90.5 ph_s1 -45 ph_s2 -45 ph_int 90 ph_x1 -1 clip 0.01 f0_dft 3.1801e6 \
-        loop_f 3.2e6 loop_margin 55 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.8786e-4 \
-        c4x2_v 0.774 c4x2_f 2.25e6]]
+        settle 8e-6 overshoot 100 ripple 0.2 vagc 1.2 vagc_pp 5 \
+        loop_f 3.2e6 loop_margin 55 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.0434e-4 idd_agc 0.75e-4 \
+        c4x2_v 0.774 c4x2_f 2.25e6 thd_v1_open 3.0 lag_zc_open 97.3 lag_dft_open 91.4]]
 }
 # growth points of the start-up (xi = 0.0835: margin 58 % by the ideal cubic)
 proc growing {r} {
@@ -169,7 +171,7 @@ proc mcraw {thds {f0s {}}} {
     set k 0
     foreach t $thds {
         set f [expr {[llength $f0s] ? [lindex $f0s $k] : 3.18e6 * (1 + 0.001 * $k)}]
-        foreach {n v} [list mc_seed $k started 1 f0_zc $f thd_v1 $t lag_zc 90.5 lag_dft 90.2 t90 4e-6 amp1 0.19] { dict set r ${n}_$k $v }
+        foreach {n v} [list mc_seed $k started 1 f0_zc $f thd_v1 $t lag_zc 90.5 lag_dft 90.2 t90 4e-6 amp1 0.045 settle 8e-6 x1_y1 0.97] { dict set r ${n}_$k $v }
         incr k
     }
     return $r
@@ -198,22 +200,27 @@ test osc-1.13 {the committed netlist is what the writer makes from the params; t
     set b [::ipqosc::util::slurp [file join $::ipqosc_root cells $cell $cell.spice]]
     set body [::ipqosc::cells::mosc_osc::body $P]
     set v [::ipqosc::cells::mosc_osc::body $P {open 1 ammeters 1}]
-    set back [string map {"XCC1 y1 " "XCC1 vo1 " avdd_cc1 avdd avdd_cc2 avdd avdd_cc3 avdd} $v]
+    set back [string map {"XCC1 y1 " "XCC1 vo1 " avdd_cc1 avdd avdd_cc2 avdd avdd_cc3 avdd avdd_agc avdd} $v]
     list [expr {$a eq $b}] [expr {$back eq $body}] [expr {$v ne $body}]
 } -result {1 1 1}
 
-test osc-1.14 {the netlist faults: C4's array doubled, R1's pair at half its widths; an unknown fault is refused} -body {
+test osc-1.14 {the netlist faults: C4's array doubled, R1's pair at half its widths, the AGC opened (vagc on avss); an unknown fault is refused} -body {
     set p $P
     dict set p fault c4x2
     set c [::ipqosc::netlist::text $p]
     dict set p fault r1half
     set r [::ipqosc::netlist::text $p]
+    dict set p fault agcopen
+    set o [::ipqosc::netlist::text $p]
     dict set p fault nosuch
     set e [catch {::ipqosc::netlist::text $p} msg]
     lassign [dict get $P caps c4] - - m
+    set rp [::ipqosc::size::read_params [file join $::ipqosc_root cells mosres_osc mosres_osc.params]]
+    set wh [::ipqosc::netlist::num [::ipqosc::size::snap [expr {[dict get $rp wn] / 2.0}]]]
     list [regexp "XC4 vo2 avss \\S+ W=\\S+ L=\\S+ m=[expr {2 * $m}]" $c] [regexp {XR1 x1 agnd vc vcb avdd avss mosres_osc_r1half} $r] \
-        [regexp {XMN node vc agnd agnd \S+ L=2 W=1.46 } $r] $e
-} -result {1 1 1 1}
+        [regexp "XMN node vc agnd agnd \\S+ L=2 W=$wh " $r] [regexp {XAGC izn1 n2 idet3 avss ibias4 agnd avdd avss mosc_agc} $o] \
+        [regexp {XAGC izn1 n2 idet3 vagc ibias4 agnd avdd avss mosc_agc} [::ipqosc::netlist::text $P]] $e
+} -result {1 1 1 1 1 1}
 
 test osc-1.15 {R1's width halved: the equation solver's margin fails osc.margin (the design's passes)} -body {
     set d [::ipqosc::cells::mosc_osc::solver_point $P]
@@ -250,6 +257,59 @@ test osc-1.18 {the limits issue 13 added stand as written (a loosened cross-chec
         list $id [::ipqosc::spec::limit $id min] [::ipqosc::spec::limit $id max] [dict get [::ipqosc::spec::row $id] kind]
     }
 } -result {{osc.cal_reach 0 1 binding} {osc.tuning_mono - 0 binding} {osc.xchk_margin - 25 binding} {osc.xchk_f0 - 0.5 binding} {osc.xchk_thd 0.9 1.1 binding} {osc.xchk_t90 - 0.6 binding} {osc.xchk_amp - 10 binding} {osc.xchk_idd - 5 binding} {osc.c4x2_ratio 0.6859 0.7283 binding} {osc.mc_nostart - 0 binding} {osc.mc_thd - 5 binding} {osc.mc_quad - 3 binding} {osc.mc_t90 - 20 binding} {osc.mc_differ 0.0001 - binding}}
+
+test osc-1.18b {the limits issue 14 added stand as written (a loosened AGC gate fails here)} -body {
+    lmap id {osc.agc_amp osc.agc_settle osc.agc_ripple osc.agc_linear osc.agcopen_excess osc.r1half_amp osc.xchk_vcal osc.mc_settle osc.mc_linear osc.mc_agc_amp_min osc.mc_agc_amp_max
+             agc.alpha_rest agc.alpha_max agc.alpha_min agc.xchk_gbeta agc.out_dc agc.idd agc.det_n agc.ahold agc.xchk_hold agc.dc_reject agc.tau_z
+             agc.xchk_tau agc.xchk_ctot agc.xchk_rz agc.mc_out_dc agc.mc_differ} {
+        set r [::ipqosc::spec::row $id]
+        list $id [dict get $r min] [dict get $r max] [dict get $r kind]
+    }
+} -result {{osc.agc_amp 20 60 binding} {osc.agc_settle - 20 binding} {osc.agc_ripple - 1 binding} {osc.agc_linear 0.9 - binding} {osc.agcopen_excess 1 - binding} {osc.r1half_amp - 1 binding} {osc.xchk_vcal - 20 binding} {osc.mc_settle - 20 binding} {osc.mc_linear 0.9 - binding} {osc.mc_agc_amp_min 20 - binding} {osc.mc_agc_amp_max - 60 binding} {agc.alpha_rest 0.8 - binding} {agc.alpha_max - 1.005 binding} {agc.alpha_min - 0.3 binding} {agc.xchk_gbeta 0.6 1.6 binding} {agc.out_dc - 2 binding} {agc.idd - 0.1 binding} {agc.det_n 0.7 1.4 binding} {agc.ahold 0.15 0.45 binding} {agc.xchk_hold 0.6 1.6 binding} {agc.dc_reject - 5 binding} {agc.tau_z 1.2 2.8 binding} {agc.xchk_tau 0.6 1.4 binding} {agc.xchk_ctot - 10 binding} {agc.xchk_rz - 25 binding} {agc.mc_out_dc - 2 binding} {agc.mc_differ 0.0001 - binding}}
+
+test osc-1.23 {the AGC rows fail just past their limits on each side and pass just inside: amplitude band, settling, envelope ripple, stage 1 linear, the opened AGC caught} -body {
+    set cases {
+        osc.agc_amp       {amp1 0.01999 0.02001}
+        osc.agc_amp       {amp1 0.06001 0.05999}
+        osc.agc_settle    {settle 20.001e-6 19.999e-6}
+        osc.agc_ripple    {ripple 1.001 0.999}
+        osc.agc_linear    {x1_y1 0.899 0.901}
+    }
+    set out {}
+    foreach {id c} $cases {
+        lassign $c nm bad good
+        set r [nominal]; dict set r $nm $bad
+        if {$nm eq "amp1"} { dict set r h1_v1 $bad; dict set r amp_end $bad; dict set r amp_prev $bad }
+        lassign [fig $id $r] kb vb
+        set r [nominal]; dict set r $nm $good
+        if {$nm eq "amp1"} { dict set r h1_v1 $good; dict set r amp_end $good; dict set r amp_prev $good }
+        set kg [ok $id $r]
+        if {!$kb} { planted "osc-1.23 $id" "$nm = $bad: $vb" }
+        lappend out "$id $kb $kg"
+    }
+    # the opened AGC (planted): THD 4.95 % and quadrature 2.9 deg would escape both gates (excess 0.99: the row fails);
+    # THD 5.05 % or quadrature 3.03 deg is caught (excess >= 1)
+    foreach {thd lz ld} {4.95 92.9 90.5 5.05 92.9 90.5 3.0 93.03 90.5} {
+        set r [nominal]; dict set r _ran {tran agcopen}; dict set r thd_v1_open $thd; dict set r lag_zc_open $lz; dict set r lag_dft_open $ld
+        lappend out "osc.agcopen_excess [ok osc.agcopen_excess $r]"
+    }
+    set out
+} -result {{osc.agc_amp 0 1} {osc.agc_amp 0 1} {osc.agc_settle 0 1} {osc.agc_ripple 0 1} {osc.agc_linear 0 1} {osc.agcopen_excess 0} {osc.agcopen_excess 1} {osc.agcopen_excess 1}}
+
+test osc-1.24 {Monte Carlo gates the AGC in every run: one run settling past 20 us, clipping (x/y swing 0.899), or its amplitude out of the band, fails (the worst, not the mean)} -body {
+    set out {}
+    set r [mcraw {1 1 1 1}]; dict set r settle_2 20.5e-6
+    lappend out [ok osc.mc_settle $r] [ok osc.mc_settle [mcraw {1 1 1 1}]]
+    set r [mcraw {1 1 1 1}]; dict set r x1_y1_2 0.899
+    lappend out [ok osc.mc_linear $r]
+    set r [mcraw {1 1 1 1}]; dict set r amp1_1 0.0199
+    lappend out [ok osc.mc_agc_amp_min $r]
+    set r [mcraw {1 1 1 1}]; dict set r amp1_3 0.0601
+    lappend out [ok osc.mc_agc_amp_max $r] [ok osc.mc_fails $r]
+    set m [::ipqosc::cell::call $cell derive $P mc $r]
+    planted osc-1.24 [dict get $m mc_fails]
+    lappend out [string match "*run 3 seed 3: vo1 amplitude 60.1 mV outside 20..60 mV*" [dict get $m mc_fails]]
+} -result {0 1 0 0 0 1 1}
 
 test osc-1.19 {the brief's oscillator rows gate the schematic stage too (judged after extraction, measured before it)} -body {
     lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup osc.margin} { dict get [::ipqosc::spec::row $id] stages }
@@ -312,11 +372,11 @@ proc size_bad {from to} {
     set out [join [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"] \n]
     return [list $code [llength [split $out \n]] [expr {[file mtime $pf] == $t0}] $out]
 }
-test osc-1.22 {bad input: a bench setting missing, or stage 1's bias off the milestone's limit, is one line, exit 1, nothing written} -body {
+test osc-1.22 {bad input: a bench setting missing, or stage 1's bias (the backstop) under the milestone's limit, is one line, exit 1, nothing written} -body {
     lassign [size_bad "cal_iter 4  " ""] c1 n1 k1 o1
-    lassign [size_bad "ib_stage1  16.06e-6" "ib_stage1  17.8e-6"] c2 n2 k2 o2
+    lassign [size_bad "ib_stage1  28e-6" "ib_stage1  15.8e-6"] c2 n2 k2 o2
     planted osc-1.22 "$o1 / $o2"
-    list $c1 $n1 $k1 [string match "*bench needs 'cal_iter'*" $o1] $c2 $n2 $k2 [string match "*ib_stage1 1.78e-05 A differs from the milestone's stage-1 limit 1.606e-05 A*" $o2]
+    list $c1 $n1 $k1 [string match "*bench needs 'cal_iter'*" $o1] $c2 $n2 $k2 [string match "*ib_stage1 1.58e-05 A is below the milestone's stage-1 limit 1.606e-05 A*" $o2]
 } -result {1 1 1 1 1 1 1 1}
 
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
@@ -357,20 +417,22 @@ test osc-2.2 {every oscillator row with its cross-check, the loop gain and the M
     set missing {}
     foreach id {osc.f0 osc.tuning osc.tuning_mono osc.quad_err osc.quad_zc osc.quad_dft osc.thd_vo1 osc.thd_vo2 osc.idd osc.startup
                 osc.amp_vo1 osc.amp_vo2 osc.amp_ratio osc.cal_reach osc.margin osc.loop_f osc.margin_solver osc.s1_xy osc.ph_s1
-                osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd} {
+                osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd
+                osc.agc_amp osc.agc_settle osc.agc_ripple osc.agc_linear osc.agc_vagc osc.agc_vripple} {
         foreach c $short {
             if {![dict exists $R [list $id sch $c]]} { lappend missing $id/$c }
         }
     }
-    foreach id {osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_thd_mean osc.mc_quad_sigma osc.mc_f0_sigma osc.mc_differ} {
+    foreach id {osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_thd_mean osc.mc_quad_sigma osc.mc_f0_sigma osc.mc_differ
+                osc.mc_settle osc.mc_agc_amp_min osc.mc_agc_amp_max osc.agcopen_excess osc.r1half_amp osc.c4x2_ratio} {
         if {![dict exists $R [list $id sch tt]]} { lappend missing $id/mc }
     }
     set missing
 } -result {}
 
-test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, the planted C4 fault at tt, one Monte Carlo} -constraints kit -body {
+test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, the planted faults (C4 doubled, the AGC opened, R1 halved) at tt, one Monte Carlo} -constraints kit -body {
     lsort [lmap d [glob -type d [file join $tree run $cell sch *]] {file tail $d}]
-} -result [lsort [concat $short [lmap c $short {set c $c-ac}] tt-c4x2 mc-mc]]
+} -result [lsort [concat $short [lmap c $short {set c $c-ac}] tt-c4x2 tt-agcopen tt-r1half mc-mc]]
 
 test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fresh run measures} -constraints kit -body {
     set bad {}
@@ -391,46 +453,31 @@ test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fre
     list [expr {$n > 20}] $bad
 } -result {1 {}}
 
-# ---- the brief's planted faults, at tt on the faulted netlist ---------------------------------
-# the tran bench of the faulted top in its own run folder; returns the raw set
-proc fault_run {fault} {
-    global tree cell
-    set p [::ipqosc::size::read_params [file join $tree cells $cell $cell.params]]
-    dict set p fault $fault
-    set dut [file join $tree cells $cell ${cell}_$fault.spice]
-    ::ipqosc::util::atomic_write $dut [::ipqosc::netlist::text $p]
-    set raw [::ipqosc::bench::run $cell sch $dut {tt} [file join $tree run $cell fault-$fault] 2 {tran}]
-    file delete $dut
-    return [dict get $raw tt]
-}
-proc healthy_tt {} {
-    global tree cell
-    set log [::ipqosc::util::slurp [file join $tree run $cell sch tt run.log]]
-    return [::ipqosc::bench::parse [dict get [::ipqosc::bench::segments $log] tran]]
-}
-
-test osc-3.1 {C4 doubled: the f0 row fails; its f0 ratio is printed against 1/sqrt2, and one more than 3 % away stands in the unmet list} -constraints kit -body {
-    set ::ipqosc::root $tree
-    set raw [fault_run c4x2]
-    set h [healthy_tt]
-    set ratio [expr {[dict get $raw tune_f4] / [dict get $h tune_f4]}]
-    lassign [fig osc.f0 $raw] k v
+# ---- the planted faults, at tt: the flow's own runs (analyses c4x2, r1half, agcopen after tt's tran) -----
+test osc-3.1 {C4 doubled: its f0 ratio at the calibrated code is within 3 % of 1/sqrt2 (the AGC leaves f0 = 1/(2 pi sqrt(R2 R4 C2 C4))), and f0 there fails the f0 row} -constraints kit -body {
+    set ratio [dict get $R [list osc.c4x2_ratio sch tt]]
+    set f0 [dict get $R [list osc.f0 sch tt]]
+    set f [expr {$ratio * $f0}]
+    lassign [::ipqosc::spec::judge [::ipqosc::spec::row osc.f0] $f] k
     set dev [expr {($ratio * sqrt(2) - 1) * 100}]
-    puts [format "C4 doubled at tt: f0(C4 x2)/f0 at the window's top (vov %.4g V) = %.4f against 1/sqrt2 = 0.7071 (%+.2f %%); f0 after calibration %s MHz" \
-        [dict get $raw tune_v4] $ratio $dev $v]
-    set ::ipqosc::root $::ipqosc_root
-    if {!$k} { planted "osc: C4 doubled" [format "osc.f0 = %s MHz, f0 ratio %.4f (1/sqrt2 %+.2f %%)" $v $ratio $dev] }
-    set listed [dict exists [::ipqosc::spec::unmet] [list osc.c4x2_ratio mosc_osc sch tt]]
-    list $k [expr {abs($dev) <= 3 || $listed}]
+    planted "osc: C4 doubled" [format "f0 at the calibrated code %.4g MHz (healthy %.4g MHz): ratio %.4f against 1/sqrt2 = 0.7071 (%+.2f %%); osc.f0 fails" $f $f0 $ratio $dev]
+    list $k [expr {abs($dev) <= 3}]
 } -result {0 1}
 
-test osc-3.2 {R1's device width halved: the start-up bench says "did not start"} -constraints kit -body {
-    set ::ipqosc::root $tree
-    set raw [fault_run r1half]
-    lassign [fig osc.startup $raw] k v
-    set ::ipqosc::root $::ipqosc_root
-    if {!$k} { planted "osc: R1 width halved" $v }
-    list $k [string match "FAIL: *did not start*" $v]
-} -result {0 1}
+test osc-3.2 {R1's device width halved: the start-up bench's vo1 stays under the kick (the start-up condition is lost)} -constraints kit -body {
+    set v [dict get $R [list osc.r1half_amp sch tt]]
+    lassign [::ipqosc::spec::judge [::ipqosc::spec::row osc.r1half_amp] $v] k
+    planted "osc: R1 width halved" [format "vo1 amplitude %s mV at the end of the full run from a 1 mV kick: did not start" $v]
+    list $k [expr {[string is double -strict $v] && $v < 1}]
+} -result {1 1}
+
+test osc-3.3 {the AGC opened (gain control pinned at full gain, the flow's planted run at tt): THD or quadrature fails} -constraints kit -body {
+    set k [list osc.agcopen_excess sch tt]
+    set v [expr {[dict exists $R $k] ? [dict get $R $k] : "missing"}]
+    set th [dict get $R [list osc.agcopen_thd sch tt]]
+    set q [dict get $R [list osc.agcopen_quad sch tt]]
+    planted "osc: AGC opened" [format "THD %.3g %% (limit 5), quadrature %.3g deg (limit 3): excess %.3g" $th $q $v]
+    list [expr {$v >= 1}] [expr {$th > 5 || $q > 3}]
+} -result {1 1}
 
 cleanupTests

@@ -12,14 +12,15 @@
 #         at vagc = vb: the slope G_beta, iout's DC current with I(iin) = 0
 #         (the replica's offset), the supply current, the common source.
 #   rest  (every corner) vagc free: where the start clamp holds it, alpha there.
-#   det   (every corner) vagc forced at vb, a sine current of peak a Ilim at f0
-#         into idet (a = 0, 0.35, 0.55, 0.75): the mean current the cell puts
+#   det   (every corner) vagc forced at vb, a sine current of peak a Ilim/k at f0
+#         into idet (the integrator's x current for a stage-1 peak a Ilim; a = 0,
+#         0.7, 1 and 1.4 times the sizing's held peak): the mean current the cell puts
 #         into vagc over whole periods, i_net(a) = |i_det| / m_det - I_ref. The
 #         detector gain is the slope, the held peak where i_net = 0.
 #   filt  (every corner) the loop filter: vagc held at vb through 1 MH (open
-#         above a few Hz): its AC admittance (R_z, C_p at 10/tau_z; C_tot at
-#         0.1/tau_z) and a current step (C_tot from the slope, R_z from the
-#         intercept).
+#         above a few Hz): a current step (C_tot from the slope, R_z from the
+#         intercept) and its AC admittance (C_tot at 0.1/tau_z, R_z from the
+#         real part at 3/tau_z, C_hf at 30/tau_z).
 #   mc    (Monte Carlo) mc_runs draws, setseed per run: iout's DC current at
 #         vb with I(iin) = 0, beta there.
 package require ipqosc::bench
@@ -113,25 +114,38 @@ proc benches {p} {
     append t [vb_op]
     append t "alter vagc dc = \$vbv\n"
     append t "* i_net(a) = mean of i(vagc) over $np whole periods after $ns: the current the cell puts into vagc\n"
-    append t "*   (|i_det| / m_det - I_ref); a = input peak / Ilim, Ilim = [g $ilim] A\n"
+    set iu [expr {$ilim / [dict get $p k]}]
+    append t "*   (|i_det| / m_det - I_ref); the input is the integrator's x current, 1/k of stage 1's: its peak a Ilim/k,\n"
+    append t "*   Ilim/k = [g $iu] A (a: stage 1's x-current peak / Ilim)\n"
+    # the input peaks: 0 and 0.7, 1 and 1.4 times the sizing's held peak ad = ipk_hold/Ilim
+    set ad [expr {[dict get $p ipk_hold] / $ilim}]
+    set as [list 0 [expr {0.7 * $ad}] $ad [expr {1.4 * $ad}]]
     set k 0
-    foreach a {0 0.35 0.55 0.75} {
-        set ipk [expr {$a * $ilim}]
+    foreach a $as {
+        set ipk [expr {$a * $iu}]
         append t "alter @idet\[sin\] = \[ 0 [g [expr {max($ipk, 1e-15)}]] [g $f0] \]\n"
         append t "tran [g [expr {$tper / 200}]] [g [expr {($ns + $np) * $tper}]] 0 [g [expr {$tper / 200}]]\n"
         append t "meas tran inet$k avg i(vagc) from=[g [expr {$ns * $tper}]] to=[g [expr {($ns + $np) * $tper}]]\n"
         append t "set iv$k = \$&inet$k\ndestroy all\nsetplot const\n"
         incr k
     }
+    # the DC servo: the held peak again with a DC of 1.5 uA on the input (the integrator's z+ DC, up to ~2 uA)
+    set ipk [expr {$ad * $iu}]
+    append t "* the DC servo: a = [g $ad] again with 1.5 uA DC on the input: i_dc55 must equal i_net([g $ad])\n"
+    append t "alter @idet\[sin\] = \[ 1.5e-6 [g $ipk] [g $f0] \]\n"
+    append t "tran [g [expr {$tper / 200}]] [g [expr {($ns + $np) * $tper}]] 0 [g [expr {$tper / 200}]]\n"
+    append t "meas tran inetd avg i(vagc) from=[g [expr {$ns * $tper}]] to=[g [expr {($ns + $np) * $tper}]]\n"
+    append t "set ivd = \$&inetd\ndestroy all\nsetplot const\nlet idc55 = \$ivd\n"
     append t "* i(vagc): the current through Vagc from vagc to ground, i.e. what the cell puts into vagc\n"
     append t "let i0 = \$iv0\nlet i1 = \$iv1\nlet i2 = \$iv2\nlet i3 = \$iv3\n"
-    append t "* detector gain: (i_net(0.75) - i_net(0.35)) / (0.4 Ilim) (A/A); held peak: i_net = 0 on the line through\n"
-    append t "*   the bracketing points (0.35..0.55 or 0.55..0.75), in units of Ilim\n"
-    append t "let det_gain = (i3 - i1) / (0.4 * [g $ilim])\n"
+    lassign $as - a1 a2 a3
+    append t "* detector gain: (i_net(a3) - i_net(a1)) / ((a3 - a1) Ilim/k) (A/A of its input), a1..a3 = [g $a1] [g $a2] [g $a3];\n"
+    append t "*   held peak: i_net = 0 on the line through the bracketing points, in units of Ilim (stage 1's)\n"
+    append t "let det_gain = (i3 - i1) / ([g [expr {$a3 - $a1}]] * [g $iu])\n"
     append t "let ahold = 0\n"
-    append t "if i1 * i2 <= 0\n  let ahold = 0.35 + 0.2 * i1 / (i1 - i2)\nelse\n  if i2 * i3 <= 0\n    let ahold = 0.55 + 0.2 * i2 / (i2 - i3)\n  else\n    let ahold = 0.35 - i1 / det_gain / [g $ilim]\n  end\nend\n"
+    append t "if i1 * i2 <= 0\n  let ahold = [g $a1] + [g [expr {$a2 - $a1}]] * i1 / (i1 - i2)\nelse\n  if i2 * i3 <= 0\n    let ahold = [g $a2] + [g [expr {$a3 - $a2}]] * i2 / (i2 - i3)\n  else\n    let ahold = [g $a1] - i1 / det_gain / [g $iu]\n  end\nend\n"
     append t "echo RESULT inet0 \$&i0\necho RESULT inet1 \$&i1\necho RESULT inet2 \$&i2\necho RESULT inet3 \$&i3\n"
-    append t "echo RESULT det_gain \$&det_gain\necho RESULT ahold \$&ahold\n"
+    append t "echo RESULT det_gain \$&det_gain\necho RESULT ahold \$&ahold\necho RESULT inet_dc \$&idc55\n"
     append t ".endc\n.end\n"
     dict set out det $t
 
@@ -140,31 +154,32 @@ proc benches {p} {
     set ci [dict get $p c_i]
     set tau [expr {$rz * $ci}]
     set pi [expr {acos(-1)}]
-    set t [head $p "loop filter: R_z, C_i, C_p by AC admittance and by a current step" filt held]
+    set t [head $p "loop filter: C_i + C_p + C_g and R_z by a current step and by AC admittance" filt held]
     append t ".control\n"
     append t [vb_op]
     append t "alter vagc dc = \$vbv\n"
-    append t "* AC admittance Y = 1/Z of vagc (Z = v(vagc) / 1 A) for (R_z + 1/(s C_i)) || 1/(s C_p):\n"
-    append t "*   at w_hi = 10/tau_z: R_z = 1/Re(Y) (Re Y = (1/R_z) w^2 tau^2/(1 + w^2 tau^2)), C_p = Im(Y)/w_hi;\n"
-    append t "*   at w_lo = 0.1/tau_z: C_tot = Im(Y)/w_lo = C_p + C_i/(1 + w^2 tau^2); C_i = C_tot - C_p (tau_z = [g $tau] s, design)\n"
-    set fh [expr {10.0 / $tau / (2 * $pi)}]
-    set fl [expr {0.1 / $tau / (2 * $pi)}]
-    append t "ac lin 1 [g $fh] [g $fh]\nlet yh = 1 / v(vagc)\nlet rz_ac = 1 / real(yh)\nlet cp_ac = imag(yh) / (2 * pi * [g $fh])\n"
-    append t "set rzav = \$&rz_ac\nset cpav = \$&cp_ac\ndestroy all\nsetplot const\n"
-    append t "ac lin 1 [g $fl] [g $fl]\nlet yl = 1 / v(vagc)\nlet ct_ac = imag(yl) / (2 * pi * [g $fl])\nset ctav = \$&ct_ac\ndestroy all\nsetplot const\n"
-    append t "* step of I = 0.3 uA at 1 us: once C_p has shared its charge, v(t) = v0 + I t'/C_tot + I R_z (C_i/C_tot)^2 (t' = t - 1 us):\n"
-    append t "*   C_tot = I / slope between t1 = 1 us + tau_z/2 and t2 = t1 + tau_z/2; R_z = (v(t1) - v0 - I t1'/C_tot) / I (C_tot/C_i)^2\n"
-    append t "*   with C_i from AC\n"
+    append t "* the network at vagc: C_p; R_z + C_i; R_g + C_g (the gate filter). tau_z = R_z C_i = [g $tau] s by design.\n"
+    append t "* AC admittance Y = 1/Z (Z = v(vagc) / 1 A): C_tot = Im(Y)/w at w_lo = 0.1/tau_z; C_hf = Im(Y)/w at 30/tau_z\n"
+    append t "*   (C_p and what is left of C_g); R_z(AC) = (w^2 tau^2/(1 + w^2 tau^2)) / Re(Y) at w_mid = 3/tau_z (factor 0.9)\n"
+    foreach {nm wf} {lo 0.1 mid 3 hf 30} {
+        set f [expr {$wf / $tau / (2 * $pi)}]
+        append t "ac lin 1 [g $f] [g $f]\nlet y_ = 1 / v(vagc)\nlet ci_ = imag(y_) / (2 * pi * [g $f])\nlet cr_ = real(y_)\n"
+        append t "set ci${nm}v = \$&ci_\nset cr${nm}v = \$&cr_\ndestroy all\nsetplot const\n"
+    }
+    append t "let ct_ac = \$cilov\nlet rz_ac = 0.9 / \$crmidv\n"
+    append t "* step of I = 0.3 uA at 1 us: once the branches have shared their charge, v(t) = v0 + I t'/C_tot + I sum R_k (C_k/C_tot)^2\n"
+    append t "*   (t' = t - 1 us; the gate branch's share is under 1 %): C_tot = I / slope between t1 = 1 us + tau_z/2 and\n"
+    append t "*   t2 = t1 + tau_z/2; C_i = C_tot - C_hf; R_z = (v(t1) - v0 - I t1'/C_tot) / I (C_tot/C_i)^2\n"
     set t1 [expr {1e-6 + $tau / 2}]
     set t2 [expr {$t1 + $tau / 2}]
     append t "tran [g [expr {$tau / 400}]] [g [expr {$t2 + $tau / 10}]] 0 [g [expr {$tau / 400}]]\n"
     append t "meas tran v0 find v(vagc) at=0.9e-6\nmeas tran v1 find v(vagc) at=[g $t1]\nmeas tran v2 find v(vagc) at=[g $t2]\n"
     append t "let ct_step = 3e-7 * [g [expr {$t2 - $t1}]] / (v2 - v1)\n"
-    append t "let ci_ac = \$ctav - \$cpav\n"
-    append t "let rz_step = (v1 - v0 - 3e-7 * [g [expr {$t1 - 1e-6}]] / ct_step) / 3e-7 * (ct_step / ci_ac)^2\n"
-    append t "set ctsv = \$&ct_step\nset rzsv = \$&rz_step\nset ciav = \$&ci_ac\n"
-    append t "echo RESULT rz_ac \$rzav\necho RESULT cp_ac \$cpav\necho RESULT ct_ac \$ctav\necho RESULT ci_ac \$ciav\n"
-    append t "echo RESULT ct_step \$ctsv\necho RESULT rz_step \$rzsv\n"
+    append t "let ci_step = ct_step - \$cihfv\n"
+    append t "let rz_step = (v1 - v0 - 3e-7 * [g [expr {$t1 - 1e-6}]] / ct_step) / 3e-7 * (ct_step / ci_step)^2\n"
+    append t "set ctsv = \$&ct_step\nset rzsv = \$&rz_step\nset cisv = \$&ci_step\n"
+    append t "echo RESULT rz_ac \$&rz_ac\necho RESULT ct_ac \$&ct_ac\necho RESULT c_hf \$cihfv\n"
+    append t "echo RESULT ct_step \$ctsv\necho RESULT ci_step \$cisv\necho RESULT rz_step \$rzsv\n"
     append t ".endc\n.end\n"
     dict set out filt $t
 
@@ -197,6 +212,7 @@ proc benches {p} {
 # derive --  the sizing's design values beside the measurements (for the cross-checks).
 proc derive {p corner raw} {
     dict set raw ilim [dict get $p ilim]
+    dict set raw kk [dict get $p k]
     dict set raw mdet [dict get $p mdet]
     dict set raw gbeta_d [dict get $p g_beta]
     dict set raw ahold_d [expr {[dict get $p ipk_hold] / [dict get $p ilim]}]
@@ -208,9 +224,10 @@ proc derive {p corner raw} {
 # figures: {row corners analyses formula}; formulas (stated once):
 #   alpha_* = 1 - beta; gbeta = d beta/d vagc at vb (1/V); det_n = detector gain x m_det pi/2 (1: the ideal
 #   full-wave mean 2/pi of the peak through 1:m_det); ahold = held peak / Ilim; tau_z = R_z C_i (us);
-#   xchk_gbeta = measured / design (gm/ID)/4; tau_z = R_z C_i by AC (us), xchk_tau = that / the sizing's R_z C_i;
+#   xchk_gbeta = measured / design (gm/ID)/4; tau_z = R_z C_i by the step (us), xchk_tau = that / the sizing's R_z C_i;
 #   xchk_ctot = |C_tot(step slope) / C_tot(AC) - 1| %; xchk_rz = |R_z(step intercept) / R_z(AC) - 1| %;
-#   xchk_hold = measured held peak / the sizing's (pi/2) m_det I_ref
+#   xchk_hold = measured held peak / the sizing's (pi/2) m_det I_ref; dc_reject = |i_net at the held peak with 1.5 uA
+#   DC on the input - without| / (detector gain x that peak) in % (the DC servo: 0 when it takes the DC)
 variable figures {
     agc.alpha_rest   all rest  {$alpha_rest}
     agc.alpha_max    all dc    {$alpha_max}
@@ -224,8 +241,9 @@ variable figures {
     agc.det_n        all det   {$det_gain * $mdet * acos(-1) / 2}
     agc.ahold        all det   {$ahold}
     agc.xchk_hold    all det   {$ahold / $ahold_d}
-    agc.tau_z        all filt  {$rz_ac * $ci_ac * 1e6}
-    agc.xchk_tau     all filt  {$rz_ac * $ci_ac / ($rz_d * $ci_d)}
+    agc.dc_reject    all det   {abs($inet_dc - $inet2) / ($det_gain * $ahold_d * $ilim / $kk) * 100}
+    agc.tau_z        all filt  {$rz_step * $ci_step * 1e6}
+    agc.xchk_tau     all filt  {$rz_step * $ci_step / ($rz_d * $ci_d)}
     agc.xchk_ctot    all filt  {abs($ct_step / $ct_ac - 1) * 100}
     agc.xchk_rz      all filt  {abs($rz_step / $rz_ac - 1) * 100}
     agc.mc_out_dc    mc  mc    {$mc_out_worst}

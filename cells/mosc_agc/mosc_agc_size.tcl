@@ -16,17 +16,31 @@
 #                 replica diode MVB1 (one steering finger at the balanced
 #                 current) over vbs = agnd - v_off (a sink of the bias and
 #                 R_off from agnd); beta = 1/2 at vagc = vb
-#   detector      stage 1's second z+ output (+Ix1) into idet, a class-AB
-#                 full-wave current rectifier: nfet_lvt Mn (gate vbn) passes
+#   detector      the integrator's second z+ output (+Ix3 = Vo2/R5, in phase with
+#                 Vo2, Vo1/k in size) into idet: the integrator's x current has no
+#                 DC (C5 integrates it), so a DC never reads as amplitude. (Stage
+#                 1's x current would: with alpha -> 0 the loop's offsets drive a
+#                 DC Ix1 of many uA, which the detector takes for amplitude, and the
+#                 oscillator latches with its gain turned off.) The integrator's
+#                 output still carries a systematic DC (its z+ mirror's, -0.4..+1.7
+#                 uA over the corners, as large as the held peak at ff): a DC servo
+#                 integrates the rectifier's imbalance (I_Mp - I_Mn)/5 on C_s and
+#                 its nfet Msv sinks the DC from idet (against a pfet bias source),
+#                 a loop of unity gain w_s far under f0 (its 90-degree share of the
+#                 AC, w_s/w0, changes the rectified mean by (w_s/w0)^2/2). At idet a
+#                 class-AB full-wave current rectifier: nfet_lvt Mn (gate vbn) passes
 #                 the outflow, pfet_lvt Mp (gate vbp, body at its source) the
 #                 inflow; vbn, vbp are their replica diodes at agnd (quiescent
-#                 I_q0/4 each); both halves mirrored 1:m_det into vagc
+#                 I_q0/10 each); both halves mirrored 1:m_det into vagc
 #   reference     I_ref = a mirror of the bias, sunk from vagc: vagc integrates
-#                 |Ix1|/m_det - I_ref, so the held x-current peak is
-#                 (pi/2) m_det I_ref (full-wave mean 2/pi of the peak)
+#                 |Ix3|/m_det - I_ref, so the held integrator x-current peak is
+#                 (pi/2) m_det I_ref (full-wave mean 2/pi of the peak), stage 1's
+#                 k times that (|Vo2/Vo1| = 1/k)
 #   loop filter   R_z (res_xhigh_po) + C_i (MiM) from vagc to avss, C_p (MiM)
 #                 across: a PI controller around the envelope, which is itself
-#                 an integrator (dA/dt = sigma(alpha) A)
+#                 an integrator (dA/dt = sigma(alpha) A); the steering gates (Ma,
+#                 its replica) see vagc through R_g C_g, a second pole at wg_ratio
+#                 wc that takes the full-wave ripple (2 f0 and its cusps) off them
 #   start clamp   an nfet_lvt follower from avdd holds vagc at vb - nUT
 #                 ln(clamp_ratio) at rest (beta ~ 0: full start-up gain);
 #                 its gate is the replica diode MCR stacked on vb
@@ -56,7 +70,10 @@ variable inputs {
     wc          pos
     nz          pos
     np          pos
+    wg_ratio    pos
+    c_g         pos
     clamp_ratio pos
+    ws_ratio    pos
     cap_w_max   pos
     gmid_tables list
 }
@@ -68,14 +85,16 @@ variable units {
     nb   {sky130_fd_pr__nfet_01v8     1   4}
     pb   {sky130_fd_pr__pfet_01v8     1   4}
     pbh  {sky130_fd_pr__pfet_01v8     4   1}
-    pm   {sky130_fd_pr__pfet_01v8     1   4}
-    nlr  {sky130_fd_pr__nfet_01v8_lvt 0.5 4}
-    plr  {sky130_fd_pr__pfet_01v8_lvt 0.5 4}
-    pdn  {sky130_fd_pr__pfet_01v8_lvt 1   2}
+    pm   {sky130_fd_pr__pfet_01v8_lvt 2   8}
+    nlr  {sky130_fd_pr__nfet_01v8_lvt 1   4}
+    plr  {sky130_fd_pr__pfet_01v8_lvt 1   4}
+    pdn  {sky130_fd_pr__pfet_01v8_lvt 4   1}
     ndp  {sky130_fd_pr__nfet_01v8     2   1}
     pdp  {sky130_fd_pr__pfet_01v8     1   2}
     ncr  {sky130_fd_pr__nfet_01v8_lvt 2   5}
     ncl  {sky130_fd_pr__nfet_01v8_lvt 2   0.5}
+    psv  {sky130_fd_pr__pfet_01v8     1   4}
+    nsv  {sky130_fd_pr__nfet_01v8     4   1}
 }
 # the poly resistor (w um) and its bulk
 variable res {sky130_fd_pr__res_xhigh_po 0.35}
@@ -161,18 +180,20 @@ proc size {in rundir} {
     lassign [sheet $rundir] rho r0
     set roff [expr {[dict get $in v_off] / $ir}]
     set loff [res_len $roff $rho $r0]
-    # detector: held peak ipk = amp_ratio Ilim; mean of |Ix| = 2/pi ipk; I_ref = that / m_det, from the pfet unit:
-    # one pb finger (pu) into nrd ndp fingers, one ndp finger out
+    # detector: held stage-1 peak ipk = amp_ratio Ilim, the integrator's ipk/k; mean of |Ix3| = 2/pi of its peak;
+    # I_ref = that / m_det, from the pfet unit: one pb finger (pu) into nrd ndp fingers, one ndp finger out
     set mdet [dict get $in m_det]
+    set kk [dict get $in k]
     set ipk [expr {[dict get $in amp_ratio] * $ilim}]
-    set iref_t [expr {2.0 / $pi * $ipk / $mdet}]
+    set iref_t [expr {2.0 / $pi * $ipk / $kk / $mdet}]
     set nrd [expr {max(1, round($pu / $iref_t))}]
     set iref [expr {$pu / $nrd}]
-    set ipk_hold [expr {$pi / 2.0 * $mdet * $iref}]
+    set ipk3_hold [expr {$pi / 2.0 * $mdet * $iref}]
+    set ipk_hold [expr {$ipk3_hold * $kk}]
     # envelope plant and the PI loop filter
     set env [envelope $in]
     set gb [expr {[dict get $in gmid_st] / 4.0}]
-    set kd [expr {2.0 / $pi / ($mdet * [dict get $in r])}]
+    set kd [expr {2.0 / $pi / ($mdet * $kk * [dict get $in r])}]
     set a0 [expr {$ipk_hold * [dict get $in r]}]
     set kl [expr {$a0 * [dict get $env sigma_d] * $gb * $kd}]
     set wc [dict get $in wc]
@@ -180,11 +201,23 @@ proc size {in rundir} {
     set ci [expr {[dict get $in nz] / ($wc * $rz)}]
     set cp [expr {1.0 / ([dict get $in np] * $wc * $rz)}]
     set lz [res_len $rz $rho $r0]
+    set cg [dict get $in c_g]
+    set rg [expr {1.0 / ([dict get $in wg_ratio] * $wc * $cg)}]
+    set lg [res_len $rg $rho $r0]
     set wmax [dict get $in cap_w_max]
     set cid [::ipqosc::size::cap $ci $wmax]
     set cpd [::ipqosc::size::cap $cp $wmax]
+    set cgd [::ipqosc::size::cap $cg $wmax]
+    set w0 [expr {2 * $pi * [dict get $in f0]}]
+    # the DC servo: Msv (nsv: nfet L 4 W 1) at the bias source's current I_sv = one pb finger; gm from the
+    # gm/ID table's nfet at L 4? (not tabulated): strong inversion, gm = 2 I/Vov with Vov ~ 0.25 V; its
+    # integrator C_s sets w_s = gm/(5 C_s) = w0/ws_ratio
+    set isv $pu
+    set gmsv [expr {2.0 * $isv / 0.25}]
+    set cs [expr {$gmsv * [dict get $in ws_ratio] / (5.0 * $w0)}]
+    set csd [::ipqosc::size::cap $cs $wmax]
     set caps [dict create]
-    foreach {n d} [list ci $cid cp $cpd] {
+    foreach {n d} [list ci $cid cp $cpd cg $cgd cs $csd] {
         dict set caps $n [list [dict get $d cap_w] [dict get $d cap_l] [expr {[dict get $d cap_nx] * [dict get $d cap_ny]}]]
     }
     # start clamp: MCL (ncl) at rest carries I_ref; MCR (ncr, nf_cr fingers) carries I_h: density ratio clamp_ratio
@@ -193,16 +226,15 @@ proc size {in rundir} {
     set ncr [expr {max(1, round([dict get $in clamp_ratio] * $ih * $wcl / ($iref * $wcr)))}]
     set cr [expr {($iref / $wcl) / ($ih / ($ncr * $wcr))}]
     # ripple of vagc at 2 f0 (full wave: 4/(3 pi) of the peak) on C_p, and the gain ripple it makes
-    set w0 [expr {2 * $pi * [dict get $in f0]}]
-    set vrip [expr {4.0 / (3 * $pi) * $ipk / $mdet / (2 * $w0 * $cp)}]
+    set vrip [expr {4.0 / (3 * $pi) * $ipk / $kk / $mdet / (2 * $w0 * $cp)}]
     set devices [dict create]
     dict for {role u} $units { dict set devices $role $u }
     dict set devices nst [list sky130_fd_pr__nfet_01v8_lvt [dict get $in l_st] $wst]
     set p [dict create cell [dict get $in cell] pins $pins devices $devices res $res \
         cap sky130_fd_pr__cap_mim_m3_1 caps $caps ib $ib ilim $ilim r [dict get $in r] c [dict get $in c] k [dict get $in k] f0 [dict get $in f0] \
-        nt $nt nst $nst kvb $kvb n7 $n7 nrd $nrd ncr $ncr mdet $mdet l_off $loff l_z $lz \
+        nt $nt nst $nst kvb $kvb n7 $n7 nrd $nrd ncr $ncr mdet $mdet l_off $loff l_z $lz l_g $lg \
         i_t [format %.4g $it] i_vb [format %.4g $ivb] i_ref [format %.4g $iref] ipk_hold [format %.4g $ipk_hold] \
-        r_off [format %.4g $roff] r_z [format %.4g $rz] c_i [format %.4g $ci] c_p [format %.4g $cp] \
+        r_off [format %.4g $roff] r_z [format %.4g $rz] c_i [format %.4g $ci] c_p [format %.4g $cp] r_g [format %.4g $rg] c_g [format %.4g $cg] c_s [format %.4g $cs] ipk3_hold [format %.4g $ipk3_hold] \
         g_beta [format %.4g $gb] k_det [format %.4g $kd] sigma_d [format %.4g [dict get $env sigma_d]] \
         alpha0 [format %.4f [dict get $env alpha0]] wc $wc v_off [dict get $in v_off] clamp_ratio [format %.3g $cr]]
     set rep [list "# mosc_agc sizing report (ipqosc size)" ""]
@@ -215,15 +247,19 @@ proc size {in rundir} {
         [dict get $in l_st] $nst $wst [dict get $in gmid_st] [expr {[dict get $op id_w] * 1e6}] [dict get $op vgs] $gb]
     lappend rep [format "| vb replica MVB1 | one steering finger at I_vb = %.4g uA (%d pb fingers) | I_T/(2 nf_st): Ma, Mb balanced (beta = 1/2) at vagc = vb |" [expr {$ivb * 1e6}] $kvb]
     lappend rep [format "| R_off (agnd to vbs) | %.4g kohm, res_xhigh_po w 0.35 l %s um | v_off / I_r, I_r = %d nb - I_vb - I_h = %.4g uA; rho = %.4g ohm/um (ngspice, tt) |" [expr {$roff / 1e3}] $loff $n7 [expr {$ir * 1e6}] $rho]
-    lappend rep [format "| reference I_ref | %.4g nA (pb finger into %d ndp, one out) | (2/pi) amp_ratio Ilim / m_det = %.4g nA |" [expr {$iref * 1e9}] $nrd [expr {$iref_t * 1e9}]]
-    lappend rep [format "| held x-current peak | %.4g uA = %.3f Ilim | (pi/2) m_det I_ref (full-wave mean) |" [expr {$ipk_hold * 1e6}] [expr {$ipk_hold / $ilim}]]
+    lappend rep [format "| reference I_ref | %.4g nA (pb finger into %d ndp, one out) | (2/pi) amp_ratio Ilim / (k m_det) = %.4g nA |" [expr {$iref * 1e9}] $nrd [expr {$iref_t * 1e9}]]
+    lappend rep [format "| held x-current peak | integrator %.4g uA; stage 1 k x that = %.4g uA = %.3f Ilim | (pi/2) m_det I_ref (full-wave mean); \|Vo2/Vo1\| = 1/k |" [expr {$ipk3_hold * 1e6}] [expr {$ipk_hold * 1e6}] [expr {$ipk_hold / $ilim}]]
     lappend rep [format "| envelope plant | sigma' = %.4g /s per unit alpha at alpha0 = %.4f; full-gain growth %.4g /s | solver, equal R, margin %.3g |" \
         [dict get $env sigma_d] [dict get $env alpha0] [dict get $env sigma_full] [dict get $in margin]]
-    lappend rep [format "| loop constant K = A0 sigma' G_beta K_d | %.4g /(s ohm) | A0 = %.4g mV, K_d = 2/(pi m_det R) = %.4g A/V |" $kl [expr {$a0 * 1e3}] $kd]
+    lappend rep [format "| loop constant K = A0 sigma' G_beta K_d | %.4g /(s ohm) | A0 = %.4g mV, K_d = 2/(pi m_det k R) = %.4g A/V (detector current per volt of Vo1 amplitude) |" $kl [expr {$a0 * 1e3}] $kd]
     lappend rep [format "| R_z | %.4g kohm (l %s um) | wc / K, wc = %.3g rad/s |" [expr {$rz / 1e3}] $lz $wc]
     lappend rep [format "| C_i | %.4g pF: %s | nz / (wc R_z): the PI zero at wc/%s |" [expr {$ci * 1e12}] [dict get $caps ci] [dict get $in nz]]
     lappend rep [format "| C_p | %.4g pF: %s | 1 / (np wc R_z): the ripple pole at %s wc |" [expr {$cp * 1e12}] [dict get $caps cp] [dict get $in np]]
-    lappend rep [format "| vagc ripple at 2 f0 | %.3g mV (gain ripple %.3g %%) | (4/(3 pi)) Ipk / m_det / (2 w0 C_p), x G_beta |" [expr {$vrip * 1e3}] [expr {$vrip * $gb * 100}]]
+    lappend rep [format "| gate filter R_g, C_g | %.4g kohm (l %s um), %.4g pF: %s | the steering gates' pole at wg_ratio wc = %.3g rad/s: R_g = 1/(wg_ratio wc C_g) |" \
+        [expr {$rg / 1e3}] $lg [expr {$cg * 1e12}] [dict get $caps cg] [expr {[dict get $in wg_ratio] * $wc}]]
+    lappend rep [format "| vagc ripple at 2 f0 | %.3g mV (gain ripple %.3g %%) | (4/(3 pi)) Ipk3 / m_det / (2 w0 C_p), x G_beta |" [expr {$vrip * 1e3}] [expr {$vrip * $gb * 100}]]
+    lappend rep [format "| detector DC servo | Msv at %.3g uA (gm about %.3g uS), C_s %.4g pF: %s | w_s = gm/(5 C_s) = w0/%s: the DC of the integrator's z+ output sunk, the AC passed |" \
+        [expr {$isv * 1e6}] [expr {$gmsv * 1e6}] [expr {$cs * 1e12}] [dict get $caps cs] [dict get $in ws_ratio]]
     lappend rep [format "| start clamp | MCR %d x %s um at I_h = %.3g nA, MCL 1 x %s um at I_ref: density ratio %.3g | rest at vb - nUT ln(ratio) |" $ncr $wcr [expr {$ih * 1e9}] $wcl $cr]
     return [dict create params [dict create [dict get $in cell] $p] report $rep]
 }
@@ -255,20 +291,24 @@ proc netlist {p} {
     append t [dev $p MB7 vbs ibias avss avss nb [dict get $p n7]]
     append t "XROFF agnd vbs avss $rm w=[$num $rw] l=[$num [dict get $p l_off]]\n"
     append t "* gain control: the steering pair on the tail (stage 1's z- enters iin), Ma into iout\n"
-    append t [dev $p MA iout vagc iin avss nst [dict get $p nst]]
+    append t [dev $p MA iout vg iin avss nst [dict get $p nst]]
     append t [dev $p MB avdd vb iin avss nst [dict get $p nst]]
     append t [dev $p MT iin ibias avss avss nb [dict get $p nt]]
     append t "* replica (no signal): beta I_T through the pfet mirror into iout\n"
-    append t [dev $p MAR pr vagc sr avss nst [dict get $p nst]]
+    append t [dev $p MAR pr vg sr avss nst [dict get $p nst]]
     append t [dev $p MBR avdd vb sr avss nst [dict get $p nst]]
     append t [dev $p MTR sr ibias avss avss nb [dict get $p nt]]
     append t [dev $p MPR pr pr avdd avdd pm 4]
     append t [dev $p MPO iout pr avdd avdd pm 4]
-    append t "* detector bias: vbn = agnd + Vgs, vbp = agnd - Vsg (replica diodes at I_q0; the rectifier runs at I_q0/4)\n"
+    append t "* reference: one pb finger (I_q0) into [dict get $p nrd] ndp fingers (rd); one ndp finger out sinks I_ref = I_q0/[dict get $p nrd] from vagc\n"
+    append t [dev $p MB6 rd bp avdd avdd pb 1]
+    append t [dev $p MRD rd rd avss avss ndp [dict get $p nrd]]
+    append t "* detector bias: vbn = agnd + Vgs, vbp = agnd - Vsg (replica diodes at I_q0 each, the pfet one's sink a copy of\n"
+    append t "* rd: the two halves at the same current; the rectifier runs at I_q0/10)\n"
     append t [dev $p MB4 vbn bp avdd avdd pb 1]
-    append t [dev $p MRN vbn vbn agnd avss nlr 2]
-    append t [dev $p MRP vbp vbp agnd agnd plr 4]
-    append t [dev $p MB5 vbp ibias avss avss nb 1]
+    append t [dev $p MRN vbn vbn agnd avss nlr 10]
+    append t [dev $p MRP vbp vbp agnd agnd plr 10]
+    append t [dev $p MB5 vbp rd avss avss ndp [dict get $p nrd]]
     append t "* full-wave rectifier: Mn passes idet's outflow, Mp its inflow; both mirrored 1:[dict get $p mdet] into vagc\n"
     append t [dev $p MN dp vbn idet avss nlr 1]
     append t [dev $p MP dn vbp idet idet plr 1]
@@ -281,17 +321,23 @@ proc netlist {p} {
     append t [dev $p MNNO q dn avss avss ndp 2]
     append t [dev $p MPQ q q avdd avdd pdp $n2]
     append t [dev $p MPQO vagc q avdd avdd pdp 1]
-    append t "* reference: one pb finger into [dict get $p nrd] ndp fingers, one out: I_ref sunk from vagc\n"
-    append t [dev $p MB6 rd bp avdd avdd pb 1]
-    append t [dev $p MRD rd rd avss avss ndp [dict get $p nrd]]
+    append t "* DC servo: C_s integrates (I_Mp - I_Mn)/[dict get $p mdet] (MPQS sources the inflow's copy, MNSO sinks the outflow's\n"
+    append t "* through MPPS and MNS); Msv sinks the DC from idet against the pfet source MBSV\n"
+    append t [dev $p MPQS vs q avdd avdd pdp 1]
+    append t [dev $p MPPS sn dp avdd avdd pdn 1]
+    append t [dev $p MNS sn sn avss avss ndp 1]
+    append t [dev $p MNSO vs sn avss avss ndp 1]
+    append t [dev $p MBSV idet bp avdd avdd psv 1]
+    append t [dev $p MSV idet vs avss avss nsv 1]
     append t [dev $p MREF vagc rd avss avss ndp 1]
     append t "* start clamp: MCR (over vb, at I_h) sets the follower MCL's gate; vagc rests at vb - nUT ln(ratio)\n"
     append t [dev $p MBH vbh bp avdd avdd pbh 1]
     append t [dev $p MCR vbh vbh vb avss ncr [dict get $p ncr]]
     append t [dev $p MCL avdd vbh vagc avss ncl 1]
-    append t "* loop filter: R_z + C_i, C_p across (MiM bottom plates on avss)\n"
+    append t "* loop filter: R_z + C_i, C_p across (MiM bottom plates on avss); the steering gates vg through R_g, C_g\n"
     append t "XRZ vagc vi avss $rm w=[$num $rw] l=[$num [dict get $p l_z]]\n"
-    foreach {n node} {ci vi cp vagc} {
+    append t "XRG vagc vg avss $rm w=[$num $rw] l=[$num [dict get $p l_g]]\n"
+    foreach {n node} {ci vi cp vagc cg vg cs vs} {
         lassign [dict get $p caps $n] w l m
         append t "X[string toupper $n] $node avss [dict get $p cap] W=[$num $w] L=[$num $l] m=$m\n"
     }

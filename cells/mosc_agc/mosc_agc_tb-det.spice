@@ -29,47 +29,56 @@ destroy all
 setplot const
 alter vagc dc = $vbv
 * i_net(a) = mean of i(vagc) over 20 whole periods after 5: the current the cell puts into vagc
-*   (|i_det| / m_det - I_ref); a = input peak / Ilim, Ilim = 1.606e-05 A
+*   (|i_det| / m_det - I_ref); the input is the integrator's x current, 1/k of stage 1's: its peak a Ilim/k,
+*   Ilim/k = 8e-06 A (a: stage 1's x-current peak / Ilim)
 alter @idet[sin] = [ 0 1e-15 3.18e+06 ]
 tran 1.57233e-09 7.86164e-06 0 1.57233e-09
 meas tran inet0 avg i(vagc) from=1.57233e-06 to=7.86164e-06
 set iv0 = $&inet0
 destroy all
 setplot const
-alter @idet[sin] = [ 0 5.621e-06 3.18e+06 ]
+alter @idet[sin] = [ 0 1.5708e-06 3.18e+06 ]
 tran 1.57233e-09 7.86164e-06 0 1.57233e-09
 meas tran inet1 avg i(vagc) from=1.57233e-06 to=7.86164e-06
 set iv1 = $&inet1
 destroy all
 setplot const
-alter @idet[sin] = [ 0 8.833e-06 3.18e+06 ]
+alter @idet[sin] = [ 0 2.244e-06 3.18e+06 ]
 tran 1.57233e-09 7.86164e-06 0 1.57233e-09
 meas tran inet2 avg i(vagc) from=1.57233e-06 to=7.86164e-06
 set iv2 = $&inet2
 destroy all
 setplot const
-alter @idet[sin] = [ 0 1.2045e-05 3.18e+06 ]
+alter @idet[sin] = [ 0 3.1416e-06 3.18e+06 ]
 tran 1.57233e-09 7.86164e-06 0 1.57233e-09
 meas tran inet3 avg i(vagc) from=1.57233e-06 to=7.86164e-06
 set iv3 = $&inet3
 destroy all
 setplot const
+* the DC servo: a = 0.2805 again with 1.5 uA DC on the input: i_dc55 must equal i_net(0.2805)
+alter @idet[sin] = [ 1.5e-6 2.244e-06 3.18e+06 ]
+tran 1.57233e-09 7.86164e-06 0 1.57233e-09
+meas tran inetd avg i(vagc) from=1.57233e-06 to=7.86164e-06
+set ivd = $&inetd
+destroy all
+setplot const
+let idc55 = $ivd
 * i(vagc): the current through Vagc from vagc to ground, i.e. what the cell puts into vagc
 let i0 = $iv0
 let i1 = $iv1
 let i2 = $iv2
 let i3 = $iv3
-* detector gain: (i_net(0.75) - i_net(0.35)) / (0.4 Ilim) (A/A); held peak: i_net = 0 on the line through
-*   the bracketing points (0.35..0.55 or 0.55..0.75), in units of Ilim
-let det_gain = (i3 - i1) / (0.4 * 1.606e-05)
+* detector gain: (i_net(a3) - i_net(a1)) / ((a3 - a1) Ilim/k) (A/A of its input), a1..a3 = 0.19635 0.2805 0.3927;
+*   held peak: i_net = 0 on the line through the bracketing points, in units of Ilim (stage 1's)
+let det_gain = (i3 - i1) / (0.19635 * 8e-06)
 let ahold = 0
 if i1 * i2 <= 0
-  let ahold = 0.35 + 0.2 * i1 / (i1 - i2)
+  let ahold = 0.19635 + 0.08415 * i1 / (i1 - i2)
 else
   if i2 * i3 <= 0
-    let ahold = 0.55 + 0.2 * i2 / (i2 - i3)
+    let ahold = 0.2805 + 0.1122 * i2 / (i2 - i3)
   else
-    let ahold = 0.35 - i1 / det_gain / 1.606e-05
+    let ahold = 0.19635 - i1 / det_gain / 8e-06
   end
 end
 echo RESULT inet0 $&i0
@@ -78,5 +87,6 @@ echo RESULT inet2 $&i2
 echo RESULT inet3 $&i3
 echo RESULT det_gain $&det_gain
 echo RESULT ahold $&ahold
+echo RESULT inet_dc $&idc55
 .endc
 .end

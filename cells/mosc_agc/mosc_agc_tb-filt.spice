@@ -1,4 +1,4 @@
-* mosc_agc_tb-filt -- loop filter: R_z, C_i, C_p by AC admittance and by a current step (written by ipqosc bench)
+* mosc_agc_tb-filt -- loop filter: C_i + C_p + C_g and R_z by a current step and by AC admittance (written by ipqosc bench)
 * by hand: tclsh bin/ipqosc tb cells/mosc_agc/mosc_agc_tb-filt.spice ?corner? (or: make tb TB=cells/mosc_agc/mosc_agc_tb-filt.spice CORNER=..)
 .include corner.spice
 .include dut.spice
@@ -29,41 +29,53 @@ echo RESULT vb $&vbx
 destroy all
 setplot const
 alter vagc dc = $vbv
-* AC admittance Y = 1/Z of vagc (Z = v(vagc) / 1 A) for (R_z + 1/(s C_i)) || 1/(s C_p):
-*   at w_hi = 10/tau_z: R_z = 1/Re(Y) (Re Y = (1/R_z) w^2 tau^2/(1 + w^2 tau^2)), C_p = Im(Y)/w_hi;
-*   at w_lo = 0.1/tau_z: C_tot = Im(Y)/w_lo = C_p + C_i/(1 + w^2 tau^2); C_i = C_tot - C_p (tau_z = 1.9996e-06 s, design)
-ac lin 1 795935 795935
-let yh = 1 / v(vagc)
-let rz_ac = 1 / real(yh)
-let cp_ac = imag(yh) / (2 * pi * 795935)
-set rzav = $&rz_ac
-set cpav = $&cp_ac
+* the network at vagc: C_p; R_z + C_i; R_g + C_g (the gate filter). tau_z = R_z C_i = 2.00017e-06 s by design.
+* AC admittance Y = 1/Z (Z = v(vagc) / 1 A): C_tot = Im(Y)/w at w_lo = 0.1/tau_z; C_hf = Im(Y)/w at 30/tau_z
+*   (C_p and what is left of C_g); R_z(AC) = (w^2 tau^2/(1 + w^2 tau^2)) / Re(Y) at w_mid = 3/tau_z (factor 0.9)
+ac lin 1 7957.07 7957.07
+let y_ = 1 / v(vagc)
+let ci_ = imag(y_) / (2 * pi * 7957.07)
+let cr_ = real(y_)
+set cilov = $&ci_
+set crlov = $&cr_
 destroy all
 setplot const
-ac lin 1 7959.35 7959.35
-let yl = 1 / v(vagc)
-let ct_ac = imag(yl) / (2 * pi * 7959.35)
-set ctav = $&ct_ac
+ac lin 1 238712 238712
+let y_ = 1 / v(vagc)
+let ci_ = imag(y_) / (2 * pi * 238712)
+let cr_ = real(y_)
+set cimidv = $&ci_
+set crmidv = $&cr_
 destroy all
 setplot const
-* step of I = 0.3 uA at 1 us: once C_p has shared its charge, v(t) = v0 + I t'/C_tot + I R_z (C_i/C_tot)^2 (t' = t - 1 us):
-*   C_tot = I / slope between t1 = 1 us + tau_z/2 and t2 = t1 + tau_z/2; R_z = (v(t1) - v0 - I t1'/C_tot) / I (C_tot/C_i)^2
-*   with C_i from AC
-tran 4.999e-09 3.19956e-06 0 4.999e-09
+ac lin 1 2.38712e+06 2.38712e+06
+let y_ = 1 / v(vagc)
+let ci_ = imag(y_) / (2 * pi * 2.38712e+06)
+let cr_ = real(y_)
+set cihfv = $&ci_
+set crhfv = $&cr_
+destroy all
+setplot const
+let ct_ac = $cilov
+let rz_ac = 0.9 / $crmidv
+* step of I = 0.3 uA at 1 us: once the branches have shared their charge, v(t) = v0 + I t'/C_tot + I sum R_k (C_k/C_tot)^2
+*   (t' = t - 1 us; the gate branch's share is under 1 %): C_tot = I / slope between t1 = 1 us + tau_z/2 and
+*   t2 = t1 + tau_z/2; C_i = C_tot - C_hf; R_z = (v(t1) - v0 - I t1'/C_tot) / I (C_tot/C_i)^2
+tran 5.00042e-09 3.20019e-06 0 5.00042e-09
 meas tran v0 find v(vagc) at=0.9e-6
-meas tran v1 find v(vagc) at=1.9998e-06
-meas tran v2 find v(vagc) at=2.9996e-06
-let ct_step = 3e-7 * 9.99799e-07 / (v2 - v1)
-let ci_ac = $ctav - $cpav
-let rz_step = (v1 - v0 - 3e-7 * 9.99799e-07 / ct_step) / 3e-7 * (ct_step / ci_ac)^2
+meas tran v1 find v(vagc) at=2.00008e-06
+meas tran v2 find v(vagc) at=3.00017e-06
+let ct_step = 3e-7 * 1.00008e-06 / (v2 - v1)
+let ci_step = ct_step - $cihfv
+let rz_step = (v1 - v0 - 3e-7 * 1.00008e-06 / ct_step) / 3e-7 * (ct_step / ci_step)^2
 set ctsv = $&ct_step
 set rzsv = $&rz_step
-set ciav = $&ci_ac
-echo RESULT rz_ac $rzav
-echo RESULT cp_ac $cpav
-echo RESULT ct_ac $ctav
-echo RESULT ci_ac $ciav
+set cisv = $&ci_step
+echo RESULT rz_ac $&rz_ac
+echo RESULT ct_ac $&ct_ac
+echo RESULT c_hf $cihfv
 echo RESULT ct_step $ctsv
+echo RESULT ci_step $cisv
 echo RESULT rz_step $rzsv
 .endc
 .end

@@ -27,6 +27,13 @@
 #   c4x2  (tt, after its tran: the code's vov carried) the brief's planted fault C4 doubled
 #         (a bench view of the top, proc view, fault c4x2): f0 by zero crossings at the
 #         code's vov, against the healthy f0 at the same vov (1/sqrt2 for the ideal equation)
+#   agcopen (tt, after its tran: the code's vov carried) the planted fault of issue 14, the AGC
+#         opened (its loop filter node on avss: beta = 0, full gain; proc view, fault agcopen):
+#         the full run from rest; only the stage-1 clip holds the amplitude, so THD or the
+#         quadrature must fail
+#   r1half (tt, after its tran: the code's vov carried) the brief's planted fault R1's device
+#         width halved (proc view, fault r1half): the full run from rest; vo1's amplitude at
+#         the end must stay under the kick (the start-up condition is lost)
 #   mc    (Monte Carlo corner, after tt's tran: tt's code carried) mc_runs draws, the
 #         seed set per run (mc_seed + run), the full run of each: start, f0, THD,
 #         quadrature, amplitude, t90.
@@ -38,9 +45,11 @@ variable carry {
     ac {"" tran {vov_code vov f_code fest}}
     mc {tt tran {vov_code vov f_code fest}}
     c4x2 {"" tran {vov_code vov f_code fest}}
+    agcopen {"" tran {vov_code vov f_code fest}}
+    r1half {"" tran {vov_code vov f_code fest}}
 }
-# analyses at some corners only: the planted fault C4 doubled at tt
-variable only {c4x2 tt}
+# analyses at some corners only: the planted faults C4 doubled, the AGC opened and R1's width halved at tt
+variable only {c4x2 tt agcopen tt r1half tt}
 
 proc b {p k} { return [dict get $p bench $k] }
 proc g {x} { return [format %.6g $x] }
@@ -69,6 +78,9 @@ proc head {p what an {dut XOSC} {extra ""}} {
         append t "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss $cell\n"
     }
     append t ".options reltol=[b $p reltol]\n"
+    append t "* the loop's nodes start at agnd: the integrator closes a DC loop of high gain around them, and a\n"
+    append t "* mismatch draw can otherwise leave Newton at a railed vo1 (the follower of stage 1 off)\n"
+    append t ".nodeset v(vo1)={agnd} v(vo2)={agnd} v(xosc.n2)={agnd} v(xosc.x1)={agnd} v(xosc.x2)={agnd} v(xosc.x3)={agnd}\n"
     return $t
 }
 
@@ -105,7 +117,7 @@ proc fz_run {p v} {
 #   Control lines of the full run from rest (the deck's kick of kick_v on C5)
 #   at the vov already set, and its measurements; RESULT names get suffix sfx.
 #   Vectors fe (expected f0, Hz) must exist in const. Formulas:
-#     window: rising zero crossings ta (1st) and tb (win+1-th) of v(vo1) at agnd after
+#     window: rising crossings ta (1st) and tb (win+1-th) of v(vo1) through its mid level (max + min)/2 after
 #             tstop - (win + 3)/fe; f0_zc = win / (tb - ta)
 #     amplitudes: A = (max - min)/2 over the last amp_periods periods (a) and the
 #             amp_periods before (a_prev); started = a > 10 kick_v and |a/a_prev - 1| < 2 %
@@ -124,6 +136,10 @@ proc fz_run {p v} {
 #     stage 1: A(x1)/A(vo1); clip = share of the window where x1 departs from y1 = vo1 (each less its
 #             mean) by more than 5 % of A(vo1): the stage-1 limit holds x instead of following y;
 #             stage phases at f0: arg(n2/vo1), arg(vo2/n2), arg(vo1/vo2), arg(x1/vo1)
+#     envelope (the AGC): A_k = (max - min)/2 of v(vo1) over period k = [k/fe, (k+1)/fe) from t = 0;
+#             settle = the end of the last period with |A_k/a - 1| > 10 %, less the kick time;
+#             overshoot = max A_k / a - 1; ripple = (max - min of A_k over the window's periods)/(2 a);
+#             vagc: its mean and peak-to-peak over the window
 proc full_run {p sfx} {
     set win [expr {int([b $p win_periods])}]
     set nap [expr {int([b $p amp_periods])}]
@@ -131,7 +147,7 @@ proc full_run {p sfx} {
     # scalars the run computes live in the const plot (declared first: a let on a const vector writes it
     # there, so it stays visible after linearize changes the current plot)
     set t "setplot const\n"
-    foreach v {ta tb f0zc per m1 m2 a2 ax1 v0 gk gt ga} { append t "let $v = 0\n" }
+    foreach v {ta tb f0zc per m1 m2 a2 ax1 v0 gk gt ga kq tset amax rmax rmin vgm} { append t "let $v = 0\n" }
     append t "let tstop_ = [b $p settle_budget] + ($win + 4) / fe\nlet tdw_ = tstop_ - ($win + 3) / fe\n"
     append t "let ta1_ = tstop_ - $nap / fe\nlet ta2_ = tstop_ - 2 * $nap / fe\n"
     append t "set tstopv = \$&tstop_\nset tdwv = \$&tdw_\nset ta1v = \$&ta1_\nset ta2v = \$&ta2_\n"
@@ -146,7 +162,10 @@ proc full_run {p sfx} {
     append t "echo RESULT started$sfx \$&started\n"
     append t "if started > 0\n"
     # the window and f0 by zero crossings
-    append t "meas tran mta when v(vo1)=\$agv rise=1 td=\$tdwv\nmeas tran mtb when v(vo1)=\$agv rise=[expr {$win + 1}] td=\$tdwv\n"
+    append t "* the window's crossings at vo1's own mid level (max + min)/2 over the last amplitude window: a mismatch draw can\n"
+    append t "* move vo1's DC by more than its amplitude off agnd\n"
+    append t "let mid_ = (mx1 + mn1) / 2\nset midv = \$&mid_\n"
+    append t "meas tran mta when v(vo1)=\$midv rise=1 td=\$tdwv\nmeas tran mtb when v(vo1)=\$midv rise=[expr {$win + 1}] td=\$tdwv\n"
     append t "let ta = mta\nlet tb = mtb\nlet f0zc = $win / (tb - ta)\nlet per = 1 / f0zc\nset tav = \$&ta\nset tbv = \$&tb\n"
     append t "echo RESULT f0_zc$sfx \$&f0zc\n"
     append t "meas tran mm1 avg v(vo1) from=\$tav to=\$tbv\nmeas tran mm2 avg v(vo2) from=\$tav to=\$tbv\nlet m1 = mm1\nlet m2 = mm2\n"
@@ -159,6 +178,19 @@ proc full_run {p sfx} {
     append t "let lvp = m1 + 0.9 * a_\nlet lvn = m1 - 0.9 * a_\nset lvpv = \$&lvp\nset lvnv = \$&lvn\n"
     append t "meas tran t90p when v(vo1)=\$lvpv rise=1 td=20n\nmeas tran t90n when v(vo1)=\$lvnv fall=1 td=20n\n"
     append t "let t90 = t90p - 20n\nlet t90m = t90n - 20n\necho RESULT t90$sfx \$&t90\necho RESULT t90n$sfx \$&t90m\n"
+    # the envelope period by period (the AGC's settling and ripple)
+    append t "let nper = floor(tstop_ * fe) - 1\nlet kq = 0\nlet tset = 0\nlet amax = 0\nlet rmax = 0\nlet rmin = 1e9\n"
+    append t "while kq < nper\n  let t0q = kq / fe\n  let t1q = (kq + 1) / fe\n  set t0qv = \$&t0q\n  set t1qv = \$&t1q\n"
+    append t "  meas tran qmx max v(vo1) from=\$t0qv to=\$t1qv\n  meas tran qmn min v(vo1) from=\$t0qv to=\$t1qv\n  let aq = (qmx - qmn) / 2\n"
+    append t "  if abs(aq / a_ - 1) > 0.1\n    let tset = t1q\n  end\n  if aq > amax\n    let amax = aq\n  end\n"
+    append t "  if t0q >= ta\n    if aq > rmax\n      let rmax = aq\n    end\n    if aq < rmin\n      let rmin = aq\n    end\n  end\n"
+    append t "  let kq = kq + 1\nend\n"
+    append t "let settle = tset - 20n\nlet ovs = (amax / a_ - 1) * 100\nlet rip = (rmax - rmin) / (2 * a_) * 100\n"
+    append t "echo RESULT settle$sfx \$&settle\necho RESULT overshoot$sfx \$&ovs\necho RESULT ripple$sfx \$&rip\n"
+    if {$sfx ne "_open"} {
+        append t "meas tran vgmx max v(xosc.vagc) from=\$tav to=\$tbv\nmeas tran vgmn min v(xosc.vagc) from=\$tav to=\$tbv\nmeas tran vgav avg v(xosc.vagc) from=\$tav to=\$tbv\n"
+        append t "let vgpp = (vgmx - vgmn) * 1e3\necho RESULT vagc_pp$sfx \$&vgpp\necho RESULT vagc$sfx \$&vgav\n"
+    }
     if {$sfx eq ""} {
         # growth from the kick: the half-cycle peaks of vo1 about its rest value v0 (the operating point),
         # |extreme - v0| between consecutive crossings of v0, while they stay under 0.25 a (stage 1 linear)
@@ -179,7 +211,8 @@ proc full_run {p sfx} {
     }
     append t "let qzc = qs / 10 * 360\necho RESULT lag_zc$sfx \$&qzc\n"
     # fourier (ngspice), on the tran plot
-    append t "set f0v = \$&f0zc\nfourier \$f0v v(vo1)\n"
+    # (the main run only: every analysis of a corner shares one raw set, and thd_four is parsed from the log)
+    if {$sfx eq ""} { append t "set f0v = \$&f0zc\nfourier \$f0v v(vo1)\n" }
     # resample and DFT
     append t "linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)\n"
     append t "let dt_ = time\[1\] - time\[0\]\nlet i0 = ceil(ta / dt_)\nlet i1 = floor(tb / dt_) - 1\nset i0v = \$&i0\nset i1v = \$&i1\n"
@@ -346,6 +379,29 @@ proc benches {p} {
     append t "echo RESULT c4x2_v \$&vk\necho RESULT c4x2_f \$&fz\n.endc\n.end\n"
     dict set out c4x2 $t
 
+    # ---------------------------------------------------------------- agcopen (planted fault)
+    set view [::ipqosc::cells::${cell}::view $p ${cell}_agcopen {fault agcopen}]
+    set inst "* the bench view with the AGC opened: its loop filter node on avss, beta = 0, the gain control pinned\n"
+    append inst "* at full gain (proc view, fault agcopen): only the stage-1 clip holds the amplitude\n$view"
+    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss ${cell}_agcopen\n"
+    set t [head $p "planted fault AGC opened (gain control pinned at full gain): the full run from rest at the calibrated code's vov" agcopen XOSC $inst]
+    append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\n"
+    append t "* the clip pulls f0 under the loop's phase-zero frequency by up to a quarter (issue 13: 9..20 %): the windows\n"
+    append t "* are laid out for 0.75 of the calibrated code's f0\nlet fe = \$festv * 0.75\n"
+    append t [full_run $p "_open"]
+    append t ".endc\n.end\n"
+    dict set out agcopen $t
+
+    # ---------------------------------------------------------------- r1half (planted fault)
+    set view [::ipqosc::cells::${cell}::view $p ${cell}_r1half {fault r1half}]
+    set inst "* the bench view with the brief's planted fault R1's device width halved (proc view, fault r1half)\n$view"
+    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss ${cell}_r1half\n"
+    set t [head $p "planted fault R1's width halved: the full run from rest (1 mV kick) at the calibrated code's vov; it must not start" r1half XOSC $inst]
+    append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\nlet fe = \$festv\n"
+    append t [full_run $p "_r1h"]
+    append t ".endc\n.end\n"
+    dict set out r1half $t
+
     # ---------------------------------------------------------------- mc
     set runs [::ipqosc::spec::cond osc_mc_runs]
     if {[info exists ::env(IPQOSC_SHORT)] && $::env(IPQOSC_SHORT)} { set runs [::ipqosc::spec::cond osc_mc_runs_short] }
@@ -364,7 +420,9 @@ proc benches {p} {
 
 # derive --
 #   Computed names from a corner's raw measurements (formulas inline):
-#     tran: cal_pos = (vov_cal - vov_lo)/(vtop - vov_lo) when the calibration reached f0,
+#     tran: vov_pred: the sizing's predicted calibration vov at this corner (the window's analysis,
+#           spec/milestone.md "Amplitude control"), against the bench's vov_cal (osc.xchk_vcal);
+#           cal_pos = (vov_cal - vov_lo)/(vtop - vov_lo) when the calibration reached f0,
 #           else the reason "cannot reach f0: f0 at the window's end ..." (FAIL of its row);
 #           tune_ratio = f(vtop)/f(vov_lo); tune_nonrise = steps k with f_{k+1} <= f_k (each
 #           tune point that yields nothing counts as one); quad_zc = |lag_zc - 90|,
@@ -381,6 +439,7 @@ proc derive {p corner raw} {
     set r $raw
     set f0 [dict get $p f0]
     dict set r k_design [dict get $p k]
+    if {[dict exists $p vov_pred $corner]} { dict set r vov_pred [dict get $p vov_pred $corner] }
     set why {}
     if {[dict exists $r cal_reach]} {
         if {[dict get $r cal_reach] > 0 && [dict exists $r vov_cal]} {
@@ -416,6 +475,14 @@ proc derive {p corner raw} {
                 [expr {[dict get $r amp_end] * 1e3}] [expr {[dict get $r t_end] * 1e6}] [expr {[dict get $r amp_prev] * 1e3}] [expr {[b $p kick_v] * 1e3}]]
         }
     }
+    # a window whose zero crossings were not found leaves a stale crossing time (f0 <= 0): no waveform figure
+    foreach sfx {"" _open} {
+        if {[dict exists $r f0_zc$sfx] && [dict get $r f0_zc$sfx] <= 0} {
+            foreach nm {f0_zc lag_zc lag_dft thd_v1 thd_v2 h1_v1 h1_v2 f0_dft ph_s1 ph_s2 ph_int ph_x1 clip} { dict unset r $nm$sfx }
+            lappend why [format "no f0 window%s: its zero crossings were not found within %d periods at the expected f0 (the run's frequency is far below it)" \
+                [expr {$sfx eq "" ? "" : " (the opened AGC)"}] [expr {int([b $p win_periods]) + 3}]]
+        }
+    }
     if {[llength $why]} {
         set e [join $why "; "]
         if {[dict exists $r _err:tran]} { set e "[dict get $r _err:tran]; $e" }
@@ -434,6 +501,11 @@ proc derive {p corner raw} {
         dict set r idd_cells [expr {[dict get $r idd_cc1] + [dict get $r idd_cc2] + [dict get $r idd_cc3] + [dict get $r idd_agc] + $i1 + $i2 + $i3 + $i4}]
     }
     if {[dict exists $r mc_runs]} { set r [mc_stats $p $r] }
+    # the AGC opened (planted): how far past its limit the worse of THD and quadrature lies (>= 1: caught)
+    if {[dict exists $r thd_v1_open] && [dict exists $r lag_zc_open] && [dict exists $r lag_dft_open]} {
+        dict set r quad_open [expr {max(abs([dict get $r lag_zc_open] - 90), abs([dict get $r lag_dft_open] - 90))}]
+        dict set r open_excess [expr {max([dict get $r thd_v1_open] / [::ipqosc::spec::limit osc.thd_vo1 max], [dict get $r quad_open] / [::ipqosc::spec::limit osc.quad_err max])}]
+    }
     return $r
 }
 
@@ -484,8 +556,10 @@ proc growth_margin {p r} {
 # mc_stats --  the Monte Carlo figures from the per-run names (see derive).
 proc mc_stats {p r} {
     set n [expr {int([dict get $r mc_runs])}]
-    set nost 0; set thd 0; set quad 0; set t90 0
+    set nost 0; set thd 0; set quad 0; set t90 0; set settle 0; set lin Inf
     set fs {}; set amps {}; set fails {}; set thds {}; set quads {}
+    set alo [::ipqosc::spec::limit osc.agc_amp min]
+    set ahi [::ipqosc::spec::limit osc.agc_amp max]
     for {set k 0} {$k < $n} {incr k} {
         set seed [expr {[dict exists $r mc_seed_$k] ? [dict get $r mc_seed_$k] : "?"}]
         set bad {}
@@ -494,8 +568,11 @@ proc mc_stats {p r} {
             lappend fails "run $k seed $seed: did not start"
             continue
         }
-        foreach nm {f0_zc thd_v1 lag_zc lag_dft t90 amp1} {
+        foreach nm {f0_zc thd_v1 lag_zc lag_dft t90 amp1 settle} {
             if {![dict exists $r ${nm}_$k]} { lappend bad "no $nm" }
+        }
+        if {![llength $bad] && [dict get $r f0_zc_$k] <= 0} {
+            lappend bad [format "no f0 window: its zero crossings were not found at the expected f0 (vo1 amplitude %.3g mV)" [expr {[dict get $r amp1_$k] * 1e3}]]
         }
         if {[llength $bad]} { incr nost; lappend fails "run $k seed $seed: [join $bad {, }]"; continue }
         set q [expr {max(abs([dict get $r lag_zc_$k] - 90), abs([dict get $r lag_dft_$k] - 90))}]
@@ -504,6 +581,11 @@ proc mc_stats {p r} {
         set thd [expr {max($thd, $th)}]
         set quad [expr {max($quad, $q)}]
         set t90 [expr {max($t90, $tt)}]
+        set st [expr {[dict get $r settle_$k] * 1e6}]
+        set settle [expr {max($settle, $st)}]
+        set am [expr {[dict get $r amp1_$k] * 1e3}]
+        set xy [expr {[dict exists $r x1_y1_$k] ? [dict get $r x1_y1_$k] : 0}]
+        set lin [expr {min($lin, $xy)}]
         lappend fs [dict get $r f0_zc_$k]
         lappend amps [dict get $r amp1_$k]
         lappend thds $th
@@ -511,6 +593,9 @@ proc mc_stats {p r} {
         if {$th > [::ipqosc::spec::limit osc.thd_vo1 max]} { lappend bad [format "THD %.3g %%" $th] }
         if {$q > [::ipqosc::spec::limit osc.quad_err max]} { lappend bad [format "quadrature error %.3g deg" $q] }
         if {$tt > [::ipqosc::spec::limit osc.startup max]} { lappend bad [format "t90 %.3g us" $tt] }
+        if {$st > [::ipqosc::spec::limit osc.agc_settle max]} { lappend bad [format "AGC settling %.3g us" $st] }
+        if {$am < $alo || $am > $ahi} { lappend bad [format "vo1 amplitude %.3g mV outside %s..%s mV" $am $alo $ahi] }
+        if {$xy < [::ipqosc::spec::limit osc.agc_linear min]} { lappend bad [format "stage 1 clips (x/y swing %.3g)" $xy] }
         if {[llength $bad]} { lappend fails "run $k seed $seed: [join $bad {, }]" }
     }
     dict set r mc_nostart $nost
@@ -521,6 +606,8 @@ proc mc_stats {p r} {
         dict set r mc_thd $thd
         dict set r mc_quad $quad
         dict set r mc_t90 $t90
+        dict set r mc_settle $settle
+        dict set r mc_linear $lin
         set m [expr {[::tcl::mathop::+ {*}$fs] / [llength $fs]}]
         dict set r mc_f0_mean $m
         if {[llength $fs] > 1} {
@@ -549,15 +636,33 @@ variable figures {
     osc.f0            all tran    {$f0_zc / 1e6}
     osc.cal_reach     all tran    {$cal_pos}
     osc.cal_code      all tran    {$code}
+    osc.xchk_vcal     all tran    {abs($vov_cal - $vov_pred) * 1e3}
     osc.vov_code      all tran    {$vov_code}
     osc.tuning        all tran    {$tune_ratio}
     osc.tuning_mono   all tran    {$tune_nonrise}
+    osc.tune_v0       all tran    {$tune_v0}
+    osc.tune_f0       all tran    {$tune_f0 / 1e6}
+    osc.tune_v1       all tran    {$tune_v1}
+    osc.tune_f1       all tran    {$tune_f1 / 1e6}
+    osc.tune_v2       all tran    {$tune_v2}
+    osc.tune_f2       all tran    {$tune_f2 / 1e6}
+    osc.tune_v3       all tran    {$tune_v3}
+    osc.tune_f3       all tran    {$tune_f3 / 1e6}
+    osc.tune_v4       all tran    {$tune_v4}
+    osc.tune_f4       all tran    {$tune_f4 / 1e6}
     osc.quad_err      all tran    {max($quad_zc, $quad_dft)}
     osc.quad_zc       all tran    {$quad_zc}
     osc.quad_dft      all tran    {$quad_dft}
     osc.thd_vo1       all tran    {$thd_v1}
     osc.thd_vo2       all tran    {$thd_v2}
     osc.startup       all tran    {$t90 * 1e6}
+    osc.agc_settle    all tran    {$settle * 1e6}
+    osc.agc_overshoot all tran    {$overshoot}
+    osc.agc_ripple    all tran    {$ripple}
+    osc.agc_amp       all tran    {$amp1 * 1e3}
+    osc.agc_linear    all tran    {$x1_y1}
+    osc.agc_vagc      all tran    {$vagc}
+    osc.agc_vripple   all tran    {$vagc_pp}
     osc.amp_vo1       all tran    {$amp1 * 1e3}
     osc.amp_vo2       all tran    {$amp2 * 1e3}
     osc.amp_ratio     all tran    {$amp1 / $amp2}
@@ -581,10 +686,18 @@ variable figures {
     osc.xchk_amp      all tran    {abs($amp1 / $h1_v1 - 1) * 100}
     osc.xchk_idd      all {tran ac} {abs($idd / $idd_cells - 1) * 100}
     osc.c4x2_ratio    tt  {tran c4x2} {$c4x2_f / $f0_zc}
+    osc.agcopen_excess tt {tran agcopen} {$open_excess}
+    osc.agcopen_thd   tt  {tran agcopen} {$thd_v1_open}
+    osc.agcopen_quad  tt  {tran agcopen} {$quad_open}
+    osc.r1half_amp    tt  {tran r1half} {$amp_end_r1h * 1e3}
     osc.mc_nostart    mc  mc      {$mc_nostart}
     osc.mc_thd        mc  mc      {$mc_thd}
     osc.mc_quad       mc  mc      {$mc_quad}
     osc.mc_t90        mc  mc      {$mc_t90}
+    osc.mc_settle     mc  mc      {$mc_settle}
+    osc.mc_linear     mc  mc      {$mc_linear}
+    osc.mc_agc_amp_min mc mc      {$mc_amp_min * 1e3}
+    osc.mc_agc_amp_max mc mc      {$mc_amp_max * 1e3}
     osc.mc_thd_mean   mc  mc      {$mc_thd_mean}
     osc.mc_thd_sigma  mc  mc      {$mc_thd_sigma}
     osc.mc_quad_mean  mc  mc      {$mc_quad_mean}

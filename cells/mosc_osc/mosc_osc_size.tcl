@@ -3,15 +3,16 @@
 #
 # The loop (seed 000, Fig. 3; spec/milestone.md "The equation"):
 #   stage 1     moccii at ibias1 (the stage-1 x-current limit): y = vo1, x into
-#               R1, zp into R2 || C2 (node n2), zp2 into the AGC's detector
-#               (idet1), zn into the AGC's steering pair (izn1)
+#               R1, zp into R2 || C2 (node n2), zp2 unused: held at agnd, zn into
+#               the AGC's steering pair (izn1)
 #   AGC         mosc_agc at ibias4 (spec/milestone.md "Amplitude control"): takes
 #               beta Ix1 back out of n2 (stage 1 then gives alpha Ix1, alpha =
 #               1 - beta <= 1), beta set by the loop filter node vagc from the
-#               full-wave mean of Ix1 against its reference
+#               full-wave mean of the integrator's x current (its zp2, idet3: no
+#               DC) against its reference
 #   stage 2     ccii at ibias2: y = n2, x into R3, z into R4 || C4 (vo2)
 #   integrator  moccii at ibias3: y = vo2, x into R5, zn into C5 (vo1),
-#               zp = io2 (current output), zp2 unused: held at agnd
+#               zp = io2 (current output), zp2 into the AGC's detector (idet3)
 #   R1..R5      five equal mosres_osc pairs (node to agnd) on one vc and vcb
 #   C2, C4, C5  cap_mim_m3_1 arrays, bottom plate avss
 # Characteristic equation (brief): s^3 + s^2 (C2 G4 + C4 G2)/(C2 C4)
@@ -80,10 +81,12 @@ proc size {in rundir} {
     if {abs([dict get $mi f0] - [dict get $in f0]) > 1e-3} { fail "input f0 [dict get $in f0] differs from the milestone's [dict get $mi f0]" }
     set res [::ipqosc::milestone::analyse $mi]
     set k [dict get $res k k]
-    # stage 1's bias is the milestone's x-current limit (cc.ilim): the input must agree within 1 %
+    # stage 1's bias sets its x-current limit, now the backstop above the AGC's amplitude (issue 14): at least the
+    # first milestone's limit (cc.ilim, the clip's amplitude), so the clip never engages below the amplitude the
+    # first milestone held with it
     set ilim [dict get $res k ilim]
-    if {abs([dict get $in ib_stage1] / $ilim - 1) > 0.01} {
-        fail [format "input ib_stage1 %.4g A differs from the milestone's stage-1 limit %.4g A (spec/milestone.md)" [dict get $in ib_stage1] $ilim]
+    if {[dict get $in ib_stage1] < $ilim * 0.99} {
+        fail [format "input ib_stage1 %.4g A is below the milestone's stage-1 limit %.4g A (spec/milestone.md): the backstop would clip under the first milestone's amplitude" [dict get $in ib_stage1] $ilim]
     }
     set c [dict get $mi c]
     set f0 [dict get $in f0]
@@ -210,11 +213,12 @@ proc body {p {opts {}}} {
     set s2 [dict get $p stage2]
     set s3 [dict get $p integ]
     set ag [dict get $p agc]
-    set t "* stage 1: $s1 at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 into the AGC's detector (idet1),\n"
-    append t "* zn into the AGC's steering pair (izn1)\n"
-    append t "XCC1 $y1 x1 n2 idet1 izn1 ibias1 $dd(1) avss $s1\n"
-    append t "* amplitude control: $ag at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2)\n"
-    append t "XAGC izn1 n2 idet1 $vagc ibias4 agnd $dda avss $ag\n"
+    set t "* stage 1: $s1 at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 held at agnd, zn into the AGC's\n"
+    append t "* steering pair (izn1)\n"
+    append t "XCC1 $y1 x1 n2 agnd izn1 ibias1 $dd(1) avss $s1\n"
+    append t "* amplitude control: $ag at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2);\n"
+    append t "* its detector reads the integrator's x current (idet3)\n"
+    append t "XAGC izn1 n2 idet3 $vagc ibias4 agnd $dda avss $ag\n"
     append t "XR1 x1 agnd vc vcb avdd avss $r1\n"
     append t "XR2 n2 agnd vc vcb avdd avss $res\n"
     append t "XC2 n2 avss [dict get $cl c2]\n"
@@ -223,8 +227,8 @@ proc body {p {opts {}}} {
     append t "XR3 x2 agnd vc vcb avdd avss $res\n"
     append t "XR4 vo2 agnd vc vcb avdd avss $res\n"
     append t "XC4 vo2 avss [dict get $cl c4]\n"
-    append t "* integrator: $s3 at ibias3: y = vo2, x into R5, zn into C5 (vo1), zp = io2, zp2 held at agnd\n"
-    append t "XCC3 vo2 x3 io2 agnd vo1 ibias3 $dd(3) avss $s3\n"
+    append t "* integrator: $s3 at ibias3: y = vo2, x into R5, zn into C5 (vo1), zp = io2, zp2 into the AGC's detector (idet3)\n"
+    append t "XCC3 vo2 x3 io2 idet3 vo1 ibias3 $dd(3) avss $s3\n"
     append t "XR5 x3 agnd vc vcb avdd avss $res\n"
     append t "XC5 vo1 avss [dict get $cl c5]\n"
     return $t

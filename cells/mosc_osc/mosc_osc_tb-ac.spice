@@ -8,14 +8,14 @@ Vagnd agnd 0 {agnd}
 * control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
 * code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
 * the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
-.param vov=0.7060
+.param vov=0.7176
 .param fest=1e+06
 Vvc vc agnd dc {vov}
 Vvcb vcb agnd dc {-vov}
 * fest as a node voltage, read by the control block
 Vfest nfest 0 dc {fest}
 * bias currents from avdd into the bias pins (the bias cell comes later)
-Iib1 avdd ib1 dc 1.606e-05
+Iib1 avdd ib1 dc 2.8e-05
 Iib2 avdd ib2 dc 2.8e-05
 Iib3 avdd ib3 dc 2.8e-05
 Iib4 avdd ib4 dc 8e-06
@@ -26,11 +26,12 @@ Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
 * the bench view: the top's instances (cells/mosc_osc/mosc_osc_size.tcl proc body) with stage 1's y on y1
 * and each conveyor's and the AGC's avdd on its own pin
 .subckt mosc_osc_view vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss y1 avdd_cc1 avdd_cc2 avdd_cc3 avdd_agc
-* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 into the AGC's detector (idet1),
-* zn into the AGC's steering pair (izn1)
-XCC1 y1 x1 n2 idet1 izn1 ibias1 avdd_cc1 avss moccii
-* amplitude control: mosc_agc at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2)
-XAGC izn1 n2 idet1 vagc ibias4 agnd avdd_agc avss mosc_agc
+* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 held at agnd, zn into the AGC's
+* steering pair (izn1)
+XCC1 y1 x1 n2 agnd izn1 ibias1 avdd_cc1 avss moccii
+* amplitude control: mosc_agc at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2);
+* its detector reads the integrator's x current (idet3)
+XAGC izn1 n2 idet3 vagc ibias4 agnd avdd_agc avss mosc_agc
 XR1 x1 agnd vc vcb avdd avss mosres_osc
 XR2 n2 agnd vc vcb avdd avss mosres_osc
 XC2 n2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
@@ -39,8 +40,8 @@ XCC2 n2 x2 vo2 ibias2 avdd_cc2 avss ccii
 XR3 x2 agnd vc vcb avdd avss mosres_osc
 XR4 vo2 agnd vc vcb avdd avss mosres_osc
 XC4 vo2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
-* integrator: moccii at ibias3: y = vo2, x into R5, zn into C5 (vo1), zp = io2, zp2 held at agnd
-XCC3 vo2 x3 io2 agnd vo1 ibias3 avdd_cc3 avss moccii
+* integrator: moccii at ibias3: y = vo2, x into R5, zn into C5 (vo1), zp = io2, zp2 into the AGC's detector (idet3)
+XCC3 vo2 x3 io2 idet3 vo1 ibias3 avdd_cc3 avss moccii
 XR5 x3 agnd vc vcb avdd avss mosres_osc
 XC5 vo1 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=23.54 m=2
 .ends mosc_osc_view
@@ -56,6 +57,9 @@ Vinj m vo1 dc 0 ac 1
 Vb m y1 0
 Iinj 0 m dc 0 ac 0
 .options reltol=1e-4
+* the loop's nodes start at agnd: the integrator closes a DC loop of high gain around them, and a
+* mismatch draw can otherwise leave Newton at a railed vo1 (the follower of stage 1 off)
+.nodeset v(vo1)={agnd} v(vo2)={agnd} v(xosc.n2)={agnd} v(xosc.x1)={agnd} v(xosc.x2)={agnd} v(xosc.x3)={agnd}
 .control
 op
 let ag = v(agnd)
@@ -106,9 +110,9 @@ setplot const
 * each cell's supply current: transient at the same vov, kicked near the amplitude, mean over
 * win_periods whole periods (rising zero crossings of vo1) of each ammeter and of the rail
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
-tran 1e-9 2.7e-05 0 4e-9
-meas tran ta when v(vo1)=$agv rise=1 td=5e-06
-meas tran tb when v(vo1)=$agv rise=21 td=5e-06
+tran 1e-9 3.2e-05 0 4e-9
+meas tran ta when v(vo1)=$agv rise=1 td=1e-05
+meas tran tb when v(vo1)=$agv rise=21 td=1e-05
 set tav = $&ta
 set tbv = $&tb
 meas tran a_vavdd avg i(vavdd) from=$tav to=$tbv

@@ -8,14 +8,14 @@ Vagnd agnd 0 {agnd}
 * control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
 * code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
 * the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
-.param vov=0.7060
+.param vov=0.7176
 .param fest=1e+06
 Vvc vc agnd dc {vov}
 Vvcb vcb agnd dc {-vov}
 * fest as a node voltage, read by the control block
 Vfest nfest 0 dc {fest}
 * bias currents from avdd into the bias pins (the bias cell comes later)
-Iib1 avdd ib1 dc 1.606e-05
+Iib1 avdd ib1 dc 2.8e-05
 Iib2 avdd ib2 dc 2.8e-05
 Iib3 avdd ib3 dc 2.8e-05
 Iib4 avdd ib4 dc 8e-06
@@ -25,6 +25,9 @@ Vio2 io2 agnd 0
 Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
 XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss mosc_osc
 .options reltol=1e-4
+* the loop's nodes start at agnd: the integrator closes a DC loop of high gain around them, and a
+* mismatch draw can otherwise leave Newton at a railed vo1 (the follower of stage 1 off)
+.nodeset v(vo1)={agnd} v(vo2)={agnd} v(xosc.n2)={agnd} v(xosc.x1)={agnd} v(xosc.x2)={agnd} v(xosc.x3)={agnd}
 .control
 op
 let ag = v(agnd)
@@ -56,6 +59,12 @@ let v0 = 0
 let gk = 0
 let gt = 0
 let ga = 0
+let kq = 0
+let tset = 0
+let amax = 0
+let rmax = 0
+let rmin = 0
+let vgm = 0
 let tstop_ = 20e-6 + (20 + 4) / fe
 let tdw_ = tstop_ - (20 + 3) / fe
 let ta1_ = tstop_ - 8 / fe
@@ -86,8 +95,12 @@ if a_ > 0.01
 end
 echo RESULT started_$nv $&started
 if started > 0
-meas tran mta when v(vo1)=$agv rise=1 td=$tdwv
-meas tran mtb when v(vo1)=$agv rise=21 td=$tdwv
+* the window's crossings at vo1's own mid level (max + min)/2 over the last amplitude window: a mismatch draw can
+* move vo1's DC by more than its amplitude off agnd
+let mid_ = (mx1 + mn1) / 2
+set midv = $&mid_
+meas tran mta when v(vo1)=$midv rise=1 td=$tdwv
+meas tran mtb when v(vo1)=$midv rise=21 td=$tdwv
 let ta = mta
 let tb = mtb
 let f0zc = 20 / (tb - ta)
@@ -122,6 +135,48 @@ let t90 = t90p - 20n
 let t90m = t90n - 20n
 echo RESULT t90_$nv $&t90
 echo RESULT t90n_$nv $&t90m
+let nper = floor(tstop_ * fe) - 1
+let kq = 0
+let tset = 0
+let amax = 0
+let rmax = 0
+let rmin = 1e9
+while kq < nper
+  let t0q = kq / fe
+  let t1q = (kq + 1) / fe
+  set t0qv = $&t0q
+  set t1qv = $&t1q
+  meas tran qmx max v(vo1) from=$t0qv to=$t1qv
+  meas tran qmn min v(vo1) from=$t0qv to=$t1qv
+  let aq = (qmx - qmn) / 2
+  if abs(aq / a_ - 1) > 0.1
+    let tset = t1q
+  end
+  if aq > amax
+    let amax = aq
+  end
+  if t0q >= ta
+    if aq > rmax
+      let rmax = aq
+    end
+    if aq < rmin
+      let rmin = aq
+    end
+  end
+  let kq = kq + 1
+end
+let settle = tset - 20n
+let ovs = (amax / a_ - 1) * 100
+let rip = (rmax - rmin) / (2 * a_) * 100
+echo RESULT settle_$nv $&settle
+echo RESULT overshoot_$nv $&ovs
+echo RESULT ripple_$nv $&rip
+meas tran vgmx max v(xosc.vagc) from=$tav to=$tbv
+meas tran vgmn min v(xosc.vagc) from=$tav to=$tbv
+meas tran vgav avg v(xosc.vagc) from=$tav to=$tbv
+let vgpp = (vgmx - vgmn) * 1e3
+echo RESULT vagc_pp_$nv $&vgpp
+echo RESULT vagc_$nv $&vgav
 set m1v = $&m1
 set m2v = $&m2
 let qs = 0
@@ -167,8 +222,6 @@ meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 let qs = qs + (c2 - c1) / per
 let qzc = qs / 10 * 360
 echo RESULT lag_zc_$nv $&qzc
-set f0v = $&f0zc
-fourier $f0v v(vo1)
 linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)
 let dt_ = time[1] - time[0]
 let i0 = ceil(ta / dt_)

@@ -289,8 +289,14 @@ proc ::ipqosc::amp::agc_dict {p margin} {
     foreach k {ilim g_beta clamp_ratio mdet i_ref r_z c_i c_p} {
         if {![dict exists $p $k]} { fail "AGC parameters: $k missing" }
     }
-    return [dict create margin $margin ilim [dict get $p ilim] g_beta [dict get $p g_beta] clamp_ratio [dict get $p clamp_ratio] \
-        m_det [dict get $p mdet] i_ref [dict get $p i_ref] r_z [dict get $p r_z] c_i [dict get $p c_i] c_p [dict get $p c_p]]
+    # the detector reads the integrator's x current (params ipk3_hold: Vo1/(k R), not clipped) or stage 1's
+    set mdet [dict get $p mdet]
+    set dc 1
+    if {[dict exists $p ipk3_hold]} { set mdet [expr {$mdet * [dict get $p k]}]; set dc 0 }
+    set out [dict create margin $margin ilim [dict get $p ilim] g_beta [dict get $p g_beta] clamp_ratio [dict get $p clamp_ratio] \
+        m_det $mdet det_clip $dc i_ref [dict get $p i_ref] r_z [dict get $p r_z] c_i [dict get $p c_i] c_p [dict get $p c_p]]
+    foreach k {r_g c_g} { if {[dict exists $p $k]} { dict set out $k [dict get $p $k] } }
+    return $out
 }
 
 # ::ipqosc::amp::zf --  the loop filter's impedance (R_z + 1/(s C_i)) || 1/(s C_p) at s = j w (complex).
@@ -315,6 +321,8 @@ proc ::ipqosc::amp::ripple {agc w0 alpha0 x k} {
     dict with agc {}
     set ipk [expr {$pi / 2 * $m_det * $i_ref}]
     set z [zf $r_z $c_i $c_p [expr {2 * $w0}]]
+    # the steering gates' filter (r_g c_g) divides the ripple by |1 + j 2 w0 R_g C_g|
+    if {[info exists r_g] && [info exists c_g]} { set z [cd $z [list 1.0 [expr {2 * $w0 * $r_g * $c_g}]]] }
     set vr [expr {4.0 / (3 * $pi) * $ipk / $m_det * [ca $z]}]
     set gb [expr {4.0 * $g_beta * $alpha0 * (1 - $alpha0)}]
     set da [expr {$gb * $vr}]
@@ -470,8 +478,10 @@ proc ::ipqosc::amp::analyse {in win} {
             if {$ar ne ""} { dict set ag delta [expr {log($ar / (1 - $ar)) / (4.0 * [dict get $ag g_beta])}] }
             set lp [::ipqosc::osc::agc_loop $d $ag]
             set run [::ipqosc::osc::agc_run $d $ag [dict create steps 6000 t_end [expr {$tlim * 1.5}]]]
-            set rp [ripple [dict create g_beta [dict get $ag g_beta] m_det [dict get $ag m_det] i_ref [dict get $ag i_ref] \
-                r_z [dict get $ag r_z] c_i [dict get $ag c_i] c_p [dict get $ag c_p]] $w0 [dict get $lp alpha0] 1.0 $k]
+            set rd [dict create g_beta [dict get $ag g_beta] m_det [dict get $ag m_det] i_ref [dict get $ag i_ref] \
+                r_z [dict get $ag r_z] c_i [dict get $ag c_i] c_p [dict get $ag c_p]]
+            foreach kk {r_g c_g} { if {[dict exists $ag $kk]} { dict set rd $kk [dict get $ag $kk] } }
+            set rp [ripple $rd $w0 [dict get $lp alpha0] 1.0 $k]
             set row [dict create margin $mg r $rr c $cc kappa $kap loop $lp run $run ripple $rp]
             # the MOS resistors at the held amplitude (the window's widths and the calibrated vov)
             if {$win ne "" && [dict get $win vcal $c] ne ""} {
@@ -506,7 +516,9 @@ proc ::ipqosc::amp::analyse {in win} {
         # the held amplitude over MOS (kappa) x MiM corners, and the spread of m_det I_ref
         set sp [expr {[dict exists $in agc_spread] ? [dict get $in agc_spread] : 0.0}]
         if {![string is double -strict $sp] || $sp < 0 || $sp >= 1} { fail "milestone input: agc_spread '$sp' must be a number in 0..1" }
-        set ipk [expr {$pi / 2 * [dict get $agcp mdet] * [dict get $agcp i_ref]}]
+        # the held stage-1 x-current peak: (pi/2) m_det I_ref through the detector's input (the integrator's
+        # x current, 1/k of stage 1's, when the params say so: ipk3_hold)
+        set ipk [expr {$pi / 2 * [dict get $agcp mdet] * [dict get $agcp i_ref] * ([dict exists $agcp ipk3_hold] ? $k : 1.0)}]
         set amps {}
         set mos [lsort -unique [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]]
         foreach mc $mos {
@@ -617,8 +629,8 @@ proc ::ipqosc::amp::section {in res {an ""}} {
         lappend L "" "### 3. The envelope loop" ""
         lappend L [format "The envelope grows as dA/dt = sigma(alpha P_full N(A)) A (sigma the dominant root's real part): a plant that integrates. Linearised where the AGC holds it, d(dA/dt)/d alpha = A0 sigma', sigma' = d sigma/d alpha (at tt %.3g /s per unit alpha; for the ideal cubic at the boundary sigma' = 0.2 (1 + margin) w0 exactly). The growth from rest: the start clamp holds v at v_rest = v_half - n U_T ln(clamp_ratio) (n U_T = 1/(4 G_beta) = %.1f mV, the steering pair's slope G_beta = %s /V; the clamp at the same inversion level), alpha_rest = 1 - 1/(1 + clamp_ratio) = %.3f (or the input's agc_alpha_rest), sigma_rest = %.3g /s at tt against %.3g /s at full gain." \
             [dict get $t0 loop sigma_d] [expr {250.0 / [dict get $ap g_beta]}] [dict get $ap g_beta] [dict get $t0 run alpha_rest] [dict get $t0 run sigma_rest] [dict get $t0 run sigma_full]]
-        lappend L "" [format "The detector puts mean|Ix1|/m_det - I_ref into v (K_d = dI/dA = 2/(pi m_det R) = %.4g A/V at tt); the PI filter, C_p from v to ground and R_z + C_i across it (R_z %.4g kohm, C_i %.4g pF, C_p %.4g pF: zero w_z = 1/(R_z C_i) = %.3g rad/s, ripple pole (C_i + C_p)/(R_z C_i C_p) = %.3g rad/s), closes L(s) = A0 sigma' G_b K_d Z_f(s)/s, Z_f = (R_z + 1/(s C_i)) || 1/(s C_p), G_b = 4 G_beta alpha0 (1 - alpha0) the steering slope where it holds. Crossover and phase margin per corner are in the table below (the full-gain margin of each corner from the issue-13 AC bench, R = kappa/(2 pi f0 C_m) after calibration)." \
-            [dict get $t0 loop k_d] [expr {[dict get $ap r_z] / 1e3}] [expr {[dict get $ap c_i] * 1e12}] [expr {[dict get $ap c_p] * 1e12}] [dict get $t0 loop wz] [dict get $t0 loop wp]]
+        lappend L "" [format "The detector reads the integrator's x current Ix3 = Vo2/R5 (its second z+ output): |Vo2| = |Vo1|/k, so |Ix3| = |Ix1|/k, unclipped, and with no DC (C5 integrates it). Stage 1's own x current would not do: with alpha near 0 the loop's offsets drive a DC Ix1 of many uA through R1 (the loop's DC gain through stage 1 is alpha R2/R1), which a full-wave detector takes for amplitude, and the oscillator latches with its gain turned off (the benches found that state at ss). The detector puts mean|Ix3|/m_det - I_ref into v (K_d = dI/dA = 2/(pi m_det k R) = %.4g A/V at tt); the PI filter, C_p from v to ground and R_z + C_i across it (R_z %.4g kohm, C_i %.4g pF, C_p %.4g pF: zero w_z = 1/(R_z C_i) = %.3g rad/s, ripple pole (C_i + C_p)/(R_z C_i C_p) = %.3g rad/s), and the steering gates' filter R_g C_g (pole w_g = %.3g rad/s) close L(s) = A0 sigma' G_b K_d Z_f(s)/(s (1 + s/w_g)), Z_f = (R_z + 1/(s C_i)) || 1/(s C_p), G_b = 4 G_beta alpha0 (1 - alpha0) the steering slope where it holds. Crossover and phase margin per corner are in the table below (the full-gain margin of each corner from the issue-13 AC bench, R = kappa/(2 pi f0 C_m) after calibration)." \
+            [dict get $t0 loop k_d] [expr {[dict get $ap r_z] / 1e3}] [expr {[dict get $ap c_i] * 1e12}] [expr {[dict get $ap c_p] * 1e12}] [dict get $t0 loop wz] [dict get $t0 loop wp] [dict get $t0 loop wg]]
         lappend L "" [format "The start-up is `agc_run` from %.0f mV at rest (fixed-step RK4, 6000 steps over %.1f us): t90 the first time A >= 0.9 A_final, settled when |A/A_final - 1| stays within 10 %% and 5 %%, ringing the envelope's extrema after the first peak (more than 1 %% from A_final). Gates: phase margin >= %s deg, t90 and the 5 %% settling within %.0f us (20 us less %.0f us for the bias cell and the DAC), at most %s extremum (one undershoot; squegging or an undamped envelope rings on)." \
             [expr {[dict get $in startup_a0] * 1e3}] [expr {[dict get $an tlim] * 1.5e6}] [dict get $agc_gate pm_min] [expr {[dict get $an tlim] * 1e6}] [expr {[dict get $in startup_settle] * 1e6}] [dict get $agc_gate extrema_max]]
         lappend L "" "| corner | margin % | sigma' 1/us | A0 mV | alpha0 | crossover krad/s | phase margin deg | t90 us | overshoot % | settled 10 % / 5 % us | extrema | gates |" "|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -643,7 +655,7 @@ proc ::ipqosc::amp::section {in res {an ""}} {
         set h [dict get $an hold]
         set ap [dict get $an agcp]
         lappend L "" "### 4. The amplitude it holds" ""
-        lappend L [format "The detector balances where mean|Ix1| = m_det I_ref: the x-current peak is (pi/2) m_det I_ref = (pi/2) x %s x %.4g nA = %.4g uA (%.2f Ilim), below the clip, and Vo1 = Ix1 R/beta1 with R = kappa/(2 pi f0 C_m) after calibration (kappa per MOS corner from the measured tuning, C_m the MiM corner's):" \
+        lappend L [format "The detector balances where mean|Ix3| = m_det I_ref: the integrator's x-current peak is (pi/2) m_det I_ref = (pi/2) x %s x %.4g nA, stage 1's k times that, %.4g uA (%.2f Ilim), below the clip; Vo1 = Ix1 R/beta1 with R = kappa/(2 pi f0 C_m) after calibration (kappa per MOS corner from the measured tuning, C_m the MiM corner's):" \
             [dict get $ap mdet] [expr {[dict get $ap i_ref] * 1e9}] [expr {[dict get $h ipk] * 1e6}] [expr {[dict get $h ipk] / [dict get $ap ilim]}]] ""
         set mims [dict get $in mim_corners]
         set amps [dict get $h amps]
@@ -664,7 +676,7 @@ proc ::ipqosc::amp::section {in res {an ""}} {
         set t0 [dict get $an agc tt]
         set rp [dict get $t0 ripple]
         lappend L "" "### 5. Residual THD and quadrature" ""
-        lappend L [format "The full-wave rectified x current carries (4/(3 pi)) of its peak at 2 f0; through 1:m_det into Z_f(j 2 w0) (C_p's) it ripples v by v_rip = (4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)| = %.2f mV at tt, the gain by d_alpha = G_b v_rip = %.2f %%, and alpha(t) Ix1(t) puts a third harmonic d_alpha/(2 alpha0) = %.2f %% of the current into R2 || C2, carried through the loop as in section 1 (x = 1: the loop is linear and oscillates at its phase zero). The MOS resistors at the held amplitude: each pair's table polynomial at the calibrated vov (the revised window's widths), at its node's amplitude, through the closed loop with alpha (lib/ipqosc/amp.tcl `pairs`). Quadrature by zero crossings: the ripple's third harmonic moves the crossings; the fundamentals' quadrature is the integrator's (the issue-13 bench's ph_int per corner; the integrator is unchanged)." \
+        lappend L [format "The full-wave rectified x current carries (4/(3 pi)) of its peak at 2 f0; through 1:m_det into Z_f(j 2 w0) (C_p's) and the gates' filter it ripples the steering gates by v_rip = (4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)| / |1 + j 2 w0 R_g C_g| = %.2f mV at tt (Ipk/m_det: the integrator's peak through 1:m_det, Ipk here stage 1's and m_det k), the gain by d_alpha = G_b v_rip = %.2f %%, and alpha(t) Ix1(t) puts a third harmonic d_alpha/(2 alpha0) = %.2f %% of the current into R2 || C2, carried through the loop as in section 1 (x = 1: the loop is linear and oscillates at its phase zero). The MOS resistors at the held amplitude: each pair's table polynomial at the calibrated vov (the revised window's widths), at its node's amplitude, through the closed loop with alpha (lib/ipqosc/amp.tcl `pairs`). Quadrature by zero crossings: the ripple's third harmonic moves the crossings; the fundamentals' quadrature is the integrator's (the issue-13 bench's ph_int per corner; the integrator is unchanged)." \
             [expr {[dict get $rp v_rip] * 1e3}] [expr {[dict get $rp d_alpha] * 100}] [expr {[dict get $rp h3] * 100}]] ""
         lappend L "| corner | A0 mV | v_rip mV | THD Vo1 from the ripple % | THD Vo1 from the MOS resistors % | THD Vo1 % | THD Vo2 from the ripple % | zero-crossing shift deg | quad. zc deg |" "|---|---|---|---|---|---|---|---|---|"
         set thdmax 0; set qmin Inf; set qmax 0

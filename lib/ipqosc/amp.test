@@ -189,24 +189,24 @@ test amp-3.3 {AGC gates just past their limits: phase margin 45 deg -+ 0.01, t90
     lappend out [dict get [::ipqosc::amp::agc_gates $lp [dict replace $run t_settle5 Inf] $tl] settle]
 } -result {{pm 1 t90 1 settle 1 ringing 1} {pm 0 t90 0 settle 0 ringing 0} 0}
 
-test amp-3.4 {the AGC at every corner: phase margin, start-up, settling and ringing gates pass; it holds the x current at (pi/2) m_det I_ref below the clip, alpha0 near P_crit/P_full} -body {
+test amp-3.4 {the AGC at every corner: phase margin, start-up, settling and ringing gates pass; it holds stage 1's x current at the sizing's held peak (pi/2) m_det k I_ref below the clip, alpha0 near P_crit/P_full} -body {
     set out {}
     set ap [dict get [an] agcp]
     dict for {c e} [dict get [an] agc] {
         set ok [expr {[llength [lsearch -all [dict values [dict get $e gates]] 0]] == 0}]
         set ipk [expr {[dict get $e run a_final] / [dict get $e r]}]
-        lappend out $c $ok [format %.4f [expr {$ipk / (acos(-1) / 2 * [dict get $ap mdet] * [dict get $ap i_ref])}]] \
+        lappend out $c $ok [format %.3f [expr {$ipk / [dict get $ap ipk_hold]}]] \
             [format %.3f [expr {[dict get $e loop alpha0] * (1 + [dict get $e margin])}]]
     }
     list $out [dict get [an] ok]
-} -result {{tt 1 1.0000 1.000 ss 1 1.0000 1.000 ff 1 1.0000 1.000 sf 1 1.0000 1.000 fs 1 1.0000 1.000} 1}
+} -result {{tt 1 1.000 1.000 ss 1 1.000 1.000 ff 1 1.000 1.000 sf 1 1.000 1.000 fs 1 1.000 1.000} 1}
 
 test amp-3.5 {input: agc_spread out of range and a missing AGC parameter are one-line errors; agc_alpha_rest outside 0.5..1 too} -body {
     set out {}
     catch {::ipqosc::amp::analyse [dict replace $::in agc_spread 1.5] ""} m; lappend out $m
     catch {::ipqosc::amp::agc_dict [dict create ilim 1] 1.0} m; lappend out $m
     catch {::ipqosc::amp::rest_alpha [dict replace $::in agc_alpha_rest 0.3] tt} m; lappend out $m
-    lappend out [::ipqosc::amp::rest_alpha [dict replace $::in agc_alpha_rest {tt 0.8 ss 0.7}] ss] [::ipqosc::amp::rest_alpha $::in tt]
+    lappend out [::ipqosc::amp::rest_alpha [dict replace $::in agc_alpha_rest {tt 0.8 ss 0.7}] ss] [::ipqosc::amp::rest_alpha [dict remove $::in agc_alpha_rest] tt]
 } -result {{milestone input: agc_spread '1.5' must be a number in 0..1} {AGC parameters: g_beta missing} {agc_alpha_rest: '0.3' must lie between 0.5 and 1} 0.7 {}}
 
 # ---------------------------------------------------------------- the section
@@ -217,12 +217,41 @@ test amp-4.1 {the section: its six parts, a per-corner row in the clip and loop 
     set sec [join $L \n]
     list [llength [regexp -all -inline -line {^### [1-6]\. } $sec]] [llength [regexp -all -inline -line {^\| (?:tt|ss|ff|sf|fs) \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ / [0-9.]+ \|.*\| pass \|$} $sec]] \
         [llength [regexp -all -inline -line {^\| (?:tt|ss|ff|sf|fs) \|.*\| pass \|$} $sec]] \
-        [expr {[string first "N(a) G = 1" $sec] >= 0 && [string first "x_o = tan(45 deg" $sec] >= 0 && [string first "alpha P G1 G3 G5/(C2 C4 C5)" $sec] >= 0 && [string first "L(s) = A0 sigma' G_b K_d Z_f(s)/s" $sec] >= 0 && [string first "(4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)|" $sec] >= 0}] \
+        [expr {[string first "N(a) G = 1" $sec] >= 0 && [string first "x_o = tan(45 deg" $sec] >= 0 && [string first "alpha P G1 G3 G5/(C2 C4 C5)" $sec] >= 0 && [string first "L(s) = A0 sigma' G_b K_d Z_f(s)/(s (1 + s/w_g))" $sec] >= 0 && [string first "(4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)|" $sec] >= 0}] \
         [expr {[string range $md end-[string length $sec] end] eq "$sec\n"}] [string first "# First milestone" $md]
 } -result {6 5 10 1 1 0}
 
 test amp-4.2 {no section when the input names none of its fixtures} -body {
     ::ipqosc::amp::section [dict remove $::in clip_fixture agc tuning] ""
 } -result {}
+
+
+# the analysis held against the oscillator's benches with the AGC (issue 14): the committed tt table
+# tests/cases/mosc_osc_tt.tsv (make fixture-osc, the schematic flow's figures at tt)
+proc ttfig {} {
+    set out [dict create]
+    foreach line [split [::ipqosc::util::slurp [file join $::ipqosc_root tests cases mosc_osc_tt.tsv]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] id v
+        dict set out $id $v
+    }
+    return $out
+}
+test amp-5.1 {the analysis against the benches at tt: held amplitude within 25 %, t90 and AGC settling within a factor 2, THD of Vo1 within a factor 4 (the conveyors' own distortion is not in the model)} -body {
+    set f [ttfig]
+    set e [dict get [an] agc tt]
+    set run [dict get $e run]
+    set a_p [expr {[dict get $run a_final] * 1e3}]
+    set a_b [dict get $f osc.agc_amp]
+    set t90_p [expr {[dict get $run t90] * 1e6}]
+    set t90_b [dict get $f osc.startup]
+    set st_p [expr {[dict get $run t_settle10] * 1e6}]
+    set st_b [dict get $f osc.agc_settle]
+    set th_p [dict get $e thd1]
+    set th_b [dict get $f osc.thd_vo1]
+    puts [format "tt: vo1 amplitude %.1f mV predicted / %.1f mV bench; t90 %.2f / %.2f us; AGC settling (10 %%) %.2f / %.2f us; THD vo1 %.3f / %.3f %%" $a_p $a_b $t90_p $t90_b $st_p $st_b $th_p $th_b]
+    list [expr {abs($a_p / $a_b - 1) <= 0.25}] [expr {$t90_p / $t90_b <= 2 && $t90_b / $t90_p <= 2}] [expr {$st_p / $st_b <= 2 && $st_b / $st_p <= 2}] \
+        [expr {$th_p / $th_b <= 4 && $th_b / $th_p <= 4}]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -404,10 +404,12 @@ proc ::ipqosc::osc::t90 {d a0 {ilim inf} {af ""} {beta1 1.0}} {
 #   v_half   v at beta = 1/2 (V, default 0); delta: v_half - v_rest (V, default v_s ln(clamp_ratio))
 #   clamp_ratio  used for delta when delta is absent (the clamp's density ratio; same n UT as the pair)
 #   m_det    detector ratio (|Ix1|/m_det into v); i_ref (A) the reference sunk from v
+#   det_clip 1 (default): the detector reads stage 1's x current, clipped at ilim; 0: a current
+#            that the clip does not limit (the integrator's x current, Ix1/k: give m_det k)
 #   r_z c_i c_p  the loop filter (ohm, F, F); r_z = 0: C_p and C_i in parallel
 #   a0       start amplitude of Vo1 (V); v0, vi0 start voltages (default v_rest)
 namespace eval ::ipqosc::osc {
-    variable agc_defaults {ilim inf beta1 1.0 v_half 0.0 a0 1e-3}
+    variable agc_defaults {ilim inf beta1 1.0 v_half 0.0 a0 1e-3 det_clip 1}
 }
 
 # ::ipqosc::osc::agc_norm --
@@ -503,14 +505,15 @@ proc ::ipqosc::osc::agc_equilibrium {d agc} {
     set pc [dict get $agc pcrit]
     set pf [dict get $d p]
     if {$pf * $arest <= $pc} { return [dict create a_final 0.0 alpha_final $arest v_final [dict get $agc v_rest] held none] }
-    set reach [expr {$ilim == Inf || $target < $ilim}]
+    set ild [expr {[dict get $agc det_clip] ? $ilim : Inf}]
+    set reach [expr {$ild == Inf || $target < $ild}]
     if {$reach} {
         # mean_abs_clip rises with ipk: bisection in ipk over [0, ipk_hi]
         set lo 0.0; set hi [expr {$target * acos(-1)}]
-        while {[mean_abs_clip $hi $ilim] < $target} { set hi [expr {$hi * 2}] }
+        while {[mean_abs_clip $hi $ild] < $target} { set hi [expr {$hi * 2}] }
         for {set k 0} {$k < 80} {incr k} {
             set m [expr {($lo + $hi) / 2}]
-            if {[mean_abs_clip $m $ilim] < $target} { set lo $m } else { set hi $m }
+            if {[mean_abs_clip $m $ild] < $target} { set lo $m } else { set hi $m }
         }
         set af [expr {($lo + $hi) / 2 * $r1x / $b1}]
         set nd [df_sat [expr {$ilim == Inf ? 2.0 : $ilim * $r1x / ($b1 * $af)}]]
@@ -534,7 +537,9 @@ proc ::ipqosc::osc::agc_equilibrium {d agc} {
 #     C_p dv/dt = i_det - (v - vi)/R_z,  C_i dvi/dt = (v - vi)/R_z  (R_z = 0: one node C_p + C_i)
 #     i_det  = mean|Ix1|(A)/m_det - I_ref
 #   with v held at or above v_rest (the start clamp sources what it needs).
-#   sigma is the dominant root's real part, interpolated on a grid of P.
+#   sigma is the dominant root's real part, interpolated on a grid of P. The
+#   steering gates' filter (r_g c_g: a pole well above the loop's crossover) is
+#   left out of the large-signal envelope; agc_loop keeps it.
 # Arguments:
 #   d      components (osc dict; p = the full-gain product unless agc has margin)
 #   agc    AGC dict (see agc_norm)
@@ -564,11 +569,11 @@ proc ::ipqosc::osc::agc_run {d agc {opts {}}} {
     set rz $r_z
     # derivative of {A vi v}
     set deriv {{a vi v} {
-        upvar 1 agc agc g g pf pf ilim ilim beta1 beta1 r1x r1x m_det m_det i_ref i_ref rz rz c_i c_i c_p c_p vrest vrest
+        upvar 1 agc agc g g pf pf ilim ilim beta1 beta1 r1x r1x m_det m_det i_ref i_ref rz rz c_i c_i c_p c_p vrest vrest det_clip det_clip
         set al [agc_alpha $agc $v]
         set nd [expr {$a > 0 && $ilim != Inf ? [df_sat [expr {$ilim * $r1x / ($beta1 * $a)}]] : 1.0}]
         set da [expr {[::ipqosc::osc::sigma_at $g [expr {$pf * $al * $nd}]] * $a}]
-        set idet [expr {[::ipqosc::osc::mean_abs_clip [expr {$beta1 * max($a, 0.0) / $r1x}] $ilim] / $m_det - $i_ref}]
+        set idet [expr {[::ipqosc::osc::mean_abs_clip [expr {$beta1 * max($a, 0.0) / $r1x}] [expr {$det_clip ? $ilim : Inf}]] / $m_det - $i_ref}]
         if {$rz > 0} {
             set dv [expr {($idet - ($v - $vi) / $rz) / $c_p}]
             set dvi [expr {($v - $vi) / ($rz * $c_i)}]
@@ -642,12 +647,15 @@ proc ::ipqosc::osc::agc_run {d agc {opts {}}} {
 #   (C_p = 0: no ripple pole): |L(j wc)| = 1 by bisection on log w (|L| falls with w).
 # Results:
 #   dict {wc (rad/s) pm (deg) wz (1/(R_z C_i)) wp (the ripple pole, rad/s; Inf without C_p)}
-proc ::ipqosc::osc::pi_loop {k rz ci cp} {
+proc ::ipqosc::osc::pi_loop {k rz ci cp {wg Inf}} {
     set lmag {{w} {
-        upvar 1 k k rz rz ci ci cp cp
+        upvar 1 k k rz rz ci ci cp cp wg wg
         set z1 [list $rz [expr {-1.0 / ($w * $ci)}]]
         set zf [cdiv $z1 [cadd {1.0 0.0} [cmul [list 0.0 [expr {$w * $cp}]] $z1]]]
-        return [cdiv [cmul [list $k 0.0] $zf] [list 0.0 $w]]
+        set l [cdiv [cmul [list $k 0.0] $zf] [list 0.0 $w]]
+        # the steering gates' filter: one more pole at wg
+        if {$wg != Inf} { set l [cdiv $l [list 1.0 [expr {$w / $wg}]]] }
+        return $l
     } ::ipqosc::osc}
     set lo 1.0; set hi 1e12
     if {[cabs [apply $lmag $lo]] < 1} { fail "pi_loop: |L| < 1 already at 1 rad/s" }
@@ -665,7 +673,8 @@ proc ::ipqosc::osc::pi_loop {k rz ci cp} {
 
 # ::ipqosc::osc::agc_loop --
 #   The AGC's envelope loop linearised where it holds the amplitude:
-#   L(s) = A0 sigma' G_b K_d Z_f(s)/s, A0 = a_final, sigma' = d sigma/d alpha at
+#   L(s) = A0 sigma' G_b K_d Z_f(s)/(s (1 + s/w_g)), w_g = 1/(R_g C_g) (the steering gates'
+#   filter, agc keys r_g c_g; none without them), A0 = a_final, sigma' = d sigma/d alpha at
 #   alpha_final (central difference on the dominant root), G_b = d beta/d v there
 #   (= g_beta at beta = 1/2: 4 g_beta alpha (1 - alpha)), K_d = d i_det/d A =
 #   2/(pi m_det (R1 + Rx)) beta1 (unclipped).
@@ -687,6 +696,8 @@ proc ::ipqosc::osc::agc_loop {d agc} {
     set gb [expr {4.0 * [dict get $agc g_beta] * $al * (1 - $al)}]
     set kd [expr {2.0 / acos(-1) * [dict get $agc beta1] / ([dict get $agc m_det] * [dict get $agc r1x])}]
     set k [expr {$a0 * $sd * $gb * $kd}]
-    set pl [pi_loop $k [dict get $agc r_z] [dict get $agc c_i] [dict get $agc c_p]]
+    set wg [expr {[dict exists $agc r_g] && [dict exists $agc c_g] && [dict get $agc r_g] > 0 ? 1.0 / ([dict get $agc r_g] * [dict get $agc c_g]) : Inf}]
+    set pl [pi_loop $k [dict get $agc r_z] [dict get $agc c_i] [dict get $agc c_p] $wg]
+    dict set pl wg $wg
     return [dict merge $pl [dict create k $k a0 $a0 sigma_d $sd g_b $gb k_d $kd alpha0 $al held agc]]
 }

@@ -24,7 +24,7 @@ its independent sympy re-derivation, and gm/ID tables of the core devices.
 ## Two commands on a fresh machine
 
 ```
-make all     # the main job: for each reference input of INPUTS (tests/cases/ref_pole.in, tests/cases/ref_osc.in), its cell's flow
+make all     # the main job: for each reference input of INPUTS (tests/cases/ref_pole.in, ref_agc.in, ref_osc.in), its cell's flow
 make test    # every test; ends with "N passed, N failed"
 ```
 
@@ -73,7 +73,7 @@ its kind.
 | path | what |
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
-| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver), `milestone`, `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it; `ipqosc::cell` (`cell.tcl`) loads a cell's rules; `models.test` holds the trimmed model includes against the full library |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver, with the AGC's envelope state: `agc_run`, `agc_loop`), `milestone`, `amp` (the amplitude-control analysis of `spec/milestone.md`), `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it; `ipqosc::cell` (`cell.tcl`) loads a cell's rules; `models.test` holds the trimmed model includes against the full library |
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
@@ -82,7 +82,7 @@ its kind.
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
-| `tests/cases/` | inputs the project writes itself: the reference inputs `ref_pole.in`, `ref_osc.in` (the oscillator), `ref_ccii.in`, `ref_moccii.in`, the oscillator's measured tt table `mosc_osc_tt.tsv`, the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
+| `tests/cases/` | inputs the project writes itself: the reference inputs `ref_pole.in`, `ref_agc.in` (the amplitude control), `ref_osc.in` (the oscillator), `ref_ccii.in`, `ref_moccii.in`, the oscillator's measured tt table `mosc_osc_tt.tsv`, its tuning points `mosc_osc_tuning.tsv` (the window's input) and the issue-13 clip-only figures `mosc_osc_clip.tsv` (the clip analysis' fixture), the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
 | `tests/fixtures/cells/` | throw-away cells for `tests/cell.test` (`fxdiv`: a res_xhigh_po divider with its own rules, params, input and spec rows) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
 
@@ -181,69 +181,100 @@ cell, with the limit and the brief's figure); `ipqosc unmet draft CELL`
 prints an entry line for every binding miss among CELL's stored results,
 with the reason listed for that row and cell or `TODO`, and writes nothing.
 
-## The oscillator top (issue 13)
+## The oscillator top (issues 13, 14)
 
 `mosc_osc` (`cells/mosc_osc/`, input `tests/cases/ref_osc.in`) is the loop of
-the brief: stage 1 = `moccii` at ibias1 (y = vo1, x into R1, zp into R2 || C2,
-zp2 = io1), stage 2 = `ccii` at ibias2 (x into R3, z into R4 || C4 = vo2),
-integrator = `moccii` at ibias3 (x into R5, zn into C5 = vo1, zp = io2); the
-unused z outputs are held at agnd. Five `mosres_osc` pairs (the signed-off
-`mosres_pair` netlist at the first milestone's widths: one family, one writer,
-`cells/mosres_osc/`) on one vc and vcb, and three `cap_mim_m3_1` arrays
-(10, 10, 2.857 pF: k = 3.5). Pins `vo1 vo2 io1 io2 vc vcb agnd ibias1 ibias2
-ibias3 avdd avss`; no current source inside (the bias cell comes later). The
-sizing rule (`mosc_osc_size.tcl`) reads the milestone's analysis (k, C5, the
-DAC window vov 0.624..0.810 V, the width scale 1.208, the stage-1 limit, the
-predicted calibration) and writes `mosc_osc_sizing.md` with the solver's Routh
-margin (75 % with ideal conveyors; R1's width halved: -12.5 %, does not start).
+the brief: stage 1 = `moccii` at ibias1 = 28 uA (y = vo1, x into R1, zp into R2 || C2,
+zn into the AGC's steering pair), stage 2 = `ccii` at ibias2 (x into R3, z into
+R4 || C4 = vo2), integrator = `moccii` at ibias3 (x into R5, zn into C5 = vo1,
+zp = io2, zp2 into the AGC's detector); the unused z output (stage 1's zp2) is
+held at agnd. The amplitude control `mosc_agc` (below) at ibias4. Five
+`mosres_osc` pairs (the signed-off `mosres_pair` netlist at widths x 1.2985:
+one family, one writer, `cells/mosres_osc/`) on one vc and vcb, and three
+`cap_mim_m3_1` arrays (10, 10, 2.857 pF: k = 3.5). Pins `vo1 vo2 io2 vc vcb
+agnd ibias1 ibias2 ibias3 ibias4 avdd avss`; no current source inside (the
+bias cell comes later). The sizing rule (`mosc_osc_size.tcl`) reads the
+milestone's analysis (k, C5, the stage-1 limit) and the window revised
+against the measured oscillator (`spec/milestone.md` "Amplitude control",
+section 6: kappa = f 2 pi R_table C per MOS corner at f0 from
+`tests/cases/mosc_osc_tuning.tsv`, so vov 0.614..0.810 V and widths x 1.2985),
+refuses an AGC sized for another oscillator (its Ilim, R, C, k, f0, bias), and
+writes `mosc_osc_sizing.md` with the solver's Routh margin (75 % with ideal
+conveyors; R1's width halved: -12.5 %, does not start).
 
 Benches (`mosc_osc_tb-<analysis>.spice`, one DUT per deck, by hand with
-`tclsh bin/ipqosc tb cells/mosc_osc/mosc_osc_tb-tran.spice ss`):
+`tclsh bin/ipqosc tb cells/mosc_osc/mosc_osc_tb-tran.spice ss`; the loop's
+nodes get a `.nodeset` at agnd):
 
-- `tran`, every corner: tuning (f0 at 5 vov over the window, vc never above
-  avdd), calibration by simulation (secant between the bracketing tune points,
-  at most 4 steps, to 0.1 %; a corner that cannot reach is FAIL with f0 at the
-  window's end), the nearest 5-bit code, then the full run from rest (1 mV on
-  C5): t90 (both edges), f0 by zero crossings over 20 periods and by the
-  interpolated DFT peak (Hann, searched over 1..6.4 MHz), THD of vo1 and vo2 by
-  coherent DFT and ngspice `fourier`, quadrature by zero crossings (rising and
-  falling) and by the fundamentals' phases (the gate takes the larger),
-  amplitudes, supply current over whole periods, stage 1's x swing against its
-  y swing and each stage's phase at f0.
-- `ac`, every corner after its `tran` (the code's vov carried by
-  `bench::run`): a bench view of the top (`proc view`: stage 1's y on its own
-  net, each conveyor's avdd on an ammeter) with the loop broken at vo1 by double
-  injection, T = (Tv Ti - 1)/(Tv + Ti - 2); the frequency where its phase
-  crosses zero and |T| - 1 there (row `osc.margin`, beside the solver's); each
-  cell's supply current (row `osc.xchk_idd`). The margin's independent
-  reading comes from the `tran` bench's start-up: the growth of vo1's
-  half-cycle peaks gives sigma/omega of the growing root, and the ideal cubic
-  x (1 + x)^2 / k + P = 0 maps it to 1 + margin = |x (1 + x)^2| / 2
-  (`osc.margin_growth`, cross-check `osc.xchk_margin`).
-- `c4x2`, tt: the brief's planted fault C4 doubled, f0 against the healthy f0
-  at the same vov (row `osc.c4x2_ratio`, 1/sqrt2 +- 3 %).
-- `mc`, after tt's `tran` (its code carried): 20 runs (5 in the short form),
-  the seed set per run (`setseed 4242 + n` before `mc_source`), the full run of
-  each; THD, quadrature and t90 gate in every run, a run that does not start
-  fails, `osc.mc_differ` proves the draws differ; the failing runs and their
-  seeds go to `run/mosc_osc/sch.notes` and the datasheet.
+- `tran`, every corner: tuning (f0 at 5 vov over the window after 10 us, vc
+  never above avdd), calibration by simulation (secant between the bracketing
+  tune points, at most 4 steps, to 0.1 %; a corner that cannot reach is FAIL
+  with f0 at the window's end), the nearest 5-bit code, then the full run from
+  rest (1 mV on C5): t90 (both edges), the envelope period by period (the
+  AGC's settling, overshoot and ripple), f0 by zero crossings over 20 periods
+  and by the interpolated DFT peak, THD of vo1 and vo2 by coherent DFT and
+  ngspice `fourier`, quadrature by zero crossings and by the fundamentals'
+  phases (the gate takes the larger), amplitudes, supply current, stage 1's x
+  swing against its y swing (the clip a backstop: `osc.agc_linear`), each
+  stage's phase at f0, the AGC's node vagc.
+- `ac`, every corner after its `tran` (the code's vov carried): a bench view
+  of the top with the loop broken at vo1 by double injection, T = (Tv Ti -
+  1)/(Tv + Ti - 2), |T| - 1 at its phase zero (`osc.margin`: with the AGC at
+  rest), each cell's supply current; the growth of the start-up gives the
+  margin independently (`osc.xchk_margin`).
+- planted, at tt after its `tran`: `c4x2` (C4 doubled: f0 at the calibrated
+  code against the healthy one, `osc.c4x2_ratio` 1/sqrt2 +- 3 %; f0 there fails
+  the f0 row), `agcopen` (the AGC's loop filter node on avss, the gain pinned at
+  full: `osc.agcopen_excess` = the worse of THD/5 % and quadrature/3 deg must
+  reach 1) and `r1half` (R1's width halved: vo1 must stay under the 1 mV kick,
+  `osc.r1half_amp`).
+- `mc`, after tt's `tran`: 20 runs (5 in the short form), the seed set per
+  run; THD, quadrature, t90, the AGC's settling and the amplitude band gate in
+  every run; the failing runs and their seeds go to `run/mosc_osc/sch.notes`
+  and the datasheet.
 
 Short form and characterisation: `IPQOSC_SHORT=1` runs the corners of
-`short_corners` (tt ss ff) and a 5-run MC (CI: `tests/mosc_osc.test`, 5 min on
-2 cores with its two planted-fault runs; the flow alone about 4 min, 8 ngspice
-processes, 283 CPU-s); `make characterise` runs every corner and the 20-run MC and writes
-`cells/mosc_osc/mosc_osc_datasheet.md` (every row by corner with min/typ/max,
-pass/fail/failed-run counts, the calibration per corner, the corner and seed of
-each failure; 7 min 37 s wall on 2 cores at -j 2, 12 ngspice processes, 600
-ngspice CPU-s; the Monte Carlo's one process, 242 s, is the longest). `make
-converge-osc` is the time-step test (`mosc_osc_convergence.md`): tmax = 4 ns
-holds f0 within 0.1 % and THD within 0.05 points of tmax = 2 ns. `make
-fixture-osc` writes the tt table `tests/cases/mosc_osc_tt.tsv` that
-`tests/mosc_osc.test` holds a fresh run to. Planted in CI (`tests/mosc_osc.test`): C4
-doubled (osc.f0 fails; its f0 ratio is printed against 1/sqrt2), R1's width
-halved (the solver's margin fails osc.margin; the start-up bench says "did not
-start"), and figure rules that take a factor of 2, rms for peak, a swapped
-sense, the mean for the worst MC run or the same draw every run.
+`short_corners` (tt ss ff), the planted runs and a 5-run MC (CI:
+`tests/mosc_osc.test`); `make characterise` runs every corner and the 20-run
+MC and writes `cells/mosc_osc/mosc_osc_datasheet.md`. `make converge-osc` is
+the time-step test (`mosc_osc_convergence.md`). `make fixture-osc` writes the
+tt table `tests/cases/mosc_osc_tt.tsv` that `tests/mosc_osc.test` holds a
+fresh run to and `lib/ipqosc/amp.test` holds the analysis to; `make
+fixture-tuning` writes the tuning points (the window's input: rerunning it
+moves the window, a designer's iteration). Timings are under "Speed".
+
+## The amplitude control (issue 14)
+
+`mosc_agc` (`cells/mosc_agc/`, input `tests/cases/ref_agc.in`, sized before the
+top; the analysis is `spec/milestone.md` "Amplitude control", written by
+`lib/ipqosc/amp.tcl`). Where it acts: stage 1's z- current (-Ix1) enters the
+common source of an nfet_lvt steering pair on a tail of 1.15 Ilim; Ma (gate vg)
+takes beta (I_T + Ix1) out of R2 || C2, Mb (gate vb) dumps the rest into avdd,
+and a signal-free replica sources beta I_T back through a pfet mirror: stage 1
+gives alpha Ix1 into R2 || C2, alpha = 1 - beta <= 1. Only the constant term
+of the characteristic equation carries alpha, so f0 = 1/(2 pi sqrt(R2 R4 C2
+C4)) and the quadrature (the integrator) are untouched (the sympy check's
+"AGC:" lines). The detector reads the integrator's x current (its zp2: Vo1/k,
+no DC of its own, never clipped): a class-AB full-wave current rectifier into
+1:5 mirrors, a DC servo that takes the integrator output's systematic DC
+(-0.4..+1.7 uA over the corners) off its input, the reference I_ref (a mirror
+of ibias4) sunk from the loop filter node vagc: R_z + C_i (PI, zero at wc/5) with
+C_p across, the steering gates behind R_g C_g (a pole at 5 wc against the
+full-wave ripple). A start clamp holds vagc under the steering pair's balance
+at rest. Stage 1's own x current would not do as the detector's input: with
+alpha near 0 the loop's offsets drive a DC Ix1 of many uA, which reads as
+amplitude and latches the loop off (found at ss). The held peak is 0.28 of
+stage 1's limit (Ilim = ibias1 = 28 uA: the clip is a backstop with room for
+the loop's DC, which the AGC's alpha ~ 0.5 doubles at stage 1's x: up to ~10
+uA in the Monte Carlo).
+
+Benches (every corner, one DUT per deck): `dc` (alpha against vagc, G_beta,
+the replica's DC into R2 || C2, supply current), `rest` (the clamp's rest
+point and alpha there), `det` (the detector's mean output against the input
+peak: gain, the held peak, the DC servo with 1.5 uA on the input), `filt` (the
+loop filter by a current step and by AC admittance), `mc` (30 runs: the
+replica's offset gates in every run). Its flow stops after the schematic
+stage (no layout yet: `part.agc_layout`).
 
 ## Speed
 
@@ -314,6 +345,7 @@ check for that cell. For the pole:
 
 ## Where the figures are
 
+- `cells/mosc_agc/mosc_agc_datasheet.md`, `mosc_agc_report.md`, `mosc_agc_sizing.md`: the amplitude control's rows by corner, its Monte Carlo, its sizing.
 - `cells/mosc_osc/mosc_osc_datasheet.md` (`make characterise`): the oscillator's rows by corner (min/typ/max, pass/fail/failed runs), the Monte Carlo, the calibration per corner and the seed of each failing run; `mosc_osc_sizing.md`, `mosc_osc_convergence.md`, `mosc_osc_report.md` (the check).
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.

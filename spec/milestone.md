@@ -222,32 +222,32 @@ The AGC steers a share beta(v) of stage 1's z current away from R2 || C2 (v: its
 
 On the boundary s = j w the imaginary part, w (G2 G4/(C2 C4) - w^2) = 0, holds no alpha: w0^2 = G2 G4/(C2 C4), f0 = 1/(2 pi sqrt(R2 R4 C2 C4)) whatever alpha the AGC settles at; the real part fixes alpha P G1 G3 G5 C2 C4 = G2 G4 C5 (C2 G4 + C4 G2). The integrator's relation Vo2/Vo1 = -s R5 C5/(alpha3 beta3) holds no alpha either, so the quadrature stays the integrator's. `lib/ipqosc/sympy/osc_check.py` derives both from the port equations with stage 1's z current scaled by alpha (its checks "AGC: ..."). The AGC can only lower the gain (alpha <= 1): the loop starts at the rest alpha and the AGC takes the excess away; with the amplitude held below the clip, the loop is linear and oscillates at its phase zero, where the clip of issue 13 pulled it 9..20 % down.
 
-The solver at tt (R = 4852.8 ohm, C = 10.000 pF, k = 3.5, full-gain margin 105.8 %): the dominant pair as alpha falls; on the boundary (alpha = P_crit/P_full) its frequency is 1/(2 pi sqrt(R2 R4 C2 C4)) (with the solver's ideal conveyors f0/kappa; the conveyors' lags bring the real loop's to f0).
+The solver at tt (R = 4952.4 ohm, C = 10.000 pF, k = 3.5, full-gain margin 105.8 %): the dominant pair as alpha falls; on the boundary (alpha = P_crit/P_full) its frequency is 1/(2 pi sqrt(R2 R4 C2 C4)) (with the solver's ideal conveyors f0/kappa; the conveyors' lags bring the real loop's to f0).
 
 | alpha | alpha P/P_crit | sigma 1/us | f of the pair MHz |
 |---|---|---|---|
-| 1.000 | 2.058 | +3.393 | 4.3260 |
-| 0.750 | 1.544 | +1.935 | 3.8835 |
-| 0.486 | 1.000 | +0.000 | 3.2796 |
-| 0.400 | 0.823 | -0.774 | 3.0306 |
+| 1.000 | 2.058 | +3.325 | 4.2390 |
+| 0.750 | 1.544 | +1.896 | 3.8053 |
+| 0.486 | 1.000 | +0.000 | 3.2136 |
+| 0.400 | 0.823 | -0.759 | 2.9697 |
 
-f0 = 1/(2 pi sqrt(R2 R4 C2 C4)) = 3.2796 MHz.
+f0 = 1/(2 pi sqrt(R2 R4 C2 C4)) = 3.2136 MHz.
 
 ### 3. The envelope loop
 
-The envelope grows as dA/dt = sigma(alpha P_full N(A)) A (sigma the dominant root's real part): a plant that integrates. Linearised where the AGC holds it, d(dA/dt)/d alpha = A0 sigma', sigma' = d sigma/d alpha (at tt 8.48e+06 /s per unit alpha; for the ideal cubic at the boundary sigma' = 0.2 (1 + margin) w0 exactly). The growth from rest: the start clamp holds v at v_rest = v_half - n U_T ln(clamp_ratio) (n U_T = 1/(4 G_beta) = 55.6 mV, the steering pair's slope G_beta = 4.5 /V; the clamp at the same inversion level), alpha_rest = 1 - 1/(1 + clamp_ratio) = 0.973 (or the input's agc_alpha_rest), sigma_rest = 3.25e+06 /s at tt against 3.39e+06 /s at full gain.
+The envelope grows as dA/dt = sigma(alpha P_full N(A)) A (sigma the dominant root's real part): a plant that integrates. Linearised where the AGC holds it, d(dA/dt)/d alpha = A0 sigma', sigma' = d sigma/d alpha (at tt 8.31e+06 /s per unit alpha; for the ideal cubic at the boundary sigma' = 0.2 (1 + margin) w0 exactly). The growth from rest: the start clamp holds v at v_rest = v_half - n U_T ln(clamp_ratio) (n U_T = 1/(4 G_beta) = 55.6 mV, the steering pair's slope G_beta = 4.5 /V; the clamp at the same inversion level), alpha_rest = 1 - 1/(1 + clamp_ratio) = 0.928 (or the input's agc_alpha_rest), sigma_rest = 2.94e+06 /s at tt against 3.32e+06 /s at full gain.
 
-The detector puts mean|Ix1|/m_det - I_ref into v (K_d = dI/dA = 2/(pi m_det R) = 5.247e-06 A/V at tt); the PI filter, C_p from v to ground and R_z + C_i across it (R_z 250.2 kohm, C_i 7.992 pF, C_p 0.666 pF: zero w_z = 1/(R_z C_i) = 5e+05 rad/s, ripple pole (C_i + C_p)/(R_z C_i C_p) = 6.5e+06 rad/s), closes L(s) = A0 sigma' G_b K_d Z_f(s)/s, Z_f = (R_z + 1/(s C_i)) || 1/(s C_p), G_b = 4 G_beta alpha0 (1 - alpha0) the steering slope where it holds. Crossover and phase margin per corner are in the table below (the full-gain margin of each corner from the issue-13 AC bench, R = kappa/(2 pi f0 C_m) after calibration).
+The detector reads the integrator's x current Ix3 = Vo2/R5 (its second z+ output): |Vo2| = |Vo1|/k, so |Ix3| = |Ix1|/k, unclipped, and with no DC (C5 integrates it). Stage 1's own x current would not do: with alpha near 0 the loop's offsets drive a DC Ix1 of many uA through R1 (the loop's DC gain through stage 1 is alpha R2/R1), which a full-wave detector takes for amplitude, and the oscillator latches with its gain turned off (the benches found that state at ss). The detector puts mean|Ix3|/m_det - I_ref into v (K_d = dI/dA = 2/(pi m_det k R) = 7.346e-06 A/V at tt); the PI filter, C_p from v to ground and R_z + C_i across it (R_z 243.3 kohm, C_i 8.221 pF, C_p 0.3288 pF: zero w_z = 1/(R_z C_i) = 5e+05 rad/s, ripple pole (C_i + C_p)/(R_z C_i C_p) = 1.3e+07 rad/s), and the steering gates' filter R_g C_g (pole w_g = 1.25e+07 rad/s) close L(s) = A0 sigma' G_b K_d Z_f(s)/(s (1 + s/w_g)), Z_f = (R_z + 1/(s C_i)) || 1/(s C_p), G_b = 4 G_beta alpha0 (1 - alpha0) the steering slope where it holds. Crossover and phase margin per corner are in the table below (the full-gain margin of each corner from the issue-13 AC bench, R = kappa/(2 pi f0 C_m) after calibration).
 
 The start-up is `agc_run` from 1 mV at rest (fixed-step RK4, 6000 steps over 25.5 us): t90 the first time A >= 0.9 A_final, settled when |A/A_final - 1| stays within 10 % and 5 %, ringing the envelope's extrema after the first peak (more than 1 % from A_final). Gates: phase margin >= 45 deg, t90 and the 5 % settling within 17 us (20 us less 3 us for the bias cell and the DAC), at most 1 extremum (one undershoot; squegging or an undamped envelope rings on).
 
 | corner | margin % | sigma' 1/us | A0 mV | alpha0 | crossover krad/s | phase margin deg | t90 us | overshoot % | settled 10 % / 5 % us | extrema | gates |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 105.8 | 8.482 | 42.3 | 0.486 | 1937 | 58.9 | 1.12 | 297 | 9.92 / 10.96 | 0 | pass |
-| ss | 96.9 | 8.733 | 35.1 | 0.508 | 1988 | 58.9 | 1.07 | 282 | 9.78 / 10.83 | 0 | pass |
-| ff | 91.2 | 7.630 | 49.5 | 0.523 | 1764 | 59.0 | 1.37 | 268 | 10.0 / 10.99 | 0 | pass |
-| sf | 97.5 | 7.504 | 40.9 | 0.506 | 1741 | 59.0 | 1.29 | 279 | 9.98 / 10.96 | 0 | pass |
-| fs | 106.6 | 8.805 | 46.3 | 0.484 | 2001 | 58.9 | 1.1 | 300 | 9.92 / 10.97 | 0 | pass |
+| tt | 105.8 | 8.311 | 38.9 | 0.486 | 2457 | 56.7 | 1.21 | 206 | 7.2 / 8.32 | 0 | pass |
+| ss | 96.9 | 8.137 | 33.9 | 0.508 | 2412 | 56.9 | 1.22 | 204 | 7.22 / 8.33 | 0 | pass |
+| ff | 91.2 | 7.720 | 44.0 | 0.523 | 2297 | 57.3 | 1.46 | 179 | 7.25 / 8.35 | 0 | pass |
+| sf | 97.5 | 8.309 | 33.3 | 0.506 | 2458 | 56.7 | 1.12 | 258 | 7.53 / 8.64 | 0 | pass |
+| fs | 106.6 | 8.250 | 44.5 | 0.484 | 2441 | 56.7 | 1.32 | 179 | 7.08 / 8.19 | 0 | pass |
 
 The overshoot is the start-up's: while A < A_final the detector's current is negative and the clamp holds v (no wind-up), so the AGC only starts to pull when A passes A_final; v then has delta = n U_T ln(clamp_ratio) to travel, and the envelope, growing at sigma_rest, reaches the clip first. The clip holds it (the issue-13 amplitude) until the AGC takes over; the PI zero's slow tail (1/w_z) sets the 5 % settling. A faster return needs a smaller delta (a smaller clamp ratio: less start-up gain) or a detector that sees A before A_final (a lead in the detector). Without R_z (pure integral control on the integrating envelope) the loop is undamped and rings on: `osc.test` holds that case.
 
@@ -255,39 +255,39 @@ The start-up against the rest alpha at tt (the clamp's travel delta = n U_T ln(a
 
 | alpha_rest | delta mV | t90 us | overshoot % | settled 10 % / 5 % us | extrema |
 |---|---|---|---|---|---|
-| 0.973 | 198 | 1.12 | 297 | 9.92 / 10.96 | 0 |
-| 0.900 | 122 | 1.28 | 208 | 8.04 / 9.07 | 0 |
-| 0.800 | 77 | 1.62 | 141 | 7.07 / 8.1 | 0 |
-| 0.700 | 47 | 2.27 | 93 | 6.74 / 7.77 | 0 |
+| 0.928 | 142 | 1.21 | 206 | 7.2 / 8.32 | 0 |
+| 0.900 | 122 | 1.28 | 175 | 6.99 / 8.1 | 0 |
+| 0.800 | 77 | 1.61 | 108 | 6.52 / 7.63 | 0 |
+| 0.700 | 47 | 2.26 | 66 | 6.37 / 7.48 | 0 |
 
 ### 4. The amplitude it holds
 
-The detector balances where mean|Ix1| = m_det I_ref: the x-current peak is (pi/2) m_det I_ref = (pi/2) x 25 x 222.2 nA = 8.726 uA (0.54 Ilim), below the clip, and Vo1 = Ix1 R/beta1 with R = kappa/(2 pi f0 C_m) after calibration (kappa per MOS corner from the measured tuning, C_m the MiM corner's):
+The detector balances where mean|Ix3| = m_det I_ref: the integrator's x-current peak is (pi/2) m_det I_ref = (pi/2) x 5 x 285.7 nA, stage 1's k times that, 7.854 uA (0.28 Ilim), below the clip; Vo1 = Ix1 R/beta1 with R = kappa/(2 pi f0 C_m) after calibration (kappa per MOS corner from the measured tuning, C_m the MiM corner's):
 
 | MOS corner | Vo1 mV, MiM nom | Vo1 mV, MiM high | Vo1 mV, MiM low |
 |---|---|---|---|
-| ff | 43.7 | 39.0 | 49.5 |
-| fs | 40.9 | 36.5 | 46.3 |
-| sf | 45.9 | 40.9 | 51.9 |
-| ss | 39.3 | 35.1 | 44.5 |
-| tt | 42.3 | 37.7 | 47.9 |
+| ff | 38.9 | 34.7 | 44.0 |
+| fs | 39.3 | 35.0 | 44.5 |
+| sf | 37.3 | 33.3 | 42.2 |
+| ss | 38.0 | 33.9 | 43.0 |
+| tt | 38.9 | 34.7 | 44.0 |
 
-The detector gain (m_det: the rectifier's mirrors) and the reference (I_ref: a mirror of the bias) spread the product m_det I_ref by +-15 % (input agc_spread, a stated assumption: mirror mismatch, the class-AB rectifier's crossover); the held Vo1 lies in **30..60 mV** (35..52 mV from R and C alone). The AGC holds the x current, not Vo1: R's calibration error and the MiM corner pass straight into the amplitude.
+The detector gain (m_det: the rectifier's mirrors) and the reference (I_ref: a mirror of the bias) spread the product m_det I_ref by +-15 % (input agc_spread, a stated assumption: mirror mismatch, the class-AB rectifier's crossover); the held Vo1 lies in **28..51 mV** (33..44 mV from R and C alone). The AGC holds the x current, not Vo1: R's calibration error and the MiM corner pass straight into the amplitude.
 
 ### 5. Residual THD and quadrature
 
-The full-wave rectified x current carries (4/(3 pi)) of its peak at 2 f0; through 1:m_det into Z_f(j 2 w0) (C_p's) it ripples v by v_rip = (4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)| = 5.49 mV at tt, the gain by d_alpha = G_b v_rip = 2.47 %, and alpha(t) Ix1(t) puts a third harmonic d_alpha/(2 alpha0) = 2.54 % of the current into R2 || C2, carried through the loop as in section 1 (x = 1: the loop is linear and oscillates at its phase zero). The MOS resistors at the held amplitude: each pair's table polynomial at the calibrated vov (the revised window's widths), at its node's amplitude, through the closed loop with alpha (lib/ipqosc/amp.tcl `pairs`). Quadrature by zero crossings: the ripple's third harmonic moves the crossings; the fundamentals' quadrature is the integrator's (the issue-13 bench's ph_int per corner; the integrator is unchanged).
+The full-wave rectified x current carries (4/(3 pi)) of its peak at 2 f0; through 1:m_det into Z_f(j 2 w0) (C_p's) and the gates' filter it ripples the steering gates by v_rip = (4/(3 pi)) (Ipk/m_det) |Z_f(j 2 w0)| / |1 + j 2 w0 R_g C_g| = 4.12 mV at tt (Ipk/m_det: the integrator's peak through 1:m_det, Ipk here stage 1's and m_det k), the gain by d_alpha = G_b v_rip = 1.85 %, and alpha(t) Ix1(t) puts a third harmonic d_alpha/(2 alpha0) = 1.90 % of the current into R2 || C2, carried through the loop as in section 1 (x = 1: the loop is linear and oscillates at its phase zero). The MOS resistors at the held amplitude: each pair's table polynomial at the calibrated vov (the revised window's widths), at its node's amplitude, through the closed loop with alpha (lib/ipqosc/amp.tcl `pairs`). Quadrature by zero crossings: the ripple's third harmonic moves the crossings; the fundamentals' quadrature is the integrator's (the issue-13 bench's ph_int per corner; the integrator is unchanged).
 
 | corner | A0 mV | v_rip mV | THD Vo1 from the ripple % | THD Vo1 from the MOS resistors % | THD Vo1 % | THD Vo2 from the ripple % | zero-crossing shift deg | quad. zc deg |
 |---|---|---|---|---|---|---|---|---|
-| tt | 42.3 | 5.49 | 0.169 | 0.006 | 0.170 | 0.508 | -0.277 | 1.66 |
-| ss | 35.1 | 5.49 | 0.162 | 0.22 | 0.273 | 0.487 | -0.265 | 1.42 |
-| ff | 49.5 | 5.49 | 0.157 | 0.663 | 0.681 | 0.472 | -0.257 | 0.95 |
-| sf | 40.9 | 5.49 | 0.163 | 0.64 | 0.660 | 0.488 | -0.266 | 1.33 |
-| fs | 46.3 | 5.49 | 0.170 | 0.12 | 0.208 | 0.510 | -0.278 | 1.83 |
+| tt | 38.9 | 4.12 | 0.127 | 0.019 | 0.128 | 0.381 | +0.092 | 1.29 |
+| ss | 33.9 | 4.12 | 0.122 | 0.212 | 0.245 | 0.365 | +0.088 | 1.07 |
+| ff | 44.0 | 4.12 | 0.118 | 0.525 | 0.538 | 0.353 | +0.085 | 0.6 |
+| sf | 33.3 | 4.12 | 0.122 | 0.288 | 0.313 | 0.366 | +0.088 | 0.97 |
+| fs | 44.5 | 4.12 | 0.127 | 0.115 | 0.172 | 0.382 | +0.092 | 1.46 |
 
-The residual THD of Vo1 stays below 0.68 % (brief: 5 %), the quadrature by zero crossings 0.9..1.8 deg (brief: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures.
+The residual THD of Vo1 stays below 0.54 % (brief: 5 %), the quadrature by zero crossings 0.6..1.5 deg (brief: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures.
 
 ### 6. The window against the measured oscillator
 
-With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`tests/cases/mosc_osc_tuning.tsv`), kappa at f0 per MOS corner: tt 0.9696, ss 0.9009, ff 1.0014, sf 1.0516, fs 0.9376. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x 1.3935, window vov 0.6129..0.8100 V; over MOS x MiM x supply 0 combinations unreached, worst calibration error 1.72 %, largest step 5.47 %; tuning ratio ff 2.90, fs 1.73, sf 3.21, ss 2.01, tt 2.46 (brief: >= 1.4). Calibrated vov per corner: tt 0.7060 V, ss 0.7949 V, ff 0.6529 V, sf 0.7603 V, fs 0.6241 V.
+With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`tests/cases/mosc_osc_tuning.tsv`), kappa at f0 per MOS corner: tt 0.9895, ss 0.9668, ff 0.9897, sf 0.9497, fs 1.0008. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x 1.2985, window vov 0.6144..0.8100 V; over MOS x MiM x supply 0 combinations unreached, worst calibration error 1.45 %, largest step 5.42 %; tuning ratio ff 2.87, fs 1.72, sf 3.17, ss 1.99, tt 2.43 (brief: >= 1.4). Calibrated vov per corner: tt 0.7176 V, ss 0.7949 V, ff 0.6658 V, sf 0.7956 V, fs 0.6257 V.
