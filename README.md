@@ -10,11 +10,16 @@ cell per file, ngspice benches and Magic Tcl layout scripts, and runs DRC,
 LVS, extraction and re-simulation. Every figure is held against one spec
 table (`spec/`).
 
-Today it carries the spine: one oscillator pole, `mosc_pole` = the tunable
-MOS-resistor pair `mosres_pair` (node to agnd) in parallel with a 10 pF
-`cap_mim_m3_1` array (node to avss), from the table to the re-simulated
-extracted layout. With equal resistors and C2 = C4 = C the oscillator's
-f0 = 1/sqrt(R2 R4 C2 C4) = 1/(2 pi R C), which is this pole's f_c.
+Today it carries the oscillator at schematic level: the pole `mosc_pole`
+(the tunable MOS-resistor pair `mosres_pair`, node to agnd, in parallel with a
+10 pF `cap_mim_m3_1` array, node to avss; from the table to the re-simulated
+extracted layout), the conveyors `ccii`/`moccii`, the amplitude control
+`mosc_agc` and the top `mosc_osc` (three conveyors, five MOS resistors, three
+MiMs, the AGC), signed off at every corner and in a 20-run Monte Carlo. With
+equal resistors and C2 = C4 = C the oscillator's f0 = 1/sqrt(R2 R4 C2 C4) =
+1/(2 pi R C), which is the pole's f_c. What is not built yet (the top's
+layout and extraction, the bias cell, mixer and biquad) stands in
+`spec/unmet.tsv`.
 
 Beside it stand the first milestone (`spec/milestone.md`: the hand analysis
 that confirms the brief's rows, chooses k and C5, the amplitude limit and the
@@ -303,6 +308,14 @@ stage (no layout yet: `part.agc_layout`).
   22 s wall, 19 processes, 16.9 CPU-s after (table 24.5 -> 1.1 CPU-s, size
   9.0 -> 0.2, sim sch 82.9 -> 6.3, sim pex 84.3 -> 9.3), with the same
   params, netlists, benches, table and reports.
+- Measured for issue 14 (`.ci/run` on a clean clone, empty `HOME`, pinned to
+  2 cores with `taskset -c 0,1`): the whole CI, 10 min 55 s wall, 690 tests passed.
+  Within it `tests/mosc_osc.test` 240 s (the oscillator's short flow at tt:
+  227 s wall, 10 ngspice processes, 317 ngspice CPU-s; the longest decks are
+  the start-up and planted transients), `tests/mosc_agc.test` 30 s (the AGC
+  flow 15 s, 5 processes, 24 CPU-s), `amp.test` 8 s. `make characterise`
+  (every corner and the 20-run MC of the oscillator, `-j 6`) takes about
+  12 min wall; one MC run of the oscillator about 27 ngspice CPU-s.
 
 ## The flow (`ipqosc flow tests/cases/ref_pole.in`)
 
