@@ -21,3 +21,5 @@ foreach {pkg file} {
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }
+# loop gain by breaking the loop (break_gate, Tian's double injection, the step)
+package ifneeded ipqosc::loop 1.0 [list source [file join $dir loop.tcl]]

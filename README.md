@@ -78,7 +78,7 @@ its kind.
 | path | what |
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
-| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver, with the AGC's envelope state: `agc_run`, `agc_loop`), `milestone`, `amp` (the amplitude-control analysis of `spec/milestone.md`), `size`, `netlist`, `bench`, `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it; `ipqosc::cell` (`cell.tcl`) loads a cell's rules; `models.test` holds the trimmed model includes against the full library |
+| `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver, with the AGC's envelope state: `agc_run`, `agc_loop`), `milestone`, `amp` (the amplitude-control analysis of `spec/milestone.md`), `size`, `netlist`, `bench`, `loop` (loop gain by breaking the loop, see "Loop gain"), `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it; `ipqosc::cell` (`cell.tcl`) loads a cell's rules; `models.test` holds the trimmed model includes against the full library |
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
@@ -156,6 +156,42 @@ them with its outputs and bias points. `tests/cases/ref_ccii.in` and
   rules), `lib/ipqosc/layout.test` (short_x_y: LVS; space_cut: both DRC
   decks; noguard: guard).
 - Rows not met stand in `spec/unmet.tsv` per cell, stage and corner with the measured value and why (see "The unmet list").
+
+## Loop gain (`lib/ipqosc/loop.tcl`)
+
+`ipqosc::loop` gives a bench the loop gain of a cell by breaking its loop at a
+MOS gate (no DC current: a 0 V series source keeps the operating point):
+
+- `break_gate flat subckt net model newpin`: the flat netlist text with a copy
+  `<subckt>_brk` whose pins gain `newpin` and in which every `model` device
+  with its gate on `net` has it on `newpin` (schematic and Magic-extracted
+  forms, `+` continuations); the original subckt kept; a one-line error when
+  nothing matches.
+- `tian_elements tag a b` / `tian_control tag fstart fstop ppd`: Tian's double
+  injection between the driving node a and the loaded node b (series source
+  `V<tag>_v`, current source `I<tag>_i`; two AC runs switched by `alter`),
+  T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)) (derivation in the proc header:
+  T = A Zb/(Za + Zb) for a unilateral loop, whatever the impedances at the
+  break), `RESULT <tag>_dc_gain_db`, `_fu`, `_pm`, `_gm_db`, the impedances at
+  the break at fu (`_za_fu`, `_zb_fu`, `_zab_fu`) and the voltage-only reading
+  (`_*_v`) for comparison; no `_fu`/`_pm` when |T| does not cross 1
+  (`pm_figure` gives the `FAIL: <reason>`).
+- `step_elements tag a b vstep tr` / `step_control tag vstep tstop`: the same
+  series source stepped in a transient, overshoot -> phase margin by the
+  second-order mapping (`step_pm`).
+
+```
+set t [::ipqosc::loop::break_gate [::ipqosc::netlist::flat cells/ccii/ccii.spice] ccii x sky130_fd_pr__pfet_01v8_lvt xg]
+# deck: ... X1 agnd x z ib avdd avss xg ccii_brk ...
+append deck [::ipqosc::loop::step_elements lp x xg 1e-3 10e-12]
+append deck ".control\n[::ipqosc::loop::tian_control lp 1 1e10 100][::ipqosc::loop::step_control lp 1e-3 200e-9].endc\n.end\n"
+set pm [::ipqosc::loop::pm_figure [::ipqosc::bench::parse $log] lp]
+```
+
+`lib/ipqosc/loop.test` holds it to macromodel loops designed for a PM of
+exactly 45 and 60 deg at a loaded break (Rs/|Zb| = 0.26 at fu), with
+planted cases: the voltage-only reading (off by 12 and 16 deg), a
+sign-flipped formula (off by 180 deg), a loop with no unity crossing (FAIL).
 
 ## The unmet list (`spec/unmet.tsv`)
 
