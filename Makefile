@@ -4,7 +4,7 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 IPQOSC  := $(TCLSH) bin/ipqosc
 # the main job: one flow per reference input (each names its cell); a listed file that is missing is an error
-INPUTS  ?= tests/cases/ref_pole.in tests/cases/ref_agc.in tests/cases/ref_osc.in
+INPUTS  ?= tests/cases/ref_pole.in tests/cases/ref_ccii.in tests/cases/ref_moccii.in tests/cases/ref_agc.in tests/cases/ref_osc.in
 # single-input targets (table, size) take the first
 INPUT   ?= $(firstword $(INPUTS))
 # cell of the single-cell targets (sim, signoff, signoff-<fault>, pex, sim-pex, check, tb)

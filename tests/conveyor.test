@@ -24,7 +24,7 @@ proc fig {cell id raw} {
 }
 # a raw set that meets every gated row (one bias point, output z)
 proc nominal {} {
-    return [dict create _ran {ac dc tran} beta_b1 0.985 bph_b1 -1.0 bw_b1 3e8 fu_b1 1.8e8 pm_b1 66 rx_b1 70 rx1k_b1 69 \
+    return [dict create _ran {ac1 dc1 loop1 thd1 zc1 step1 big1} beta_b1 0.985 bph_b1 -1.0 bw_b1 3e8 lg1_fu 1.8e8 lg1_pm 66 lg1_gm_db 15 lg1_pms 64 rx_b1 70 rx1k_b1 69 \
         am_z_b1 1.003 ap_z_b1 0.06 ar_z_b1 1.003 gain_z_b1 0.97 vos_b1 -0.7 idd_b1 147 lin_up_b1 440 lin_dn_b1 480 \
         adc_z_b1 1.003 rxdc_b1 70 ilp_b1 27.4 iln_b1 27.0 rz_z_b1 1150 bph_tr_b1 -1.05 os_b1 4 pms_b1 70 \
         ilpt_b1 27.7 ilnt_b1 27.1 thdx_b1 0.5 thdz_z_b1 0.5 ib_b1 28 idd_ratio 5.25]
@@ -78,7 +78,7 @@ test conveyor-1.5 {the linear range takes the shorter side; the limit rows (mocc
     set r [nominal]
     dict set r lin_dn_b1 300
     set a [fig ccii cc.lin $r]
-    set m [dict create _ran {ac dc tran}]
+    set m [dict create _ran {ac1 dc1 loop1 thd1 zc1 step1 big1 ac2 dc2 loop2 thd2 zc2 step2 big2}]
     foreach {k v} [nominal] {
         foreach b {_b1 _b2} {
             set kb [string map [list _b1 $b] $k]
@@ -103,6 +103,83 @@ test conveyor-1.6 {supply current twice the mirror ratios' sum fails its cross-c
     fig ccii cc.xchk_idd $r
 } -result 0
 
+test conveyor-1.7 {the phase margin: the worse bias point rules (min, not max); 45 deg by Tian against 60 by the step fails the tight cross-check} -body {
+    set m [dict create _ran {loop1 loop2}]
+    foreach k {1 2} { dict set m lg${k}_pm 66; dict set m lg${k}_pms 64; dict set m lg${k}_fu 1.8e8; dict set m lg${k}_gm_db 15 }
+    set ok [list [fig moccii cc.pm $m] [fig moccii cc.xchk_pm_step $m]]
+    dict set m lg2_pm 55
+    dict set m lg2_pms 55
+    set low [fig moccii cc.pm $m]
+    dict set m lg2_pm 45
+    dict set m lg2_pms 60
+    planted conveyor-1.7 "bias 2: Tian 45 deg, the step's 2nd-order reading 60 deg: cc.xchk_pm_step fails (the old 20 deg cc.xchk_pm would not)"
+    list $ok $low [fig moccii cc.xchk_pm_step $m] [fig moccii cc.xchk_pm $m]
+} -result {{1 1} 0 0 1}
+
+# a Monte Carlo raw set of n runs at each bias point that meets every run's gates
+proc mc_nominal {cell n} {
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    set r [dict create _ran {}]
+    set k 0
+    foreach ib [dict get $p ib_uses] {
+        incr k
+        dict lappend r _ran mc$k
+        dict set r mcruns_b$k $n
+        for {set i 0} {$i < $n} {incr i} {
+            dict set r mcseed_b${k}_$i [expr {4242 + 1000 * ($k - 1) + $i}]
+            dict set r mcvos_b${k}_$i [expr {0.5 * ($i % 5) - 1.0}]
+            dict set r mcbeta_b${k}_$i 0.986
+            foreach o [dict get $p outputs] {
+                lassign $o z pol
+                dict set r mcal_${z}_b${k}_$i [expr {($pol eq "p" ? 1 : -1) * (1.0 + 0.001 * ($i % 3))}]
+            }
+            set il [expr {$k == 1 && $cell eq "moccii" ? 16.0 : 27.0}]
+            dict set r mcilp_b${k}_$i $il
+            dict set r mciln_b${k}_$i [expr {$il - 0.2}]
+        }
+    }
+    return $r
+}
+proc mc_fig {cell id raw} {
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    set m [::ipqosc::cell::call $cell derive $p mc $raw]
+    return [fig $cell $id $m]
+}
+test conveyor-1.8 {Monte Carlo rows gate in every run: one run past the offset, one z's alpha, the limit or its symmetry fails its row, and the notes name its seed} -body {
+    set ok {}
+    foreach c {ccii moccii} {
+        foreach id {cc.mcg_vos cc.mcg_alpha cc.mcg_ix cc.mc_differ} { lappend ok [mc_fig $c $id [mc_nominal $c 30]] }
+    }
+    foreach id {cc.mcg_ilim cc.mcg_sym} { lappend ok [mc_fig moccii $id [mc_nominal moccii 30]] }
+    set bad {}
+    set r [mc_nominal ccii 30]; dict set r mcvos_b1_17 -10.02
+    lappend bad [mc_fig ccii cc.mcg_vos $r]
+    set notes [::ipqosc::cells::ccii::notes_for ccii sch [dict create mc $r] "" 1]
+    set r [mc_nominal moccii 30]; dict set r mcal_zn_b2_4 -0.9795
+    lappend bad [mc_fig moccii cc.mcg_alpha $r]
+    set r [mc_nominal moccii 30]; dict set r mcal_zp_b1_9 -1.0
+    lappend bad [mc_fig moccii cc.mcg_alpha $r]
+    set r [mc_nominal moccii 30]; dict set r mciln_b1_3 12.84
+    lappend bad [mc_fig moccii cc.mcg_ilim $r]
+    set r [mc_nominal moccii 30]; dict set r mcilp_b1_3 16.9; dict set r mciln_b1_3 16.0
+    lappend bad [mc_fig moccii cc.mcg_sym $r]
+    set r [mc_nominal moccii 30]; dict set r mciln_b2_29 25.2
+    lappend bad [mc_fig moccii cc.mcg_ix $r]
+    set r [mc_nominal ccii 30]
+    for {set i 0} {$i < 30} {incr i} { dict set r mcvos_b1_$i 1.3 }
+    lappend bad [mc_fig ccii cc.mc_differ $r]
+    planted conveyor-1.8 "one Monte Carlo run of 30 past its gate (offset -10.02 mV, zn alpha 0.9795, zp sign flipped, limit 12.84 uA, symmetry 5.5 %, capability 25.2 uA) or every run the same draw: each cc.mcg_* row and cc.mc_differ fails; [lindex $notes 2]"
+    list $ok $bad [string match "*run 17 seed 4259: offset -10 mV*" [lindex $notes 2]]
+} -result {{1 1 1 1 1 1 1 1 1 1} {0 0 0 0 0 0 0} 1}
+
+test conveyor-1.9 {a Monte Carlo run that yields nothing fails the run (counted, named with its seed), never a number} -body {
+    set r [mc_nominal ccii 30]
+    dict unset r mcvos_b1_5
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells ccii ccii.params]]
+    set m [::ipqosc::cell::call ccii derive $p mc $r]
+    list [dict get $m mc_nfail] [lindex [dict get $m mc_fails] 0]
+} -result {1 {bias 1 run 5 seed 4247: no mcvos_b1_5}}
+
 test conveyor-2.0 {the sizing rule reproduces the committed params of both conveyors} -body {
     set out {}
     foreach c {ccii moccii} {
@@ -121,7 +198,7 @@ proc alpha_at_tt {cell netlist tag} {
     file mkdir $dir
     set f [file join $dir $cell.spice]
     ::ipqosc::util::atomic_write $f $netlist
-    set raw [::ipqosc::bench::run $cell sch $f {tt} [file join $dir sim] 1 {ac}]
+    set raw [::ipqosc::bench::run $cell sch $f {tt} [file join $dir sim] 1 {ac1}]
     set figs [::ipqosc::bench::figures $cell sch $raw]
     set v [dict get $figs [list cc.alpha sch tt]]
     return [list [lindex [::ipqosc::spec::judge [::ipqosc::spec::row cc.alpha] $v] 0] $v]

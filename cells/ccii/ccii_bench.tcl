@@ -1,50 +1,67 @@
 # ccii_bench.tcl -- the benches of the current conveyors and the rules that
 # turn their measurements into spec figures (sourced by ::ipqosc::cell::load
 # into ::ipqosc::cells::ccii; moccii's bench file calls the procs here).
-# Every deck instantiates the conveyor once per use and bias point k
-# (params ib_uses): x loaded by the oscillator's R (params r_load) to agnd,
-# each z held at agnd by an ammeter. Raw names carry the suffix _b<k> and,
-# per output, _<z>. Each DUT's avdd pin has its own ammeter.
-#   ac    beta (|Vx/Vy|, phase) at f0, -3 dB bandwidth, the loop gain
-#         T = B / (1 - B) (unity feedback: B = Vx/Vy = T/(1+T)) and its phase
-#         margin, alpha = Iz/Ix per z (magnitude, phase, sign), |Iz R / Vy|,
-#         Rx = Re(1/(1/Zin - 1/R)) at f0 and 1 kHz (1 A AC into x)
-#   dc    offset, supply current, the linear range (|beta/beta(agnd) - 1| <= 1 %),
-#         alpha by a DC transfer, Rx by a DC slope, the x-current limit
-#         (x forced -+150 mV off y), Rz per z at agnd and agnd +- the swing
-#   tran  THD of x and z at 0.75 Ib R, beta's phase by zero crossings, the
-#         step response (overshoot -> phase margin), the limit by a
-#         large-signal transient (0.3 V on y, x into R/2.5)
-#   mc    fixed-seed Monte Carlo at the first bias point: offset, alpha,
-#         beta, limit symmetry; counts of runs outside the corner rows
+# One DUT per deck and one ngspice process per deck (variable alone): every
+# deck holds the conveyor once, at one bias point k of params ib_uses, with
+# x loaded by the oscillator's R (params r_load) and each z held at agnd by
+# an ammeter; its avdd pin has its own ammeter. Raw names carry the suffix
+# _b<k> and, per output, _<z>. Decks (analysis names carry k):
+#   ac<k>    beta (|Vx/Vy|, phase) at f0, -3 dB bandwidth, alpha = Iz/Ix per z
+#            (magnitude, phase, sign), |Iz R / Vy|; then, y at agnd and 1 A AC
+#            into x, Rx = Re(1/(1/Zin - 1/R)) at f0 and 1 kHz
+#   loop<k>  the follower's loop broken at the gate of the pair's x-side input
+#            device (variable breaks: the bench view <cell>_brk), Tian's double
+#            injection: loop gain, unity-gain frequency, phase margin, gain
+#            margin; and a step of the same series injection source (the response
+#            at x is Tv/(1+Tv): the closed loop's poles), whose overshoot maps to
+#            a 2nd-order phase margin (the cross-check)
+#   dc<k>    offset, supply current; the linear range with x into 10 R
+#            (|beta/beta(agnd) - 1| <= 1 %); alpha by a DC transfer; Rx by a DC
+#            slope; the x-current limit (x forced -+150 mV off agnd through
+#            1 ohm); Rz per z at agnd and agnd +- the swing
+#   thd<k>   THD of x and z at 0.75 Ib R (x into R)
+#   zc<k>    beta's phase by zero crossings (20 mV sine)
+#   step<k>  the follower's 5 mV step (overshoot, reported)
+#   big<k>   the limit by a large-signal transient (0.3 V on y, x into R/2.5)
+#   mc<k>    fixed-seed Monte Carlo (mc_runs runs, the seed set per run: mc_seed
+#            + 1000 (k - 1) + n): per run offset, beta, alpha per z, the limit
+#            each direction; the rows where matching matters gate in every run
 package require ipqosc::bench
+package require ipqosc::loop
 
 variable faults {short_x_y space_cut noguard}
 variable area_row cc.area
+# one DUT per deck, one ngspice process per deck
+variable alone 1
+# the loop-gain bench view: the gates of the pair's x-side device (pfet_01v8_lvt,
+# gate on x) moved to a new pin xg (::ipqosc::bench::dut_text)
+variable breaks {{ccii x sky130_fd_pr__pfet_01v8_lvt xg}}
 
 # mc_runs / seed from spec/conditions.tsv
 proc nz {p} { return [lmap o [dict get $p outputs] {lindex $o 0}] }
 
 # dut --
-#   One instance: y and x nodes given, outputs held at agnd through ammeters
-#   Vz_<tag>_<z>, its own ibias source and avdd ammeter Vdd_<tag>.
-proc dut {p tag y x ib} {
+#   The one instance of a deck: y and x nodes given, outputs held at agnd
+#   through ammeters Vz_<z>, its ibias source Iib and avdd ammeter Vdd; sub
+#   is the subckt (the cell, or its loop-break view with the extra pin).
+proc dut {p y x ib {sub ""} {extra ""}} {
     set cell [dict get $p cell]
-    set t "Iib_$tag avdd ib_$tag dc [format %.6g $ib]\nVdd_$tag avdd dd_$tag 0\n"
+    if {$sub eq ""} { set sub $cell }
+    set t "Iib avdd ibn dc [format %.6g $ib]\nVdd avdd dd 0\n"
     set zs {}
     foreach z [nz $p] {
-        append t "Vz_${tag}_$z z_${tag}_$z agnd 0\n"
-        lappend zs z_${tag}_$z
+        append t "Vz_$z z_$z agnd 0\n"
+        lappend zs z_$z
     }
-    append t "X$tag $y $x [join $zs { }] ib_$tag dd_$tag avss $cell\n"
-    return $t
+    append t "Xd $y $x [join $zs { }] ibn dd avss $extra $sub\n"
+    return [string map {"  " " "} $t]
 }
 
 proc head {p what an} {
     set cell [dict get $p cell]
     set t "* ${cell}_tb-$an -- $what (written by ipqosc bench)\n"
     append t [::ipqosc::bench::rails]
-    append t "* this corner's agnd and rail come from corner.spice; bias points (params ib_uses): [dict get $p ib_uses] A\n"
+    append t "* this corner's agnd and rail come from corner.spice; one DUT at one bias point (params ib_uses: [dict get $p ib_uses] A)\n"
     return $t
 }
 
@@ -58,195 +75,176 @@ proc benches {p} {
     set r [dict get $p r_load]
     set ibs [dict get $p ib_uses]
     set zs [nz $p]
+    set cell [dict get $p cell]
     set sgn [dict create]
     foreach o [dict get $p outputs] { dict set sgn [lindex $o 0] [expr {[lindex $o 1] eq "p" ? 1 : -1}] }
     set out [dict create]
+    set per [expr {1.0 / $f0}]
+    set k 0
+    foreach ib $ibs {
+        incr k
+        set ibf [format %.6g $ib]
 
-    # ---------------------------------------------------------------- ac
-    set t [head $p "beta, bandwidth, loop phase margin, alpha per z, |Iz R/Vy|, Rx (AC)" ac]
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "* bias point $k: A$k y driven (ac 1), x into R; R$k y at agnd, x into R with 1 A AC injected\n"
-        append t "Vya$k ya$k agnd dc 0 ac 1\nRla$k xa$k agnd $r\n[dut $p a$k ya$k xa$k $ib]"
-        append t "Rlr$k xr$k agnd $r\nIinr$k 0 xr$k dc 0 ac 1\n[dut $p r$k agnd xr$k $ib]"
-    }
-    append t ".control\nac dec 50 1e3 1e10\n"
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "* bias $k: B = Vx/Vy; beta = |B(f0)|, beta_ph = phase in deg; bw where |B| = |B(1 kHz)|/sqrt(2)\n"
-        append t "let b$k = v(xa$k) / v(ya$k)\nlet bm$k = mag(b$k)\nlet bp$k = cph(b$k) * 180 / pi\n"
-        append t "meas ac beta_b$k find bm$k at=$f0\nmeas ac bph_b$k find bp$k at=$f0\n"
-        append t "let b3 = bm$k\[0\] / sqrt(2)\nmeas ac bw_b$k when bm$k=\$&b3 fall=1\n"
-        append t "* loop gain T = B / (1 - B); unity-gain frequency where |T| = 1; phase margin = 180 + phase(T) there\n"
-        append t "let t$k = b$k / (1 - b$k)\nlet tm$k = mag(t$k)\nlet tp$k = cph(t$k) * 180 / pi\n"
-        append t "meas ac fu_b$k when tm$k=1 fall=1\nmeas ac tpu$k find tp$k at=\$&fu_b$k\nlet pm_b$k = 180 + tpu$k\n"
-        append t "* Rx = Re(1 / (1/Zin - 1/R)), Zin = v(x) / 1 A, at f0 and at 1 kHz\n"
-        append t "let zx$k = 1 / (1 / v(xr$k) - 1 / $r)\nlet rxr$k = real(zx$k)\n"
-        append t "meas ac rx_b$k find rxr$k at=$f0\nlet rx1k_b$k = rxr$k\[0\]\n"
-        foreach v {beta bph bw fu pm rx rx1k} { append t "echo RESULT ${v}_b$k \$&${v}_b$k\n" }
+        # ------------------------------------------------------------ ac<k>
+        set t [head $p "bias point $k (ibias $ibf A): beta, bandwidth, alpha per z, |Iz R/Vy|, Rx (AC)" ac$k]
+        append t "* y driven (ac 1), x into R; then y at agnd (ac 0) and 1 A AC into x (Iin)\n"
+        append t "Vy y agnd dc 0 ac 1\nRl x agnd $r\nIin 0 x dc 0 ac 0\n[dut $p y x $ib]"
+        append t ".control\nac dec 50 1e3 1e10\n"
+        append t "* B = Vx/Vy; beta = |B(f0)|, beta_ph = phase in deg; bw where |B| = |B(1 kHz)|/sqrt(2)\n"
+        append t "let b = v(x) / v(y)\nlet bm = mag(b)\nlet bp = cph(b) * 180 / pi\n"
+        append t "meas ac beta_b$k find bm at=$f0\nmeas ac bph_b$k find bp at=$f0\n"
+        append t "let b3 = bm\[0\] / sqrt(2)\nmeas ac bw_b$k when bm=\$&b3 fall=1\n"
+        foreach v {beta bph bw} { append t "echo RESULT ${v}_b$k \$&${v}_b$k\n" }
         foreach z $zs {
             append t "* alpha_$z = Iz / Ix (Iz out of z into the ammeter, Ix = v(x)/R out of x); |Iz R / Vy|\n"
-            append t "let a$k$z = i(vz_a${k}_$z) / (v(xa$k) / $r)\nlet am$k$z = mag(a$k$z)\nlet ap$k$z = cph(a$k$z) * 180 / pi\nlet ar$k$z = real(a$k$z)\n"
-            append t "let g$k$z = mag(i(vz_a${k}_$z)) * $r / mag(v(ya$k))\n"
-            foreach {n v} [list am_${z}_b$k am$k$z ap_${z}_b$k ap$k$z ar_${z}_b$k ar$k$z gain_${z}_b$k g$k$z] {
+            append t "let a$z = i(vz_$z) / (v(x) / $r)\nlet am$z = mag(a$z)\nlet ap$z = cph(a$z) * 180 / pi\nlet ar$z = real(a$z)\n"
+            append t "let g$z = mag(i(vz_$z)) * $r / mag(v(y))\n"
+            foreach {n v} [list am_${z}_b$k am$z ap_${z}_b$k ap$z ar_${z}_b$k ar$z gain_${z}_b$k g$z] {
                 append t "meas ac $n find $v at=$f0\necho RESULT $n \$&$n\n"
             }
         }
-    }
-    append t ".endc\n.end\n"
-    dict set out ac $t
+        append t "* Rx = Re(1 / (1/Zin - 1/R)), Zin = v(x) / 1 A (y at agnd), at f0 and at 1 kHz\n"
+        append t "alter @vy\[acmag\] = 0\nalter @iin\[acmag\] = 1\nac dec 50 1e3 1e10\n"
+        append t "let zx = 1 / (1 / v(x) - 1 / $r)\nlet rxr = real(zx)\n"
+        append t "meas ac rx_b$k find rxr at=$f0\nlet rx1k_b$k = rxr\[0\]\n"
+        foreach v {rx rx1k} { append t "echo RESULT ${v}_b$k \$&${v}_b$k\n" }
+        append t ".endc\n.end\n"
+        dict set out ac$k $t
 
-    # ---------------------------------------------------------------- dc
-    set sw [dict get $p z_swing]
-    set t [head $p "offset, supply current, linear range, alpha (DC transfer), Rx (DC slope), x-current limit, Rz" dc]
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "* bias $k: A$k y swept (Vya$k), x into R (offset, alpha) and Y$k y swept with x into 10 R (linear range of y: small x current;\n*   the x current's own range is the limit row); R$k 1 uA-range current into x; L$k x forced by Vxl$k; Z$k outputs forced\n"
-        append t "Vya$k ya$k 0 dc {agnd}\nRla$k xa$k agnd $r\n[dut $p a$k ya$k xa$k $ib]"
-        append t "Vyy$k yy$k 0 dc {agnd}\nRly$k xy$k agnd [expr {10 * $r}]\n[dut $p y$k yy$k xy$k $ib]"
-        append t "Rlr$k xr$k agnd $r\nIinr$k 0 xr$k dc 0\n[dut $p r$k agnd xr$k $ib]"
-        append t "Vxl$k xl$k 0 dc {agnd}\n[dut $p l$k agnd xl$k $ib]"
-        set zl {}
-        foreach z $zs { append t "Vzz${k}_$z zz${k}_$z 0 dc {agnd}\n"; lappend zl zz${k}_$z }
-        append t "Rlz$k xz$k agnd $r\nIib_z$k avdd ib_z$k dc [format %.6g $ib]\nXz$k agnd xz$k [join $zl { }] ib_z$k avdd avss [dict get $p cell]\n"
-    }
-    append t ".control\n[agnd_lines]"
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "* bias $k: offset Vx - Vy (mV) with x into R; supply current = I(avdd pin) + ibias (uA)\n"
-        append t "let vos_b$k = (v(xa$k) - v(ya$k)) * 1e3\nlet idd_b$k = (i(vdd_a$k) + [format %.6g $ib]) * 1e6\n"
+        # ------------------------------------------------------------ loop<k>
+        set t [head $p "bias point $k (ibias $ibf A): the follower's loop broken at the x-side input gate: Tian's loop gain and phase margin; the step of the injection source" loop$k]
+        append t "* the bench view ${cell}_brk (dut.spice): the x-side input device's gates on pin xg; the loop is closed through the\n"
+        append t "*   series injection source from x (the driving side: the output branches, R) to xg (the gate: no DC current, so\n"
+        append t "*   the operating point is the cell's own). y at agnd, x into R, each z at agnd.\n"
+        append t "Vy y agnd dc 0\nRl x agnd $r\n[dut $p y x $ib ${cell}_brk xg]"
+        # the injection step: 2 mV, small signal against the follower's linear range (cc.lin >= 333 mV), 10 ps edge
+        set lstep 0.002
+        append t [::ipqosc::loop::step_elements lg$k x xg $lstep 1e-11]
+        append t ".control\n"
+        append t [::ipqosc::loop::tian_control lg$k 1e3 1e10 50]
+        append t "* the step: [expr {1e3 * $lstep}] mV on the injection source, 100 ns (>= 20 / fu)\n"
+        append t [::ipqosc::loop::step_control lg$k $lstep 1e-7]
+        append t ".endc\n.end\n"
+        dict set out loop$k $t
+
+        # ------------------------------------------------------------ dc<k>
+        set sw [dict get $p z_swing]
+        set t [head $p "bias point $k (ibias $ibf A): offset, supply current, linear range, alpha (DC transfer), Rx (DC slope), x-current limit, Rz" dc$k]
+        append t "* y from Vy; x into Rl to Vl (agnd); Iin into x; each z on its ammeter (Vz_<z> from z to agnd)\n"
+        append t "Vy y 0 dc {agnd}\nRl x l $r\nVl l 0 dc {agnd}\nIin 0 x dc 0\n[dut $p y x $ib]"
+        append t ".control\n[agnd_lines]"
+        append t "* offset Vx - Vy (mV) with x into R; supply current = I(avdd pin) + ibias (uA)\n"
+        append t "let vos_b$k = (v(x) - v(y)) * 1e3\nlet idd_b$k = (i(vdd) + $ibf) * 1e6\n"
         append t "echo RESULT vos_b$k \$&vos_b$k\necho RESULT idd_b$k \$&idd_b$k\n"
-    }
-    append t "let ya = ag - 0.4\nlet yb = ag + 0.4\nset yav = \$&ya\nset ybv = \$&yb\n"
-    append t "let xa = ag - 0.15\nlet xb = ag + 0.15\nset xav = \$&xa\nset xbv = \$&xb\nsetplot const\n"
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "* bias $k: y from agnd - 0.4 V to agnd + 0.4 V in 10 mV steps (index 40 = agnd)\n"
-        append t "dc vyy$k \$yav \$ybv 0.01\n"
-        append t "* beta(v) = dVx/dVy (central difference); linear range: from agnd outwards while |beta/beta(agnd) - 1| <= 1 %\n"
-        append t "let vx = v(xy$k)\nlet bb = vx * 0\nlet n = 1\nwhile n < 80\n  let bb\[n\] = (vx\[n+1\] - vx\[n-1\]) / 0.02\n  let n = n + 1\nend\n"
+        append t "let ya = ag - 0.4\nlet yb = ag + 0.4\nset yav = \$&ya\nset ybv = \$&yb\n"
+        append t "let xa = ag - 0.15\nlet xb = ag + 0.15\nset xav = \$&xa\nset xbv = \$&xb\nsetplot const\n"
+        append t "* linear range: x into 10 R (small x current; the x current's own range is the limit row); y from agnd - 0.4 V to\n"
+        append t "*   agnd + 0.4 V in 10 mV steps (index 40 = agnd); beta(v) = dVx/dVy (central difference); from agnd outwards while\n"
+        append t "*   |beta/beta(agnd) - 1| <= 1 %\n"
+        append t "alter rl = [expr {10 * $r}]\ndc vy \$yav \$ybv 0.01\n"
+        append t "let vx = v(x)\nlet bb = vx * 0\nlet n = 1\nwhile n < 80\n  let bb\[n\] = (vx\[n+1\] - vx\[n-1\]) / 0.02\n  let n = n + 1\nend\n"
         append t "let b0 = bb\[40\]\nlet up = 0\nlet n = 40\nwhile n < 79\n  if abs(bb\[n\] / b0 - 1) > 0.01\n    break\n  end\n  let up = (n - 40) * 10\n  let n = n + 1\nend\n"
         append t "let dn = 0\nlet n = 40\nwhile n > 0\n  if abs(bb\[n\] / b0 - 1) > 0.01\n    break\n  end\n  let dn = (40 - n) * 10\n  let n = n - 1\nend\n"
         append t "let lin_up_b$k = up\nlet lin_dn_b$k = dn\necho RESULT lin_up_b$k \$&lin_up_b$k\necho RESULT lin_dn_b$k \$&lin_dn_b$k\n"
-        append t "dc vya$k \$yav \$ybv 0.01\n"
+        append t "alter rl = $r\ndc vy \$yav \$ybv 0.01\n"
         foreach z $zs {
-            append t "* alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = v(x)/R\n"
-            append t "let adc_${z}_b$k = (i(vz_a${k}_$z)\[42\] - i(vz_a${k}_$z)\[38\]) / ((v(xa$k)\[42\] - v(xa$k)\[38\]) / $r)\necho RESULT adc_${z}_b$k \$&adc_${z}_b$k\n"
+            append t "* alpha by DC transfer: dIz / dIx over agnd +- 20 mV, Ix = (v(x) - v(l))/R\n"
+            append t "let adc_${z}_b$k = (i(vz_$z)\[42\] - i(vz_$z)\[38\]) / ((v(x)\[42\] - v(x)\[38\]) / $r)\necho RESULT adc_${z}_b$k \$&adc_${z}_b$k\n"
         }
-        append t "* Rx by DC slope: Zin = dVx/dI over -+1 uA into x; Rx = 1/(1/Zin - 1/R)\n"
-        append t "dc iinr$k -1e-6 1e-6 1e-7\nlet zin = (v(xr$k)\[20\] - v(xr$k)\[0\]) / 2e-6\nlet rxdc_b$k = 1 / (1 / zin - 1 / $r)\necho RESULT rxdc_b$k \$&rxdc_b$k\n"
-        append t "* x-current limit: x forced at agnd - 0.15, agnd, agnd + 0.15 V; out of x at agnd - 0.15 V\n"
-        append t "*   (the conveyor sources its most), into x at agnd + 0.15 V (sinks its most), in uA\n"
-        append t "dc vxl$k \$xav \$xbv 0.15\nlet ilp_b$k = i(vxl$k)\[0\] * 1e6\nlet iln_b$k = -i(vxl$k)\[2\] * 1e6\n"
-        append t "echo RESULT ilp_b$k \$&ilp_b$k\necho RESULT iln_b$k \$&iln_b$k\n"
+        append t "* Rx by DC slope (y at agnd): Zin = dVx/dI over -+1 uA into x; Rx = 1/(1/Zin - 1/R)\n"
+        append t "dc iin -1e-6 1e-6 1e-7\nlet zin = (v(x)\[20\] - v(x)\[0\]) / 2e-6\nlet rxdc_b$k = 1 / (1 / zin - 1 / $r)\necho RESULT rxdc_b$k \$&rxdc_b$k\n"
+        append t "* x-current limit: x forced through Rl = 1 ohm to Vl at agnd - 0.15, agnd, agnd + 0.15 V; out of x at agnd - 0.15 V\n"
+        append t "*   (the conveyor sources its most; it flows through Vl, i(vl) > 0), into x at agnd + 0.15 V (sinks its most), in uA\n"
+        append t "alter rl = 1\ndc vl \$xav \$xbv 0.15\nlet ilp_b$k = i(vl)\[0\] * 1e6\nlet iln_b$k = -i(vl)\[2\] * 1e6\n"
+        append t "echo RESULT ilp_b$k \$&ilp_b$k\necho RESULT iln_b$k \$&iln_b$k\nalter rl = $r\n"
         foreach z $zs {
             append t "* Rz of $z: dV/dI over +-10 mV at agnd - $sw, agnd, agnd + $sw V (kohm), the least of the three (op at each)\n"
             append t "setplot const\nlet rzm = 1e30\n"
-            foreach c [list "- $sw" "" "+ $sw"] {
-                append t "let va = \$agv $c - 0.01\nlet vb = \$agv $c + 0.01\nset vav = \$&va\nset vbv = \$&vb\n"
-                append t "alter vzz${k}_$z dc=\$vav\nop\nlet ia = i(vzz${k}_$z)\nset iav = \$&ia\nalter vzz${k}_$z dc=\$vbv\nop\nlet ib2 = i(vzz${k}_$z)\n"
+            foreach c [list "-$sw" "0" "$sw"] {
+                append t "alter vz_$z dc = [expr {$c - 0.01}]\nop\nlet ia = i(vz_$z)\nset iav = \$&ia\nalter vz_$z dc = [expr {$c + 0.01}]\nop\nlet ib2 = i(vz_$z)\n"
                 append t "let rr = abs(0.02 / (ib2 - \$iav))\nset rrv = \$&rr\nsetplot const\nif \$rrv < rzm\n  let rzm = \$rrv\nend\n"
             }
-            append t "alter vzz${k}_$z dc=\$agv\n"
+            append t "alter vz_$z dc = 0\n"
             append t "let rz_${z}_b$k = rzm / 1e3\necho RESULT rz_${z}_b$k \$&rz_${z}_b$k\n"
         }
-    }
-    append t ".endc\n.end\n"
-    dict set out dc $t
+        append t ".endc\n.end\n"
+        dict set out dc$k $t
 
-    # ---------------------------------------------------------------- tran
-    set per [expr {1.0 / $f0}]
-    set spp 256
-    set np 4
-    set t [head $p "THD of x and z, beta phase by zero crossings, step response, limit by a large-signal transient" tran]
-    set k 0
-    foreach ib $ibs {
-        incr k
+        # ------------------------------------------------------------ transients
+        set spp 256
+        set np 4
+        set tstep [format %.4g [expr {$per / $spp}]]
+        set tstop [format %.4g [expr {($np + 6) * $per}]]
+        set topt ".options reltol=1e-4 vntol=1e-7 abstol=1e-13\n"
         set vt [format %.4g [expr {0.75 * $ib * $r}]]
-        append t "* bias $k: T$k sine $vt V (= 0.75 Ib R) for THD; P$k 20 mV sine for the phase; S$k 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); G$k 0.3 V sine, x into R/2.5\n"
-        append t "Vyt$k yt$k agnd dc 0 sin(0 $vt $f0)\nRlt$k xt$k agnd $r\n[dut $p t$k yt$k xt$k $ib]"
-        append t "Vyp$k yp$k agnd dc 0 sin(0 0.02 $f0)\nRlp$k xp$k agnd $r\n[dut $p p$k yp$k xp$k $ib]"
-        append t "Vys$k ys$k agnd dc 0 pwl(0 0 50n 0 51n 0.005)\nRls$k xs$k agnd $r\n[dut $p s$k ys$k xs$k $ib]"
-        append t "Vyg$k yg$k agnd dc 0 sin(0 0.3 $f0)\nRlg$k xg$k agnd [expr {$r / 2.5}]\n[dut $p g$k yg$k xg$k $ib]"
-    }
-    append t ".options reltol=1e-4 vntol=1e-7 abstol=1e-13\n"
-    append t ".control\n[agnd_lines]"
-    set tstep [format %.4g [expr {$per / $spp}]]
-    set tstop [format %.4g [expr {($np + 6) * $per}]]
-    append t "tran $tstep $tstop 0 $tstep\n"
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "* bias $k: beta's phase by zero crossings: crossings 6..9 of y and x through agnd, rising and falling averaged\n"
-        append t "*   (an offset moves them in opposite directions), each (t_x - t_y) f0 taken within half a period, phase = -mean(t_x - t_y) f0 360 deg\n"
+
+        set t [head $p "bias point $k (ibias $ibf A): THD of x and each z at 0.75 Ib R" thd$k]
+        append t "* y: sine $vt V (= 0.75 Ib R) at f0; x into R\nVy y agnd dc 0 sin(0 $vt $f0)\nRl x agnd $r\n[dut $p y x $ib]$topt"
+        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        append t "* THD of x and of each z current by coherent DFT over the last $np periods\nlinearize\n"
+        append t "let x0 = [expr {6 * $spp}]\nlet x1 = x0 + [expr {$np * $spp}] - 1\n"
+        append t "let x = v(x)\[x0,x1\] - \$agv\n[::ipqosc::bench::thd_dft x $np $spp]let thdx_b$k = thd_dft\necho RESULT thdx_b$k \$&thdx_b$k\n"
+        foreach z $zs {
+            append t "let x = i(vz_$z)\[x0,x1\]\n[::ipqosc::bench::thd_dft x $np $spp]let thdz_${z}_b$k = thd_dft\necho RESULT thdz_${z}_b$k \$&thdz_${z}_b$k\n"
+        }
+        append t ".endc\n.end\n"
+        dict set out thd$k $t
+
+        set t [head $p "bias point $k (ibias $ibf A): beta's phase by zero crossings" zc$k]
+        append t "* y: 20 mV sine at f0; x into R\nVy y agnd dc 0 sin(0 0.02 $f0)\nRl x agnd $r\n[dut $p y x $ib]$topt"
+        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        append t "* crossings 6..9 of y and x through agnd, rising and falling averaged (an offset moves them in opposite directions),\n"
+        append t "*   each (t_x - t_y) f0 taken within half a period, phase = -mean(t_x - t_y) f0 360 deg\n"
         append t "let ph = 0\n"
         foreach c {6 7 8 9} {
             foreach e {rise fall} {
-                append t "meas tran ty$e$c when v(yp$k)=\$agv $e=$c\nmeas tran tx$e$c when v(xp$k)=\$agv $e=$c\n"
+                append t "meas tran ty$e$c when v(y)=\$agv $e=$c\nmeas tran tx$e$c when v(x)=\$agv $e=$c\n"
                 append t "let d = (tx$e$c - ty$e$c) * $f0\nlet d = d - floor(d + 0.5)\nlet ph = ph - d * 360 / 8\n"
             }
         }
-        append t "let bph_tr_b$k = ph\necho RESULT bph_tr_b$k \$&bph_tr_b$k\n"
-        append t "* step: overshoot % = (max - final) / (final - start) * 100 after the step; 2nd-order phase margin from it:\n"
-        append t "*   zeta = -ln(os)/sqrt(pi^2 + ln(os)^2), PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)); os < 0.1 %: PM = 76 deg (zeta = 1)\n"
-        append t "let vs = v(xs$k)\nlet vfin = vs\[length(vs) - 1\]\nlet vst = vs\[0\]\nlet os_b$k = (vecmax(vs) - vfin) / (vfin - vst) * 100\n"
-        append t "if os_b$k > 0.1\n  let lo = ln(os_b$k / 100)\n  let ze = -lo / sqrt(pi^2 + lo^2)\n  let pms_b$k = atan(2 * ze / sqrt(sqrt(1 + 4 * ze^4) - 2 * ze^2)) * 180 / pi\nelse\n  let pms_b$k = 76\nend\n"
-        append t "echo RESULT os_b$k \$&os_b$k\necho RESULT pms_b$k \$&pms_b$k\n"
-        append t "* limit by transient: x current (v(x) - agnd) / (R/2.5) over the last 4 periods, most out (ilp) and most in (iln), uA\n"
-        append t "meas tran ixmax max v(xg$k) from=[format %.4g [expr {6 * $per}]] to=$tstop\nmeas tran ixmin min v(xg$k) from=[format %.4g [expr {6 * $per}]] to=$tstop\n"
-        append t "let ilpt_b$k = (ixmax - \$agv) / [expr {$r / 2.5}] * 1e6\nlet ilnt_b$k = -(ixmin - \$agv) / [expr {$r / 2.5}] * 1e6\n"
-        append t "echo RESULT ilpt_b$k \$&ilpt_b$k\necho RESULT ilnt_b$k \$&ilnt_b$k\n"
-    }
-    append t "* THD of x and of each z current by coherent DFT over the last $np periods\nlinearize\n"
-    append t "let x0 = [expr {6 * $spp}]\nlet x1 = x0 + [expr {$np * $spp}] - 1\n"
-    set k 0
-    foreach ib $ibs {
-        incr k
-        append t "let x = v(xt$k)\[x0,x1\] - \$agv\n[::ipqosc::bench::thd_dft x $np $spp]let thdx_b$k = thd_dft\necho RESULT thdx_b$k \$&thdx_b$k\n"
-        foreach z $zs {
-            append t "let x = i(vz_t${k}_$z)\[x0,x1\]\n[::ipqosc::bench::thd_dft x $np $spp]let thdz_${z}_b$k = thd_dft\necho RESULT thdz_${z}_b$k \$&thdz_${z}_b$k\n"
-        }
-    }
-    append t ".endc\n.end\n"
-    dict set out tran $t
+        append t "let bph_tr_b$k = ph\necho RESULT bph_tr_b$k \$&bph_tr_b$k\n.endc\n.end\n"
+        dict set out zc$k $t
 
-    # ---------------------------------------------------------------- mc
-    set runs [::ipqosc::spec::cond mc_runs]
-    set seed [::ipqosc::spec::cond mc_seed]
-    set ib [lindex $ibs 0]
-    set t [head $p "$runs-run fixed-seed Monte Carlo at ibias [format %.4g $ib] A: offset, beta, alpha, limit symmetry" mc]
-    append t "Vya1 ya1 agnd dc 0 ac 1\nRla1 xa1 agnd $r\n[dut $p a1 ya1 xa1 $ib]"
-    append t "Vxl1 xl1 0 dc {agnd}\n[dut $p l1 agnd xl1 $ib]"
-    append t ".control\n[agnd_lines]let xa = ag - 0.15\nlet xb = ag + 0.15\nset xav = \$&xa\nset xbv = \$&xb\nsetplot const\n"
-    append t "* per run: vos (mV); beta = |Vx/Vy(f0)|; alpha_z = Re(Iz/Ix) sign-corrected; sym = |I+ - I-| / mean * 100\n"
-    append t "* results: worst |vos|, least beta, worst |alpha - 1| (%), worst sym, sigma of vos; counts of runs outside the rows\n"
-    append t "setseed $seed\nlet n = 0\nlet vw = 0\nlet vs1 = 0\nlet vs2 = 0\nlet bmin = 10\nlet aw = 0\nlet sw = 0\n"
-    append t "let nvos = 0\nlet nbeta = 0\nlet nalpha = 0\nlet nsym = 0\n"
-    append t "while n < $runs\n  mc_source\n  op\n  let v1 = (v(xa1) - v(ya1)) * 1e3\n  set v1v = \$&v1\n"
-    append t "  ac lin 1 [dict get $p f0] [dict get $p f0]\n  let bt = mag(v(xa1) / v(ya1))\n  set btv = \$&bt\n  let aworst = 0\n"
-    foreach z $zs {
-        append t "  let az = real(i(vz_a1_$z) / (v(xa1) / $r)) * [dict get $sgn $z]\n  if abs(az - 1) > aworst\n    let aworst = abs(az - 1)\n  end\n"
+        set t [head $p "bias point $k (ibias $ibf A): the follower's 5 mV step (x into R)" step$k]
+        append t "* y: 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); x into R\n"
+        append t "Vy y agnd dc 0 pwl(0 0 50n 0 51n 0.005)\nRl x agnd $r\n[dut $p y x $ib]$topt"
+        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        append t "* overshoot % = (max - final) / (final - start) * 100 after the step\n"
+        append t "let vs = v(x)\nlet vfin = vs\[length(vs) - 1\]\nlet vst = vs\[0\]\nlet os_b$k = (vecmax(vs) - vfin) / (vfin - vst) * 100\n"
+        append t "echo RESULT os_b$k \$&os_b$k\n.endc\n.end\n"
+        dict set out step$k $t
+
+        set t [head $p "bias point $k (ibias $ibf A): the x-current limit by a large-signal transient" big$k]
+        append t "* y: 0.3 V sine at f0; x into R/2.5\nVy y agnd dc 0 sin(0 0.3 $f0)\nRl x agnd [expr {$r / 2.5}]\n[dut $p y x $ib]$topt"
+        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        append t "* x current (v(x) - agnd) / (R/2.5) over the last 4 periods, most out (ilp) and most in (iln), uA\n"
+        append t "meas tran ixmax max v(x) from=[format %.4g [expr {6 * $per}]] to=$tstop\nmeas tran ixmin min v(x) from=[format %.4g [expr {6 * $per}]] to=$tstop\n"
+        append t "let ilpt_b$k = (ixmax - \$agv) / [expr {$r / 2.5}] * 1e6\nlet ilnt_b$k = -(ixmin - \$agv) / [expr {$r / 2.5}] * 1e6\n"
+        append t "echo RESULT ilpt_b$k \$&ilpt_b$k\necho RESULT ilnt_b$k \$&ilnt_b$k\n.endc\n.end\n"
+        dict set out big$k $t
+
+        # ------------------------------------------------------------ mc<k>
+        set runs [::ipqosc::spec::cond mc_runs]
+        set seed [expr {[::ipqosc::spec::cond mc_seed] + 1000 * ($k - 1)}]
+        set t [head $p "bias point $k (ibias $ibf A): $runs-run fixed-seed Monte Carlo, the seed set per run: offset, beta, alpha per z, the limit" mc$k]
+        append t "* y from Vy (ac 1), x into Rl to Vl (agnd); the limit with Rl = 1 ohm and Vl at agnd -+ 0.15 V\n"
+        append t "Vy y agnd dc 0 ac 1\nRl x l $r\nVl l 0 dc {agnd}\n[dut $p y x $ib]"
+        append t ".control\n[agnd_lines]let xa = ag - 0.15\nlet xb = ag + 0.15\nset xav = \$&xa\nset xbv = \$&xb\nsetplot const\n"
+        append t "* per run n: setseed $seed + n, mc_source (a new draw of every device); vos = (Vx - Vy) mV at the op; beta = |Vx/Vy(f0)|;\n"
+        append t "*   alpha_z = |Iz/Ix| Re/|Re| (its sign) at f0 (Ix = v(x)/R); ilp = out of x at agnd - 0.15 V, iln = into x at agnd + 0.15 V (uA)\n"
+        append t "let n = 0\nwhile n < $runs\n"
+        append t "  let sd = $seed + n\n  set sdv = \$&sd\n  setseed \$sdv\n  mc_source\n  setplot const\n  set nv = \$&n\n"
+        append t "  echo RESULT mcseed_b${k}_\$nv \$sdv\n"
+        append t "  op\n  let v1 = (v(x) - v(y)) * 1e3\n  echo RESULT mcvos_b${k}_\$nv \$&v1\n"
+        append t "  ac lin 1 $f0 $f0\n  let bt = mag(v(x) / v(y))\n  echo RESULT mcbeta_b${k}_\$nv \$&bt\n"
+        foreach z $zs {
+            append t "  let az = i(vz_$z) / (v(x) / $r)\n  let azs = mag(az) * real(az) / abs(real(az))\n  echo RESULT mcal_${z}_b${k}_\$nv \$&azs\n"
+        }
+        append t "  alter rl = 1\n  dc vl \$xav \$xbv 0.3\n  let ip = i(vl)\[0\] * 1e6\n  let in = -i(vl)\[1\] * 1e6\n"
+        append t "  echo RESULT mcilp_b${k}_\$nv \$&ip\n  echo RESULT mciln_b${k}_\$nv \$&in\n  alter rl = $r\n"
+        append t "  setplot const\n  let n = n + 1\nend\necho RESULT mcruns_b$k \$&n\n.endc\n.end\n"
+        dict set out mc$k $t
     }
-    append t "  set awv = \$&aworst\n"
-    append t "  dc vxl1 \$xav \$xbv 0.3\n  let ip = i(vxl1)\[0\]\n  let in = -i(vxl1)\[1\]\n  let sy = abs(ip - in) / ((ip + in) / 2) * 100\n  set syv = \$&sy\n"
-    append t "  setplot const\n  let v1 = \$v1v\n  let bt = \$btv\n  let aworst = \$awv\n  let sy = \$syv\n"
-    append t "  echo MCRUN \$&n vos \$&v1 beta \$&bt alpha_dev \$&aworst sym \$&sy\n"
-    append t "  let vs1 = vs1 + v1\n  let vs2 = vs2 + v1^2\n  if abs(v1) > vw\n    let vw = abs(v1)\n  end\n  if bt < bmin\n    let bmin = bt\n  end\n"
-    append t "  if aworst > aw\n    let aw = aworst\n  end\n  if sy > sw\n    let sw = sy\n  end\n"
-    append t "  if abs(v1) > [::ipqosc::spec::limit cc.vos max]\n    let nvos = nvos + 1\n  end\n  if bt < [::ipqosc::spec::limit cc.beta min]\n    let nbeta = nbeta + 1\n  end\n"
-    append t "  if aworst > [expr {[::ipqosc::spec::limit cc.alpha max] - 1}]\n    let nalpha = nalpha + 1\n  end\n  if sy > [::ipqosc::spec::limit cc.ilim_sym max]\n    let nsym = nsym + 1\n  end\n"
-    append t "  let n = n + 1\nend\n"
-    append t "let mc_vos_sd = sqrt((vs2 - vs1^2 / n) / (n - 1))\nlet mc_alpha = aw * 100\n"
-    foreach {a b} {mc_runs n mc_vos vw mc_vos_sd mc_vos_sd mc_beta bmin mc_alpha mc_alpha mc_sym sw mc_nvos nvos mc_nbeta nbeta mc_nalpha nalpha mc_nsym nsym} {
-        append t "let $a = $b\necho RESULT $a \$&$a\n"
-    }
-    append t ".endc\n.end\n"
-    dict set out mc $t
     return $out
 }
 
@@ -270,16 +268,20 @@ proc emin {names} { return "min([join [lmap n $names {expr {"\$$n"}}] {, }])" }
 #     |alpha phase| = |phase - 180 round(phase/180)| for z- (else |phase|);
 #     gain per z; Rx = Re(Zx(f0)) (max); Rz (min, kohm); lin = min(up, down) (mV);
 #     ix = min(I+, I-) at kix; ilim = I+ and I- at klim (worst); sym = |I+ - I-|/mean*100;
-#     vos = |Vx - Vy| mV (max); idd = mA (max);
+#     vos = |Vx - Vy| mV (max); idd = mA (max); pm = Tian's phase margin of the
+#     broken loop (min over k), fu and gain margin reported;
 #     cross-checks: Rx AC(1 kHz) vs DC slope; alpha AC vs DC transfer; beta phase AC vs zero
-#     crossings; limit DC vs transient; supply current vs the mirror ratios; PM AC vs step.
+#     crossings; limit DC vs transient; supply current vs the mirror ratios; PM by
+#     Tian's AC loop gain vs the 2nd-order PM of the injection step's overshoot.
+#     Monte Carlo (derive): each run gates offset, alpha, capability, limit, symmetry.
 proc figure_table {zs sgn ks klim kix} {
     set f {}
     set lc [expr {([::ipqosc::spec::limit cc.ilim min] + [::ipqosc::spec::limit cc.ilim max]) / 2.0}]
     set gc [expr {([::ipqosc::spec::limit cc.gain min] + [::ipqosc::spec::limit cc.gain max]) / 2.0}]
+    foreach an {ac dc loop thd zc step big} { set A($an) [lmap k $ks {expr {"$an$k"}}] }
     set b [lmap k $ks {expr {"beta_b$k"}}]
-    lappend f cc.beta all ac [worst 1 $b]
-    lappend f cc.beta_ph all ac "max([join [lmap k $ks {expr {"abs(\$bph_b$k)"}}] {, }])"
+    lappend f cc.beta all $A(ac) [worst 1 $b]
+    lappend f cc.beta_ph all $A(ac) "max([join [lmap k $ks {expr {"abs(\$bph_b$k)"}}] {, }])"
     set al {}; set ap {}; set gl {}; set rz {}; set ax {}
     foreach k $ks {
         foreach z $zs {
@@ -293,49 +295,177 @@ proc figure_table {zs sgn ks klim kix} {
     }
     set e [lindex $al 0]
     foreach a [lrange $al 1 end] { set e "(abs(($a) - 1) > abs(($e) - 1) ? ($a) : ($e))" }
-    lappend f cc.alpha all ac $e
-    lappend f cc.alpha_ph all ac "max([join $ap {, }])"
+    lappend f cc.alpha all $A(ac) $e
+    lappend f cc.alpha_ph all $A(ac) "max([join $ap {, }])"
     set e [lindex $gl 0]
     foreach a [lrange $gl 1 end] { set e "(abs($a - $gc) > abs($e - $gc) ? $a : $e)" }
-    lappend f cc.gain all ac $e
-    lappend f cc.rx all ac [emax [lmap k $ks {expr {"rx_b$k"}}]]
-    lappend f cc.rz all dc "min([join $rz {, }])"
-    lappend f cc.lin all dc "min([join [lmap k $ks {expr {"\$lin_up_b$k, \$lin_dn_b$k"}}] {, }])"
-    lappend f cc.ix all dc "min(\$ilp_b$kix, \$iln_b$kix)"
+    lappend f cc.gain all $A(ac) $e
+    lappend f cc.rx all $A(ac) [emax [lmap k $ks {expr {"rx_b$k"}}]]
+    lappend f cc.rz all $A(dc) "min([join $rz {, }])"
+    lappend f cc.lin all $A(dc) "min([join [lmap k $ks {expr {"\$lin_up_b$k, \$lin_dn_b$k"}}] {, }])"
+    lappend f cc.ix all dc$kix "min(\$ilp_b$kix, \$iln_b$kix)"
     if {$klim ne ""} {
-        lappend f cc.ilim all dc "(abs(\$ilp_b$klim - $lc) > abs(\$iln_b$klim - $lc) ? \$ilp_b$klim : \$iln_b$klim)"
-        lappend f cc.ilim_sym all dc "abs(\$ilp_b$klim - \$iln_b$klim) / ((\$ilp_b$klim + \$iln_b$klim) / 2) * 100"
+        lappend f cc.ilim all dc$klim "(abs(\$ilp_b$klim - $lc) > abs(\$iln_b$klim - $lc) ? \$ilp_b$klim : \$iln_b$klim)"
+        lappend f cc.ilim_sym all dc$klim "abs(\$ilp_b$klim - \$iln_b$klim) / ((\$ilp_b$klim + \$iln_b$klim) / 2) * 100"
     }
-    lappend f cc.vos all dc "max([join [lmap k $ks {expr {"abs(\$vos_b$k)"}}] {, }])"
-    lappend f cc.pm all ac [emin [lmap k $ks {expr {"pm_b$k"}}]]
-    lappend f cc.idd all dc "max([join [lmap k $ks {expr {"\$idd_b$k"}}] {, }]) / 1e3"
-    lappend f cc.bw all ac "min([join [lmap k $ks {expr {"\$bw_b$k"}}] {, }]) / 1e6"
-    lappend f cc.thd_x all tran "max([join [lmap k $ks {expr {"\$thdx_b$k"}}] {, }])"
-    lappend f cc.thd_z all tran "max([join [concat {*}[lmap k $ks {lmap z $zs {expr {"\$thdz_${z}_b$k"}}}]] {, }])"
-    lappend f cc.overshoot all tran "max([join [lmap k $ks {expr {"\$os_b$k"}}] {, }])"
-    lappend f cc.xchk_rx all {ac dc} "max([join [lmap k $ks {expr {"abs(\$rx1k_b$k / \$rxdc_b$k - 1) * 100"}}] {, }])"
-    lappend f cc.xchk_alpha all {ac dc} "max([join $ax {, }])"
-    lappend f cc.xchk_ph all {ac tran} "max([join [lmap k $ks {expr {"abs(\$bph_b$k - (\$bph_tr_b$k - 360 * round(\$bph_tr_b$k / 360.0)))"}}] {, }])"
+    lappend f cc.vos all $A(dc) "max([join [lmap k $ks {expr {"abs(\$vos_b$k)"}}] {, }])"
+    lappend f cc.pm all $A(loop) [emin [lmap k $ks {expr {"lg${k}_pm"}}]]
+    lappend f cc.fu all $A(loop) "min([join [lmap k $ks {expr {"\$lg${k}_fu"}}] {, }]) / 1e6"
+    lappend f cc.gm all $A(loop) [emin [lmap k $ks {expr {"lg${k}_gm_db"}}]]
+    lappend f cc.idd all $A(dc) "max([join [lmap k $ks {expr {"\$idd_b$k"}}] {, }]) / 1e3"
+    lappend f cc.bw all $A(ac) "min([join [lmap k $ks {expr {"\$bw_b$k"}}] {, }]) / 1e6"
+    lappend f cc.thd_x all $A(thd) "max([join [lmap k $ks {expr {"\$thdx_b$k"}}] {, }])"
+    lappend f cc.thd_z all $A(thd) "max([join [concat {*}[lmap k $ks {lmap z $zs {expr {"\$thdz_${z}_b$k"}}}]] {, }])"
+    lappend f cc.overshoot all $A(step) "max([join [lmap k $ks {expr {"\$os_b$k"}}] {, }])"
+    lappend f cc.xchk_rx all [concat $A(ac) $A(dc)] "max([join [lmap k $ks {expr {"abs(\$rx1k_b$k / \$rxdc_b$k - 1) * 100"}}] {, }])"
+    lappend f cc.xchk_alpha all [concat $A(ac) $A(dc)] "max([join $ax {, }])"
+    lappend f cc.xchk_ph all [concat $A(ac) $A(zc)] "max([join [lmap k $ks {expr {"abs(\$bph_b$k - (\$bph_tr_b$k - 360 * round(\$bph_tr_b$k / 360.0)))"}}] {, }])"
     set il {}
     foreach k $ks { lappend il "abs(\$ilpt_b$k / \$ilp_b$k - 1) * 100" "abs(\$ilnt_b$k / \$iln_b$k - 1) * 100" }
-    lappend f cc.xchk_ilim all {dc tran} "max([join $il {, }])"
-    lappend f cc.xchk_pm all {ac tran} "max([join [lmap k $ks {expr {"abs(\$pm_b$k - \$pms_b$k) * (\$pm_b$k < 76 || \$pms_b$k < 76)"}}] {, }])"
-    lappend f cc.xchk_idd all dc "max([join [lmap k $ks {expr {"abs(\$idd_b$k / (\$idd_ratio * \$ib_b$k) - 1) * 100"}}] {, }])"
-    lappend f cc.mc_vos mc mc {$mc_vos}
-    lappend f cc.mc_beta mc mc {$mc_beta}
-    lappend f cc.mc_alpha mc mc {$mc_alpha}
-    lappend f cc.mc_sym mc mc {$mc_sym}
-    lappend f cc.mc_fails mc mc {$mc_nvos + $mc_nbeta + $mc_nalpha + $mc_nsym}
+    lappend f cc.xchk_ilim all [concat $A(dc) $A(big)] "max([join $il {, }])"
+    lappend f cc.xchk_pm all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 76 || \$lg${k}_pms < 76)"}}] {, }])"
+    lappend f cc.xchk_pm_step all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 76 || \$lg${k}_pms < 76)"}}] {, }])"
+    lappend f cc.xchk_idd all $A(dc) "max([join [lmap k $ks {expr {"abs(\$idd_b$k / (\$idd_ratio * \$ib_b$k) - 1) * 100"}}] {, }])"
+    set mcs [lmap k $ks {expr {"mc$k"}}]
+    lappend f cc.mc_vos mc mc[lindex $ks 0] {$mc_vos}
+    lappend f cc.mc_beta mc mc[lindex $ks 0] {$mc_beta}
+    lappend f cc.mc_alpha mc mc[lindex $ks 0] {$mc_alpha}
+    lappend f cc.mc_sym mc mc[lindex $ks 0] {$mc_sym}
+    lappend f cc.mc_fails mc $mcs {$mc_nfail}
+    lappend f cc.mcg_vos mc $mcs {$mcg_vos}
+    lappend f cc.mcg_alpha mc $mcs {$mcg_alpha}
+    lappend f cc.mcg_ix mc mc$kix {$mcg_ix}
+    if {$klim ne ""} {
+        lappend f cc.mcg_ilim mc mc$klim {$mcg_ilim}
+        lappend f cc.mcg_sym mc mc$klim {$mcg_sym}
+    }
+    lappend f cc.mc_differ mc $mcs {$mc_differ}
     return $f
 }
 
 # derive --  the bias currents (uA) of the bias points and the supply ratio of
-#   the params (sum of the mirror ratios, size rule), for the supply cross-check.
-proc derive {p corner raw} {
+#   the params (sum of the mirror ratios, size rule), for the supply
+#   cross-check; at the Monte Carlo corner the statistics of the runs
+#   (mc_stats).
+proc derive {p corner raw {klim ""} {kix 1}} {
     set k 0
     foreach ib [dict get $p ib_uses] { incr k; dict set raw ib_b$k [expr {$ib * 1e6}] }
     dict set raw idd_ratio [dict get $p idd_ratio]
+    if {$corner eq "mc"} { return [mc_stats $p $raw $klim $kix] }
+    # a loop without a unity-gain crossing: its reason (the span of |T|) for the rows that read it
+    for {set i 1} {$i <= $k} {incr i} {
+        if {"loop$i" in [dict get $raw _ran] && ![dict exists $raw lg${i}_pm] && ![dict exists $raw _err:loop$i]} {
+            dict set raw _err:loop$i [regsub {^FAIL: } [::ipqosc::loop::pm_figure $raw lg$i] ""]
+        }
+    }
     return $raw
 }
+
+# mc_stats --
+#   The Monte Carlo's runs (names <what>_b<k>_<n>, seed mcseed_b<k>_<n>)
+#   into the rows' names. Every run gates: a run fails when |vos| > cc.vos,
+#   beta < cc.beta min, any z's alpha outside cc.alpha, min(ilp, iln) <
+#   cc.ix at kix, the limit outside cc.ilim or |ilp - iln|/mean*100 > cc.ilim_sym
+#   at klim. A run that yields nothing counts as failing.
+#     mcg_vos   = max over runs and k of |vos| (mV)
+#     mcg_alpha = the alpha (sign-corrected) farthest from 1 over runs, z, k
+#     mcg_ix    = min over runs of min(ilp, iln) at kix (uA)
+#     mcg_ilim  = the limit farthest from the band's middle at klim (uA)
+#     mcg_sym   = max over runs of |ilp - iln| / ((ilp + iln)/2) * 100 at klim
+#     mc_vos, mc_beta, mc_alpha (%), mc_sym: the first bias point (reported)
+#     mc_differ = sample sigma of vos over the first bias point's runs (mV): 0 when every draw is the same
+#     mc_nfail, mc_fails: failing runs and their seeds (notes)
+proc mc_stats {p raw klim kix} {
+    set zs [nz $p]
+    set sgn [dict create]
+    foreach o [dict get $p outputs] { dict set sgn [lindex $o 0] [expr {[lindex $o 1] eq "p" ? 1 : -1}] }
+    set vmax [::ipqosc::spec::limit cc.vos max]
+    set bmin [::ipqosc::spec::limit cc.beta min]
+    set alo [::ipqosc::spec::limit cc.alpha min]; set ahi [::ipqosc::spec::limit cc.alpha max]
+    set ixmin [::ipqosc::spec::limit cc.ix min]
+    set llo [::ipqosc::spec::limit cc.ilim min]; set lhi [::ipqosc::spec::limit cc.ilim max]
+    set lc [expr {($llo + $lhi) / 2.0}]
+    set smax [::ipqosc::spec::limit cc.ilim_sym max]
+    set fails {}; set nfail 0
+    set gv -1; set ga ""; set gix Inf; set gl ""; set gs -1
+    set k 0
+    foreach ib [dict get $p ib_uses] {
+        incr k
+        if {![dict exists $raw mcruns_b$k]} continue
+        set n [expr {int([dict get $raw mcruns_b$k])}]
+        set vs {}; set bmn Inf; set aw 0; set sw 0
+        for {set i 0} {$i < $n} {incr i} {
+            set seed [expr {[dict exists $raw mcseed_b${k}_$i] ? int([dict get $raw mcseed_b${k}_$i]) : "?"}]
+            set need [list mcvos_b${k}_$i mcbeta_b${k}_$i mcilp_b${k}_$i mciln_b${k}_$i]
+            foreach z $zs { lappend need mcal_${z}_b${k}_$i }
+            set miss [lmap nm $need {expr {[dict exists $raw $nm] && [::ipqosc::spec::finite [dict get $raw $nm]] ? [continue] : $nm}}]
+            if {[llength $miss]} { incr nfail; lappend fails "bias $k run $i seed $seed: no [join $miss {, }]"; continue }
+            set bad {}
+            set v [dict get $raw mcvos_b${k}_$i]
+            set bt [dict get $raw mcbeta_b${k}_$i]
+            set ip [dict get $raw mcilp_b${k}_$i]
+            set in [dict get $raw mciln_b${k}_$i]
+            lappend vs $v
+            set gv [expr {max($gv, abs($v))}]
+            set bmn [expr {min($bmn, $bt)}]
+            if {abs($v) > $vmax} { lappend bad [format "offset %.3g mV" $v] }
+            if {$bt < $bmin} { lappend bad [format "beta %.4g" $bt] }
+            foreach z $zs {
+                set a [expr {[dict get $raw mcal_${z}_b${k}_$i] * [dict get $sgn $z]}]
+                if {$ga eq "" || abs($a - 1) > abs($ga - 1)} { set ga $a }
+                set aw [expr {max($aw, abs($a - 1))}]
+                if {$a < $alo || $a > $ahi} { lappend bad [format "alpha %s %.4g" $z $a] }
+            }
+            set sy [expr {abs($ip - $in) / (($ip + $in) / 2.0) * 100}]
+            set sw [expr {max($sw, $sy)}]
+            if {$k == $kix} {
+                set gix [expr {min($gix, min($ip, $in))}]
+                if {min($ip, $in) < $ixmin} { lappend bad [format "x capability %.3g uA" [expr {min($ip, $in)}]] }
+            }
+            if {$klim ne "" && $k == $klim} {
+                foreach l [list $ip $in] {
+                    if {$gl eq "" || abs($l - $lc) > abs($gl - $lc)} { set gl $l }
+                    if {$l < $llo || $l > $lhi} { lappend bad [format "limit %.3g uA" $l] }
+                }
+                set gs [expr {max($gs, $sy)}]
+                if {$sy > $smax} { lappend bad [format "limit symmetry %.3g %%" $sy] }
+            }
+            if {[llength $bad]} { incr nfail; lappend fails "bias $k run $i seed $seed: [join $bad {, }]" }
+        }
+        if {$k == 1 && [llength $vs] > 1} {
+            set m [expr {[::tcl::mathop::+ {*}$vs] / double([llength $vs])}]
+            set ss 0
+            foreach v $vs { set ss [expr {$ss + ($v - $m) ** 2}] }
+            dict set raw mc_differ [expr {sqrt($ss / ([llength $vs] - 1))}]
+            dict set raw mc_vos [::tcl::mathfunc::max {*}[lmap v $vs {expr {abs($v)}}]]
+            dict set raw mc_vos_sd [dict get $raw mc_differ]
+            dict set raw mc_beta $bmn
+            dict set raw mc_alpha [expr {$aw * 100}]
+            dict set raw mc_sym $sw
+        }
+    }
+    if {$gv >= 0} { dict set raw mcg_vos $gv }
+    if {$ga ne ""} { dict set raw mcg_alpha $ga }
+    if {$gix < Inf} { dict set raw mcg_ix $gix }
+    if {$gl ne ""} { dict set raw mcg_ilim $gl }
+    if {$gs >= 0} { dict set raw mcg_sym $gs }
+    dict set raw mc_nfail $nfail
+    dict set raw mc_fails $fails
+    return $raw
+}
+
+# notes --  the Monte Carlo's failing runs with their seeds (run/<cell>/<stage>.notes).
+proc notes_for {cell stage raw klim kix} {
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    set out [list "# $cell $stage: the Monte Carlo's failing runs, each with its bias point, run and seed (written by ipqosc sim)"]
+    if {[dict exists $raw mc]} {
+        set m [derive $p mc [dict get $raw mc] $klim $kix]
+        set runs [::ipqosc::spec::cond mc_runs]
+        lappend out "mc: [llength [dict get $p ib_uses]] bias point(s) x $runs runs, [dict get $m mc_nfail] failing"
+        foreach l [dict get $m mc_fails] { lappend out "  $l" }
+    }
+    return $out
+}
+proc notes {stage raw} { return [notes_for ccii $stage $raw "" 1] }
 
 variable figures [figure_table {z} {z 1} {1} {} 1]

@@ -50,6 +50,32 @@ proc ::ipqosc::bench::rails {} {
     return ".include corner.spice\n.include dut.spice\nVavdd avdd 0 {vdd}\nVavss avss 0 0\nVagnd agnd 0 {agnd}\n"
 }
 
+# ::ipqosc::bench::dut_text --
+#   dut.spice of a run folder: the cell's flat netlist (schematic or
+#   extracted) and, when the cell names loop breaks (variable breaks: a list
+#   of {subckt net model newpin}), the bench view <subckt>_brk of each: every
+#   device of that model whose gate is on net has it on the new pin instead
+#   (::ipqosc::loop::break_gate), so a loop-gain bench can inject in series
+#   with those gates. The breaks are bench views only; the cell is unchanged.
+# Arguments:
+#   cell   cell name
+#   flat   flat netlist text
+# Results:
+#   the text of dut.spice
+proc ::ipqosc::bench::dut_text {cell flat} {
+    set br [::ipqosc::cell::var $cell breaks]
+    if {![llength $br]} { return $flat }
+    package require ipqosc::loop
+    foreach b $br {
+        lassign $b sub net model pin
+        set flat [::ipqosc::loop::break_gate $flat $sub $net $model $pin]
+    }
+    return $flat
+}
+
+# ::ipqosc::bench::is_mc --  1 for a Monte Carlo analysis (named mc, or mc<suffix>).
+proc ::ipqosc::bench::is_mc {an} { return [regexp {^mc\w*$} $an] }
+
 # ::ipqosc::bench::thd_dft --
 #   Control lines of the THD routine: coherent DFT of a vector holding np
 #   whole periods of spp samples each (one routine for every bench, tested
@@ -207,21 +233,38 @@ proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses ""}}
     set texts [texts $p]
     if {$analyses eq ""} { set analyses [dict keys $texts] }
     set carry [::ipqosc::cell::var $cell carry]
-    set duttext [::ipqosc::netlist::flat $dut]
+    set duttext [dut_text $cell [::ipqosc::netlist::flat $dut]]
     set groups [dict create]
     set later {}
     # analyses that run at some corners only (variable only: analysis {corners})
     set only [::ipqosc::cell::var $cell only]
+    # one ngspice process per deck (variable alone 1: each deck holds one DUT
+    # at one bias point, and no deck's Newton restarts from another's state)
+    set alone [::ipqosc::cell::var $cell alone 0]
+    set single [dict create]
     foreach an $analyses {
         if {![dict exists $texts $an]} { fail "cell $cell has no $an bench" }
-        set cs [expr {$an eq "mc" ? {mc} : $corners}]
+        set cs [expr {[is_mc $an] ? {mc} : $corners}]
         if {[dict exists $only $an]} { set cs [lmap c $cs {expr {$c in [dict get $only $an] ? $c : [continue]}}] }
         foreach c $cs {
-            if {[dict exists $carry $an]} { lappend later [list $c $an] } else { dict lappend groups $c $an }
+            if {[dict exists $carry $an]} {
+                lappend later [list $c $an]
+            } elseif {$alone} {
+                dict set single $c-$an $an [dict get $texts $an]
+            } else {
+                dict lappend groups $c $an
+            }
         }
     }
     set out [dict create]
-    run_groups $cell $groups $texts $duttext $rundir $jobs out
+    if {$alone} {
+        set g1 [dict create]
+        dict for {g d} $single { dict set g1 $g [dict keys $d] }
+        run_groups $cell $g1 $single $duttext $rundir $jobs out1 1
+        merge_groups out $out1
+    } else {
+        run_groups $cell $groups $texts $duttext $rundir $jobs out
+    }
     if {[llength $later]} {
         set groups [dict create]
         set decks [dict create]
@@ -253,19 +296,26 @@ proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses ""}}
         set t2 [dict create]
         dict for {g ans} $groups { dict set t2 $g [dict get $decks $g] }
         run_groups $cell $groups $t2 $duttext $rundir $jobs out2 1
-        dict for {g m} $out2 {
-            set c [join [lrange [split $g -] 0 end-1] -]
-            dict for {k v} $m {
-                if {$k eq "_ran"} {
-                    set ran [expr {[dict exists $out $c _ran] ? [dict get $out $c _ran] : {}}]
-                    dict set out $c _ran [concat $ran $v]
-                } else {
-                    dict set out $c $k $v
-                }
+        merge_groups out $out2
+    }
+    return $out
+}
+
+# ::ipqosc::bench::merge_groups --
+#   Results of per-deck groups (<corner>-<analysis>) into the corner's dict.
+proc ::ipqosc::bench::merge_groups {outVar got} {
+    upvar 1 $outVar out
+    dict for {g m} $got {
+        set c [join [lrange [split $g -] 0 end-1] -]
+        dict for {k v} $m {
+            if {$k eq "_ran"} {
+                set ran [expr {[dict exists $out $c _ran] ? [dict get $out $c _ran] : {}}]
+                dict set out $c _ran [concat $ran $v]
+            } else {
+                dict set out $c $k $v
             }
         }
     }
-    return $out
 }
 
 # ::ipqosc::bench::run_groups --

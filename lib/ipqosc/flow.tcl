@@ -623,7 +623,7 @@ proc ::ipqosc::flow::tb {file {corner ""} {dry 0}} {
         fail "not a bench: $file (expected <cell>_tb-<analysis>.spice)"
     }
     set deck [::ipqosc::util::slurp $file]
-    if {$corner eq ""} { set corner [expr {$an eq "mc" ? "mc" : "tt"}] }
+    if {$corner eq ""} { set corner [expr {[::ipqosc::bench::is_mc $an] ? "mc" : "tt"}] }
     if {$corner ne "mc"} { ::ipqosc::spec::corner $corner }
     set d [::ipqosc::util::rundir [::ipqosc::util::path run hand $name $corner]]
     ::ipqosc::util::atomic_write [file join $d corner.spice] [::ipqosc::bench::corner_text $corner]
@@ -632,7 +632,7 @@ proc ::ipqosc::flow::tb {file {corner ""} {dry 0}} {
         if {$inc eq "dut.spice"} {
             set sch [::ipqosc::util::path cells $cell $cell.spice]
             if {![file exists $sch]} { fail "bench $name includes dut.spice but cells/$cell/$cell.spice does not exist" }
-            ::ipqosc::util::atomic_write [file join $d dut.spice] [::ipqosc::netlist::flat $sch]
+            ::ipqosc::util::atomic_write [file join $d dut.spice] [::ipqosc::bench::dut_text $cell [::ipqosc::netlist::flat $sch]]
             continue
         }
         if {![file exists [file join [file dirname $file] $inc]]} { fail "bench $name includes $inc, which does not exist" }

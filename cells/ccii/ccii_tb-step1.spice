@@ -1,0 +1,29 @@
+* ccii_tb-step1 -- bias point 1 (ibias 2.8e-05 A): the follower's 5 mV step (x into R) (written by ipqosc bench)
+* by hand: tclsh bin/ipqosc tb cells/ccii/ccii_tb-step1.spice ?corner? (or: make tb TB=cells/ccii/ccii_tb-step1.spice CORNER=..)
+.include corner.spice
+.include dut.spice
+Vavdd avdd 0 {vdd}
+Vavss avss 0 0
+Vagnd agnd 0 {agnd}
+* this corner's agnd and rail come from corner.spice; one DUT at one bias point (params ib_uses: 28e-6 A)
+* y: 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); x into R
+Vy y agnd dc 0 pwl(0 0 50n 0 51n 0.005)
+Rl x agnd 5004.9
+Iib avdd ibn dc 2.8e-05
+Vdd avdd dd 0
+Vz_z z_z agnd 0
+Xd y x z_z ibn dd avss ccii
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+.control
+op
+let ag = v(agnd)
+set agv = $&ag
+tran 1.228e-09 3.145e-06 0 1.228e-09
+* overshoot % = (max - final) / (final - start) * 100 after the step
+let vs = v(x)
+let vfin = vs[length(vs) - 1]
+let vst = vs[0]
+let os_b1 = (vecmax(vs) - vfin) / (vfin - vst) * 100
+echo RESULT os_b1 $&os_b1
+.endc
+.end
