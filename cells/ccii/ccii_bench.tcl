@@ -324,7 +324,9 @@ proc figure_table {zs sgn ks klim kix} {
     foreach k $ks { lappend il "abs(\$ilpt_b$k / \$ilp_b$k - 1) * 100" "abs(\$ilnt_b$k / \$iln_b$k - 1) * 100" }
     lappend f cc.xchk_ilim all [concat $A(dc) $A(big)] "max([join $il {, }])"
     lappend f cc.xchk_pm all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 76 || \$lg${k}_pms < 76)"}}] {, }])"
-    lappend f cc.xchk_pm_step all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 76 || \$lg${k}_pms < 76)"}}] {, }])"
+    # the tight reading: where 45 and 60 deg must not be confused (either below 65 deg); above it the overshoot
+    # is under 5 % and the 2nd-order reading of a loop with more than two poles loses its resolution
+    lappend f cc.xchk_pm_step all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 65 || \$lg${k}_pms < 65)"}}] {, }])"
     lappend f cc.xchk_idd all $A(dc) "max([join [lmap k $ks {expr {"abs(\$idd_b$k / (\$idd_ratio * \$ib_b$k) - 1) * 100"}}] {, }])"
     set mcs [lmap k $ks {expr {"mc$k"}}]
     lappend f cc.mc_vos mc mc[lindex $ks 0] {$mc_vos}

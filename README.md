@@ -29,7 +29,7 @@ its independent sympy re-derivation, and gm/ID tables of the core devices.
 ## Two commands on a fresh machine
 
 ```
-make all     # the main job: for each reference input of INPUTS (tests/cases/ref_pole.in, ref_agc.in, ref_osc.in), its cell's flow
+make all     # the main job: for each reference input of INPUTS (tests/cases/ref_pole.in, ref_ccii.in, ref_moccii.in, ref_agc.in, ref_osc.in), its cell's flow
 make test    # every test; ends with "N passed, N failed"
 ```
 
@@ -123,7 +123,7 @@ Any folder under `cells/` with these files works with every command that
 takes a CELL. `tests/cell.test` runs a fixture cell through size, netlist,
 bench, sim and check in a copy of the tree.
 
-## The conveyors (issue 7)
+## The conveyors (issues 7, 15)
 
 `ccii` (y, x, z+) and `moccii` (y, x, zp, zp2 = z+, zn = z-) share one params
 form and one drawing: `cells/ccii/ccii_size.tcl` (sizing rule and netlist
@@ -142,15 +142,32 @@ them with its outputs and bias points. `tests/cases/ref_ccii.in` and
 - Widths come from the gm/ID tables (`tests/cases/gmid_*.tsv`) at each role's
   gm/ID and current (`ccii_sizing.md`).
 - Bias points: ccii at ibias = 28 uA (stage 2: cc.ix); moccii at 16.06 uA
-  (stage 1: the limit rows) and 28 uA (the integrator: cc.ix). Every other
-  row takes the worse of the two.
-- Benches (`<cell>_tb-{ac,dc,tran,mc}.spice`, by hand with `ipqosc tb`):
-  beta and its phase, bandwidth, loop gain T = B/(1-B) and phase margin,
-  alpha and |Iz R/Vy| per z, Rx (AC); offset, supply current, linear range,
-  alpha (DC transfer), Rx (DC slope), x-current limit, Rz at agnd and
-  agnd +- the swing; THD, phase by zero crossings, step overshoot, the limit
-  in a large-signal transient; a 30-run fixed-seed Monte Carlo. Each reported
-  figure has its cross-check row (`cc.xchk_*`).
+  (stage 1 at the first milestone's limit: the limit rows) and 28 uA (the
+  integrator: cc.ix; stage 1 under the amplitude control since issue 14).
+  Every other row takes the worse of the two.
+- Benches: one DUT (the cell at one bias point k) per deck and one ngspice
+  process per deck (cell variable `alone`; run folders
+  `run/<cell>/<stage>/<corner>-<analysis>`), so no analysis restarts Newton on
+  another's state (`<cell>_tb-<analysis><k>.spice`, by hand with `ipqosc tb`):
+  `ac<k>` beta and its phase, bandwidth, alpha and |Iz R/Vy| per z, Rx (AC);
+  `loop<k>` the follower's loop broken at the gate of the pair's x-side
+  input device (variable `breaks`: the bench view `<cell>_brk`, see "Loop
+  gain"), Tian's loop gain, unity-gain frequency, phase margin and gain
+  margin, and the step of the same injection source (overshoot -> 2nd-order
+  phase margin, the cross-check `cc.xchk_pm_step`, 7 deg: 45 and 60 deg
+  cannot be confused); `dc<k>` offset, supply current, linear range, alpha
+  (DC transfer), Rx (DC slope), x-current limit, Rz at agnd and agnd +- the
+  swing; `thd<k>`, `zc<k>` (phase by zero crossings), `step<k>` (the
+  follower's overshoot, reported), `big<k>` (the limit in a large-signal
+  transient); `mc<k>` a 30-run fixed-seed Monte Carlo with the seed set per
+  run (mc_seed + 1000 (k - 1) + n). Each reported figure has its cross-check
+  row (`cc.xchk_*`). The phase margin is no longer B/(1 - B) of the closed
+  follower (y drives the pair's output side directly while x returns through
+  the mirror pole): that read 66 deg where the broken loop has 45 (ccii, tt).
+- Monte Carlo rows gate in every run (`cc.mcg_vos`, `cc.mcg_alpha`,
+  `cc.mcg_ix`, and for the moccii `cc.mcg_ilim`, `cc.mcg_sym`; `cc.mc_differ`
+  shows the runs differ); the failing runs, each with its bias point and seed,
+  are in `run/<cell>/<stage>.notes` and the cell's report.
 - Planted: `tests/conveyor.test` (the z driver's W halved in the netlist:
   cc.alpha fails; swapped signs, factors of 2, min for max in the figure
   rules), `lib/ipqosc/layout.test` (short_x_y: LVS; space_cut: both DRC
