@@ -70,8 +70,8 @@ layout drc kdrc guard lvs: signoff
 signoff:         ## layout and sign-off of CELL: Magic DRC, KLayout DRC, guard rings, LVS (also: layout drc kdrc guard lvs)
 	$(IPQOSC) signoff $(CELL)
 
-signoff-%:       ## sign-off of CELL with a planted layout fault (one of its faults), e.g. make signoff-noguard_n
-	-$(IPQOSC) signoff $(CELL) $*
+signoff-%:       ## sign-off of CELL with a planted layout fault in run/CELL/layout-<fault> (fails only when no gate catches it), e.g. make signoff-noguard_n
+	$(IPQOSC) signoff $(CELL) $*
 
 pex:             ## C extraction of the built layout
 	$(IPQOSC) pex $(CELL)

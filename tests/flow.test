@@ -54,6 +54,120 @@ test flow-0.5 {README names only paths that exist} -body {
     set bad
 } -result {}
 
+# ---- sign-off findings: what each gate returned, printed per finding -----------
+# a sign-off result as ::ipqosc::flow::signoff returns it, every gate failing:
+# 25 Magic boxes (capped at 20), two KLayout rules (a location kept for 2 of 3
+# markers of one), a guard and a tie offender, an LVS property mismatch
+proc fake_signoff {} {
+    set boxes {}
+    for {set i 0} {$i < 25} {incr i} { lappend boxes [list {MiM cap spacing < 0.84um (capm.2a)} $i.000 31.165 [expr {$i + 30}].000 31.170] }
+    set f [dict create]
+    foreach {row v} {sign.magic_drc 25 sign.klayout_drc 4 sign.guard 1 sign.ties 1 sign.lvs 1} { dict set f [list $row lay tt] $v }
+    return [dict create figures $f dir /x/run/c/layout \
+        drc [dict create errors 25 rules {{MiM cap spacing < 0.84um (capm.2a)} 25} boxes $boxes report /x/c.drc.rpt] \
+        kdrc [dict create errors 4 rules {m2.2 3 capm.2a 1} report /x/c.lyrdb \
+                  where {m2.2 {{edge-pair: (1,2;3,2)|(3,2.135;1,2.135)} {edge-pair: (5,2;6,2)|(6,2.135;5,2.135)}} capm.2a {{edge-pair: (0,0;1,0)|(1,0.835;0,0.835)}}} \
+                  text {m2.2 {m2.2 : min. metal2 spacing : 0.14um}}] \
+        guard [dict create offenders {{nfet XMN (cell n1, 1 gate at (8.200, 4.770) um): not inside a closed p-tap ring}} gates 4 report /x/c.guard.txt] \
+        ties [dict create offenders {{floating tie: n-tap at (2.435, 4.697) um in n-well (1.3, 0.4)-(15.0, 8.9) reaches no pin, expected avdd}} taps 4 report /x/c.ties.txt] \
+        lvs [dict create match 0 reasons {{c: properties: XMN w=2.41 (layout) vs XMN W=2.435 (schematic)}} report /x/c.lvs.out]]
+}
+
+test flow-4.1 {sign-off findings name, per failing gate, the rule and its location (Magic: rule text and bbox, capped at 20 with the total; KLayout: rule, deck text, marker), the guard and tie offenders, LVS property mismatches with both values} -body {
+    set l [::ipqosc::flow::findings [fake_signoff]]
+    list [llength [lsearch -all -regexp $l {^magic_drc: MiM cap spacing < 0\.84um \(capm\.2a\) at bbox \([0-9]+\.000, 31\.165\) \([0-9]+\.000, 31\.170\) um$}]] \
+        [lsearch -inline -glob $l {magic_drc: 25 *}] [lsearch -inline -glob $l {magic_drc: ...*}] \
+        [lsearch -all -inline -glob $l {klayout_drc: *}] \
+        [lsearch -inline -glob $l {guard: nfet*}] [lsearch -inline -glob $l {ties: floating*}] [lsearch -inline -glob $l {lvs: c:*}]
+} -result {20 {magic_drc: 25 Magic drc(full) error box(es); report /x/c.drc.rpt} {magic_drc: ... 5 more (first 20 of 25 shown; all in the report)} {{klayout_drc: 4 KLayout sky130A_mr.drc marker(s); report /x/c.lyrdb} {klayout_drc: m2.2 (m2.2 : min. metal2 spacing : 0.14um) at edge-pair: (1,2;3,2)|(3,2.135;1,2.135)} {klayout_drc: m2.2 (m2.2 : min. metal2 spacing : 0.14um) at edge-pair: (5,2;6,2)|(6,2.135;5,2.135)} {klayout_drc: m2.2 (m2.2 : min. metal2 spacing : 0.14um): 1 more marker(s)} {klayout_drc: capm.2a at edge-pair: (0,0;1,0)|(1,0.835;0,0.835)}} {guard: nfet XMN (cell n1, 1 gate at (8.200, 4.770) um): not inside a closed p-tap ring} {ties: floating tie: n-tap at (2.435, 4.697) um in n-well (1.3, 0.4)-(15.0, 8.9) reaches no pin, expected avdd} {lvs: c: properties: XMN w=2.41 (layout) vs XMN W=2.435 (schematic)}}
+
+test flow-4.2 {every gate passing: no findings, nothing caught} -body {
+    set s [fake_signoff]
+    foreach row {sign.magic_drc sign.klayout_drc sign.guard sign.ties sign.lvs} { dict set s figures [list $row lay tt] 0 }
+    list [::ipqosc::flow::findings $s] [::ipqosc::flow::caught $s]
+} -result {{} {}}
+
+test flow-4.3 {a planted fault folder is run/<cell>/layout-<fault>, never run/<cell>/layout; the real cell keeps run/<cell>/layout} -body {
+    list [::ipqosc::size::rel_path [::ipqosc::flow::layout_dir mosc_pole noguard_n]] [::ipqosc::size::rel_path [::ipqosc::flow::layout_dir mosc_pole]] \
+        [catch {::ipqosc::flow::layout_dir mosc_pole ../x} m] $m
+} -result {run/mosc_pole/layout-noguard_n run/mosc_pole/layout 1 {layout: fault knob '../x' is no word}}
+
+# ---- the measured-figure report of every flow cell is a tracked file ----------------
+# the cells the reference inputs name (the flow runs them: make all, the README's list)
+proc ref_cells {} {
+    set out {}
+    foreach f [lsort [glob [file join $::ipqosc_root tests cases ref_*.in]]] {
+        if {[regexp -line {^cell\s+(\S+)} [::ipqosc::util::slurp $f] -> c] && $c ni $out} {
+            lappend out $c
+            set ::ref_input($c) tests/cases/[file tail $f]
+        }
+    }
+    return $out
+}
+
+test flow-5.1 {every reference input's cell writes its report to cells/<cell>/<cell>_report.md, a path .gitignore does not hide} -body {
+    set bad {}
+    foreach c [ref_cells] {
+        set f [::ipqosc::size::rel_path [::ipqosc::flow::report_path $c]]
+        if {$f ne "cells/$c/${c}_report.md"} { lappend bad "$c: $f" }
+        if {![catch {exec git -C $::ipqosc_root check-ignore -q $f}]} { lappend bad "$c: $f is ignored by git" }
+    }
+    list [expr {{ccii} in [ref_cells] && {moccii} in [ref_cells] && {mosc_pole} in [ref_cells]}] $bad
+} -result {1 {}}
+
+test flow-5.2 {the flow writes the report for the conveyors too (their flow's stages stubbed here: layout cells reach the report after re-simulation)} -setup {
+    set stubbed {size sim signoff signed pex report total check results_file datasheet}
+    foreach p $stubbed { rename ::ipqosc::flow::$p ::ipqosc::flow::_keep_$p }
+    set ::reported {}
+    proc ::ipqosc::flow::size {in} {}
+    proc ::ipqosc::flow::sim {cell stage} {}
+    proc ::ipqosc::flow::signoff {cell} { return {} }
+    proc ::ipqosc::flow::signed {cell s} {}
+    proc ::ipqosc::flow::pex {cell} {}
+    proc ::ipqosc::flow::report {cell} { lappend ::reported $cell }
+    proc ::ipqosc::flow::datasheet {cell} {}
+    proc ::ipqosc::flow::total {cell} {}
+    proc ::ipqosc::flow::check {cell args} { return 0 }
+    proc ::ipqosc::flow::results_file {cell} { return [file join $::ipqosc_root run test-flow stub-$cell.tsv] }
+} -body {
+    foreach c {ccii moccii} { ::ipqosc::flow::all [file join $::ipqosc_root tests cases ref_$c.in] }
+    set ::reported
+} -cleanup {
+    foreach p $stubbed { rename ::ipqosc::flow::$p {}; rename ::ipqosc::flow::_keep_$p ::ipqosc::flow::$p }
+    set ::ipqosc::flow::stages {}
+} -result {ccii moccii}
+
+test flow-5.3 {every cell with stored results in this checkout (run/<cell>/results.tsv) has its report in git ls-files} -body {
+    set bad {}
+    foreach f [glob -nocomplain [file join $::ipqosc_root run * results.tsv]] {
+        set c [file tail [file dirname $f]]
+        if {![::ipqosc::cell::exists $c]} continue
+        set r [::ipqosc::size::rel_path [::ipqosc::flow::report_path $c]]
+        if {[catch {exec git -C $::ipqosc_root ls-files --error-unmatch $r}]} {
+            lappend bad "$c has stored results but $r is not tracked (commit it; it is written by: tclsh bin/ipqosc flow <its input>)"
+        }
+    }
+    foreach b $bad { puts $b }
+    set bad
+} -result {}
+
+# The conveyors' reports are written by their flows, which are slow and not run here; until their
+# reports are committed they stand in this list. A listed cell whose report is tracked fails the
+# test below: take it off the list (empty it once cells/ccii/ccii_report.md and
+# cells/moccii/moccii_report.md are committed).
+set ::report_pending {ccii moccii}
+test flow-5.4 {every reference input's cell has its report in git ls-files (the cells in report_pending aside, which must not have one yet)} -body {
+    set bad {}
+    foreach c [ref_cells] {
+        set r [::ipqosc::size::rel_path [::ipqosc::flow::report_path $c]]
+        set tracked [expr {![catch {exec git -C $::ipqosc_root ls-files --error-unmatch $r}]}]
+        if {!$tracked && $c ni $::report_pending} { lappend bad "$r is not tracked (run: tclsh bin/ipqosc flow $::ref_input($c), and commit it)" }
+        if {$tracked && $c in $::report_pending} { lappend bad "$r is tracked now: take $c off report_pending in tests/flow.test" }
+    }
+    foreach b $bad { puts $b }
+    set bad
+} -result {}
+
 # ---- the main job in a copy of the tree -------------------------------------
 set tree [file join $::ipqosc_root run test-flow tree]
 set released [::ipqosc::spec::released]
@@ -79,6 +193,44 @@ test flow-1.0 {make signoff on a fresh tree exits 0 when its gates pass (rows of
     set rc [catch {exec env IPQOSC_RELEASED=$released make -s -C $tree signoff 2>@1} out]
     list $rc [regexp {spec check: 0 miss} $out] [regexp -line {^pole\.r_nom +sch,pex +tt +not run .* -  - } $out]
 } -result {0 1 1}
+
+# ---- planted layout faults: their own folder, the gate that caught them, exit 1 when none did ----
+proc sha_of {f} { return [expr {[file exists $f] ? [lindex [exec sha256sum $f] 0] : "missing"}] }
+proc real_state {} {
+    global tree
+    return [list [sha_of [file join $tree run mosc_pole layout mosc_pole.gds]] [sha_of [file join $tree run mosc_pole results.tsv]] \
+                [sha_of [file join $tree run mosc_pole layout mosc_pole.lvs.spice]]]
+}
+
+test flow-1.0b {make signoff-mim_space: caught (exit 0), prints the gates and each DRC finding with its rule and location; run/mosc_pole/layout and the stored results untouched} -constraints kit -body {
+    set before [real_state]
+    set rc [catch {exec make -s -C $tree signoff-mim_space 2>@1} out]
+    set after [real_state]
+    set verdict [lsearch -inline -regexp [split $out \n] {^planted fault mim_space of mosc_pole }]
+    set m [lsearch -inline -regexp [split $out \n] {^  magic_drc: .*\(capm\.2a\) at bbox \([0-9.-]+, [0-9.-]+\) \([0-9.-]+, [0-9.-]+\) um$}]
+    set k [lsearch -inline -regexp [split $out \n] {^  klayout_drc: capm\.2a \(capm\.2a : min\. capm spacing : 0\.84um\) at edge-pair: }]
+    if {!$rc && $before eq $after && $m ne ""} { planted "make signoff-mim_space (own folder run/mosc_pole/layout-mim_space)" "$verdict; $m" }
+    list $rc [expr {[lindex $before 0] ne "missing" && $before eq $after}] \
+        [file exists [file join $tree run mosc_pole layout-mim_space mosc_pole.gds]] \
+        [regexp {\(run/mosc_pole/layout-mim_space\): caught by magic_drc \([1-9][0-9]*\), klayout_drc \([1-9][0-9]*\)$} $verdict] \
+        [expr {$m ne ""}] [expr {$k ne ""}]
+} -result {0 1 1 1 1 1}
+
+test flow-1.0c {a planted fault no gate catches (a no-op knob made up here): make signoff-<knob> exits non-zero, naming every gate's pass; the real layout untouched} -constraints kit -setup {
+    set bf [file join $tree cells mosc_pole mosc_pole_bench.tcl]
+    set keep [::ipqosc::util::slurp $bf]
+    ::ipqosc::util::atomic_write $bf [regsub -line {^(variable faults \{[^\}]*)(\})} $keep "\\1 nofault_test\\2"]
+} -body {
+    set before [real_state]
+    set rc [catch {exec make -s -C $tree signoff-nofault_test 2>@1} out]
+    set after [real_state]
+    set line [lsearch -inline -regexp [split $out \n] {^planted fault nofault_test }]
+    if {$rc} { planted "a planted fault the gates miss (no-op knob): make signoff-nofault_test" $line }
+    list $rc [expr {$before eq $after}] \
+        [regexp {^planted fault nofault_test of mosc_pole \(run/mosc_pole/layout-nofault_test\): NOT caught, every sign-off gate passed it \(magic_drc 0, klayout_drc 0, guard 0, ties 0, lvs 0\)$} $line]
+} -cleanup {
+    ::ipqosc::util::atomic_write $bf $keep
+} -result {1 1 1}
 
 test flow-1.1 {the main job runs clean: every binding row met or listed unmet} -constraints kit -body {
     lassign [ipq flow [file join $tree tests cases ref_pole.in]] rc ::flowout
@@ -203,6 +355,15 @@ test flow-3.4 {stale results: resized (C = 20 pF) after the run, check refuses t
     if {$rc == 1 && [llength $st]} { planted "stale results after a resize (C 20 pF)" [lindex $st 0] }
     list $rc0 $rc [llength $st] [regexp {^stale: results of stage sch were measured on other inputs: cells/mosc_pole/mosc_pole.params, cells/mosres_pair/mosres_pair.params, .*changed since \(rerun: ipqosc sim mosc_pole sch\)$} [lindex $st [lsearch -regexp $st {stage sch}]]]
 } -result {0 1 3 1}
+
+test flow-3.5 {a real sign-off keeps its findings (run/<cell>/lay.notes) and the cell's report prints them} -constraints kit -body {
+    ::ipqosc::flow::signed mosc_pole [fake_signoff]
+    ::ipqosc::flow::report mosc_pole
+    set t [::ipqosc::util::slurp [file join $tree cells mosc_pole mosc_pole_report.md]]
+    set i [string first "Sign-off findings" $t]
+    list [expr {$i > 0}] [regexp -line {^magic_drc: MiM cap spacing < 0\.84um \(capm\.2a\) at bbox } [string range $t $i end]] \
+        [regexp -line {^lvs: c: properties: XMN w=2\.41 \(layout\) vs XMN W=2\.435 \(schematic\)$} [string range $t $i end]]
+} -result {1 1 1}
 
 set ::ipqosc::root $::ipqosc_original
 ::ipqosc::spec::reset

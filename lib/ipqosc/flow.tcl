@@ -355,16 +355,26 @@ proc ::ipqosc::flow::records {cell tag} {
     return $out
 }
 
+# ::ipqosc::flow::layout_dir --
+#   The layout run folder of a cell: run/<cell>/layout for the real cell,
+#   run/<cell>/layout-<fault> for a planted fault (so a planted sign-off never
+#   touches the real cell's layout, which pex extracts).
+proc ::ipqosc::flow::layout_dir {cell {fault none}} {
+    if {$fault eq "none"} { return [rundir $cell layout] }
+    if {![regexp {^[A-Za-z0-9_]+$} $fault]} { fail "layout: fault knob '$fault' is no word" }
+    return [rundir $cell layout-$fault]
+}
+
 # ::ipqosc::flow::signoff --
 #   Layout, Magic DRC, KLayout DRC, guard-ring check, tie check, LVS and extraction of
 #   a cell; the sign-off rows and the area (in the cell's area_row, when it
-#   names one).
+#   names one). Stores nothing (signed stores the real cell's).
 # Arguments:
 #   cell   top cell
 #   fault  layout fault knob (none for the real cell)
-#   dir    layout run folder
+#   dir    layout run folder (default layout_dir: a planted fault gets its own)
 # Results:
-#   dict of sign-off figures and details
+#   dict of sign-off figures and details (figures drc kdrc guard ties lvs gds dir)
 proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     variable current
     set current $cell
@@ -373,7 +383,7 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     package require ipqosc::kdrc
     package require ipqosc::guard
     package require ipqosc::ties
-    if {$dir eq ""} { set dir [rundir $cell layout] }
+    if {$dir eq ""} { set dir [layout_dir $cell $fault] }
     ::ipqosc::cell::load $cell
     set gds [timed layout {::ipqosc::layout::build $cell $dir $fault}]
     set d [timed drc {::ipqosc::layout::drc $cell $dir}]
@@ -392,7 +402,144 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     dict set f [list sign.lvs lay tt] [expr {[dict get $l match] ? 0 : max(1, [llength [dict get $l reasons]])}]
     set arow [::ipqosc::cell::var $cell area_row]
     if {$arow ne ""} { dict set f [list $arow lay tt] $area }
-    return [dict create figures $f drc $d kdrc $k guard $g ties $ti lvs $l gds $gds]
+    return [dict create figures $f drc $d kdrc $k guard $g ties $ti lvs $l gds $gds dir $dir]
+}
+
+# The sign-off gates: name in the findings, its row, what it counts.
+namespace eval ::ipqosc::flow {
+    variable gates {
+        magic_drc   sign.magic_drc   {Magic drc(full) error box(es)}
+        klayout_drc sign.klayout_drc {KLayout sky130A_mr.drc marker(s)}
+        guard       sign.guard       {device(s) outside a closed tap ring}
+        ties        sign.ties        {tie(s) off their declared net}
+        lvs         sign.lvs         {netgen LVS problem(s)}
+    }
+    # findings printed per gate (the rest is counted, and in the gate's report)
+    variable findings_cap 20
+}
+
+# ::ipqosc::flow::caught --
+#   The sign-off gates that failed in a sign-off result.
+# Results:
+#   list {gate count ...} in gate order (empty: every gate passed)
+proc ::ipqosc::flow::caught {s} {
+    variable gates
+    set out {}
+    foreach {g row -} $gates {
+        set n [dict get $s figures [list $row lay tt]]
+        if {$n != 0} { lappend out $g $n }
+    }
+    return $out
+}
+
+# ::ipqosc::flow::findings --
+#   Why each failing gate of a sign-off failed, one line per finding, each
+#   starting with the gate's name: Magic DRC the rule text and the error
+#   box (um); KLayout DRC the rule, the deck's text of it and the marker;
+#   guard and ties the offender (device or tap, its well, where); LVS each
+#   reason (property mismatches with both values, net, device or pin count
+#   differences). At most findings_cap per gate, then the number left out
+#   and the report that holds them all.
+# Arguments:
+#   s    a sign-off result (signoff)
+# Results:
+#   list of lines (empty when every gate passed)
+proc ::ipqosc::flow::findings {s} {
+    variable gates
+    variable findings_cap
+    set out {}
+    foreach {g n} [caught $s] {
+        set what [lindex $gates [lsearch -exact $gates $g]+2]
+        set items {}
+        set report ""
+        switch -- $g {
+            magic_drc {
+                set d [dict get $s drc]
+                set report [dict get $d report]
+                foreach b [expr {[dict exists $d boxes] ? [dict get $d boxes] : {}}] {
+                    lassign $b text x1 y1 x2 y2
+                    lappend items "$text at bbox ($x1, $y1) ($x2, $y2) um"
+                }
+                if {![llength $items]} {
+                    dict for {text k} [dict get $d rules] { lappend items "$text: $k box(es)" }
+                }
+            }
+            klayout_drc {
+                set k [dict get $s kdrc]
+                set report [dict get $k report]
+                dict for {rule cnt} [dict get $k rules] {
+                    set t [expr {[dict exists $k text $rule] ? " ([dict get $k text $rule])" : ""}]
+                    set at [expr {[dict exists $k where $rule] ? [dict get $k where $rule] : {}}]
+                    foreach w $at { lappend items "$rule$t at $w" }
+                    if {$cnt > [llength $at]} { lappend items "$rule$t: [expr {$cnt - [llength $at]}] more marker(s)[expr {[llength $at] ? "" : " (no location kept)"}]" }
+                }
+            }
+            guard - ties {
+                set r [dict get $s $g]
+                set report [dict get $r report]
+                set items [dict get $r offenders]
+            }
+            lvs {
+                set l [dict get $s lvs]
+                set report [dict get $l report]
+                set items [dict get $l reasons]
+                if {![llength $items]} { set items [list "no match (no reason given)"] }
+            }
+        }
+        lappend out "$g: $n $what; report [::ipqosc::size::rel_path $report]"
+        foreach it [lrange $items 0 $findings_cap-1] {
+            set it [string map {\n { } \t { }} $it]
+            if {[string length $it] > 400} { set it "[string range $it 0 396]..." }
+            lappend out "$g: $it"
+        }
+        if {[llength $items] > $findings_cap} {
+            lappend out "$g: ... [expr {[llength $items] - $findings_cap}] more (first $findings_cap of [llength $items] shown; all in the report)"
+        }
+    }
+    return $out
+}
+
+# ::ipqosc::flow::signed --
+#   Keep a real sign-off: its figures in run/<cell>/results.tsv (stage lay),
+#   its findings in run/<cell>/lay.notes (the report prints them); print the
+#   findings.
+proc ::ipqosc::flow::signed {cell s} {
+    store $cell [dict get $s figures] lay
+    set f [findings $s]
+    ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell lay.notes] \
+        "# $cell sign-off findings ([::ipqosc::size::rel_path [dict get $s dir]]): one line per finding of a failing gate\n[join [concat $f {{}}] \n]"
+    if {[llength $f]} {
+        puts "sign-off findings of $cell:"
+        foreach l $f { puts "  $l" }
+    }
+    return $f
+}
+
+# ::ipqosc::flow::planted --
+#   Sign-off of a cell with a planted layout fault (ipqosc signoff CELL
+#   FAULT, make signoff-FAULT), in its own folder run/<cell>/layout-<fault>;
+#   the real cell's layout and stored results are not touched. Like the
+#   flow's planted runs (e.g. the oscillator's osc.c4x2_ratio), a planted
+#   fault passes when a gate catches it.
+# Results:
+#   0 when at least one sign-off gate catches the fault (the gates and the
+#   findings printed), 1 when every gate passes it
+proc ::ipqosc::flow::planted {cell fault} {
+    variable gates
+    if {$fault eq "none"} { fail "planted: 'none' is the real cell (ipqosc signoff $cell)" }
+    set s [signoff $cell $fault]
+    dict for {k v} [dict get $s figures] { puts "$k $v" }
+    set dir [::ipqosc::size::rel_path [dict get $s dir]]
+    set c [caught $s]
+    if {![llength $c]} {
+        set all [join [lmap {g row -} $gates {format "%s %s" $g [dict get $s figures [list $row lay tt]]}] {, }]
+        puts "planted fault $fault of $cell ($dir): NOT caught, every sign-off gate passed it ($all)"
+        return 1
+    }
+    puts "sign-off findings of $cell with fault $fault:"
+    foreach l [findings $s] { puts "  $l" }
+    puts "planted fault $fault of $cell ($dir): caught by [join [lmap {g n} $c {format "%s (%s)" $g $n}] {, }]"
+    return 0
 }
 
 # ::ipqosc::flow::guard_count --  offenders of a guard-ring result.
@@ -451,8 +598,14 @@ proc ::ipqosc::flow::draft {cell} {
     return [concat $lines [::ipqosc::spec::draft $cell $r]]
 }
 
+# ::ipqosc::flow::report_path --  the committed report of a cell: cells/<cell>/<cell>_report.md
+proc ::ipqosc::flow::report_path {cell} {
+    return [::ipqosc::util::path cells $cell ${cell}_report.md]
+}
+
 # ::ipqosc::flow::report --
 #   The short committed report of measured figures: cells/<cell>/<cell>_report.md
+#   (report_path), with the sign-off findings of a failing gate (run/<cell>/lay.notes).
 proc ::ipqosc::flow::report {cell} {
     variable stages
     set r [load_results $cell]
@@ -466,7 +619,16 @@ proc ::ipqosc::flow::report {cell} {
     set t "# $cell: measured figures\n\n"
     append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv; the rows of $cell).\n\n"
     append t "```\n[join $lines \n]\n```\n"
-    ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_report.md] $t
+    # why a sign-off gate failed (written by the real sign-off: signed)
+    set nf [::ipqosc::util::path run $cell lay.notes]
+    set fl {}
+    if {[file exists $nf]} {
+        set fl [lsearch -all -inline -not -regexp [split [::ipqosc::util::slurp $nf] \n] {^#|^\s*$}]
+    }
+    if {[llength $fl]} {
+        append t "\nSign-off findings (why a gate failed; first [set [namespace current]::findings_cap] per gate):\n\n```\n[join $fl \n]\n```\n"
+    }
+    ::ipqosc::util::atomic_write [report_path $cell] $t
     # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)
     set b "| stage | wall s | peak MB (largest process) | ngspice processes | ngspice CPU-s |\n|---|---|---|---|---|\n"
     foreach s $stages {
@@ -527,14 +689,14 @@ proc ::ipqosc::flow::datasheet {cell} {
         }
         append t "\n"
         set nf [::ipqosc::util::path run $cell $st.notes]
+        set nl {}
         if {[file exists $nf]} {
-            append t "Notes ($st):\n\n"
             foreach l [split [string trim [::ipqosc::util::slurp $nf]] \n] {
                 if {[string index $l 0] eq "#"} continue
-                append t "- $l\n"
+                lappend nl "- $l"
             }
-            append t "\n"
         }
+        if {[llength $nl]} { append t "Notes ($st):\n\n[join $nl \n]\n\n" }
     }
     set f [expr {[short_form] ? [::ipqosc::util::path run $cell datasheet-short.md] : [::ipqosc::util::path cells $cell ${cell}_datasheet.md]}]
     ::ipqosc::util::atomic_write $f $t
@@ -671,7 +833,7 @@ proc ::ipqosc::flow::all {infile} {
         return [check $cell]
     }
     set s [signoff $cell]
-    store $cell [dict get $s figures] lay
+    signed $cell $s
     timed pex {pex $cell}
     timed sim_pex {sim $cell pex}
     report $cell

@@ -95,7 +95,9 @@ proc ::ipqosc::kdrc::run {gds top rundir} {
 #   report  .lyrdb file
 #   top     expected top cell ("" to skip that check)
 # Results:
-#   dict {errors N rules {<rule> count ...} report <file> where {<rule> {..}}}
+#   dict {errors N rules {<rule> count ...} report <file> where {<rule> {..}}
+#   text {<rule> <the deck's description> ...}} (where: up to keep marker
+#   locations per rule; text: the description of each rule that fired)
 #   Raises errorcode {IPQOSC KDRC BADREPORT} if the file is missing or not a
 #   complete report.
 proc ::ipqosc::kdrc::parse {report {top ""}} {
@@ -115,6 +117,11 @@ proc ::ipqosc::kdrc::parse {report {top ""}} {
             return -code error -errorcode {IPQOSC KDRC BADREPORT} \
                 "kdrc: report $report is not for top cell $top"
         }
+    }
+    # the deck's text of each rule (<category><name>..</name><description>..</description>)
+    set texts [dict create]
+    foreach {- name desc} [regexp -all -inline {<category>\s*<name>([^<]*)</name>\s*<description>([^<]*)</description>} $x] {
+        dict set texts [string map {' ""} $name] [string map {&lt; < &gt; > &amp; & &quot; \" &apos; '} $desc]
     }
     set nitems [regexp -all {<item>} $x]
     set rules [dict create]
@@ -139,7 +146,9 @@ proc ::ipqosc::kdrc::parse {report {top ""}} {
         return -code error -errorcode {IPQOSC KDRC BADREPORT} \
             "kdrc: $nitems <item> tags but $n complete items in $report"
     }
-    return [dict create errors $n rules $rules report $report where $where]
+    set text [dict create]
+    dict for {cat -} $rules { if {[dict exists $texts $cat]} { dict set text $cat [dict get $texts $cat] } }
+    return [dict create errors $n rules $rules report $report where $where text $text]
 }
 
 # ::ipqosc::kdrc::summary --

@@ -110,7 +110,9 @@ proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
 #   gds     optional GDS file holding cell (e.g. a DRC edge fixture); when
 #           empty, <rundir>/<cell>.mag as left by build is checked
 # Results:
-#   dict {errors N rules {<rule text> count ...} report <file>}.
+#   dict {errors N rules {<rule text> count ...} boxes {{<rule text> x1 y1
+#   x2 y2} ...} report <file>}: boxes are the error boxes (um) of the
+#   report's "box" lines, in Magic's order.
 #   Raises {IPQOSC DRC} if Magic left no report (also when the cell is
 #   missing from the GDS or the folder).
 proc ::ipqosc::layout::drc {cell rundir {gds {}}} {
@@ -133,17 +135,19 @@ proc ::ipqosc::layout::drc {cell rundir {gds {}}} {
     set errors -1
     set count 0
     set rules [dict create]
+    set boxes {}
     foreach line [split [::ipqosc::util::slurp $rpt] \n] {
         if {[regexp {^total (\d+)} $line -> n]} { set errors $n }
         if {[regexp {^count (\d+)} $line -> n]} { set count $n }
         if {[regexp {^rule (\d+) (.*)$} $line -> n text]} { dict set rules $text $n }
+        if {[regexp {^box (.*) (\S+) (\S+) (\S+) (\S+)$} $line -> text x1 y1 x2 y2]} { lappend boxes [list $text $x1 $y1 $x2 $y2] }
     }
     if {$errors < 0} {
         return -code error -errorcode {IPQOSC DRC} "drc: unreadable report $rpt"
     }
     # never report fewer errors than Magic's own top-cell count
     if {$count > $errors} { set errors $count }
-    return [dict create errors $errors rules $rules report $rpt]
+    return [dict create errors $errors rules $rules boxes $boxes report $rpt]
 }
 
 # ::ipqosc::layout::extract --

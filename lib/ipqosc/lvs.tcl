@@ -103,7 +103,7 @@ proc ::ipqosc::lvs::judge {json cell} {
         if {[lindex [dict get $c name] 1] eq $cell || $nm eq $cell} { set top 1 }
         foreach k {badnets badelements} {
             if {[dict exists $c $k] && [llength [dict get $c $k]] > 0} {
-                lappend reasons "$nm: $k [dict get $c $k]"
+                lappend reasons {*}[group_reasons $nm $k [dict get $c $k]]
             }
         }
         if {[dict exists $c properties] && [llength [dict get $c properties]] > 0} {
@@ -137,6 +137,50 @@ proc ::ipqosc::lvs::judge {json cell} {
     if {!$top} { lappend reasons "cell $cell not compared in $json" }
     set match [expr {[llength $reasons] == 0}]
     return [dict create match $match reasons $reasons]
+}
+
+# ::ipqosc::lvs::group_reasons --
+#   One reason per mismatched group of a netgen "badnets" or "badelements"
+#   entry (netgen's class fragments): the layout's and the schematic's
+#   members side by side, each with its connections.
+# Arguments:
+#   cellname  compared cell (prefix of each reason)
+#   key       badnets or badelements
+#   groups    the JSON list: each group {{layout members} {schematic members}},
+#             a member {name {{class pin count} ...}}
+# Results:
+#   list of reasons "<cell>: net mismatch: layout vc (nfet_01v8_lvt/2 x1, ...),
+#   (no matching net) | schematic vc (...), node (...)"; a group of another
+#   shape is quoted as it is
+proc ::ipqosc::lvs::group_reasons {cellname key groups} {
+    set what [expr {$key eq "badnets" ? "net" : "device"}]
+    set out {}
+    foreach g $groups {
+        set txt {}
+        if {[llength $g] == 2 && ![catch {
+            foreach side $g where {layout schematic} {
+                set ms {}
+                foreach m $side {
+                    if {[llength $m] != 2} { error shape }
+                    lassign $m name conns
+                    set cs {}
+                    foreach c $conns {
+                        if {[llength $c] != 3} { error shape }
+                        lassign $c cls pin n
+                        if {$cls eq "" && $n == 0} continue
+                        lappend cs "[string map {sky130_fd_pr__ {}} $cls]/$pin x$n"
+                    }
+                    lappend ms [expr {[llength $cs] ? "$name ([join $cs {, }])" : $name}]
+                }
+                lappend txt "$where [join $ms {, }]"
+            }
+        }]} {
+            lappend out "$cellname: $what mismatch: [join $txt { | }]"
+        } else {
+            lappend out "$cellname: $key $g"
+        }
+    }
+    return $out
 }
 
 # ::ipqosc::lvs::prop_reasons --

@@ -95,6 +95,12 @@ test lvs-0.3 {judge: a property error fails although netgen says "match uniquely
     list [dict get $r match] [dict get $r reasons]
 } -result {0 {{c: properties: n:1 w=2 (layout) vs n:M W=1 (schematic)}}}
 
+test lvs-0.3b {judge: a net mismatch (netgen's class fragments, as the short_node_vc fault gives them) names each side's nets and their connections} -body {
+    set bn {[[[["vc",[["sky130_fd_pr__nfet_01v8_lvt","1|3",1],["sky130_fd_pr__nfet_01v8_lvt","2",1]]],["(no matching net)",[["","",0]]]],[["vc",[["sky130_fd_pr__nfet_01v8_lvt","2",1]]],["node",[["sky130_fd_pr__nfet_01v8_lvt","1|3",1]]]]]]}
+    set r [::ipqosc::lvs::judge [json bn [string map [list {"badnets":[]} "\"badnets\":$bn"] $good]] c]
+    list [dict get $r match] [dict get $r reasons]
+} -result {0 {{c: net mismatch: layout vc (nfet_01v8_lvt/1|3 x1, nfet_01v8_lvt/2 x1), (no matching net) | schematic vc (nfet_01v8_lvt/2 x1), node (nfet_01v8_lvt/1|3 x1)}}}
+
 test lvs-0.5 {tolerance: read from a setup file run with stub netgen commands (last call wins, per netlist, with its line)} -body {
     set f [::ipqosc::util::atomic_write [file join $tmp setup.tcl] {set cells1 [cells list -all -circuit1]
 set cells2 [cells list -all -circuit2]
