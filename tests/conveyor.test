@@ -115,6 +115,77 @@ test conveyor-2.0 {the sizing rule reproduces the committed params of both conve
     set out
 } -result {1 1}
 
+# bad sizing input: ref_ccii.in with lines replaced (pairs: a line-anchored
+# regexp, its replacement), sized by the CLI; the result {exit-code lines
+# views-unchanged output}. The views the size step writes are compared byte
+# for byte (and put back should a case get through).
+proc size_bad {args} {
+    set in [::ipqosc::util::path run test-conveyor bad.in]
+    file mkdir [file dirname $in]
+    set t [::ipqosc::util::slurp [::ipqosc::util::path tests cases ref_ccii.in]]
+    foreach {re to} $args {
+        if {![regsub -line "^$re\$" $t $to t]} { error "size_bad: no line '$re' in ref_ccii.in" }
+    }
+    ::ipqosc::util::atomic_write $in $t
+    set views [glob [::ipqosc::util::path cells ccii ccii.params] [::ipqosc::util::path cells ccii ccii.spice] \
+                   [::ipqosc::util::path cells ccii ccii_sizing.md] [::ipqosc::util::path cells ccii ccii_tb-*.spice]]
+    set before {}
+    foreach f $views {
+        set fh [open $f rb]; lappend before [read $fh]; close $fh
+    }
+    set rc [catch {exec tclsh [::ipqosc::util::path bin ipqosc] size $in 2>@1} out opts]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    set out [join [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"] \n]
+    set same 1
+    foreach f $views b $before {
+        set fh [open $f rb]; set a [read $fh]; close $fh
+        if {$a ne $b} {
+            set same 0
+            set fh [open $f wb]; puts -nonewline $fh $b; close $fh
+        }
+    }
+    return [list $code [llength [split $out \n]] $same [string map {"ipqosc: error: " ""} $out]]
+}
+# each case: its name, {regexp replacement ...} and the glob its one line must match
+proc bad_cases {cases} {
+    set out {}
+    foreach {name case want} $cases {
+        lassign [size_bad {*}$case] c n k o
+        if {$c == 1 && $n == 1 && $k} { planted "conveyor sizing: $name" $o }
+        lappend out [list $c $n $k [string match $want $o]]
+        if {![string match $want $o]} { puts "conveyor sizing: $name: got '$o'" }
+    }
+    return $out
+}
+
+test conveyor-2.1 {bad bias: ib 1 A (sized a 1.5 m device before), 0, negative, an ib_uses over the supply budget or no current: each one line, exit 1, no view written} -body {
+    bad_cases {
+        {ib 1 A} {{ib\s.*} {ib 1} {ib_uses\s.*} {ib_uses {1}}}
+            {conveyor sizing: ib 1 A draws 5.25 x ib = 5250 mA from the supply, over the budget cc.idd <= 0.3 mA (spec/spec.tsv): at most 57.14 uA}
+        {ib 0} {{ib\s.*} {ib 0}}
+            {malformed input file *bad.in: 'ib' must be a positive number, got '0'}
+        {ib -28 uA} {{ib\s.*} {ib -28e-6}}
+            {malformed input file *bad.in: 'ib' must be a positive number, got '-28e-6'}
+        {ib_uses 1 mA} {{ib_uses\s.*} {ib_uses {28e-6 1e-3}}}
+            {conveyor sizing: ib_uses 1e-3 A draws 5.25 x ib_uses = 5.25 mA from the supply, over the budget cc.idd <= 0.3 mA (spec/spec.tsv): at most 57.14 uA}
+        {ib_uses -1 uA} {{ib_uses\s.*} {ib_uses {28e-6 -1e-6}}}
+            {conveyor sizing: ib_uses {28e-6 -1e-6} holds '-1e-6': every bias point must be a positive current (A)}
+    }
+} -result {{1 1 1 1} {1 1 1 1} {1 1 1 1} {1 1 1 1} {1 1 1 1}}
+
+test conveyor-2.2 {bad sizing ranges: a gm/ID beyond the table, a device over w_max, a finger under the kit's least width, an ib_uses the table does not reach: each one line, exit 1, no view written} -body {
+    bad_cases {
+        {pa gm/ID 40 /V} {{(\s+pa\s+\{\S+ \S+\s+)11\.5( .*)} {\140\2}}
+            {conveyor sizing: role pa: gm/ID 40 /V outside the table's reach *..* /V for pfet_01v8_lvt tt L=1 VDS=0.9 VSB=0}
+        {w_max 50 um} {{w_max\s.*} {w_max 50}}
+            {conveyor sizing: ib 28e-6 A makes device XMLX 84.42 um wide (W x m), over w_max 50 um}
+        {ib 0.1 uA} {{ib\s.*} {ib 1e-7} {ib_uses\s.*} {ib_uses {1e-7}}}
+            {conveyor sizing: ib 1e-7 A makes device XMB0 * um wide in 1 finger(s): under the kit's least finger width 0.42 um, *}
+        {ib 1 uA, ib_uses 28 uA} {{ib\s.*} {ib 1e-6}}
+            {conveyor sizing: ib_uses 28e-6 A runs role * at I/W * A/um, outside its gm/ID table's reach *}
+    }
+} -result {{1 1 1 1} {1 1 1 1} {1 1 1 1} {1 1 1 1}}
+
 # the planted netlist fault: W of the z copy of the x driver halved
 proc alpha_at_tt {cell netlist tag} {
     set dir [::ipqosc::util::path run test-conveyor $tag]

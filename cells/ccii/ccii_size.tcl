@@ -24,6 +24,7 @@
 #             gates vbnc (long nfet diode) and vbpc (long pfet diode).
 namespace import ::ipqosc::util::fail
 package require ipqosc::gmid
+package require ipqosc::spec
 # the layout plan shared with the layout script (plain Tcl): dummy lines of the netlist
 source [file join [file dirname [info script]] conveyor.tcl]
 
@@ -41,9 +42,96 @@ variable inputs {
     bias_diodes   list
     gmid_tables   list
     w_finger_max  pos
+    w_max         pos
     r_load        pos
     f0            pos
     z_swing       pos
+}
+
+# the kit's least MOS finger width (um): a role that needs less cannot run at its gm/ID
+variable w_min 0.42
+# the spec row whose max is the supply budget of one conveyor (idd_ratio x ibias at every bias point)
+variable idd_row cc.idd
+
+# supply_ratio --
+#   Supply current / Ib by the mirror ratios (ibias included): Ib (ibias) +
+#   Ib (vbp) + Ib/4 (vbnc) + Ib/4 (vbpc, z- only) + ita Ib (stage A) +
+#   (1 + nz) Ib (x and every z) + Ib per z- mirror.
+proc supply_ratio {in} {
+    set outs [dict get $in outputs]
+    set nz [llength $outs]
+    set nn [llength [lsearch -all -index 1 $outs n]]
+    return [expr {1 + 1 + 0.25 + ($nn ? 0.25 : 0) + [dict get $in ita] + (1 + $nz) + $nn}]
+}
+
+# check_bias --
+#   The bias currents the rule takes, before any table lookup: ib and every
+#   ib_uses a positive current whose supply current (supply_ratio x it)
+#   stays within the budget (spec row idd_row's max). One-line error else.
+proc check_bias {in} {
+    variable idd_row
+    set uses [dict get $in ib_uses]
+    foreach b $uses {
+        if {![string is double -strict $b] || $b <= 0} { fail "conveyor sizing: ib_uses {$uses} holds '$b': every bias point must be a positive current (A)" }
+    }
+    set row [::ipqosc::spec::row $idd_row]
+    set mx [dict get $row max]
+    set units {A 1 mA 1e-3 uA 1e-6}
+    if {$mx eq "-" || ![dict exists $units [dict get $row unit]]} { fail "conveyor sizing: spec row $idd_row states no supply budget in A, mA or uA" }
+    set budget [expr {$mx * [dict get $units [dict get $row unit]]}]
+    set ratio [supply_ratio $in]
+    foreach k {ib ib_uses} {
+        foreach b [dict get $in $k] {
+            if {$ratio * $b > $budget * (1 + 1e-9)} {
+                fail [format "conveyor sizing: %s %s A draws %.4g x %s = %.4g mA from the supply, over the budget %s <= %s %s (spec/spec.tsv): at most %.4g uA" \
+                    $k $b $ratio $k [expr {$ratio * $b * 1e3}] $idd_row $mx [dict get $row unit] [expr {$budget / $ratio * 1e6}]]
+            }
+        }
+    }
+}
+
+# check_devices --
+#   The sized devices against the widths the rule allows: every device line
+#   of the netlist (dummies aside) a finger of at least w_min and a total
+#   gate width W x m of at most the input's w_max (um). One-line error else.
+proc check_devices {in p roles} {
+    variable w_min
+    set wmax [dict get $in w_max]
+    foreach d [::ipqosc::conveyor::parse [conveyor_netlist $p]] {
+        set w [dict get $d w]
+        set wf [expr {$w / [dict get $d nf]}]
+        set tot [expr {$w * [dict get $d m]}]
+        if {$wf < $w_min - 1e-9} {
+            fail [format "conveyor sizing: ib %s A makes device X%s %.4g um wide in %d finger(s): under the kit's least finger width %s um, it cannot run at its role's gm/ID (raise ib, or the role's gm/ID or L)" \
+                [dict get $in ib] [dict get $d name] $w [dict get $d nf] $w_min]
+        }
+        if {$tot > $wmax + 1e-9} {
+            fail [format "conveyor sizing: ib %s A makes device X%s %.6g um wide (W x m), over w_max %s um" [dict get $in ib] [dict get $d name] $tot $wmax]
+        }
+    }
+}
+
+# check_uses --
+#   Every bias point of ib_uses runs each table-sized role at a current
+#   density I/W = (I/W at ib) x ib_use / ib that the role's gm/ID table
+#   reaches (its falling branch at tt, the curve the width was read from).
+#   One-line error else.
+proc check_uses {in t roles} {
+    set ib [dict get $in ib]
+    dict for {role d} $roles {
+        if {[dict get $d gmid] eq "-"} continue
+        lassign [dict get $in roles $role] model l
+        lassign [::ipqosc::gmid::branch [::ipqosc::gmid::curve $t $model tt $l 0.9 0]] br
+        set lo [lindex $br 0 1]; set hi [lindex $br end 1]
+        set glo [lindex $br end 2]; set ghi [lindex $br 0 2]
+        foreach b [dict get $in ib_uses] {
+            set j [expr {[dict get $d jw] * $b / $ib}]
+            if {$j < $lo * (1 - 1e-9) || $j > $hi * (1 + 1e-9)} {
+                fail [format "conveyor sizing: ib_uses %s A runs role %s (%s L=%s, sized at ib %s A) at I/W %.4g A/um, outside its gm/ID table's reach %.4g..%.4g A/um (gm/ID %.4g..%.4g /V at tt)" \
+                    $b $role [::ipqosc::gmid::short $model] $l $ib $j $lo $hi $ghi $glo]
+            }
+        }
+    }
 }
 
 # role_current --
@@ -60,20 +148,23 @@ proc role_current {in role} {
 #   w_finger_max, each finger on the 0.01 um grid.
 # Results:
 #   dict role -> {model l w nf gmid id vgs ft}
-proc size_roles {in} {
+proc size_roles {in {tv ""}} {
     set t [::ipqosc::gmid::load {*}[lmap f [dict get $in gmid_tables] {::ipqosc::util::path $f}]]
+    if {$tv ne ""} { upvar 1 $tv tout; set tout $t }
     set wfmax [dict get $in w_finger_max]
     set out [dict create]
     foreach role [dict keys [dict get $in roles]] {
         lassign [dict get $in roles $role] model l gmid mult
         set id [role_current $in $role]
-        set op [::ipqosc::gmid::at $t $model tt $l 0.9 0 $gmid]
+        if {[catch {::ipqosc::gmid::at $t $model tt $l 0.9 0 $gmid} op]} {
+            fail "conveyor sizing: role $role: $op"
+        }
         set w [expr {$id / [dict get $op id_w]}]
         set nf [expr {max(1, int(ceil($w / $wfmax - 1e-9)))}]
         set wf [::ipqosc::size::snap [expr {$w / $nf}]]
-        if {$wf < 0.42} { set wf 0.42 }
+        # a finger under the least width is refused by check_devices (the device could not run at its gm/ID)
         dict set out $role [dict create model $model l $l w [::ipqosc::size::snap [expr {$wf * $nf}]] nf $nf \
-            gmid $gmid id $id vgs [dict get $op vgs] ft [dict get $op ft]]
+            gmid $gmid id $id vgs [dict get $op vgs] ft [dict get $op ft] jw [dict get $op id_w]]
     }
     foreach {role spec} [dict get $in bias_diodes] {
         lassign $spec model l w
@@ -91,7 +182,9 @@ proc size_roles {in} {
 #   dict {params {<cell> <dict>} report <lines>}
 proc conveyor_size {in} {
     set cell [dict get $in cell]
-    set roles [size_roles $in]
+    check_bias $in
+    set roles [size_roles $in t]
+    check_uses $in $t $roles
     set outs [dict get $in outputs]
     set pins [list y x]
     foreach o $outs { lappend pins [lindex $o 0] }
@@ -119,8 +212,9 @@ proc conveyor_size {in} {
     set ita [dict get $in ita]
     # supply current by the mirror ratios: ibias (in from outside), vbp branch Ib, vbnc branch Ib/4,
     # vbpc branch Ib/4 (z- only), stage A ita Ib, each output branch Ib (x and every z), each z- adds its mirror Ib
-    set idd [expr {$ib + $ib + $ib / 4 + ($nn ? $ib / 4 : 0) + $ita * $ib + (1 + $nz) * $ib + $nn * $ib}]
+    set idd [expr {[supply_ratio $in] * $ib}]
     dict set p idd_ratio [format %.4f [expr {$idd / $ib}]]
+    check_devices $in $p $roles
     lappend rep ""
     lappend rep [format "Supply current by the mirror ratios (ibias included): Ib (ibias) + Ib (vbp) + Ib/4 (vbnc)%s + %s Ib (stage A) + %d x Ib (x and %d z)%s = %.4g x Ib = %.4g uA at the nominal bias." \
         [expr {$nn ? " + Ib/4 (vbpc)" : ""}] $ita [expr {1 + $nz}] $nz [expr {$nn ? " + $nn x Ib (z- mirror)" : ""}] [expr {$idd / $ib}] [expr {$idd * 1e6}]]
