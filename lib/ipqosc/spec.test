@@ -444,4 +444,97 @@ test spec-9.3 {ipqosc unmet with a name that is no cell, or draft without a cell
     list $rc [llength [split $out \n]] [string match "ipqosc: error: unknown cell 'nosuch' (cells of spec/spec.tsv: *)" $out] $rc2 $out2
 } -result {1 1 1 1 {ipqosc: error: missing argument (ipqosc help)}}
 
+# ---- the cross-check rows' limits are pinned (tests/cases/xchk_limits.tsv) -----------
+# A cross-check row holds two measurements of one figure against each other (brief column
+# "cross-check", or an id *.xchk_* / *.mcg_*); loosening one passed every other test, so
+# each is pinned by a committed line: id cell corners stages min max unit kind.
+set ::xchk_fixture [file join $::ipqosc_root tests cases xchk_limits.tsv]
+proc xchk_row {r} { expr {[dict get $r brief] eq "cross-check" || [regexp {^[a-z0-9_]+\.(xchk|mcg)_} [dict get $r id]]} }
+proc xchk_line {r} { join [lmap k {id cell corners stages min max unit kind} {dict get $r $k}] \t }
+# the disagreements of spec.tsv's cross-check rows with the fixture, one line each
+proc xchk_unpinned {fixture} {
+    set pins [dict create]
+    foreach line [split [::ipqosc::util::slurp $fixture] \n] {
+        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 8} { return [list "malformed line of [file tail $fixture]: '$line' (8 fields: id cell corners stages min max unit kind)"] }
+        dict set pins [lindex $f 0] $f
+    }
+    set bad {}
+    set seen {}
+    foreach r [::ipqosc::spec::rows] {
+        set id [dict get $r id]
+        if {![xchk_row $r]} {
+            if {[dict exists $pins $id]} { lappend bad "$id is pinned in tests/cases/xchk_limits.tsv but is no cross-check row of spec/spec.tsv any more (brief column '[dict get $r brief]')" }
+            continue
+        }
+        lappend seen $id
+        set want [split [xchk_line $r] \t]
+        if {![dict exists $pins $id]} {
+            lappend bad "$id is a cross-check row of spec/spec.tsv with no pinned limits: add this line to tests/cases/xchk_limits.tsv: [join $want \t]"
+            continue
+        }
+        foreach k {id cell corners stages min max unit kind} a $want b [dict get $pins $id] {
+            if {$a ne $b && !([string is double -strict $a] && [string is double -strict $b] && $a == $b)} {
+                lappend bad "$id: spec/spec.tsv has $k '$a' where tests/cases/xchk_limits.tsv pins '$b' (a cross-check loosened? if the change is meant, with its reason in the row's note, the line becomes: [join $want \t])"
+            }
+        }
+    }
+    dict for {id f} $pins {
+        if {$id ni $seen && [catch {::ipqosc::spec::row $id}]} { lappend bad "$id is pinned in tests/cases/xchk_limits.tsv but spec/spec.tsv has no such row" }
+    }
+    return $bad
+}
+# a copy of spec/ whose spec.tsv is changed by a script (text in $t), read through IPQOSC_SPEC
+proc spec_copy {name script} {
+    set d [file join $::ipqosc_root run test-spec $name]
+    file delete -force $d; file mkdir $d
+    foreach f [glob [file join $::ipqosc_root spec *.tsv]] { file copy $f $d }
+    set t [::ipqosc::util::slurp [file join $d spec.tsv]]
+    eval $script
+    ::ipqosc::util::atomic_write [file join $d spec.tsv] $t
+    set ::env(IPQOSC_SPEC) $d
+    ::ipqosc::spec::reset
+}
+proc spec_back {} { unset -nocomplain ::env(IPQOSC_SPEC); ::ipqosc::spec::reset }
+
+test spec-10.1 {every cross-check row of spec.tsv stands as pinned in tests/cases/xchk_limits.tsv, and every pinned row is one} -body {
+    set bad [xchk_unpinned $::xchk_fixture]
+    # one line each, so the log says what to add or restore
+    foreach b $bad { puts "xchk: $b" }
+    list [expr {[llength [lsearch -all -inline -regexp [split [::ipqosc::util::slurp $::xchk_fixture] \n] {^[a-z]}]] >= 23}] $bad
+} -result {1 {}}
+
+test spec-10.2 {planted: a cross-check loosened in spec.tsv (cc.xchk_rx max 10 -> 20 %, pole.xchk_mm min 0.6 -> 0.3) fails, naming the row, the field and both values} -setup {
+    spec_copy xchk_loose {
+        set t [regsub -line {^(cc\.xchk_rx(\t[^\t]*){5})\t10\t} $t "\\1\t20\t"]
+        set t [regsub -line {^(pole\.xchk_mm(\t[^\t]*){4})\t0\.6\t} $t "\\1\t0.3\t"]
+    }
+} -body {
+    set bad [xchk_unpinned $::xchk_fixture]
+    foreach b $bad { planted "cross-check loosened" $b }
+    set bad
+} -cleanup spec_back -result [list \
+    "cc.xchk_rx: spec/spec.tsv has max '20' where tests/cases/xchk_limits.tsv pins '10' (a cross-check loosened? if the change is meant, with its reason in the row's note, the line becomes: cc.xchk_rx\tccii,moccii\tall\tsch,pex\t-\t20\t%\tbinding)" \
+    "pole.xchk_mm: spec/spec.tsv has min '0.3' where tests/cases/xchk_limits.tsv pins '0.6' (a cross-check loosened? if the change is meant, with its reason in the row's note, the line becomes: pole.xchk_mm\tmosc_pole\ttt\tsch,pex\t0.3\t1.6\t-\tbinding)"]
+
+test spec-10.3 {planted: a cross-check row added to spec.tsv and not pinned (cc.xchk_new, and cc.mcg_new named so with another brief) fails, the message gives the exact line to add} -setup {
+    spec_copy xchk_new {
+        append t "cc.xchk_new\tccii,moccii\tnew figure: AC vs DC\tall\tsch,pex\t-\t7\t%\tcross-check\tbinding\ttest row\n"
+        append t "cc.mcg_new\tccii\tnew figure: MC vs gm/ID\ttt\tsch\t0.8\t1.25\t-\tissue 15\tbinding\ttest row\n"
+    }
+} -body {
+    set bad [xchk_unpinned $::xchk_fixture]
+    foreach b $bad { planted "cross-check not pinned" $b }
+    set bad
+} -cleanup spec_back -result [list \
+    "cc.xchk_new is a cross-check row of spec/spec.tsv with no pinned limits: add this line to tests/cases/xchk_limits.tsv: cc.xchk_new\tccii,moccii\tall\tsch,pex\t-\t7\t%\tbinding" \
+    "cc.mcg_new is a cross-check row of spec/spec.tsv with no pinned limits: add this line to tests/cases/xchk_limits.tsv: cc.mcg_new\tccii\ttt\tsch\t0.8\t1.25\t-\tbinding"]
+
+test spec-10.4 {a pinned row gone from spec.tsv fails too (pinned cross-checks are not dropped silently)} -setup {
+    spec_copy xchk_gone { set t [regsub -line {^agc\.xchk_rz\t[^\n]*\n} $t ""] }
+} -body {
+    xchk_unpinned $::xchk_fixture
+} -cleanup spec_back -result {{agc.xchk_rz is pinned in tests/cases/xchk_limits.tsv but spec/spec.tsv has no such row}}
+
 cleanupTests
