@@ -88,10 +88,10 @@ unmet:           ## print the unmet list
 test:            ## every tcltest suite; closes with "N passed, N failed"
 	$(TCLSH) tests/all.tcl
 
-bench: inputs-exist ## per input of INPUTS: wall time, peak memory, ngspice processes and CPU-s of each stage of its cell (non-zero exit when a flow fails)
+bench: inputs-exist ## per input of INPUTS: wall time, peak memory, ngspice processes and CPU-s of each stage of its cell, a line as each ngspice job ends (non-zero exit when a flow fails)
 	@mkdir -p run
 	@set -o pipefail; rc=0; for f in $(INPUTS); do b=$$(basename $$f .in); echo "== flow $$f"; \
-	  /usr/bin/time -v -o run/bench-$$b.time $(IPQOSC) flow $$f -j $(JOBS) | grep -E "^stage|spec check" || rc=1; \
+	  /usr/bin/time -v -o run/bench-$$b.time $(IPQOSC) flow $$f -j $(JOBS) | grep --line-buffered -E "^stage|^  ngspice |spec check" || rc=1; \
 	  grep -E 'Elapsed|Maximum resident' run/bench-$$b.time; done; exit $$rc
 
 tb:              ## one committed bench by hand, e.g. make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=ss

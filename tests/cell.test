@@ -126,4 +126,38 @@ test cell-3.1 {the stage packages name no cell and no figure of one (only commen
     set bad
 } -result {}
 
+# ---- make all / make bench print a line as each ngspice job ends, as it ends ----------------
+# stream -- run a command, reading its output line by line as it comes: {rc t_eof {{t line} ...}} (ms)
+proc stream {args} {
+    set fh [open |[concat $args [list 2>@1]] r]
+    set lines {}
+    while {[gets $fh line] >= 0} { lappend lines [list [clock milliseconds] $line] }
+    set t1 [clock milliseconds]
+    set rc [catch {close $fh}]
+    return [list $rc $t1 $lines]
+}
+# job_lines -- the per-job lines of a stream: {{t seconds} ...}
+proc job_lines {lines} {
+    set out {}
+    foreach l $lines {
+        if {[regexp {^  ngspice +\d+/\d+ +run/fxdiv/sch/\S+ +([0-9.]+) s$} [lindex $l 1] -> s]} { lappend out [list [lindex $l 0] $s] }
+    }
+    return $out
+}
+
+test cell-4.1 {make bench (its output filtered through grep) shows a line per ngspice job, each as it ends: one job at a time, the first line comes before the end by at least half the later jobs' time} -constraints kit -body {
+    lassign [stream make -s -C $tree bench INPUTS=[tf run fxdiv.in] JOBS=1] rc t1 lines
+    set j [job_lines $lines]
+    set later 0.0
+    foreach x [lrange $j 1 end] { set later [expr {$later + [lindex $x 1]}] }
+    set gap [expr {($t1 - [lindex $j 0 0]) / 1000.0}]
+    puts "make bench: [llength $j] job lines; first [format %.2f $gap] s before the end, the later jobs took [format %.2f $later] s"
+    list $rc [llength $j] [expr {$later > 0 && $gap >= 0.5 * $later}] [llength [lsearch -all -regexp [lmap l $lines {lindex $l 1}] {^stage fxdiv +(size|sim_sch|total) }]]
+} -result [list 0 [llength [::ipqosc::spec::corners]] 1 3]
+
+test cell-4.2 {make all shows a line per ngspice job too} -constraints kit -body {
+    lassign [stream make -s -C $tree all INPUTS=[tf run fxdiv.in] JOBS=1] rc t1 lines
+    list $rc [llength [job_lines $lines]]
+} -result [list 0 [llength [::ipqosc::spec::corners]]]
+
 cleanupTests
