@@ -39,10 +39,19 @@ make python3-sympy` (`.ci/run` installs those and checks the versions; a
 missing tool or kit is reported as `nokit`). `make help` lists every target;
 `make bench` prints, for each input of `INPUTS` and per stage of its cell
 (and in total), the wall time, the peak memory, and the ngspice processes
-and their CPU seconds. `INPUTS` is a list (`make all INPUTS="tests/cases/ref_pole.in
-tests/cases/ref_ccii.in"`); a listed file that does not exist is an error
+and their CPU seconds; it and `make all` print a line as each ngspice job
+of the table, gm/ID and sim stages ends (`tests/cell.test` holds that the
+lines come as the jobs end). `INPUTS` is a list (`make all
+INPUTS="tests/cases/ref_pole.in tests/cases/ref_ccii.in"`); a listed file
+that does not exist is an error
 before anything runs. Targets that take one cell take `CELL` (default
 mosc_pole): `make sim signoff signoff-<fault> pex sim-pex check CELL=...`.
+`make signoff-<fault>` (`ipqosc signoff CELL FAULT`, FAULT one of the cell's
+`faults`) signs off the layout with that planted fault in its own folder
+`run/<cell>/layout-<fault>`; it never touches `run/<cell>/layout` (what `pex`
+extracts) nor the stored results. Like the flow's planted runs (e.g.
+`osc.c4x2_ratio`), it passes when the fault is caught: it prints the gates
+that caught it and why, and exits 1 only when every gate passes the fault.
 
 Other commands: `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
 `make sympy` (the equation check), `make gmid` (the gm/ID tables),
@@ -82,8 +91,8 @@ its kind.
 | `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
-| `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage), `<cell>.tcl` (Magic layout script), `<cell>_size.tcl` and `<cell>_bench.tcl` (the cell's rules, see "Cells"), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
-| `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit |
+| `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage; never edited by hand: `netlist.test` holds every one equal to `ipqosc netlist CELL DIR`'s text of its params), `<cell>.tcl` (Magic layout script), `<cell>_size.tcl` and `<cell>_bench.tcl` (the cell's rules, see "Cells"), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
+| `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit; the limits of the cross-check rows (brief `cross-check`, ids `*.xchk_*`, `*.mcg_*`) are pinned in `tests/cases/xchk_limits.tsv` (`spec.test`: a changed one, or a cross-check row not listed, fails and prints the line) |
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
@@ -151,6 +160,12 @@ them with its outputs and bias points. `tests/cases/ref_ccii.in` and
   agnd +- the swing; THD, phase by zero crossings, step overshoot, the limit
   in a large-signal transient; a 30-run fixed-seed Monte Carlo. Each reported
   figure has its cross-check row (`cc.xchk_*`).
+- Inputs the sizing refuses (one line, exit 1, nothing written): an `ib` or
+  `ib_uses` whose supply current (`idd_ratio` x it) exceeds the row
+  `cc.idd`'s max (0.3 mA: at most 57 uA for ccii, 35 uA for moccii), a bias
+  point at which a role's current density leaves its gm/ID table's reach, a
+  gm/ID outside the table, a device finger under the kit's 0.42 um or a
+  device line wider (W x m) than the input's `w_max` (150 um).
 - Planted: `tests/conveyor.test` (the z driver's W halved in the netlist:
   cc.alpha fails; swapped signs, factors of 2, min for max in the figure
   rules), `lib/ipqosc/layout.test` (short_x_y: LVS; space_cut: both DRC
@@ -344,7 +359,11 @@ check for that cell. For the pole:
    from the step time constant, a gate of its own (`pole.fc_step`) since the
    sizing refines W on the AC f_c) and a fixed-seed Monte Carlo; one ngspice
    process per corner. A line is printed as each ngspice job ends.
-4. **signoff**: Magic layout from the same params, Magic `drc(full)`,
+4. **signoff** (printing, per failing gate and capped at 20 with the
+   total, why: Magic's rule text and error box, KLayout's rule and marker,
+   the guard and tie offenders, LVS's property mismatches with both values
+   or net mismatches; kept in `run/<cell>/lay.notes`, printed in the
+   report): Magic layout from the same params, Magic `drc(full)`,
    KLayout `sky130A_mr.drc` (feol, beol, offgrid), the guard-ring check, the
    well/substrate tie check (every well and the substrate hold a tap that
    reaches the pin the cell declares), netgen LVS with device sizes (judged
@@ -361,7 +380,7 @@ check for that cell. For the pole:
 - `cells/mosc_agc/mosc_agc_datasheet.md`, `mosc_agc_report.md`, `mosc_agc_sizing.md`: the amplitude control's rows by corner, its Monte Carlo, its sizing.
 - `cells/mosc_osc/mosc_osc_datasheet.md` (`make characterise`): the oscillator's rows by corner (min/typ/max, pass/fail/failed runs), the Monte Carlo, the calibration per corner and the seed of each failing run; `mosc_osc_sizing.md`, `mosc_osc_convergence.md`, `mosc_osc_report.md` (the check).
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
-- `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it.
+- `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it. Every cell's flow writes its `cells/<cell>/<cell>_report.md`, a tracked file (`tests/flow.test`; the conveyors' reports come with their next flow run).
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.
 - `spec/milestone.md`: k and C5 per corner (margin, start-up, amplitude, THD estimate, quadrature), the calibration span over MOS x MiM x supply for the signed-off pole and the revised window, the budgets, the rows it fixed, and the check of its estimates by `spec/milestone_tb-tran.spice` (ideal conveyors around the real MOS-resistor pairs and MiMs; run by hand: `tclsh bin/ipqosc tb spec/milestone_tb-tran.spice`).
 - `tests/cases/gmid_<device>.tsv` (`make gmid`): gm/ID tables of nfet/pfet_01v8 and their lvt twins (4 L, VDS 0.2/0.9 V, VSB 0/0.4 V, every corner), looked up by `::ipqosc::gmid::at` and `width`; a full run is 20 ngspice processes (one per device and corner), about 3.5 CPU s, 2.3 s wall at `-j 2` with the trimmed models (75 CPU s, 40 s wall with the full `.lib`).
