@@ -75,6 +75,20 @@ foreach {n cell} {1 ccii 2 moccii} {
         }
         expr {[lsort $dirs] eq [lsort $want] ? "ok" : "have [lsort $dirs], want [lsort $want]"}
     } -result ok
+
+    test cflow-$n.4 "the planted layout faults of $cell each sign off in their own folder run/$cell/layout-<fault>, are caught (exit 0, the gate named), and leave the cell's own layout untouched" -constraints kit -body {
+        set gds [glob -nocomplain [file join $tree run $cell layout *.gds]]
+        set before [lmap f $gds {lindex [exec sha256sum $f] 0}]
+        set out {}
+        foreach fault [::ipqosc::cell::var $cell faults] {
+            lassign [ipq signoff $cell $fault] rc o
+            set line [lsearch -inline -regexp [split $o \n] {planted fault}]
+            planted "$cell signoff-$fault" $line
+            lappend out [list $fault $rc [file isdirectory [file join $tree run $cell layout-$fault]] [string match "*caught by*" $line]]
+        }
+        set after [lmap f $gds {lindex [exec sha256sum $f] 0}]
+        list [lsort -unique [lmap o $out {lrange $o 1 end}]] [expr {[llength $gds] > 0 && $before eq $after}]
+    } -result {{{0 1 1}} 1}
 }
 
 cleanupTests

@@ -155,7 +155,7 @@ test flow-5.3 {every cell with stored results in this checkout (run/<cell>/resul
 # reports are committed they stand in this list. A listed cell whose report is tracked fails the
 # test below: take it off the list (empty it once cells/ccii/ccii_report.md and
 # cells/moccii/moccii_report.md are committed).
-set ::report_pending {ccii moccii}
+set ::report_pending {}
 test flow-5.4 {every reference input's cell has its report in git ls-files (the cells in report_pending aside, which must not have one yet)} -body {
     set bad {}
     foreach c [ref_cells] {

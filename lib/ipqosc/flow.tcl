@@ -628,6 +628,13 @@ proc ::ipqosc::flow::report {cell} {
     if {[llength $fl]} {
         append t "\nSign-off findings (why a gate failed; first [set [namespace current]::findings_cap] per gate):\n\n```\n[join $fl \n]\n```\n"
     }
+    # the cell's notes per stage (e.g. the Monte Carlo's failing runs, each with its seed)
+    foreach st {sch pex} {
+        set nf [::ipqosc::util::path run $cell $st.notes]
+        if {![file exists $nf]} continue
+        set nl [lsearch -all -inline -not -regexp [split [::ipqosc::util::slurp $nf] \n] {^#|^\s*$}]
+        if {[llength $nl]} { append t "\nNotes ($st, run/$cell/$st.notes):\n\n```\n[join $nl \n]\n```\n" }
+    }
     ::ipqosc::util::atomic_write [report_path $cell] $t
     # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)
     set b "| stage | wall s | peak MB (largest process) | ngspice processes | ngspice CPU-s |\n|---|---|---|---|---|\n"

@@ -385,6 +385,26 @@ stage (no layout yet: `part.agc_layout`).
   (every corner and the 20-run MC of the oscillator, `-j 6`) takes about
   12 min wall; one MC run of the oscillator about 27 ngspice CPU-s.
 
+- Each cell's flow (`tclsh bin/ipqosc flow tests/cases/ref_<cell>.in -j 2`,
+  pinned to 2 cores, full form: every corner and the Monte Carlo, issue 15):
+
+  | cell | wall | ngspice processes | ngspice CPU-s (sch / pex) | where the figures are |
+  |---|---|---|---|---|
+  | ccii | 1 min 39 s (3 min 29 s beside another flow) | 72 | 35 / 134 | `cells/ccii/ccii_report.md` |
+  | moccii | 6 min 35 s | 144 | 123 / 617 | `cells/moccii/moccii_report.md` |
+  | mosc_pole | 22 s (8 cores, `-j 2`) | 19 | 6 / 9 | `cells/mosc_pole/mosc_pole_report.md` |
+  | mosc_agc | 15 s (schematic) | 5 | 24 | `cells/mosc_agc/mosc_agc_report.md`, `_datasheet.md` |
+  | mosc_osc | about 12 min at `-j 6` (`make characterise`) | | | `cells/mosc_osc/mosc_osc_report.md`, `_datasheet.md` |
+
+  Before issue 15 the moccii's schematic stage alone took 25 min (ten DUTs in
+  one deck, Newton restarting from a railed follower at every analysis) and
+  its extracted stage did not finish. The extracted conveyors' DC decks take
+  most of the time (30-45 s each for the moccii: dynamic gmin stepping at the
+  sweep points of the extracted netlist). Each report holds the rows of its
+  cell per stage and corner, the sign-off findings of a failing gate (also in
+  `run/<cell>/lay.notes`) and the stage notes: the Monte Carlo's failing runs,
+  each with its bias point and seed (`run/<cell>/<stage>.notes`).
+
 ## The flow (`ipqosc flow tests/cases/ref_pole.in`)
 
 `flow INPUT` reads the input's `cell`, runs the cell's steps, its sizing
