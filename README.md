@@ -378,6 +378,9 @@ stage (no layout yet: `part.agc_layout`).
   params, netlists, benches, table and reports.
 - Measured for issue 14 (`.ci/run` on a clean clone, empty `HOME`, pinned to
   2 cores with `taskset -c 0,1`): the whole CI, 10 min 55 s wall, 690 tests passed.
+  With issue 15 (both conveyors' flows, short form, and their planted layout
+  faults in `tests/conveyor_flow.test`: ccii 69 s, moccii 257 s): 16 min 32 s
+  wall, 759 tests passed.
   Within it `tests/mosc_osc.test` 240 s (the oscillator's short flow at tt:
   227 s wall, 10 ngspice processes, 317 ngspice CPU-s; the longest decks are
   the start-up and planted transients), `tests/mosc_agc.test` 30 s (the AGC
