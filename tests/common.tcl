@@ -35,3 +35,24 @@ proc ::planted {name reason} {
     puts "PLANTED $name -> FAIL as it must: [string map {\n { }} $reason]"
     return 1
 }
+
+# ::copy_tree --  a copy of the tracked and untracked (not ignored) files at
+#   $::tree (run/ left out), for suites that run the CLI on a tree of their own.
+proc ::copy_tree {} {
+    global tree
+    file delete -force $tree
+    foreach f [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n] {
+        if {$f eq "" || [string match run/* $f] || ![file exists [file join $::ipqosc_root $f]]} continue
+        file mkdir [file dirname [file join $tree $f]]
+        file copy [file join $::ipqosc_root $f] [file join $tree $f]
+    }
+}
+
+# ::tree_ipq --  the CLI of $::tree with the environment settings envs
+#   (NAME=value ...); {exit-code output}.
+proc ::tree_ipq {envs args} {
+    global tree
+    set rc [catch {exec env {*}$envs tclsh [file join $tree bin ipqosc] {*}$args 2>@1} out opts]
+    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
+    return [list $rc $out]
+}

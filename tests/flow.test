@@ -171,22 +171,8 @@ test flow-5.4 {every reference input's cell has its report in git ls-files (the 
 # ---- the main job in a copy of the tree -------------------------------------
 set tree [file join $::ipqosc_root run test-flow tree]
 set released [::ipqosc::spec::released]
-proc copy_tree {} {
-    global tree
-    file delete -force $tree
-    foreach f [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n] {
-        if {$f eq "" || [string match run/* $f] || ![file exists [file join $::ipqosc_root $f]]} continue
-        file mkdir [file dirname [file join $tree $f]]
-        file copy [file join $::ipqosc_root $f] [file join $tree $f]
-    }
-}
 # run the tool of the copy; returns {exit-code output}
-proc ipq {args} {
-    global tree released
-    set rc [catch {exec env IPQOSC_RELEASED=$released tclsh [file join $tree bin ipqosc] {*}$args 2>@1} out opts]
-    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
-    return [list $rc $out]
-}
+proc ipq {args} { tree_ipq [list IPQOSC_RELEASED=$::released] {*}$args }
 if {[testConstraint kit]} { copy_tree }
 
 test flow-1.0 {make signoff on a fresh tree exits 0 when its gates pass (rows of stages not run are not run, no miss)} -constraints kit -body {

@@ -178,21 +178,7 @@ test agc-1.9 {bad input: a held peak that leaves the clip no room, a tail that c
 # ---- the AGC's flow, in a copy of the tree (schematic, short corners, its Monte Carlo) --------
 set tree [file join $::ipqosc_root run test-agc tree]
 set released [::ipqosc::spec::released]
-proc copy_tree {} {
-    global tree
-    file delete -force $tree
-    foreach f [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n] {
-        if {$f eq "" || [string match run/* $f] || ![file exists [file join $::ipqosc_root $f]]} continue
-        file mkdir [file dirname [file join $tree $f]]
-        file copy [file join $::ipqosc_root $f] [file join $tree $f]
-    }
-}
-proc ipq {args} {
-    global tree released
-    set rc [catch {exec env IPQOSC_RELEASED=$released IPQOSC_SHORT=1 tclsh [file join $tree bin ipqosc] {*}$args 2>@1} out opts]
-    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
-    return [list $rc $out]
-}
+proc ipq {args} { tree_ipq [list IPQOSC_RELEASED=$::released IPQOSC_SHORT=1] {*}$args }
 if {[testConstraint kit]} { copy_tree }
 
 test agc-1.10 {the oscillator refuses an AGC sized for another oscillator (here R 2 % off): one line, exit 1, nothing written} -constraints kit -body {

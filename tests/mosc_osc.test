@@ -382,21 +382,7 @@ test osc-1.22 {bad input: a bench setting missing, or stage 1's bias (the backst
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
 set tree [file join $::ipqosc_root run test-osc tree]
 set released [::ipqosc::spec::released]
-proc copy_tree {} {
-    global tree
-    file delete -force $tree
-    foreach f [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n] {
-        if {$f eq "" || [string match run/* $f] || ![file exists [file join $::ipqosc_root $f]]} continue
-        file mkdir [file dirname [file join $tree $f]]
-        file copy [file join $::ipqosc_root $f] [file join $tree $f]
-    }
-}
-proc ipq {args} {
-    global tree released
-    set rc [catch {exec env IPQOSC_RELEASED=$released IPQOSC_SHORT=1 tclsh [file join $tree bin ipqosc] {*}$args 2>@1} out opts]
-    if {$rc} { set rc [lindex [dict get $opts -errorcode] end] }
-    return [list $rc $out]
-}
+proc ipq {args} { tree_ipq [list IPQOSC_RELEASED=$::released IPQOSC_SHORT=1] {*}$args }
 if {[testConstraint kit] && ![info exists ::env(IPQOSC_OSC_NOFLOW)]} { copy_tree }
 
 test osc-2.1 {the short form of the oscillator's flow: every binding row measured or listed, check exits 0} -constraints kit -body {

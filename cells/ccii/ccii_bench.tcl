@@ -70,6 +70,18 @@ proc agnd_lines {} {
     return "op\nlet ag = v(agnd)\nset agv = \$&ag\n"
 }
 
+# tran_head --
+#   Head of a transient deck at bias point k: y driven by Vy (the given
+#   transient source, around agnd), x into rl to agnd, the tight tolerances,
+#   agnd from an op and the transient itself (the .control block left open).
+proc tran_head {p k ib what an note src rl tstep tstop} {
+    set t [head $p "bias point $k (ibias [format %.6g $ib] A): $what" $an$k]
+    append t "${note}Vy y agnd dc 0 $src\nRl x agnd $rl\n[dut $p y x $ib]"
+    append t ".options reltol=1e-4 vntol=1e-7 abstol=1e-13\n"
+    append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+    return $t
+}
+
 proc benches {p} {
     set f0 [dict get $p f0]
     set r [dict get $p r_load]
@@ -175,12 +187,9 @@ proc benches {p} {
         set np 4
         set tstep [format %.4g [expr {$per / $spp}]]
         set tstop [format %.4g [expr {($np + 6) * $per}]]
-        set topt ".options reltol=1e-4 vntol=1e-7 abstol=1e-13\n"
         set vt [format %.4g [expr {0.75 * $ib * $r}]]
 
-        set t [head $p "bias point $k (ibias $ibf A): THD of x and each z at 0.75 Ib R" thd$k]
-        append t "* y: sine $vt V (= 0.75 Ib R) at f0; x into R\nVy y agnd dc 0 sin(0 $vt $f0)\nRl x agnd $r\n[dut $p y x $ib]$topt"
-        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        set t [tran_head $p $k $ib "THD of x and each z at 0.75 Ib R" thd "* y: sine $vt V (= 0.75 Ib R) at f0; x into R\n" "sin(0 $vt $f0)" $r $tstep $tstop]
         append t "* THD of x and of each z current by coherent DFT over the last $np periods\nlinearize\n"
         append t "let x0 = [expr {6 * $spp}]\nlet x1 = x0 + [expr {$np * $spp}] - 1\n"
         append t "let x = v(x)\[x0,x1\] - \$agv\n[::ipqosc::bench::thd_dft x $np $spp]let thdx_b$k = thd_dft\necho RESULT thdx_b$k \$&thdx_b$k\n"
@@ -190,9 +199,7 @@ proc benches {p} {
         append t ".endc\n.end\n"
         dict set out thd$k $t
 
-        set t [head $p "bias point $k (ibias $ibf A): beta's phase by zero crossings" zc$k]
-        append t "* y: 20 mV sine at f0; x into R\nVy y agnd dc 0 sin(0 0.02 $f0)\nRl x agnd $r\n[dut $p y x $ib]$topt"
-        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        set t [tran_head $p $k $ib "beta's phase by zero crossings" zc "* y: 20 mV sine at f0; x into R\n" "sin(0 0.02 $f0)" $r $tstep $tstop]
         append t "* crossings 6..9 of y and x through agnd, rising and falling averaged (an offset moves them in opposite directions),\n"
         append t "*   each (t_x - t_y) f0 taken within half a period, phase = -mean(t_x - t_y) f0 360 deg\n"
         append t "let ph = 0\n"
@@ -205,18 +212,13 @@ proc benches {p} {
         append t "let bph_tr_b$k = ph\necho RESULT bph_tr_b$k \$&bph_tr_b$k\n.endc\n.end\n"
         dict set out zc$k $t
 
-        set t [head $p "bias point $k (ibias $ibf A): the follower's 5 mV step (x into R)" step$k]
-        append t "* y: 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); x into R\n"
-        append t "Vy y agnd dc 0 pwl(0 0 50n 0 51n 0.005)\nRl x agnd $r\n[dut $p y x $ib]$topt"
-        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        set t [tran_head $p $k $ib "the follower's 5 mV step (x into R)" step "* y: 5 mV step at 50 ns (1 ns edge: small signal, little feedthrough); x into R\n" "pwl(0 0 50n 0 51n 0.005)" $r $tstep $tstop]
         append t "* overshoot % = (max - final) / (final - start) * 100 after the step\n"
         append t "let vs = v(x)\nlet vfin = vs\[length(vs) - 1\]\nlet vst = vs\[0\]\nlet os_b$k = (vecmax(vs) - vfin) / (vfin - vst) * 100\n"
         append t "echo RESULT os_b$k \$&os_b$k\n.endc\n.end\n"
         dict set out step$k $t
 
-        set t [head $p "bias point $k (ibias $ibf A): the x-current limit by a large-signal transient" big$k]
-        append t "* y: 0.3 V sine at f0; x into R/2.5\nVy y agnd dc 0 sin(0 0.3 $f0)\nRl x agnd [expr {$r / 2.5}]\n[dut $p y x $ib]$topt"
-        append t ".control\n[agnd_lines]tran $tstep $tstop 0 $tstep\n"
+        set t [tran_head $p $k $ib "the x-current limit by a large-signal transient" big "* y: 0.3 V sine at f0; x into R/2.5\n" "sin(0 0.3 $f0)" [expr {$r / 2.5}] $tstep $tstop]
         append t "* x current (v(x) - agnd) / (R/2.5) over the last 4 periods, most out (ilp) and most in (iln), uA\n"
         append t "meas tran ixmax max v(x) from=[format %.4g [expr {6 * $per}]] to=$tstop\nmeas tran ixmin min v(x) from=[format %.4g [expr {6 * $per}]] to=$tstop\n"
         append t "let ilpt_b$k = (ixmax - \$agv) / [expr {$r / 2.5}] * 1e6\nlet ilnt_b$k = -(ixmin - \$agv) / [expr {$r / 2.5}] * 1e6\n"

@@ -344,15 +344,16 @@ proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom {kappa 1.0}} {
 #   combination reaches f0 (1 + g) at or below the top usable vov of its rail:
 #   s = max over combinations of R_c(vtop) / (R_need (1 - g)), R_need =
 #   kappa/(2 pi f0 C_m); the window is then [min vov for f0 (1 - g), max vov for f0 (1 + g)].
+#   kappa: a number, or a kappa per MOS corner (kap).
 proc ::ipqosc::milestone::revise_window {x in {kappa 1.0}} {
     variable pi
     set g [dict get $in cal_guard]
     set f0 [dict get $in f0]
     set s 0.0
-    set mos [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]
+    set mos [lsort -unique [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]]
     foreach c $mos {
         foreach m [dict get $in mim_corners] {
-            set rneed [expr {$kappa / (2 * $pi * $f0 * [cm $x $m])}]
+            set rneed [expr {[kap $kappa $c] / (2 * $pi * $f0 * [cm $x $m])}]
             foreach vdd [dict get $in supplies] {
                 set s [expr {max($s, [r $x $c [vtop $x $in $vdd]] / ($rneed * (1 - $g)))}]
             }
@@ -361,7 +362,7 @@ proc ::ipqosc::milestone::revise_window {x in {kappa 1.0}} {
     set lo Inf; set hi -Inf
     foreach c $mos {
         foreach m [dict get $in mim_corners] {
-            set rneed [expr {$kappa / (2 * $pi * $f0 * [cm $x $m])}]
+            set rneed [expr {[kap $kappa $c] / (2 * $pi * $f0 * [cm $x $m])}]
             set a [vov_for $x $c [expr {$rneed * (1 + $g)}] $s]
             set b [vov_for $x $c [expr {$rneed * (1 - $g)}] $s]
             if {$a eq "" || $b eq ""} { fail "calibration: corner $c, MiM $m needs a vov outside the table's grid at width scale $s" }
@@ -1030,31 +1031,7 @@ proc ::ipqosc::milestone::kap {kappa c} {
 # Results:
 #   {s vlo vhi}
 proc ::ipqosc::milestone::window_kappa {x in kk} {
-    variable pi
-    set g [dict get $in cal_guard]
-    set f0 [dict get $in f0]
-    set s 0.0
-    set mos [lsort -unique [lmap c [::ipqosc::spec::corners] {dict get [::ipqosc::spec::corner $c] mos}]]
-    foreach c $mos {
-        foreach m [dict get $in mim_corners] {
-            set rneed [expr {[kap $kk $c] / (2 * $pi * $f0 * [cm $x $m])}]
-            foreach vdd [dict get $in supplies] {
-                set s [expr {max($s, [r $x $c [vtop $x $in $vdd]] / ($rneed * (1 - $g)))}]
-            }
-        }
-    }
-    set lo Inf; set hi -Inf
-    foreach c $mos {
-        foreach m [dict get $in mim_corners] {
-            set rneed [expr {[kap $kk $c] / (2 * $pi * $f0 * [cm $x $m])}]
-            set a [vov_for $x $c [expr {$rneed * (1 + $g)}] $s]
-            set b [vov_for $x $c [expr {$rneed * (1 - $g)}] $s]
-            if {$a eq "" || $b eq ""} { fail "calibration: corner $c, MiM $m needs a vov outside the table's grid at width scale $s" }
-            set lo [expr {min($lo, $a)}]
-            set hi [expr {max($hi, $b)}]
-        }
-    }
-    return [list $s $lo $hi]
+    return [revise_window $x $in $kk]
 }
 
 # ::ipqosc::milestone::cal_span_kappa --
