@@ -7,7 +7,7 @@ IPQOSC  := $(TCLSH) bin/ipqosc
 INPUTS  ?= tests/cases/ref_pole.in tests/cases/ref_ccii.in tests/cases/ref_moccii.in tests/cases/ref_agc.in tests/cases/ref_osc.in
 # single-input targets (table, size) take the first
 INPUT   ?= $(firstword $(INPUTS))
-# cell of the single-cell targets (sim, signoff, signoff-<fault>, pex, sim-pex, check, tb)
+# cell of the single-cell targets (sim, signoff, pex, sim-pex, check, tb)
 CELL    ?= mosc_pole
 # every cell folder with its rule files
 CELLS   := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_size.tcl)))
@@ -69,9 +69,6 @@ sim:             ## schematic benches of CELL at every corner (one ngspice proce
 layout drc kdrc guard lvs: signoff
 signoff:         ## layout and sign-off of CELL: Magic DRC, KLayout DRC, guard rings, LVS (also: layout drc kdrc guard lvs)
 	$(IPQOSC) signoff $(CELL)
-
-signoff-%:       ## sign-off of CELL with a planted layout fault in run/CELL/layout-<fault> (fails only when no gate catches it), e.g. make signoff-noguard_n
-	$(IPQOSC) signoff $(CELL) $*
 
 pex:             ## C extraction of the built layout
 	$(IPQOSC) pex $(CELL)

@@ -36,21 +36,10 @@
 # Ties (declared to the tie check): each unit's ring, a point on the middle
 # of its left side: avss (nfet units), avdd (avdd pfet units), ta (pair).
 # ta is an internal net: its channel track carries the label ta.
-#
-# Faults (params key fault; the knobs of cells/<cell>/<cell>_bench.tcl):
-#   short_x_y  a met3 jumper (via2 at both ends) from the x track to the y
-#              track in a riser column kept free for it: LVS fails;
-#   space_cut  the second channel track row one grid step (fault_cut) closer
-#              to the first: met2 spacing m2_space - 0.005 um (met2.2) on
-#              both DRC decks;
-#   noguard    one side of the pair's n-tap ring removed (its far side, away
-#              from the channel: tap_ring open=top; its met1 stays): the ring
-#              is not closed and the guard check fails; the other three
-#              sides keep the well tied (ties, LU.3 and LVS unchanged).
 
 namespace eval ::ipqosc::mag {
     # Defaults of the conveyors; the .params file overrides them.
-    variable conveyor_defaults [dict create ndum 1 fault none]
+    variable conveyor_defaults [dict create ndum 1]
     variable conveyor_here [file dirname [file normalize [info script]]]
 }
 source [file join $::ipqosc::mag::conveyor_here conveyor.tcl]
@@ -115,7 +104,7 @@ proc ::ipqosc::mag::cv_nets {u} {
 # ::ipqosc::mag::draw_conveyor --
 #   Draw a conveyor into the current edit cell.
 # Arguments:
-#   params  dict from the cell's .params (+ fault key)
+#   params  dict from the cell's .params
 # Results:
 #   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...},
 #   ties {{net x y} ...} (um)
@@ -123,7 +112,6 @@ proc ::ipqosc::mag::draw_conveyor {params} {
     variable conveyor_defaults
     set p [dict merge [rules] $conveyor_defaults $params]
     set cell  [dict get $p cell]
-    set fault [dict get $p fault]
     set tw   [dict get $p tap_w]
     set t2d  [dict get $p tap_to_dev]
     set sw   [dict get $p strap_w]
@@ -155,7 +143,6 @@ proc ::ipqosc::mag::draw_conveyor {params} {
     # ---- x floorplan: measure segments, size units ---------------------------
     # unit record: name kind rail segs meas sdnets gnets ix1 ix2 (inner x)
     set rows [dict create]
-    set jcol [expr {$pinl + $rpitch}]     ;# riser column kept free for the short_x_y jumper
     foreach {row kind} {nrow n prow p} {
         set x [expr {$kind eq "n" ? 0 : $nwe}]
         set prevwell ""
@@ -251,7 +238,7 @@ proc ::ipqosc::mag::draw_conveyor {params} {
         }
     }
     # earliest deadline first: each riser at the lowest free x of its interval
-    set used [list $jcol]
+    set used {}
     set placed {}
     foreach t [lsort -real -index 4 $terms] {
         lassign $t n row ly a b
@@ -312,25 +299,10 @@ proc ::ipqosc::mag::draw_conveyor {params} {
     set yc0 $Hn
     set CH [expr {2 * $cm + $ntr * $sw + max(0, $ntr - 1) * $m2s}]
     set Ptop [expr {$yc0 + $CH + $Hp}]
-    # y of a track row (space_cut: every row from the second one grid step lower)
-    set cut [expr {$fault eq "space_cut" ? [dict get $p fault_cut] : 0}]
+    # y of a track row
     set trk_y {}
     for {set r 0} {$r < $ntr} {incr r} {
-        lappend trk_y [expr {$yc0 + $cm + $r * $tpitch + $sw / 2.0 - ($r >= 1 ? $cut : 0)}]
-    }
-    if {$fault eq "space_cut"} {
-        # the cut must face a track of the first row
-        set hit 0
-        dict for {n r} $track {
-            if {$r != 1} { continue }
-            lassign [dict get $span $n] lo hi
-            dict for {n0 r0} $track {
-                if {$r0 != 0} { continue }
-                lassign [dict get $span $n0] lo0 hi0
-                if {$lo < $hi0 && $lo0 < $hi} { set hit 1 }
-            }
-        }
-        if {!$hit} { error "conveyor: space_cut: no track of the second row faces the first" }
+        lappend trk_y [expr {$yc0 + $cm + $r * $tpitch + $sw / 2.0}]
     }
 
     # local -> global y
@@ -424,13 +396,8 @@ proc ::ipqosc::mag::draw_conveyor {params} {
     foreach r $rings {
         lassign $r row u inner
         set kind [dict get $u kind]
-        # noguard: the pair ring's far side (away from the channel) left out
-        set open 0
-        if {$fault eq "noguard" && [dict get $u name] eq "pair"} {
-            set open [expr {$row eq "prow" ? "top" : "bottom"}]
-        }
         # nfets in a P+ ring, pfets in an N+ ring
-        set outer [tap_ring [expr {$kind eq "n" ? "p" : "n"}] $inner $open]
+        set outer [tap_ring [expr {$kind eq "n" ? "p" : "n"}] $inner]
         lassign $inner ix1 iy1 ix2 iy2
         lappend ties [list [dict get $u rail] [expr {$ix1 - $tw / 2.0}] [expr {($iy1 + $iy2) / 2.0}]]
         if {$kind eq "p"} {
@@ -491,15 +458,6 @@ proc ::ipqosc::mag::draw_conveyor {params} {
         via 1 $xp [expr {([lindex $rr 1] + [lindex $rr 3]) / 2.0}] 0 0 0
         rect m2 {*}$rr
         dict set pinrects $net $rr
-    }
-
-    # ---- planted short: x track to y track in the kept riser column ---------------
-    if {$fault eq "short_x_y"} {
-        set ya [lindex $trk_y [dict get $track x]]
-        set yb [lindex $trk_y [dict get $track y]]
-        via 2 $jcol $ya
-        via 2 $jcol $yb
-        rect m3 [- $jcol [/ $sw 2.0]] [min $ya $yb] [+ $jcol [/ $sw 2.0]] [max $ya $yb]
     }
 
     # ---- pins (port order = the params' pins) -------------------------------------

@@ -29,7 +29,6 @@
 package require ipqosc::bench
 package require ipqosc::loop
 
-variable faults {short_x_y space_cut noguard}
 variable area_row cc.area
 # one DUT per deck, one ngspice process per deck
 variable alone 1

@@ -8,7 +8,6 @@
 ::ipqosc::cell::load ccii
 package require ipqosc::bench
 
-variable faults {short_x_y space_cut noguard}
 variable area_row cc.area
 variable alone 1
 # the loop-gain bench view (::ipqosc::bench::dut_text): the x-side input gates on pin xg

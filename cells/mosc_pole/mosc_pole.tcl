@@ -19,7 +19,7 @@ namespace eval ::ipqosc::mag {
     # Defaults of this cell; the .params file overrides them.
     variable mosc_pole_defaults [dict create \
         res mosres_pair cap sky130_fd_pr__cap_mim_m3_1 \
-        cap_w 30.0 cap_l 27.0 cap_nx 3 cap_ny 2 fault none]
+        cap_w 30.0 cap_l 27.0 cap_nx 3 cap_ny 2]
 }
 
 # ::ipqosc::mag::unit_at --
@@ -40,23 +40,22 @@ proc ::ipqosc::mag::unit_at {r ub x y} {
 # ::ipqosc::mag::draw_mosc_pole --
 #   Draw the pole into the current edit cell.
 # Arguments:
-#   params  dict from mosc_pole.params (+ fault key)
+#   params  dict from mosc_pole.params
 # Results:
 #   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...},
 #   ties {{net x y} ...} (the subcell's, carried; um)
 proc ::ipqosc::mag::draw_mosc_pole {params} {
     variable mosc_pole_defaults
     set p [dict merge [rules] $mosc_pole_defaults $params]
-    set fault [dict get $p fault]
     set sw    [dict get $p strap_w]
     set m4w   [dict get $p m4_strap_w]
     set m4ws  [dict get $p m4_wide_space]
     set nx    [dict get $p cap_nx]
     set ny    [dict get $p cap_ny]
 
-    # ---- resistor pair subcell (built first, with the same fault knob) ----
+    # ---- resistor pair subcell (built first) ----
     set res [dict get $p res]
-    make_cell $res $fault
+    make_cell $res
     set rinfo [cellinfo $res]
     set rpins [dict get $rinfo pins]
     lassign [dict get $rinfo outline] - - rw rh
@@ -81,9 +80,8 @@ proc ::ipqosc::mag::draw_mosc_pole {params} {
 
     # unit pitch: bounding boxes spaced by the wide-met4 rule in x (bottom-
     # plate met4 strip of one unit to the next unit's top plate); capm to
-    # capm spacing in y (cut below the rule for the mim_space fault)
+    # capm spacing in y
     set capsp [dict get $p capm_space]
-    if {$fault eq "mim_space"} { set capsp [expr {$capsp - [dict get $p fault_cut]}] }
     set px [expr {$uw + $m4ws}]
     set py [expr {$ch + $capsp}]
 
@@ -134,13 +132,7 @@ proc ::ipqosc::mag::draw_mosc_pole {params} {
     set yn [expr {($b + $d) / 2.0}]
     stack 2 4 $xs $yn
     rect m4 [- $xs [/ $m4w 2.0]] $bus_y1 [+ $xs [/ $m4w 2.0]] [+ $yn [/ $m4w 2.0]]
-    if {$fault ne "open_node"} {
-        rect m2 $a $b [+ $xs [/ $sw 2.0]] $d
-    } else {
-        # planted open: the met2 between the resistor's node and the MiM
-        # stack is left out, so the MiM top plate is a separate net
-        rect m2 [- $xs [/ $sw 2.0]] $b [+ $xs [/ $sw 2.0]] $d
-    }
+    rect m2 $a $b [+ $xs [/ $sw 2.0]] $d
 
     # ---- avss: met2 from the pair's avss pin to a via2 row in the sheet ------
     lassign [dict get $rpins avss] a b c d

@@ -8,9 +8,6 @@ package require ipqosc::table
 
 # the row sign-off stores the cell's bounding-box area in (um^2)
 variable area_row pole.area
-# planted layout fault knobs the layout scripts understand (this cell's and
-# its subcell mosres_pair's; none is always allowed)
-variable faults {short_node_vc open_node mim_space met_space noguard_n noguard_p notie_avdd notie_avss}
 
 # ac_fc --
 #   Control lines of the AC measurement shared by the benches and the

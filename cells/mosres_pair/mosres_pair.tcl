@@ -20,7 +20,7 @@ namespace eval ::ipqosc::mag {
     variable mosres_pair_defaults [dict create \
         nfet sky130_fd_pr__nfet_01v8_lvt \
         pfet sky130_fd_pr__pfet_01v8_lvt \
-        wn 1.0 ln 1.0 nfn 1 wp 2.0 lp 1.0 nfp 1 ndum 1 fault none]
+        wn 1.0 ln 1.0 nfn 1 wp 2.0 lp 1.0 nfp 1 ndum 1]
 }
 
 # ::ipqosc::mag::mos_row --
@@ -178,20 +178,14 @@ proc ::ipqosc::mag::mos_row {p dev w l nf side x0 y0 tag} {
 # ::ipqosc::mag::draw_mosres_pair --
 #   Draw the MOS-resistor pair into the current edit cell.
 # Arguments:
-#   params  dict from mosres_pair.params (+ fault key)
+#   params  dict from mosres_pair.params
 # Results:
 #   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...},
 #   ties {{net x y} ...} (a point on each tap ring and the net it must
 #   reach; um)
-# Faults (params key fault): noguard_n / noguard_p open the nfet / pfet
-#   ring; notie_avdd drops the via1 from the avdd met2 onto the deep-n-well's
-#   n-tap ring, notie_avss the via1 from the avss met2 onto the outer
-#   substrate p-tap ring (both DRC- and LVS-clean: only the tie check sees
-#   them); short_node_vc, met_space: see below.
 proc ::ipqosc::mag::draw_mosres_pair {params} {
     variable mosres_pair_defaults
     set p [dict merge [rules] $mosres_pair_defaults $params]
-    set fault [dict get $p fault]
     set tw   [dict get $p tap_w]
     set t2d  [dict get $p tap_to_dev]
     set sw   [dict get $p strap_w]
@@ -252,9 +246,9 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
     rect nwell {*}$nwp
 
     # ---- tap rings ----------------------------------------------------------
-    tap_ring p $A [expr {$fault eq "noguard_n"}]
+    tap_ring p $A
     tap_ring n $Vin
-    tap_ring n $B [expr {$fault eq "noguard_p"}]
+    tap_ring n $B
     tap_ring p $U
     # tie declarations: the middle of each ring's left side (on the tap)
     set ties {}
@@ -304,31 +298,15 @@ proc ::ipqosc::mag::draw_mosres_pair {params} {
     # avdd: via1 on the deep-n-well tap ring's left side, met2 to the left edge
     set yv [expr {([lindex $Vin 1] + [lindex $Vin 3]) / 2.0}]
     set xv [expr {[lindex $Vin 0] - $tw / 2.0}]
-    if {$fault ne "notie_avdd"} { via 1 $xv $yv 0 0 0 }
+    via 1 $xv $yv 0 0 0
     rect m2 $ox1 [- $yv [/ $sw 2.0]] $xv [+ $yv [/ $sw 2.0]]
     set avdd_pin [list $ox1 [- $yv [/ $sw 2.0]] [+ $ox1 $pinl] [+ $yv [/ $sw 2.0]]]
 
     # avss: via1 on the outer ring's right side at the nfet row, met2 stub
     set ys $yv
     set xs [expr {$ox2 - $v1 / 2.0}]
-    if {$fault ne "notie_avss"} { via 1 $xs $ys 0 0 0 }
+    via 1 $xs $ys 0 0 0
     set avss_pin [list [- $ox2 $pinl] [- $ys [/ $sw 2.0]] $ox2 [+ $ys [/ $sw 2.0]]]
-
-    # ---- planted faults -----------------------------------------------------
-    if {$fault eq "short_node_vc"} {
-        # met3 bridge from the vc met2 (below the nfet row) to the node met2 spine
-        set yv2 [expr {([lindex $O 1] + [lindex $P 1]) / 2.0}]
-        via 2 $nxc $yv2
-        via 2 $nxc [expr {$yg - [/ $sw 2.0]}]
-        rect m3 [- $nxc [/ [dict get $p m3_w] 2.0]] $yv2 [+ $nxc [/ [dict get $p m3_w] 2.0]] [expr {$yg - [/ $sw 2.0]}]
-    }
-    if {$fault eq "met_space"} {
-        # met1 tab off the outer avss ring towards the avdd tap ring, its gap
-        # cut below the met1 spacing rule
-        set gapf [expr {[dict get $p m1_space] - [dict get $p fault_cut]}]
-        set yt [expr {$yv + 2 * $sw}]
-        rect m1 [lindex $U 0] $yt [expr {[lindex $Vin 0] - $tw - $gapf}] [+ $yt $sw]
-    }
 
     # ---- pins ---------------------------------------------------------------
     set i 1

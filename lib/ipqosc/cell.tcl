@@ -20,8 +20,6 @@
 #                     proc cross {stage figures results} (optional) figures of rows that
 #                                            compare stages (results: the stored ones)
 #                     variable area_row      (optional) the row sign-off stores the area in
-#                     variable faults        (optional) planted layout fault knobs the layout
-#                                            script understands (none is always allowed)
 #
 # Both files are sourced on every load whose text changed, so a test or a
 # resize sees the current rule. The stage packages name no cell: they reach

@@ -355,27 +355,16 @@ proc ::ipqosc::flow::records {cell tag} {
     return $out
 }
 
-# ::ipqosc::flow::layout_dir --
-#   The layout run folder of a cell: run/<cell>/layout for the real cell,
-#   run/<cell>/layout-<fault> for a planted fault (so a planted sign-off never
-#   touches the real cell's layout, which pex extracts).
-proc ::ipqosc::flow::layout_dir {cell {fault none}} {
-    if {$fault eq "none"} { return [rundir $cell layout] }
-    if {![regexp {^[A-Za-z0-9_]+$} $fault]} { fail "layout: fault knob '$fault' is no word" }
-    return [rundir $cell layout-$fault]
-}
-
 # ::ipqosc::flow::signoff --
 #   Layout, Magic DRC, KLayout DRC, guard-ring check, tie check, LVS and extraction of
 #   a cell; the sign-off rows and the area (in the cell's area_row, when it
 #   names one). Stores nothing (signed stores the real cell's).
 # Arguments:
 #   cell   top cell
-#   fault  layout fault knob (none for the real cell)
-#   dir    layout run folder (default layout_dir: a planted fault gets its own)
+#   dir    layout run folder (default run/<cell>/layout, which pex extracts)
 # Results:
 #   dict of sign-off figures and details (figures drc kdrc guard ties lvs gds dir)
-proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
+proc ::ipqosc::flow::signoff {cell {dir ""}} {
     variable current
     set current $cell
     package require ipqosc::layout
@@ -383,9 +372,9 @@ proc ::ipqosc::flow::signoff {cell {fault none} {dir ""}} {
     package require ipqosc::kdrc
     package require ipqosc::guard
     package require ipqosc::ties
-    if {$dir eq ""} { set dir [layout_dir $cell $fault] }
+    if {$dir eq ""} { set dir [rundir $cell layout] }
     ::ipqosc::cell::load $cell
-    set gds [timed layout {::ipqosc::layout::build $cell $dir $fault}]
+    set gds [timed layout {::ipqosc::layout::build $cell $dir}]
     set d [timed drc {::ipqosc::layout::drc $cell $dir}]
     set k [timed kdrc {::ipqosc::kdrc::run $gds $cell [file join $dir kdrc]}]
     set g [timed guard {::ipqosc::guard::check $gds $cell [file join $dir guard]}]
@@ -418,11 +407,11 @@ namespace eval ::ipqosc::flow {
     variable findings_cap 20
 }
 
-# ::ipqosc::flow::caught --
+# ::ipqosc::flow::failing --
 #   The sign-off gates that failed in a sign-off result.
 # Results:
 #   list {gate count ...} in gate order (empty: every gate passed)
-proc ::ipqosc::flow::caught {s} {
+proc ::ipqosc::flow::failing {s} {
     variable gates
     set out {}
     foreach {g row -} $gates {
@@ -448,7 +437,7 @@ proc ::ipqosc::flow::findings {s} {
     variable gates
     variable findings_cap
     set out {}
-    foreach {g n} [caught $s] {
+    foreach {g n} [failing $s] {
         set what [lindex $gates [lsearch -exact $gates $g]+2]
         set items {}
         set report ""
@@ -513,33 +502,6 @@ proc ::ipqosc::flow::signed {cell s} {
         foreach l $f { puts "  $l" }
     }
     return $f
-}
-
-# ::ipqosc::flow::planted --
-#   Sign-off of a cell with a planted layout fault (ipqosc signoff CELL
-#   FAULT, make signoff-FAULT), in its own folder run/<cell>/layout-<fault>;
-#   the real cell's layout and stored results are not touched. Like the
-#   flow's planted runs (e.g. the oscillator's osc.c4x2_ratio), a planted
-#   fault passes when a gate catches it.
-# Results:
-#   0 when at least one sign-off gate catches the fault (the gates and the
-#   findings printed), 1 when every gate passes it
-proc ::ipqosc::flow::planted {cell fault} {
-    variable gates
-    if {$fault eq "none"} { fail "planted: 'none' is the real cell (ipqosc signoff $cell)" }
-    set s [signoff $cell $fault]
-    dict for {k v} [dict get $s figures] { puts "$k $v" }
-    set dir [::ipqosc::size::rel_path [dict get $s dir]]
-    set c [caught $s]
-    if {![llength $c]} {
-        set all [join [lmap {g row -} $gates {format "%s %s" $g [dict get $s figures [list $row lay tt]]}] {, }]
-        puts "planted fault $fault of $cell ($dir): NOT caught, every sign-off gate passed it ($all)"
-        return 1
-    }
-    puts "sign-off findings of $cell with fault $fault:"
-    foreach l [findings $s] { puts "  $l" }
-    puts "planted fault $fault of $cell ($dir): caught by [join [lmap {g n} $c {format "%s (%s)" $g $n}] {, }]"
-    return 0
 }
 
 # ::ipqosc::flow::guard_count --  offenders of a guard-ring result.

@@ -17,16 +17,6 @@ namespace eval ::ipqosc::layout {
     variable magicdir [file join [file dirname [file normalize [info script]]] magic]
 }
 
-# ::ipqosc::layout::faults --
-#   The planted fault knobs a cell's layout script understands: none, then
-#   the cell's variable faults (cells/<cell>/<cell>_bench.tcl; a cell
-#   without rule files has none).
-proc ::ipqosc::layout::faults {cell} {
-    set f {}
-    if {[::ipqosc::cell::exists $cell]} { set f [::ipqosc::cell::var $cell faults] }
-    return [linsert [lsearch -all -inline -not -exact $f none] 0 none]
-}
-
 # ::ipqosc::layout::magic --
 #   Run one Magic batch script in a folder with the given environment.
 # Arguments:
@@ -65,16 +55,11 @@ proc ::ipqosc::layout::magic {rundir log script envd} {
 # Arguments:
 #   cell    cell name (cells/<cell>/<cell>.tcl, .params)
 #   rundir  run folder (emptied first)
-#   fault   planted fault knob: none, or one of the cell's (faults)
 #   params  optional .params file whose keys override cells/<cell>/<cell>.params
 # Results:
 #   path of <rundir>/<cell>.gds.  Raises {IPQOSC LAYOUT} if Magic reported
 #   an error or wrote no GDS.
-proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
-    set faults [faults $cell]
-    if {$fault ni $faults} {
-        ::ipqosc::util::fail "layout: unknown fault '$fault' for $cell (known: $faults)"
-    }
+proc ::ipqosc::layout::build {cell rundir {params {}}} {
     if {![file readable [::ipqosc::util::path cells $cell $cell.tcl]]} {
         ::ipqosc::util::fail "layout: no layout script cells/$cell/$cell.tcl"
     }
@@ -84,7 +69,7 @@ proc ::ipqosc::layout::build {cell rundir {fault none} {params {}}} {
     }
     set rundir [::ipqosc::util::rundir $rundir 1]
     set log [magic $rundir layout.log layout_main.tcl \
-                 [dict create IPQOSC_CELL $cell IPQOSC_FAULT $fault IPQOSC_FAULTS $faults IPQOSC_PARAMS $params]]
+                 [dict create IPQOSC_CELL $cell IPQOSC_PARAMS $params]]
     set status [file join $rundir layout.status]
     set gds [file join $rundir $cell.gds]
     if {![file exists $status]} {

@@ -5,9 +5,6 @@
 # Inputs (environment):
 #   IPQOSC_ROOT   project root
 #   IPQOSC_CELL   cell name (cells/<cell>/<cell>.tcl and .params)
-#   IPQOSC_FAULT  planted fault knob (default none)
-#   IPQOSC_FAULTS the knobs the cell's layout script understands (none is
-#                 always allowed; the cell declares them, layout.tcl passes them)
 #   IPQOSC_PARAMS optional .params file whose keys override the top cell's
 # Outputs (current folder): the .mag files, <cell>.gds, <cell>.ties (the
 # tie declarations the draw proc returned as ties {{net x y} ...}: one
@@ -19,19 +16,12 @@ proc ::layout_main {} {
     set root [file normalize $::env(IPQOSC_ROOT)]
     source [file join $root lib ipqosc magic rules.tcl]
     set cell $::env(IPQOSC_CELL)
-    set fault none
-    if {[info exists ::env(IPQOSC_FAULT)] && $::env(IPQOSC_FAULT) ne ""} {
-        set fault $::env(IPQOSC_FAULT)
-    }
-    set known none
-    if {[info exists ::env(IPQOSC_FAULTS)]} { set known [lsort -unique [concat none $::env(IPQOSC_FAULTS)]] }
-    if {$fault ni $known} { error "unknown fault '$fault' for $cell (known: $known)" }
     # optional parameter file overriding the top cell's .params (tests)
     set extra {}
     if {[info exists ::env(IPQOSC_PARAMS)] && $::env(IPQOSC_PARAMS) ne ""} {
         set extra [::ipqosc::mag::read_params $::env(IPQOSC_PARAMS)]
     }
-    ::ipqosc::mag::make_cell $cell $fault $extra
+    ::ipqosc::mag::make_cell $cell $extra
     load $cell
     select top cell
     set bb [::ipqosc::mag::cellsize $cell]

@@ -97,9 +97,6 @@ namespace eval ::ipqosc::mag {
     # --- pins --------------------------------------------------------------
     dict set ruleset pin_len          0.60   ;# length of a pin stub at the cell edge
     dict set ruleset edge_margin      0.30   ;# clearance of routing from the cell outline
-
-    # --- planted faults ----------------------------------------------------
-    dict set ruleset fault_cut        0.005  ;# how far a planted spacing fault sits below its rule: one grid step
 }
 
 # ::ipqosc::mag::rules --
@@ -251,20 +248,13 @@ proc ::ipqosc::mag::stack {from to x y} {
 
 # ::ipqosc::mag::tap_ring --
 #   Draw a closed tap guard ring (tap diffusion, licon, li, mcon and a met1
-#   ring) around an inner clear rectangle.  With open=1 only the left side
-#   is drawn as a tap (the other sides keep only the met1 routing ring):
-#   this is the planted "guard ring removed" fault.  With open set to a
-#   side name (bottom, top, left or right) only that side is left out as
-#   a tap (its met1 stays): one side of the ring removed, the other three
-#   still tie the well within the latch-up distance (LU.2/LU.3).
+#   ring) around an inner clear rectangle.
 # Arguments:
 #   kind    p (P+ tap, psd/psc) or n (N+ tap, nsd/nsc)
 #   inner   rectangle {x1 y1 x2 y2} the ring encloses (its inner edge)
-#   open    1 to draw the open (faulty) ring; a side name to leave out
-#           that side only
 # Results:
 #   outer rectangle of the ring
-proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
+proc ::ipqosc::mag::tap_ring {kind inner} {
     variable ruleset
     set r $ruleset
     set tw  [dict get $r tap_w]
@@ -280,17 +270,8 @@ proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
         top    [list $ox1 $iy2 $ox2 $oy2] \
         left   [list $ox1 $iy1 $ix1 $iy2] \
         right  [list $ix2 $iy1 $ox2 $iy2]]
-    set gone [expr {$open in {bottom top left right} ? $open : ""}]
-    if {$gone ne ""} { set open 0 }
     foreach {side rr} $sides {
         rect m1 {*}$rr
-        if {$side eq $gone} { continue }
-        if {$open && $side ne "left"} { continue }
-        if {$open} {
-            # the single left tap bar still needs end caps of tap width
-            lassign $rr a b c d
-            set rr [list $a [- $b $tw] $c [+ $d $tw]]
-        }
         rect [list $diff li] {*}$rr
     }
     # contact and mcon strips on the ring centre line, short of the corners
@@ -303,8 +284,6 @@ proc ::ipqosc::mag::tap_ring {kind inner {open 0}} {
         left   [list [- $cx1 $hc] [+ $iy1 $ci] [+ $cx1 $hc] [- $iy2 $ci]] \
         right  [list [- $cx2 $hc] [+ $iy1 $ci] [+ $cx2 $hc] [- $iy2 $ci]]]
     foreach {side rr} $strips {
-        if {$side eq $gone} { continue }
-        if {$open && $side ne "left"} { continue }
         rect $cont {*}$rr
         rect mcon {*}$rr
     }
@@ -476,17 +455,15 @@ proc ::ipqosc::mag::layer_bbox {cell layers} {
 #   was.  A cell already built in this Magic process is reused.
 # Arguments:
 #   cell    cell name (cells/<cell>/<cell>.tcl and .params)
-#   fault   planted fault knob (none by default)
 #   extra   parameter overrides (dict)
 # Results:
 #   the cell name (its draw result: [cellinfo cell])
-proc ::ipqosc::mag::make_cell {cell {fault none} {extra {}}} {
+proc ::ipqosc::mag::make_cell {cell {extra {}}} {
     variable built
     if {[info exists built($cell)]} { return $cell }
     set dir [file join [root] cells $cell]
     source [file join $dir $cell.tcl]
     set params [dict merge [read_params [file join $dir $cell.params]] $extra]
-    dict set params fault $fault
     set prev [cellname list self]
     cellname create $cell
     load $cell
