@@ -2,8 +2,9 @@
 # (tests/cases/ref_ccii.in, ref_moccii.in, both in INPUTS) run to the end in
 # a copy of the tree, in the short form (schematic and extracted at the
 # corners of spec/conditions.tsv short_corners, the full fixed-seed Monte
-# Carlo, which is cheap: one DUT per deck): sizing, benches, sign-off with
-# its planted layout faults, extraction and the extracted benches. Every row
+# Carlo, which is cheap: one DUT per deck): sizing, benches, sign-off,
+# extraction and the extracted benches (the planted layout faults of the
+# conveyors: tests/faults.test). Every row
 # of the cell is measured at the run corners or held by spec/unmet.tsv with
 # its true value; the check exits 0 only then. The log shows the check's
 # table: the broken-loop phase margin and the gating Monte Carlo rows.
@@ -61,20 +62,6 @@ foreach {n cell} {1 ccii 2 moccii} {
         }
         expr {[lsort $dirs] eq [lsort $want] ? "ok" : "have [lsort $dirs], want [lsort $want]"}
     } -result ok
-
-    test cflow-$n.4 "the planted layout faults of $cell each sign off in their own folder run/$cell/layout-<fault>, are caught (exit 0, the gate named), and leave the cell's own layout untouched" -constraints kit -body {
-        set gds [glob -nocomplain [file join $tree run $cell layout *.gds]]
-        set before [lmap f $gds {lindex [exec sha256sum $f] 0}]
-        set out {}
-        foreach fault [::ipqosc::cell::var $cell faults] {
-            lassign [ipq signoff $cell $fault] rc o
-            set line [lsearch -inline -regexp [split $o \n] {planted fault}]
-            planted "$cell signoff-$fault" $line
-            lappend out [list $fault $rc [file isdirectory [file join $tree run $cell layout-$fault]] [string match "*caught by*" $line]]
-        }
-        set after [lmap f $gds {lindex [exec sha256sum $f] 0}]
-        list [lsort -unique [lmap o $out {lrange $o 1 end}]] [expr {[llength $gds] > 0 && $before eq $after}]
-    } -result {{{0 1 1}} 1}
 }
 
 cleanupTests

@@ -18,7 +18,10 @@
 #   gate:    the gates that must fail: sign-off gates (magic_drc klayout_drc
 #            guard ties lvs; a sign-off fault must fail exactly these) or
 #            spec row ids (failing at any corner the copy measured)
-#   match:   "<gate> <glob>": a finding of that gate must match the glob
+#   match:   "<gate> <glob>": the gate's findings (one line, " | " between
+#            them) must match the glob
+#   nomatch: "<gate> <glob>": they must not (e.g. a ring fault names no device
+#            of the other kind)
 #   why:     why that gate catches it (one or more lines)
 # Sourced by the suites after common.tcl; tests/fault.tcl runs one by hand.
 package require ipqosc::util
@@ -61,17 +64,18 @@ proc ::fault::header {file} {
     if {![string match "*DELIBERATE TEST BUG*" [lindex $lines 0]]} {
         error "[file tail $file]: its first line does not say it is a deliberate test bug"
     }
-    set h [dict create file $file name "" designs {} run {} gate {} match {} why ""]
+    set h [dict create file $file name "" designs {} run {} gate {} match {} nomatch {} why ""]
     set key ""
     foreach l $lines {
         if {[string match "--- *" $l] || [string match "diff *" $l]} break
-        if {[regexp {^#\s*(fault|designs|run|gate|match|why):\s*(.*)$} $l -> key v]} {
+        if {[regexp {^#\s*(fault|designs|run|gate|match|nomatch|why):\s*(.*)$} $l -> key v]} {
             switch -- $key {
                 fault   { dict set h name [string trim $v] }
                 designs { dict set h designs [string trim $v] }
                 gate    { dict set h gate [string trim $v] }
                 run     { dict lappend h run [string trim $v] }
                 match   { dict lappend h match [string trim $v] }
+                nomatch { dict lappend h nomatch [string trim $v] }
                 why     { dict set h why [string trim $v] }
             }
         } elseif {$key eq "why" && [regexp {^#\s+(\S.*)$} $l -> v]} {
@@ -258,13 +262,14 @@ proc ::fault::run {file design {base ""} {runs {}} {envs {IPQOSC_SHORT=1}}} {
             if {$f != 0} { lappend why "$g fails too (the fault is not the one planted): $r" }
         }
     }
-    foreach m [dict get $h match] {
-        set pat [lassign $m g]
-        set pat [join $pat " "]
-        set r [expr {[dict exists $res gates $g] ? [lindex [dict get $res gates $g] 1] : ""}]
-        if {![string match $pat $r]} {
-            dict lappend res unmatched $m
-            lappend why "the findings of $g do not match '$pat': $r"
+    foreach kind {match nomatch} {
+        foreach m [dict get $h $kind] {
+            regexp {^(\S+)\s+(.*)$} $m -> g pat
+            set r [expr {[dict exists $res gates $g] ? [lindex [dict get $res gates $g] 1] : ""}]
+            if {[string match $pat $r] != ($kind eq "match")} {
+                dict lappend res unmatched $m
+                lappend why "the findings of $g [expr {$kind eq "match" ? "do not match" : "match"}] '$pat': $r"
+            }
         }
     }
     dict set res why $why

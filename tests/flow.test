@@ -81,16 +81,11 @@ test flow-4.1 {sign-off findings name, per failing gate, the rule and its locati
         [lsearch -inline -glob $l {guard: nfet*}] [lsearch -inline -glob $l {ties: floating*}] [lsearch -inline -glob $l {lvs: c:*}]
 } -result {20 {magic_drc: 25 Magic drc(full) error box(es); report /x/c.drc.rpt} {magic_drc: ... 5 more (first 20 of 25 shown; all in the report)} {{klayout_drc: 4 KLayout sky130A_mr.drc marker(s); report /x/c.lyrdb} {klayout_drc: m2.2 (m2.2 : min. metal2 spacing : 0.14um) at edge-pair: (1,2;3,2)|(3,2.135;1,2.135)} {klayout_drc: m2.2 (m2.2 : min. metal2 spacing : 0.14um) at edge-pair: (5,2;6,2)|(6,2.135;5,2.135)} {klayout_drc: m2.2 (m2.2 : min. metal2 spacing : 0.14um): 1 more marker(s)} {klayout_drc: capm.2a at edge-pair: (0,0;1,0)|(1,0.835;0,0.835)}} {guard: nfet XMN (cell n1, 1 gate at (8.200, 4.770) um): not inside a closed p-tap ring} {ties: floating tie: n-tap at (2.435, 4.697) um in n-well (1.3, 0.4)-(15.0, 8.9) reaches no pin, expected avdd} {lvs: c: properties: XMN w=2.41 (layout) vs XMN W=2.435 (schematic)}}
 
-test flow-4.2 {every gate passing: no findings, nothing caught} -body {
+test flow-4.2 {every gate passing: no findings, no failing gate} -body {
     set s [fake_signoff]
     foreach row {sign.magic_drc sign.klayout_drc sign.guard sign.ties sign.lvs} { dict set s figures [list $row lay tt] 0 }
-    list [::ipqosc::flow::findings $s] [::ipqosc::flow::caught $s]
+    list [::ipqosc::flow::findings $s] [::ipqosc::flow::failing $s]
 } -result {{} {}}
-
-test flow-4.3 {a planted fault folder is run/<cell>/layout-<fault>, never run/<cell>/layout; the real cell keeps run/<cell>/layout} -body {
-    list [::ipqosc::size::rel_path [::ipqosc::flow::layout_dir mosc_pole noguard_n]] [::ipqosc::size::rel_path [::ipqosc::flow::layout_dir mosc_pole]] \
-        [catch {::ipqosc::flow::layout_dir mosc_pole ../x} m] $m
-} -result {run/mosc_pole/layout-noguard_n run/mosc_pole/layout 1 {layout: fault knob '../x' is no word}}
 
 # ---- the measured-figure report of every flow cell is a tracked file ----------------
 # the cells the reference inputs name (the flow runs them: make all, the README's list)
@@ -179,44 +174,6 @@ test flow-1.0 {make signoff on a fresh tree exits 0 when its gates pass (rows of
     set rc [catch {exec env IPQOSC_RELEASED=$released make -s -C $tree signoff 2>@1} out]
     list $rc [regexp {spec check: 0 miss} $out] [regexp -line {^pole\.r_nom +sch,pex +tt +not run .* -  - } $out]
 } -result {0 1 1}
-
-# ---- planted layout faults: their own folder, the gate that caught them, exit 1 when none did ----
-proc sha_of {f} { return [expr {[file exists $f] ? [lindex [exec sha256sum $f] 0] : "missing"}] }
-proc real_state {} {
-    global tree
-    return [list [sha_of [file join $tree run mosc_pole layout mosc_pole.gds]] [sha_of [file join $tree run mosc_pole results.tsv]] \
-                [sha_of [file join $tree run mosc_pole layout mosc_pole.lvs.spice]]]
-}
-
-test flow-1.0b {make signoff-mim_space: caught (exit 0), prints the gates and each DRC finding with its rule and location; run/mosc_pole/layout and the stored results untouched} -constraints kit -body {
-    set before [real_state]
-    set rc [catch {exec make -s -C $tree signoff-mim_space 2>@1} out]
-    set after [real_state]
-    set verdict [lsearch -inline -regexp [split $out \n] {^planted fault mim_space of mosc_pole }]
-    set m [lsearch -inline -regexp [split $out \n] {^  magic_drc: .*\(capm\.2a\) at bbox \([0-9.-]+, [0-9.-]+\) \([0-9.-]+, [0-9.-]+\) um$}]
-    set k [lsearch -inline -regexp [split $out \n] {^  klayout_drc: capm\.2a \(capm\.2a : min\. capm spacing : 0\.84um\) at edge-pair: }]
-    if {!$rc && $before eq $after && $m ne ""} { planted "make signoff-mim_space (own folder run/mosc_pole/layout-mim_space)" "$verdict; $m" }
-    list $rc [expr {[lindex $before 0] ne "missing" && $before eq $after}] \
-        [file exists [file join $tree run mosc_pole layout-mim_space mosc_pole.gds]] \
-        [regexp {\(run/mosc_pole/layout-mim_space\): caught by magic_drc \([1-9][0-9]*\), klayout_drc \([1-9][0-9]*\)$} $verdict] \
-        [expr {$m ne ""}] [expr {$k ne ""}]
-} -result {0 1 1 1 1 1}
-
-test flow-1.0c {a planted fault no gate catches (a no-op knob made up here): make signoff-<knob> exits non-zero, naming every gate's pass; the real layout untouched} -constraints kit -setup {
-    set bf [file join $tree cells mosc_pole mosc_pole_bench.tcl]
-    set keep [::ipqosc::util::slurp $bf]
-    ::ipqosc::util::atomic_write $bf [regsub -line {^(variable faults \{[^\}]*)(\})} $keep "\\1 nofault_test\\2"]
-} -body {
-    set before [real_state]
-    set rc [catch {exec make -s -C $tree signoff-nofault_test 2>@1} out]
-    set after [real_state]
-    set line [lsearch -inline -regexp [split $out \n] {^planted fault nofault_test }]
-    if {$rc} { planted "a planted fault the gates miss (no-op knob): make signoff-nofault_test" $line }
-    list $rc [expr {$before eq $after}] \
-        [regexp {^planted fault nofault_test of mosc_pole \(run/mosc_pole/layout-nofault_test\): NOT caught, every sign-off gate passed it \(magic_drc 0, klayout_drc 0, guard 0, ties 0, lvs 0\)$} $line]
-} -cleanup {
-    ::ipqosc::util::atomic_write $bf $keep
-} -result {1 1 1}
 
 test flow-1.1 {the main job runs clean: every binding row met or listed unmet} -constraints kit -body {
     lassign [ipq flow [file join $tree tests cases ref_pole.in]] rc ::flowout

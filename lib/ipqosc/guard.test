@@ -214,8 +214,8 @@ test guard-2.14 {the good fixtures have no tap gap under 0.27 um (the 0.005 um g
 # runtimes are reported, not gated (limits go by count, never by seconds)
 if {[testConstraint kit]} { puts "guard runtime per fixture (s): $times" }
 
-# ---- the real cells (helper A's layout) ---------------------------------
-# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path. The
+# ---- the real cells ------------------------------------------------------
+# ::ipqosc::layout::build cell rundir returns the GDS path. The
 # layout flattens its generated devices (so the nfet body is the isolated
 # p-well), so the GDS carries no instance names inside mosres_pair: a device
 # is then named by kind and gate centre ("nfet gate at (x, y) um in ...");
@@ -228,37 +228,24 @@ if {[testConstraint kit] && ![testConstraint layout]} {
 }
 
 # real --
-#   Build a real cell (optionally with a planted fault) and check it.
-proc real {cell fault} {
+#   Build a real cell and check it (its planted ring faults, noguard_n and
+#   noguard_p, are patches that tests/faults.test signs off).
+proc real {cell} {
     global rd
-    set dir [file join $rd real $cell.$fault]
-    set gds [::ipqosc::layout::build $cell $dir $fault]
+    set dir [file join $rd real $cell]
+    set gds [::ipqosc::layout::build $cell $dir]
     set r [::ipqosc::guard::check $gds $cell [file join $dir guard]]
-    puts "guard $cell fault=$fault: gates [dict get $r gates] (n [dict get $r nfet] p [dict get $r pfet]) offenders [llength [dict get $r offenders]] ([dict get $r seconds] s)"
+    puts "guard $cell: gates [dict get $r gates] (n [dict get $r nfet] p [dict get $r pfet]) offenders [llength [dict get $r offenders]] ([dict get $r seconds] s)"
     foreach o [dict get $r offenders] { puts "  $o" }
     return $r
 }
 
 foreach cell {mosres_pair mosc_pole} {
     test guard-3.$cell.clean "$cell as laid out: every gate in a closed ring" -constraints layout -body {
-        set r [real $cell none]
+        set r [real $cell]
         list [::ipqosc::guard::ok $r] [expr {[dict get $r nfet] > 0 && [dict get $r pfet] > 0}] \
             [dict get $r offenders]
     } -result {1 1 {}}
-    test guard-3.$cell.noguard_n "$cell without the nfet ring: an nfet is named" -constraints layout -body {
-        set r [real $cell noguard_n]
-        set off [dict get $r offenders]
-        planted_if "$cell noguard_n (nfet p-tap ring left open)" [list [::ipqosc::guard::ok $r] [dict get $r gates] $off]
-        list [::ipqosc::guard::ok $r] [expr {[llength $off] > 0}] \
-            [llength [lsearch -all -regexp $off {^nfet (X\S+ \(cell|gate at \()}]] [llength [lsearch -all -glob $off pfet*]]
-    } -match regexp -result {^0 1 [1-9][0-9]* 0$}
-    test guard-3.$cell.noguard_p "$cell without the pfet ring: a pfet is named" -constraints layout -body {
-        set r [real $cell noguard_p]
-        set off [dict get $r offenders]
-        planted_if "$cell noguard_p (pfet n-tap ring left open)" [list [::ipqosc::guard::ok $r] [dict get $r gates] $off]
-        list [::ipqosc::guard::ok $r] [expr {[llength $off] > 0}] \
-            [llength [lsearch -all -regexp $off {^pfet (X\S+ \(cell|gate at \()}]] [llength [lsearch -all -glob $off nfet*]]
-    } -match regexp -result {^0 1 [1-9][0-9]* 0$}
 }
 
 set failed $::tcltest::numTests(Failed)

@@ -24,10 +24,11 @@
 #              (n-well around N+ tap) 0.180 / 0.175: Magic only, the kit's
 #              KLayout deck has no such rule (its 0.175 case is clean, and a
 #              test holds that, so a kit update that adds it is noticed)
-# The real cells' planted spacing faults (rules.tcl fault_cut = the grid,
-# 0.005 um) must be flagged too: mim_space capm.2a at 0.835 um, met_space
-# m1.2 at 0.135 um. Every case that fails as it must prints one "PLANTED"
-# line (::planted, tests/common.tcl) naming it and the rules reported.
+# The real cells are clean on the full deck; their planted spacing faults
+# (mim_space: capm one grid step under capm.2a; met_space: met1 one grid
+# step under m1.2) are patches that tests/faults.test signs off on both
+# decks. Every case that fails as it must prints one "PLANTED" line
+# (::planted, tests/common.tcl) naming it and the rules reported.
 # Tests that need the kit and tools carry the constraint "kit"; when it is
 # absent a line containing "nokit" is printed (CI treats a skip as a
 # failure, and so does this file's exit code).
@@ -306,17 +307,8 @@ if {[testConstraint kit]} {
     puts "kdrc runtime per fixture (s), Magic: $mtimes"
 }
 
-# ---- the real cells (helper A's layout) ---------------------------------
-# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path. The
-# planted spacing faults sit fault_cut (rules.tcl: one grid step, 0.005 um)
-# under their rule; the dimensions below come from the same ruleset.
-
-namespace eval ::ipqosc::mag {}
-source [file join $root lib ipqosc magic rules.tcl]
-set R [::ipqosc::mag::rules]
-set cut [dict get $R fault_cut]
-set mim_gap [format %.3f [expr {[dict get $R capm_space] - $cut}]]
-set m1_gap  [format %.3f [expr {[dict get $R m1_space] - $cut}]]
+# ---- the real cells -------------------------------------------------------
+# ::ipqosc::layout::build cell rundir returns the GDS path.
 
 testConstraint layout [expr {[testConstraint kit] &&
     ![catch {package require ipqosc::layout}]}]
@@ -325,45 +317,21 @@ if {[testConstraint kit] && ![testConstraint layout]} {
 }
 
 # real --
-#   Build a real cell (optionally with a planted fault) and run the gate.
-proc real {cell fault} {
+#   Build a real cell and run the gate.
+proc real {cell} {
     global rd
-    set dir [file join $rd real $cell.$fault]
-    set gds [::ipqosc::layout::build $cell $dir $fault]
+    set dir [file join $rd real $cell]
+    set gds [::ipqosc::layout::build $cell $dir]
     set r [::ipqosc::kdrc::run $gds $cell [file join $dir kdrc]]
-    puts "kdrc $cell fault=$fault: [::ipqosc::kdrc::summary $r] ([dict get $r seconds] s)"
+    puts "kdrc $cell: [::ipqosc::kdrc::summary $r] ([dict get $r seconds] s)"
     return $r
 }
 
-test kdrc-3.0 {the planted faults are cut by one grid step: fault_cut = grid = 0.005 um} -body {
-    list [dict get $R fault_cut] [dict get $R grid]
-} -result {0.005 0.005}
-
 foreach cell {mosres_pair mosc_pole} {
     test kdrc-3.$cell.clean "KLayout: $cell as laid out: zero errors on the full deck" -constraints layout -body {
-        set r [real $cell none]
+        set r [real $cell]
         list [dict get $r errors] [dict get $r rules]
     } -result {0 {}}
-}
-
-test kdrc-3.mim_space "KLayout: mosc_pole mim_space, MiM capm spacing $mim_gap um (one grid step under capm.2a [dict get $R capm_space]): capm.2a named, markers $mim_gap um" -constraints layout -body {
-    set r [real mosc_pole mim_space]
-    set out [list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]] [marker_dims $r]]
-    if {[lrange $out 0 1] eq {1 capm.2a}} {
-        ::planted "kdrc KLayout: mosc_pole mim_space, MiM capm spacing $mim_gap um (one grid step under capm.2a)" [ksummary $r]
-    }
-    set out
-} -result [list 1 capm.2a $mim_gap]
-
-foreach cell {mosres_pair mosc_pole} {
-    test kdrc-3.$cell.met_space "KLayout: $cell met_space, met1 spacing $m1_gap um (one grid step under m1.2 [dict get $R m1_space]): m1.2 named, marker $m1_gap um" -constraints layout -body {
-        set r [real $cell met_space]
-        set out [list [expr {[dict get $r errors] > 0}] [dict keys [dict get $r rules]] [marker_dims $r]]
-        if {[lrange $out 0 1] eq {1 m1.2}} {
-            ::planted "kdrc KLayout: $cell met_space, met1 spacing $m1_gap um (one grid step under m1.2)" [ksummary $r]
-        }
-        set out
-    } -result [list 1 m1.2 $m1_gap]
 }
 
 set failed $::tcltest::numTests(Failed)

@@ -2,17 +2,14 @@
 # mosres_pair and mosc_pole, Magic full DRC, extraction, area).
 # Standalone: tclsh lib/ipqosc/layout.test
 #
-# Each layout is built once (run/test-layout-<cell>-<fault>/, never
+# Each layout is built once (run/test-layout-<cell>-<tag>/, never
 # committed).  Checks: zero Magic DRC errors on the real cells; extracted
 # device sizes equal the .params values (and follow a changed .params);
-# the MiM array is nx*ny units of the .params size; the planted spacing
-# faults sit ONE grid step under their rule (rules.tcl fault_cut = grid =
-# 0.005 um: mim_space MiM capm spacing 0.835 um under capm.2a 0.84,
-# met_space met1 spacing 0.135 um under met1.2 0.14) and Magic's drc(full)
-# names exactly that rule, each printing a PLANTED line (::planted,
-# tests/common.tcl); every fault knob of each cell (::ipqosc::layout::faults)
-# (notie_avdd, notie_avss too) builds; the C-extracted netlist simulates in
-# ngspice with a sensible node capacitance.  Tests needing the kit and tools
+# the MiM array is nx*ny units of the .params size; the conveyors sign off
+# clean with their pins in the schematic's order; the C-extracted netlist
+# simulates in ngspice with a sensible node capacitance. The planted layout
+# faults (spacing cut one grid step under its rule, shorts, opens, rings,
+# ties) are patches run by tests/faults.test.  Tests needing the kit and tools
 # carry the constraint "kit"; when it is absent a line containing "nokit" is
 # printed (CI treats a skip as a failure, and so does this file's exit code).
 source [file join [file dirname [info script]] .. .. tests common.tcl]
@@ -30,9 +27,9 @@ namespace eval ::ipqosc::mag {}
 source [file join $root lib ipqosc magic rules.tcl]
 
 # rd --
-#   Run folder of one build.
-proc rd {cell fault} {
-    return [::ipqosc::util::path run test-layout-$cell-$fault]
+#   Run folder of one build (tag: none for the cell as its params draw it).
+proc rd {cell tag} {
+    return [::ipqosc::util::path run test-layout-$cell-$tag]
 }
 
 # params --
@@ -80,9 +77,9 @@ proc wsum {devs model gate} {
 
 # ---- no kit needed ----------------------------------------------------------
 
-test layout-0.1 {unknown fault knob: one-line error} -body {
-    ::ipqosc::layout::build mosres_pair [rd mosres_pair bogus] bogus
-} -returnCodes error -match glob -result {layout: unknown fault 'bogus'*}
+test layout-0.1 {a parameter file that does not exist: one-line error} -body {
+    ::ipqosc::layout::build mosres_pair [rd mosres_pair bogus] [rd mosres_pair bogus].params
+} -returnCodes error -match glob -result {layout: no parameter file *bogus.params}
 
 test layout-0.2 {every rule of the ruleset carries a comment} -body {
     set bad {}
@@ -102,25 +99,25 @@ test layout-0.3 {.params files read as dicts (comments stripped)} -body {
         [string is integer [dict get $q cap_nx]]
 } -result {mosres_pair 1 mosc_pole 1}
 
-# ---- builds (once per cell and fault) ---------------------------------------
+# ---- builds (once per cell) -------------------------------------------------
 
 set built [dict create]
 if {[testConstraint kit]} {
-    foreach {cell fault} {mosres_pair none mosc_pole none mosc_pole mim_space mosres_pair met_space} {
-        if {[catch {::ipqosc::layout::build $cell [rd $cell $fault] $fault} g]} {
-            puts "build $cell $fault failed: $g"
+    foreach cell {mosres_pair mosc_pole} {
+        if {[catch {::ipqosc::layout::build $cell [rd $cell none]} g]} {
+            puts "build $cell failed: $g"
         } else {
-            dict set built $cell,$fault $g
+            dict set built $cell,none $g
         }
     }
 }
 
 # built_ok --
 #   GDS path of a build made above (error if it failed).
-proc built_ok {cell fault} {
+proc built_ok {cell tag} {
     global built
-    if {![dict exists $built $cell,$fault]} { error "no build of $cell ($fault)" }
-    return [dict get $built $cell,$fault]
+    if {![dict exists $built $cell,$tag]} { error "no build of $cell ($tag)" }
+    return [dict get $built $cell,$tag]
 }
 
 # ---- mosres_pair ------------------------------------------------------------
@@ -166,7 +163,7 @@ test layout-1.5 {a changed .params changes the layout: wn doubled -> extracted W
     set pf [::ipqosc::util::path run test-layout-wn2.params]
     set wn2 [format %.2f [expr {2 * [dict get $p wn]}]]
     ::ipqosc::util::atomic_write $pf "# test copy: wn doubled\nwn $wn2\n"
-    ::ipqosc::layout::build mosres_pair $dir none $pf
+    ::ipqosc::layout::build mosres_pair $dir $pf
     set devs [devices [::ipqosc::layout::extract mosres_pair $dir lvs]]
     set n [wsum $devs [dict get $p nfet] vc]
     set d [::ipqosc::layout::drc mosres_pair $dir]
@@ -240,78 +237,6 @@ test layout-2.3 {mosc_pole: area} -constraints kit -body {
     expr {$a > 1000 && $a < 60000}
 } -result 1
 
-# ---- planted spacing faults -------------------------------------------------
-# The fault knobs cut a spacing by fault_cut (one grid step) under its rule.
-
-set R [::ipqosc::mag::rules]
-set mim_gap [format %.3f [expr {[dict get $R capm_space] - [dict get $R fault_cut]}]]
-set m1_gap  [format %.3f [expr {[dict get $R m1_space] - [dict get $R fault_cut]}]]
-
-# mnames --
-#   Rule names of Magic's rule texts (the last parenthesised part, e.g.
-#   "Metal1 spacing < 0.14um (met1.2)" -> met1.2), sorted.
-proc mnames {rules} {
-    set out {}
-    dict for {text n} $rules {
-        if {![regexp {\(([^()]+)\)\s*$} $text -> name]} { set name $text }
-        if {$name ni $out} { lappend out $name }
-    }
-    return [lsort $out]
-}
-
-# msummary --
-#   One-line reason for a planted line: Magic's rules and box counts.
-proc msummary {d} {
-    set out {}
-    dict for {text n} [dict get $d rules] { lappend out "$text x$n" }
-    return "Magic [dict get $d errors] error box(es): [join $out {; }]"
-}
-
-test layout-3.0 {planted faults are cut by one grid step: fault_cut = grid = 0.005 um} -body {
-    list [dict get $R fault_cut] [dict get $R grid]
-} -result {0.005 0.005}
-
-test layout-3.1 "mim_space fault, MiM capm spacing $mim_gap um (one grid step under capm.2a [dict get $R capm_space]): Magic drc(full) names capm.2a" -constraints kit -body {
-    built_ok mosc_pole mim_space
-    set d [::ipqosc::layout::drc mosc_pole [rd mosc_pole mim_space]]
-    puts "mim_space Magic DRC: [dict get $d errors] [dict get $d rules]"
-    set out [list [expr {[dict get $d errors] > 0}] [mnames [dict get $d rules]]]
-    if {$out eq {1 capm.2a}} {
-        ::planted "layout Magic: mosc_pole mim_space, MiM capm spacing $mim_gap um (one grid step under capm.2a)" \
-            [msummary $d]
-    }
-    set out
-} -result {1 capm.2a}
-
-test layout-3.2 "met_space fault, met1 spacing $m1_gap um (one grid step under met1.2 [dict get $R m1_space]): Magic drc(full) names met1.2" -constraints kit -body {
-    built_ok mosres_pair met_space
-    set d [::ipqosc::layout::drc mosres_pair [rd mosres_pair met_space]]
-    puts "met_space Magic DRC: [dict get $d errors] [dict get $d rules]"
-    set out [list [expr {[dict get $d errors] > 0}] [mnames [dict get $d rules]]]
-    if {$out eq {1 met1.2}} {
-        ::planted "layout Magic: mosres_pair met_space, met1 spacing $m1_gap um (one grid step under met1.2)" \
-            [msummary $d]
-    }
-    set out
-} -result {1 met1.2}
-
-test layout-3.3 {every fault knob of each cell (its variable faults) builds} -constraints kit -body {
-    set bad {}
-    foreach cell {mosres_pair mosc_pole} {
-        foreach fault [lsearch -all -inline -not -exact [::ipqosc::layout::faults $cell] none] {
-            if {[catch {::ipqosc::layout::build $cell [rd $cell $fault] $fault} e]} {
-                lappend bad "$cell $fault: $e"
-            }
-        }
-    }
-    set bad
-} -result {}
-
-test layout-3.4 {a knob the cell does not declare is refused in one line (mim_space is the pole's, not the pair's); none always builds} -body {
-    list [catch {::ipqosc::layout::build mosres_pair [rd mosres_pair refused] mim_space} msg] $msg \
-        [lindex [::ipqosc::layout::faults mosres_pair] 0] [expr {"mim_space" in [::ipqosc::layout::faults mosc_pole]}]
-} -result {1 {layout: unknown fault 'mim_space' for mosres_pair (known: none short_node_vc met_space noguard_n noguard_p notie_avdd notie_avss)} none 1}
-
 # ---- C extraction and re-simulation -----------------------------------------
 
 test layout-4.1 {C-extracted mosc_pole simulates in ngspice: node capacitance about 10 pF} -constraints kit -body {
@@ -340,10 +265,9 @@ test layout-4.1 {C-extracted mosc_pole simulates in ngspice: node capacitance ab
 } -result {0 1 1}
 
 # ---- conveyors (ccii, moccii) ------------------------------------------------
-# Each (cell, fault) is signed off once (::ipqosc::flow::signoff: layout,
-# Magic DRC, KLayout DRC, guard rings, ties, LVS with sizes) in its own run
-# folder; the clean cells pass every gate and each planted knob fails
-# exactly its own gate.
+# Each cell is signed off once (::ipqosc::flow::signoff: layout, Magic DRC,
+# KLayout DRC, guard rings, ties, LVS with sizes) in its own run folder; the
+# cells pass every gate (their planted faults: tests/faults.test).
 
 package require ipqosc::flow
 testConstraint klayout [expr {[testConstraint kit] && [::ipqosc::util::have klayout]}]
@@ -352,21 +276,21 @@ if {[testConstraint kit] && ![testConstraint klayout]} {
 }
 set cvso [dict create]
 if {[testConstraint klayout]} {
-    foreach {cell fault} {ccii none moccii none ccii short_x_y ccii space_cut ccii noguard} {
-        if {[catch {::ipqosc::flow::signoff $cell $fault [rd $cell $fault]} s]} {
-            puts "signoff $cell $fault failed: $s"
+    foreach cell {ccii moccii} {
+        if {[catch {::ipqosc::flow::signoff $cell [rd $cell none]} s]} {
+            puts "signoff $cell failed: $s"
         } else {
-            dict set cvso $cell,$fault $s
+            dict set cvso $cell,none $s
         }
     }
 }
 
 # gates --
-#   The sign-off gate counts of one (cell, fault): magic klayout guard ties lvs.
-proc gates {cell fault} {
+#   The sign-off gate counts of one cell: magic klayout guard ties lvs.
+proc gates {cell tag} {
     global cvso
-    if {![dict exists $cvso $cell,$fault]} { error "no sign-off of $cell ($fault)" }
-    set f [dict get [dict get $cvso $cell,$fault] figures]
+    if {![dict exists $cvso $cell,$tag]} { error "no sign-off of $cell ($tag)" }
+    set f [dict get [dict get $cvso $cell,$tag] figures]
     return [lmap k {sign.magic_drc sign.klayout_drc sign.guard sign.ties sign.lvs} {dict get $f [list $k lay tt]}]
 }
 
@@ -404,39 +328,6 @@ test layout-5.3 {the netlists carry the layout's dummies: the plan's dummy lines
     }
     set out
 } -result {1 1}
-
-test layout-5.4 {ccii short_x_y (x shorted to y by a met3 jumper): LVS fails, DRC, guard and ties pass} -constraints klayout -body {
-    set g [gates ccii short_x_y]
-    set l [dict get [dict get $cvso ccii,short_x_y] lvs]
-    if {[lrange $g 0 3] eq {0 0 0 0} && [lindex $g 4] > 0} {
-        ::planted "layout LVS: ccii short_x_y, x shorted to y" [join [lrange [dict get $l reasons] 0 2] {; }]
-    }
-    list [lrange $g 0 3] [expr {[lindex $g 4] > 0}]
-} -result {{0 0 0 0} 1}
-
-test layout-5.5 "ccii space_cut, channel met2 spacing [format %.3f [expr {[dict get $R m2_space] - [dict get $R fault_cut]}]] um (one grid step under met2.2 [dict get $R m2_space]): Magic and KLayout DRC name met2.2 / m2.2, guard, ties and LVS pass" -constraints klayout -body {
-    set s [dict get $cvso ccii,space_cut]
-    set g [gates ccii space_cut]
-    set m [mnames [dict get [dict get $s drc] rules]]
-    set k [lsort [dict keys [dict get [dict get $s kdrc] rules]]]
-    set out [list [expr {[lindex $g 0] > 0}] $m [expr {[lindex $g 1] > 0}] $k [lrange $g 2 4]]
-    if {$out eq {1 met2.2 1 m2.2 {0 0 0}}} {
-        ::planted "layout DRC: ccii space_cut, met2 track spacing one grid step under met2.2" \
-            "[msummary [dict get $s drc]]; KLayout [lindex $g 1] item(s): $k"
-    }
-    set out
-} -result {1 met2.2 1 m2.2 {0 0 0}}
-
-test layout-5.6 {ccii noguard (far side of the pair's n-tap ring removed): the guard check names the pair, every other gate passes} -constraints klayout -body {
-    set s [dict get $cvso ccii,noguard]
-    set g [gates ccii noguard]
-    set offs [dict get [dict get $s guard] offenders]
-    set pair [expr {[llength [lsearch -all -glob $offs {pfet XMA1_MA2 *}]] == 1}]
-    if {[lindex $g 2] > 0 && $pair} {
-        ::planted "layout guard: ccii noguard, pair ring open on one side" [lindex $offs 0]
-    }
-    list [lrange $g 0 1] [expr {[lindex $g 2] > 0}] $pair [lrange $g 3 4]
-} -result {{0 0} 1 1 {0 0}}
 
 set failed $::tcltest::numTests(Failed)
 set skipped $::tcltest::numTests(Skipped)

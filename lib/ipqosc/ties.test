@@ -7,11 +7,9 @@
 # n-well and a deep n-well cell that pass; an n-well without tap, an
 # isolated p-well without tap, a tap on the wrong pin, a tap on two pins, a
 # floating tap, an undeclared tap, a declaration on no tap, a P+ tap in an
-# n-well and a cell without taps, which all fail. The real cells pass, and
-# the planted faults notie_avdd / notie_avss fail in both cells with the
-# floating tie and its expected net named, while Magic DRC, KLayout DRC,
-# netgen LVS and the guard-ring check pass them (only this check sees a
-# floating tie).
+# n-well and a cell without taps, which all fail. The real cells pass (the
+# planted faults notie_avdd / notie_avss, which only this check sees, are
+# patches that tests/faults.test signs off in both cells).
 # Every case that fails as it must prints one "PLANTED ..." line
 # (::planted, tests/common.tcl). Tests that need the kit and tools carry
 # the constraint "kit"; when it is absent a line containing "nokit" is
@@ -204,9 +202,9 @@ test ties-2.14 {the report names every pin and tap; the result has taps, wells, 
 if {[testConstraint kit]} { puts "ties runtime per fixture (s): $times" }
 
 # ---- the real cells -------------------------------------------------------
-# ::ipqosc::layout::build cell rundir ?fault? returns the GDS path and
-# writes <cell>.ties beside it from the draw proc's ties. mosc_pole builds
-# its mosres_pair subcell with the same fault knob and carries its ties.
+# ::ipqosc::layout::build cell rundir returns the GDS path and writes
+# <cell>.ties beside it from the draw proc's ties. mosc_pole builds its
+# mosres_pair subcell and carries its ties.
 
 testConstraint layout [expr {[testConstraint kit] &&
     ![catch {package require ipqosc::layout}]}]
@@ -215,68 +213,32 @@ if {[testConstraint kit] && ![testConstraint layout]} {
 }
 
 # build --
-#   Build a real cell once per fault; the run folder.
-proc build {cell fault} {
+#   Build a real cell once; the run folder.
+proc build {cell} {
     global rd
-    set dir [file join $rd real $cell.$fault]
+    set dir [file join $rd real $cell]
     if {![file exists [file join $dir $cell.gds]]} {
-        ::ipqosc::layout::build $cell $dir $fault
+        ::ipqosc::layout::build $cell $dir
     }
     return $dir
 }
 
 # real --
-#   Build a real cell (optionally with a planted fault) and check its ties.
-proc real {cell fault} {
-    set dir [build $cell $fault]
+#   Build a real cell and check its ties.
+proc real {cell} {
+    set dir [build $cell]
     set r [::ipqosc::ties::check [file join $dir $cell.gds] $cell [file join $dir ties]]
-    puts "ties $cell fault=$fault: taps [dict get $r taps] wells [dict get $r wells] offenders [llength [dict get $r offenders]] ([dict get $r seconds] s)"
+    puts "ties $cell: taps [dict get $r taps] wells [dict get $r wells] offenders [llength [dict get $r offenders]] ([dict get $r seconds] s)"
     foreach o [dict get $r offenders] { puts "  $o" }
     return $r
 }
 
 foreach cell {mosres_pair mosc_pole} {
     test ties-3.$cell.clean "$cell as laid out: every well tied, every tie on its declared net" -constraints layout -body {
-        set r [real $cell none]
+        set r [real $cell]
         list [::ipqosc::ties::ok $r] [::ipqosc::ties::count $r] [dict get $r taps] [dict get $r wells] \
             [lsort [lmap t [dict get $r tielist] {lindex $t 6}]] [dict get $r offenders]
     } -result {1 0 4 4 {agnd agnd avdd avss} {}}
-    test ties-3.$cell.notie_avdd "$cell without the avdd via onto the deep-n-well ring: the floating n-tap ring is named, expected avdd" -constraints layout -body {
-        set r [real $cell notie_avdd]
-        list [::ipqosc::ties::ok $r] [::ipqosc::ties::count $r] \
-            [one_offender "$cell notie_avdd" [dict get $r offenders] \
-                 {floating tie: n-tap at (2.435, 4.697) um * in deep n-well with its n-well ring * reaches no pin, expected avdd}]
-    } -result {0 1 1}
-    test ties-3.$cell.notie_avss "$cell without the avss via onto the substrate ring: the floating p-tap ring is named, expected avss" -constraints layout -body {
-        set r [real $cell notie_avss]
-        list [::ipqosc::ties::ok $r] [::ipqosc::ties::count $r] \
-            [one_offender "$cell notie_avss" [dict get $r offenders] \
-                 {floating tie: p-tap at (0.145, 10.477) um * in the substrate reaches no pin, expected avss}]
-    } -result {0 1 1}
-}
-
-# ---- only the tie check sees them ---------------------------------------------
-# The notie knobs are DRC-clean apart from the missing via (Magic and
-# KLayout), LVS-clean (the schematic has no well devices) and every gate
-# stays in its ring.
-
-testConstraint signoff [expr {[testConstraint layout] &&
-    ![catch {package require ipqosc::lvs}] && ![catch {package require ipqosc::guard}]
-    && ![catch {package require ipqosc::kdrc}]}]
-
-foreach cell {mosres_pair mosc_pole} {
-    foreach fault {notie_avdd notie_avss} {
-        test ties-4.$cell.$fault "$cell $fault: Magic DRC 0, KLayout DRC 0, LVS match, guard passes (the other gates are blind to it)" -constraints signoff -body {
-            set dir [build $cell $fault]
-            set d [::ipqosc::layout::drc $cell $dir]
-            set k [::ipqosc::kdrc::run [file join $dir $cell.gds] $cell [file join $dir kdrc]]
-            set lay [::ipqosc::layout::extract $cell $dir lvs]
-            set l [::ipqosc::lvs::run $lay [::ipqosc::util::path cells $cell $cell.spice] $cell [file join $dir lvs]]
-            set g [::ipqosc::guard::check [file join $dir $cell.gds] $cell [file join $dir guard]]
-            puts "$cell $fault: Magic DRC [dict get $d errors], KLayout DRC [dict get $k errors], LVS match [dict get $l match], guard offenders [llength [dict get $g offenders]]"
-            list [dict get $d errors] [dict get $k errors] [dict get $l match] [dict get $l reasons] [::ipqosc::guard::ok $g]
-        } -result {0 0 1 {} 1}
-    }
 }
 
 set failed $::tcltest::numTests(Failed)
