@@ -24,13 +24,23 @@
 # (e.g. nfet_01v8_lvt -> nfet_01v8) is a different device class: netgen
 # reports unequal per-class device counts and bad elements, never a
 # property error.
+#
+# Pins: netgen pairs the pins of a cell by name, so a schematic whose
+# .subckt line lists two ports in another order than the layout still
+# matches (checked on copies of ccii y<->x, moccii zp<->zn, mosres_pair
+# vc<->vcb), while a parent connects its instances by position.  run
+# therefore also compares the pin order of the .subckt lines of both
+# netlists (::ipqosc::lvs::pin_order): the top cell and every subcell
+# defined in both; the layout's order is the one the layout script declares
+# with its pin indices, which Magic's ext2spice writes.
 package require Tcl 8.6
 package require ipqosc::util
 package require json
 package provide ipqosc::lvs 0.1
 
 namespace eval ::ipqosc::lvs {
-    namespace export run schematic judge tolerance prop_within prop_edges
+    namespace export run schematic judge tolerance prop_within prop_edges \
+        subckt_pins pin_order
 }
 
 # ::ipqosc::lvs::schematic --
@@ -56,9 +66,11 @@ proc ::ipqosc::lvs::schematic {schspice cell rundir} {
 #   rundir    run folder (report <cell>.lvs.out / .lvs.json, log)
 # Results:
 #   dict {match 0|1 reasons {...} report <file>}.  match is 1 only if the
-#   JSON holds the top cell, and no compared cell has bad nets, bad
-#   elements or property errors, unequal device or net counts, or unpaired
-#   pins.
+#   JSON holds the top cell, no compared cell has bad nets, bad elements or
+#   property errors, unequal device or net counts, or unpaired pins (judge),
+#   and the .subckt lines of the top cell and of every subcell defined in
+#   both netlists list the same pins in the same order (pin_order, read
+#   from the layout netlist and the self-contained schematic netgen reads).
 proc ::ipqosc::lvs::run {layspice schspice cell rundir} {
     ::ipqosc::util::tool_env
     ::ipqosc::util::pdk_root
@@ -72,12 +84,115 @@ proc ::ipqosc::lvs::run {layspice schspice cell rundir} {
     set out [file join $rundir $cell.lvs.out]
     set json [file join $rundir $cell.lvs.json]
     file delete -force $out $json
+    set pins [pin_order $lay $sch $cell]
     set log [::ipqosc::util::run $rundir $cell.lvs.log netgen -batch lvs \
                  [list $lay $cell] [list $sch $cell] $setup $out -json]
     if {![file exists $json]} {
-        return [dict create match 0 reasons [list "netgen wrote no JSON report (see $rundir/$cell.lvs.log)"] report $out]
+        return [dict create match 0 reasons [list "netgen wrote no JSON report (see $rundir/$cell.lvs.log)" {*}$pins] report $out]
     }
-    return [dict merge [judge $json $cell] [dict create report $out]]
+    set r [judge $json $cell]
+    set reasons [list {*}[dict get $r reasons] {*}$pins]
+    return [dict create match [expr {[dict get $r match] && [llength $pins] == 0}] reasons $reasons report $out]
+}
+
+# ::ipqosc::lvs::subckt_pins --
+#   The pins of every .subckt line of a SPICE netlist text.  A line whose
+#   first character is "+" continues the statement before it (comment
+#   lines "*" and blank lines between them are skipped); ".subckt" is
+#   matched in any case; the pins are the words after the name up to the
+#   first parameter (a word holding "=", or "params:").
+# Arguments:
+#   text  netlist text
+# Results:
+#   list of definitions in the order of the text, each {name pins line}:
+#   the name and pins as written, line the 1-based line of the .subckt
+proc ::ipqosc::lvs::subckt_pins {text} {
+    # statements: {first-line text}, continuations joined
+    set stmts {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set t [string trimleft $line]
+        if {$t eq "" || [string index $t 0] eq "*"} { continue }
+        if {[string index $t 0] eq "+"} {
+            if {[llength $stmts]} {
+                lset stmts end 1 "[lindex $stmts end 1] [string range $t 1 end]"
+            }
+            continue
+        }
+        lappend stmts [list $n $t]
+    }
+    set out {}
+    foreach s $stmts {
+        lassign $s at t
+        set words [regexp -all -inline {\S+} $t]
+        if {[string tolower [lindex $words 0]] ne ".subckt" || [llength $words] < 2} { continue }
+        set pins {}
+        foreach w [lrange $words 2 end] {
+            if {[string first = $w] >= 0 || [string tolower $w] eq "params:"} { break }
+            lappend pins $w
+        }
+        lappend out [list [lindex $words 1] $pins $at]
+    }
+    return $out
+}
+
+# ::ipqosc::lvs::pin_order --
+#   Compare the pin order of the .subckt lines of a layout and a schematic
+#   netlist: the top cell, then every other subcircuit defined in both
+#   (names and pins compared without regard to case, as netgen does).
+#   netgen pairs pins by name, so this is the only check of the order a
+#   parent's instance lines rely on.
+# Arguments:
+#   layspice  layout netlist (Magic ext2spice)
+#   schspice  schematic netlist as netgen reads it (self-contained)
+#   cell      top cell
+# Results:
+#   list of reasons (empty: every order equal): "pin order differs for
+#   <cell>: layout (a b c) schematic (a c b)"; "no .subckt line for <cell>
+#   in the layout|schematic netlist <file>"; "<side> netlist <file>
+#   unreadable: ..."; "<name> defined N times with different pins in the
+#   <side> netlist <file>".
+proc ::ipqosc::lvs::pin_order {layspice schspice cell} {
+    set reasons {}
+    set defs [dict create]
+    foreach side {layout schematic} f [list $layspice $schspice] {
+        if {[catch {subckt_pins [::ipqosc::util::slurp $f]} d]} {
+            lappend reasons "pin order: $side netlist $f unreadable: $d"
+            continue
+        }
+        set byname [dict create]
+        foreach def $d {
+            dict lappend byname [string tolower [lindex $def 0]] $def
+        }
+        dict for {k ds} $byname {
+            set orders [lsort -unique [lmap x $ds { string tolower [lindex $x 1] }]]
+            if {[llength $orders] > 1} {
+                lappend reasons "pin order: [lindex $ds 0 0] defined [llength $ds] times with different pins in the $side netlist $f"
+            }
+        }
+        dict set defs $side $byname
+    }
+    if {[llength $reasons]} { return $reasons }
+    set top [string tolower $cell]
+    foreach side {layout schematic} f [list $layspice $schspice] {
+        if {![dict exists $defs $side $top]} {
+            lappend reasons "pin order: no .subckt line for $cell in the $side netlist $f"
+        }
+    }
+    if {[llength $reasons]} { return $reasons }
+    set names [list $top]
+    foreach k [dict keys [dict get $defs layout]] {
+        if {$k ne $top && [dict exists $defs schematic $k]} { lappend names $k }
+    }
+    foreach k $names {
+        set l [lindex [dict get $defs layout $k] 0]
+        set s [lindex [dict get $defs schematic $k] 0]
+        if {[string tolower [lindex $l 1]] ne [string tolower [lindex $s 1]]} {
+            lappend reasons "pin order differs for [lindex $s 0]: layout ([join [lindex $l 1] { }]) schematic ([join [lindex $s 1] { }])"
+        }
+    }
+    return $reasons
 }
 
 # ::ipqosc::lvs::judge --
