@@ -2,17 +2,21 @@
 # JSON report).  Standalone: tclsh lib/ipqosc/lvs.test
 #
 # The real cells (mosres_pair, mosc_pole) must match their schematic
-# netlists in pins and device sizes; planted faults must fail: a met3
-# bridge node-vc (short_node_vc), the node cut between the MiM top plate and
-# the resistor (open_node), and a schematic copy with the nfet's W halved
-# (a property error).  Size tolerance (lvs-3.*): schematic copies of
+# netlists in pins and device sizes; a schematic copy with the nfet's W
+# halved fails (a property error).  Pin order (lvs-0.7 .. 0.12, small
+# netlists written here, no kit): equal orders pass; two ports swapped in a
+# .subckt line fail naming both orders, either way round and in a subcell;
+# continuation lines parse; a netlist without the cell's .subckt line fails
+# with its reason.  Size tolerance (lvs-3.*): schematic copies of
 # mosres_pair whose nfet W, nfet L, pfet W or pfet L is moved just inside
 # (netgen delta 0.99 x the tolerance: match) and just outside (1.01 x: a
 # property error) of the tolerance the kit's netgen setup file sets, up and
 # down, computed from that tolerance and the extracted size after netgen's
 # parallel merge (the pfet's three fingers are one device of summed W);
 # lvt -> standard model swaps (lvs-4.*) fail.  Builds go to
-# run/test-lvs-<cell>-<fault>/ (never committed), each once.  Tests needing
+# run/test-lvs-<cell>/ (never committed), each once.  Planted layout faults
+# are run with the full sign-off by the fault runner (tests/faults.tcl);
+# every laid-out cell's damaged schematics by tests/lvs_damage.test.  Tests needing
 # the kit and tools carry the constraint "kit"; when it is absent a line
 # containing "nokit" is printed (CI treats a skip as a failure, and so does
 # this file's exit code).  Each planted or just-outside case that fails as
@@ -31,8 +35,8 @@ file mkdir $tmp
 
 # rd --
 #   Run folder of one build.
-proc rd {cell fault} {
-    return [::ipqosc::util::path run test-lvs-$cell-$fault]
+proc rd {cell} {
+    return [::ipqosc::util::path run test-lvs-$cell]
 }
 
 # sch --
@@ -45,24 +49,24 @@ proc sch {cell} {
 #   Build (once) and extract a cell for LVS.
 # Results:
 #   path of the extracted layout netlist
-proc laynet {cell fault} {
+proc laynet {cell} {
     global laynet
-    if {![info exists laynet($cell,$fault)]} {
+    if {![info exists laynet($cell)]} {
         package require ipqosc::layout
-        ::ipqosc::layout::build $cell [rd $cell $fault] $fault
-        set laynet($cell,$fault) [::ipqosc::layout::extract $cell [rd $cell $fault] lvs]
+        ::ipqosc::layout::build $cell [rd $cell]
+        set laynet($cell) [::ipqosc::layout::extract $cell [rd $cell] lvs]
     }
-    return $laynet($cell,$fault)
+    return $laynet($cell)
 }
 
 # lvs --
 #   Build (once), extract and compare a cell; print the verdict.
 # Results:
 #   the ipqosc::lvs::run dict
-proc lvs {cell fault {schematic {}}} {
+proc lvs {cell {schematic {}}} {
     if {$schematic eq ""} { set schematic [sch $cell] }
-    set r [::ipqosc::lvs::run [laynet $cell $fault] $schematic $cell [rd $cell $fault]]
-    puts "lvs $cell fault=$fault schematic=[file tail $schematic]: match [dict get $r match]"
+    set r [::ipqosc::lvs::run [laynet $cell] $schematic $cell [rd $cell]]
+    puts "lvs $cell schematic=[file tail $schematic]: match [dict get $r match]"
     foreach x [dict get $r reasons] { puts "  [string range $x 0 300]" }
     return $r
 }
@@ -137,32 +141,104 @@ test lvs-0.4 {judge: unpaired pin, bad net, unequal counts, missing top cell all
     lappend out [dict get [::ipqosc::lvs::judge [json bad {not json}] c] match]
 } -result {0 0 0 0 0}
 
+# ---- pin order (no kit needed) ------------------------------------------------
+#
+# Small netlists in the shapes of the two sides: the layout as Magic's
+# ext2spice writes it (a kit-generated subcell the schematic lacks, bare
+# .ends), the schematic as the netlist writer writes it.
+
+# net --
+#   Write a netlist for the pin-order cases; its path.
+proc net {name text} {
+    global tmp
+    return [::ipqosc::util::atomic_write [file join $tmp $name.spice] $text]
+}
+
+set play {* extracted
+.subckt kitcap_ABC c1_n1# m3_n2#
+X0 c1_n1# m3_n2# sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends
+
+.subckt sub p q r
+X0 p q r r sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+
+.subckt top a b sub_q vdd vss
+XS a sub_q b sub
+XC1 a vss kitcap_ABC
+.ends
+}
+set psch {* schematic
+.subckt sub p q r
+XM1 p q r r sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
+.ends sub
+.subckt top a b sub_q vdd vss
+XS a sub_q b sub
+XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
+.ends top
+}
+
+test lvs-0.7 {pin order: equal .subckt lines (top and subcell; a kit subcell only in the layout is not compared) pass; case does not matter} -body {
+    set l [net pin_lay $play]
+    list [::ipqosc::lvs::pin_order $l [net pin_sch $psch] top] \
+        [::ipqosc::lvs::pin_order $l [net pin_schuc [string map {{.subckt top a b} {.SUBCKT Top A B}} $psch]] top]
+} -result {{} {}}
+
+test lvs-0.8 {pin order: two ports swapped in the schematic's .subckt line fail naming both orders; swapped in the layout's too} -body {
+    set sw [string map {{.subckt top a b sub_q} {.subckt top b a sub_q}} $psch]
+    set r1 [::ipqosc::lvs::pin_order [net pin_lay $play] [net pin_sch_ab $sw] top]
+    set r2 [::ipqosc::lvs::pin_order [net pin_lay_ab [string map {{.subckt top a b sub_q} {.subckt top b a sub_q}} $play]] [net pin_sch $psch] top]
+    foreach r [list $r1 $r2] { ::planted "lvs pin order: top a<->b" [lindex $r 0] }
+    list $r1 $r2
+} -result {{{pin order differs for top: layout (a b sub_q vdd vss) schematic (b a sub_q vdd vss)}} {{pin order differs for top: layout (b a sub_q vdd vss) schematic (a b sub_q vdd vss)}}}
+
+test lvs-0.9 {pin order: a .subckt line with continuation lines ("+", a comment between) and parameters parses; a swap across the continuation fails} -body {
+    set cont "* schematic\n.subckt top a b\n+ sub_q\n* a comment inside the statement\n+  vdd\n+ vss params: k=1\nXS a sub_q b sub\n.ends top\n.subckt sub p q r\n.ends sub\n"
+    set d [::ipqosc::lvs::subckt_pins $cont]
+    set ok [::ipqosc::lvs::pin_order [net pin_lay $play] [net pin_cont $cont] top]
+    set bad [::ipqosc::lvs::pin_order [net pin_lay $play] [net pin_cont_sw [string map {"+ sub_q" "+ vdd" "+  vdd" "+ sub_q"} $cont]] top]
+    list $d $ok $bad
+} -result {{{top {a b sub_q vdd vss} 2} {sub {p q r} 9}} {} {{pin order differs for top: layout (a b sub_q vdd vss) schematic (a b vdd sub_q vss)}}}
+
+test lvs-0.10 {pin order: a netlist without the cell's .subckt line fails with its reason (either side); so does a missing netlist} -body {
+    set lay [net pin_lay $play]
+    set sch [net pin_sch $psch]
+    set nos [net pin_sch_notop [string map {{.subckt top} {.subckt other}} $psch]]
+    set nol [net pin_lay_notop [string map {{.subckt top} {.subckt other}} $play]]
+    set out {}
+    foreach {l s} [list $lay $nos $nol $sch $lay [file join $tmp absent.spice]] {
+        set r [::ipqosc::lvs::pin_order $l $s top]
+        lappend out [llength $r] [string map [list $tmp TMP] [lindex $r 0]]
+    }
+    set out
+} -result {1 {pin order: no .subckt line for top in the schematic netlist TMP/pin_sch_notop.spice} 1 {pin order: no .subckt line for top in the layout netlist TMP/pin_lay_notop.spice} 1 {pin order: schematic netlist TMP/absent.spice unreadable: missing file: TMP/absent.spice}}
+
+test lvs-0.11 {pin order: a subcell's swapped .subckt line fails too (top equal)} -body {
+    set r [::ipqosc::lvs::pin_order [net pin_lay $play] [net pin_sch_sub [string map {{.subckt sub p q r} {.subckt sub q p r}} $psch]] top]
+    ::planted "lvs pin order: subcell sub p<->q" [lindex $r 0]
+    set r
+} -result {{pin order differs for sub: layout (p q r) schematic (q p r)}}
+
+test lvs-0.12 {pin order: a subcircuit defined twice with different pins in one netlist fails} -body {
+    set r [::ipqosc::lvs::pin_order [net pin_lay $play] [net pin_sch_twice "$psch.subckt sub q p r\n.ends sub\n"] top]
+    list [llength $r] [string match "pin order: sub defined 2 times with different pins in the schematic netlist *" [lindex $r 0]]
+} -result {1 1}
+
 # ---- real cells ---------------------------------------------------------------
 
 test lvs-1.1 {mosres_pair matches its schematic (pins and device sizes)} -constraints kit -body {
-    set r [lvs mosres_pair none]
+    set r [lvs mosres_pair]
     list [dict get $r match] [dict get $r reasons]
 } -result {1 {}}
 
 test lvs-1.2 {mosc_pole matches its schematic, hierarchically (pins and device sizes)} -constraints kit -body {
-    set r [lvs mosc_pole none]
+    set r [lvs mosc_pole]
     list [dict get $r match] [dict get $r reasons]
 } -result {1 {}}
 
 # ---- planted faults -------------------------------------------------------------
 
-test lvs-2.1 {short_node_vc (met3 bridge node-vc) fails LVS} -constraints kit -body {
-    set r [lvs mosres_pair short_node_vc]
-    list [dict get $r match] [expr {[llength [dict get $r reasons]] > 0}]
-} -result {0 1}
-
-test lvs-2.2 {open_node (MiM top plate cut from the resistor's node) fails LVS} -constraints kit -body {
-    set r [lvs mosc_pole open_node]
-    list [dict get $r match] [expr {[llength [dict get $r reasons]] > 0}]
-} -result {0 1}
-
 test lvs-2.3 {nfet W halved in a schematic copy fails LVS with a property error} -constraints kit -body {
-    set dir [rd mosres_pair none]
     set t [::ipqosc::util::slurp [sch mosres_pair]]
     set out ""
     foreach line [split $t \n] {
@@ -172,14 +248,9 @@ test lvs-2.3 {nfet W halved in a schematic copy fails LVS with a property error}
         append out $line \n
     }
     set half [::ipqosc::util::atomic_write [file join $tmp mosres_pair_wn_half.spice] $out]
-    set r [lvs mosres_pair none $half]
+    set r [lvs mosres_pair $half]
     list [dict get $r match] [expr {[llength [lsearch -all -glob [dict get $r reasons] *properties*]] > 0}]
 } -result {0 1}
-
-test lvs-2.4 {short_node_vc inside the subcell also fails mosc_pole} -constraints kit -body {
-    set r [lvs mosc_pole short_node_vc]
-    dict get $r match
-} -result 0
 
 # ---- size tolerance and model swaps (mosres_pair) ------------------------------
 #
@@ -268,7 +339,7 @@ proc tolcase {c} {
     lassign $c side model inst gate key dir frac
     set t [::ipqosc::lvs::tolerance $model]
     set tol [dict get $t $key]
-    set a [merged [laynet mosres_pair none] $model $gate $key]
+    set a [merged [laynet mosres_pair] $model $gate $key]
     lassign [::ipqosc::lvs::prop_edges $tol $a $frac] lo hi
     set b [format %.12g [expr {$dir > 0 ? $hi : $lo}]]
     set delta [lindex [::ipqosc::lvs::prop_within $tol $a $b] 1]
@@ -319,7 +390,7 @@ foreach c $tolcases {
     test lvs-3.$n $desc -constraints kit -body {
         set d [tolcase $c]
         set f [sch_copy $side-$key-[expr {$dir > 0 ? {up} : {down}}]-$frac $inst [list $key [dict get $d b]]]
-        set r [lvs mosres_pair none $f]
+        set r [lvs mosres_pair $f]
         set reasons [dict get $r reasons]
         if {[dict get $r match]} {
             puts "inside: [dict get $d label] -> match"
@@ -341,7 +412,7 @@ foreach {id what inst from to} {
     test lvs-$id "model swap $from -> $to on $what in the schematic copy fails" -constraints kit -body {
         set f [sch_copy swap-[string map {{ } _ ( {} ) {}} [lindex $what 0]]-$id $inst [list model $to]]
         set n [regexp -all -line "^($inst)\\s.*\\m$to\\s" [::ipqosc::util::slurp $f]]
-        set r [lvs mosres_pair none $f]
+        set r [lvs mosres_pair $f]
         # the clearest reason first: the device classes counted per netlist
         set hit [lsearch -inline -glob [dict get $r reasons] "*device counts differ*$to *"]
         if {$hit eq ""} { set hit [lsearch -inline -glob [dict get $r reasons] "*$to\[ \]*"] }
