@@ -27,12 +27,13 @@
 #
 # Pins: netgen pairs the pins of a cell by name, so a schematic whose
 # .subckt line lists two ports in another order than the layout still
-# matches (checked on copies of ccii y<->x, moccii zp<->zn, mosres_pair
-# vc<->vcb), while a parent connects its instances by position.  run
-# therefore also compares the pin order of the .subckt lines of both
-# netlists (::ipqosc::lvs::pin_order): the top cell and every subcell
-# defined in both; the layout's order is the one the layout script declares
-# with its pin indices, which Magic's ext2spice writes.
+# matches in netgen (so did copies of ccii and moccii with y<->x, moccii
+# zp<->zn, mosres_pair vc<->vcb and avdd<->avss), while a parent connects
+# its instances by position.  run therefore also compares the pin order of
+# the .subckt lines of both netlists (::ipqosc::lvs::pin_order): the top
+# cell and every subcell defined in both; the layout's order is the one the
+# layout script declares with its pin indices, which Magic's ext2spice
+# writes.
 package require Tcl 8.6
 package require ipqosc::util
 package require json
@@ -97,7 +98,7 @@ proc ::ipqosc::lvs::run {layspice schspice cell rundir} {
 
 # ::ipqosc::lvs::subckt_pins --
 #   The pins of every .subckt line of a SPICE netlist text.  A line whose
-#   first character is "+" continues the statement before it (comment
+#   first non-blank character is "+" continues the statement before it (comment
 #   lines "*" and blank lines between them are skipped); ".subckt" is
 #   matched in any case; the pins are the words after the name up to the
 #   first parameter (a word holding "=", or "params:").
