@@ -85,11 +85,13 @@ unmet:           ## print the unmet list
 test:            ## every tcltest suite; closes with "N passed, N failed"
 	$(TCLSH) tests/all.tcl
 
-bench: inputs-exist ## per input of INPUTS: wall time, peak memory, ngspice processes and CPU-s of each stage of its cell, a line as each ngspice job ends (non-zero exit when a flow fails)
+bench: inputs-exist ## per input of INPUTS: wall time, peak memory, ngspice processes and CPU-s of each stage of its cell, a line as each ngspice job ends; then each planted fault's run on a copy (tests/fault.tcl all) with its wall time and ngspice CPU-s (non-zero exit when a flow fails or a fault is not caught)
 	@mkdir -p run
 	@set -o pipefail; rc=0; for f in $(INPUTS); do b=$$(basename $$f .in); echo "== flow $$f"; \
 	  /usr/bin/time -v -o run/bench-$$b.time $(IPQOSC) flow $$f -j $(JOBS) | grep --line-buffered -E "^stage|^  ngspice |spec check" || rc=1; \
-	  grep -E 'Elapsed|Maximum resident' run/bench-$$b.time; done; exit $$rc
+	  grep -E 'Elapsed|Maximum resident' run/bench-$$b.time; done; \
+	echo "== planted faults (tests/faults/, each on a copy of the tree)"; \
+	$(TCLSH) tests/fault.tcl all | grep --line-buffered -E "^FAULT-TIME|NOT caught|FAIL" || rc=1; exit $$rc
 
 tb:              ## one committed bench by hand, e.g. make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=ss
 	$(IPQOSC) tb $(TB) $(CORNER)

@@ -45,13 +45,11 @@ lines come as the jobs end). `INPUTS` is a list (`make all
 INPUTS="tests/cases/ref_pole.in tests/cases/ref_ccii.in"`); a listed file
 that does not exist is an error
 before anything runs. Targets that take one cell take `CELL` (default
-mosc_pole): `make sim signoff signoff-<fault> pex sim-pex check CELL=...`.
-`make signoff-<fault>` (`ipqosc signoff CELL FAULT`, FAULT one of the cell's
-`faults`) signs off the layout with that planted fault in its own folder
-`run/<cell>/layout-<fault>`; it never touches `run/<cell>/layout` (what `pex`
-extracts) nor the stored results. Like the flow's planted runs (e.g.
-`osc.c4x2_ratio`), it passes when the fault is caught: it prints the gates
-that caught it and why, and exits 1 only when every gate passes the fault.
+mosc_pole): `make sim signoff pex sim-pex check CELL=...`. The product has
+no fault switch: a planted fault is a patch under `tests/faults/` that a test
+applies to a copy of the tree (see "Planted faults"); one runs by hand with
+`tclsh tests/fault.tcl mosres_pair/noguard_n mosc_pole` (the copy, its run
+folder and the verdict under `run/faults/`; exit 0 when caught).
 
 Other commands: `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
 `make sympy` (the equation check), `make gmid` (the gm/ID tables),
@@ -97,6 +95,7 @@ its kind.
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
 | `tests/cases/` | inputs the project writes itself: the reference inputs `ref_pole.in`, `ref_agc.in` (the amplitude control), `ref_osc.in` (the oscillator), `ref_ccii.in`, `ref_moccii.in`, the oscillator's measured tt table `mosc_osc_tt.tsv`, its tuning points `mosc_osc_tuning.tsv` (the window's input) and the issue-13 clip-only figures `mosc_osc_clip.tsv` (the clip analysis' fixture), the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
+| `tests/faults/<cell>/`, `tests/faults.tcl`, `tests/fault.tcl` | the planted faults (patches), their runner and its by-hand entry (see "Planted faults") |
 | `tests/fixtures/cells/` | throw-away cells for `tests/cell.test` (`fxdiv`: a res_xhigh_po divider with its own rules, params, input and spec rows) |
 | `run/` | run folders (one per job), GDS, extraction output, logs: never committed |
 
@@ -124,9 +123,8 @@ reach a cell only through them and name none:
   `tt|all|mc`, formula an expr over `$rawname`); optional `proc derive {p
   corner raw}` (computed names, e.g. the pole's `fc_table`), `proc cross
   {stage figures results}` (rows that compare stages, e.g. `pole.pex_fc_dev`),
-  `variable area_row` (row sign-off stores the area in), `variable faults`
-  (the planted layout fault knobs the layout script understands; `none` is
-  always allowed, another knob is refused in one line).
+  `variable area_row` (row sign-off stores the area in). A cell without
+  benches of its own (`mosres_pair`) has no `_bench.tcl`.
 
 Any folder under `cells/` with these files works with every command that
 takes a CELL. `tests/cell.test` runs a fixture cell through size, netlist,
@@ -185,9 +183,66 @@ them with its outputs and bias points. `tests/cases/ref_ccii.in` and
   device line wider (W x m) than the input's `w_max` (150 um).
 - Planted: `tests/conveyor.test` (the z driver's W halved in the netlist:
   cc.alpha fails; swapped signs, factors of 2, min for max in the figure
-  rules), `lib/ipqosc/layout.test` (short_x_y: LVS; space_cut: both DRC
-  decks; noguard: guard).
+  rules); the layout's planted faults are patches of `cells/ccii/ccii.tcl`
+  run on both conveyors by `tests/faults.test` (`tests/faults/ccii/`:
+  short_x_y: LVS; space_cut: both DRC decks; noguard: guard).
 - Rows not met stand in `spec/unmet.tsv` per cell, stage and corner with the measured value and why (see "The unmet list").
+
+## Planted faults (issue 19: `tests/faults/`)
+
+The product carries no fault switch (`tests/faults.test` greps `cells/`,
+`bin/`, the Makefile and `lib/` for the fault names and fault keys). A planted
+fault is a unified diff under `tests/faults/<cell>/<fault>.patch` against
+tracked files (a layout script, a netlist writer). Its first lines say that it
+is a deliberate test bug and name, as `# key: value` lines, the fault, the
+designs that have the part, the CLI commands to run in the copy (`run:
+signoff {design}`), the gates that must fail (`gate:` sign-off gates, or
+spec rows), the findings they must (`match:`) or must not (`nomatch:`) print,
+and why that gate catches it. `tests/faults.tcl` (`::fault::run FILE DESIGN
+?BASE? ?RUNS?`) copies the tree (or a test's copy with the run folders it
+names: a fault of a late stage reuses the finished earlier ones), applies the
+patch with `patch -p1 --fuzz=0` (a patch that no longer applies is FAIL,
+never a skip), runs the copy's own CLI in the copy's own run folder and judges
+the copy's stored results: every named gate fails, and for a sign-off fault no
+other sign-off gate does; the tree it copied is left as it was (a sha256 of its
+files and run folders before and after). By hand: `tclsh tests/fault.tcl
+FAULT ?DESIGN?` (FAULT `<cell>/<name>`, or `all`).
+
+The fixed list (every file under `tests/faults/`, each on every design that has
+the part; `tests/faults.test`, the oscillator's in `tests/mosc_osc.test` after
+its healthy flow):
+
+| fault | designs | gate that must fail (and nothing else) |
+|---|---|---|
+| `mosres_pair/short_node_vc` (met3 bridge node-vc) | mosres_pair, mosc_pole | LVS (net mismatch) |
+| `mosres_pair/met_space` (met1 tab one grid step under met1.2) | mosres_pair, mosc_pole | Magic DRC and KLayout DRC (met1.2 / m1.2) |
+| `mosres_pair/noguard_n`, `noguard_p` (one side of the nfet's / pfet's ring without tap: the specification's "guard ring removed") | mosres_pair, mosc_pole | guard (only nfets / only pfets named) |
+| `mosres_pair/notie_avdd`, `notie_avss` (the via onto the deep-n-well ring / substrate ring left out) | mosres_pair, mosc_pole | ties (one floating tie, its expected net named) |
+| `mosc_pole/mim_space` (the specification's "MiM spacing cut": capm one grid step under capm.2a) | mosc_pole | Magic DRC and KLayout DRC (capm.2a) |
+| `mosc_pole/open_node` (the node's met2 to the MiM stack left out) | mosc_pole | LVS |
+| `ccii/short_x_y` (x and y tracks joined by a met3 jumper past the pins' edge) | ccii, moccii | LVS |
+| `ccii/space_cut` (channel tracks one grid step under met2.2) | ccii, moccii | Magic DRC and KLayout DRC (met2.2 / m2.2) |
+| `ccii/noguard` (the input pair's ring without its far side's tap) | ccii, moccii | guard (the pair named, no nfet) |
+
+The specification's "Vo1 shorted to Vo2 in layout" waits for the top's layout
+(`fault.vo1_vo2_short` in `spec/unmet.tsv`). The runner's own failure cases
+are planted too: a patch whose context changed (FAIL: no longer applies), a
+no-op patch (not caught: the gate's pass named), a stage that leaves no result
+(FAIL), a fault that fails another gate as well (not the fault planted).
+
+LVS with pin order and sizes (`lib/ipqosc/lvs.tcl`): the verdict is netgen's
+JSON (nets, devices, counts, pins paired by name, W/L within the kit setup's
+tolerance) plus the pin order of the `.subckt` lines, compared for the top
+cell and every subcell defined in both netlists (netgen pairs pins by name,
+a parent connects its instances by position). `tests/lvs_damage.test` takes
+every laid-out cell (each `cells/<cell>/<cell>.tcl`), shows that its real
+layout passes both DRC decks, the guard check and LVS, and runs LVS alone
+against damaged copies of its schematic (`run/test-lvs-damage/<cell>/damage/`):
+one MOS device's W and L at netgen's delta 1.01 x and 0.99 x the tolerance read
+from the setup file (`::ipqosc::lvs::tolerance`), up and down, from the
+layout's value after netgen's parallel merge (past: a property reason naming
+the device; inside: match); two ports swapped in a `.subckt` line (the
+pin-order reason); the top's `.subckt` line removed (its reason).
 
 ## Loop gain (`lib/ipqosc/loop.tcl`)
 
@@ -466,8 +521,8 @@ check for that cell. For the pole:
 - The nfet of the resistor pair sits in an isolated p-well on agnd (deep n-well on avdd); the pfet in an n-well on agnd. Bodies at the source remove the body effect that makes the plain devices too nonlinear (see the sizing report's table).
 - The MiM top plates are contacted by a narrow via3/met4 strip (`mim_ccov` in `lib/ipqosc/magic/rules.tcl`): Magic's extraction counts met4 over the met3 bottom plate as node-avss capacitance although the capm plate shields it in silicon; a full-plate met4 added 0.4 pF (4.5 % f_c shift after extraction), the strip 0.08 pF.
 - The control voltages are referred to agnd (vc = agnd + vov, vcb = agnd - vov): R then depends on vov alone (row `pole.r_vdd`, < 0.01 % for avdd +-10 %), where a vc held absolute moves R by -24 %/+43 % and a ratiometric one by +36 %/-22 % (info rows). The benches drive it so at every corner's rail and never above avdd.
-- Well and substrate ties are checked by `ipqosc::ties` (`::ipqosc::ties::check gds top rundir`, figure `::ipqosc::ties::count`): every n-well (a deep n-well with its ring counts as one), isolated p-well and the substrate holds a tap, and every tap reaches, through the cell's own wiring, exactly the pin its cell declares. The declaration is the cell's: the draw proc returns `ties {{net x y} ...}` (a point on each tap ring), the build writes it to `<cell>.ties` beside the GDS, and `mosc_pole` carries its subcell's. DRC, LVS and the guard check do not see a floating tie (`notie_avdd` and `notie_avss` pass all of them); a new tap ring needs a new declaration or the check names it as undeclared.
-- The layout gates are proven at one manufacturing grid step (0.005 um): `kdrc.test` draws for each kind of rule the cells use (width met1/met3/met4, spacing met1 and capm, enclosure capm.3 and n-well diff/tap.8/.10) a fixture at the limit and one 0.005 um past it (`tests/cases/kdrc_cases.tcl`, limits from `rules.tcl`) and runs Magic's `drc(full)` and KLayout's `sky130A_mr.drc` on the same GDS; the planted `mim_space`/`met_space` faults sit `fault_cut` = 0.005 um under capm.2a/met1.2; `guard.test` cuts a ring's tap by 0.005 um and puts devices in rings of the wrong tap type. Where the decks disagree: MiMs on separate bottom plates pass KLayout's capm.2b from a capm spacing of 1.48 um, but Magic's capm.11 (capm to the other plate's met3, 1.34 um) wants 1.54 um with the kit generator's 0.2 um plate margin; the kit's KLayout deck has no n-well enclosure rule (diff/tap.8 P+ diffusion, diff/tap.10 N+ tap, 0.18 um), so only Magic checks it.
+- Well and substrate ties are checked by `ipqosc::ties` (`::ipqosc::ties::check gds top rundir`, figure `::ipqosc::ties::count`): every n-well (a deep n-well with its ring counts as one), isolated p-well and the substrate holds a tap, and every tap reaches, through the cell's own wiring, exactly the pin its cell declares. The declaration is the cell's: the draw proc returns `ties {{net x y} ...}` (a point on each tap ring), the build writes it to `<cell>.ties` beside the GDS, and `mosc_pole` carries its subcell's. DRC, LVS and the guard check do not see a floating tie (the planted `notie_avdd` and `notie_avss` pass all of them); a new tap ring needs a new declaration or the check names it as undeclared.
+- The layout gates are proven at one manufacturing grid step (0.005 um): `kdrc.test` draws for each kind of rule the cells use (width met1/met3/met4, spacing met1 and capm, enclosure capm.3 and n-well diff/tap.8/.10) a fixture at the limit and one 0.005 um past it (`tests/cases/kdrc_cases.tcl`, limits from `rules.tcl`) and runs Magic's `drc(full)` and KLayout's `sky130A_mr.drc` on the same GDS; the planted `mim_space`/`met_space`/`space_cut` patches sit one grid step (the ruleset's `grid`) under capm.2a/met1.2/met2.2; `guard.test` cuts a ring's tap by 0.005 um and puts devices in rings of the wrong tap type. Where the decks disagree: MiMs on separate bottom plates pass KLayout's capm.2b from a capm spacing of 1.48 um, but Magic's capm.11 (capm to the other plate's met3, 1.34 um) wants 1.54 um with the kit generator's 0.2 um plate margin; the kit's KLayout deck has no n-well enclosure rule (diff/tap.8 P+ diffusion, diff/tap.10 N+ tap, 0.18 um), so only Magic checks it.
 - Extraction flattens the generated MOS cells in memory before extracting (the .mag and GDS keep them as named instances, which the guard-ring check reports by name), so the nfet body comes out as the isolated p-well.
 
 ## Notes
@@ -475,6 +530,6 @@ check for that cell. For the pole:
 - Preferred packages: the brief names tcllib (installed from Debian as
   `tcllib`) and sympy (Debian's `python3-sympy`; the check also runs with any
   python3 that imports sympy, `IPQOSC_PYTHON` picks one).
-- The spec was not revised: every limit is the brief's or an issue's figure;
-  the first milestone confirmed the brief's six rows and added the start-up
-  margin and conveyor rows (`spec/milestone.md`).
+- The specification was not revised: every limit is the specification's
+  table or an issue's figure; the first milestone confirmed its six binding
+  rows and added the start-up margin and conveyor rows (`spec/milestone.md`).
