@@ -10,7 +10,7 @@ namespace eval ::ipqosc::spec {
     variable cache [dict create]
     # Columns of each table, in file order.
     variable columns {
-        spec.tsv       {id cell parameter corners stages min max unit brief kind note}
+        spec.tsv       {id cell parameter corners stages min max unit figure kind note}
         corners.tsv    {corner mos temp cap vdd role}
         conditions.tsv {name value unit note}
         unmet.tsv      {id cell stage corner measured reason}
@@ -150,7 +150,7 @@ proc ::ipqosc::spec::row_corners {r} {
     return [expr {[dict get $r corners] eq "all" ? [corners] : {tt}}]
 }
 
-# ::ipqosc::spec::item --  1 if an unmet id is no spec row but a part or a planted fault of the brief (part.*, fault.*).
+# ::ipqosc::spec::item --  1 if an unmet id is no spec row but a part or a planted fault of the specification (part.*, fault.*).
 proc ::ipqosc::spec::item {id} {
     return [regexp {^(part|fault)\.\S+$} $id]
 }
@@ -161,7 +161,7 @@ proc ::ipqosc::spec::item {id} {
 #   stages, corner one it applies to; measured a number in the row's unit,
 #   FAIL (the stage yielded no number), "not built" or "not run" (no result
 #   exists yet). Items part.* and fault.* (parts and planted faults of the
-#   brief not built yet) are no rows: cell, stage, corner may be "-",
+#   specification not built yet) are no rows: cell, stage, corner may be "-",
 #   measured is "not built"; they are printed, never judged.
 # Results:
 #   dict {id cell stage corner} -> {measured m reason r line n}, in file
@@ -193,7 +193,7 @@ proc ::ipqosc::spec::unmet {} {
         if {[item $id]} {
             if {$st ne "-" && $st ni {sch pex lay}} { fail "$at: unknown stage '$st' (sch, pex, lay or -)" }
             if {$c ne "-" && $c ni [corners]} { fail "$at: unknown corner '$c' ([join [corners] {, }] or -)" }
-            if {$m ne "not built"} { fail "$at: a part or fault of the brief is 'not built', not '$m'" }
+            if {$m ne "not built"} { fail "$at: a part or fault of the specification is 'not built', not '$m'" }
         } else {
             if {![dict exists $byid $id]} {
                 fail "$at: unknown row '$id' (not in spec/spec.tsv, nor a part.* or fault.* item; a removed row: remove its entries)"
@@ -220,7 +220,7 @@ proc ::ipqosc::spec::unmet {} {
 
 # ::ipqosc::spec::unmet_report --
 #   The unmet list as printable lines (CI prints it on every run): entries
-#   grouped by row and cell with the row's limit and the brief's figure,
+#   grouped by row and cell with the row's limit and the specification's figure,
 #   per stage and reason the corners and their recorded values; then the
 #   parts and faults not built yet.
 # Arguments:
@@ -241,12 +241,12 @@ proc ::ipqosc::spec::unmet_report {{cell ""}} {
     }
     set of [expr {$cell eq "" ? "" : " of $cell"}]
     if {!$n} { return [list "unmet list (spec/unmet.tsv): no entry$of"] }
-    set lines [list "unmet list (spec/unmet.tsv)$of: [expr {$n - [llength $items]}] entries of [dict size $groups] row(s) by cell, [llength $items] part(s) and fault(s) of the brief not built yet"]
+    set lines [list "unmet list (spec/unmet.tsv)$of: [expr {$n - [llength $items]}] entries of [dict size $groups] row(s) by cell, [llength $items] part(s) and fault(s) of the specification not built yet"]
     dict for {g es} $groups {
         lassign $g id c
         set r [row $id]
-        lappend lines [format "  %-14s %-9s limit %s..%s %s (brief: %s)" $id $c \
-            [dict get $r min] [dict get $r max] [dict get $r unit] [dict get $r brief]]
+        lappend lines [format "  %-14s %-9s limit %s..%s %s (specified: %s)" $id $c \
+            [dict get $r min] [dict get $r max] [dict get $r unit] [dict get $r figure]]
         # per stage and reason: the corners with their values (one value when all agree)
         set by [dict create]
         foreach e $es {
@@ -265,7 +265,7 @@ proc ::ipqosc::spec::unmet_report {{cell ""}} {
         }
     }
     if {[llength $items]} {
-        lappend lines "  parts and planted faults of the brief not built yet:"
+        lappend lines "  parts and planted faults of the specification not built yet:"
         foreach it $items {
             lassign $it k d
             lassign $k id c st co
@@ -494,11 +494,11 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
         set kind [dict get $r kind]
         set cs [row_corners $r]
         set lim [format "%s..%s %s" [dict get $r min] [dict get $r max] [dict get $r unit]]
-        set brief [dict get $r brief]
+        set figure [dict get $r figure]
         set run [lmap st [split [dict get $r stages] ,] {expr {$st in $stages ? $st : [continue]}}]
         if {![llength $run]} {
             # none of the row's stages was run here: listed, never a miss
-            lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - - $brief]
+            lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - - $figure]
             continue
         }
         # the verdict of one key without a result, and of one that missed
@@ -523,7 +523,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
             # a row with no result at any run stage or corner, one verdict: one line
             lassign [lindex $held 0] res why
             dict for {sc v} $none { tally $res $id $ec {*}$sc }
-            lappend lines [format $fmt $id [join $run ,] [dict get $r corners] "not run" $lim - $res [expr {$why ne "" ? $why : $brief}]]
+            lappend lines [format $fmt $id [join $run ,] [dict get $r corners] "not run" $lim - $res [expr {$why ne "" ? $why : $figure}]]
             continue
         }
         foreach st $run {
@@ -537,7 +537,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
                 if {![dict exists $results $key]} {
                     lassign [dict get $none [list $st $c]] res why
                     tally $res $id $ec $st $c
-                    lappend lines [format $fmt $id $st $c "not run" $lim - $res [expr {$why ne "" ? $why : $brief}]]
+                    lappend lines [format $fmt $id $st $c "not run" $lim - $res [expr {$why ne "" ? $why : $figure}]]
                     continue
                 }
                 set v [dict get $results $key]
@@ -576,7 +576,7 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
                 }
                 if {$ok && [llength $e]} { lappend stale [list $id $ec $st $c] }
                 tally $res $id $ec $st $c
-                lappend lines [format $fmt $id $st $c [format %.5g $v] $lim $margin $res [expr {$why ne "" ? $why : $brief}]]
+                lappend lines [format $fmt $id $st $c [format %.5g $v] $lim $margin $res [expr {$why ne "" ? $why : $figure}]]
                 dict set verdicts $key [list $res $why]
             }
         }

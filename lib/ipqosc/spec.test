@@ -19,13 +19,13 @@ proc row_misses {row v} {
     return [llength [lsearch -all -index 0 [dict get $c misses] [dict get $row id]]]
 }
 
-test spec-1.1 {the spec holds every row of the brief's oscillator table} -body {
+test spec-1.1 {the spec holds every row of the specification's oscillator table} -body {
     lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup osc.area osc.amp_ratio osc.jitter} {
         dict get [::ipqosc::spec::row $id] kind
     }
 } -result {binding binding binding binding binding binding stretch stretch stretch}
 
-test spec-1.2 {the brief's figures stand as limits} -body {
+test spec-1.2 {the specification's figures stand as limits} -body {
     list [::ipqosc::spec::limit osc.f0 min] [::ipqosc::spec::limit osc.f0 max] \
         [::ipqosc::spec::limit osc.tuning min] [::ipqosc::spec::limit osc.quad_err max] \
         [::ipqosc::spec::limit osc.thd_vo1 max] [::ipqosc::spec::limit osc.idd max] \
@@ -115,8 +115,8 @@ test spec-3.5 {stretch and info rows gate nothing} -body {
     lsearch -index 0 [dict get $c misses] pole.area
 } -result -1
 
-test spec-3.6 {the unmet list is printed with limit and brief figure} -body {
-    string match "*osc.f0*3.0846..3.2754 MHz*3.18 MHz +-3 %*" [join [::ipqosc::spec::unmet_report] \n]
+test spec-3.6 {the unmet list is printed with the limit and the specification's figure} -body {
+    string match "*osc.f0*3.0846..3.2754 MHz (specified: 3.18 MHz +-3 %*" [join [::ipqosc::spec::unmet_report] \n]
 } -result 1
 
 # A measurement that yields nothing, NaN or Inf is a FAIL with its reason,
@@ -250,7 +250,7 @@ test spec-6.1 {the repository's unmet list reads: every entry names a row's cell
     list [expr {[dict size $u] > 0}] $bad
 } -result {1 {}}
 
-test spec-6.2 {the repository's list holds the brief's parts and planted fault not built yet, and the oscillator's binding and stretch rows at every corner of the extracted stage (no layout yet)} -body {
+test spec-6.2 {the repository's list holds the specification's parts and planted fault not built yet, and the oscillator's binding and stretch rows at every corner of the extracted stage (no layout yet)} -body {
     set u [::ipqosc::spec::unmet]
     set ids [lsort -unique [lmap k [dict keys $u] {lindex $k 0}]]
     set missing {}
@@ -366,7 +366,7 @@ test spec-7.18 {from the first release every miss fails, listed or not} -setup {
     lrange [held ccii cc.pm pex ff 48.1] 0 2
 } -cleanup without_unmet -result {FAIL {} 1}
 
-test spec-7.19 {parts and faults of the brief are printed, never judged; a cell's report shows its entries only} -setup {
+test spec-7.19 {parts and faults of the specification are printed, never judged; a cell's report shows its entries only} -setup {
     with_unmet {{part.bias - - - {not built} "res_xhigh_po reference"} {fault.vo1_vo2_short mosc_osc lay tt {not built} "LVS"}
                 {cc.pm ccii pex ff 48.1 "extracted wiring"} {cc.pm ccii pex sf 50.9 "extracted wiring"} {cc.pm moccii sch tt {not run} "m"}}
 } -body {
@@ -374,7 +374,7 @@ test spec-7.19 {parts and faults of the brief are printed, never judged; a cell'
     set cc [join [::ipqosc::spec::unmet_report ccii] \n]
     set c [::ipqosc::spec::check [dict create] {sch pex lay} {} mosc_osc]
     list [regexp {part\.bias +not built -- res_xhigh_po reference} $all] [regexp {cc\.pm +moccii} $all] \
-        [regexp {cc\.pm +ccii +limit 60\.\.- deg \(brief: issue 5 milestone\)\n +pex ff 48\.1, sf 50\.9 -- extracted wiring} $cc] \
+        [regexp {cc\.pm +ccii +limit 60\.\.- deg \(specified: issue 5 milestone\)\n +pex ff 48\.1, sf 50\.9 -- extracted wiring} $cc] \
         [regexp {moccii|part\.} $cc] [lsearch -index 0 [dict get $c unmet] fault.*] [lsearch -index 0 [dict get $c stale] fault.*]
 } -cleanup without_unmet -result {1 1 1 0 -1 -1}
 
@@ -386,7 +386,7 @@ foreach {k what line want} {
     4 {a corner a tt-only row does not apply to} {pole.fc mosc_pole sch ss 3.0 x} {malformed spec: unmet.tsv line 2 (pole.fc mosc_pole sch ss): unknown corner 'ss' for row pole.fc (its corners: tt)}
     5 {a word that is not FAIL, not built or not run} {cc.pm ccii pex ff {about 48} x} {malformed spec: unmet.tsv line 2 (cc.pm ccii pex ff): measured 'about 48' is no number, FAIL, not built or not run}
     6 {unknown row}                {cc.nosuch ccii pex ff 1 x}  {malformed spec: unmet.tsv line 2 (cc.nosuch ccii pex ff): unknown row 'cc.nosuch' (not in spec/spec.tsv, nor a part.* or fault.* item; a removed row: remove its entries)}
-    7 {a part that is not "not built"} {part.bias - - - 3 x}     {malformed spec: unmet.tsv line 2 (part.bias - - -): a part or fault of the brief is 'not built', not '3'}
+    7 {a part that is not "not built"} {part.bias - - - 3 x}     {malformed spec: unmet.tsv line 2 (part.bias - - -): a part or fault of the specification is 'not built', not '3'}
     8 {NaN as a value}             {cc.pm ccii pex ff NaN x}    {malformed spec: unmet.tsv line 2 (cc.pm ccii pex ff): measured 'NaN' is no number, FAIL, not built or not run}
 } {
     test spec-8.$k "unmet.tsv: $what is a one-line error naming the line" -setup {
@@ -433,7 +433,7 @@ proc ipq_out {args} {
 test spec-9.2 {ipqosc unmet prints every entry grouped by row and cell, the parts and faults; ipqosc unmet CELL that cell's only} -body {
     lassign [ipq_out unmet] rc all
     lassign [ipq_out unmet moccii] rc2 mo
-    list $rc [regexp -line {^  cc\.beta_ph +moccii +limit -\.\.1\.5 deg \(brief: issue 5 milestone\)$} $all] \
+    list $rc [regexp -line {^  cc\.beta_ph +moccii +limit -\.\.1\.5 deg \(specified: issue 5 milestone\)$} $all] \
         [regexp -line {^  osc\.f0 +mosc_osc +limit} $all] [regexp -line {^  part\.bias +not built -- } $all] \
         $rc2 [regexp -line {^  cc\.beta_ph +moccii } $mo] [regexp {mosc_osc|part\.bias|  cc\.\S+ +ccii } $mo]
 } -result {0 1 1 1 0 1 0}
@@ -445,11 +445,11 @@ test spec-9.3 {ipqosc unmet with a name that is no cell, or draft without a cell
 } -result {1 1 1 1 {ipqosc: error: missing argument (ipqosc help)}}
 
 # ---- the cross-check rows' limits are pinned (tests/cases/xchk_limits.tsv) -----------
-# A cross-check row holds two measurements of one figure against each other (brief column
+# A cross-check row holds two measurements of one figure against each other (figure column
 # "cross-check", or an id *.xchk_* / *.mcg_*); loosening one passed every other test, so
 # each is pinned by a committed line: id cell corners stages min max unit kind.
 set ::xchk_fixture [file join $::ipqosc_root tests cases xchk_limits.tsv]
-proc xchk_row {r} { expr {[dict get $r brief] eq "cross-check" || [regexp {^[a-z0-9_]+\.(xchk|mcg)_} [dict get $r id]]} }
+proc xchk_row {r} { expr {[dict get $r figure] eq "cross-check" || [regexp {^[a-z0-9_]+\.(xchk|mcg)_} [dict get $r id]]} }
 proc xchk_line {r} { join [lmap k {id cell corners stages min max unit kind} {dict get $r $k}] \t }
 # the disagreements of spec.tsv's cross-check rows with the fixture, one line each
 proc xchk_unpinned {fixture} {
@@ -465,7 +465,7 @@ proc xchk_unpinned {fixture} {
     foreach r [::ipqosc::spec::rows] {
         set id [dict get $r id]
         if {![xchk_row $r]} {
-            if {[dict exists $pins $id]} { lappend bad "$id is pinned in tests/cases/xchk_limits.tsv but is no cross-check row of spec/spec.tsv any more (brief column '[dict get $r brief]')" }
+            if {[dict exists $pins $id]} { lappend bad "$id is pinned in tests/cases/xchk_limits.tsv but is no cross-check row of spec/spec.tsv any more (figure column '[dict get $r figure]')" }
             continue
         }
         lappend seen $id
@@ -518,7 +518,7 @@ test spec-10.2 {planted: a cross-check loosened in spec.tsv (cc.xchk_rx max 10 -
     "cc.xchk_rx: spec/spec.tsv has max '20' where tests/cases/xchk_limits.tsv pins '10' (a cross-check loosened? if the change is meant, with its reason in the row's note, the line becomes: cc.xchk_rx\tccii,moccii\tall\tsch,pex\t-\t20\t%\tbinding)" \
     "pole.xchk_mm: spec/spec.tsv has min '0.3' where tests/cases/xchk_limits.tsv pins '0.6' (a cross-check loosened? if the change is meant, with its reason in the row's note, the line becomes: pole.xchk_mm\tmosc_pole\ttt\tsch,pex\t0.3\t1.6\t-\tbinding)"]
 
-test spec-10.3 {planted: a cross-check row added to spec.tsv and not pinned (cc.xchk_new, and cc.mcg_new named so with another brief) fails, the message gives the exact line to add} -setup {
+test spec-10.3 {planted: a cross-check row added to spec.tsv and not pinned (cc.xchk_new, and cc.mcg_new named so with another figure) fails, the message gives the exact line to add} -setup {
     spec_copy xchk_new {
         append t "cc.xchk_new\tccii,moccii\tnew figure: AC vs DC\tall\tsch,pex\t-\t7\t%\tcross-check\tbinding\ttest row\n"
         append t "cc.mcg_new\tccii\tnew figure: MC vs gm/ID\ttt\tsch\t0.8\t1.25\t-\tissue 15\tbinding\ttest row\n"
