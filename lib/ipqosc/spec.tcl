@@ -265,7 +265,7 @@ proc ::ipqosc::spec::unmet_report {{cell ""}} {
         }
     }
     if {[llength $items]} {
-        lappend lines "  parts and planted faults of the specification not built yet:"
+        lappend lines "  parts and planted faults of the specification not built yet (spec/items.tsv lists every item):"
         foreach it $items {
             lassign $it k d
             lassign $k id c st co
@@ -274,6 +274,156 @@ proc ::ipqosc::spec::unmet_report {{cell ""}} {
         }
     }
     return $lines
+}
+
+# ::ipqosc::spec::tracked --
+#   The files git tracks at the project root: dict path -> 1. A one-line
+#   error when git cannot list them.
+proc ::ipqosc::spec::tracked {} {
+    if {[catch {exec git -C $::ipqosc::root ls-files} out]} {
+        fail "cannot list the repository's tracked files (git ls-files: [lindex [split $out \n] 0])"
+    }
+    set d [dict create]
+    foreach f [split $out \n] { if {$f ne ""} { dict set d $f 1 } }
+    return $d
+}
+
+# ::ipqosc::spec::checklist --
+#   The checklist of the specification's items (spec/items.tsv), held
+#   against the unmet list and the repository. One line per part, input,
+#   output, hand-over view, row of the specification's table, planted fault
+#   and next-release item, tab-separated: id kind what state evidence.
+#   kind: part, input, output, view, row, fault or next. state built: the
+#   evidence is a comma list of tracked files (paths from the project root)
+#   and row:<id> of rows of spec/spec.tsv; state unmet: the evidence is the
+#   one id under which spec/unmet.tsv lists the item (a row of spec/spec.tsv,
+#   or a part.* / fault.* id). A row item names its own row(s): built only
+#   while spec/unmet.tsv lists no entry of them.
+# Results:
+#   dict {items <dict id -> {kind what state evidence line}>
+#         problems <one-line reasons, each naming its line>}
+#   A problem is: the checklist missing or empty; a line that does not parse
+#   (field count, id, kind, state, empty text, evidence, duplicated id); a
+#   built item whose evidence is no tracked file or no row of spec/spec.tsv;
+#   a row item built while spec/unmet.tsv lists its row; an unmet item whose
+#   id is no row nor part/fault id, or has no entry in spec/unmet.tsv; a
+#   part.* or fault.* entry of spec/unmet.tsv that no item names; an
+#   unreadable spec.tsv, unmet list or file list.
+proc ::ipqosc::spec::checklist {} {
+    set file [file join [dir] items.tsv]
+    set items [dict create]
+    set bad {}
+    if {![file exists $file]} {
+        return [dict create items $items problems [list "spec/items.tsv is missing (the checklist of the specification's items)"]]
+    }
+    set byid [dict create]
+    if {[catch {rows} rs]} {
+        lappend bad "spec/spec.tsv: $rs"
+        set rs {}
+    }
+    foreach r $rs { dict set byid [dict get $r id] 1 }
+    # entries of spec/unmet.tsv per id, and the line of each part/fault id's first one
+    set nu [dict create]
+    set uline [dict create]
+    set uok 1
+    if {[catch {unmet} u]} {
+        lappend bad "spec/unmet.tsv: $u"
+        set uok 0
+        set u {}
+    }
+    dict for {k d} $u {
+        set id [lindex $k 0]
+        dict incr nu $id
+        if {![dict exists $uline $id]} { dict set uline $id [dict get $d line] }
+    }
+    set tok 1
+    if {[catch {tracked} tr]} {
+        lappend bad "spec/items.tsv: $tr"
+        set tok 0
+        set tr {}
+    }
+    set named {}
+    set n 0
+    foreach line [split [::ipqosc::util::slurp $file] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
+        set f [split $line \t]
+        set at "spec/items.tsv line $n"
+        if {[llength $f] != 5} {
+            lappend bad "$at has [llength $f] fields, expected 5 (id kind what state evidence)"
+            continue
+        }
+        lassign [lmap x $f {string trim $x}] id kind what state ev
+        set at "$at ($id)"
+        if {![regexp {^[a-z][a-z0-9_]*(\.[a-z0-9_]+)+$} $id]} {
+            lappend bad "$at: malformed id '$id' (lower-case words joined by dots, e.g. part.bias)"
+            continue
+        }
+        if {[dict exists $items $id]} {
+            lappend bad "$at: duplicated id (first on line [dict get $items $id line])"
+            continue
+        }
+        dict set items $id [dict create kind $kind what $what state $state evidence $ev line $n]
+        if {$kind ni {part input output view row fault next}} {
+            lappend bad "$at: unknown kind '$kind' (part, input, output, view, row, fault or next)"
+        }
+        if {$what eq ""} { lappend bad "$at: says nothing of what the item is" }
+        switch -- $state {
+            built {
+                set evs [split $ev ,]
+                if {$ev eq "" || "" in [lmap e $evs {string trim $e}]} {
+                    lappend bad "$at: built, but its evidence '$ev' is empty or has an empty element (a comma list of tracked files and row:<id>)"
+                    continue
+                }
+                foreach e [lmap e $evs {string trim $e}] {
+                    if {[regexp {^row:(.*)$} $e -> rid]} {
+                        if {![dict exists $byid $rid]} {
+                            lappend bad "$at: built, but its evidence row:$rid is no row of spec/spec.tsv"
+                        } elseif {$kind eq "row" && $uok && [dict exists $nu $rid]} {
+                            lappend bad "$at: built, but spec/unmet.tsv lists [dict get $nu $rid] entr[expr {[dict get $nu $rid] == 1 ? "y" : "ies"}] of row $rid: its state is 'unmet' with evidence $rid"
+                        }
+                    } elseif {$kind eq "row"} {
+                        lappend bad "$at: a row item's evidence names its row (row:<id>), not '$e'"
+                    } elseif {[file pathtype $e] ne "relative" || ".." in [file split $e] || [regexp {\s} $e]} {
+                        lappend bad "$at: built, but its evidence '$e' is no path from the project root"
+                    } elseif {$tok && ![dict exists $tr $e]} {
+                        if {[file exists [::ipqosc::util::path $e]]} {
+                            lappend bad "$at: built, but its evidence $e is not tracked (commit it)"
+                        } else {
+                            lappend bad "$at: built, but its evidence $e does not exist"
+                        }
+                    }
+                }
+            }
+            unmet {
+                lappend named $ev
+                if {[regexp {[\s,]} $ev] || $ev eq ""} {
+                    lappend bad "$at: unmet, but its evidence '$ev' is not one id of spec/unmet.tsv"
+                } elseif {![item $ev] && ![dict exists $byid $ev]} {
+                    lappend bad "$at: unmet, but '$ev' is an unknown unmet id (no row of spec/spec.tsv, nor a part.* or fault.* id)"
+                } elseif {$kind eq "row" && [item $ev]} {
+                    lappend bad "$at: a row item is listed under its row, not under '$ev'"
+                } elseif {$uok && ![dict exists $nu $ev]} {
+                    if {[item $ev]} {
+                        lappend bad "$at: unmet, but spec/unmet.tsv has no entry of $ev (add its line: $ev, cell, stage and corner or -, not built, why)"
+                    } else {
+                        lappend bad "$at: unmet, but spec/unmet.tsv has no entry of row $ev (met at every stage and corner? then its state is built, evidence row:$ev)"
+                    }
+                }
+            }
+            default {
+                lappend bad "$at: unknown state '$state' (built or unmet)"
+            }
+        }
+    }
+    if {![dict size $items] && ![llength $bad]} { lappend bad "spec/items.tsv has no items" }
+    # every part and planted fault the unmet list holds is an item of the checklist
+    dict for {id ln} $uline {
+        if {[item $id] && $id ni $named} {
+            lappend bad "spec/unmet.tsv line $ln lists $id, which no item of spec/items.tsv names (add the item, state unmet, evidence $id)"
+        }
+    }
+    return [dict create items $items problems $bad]
 }
 
 # ::ipqosc::spec::draft --
