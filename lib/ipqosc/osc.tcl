@@ -1,5 +1,8 @@
 # osc.tcl -- the equation solver of the third-order quadrature oscillator
-# (seed 000, eq. 12-14, 17, 23, 25, 27): the characteristic polynomial of
+# of the MOS-C oscillator paper ("MOS-C Based Electronically Tuneable
+# Current/Voltage-Mode Third Order Quadrature Oscillator and Biquadratic
+# Filter Realization": Sect. III, eq. (12)-(14), (17); Sect. IV, eq. (23),
+# (25), (27)): the characteristic polynomial of
 # the loop CCII+ (R1 -> R2||C2), CCII+ (R3 -> R4||C4), inverting integrator
 # (R5 -> C5), with the conveyors' gain product P, their x-port resistance Rx
 # (in series with R1, R3, R5), their z-output resistance Rz (at the C2, C4
@@ -10,7 +13,8 @@
 # and phase margin). Knows no cell: every number comes in a dict.
 #
 # Node names: Vo1 is the integrator's output, the C5 node (the stage-1 y
-# input); Vo2 is the integrator's input, the R4||C4 node (seed 000 eq. 17).
+# input); Vo2 is the integrator's input, the R4||C4 node (the MOS-C
+# oscillator paper, Sect. III, eq. (17)).
 package require Tcl 8.6
 package require ipqosc::util
 package provide ipqosc::osc 0.1
@@ -184,7 +188,7 @@ proc ::ipqosc::osc::charpoly {d} {
     return $den
 }
 
-# ::ipqosc::osc::wn --  1/sqrt(R2 R4 C2 C4), rad/s (seed 000 eq. 13).
+# ::ipqosc::osc::wn --  1/sqrt(R2 R4 C2 C4), rad/s (the MOS-C oscillator paper, Sect. III, eq. (13)).
 proc ::ipqosc::osc::wn {d} {
     set d [normalize $d]
     return [expr {1.0 / sqrt([dict get $d r2] * [dict get $d r4] * [dict get $d c2] * [dict get $d c4])}]
@@ -203,8 +207,9 @@ proc ::ipqosc::osc::dominant {d} {
 }
 
 # ::ipqosc::osc::margin_ideal --
-#   The brief's start-up margin G1G3G5C2C4 P / (G2G4C5(C2G4 + C4G2)) - 1
-#   (seed 000 eq. 14, 25; x-port resistance in series with R1, R3, R5).
+#   The specification's start-up margin G1G3G5C2C4 P / (G2G4C5(C2G4 + C4G2)) - 1
+#   (the MOS-C oscillator paper, Sect. III eq. (14) and Sect. IV eq. (25);
+#   x-port resistance in series with R1, R3, R5).
 proc ::ipqosc::osc::margin_ideal {d} {
     set d [normalize $d]
     dict with d {}
@@ -247,7 +252,7 @@ proc ::ipqosc::osc::pcrit {d} {
 #     f_grow    frequency during growth, Hz
 #     pcrit     gain product at the boundary; margin = P/pcrit - 1
 #     margin    Routh margin with every parasitic in d
-#     margin_ideal  the brief's closed form (eq. 14 with P)
+#     margin_ideal  the specification's closed form (the paper's eq. (14) with P)
 #     f_osc     steady-state frequency (at P = pcrit: where limiting settles), Hz
 #     vo2_vo1   |Vo2/Vo1| at f_osc; ph_vo2_vo1 its phase, degrees
 #     quad_err  |ph_vo2_vo1| - 90, degrees (signed: > 0 when the phase exceeds 90)

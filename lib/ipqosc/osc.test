@@ -1,6 +1,7 @@
-# osc.test -- the equation solver: seed 000's closed forms, the k = 2
-# boundary, start-up as a finding, non-physical input, sensitivities, the
-# brief's two electrical planted faults at equation level, the sympy
+# osc.test -- the equation solver: the closed forms of the MOS-C oscillator
+# paper (Sect. III and IV), the k = 2 boundary, start-up as a finding,
+# non-physical input, sensitivities, the specification's two electrical
+# planted faults at equation level, the sympy
 # re-derivation (lib/ipqosc/sympy/osc_check.py) against the solver at four points,
 # and the envelope with the amplitude control (agc_run, agc_loop; issue 14).
 source [file join [file dirname [info script]] .. .. tests common.tcl]
@@ -19,7 +20,7 @@ test osc-1.1 {f0 = 1/(2 pi sqrt(R2R4C2C4)) = 3.1831 MHz for 5004.9 ohm, 10 pF (e
     dict get [::ipqosc::osc::solve [comp 3]] f0_ideal
 } -match rel -result {3.18e6 1e-4}
 
-test osc-1.2 {equal R, C5 = C/2 (the brief's 5 pF, k = 2), ideal conveyors: exactly on the boundary, never starts} -body {
+test osc-1.2 {equal R, C5 = C/2 (the specification's 5 pF, k = 2), ideal conveyors: exactly on the boundary, never starts} -body {
     set s [::ipqosc::osc::solve [comp 2]]
     list [format %.6f [dict get $s margin]] [dict get $s starts] [::ipqosc::osc::verdict [comp 2]]
 } -result {0.000000 0 {does not start: margin 0.0 %}}
@@ -60,12 +61,12 @@ test osc-2.2 {margin spread from R mismatch: sigma(1+m)/(1+m) = sigma_R sqrt(3 +
     ::ipqosc::osc::margin_sigma [comp 3 0.9] 0.005
 } -match rel -result {0.013693 1e-3}
 
-test osc-3.1 {planted fault (brief): R1's width halved doubles R1: the start-up condition is lost, a finding} -body {
+test osc-3.1 {planted fault (the specification's): R1's width halved doubles R1: the start-up condition is lost, a finding} -body {
     set d [comp 3 0.9 r1 [expr {2 * $::R}]]
     list [::ipqosc::osc::verdict $d] [dict get [::ipqosc::osc::solve $d] starts] [::ipqosc::osc::t90 $d 1e-3 30e-6]
 } -result {{does not start: margin -32.5 %} 0 Inf}
 
-test osc-3.2 {planted fault (brief): C4 doubled: f0 falls by 1/sqrt(2)} -body {
+test osc-3.2 {planted fault (the specification's): C4 doubled: f0 falls by 1/sqrt(2)} -body {
     set a [dict get [::ipqosc::osc::solve [comp 3 0.9]] f_osc]
     set b [dict get [::ipqosc::osc::solve [comp 3 0.9 c4 [expr {2 * $::C}]]] f_osc]
     expr {$b / $a}
@@ -105,7 +106,7 @@ test osc-4.3 {the CLI prints a non-starting point as a finding (exit 1), not a c
     list [lindex [dict get $opts -errorcode] end] [lindex [split $msg \n] end-1]
 } -result {1 {does not start: margin -10.0 %}}
 
-test osc-5.1 {sympy re-derives eq. (12)-(14), (17), (23)-(27), Rx and Rz forms: every identity holds} -constraints sympy -body {
+test osc-5.1 {sympy re-derives the MOS-C oscillator paper's eq. (12)-(14), (17) (Sect. III), (23)-(27) (Sect. IV), Rx and Rz forms: every identity holds} -constraints sympy -body {
     set py [::ipqosc::util::python sympy]
     set ::sym [exec $py [file join $::ipqosc_root lib ipqosc sympy osc_check.py] --points [file join $::ipqosc_root tests cases osc_points.tsv] 2>@1]
     puts $::sym

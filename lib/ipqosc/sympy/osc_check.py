@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """osc_check.py -- independent sympy re-derivation of the third-order MOS-C
-quadrature oscillator (seed 000) and of where its amplitude control acts (issue 14), from the conveyors' port equations and
+quadrature oscillator of "MOS-C Based Electronically Tuneable Current/Voltage-Mode Third Order Quadrature Oscillator
+and Biquadratic Filter Realization" (the MOS-C oscillator paper: Sect. III and IV) and of where its amplitude control acts (issue 14), from the conveyors' port equations and
 nodal analysis of the loop. It shares no code with the Tcl tool.
 
-Loop (seed 000 Fig. 5):
+Loop (the MOS-C oscillator paper, Sect. III, Fig. 5):
   stage 1, CCII+: y = Vo1 (the fed-back C5 node), x to R1, z into R2 || C2
   stage 2, CCII+: y = the R2||C2 node (V2), x to R3, z into R4 || C4 (= Vo2)
   integrator, CCII with inverting z: y = Vo2, x to R5, z into C5 (= Vo1)
@@ -104,7 +105,7 @@ V1, V4 = u[0], u[8]
 sol = sp.solve(eqs[8:], [u[9], u[10], u[11], V4], dict=True)[0]
 ratio = sp.simplify(sol[V4] / V1)
 print("   Vo2/Vo1 =", ratio)
-check("eq. (17): Vo2/Vo1 = -s R5 C5 (the seed writes s R5 C5: same 90 degrees, Vo2 lags Vo1 here)", ratio + s * R5 * C5)
+check("eq. (17): Vo2/Vo1 = -s R5 C5 (the paper writes s R5 C5: same 90 degrees, Vo2 lags Vo1 here)", ratio + s * R5 * C5)
 k = sp.symbols('k', positive=True)
 R, C = sp.symbols('R C', positive=True)
 mag = sp.Abs(ratio.subs({s: sp.I / (R * C), R5: R, C5: C / k}))
