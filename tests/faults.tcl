@@ -227,12 +227,15 @@ proc ::fault::run {file design {base ""} {runs {}} {envs {IPQOSC_SHORT=1}}} {
     if {$design ni [dict get $h designs]} { error "fault [dict get $h name]: design $design is not one of [dict get $h designs]" }
     set name [dict get $h name]
     set tree [file join $::ipqosc_root run faults [file tail [file dirname $file]]-$name-$design tree]
-    set st0 [stamp $base $runs]
+    # what must stay as it was: base's files, the run folders copied, and base's own run folder of the design
+    set watch $runs
+    if {[file isdirectory [file join $base run $design]] && "run/$design" ni $watch} { lappend watch run/$design }
+    set st0 [stamp $base $watch]
     copy $base $tree $runs
     set res [dict create name $name design $design tree $tree out "" gates {} others {} unmatched {} caught 0 why {}]
     if {[catch {plant $file $tree} e]} {
         dict set res why [list $e]
-        dict set res untouched [expr {[stamp $base $runs] eq $st0}]
+        dict set res untouched [expr {[stamp $base $watch] eq $st0}]
         return $res
     }
     set out ""
@@ -274,7 +277,7 @@ proc ::fault::run {file design {base ""} {runs {}} {envs {IPQOSC_SHORT=1}}} {
     }
     dict set res why $why
     dict set res caught [expr {[llength $why] == 0}]
-    dict set res untouched [expr {[stamp $base $runs] eq $st0}]
+    dict set res untouched [expr {[stamp $base $watch] eq $st0}]
     return $res
 }
 
