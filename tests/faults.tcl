@@ -26,6 +26,7 @@
 # Sourced by the suites after common.tcl; tests/fault.tcl runs one by hand.
 package require ipqosc::util
 package require ipqosc::spec
+package require ipqosc::flow
 
 namespace eval ::fault {
     variable dir [file join $::ipqosc_root tests faults]
@@ -156,17 +157,16 @@ proc ::fault::plant {file tree} {
     return $out
 }
 
-# ::fault::results --  dict "id stage corner" -> value of a tree's run/<cell>/results.tsv.
+# ::fault::results --  dict "id stage corner" -> value of a tree's run/<cell>/results.tsv
+#   (the flow's own reader, pointed at the tree).
 proc ::fault::results {tree cell} {
-    set f [file join $tree run $cell results.tsv]
-    set r [dict create]
-    if {![file exists $f]} { return $r }
-    foreach line [split [::ipqosc::util::slurp $f] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] id st c v
-        dict set r [list $id $st $c] $v
+    set keep $::ipqosc::root
+    set ::ipqosc::root $tree
+    try {
+        return [::ipqosc::flow::load_results $cell]
+    } finally {
+        set ::ipqosc::root $keep
     }
-    return $r
 }
 
 # ::fault::verdict --
