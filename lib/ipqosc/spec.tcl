@@ -84,8 +84,13 @@ proc ::ipqosc::spec::rows {} {
         if {[dict get $r corners] ni {tt all}} {
             fail "malformed spec: row $id has unknown corners '[dict get $r corners]'"
         }
+        # stage planted: measured by the test suites' planted-fault runs (tests/faults), never by the
+        # product's flow; such a row has no other stage
         foreach s [split [dict get $r stages] ,] {
-            if {$s ni {sch pex lay}} { fail "malformed spec: row $id has unknown stage '$s'" }
+            if {$s ni {sch pex lay planted}} { fail "malformed spec: row $id has unknown stage '$s'" }
+        }
+        if {"planted" in [split [dict get $r stages] ,] && [dict get $r stages] ne "planted"} {
+            fail "malformed spec: row $id has stage planted beside others (a planted-fault row has that stage alone)"
         }
         if {[dict get $r min] ne "-" && [dict get $r max] ne "-" && [dict get $r min] > [dict get $r max]} {
             fail "malformed spec: row $id has min > max"
@@ -456,7 +461,9 @@ proc ::ipqosc::spec::hold {row e have value} {
 #   stages   which stages were run: rows of other stages are "not run" and
 #            no miss, their entries neither judged nor stale; a binding row
 #            of a run stage without a result is a miss unless listed
-#            "not built"/"not run"
+#            "not built"/"not run". Rows of stage planted (measured by the
+#            planted-fault runs of the test suites) are left out of the
+#            lines unless planted is one of the stages.
 #   stale    dict stage -> reason: every result of that stage was measured
 #            on other inputs and is refused (FAIL with the reason; no entry
 #            holds it)
@@ -474,7 +481,7 @@ proc ::ipqosc::spec::hold {row e have value} {
 #         verdicts {"id stage corner" {result reason} ...}}
 #   Before a release a binding row's miss is UNMET while the entry with its
 #   exact key holds it (hold); from the first release every miss fails.
-proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {cell ""} {crun {}}} {
+proc ::ipqosc::spec::check {results {stages {sch pex lay planted}} {stale_stages {}} {cell ""} {crun {}}} {
     set all [unmet]
     set released [released]
     set lines {}
@@ -497,6 +504,8 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay}} {stale_stages {}} {ce
         set brief [dict get $r brief]
         set run [lmap st [split [dict get $r stages] ,] {expr {$st in $stages ? $st : [continue]}}]
         if {![llength $run]} {
+            # a planted-fault row is no figure of the product's flow: not listed
+            if {[dict get $r stages] eq "planted"} continue
             # none of the row's stages was run here: listed, never a miss
             lappend lines [format $fmt $id [dict get $r stages] [dict get $r corners] "not run" $lim - - $brief]
             continue

@@ -258,7 +258,7 @@ test spec-6.2 {the repository's list holds the brief's parts and planted fault n
     foreach r [::ipqosc::spec::rows] {
         if {[dict get $r cell] ne "mosc_osc" || [dict get $r kind] eq "info"} continue
         foreach st [split [dict get $r stages] ,] {
-            if {$st eq "sch"} continue
+            if {$st in {sch planted}} continue
             foreach c [::ipqosc::spec::row_corners $r] {
                 set k [list [dict get $r id] mosc_osc $st $c]
                 if {![dict exists $u $k] || [dict get $u $k measured] ne "not built"} { lappend missing $k }
