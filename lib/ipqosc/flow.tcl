@@ -297,12 +297,42 @@ proc ::ipqosc::flow::size {in} {
 
 # ::ipqosc::flow::sim --
 #   Run the benches for one stage (sch: schematic netlist; pex: extracted)
-#   and store the figures.
-proc ::ipqosc::flow::sim {cell stage {corners ""}} {
+#   and store the figures (they replace the stage's stored ones).
+# Arguments:
+#   cell      the cell
+#   stage     sch or pex
+#   corners   corners of spec/corners.tsv (default: every one, pex_corners for
+#             pex; the short form's short_corners among them)
+#   analyses  the cell's benches to run (default: every one); an analysis that
+#             carries another's results (the cell's variable carry) needs that
+#             analysis, at the corner it reads when it names one
+#   A corner or analysis that is unknown, or missing what it reads, is a
+#   one-line error before anything runs. The rows of analyses not run have
+#   no result: the check counts a binding one as a miss at the corners run.
+proc ::ipqosc::flow::sim {cell stage {corners ""} {analyses ""}} {
     variable jobs
     if {$corners eq ""} {
         set corners [expr {$stage eq "pex" ? [::ipqosc::spec::cond pex_corners] : [::ipqosc::spec::corners]}]
         if {[short_form]} { set corners [lmap c $corners {expr {$c in [::ipqosc::spec::cond short_corners] ? $c : [continue]}}] }
+    } else {
+        set known [::ipqosc::spec::corners]
+        foreach c $corners {
+            if {$c ni $known} { fail "sim: unknown corner '$c' (corners of spec/corners.tsv: [join $known {, }])" }
+        }
+        if {[llength [lsort -unique $corners]] != [llength $corners]} { fail "sim: a corner named twice in '[join $corners ,]'" }
+    }
+    if {$analyses ne ""} {
+        set known [dict keys [::ipqosc::bench::texts [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]]]
+        set carry [::ipqosc::cell::var $cell carry]
+        foreach an $analyses {
+            if {$an ni $known} { fail "sim: cell $cell has no bench '$an' (its benches: [join $known {, }])" }
+            if {[dict exists $carry $an]} {
+                lassign [dict get $carry $an] sc san
+                if {$san ni $analyses} { fail "sim: the $an bench reads the $san bench's results: run $san with it" }
+                if {$sc ne "" && $sc ni $corners} { fail "sim: the $an bench reads the $san bench's results at $sc: run corner $sc with it" }
+            }
+        }
+        if {[llength [lsort -unique $analyses]] != [llength $analyses]} { fail "sim: an analysis named twice in '[join $analyses ,]'" }
     }
     if {$stage eq "sch"} {
         set dut [::ipqosc::util::path cells $cell $cell.spice]
@@ -310,7 +340,7 @@ proc ::ipqosc::flow::sim {cell stage {corners ""}} {
         set dut [file join [rundir $cell layout] $cell.pex.spice]
         if {![file exists $dut]} { fail "no extracted netlist $dut (run: ipqosc pex $cell)" }
     }
-    set raw [::ipqosc::bench::run $cell $stage $dut $corners [rundir $cell $stage] $jobs]
+    set raw [::ipqosc::bench::run $cell $stage $dut $corners [rundir $cell $stage] $jobs $analyses]
     set f [::ipqosc::bench::figures $cell $stage $raw]
     if {[::ipqosc::cell::has $cell cross]} {
         # rows that compare this stage with a stored one (the cell's rule)
