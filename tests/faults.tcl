@@ -17,7 +17,8 @@
 #            each, in order (e.g. "signoff {design}")
 #   gate:    the gates that must fail: sign-off gates (magic_drc klayout_drc
 #            guard ties lvs; a sign-off fault must fail exactly these) or
-#            spec row ids (failing at any corner the copy measured)
+#            spec row ids (failing at any corner the copy measured); a gate
+#            written a|b|.. is caught when any one of its spec rows fails
 #   match:   "<gate> <glob>": a finding of that gate must match the glob
 #   why:     why that gate catches it (one or more lines)
 # Sourced by the suites after common.tcl; tests/fault.tcl runs one by hand.
@@ -174,6 +175,12 @@ proc ::fault::results {tree cell} {
 #   gate left no result (a FAIL of the runner, never a catch)
 proc ::fault::verdict {tree design gate} {
     variable signoff_gates
+    if {[string match *|* $gate]} {
+        # alternatives (spec rows): caught when one fails; no result only when none left one
+        set vs [lmap g [split $gate |] {verdict $tree $design $g}]
+        set f [expr {[lsearch -index 0 $vs 1] >= 0 ? 1 : ([lsearch -index 0 $vs 0] >= 0 ? 0 : -1)}]
+        return [list $f [join [lmap v $vs {expr {$f != 1 || [lindex $v 0] == 1 ? [lindex $v 1] : [continue]}}] " | "]]
+    }
     set r [results $tree $design]
     if {[dict exists $signoff_gates $gate]} {
         set k [list [dict get $signoff_gates $gate] lay tt]
@@ -194,7 +201,8 @@ proc ::fault::verdict {tree design gate} {
         incr seen
         lassign [::ipqosc::spec::judge $row $v] ok - why
         if {!$ok} {
-            lappend bad [format "%s %s %s: %s (limits %s..%s %s)%s" $gate $st $c $v [dict get $row min] [dict get $row max] [dict get $row unit] [expr {$why ne "" ? " $why" : ""}]]
+            # a value that is no number: FAIL with its reason (once)
+            lappend bad [format "%s %s %s: %s (limits %s..%s %s)" $gate $st $c [expr {$why ne "" ? "FAIL: $why" : $v}] [dict get $row min] [dict get $row max] [dict get $row unit]]
         }
     }
     if {!$seen} { return [list -1 "no stored value of $gate (run/$design/results.tsv)"] }
