@@ -4,7 +4,7 @@
 * vov) and real MiM arrays (C2 = C4 = the pole's, C5 = C/k = 2.857 pF).
 * By hand: tclsh bin/ipqosc tb spec/milestone_tb-tran.spice (the tt corner; or: make tb TB=spec/milestone_tb-tran.spice)
 .include corner.spice
-.param alpha=1 beta=0.984689 ilim=1.60619e-05 rz=567353 rx=75 ws=1.208001 r1w=1 vov=0.72289
+.param alpha=1 beta=0.984689 ilim=1.60619e-05 rz=567353 rx=75 ws=1.208001 vov=0.72289
 * the signed-off pair, widths scaled by w (dummies left out: all their terminals sit on agnd)
 .subckt rpair node agnd vc vcb avdd avss w=1
 XMN node vc agnd agnd sky130_fd_pr__nfet_01v8_lvt L=2.00 W={2.41*w} nf=1
@@ -20,7 +20,7 @@ Evcb vcb 0 avdd vc 1
 E1 x1e agnd vo1 agnd {beta}
 Rx1 x1e x1 {rx}
 Vmx1 x1 x1n 0
-XR1 x1n agnd vc vcb avdd avss rpair w={ws*r1w}
+XR1 x1n agnd vc vcb avdd avss rpair w={ws}
 B1 agnd n2 I = alpha*min(max(i(vmx1), -ilim), ilim)
 Rz1 n2 agnd {rz}
 XR2 n2 agnd vc vcb avdd avss rpair w={ws}

@@ -573,7 +573,7 @@ proc ::ipqosc::milestone::analyse {in} {
 
 # ---------------------------------------------------------------- rows and report
 # ::ipqosc::milestone::rows --
-#   The limits this milestone fixes: the brief's oscillator rows (confirmed),
+#   The limits this milestone fixes: the specification's oscillator rows (confirmed),
 #   the start-up margin row and the conveyor rows, each with its reason.
 # Results:
 #   list of {id min max unit reason}
@@ -599,7 +599,7 @@ proc ::ipqosc::milestone::rows {res} {
     lappend out [list osc.thd_vo1 - 5 % "confirmed: first-order estimate <= [format %.2f [dict get $kd worst thd]] % at every corner"]
     lappend out [list osc.idd - 1.5 mA "confirmed: 3 conveyors + bias + DAC + counter = [format %.3g [expr {(3 * [dict get $in idd_conveyor] + [dict get $in idd_bias] + [dict get $in idd_dac] + [dict get $in idd_counter]) * 1e3}]] mA"]
     lappend out [list osc.startup - 20 us "confirmed: worst [format %.3g [expr {[dict get $kd worst t90] * 1e6}]] us + [format %.3g [expr {[dict get $in startup_settle] * 1e6}]] us settling"]
-    lappend out [list osc.margin [format %.3g [expr {[dict get $res m_req] * 100}]] - % "least Routh margin that starts within the start-up budget (brief invariant: held at every corner)"]
+    lappend out [list osc.margin [format %.3g [expr {[dict get $res m_req] * 100}]] - % "least Routh margin that starts within the start-up budget (the specification's invariant: held at every corner)"]
     lappend out [list cc.beta [lindex [dict get $in beta] 0] [lindex [dict get $in beta] 1] - "gain product P = (alpha beta)^3 >= [format %.3f [expr {$abmin ** 3}]] keeps the margin > 0 with k = [dict get $kd k]"]
     lappend out [list cc.beta_ph - [dict get $in beta_ph] deg "alpha3 beta3's lag <= [dict get $in quad_each] deg of quadrature"]
     lappend out [list cc.alpha [lindex [dict get $in alpha] 0] [lindex [dict get $in alpha] 1] - "with beta: the margin's range (start-up and THD at every corner)"]
@@ -642,10 +642,10 @@ proc ::ipqosc::milestone::report {res} {
     set ag [::ipqosc::spec::cond agnd]
     set L {}
     lappend L "# First milestone: hand analysis of the oscillator rows (issue 5)" ""
-    lappend L "Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `[dict get $in pole]` (its MOS-resistor pair and MiM array), the MOS-resistor table `[::ipqosc::size::rel_path [::ipqosc::size::table_path [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $in pole] [dict get $in pole].params]]]]` (the one the pole was sized from), `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the brief is revised.**" ""
+    lappend L "Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `[dict get $in pole]` (its MOS-resistor pair and MiM array), the MOS-resistor table `[::ipqosc::size::rel_path [::ipqosc::size::table_path [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $in pole] [dict get $in pole].params]]]]` (the one the pole was sized from), `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the specification is revised.**" ""
     lappend L "## Decisions" ""
     lappend L "| decision | value | why |" "|---|---|---|"
-    lappend L [format "| C5 = C/k | k = %s, C5 = %.4g pF (C2 = C4 = %.4g pF, R = %.1f ohm) | the smallest k that starts at every corner within half the start-up budget and keeps the THD target; k = 2 (the brief's 5 pF) sits on the boundary of eq. (14) and never starts |" $k [expr {[dict get $kd c5] * 1e12}] [expr {[dict get $in c] * 1e12}] $rr]
+    lappend L [format "| C5 = C/k | k = %s, C5 = %.4g pF (C2 = C4 = %.4g pF, R = %.1f ohm) | the smallest k that starts at every corner within half the start-up budget and keeps the THD target; k = 2 (the reference example's 5 pF) sits on the boundary of eq. (14) and never starts |" $k [expr {[dict get $kd c5] * 1e12}] [expr {[dict get $in c] * 1e12}] $rr]
     lappend L [format "| amplitude mechanism | a symmetric limit on the stage-1 conveyor's x current, Ilim = %.3g uA nominal (follows its bias) | the loop has no limit below the rails; clipping where the loop is driven leaves three poles (R2C2, R4C4, the integrator) between the clipping and Vo1. Vo1 = %s V peak at tt |" [expr {[dict get $kd ilim] * 1e6}] [dict get $in amp_vo1]]
     lappend L [format "| VC generation | vc = agnd + vov, vcb = agnd - vov from a 5-bit DAC referred to agnd | measured (pole benches, row pole.r_vdd): R moves < 0.01 %% for avdd +-10 %% at fixed vov, but %s %% / +%s %% at fixed absolute vc and +%s %% / %s %% with a ratiometric string: calibrated once, a rail-referred DAC would detune f0 by ~3 %% per 1 %% of supply |" {-24} {43} {36} {-22}]
     lappend L [format "| VC window and widths | vov %.3f..%.3f V (vc %.3f..%.3f V at 1.8 V), pair widths x %.3f (Wn %.3g, Wp %.3g um) | the pole as signed off (window vov %.2f..%.2f V) cannot reach 3.18 MHz at 1.62 V: vc may not pass avdd |" $vlo $vhi [expr {$ag + $vlo}] [expr {$ag + $vhi}] $s [expr {[lindex $pw 0] * $s}] [expr {[lindex $pw 1] * $s}] $plo $phi]
@@ -675,7 +675,7 @@ proc ::ipqosc::milestone::report {res} {
             [expr {[dict get $p amin] * 1e3}] [expr {[dict get $p anom] * 1e3}] [expr {[dict get $p amax] * 1e3}] \
             [dict get $p thdn] [dict get $p thdlim] [dict get $p thd] [dict get $p qnom]]
     }
-    lappend L "" "THD estimate: the harmonic currents of the stage-1 limiter (the DFT of the clipped x current) and of each of the five MOS-resistor pairs (a 5th-order fit of the table's i(v) at the calibrated vov, driven at its node's amplitude and phase) are propagated to Vo1 through the closed linear loop at h f0 (h = 2..7) and summed as phasors. The MOS resistors dominate at the fast corners, where calibration puts them at the lowest overdrive; the limiter alone gives the figure in brackets. The brief's 5 % holds with the estimate's worst at [format %.2f [dict get $kd worst thd]] %; the benches of the oscillator (issue 8) measure it."
+    lappend L "" "THD estimate: the harmonic currents of the stage-1 limiter (the DFT of the clipped x current) and of each of the five MOS-resistor pairs (a 5th-order fit of the table's i(v) at the calibrated vov, driven at its node's amplitude and phase) are propagated to Vo1 through the closed linear loop at h f0 (h = 2..7) and summed as phasors. The MOS resistors dominate at the fast corners, where calibration puts them at the lowest overdrive; the limiter alone gives the figure in brackets. The specification's 5 % holds with the estimate's worst at [format %.2f [dict get $kd worst thd]] %; the benches of the oscillator (issue 8) measure it."
     # calibration
     lappend L "" "## Calibration span" ""
     set cur [dict get $res cal_cur]
@@ -683,7 +683,7 @@ proc ::ipqosc::milestone::report {res} {
     lappend L [format "f = kappa/(2 pi R_c(vov) C_m), kappa = f_osc/f0_ideal = %.4f from the solver (chosen k, nominal conveyors: Rx and Rz raise the frequency), for every MOS corner c (at its temperature) x MiM corner m x supply; the guard of %.0f %% at each end of the window covers the behavioural check's frequency against the estimate (below)." [dict get $res kappa] [expr {[dict get $in cal_guard] * 100}]]
     lappend L "The calibration: the DAC's [dict get $cur codes] codes spread evenly over the window; codes whose vc = agnd + vov exceeds avdd are unusable at that supply; error = f at the nearest usable code / f0 - 1."
     lappend L "" [format "**The pole as signed off** (widths %s um, window vov %.2f..%.2f V): %d of %d combinations cannot reach f0, the worst error is %.1f %%, the largest step between codes %.2f %%." $pw $plo $phi [dict get $cur unreached] [llength [dict get $cur rows]] [dict get $cur max_err] [dict get $cur max_step]]
-    lappend L "" [format "**Revised** (widths x %.3f, window vov %.3f..%.3f V, the top at vc = avdd at 1.62 V): %d unreached, worst error %.2f %%, largest step %.2f %%; with the counter's %s %% the calibrated f0 stays within %.2f %% of 3.18 MHz against the brief's 3 %%." $s $vlo $vhi [dict get $rev unreached] [dict get $rev max_err] [dict get $rev max_step] [dict get $in counter_err] [expr {[dict get $rev max_err] + [dict get $in counter_err]}]]
+    lappend L "" [format "**Revised** (widths x %.3f, window vov %.3f..%.3f V, the top at vc = avdd at 1.62 V): %d unreached, worst error %.2f %%, largest step %.2f %%; with the counter's %s %% the calibrated f0 stays within %.2f %% of 3.18 MHz against the specification's 3 %%." $s $vlo $vhi [dict get $rev unreached] [dict get $rev max_err] [dict get $rev max_step] [dict get $in counter_err] [expr {[dict get $rev max_err] + [dict get $in counter_err]}]]
     lappend L "" "| MOS | MiM | avdd V | f0 before cal. MHz (signed off / revised) | vov for f0 V (signed off / revised) | reached (signed off / revised) | f0 error at the nearest code % (signed off / revised) |" "|---|---|---|---|---|---|---|"
     foreach a [dict get $cur rows] b [dict get $rev rows] {
         set va [expr {[dict get $a vneed] eq "" ? "outside table" : [format %.3f [dict get $a vneed]]}]
@@ -692,22 +692,22 @@ proc ::ipqosc::milestone::report {res} {
             [expr {[dict get $a fpre] / 1e6}] [expr {[dict get $b fpre] / 1e6}] $va $vb [expr {[dict get $a reach] ? "yes" : "NO"}] [expr {[dict get $b reach] ? "yes" : "NO"}] \
             [dict get $a err] [dict get $b err]]
     }
-    lappend L "" "Tuning ratio (f0 ratio = R ratio over the window, per MOS corner): signed off [join [lmap {c v} [dict get $cur ratio] {format "%s %.2f" $c $v}] {, }]; revised [join [lmap {c v} [dict get $rev ratio] {format "%s %.2f" $c $v}] {, }] (brief: >= 1.4)."
+    lappend L "" "Tuning ratio (f0 ratio = R ratio over the window, per MOS corner): signed off [join [lmap {c v} [dict get $cur ratio] {format "%s %.2f" $c $v}] {, }]; revised [join [lmap {c v} [dict get $rev ratio] {format "%s %.2f" $c $v}] {, }] (the specification's >= 1.4)."
     lappend L "" "The pole cell keeps its signed-off sizes (its rows hold); the oscillator (issue 8) sizes its five pairs with the revised widths and window."
     # budgets
     set qe [dict get $in quad_each]
     lappend L "" "## Budgets" ""
-    lappend L [format "- **Quadrature (brief 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to %s deg, so their difference stays within %s deg; %s deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan %s deg) = %.0f kohm at the low MiM corner's C5; |phase(alpha)| <= %s deg, |phase(beta)| <= %s deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature." $qe $qe [dict get $in quad_reserve] $qe [expr {[dict get $kd rzmin] / 1e3}] [dict get $in alpha_ph] [dict get $in beta_ph]]
+    lappend L [format "- **Quadrature (the specification's 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to %s deg, so their difference stays within %s deg; %s deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan %s deg) = %.0f kohm at the low MiM corner's C5; |phase(alpha)| <= %s deg, |phase(beta)| <= %s deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature." $qe $qe [dict get $in quad_reserve] $qe [expr {[dict get $kd rzmin] / 1e3}] [dict get $in alpha_ph] [dict get $in beta_ph]]
     set itot [expr {3 * [dict get $in idd_conveyor] + [dict get $in idd_bias] + [dict get $in idd_dac] + [dict get $in idd_counter]}]
-    lappend L [format "- **Supply current (brief 1.5 mA).** 3 conveyors x %.2f mA + bias %.2f mA + DAC %.2f mA + counter %.2f mA = %.2f mA; %.2f mA reserve." \
+    lappend L [format "- **Supply current (the specification's 1.5 mA).** 3 conveyors x %.2f mA + bias %.2f mA + DAC %.2f mA + counter %.2f mA = %.2f mA; %.2f mA reserve." \
         [expr {[dict get $in idd_conveyor] * 1e3}] [expr {[dict get $in idd_bias] * 1e3}] [expr {[dict get $in idd_dac] * 1e3}] [expr {[dict get $in idd_counter] * 1e3}] [expr {$itot * 1e3}] [expr {1.5 - $itot * 1e3}]]
-    lappend L [format "- **Start-up (brief 20 us).** Growth rate sigma = Re of the dominant root; the envelope dA/dt = sigma(P N(A)) A with the limiter's describing function N, from %.0f mV to 90 %% of the final Vo1. Worst corner %.2f us with the least margin; %.1f us kept for the bias cell and the DAC. The least margin that meets the budget is %.1f %% (row osc.margin)." \
+    lappend L [format "- **Start-up (the specification's 20 us).** Growth rate sigma = Re of the dominant root; the envelope dA/dt = sigma(P N(A)) A with the limiter's describing function N, from %.0f mV to 90 %% of the final Vo1. Worst corner %.2f us with the least margin; %.1f us kept for the bias cell and the DAC. The least margin that meets the budget is %.1f %% (row osc.margin)." \
         [expr {[dict get $in startup_a0] * 1e3}] [expr {[dict get $kd worst t90] * 1e6}] [expr {[dict get $in startup_settle] * 1e6}] [expr {[dict get $res m_req] * 100}]]
-    lappend L [format "- **THD (brief 5 %%).** Target %s %% for the estimate; worst %.2f %%." [dict get $in thd_target] [dict get $kd worst thd]]
-    lappend L [format "- **f0 after calibration (brief +-3 %%).** Quantisation %.2f %% + counter %s %% = %.2f %%." [dict get $rev max_err] [dict get $in counter_err] [expr {[dict get $rev max_err] + [dict get $in counter_err]}]]
-    lappend L [format "- **Tuning ratio (brief >= 1.4).** The revised window gives %.2f at the narrowest corner." [tcl::mathfunc::min {*}[dict values [dict get $rev ratio]]]]
+    lappend L [format "- **THD (the specification's 5 %%).** Target %s %% for the estimate; worst %.2f %%." [dict get $in thd_target] [dict get $kd worst thd]]
+    lappend L [format "- **f0 after calibration (the specification's +-3 %%).** Quantisation %.2f %% + counter %s %% = %.2f %%." [dict get $rev max_err] [dict get $in counter_err] [expr {[dict get $rev max_err] + [dict get $in counter_err]}]]
+    lappend L [format "- **Tuning ratio (the specification's >= 1.4).** The revised window gives %.2f at the narrowest corner." [tcl::mathfunc::min {*}[dict values [dict get $rev ratio]]]]
     # rows
-    lappend L "" "## The rows it fixes" "" "Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schematic and extracted; cc.ilim to the stage-1 conveyor. The brief's rows stand unchanged." ""
+    lappend L "" "## The rows it fixes" "" "Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schematic and extracted; cc.ilim to the stage-1 conveyor. The specification's oscillator rows stand unchanged." ""
     lappend L "| row | min | max | unit | reason |" "|---|---|---|---|---|"
     foreach r [rows $res] { lappend L "| [join $r { | }] |" }
     lappend L "" "## Sensitivities at tt (chosen k, nominal P)" ""
@@ -780,10 +780,9 @@ proc ::ipqosc::milestone::pole_thd {x c vov amp} {
 #   at the calibrated vov) and real MiM arrays (C2 = C4 the pole's, C5 = C/k).
 # Arguments:
 #   res   analyse result
-#   r1w   width factor of R1's pair (0.5: the brief's planted fault)
 # Results:
 #   deck text (needs corner.spice beside it)
-proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
+proc ::ipqosc::milestone::beh_deck {res} {
     set in [dict get $res in]
     set x [dict get $res x]
     set kd [dict get $res k]
@@ -802,8 +801,8 @@ proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
     append t "* vov) and real MiM arrays (C2 = C4 = the pole's, C5 = C/k = [format %.4g [expr {[dict get $kd c5] * 1e12}]] pF).\n"
     append t "* By hand: tclsh bin/ipqosc tb spec/milestone_tb-tran.spice (the tt corner; or: make tb TB=spec/milestone_tb-tran.spice)\n"
     append t ".include corner.spice\n"
-    append t [format ".param alpha=1 beta=%.6f ilim=%.6g rz=%.6g rx=%.6g ws=%.6f r1w=%s vov=%.5f\n" \
-        $abnom [dict get $kd ilim] [dict get $kd rzmin] [expr {[dict get $in rx_max] / 2.0}] $s $r1w [dict get $res vcal tt]]
+    append t [format ".param alpha=1 beta=%.6f ilim=%.6g rz=%.6g rx=%.6g ws=%.6f vov=%.5f\n" \
+        $abnom [dict get $kd ilim] [dict get $kd rzmin] [expr {[dict get $in rx_max] / 2.0}] $s [dict get $res vcal tt]]
     append t "* the signed-off pair, widths scaled by w (dummies left out: all their terminals sit on agnd)\n"
     append t ".subckt rpair node agnd vc vcb avdd avss w=1\n"
     append t "XMN node vc agnd agnd [dict get $rp nfet] L=[dict get $rp ln] W={[dict get $rp wn]*w} nf=[dict get $rp nfn]\n"
@@ -813,7 +812,7 @@ proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
     append t "* vc = agnd + vov, vcb = avdd - vc\nVvc vc agnd {vov}\nEvcb vcb 0 avdd vc 1\n"
     set mim "[dict get $p cap] W=[dict get $p cap_w] L=[dict get $p cap_l] m=[dict get $x n]"
     append t "* stage 1, CCII+: x follows y = vo1 through Rx; the x current into R1, clipped at +-ilim, leaves z into n2\n"
-    append t "E1 x1e agnd vo1 agnd {beta}\nRx1 x1e x1 {rx}\nVmx1 x1 x1n 0\nXR1 x1n agnd vc vcb avdd avss rpair w={ws*r1w}\n"
+    append t "E1 x1e agnd vo1 agnd {beta}\nRx1 x1e x1 {rx}\nVmx1 x1 x1n 0\nXR1 x1n agnd vc vcb avdd avss rpair w={ws}\n"
     append t "B1 agnd n2 I = alpha*min(max(i(vmx1), -ilim), ilim)\nRz1 n2 agnd {rz}\n"
     append t "XR2 n2 agnd vc vcb avdd avss rpair w={ws}\nXC2 n2 avss $mim\n"
     append t "* stage 2, CCII+: y = n2, z into vo2 (R4 || C4)\n"
@@ -857,11 +856,11 @@ proc ::ipqosc::milestone::beh_deck {res {r1w 1}} {
 # Results:
 #   dict of RESULT figures and thd_four; {started 0 reason <why>} when the
 #   oscillator never reaches a steady amplitude (a FAIL, never a number)
-proc ::ipqosc::milestone::beh_run {res dir {r1w 1}} {
+proc ::ipqosc::milestone::beh_run {res dir} {
     package require ipqosc::bench
     set d [::ipqosc::util::rundir $dir]
     ::ipqosc::util::atomic_write [file join $d corner.spice] [::ipqosc::bench::corner_text tt]
-    ::ipqosc::util::atomic_write [file join $d milestone_tb-tran.spice] [beh_deck $res $r1w]
+    ::ipqosc::util::atomic_write [file join $d milestone_tb-tran.spice] [beh_deck $res]
     # the log is judged here (a loop that never starts leaves the later measures undefined)
     set log [::ipqosc::util::run $d milestone_tb-tran.log ngspice -b milestone_tb-tran.spice]
     set r [::ipqosc::bench::parse $log]
@@ -898,12 +897,14 @@ proc ::ipqosc::milestone::beh_run {res dir {r1w 1}} {
 
 # ::ipqosc::milestone::beh_check --
 #   The behavioural bench against the milestone's nominal tt estimates, and
-#   the brief's planted fault (R1's width halved) in both the solver and the bench.
+#   the solver with R1 = 2 R (the nominal case's conveyors at tt: R1's device
+#   width halved, a planted fault of the specification, must lose the start-up
+#   condition; the oscillator's own planted-fault run simulates it).
 #   Tolerances (each catches a factor of 2, a swapped sign, min for max):
 #     f_osc within 5 %, Vo1 amplitude within 15 %, |Vo2/Vo1| within 5 %,
 #     start-up and THD within a factor 1.5, Vo2's lag within 1.5 degrees of the estimate.
 # Results:
-#   dict {rows {{figure predicted measured unit ok} ...} fault {bench <dict> verdict <solver line>} ok 0|1}
+#   dict {rows {{figure predicted measured unit ok} ...} r1x2 <the solver's line with R1 = 2 R> ok 0|1}
 proc ::ipqosc::milestone::beh_check {res dir} {
     set p [dict get $res k per tt]
     set b [beh_run $res [file join $dir nominal]]
@@ -928,14 +929,13 @@ proc ::ipqosc::milestone::beh_check {res dir} {
             lappend rows [list $fig $pr $me $unit $ok $tol $kind]
         }
     }
-    # the brief's planted fault: R1's width halved (R1 doubles)
-    set fb [beh_run $res [file join $dir r1_half] 0.5]
+    # the solver with R1 = 2 R (a pair's R goes as 1/W: R1's device width halved)
     set in [dict get $res in]
     set d [comps [dict get $res x] $in tt [dict get $res k k] [expr {[lindex [dict get $res ab] 1] ** 3}] [expr {[dict get $in rx_max] / 2.0}] [dict get $res k rzmin] [dict get $res kappa]]
     dict set d r1 [expr {2 * [dict get $d r1]}]
     set v [::ipqosc::osc::verdict $d]
-    set ok [expr {[llength [lsearch -all -index 4 $rows 0]] == 0 && ![dict get $fb started] && [string match "does not start*" $v]}]
-    return [dict create rows $rows fault [dict create bench $fb verdict $v] ok $ok]
+    set ok [expr {[llength [lsearch -all -index 4 $rows 0]] == 0 && [string match "does not start*" $v]}]
+    return [dict create rows $rows r1x2 $v ok $ok]
 }
 
 # ::ipqosc::milestone::beh_md --  report lines of a beh_check result.
@@ -950,9 +950,7 @@ proc ::ipqosc::milestone::beh_md {bc in} {
         set tt [switch $kind { rel { format "within %g %%" [expr {$tol * 100}] } fac { format "within x%g" $tol } abs { format "within %g %s" $tol $unit } }]
         lappend L [format "| %s | %.4g %s | %.4g %s | %s | %s |" $fig $pr $unit $me $unit $tt [expr {$ok ? "pass" : "FAIL"}]]
     }
-    set f [dict get $bc fault]
-    set fb [dict get $f bench]
-    lappend L "" "The brief's planted fault, R1's device width halved: the solver says \"[dict get $f verdict]\"; the bench says \"[expr {[dict get $fb started] ? "it started" : [dict get $fb reason]}]\"."
+    lappend L "" "R1's device width halved (a planted fault of the specification): a pair's R goes as 1/W, and with R1 = 2 R and the nominal case's conveyors at tt the solver says \"[dict get $bc r1x2]\" (the oscillator's planted-fault run in tests/mosc_osc.test simulates it)."
     lappend L "" "The two quadrature measures differ: Vo2 carries the limiter's harmonics through two poles only, and they move its zero crossings; the fundamentals' phase is the quadrature of the tones themselves. The estimate (fundamentals, Rz at its row limit, no device capacitance) lies between them. The oscillator's benches (issue 8) gate on the larger of the two, against 3 degrees: with Rz at its limit the reserve of 1 degree is partly used, so the conveyors should beat the Rz row."
     lappend L "" "The frequency comes out above the estimate (the pairs' device capacitance at the x nodes leads the stages' currents); the calibration window keeps a guard of [expr {[dict get $in cal_guard] * 100}] % at each end for it."
     return $L

@@ -59,7 +59,7 @@ test milestone-1.2 {the table is fixed: a conveyor limit changed in spec.tsv (cc
     ::ipqosc::spec::reset
 } -match glob -result {{cc.rz min 250 != *}}
 
-test milestone-1.3 {a brief row revised in spec.tsv (THD 5 -> 10 %) fails} -setup {
+test milestone-1.3 {a row of the specification's oscillator table revised in spec.tsv (THD 5 -> 10 %) fails} -setup {
     set d [file join $::ipqosc_root run test-milestone spec2]
     file delete -force $d; file mkdir $d
     foreach f [glob [file join $::ipqosc_root spec *.tsv]] { file copy $f $d }
@@ -74,7 +74,7 @@ test milestone-1.3 {a brief row revised in spec.tsv (THD 5 -> 10 %) fails} -setu
     ::ipqosc::spec::reset
 } -result {{osc.thd_vo1 max 10 != 5}}
 
-test milestone-1.4 {the brief's limits stand: every oscillator row of the milestone carries the brief's figure} -body {
+test milestone-1.4 {the specification's limits stand: every oscillator row of the milestone carries the specification's figure} -body {
     lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup} {
         set r [lsearch -inline -index 0 [ms_rows $msfile] $id]
         list $id [lindex $r 1] [lindex $r 2]
@@ -96,14 +96,14 @@ test milestone-2.1 {the committed spec/milestone.md, .tsv and behavioural bench 
     }
 } -result {1 1 1}
 
-test milestone-2.4 {check by simulation: every estimate within its tolerance of the behavioural bench; the brief's fault (R1 width halved) does not start in the solver nor in the bench} -body {
+test milestone-2.4 {check by simulation: every estimate within its tolerance of the behavioural bench; with R1 = 2 R (its device width halved) the solver says it does not start} -body {
     set md [::ipqosc::util::slurp [file join $::ipqosc_root spec milestone.md]]
     set sec [string range $md [string first "## Check by simulation" $md] end]
     # up to the next section (issue 14 appends "## Amplitude control")
     if {[set e [string first "\n## " $sec 5]] > 0} { set sec [string range $sec 0 $e] }
     puts [join [lsearch -all -inline -regexp [split $sec \n] {^\| [a-zA-Z]}] \n]
     list [llength [regexp -all -inline -line {\| pass \|$} $sec]] [regexp {FAIL} $sec] \
-        [regexp {the solver says "does not start: margin -[0-9.]+ %"; the bench says "did not start: } $sec]
+        [regexp {with R1 = 2 R and the nominal case's conveyors at tt the solver says "does not start: margin -[0-9.]+ %"} $sec]
 } -result {7 0 1}
 
 test milestone-2.2 {decisions: k = 3.5 (k = 2.5 and 2.75 do not start at the least margin); margin held at every corner} -constraints kit -body {

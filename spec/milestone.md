@@ -1,12 +1,12 @@
 # First milestone: hand analysis of the oscillator rows (issue 5)
 
-Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `mosc_pole` (its MOS-resistor pair and MiM array), the MOS-resistor table `tests/cases/mosres_table.tsv` (the one the pole was sized from), `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the brief is revised.**
+Written by `ipqosc milestone` from `spec/milestone.in`, the signed-off pole `mosc_pole` (its MOS-resistor pair and MiM array), the MOS-resistor table `tests/cases/mosres_table.tsv` (the one the pole was sized from), `spec/corners.tsv` and the equation solver `lib/ipqosc/osc.tcl`, whose characteristic equation `lib/ipqosc/sympy/osc_check.py` re-derives independently. The limits it fixes are in `spec/milestone.tsv`; `spec/spec.tsv` holds each of them unchanged (a test fails otherwise). **No limit of the specification is revised.**
 
 ## Decisions
 
 | decision | value | why |
 |---|---|---|
-| C5 = C/k | k = 3.5, C5 = 2.857 pF (C2 = C4 = 10 pF, R = 5004.9 ohm) | the smallest k that starts at every corner within half the start-up budget and keeps the THD target; k = 2 (the brief's 5 pF) sits on the boundary of eq. (14) and never starts |
+| C5 = C/k | k = 3.5, C5 = 2.857 pF (C2 = C4 = 10 pF, R = 5004.9 ohm) | the smallest k that starts at every corner within half the start-up budget and keeps the THD target; k = 2 (the reference example's 5 pF) sits on the boundary of eq. (14) and never starts |
 | amplitude mechanism | a symmetric limit on the stage-1 conveyor's x current, Ilim = 16.1 uA nominal (follows its bias) | the loop has no limit below the rails; clipping where the loop is driven leaves three poles (R2C2, R4C4, the integrator) between the clipping and Vo1. Vo1 = 0.15 V peak at tt |
 | VC generation | vc = agnd + vov, vcb = agnd - vov from a 5-bit DAC referred to agnd | measured (pole benches, row pole.r_vdd): R moves < 0.01 % for avdd +-10 % at fixed vov, but -24 % / +43 % at fixed absolute vc and +36 % / -22 % with a ratiometric string: calibrated once, a rail-referred DAC would detune f0 by ~3 % per 1 % of supply |
 | VC window and widths | vov 0.624..0.810 V (vc 1.524..1.710 V at 1.8 V), pair widths x 1.208 (Wn 2.91, Wp 14.6 um) | the pole as signed off (window vov 0.70..0.90 V) cannot reach 3.18 MHz at 1.62 V: vc may not pass avdd |
@@ -42,7 +42,7 @@ Chosen k = 3.5. Per corner (calibrated: R = 1/(2 pi f0 C) at the corner's MiM C;
 | sf | 11.224 | 0.792 | 21.0 / 46.9 / 93.1 | 3.15 / 6.22 | 88 / 135 / 211 | 2.27 (1.33) | 2.46 | 1.58 |
 | fs | 8.841 | 0.636 | 20.9 / 45.3 / 93.1 | 3.36 / 6.50 | 111 / 168 / 268 | 1.51 (1.33) | 2.45 | 1.99 |
 
-THD estimate: the harmonic currents of the stage-1 limiter (the DFT of the clipped x current) and of each of the five MOS-resistor pairs (a 5th-order fit of the table's i(v) at the calibrated vov, driven at its node's amplitude and phase) are propagated to Vo1 through the closed linear loop at h f0 (h = 2..7) and summed as phasors. The MOS resistors dominate at the fast corners, where calibration puts them at the lowest overdrive; the limiter alone gives the figure in brackets. The brief's 5 % holds with the estimate's worst at 2.90 %; the benches of the oscillator (issue 8) measure it.
+THD estimate: the harmonic currents of the stage-1 limiter (the DFT of the clipped x current) and of each of the five MOS-resistor pairs (a 5th-order fit of the table's i(v) at the calibrated vov, driven at its node's amplitude and phase) are propagated to Vo1 through the closed linear loop at h f0 (h = 2..7) and summed as phasors. The MOS resistors dominate at the fast corners, where calibration puts them at the lowest overdrive; the limiter alone gives the figure in brackets. The specification's 5 % holds with the estimate's worst at 2.90 %; the benches of the oscillator (issue 8) measure it.
 
 ## Calibration span
 
@@ -51,7 +51,7 @@ The calibration: the DAC's 32 codes spread evenly over the window; codes whose v
 
 **The pole as signed off** (widths 2.41 12.09 um, window vov 0.70..0.90 V): 6 of 45 combinations cannot reach f0, the worst error is 13.8 %, the largest step between codes 3.72 %.
 
-**Revised** (widths x 1.208, window vov 0.624..0.810 V, the top at vc = avdd at 1.62 V): 0 unreached, worst error 1.74 %, largest step 4.57 %; with the counter's 0.5 % the calibrated f0 stays within 2.24 % of 3.18 MHz against the brief's 3 %.
+**Revised** (widths x 1.208, window vov 0.624..0.810 V, the top at vc = avdd at 1.62 V): 0 unreached, worst error 1.74 %, largest step 4.57 %; with the counter's 0.5 % the calibrated f0 stays within 2.24 % of 3.18 MHz against the specification's 3 %.
 
 | MOS | MiM | avdd V | f0 before cal. MHz (signed off / revised) | vov for f0 V (signed off / revised) | reached (signed off / revised) | f0 error at the nearest code % (signed off / revised) |
 |---|---|---|---|---|---|---|
@@ -101,22 +101,22 @@ The calibration: the DAC's 32 codes spread evenly over the window; codes whose v
 | fs | low | 1.8 | 3.987 / 4.048 | 0.698 / 0.636 | NO / yes | +0.55 / +0.02 |
 | fs | low | 1.98 | 3.987 / 4.048 | 0.698 / 0.636 | NO / yes | +0.55 / +0.02 |
 
-Tuning ratio (f0 ratio = R ratio over the window, per MOS corner): signed off tt 1.98, ss 1.74, ff 2.16, sf 2.53, fs 1.59; revised tt 2.28, ss 1.90, ff 2.64, sf 2.92, fs 1.66 (brief: >= 1.4).
+Tuning ratio (f0 ratio = R ratio over the window, per MOS corner): signed off tt 1.98, ss 1.74, ff 2.16, sf 2.53, fs 1.59; revised tt 2.28, ss 1.90, ff 2.64, sf 2.92, fs 1.66 (the specification's >= 1.4).
 
 The pole cell keeps its signed-off sizes (its rows hold); the oscillator (issue 8) sizes its five pairs with the revised widths and window.
 
 ## Budgets
 
-- **Quadrature (brief 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to 2 deg, so their difference stays within 2 deg; 1 deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan 2 deg) = 567 kohm at the low MiM corner's C5; |phase(alpha)| <= 0.5 deg, |phase(beta)| <= 1.5 deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature.
-- **Supply current (brief 1.5 mA).** 3 conveyors x 0.30 mA + bias 0.15 mA + DAC 0.10 mA + counter 0.10 mA = 1.25 mA; 0.25 mA reserve.
-- **Start-up (brief 20 us).** Growth rate sigma = Re of the dominant root; the envelope dA/dt = sigma(P N(A)) A with the limiter's describing function N, from 1 mV to 90 % of the final Vo1. Worst corner 6.50 us with the least margin; 3.0 us kept for the bias cell and the DAC. The least margin that meets the budget is 7.3 % (row osc.margin).
-- **THD (brief 5 %).** Target 3.5 % for the estimate; worst 2.90 %.
-- **f0 after calibration (brief +-3 %).** Quantisation 1.74 % + counter 0.5 % = 2.24 %.
-- **Tuning ratio (brief >= 1.4).** The revised window gives 1.66 at the narrowest corner.
+- **Quadrature (the specification's 3 deg).** Vo2/Vo1 = -(Gz + s C5)(R5 + Rx)/(a3 b3): Rz lags Vo2 by atan(1/(w0 C5 Rz)), a3 b3's lag leads it. Each is held to 2 deg, so their difference stays within 2 deg; 1 deg is kept for layout and measurement. Rz >= 1/(w0 C5 tan 2 deg) = 567 kohm at the low MiM corner's C5; |phase(alpha)| <= 0.5 deg, |phase(beta)| <= 1.5 deg at f0. Stage 1 and 2 phase errors move f0 (before calibration) and the margin, not the quadrature.
+- **Supply current (the specification's 1.5 mA).** 3 conveyors x 0.30 mA + bias 0.15 mA + DAC 0.10 mA + counter 0.10 mA = 1.25 mA; 0.25 mA reserve.
+- **Start-up (the specification's 20 us).** Growth rate sigma = Re of the dominant root; the envelope dA/dt = sigma(P N(A)) A with the limiter's describing function N, from 1 mV to 90 % of the final Vo1. Worst corner 6.50 us with the least margin; 3.0 us kept for the bias cell and the DAC. The least margin that meets the budget is 7.3 % (row osc.margin).
+- **THD (the specification's 5 %).** Target 3.5 % for the estimate; worst 2.90 %.
+- **f0 after calibration (the specification's +-3 %).** Quantisation 1.74 % + counter 0.5 % = 2.24 %.
+- **Tuning ratio (the specification's >= 1.4).** The revised window gives 1.66 at the narrowest corner.
 
 ## The rows it fixes
 
-Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schematic and extracted; cc.ilim to the stage-1 conveyor. The brief's rows stand unchanged.
+Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schematic and extracted; cc.ilim to the stage-1 conveyor. The specification's oscillator rows stand unchanged.
 
 | row | min | max | unit | reason |
 |---|---|---|---|---|
@@ -126,7 +126,7 @@ Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schem
 | osc.thd_vo1 | - | 5 | % | confirmed: first-order estimate <= 2.90 % at every corner |
 | osc.idd | - | 1.5 | mA | confirmed: 3 conveyors + bias + DAC + counter = 1.25 mA |
 | osc.startup | - | 20 | us | confirmed: worst 6.5 us + 3 us settling |
-| osc.margin | 7.31 | - | % | least Routh margin that starts within the start-up budget (brief invariant: held at every corner) |
+| osc.margin | 7.31 | - | % | least Routh margin that starts within the start-up budget (the specification's invariant: held at every corner) |
 | cc.beta | 0.97 | 1.0 | - | gain product P = (alpha beta)^3 >= 0.859 keeps the margin > 0 with k = 3.5 |
 | cc.beta_ph | - | 1.5 | deg | alpha3 beta3's lag <= 2 deg of quadrature |
 | cc.alpha | 0.98 | 1.02 | - | with beta: the margin's range (start-up and THD at every corner) |
@@ -169,7 +169,7 @@ Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schem
 | Vo2 lag behind Vo1, zero crossings | 91.77 deg | 90.4 deg | within 1.5 deg | pass |
 | Vo2 lag behind Vo1, fundamentals' phase | 91.77 deg | 92.33 deg | within 1.5 deg | pass |
 
-The brief's planted fault, R1's device width halved: the solver says "does not start: margin -26.3 %"; the bench says "did not start: vo1 amplitude 0 V after 25 us from a 1 mV kick".
+R1's device width halved (a planted fault of the specification): a pair's R goes as 1/W, and with R1 = 2 R and the nominal case's conveyors at tt the solver says "does not start: margin -26.3 %" (the oscillator's planted-fault run in tests/mosc_osc.test simulates it).
 
 The two quadrature measures differ: Vo2 carries the limiter's harmonics through two poles only, and they move its zero crossings; the fundamentals' phase is the quadrature of the tones themselves. The estimate (fundamentals, Rz at its row limit, no device capacitance) lies between them. The oscillator's benches (issue 8) gate on the larger of the two, against 3 degrees: with Rz at its limit the reserve of 1 degree is partly used, so the conveyors should beat the Rz row.
 
