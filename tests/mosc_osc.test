@@ -5,10 +5,15 @@
 # short fixed-seed Monte Carlo) in a copy of the tree measures every
 # oscillator row with its cross-check, the loop gain and the Monte Carlo, and
 # reproduces the committed tt table (tests/cases/mosc_osc_tt.tsv); the
-# planted faults fail: C4 doubled (f0 row, ratio against 1/sqrt2), R1's device
-# width halved (the solver's margin and the start-up bench) and the AGC opened
-# (THD or quadrature), each from the flow's own run at tt.
+# specification's planted faults fail, each a patch of tests/faults/mosc_osc
+# applied by tests/faults.tcl to a copy of the test's tree and its finished
+# flow, whose own CLI reruns what the fault needs: C4 doubled (the f0 and
+# calibration rows, and the ratio to the healthy f at the same vov against
+# 1/sqrt2), R1's device width halved (the start-up bench, the loop gain, the
+# solver's margin) and the AGC opened (THD or quadrature). The product holds
+# no fault knob.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] faults.tcl]
 package require ipqosc::cell
 package require ipqosc::spec
 package require ipqosc::bench
@@ -40,12 +45,11 @@ proc ok {id raw} { lindex [fig $id $raw] 0 }
 proc nominal {} {
     return [growing [dict create _ran {tran ac} vtop 0.81 tune_v0 0.6243 tune_f0 2.0e6 tune_v1 0.67 tune_f1 2.4e6 tune_v2 0.717 tune_f2 2.8e6 \
         tune_v3 0.76 tune_f3 3.1e6 tune_v4 0.81 tune_f4 3.4e6 cal_reach 1 cal_iters 2 vov_cal 0.71 f_lo 2.0e6 f_top 3.4e6 \
-        code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.045 amp_end_r1h 1e-6 amp_prev 0.045 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
+        code 25 vov_code 0.774 f_code 3.18e6 amp_end 0.045 amp_prev 0.045 t_end 2.75e-5 started 1 f0_zc 3.18e6 idd 5.0e-4 \
         amp1 0.045 amp2 0.0125 x1_y1 0.97 t90 1.6e-6 t90n 1.7e-6 lag_zc 91 thd_four 2.0 thd_v1 2.0 h1_v1 0.045 thd_v2 3 h1_v2 0.0125 \
         lag_dft 90.5 ph_s1 -45 ph_s2 -45 ph_int 90 ph_x1 -1 clip 0.01 f0_dft 3.1801e6 \
         settle 8e-6 overshoot 100 ripple 0.2 vagc 1.2 vagc_pp 5 \
-        loop_f 3.2e6 loop_margin 55 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.0434e-4 idd_agc 0.75e-4 \
-        c4x2_v 0.774 c4x2_f 2.25e6 thd_v1_open 3.0 lag_zc_open 97.3 lag_dft_open 91.4]]
+        loop_f 3.2e6 loop_margin 55 loop_t_f0 1.4 loop_tv 1.4 idd_rail 5.0e-4 idd_cc1 1.2e-4 idd_cc2 1.2e-4 idd_cc3 1.0434e-4 idd_agc 0.75e-4]]
 }
 # growth points of the start-up (xi = 0.0835: margin 58 % by the ideal cubic)
 proc growing {r} {
@@ -111,12 +115,91 @@ test osc-1.5 {start-up: the other edge at twice the time fails the cross-check; 
     set r
 } -result {0 0}
 
-test osc-1.5b {C4 doubled: a ratio of 1 (the fault not seen) or 1/2 (C for sqrt C) fails osc.c4x2_ratio} -body {
+# ---- the planted faults' judges: the rows of stage planted (spec/spec.tsv), from the stored figures of
+# a faulted copy (tests/faults.tcl runs the patch) and of the healthy flow. Each returns {ok value why}:
+# ok 1 when the row holds (the fault behaves as the specification says), a number or FAIL with its reason.
+# stored figure id at the schematic stage and corner c of a results dict ("" when none)
+proc stored {res id {c tt}} { expr {[dict exists $res [list $id sch $c]] ? [dict get $res [list $id sch $c]] : ""} }
+proc num? {v} { expr {[string is double -strict $v] && $v == $v} }
+proc judged {id v why} {
+    set ok [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0]
+    return [list $ok $v [format "%s = %s (limits %s..%s %s): %s" $id $v [::ipqosc::spec::limit $id min] [::ipqosc::spec::limit $id max] [dict get [::ipqosc::spec::row $id] unit] $why]]
+}
+# C4 doubled (osc.c4x2_ratio): at tt the tran bench tunes at the same five points (osc.tune_v<k>) in the
+# healthy and the faulted flow; the ratio f_faulted/f_healthy at the point nearest the healthy calibrated
+# vov (osc.vov_code), every point's ratio in the reason
+proc c4_judge {healthy faulted} {
+    set vc [stored $healthy osc.vov_code]
+    if {![num? $vc]} { return [list 0 "FAIL: no healthy osc.vov_code at tt ('$vc')" "FAIL: no healthy osc.vov_code at tt ('$vc')"] }
+    set best ""; set rs {}
+    for {set k 0} {$k < 5} {incr k} {
+        set hv [stored $healthy osc.tune_v$k]; set fv [stored $faulted osc.tune_v$k]
+        set hf [stored $healthy osc.tune_f$k]; set ff [stored $faulted osc.tune_f$k]
+        if {![num? $hv] || ![num? $fv] || ![num? $hf] || ![num? $ff] || $hf <= 0 || $ff <= 0} {
+            set w "FAIL: tune point $k: healthy v '$hv' f '$hf', faulted v '$fv' f '$ff' (a number, f > 0, each)"
+            return [list 0 $w $w]
+        }
+        if {abs($hv - $fv) > 1e-6} {
+            set w "FAIL: tune point $k at vov $fv V in the faulted flow, $hv V in the healthy one (not the same vov)"
+            return [list 0 $w $w]
+        }
+        lappend rs [format "%.4g V %.4f" $hv [expr {$ff / $hf}]]
+        if {$best eq "" || abs($hv - $vc) < abs([lindex $best 1] - $vc)} { set best [list $k $hv [expr {$ff / $hf}]] }
+    }
+    lassign $best k v ratio
+    return [judged osc.c4x2_ratio $ratio [format "f %.4g / %.4g MHz at tune point %d (vov %.4g V, the nearest to the healthy calibrated %.4g V), 1/sqrt2 %+.2f %%; every point: %s" \
+        [stored $faulted osc.tune_f$k] [stored $healthy osc.tune_f$k] $k $v $vc [expr {($ratio * sqrt(2) - 1) * 100}] [join $rs {, }]]]
+}
+# the AGC opened (osc.agcopen_excess): max(THD on vo1 / its limit, quadrature error / its limit) at tt
+proc agc_judge {faulted} {
+    set th [stored $faulted osc.thd_vo1]; set q [stored $faulted osc.quad_err]
+    if {![num? $th] || ![num? $q]} { set w "FAIL: faulted osc.thd_vo1 '$th', osc.quad_err '$q' at tt (numbers)"; return [list 0 $w $w] }
+    set lt [::ipqosc::spec::limit osc.thd_vo1 max]; set lq [::ipqosc::spec::limit osc.quad_err max]
+    set x [expr {max($th / $lt, $q / $lq)}]
+    return [judged osc.agcopen_excess $x [format "THD %.3g %% / %s %%, quadrature %.3g deg / %s deg (osc.agcopen_thd, osc.agcopen_quad)" $th $lt $q $lq]]
+}
+# R1's width halved: {solver amp}, each {caught value why}: the solver's margin (osc.margin_solver)
+# caught when it fails osc.margin's limit, the end amplitude (osc.amp_end) when it holds osc.r1half_amp's
+# (under the kick); a missing figure is FAIL, never caught
+proc r1_judge {faulted} {
+    set m [stored $faulted osc.margin_solver]; set a [stored $faulted osc.amp_end]
     set out {}
-    foreach f {3.18e6 1.59e6 2.2486e6} { set r [nominal]; dict set r c4x2_f $f; lappend out [ok osc.c4x2_ratio $r] }
-    planted osc-1.5b "C4 doubled with f0 unchanged, or halved: osc.c4x2_ratio fails"
+    if {![num? $m]} { lappend out [list 0 "FAIL: faulted osc.margin_solver '$m' at tt" "FAIL: faulted osc.margin_solver '$m' at tt (no number)"] } else {
+        lassign [judged osc.margin $m "the solver's Routh margin with R1 = 2 R (ideal conveyors, osc.margin_solver)"] ok v why
+        lappend out [list [expr {!$ok}] $v $why]
+    }
+    if {![num? $a]} { lappend out [list 0 "FAIL: faulted osc.amp_end '$a' at tt" "FAIL: faulted osc.amp_end '$a' at tt (no number)"] } else {
+        lappend out [judged osc.r1half_amp $a "vo1's end amplitude from the 1 mV kick (osc.amp_end)"]
+    }
+    return $out
+}
+
+test osc-1.5b {the planted faults' judges: a C4 ratio of 1 (not seen) or 1/2 (C for sqrt C) fails, 1/sqrt2 holds; the AGC opened at THD 4.95 % and 2.9 deg escapes (excess 0.99), 5.05 % or 3.03 deg is caught; R1 halved: a solver margin 0.01 % under osc.margin's limit is caught, 0.01 % over is not; an end amplitude 1.001 mV fails osc.r1half_amp; a missing or garbled figure is FAIL} -body {
+    set h [dict create]
+    for {set k 0} {$k < 5} {incr k} { dict set h [list osc.tune_v$k sch tt] [expr {0.6144 + $k * 0.0489}]; dict set h [list osc.tune_f$k sch tt] [expr {1.9 + 0.6 * $k}] }
+    dict set h {osc.vov_code sch tt} 0.7154
+    set out {}
+    foreach k {1.0 0.5 0.70711} {
+        set f $h
+        for {set i 0} {$i < 5} {incr i} { dict set f [list osc.tune_f$i sch tt] [expr {[dict get $h [list osc.tune_f$i sch tt]] * $k}] }
+        lappend out [lindex [c4_judge $h $f] 0]
+    }
+    set f $h; dict set f {osc.tune_f3 sch tt} "FAIL: no tune_f3"
+    lappend out [string match "FAIL: tune point 3*" [lindex [c4_judge $h $f] 1]]
+    set f $h; dict set f {osc.tune_v2 sch tt} 0.72
+    lappend out [string match "FAIL: tune point 2 at vov 0.72 V*not the same vov*" [lindex [c4_judge $h $f] 1]]
+    foreach {th q} {4.95 2.9 5.05 2.9 3.0 3.03} {
+        lappend out [lindex [agc_judge [dict create {osc.thd_vo1 sch tt} $th {osc.quad_err sch tt} $q]] 0]
+    }
+    lappend out [string match FAIL:* [lindex [agc_judge [dict create {osc.thd_vo1 sch tt} 3.0]] 1]]
+    set lim [::ipqosc::spec::limit osc.margin min]
+    foreach {m a} [list [expr {$lim - 0.01}] 0.999 [expr {$lim + 0.01}] 1.001] {
+        lappend out {*}[lmap j [r1_judge [dict create {osc.margin_solver sch tt} $m {osc.amp_end sch tt} $a]] {lindex $j 0}]
+    }
+    lappend out [lindex [r1_judge [dict create {osc.margin_solver sch tt} -12.5]] 1 0]
+    planted osc-1.5b "C4 ratio 1 and 1/2: osc.c4x2_ratio fails; THD 4.95 %, 2.9 deg: osc.agcopen_excess fails; end amplitude 1.001 mV: osc.r1half_amp fails"
     set out
-} -result {0 0 1}
+} -result {0 0 1 1 1 0 1 1 1 1 1 0 0 0}
 
 test osc-1.5c {loop gain: the AC reading twice (or half) the start-up growth's fails the cross-check; the growth's margin by the ideal cubic} -body {
     set out {}
@@ -204,34 +287,24 @@ test osc-1.13 {the committed netlist is what the writer makes from the params; t
     list [expr {$a eq $b}] [expr {$back eq $body}] [expr {$v ne $body}]
 } -result {1 1 1}
 
-test osc-1.14 {the netlist faults: C4's array doubled, R1's pair at half its widths, the AGC opened (vagc on avss); an unknown fault is refused} -body {
-    set p $P
-    dict set p fault c4x2
-    set c [::ipqosc::netlist::text $p]
-    dict set p fault r1half
-    set r [::ipqosc::netlist::text $p]
-    dict set p fault agcopen
-    set o [::ipqosc::netlist::text $p]
-    dict set p fault nosuch
-    set e [catch {::ipqosc::netlist::text $p} msg]
-    lassign [dict get $P caps c4] - - m
-    set rp [::ipqosc::size::read_params [file join $::ipqosc_root cells mosres_osc mosres_osc.params]]
-    set wh [::ipqosc::netlist::num [::ipqosc::size::snap [expr {[dict get $rp wn] / 2.0}]]]
-    list [regexp "XC4 vo2 avss \\S+ W=\\S+ L=\\S+ m=[expr {2 * $m}]" $c] [regexp {XR1 x1 agnd vc vcb avdd avss mosres_osc_r1half} $r] \
-        [regexp "XMN node vc agnd agnd \\S+ L=2 W=$wh " $r] [regexp {XAGC izn1 n2 idet3 avss ibias4 agnd avdd avss mosc_agc} $o] \
-        [regexp {XAGC izn1 n2 idet3 vagc ibias4 agnd avdd avss mosc_agc} [::ipqosc::netlist::text $P]] $e
-} -result {1 1 1 1 1 1}
+test osc-1.14 {the product holds no planted fault: no fault name of tests/faults/mosc_osc (nor r1w) in cells/, bin/, the Makefile or lib/ (outside *.test), no fault key in the oscillator's and the AGC's rules, no planted bench under cells/} -body {
+    set names {r1w}
+    foreach f [glob [file join $::ipqosc_root tests faults mosc_osc *.patch]] { lappend names [dict get [::fault::header $f] name] }
+    set hits {}
+    foreach f [split [exec git -C $::ipqosc_root ls-files cells bin Makefile lib] \n] {
+        if {$f eq "" || [string match *.test $f] || ![file isfile [file join $::ipqosc_root $f]]} continue
+        set t [::ipqosc::util::slurp [file join $::ipqosc_root $f]]
+        foreach n $names { if {[string first $n $t] >= 0} { lappend hits "$f: $n" } }
+        if {[regexp {^cells/(mosc_osc|mosc_agc)/.*\.tcl$} $f] && [regexp -nocase {\mfault} $t]} { lappend hits "$f: fault" }
+    }
+    set benches [lmap f [glob -nocomplain [file join $::ipqosc_root cells $cell ${cell}_tb-*.spice]] {file tail $f}]
+    list [lsort $names] $hits [lsort $benches]
+} -result {{agcopen c4x2 r1half r1w} {} {mosc_osc_tb-ac.spice mosc_osc_tb-mc.spice mosc_osc_tb-tran.spice}}
 
-test osc-1.15 {R1's width halved: the equation solver's margin fails osc.margin (the design's passes)} -body {
-    set d [::ipqosc::cells::mosc_osc::solver_point $P]
-    set m0 [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
-    dict set d r1 [expr {2 * [dict get $d r1]}]
-    set m1 [expr {[dict get [::ipqosc::osc::solve $d] margin] * 100}]
-    set row [::ipqosc::spec::row osc.margin]
-    set r [list [lindex [::ipqosc::spec::judge $row $m0] 0] [lindex [::ipqosc::spec::judge $row $m1] 0]]
-    if {$r eq {1 0}} { planted osc-1.15 "R1 doubled (width halved): solver margin [format %.1f $m1] % < [::ipqosc::spec::limit osc.margin min] %: [::ipqosc::osc::verdict $d]" }
-    set r
-} -result {1 0}
+test osc-1.15 {the solver's margin of the design (ideal conveyors) passes osc.margin; the planted-fault runs judge the solver margin of R1's width halved against the same limit (osc-3.2)} -body {
+    set m [expr {[dict get [::ipqosc::osc::solve [::ipqosc::cells::mosc_osc::solver_point $P]] margin] * 100}]
+    list [format %.1f $m] [lindex [::ipqosc::spec::judge [::ipqosc::spec::row osc.margin] $m] 0]
+} -result {75.0 1}
 
 test osc-1.16 {the short form's corners are spec corners: tt and at least two extremes; its Monte Carlo is shorter than the full one (>= 20)} -body {
     set sc [::ipqosc::spec::cond short_corners]
@@ -252,22 +325,22 @@ test osc-1.17 {the check of a short-form stage: corners it did not run are "not 
 } -cleanup { unset ::env(IPQOSC_RELEASED) } -result {{} {{pole.r_ratio sch ff}}}
 
 test osc-1.18 {the limits issue 13 added stand as written (a loosened cross-check or Monte Carlo gate fails here)} -body {
-    lmap id {osc.cal_reach osc.tuning_mono osc.xchk_margin osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd osc.c4x2_ratio
+    lmap id {osc.cal_reach osc.tuning_mono osc.xchk_margin osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd
              osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_differ} {
         list $id [::ipqosc::spec::limit $id min] [::ipqosc::spec::limit $id max] [dict get [::ipqosc::spec::row $id] kind]
     }
-} -result {{osc.cal_reach 0 1 binding} {osc.tuning_mono - 0 binding} {osc.xchk_margin - 25 binding} {osc.xchk_f0 - 0.5 binding} {osc.xchk_thd 0.9 1.1 binding} {osc.xchk_t90 - 0.6 binding} {osc.xchk_amp - 10 binding} {osc.xchk_idd - 5 binding} {osc.c4x2_ratio 0.6859 0.7283 binding} {osc.mc_nostart - 0 binding} {osc.mc_thd - 5 binding} {osc.mc_quad - 3 binding} {osc.mc_t90 - 20 binding} {osc.mc_differ 0.0001 - binding}}
+} -result {{osc.cal_reach 0 1 binding} {osc.tuning_mono - 0 binding} {osc.xchk_margin - 25 binding} {osc.xchk_f0 - 0.5 binding} {osc.xchk_thd 0.9 1.1 binding} {osc.xchk_t90 - 0.6 binding} {osc.xchk_amp - 10 binding} {osc.xchk_idd - 5 binding} {osc.mc_nostart - 0 binding} {osc.mc_thd - 5 binding} {osc.mc_quad - 3 binding} {osc.mc_t90 - 20 binding} {osc.mc_differ 0.0001 - binding}}
 
 test osc-1.18b {the limits issue 14 added stand as written (a loosened AGC gate fails here)} -body {
-    lmap id {osc.agc_amp osc.agc_settle osc.agc_ripple osc.agc_linear osc.agcopen_excess osc.r1half_amp osc.xchk_vcal osc.mc_settle osc.mc_linear osc.mc_agc_amp_min osc.mc_agc_amp_max
+    lmap id {osc.agc_amp osc.agc_settle osc.agc_ripple osc.agc_linear osc.xchk_vcal osc.mc_settle osc.mc_linear osc.mc_agc_amp_min osc.mc_agc_amp_max
              agc.alpha_rest agc.alpha_max agc.alpha_min agc.xchk_gbeta agc.out_dc agc.idd agc.det_n agc.ahold agc.xchk_hold agc.dc_reject agc.tau_z
              agc.xchk_tau agc.xchk_ctot agc.xchk_rz agc.mc_out_dc agc.mc_differ} {
         set r [::ipqosc::spec::row $id]
         list $id [dict get $r min] [dict get $r max] [dict get $r kind]
     }
-} -result {{osc.agc_amp 20 60 binding} {osc.agc_settle - 20 binding} {osc.agc_ripple - 1 binding} {osc.agc_linear 0.9 - binding} {osc.agcopen_excess 1 - binding} {osc.r1half_amp - 1 binding} {osc.xchk_vcal - 20 binding} {osc.mc_settle - 20 binding} {osc.mc_linear 0.9 - binding} {osc.mc_agc_amp_min 20 - binding} {osc.mc_agc_amp_max - 60 binding} {agc.alpha_rest 0.8 - binding} {agc.alpha_max - 1.005 binding} {agc.alpha_min - 0.3 binding} {agc.xchk_gbeta 0.6 1.6 binding} {agc.out_dc - 2 binding} {agc.idd - 0.1 binding} {agc.det_n 0.7 1.4 binding} {agc.ahold 0.15 0.45 binding} {agc.xchk_hold 0.6 1.6 binding} {agc.dc_reject - 5 binding} {agc.tau_z 1.2 2.8 binding} {agc.xchk_tau 0.6 1.4 binding} {agc.xchk_ctot - 10 binding} {agc.xchk_rz - 25 binding} {agc.mc_out_dc - 2 binding} {agc.mc_differ 0.0001 - binding}}
+} -result {{osc.agc_amp 20 60 binding} {osc.agc_settle - 20 binding} {osc.agc_ripple - 1 binding} {osc.agc_linear 0.9 - binding} {osc.xchk_vcal - 20 binding} {osc.mc_settle - 20 binding} {osc.mc_linear 0.9 - binding} {osc.mc_agc_amp_min 20 - binding} {osc.mc_agc_amp_max - 60 binding} {agc.alpha_rest 0.8 - binding} {agc.alpha_max - 1.005 binding} {agc.alpha_min - 0.3 binding} {agc.xchk_gbeta 0.6 1.6 binding} {agc.out_dc - 2 binding} {agc.idd - 0.1 binding} {agc.det_n 0.7 1.4 binding} {agc.ahold 0.15 0.45 binding} {agc.xchk_hold 0.6 1.6 binding} {agc.dc_reject - 5 binding} {agc.tau_z 1.2 2.8 binding} {agc.xchk_tau 0.6 1.4 binding} {agc.xchk_ctot - 10 binding} {agc.xchk_rz - 25 binding} {agc.mc_out_dc - 2 binding} {agc.mc_differ 0.0001 - binding}}
 
-test osc-1.23 {the AGC rows fail just past their limits on each side and pass just inside: amplitude band, settling, envelope ripple, stage 1 linear, the opened AGC caught} -body {
+test osc-1.23 {the AGC rows fail just past their limits on each side and pass just inside: amplitude band, settling, envelope ripple, stage 1 linear} -body {
     set cases {
         osc.agc_amp       {amp1 0.01999 0.02001}
         osc.agc_amp       {amp1 0.06001 0.05999}
@@ -287,14 +360,8 @@ test osc-1.23 {the AGC rows fail just past their limits on each side and pass ju
         if {!$kb} { planted "osc-1.23 $id" "$nm = $bad: $vb" }
         lappend out "$id $kb $kg"
     }
-    # the opened AGC (planted): THD 4.95 % and quadrature 2.9 deg would escape both gates (excess 0.99: the row fails);
-    # THD 5.05 % or quadrature 3.03 deg is caught (excess >= 1)
-    foreach {thd lz ld} {4.95 92.9 90.5 5.05 92.9 90.5 3.0 93.03 90.5} {
-        set r [nominal]; dict set r _ran {tran agcopen}; dict set r thd_v1_open $thd; dict set r lag_zc_open $lz; dict set r lag_dft_open $ld
-        lappend out "osc.agcopen_excess [ok osc.agcopen_excess $r]"
-    }
     set out
-} -result {{osc.agc_amp 0 1} {osc.agc_amp 0 1} {osc.agc_settle 0 1} {osc.agc_ripple 0 1} {osc.agc_linear 0 1} {osc.agcopen_excess 0} {osc.agcopen_excess 1} {osc.agcopen_excess 1}}
+} -result {{osc.agc_amp 0 1} {osc.agc_amp 0 1} {osc.agc_settle 0 1} {osc.agc_ripple 0 1} {osc.agc_linear 0 1}}
 
 test osc-1.24 {Monte Carlo gates the AGC in every run: one run settling past 20 us, clipping (x/y swing 0.899), or its amplitude out of the band, fails (the worst, not the mean)} -body {
     set out {}
@@ -311,7 +378,7 @@ test osc-1.24 {Monte Carlo gates the AGC in every run: one run settling past 20 
     lappend out [string match "*run 3 seed 3: vo1 amplitude 60.1 mV outside 20..60 mV*" [dict get $m mc_fails]]
 } -result {0 1 0 0 0 1 1}
 
-test osc-1.19 {the brief's oscillator rows gate the schematic stage too (judged after extraction, measured before it)} -body {
+test osc-1.19 {the specification's oscillator rows gate the schematic stage too (judged after extraction, measured before it)} -body {
     lmap id {osc.f0 osc.tuning osc.quad_err osc.thd_vo1 osc.idd osc.startup osc.margin} { dict get [::ipqosc::spec::row $id] stages }
 } -result {sch,pex sch,pex sch,pex sch,pex sch,pex sch,pex sch,pex}
 
@@ -379,6 +446,22 @@ test osc-1.22 {bad input: a bench setting missing, or stage 1's bias (the backst
     list $c1 $n1 $k1 [string match "*bench needs 'cal_iter'*" $o1] $c2 $n2 $k2 [string match "*ib_stage1 1.58e-05 A is below the milestone's stage-1 limit 1.606e-05 A*" $o2]
 } -result {1 1 1 1 1 1 1 1}
 
+# ipqosc sim's choice of corners and benches (the planted-fault runs use it): a bad value is one line, exit 1, nothing run
+test osc-1.25 {ipqosc sim CELL STAGE -corners/-analyses: an unknown corner, option or bench, a bench without the bench it reads (ac without tran, mc without tt), a name twice or no value is one line, exit 1, and no run folder; ipqosc help names both options} -body {
+    set out {}
+    set rd [file join $::ipqosc_root run $cell sch]
+    set before [expr {[file isdirectory $rd] ? [lsort [glob -nocomplain -directory $rd *]] : {}}]
+    foreach a {{-corners xx} {-corners tt -analyses foo} {-analyses ac} {-analyses tran,mc -corners ss} {-bogus 1} {-corners} {-corners tt,tt}} {
+        set rc [catch {exec tclsh [file join $::ipqosc_root bin ipqosc] sim $cell sch {*}$a 2>@1} o opts]
+        set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+        set o [join [lsearch -all -inline -not -exact [split [string trim $o] \n] "child process exited abnormally"] \n]
+        lappend out [list $code [llength [split $o \n]] [string match "ipqosc: error: sim: *" $o]]
+    }
+    set after [expr {[file isdirectory $rd] ? [lsort [glob -nocomplain -directory $rd *]] : {}}]
+    set h [exec tclsh [file join $::ipqosc_root bin ipqosc] help]
+    list $out [expr {$before eq $after}] [regexp -- {sim +CELL sch\|pex \?-corners C,\.\.\? \?-analyses A,\.\.\?} $h]
+} -result {{{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}} 1 1}
+
 # ---- the short form of the flow, in a copy of the tree ------------------------------------
 set tree [file join $::ipqosc_root run test-osc tree]
 set released [::ipqosc::spec::released]
@@ -402,7 +485,7 @@ if {[testConstraint kit]} {
 test osc-2.2 {every oscillator row with its cross-check, the loop gain and the Monte Carlo at the short corners} -constraints kit -body {
     set missing {}
     foreach id {osc.f0 osc.tuning osc.tuning_mono osc.quad_err osc.quad_zc osc.quad_dft osc.thd_vo1 osc.thd_vo2 osc.idd osc.startup
-                osc.amp_vo1 osc.amp_vo2 osc.amp_ratio osc.cal_reach osc.margin osc.loop_f osc.margin_solver osc.s1_xy osc.ph_s1
+                osc.amp_vo1 osc.amp_vo2 osc.amp_end osc.amp_ratio osc.cal_reach osc.margin osc.loop_f osc.margin_solver osc.s1_xy osc.ph_s1
                 osc.xchk_f0 osc.xchk_thd osc.xchk_t90 osc.xchk_amp osc.xchk_idd
                 osc.agc_amp osc.agc_settle osc.agc_ripple osc.agc_linear osc.agc_vagc osc.agc_vripple} {
         foreach c $short {
@@ -410,15 +493,15 @@ test osc-2.2 {every oscillator row with its cross-check, the loop gain and the M
         }
     }
     foreach id {osc.mc_nostart osc.mc_thd osc.mc_quad osc.mc_t90 osc.mc_thd_mean osc.mc_quad_sigma osc.mc_f0_sigma osc.mc_differ
-                osc.mc_settle osc.mc_agc_amp_min osc.mc_agc_amp_max osc.agcopen_excess osc.r1half_amp osc.c4x2_ratio} {
+                osc.mc_settle osc.mc_agc_amp_min osc.mc_agc_amp_max} {
         if {![dict exists $R [list $id sch tt]]} { lappend missing $id/mc }
     }
     set missing
 } -result {}
 
-test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, the planted faults (C4 doubled, the AGC opened, R1 halved) at tt, one Monte Carlo} -constraints kit -body {
+test osc-2.3 {the run folders: one per short corner, one loop-gain run after each, one Monte Carlo (no planted run in the product's flow)} -constraints kit -body {
     lsort [lmap d [glob -type d [file join $tree run $cell sch *]] {file tail $d}]
-} -result [lsort [concat $short [lmap c $short {set c $c-ac}] tt-c4x2 tt-agcopen tt-r1half mc-mc]]
+} -result [lsort [concat $short [lmap c $short {set c $c-ac}] mc-mc]]
 
 test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fresh run measures} -constraints kit -body {
     set bad {}
@@ -439,31 +522,71 @@ test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fre
     list [expr {$n > 20}] $bad
 } -result {1 {}}
 
-# ---- the planted faults, at tt: the flow's own runs (analyses c4x2, r1half, agcopen after tt's tran) -----
-test osc-3.1 {C4 doubled: its f0 ratio at the calibrated code is within 3 % of 1/sqrt2 (the AGC leaves f0 = 1/(2 pi sqrt(R2 R4 C2 C4))), and f0 there fails the f0 row} -constraints kit -body {
-    set ratio [dict get $R [list osc.c4x2_ratio sch tt]]
-    set f0 [dict get $R [list osc.f0 sch tt]]
-    set f [expr {$ratio * $f0}]
-    lassign [::ipqosc::spec::judge [::ipqosc::spec::row osc.f0] $f] k
-    set dev [expr {($ratio * sqrt(2) - 1) * 100}]
-    planted "osc: C4 doubled" [format "f0 at the calibrated code %.4g MHz (healthy %.4g MHz): ratio %.4f against 1/sqrt2 = 0.7071 (%+.2f %%); osc.f0 fails" $f $f0 $ratio $dev]
-    list $k [expr {abs($dev) <= 3}]
-} -result {0 1}
+# ---- the planted faults: tests/faults/mosc_osc/<fault>.patch on a copy of the test's tree and its finished
+# flow (run/mosc_osc), each rerun by the copy's own CLI (the patch header's run lines), judged from the copy's
+# stored figures (tests/faults.tcl); the test's tree and run folder must be left as they were -----------------
+set FR [dict create]
+proc planted_run {name} {
+    global FR tree cell
+    if {![dict exists $FR $name]} {
+        set file [file join $::ipqosc_root tests faults $cell $name.patch]
+        if {[catch {::fault::run $file $cell $tree [list run/$cell]} res]} {
+            set res [dict create name $name design $cell tree "" out "" gates {} caught 0 why [list "FAIL: $res"] untouched 0]
+        }
+        puts [::fault::line $res]
+        if {![dict get $res caught]} { puts [dict get $res out] }
+        dict set FR $name $res
+    }
+    return [dict get $FR $name]
+}
+# print each gate that caught a patch (the patch, the gate, its finding and the header's why)
+proc planted_gates {name res} {
+    global cell
+    set why [dict get [::fault::header [file join $::ipqosc_root tests faults $cell $name.patch]] why]
+    dict for {g v} [dict get $res gates] {
+        if {[lindex $v 0] == 1} { planted "tests/faults/$cell/$name.patch, gate $g" "[lindex $v 1]; why: $why" }
+    }
+}
 
-test osc-3.2 {R1's device width halved: the start-up bench's vo1 stays under the kick (the start-up condition is lost)} -constraints kit -body {
-    set v [dict get $R [list osc.r1half_amp sch tt]]
-    lassign [::ipqosc::spec::judge [::ipqosc::spec::row osc.r1half_amp] $v] k
-    planted "osc: R1 width halved" [format "vo1 amplitude %s mV at the end of the full run from a 1 mV kick: did not start" $v]
-    list $k [expr {[string is double -strict $v] && $v < 1}]
-} -result {1 1}
+test osc-3.1 {C4 doubled (c4x2.patch): the copy's calibration cannot reach 3.18 MHz and f0 misses the f0 row; its f at the tune point nearest the healthy calibrated vov is within 3 % of 1/sqrt2 of the healthy f there (osc.c4x2_ratio); the tree and its run folder untouched} -constraints kit -body {
+    set res [planted_run c4x2]
+    planted_gates c4x2 $res
+    set F [::fault::results [dict get $res tree] $cell]
+    lassign [c4_judge $R $F] ok v why
+    if {$ok} { planted "tests/faults/$cell/c4x2.patch, the ratio to the healthy f at the same vov" $why } else { puts "C4 doubled: $why" }
+    list [dict get $res caught] [dict get $res untouched] $ok
+} -result {1 1 1}
 
-test osc-3.3 {the AGC opened (gain control pinned at full gain, the flow's planted run at tt): THD or quadrature fails} -constraints kit -body {
-    set k [list osc.agcopen_excess sch tt]
-    set v [expr {[dict exists $R $k] ? [dict get $R $k] : "missing"}]
-    set th [dict get $R [list osc.agcopen_thd sch tt]]
-    set q [dict get $R [list osc.agcopen_quad sch tt]]
-    planted "osc: AGC opened" [format "THD %.3g %% (limit 5), quadrature %.3g deg (limit 3): excess %.3g" $th $q $v]
-    list [expr {$v >= 1}] [expr {$th > 5 || $q > 3}]
-} -result {1 1}
+test osc-3.2 {R1's device width halved (r1half.patch): the copy's start-up bench does not start from the 1 mV kick (osc.startup FAIL "did not start", its end amplitude under the kick: osc.r1half_amp), its loop gain and its solver's margin fail osc.margin; the tree and its run folder untouched} -constraints kit -body {
+    set res [planted_run r1half]
+    planted_gates r1half $res
+    set F [::fault::results [dict get $res tree] $cell]
+    lassign [r1_judge $F] s a
+    if {[lindex $s 0]} { planted "tests/faults/$cell/r1half.patch, the solver's margin against osc.margin" [lindex $s 2] } else { puts "R1 halved: [lindex $s 2]" }
+    if {[lindex $a 0]} { planted "tests/faults/$cell/r1half.patch, the end amplitude against osc.r1half_amp" [lindex $a 2] } else { puts "R1 halved: [lindex $a 2]" }
+    list [dict get $res caught] [dict get $res untouched] [lindex $s 0] [lindex $a 0]
+} -result {1 1 1 1}
+
+test osc-3.3 {the AGC opened (agcopen.patch): THD or quadrature fails in the copy, max(THD/5 %, quadrature/3 deg) >= 1 (osc.agcopen_excess); the tree and its run folder untouched} -constraints kit -body {
+    set res [planted_run agcopen]
+    planted_gates agcopen $res
+    lassign [agc_judge [::fault::results [dict get $res tree] $cell]] ok v why
+    if {$ok} { planted "tests/faults/$cell/agcopen.patch, the excess over THD's and quadrature's limits" $why } else { puts "AGC opened: $why" }
+    list [dict get $res caught] [dict get $res untouched] $ok
+} -result {1 1 1}
+
+test osc-3.4 {a planted fault whose diff no longer applies is FAIL with the reason, never a catch, and leaves the tree as it was; a gate the copy left no result for is FAIL, never a catch} -constraints kit -body {
+    set d [file join $::ipqosc_root run test-osc stale]
+    file delete -force $d; file mkdir $d
+    set t [::ipqosc::util::slurp [file join $::ipqosc_root tests faults $cell c4x2.patch]]
+    # one context line of the diff as an older tree had it
+    set t [regsub -line {^ (\s+dict set cl \$n )} $t { \1 }]
+    ::ipqosc::util::atomic_write [file join $d c4x2.patch] $t
+    set res [::fault::run [file join $d c4x2.patch] $cell $tree]
+    planted "a stale copy of c4x2.patch" [join [dict get $res why] "; "]
+    set c4 [dict get [planted_run c4x2] tree]
+    lassign [::fault::verdict $c4 $cell osc.margin] f r
+    list [dict get $res caught] [string match "FAIL: stale/c4x2.patch no longer applies:*" [lindex [dict get $res why] 0]] [dict get $res untouched] $f $r
+} -result [list 0 1 1 -1 "no stored value of osc.margin (run/mosc_osc/results.tsv)"]
 
 cleanupTests

@@ -271,7 +271,7 @@ proc dev {p name d g s b role nf} {
     return "X$name $d $g $s $b $model L=[$num $l] W=[$num [::ipqosc::size::snap [expr {$wf * $nf}]]] nf=$nf\n"
 }
 
-# netlist --  the AGC's .subckt (params key fault: none; the top plants its faults).
+# netlist --  the AGC's .subckt from its params.
 proc netlist {p} {
     set cell [dict get $p cell]
     set num ::ipqosc::netlist::num

@@ -24,16 +24,6 @@
 #         Ti = i_a/i_b (shunt current injection into m; i_a from vo1, i_b into y1):
 #         the frequency where T's phase crosses zero and |T| - 1 there; then a
 #         transient at the same vov: each cell's supply current over whole periods.
-#   c4x2  (tt, after its tran: the code's vov carried) the brief's planted fault C4 doubled
-#         (a bench view of the top, proc view, fault c4x2): f0 by zero crossings at the
-#         code's vov, against the healthy f0 at the same vov (1/sqrt2 for the ideal equation)
-#   agcopen (tt, after its tran: the code's vov carried) the planted fault of issue 14, the AGC
-#         opened (its loop filter node on avss: beta = 0, full gain; proc view, fault agcopen):
-#         the full run from rest; only the stage-1 clip holds the amplitude, so THD or the
-#         quadrature must fail
-#   r1half (tt, after its tran: the code's vov carried) the brief's planted fault R1's device
-#         width halved (proc view, fault r1half): the full run from rest; vo1's amplitude at
-#         the end must stay under the kick (the start-up condition is lost)
 #   mc    (Monte Carlo corner, after tt's tran: tt's code carried) mc_runs draws, the
 #         seed set per run (mc_seed + run), the full run of each: start, f0, THD,
 #         quadrature, amplitude, t90.
@@ -44,12 +34,7 @@ package require ipqosc::bench
 variable carry {
     ac {"" tran {vov_code vov f_code fest}}
     mc {tt tran {vov_code vov f_code fest}}
-    c4x2 {"" tran {vov_code vov f_code fest}}
-    agcopen {"" tran {vov_code vov f_code fest}}
-    r1half {"" tran {vov_code vov f_code fest}}
 }
-# analyses at some corners only: the planted faults C4 doubled, the AGC opened and R1's width halved at tt
-variable only {c4x2 tt agcopen tt r1half tt}
 
 proc b {p k} { return [dict get $p bench $k] }
 proc g {x} { return [format %.6g $x] }
@@ -187,10 +172,8 @@ proc full_run {p sfx} {
     append t "  let kq = kq + 1\nend\n"
     append t "let settle = tset - 20n\nlet ovs = (amax / a_ - 1) * 100\nlet rip = (rmax - rmin) / (2 * a_) * 100\n"
     append t "echo RESULT settle$sfx \$&settle\necho RESULT overshoot$sfx \$&ovs\necho RESULT ripple$sfx \$&rip\n"
-    if {$sfx ne "_open"} {
-        append t "meas tran vgmx max v(xosc.vagc) from=\$tav to=\$tbv\nmeas tran vgmn min v(xosc.vagc) from=\$tav to=\$tbv\nmeas tran vgav avg v(xosc.vagc) from=\$tav to=\$tbv\n"
-        append t "let vgpp = (vgmx - vgmn) * 1e3\necho RESULT vagc_pp$sfx \$&vgpp\necho RESULT vagc$sfx \$&vgav\n"
-    }
+    append t "meas tran vgmx max v(xosc.vagc) from=\$tav to=\$tbv\nmeas tran vgmn min v(xosc.vagc) from=\$tav to=\$tbv\nmeas tran vgav avg v(xosc.vagc) from=\$tav to=\$tbv\n"
+    append t "let vgpp = (vgmx - vgmn) * 1e3\necho RESULT vagc_pp$sfx \$&vgpp\necho RESULT vagc$sfx \$&vgav\n"
     if {$sfx eq ""} {
         # growth from the kick: the half-cycle peaks of vo1 about its rest value v0 (the operating point),
         # |extreme - v0| between consecutive crossings of v0, while they stay under 0.25 a (stage 1 linear)
@@ -369,39 +352,6 @@ proc benches {p} {
     append t "destroy all\n.endc\n.end\n"
     dict set out ac $t
 
-    # ---------------------------------------------------------------- c4x2 (planted fault)
-    set view [::ipqosc::cells::${cell}::view $p ${cell}_c4x2 {fault c4x2}]
-    set inst "* the bench view with the brief's planted fault: C4's array doubled (proc view, fault c4x2)\n$view"
-    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss ${cell}_c4x2\n"
-    set t [head $p "planted fault C4 doubled: f0 at the calibrated code's vov (the healthy f0 there: the tran bench)" c4x2 XOSC $inst]
-    append t ".control\nsetplot const\nlet vk = 0\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet vk = v(vc) - v(agnd)\nsetplot const\n"
-    append t [fz_run $p vk]
-    append t "echo RESULT c4x2_v \$&vk\necho RESULT c4x2_f \$&fz\n.endc\n.end\n"
-    dict set out c4x2 $t
-
-    # ---------------------------------------------------------------- agcopen (planted fault)
-    set view [::ipqosc::cells::${cell}::view $p ${cell}_agcopen {fault agcopen}]
-    set inst "* the bench view with the AGC opened: its loop filter node on avss, beta = 0, the gain control pinned\n"
-    append inst "* at full gain (proc view, fault agcopen): only the stage-1 clip holds the amplitude\n$view"
-    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss ${cell}_agcopen\n"
-    set t [head $p "planted fault AGC opened (gain control pinned at full gain): the full run from rest at the calibrated code's vov" agcopen XOSC $inst]
-    append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\n"
-    append t "* the clip pulls f0 under the loop's phase-zero frequency by up to a quarter (issue 13: 9..20 %): the windows\n"
-    append t "* are laid out for 0.75 of the calibrated code's f0\nlet fe = \$festv * 0.75\n"
-    append t [full_run $p "_open"]
-    append t ".endc\n.end\n"
-    dict set out agcopen $t
-
-    # ---------------------------------------------------------------- r1half (planted fault)
-    set view [::ipqosc::cells::${cell}::view $p ${cell}_r1half {fault r1half}]
-    set inst "* the bench view with the brief's planted fault R1's device width halved (proc view, fault r1half)\n$view"
-    append inst "XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss ${cell}_r1half\n"
-    set t [head $p "planted fault R1's width halved: the full run from rest (1 mV kick) at the calibrated code's vov; it must not start" r1half XOSC $inst]
-    append t ".control\nop\nlet ag = v(agnd)\nset agv = \$&ag\nlet fest_ = v(nfest)\nset festv = \$&fest_\nsetplot const\nlet fe = \$festv\n"
-    append t [full_run $p "_r1h"]
-    append t ".endc\n.end\n"
-    dict set out r1half $t
-
     # ---------------------------------------------------------------- mc
     set runs [::ipqosc::spec::cond osc_mc_runs]
     if {[info exists ::env(IPQOSC_SHORT)] && $::env(IPQOSC_SHORT)} { set runs [::ipqosc::spec::cond osc_mc_runs_short] }
@@ -476,12 +426,10 @@ proc derive {p corner raw} {
         }
     }
     # a window whose zero crossings were not found leaves a stale crossing time (f0 <= 0): no waveform figure
-    foreach sfx {"" _open} {
-        if {[dict exists $r f0_zc$sfx] && [dict get $r f0_zc$sfx] <= 0} {
-            foreach nm {f0_zc lag_zc lag_dft thd_v1 thd_v2 h1_v1 h1_v2 f0_dft ph_s1 ph_s2 ph_int ph_x1 clip} { dict unset r $nm$sfx }
-            lappend why [format "no f0 window%s: its zero crossings were not found within %d periods at the expected f0 (the run's frequency is far below it)" \
-                [expr {$sfx eq "" ? "" : " (the opened AGC)"}] [expr {int([b $p win_periods]) + 3}]]
-        }
+    if {[dict exists $r f0_zc] && [dict get $r f0_zc] <= 0} {
+        foreach nm {f0_zc lag_zc lag_dft thd_v1 thd_v2 h1_v1 h1_v2 f0_dft ph_s1 ph_s2 ph_int ph_x1 clip} { dict unset r $nm }
+        lappend why [format "no f0 window: its zero crossings were not found within %d periods at the expected f0 (the run's frequency is far below it)" \
+            [expr {int([b $p win_periods]) + 3}]]
     }
     if {[llength $why]} {
         set e [join $why "; "]
@@ -501,11 +449,6 @@ proc derive {p corner raw} {
         dict set r idd_cells [expr {[dict get $r idd_cc1] + [dict get $r idd_cc2] + [dict get $r idd_cc3] + [dict get $r idd_agc] + $i1 + $i2 + $i3 + $i4}]
     }
     if {[dict exists $r mc_runs]} { set r [mc_stats $p $r] }
-    # the AGC opened (planted): how far past its limit the worse of THD and quadrature lies (>= 1: caught)
-    if {[dict exists $r thd_v1_open] && [dict exists $r lag_zc_open] && [dict exists $r lag_dft_open]} {
-        dict set r quad_open [expr {max(abs([dict get $r lag_zc_open] - 90), abs([dict get $r lag_dft_open] - 90))}]
-        dict set r open_excess [expr {max([dict get $r thd_v1_open] / [::ipqosc::spec::limit osc.thd_vo1 max], [dict get $r quad_open] / [::ipqosc::spec::limit osc.quad_err max])}]
-    }
     return $r
 }
 
@@ -665,6 +608,7 @@ variable figures {
     osc.agc_vripple   all tran    {$vagc_pp}
     osc.amp_vo1       all tran    {$amp1 * 1e3}
     osc.amp_vo2       all tran    {$amp2 * 1e3}
+    osc.amp_end       all tran    {$amp_end * 1e3}
     osc.amp_ratio     all tran    {$amp1 / $amp2}
     osc.amp_k         all tran    {$amp2 / $amp1 * $k_design}
     osc.idd           all tran    {$idd * 1e3}
@@ -685,11 +629,6 @@ variable figures {
     osc.xchk_t90      all tran    {abs($t90n - $t90) * 1e6}
     osc.xchk_amp      all tran    {abs($amp1 / $h1_v1 - 1) * 100}
     osc.xchk_idd      all {tran ac} {abs($idd / $idd_cells - 1) * 100}
-    osc.c4x2_ratio    tt  {tran c4x2} {$c4x2_f / $f0_zc}
-    osc.agcopen_excess tt {tran agcopen} {$open_excess}
-    osc.agcopen_thd   tt  {tran agcopen} {$thd_v1_open}
-    osc.agcopen_quad  tt  {tran agcopen} {$quad_open}
-    osc.r1half_amp    tt  {tran r1half} {$amp_end_r1h * 1e3}
     osc.mc_nostart    mc  mc      {$mc_nostart}
     osc.mc_thd        mc  mc      {$mc_thd}
     osc.mc_quad       mc  mc      {$mc_quad}

@@ -1,7 +1,7 @@
 # mosc_osc_size.tcl -- the sizing rule and netlist writer of the oscillator
 # top (sourced by ::ipqosc::cell::load into ::ipqosc::cells::mosc_osc).
 #
-# The loop (seed 000, Fig. 3; spec/milestone.md "The equation"):
+# The loop (the MOS-C oscillator paper, Fig. 5 and its MOS-C form Fig. 6; spec/milestone.md "The equation"):
 #   stage 1     moccii at ibias1 (the stage-1 x-current limit): y = vo1, x into
 #               R1, zp into R2 || C2 (node n2), zp2 unused: held at agnd, zn into
 #               the AGC's steering pair (izn1)
@@ -15,7 +15,7 @@
 #               zp = io2 (current output), zp2 into the AGC's detector (idet3)
 #   R1..R5      five equal mosres_osc pairs (node to agnd) on one vc and vcb
 #   C2, C4, C5  cap_mim_m3_1 arrays, bottom plate avss
-# Characteristic equation (brief): s^3 + s^2 (C2 G4 + C4 G2)/(C2 C4)
+# Characteristic equation (the specification's invariant; the MOS-C oscillator paper, eq. (12)): s^3 + s^2 (C2 G4 + C4 G2)/(C2 C4)
 #   + s G2 G4/(C2 C4) + G1 G3 G5/(C2 C4 C5) = 0; f0 = 1/(2 pi sqrt(R2 R4 C2 C4));
 #   with equal R and C2 = C4 = C, C5 = C/k, the Routh margin is k/2 - 1 (ideal conveyors).
 # The rule reads the first milestone's analysis (lib/ipqosc/milestone.tcl on
@@ -130,11 +130,9 @@ proc size {in rundir} {
         ib [list [dict get $in ib_stage1] [dict get $in ib_stage2] [dict get $in ib_integ] [dict get $in ib_agc]] \
         vov_lo [format %.4f $vlo] vov_hi [format %.4f $vhi] dac_bits $bits vov_pred $vpred \
         bench $b]
-    # the solver on the design: ideal conveyors, and the R1 width halved (R1 doubled)
+    # the solver on the design: ideal conveyors
     set d [solver_point $p]
     set sv [::ipqosc::osc::solve $d]
-    dict set d r1 [expr {2 * [dict get $d r1]}]
-    set sf [::ipqosc::osc::solve $d]
     set rep [list "# mosc_osc sizing report (ipqosc size)" ""]
     lappend rep "From the first milestone's analysis (spec/milestone.md, run on [::ipqosc::size::rel_path [dict get $in milestone]]) and the characteristic equation:"
     lappend rep ""
@@ -153,9 +151,8 @@ proc size {in rundir} {
         [dict get $in agc] [expr {[dict get $ap ipk_hold] * 1e6}] [expr {[dict get $ap ipk_hold] / [dict get $in ib_stage1]}] [expr {[dict get $ap ipk_hold] * $r * 1e3}] \
         [dict get $ap alpha0] [expr {[dict get $ap r_z] / 1e3}] [expr {[dict get $ap c_i] * 1e12}] [expr {[dict get $ap c_p] * 1e12}] [dict get $in agc] [dict get $in agc]]
     lappend rep ""
-    lappend rep [format "Solver (ideal conveyors, nominal R and C): f0 = %.4g MHz, Routh margin P/P_crit - 1 = %.1f %% (k/2 - 1 = %.1f %%). R1's device width halved (R1 doubled): margin %.1f %%: %s." \
-        [expr {[dict get $sv f0_ideal] / 1e6}] [expr {[dict get $sv margin] * 100}] [expr {($k / 2.0 - 1) * 100}] \
-        [expr {[dict get $sf margin] * 100}] [::ipqosc::osc::verdict $d]]
+    lappend rep [format "Solver (ideal conveyors, nominal R and C): f0 = %.4g MHz, Routh margin P/P_crit - 1 = %.1f %% (k/2 - 1 = %.1f %%; osc.margin holds at least %s %%)." \
+        [expr {[dict get $sv f0_ideal] / 1e6}] [expr {[dict get $sv margin] * 100}] [expr {($k / 2.0 - 1) * 100}] [::ipqosc::spec::limit osc.margin min]]
     lappend rep ""
     if {$mw ne ""} {
         lappend rep "Predicted calibration (table, kappa per MOS corner measured at f0: [join [lmap {m d} [dict get $mw kappa] {format "%s %.4f" $m [dict get $d kappa]}] {, }]): vov for f0 per corner: [join [lmap {cn v} $vpred {format "%s %.4f V" $cn $v}] {, }]."
@@ -166,7 +163,7 @@ proc size {in rundir} {
     lappend rep ""
     lappend rep "Bench timing (input bench settings): tmax = [format %.3g [expr {[dict get $b tmax] * 1e9}]] ns, chosen by the convergence test (make converge-osc,"
     lappend rep "cells/mosc_osc/mosc_osc_convergence.md: f0 within 0.1 % and THD within 0.05 points when tmax halves). The full run lasts"
-    lappend rep "settle_budget = [format %.3g [expr {[dict get $b settle_budget] * 1e6}]] us (the brief's start-up budget; measured t90 1.3..2.0 us at every corner) plus"
+    lappend rep "settle_budget = [format %.3g [expr {[dict get $b settle_budget] * 1e6}]] us (the specification's start-up budget; measured t90 1.3..2.0 us at every corner) plus"
     lappend rep "[expr {int([dict get $b win_periods]) + 4}] periods at the expected f0: the f0, THD and quadrature window of [expr {int([dict get $b win_periods])}] periods and two amplitude windows of"
     lappend rep "[expr {int([dict get $b amp_periods])}] periods (settled when they agree within 2 %). Tuning and calibration runs start with [format %.3g [dict get $b tune_kick_v]] V on C5, settle"
     lappend rep "[format %.3g [expr {[dict get $b tune_settle] * 1e6}]] us and count [expr {int([dict get $b tune_periods])}] periods (f0 down to [format %.3g [expr {[dict get $b f_min] / 1e6}]] MHz)."
@@ -186,27 +183,19 @@ proc solver_point {p} {
 #   only; the top itself takes none):
 #     open 1       stage 1's y on its own net y1 (the loop broken at vo1)
 #     ammeters 1   each conveyor's avdd on its own net avdd_cc<i>, the AGC's on avdd_agc
-#     fault c4x2   C4's array doubled; fault r1half: R1's pair at half its widths;
-#                  fault agcopen: the AGC's loop filter node on avss (beta = 0: the
-#                  gain control pinned at full gain) (planted faults of the brief and
-#                  of issue 14; never in the committed netlist)
 # Results:
 #   the lines (text)
 proc body {p {opts {}}} {
-    set o [dict merge {open 0 ammeters 0 fault none} $opts]
+    set o [dict merge {open 0 ammeters 0} $opts]
     set num ::ipqosc::netlist::num
     set y1 [expr {[dict get $o open] ? "y1" : "vo1"}]
     foreach i {1 2 3} { set dd($i) [expr {[dict get $o ammeters] ? "avdd_cc$i" : "avdd"}] }
     set dda [expr {[dict get $o ammeters] ? "avdd_agc" : "avdd"}]
-    set vagc [expr {[dict get $o fault] eq "agcopen" ? "avss" : "vagc"}]
     set cap [dict get $p cap]
     set res [dict get $p res]
-    set r1 $res
-    if {[dict get $o fault] eq "r1half"} { set r1 ${res}_r1half }
     set cl {}
     foreach n {c2 c4 c5} {
         lassign [dict get $p caps $n] w l m
-        if {$n eq "c4" && [dict get $o fault] eq "c4x2"} { set m [expr {2 * $m}] }
         dict set cl $n "$cap W=[$num $w] L=[$num $l] m=$m"
     }
     set s1 [dict get $p stage1]
@@ -218,8 +207,8 @@ proc body {p {opts {}}} {
     append t "XCC1 $y1 x1 n2 agnd izn1 ibias1 $dd(1) avss $s1\n"
     append t "* amplitude control: $ag at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2);\n"
     append t "* its detector reads the integrator's x current (idet3)\n"
-    append t "XAGC izn1 n2 idet3 $vagc ibias4 agnd $dda avss $ag\n"
-    append t "XR1 x1 agnd vc vcb avdd avss $r1\n"
+    append t "XAGC izn1 n2 idet3 vagc ibias4 agnd $dda avss $ag\n"
+    append t "XR1 x1 agnd vc vcb avdd avss $res\n"
     append t "XR2 n2 agnd vc vcb avdd avss $res\n"
     append t "XC2 n2 avss [dict get $cl c2]\n"
     append t "* stage 2: $s2 at ibias2: y = n2, x into R3, z into R4 || C4 (vo2)\n"
@@ -244,46 +233,28 @@ proc includes {p} {
 }
 
 # netlist --
-#   The top's .subckt (one per file; the subcells by .include). A params key
-#   fault (c4x2, r1half) plants a brief's fault (tests only; the committed
-#   params carry none).
+#   The top's .subckt (one per file; the subcells by .include).
 proc netlist {p} {
     set cell [dict get $p cell]
-    set fault [expr {[dict exists $p fault] ? [dict get $p fault] : "none"}]
-    if {$fault ni {none c4x2 r1half agcopen}} { fail "cell $cell: unknown netlist fault '$fault' (c4x2, r1half, agcopen)" }
     set t "* $cell -- MOS-C third-order quadrature oscillator (stage: schematic)\n"
     append t "* written by ipqosc netlist from cells/$cell/$cell.params\n"
     append t "* vo1: the integrator's output (C5), vo2: R4 || C4; io2: current output (zp of the integrator); vagc: the AGC's loop filter\n"
-    if {$fault ne "none"} { append t "* PLANTED FAULT $fault (a test's netlist, never committed)\n" }
     append t [includes $p]
-    if {$fault eq "r1half"} { append t [half_pair $p] }
     append t ".subckt $cell [join [dict get $p pins] { }]\n"
-    append t [body $p [dict create fault $fault]]
+    append t [body $p]
     append t ".ends $cell\n"
     return $t
-}
-
-# half_pair --  the pair at half its widths (fault r1half: R1's device width halved).
-proc half_pair {p} {
-    set rp [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $p res] [dict get $p res].params]]
-    dict set rp cell [dict get $p res]_r1half
-    foreach w {wn wp} { dict set rp $w [::ipqosc::size::snap [expr {[dict get $rp $w] / 2.0}]] }
-    return [::ipqosc::cells::mosres_pair::netlist $rp]
 }
 
 # view --
 #   A bench view of the top (never the signed-off netlist): the same body with
 #   the options of proc body, as a .subckt named name with pins pins (the top's
-#   pins, plus y1 when open, plus avdd_cc1..3 avdd_agc when ammeters), and for fault
-#   r1half the half-width pair's .subckt. The subcells come from dut.spice
-#   (the top's flat schematic).
+#   pins, plus y1 when open, plus avdd_cc1..3 avdd_agc when ammeters). The
+#   subcells come from dut.spice (the top's flat schematic).
 proc view {p name opts} {
-    set o [dict merge {open 0 ammeters 0 fault none} $opts]
+    set o [dict merge {open 0 ammeters 0} $opts]
     set pins [dict get $p pins]
     if {[dict get $o open]} { lappend pins y1 }
     if {[dict get $o ammeters]} { lappend pins avdd_cc1 avdd_cc2 avdd_cc3 avdd_agc }
-    set t ""
-    if {[dict get $o fault] eq "r1half"} { append t [half_pair $p] }
-    append t ".subckt $name [join $pins { }]\n[body $p $o].ends $name\n"
-    return $t
+    return ".subckt $name [join $pins { }]\n[body $p $o].ends $name\n"
 }

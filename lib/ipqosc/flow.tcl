@@ -548,8 +548,7 @@ proc ::ipqosc::flow::signed {cell s} {
 # ::ipqosc::flow::planted --
 #   Sign-off of a cell with a planted layout fault (ipqosc signoff CELL
 #   FAULT, make signoff-FAULT), in its own folder run/<cell>/layout-<fault>;
-#   the real cell's layout and stored results are not touched. Like the
-#   flow's planted runs (e.g. the oscillator's osc.c4x2_ratio), a planted
+#   the real cell's layout and stored results are not touched. A planted
 #   fault passes when a gate catches it.
 # Results:
 #   0 when at least one sign-off gate catches the fault (the gates and the

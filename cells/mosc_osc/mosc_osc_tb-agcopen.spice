@@ -1,332 +1,0 @@
-* mosc_osc_tb-agcopen -- planted fault AGC opened (gain control pinned at full gain): the full run from rest at the calibrated code's vov (written by ipqosc bench)
-* by hand: tclsh bin/ipqosc tb cells/mosc_osc/mosc_osc_tb-agcopen.spice ?corner? (or: make tb TB=cells/mosc_osc/mosc_osc_tb-agcopen.spice CORNER=..)
-.include corner.spice
-.include dut.spice
-Vavdd avdd 0 {vdd}
-Vavss avss 0 0
-Vagnd agnd 0 {agnd}
-* control voltages referred to agnd (the DAC): vc = agnd + vov, vcb = agnd - vov; the calibrated
-* code's vov replaces vov (default: the sizing's prediction at tt); fest: the expected f0 (Hz), which sets
-* the run's length and windows (default: f_min, the lowest the windows hold; the flow carries the code's f0)
-.param vov=0.7176
-.param fest=1e+06
-Vvc vc agnd dc {vov}
-Vvcb vcb agnd dc {-vov}
-* fest as a node voltage, read by the control block
-Vfest nfest 0 dc {fest}
-* bias currents from avdd into the bias pins (the bias cell comes later)
-Iib1 avdd ib1 dc 2.8e-05
-Iib2 avdd ib2 dc 2.8e-05
-Iib3 avdd ib3 dc 2.8e-05
-Iib4 avdd ib4 dc 8e-06
-* current output held at agnd
-Vio2 io2 agnd 0
-* kick: 2.8571e-15 C into vo1 (1e-3 V on C5) at 20 ns
-Ikick agnd vo1 pulse(0 2.59736e-06 20n 0.1n 0.1n 1n 1)
-* the bench view with the AGC opened: its loop filter node on avss, beta = 0, the gain control pinned
-* at full gain (proc view, fault agcopen): only the stage-1 clip holds the amplitude
-.subckt mosc_osc_agcopen vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss
-* stage 1: moccii at ibias1: y = vo1, x into R1, zp into R2 || C2 (n2), zp2 held at agnd, zn into the AGC's
-* steering pair (izn1)
-XCC1 vo1 x1 n2 agnd izn1 ibias1 avdd avss moccii
-* amplitude control: mosc_agc at ibias4 takes beta Ix1 back out of n2 (stage 1 gives alpha Ix1 into R2 || C2);
-* its detector reads the integrator's x current (idet3)
-XAGC izn1 n2 idet3 avss ibias4 agnd avdd avss mosc_agc
-XR1 x1 agnd vc vcb avdd avss mosres_osc
-XR2 n2 agnd vc vcb avdd avss mosres_osc
-XC2 n2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
-* stage 2: ccii at ibias2: y = n2, x into R3, z into R4 || C4 (vo2)
-XCC2 n2 x2 vo2 ibias2 avdd avss ccii
-XR3 x2 agnd vc vcb avdd avss mosres_osc
-XR4 vo2 agnd vc vcb avdd avss mosres_osc
-XC4 vo2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
-* integrator: moccii at ibias3: y = vo2, x into R5, zn into C5 (vo1), zp = io2, zp2 into the AGC's detector (idet3)
-XCC3 vo2 x3 io2 idet3 vo1 ibias3 avdd avss moccii
-XR5 x3 agnd vc vcb avdd avss mosres_osc
-XC5 vo1 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=23.54 m=2
-.ends mosc_osc_agcopen
-XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss mosc_osc_agcopen
-.options reltol=1e-4
-* the loop's nodes start at agnd: the integrator closes a DC loop of high gain around them, and a
-* mismatch draw can otherwise leave Newton at a railed vo1 (the follower of stage 1 off)
-.nodeset v(vo1)={agnd} v(vo2)={agnd} v(xosc.n2)={agnd} v(xosc.x1)={agnd} v(xosc.x2)={agnd} v(xosc.x3)={agnd}
-.control
-op
-let ag = v(agnd)
-set agv = $&ag
-let fest_ = v(nfest)
-set festv = $&fest_
-setplot const
-* the clip pulls f0 under the loop's phase-zero frequency by up to a quarter (issue 13: 9..20 %): the windows
-* are laid out for 0.75 of the calibrated code's f0
-let fe = $festv * 0.75
-setplot const
-let ta = 0
-let tb = 0
-let f0zc = 0
-let per = 0
-let m1 = 0
-let m2 = 0
-let a2 = 0
-let ax1 = 0
-let v0 = 0
-let gk = 0
-let gt = 0
-let ga = 0
-let kq = 0
-let tset = 0
-let amax = 0
-let rmax = 0
-let rmin = 0
-let vgm = 0
-let tstop_ = 20e-6 + (20 + 4) / fe
-let tdw_ = tstop_ - (20 + 3) / fe
-let ta1_ = tstop_ - 8 / fe
-let ta2_ = tstop_ - 2 * 8 / fe
-set tstopv = $&tstop_
-set tdwv = $&tdw_
-set ta1v = $&ta1_
-set ta2v = $&ta2_
-let started = 0
-let a_ = 0
-let ap_ = 0
-tran 1e-9 $tstopv 0 4e-9
-let v0 = v(vo1)[0]
-set v0v = $&v0
-meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
-meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
-meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
-meas tran mn0 min v(vo1) from=$ta2v to=$ta1v
-let a_ = (mx1 - mn1) / 2
-let ap_ = (mx0 - mn0) / 2
-echo RESULT amp_end_open $&a_
-echo RESULT amp_prev_open $&ap_
-echo RESULT t_end_open $tstopv
-if a_ > 0.01
-  if abs(a_ / ap_ - 1) < 0.02
-    let started = 1
-  end
-end
-echo RESULT started_open $&started
-if started > 0
-* the window's crossings at vo1's own mid level (max + min)/2 over the last amplitude window: a mismatch draw can
-* move vo1's DC by more than its amplitude off agnd
-let mid_ = (mx1 + mn1) / 2
-set midv = $&mid_
-meas tran mta when v(vo1)=$midv rise=1 td=$tdwv
-meas tran mtb when v(vo1)=$midv rise=21 td=$tdwv
-let ta = mta
-let tb = mtb
-let f0zc = 20 / (tb - ta)
-let per = 1 / f0zc
-set tav = $&ta
-set tbv = $&tb
-echo RESULT f0_zc_open $&f0zc
-meas tran mm1 avg v(vo1) from=$tav to=$tbv
-meas tran mm2 avg v(vo2) from=$tav to=$tbv
-let m1 = mm1
-let m2 = mm2
-meas tran iavg avg i(vavdd) from=$tav to=$tbv
-let idd = -iavg
-echo RESULT idd_open $&idd
-meas tran mxv2 max v(vo2) from=$ta1v to=$tstopv
-meas tran mnv2 min v(vo2) from=$ta1v to=$tstopv
-meas tran mxx1 max v(xosc.x1) from=$ta1v to=$tstopv
-meas tran mnx1 min v(xosc.x1) from=$ta1v to=$tstopv
-let a2 = (mxv2 - mnv2) / 2
-let ax1 = (mxx1 - mnx1) / 2
-let xy1 = ax1 / a_
-echo RESULT amp1_open $&a_
-echo RESULT amp2_open $&a2
-echo RESULT x1_y1_open $&xy1
-let lvp = m1 + 0.9 * a_
-let lvn = m1 - 0.9 * a_
-set lvpv = $&lvp
-set lvnv = $&lvn
-meas tran t90p when v(vo1)=$lvpv rise=1 td=20n
-meas tran t90n when v(vo1)=$lvnv fall=1 td=20n
-let t90 = t90p - 20n
-let t90m = t90n - 20n
-echo RESULT t90_open $&t90
-echo RESULT t90n_open $&t90m
-let nper = floor(tstop_ * fe) - 1
-let kq = 0
-let tset = 0
-let amax = 0
-let rmax = 0
-let rmin = 1e9
-while kq < nper
-  let t0q = kq / fe
-  let t1q = (kq + 1) / fe
-  set t0qv = $&t0q
-  set t1qv = $&t1q
-  meas tran qmx max v(vo1) from=$t0qv to=$t1qv
-  meas tran qmn min v(vo1) from=$t0qv to=$t1qv
-  let aq = (qmx - qmn) / 2
-  if abs(aq / a_ - 1) > 0.1
-    let tset = t1q
-  end
-  if aq > amax
-    let amax = aq
-  end
-  if t0q >= ta
-    if aq > rmax
-      let rmax = aq
-    end
-    if aq < rmin
-      let rmin = aq
-    end
-  end
-  let kq = kq + 1
-end
-let settle = tset - 20n
-let ovs = (amax / a_ - 1) * 100
-let rip = (rmax - rmin) / (2 * a_) * 100
-echo RESULT settle_open $&settle
-echo RESULT overshoot_open $&ovs
-echo RESULT ripple_open $&rip
-set m1v = $&m1
-set m2v = $&m2
-let qs = 0
-meas tran c1 when v(vo1)=$m1v rise=1 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v rise=2 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v rise=3 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v rise=4 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v rise=5 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v fall=1 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v fall=2 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v fall=3 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v fall=4 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-meas tran c1 when v(vo1)=$m1v fall=5 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-let qzc = qs / 10 * 360
-echo RESULT lag_zc_open $&qzc
-linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)
-let dt_ = time[1] - time[0]
-let i0 = ceil(ta / dt_)
-let i1 = floor(tb / dt_) - 1
-set i0v = $&i0
-set i1v = $&i1
-let tw = time[$i0v,$i1v]
-let ph = 2 * pi * f0zc * (tw - ta)
-let wv1 = v(vo1)[$i0v,$i1v]
-let wv1 = wv1 - mean(wv1)
-let phv1 = cph(2 * mean(wv1 * cos(ph)) - j(2 * mean(wv1 * sin(ph))))
-let h1v1 = sqrt((2 * mean(wv1 * cos(ph)))^2 + (2 * mean(wv1 * sin(ph)))^2)
-let wv2 = v(vo2)[$i0v,$i1v]
-let wv2 = wv2 - mean(wv2)
-let phv2 = cph(2 * mean(wv2 * cos(ph)) - j(2 * mean(wv2 * sin(ph))))
-let h1v2 = sqrt((2 * mean(wv2 * cos(ph)))^2 + (2 * mean(wv2 * sin(ph)))^2)
-let wx1 = v(xosc.x1)[$i0v,$i1v]
-let wx1 = wx1 - mean(wx1)
-let phx1 = cph(2 * mean(wx1 * cos(ph)) - j(2 * mean(wx1 * sin(ph))))
-let h1x1 = sqrt((2 * mean(wx1 * cos(ph)))^2 + (2 * mean(wx1 * sin(ph)))^2)
-let wn2 = v(xosc.n2)[$i0v,$i1v]
-let wn2 = wn2 - mean(wn2)
-let phn2 = cph(2 * mean(wn2 * cos(ph)) - j(2 * mean(wn2 * sin(ph))))
-let h1n2 = sqrt((2 * mean(wn2 * cos(ph)))^2 + (2 * mean(wn2 * sin(ph)))^2)
-let hs = 0
-let hs = hs + (2 * mean(wv1 * cos(2 * ph)))^2 + (2 * mean(wv1 * sin(2 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(3 * ph)))^2 + (2 * mean(wv1 * sin(3 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(4 * ph)))^2 + (2 * mean(wv1 * sin(4 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(5 * ph)))^2 + (2 * mean(wv1 * sin(5 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(6 * ph)))^2 + (2 * mean(wv1 * sin(6 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(7 * ph)))^2 + (2 * mean(wv1 * sin(7 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(8 * ph)))^2 + (2 * mean(wv1 * sin(8 * ph)))^2
-let hs = hs + (2 * mean(wv1 * cos(9 * ph)))^2 + (2 * mean(wv1 * sin(9 * ph)))^2
-let thdv1 = sqrt(hs) / h1v1 * 100
-echo RESULT thd_v1_open $&thdv1
-echo RESULT h1_v1_open $&h1v1
-let hs = 0
-let hs = hs + (2 * mean(wv2 * cos(2 * ph)))^2 + (2 * mean(wv2 * sin(2 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(3 * ph)))^2 + (2 * mean(wv2 * sin(3 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(4 * ph)))^2 + (2 * mean(wv2 * sin(4 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(5 * ph)))^2 + (2 * mean(wv2 * sin(5 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(6 * ph)))^2 + (2 * mean(wv2 * sin(6 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(7 * ph)))^2 + (2 * mean(wv2 * sin(7 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(8 * ph)))^2 + (2 * mean(wv2 * sin(8 * ph)))^2
-let hs = hs + (2 * mean(wv2 * cos(9 * ph)))^2 + (2 * mean(wv2 * sin(9 * ph)))^2
-let thdv2 = sqrt(hs) / h1v2 * 100
-echo RESULT thd_v2_open $&thdv2
-echo RESULT h1_v2_open $&h1v2
-let d_ = (phv1 - phv2) * 180 / pi
-let d_ = d_ - 360 * floor(d_ / 360)
-echo RESULT lag_dft_open $&d_
-let d_ = (phn2 - phv1) * 180 / pi
-let d_ = d_ - 360 * floor((d_ + 180) / 360)
-echo RESULT ph_s1_open $&d_
-let d_ = (phv2 - phn2) * 180 / pi
-let d_ = d_ - 360 * floor((d_ + 180) / 360)
-echo RESULT ph_s2_open $&d_
-let d_ = (phv1 - phv2) * 180 / pi
-let d_ = d_ - 360 * floor((d_ + 180) / 360)
-echo RESULT ph_int_open $&d_
-let d_ = (phx1 - phv1) * 180 / pi
-let d_ = d_ - 360 * floor((d_ + 180) / 360)
-echo RESULT ph_x1_open $&d_
-let clip = mean(abs(wx1 - wv1) gt 0.05 * a_)
-echo RESULT clip_open $&clip
-let wd_ = 20 / fe
-let j0 = ceil((tstop_ - wd_) / dt_)
-let j1 = length(time) - 1
-set j0v = $&j0
-set j1v = $&j1
-let td_ = time[$j0v,$j1v] - time[$j0v]
-let wd_ = td_[length(td_) - 1]
-let xd = v(vo1)[$j0v,$j1v]
-let xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))
-* the peak: |X(k/W)| over k = floor(f_min W) .. ceil(2 f0 W), the largest and its neighbours
-let kk = floor(1.0e6 * wd_)
-let kmax = ceil(6.36e+06 * wd_)
-let kb = kk
-let lb = -1e30
-while kk <= kmax
-  let fk = kk / wd_
-  let lk = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
-  if lk > lb
-    let lb = lk
-    let kb = kk
-  end
-  let kk = kk + 1
-end
-let fk = (kb - 1) / wd_
-let lm = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
-let fk = (kb + 1) / wd_
-let lp = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
-let del = (lm - lp) / (2 * (lm - 2 * lb + lp))
-let f0dft = (kb + del) / wd_
-echo RESULT f0_dft_open $&f0dft
-end
-destroy all
-setplot const
-.endc
-.end

@@ -51,7 +51,6 @@ Written by `ipqosc flow` (full form: every corner of spec/corners.tsv, Monte Car
 | osc.xchk_t90 | us | - | 0.6 | 0.1096 | 0.09885 | 0.1334 | 0.1152 | 0.3875 | 0.09885 | 0.1096 | 0.3875 | 5 | 0 | 0 | binding |
 | osc.xchk_amp | % | - | 10 | 0.01085 | 0.03746 | 0.003652 | 0.01076 | 0.0388 | 0.003652 | 0.01085 | 0.0388 | 5 | 0 | 0 | binding |
 | osc.xchk_idd | % | - | 5 | 0.0005561 | 7.163e-05 | 8.496e-05 | 8.002e-05 | 0.0004124 | 7.163e-5 | 0.0005561 | 0.0005561 | 5 | 0 | 0 | binding |
-| osc.c4x2_ratio | - | 0.6859 | 0.7283 | 0.7115 | - | - | - | - | 0.7115 | 0.7115 | 0.7115 | 1 | 0 | 0 | binding |
 | osc.mc_nostart | - | - | 0 | 0 | - | - | - | - | 0 | 0 | 0 | 1 | 0 | 0 | binding |
 | osc.mc_thd | % | - | 5 | 0.6637 | - | - | - | - | 0.6637 | 0.6637 | 0.6637 | 1 | 0 | 0 | binding |
 | osc.mc_quad | deg | - | 3 | 0.7532 | - | - | - | - | 0.7532 | 0.7532 | 0.7532 | 1 | 0 | 0 | binding |
@@ -73,10 +72,6 @@ Written by `ipqosc flow` (full form: every corner of spec/corners.tsv, Monte Car
 | osc.agc_overshoot | % | - | - | 260.2 | 357.6 | 167.2 | 365 | 275.1 | 167.2 | 260.2 | 365 | 5 | 0 | 0 | info |
 | osc.agc_vagc | V | - | - | 1.163 | 1.039 | 1.287 | 1.065 | 1.257 | 1.039 | 1.163 | 1.287 | 5 | 0 | 0 | info |
 | osc.agc_vripple | mV | - | - | 18.27 | 16.25 | 20.71 | 21.36 | 14.9 | 14.9 | 18.27 | 21.36 | 5 | 0 | 0 | info |
-| osc.agcopen_excess | - | 1 | - | 1.618 | - | - | - | - | 1.618 | 1.618 | 1.618 | 1 | 0 | 0 | binding |
-| osc.agcopen_thd | % | - | - | 2.697 | - | - | - | - | 2.697 | 2.697 | 2.697 | 1 | 0 | 0 | info |
-| osc.agcopen_quad | deg | - | - | 4.855 | - | - | - | - | 4.855 | 4.855 | 4.855 | 1 | 0 | 0 | info |
-| osc.r1half_amp | mV | - | 1 | 0 | - | - | - | - | 0 | 0 | 0 | 1 | 0 | 0 | binding |
 | osc.mc_settle | us | - | 20 | 7.292 | - | - | - | - | 7.292 | 7.292 | 7.292 | 1 | 0 | 0 | binding |
 | osc.mc_linear | - | 0.9 | - | 0.9838 | - | - | - | - | 0.9838 | 0.9838 | 0.9838 | 1 | 0 | 0 | binding |
 | osc.mc_agc_amp_min | mV | 20 | - | 32.34 | - | - | - | - | 32.34 | 32.34 | 32.34 | 1 | 0 | 0 | binding |

@@ -456,8 +456,6 @@ osc.xchk_idd       pex   ss          not run         -..5 %            -  UNMET 
 osc.xchk_idd       pex   ff          not run         -..5 %            -  UNMET  cross-check
 osc.xchk_idd       pex   sf          not run         -..5 %            -  UNMET  cross-check
 osc.xchk_idd       pex   fs          not run         -..5 %            -  UNMET  cross-check
-osc.c4x2_ratio     sch   tt          0.71149 0.6859..0.7283 -      0.01681  pass   C4 doubled: f0 falls by 1/sqrt2 (0.7071 +- 3 %)
-osc.c4x2_ratio     pex   tt          not run 0.6859..0.7283 -            -  UNMET  C4 doubled: f0 falls by 1/sqrt2 (0.7071 +- 3 %)
 osc.mc_nostart     sch   tt                0         -..0 -            0  pass   every run starts
 osc.mc_nostart     pex   tt          not run         -..0 -            -  UNMET  every run starts
 osc.mc_thd         sch   tt          0.66367         -..5 %        4.336  pass   <= 5 % in every run
@@ -556,14 +554,6 @@ osc.agc_vripple    pex   ss          not run        -..- mV            -  -     
 osc.agc_vripple    pex   ff          not run        -..- mV            -  -      reported
 osc.agc_vripple    pex   sf          not run        -..- mV            -  -      reported
 osc.agc_vripple    pex   fs          not run        -..- mV            -  -      reported
-osc.agcopen_excess sch   tt           1.6183         1..- -       0.6183  pass   AGC opened fails THD or quadrature
-osc.agcopen_excess pex   tt          not run         1..- -            -  FAIL   not listed
-osc.agcopen_thd    sch   tt           2.6975         -..- %            -  info   reported
-osc.agcopen_thd    pex   tt          not run         -..- %            -  -      reported
-osc.agcopen_quad   sch   tt           4.8549       -..- deg            -  info   reported
-osc.agcopen_quad   pex   tt          not run       -..- deg            -  -      reported
-osc.r1half_amp     sch   tt                0        -..1 mV            1  pass   R1 device width halved: the start-up condition is lost
-osc.r1half_amp     pex   tt          not run        -..1 mV            -  FAIL   not listed
 osc.mc_settle      sch   tt           7.2918       -..20 us        12.71  pass   <= 20 us in every run
 osc.mc_settle      pex   tt          not run       -..20 us            -  FAIL   not listed
 osc.mc_linear      sch   tt          0.98376       0.9..- -      0.08376  pass   the clip a backstop in every run
