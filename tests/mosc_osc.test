@@ -530,10 +530,11 @@ proc planted_run {name} {
     global FR tree cell
     if {![dict exists $FR $name]} {
         set file [file join $::ipqosc_root tests faults $cell $name.patch]
+        set t0 [clock milliseconds]
         if {[catch {::fault::run $file $cell $tree [list run/$cell]} res]} {
             set res [dict create name $name design $cell tree "" out "" gates {} caught 0 why [list "FAIL: $res"] untouched 0]
         }
-        puts [::fault::line $res]
+        puts "[::fault::line $res] ([format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s wall)"
         if {![dict get $res caught]} { puts [dict get $res out] }
         dict set FR $name $res
     }
