@@ -43,7 +43,9 @@ test faults-0.2 {every fault file: its first line says it is a deliberate test b
             if {![::ipqosc::cell::exists $d]} { lappend bad "[relname $f]: design $d is no cell" }
         }
         foreach g [dict get $h gate] {
-            if {$g ni $signoff_gates && [catch {::ipqosc::spec::row $g}]} { lappend bad "[relname $f]: gate $g is no sign-off gate nor spec row" }
+            foreach a [split $g |] {
+                if {$a ni $signoff_gates && [catch {::ipqosc::spec::row $a}]} { lappend bad "[relname $f]: gate $a is no sign-off gate nor spec row" }
+            }
         }
         foreach c [dict get $h run] {
             if {[lindex $c 0] ni {signoff sim netlist size pex}} { lappend bad "[relname $f]: run '$c'" }
@@ -100,7 +102,7 @@ test faults-0.6 {every fault is run by a suite: the sign-off faults here, the os
     foreach f [::fault::files] {
         set h [::fault::header $f]
         set here [expr {[lindex [dict get $h run] 0 0] eq "signoff"}]
-        if {!$here && !([file tail [file dirname $f]] eq "mosc_osc" && [string match {*::fault::run*} $osc] && [string match {*faults mosc_osc*} $osc])} {
+        if {!$here && !([file tail [file dirname $f]] eq "mosc_osc" && [string match {*::fault::run*} $osc] && [string match "*tests faults \$cell \$name.patch*" $osc] && [string match "*[dict get $h name]*" $osc])} {
             lappend bad [relname $f]
         }
     }
