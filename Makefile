@@ -12,6 +12,8 @@ CELL    ?= mosc_pole
 # every cell folder with its rule files
 CELLS   := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_size.tcl)))
 JOBS    ?= 2
+# the planted faults make bench runs after the flows (tests/fault.tcl: all, or <cell>/<fault> ...; empty: none)
+FAULTS  ?= all
 PYTHON  ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import sympy' 2>/dev/null && { echo $$p; break; }; done)
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
@@ -90,8 +92,8 @@ bench: inputs-exist ## per input of INPUTS: wall time, peak memory, ngspice proc
 	@set -o pipefail; rc=0; for f in $(INPUTS); do b=$$(basename $$f .in); echo "== flow $$f"; \
 	  /usr/bin/time -v -o run/bench-$$b.time $(IPQOSC) flow $$f -j $(JOBS) | grep --line-buffered -E "^stage|^  ngspice |spec check" || rc=1; \
 	  grep -E 'Elapsed|Maximum resident' run/bench-$$b.time; done; \
-	echo "== planted faults (tests/faults/, each on a copy of the tree)"; \
-	$(TCLSH) tests/fault.tcl all | grep --line-buffered -E "^FAULT-TIME|NOT caught|FAIL" || rc=1; exit $$rc
+	for x in $(FAULTS); do echo "== planted fault $$x (tests/faults/, on a copy of the tree)"; \
+	  $(TCLSH) tests/fault.tcl $$x | grep --line-buffered -E "^FAULT-TIME|NOT caught|FAIL" || rc=1; done; exit $$rc
 
 tb:              ## one committed bench by hand, e.g. make tb TB=cells/mosc_pole/mosc_pole_tb-tran.spice CORNER=ss
 	$(IPQOSC) tb $(TB) $(CORNER)

@@ -145,15 +145,16 @@ proc job_lines {lines} {
     return $out
 }
 
-test cell-4.1 {make bench (its output filtered through grep) shows a line per ngspice job, each as it ends: one job at a time, the first line comes before the end by at least half the later jobs' time} -constraints kit -body {
-    lassign [stream make -s -C $tree bench INPUTS=[tf run fxdiv.in] JOBS=1] rc t1 lines
+test cell-4.1 {make bench (its output filtered through grep) shows a line per ngspice job, each as it ends: one job at a time, the first line comes before the end by at least half the later jobs' time; then each planted fault of FAULTS on each of its designs, with its wall time and ngspice CPU-s} -constraints kit -body {
+    lassign [stream make -s -C $tree bench INPUTS=[tf run fxdiv.in] JOBS=1 FAULTS=mosres_pair/notie_avss] rc t1 lines
     set j [job_lines $lines]
     set later 0.0
     foreach x [lrange $j 1 end] { set later [expr {$later + [lindex $x 1]}] }
     set gap [expr {($t1 - [lindex $j 0 0]) / 1000.0}]
     puts "make bench: [llength $j] job lines; first [format %.2f $gap] s before the end, the later jobs took [format %.2f $later] s"
-    list $rc [llength $j] [expr {$later > 0 && $gap >= 0.5 * $later}] [llength [lsearch -all -regexp [lmap l $lines {lindex $l 1}] {^stage fxdiv +(size|sim_sch|total) }]]
-} -result [list 0 [llength [::ipqosc::spec::corners]] 1 3]
+    list $rc [llength $j] [expr {$later > 0 && $gap >= 0.5 * $later}] [llength [lsearch -all -regexp [lmap l $lines {lindex $l 1}] {^stage fxdiv +(size|sim_sch|total) }]] \
+        [llength [lsearch -all -regexp [lmap l $lines {lindex $l 1}] {^FAULT-TIME mosres_pair/notie_avss on (mosres_pair|mosc_pole): [0-9.]+ s wall, ngspice 0 processes 0.0 CPU-s; .*the tree left as it was$}]]
+} -result [list 0 [llength [::ipqosc::spec::corners]] 1 3 2]
 
 test cell-4.2 {make all shows a line per ngspice job too} -constraints kit -body {
     lassign [stream make -s -C $tree all INPUTS=[tf run fxdiv.in] JOBS=1] rc t1 lines

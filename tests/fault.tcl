@@ -3,7 +3,8 @@
 # product): copy the tree, apply tests/faults/<cell>/<fault>.patch to the
 # copy, run the stages its header names in the copy's run folder
 # (run/faults/<cell>-<fault>-<design>/tree/run), and print which gate caught
-# it and why. The tree itself and its run folders are left as they were.
+# it and why (the copy's own output too when it is not caught). The tree
+# itself and its run folders are left as they were.
 # Usage: tclsh tests/fault.tcl FAULT ?DESIGN?
 #   FAULT   <cell>/<name> (e.g. mosres_pair/noguard_n), a name, a file, or
 #           all (every fault file on each of its designs)
@@ -46,7 +47,7 @@ foreach {file h d} $runs {
     foreach {- n c} [regexp -all -inline -line {^stage .* ngspice\s+(\d+) processes\s+([0-9.]+) CPU-s$} [dict get $res out]] {
         incr np $n; set cpu [expr {$cpu + $c}]
     }
-    if {$name ne "all"} { puts [dict get $res out] }
+    if {![dict get $res caught]} { puts [dict get $res out] }
     puts [::fault::line $res]
     puts [format "FAULT-TIME %s/%s on %s: %.1f s wall, ngspice %d processes %.1f CPU-s; copy %s; the tree %s" \
         [file tail [file dirname $file]] [dict get $h name] $d [expr {([clock milliseconds] - $t0) / 1e3}] $np $cpu \

@@ -94,10 +94,10 @@ proc ::fault::header {file} {
 }
 
 # ::fault::tracked --  the files of a tree: git's tracked and untracked (not ignored) files of
-#   the project root; every file of a copy; run/ left out either way.
+#   a checkout; every file of a copy (no .git of its own); run/ left out either way.
 proc ::fault::tracked {base} {
-    if {[file normalize $base] eq $::ipqosc_root} {
-        set fs [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard] \n]
+    if {[file exists [file join $base .git]]} {
+        set fs [split [exec git -C $base ls-files -co --exclude-standard] \n]
     } else {
         set fs {}
         set todo [list ""]
