@@ -45,7 +45,10 @@ lines come as the jobs end). `INPUTS` is a list (`make all
 INPUTS="tests/cases/ref_pole.in tests/cases/ref_ccii.in"`); a listed file
 that does not exist is an error
 before anything runs. Targets that take one cell take `CELL` (default
-mosc_pole): `make sim signoff pex sim-pex check CELL=...`. The product has
+mosc_pole): `make sim signoff pex sim-pex check CELL=...`; `ipqosc sim CELL
+sch|pex -corners tt,ss -analyses tran` runs chosen corners and benches only
+(a bench that reads another's results needs it; the check then counts the
+binding rows of the benches left out as misses). The product has
 no fault switch: a planted fault is a patch under `tests/faults/` that a test
 applies to a copy of the tree (see "Planted faults"); one runs by hand with
 `tclsh tests/fault.tcl mosres_pair/noguard_n mosc_pole` (the copy, its run
@@ -90,7 +93,7 @@ its kind.
 | `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
 | `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage; never edited by hand: `netlist.test` holds every one equal to `ipqosc netlist CELL DIR`'s text of its params), `<cell>.tcl` (Magic layout script), `<cell>_size.tcl` and `<cell>_bench.tcl` (the cell's rules, see "Cells"), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
-| `spec/spec.tsv` | the spec rows: brief's oscillator rows and issue rows, with the brief's figure beside each limit; the limits of the cross-check rows (brief `cross-check`, ids `*.xchk_*`, `*.mcg_*`) are pinned in `tests/cases/xchk_limits.tsv` (`spec.test`: a changed one, or a cross-check row not listed, fails and prints the line) |
+| `spec/spec.tsv` | the spec rows: the specification's oscillator rows and issue rows, with the specified figure beside each limit (column `figure`); rows of stage `planted` are measured by the planted-fault runs of the tests; the limits of the cross-check rows (figure `cross-check`, ids `*.xchk_*`, `*.mcg_*`) are pinned in `tests/cases/xchk_limits.tsv` (`spec.test`: a changed one, or a cross-check row not listed, fails and prints the line) |
 | `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
@@ -287,7 +290,7 @@ measured reason`, keyed by (id, cell, stage, corner). `cell` is one of the
 row's cells, `stage` one of its stages, `corner` one it applies to (tt-only
 rows: tt); `measured` is the recorded value in the row's unit, `FAIL` (the
 stage yielded no number), or `not built` / `not run` (no result yet). Ids
-`part.*` and `fault.*` name parts and planted faults of the brief not built
+`part.*` and `fault.*` name parts and planted faults of the specification not built
 yet (cell, stage, corner may be `-`; `not built`): printed, never judged.
 A malformed line (an unknown row, or a cell, stage or corner the row does
 not have, a duplicated key, a value that is no number, `FAIL`, `not built`
@@ -305,9 +308,29 @@ met now is stale (the check fails and names it); one better than recorded
 beyond the band prints `improved: ... update the recorded value`. Entries
 of other cells are neither judged nor called stale. From the first release
 every miss fails. `ipqosc unmet ?CELL?` prints the list (grouped by row and
-cell, with the limit and the brief's figure); `ipqosc unmet draft CELL`
+cell, with the limit and the specification's figure); `ipqosc unmet draft CELL`
 prints an entry line for every binding miss among CELL's stored results,
 with the reason listed for that row and cell or `TODO`, and writes nothing.
+
+**The checklist (`spec/items.tsv`).** The unmet list cannot lose an item
+silently: `spec/items.tsv` has one line per item of the specification
+(tab-separated `id kind what state evidence`): its parts in order (the
+calibration loop split into its reference clock, counter, 5-bit VC DAC,
+XSPICE/d_cosim model and Icarus tests), inputs, outputs, hand-over views
+(symbol, LEF, Verilog-A compiled by OpenVAF, datasheet), the oscillator
+table's rows (binding, the start-up invariant, stretch), its planted faults
+(C4 doubled, R1's width halved, Vo1 shorted to Vo2, MiM spacing cut, guard ring
+removed) and the next release (the mixer with its four stretch rows, the
+biquad with its LP/BP rows at 1.59 MHz). A `built` item names its evidence
+(tracked files, `row:<id>` rows of `spec/spec.tsv`); an `unmet` item the id
+`spec/unmet.tsv` lists it under, and a row item is built only once the unmet
+list holds no entry of its row. `tests/items.test`
+(`::ipqosc::spec::checklist`) fails, one line per reason, when a line does
+not parse, a built item's evidence is missing, untracked or no row, an unmet
+item's id is unknown or has no entry, or a `part.*`/`fault.*` entry names no
+item; it pins the checklist's ids. The hand-over datasheet is the signed-off,
+extracted block's: `cells/mosc_osc/mosc_osc_datasheet.md` is the
+schematic-level characterisation and does not count as it.
 
 ## The oscillator top (issues 13, 14)
 
@@ -350,19 +373,30 @@ nodes get a `.nodeset` at agnd):
   1)/(Tv + Ti - 2), |T| - 1 at its phase zero (`osc.margin`: with the AGC at
   rest), each cell's supply current; the growth of the start-up gives the
   margin independently (`osc.xchk_margin`).
-- planted, at tt after its `tran`: `c4x2` (C4 doubled: f0 at the calibrated
-  code against the healthy one, `osc.c4x2_ratio` 1/sqrt2 +- 3 %; f0 there fails
-  the f0 row), `agcopen` (the AGC's loop filter node on avss, the gain pinned at
-  full: `osc.agcopen_excess` = the worse of THD/5 % and quadrature/3 deg must
-  reach 1) and `r1half` (R1's width halved: vo1 must stay under the 1 mV kick,
-  `osc.r1half_amp`).
+- planted faults are no part of the product (issue 19):
+  `tests/faults/mosc_osc/{c4x2,r1half,agcopen}.patch` (C4's MiM array doubled;
+  R1 the pair at half its widths, the solver's point at R1 = 2 R; the AGC's
+  loop filter node held on avss) are applied by `tests/faults.tcl` to a copy of
+  `tests/mosc_osc.test`'s tree and its finished short flow. The copy's CLI
+  reruns only what each needs (`ipqosc sim mosc_osc sch -corners tt,ss
+  -analyses tran`, `-corners tt -analyses tran,ac`, `-corners tt -analyses
+  tran`) and the gates are judged from its stored figures. C4 doubled fails
+  `osc.cal_reach` (tt, ss: "cannot reach 3.18 MHz") and `osc.f0` (ss; at tt
+  f0 at the window's end, 3.085 MHz, lands 0.01 % inside the row), and its f
+  at the tune point nearest the healthy calibrated vov is 0.711 of the healthy
+  f there (`osc.c4x2_ratio`, 1/sqrt2 +- 3 %). R1 halved does not start
+  (`osc.startup` "did not start", `osc.amp_end` 0 mV against
+  `osc.r1half_amp`), and its loop gain (-14.4 %) and the solver's margin
+  (-12.5 %) fail `osc.margin`. The opened AGC clips: quadrature 5.3 deg fails
+  `osc.quad_err` (`osc.agcopen_excess` 1.77; THD 2.75 % passes). These rows
+  have stage `planted` in `spec/spec.tsv`; `ipqosc check` leaves them out.
 - `mc`, after tt's `tran`: 20 runs (5 in the short form), the seed set per
   run; THD, quadrature, t90, the AGC's settling and the amplitude band gate in
   every run; the failing runs and their seeds go to `run/mosc_osc/sch.notes`
   and the datasheet.
 
 Short form and characterisation: `IPQOSC_SHORT=1` runs the corners of
-`short_corners` (tt ss ff), the planted runs and a 5-run MC (CI:
+`short_corners` (tt ss ff) and a 5-run MC (CI:
 `tests/mosc_osc.test`); `make characterise` runs every corner and the 20-run
 MC and writes `cells/mosc_osc/mosc_osc_datasheet.md`. `make converge-osc` is
 the time-step test (`mosc_osc_convergence.md`). `make fixture-osc` writes the
