@@ -689,14 +689,14 @@ proc ::ipqosc::amp::section {in res {an ""}} {
             lappend L [format "| %s | %.1f | %.2f | %.3f | %s | %.3f | %.3f | %+.3f | %s |" $c [expr {[dict get $e run a_final] * 1e3}] [expr {[dict get $r v_rip] * 1e3}] \
                 [dict get $r thd1] $pt [dict get $e thd1] [dict get $r thd2] [dict get $r shift] $q]
         }
-        lappend L "" [format "The residual THD of Vo1 stays below %.2f %% (brief: 5 %%), the quadrature by zero crossings %s deg (brief: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures." $thdmax [expr {$qmax > 0 ? [format "%.1f..%.1f" $qmin $qmax] : "-"}]]
+        lappend L "" [format "The residual THD of Vo1 stays below %.2f %% (the specification: 5 %%), the quadrature by zero crossings %s deg (the specification: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures." $thdmax [expr {$qmax > 0 ? [format "%.1f..%.1f" $qmin $qmax] : "-"}]]
     }
     # ---- (6) the window against the measured kappa
     if {$res ne ""} {
         lassign [dict get $res window] s vlo vhi
         set sp [dict get $res span]
         lappend L "" "### 6. The window against the measured oscillator" ""
-        lappend L [format "With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`%s`), kappa at f0 per MOS corner: %s. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x %.4f, window vov %.4f..%.4f V; over MOS x MiM x supply %d combinations unreached, worst calibration error %.2f %%, largest step %.2f %%; tuning ratio %s (brief: >= 1.4). Calibrated vov per corner: %s." \
+        lappend L [format "With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`%s`), kappa at f0 per MOS corner: %s. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x %.4f, window vov %.4f..%.4f V; over MOS x MiM x supply %d combinations unreached, worst calibration error %.2f %%, largest step %.2f %%; tuning ratio %s (the specification: >= 1.4). Calibrated vov per corner: %s." \
             [dict get $res fixture] [join [lmap {c v} [dict get $res kappa] {format "%s %.4f" $c [dict get $v kappa]}] {, }] $s $vlo $vhi \
             [dict get $sp unreached] [dict get $sp max_err] [dict get $sp max_step] [join [lmap {c v} [dict get $sp ratio] {format "%s %.2f" $c $v}] {, }] \
             [join [lmap {c v} [dict get $res vcal] {expr {$v eq "" ? "$c outside the table" : [format "%s %.4f V" $c $v]}}] {, }]]

@@ -286,8 +286,8 @@ The full-wave rectified x current carries (4/(3 pi)) of its peak at 2 f0; throug
 | sf | 33.3 | 4.12 | 0.122 | 0.288 | 0.313 | 0.366 | +0.088 | 0.97 |
 | fs | 44.5 | 4.12 | 0.127 | 0.115 | 0.172 | 0.382 | +0.092 | 1.46 |
 
-The residual THD of Vo1 stays below 0.54 % (brief: 5 %), the quadrature by zero crossings 0.6..1.5 deg (brief: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures.
+The residual THD of Vo1 stays below 0.54 % (the specification: 5 %), the quadrature by zero crossings 0.6..1.5 deg (the specification: 3 deg): the conveyors' own distortion and the detector's crossover, which this estimate leaves out, take the rest of the benches' figures.
 
 ### 6. The window against the measured oscillator
 
-With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`tests/cases/mosc_osc_tuning.tsv`), kappa at f0 per MOS corner: tt 0.9895, ss 0.9668, ff 0.9897, sf 0.9497, fs 1.0008. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x 1.2985, window vov 0.6144..0.8100 V; over MOS x MiM x supply 0 combinations unreached, worst calibration error 1.45 %, largest step 5.42 %; tuning ratio ff 2.87, fs 1.72, sf 3.17, ss 1.99, tt 2.43 (brief: >= 1.4). Calibrated vov per corner: tt 0.7176 V, ss 0.7949 V, ff 0.6658 V, sf 0.7956 V, fs 0.6257 V.
+With the AGC the loop oscillates at its phase zero, and kappa = f 2 pi R_table C_m falls with frequency (the conveyors' lags). Measured (`tests/cases/mosc_osc_tuning.tsv`), kappa at f0 per MOS corner: tt 0.9895, ss 0.9668, ff 0.9897, sf 0.9497, fs 1.0008. Revised against it (`::ipqosc::milestone::measured_window`): pair widths x 1.2985, window vov 0.6144..0.8100 V; over MOS x MiM x supply 0 combinations unreached, worst calibration error 1.45 %, largest step 5.42 %; tuning ratio ff 2.87, fs 1.72, sf 3.17, ss 1.99, tt 2.43 (the specification: >= 1.4). Calibrated vov per corner: tt 0.7176 V, ss 0.7949 V, ff 0.6658 V, sf 0.7956 V, fs 0.6257 V.
