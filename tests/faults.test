@@ -174,7 +174,7 @@ foreach f [::fault::files] {
             set r [::fault::run $f $d]
             set line [::fault::line $r]
             puts [format "%s  (%.1f s)" $line [expr {([clock milliseconds] - $t0) / 1e3}]]
-            if {[dict get $r caught]} { planted "[relname $f] on $d" [string range $line 6 end] }
+            if {[dict get $r caught]} { planted "[relname $f] on $d" "[string range $line 6 end]; why: [dict get $h why]" }
             list [dict get $r caught] [dict get $r untouched]
         } -result {1 1}
     }
