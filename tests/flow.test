@@ -279,10 +279,25 @@ test flow-3.2 {a NaN stored for a binding row: check exits 1 naming it (no crash
 test flow-3.3 {make bench exits non-zero when the flow fails (a malformed input)} -constraints kit -body {
     set bad [file join $tree run bad.in]
     ::ipqosc::util::atomic_write $bad [string map {"f0         3.18e6" "f0         fast"} [::ipqosc::util::slurp [file join $tree tests cases ref_pole.in]]]
-    set rc [catch {exec make -s -C $tree bench INPUTS=$bad 2>@1} out]
+    set rc [catch {exec make -s -C $tree bench INPUTS=$bad FAULTS= 2>@1} out]
     if {$rc} { planted "make bench on a failing flow" [lindex [split [string trim $out] \n] 0] }
     set rc
 } -result 1
+
+test flow-3.3c {make bench exits non-zero when a planted fault it runs is not caught (a no-op patch made here in the copy: the via it removes drawn again)} -constraints kit -setup {
+    set nf [file join $tree tests faults mosres_pair noop_test.patch]
+    set t [string map [list "fault: notie_avdd" "fault: noop_test" "\n+    # DELIBERATE TEST BUG" "\n+    via 1 \$xv \$yv 0 0 0\n+    # DELIBERATE TEST BUG"] \
+               [::ipqosc::util::slurp [file join $tree tests faults mosres_pair notie_avdd.patch]]]
+    regexp {@@ -(\d+),(\d+) \+(\d+),(\d+) @@} $t hunk a b c n
+    ::ipqosc::util::atomic_write $nf [string map [list $hunk "@@ -$a,$b +$c,[expr {$n + 1}] @@"] $t]
+} -body {
+    set rc [catch {exec make -s -C $tree bench INPUTS= FAULTS=mosres_pair/noop_test 2>@1} out]
+    set line [lsearch -inline -glob [split $out \n] "FAULT noop_test on mosres_pair: NOT caught*"]
+    if {$rc} { planted "make bench with a planted fault no gate catches" $line }
+    list $rc [string match "*not caught by ties: ties: 0*" $line]
+} -cleanup {
+    file delete $nf
+} -result {1 1}
 
 test flow-3.3b {make all with a reference input that does not exist: one line naming it, non-zero exit, nothing run} -body {
     set rc [catch {exec make -s -C $::ipqosc_root all "INPUTS=tests/cases/ref_pole.in tests/cases/nosuch.in" 2>@1} out]
