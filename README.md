@@ -22,7 +22,7 @@ layout and extraction, the bias cell, mixer and biquad) stands in
 `spec/unmet.tsv`.
 
 Beside it stand the first milestone (`spec/milestone.md`: the hand analysis
-that confirms the brief's rows, chooses k and C5, the amplitude limit and the
+that confirms the specification's rows, chooses k and C5, the amplitude limit and the
 VC window, and fixes the conveyor rows), the equation solver (`ipqosc solve`),
 its independent sympy re-derivation, and gm/ID tables of the core devices.
 
@@ -335,7 +335,7 @@ schematic-level characterisation and does not count as it.
 ## The oscillator top (issues 13, 14)
 
 `mosc_osc` (`cells/mosc_osc/`, input `tests/cases/ref_osc.in`) is the loop of
-the brief: stage 1 = `moccii` at ibias1 = 28 uA (y = vo1, x into R1, zp into R2 || C2,
+the specification: stage 1 = `moccii` at ibias1 = 28 uA (y = vo1, x into R1, zp into R2 || C2,
 zn into the AGC's steering pair), stage 2 = `ccii` at ibias2 (x into R3, z into
 R4 || C4 = vo2), integrator = `moccii` at ibias3 (x into R5, zn into C5 = vo1,
 zp = io2, zp2 into the AGC's detector); the unused z output (stage 1's zp2) is
@@ -476,6 +476,16 @@ stage (no layout yet: `part.agc_layout`).
   flow 15 s, 5 processes, 24 CPU-s), `amp.test` 8 s. `make characterise`
   (every corner and the 20-run MC of the oscillator, `-j 6`) takes about
   12 min wall; one MC run of the oscillator about 27 ngspice CPU-s.
+- Measured for issue 19 (the same way, commit 568ba63): 32 min 26 s wall, 837
+  tests passed. Within it `tests/faults.test` 215 s (twenty sign-off fault runs,
+  8.2-11.9 s each: a copy of the tree, the patch, layout and the five gates),
+  `tests/lvs_damage.test` 35 s, `tests/mosc_osc.test` 519 s (its short flow,
+  then C4 doubled about 53 s, R1 halved about 54 s, the AGC opened 161 s: the
+  copy reruns only tt's (and ss's) `tran`, and `ac` for R1), `tests/flow.test`
+  507 s, of which about 470 s were every planted fault run once more by its
+  `make bench` case (since then that case runs no fault, and `flow-3.3c` runs
+  one no-op fault). `make bench` ends with each planted fault's run on a copy
+  (`FAULTS`, default all): its wall time and ngspice CPU-s (`FAULT-TIME` lines).
 
 - Each cell's flow (`tclsh bin/ipqosc flow tests/cases/ref_<cell>.in -j 2`,
   pinned to 2 cores, full form: every corner and the Monte Carlo, issue 15):
@@ -561,7 +571,7 @@ check for that cell. For the pole:
 
 ## Notes
 
-- Preferred packages: the brief names tcllib (installed from Debian as
+- Preferred packages: the specification names tcllib (installed from Debian as
   `tcllib`) and sympy (Debian's `python3-sympy`; the check also runs with any
   python3 that imports sympy, `IPQOSC_PYTHON` picks one).
 - The specification was not revised: every limit is the specification's
