@@ -480,11 +480,13 @@ stage (no layout yet: `part.agc_layout`).
   tests passed. Within it `tests/faults.test` 215 s (twenty sign-off fault runs,
   8.2-11.9 s each: a copy of the tree, the patch, layout and the five gates),
   `tests/lvs_damage.test` 35 s, `tests/mosc_osc.test` 519 s (its short flow,
-  then C4 doubled about 53 s, R1 halved about 54 s, the AGC opened 161 s: the
+  then C4 doubled 64 s, R1 halved 77 s, the AGC opened 161 s: the
   copy reruns only tt's (and ss's) `tran`, and `ac` for R1), `tests/flow.test`
   507 s, of which about 470 s were every planted fault run once more by its
   `make bench` case (since then that case runs no fault, and `flow-3.3c` runs
-  one no-op fault). `make bench` ends with each planted fault's run on a copy
+  one no-op fault: commit 932e2f6, the same way, 27 min 16 s wall, 838 tests
+  passed; `flow.test` 49 s, `faults.test` 226 s, `mosc_osc.test` 613 s with
+  the three faults at 70, 68 and 194 s). `make bench` ends with each planted fault's run on a copy
   (`FAULTS`, default all): its wall time and ngspice CPU-s (`FAULT-TIME` lines).
 
 - Each cell's flow (`tclsh bin/ipqosc flow tests/cases/ref_<cell>.in -j 2`,
