@@ -19,9 +19,12 @@ kit_constraint {magic klayout netgen}
 # doubled, R1's width halved, MiM spacing cut, guard ring removed; Vo1 shorted to
 # Vo2 waits for the top's layout: fault.vo1_vo2_short in spec/unmet.tsv) and the
 # issues' (the AGC opened, the conveyors' x-y short, spacing cut and ring side,
-# the pole's and the pair's shorts, opens, spacings, rings and ties).
+# the pole's and the pair's shorts, opens, spacings, rings and ties, the
+# amplitude control's ring side, MiM spacing and its detector input shorted to
+# its loop-filter node).
 set fixed {
     ccii/noguard ccii/short_x_y ccii/space_cut
+    mosc_agc/mim_space mosc_agc/noguard mosc_agc/short_idet_vagc
     mosc_osc/agcopen mosc_osc/c4x2 mosc_osc/r1half
     mosc_pole/mim_space mosc_pole/open_node
     mosres_pair/met_space mosres_pair/noguard_n mosres_pair/noguard_p

@@ -14,6 +14,8 @@
 #                                   appended by conveyor_netlist.
 # The layout reads the devices from cells/<cell>/<cell>.spice (written by
 # ipqosc netlist from the params), the same file LVS compares against.
+# The arrays (stripes, shared-source segments, dummies) are the generic row
+# plan of lib/ipqosc/magic/rowplan.tcl, which the amplitude control shares.
 #
 # Plan (rows and units):
 #   nfet row (p-substrate, one p-tap ring ladder on avss):
@@ -38,17 +40,13 @@
 #   of its end segment's model, L and finger width, all terminals on the
 #   unit's rail (avss, avdd, or ta in the pair's well).
 namespace eval ::ipqosc::conveyor {}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib ipqosc magic rowplan.tcl]
 
-# ::ipqosc::conveyor::snap --  a size on the 0.01 um sizing grid (as ipqosc::size::snap).
-proc ::ipqosc::conveyor::snap {x} {
-    return [format %.2f [expr {round($x / 0.01) * 0.01}]]
+# the generic row plan's procs under the conveyor's names
+foreach _p {snap num line stripes segments} {
+    interp alias {} ::ipqosc::conveyor::$_p {} ::ipqosc::rowplan::$_p
 }
-
-# ::ipqosc::conveyor::num --  a number as the netlist writes it (as ipqosc::netlist::num).
-proc ::ipqosc::conveyor::num {x} {
-    set s [format %.4f $x]
-    return [string trimright [string trimright $s 0] .]
-}
+unset _p
 
 # ::ipqosc::conveyor::parse --
 #   The sized devices of a netlist text: every X line between .subckt and
@@ -86,145 +84,6 @@ proc ::ipqosc::conveyor::parse {text} {
             if {![dict exists $d $k]} { error "conveyor::parse: $k missing on: $line" }
         }
         lappend out $d
-    }
-    return $out
-}
-
-# ::ipqosc::conveyor::line --  one netlist device line of a device dict.
-proc ::ipqosc::conveyor::line {d} {
-    set t "X[dict get $d name] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b] [dict get $d model]"
-    append t " L=[num [dict get $d l]] W=[num [dict get $d w]] nf=[dict get $d nf]"
-    if {[dict get $d m] != 1} { append t " m=[dict get $d m]" }
-    return $t
-}
-
-# ::ipqosc::conveyor::stripes --
-#   Stripe and finger nets of one generator array of devices that share
-#   the source net (and model, L, finger width).  Source stripes and drain
-#   stripes alternate; an inner drain stripe serves two fingers, an end
-#   drain stripe one.  Odd-finger devices (at most two) take the end drain
-#   stripes; the inner drain stripes are dealt round-robin into the left
-#   half and mirrored into the right half (common centroid), a device with
-#   an odd count of inner stripes putting one into the middle.
-# Arguments:
-#   devs   list of {name d g nf} (nf fingers each)
-#   s      the shared source net
-# Results:
-#   dict stripes {net ...} (nf+1 nets, left to right), gates {net ...}
-#   (one per finger), owner {name ...} (device of each finger)
-proc ::ipqosc::conveyor::stripes {devs s} {
-    set odd [lmap d $devs {expr {[lindex $d 3] % 2 ? $d : [continue]}}]
-    if {[llength $odd] > 2} { error "conveyor::stripes: more than two odd-finger devices in one array" }
-    set nft 0
-    foreach d $devs { incr nft [lindex $d 3] }
-    # inner drain stripes per device
-    set left {}
-    set mid {}
-    set need [dict create]
-    foreach d $devs {
-        lassign $d name dn g nf
-        set k [expr {$nf / 2}]
-        dict set need $name [list $k $dn $g]
-    }
-    # round-robin: half of each device's inner stripes to the left half
-    set rounds 0
-    dict for {name v} $need { set rounds [expr {max($rounds, [lindex $v 0] / 2)}] }
-    for {set r 0} {$r < $rounds} {incr r} {
-        dict for {name v} $need {
-            if {$r < [lindex $v 0] / 2} { lappend left $name }
-        }
-    }
-    dict for {name v} $need {
-        if {[lindex $v 0] % 2} { lappend mid $name }
-    }
-    set inner [concat $left $mid [lreverse $left]]
-    set dlist {}
-    if {[llength $odd] >= 1} { lappend dlist [lindex $odd 0 0] }
-    lappend dlist {*}$inner
-    if {[llength $odd] == 2} { lappend dlist [lindex $odd 1 0] }
-    # stripe pattern: drain at the ends when there are odd devices,
-    # source at the ends otherwise
-    set owners {}
-    set snets {}
-    set dnet [dict create]
-    foreach d $devs { dict set dnet [lindex $d 0] [list [lindex $d 1] [lindex $d 2]] }
-    set di 0
-    set dstart [expr {[llength $odd] ? 0 : 1}]
-    for {set k 0} {$k <= $nft} {incr k} {
-        if {($k % 2) == ($dstart % 2)} {
-            set who [lindex $dlist $di]
-            incr di
-            lappend snets [list d $who]
-        } else {
-            lappend snets [list s {}]
-        }
-    }
-    if {$di != [llength $dlist]} { error "conveyor::stripes: $di drain stripes for [llength $dlist] assignments" }
-    # fingers: owner is the device of the drain stripe beside it
-    set stripes {}
-    foreach sn $snets {
-        lassign $sn kind who
-        lappend stripes [expr {$kind eq "d" ? [lindex [dict get $dnet $who] 0] : $s}]
-    }
-    set gates {}
-    for {set i 0} {$i < $nft} {incr i} {
-        set a [lindex $snets $i]
-        set b [lindex $snets [expr {$i + 1}]]
-        set who [expr {[lindex $a 0] eq "d" ? [lindex $a 1] : [lindex $b 1]}]
-        lappend owners $who
-        lappend gates [lindex [dict get $dnet $who] 1]
-    }
-    # every device owns exactly its fingers
-    foreach d $devs {
-        set n [llength [lsearch -all -exact $owners [lindex $d 0]]]
-        if {$n != [lindex $d 3]} { error "conveyor::stripes: [lindex $d 0] got $n fingers, wants [lindex $d 3]" }
-    }
-    return [dict create stripes $stripes gates $gates owner $owners]
-}
-
-# ::ipqosc::conveyor::segments --
-#   The generator arrays of one unit: devices with the unit's rail as
-#   source and the same model, L and finger width share one array (a third
-#   odd-finger device starts another); every other device is an array of
-#   its own (source stripes on its own source net).
-# Arguments:
-#   devs   device dicts of the unit, in placement order
-#   rail   the unit's rail net
-# Results:
-#   list of segment dicts: model l wf nf stripes gates owner devs
-proc ::ipqosc::conveyor::segments {devs rail} {
-    set groups {}      ;# list of {key devlist}
-    foreach d $devs {
-        set m [dict get $d m]
-        if {$m != int($m) || $m < 1} { error "conveyor: $d: multiplier must be a positive integer" }
-        set nf [expr {[dict get $d nf] * int($m)}]
-        set wf [format %.3f [expr {double([dict get $d w]) / [dict get $d nf]}]]
-        set key [list [dict get $d model] [dict get $d l] $wf [dict get $d s]]
-        set e [list [dict get $d name] [dict get $d d] [dict get $d g] $nf]
-        set placed 0
-        if {[dict get $d s] eq $rail} {
-            for {set i 0} {$i < [llength $groups]} {incr i} {
-                lassign [lindex $groups $i] k l
-                if {$k ne $key} { continue }
-                set nodd [llength [lmap x $l {expr {[lindex $x 3] % 2 ? $x : [continue]}}]]
-                if {$nf % 2 && $nodd >= 2} { continue }
-                lset groups $i [list $k [concat $l [list $e]]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} { lappend groups [list $key [list $e]] }
-    }
-    set out {}
-    foreach g $groups {
-        lassign $g key l
-        lassign $key model len wf s
-        set st [stripes $l $s]
-        set nf 0
-        foreach e $l { incr nf [lindex $e 3] }
-        lappend out [dict create model $model l $len wf $wf nf $nf \
-            stripes [dict get $st stripes] gates [dict get $st gates] owner [dict get $st owner] \
-            devs [lmap e $l {lindex $e 0}]]
     }
     return $out
 }
@@ -288,19 +147,7 @@ proc ::ipqosc::conveyor::plan {p devs} {
         foreach u $ulist {
             lassign $u name kind rail udevs
             if {![llength $udevs]} { continue }
-            set segs [segments $udevs $rail]
-            if {$ndum > 0} {
-                set all {}
-                foreach {end seg} [list L [lindex $segs 0] R [lindex $segs end]] {
-                    set st [lrepeat [expr {$ndum + 1}] $rail]
-                    set dseg [dict create model [dict get $seg model] l [dict get $seg l] wf [dict get $seg wf] \
-                        nf $ndum stripes $st gates [lrepeat $ndum $rail] owner [lrepeat $ndum DUM] \
-                        devs [list DUM[string toupper $name]$end] dummy 1]
-                    lappend all $dseg
-                }
-                set segs [concat [lrange $all 0 0] $segs [lrange $all 1 1]]
-            }
-            lappend out [dict create name $name kind $kind rail $rail segs $segs]
+            lappend out [::ipqosc::rowplan::with_dummies $name $kind $rail [segments $udevs $rail] $ndum]
         }
         dict set res $row $out
     }
@@ -312,21 +159,7 @@ proc ::ipqosc::conveyor::plan {p devs} {
 #   all four terminals on the unit's rail, the end segment's model, L and
 #   finger width, ndum fingers).
 proc ::ipqosc::conveyor::dummies {p devs} {
-    set out {}
-    set pl [plan $p $devs]
-    foreach row {nrow prow} {
-        foreach u [dict get $pl $row] {
-            foreach seg [dict get $u segs] {
-                if {![dict exists $seg dummy]} { continue }
-                set r [dict get $u rail]
-                set nf [dict get $seg nf]
-                lappend out [dict create name [lindex [dict get $seg devs] 0] d $r g $r s $r b $r \
-                    model [dict get $seg model] l [dict get $seg l] \
-                    w [snap [expr {[dict get $seg wf] * $nf}]] nf $nf m 1]
-            }
-        }
-    }
-    return $out
+    return [::ipqosc::rowplan::dummies [plan $p $devs]]
 }
 
 # ::ipqosc::conveyor::dummy_lines --

@@ -23,6 +23,9 @@
 #         real part at 3/tau_z, C_hf at 30/tau_z).
 #   mc    (Monte Carlo) mc_runs draws, setseed per run: iout's DC current at
 #         vb with I(iin) = 0, beta there.
+
+# the row sign-off stores the cell's bounding-box area in (um^2)
+variable area_row agc.area
 package require ipqosc::bench
 
 proc g {x} { return [format %.6g $x] }

@@ -45,6 +45,7 @@
 #                 ln(clamp_ratio) at rest (beta ~ 0: full start-up gain);
 #                 its gate is the replica diode MCR stacked on vb
 namespace import ::ipqosc::util::fail
+source [file join [file dirname [info script]] agc_plan.tcl]
 package require ipqosc::gmid
 package require ipqosc::osc
 
@@ -264,83 +265,32 @@ proc size {in rundir} {
     return [dict create params [dict create [dict get $in cell] $p] report $rep]
 }
 
-# dev --  one device line: name, d g s b, role, fingers (W = fingers x the role's finger width).
-proc dev {p name d g s b role nf} {
-    lassign [dict get $p devices $role] model l wf
-    set num ::ipqosc::netlist::num
-    return "X$name $d $g $s $b $model L=[$num $l] W=[$num [::ipqosc::size::snap [expr {$wf * $nf}]]] nf=$nf\n"
-}
-
-# netlist --  the AGC's .subckt from its params.
+# netlist --  the AGC's .subckt from its params: the items of agc_plan.tcl
+# (the devices the layout draws) and the layout's dummies.
 proc netlist {p} {
     set cell [dict get $p cell]
     set num ::ipqosc::netlist::num
-    lassign [dict get $p res] rm rw
+    set rmod [::ipqosc::agcplan::resmodel $p]
     set t "* $cell -- amplitude control of the quadrature oscillator (stage: schematic)\n"
     append t "* written by ipqosc netlist from cells/$cell/$cell.params\n"
     append t "* iin: stage 1's z- (the steered current); iout: into R2 || C2; idet: stage 1's second z+ (detector);\n"
     append t "* vagc: the loop filter node (gain control: beta = 1/2 at vagc = vb); ibias: the AGC's bias from outside\n"
     append t ".subckt $cell [join [dict get $p pins] { }]\n"
-    append t "* bias: ibias diode, its pfet copy bp\n"
-    append t [dev $p MB0 ibias ibias avss avss nb 3]
-    append t [dev $p MB1 bp ibias avss avss nb 3]
-    append t [dev $p MB2 bp bp avdd avdd pb 4]
-    append t "* vb: the replica MVB1 (one steering finger at the balanced current) over vbs = agnd - I_r R_off\n"
-    append t [dev $p MB3 vb bp avdd avdd pb [dict get $p kvb]]
-    append t [dev $p MVB1 vb vb vbs avss nst 1]
-    append t [dev $p MB7 vbs ibias avss avss nb [dict get $p n7]]
-    append t "XROFF agnd vbs avss $rm w=[$num $rw] l=[$num [dict get $p l_off]]\n"
-    append t "* gain control: the steering pair on the tail (stage 1's z- enters iin), Ma into iout\n"
-    append t [dev $p MA iout vg iin avss nst [dict get $p nst]]
-    append t [dev $p MB avdd vb iin avss nst [dict get $p nst]]
-    append t [dev $p MT iin ibias avss avss nb [dict get $p nt]]
-    append t "* replica (no signal): beta I_T through the pfet mirror into iout\n"
-    append t [dev $p MAR pr vg sr avss nst [dict get $p nst]]
-    append t [dev $p MBR avdd vb sr avss nst [dict get $p nst]]
-    append t [dev $p MTR sr ibias avss avss nb [dict get $p nt]]
-    append t [dev $p MPR pr pr avdd avdd pm 4]
-    append t [dev $p MPO iout pr avdd avdd pm 4]
-    append t "* reference: one pb finger (I_q0) into [dict get $p nrd] ndp fingers (rd); one ndp finger out sinks I_ref = I_q0/[dict get $p nrd] from vagc\n"
-    append t [dev $p MB6 rd bp avdd avdd pb 1]
-    append t [dev $p MRD rd rd avss avss ndp [dict get $p nrd]]
-    append t "* detector bias: vbn = agnd + Vgs, vbp = agnd - Vsg (replica diodes at I_q0 each, the pfet one's sink a copy of\n"
-    append t "* rd: the two halves at the same current; the rectifier runs at I_q0/10)\n"
-    append t [dev $p MB4 vbn bp avdd avdd pb 1]
-    append t [dev $p MRN vbn vbn agnd avss nlr 10]
-    append t [dev $p MRP vbp vbp agnd agnd plr 10]
-    append t [dev $p MB5 vbp rd avss avss ndp [dict get $p nrd]]
-    append t "* full-wave rectifier: Mn passes idet's outflow, Mp its inflow; both mirrored 1:[dict get $p mdet] into vagc\n"
-    append t [dev $p MN dp vbn idet avss nlr 1]
-    append t [dev $p MP dn vbp idet idet plr 1]
-    set md [dict get $p mdet]
-    append t [dev $p MPP dp dp avdd avdd pdn $md]
-    append t [dev $p MPPO vagc dp avdd avdd pdn 1]
-    # positive half: 1:5 nfet then 1:(m_det/5) pfet (m_det a multiple of 5), else 1:1 then 1:m_det
-    if {$md % 5 == 0} { set n1 5; set n2 [expr {$md / 5}] } else { set n1 1; set n2 $md }
-    append t [dev $p MNN dn dn avss avss ndp [expr {2 * $n1}]]
-    append t [dev $p MNNO q dn avss avss ndp 2]
-    append t [dev $p MPQ q q avdd avdd pdp $n2]
-    append t [dev $p MPQO vagc q avdd avdd pdp 1]
-    append t "* DC servo: C_s integrates (I_Mp - I_Mn)/[dict get $p mdet] (MPQS sources the inflow's copy, MNSO sinks the outflow's\n"
-    append t "* through MPPS and MNS); Msv sinks the DC from idet against the pfet source MBSV\n"
-    append t [dev $p MPQS vs q avdd avdd pdp 1]
-    append t [dev $p MPPS sn dp avdd avdd pdn 1]
-    append t [dev $p MNS sn sn avss avss ndp 1]
-    append t [dev $p MNSO vs sn avss avss ndp 1]
-    append t [dev $p MBSV idet bp avdd avdd psv 1]
-    append t [dev $p MSV idet vs avss avss nsv 1]
-    append t [dev $p MREF vagc rd avss avss ndp 1]
-    append t "* start clamp: MCR (over vb, at I_h) sets the follower MCL's gate; vagc rests at vb - nUT ln(ratio)\n"
-    append t [dev $p MBH vbh bp avdd avdd pbh 1]
-    append t [dev $p MCR vbh vbh vb avss ncr [dict get $p ncr]]
-    append t [dev $p MCL avdd vbh vagc avss ncl 1]
-    append t "* loop filter: R_z + C_i, C_p across (MiM bottom plates on avss); the steering gates vg through R_g, C_g\n"
-    append t "XRZ vagc vi avss $rm w=[$num $rw] l=[$num [dict get $p l_z]]\n"
-    append t "XRG vagc vg avss $rm w=[$num $rw] l=[$num [dict get $p l_g]]\n"
-    foreach {n node} {ci vi cp vagc cg vg cs vs} {
-        lassign [dict get $p caps $n] w l m
-        append t "X[string toupper $n] $node avss [dict get $p cap] W=[$num $w] L=[$num $l] m=$m\n"
+    foreach it [::ipqosc::agcplan::items $p] {
+        switch -- [lindex $it 0] {
+            c { append t "* [lindex $it 1]\n" }
+            m { append t [::ipqosc::rowplan::line [lindex $it 1]]\n }
+            r {
+                lassign $it - name a b body l
+                append t "X$name $a $b $body $rmod l=[$num $l]\n"
+            }
+            k {
+                lassign $it - name top bot w l m
+                append t "X$name $top $bot [dict get $p cap] W=[$num $w] L=[$num $l] m=$m\n"
+            }
+        }
     }
+    append t [::ipqosc::agcplan::dummies $p]
     append t ".ends $cell\n"
     return $t
 }

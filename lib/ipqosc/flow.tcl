@@ -836,6 +836,7 @@ proc ::ipqosc::flow::all {infile} {
     timed pex {pex $cell}
     timed sim_pex {sim $cell pex}
     report $cell
+    datasheet $cell
     total $cell
     return [check $cell]
 }

@@ -12,7 +12,8 @@ except ImportError:  # running inside klayout -b -r
     import pya as db
 
 LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "nwell": (64, 20),
     "dnwell": (64, 18), "nsdm": (93, 44), "psdm": (94, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),

@@ -14,7 +14,8 @@
 #            n-well still joins them)
 # Connectivity (KLayout LayoutToNetlist, flat):
 #   n-tap - its n-body; p-tap - its isolated p-well or the substrate;
-#   tap, diff NOT poly, poly - licon - li - mcon - met1 - via - met2 - via2
+#   tap, diff NOT poly, poly NOT poly.res (66/13: a resistor's body joins
+#   nothing) - licon - li - mcon - met1 - via - met2 - via2
 #   - met3 - via3 - met4 - via4 - met5, where a via3 over capm (89/44, MiM
 #   top plate) joins capm to met4, not met3 (likewise via4 over cap2m 97/44).
 #   Pins: texts of the TOP cell on the label/pin layers of li, met1..met5
@@ -130,13 +131,16 @@ def check(gds, top_name, decl_file, out):
 
     # ---- connectivity ----------------------------------------------------
     sd = L["diff"] - L["poly"]
+    # a poly resistor's body (poly.res 66/13 over the poly) conducts nothing
+    # here: its two heads are two nets (res_xhigh_po of the amplitude control)
+    poly = L["poly"] - L["polyres"]
     via3_cap = L["via3"] & L["capm"]
     via3_m3 = L["via3"] - L["capm"]
     via4_cap = L["via4"] & L["cap2m"]
     via4_m4 = L["via4"] - L["cap2m"]
     l2n = db.LayoutToNetlist(top_name, um)
     regs = {"ntap": ntap, "ptap": ptap, "otap": otap, "nbody": nbody,
-            "ipw": ipw, "sub": sub, "sd": sd, "poly": L["poly"],
+            "ipw": ipw, "sub": sub, "sd": sd, "poly": poly,
             "licon": L["licon"], "li": L["li"], "mcon": L["mcon"],
             "met1": L["met1"], "via": L["via"], "met2": L["met2"],
             "via2": L["via2"], "met3": L["met3"], "via3_m3": via3_m3,

@@ -71,6 +71,10 @@ namespace eval ::ipqosc::mag {
     dict set ruleset via3_bot_enc     0.03   ;# met3 around via3 (via3.5 - via3.4)
     dict set ruleset via3_top_enc     0.005  ;# met4 around via3 (met4.3 - via3.4)
 
+    # --- poly resistor (res_xhigh_po) -------------------------------------
+    dict set ruleset xres_space       0.48   ;# strip to strip (xpc edges): the kit generator's spacing of its nx strips
+    dict set ruleset xres_to_diff     0.48   ;# xhrpoly/xpc to diffusion or tap (poly.9)
+
     # --- MiM capacitor (cap_mim_m3_1) --------------------------------------
     dict set ruleset capm_space       0.84   ;# MiM cap to MiM cap spacing (capm.2a)
     dict set ruleset capm_m3_enc      0.14   ;# met3 bottom plate surrounds the MiM cap (capm.3; the kit generator keeps 0.2)
