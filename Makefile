@@ -21,7 +21,7 @@ export PDK      ?= sky130A
 TB      ?= cells/$(CELL)/$(CELL)_tb-ac.spice
 CORNER  ?=
 
-.PHONY: inputs-exist tb help all characterise converge-osc fixture-osc fixture-tuning table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
+.PHONY: png inputs-exist tb help all characterise converge-osc fixture-osc fixture-tuning table gmid milestone sympy size netlist views sim signoff layout drc kdrc guard lvs pex sim-pex check unmet test bench clean
 
 help:            ## list the targets
 	@grep -E '^[a-z%-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t18
@@ -71,6 +71,10 @@ sim:             ## schematic benches of CELL at every corner (one ngspice proce
 layout drc kdrc guard lvs: signoff
 signoff:         ## layout and sign-off of CELL: Magic DRC, KLayout DRC, guard rings, LVS (also: layout drc kdrc guard lvs)
 	$(IPQOSC) signoff $(CELL)
+
+png:             ## a picture of CELL's built layout (KLayout, the kit's layer colours) -> cells/CELL/CELL_layout.png
+	@[ -f run/$(CELL)/layout/$(CELL).gds ] || { echo "make png: no layout run/$(CELL)/layout/$(CELL).gds (run: make signoff CELL=$(CELL))"; exit 1; }
+	klayout -b -r lib/ipqosc/klayout/png.py -rd gds=run/$(CELL)/layout/$(CELL).gds -rd out=cells/$(CELL)/$(CELL)_layout.png -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 pex:             ## C extraction of the built layout
 	$(IPQOSC) pex $(CELL)

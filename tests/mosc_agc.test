@@ -2,8 +2,9 @@
 # figure rules catch a factor of 2, a swapped sign, min for max and a wrong
 # method, each gate with a case just past its limit on each side; the
 # committed netlist is what the writer makes from the params; the sizing's
-# design equations; bad input; and its flow in a copy of the tree (schematic
-# at the short corners and its Monte Carlo) meets every binding row.
+# design equations; bad input; and its flow in a copy of the tree (schematic,
+# layout and sign-off, extraction, the short corners and its Monte Carlo at
+# both stages) meets every binding row.
 source [file join [file dirname [info script]] common.tcl]
 package require ipqosc::cell
 package require ipqosc::spec
@@ -175,7 +176,7 @@ test agc-1.9 {bad input: a held peak that leaves the clip no room, a tail that c
     list $c1 $n1 $k1 [string match "*leaves the clip no room*" $o1] $c2 $n2 $k2 [string match "*would not carry the stage-1 limit*" $o2] $c3 $n3 $k3
 } -result {1 1 1 1 1 1 1 1 1 1 1}
 
-# ---- the AGC's flow, in a copy of the tree (schematic, short corners, its Monte Carlo) --------
+# ---- the AGC's flow, in a copy of the tree (schematic, sign-off, extracted; short corners, its Monte Carlo) --------
 set tree [file join $::ipqosc_root run test-agc tree]
 set released [::ipqosc::spec::released]
 proc ipq {args} { tree_ipq [list IPQOSC_RELEASED=$::released IPQOSC_SHORT=1] {*}$args }
@@ -194,18 +195,32 @@ test agc-1.10 {the oscillator refuses an AGC sized for another oscillator (here 
     list $rc [llength [split $out \n]] [expr {[file mtime $pf] == $t0}] [string match "*AGC (cells/mosc_agc) was sized for r = 5105*resize the AGC*" $out]
 } -result {1 1 1 1}
 
-test agc-2.1 {the AGC's flow (short form): every binding schematic row measured and met, check exits 0} -constraints kit -body {
+test agc-2.1 {the AGC's flow (short form): schematic, layout and sign-off (Magic DRC and KLayout DRC at zero, LVS with sizes, guard and ties), extraction and the extracted rows at the short corners: every binding row measured and met, check exits 0} -constraints kit -body {
     lassign [ipq flow [file join $tree tests cases ref_agc.in] -j 2] rc out
     puts $out
     set ::ipqosc::root $tree
     set R [::ipqosc::flow::load_results $cell]
     set ::ipqosc::root $::ipqosc_root
     set missing {}
+    set tab {}
     foreach {id cs ans f} [::ipqosc::cell::var $cell figures] {
         set cl [expr {$cs eq "all" ? [::ipqosc::spec::cond short_corners] : "tt"}]
-        foreach c $cl { if {![dict exists $R [list $id sch $c]]} { lappend missing $id/$c } }
+        foreach c $cl {
+            set v {}
+            foreach st {sch pex} {
+                if {![dict exists $R [list $id $st $c]]} { lappend missing $id/$st/$c; lappend v - } else { lappend v [format %.4g [dict get $R [list $id $st $c]]] }
+            }
+            lappend tab [format "  %-16s %-3s sch %-10s pex %-10s" $id $c {*}$v]
+        }
     }
-    list $rc $missing
-} -result {0 {}}
+    puts "the AGC's rows, schematic beside extracted (short form):\n[join $tab \n]"
+    set sign {}
+    foreach id {sign.magic_drc sign.klayout_drc sign.lvs sign.guard sign.ties} {
+        lappend sign [expr {[dict exists $R [list $id lay tt]] ? [dict get $R [list $id lay tt]] : "none"}]
+    }
+    set area [expr {[dict exists $R {agc.area lay tt}] ? [dict get $R {agc.area lay tt}] : 0}]
+    puts "the AGC's sign-off (magic klayout lvs guard ties): $sign, area $area um2"
+    list $rc $missing $sign [expr {$area > 0}]
+} -result {0 {} {0 0 0 0 0} 1}
 
 cleanupTests

@@ -20,8 +20,10 @@
 #              the bias diode MB0 and its copy MB1: one array, the tails'
 #              drain stripes dealt round-robin and mirrored (common
 #              centroid), MB0 and MB1 on the end stripes; MB7 beside
-#   rd         the reference MRD : MB5 (7 : 7 fingers) in one array (common
-#              centroid), the reference output MREF (1 finger) beside it
+#   rd         the reference MRD : MB5 (7 : 7 fingers) interdigitated in one
+#              array A B B A A B B A ... B (each device one end stripe: the
+#              centroids a fraction of a pitch apart), the reference output
+#              MREF (1 finger) beside it
 #   dn         the detector's 1:5 nfet mirror MNN : MNNO (10 : 2): MNNO on
 #              both end stripes, MNN's five drain stripes between (common
 #              centroid); sn: MNS, MNSO on the two ends of one array
@@ -192,8 +194,19 @@ proc ::ipqosc::agcplan::plan {p} {
         [::ipqosc::rowplan::ordered [{*}$pick {MA MB MBR MAR}] $order] \
         {*}[{*}$seg {MVB1} avss]]]
     set dno [concat MNNO [lrepeat [dict get [dict get $D MNN] nf] MNN] MNNO]
+    # the reference pair MRD : MB5 (nrd fingers each): when nrd is odd, A (B B A A)... B
+    # (each keeps one end stripe, centroids half a pitch apart over 2 nrd fingers)
+    set nrd [dict get $p nrd]
+    if {$nrd % 2} {
+        set rdo MRD
+        for {set k 0} {$k < ($nrd - 1) / 2} {incr k} { lappend rdo MB5 MB5 MRD MRD }
+        lappend rdo MB5
+        set rdseg [list [::ipqosc::rowplan::ordered [{*}$pick {MRD MB5}] $rdo]]
+    } else {
+        set rdseg [{*}$seg {MRD MB5} avss]
+    }
     lappend nunits [list ndp n avss [concat \
-        [{*}$seg {MRD MB5} avss] [{*}$seg {MREF} avss] \
+        $rdseg [{*}$seg {MREF} avss] \
         [list [::ipqosc::rowplan::ordered [{*}$pick {MNN MNNO}] $dno]] \
         [{*}$seg {MNS MNSO} avss]]]
     lappend nunits [list nmisc n avss [concat \
@@ -273,4 +286,69 @@ proc ::ipqosc::agcplan::dummies {p} {
     if {$t eq ""} { return "" }
     set n [expr {[dict exists $p ndum] ? [dict get $p ndum] : 1}]
     return "* layout dummies: $n finger (strip) at each end of each guard-ring unit, all terminals on the unit's rail\n$t"
+}
+
+# ::ipqosc::agcplan::arrangement --
+#   How the fingers of one array stand: per device its finger count and the
+#   offset of its fingers' centroid from the array's middle (in finger
+#   pitches); "common centroid" when every device of a multi-device array is
+#   centred on the middle.
+# Arguments:
+#   seg   a segment dict (owner: the device of each finger, left to right)
+# Results:
+#   {kind text}: kind single, common-centroid or offset
+proc ::ipqosc::agcplan::arrangement {seg} {
+    set own [dict get $seg owner]
+    set n [llength $own]
+    set mid [expr {($n - 1) / 2.0}]
+    set devs [lsort -unique $own]
+    if {[llength $devs] == 1} { return [list single "$n finger(s)"] }
+    set cc 1
+    set parts {}
+    foreach d $devs {
+        set ix [lsearch -all -exact $own $d]
+        set c 0.0
+        foreach i $ix { set c [expr {$c + $i}] }
+        set off [expr {$c / [llength $ix] - $mid}]
+        if {abs($off) > 1e-9} { set cc 0 }
+        lappend parts "$d [llength $ix] ([format %+.2f $off])"
+    }
+    return [list [expr {$cc ? "common-centroid" : "offset"}] [join $parts {, }]]
+}
+
+# ::ipqosc::agcplan::report --
+#   The layout section of the sizing report: each unit's arrays with their
+#   finger order and arrangement, the resistor strips, the MiM units, the pins.
+# Results:
+#   list of markdown lines
+proc ::ipqosc::agcplan::report {p} {
+    set pl [plan $p]
+    set o [list "" "## Layout (cells/mosc_agc/mosc_agc.tcl from the plan of cells/mosc_agc/agc_plan.tcl)" ""]
+    lappend o "Each unit is one guard ring (nfet units: P+ rings on one avss ladder; pfet units: N+ rings in the n-well of their rail) with a dummy finger or strip at each end, all its terminals on the rail. Finger order left to right; the centroid offset of each device's fingers from the array's middle in finger pitches (0: centred)."
+    lappend o ""
+    lappend o "| unit (rail) | array | finger order | arrangement |"
+    lappend o "|---|---|---|---|"
+    foreach row {nrow prow} {
+        foreach u [dict get $pl $row] {
+            foreach s [dict get $u segs] {
+                if {[dict exists $s dummy]} { continue }
+                if {[dict exists $s res]} {
+                    lappend o "| [dict get $u name] ([dict get $u rail]) | [lindex [dict get $s devs] 0] | strip l [dict get $s l] um: [lindex [dict get $s stripes] 0] (channel side) to [lindex [dict get $s gates] 0] | one strip of [dict get $s of] |"
+                    continue
+                }
+                lassign [arrangement $s] kind text
+                lappend o "| [dict get $u name] ([dict get $u rail]) | [join [dict get $s devs] { }] | [join [dict get $s owner] { }] | $kind: $text |"
+            }
+        }
+    }
+    set caps {}
+    foreach {n net} {ci vi cp vagc cg vg cs vs} {
+        lassign [dict get $p caps $n] w l m
+        lappend caps "C_[string range $n 1 end] ($net) $m x $w x $l um"
+    }
+    lappend o ""
+    lappend o "- Poly resistors: R_z in [expr {[dict exists $p nseg_z] ? [dict get $p nseg_z] : 3}] equal series strips (met1 bridges between neighbouring ends), R_g and the reference's replica R_off beside them in one unit, one width and orientation, a dummy strip at each end (LVS adds the series strips: netgen's series merge, l added)."
+    lappend o "- MiM capacitors (cap_mim_m3_1 units, [join $caps {; }]): C_i's units in a row under the channel's height, the others in a row over it; neighbouring units face each other in pairs, plate to plate at the MiM spacing (capm.2a), each unit's top plate strapped in met4 to its net's channel track."
+    lappend o "- Pins: iin, iout, idet, vagc, ibias and agnd on the left edge (met2, the channel tracks' ends), avss on the nfet ladder's bottom side, avdd on the avdd ladder's top side: the oscillator's top places the amplitude control right of the conveyors, whose z outputs (iin, idet), the R2 || C2 node (iout) and bias reach it from the left."
+    return $o
 }

@@ -262,6 +262,7 @@ proc size {in rundir} {
     lappend rep [format "| detector DC servo | Msv at %.3g uA (gm about %.3g uS), C_s %.4g pF: %s | w_s = gm/(5 C_s) = w0/%s: the DC of the integrator's z+ output sunk, the AC passed |" \
         [expr {$isv * 1e6}] [expr {$gmsv * 1e6}] [expr {$cs * 1e12}] [dict get $caps cs] [dict get $in ws_ratio]]
     lappend rep [format "| start clamp | MCR %d x %s um at I_h = %.3g nA, MCL 1 x %s um at I_ref: density ratio %.3g | rest at vb - nUT ln(ratio) |" $ncr $wcr [expr {$ih * 1e9}] $wcl $cr]
+    lappend rep {*}[::ipqosc::agcplan::report $p]
     return [dict create params [dict create [dict get $in cell] $p] report $rep]
 }
 
