@@ -13,9 +13,10 @@ table (`spec/`).
 Today it carries the oscillator at schematic level: the pole `mosc_pole`
 (the tunable MOS-resistor pair `mosres_pair`, node to agnd, in parallel with a
 10 pF `cap_mim_m3_1` array, node to avss; from the table to the re-simulated
-extracted layout), the conveyors `ccii`/`moccii`, the amplitude control
-`mosc_agc` and the top `mosc_osc` (three conveyors, five MOS resistors, three
-MiMs, the AGC), signed off at every corner and in a 20-run Monte Carlo. With
+extracted layout), the conveyors `ccii`/`moccii` and the amplitude control
+`mosc_agc` (each laid out, signed off and re-simulated extracted), and the top
+`mosc_osc` (three conveyors, five MOS resistors, three MiMs, the AGC), signed
+off at schematic level at every corner and in a 20-run Monte Carlo. With
 equal resistors and C2 = C4 = C the oscillator's f0 = 1/sqrt(R2 R4 C2 C4) =
 1/(2 pi R C), which is the pole's f_c. What is not built yet (the top's
 layout and extraction, the bias cell, mixer and biquad) stands in
@@ -89,8 +90,8 @@ its kind.
 |---|---|
 | `bin/ipqosc` | the CLI (`ipqosc help`) |
 | `lib/ipqosc/<stage>.tcl`, `<stage>.test` | one Tcl package per stage (`ipqosc::spec`, `inputs`, `table`, `gmid`, `osc` (equation solver, with the AGC's envelope state: `agc_run`, `agc_loop`), `milestone`, `amp` (the amplitude-control analysis of `spec/milestone.md`), `size`, `netlist`, `bench`, `loop` (loop gain by breaking the loop, see "Loop gain"), `layout`, `lvs`, `kdrc`, `guard`, `ties`, `flow`), its tcltest suite beside it; `ipqosc::cell` (`cell.tcl`) loads a cell's rules; `models.test` holds the trimmed model includes against the full library |
-| `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict, drawing procs, layout/DRC/extraction drivers |
-| `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`) and the well/substrate tie check (`ties.py`) |
+| `lib/ipqosc/magic/` | Magic-side Tcl: ruleset dict and drawing procs (`rules.tcl`), the device-row engine (`rows.tcl`: guard-ringed units of kit generator arrays around a met2 channel; the conveyors and the amplitude control draw with it) and its plain-Tcl plans (`rowplan.tcl`: shared-source arrays, common-centroid finger orders, dummies; the netlist writers read the same plans), layout/DRC/extraction drivers |
+| `lib/ipqosc/klayout/` | KLayout Python: the guard-ring layout check (`guard_ring.py`), the well/substrate tie check (`ties.py`) and the layout picture (`png.py`, `make png CELL=...`) |
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
 | `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage; never edited by hand: `netlist.test` holds every one equal to `ipqosc netlist CELL DIR`'s text of its params), `<cell>.tcl` (Magic layout script), `<cell>_size.tcl` and `<cell>_bench.tcl` (the cell's rules, see "Cells"), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
 | `spec/spec.tsv` | the spec rows: the specification's oscillator rows and issue rows, with the specified figure beside each limit (column `figure`); rows of stage `planted` are measured by the planted-fault runs of the tests; the limits of the cross-check rows (figure `cross-check`, ids `*.xchk_*`, `*.mcg_*`) are pinned in `tests/cases/xchk_limits.tsv` (`spec.test`: a changed one, or a cross-check row not listed, fails and prints the line) |
@@ -224,8 +225,11 @@ its healthy flow):
 | `mosc_pole/mim_space` (the specification's "MiM spacing cut": capm one grid step under capm.2a) | mosc_pole | Magic DRC and KLayout DRC (capm.2a) |
 | `mosc_pole/open_node` (the node's met2 to the MiM stack left out) | mosc_pole | LVS |
 | `ccii/short_x_y` (x and y tracks joined by a met3 jumper past the pins' edge) | ccii, moccii | LVS |
-| `ccii/space_cut` (channel tracks one grid step under met2.2) | ccii, moccii | Magic DRC and KLayout DRC (met2.2 / m2.2) |
+| `ccii/space_cut` (channel tracks one grid step under met2.2; a patch of the row engine `lib/ipqosc/magic/rows.tcl`) | ccii, moccii, mosc_agc | Magic DRC and KLayout DRC (met2.2 / m2.2) |
 | `ccii/noguard` (the input pair's ring without its far side's tap) | ccii, moccii | guard (the pair named, no nfet) |
+| `mosc_agc/noguard` (the steering unit's ring without its far side's tap: "guard ring removed") | mosc_agc | guard (the steering array, its replica diode and dummies named, no pfet) |
+| `mosc_agc/mim_space` (the plates of each facing MiM pair one grid step under capm.2a: "MiM spacing cut") | mosc_agc | Magic DRC and KLayout DRC (capm.2a) |
+| `mosc_agc/short_idet_vagc` (the detector's input shorted to the loop-filter node by a met3 jumper past the pins' edge) | mosc_agc | LVS and ties (idet is the rectifier Mp's body: its well's tap then reaches two pins) |
 
 The specification's "Vo1 shorted to Vo2 in layout" waits for the top's layout
 (`fault.vo1_vo2_short` in `spec/unmet.tsv`). The runner's own failure cases
@@ -435,8 +439,52 @@ the replica's DC into R2 || C2, supply current), `rest` (the clamp's rest
 point and alpha there), `det` (the detector's mean output against the input
 peak: gain, the held peak, the DC servo with 1.5 uA on the input), `filt` (the
 loop filter by a current step and by AC admittance), `mc` (30 runs: the
-replica's offset gates in every run). Its flow stops after the schematic
-stage (no layout yet: `part.agc_layout`).
+replica's offset gates in every run).
+
+### Its layout (issue 20)
+
+`cells/mosc_agc/mosc_agc.tcl` draws the cell from its params: the devices,
+resistor strips and dummies come from `cells/mosc_agc/agc_plan.tcl`, which the
+netlist writer (`mosc_agc_size.tcl`) reads too, so the layout never reads the
+netlist LVS compares it against. The rows are drawn by the row engine
+(`lib/ipqosc/magic/rows.tcl`, moved out of the conveyors' script, which now
+calls it too): an nfet row of five units on one avss ladder (the ibias
+mirror, the steering array, the ndp mirrors, the rest, the poly strips) and a
+pfet row (the bias mirror, the replica's pfet mirror and the detector's
+mirrors in the avdd n-well, the pfet replica diode MRP in an n-well of its
+body agnd, the rectifier's Mp in one of its body idet), each unit in its own
+tap ring with a dummy finger or strip at each end; a met2 channel between the
+rows carries one track per net. Matched groups (the sizing report names each
+array's finger order and the centroid offset of each device):
+
+- the steering pair and its replica in one array `A B Br Ar Ar Br B A` (Ma, Mb
+  on iin; Mar, Mbr on sr; common centroid of all four), the vb replica diode
+  beside it;
+- the tail MT and the replica's tail MTR (12 fingers each) round-robin and
+  mirrored in the ibias array (common centroid), the bias diode MB0 and its
+  copy MB1 on the end stripes;
+- the detector's 1:5 mirror MNN : MNNO with MNNO on both ends (common
+  centroid), the reference MRD : MB5 as `A B B A A B B A ... B` (centroids
+  0.07 pitch from the middle), the bias mirror MB2 : MB3 and the replica's pfet
+  mirror MPR : MPO common centroid;
+- the poly resistors: R_z in three equal series strips (met1 bridges; netgen
+  adds series strips, so the schematic keeps one R_z), R_g and the
+  reference's replica R_off beside them, one width (the kit's fixed-width
+  `res_xhigh_po_0p35`, the model the netlist names) and one orientation, a
+  dummy strip at each end;
+- the MiMs (C_i 5 units, C_s 2, C_g, C_p, cap_mim_m3_1) in two rows right of
+  the device rows, above and below the channel's height; neighbouring units
+  face each other in pairs plate to plate at the MiM spacing (capm.2a: the
+  first of a pair is flipped so that its bottom-plate via column faces the
+  previous pair's), each top plate strapped in met4 to its net's channel
+  track, which runs on east under the MiM columns.
+
+Pins: iin, iout, idet, vagc, ibias and agnd on the left edge (met2), avss on
+the nfet ladder's bottom, avdd on the avdd ladder's top. The sign-off rows
+(`sign.*`), the area row `agc.area`, its three planted layout faults (see
+"Planted faults") and `tests/lvs_damage.test` (a device's W and L just past
+the tolerance, ports swapped) cover it. The picture (`make png
+CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`.
 
 ## Speed
 
@@ -550,7 +598,7 @@ check for that cell. For the pole:
    corner against `spec/spec.tsv`, then the cell's entries of the unmet list;
    non-zero exit on a miss of a binding row that its entry does not hold, or
    on a stale entry. The sign-off rows (`sign.*`) apply to every
-   laid-out cell (`mosc_pole,ccii,moccii`).
+   laid-out cell (`mosc_pole,ccii,moccii,mosc_agc`).
 
 ## Where the figures are
 
@@ -569,6 +617,10 @@ check for that cell. For the pole:
 - The control voltages are referred to agnd (vc = agnd + vov, vcb = agnd - vov): R then depends on vov alone (row `pole.r_vdd`, < 0.01 % for avdd +-10 %), where a vc held absolute moves R by -24 %/+43 % and a ratiometric one by +36 %/-22 % (info rows). The benches drive it so at every corner's rail and never above avdd.
 - Well and substrate ties are checked by `ipqosc::ties` (`::ipqosc::ties::check gds top rundir`, figure `::ipqosc::ties::count`): every n-well (a deep n-well with its ring counts as one), isolated p-well and the substrate holds a tap, and every tap reaches, through the cell's own wiring, exactly the pin its cell declares. The declaration is the cell's: the draw proc returns `ties {{net x y} ...}` (a point on each tap ring), the build writes it to `<cell>.ties` beside the GDS, and `mosc_pole` carries its subcell's. DRC, LVS and the guard check do not see a floating tie (the planted `notie_avdd` and `notie_avss` pass all of them); a new tap ring needs a new declaration or the check names it as undeclared.
 - The layout gates are proven at one manufacturing grid step (0.005 um): `kdrc.test` draws for each kind of rule the cells use (width met1/met3/met4, spacing met1 and capm, enclosure capm.3 and n-well diff/tap.8/.10) a fixture at the limit and one 0.005 um past it (`tests/cases/kdrc_cases.tcl`, limits from `rules.tcl`) and runs Magic's `drc(full)` and KLayout's `sky130A_mr.drc` on the same GDS; the planted `mim_space`/`met_space`/`space_cut` patches sit one grid step (the ruleset's `grid`) under capm.2a/met1.2/met2.2; `guard.test` cuts a ring's tap by 0.005 um and puts devices in rings of the wrong tap type. Where the decks disagree: MiMs on separate bottom plates pass KLayout's capm.2b from a capm spacing of 1.48 um, but Magic's capm.11 (capm to the other plate's met3, 1.34 um) wants 1.54 um with the kit generator's 0.2 um plate margin; the kit's KLayout deck has no n-well enclosure rule (diff/tap.8 P+ diffusion, diff/tap.10 N+ tap, 0.18 um), so only Magic checks it.
+- The tie check's connectivity takes a poly resistor's body (poly.res, 66/13)
+  out of the poly: the strips of the amplitude control's R_off would otherwise
+  join agnd to vbs, and the tie of MRP's n-well (agnd) would read as reaching
+  two pins.
 - Extraction flattens the generated MOS cells in memory before extracting (the .mag and GDS keep them as named instances, which the guard-ring check reports by name), so the nfet body comes out as the isolated p-well.
 
 ## Notes
