@@ -19,8 +19,10 @@ namespace eval ::ipqosc::bench {
 }
 
 # ::ipqosc::bench::corner_text --
-#   corner.spice for one run folder: MOS section, the MiM corner laid over
-#   it, temperature and the supply parameters (all from spec/).
+#   corner.spice for one run folder: MOS section, the MiM and the resistor
+#   corners laid over it (the kit's continuous/parameters_cap_<cap>.spice and
+#   parameters_res_<res>.spice after the section, whose own are nominal),
+#   temperature and the supply parameters (all from spec/).
 # Arguments:
 #   corner  corner name, or "mc" for the mismatch Monte Carlo (spec mc_lib at tt)
 proc ::ipqosc::bench::corner_text {corner} {
@@ -33,10 +35,12 @@ proc ::ipqosc::bench::corner_text {corner} {
         set mos [dict get $c mos]
     }
     set capfile [file join [file dirname $lib] continuous parameters_cap_[dict get $c cap].spice]
-    set t "* corner $corner: MOS [dict get $c mos] ($mos), MiM [dict get $c cap], [dict get $c temp] C, avdd [dict get $c vdd] V (spec/corners.tsv)\n"
-    append t "* section $mos of [file tail $lib], less its legacy discrete models (util::models)\n"
+    set resfile [file join [file dirname $lib] continuous parameters_res_[dict get $c res].spice]
+    set t "* corner $corner: MOS [dict get $c mos] ($mos), MiM [dict get $c cap], resistors [dict get $c res], [dict get $c temp] C, avdd [dict get $c vdd] V (spec/corners.tsv)\n"
+    append t "* section $mos of [file tail $lib], less its legacy discrete models, res_xhigh_po's declared TC restored (util::models)\n"
     append t ".include [::ipqosc::util::models $mos]\n"
     append t ".include $capfile\n"
+    append t ".include $resfile\n"
     append t ".temp [dict get $c temp]\n"
     append t ".param vdd=[dict get $c vdd] agnd=[format %.4g [dict get $c agnd]]\n"
     return $t

@@ -7,13 +7,16 @@ kit_constraint ngspice
 
 set pp [::ipqosc::size::read_params [file join $::ipqosc_root cells mosc_pole mosc_pole.params]]
 
-test bench-1.1 {each corner.spice carries the spec's model section, MiM corner, temperature and supplies} -body {
+test bench-1.1 {each corner.spice carries the spec's model section, MiM and resistor corners (laid over the section), temperature and supplies} -body {
     set bad {}
     foreach c [::ipqosc::spec::corners] {
         set d [::ipqosc::spec::corner $c]
         set t [::ipqosc::bench::corner_text $c]
         if {![regexp -line "^\\.include (\\S+/run/models/sky130A/[dict get $d mos]\\.spice)\$" $t -> m] || ![file exists $m]} { lappend bad $c:lib }
         if {![regexp -line "parameters_cap_[dict get $d cap]\\.spice\$" $t]} { lappend bad $c:cap }
+        # the resistor corner's file after the section (its .param lines replace the section's nominal ones)
+        set ir [string first "parameters_res_[dict get $d res].spice\n" $t]
+        if {$ir < 0 || $ir < [string first "/run/models/" $t] || [regexp -all {parameters_res_} $t] != 1} { lappend bad $c:res }
         if {![regexp -line "^\\.temp [dict get $d temp]\$" $t]} { lappend bad $c:temp }
         # the corner's rail, agnd mid-rail (conditions.tsv's agnd/vdd)
         set ag [format %.4g [expr {[dict get $d vdd] * [::ipqosc::spec::cond agnd] / [::ipqosc::spec::cond vdd]}]]

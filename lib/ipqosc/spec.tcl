@@ -11,7 +11,7 @@ namespace eval ::ipqosc::spec {
     # Columns of each table, in file order.
     variable columns {
         spec.tsv       {id cell parameter corners stages min max unit figure kind note}
-        corners.tsv    {corner mos temp cap vdd role}
+        corners.tsv    {corner mos temp cap res vdd role}
         conditions.tsv {name value unit note}
         unmet.tsv      {id cell stage corner measured reason}
     }
@@ -119,13 +119,18 @@ proc ::ipqosc::spec::corners {} {
 }
 
 # ::ipqosc::spec::corner --
-#   One corner's dict {corner mos temp cap vdd role agnd}; agnd = vdd * agnd/vdd of
-#   conditions.tsv (mid-rail). One-line error if unknown or malformed.
+#   One corner's dict {corner mos temp cap res vdd role agnd}: cap the MiM corner
+#   and res the resistor corner laid over the MOS section (nom, high, low);
+#   agnd = vdd * agnd/vdd of conditions.tsv (mid-rail). One-line error if
+#   unknown or malformed.
 proc ::ipqosc::spec::corner {name} {
     foreach c [read_tsv corners.tsv] {
         if {[dict get $c corner] eq $name} {
             if {[dict get $c cap] ni {nom high low}} {
                 fail "malformed spec: corner $name has unknown cap corner '[dict get $c cap]'"
+            }
+            if {[dict get $c res] ni {nom high low}} {
+                fail "malformed spec: corner $name has unknown res corner '[dict get $c res]' (nom, high or low)"
             }
             if {![string is double -strict [dict get $c temp]]} {
                 fail "malformed spec: corner $name has non-numeric temp"

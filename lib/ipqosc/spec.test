@@ -40,12 +40,12 @@ test spec-1.3 {issue 2 cell rows as written} -body {
         [::ipqosc::spec::limit pole.pex_fc_dev max]
 } -result {4.5 5.5 2.862 3.498 1.4 1 3 1 3}
 
-test spec-1.4 {corners, temperatures and MiM corners of issue 2, rails of issue 5 (1.8 V +-10 % at the extremes, agnd mid-rail)} -body {
+test spec-1.4 {corners, temperatures and MiM corners of issue 2, rails of issue 5 (1.8 V +-10 % at the extremes, agnd mid-rail), resistor corners of issue 20 (hot with low, cold with high)} -body {
     lmap c [::ipqosc::spec::corners] {
         set d [::ipqosc::spec::corner $c]
-        list $c [dict get $d mos] [dict get $d temp] [dict get $d cap] [dict get $d vdd] [format %.3f [dict get $d agnd]]
+        list $c [dict get $d mos] [dict get $d temp] [dict get $d cap] [dict get $d res] [dict get $d vdd] [format %.3f [dict get $d agnd]]
     }
-} -result {{tt tt 27 nom 1.8 0.900} {ss ss 125 high 1.62 0.810} {ff ff -40 low 1.98 0.990} {sf sf -40 high 1.62 0.810} {fs fs 125 low 1.98 0.990}}
+} -result {{tt tt 27 nom nom 1.8 0.900} {ss ss 125 high low 1.62 0.810} {ff ff -40 low high 1.98 0.990} {sf sf -40 high high 1.62 0.810} {fs fs 125 low low 1.98 0.990}}
 
 test spec-1.5 {supply, agnd and Monte Carlo settings} -body {
     list [::ipqosc::spec::cond vdd] [::ipqosc::spec::cond agnd] [::ipqosc::spec::cond mc_lib] \
@@ -191,16 +191,28 @@ test spec-4.1 {non-numeric limit: one-line error} -setup {
 } -cleanup unbreak -returnCodes error -result {malformed spec: row pole.r_nom has non-numeric max 'five'}
 
 test spec-4.2 {missing column: one-line error} -setup {
-    broken corners.tsv "ss\tss\t125\thigh\t1.62\textreme" "ss\tss\t125\t1.62\textreme"
+    broken corners.tsv "ss\tss\t125\thigh\tlow\t1.62\textreme" "ss\tss\t125\thigh\t1.62\textreme"
 } -body {
     ::ipqosc::spec::corner ss
-} -cleanup unbreak -returnCodes error -match glob -result {malformed spec: *corners.tsv line * has 5 fields, expected 6*}
+} -cleanup unbreak -returnCodes error -match glob -result {malformed spec: *corners.tsv line * has 6 fields, expected 7 (corner,mos,temp,cap,res,vdd,role)}
 
 test spec-4.2b {a corner's rail that is not a positive number: one-line error} -setup {
-    broken corners.tsv "ss\tss\t125\thigh\t1.62\textreme" "ss\tss\t125\thigh\t-1.62\textreme"
+    broken corners.tsv "ss\tss\t125\thigh\tlow\t1.62\textreme" "ss\tss\t125\thigh\tlow\t-1.62\textreme"
 } -body {
     ::ipqosc::spec::corner ss
 } -cleanup unbreak -returnCodes error -result {malformed spec: corner ss has non-numeric or non-positive vdd '-1.62'}
+
+test spec-4.2c {an unknown resistor corner: one-line error naming the corner and the value} -setup {
+    broken corners.tsv "ff\tff\t-40\tlow\thigh\t1.98\textreme" "ff\tff\t-40\tlow\thot\t1.98\textreme"
+} -body {
+    ::ipqosc::spec::corner ff
+} -cleanup unbreak -returnCodes error -result {malformed spec: corner ff has unknown res corner 'hot' (nom, high or low)}
+
+test spec-4.2d {an empty resistor column: one-line error} -setup {
+    broken corners.tsv "fs\tfs\t125\tlow\tlow\t1.98\textreme" "fs\tfs\t125\tlow\t\t1.98\textreme"
+} -body {
+    ::ipqosc::spec::corner fs
+} -cleanup unbreak -returnCodes error -result {malformed spec: corner fs has unknown res corner '' (nom, high or low)}
 
 test spec-4.3 {unknown corner: one-line error} -body {
     ::ipqosc::spec::corner xx
