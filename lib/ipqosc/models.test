@@ -1,25 +1,31 @@
 # models.test -- the trimmed model includes (util::models) against the full
 # combined library: the same currents and impedances (1e-6 relative) for
-# every device ipqosc simulates, at every corner of spec/corners.tsv at its
-# temperature, and in the mismatch section the Monte Carlo uses (same seed,
-# two draws; the draws differ from the nominal section, so MC_MM_SWITCH is on).
+# every MOS device and the MiM ipqosc simulates, at every corner of
+# spec/corners.tsv at its temperature, and in the mismatch section the Monte
+# Carlo uses (two draws, each seeded as the benches seed theirs; the draws
+# differ from the nominal section, so MC_MM_SWITCH is on). The xhigh_po
+# resistor is the one device the trimmed include changes on purpose (its
+# declared TC restored, util::res_tc): lib/ipqosc/restc.test holds it against
+# the kit's coefficients; here its two Monte Carlo draws must carry the same
+# mismatch as the full library's.
 source [file join [file dirname [info script]] .. .. tests common.tcl]
 package require ipqosc::spec
 kit_constraint ngspice
 
 set d0 [file join $::ipqosc_root run test-models]
 
-test models-1.1 {a trimmed include keeps the section's .param lines and drops only the legacy discrete models} -constraints kit -body {
+test models-1.1 {a trimmed include keeps the section's .param lines and drops only the legacy discrete models; the resistor models are the restored copy} -constraints kit -body {
     set out {}
     foreach s {tt tt_mm ss} {
         set t [::ipqosc::util::slurp [::ipqosc::util::models $s]]
         lappend out [regexp -line {^\.param MC_MM_SWITCH=(\d)$} $t -> sw] $sw \
             [regexp {/corners/|__lin\.spice|\.lib } $t] \
-            [regexp -all -line {^\.include /\S+/continuous/models_(global|fet|bjt|diodes|resistors|capacitors)\.spice$} $t] \
+            [regexp -all -line {^\.include /\S+/continuous/models_(global|fet|bjt|diodes|capacitors)\.spice$} $t] \
+            [regexp -line {^\.include /\S+/run/models/sky130A/models_resistors_tc\.spice$} $t] \
             [regexp -line {^\.include /\S+/rescap/res_\w+__cap_\w+\.spice$} $t]
     }
     set out
-} -result {1 0 0 6 1 1 1 0 6 1 1 0 0 6 1}
+} -result {1 0 0 5 1 1 1 1 0 5 1 1 1 0 0 5 1 1}
 
 test models-1.2 {an unknown section is a one-line error} -constraints kit -body {
     ::ipqosc::util::models nosuch
@@ -27,7 +33,7 @@ test models-1.2 {an unknown section is a one-line error} -constraints kit -body 
 
 # deck --  one point per device: drain currents of the four core MOS devices,
 #   the current of the xhigh_po resistor at 1 V and the impedance of a MiM at
-#   1 MHz; under mc: two Monte Carlo draws after setseed.
+#   1 MHz; under mc: two Monte Carlo draws, each after its own setseed.
 proc deck {models temp mc} {
     set t "* ipqosc models.test: one point per device\n$models\n.temp $temp\n"
     append t "Vdn dn 0 0.9\nVgn gn 0 0.9\nVdp dp 0 -0.9\nVgp gp 0 -0.9\nVr r 0 1\nVc c 0 0 ac 1\n"
@@ -43,8 +49,11 @@ proc deck {models temp mc} {
     set body "op\nlet i_n = i(vmn1)\nlet i_nlvt = i(vmn2)\nlet i_p = i(vmp1)\nlet i_plvt = i(vmp2)\nlet i_r = i(vr)\n"
     append body "print i_n i_nlvt i_p i_plvt i_r\nac lin 1 1e6 1e6\nlet z_mim = 1 / mag(i(vc))\nprint z_mim\n"
     if {$mc} {
-        append t "setseed 4242\n"
-        foreach k {1 2} { append t "mc_source\necho DRAW $k\n$body" }
+        # setseed before each mc_source, as every Monte Carlo bench here does: the restored xhigh_po body
+        # (its value holds temper) is evaluated once more when the temperature is set, which takes one more
+        # draw from the generator after the devices' own; a fresh seed per run keeps every draw the full
+        # library's
+        foreach k {1 2} { append t "setseed [expr {4241 + $k}]\nmc_source\necho DRAW $k\n$body" }
     } else {
         append t "echo DRAW 0\n$body"
     }
@@ -88,7 +97,7 @@ if {[testConstraint kit]} {
     foreach {c how} $meta log $logs { dict set ::vals $c $how [values $log] }
 }
 
-test models-2.1 {trimmed = full .lib at every corner and its temperature: MOS and resistor currents, MiM impedance within 1e-6} -constraints kit -body {
+test models-2.1 {trimmed = full .lib at every corner and its temperature: MOS currents, MiM impedance within 1e-6 (the resistor: restc.test)} -constraints kit -body {
     set bad {}
     set n 0
     foreach c [::ipqosc::spec::corners] {
@@ -96,20 +105,27 @@ test models-2.1 {trimmed = full .lib at every corner and its temperature: MOS an
         set t [dict get $::vals $c trim]
         if {[dict size $f] != 6} { lappend bad "$c: full gave [dict size $f] values" ; continue }
         dict for {k v} $f {
+            if {$k eq "0:i_r"} continue
             incr n
             if {![dict exists $t $k] || abs([dict get $t $k] / $v - 1) > 1e-6} { lappend bad "$c $k full $v trim [expr {[dict exists $t $k] ? [dict get $t $k] : {none}}]" }
         }
     }
     list $n $bad
-} -result [list [expr {6 * [llength [::ipqosc::spec::corners]]}] {}]
+} -result [list [expr {5 * [llength [::ipqosc::spec::corners]]}] {}]
 
-test models-2.2 {mismatch section (Monte Carlo): trimmed = full for two seeded draws, and the draws differ from tt (MC_MM_SWITCH on)} -constraints kit -body {
+test models-2.2 {mismatch section (Monte Carlo): trimmed = full for two seeded draws, and the draws differ from tt (MC_MM_SWITCH on); the resistor's draws the same as the full library's} -constraints kit -body {
     set f [dict get $::vals mc full]
     set t [dict get $::vals mc trim]
     set bad {}
     dict for {k v} $f {
+        if {[string match *:i_r $k]} continue
         if {![dict exists $t $k] || abs([dict get $t $k] / $v - 1) > 1e-6} { lappend bad "$k full $v trim [expr {[dict exists $t $k] ? [dict get $t $k] : {none}}]" }
     }
+    # the resistor: trimmed / full is the restored TC, one factor for both draws (the same mismatch draw), and the draws differ
+    set q1 [expr {[dict get $t 1:i_r] / [dict get $f 1:i_r]}]
+    set q2 [expr {[dict get $t 2:i_r] / [dict get $f 2:i_r]}]
+    if {abs($q1 / $q2 - 1) > 1e-5} { lappend bad "i_r: trimmed/full $q1 in draw 1, $q2 in draw 2" }
+    if {abs([dict get $f 1:i_r] / [dict get $f 2:i_r] - 1) < 1e-4} { lappend bad "i_r: the two draws are one instance" }
     # every MOS current of each draw moved off the nominal section's
     set moved 0
     foreach k {i_n i_nlvt i_p i_plvt} {

@@ -123,9 +123,14 @@ proc ::ipqosc::util::modellib {} {
 #   section's parameter files, continuous/models_{global,fet,bjt,diodes,
 #   resistors,capacitors}.spice and rescap/res_<r>__cap_<c>.spice, in the
 #   section's order (so AGAUSS draws the same numbers), with absolute paths.
+#   The resistor models are not the kit's continuous/models_resistors.spice
+#   but ipqosc's copy of it with res_xhigh_po's declared temperature
+#   coefficients restored (res_tc, beside the include).
 #   Written at run time (it names $PDK_ROOT, so never committed) to
 #   run/models/<pdk>/<section>.spice, rewritten only when its text changes.
-#   lib/ipqosc/table.test holds it against the full .lib per device and corner.
+#   lib/ipqosc/models.test holds it against the full .lib per device and
+#   corner, lib/ipqosc/restc.test the restored resistor against the kit's
+#   coefficients.
 # Arguments:
 #   section  a section of sky130.lib.spice (tt ss ff sf fs tt_mm ...)
 # Results:
@@ -140,7 +145,8 @@ proc ::ipqosc::util::models {section} {
     set found 0
     set keep 1
     set t "* ipqosc trimmed models: section $section of $lib\n"
-    append t "* (the section's .param lines and includes less the legacy discrete models; written by ipqosc util::models)\n"
+    append t "* (the section's .param lines and includes less the legacy discrete models; written by ipqosc util::models;\n"
+    append t "* continuous/models_resistors.spice is replaced by ipqosc's copy with res_xhigh_po's declared TC restored: util::res_tc)\n"
     foreach line [split [slurp $lib] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> s]} {
             set in [expr {$s eq $section}]
@@ -151,7 +157,11 @@ proc ::ipqosc::util::models {section} {
         if {[regexp -nocase {^\s*\.endl} $line]} { set in 0; continue }
         if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)} $line -> f]} {
             set keep [expr {![string match corners/* $f] && ![string match *__lin.spice $f]}]
-            if {$keep} { append t ".include [file join $dir $f]\n" }
+            if {$keep && $f eq "continuous/models_resistors.spice"} {
+                append t ".include [res_tc [file join $dir $f]]\n"
+            } elseif {$keep} {
+                append t ".include [file join $dir $f]\n"
+            }
             continue
         }
         if {[regexp -nocase {^\s*\.param\M} $line]} { set keep 1; append t $line \n; continue }
@@ -164,6 +174,175 @@ proc ::ipqosc::util::models {section} {
     if {!$found} { fail "no section '$section' in $lib" }
     if {![file exists $out] || [slurp $out] ne $t} { atomic_write $out $t }
     set models_done($out) $lib
+    return $out
+}
+
+# ::ipqosc::util::res_tc_model --
+#   tc1, tc2 and tnom of one .model line of the kit's resistor file (each a
+#   number or a {expression}, kept as the kit writes it).
+# Arguments:
+#   src    the file (for the message)
+#   name   the model name (resbody, reshead)
+#   line   the model's logical line, or "" when the file has none
+# Results:
+#   dict {tc1 <expr> tc2 <expr> tnom <expr>}; a one-line error when the line is
+#   missing or a coefficient cannot be read
+proc ::ipqosc::util::res_tc_model {src name line} {
+    set why "cannot restore res_xhigh_po's temperature coefficients: the .model $name line of $src"
+    if {$line eq ""} { fail "$why is missing" }
+    set out [dict create]
+    foreach k {tc1 tc2 tnom} {
+        if {![regexp -nocase "\\m$k\\s*=\\s*(\\{\[^{}\]*\\}|\[^\\s{}\]+)" $line -> v]} {
+            fail "$why has no $k (want tc1, tc2 and tnom, each a number or a {expression}): [string range [string trim $line] 0 119]"
+        }
+        if {[string index $v 0] eq "\{"} {
+            set v [string trim [string range $v 1 end-1]]
+            if {$v eq "" || ![regexp {^[-+*/().0-9A-Za-z_ ]+$} $v] || [catch {expr_balance $v}]} {
+                fail "$why has an unreadable $k '{$v}': [string range [string trim $line] 0 119]"
+            }
+        } elseif {![string is double -strict $v]} {
+            fail "$why has a $k that is no number '$v': [string range [string trim $line] 0 119]"
+        }
+        dict set out $k $v
+    }
+    return $out
+}
+
+# ::ipqosc::util::expr_balance --  an error unless the parentheses of an expression balance.
+proc ::ipqosc::util::expr_balance {e} {
+    set n 0
+    foreach ch [split $e ""] {
+        if {$ch eq "("} { incr n } elseif {$ch eq ")"} { incr n -1 }
+        if {$n < 0} { error unbalanced }
+    }
+    if {$n} { error unbalanced }
+}
+
+# ::ipqosc::util::res_tc_text --
+#   The kit's resistor model file with res_xhigh_po's declared temperature
+#   dependence restored. ngspice turns a resistor whose value depends on
+#   node voltages into a behavioural source and drops its model's tc1/tc2:
+#   the body of sky130_fd_pr__res_xhigh_po (rbody, .model resbody: a value
+#   with the kit's voltage coefficient) reads the same at every
+#   temperature. Every such resistor of the subckt gets its value multiplied
+#   by ipqosc_tc_<model> = 1 + tc1 (temper - tnom) + tc2 (temper - tnom)^2, a
+#   subckt parameter written from its .model line's own tc1, tc2 and tnom
+#   (the kit's expressions kept: the body's tc1 depends on the sheet
+#   parameter, so a resistor corner moves it too). A resistor of the subckt
+#   whose value depends on no node voltage (the heads rend1, rend2, .model
+#   reshead) keeps the model TC ngspice applies itself. Every other line is
+#   the kit's; the header says what changed and why.
+# Arguments:
+#   src   the kit's continuous/models_resistors.spice (or a copy, in tests)
+# Results:
+#   the text; a one-line error when the subckt, its .model resbody or
+#   reshead line or the body's value cannot be read
+proc ::ipqosc::util::res_tc_text {src} {
+    set sub sky130_fd_pr__res_xhigh_po
+    set lines [split [slurp $src] \n]
+    set s -1
+    set e -1
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {$s < 0 && [regexp -nocase "^\\s*\\.subckt\\s+$sub\\s" $l]} { set s $i; continue }
+        if {$s >= 0 && [regexp -nocase {^\s*\.ends\M} $l]} { set e $i; break }
+    }
+    if {$s < 0 || $e < 0} { fail "cannot restore res_xhigh_po's temperature coefficients: no .subckt $sub ... .ends in $src" }
+    # the subckt's logical lines: {first last joined-text}
+    set groups {}
+    for {set i [expr {$s + 1}]} {$i < $e} {incr i} {
+        set l [lindex $lines $i]
+        if {[string match +* [string trimleft $l]] && [llength $groups]} {
+            lassign [lindex $groups end] f - j
+            lset groups end [list $f $i "$j [string range [string trimleft $l] 1 end]"]
+        } else {
+            lappend groups [list $i $i $l]
+        }
+    }
+    set mline [dict create resbody "" reshead ""]
+    foreach g $groups {
+        set j [lindex $g 2]
+        if {[regexp -nocase {^\s*\.model\s+(resbody|reshead)\s+r\M} $j -> m]} { dict set mline [string tolower $m] $j }
+    }
+    set tc [dict create]
+    dict for {m j} $mline { dict set tc $m [res_tc_model $src $m $j] }
+    # resistors on those models whose value depends on node voltages: multiply the value by the factor
+    set edit [dict create]
+    set scaled {}
+    set first -1
+    foreach g $groups {
+        lassign $g f l j
+        if {$first < 0 && [regexp {^\s*[A-Za-z]} $j]} { set first $f }
+        if {![regexp -nocase {^\s*r\S*\s+\S+\s+\S+\s+(resbody|reshead)\s+r\s*=\s*\{(.*)\}\s*(;.*)?$} $j -> m val]} continue
+        if {![regexp -nocase {\mv\s*\(} $val]} continue
+        set m [string tolower $m]
+        set a [lindex $lines $f]
+        set b [lindex $lines $l]
+        if {![regexp -nocase -indices {\mr\s*=\s*\{} $a ix] || [set k [string last "\}" $b]] < 0} {
+            fail "cannot restore res_xhigh_po's temperature coefficients: the value of [lindex $j 0] in $src cannot be read"
+        }
+        set a "[string range $a 0 [lindex $ix 0]-1]r = \{ipqosc_tc_$m*([string range $a [lindex $ix 1]+1 end]"
+        if {$f == $l} { set b $a; set k [string last "\}" $b] }
+        set b "[string range $b 0 $k-1])[string range $b $k end]"
+        if {$f == $l} { dict set edit $f $b } else { dict set edit $f $a; dict set edit $l $b }
+        lappend scaled [lindex $j 0]:$m
+    }
+    if {![llength [lsearch -all -glob $scaled *:resbody]]} {
+        fail "cannot restore res_xhigh_po's temperature coefficients: no resistor on .model resbody with a voltage-dependent value in .subckt $sub of $src"
+    }
+    set models [lsort -unique [lmap x $scaled {lindex [split $x :] 1}]]
+    set b [dict get $tc resbody]
+    set h [dict get $tc reshead]
+    set t "* ipqosc: the kit's resistor models with res_xhigh_po's declared temperature coefficients restored\n"
+    append t "* written at run time by ipqosc util::res_tc (names \$PDK_ROOT: never committed) from\n*   $src\n"
+    append t "* What changed: only the lines marked \"ipqosc\" in .subckt $sub; every other line is the kit's.\n"
+    append t "* Why: ngspice turns a resistor whose value depends on node voltages into a behavioural source and drops\n"
+    append t "*   its model's tc1/tc2, so the body of $sub ([join [lmap x $scaled {lindex [split $x :] 0}] {, }]: the kit's voltage coefficient)\n"
+    append t "*   reads the same at every temperature, where its .model resbody declares tc1 = [dict get $b tc1],\n"
+    append t "*   tc2 = [dict get $b tc2], tnom = [dict get $b tnom].\n"
+    append t "* How: that value is multiplied by ipqosc_tc_<model> = 1 + tc1 (temper - tnom) + tc2 (temper - tnom)^2, a subckt\n"
+    append t "*   parameter made of the model line's own tc1, tc2 and tnom (the kit's expressions kept: the body's tc1 follows\n"
+    append t "*   the sheet parameter, so a resistor corner file moves it too). The heads (.model reshead: tc1 = [dict get $h tc1],\n"
+    append t "*   tc2 = [dict get $h tc2], tnom = [dict get $h tnom]) have values that depend on no node voltage: ngspice applies\n"
+    append t "*   their model TC itself, and they are left as they are.\n"
+    append t "* Monte Carlo: with temper in its value ngspice evaluates the body once more when the temperature is set; the\n"
+    append t "*   body keeps one value through a run, but that takes one more number from the generator after the devices' own\n"
+    append t "*   draws, so a run draws what the kit's library draws when setseed precedes its mc_source (as in every bench here).\n"
+    append t "* The netlists (cells/*/*.spice, which LVS reads) name the kit's device unchanged: only this simulation model\n"
+    append t "*   carries the correction. lib/ipqosc/restc.test holds it against the coefficients of the kit's file.\n"
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {$i == $first} {
+            foreach m $models {
+                set c [dict get $tc $m]
+                set dt "(temper-([dict get $c tnom]))"
+                append t "* ipqosc: the declared TC of .model $m (ngspice drops it on a voltage-dependent value)\n"
+                append t ".param ipqosc_tc_$m = \{1+([dict get $c tc1])*$dt+([dict get $c tc2])*$dt*$dt\}\n"
+            }
+        }
+        if {[dict exists $edit $i]} {
+            if {![dict exists $edit [expr {$i - 1}]]} { append t "* ipqosc: value multiplied by its model's declared TC\n" }
+            append t [dict get $edit $i]
+        } else {
+            append t [lindex $lines $i]
+        }
+        if {$i < [llength $lines] - 1} { append t \n }
+    }
+    return $t
+}
+
+# ::ipqosc::util::res_tc --
+#   Write res_tc_text of the kit's resistor model file to
+#   run/models/<pdk>/models_resistors_tc.spice (rewritten only when its text
+#   changes) and return its path; util::models includes it in place of the kit's.
+# Arguments:
+#   src   the kit's continuous/models_resistors.spice
+proc ::ipqosc::util::res_tc {src} {
+    variable res_tc_done
+    set out [file join $::ipqosc::root run models [pdk] models_resistors_tc.spice]
+    if {[info exists res_tc_done($out)] && $res_tc_done($out) eq $src && [file exists $out]} { return $out }
+    set t [res_tc_text $src]
+    if {![file exists $out] || [slurp $out] ne $t} { atomic_write $out $t }
+    set res_tc_done($out) $src
     return $out
 }
 
