@@ -11,7 +11,7 @@ XMB2 bp bp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4
 XMB3 vb bp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4
 XMVB1 vb vb vbs avss sky130_fd_pr__nfet_01v8_lvt L=1 W=9.7 nf=1
 XMB7 vbs ibias avss avss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=5
-XROFF agnd vbs avss sky130_fd_pr__res_xhigh_po w=0.35 l=9.14
+XROFF agnd vbs avss sky130_fd_pr__res_xhigh_po w=0.35 l=9.18
 * gain control: the steering pair on the tail (stage 1's z- enters iin), Ma into iout
 XMA iout vg iin avss sky130_fd_pr__nfet_01v8_lvt L=1 W=19.4 nf=2
 XMB avdd vb iin avss sky130_fd_pr__nfet_01v8_lvt L=1 W=19.4 nf=2
@@ -54,8 +54,8 @@ XMBH vbh bp avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1
 XMCR vbh vbh vb avss sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
 XMCL avdd vbh vagc avss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.5 nf=1
 * loop filter: R_z + C_i, C_p across (MiM bottom plates on avss); the steering gates vg through R_g, C_g
-XRZ vagc vi avss sky130_fd_pr__res_xhigh_po w=0.35 l=33.01
-XRG vagc vg avss sky130_fd_pr__res_xhigh_po w=0.35 l=10.87
+XRZ vagc vi avss sky130_fd_pr__res_xhigh_po w=0.35 l=33.18
+XRG vagc vg avss sky130_fd_pr__res_xhigh_po w=0.35 l=10.93
 XCI vi avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.12 m=5
 XCP vagc avss sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 m=1
 XCG vg avss sky130_fd_pr__cap_mim_m3_1 W=30 L=16.43 m=1
