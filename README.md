@@ -94,7 +94,7 @@ its kind.
 | `lib/ipqosc/sympy/osc_check.py` | the independent sympy re-derivation of eq. (12)-(14), (17), (23)-(27), Rx and Rz forms; `--points` evaluates `tests/cases/osc_points.tsv` for `osc.test` |
 | `cells/<cell>/` | `<cell>.params` (the one dict the netlist writer, the layout script and the benches read), `<cell>.spice` (schematic stage; never edited by hand: `netlist.test` holds every one equal to `ipqosc netlist CELL DIR`'s text of its params), `<cell>.tcl` (Magic layout script), `<cell>_size.tcl` and `<cell>_bench.tcl` (the cell's rules, see "Cells"), `<cell>_tb-<analysis>.spice` benches, sizing report and measured-figure report |
 | `spec/spec.tsv` | the spec rows: the specification's oscillator rows and issue rows, with the specified figure beside each limit (column `figure`); rows of stage `planted` are measured by the planted-fault runs of the tests; the limits of the cross-check rows (figure `cross-check`, ids `*.xchk_*`, `*.mcg_*`) are pinned in `tests/cases/xchk_limits.tsv` (`spec.test`: a changed one, or a cross-check row not listed, fails and prints the line) |
-| `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
+| `spec/corners.tsv`, `spec/conditions.tsv` | corners (MOS section, temperature, MiM corner, resistor corner, rail: 1.8 V +-10 % at the extremes), nominal supply and agnd, Monte Carlo and extraction settings |
 | `spec/milestone.in`, `spec/milestone.md`, `spec/milestone.tsv` | the first milestone: its inputs (budgets and assumptions), the analysis the tool writes, the limits it fixed (spec.tsv must agree) |
 | `spec/unmet.tsv` | the one list of figures not yet met, per row, cell, stage and corner, with the recorded value and why; printed by CI (see "The unmet list") |
 | `tests/cases/` | inputs the project writes itself: the reference inputs `ref_pole.in`, `ref_agc.in` (the amplitude control), `ref_osc.in` (the oscillator), `ref_ccii.in`, `ref_moccii.in`, the oscillator's measured tt table `mosc_osc_tt.tsv`, its tuning points `mosc_osc_tuning.tsv` (the window's input) and the issue-13 clip-only figures `mosc_osc_clip.tsv` (the clip analysis' fixture), the MOS-resistor table, the gm/ID tables and their input `gmid.in`, layout fixtures |
@@ -448,10 +448,36 @@ stage (no layout yet: `part.agc_layout`).
   paths (never committed: it names `$PDK_ROOT`); it loads in about 0.1 s.
   `corner.spice`, the sizing refinement, the table and gm/ID sweeps and the
   milestone bench include it. `lib/ipqosc/models.test` holds it equal to
-  the full `.lib` (1e-6) for nfet/pfet_01v8 and their lvt twins,
-  res_xhigh_po and cap_mim_m3_1 at every corner and its temperature, and in
-  the mismatch section `tt_mm` (two seeded draws; `MC_MM_SWITCH=1` kept, the
-  draws differ from tt).
+  the full `.lib` (1e-6) for nfet/pfet_01v8 and their lvt twins and
+  cap_mim_m3_1 at every corner and its temperature, and in the mismatch
+  section `tt_mm` (two seeded draws; `MC_MM_SWITCH=1` kept, the draws differ
+  from tt); res_xhigh_po differs on purpose (next item).
+- res_xhigh_po's temperature and corners (issue 20): ngspice 45 turns the
+  body of `sky130_fd_pr__res_xhigh_po` (a value with the kit's voltage
+  coefficient) into a behavioural source and drops its `.model resbody`
+  tc1/tc2, so it read the same at -40, 27 and 125 C. `util::models` now
+  includes, in place of the kit's `continuous/models_resistors.spice`, the
+  copy `util::res_tc` writes at run time (`run/models/sky130A/models_resistors_tc.spice`,
+  its header says what changed and why): the body's value times 1 + tc1
+  (temper - tnom) + tc2 (temper - tnom)^2, with tc1 (the kit's expression in
+  the sheet parameter), tc2 and tnom read from the kit's model line (`temper`
+  works in such a value in ngspice 45; the heads, whose values hold no node
+  voltage, keep the model TC ngspice applies itself; a Monte Carlo run draws
+  the full library's values when `setseed` precedes each `mc_source`). The
+  netlists LVS reads keep the kit's device. `spec/corners.tsv` gained `res`:
+  the kit's `parameters_res_<res>.spice` laid over each corner after the
+  MiM's, hot extremes with low and cold with high (the file's header gives the
+  measured reasons). `lib/ipqosc/restc.test` holds head and body at -40, 27,
+  125 C and every corner against the kit's coefficients (1e-5). Run: `tclsh
+  bin/ipqosc flow tests/cases/ref_agc.in -j 4` (39 s) and `tclsh bin/ipqosc
+  flow tests/cases/ref_osc.in -j 4` (15 min 16 s wall, 4 cores). The AGC's
+  rows that moved most (schematic, before -> after): agc.tau_z ss 1.672 ->
+  1.363 us, fs 1.502 -> 1.140 (min 1.2: unmet), sf 1.670 -> 1.759;
+  agc.xchk_tau fs 0.751 -> 0.570 (min 0.6: unmet); agc.xchk_ctot sf 6.42 ->
+  14.98 % (max 10: unmet); agc.alpha_min ss 0.030 -> 0.136 (max 0.3);
+  agc.alpha_rest sf 0.963 -> 0.919. The oscillator meets every binding
+  schematic row at every corner; osc.agc_settle fs 6.64 -> 8.41 us,
+  osc.agc_ripple fs 0.016 -> 0.093 %, osc.agc_amp 34.2..46.6 -> 35.4..44.8 mV.
 - One ngspice process per cell and corner: `run/<cell>/<stage>/<corner>/run.spice`
   sources each bench deck in turn between `IPQOSC-BEGIN/END <analysis>`
   lines, and clears the plots, the vectors a deck left in the const plot
