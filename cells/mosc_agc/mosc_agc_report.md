@@ -9,173 +9,179 @@ agc.alpha_rest     sch   ss          0.97089       0.8..- -       0.1709  pass  
 agc.alpha_rest     sch   ff          0.90363       0.8..- -       0.1036  pass   the loop starts with most of its margin
 agc.alpha_rest     sch   sf          0.91932       0.8..- -       0.1193  pass   the loop starts with most of its margin
 agc.alpha_rest     sch   fs          0.92723       0.8..- -       0.1272  pass   the loop starts with most of its margin
-agc.alpha_rest     pex   tt          not run       0.8..- -            -  UNMET  the loop starts with most of its margin
-agc.alpha_rest     pex   ss          not run       0.8..- -            -  UNMET  the loop starts with most of its margin
-agc.alpha_rest     pex   ff          not run       0.8..- -            -  UNMET  the loop starts with most of its margin
-agc.alpha_rest     pex   sf          not run       0.8..- -            -  UNMET  the loop starts with most of its margin
-agc.alpha_rest     pex   fs          not run       0.8..- -            -  UNMET  the loop starts with most of its margin
+agc.alpha_rest     pex   tt          0.92819       0.8..- -       0.1282  pass   the loop starts with most of its margin
+agc.alpha_rest     pex   ss          0.97335       0.8..- -       0.1734  pass   the loop starts with most of its margin
+agc.alpha_rest     pex   ff          0.89644       0.8..- -      0.09644  pass   the loop starts with most of its margin
+agc.alpha_rest     pex   sf          0.90449       0.8..- -       0.1045  pass   the loop starts with most of its margin
+agc.alpha_rest     pex   fs          0.93855       0.8..- -       0.1385  pass   the loop starts with most of its margin
 agc.alpha_max      sch   tt          0.99996     -..1.005 -     0.005043  pass   gain control can only lower the loop gain
 agc.alpha_max      sch   ss          0.99946     -..1.005 -     0.005543  pass   gain control can only lower the loop gain
 agc.alpha_max      sch   ff                1     -..1.005 -     0.005003  pass   gain control can only lower the loop gain
 agc.alpha_max      sch   sf                1     -..1.005 -     0.005003  pass   gain control can only lower the loop gain
 agc.alpha_max      sch   fs          0.99952     -..1.005 -     0.005479  pass   gain control can only lower the loop gain
-agc.alpha_max      pex   tt          not run     -..1.005 -            -  UNMET  gain control can only lower the loop gain
-agc.alpha_max      pex   ss          not run     -..1.005 -            -  UNMET  gain control can only lower the loop gain
-agc.alpha_max      pex   ff          not run     -..1.005 -            -  UNMET  gain control can only lower the loop gain
-agc.alpha_max      pex   sf          not run     -..1.005 -            -  UNMET  gain control can only lower the loop gain
-agc.alpha_max      pex   fs          not run     -..1.005 -            -  UNMET  gain control can only lower the loop gain
+agc.alpha_max      pex   tt          0.99996     -..1.005 -     0.005043  pass   gain control can only lower the loop gain
+agc.alpha_max      pex   ss          0.99946     -..1.005 -      0.00554  pass   gain control can only lower the loop gain
+agc.alpha_max      pex   ff                1     -..1.005 -     0.005003  pass   gain control can only lower the loop gain
+agc.alpha_max      pex   sf                1     -..1.005 -     0.005003  pass   gain control can only lower the loop gain
+agc.alpha_max      pex   fs          0.99953     -..1.005 -     0.005474  pass   gain control can only lower the loop gain
 agc.alpha_min      sch   tt        0.0079387       -..0.3 -       0.2921  pass   control range below alpha0 = 1/(1 + m)
 agc.alpha_min      sch   ss          0.13614       -..0.3 -       0.1639  pass   control range below alpha0 = 1/(1 + m)
 agc.alpha_min      sch   ff        0.0059558       -..0.3 -        0.294  pass   control range below alpha0 = 1/(1 + m)
 agc.alpha_min      sch   sf        0.0066056       -..0.3 -       0.2934  pass   control range below alpha0 = 1/(1 + m)
 agc.alpha_min      sch   fs         0.041254       -..0.3 -       0.2587  pass   control range below alpha0 = 1/(1 + m)
-agc.alpha_min      pex   tt          not run       -..0.3 -            -  UNMET  control range below alpha0 = 1/(1 + m)
-agc.alpha_min      pex   ss          not run       -..0.3 -            -  UNMET  control range below alpha0 = 1/(1 + m)
-agc.alpha_min      pex   ff          not run       -..0.3 -            -  UNMET  control range below alpha0 = 1/(1 + m)
-agc.alpha_min      pex   sf          not run       -..0.3 -            -  UNMET  control range below alpha0 = 1/(1 + m)
-agc.alpha_min      pex   fs          not run       -..0.3 -            -  UNMET  control range below alpha0 = 1/(1 + m)
+agc.alpha_min      pex   tt        0.0079387       -..0.3 -       0.2921  pass   control range below alpha0 = 1/(1 + m)
+agc.alpha_min      pex   ss          0.13597       -..0.3 -        0.164  pass   control range below alpha0 = 1/(1 + m)
+agc.alpha_min      pex   ff        0.0059716       -..0.3 -        0.294  pass   control range below alpha0 = 1/(1 + m)
+agc.alpha_min      pex   sf        0.0066328       -..0.3 -       0.2934  pass   control range below alpha0 = 1/(1 + m)
+agc.alpha_min      pex   fs         0.041551       -..0.3 -       0.2584  pass   control range below alpha0 = 1/(1 + m)
 agc.gbeta          sch   tt           3.5669       -..- 1/V            -  info   reported
 agc.gbeta          sch   ss           2.9564       -..- 1/V            -  info   reported
 agc.gbeta          sch   ff           4.2169       -..- 1/V            -  info   reported
 agc.gbeta          sch   sf           4.1754       -..- 1/V            -  info   reported
 agc.gbeta          sch   fs           2.9752       -..- 1/V            -  info   reported
-agc.gbeta          pex   tt          not run       -..- 1/V            -  -      reported
-agc.gbeta          pex   ss          not run       -..- 1/V            -  -      reported
-agc.gbeta          pex   ff          not run       -..- 1/V            -  -      reported
-agc.gbeta          pex   sf          not run       -..- 1/V            -  -      reported
-agc.gbeta          pex   fs          not run       -..- 1/V            -  -      reported
+agc.gbeta          pex   tt           3.5669       -..- 1/V            -  info   reported
+agc.gbeta          pex   ss           2.9609       -..- 1/V            -  info   reported
+agc.gbeta          pex   ff           4.2093       -..- 1/V            -  info   reported
+agc.gbeta          pex   sf           4.1612       -..- 1/V            -  info   reported
+agc.gbeta          pex   fs           2.9829       -..- 1/V            -  info   reported
 agc.xchk_gbeta     sch   tt          0.79265     0.6..1.6 -       0.1926  pass   cross-check
 agc.xchk_gbeta     sch   ss          0.65698     0.6..1.6 -      0.05698  pass   cross-check
 agc.xchk_gbeta     sch   ff           0.9371     0.6..1.6 -       0.3371  pass   cross-check
 agc.xchk_gbeta     sch   sf          0.92787     0.6..1.6 -       0.3279  pass   cross-check
 agc.xchk_gbeta     sch   fs          0.66115     0.6..1.6 -      0.06115  pass   cross-check
-agc.xchk_gbeta     pex   tt          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_gbeta     pex   ss          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_gbeta     pex   ff          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_gbeta     pex   sf          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_gbeta     pex   fs          not run     0.6..1.6 -            -  UNMET  cross-check
+agc.xchk_gbeta     pex   tt          0.79265     0.6..1.6 -       0.1926  pass   cross-check
+agc.xchk_gbeta     pex   ss          0.65797     0.6..1.6 -      0.05797  pass   cross-check
+agc.xchk_gbeta     pex   ff           0.9354     0.6..1.6 -       0.3354  pass   cross-check
+agc.xchk_gbeta     pex   sf           0.9247     0.6..1.6 -       0.3247  pass   cross-check
+agc.xchk_gbeta     pex   fs          0.66287     0.6..1.6 -      0.06287  pass   cross-check
 agc.out_dc         sch   tt          0.63685        -..2 uA        1.363  pass   DC at n2 <= 10 mV
 agc.out_dc         sch   ss          0.57502        -..2 uA        1.425  pass   DC at n2 <= 10 mV
 agc.out_dc         sch   ff          0.89767        -..2 uA        1.102  pass   DC at n2 <= 10 mV
 agc.out_dc         sch   sf          0.22198        -..2 uA        1.778  pass   DC at n2 <= 10 mV
 agc.out_dc         sch   fs           1.5885        -..2 uA       0.4115  pass   DC at n2 <= 10 mV
-agc.out_dc         pex   tt          not run        -..2 uA            -  UNMET  DC at n2 <= 10 mV
-agc.out_dc         pex   ss          not run        -..2 uA            -  UNMET  DC at n2 <= 10 mV
-agc.out_dc         pex   ff          not run        -..2 uA            -  UNMET  DC at n2 <= 10 mV
-agc.out_dc         pex   sf          not run        -..2 uA            -  UNMET  DC at n2 <= 10 mV
-agc.out_dc         pex   fs          not run        -..2 uA            -  UNMET  DC at n2 <= 10 mV
+agc.out_dc         pex   tt          0.63685        -..2 uA        1.363  pass   DC at n2 <= 10 mV
+agc.out_dc         pex   ss          0.57415        -..2 uA        1.426  pass   DC at n2 <= 10 mV
+agc.out_dc         pex   ff          0.90022        -..2 uA          1.1  pass   DC at n2 <= 10 mV
+agc.out_dc         pex   sf          0.22858        -..2 uA        1.771  pass   DC at n2 <= 10 mV
+agc.out_dc         pex   fs           1.5892        -..2 uA       0.4108  pass   DC at n2 <= 10 mV
 agc.idd            sch   tt         0.094586      -..0.1 mA     0.005414  pass   inside the 0.25 mA reserve of the supply-current split
 agc.idd            sch   ss         0.094971      -..0.1 mA     0.005029  pass   inside the 0.25 mA reserve of the supply-current split
 agc.idd            sch   ff         0.094497      -..0.1 mA     0.005503  pass   inside the 0.25 mA reserve of the supply-current split
 agc.idd            sch   sf         0.089475      -..0.1 mA      0.01053  pass   inside the 0.25 mA reserve of the supply-current split
 agc.idd            sch   fs         0.098761      -..0.1 mA     0.001239  pass   inside the 0.25 mA reserve of the supply-current split
-agc.idd            pex   tt          not run      -..0.1 mA            -  UNMET  inside the 0.25 mA reserve of the supply-current split
-agc.idd            pex   ss          not run      -..0.1 mA            -  UNMET  inside the 0.25 mA reserve of the supply-current split
-agc.idd            pex   ff          not run      -..0.1 mA            -  UNMET  inside the 0.25 mA reserve of the supply-current split
-agc.idd            pex   sf          not run      -..0.1 mA            -  UNMET  inside the 0.25 mA reserve of the supply-current split
-agc.idd            pex   fs          not run      -..0.1 mA            -  UNMET  inside the 0.25 mA reserve of the supply-current split
+agc.idd            pex   tt         0.094586      -..0.1 mA     0.005414  pass   inside the 0.25 mA reserve of the supply-current split
+agc.idd            pex   ss         0.094729      -..0.1 mA     0.005271  pass   inside the 0.25 mA reserve of the supply-current split
+agc.idd            pex   ff         0.094799      -..0.1 mA     0.005201  pass   inside the 0.25 mA reserve of the supply-current split
+agc.idd            pex   sf         0.090276      -..0.1 mA     0.009724  pass   inside the 0.25 mA reserve of the supply-current split
+agc.idd            pex   fs         0.098101      -..0.1 mA     0.001899  pass   inside the 0.25 mA reserve of the supply-current split
 agc.v_s            sch   tt          -0.3414         -..- V            -  info   reported
 agc.v_s            sch   ss         -0.24518         -..- V            -  info   reported
 agc.v_s            sch   ff         -0.43683         -..- V            -  info   reported
 agc.v_s            sch   sf         -0.44991         -..- V            -  info   reported
 agc.v_s            sch   fs         -0.23495         -..- V            -  info   reported
-agc.v_s            pex   tt          not run         -..- V            -  -      reported
-agc.v_s            pex   ss          not run         -..- V            -  -      reported
-agc.v_s            pex   ff          not run         -..- V            -  -      reported
-agc.v_s            pex   sf          not run         -..- V            -  -      reported
-agc.v_s            pex   fs          not run         -..- V            -  -      reported
+agc.v_s            pex   tt          -0.3414         -..- V            -  info   reported
+agc.v_s            pex   ss         -0.24385         -..- V            -  info   reported
+agc.v_s            pex   ff         -0.44025         -..- V            -  info   reported
+agc.v_s            pex   sf         -0.45542         -..- V            -  info   reported
+agc.v_s            pex   fs         -0.23237         -..- V            -  info   reported
 agc.v_rest         sch   tt           0.1351         -..- V            -  info   reported
 agc.v_rest         sch   ss          0.21522         -..- V            -  info   reported
 agc.v_rest         sch   ff          0.10084         -..- V            -  info   reported
 agc.v_rest         sch   sf          0.11139         -..- V            -  info   reported
 agc.v_rest         sch   fs           0.1619         -..- V            -  info   reported
-agc.v_rest         pex   tt          not run         -..- V            -  -      reported
-agc.v_rest         pex   ss          not run         -..- V            -  -      reported
-agc.v_rest         pex   ff          not run         -..- V            -  -      reported
-agc.v_rest         pex   sf          not run         -..- V            -  -      reported
-agc.v_rest         pex   fs          not run         -..- V            -  -      reported
+agc.v_rest         pex   tt           0.1351         -..- V            -  info   reported
+agc.v_rest         pex   ss           0.2196         -..- V            -  info   reported
+agc.v_rest         pex   ff          0.09773         -..- V            -  info   reported
+agc.v_rest         pex   sf          0.10422         -..- V            -  info   reported
+agc.v_rest         pex   fs          0.17126         -..- V            -  info   reported
 agc.det_n          sch   tt          0.96087     0.7..1.4 -       0.2609  pass   detector gain
 agc.det_n          sch   ss          0.93037     0.7..1.4 -       0.2304  pass   detector gain
 agc.det_n          sch   ff          0.99404     0.7..1.4 -        0.294  pass   detector gain
 agc.det_n          sch   sf          0.95589     0.7..1.4 -       0.2559  pass   detector gain
 agc.det_n          sch   fs          0.94231     0.7..1.4 -       0.2423  pass   detector gain
-agc.det_n          pex   tt          not run     0.7..1.4 -            -  UNMET  detector gain
-agc.det_n          pex   ss          not run     0.7..1.4 -            -  UNMET  detector gain
-agc.det_n          pex   ff          not run     0.7..1.4 -            -  UNMET  detector gain
-agc.det_n          pex   sf          not run     0.7..1.4 -            -  UNMET  detector gain
-agc.det_n          pex   fs          not run     0.7..1.4 -            -  UNMET  detector gain
+agc.det_n          pex   tt          0.97041     0.7..1.4 -       0.2704  pass   detector gain
+agc.det_n          pex   ss          0.95233     0.7..1.4 -       0.2523  pass   detector gain
+agc.det_n          pex   ff          0.98626     0.7..1.4 -       0.2863  pass   detector gain
+agc.det_n          pex   sf          0.94121     0.7..1.4 -       0.2412  pass   detector gain
+agc.det_n          pex   fs          0.96814     0.7..1.4 -       0.2681  pass   detector gain
 agc.ahold          sch   tt          0.27405   0.15..0.45 -       0.1241  pass   reference: the clip a backstop above the held peak
 agc.ahold          sch   ss          0.26958   0.15..0.45 -       0.1196  pass   reference: the clip a backstop above the held peak
 agc.ahold          sch   ff          0.28228   0.15..0.45 -       0.1323  pass   reference: the clip a backstop above the held peak
 agc.ahold          sch   sf          0.29973   0.15..0.45 -       0.1497  pass   reference: the clip a backstop above the held peak
 agc.ahold          sch   fs           0.2429   0.15..0.45 -       0.0929  pass   reference: the clip a backstop above the held peak
-agc.ahold          pex   tt          not run   0.15..0.45 -            -  UNMET  reference: the clip a backstop above the held peak
-agc.ahold          pex   ss          not run   0.15..0.45 -            -  UNMET  reference: the clip a backstop above the held peak
-agc.ahold          pex   ff          not run   0.15..0.45 -            -  UNMET  reference: the clip a backstop above the held peak
-agc.ahold          pex   sf          not run   0.15..0.45 -            -  UNMET  reference: the clip a backstop above the held peak
-agc.ahold          pex   fs          not run   0.15..0.45 -            -  UNMET  reference: the clip a backstop above the held peak
+agc.ahold          pex   tt          0.27334   0.15..0.45 -       0.1233  pass   reference: the clip a backstop above the held peak
+agc.ahold          pex   ss          0.28056   0.15..0.45 -       0.1306  pass   reference: the clip a backstop above the held peak
+agc.ahold          pex   ff          0.26492   0.15..0.45 -       0.1149  pass   reference: the clip a backstop above the held peak
+agc.ahold          pex   sf          0.26833   0.15..0.45 -       0.1183  pass   reference: the clip a backstop above the held peak
+agc.ahold          pex   fs           0.2687   0.15..0.45 -       0.1187  pass   reference: the clip a backstop above the held peak
 agc.xchk_hold      sch   tt          0.97702     0.6..1.6 -        0.377  pass   cross-check
 agc.xchk_hold      sch   ss          0.96107     0.6..1.6 -       0.3611  pass   cross-check
 agc.xchk_hold      sch   ff           1.0064     0.6..1.6 -       0.4064  pass   cross-check
 agc.xchk_hold      sch   sf           1.0685     0.6..1.6 -       0.4685  pass   cross-check
 agc.xchk_hold      sch   fs          0.86596     0.6..1.6 -        0.266  pass   cross-check
-agc.xchk_hold      pex   tt          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_hold      pex   ss          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_hold      pex   ff          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_hold      pex   sf          not run     0.6..1.6 -            -  UNMET  cross-check
-agc.xchk_hold      pex   fs          not run     0.6..1.6 -            -  UNMET  cross-check
+agc.xchk_hold      pex   tt          0.97446     0.6..1.6 -       0.3745  pass   cross-check
+agc.xchk_hold      pex   ss           1.0002     0.6..1.6 -       0.4002  pass   cross-check
+agc.xchk_hold      pex   ff          0.94445     0.6..1.6 -       0.3444  pass   cross-check
+agc.xchk_hold      pex   sf           0.9566     0.6..1.6 -       0.3566  pass   cross-check
+agc.xchk_hold      pex   fs          0.95792     0.6..1.6 -       0.3579  pass   cross-check
 agc.dc_reject      sch   tt          0.26255         -..5 %        4.737  pass   a DC never reads as amplitude
 agc.dc_reject      sch   ss         0.038485         -..5 %        4.962  pass   a DC never reads as amplitude
 agc.dc_reject      sch   ff          0.46196         -..5 %        4.538  pass   a DC never reads as amplitude
 agc.dc_reject      sch   sf          0.23218         -..5 %        4.768  pass   a DC never reads as amplitude
 agc.dc_reject      sch   fs          0.21784         -..5 %        4.782  pass   a DC never reads as amplitude
-agc.dc_reject      pex   tt          not run         -..5 %            -  UNMET  a DC never reads as amplitude
-agc.dc_reject      pex   ss          not run         -..5 %            -  UNMET  a DC never reads as amplitude
-agc.dc_reject      pex   ff          not run         -..5 %            -  UNMET  a DC never reads as amplitude
-agc.dc_reject      pex   sf          not run         -..5 %            -  UNMET  a DC never reads as amplitude
-agc.dc_reject      pex   fs          not run         -..5 %            -  UNMET  a DC never reads as amplitude
+agc.dc_reject      pex   tt          0.56359         -..5 %        4.436  pass   a DC never reads as amplitude
+agc.dc_reject      pex   ss          0.10633         -..5 %        4.894  pass   a DC never reads as amplitude
+agc.dc_reject      pex   ff          0.98424         -..5 %        4.016  pass   a DC never reads as amplitude
+agc.dc_reject      pex   sf          0.59966         -..5 %          4.4  pass   a DC never reads as amplitude
+agc.dc_reject      pex   fs          0.42399         -..5 %        4.576  pass   a DC never reads as amplitude
 agc.tau_z          sch   tt           1.5993    1.2..2.8 us       0.3993  pass   loop filter
 agc.tau_z          sch   ss           1.3635    1.2..2.8 us       0.1635  pass   loop filter
 agc.tau_z          sch   ff           1.7117    1.2..2.8 us       0.5117  pass   loop filter
-agc.tau_z          sch   sf           1.7586    1.2..2.8 us       0.5586  pass   loop filter
+agc.tau_z          sch   sf           1.7587    1.2..2.8 us       0.5587  pass   loop filter
 agc.tau_z          sch   fs           1.1403    1.2..2.8 us     -0.05968  UNMET  loop filter
-agc.tau_z          pex   tt          not run    1.2..2.8 us            -  UNMET  loop filter
-agc.tau_z          pex   ss          not run    1.2..2.8 us            -  UNMET  loop filter
-agc.tau_z          pex   ff          not run    1.2..2.8 us            -  UNMET  loop filter
-agc.tau_z          pex   sf          not run    1.2..2.8 us            -  UNMET  loop filter
-agc.tau_z          pex   fs          not run    1.2..2.8 us            -  UNMET  loop filter
+agc.tau_z          pex   tt           1.5471    1.2..2.8 us       0.3471  pass   loop filter
+agc.tau_z          pex   ss            1.343    1.2..2.8 us        0.143  pass   loop filter
+agc.tau_z          pex   ff           1.6243    1.2..2.8 us       0.4243  pass   loop filter
+agc.tau_z          pex   sf           1.6682    1.2..2.8 us       0.4682  pass   loop filter
+agc.tau_z          pex   fs           1.1321    1.2..2.8 us     -0.06793  FAIL   not listed
 agc.xchk_tau       sch   tt          0.79961     0.6..1.4 -       0.1996  pass   cross-check
 agc.xchk_tau       sch   ss          0.68167     0.6..1.4 -      0.08167  pass   cross-check
 agc.xchk_tau       sch   ff          0.85577     0.6..1.4 -       0.2558  pass   cross-check
-agc.xchk_tau       sch   sf          0.87924     0.6..1.4 -       0.2792  pass   cross-check
+agc.xchk_tau       sch   sf          0.87928     0.6..1.4 -       0.2793  pass   cross-check
 agc.xchk_tau       sch   fs          0.57011     0.6..1.4 -     -0.02989  UNMET  cross-check
-agc.xchk_tau       pex   tt          not run     0.6..1.4 -            -  UNMET  cross-check
-agc.xchk_tau       pex   ss          not run     0.6..1.4 -            -  UNMET  cross-check
-agc.xchk_tau       pex   ff          not run     0.6..1.4 -            -  UNMET  cross-check
-agc.xchk_tau       pex   sf          not run     0.6..1.4 -            -  UNMET  cross-check
-agc.xchk_tau       pex   fs          not run     0.6..1.4 -            -  UNMET  cross-check
+agc.xchk_tau       pex   tt          0.77348     0.6..1.4 -       0.1735  pass   cross-check
+agc.xchk_tau       pex   ss          0.67144     0.6..1.4 -      0.07144  pass   cross-check
+agc.xchk_tau       pex   ff          0.81206     0.6..1.4 -       0.2121  pass   cross-check
+agc.xchk_tau       pex   sf          0.83404     0.6..1.4 -        0.234  pass   cross-check
+agc.xchk_tau       pex   fs          0.56599     0.6..1.4 -     -0.03401  FAIL   not listed
 agc.xchk_ctot      sch   tt            2.775        -..10 %        7.225  pass   cross-check
 agc.xchk_ctot      sch   ss          0.60418        -..10 %        9.396  pass   cross-check
 agc.xchk_ctot      sch   ff           4.8521        -..10 %        5.148  pass   cross-check
-agc.xchk_ctot      sch   sf           14.977        -..10 %       -4.977  UNMET  cross-check
+agc.xchk_ctot      sch   sf           14.975        -..10 %       -4.975  UNMET  cross-check
 agc.xchk_ctot      sch   fs           2.1248        -..10 %        7.875  pass   cross-check
-agc.xchk_ctot      pex   tt          not run        -..10 %            -  UNMET  cross-check
-agc.xchk_ctot      pex   ss          not run        -..10 %            -  UNMET  cross-check
-agc.xchk_ctot      pex   ff          not run        -..10 %            -  UNMET  cross-check
-agc.xchk_ctot      pex   sf          not run        -..10 %            -  UNMET  cross-check
-agc.xchk_ctot      pex   fs          not run        -..10 %            -  UNMET  cross-check
+agc.xchk_ctot      pex   tt           4.1943        -..10 %        5.806  pass   cross-check
+agc.xchk_ctot      pex   ss           1.2127        -..10 %        8.787  pass   cross-check
+agc.xchk_ctot      pex   ff           7.1998        -..10 %          2.8  pass   cross-check
+agc.xchk_ctot      pex   sf           16.854        -..10 %       -6.854  FAIL   not listed
+agc.xchk_ctot      pex   fs           1.7653        -..10 %        8.235  pass   cross-check
 agc.xchk_rz        sch   tt           13.659        -..25 %        11.34  pass   cross-check
 agc.xchk_rz        sch   ss           16.808        -..25 %        8.192  pass   cross-check
 agc.xchk_rz        sch   ff           9.4065        -..25 %        15.59  pass   cross-check
-agc.xchk_rz        sch   sf           14.851        -..25 %        10.15  pass   cross-check
+agc.xchk_rz        sch   sf           14.849        -..25 %        10.15  pass   cross-check
 agc.xchk_rz        sch   fs           20.427        -..25 %        4.573  pass   cross-check
-agc.xchk_rz        pex   tt          not run        -..25 %            -  UNMET  cross-check
-agc.xchk_rz        pex   ss          not run        -..25 %            -  UNMET  cross-check
-agc.xchk_rz        pex   ff          not run        -..25 %            -  UNMET  cross-check
-agc.xchk_rz        pex   sf          not run        -..25 %            -  UNMET  cross-check
-agc.xchk_rz        pex   fs          not run        -..25 %            -  UNMET  cross-check
-agc.mc_out_dc      sch   tt           1.5333        -..2 uA       0.4667  pass   in every run
-agc.mc_out_dc      pex   tt          not run        -..2 uA            -  UNMET  in every run
-agc.mc_differ      sch   tt          0.79049    0.0001..- %       0.7904  pass   two runs differ
-agc.mc_differ      pex   tt          not run    0.0001..- %            -  UNMET  two runs differ
+agc.xchk_rz        pex   tt           15.642        -..25 %        9.358  pass   cross-check
+agc.xchk_rz        pex   ss            18.02        -..25 %         6.98  pass   cross-check
+agc.xchk_rz        pex   ff           12.318        -..25 %        12.68  pass   cross-check
+agc.xchk_rz        pex   sf           17.116        -..25 %        7.884  pass   cross-check
+agc.xchk_rz        pex   fs           21.376        -..25 %        3.624  pass   cross-check
+agc.mc_out_dc      sch   tt           1.5267        -..2 uA       0.4733  pass   in every run
+agc.mc_out_dc      pex   tt           1.7546        -..2 uA       0.2454  pass   in every run
+agc.mc_differ      sch   tt          0.77945    0.0001..- %       0.7793  pass   two runs differ
+agc.mc_differ      pex   tt          0.92837    0.0001..- %       0.9283  pass   two runs differ
+agc.area           lay   tt            23593       -..- um2            -  ok     reported
+sign.magic_drc     lay   tt                0         -..0 -            0  pass   zero errors
+sign.klayout_drc   lay   tt                0         -..0 -            0  pass   zero errors
+sign.lvs           lay   tt                0         -..0 -            0  pass   match with sizes
+sign.guard         lay   tt                0         -..0 -            0  pass   every device ringed
+sign.ties          lay   tt                0         -..0 -            0  pass   every tie on its named net
 ```
