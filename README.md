@@ -628,7 +628,8 @@ check for that cell. For the pole:
 
 ## Where the figures are
 
-- `cells/mosc_agc/mosc_agc_datasheet.md`, `mosc_agc_report.md`, `mosc_agc_sizing.md`: the amplitude control's rows by corner, its Monte Carlo, its sizing.
+- `cells/mosc_agc/mosc_agc_datasheet.md`, `mosc_agc_report.md`, `mosc_agc_sizing.md`, `mosc_agc_layout.png`: the amplitude control's rows by corner, schematic and extracted, its Monte Carlo, its sizing with the layout's arrangement of every matched group, the picture of its layout.
+- `cells/<cell>/<cell>_datasheet.md` of every laid-out cell: min/typ/max per row over the corners, schematic and extracted (written by the full flow; the short form writes `run/<cell>/datasheet-short.md`).
 - `cells/mosc_osc/mosc_osc_datasheet.md` (`make characterise`): the oscillator's rows by corner (min/typ/max, pass/fail/failed runs), the Monte Carlo, the calibration per corner and the seed of each failing run; `mosc_osc_sizing.md`, `mosc_osc_convergence.md`, `mosc_osc_report.md` (the check).
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it. Every cell's flow writes its `cells/<cell>/<cell>_report.md`, a tracked file (`tests/flow.test`; the conveyors' reports come with their next flow run).

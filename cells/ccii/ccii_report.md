@@ -12,18 +12,18 @@ cc.beta            sch   fs          0.97996    0.97..1.0 -      0.00996  pass  
 cc.beta            pex   tt          0.98717    0.97..1.0 -      0.01283  pass   issue 5 milestone
 cc.beta            pex   ss          0.98294    0.97..1.0 -      0.01294  pass   issue 5 milestone
 cc.beta            pex   ff          0.98914    0.97..1.0 -      0.01086  pass   issue 5 milestone
-cc.beta            pex   sf          0.99586    0.97..1.0 -     0.004139  pass   issue 5 milestone
+cc.beta            pex   sf          0.99586    0.97..1.0 -     0.004136  pass   issue 5 milestone
 cc.beta            pex   fs          0.97987    0.97..1.0 -     0.009866  pass   issue 5 milestone
 cc.beta_ph         sch   tt          0.80974     -..1.5 deg       0.6903  pass   issue 5 milestone
 cc.beta_ph         sch   ss           1.1219     -..1.5 deg       0.3781  pass   issue 5 milestone
 cc.beta_ph         sch   ff          0.62303     -..1.5 deg        0.877  pass   issue 5 milestone
 cc.beta_ph         sch   sf           1.0974     -..1.5 deg       0.4026  pass   issue 5 milestone
 cc.beta_ph         sch   fs           1.1631     -..1.5 deg       0.3369  pass   issue 5 milestone
-cc.beta_ph         pex   tt           1.2328     -..1.5 deg       0.2672  pass   issue 5 milestone
-cc.beta_ph         pex   ss             1.72     -..1.5 deg        -0.22  UNMET  issue 5 milestone
-cc.beta_ph         pex   ff          0.93468     -..1.5 deg       0.5653  pass   issue 5 milestone
-cc.beta_ph         pex   sf           1.3606     -..1.5 deg       0.1394  pass   issue 5 milestone
-cc.beta_ph         pex   fs           1.7957     -..1.5 deg      -0.2957  UNMET  issue 5 milestone
+cc.beta_ph         pex   tt           1.2342     -..1.5 deg       0.2658  pass   issue 5 milestone
+cc.beta_ph         pex   ss           1.7221     -..1.5 deg      -0.2221  UNMET  issue 5 milestone
+cc.beta_ph         pex   ff           0.9357     -..1.5 deg       0.5643  pass   issue 5 milestone
+cc.beta_ph         pex   sf           1.3604     -..1.5 deg       0.1396  pass   issue 5 milestone
+cc.beta_ph         pex   fs            1.798     -..1.5 deg       -0.298  UNMET  issue 5 milestone
 cc.alpha           sch   tt           1.0028   0.98..1.02 -       0.0172  pass   issue 5 milestone
 cc.alpha           sch   ss           1.0036   0.98..1.02 -      0.01637  pass   issue 5 milestone
 cc.alpha           sch   ff           1.0026   0.98..1.02 -      0.01743  pass   issue 5 milestone
@@ -39,11 +39,11 @@ cc.alpha_ph        sch   ss         0.087547     -..0.5 deg       0.4125  pass  
 cc.alpha_ph        sch   ff           0.0527     -..0.5 deg       0.4473  pass   issue 5 milestone
 cc.alpha_ph        sch   sf           0.2471     -..0.5 deg       0.2529  pass   issue 5 milestone
 cc.alpha_ph        sch   fs         0.062705     -..0.5 deg       0.4373  pass   issue 5 milestone
-cc.alpha_ph        pex   tt           0.3432     -..0.5 deg       0.1568  pass   issue 5 milestone
-cc.alpha_ph        pex   ss          0.37629     -..0.5 deg       0.1237  pass   issue 5 milestone
-cc.alpha_ph        pex   ff          0.33017     -..0.5 deg       0.1698  pass   issue 5 milestone
-cc.alpha_ph        pex   sf           0.5853     -..0.5 deg      -0.0853  UNMET  issue 5 milestone
-cc.alpha_ph        pex   fs          0.34338     -..0.5 deg       0.1566  pass   issue 5 milestone
+cc.alpha_ph        pex   tt          0.34375     -..0.5 deg       0.1563  pass   issue 5 milestone
+cc.alpha_ph        pex   ss          0.37683     -..0.5 deg       0.1232  pass   issue 5 milestone
+cc.alpha_ph        pex   ff          0.33073     -..0.5 deg       0.1693  pass   issue 5 milestone
+cc.alpha_ph        pex   sf          0.58624     -..0.5 deg     -0.08624  UNMET  issue 5 milestone
+cc.alpha_ph        pex   fs           0.3439     -..0.5 deg       0.1561  pass   issue 5 milestone
 cc.gain            sch   tt          0.98991 0.9229..1.02 -      0.03009  pass   issue 5 milestone
 cc.gain            sch   ss          0.98651 0.9229..1.02 -      0.03349  pass   issue 5 milestone
 cc.gain            sch   ff          0.99163 0.9229..1.02 -      0.02837  pass   issue 5 milestone
@@ -59,11 +59,11 @@ cc.rx              sch   ss           96.511     -..150 ohm        53.49  pass  
 cc.rx              sch   ff           56.002     -..150 ohm           94  pass   issue 5 milestone
 cc.rx              sch   sf            63.18     -..150 ohm        86.82  pass   issue 5 milestone
 cc.rx              sch   fs           117.35     -..150 ohm        32.65  pass   issue 5 milestone
-cc.rx              pex   tt           66.908     -..150 ohm        83.09  pass   issue 5 milestone
-cc.rx              pex   ss           95.397     -..150 ohm         54.6  pass   issue 5 milestone
-cc.rx              pex   ff           55.627     -..150 ohm        94.37  pass   issue 5 milestone
-cc.rx              pex   sf           60.979     -..150 ohm        89.02  pass   issue 5 milestone
-cc.rx              pex   fs           116.69     -..150 ohm        33.31  pass   issue 5 milestone
+cc.rx              pex   tt           66.904     -..150 ohm         83.1  pass   issue 5 milestone
+cc.rx              pex   ss            95.39     -..150 ohm        54.61  pass   issue 5 milestone
+cc.rx              pex   ff           55.624     -..150 ohm        94.38  pass   issue 5 milestone
+cc.rx              pex   sf           60.964     -..150 ohm        89.04  pass   issue 5 milestone
+cc.rx              pex   fs           116.68     -..150 ohm        33.32  pass   issue 5 milestone
 cc.rz              sch   tt             1134  567.4..- kohm        566.6  pass   issue 5 milestone
 cc.rz              sch   ss           464.97  567.4..- kohm       -102.4  UNMET  issue 5 milestone
 cc.rz              sch   ff           1385.9  567.4..- kohm        818.5  pass   issue 5 milestone
@@ -109,11 +109,11 @@ cc.pm              sch   ss           52.585      60..- deg       -7.415  UNMET 
 cc.pm              sch   ff           39.218      60..- deg       -20.78  UNMET  issue 5 milestone
 cc.pm              sch   sf            62.04      60..- deg         2.04  pass   issue 5 milestone
 cc.pm              sch   fs           52.489      60..- deg       -7.511  UNMET  issue 5 milestone
-cc.pm              pex   tt           37.313      60..- deg       -22.69  UNMET  issue 5 milestone
+cc.pm              pex   tt           37.317      60..- deg       -22.68  UNMET  issue 5 milestone
 cc.pm              pex   ss           46.809      60..- deg       -13.19  UNMET  issue 5 milestone
-cc.pm              pex   ff           30.386      60..- deg       -29.61  UNMET  issue 5 milestone
-cc.pm              pex   sf           49.492      60..- deg       -10.51  UNMET  issue 5 milestone
-cc.pm              pex   fs           48.042      60..- deg       -11.96  UNMET  issue 5 milestone
+cc.pm              pex   ff           30.387      60..- deg       -29.61  UNMET  issue 5 milestone
+cc.pm              pex   sf           49.463      60..- deg       -10.54  UNMET  issue 5 milestone
+cc.pm              pex   fs           48.046      60..- deg       -11.95  UNMET  issue 5 milestone
 cc.idd             sch   tt          0.14364      -..0.3 mA       0.1564  pass   issue 5 milestone
 cc.idd             sch   ss          0.14212      -..0.3 mA       0.1579  pass   issue 5 milestone
 cc.idd             sch   ff          0.14522      -..0.3 mA       0.1548  pass   issue 5 milestone
@@ -129,41 +129,41 @@ cc.bw              sch   ss           237.55       -..- MHz            -  info  
 cc.bw              sch   ff           495.91       -..- MHz            -  info   reported
 cc.bw              sch   sf           244.38       -..- MHz            -  info   reported
 cc.bw              sch   fs           226.73       -..- MHz            -  info   reported
-cc.bw              pex   tt           199.83       -..- MHz            -  info   reported
-cc.bw              pex   ss           152.32       -..- MHz            -  info   reported
-cc.bw              pex   ff              243       -..- MHz            -  info   reported
-cc.bw              pex   sf           158.93       -..- MHz            -  info   reported
-cc.bw              pex   fs           146.45       -..- MHz            -  info   reported
+cc.bw              pex   tt            199.5       -..- MHz            -  info   reported
+cc.bw              pex   ss           152.08       -..- MHz            -  info   reported
+cc.bw              pex   ff            242.6       -..- MHz            -  info   reported
+cc.bw              pex   sf           158.72       -..- MHz            -  info   reported
+cc.bw              pex   fs           146.22       -..- MHz            -  info   reported
 cc.thd_x           sch   tt          0.39568         -..- %            -  info   reported
 cc.thd_x           sch   ss          0.61853         -..- %            -  info   reported
 cc.thd_x           sch   ff          0.42055         -..- %            -  info   reported
 cc.thd_x           sch   sf           1.9136         -..- %            -  info   reported
 cc.thd_x           sch   fs          0.95986         -..- %            -  info   reported
-cc.thd_x           pex   tt           0.5933         -..- %            -  info   reported
-cc.thd_x           pex   ss           0.8654         -..- %            -  info   reported
-cc.thd_x           pex   ff          0.62408         -..- %            -  info   reported
-cc.thd_x           pex   sf           2.6439         -..- %            -  info   reported
-cc.thd_x           pex   fs           1.1824         -..- %            -  info   reported
+cc.thd_x           pex   tt          0.59419         -..- %            -  info   reported
+cc.thd_x           pex   ss          0.86634         -..- %            -  info   reported
+cc.thd_x           pex   ff          0.62505         -..- %            -  info   reported
+cc.thd_x           pex   sf           2.6458         -..- %            -  info   reported
+cc.thd_x           pex   fs           1.1831         -..- %            -  info   reported
 cc.thd_z           sch   tt          0.39143         -..- %            -  info   reported
 cc.thd_z           sch   ss          0.60549         -..- %            -  info   reported
 cc.thd_z           sch   ff          0.42012         -..- %            -  info   reported
 cc.thd_z           sch   sf           1.8632         -..- %            -  info   reported
 cc.thd_z           sch   fs          0.96912         -..- %            -  info   reported
-cc.thd_z           pex   tt          0.58726         -..- %            -  info   reported
-cc.thd_z           pex   ss          0.84151         -..- %            -  info   reported
-cc.thd_z           pex   ff          0.62718         -..- %            -  info   reported
-cc.thd_z           pex   sf           2.5741         -..- %            -  info   reported
-cc.thd_z           pex   fs           1.1857         -..- %            -  info   reported
+cc.thd_z           pex   tt          0.58823         -..- %            -  info   reported
+cc.thd_z           pex   ss          0.84245         -..- %            -  info   reported
+cc.thd_z           pex   ff          0.62829         -..- %            -  info   reported
+cc.thd_z           pex   sf           2.5759         -..- %            -  info   reported
+cc.thd_z           pex   fs           1.1865         -..- %            -  info   reported
 cc.overshoot       sch   tt           19.976         -..- %            -  info   reported
 cc.overshoot       sch   ss           16.357         -..- %            -  info   reported
 cc.overshoot       sch   ff           12.008         -..- %            -  info   reported
 cc.overshoot       sch   sf           10.421         -..- %            -  info   reported
 cc.overshoot       sch   fs           16.206         -..- %            -  info   reported
-cc.overshoot       pex   tt           22.714         -..- %            -  info   reported
-cc.overshoot       pex   ss           15.218         -..- %            -  info   reported
-cc.overshoot       pex   ff           21.514         -..- %            -  info   reported
-cc.overshoot       pex   sf           20.496         -..- %            -  info   reported
-cc.overshoot       pex   fs           14.636         -..- %            -  info   reported
+cc.overshoot       pex   tt           22.685         -..- %            -  info   reported
+cc.overshoot       pex   ss           15.211         -..- %            -  info   reported
+cc.overshoot       pex   ff           21.447         -..- %            -  info   reported
+cc.overshoot       pex   sf           20.558         -..- %            -  info   reported
+cc.overshoot       pex   fs           14.617         -..- %            -  info   reported
 cc.xchk_rx         sch   tt         0.035616        -..10 %        9.964  pass   cross-check
 cc.xchk_rx         sch   ss         0.047675        -..10 %        9.952  pass   cross-check
 cc.xchk_rx         sch   ff         0.039797        -..10 %         9.96  pass   cross-check
@@ -189,31 +189,31 @@ cc.xchk_ph         sch   ss          0.00234     -..0.5 deg       0.4977  pass  
 cc.xchk_ph         sch   ff         0.000405     -..0.5 deg       0.4996  pass   cross-check
 cc.xchk_ph         sch   sf          0.00286     -..0.5 deg       0.4971  pass   cross-check
 cc.xchk_ph         sch   fs          0.00223     -..0.5 deg       0.4978  pass   cross-check
-cc.xchk_ph         pex   tt          0.00096     -..0.5 deg        0.499  pass   cross-check
-cc.xchk_ph         pex   ss          0.00312     -..0.5 deg       0.4969  pass   cross-check
-cc.xchk_ph         pex   ff         0.000283     -..0.5 deg       0.4997  pass   cross-check
+cc.xchk_ph         pex   tt           0.0008     -..0.5 deg       0.4992  pass   cross-check
+cc.xchk_ph         pex   ss          0.00306     -..0.5 deg       0.4969  pass   cross-check
+cc.xchk_ph         pex   ff         0.000406     -..0.5 deg       0.4996  pass   cross-check
 cc.xchk_ph         pex   sf          0.00312     -..0.5 deg       0.4969  pass   cross-check
-cc.xchk_ph         pex   fs          0.00296     -..0.5 deg        0.497  pass   cross-check
+cc.xchk_ph         pex   fs          0.00289     -..0.5 deg       0.4971  pass   cross-check
 cc.xchk_ilim       sch   tt           11.096        -..20 %        8.904  pass   cross-check
 cc.xchk_ilim       sch   ss           10.176        -..20 %        9.824  pass   cross-check
 cc.xchk_ilim       sch   ff           12.785        -..20 %        7.215  pass   cross-check
 cc.xchk_ilim       sch   sf           13.826        -..20 %        6.174  pass   cross-check
 cc.xchk_ilim       sch   fs           7.4415        -..20 %        12.56  pass   cross-check
-cc.xchk_ilim       pex   tt           14.997        -..20 %        5.003  pass   cross-check
-cc.xchk_ilim       pex   ss           14.447        -..20 %        5.553  pass   cross-check
-cc.xchk_ilim       pex   ff           15.839        -..20 %        4.161  pass   cross-check
-cc.xchk_ilim       pex   sf           27.126        -..20 %       -7.126  UNMET  cross-check
-cc.xchk_ilim       pex   fs           12.046        -..20 %        7.954  pass   cross-check
+cc.xchk_ilim       pex   tt           15.007        -..20 %        4.993  pass   cross-check
+cc.xchk_ilim       pex   ss           14.461        -..20 %        5.539  pass   cross-check
+cc.xchk_ilim       pex   ff           15.855        -..20 %        4.145  pass   cross-check
+cc.xchk_ilim       pex   sf           27.223        -..20 %       -7.223  UNMET  cross-check
+cc.xchk_ilim       pex   fs           12.068        -..20 %        7.932  pass   cross-check
 cc.xchk_pm         sch   tt           3.0167      -..20 deg        16.98  pass   cross-check
 cc.xchk_pm         sch   ss           2.2398      -..20 deg        17.76  pass   cross-check
 cc.xchk_pm         sch   ff           4.6345      -..20 deg        15.37  pass   cross-check
 cc.xchk_pm         sch   sf           3.9464      -..20 deg        16.05  pass   cross-check
 cc.xchk_pm         sch   fs           2.4559      -..20 deg        17.54  pass   cross-check
-cc.xchk_pm         pex   tt           2.0882      -..20 deg        17.91  pass   cross-check
-cc.xchk_pm         pex   ss           0.1953      -..20 deg         19.8  pass   cross-check
-cc.xchk_pm         pex   ff           4.1355      -..20 deg        15.86  pass   cross-check
-cc.xchk_pm         pex   sf            0.136      -..20 deg        19.86  pass   cross-check
-cc.xchk_pm         pex   fs           0.3264      -..20 deg        19.67  pass   cross-check
+cc.xchk_pm         pex   tt           2.0852      -..20 deg        17.91  pass   cross-check
+cc.xchk_pm         pex   ss           0.1973      -..20 deg         19.8  pass   cross-check
+cc.xchk_pm         pex   ff            4.126      -..20 deg        15.87  pass   cross-check
+cc.xchk_pm         pex   sf           0.1363      -..20 deg        19.86  pass   cross-check
+cc.xchk_pm         pex   fs           0.3268      -..20 deg        19.67  pass   cross-check
 cc.xchk_idd        sch   tt           2.2884        -..25 %        22.71  pass   cross-check
 cc.xchk_idd        sch   ss           3.3177        -..25 %        21.68  pass   cross-check
 cc.xchk_idd        sch   ff           1.2143        -..25 %        23.79  pass   cross-check
@@ -239,31 +239,31 @@ cc.fu              sch   ss           166.89       -..- MHz            -  info  
 cc.fu              sch   ff           288.85       -..- MHz            -  info   reported
 cc.fu              sch   sf            149.8       -..- MHz            -  info   reported
 cc.fu              sch   fs           161.71       -..- MHz            -  info   reported
-cc.fu              pex   tt           138.66       -..- MHz            -  info   reported
-cc.fu              pex   ss           102.66       -..- MHz            -  info   reported
-cc.fu              pex   ff           173.97       -..- MHz            -  info   reported
-cc.fu              pex   sf           89.813       -..- MHz            -  info   reported
-cc.fu              pex   fs           100.48       -..- MHz            -  info   reported
+cc.fu              pex   tt           138.45       -..- MHz            -  info   reported
+cc.fu              pex   ss           102.52       -..- MHz            -  info   reported
+cc.fu              pex   ff           173.71       -..- MHz            -  info   reported
+cc.fu              pex   sf           89.665       -..- MHz            -  info   reported
+cc.fu              pex   fs           100.34       -..- MHz            -  info   reported
 cc.gm              sch   tt           7.2154        -..- dB            -  info   reported
 cc.gm              sch   ss           8.3849        -..- dB            -  info   reported
 cc.gm              sch   ff           6.5383        -..- dB            -  info   reported
 cc.gm              sch   sf           12.388        -..- dB            -  info   reported
 cc.gm              sch   fs           7.9641        -..- dB            -  info   reported
-cc.gm              pex   tt           7.6544        -..- dB            -  info   reported
-cc.gm              pex   ss           9.4517        -..- dB            -  info   reported
-cc.gm              pex   ff           6.5283        -..- dB            -  info   reported
-cc.gm              pex   sf            11.33        -..- dB            -  info   reported
-cc.gm              pex   fs             9.46        -..- dB            -  info   reported
+cc.gm              pex   tt            7.669        -..- dB            -  info   reported
+cc.gm              pex   ss           9.4711        -..- dB            -  info   reported
+cc.gm              pex   ff           6.5404        -..- dB            -  info   reported
+cc.gm              pex   sf           11.348        -..- dB            -  info   reported
+cc.gm              pex   fs           9.4801        -..- dB            -  info   reported
 cc.xchk_pm_step    sch   tt           3.0167       -..7 deg        3.983  pass   cross-check
 cc.xchk_pm_step    sch   ss           2.2398       -..7 deg         4.76  pass   cross-check
 cc.xchk_pm_step    sch   ff           4.6345       -..7 deg        2.366  pass   cross-check
 cc.xchk_pm_step    sch   sf           3.9464       -..7 deg        3.054  pass   cross-check
 cc.xchk_pm_step    sch   fs           2.4559       -..7 deg        4.544  pass   cross-check
-cc.xchk_pm_step    pex   tt           2.0882       -..7 deg        4.912  pass   cross-check
-cc.xchk_pm_step    pex   ss           0.1953       -..7 deg        6.805  pass   cross-check
-cc.xchk_pm_step    pex   ff           4.1355       -..7 deg        2.865  pass   cross-check
-cc.xchk_pm_step    pex   sf            0.136       -..7 deg        6.864  pass   cross-check
-cc.xchk_pm_step    pex   fs           0.3264       -..7 deg        6.674  pass   cross-check
+cc.xchk_pm_step    pex   tt           2.0852       -..7 deg        4.915  pass   cross-check
+cc.xchk_pm_step    pex   ss           0.1973       -..7 deg        6.803  pass   cross-check
+cc.xchk_pm_step    pex   ff            4.126       -..7 deg        2.874  pass   cross-check
+cc.xchk_pm_step    pex   sf           0.1363       -..7 deg        6.864  pass   cross-check
+cc.xchk_pm_step    pex   fs           0.3268       -..7 deg        6.673  pass   cross-check
 cc.mcg_vos         sch   tt           19.769       -..10 mV       -9.769  UNMET  issue 15
 cc.mcg_vos         pex   tt           16.519       -..10 mV       -6.519  UNMET  issue 15
 cc.mcg_alpha       sch   tt           1.0147   0.98..1.02 -       0.0053  pass   issue 15

@@ -9,21 +9,21 @@ cc.beta            sch   ss          0.97345    0.97..1.0 -     0.003449  pass  
 cc.beta            sch   ff          0.98129    0.97..1.0 -      0.01129  pass   issue 5 milestone
 cc.beta            sch   sf          0.98532    0.97..1.0 -      0.01468  pass   issue 5 milestone
 cc.beta            sch   fs          0.97166    0.97..1.0 -     0.001657  pass   issue 5 milestone
-cc.beta            pex   tt          0.97754    0.97..1.0 -      0.00754  pass   issue 5 milestone
-cc.beta            pex   ss          0.97169    0.97..1.0 -     0.001695  pass   issue 5 milestone
+cc.beta            pex   tt          0.97754    0.97..1.0 -     0.007537  pass   issue 5 milestone
+cc.beta            pex   ss          0.97169    0.97..1.0 -     0.001689  pass   issue 5 milestone
 cc.beta            pex   ff           0.9809    0.97..1.0 -       0.0109  pass   issue 5 milestone
 cc.beta            pex   sf          0.98559    0.97..1.0 -      0.01441  pass   issue 5 milestone
-cc.beta            pex   fs          0.96941    0.97..1.0 -    -0.000589  UNMET  issue 5 milestone
+cc.beta            pex   fs           0.9694    0.97..1.0 -    -0.000595  UNMET  issue 5 milestone
 cc.beta_ph         sch   tt           2.7596     -..1.5 deg        -1.26  UNMET  issue 5 milestone
 cc.beta_ph         sch   ss           3.5594     -..1.5 deg       -2.059  UNMET  issue 5 milestone
 cc.beta_ph         sch   ff           2.2407     -..1.5 deg      -0.7407  UNMET  issue 5 milestone
 cc.beta_ph         sch   sf           3.3813     -..1.5 deg       -1.881  UNMET  issue 5 milestone
 cc.beta_ph         sch   fs           3.5795     -..1.5 deg       -2.079  UNMET  issue 5 milestone
-cc.beta_ph         pex   tt           4.2742     -..1.5 deg       -2.774  UNMET  issue 5 milestone
-cc.beta_ph         pex   ss           5.6291     -..1.5 deg       -4.129  UNMET  issue 5 milestone
-cc.beta_ph         pex   ff            3.382     -..1.5 deg       -1.882  UNMET  issue 5 milestone
-cc.beta_ph         pex   sf           4.7036     -..1.5 deg       -3.204  UNMET  issue 5 milestone
-cc.beta_ph         pex   fs           5.6991     -..1.5 deg       -4.199  UNMET  issue 5 milestone
+cc.beta_ph         pex   tt           4.2785     -..1.5 deg       -2.779  UNMET  issue 5 milestone
+cc.beta_ph         pex   ss            5.635     -..1.5 deg       -4.135  UNMET  issue 5 milestone
+cc.beta_ph         pex   ff           3.3852     -..1.5 deg       -1.885  UNMET  issue 5 milestone
+cc.beta_ph         pex   sf           4.7066     -..1.5 deg       -3.207  UNMET  issue 5 milestone
+cc.beta_ph         pex   fs           5.7052     -..1.5 deg       -4.205  UNMET  issue 5 milestone
 cc.alpha           sch   tt           1.0046   0.98..1.02 -      0.01541  pass   issue 5 milestone
 cc.alpha           sch   ss           1.0073   0.98..1.02 -       0.0127  pass   issue 5 milestone
 cc.alpha           sch   ff           1.0027   0.98..1.02 -      0.01726  pass   issue 5 milestone
@@ -33,17 +33,17 @@ cc.alpha           pex   tt           1.0059   0.98..1.02 -       0.0141  pass  
 cc.alpha           pex   ss            1.009   0.98..1.02 -      0.01096  pass   issue 5 milestone
 cc.alpha           pex   ff           1.0037   0.98..1.02 -      0.01627  pass   issue 5 milestone
 cc.alpha           pex   sf           0.9765   0.98..1.02 -    -0.003503  UNMET  issue 5 milestone
-cc.alpha           pex   fs           1.0125   0.98..1.02 -      0.00754  pass   issue 5 milestone
+cc.alpha           pex   fs           1.0125   0.98..1.02 -      0.00755  pass   issue 5 milestone
 cc.alpha_ph        sch   tt             0.36     -..0.5 deg         0.14  pass   issue 5 milestone
 cc.alpha_ph        sch   ss            0.521     -..0.5 deg       -0.021  UNMET  issue 5 milestone
 cc.alpha_ph        sch   ff            0.235     -..0.5 deg        0.265  pass   issue 5 milestone
 cc.alpha_ph        sch   sf          0.24722     -..0.5 deg       0.2528  pass   issue 5 milestone
 cc.alpha_ph        sch   fs            0.382     -..0.5 deg        0.118  pass   issue 5 milestone
-cc.alpha_ph        pex   tt            0.501     -..0.5 deg       -0.001  UNMET  issue 5 milestone
-cc.alpha_ph        pex   ss            0.778     -..0.5 deg       -0.278  UNMET  issue 5 milestone
-cc.alpha_ph        pex   ff          0.44335     -..0.5 deg      0.05665  pass   issue 5 milestone
-cc.alpha_ph        pex   sf          0.71742     -..0.5 deg      -0.2174  UNMET  issue 5 milestone
-cc.alpha_ph        pex   fs            0.608     -..0.5 deg       -0.108  UNMET  issue 5 milestone
+cc.alpha_ph        pex   tt            0.502     -..0.5 deg       -0.002  UNMET  issue 5 milestone
+cc.alpha_ph        pex   ss             0.78     -..0.5 deg        -0.28  UNMET  issue 5 milestone
+cc.alpha_ph        pex   ff          0.44361     -..0.5 deg      0.05639  pass   issue 5 milestone
+cc.alpha_ph        pex   sf          0.71822     -..0.5 deg      -0.2182  UNMET  issue 5 milestone
+cc.alpha_ph        pex   fs            0.609     -..0.5 deg       -0.109  UNMET  issue 5 milestone
 cc.gain            sch   tt          0.98985 0.9229..1.02 -      0.03015  pass   issue 5 milestone
 cc.gain            sch   ss          0.98763 0.9229..1.02 -      0.03237  pass   issue 5 milestone
 cc.gain            sch   ff          0.99147 0.9229..1.02 -      0.02853  pass   issue 5 milestone
@@ -53,17 +53,17 @@ cc.gain            pex   tt          0.99058 0.9229..1.02 -      0.02942  pass  
 cc.gain            pex   ss          0.98798 0.9229..1.02 -      0.03202  pass   issue 5 milestone
 cc.gain            pex   ff          0.99157 0.9229..1.02 -      0.02843  pass   issue 5 milestone
 cc.gain            pex   sf          0.99935 0.9229..1.02 -      0.02065  pass   issue 5 milestone
-cc.gain            pex   fs          0.98995 0.9229..1.02 -      0.03005  pass   issue 5 milestone
+cc.gain            pex   fs          0.98994 0.9229..1.02 -      0.03006  pass   issue 5 milestone
 cc.rx              sch   tt           106.48     -..150 ohm        43.52  pass   issue 5 milestone
 cc.rx              sch   ss           132.44     -..150 ohm        17.56  pass   issue 5 milestone
 cc.rx              sch   ff           92.465     -..150 ohm        57.53  pass   issue 5 milestone
 cc.rx              sch   sf           100.11     -..150 ohm        49.89  pass   issue 5 milestone
 cc.rx              sch   fs           146.14     -..150 ohm        3.861  pass   issue 5 milestone
-cc.rx              pex   tt           103.68     -..150 ohm        46.32  pass   issue 5 milestone
-cc.rx              pex   ss           127.92     -..150 ohm        22.08  pass   issue 5 milestone
-cc.rx              pex   ff           90.519     -..150 ohm        59.48  pass   issue 5 milestone
-cc.rx              pex   sf           90.148     -..150 ohm        59.85  pass   issue 5 milestone
-cc.rx              pex   fs           143.79     -..150 ohm        6.206  pass   issue 5 milestone
+cc.rx              pex   tt           103.66     -..150 ohm        46.34  pass   issue 5 milestone
+cc.rx              pex   ss           127.89     -..150 ohm        22.11  pass   issue 5 milestone
+cc.rx              pex   ff           90.509     -..150 ohm        59.49  pass   issue 5 milestone
+cc.rx              pex   sf           90.101     -..150 ohm         59.9  pass   issue 5 milestone
+cc.rx              pex   fs           143.77     -..150 ohm        6.231  pass   issue 5 milestone
 cc.rz              sch   tt           1115.2  567.4..- kohm        547.8  pass   issue 5 milestone
 cc.rz              sch   ss           445.25  567.4..- kohm       -122.1  UNMET  issue 5 milestone
 cc.rz              sch   ff           1344.4  567.4..- kohm          777  pass   issue 5 milestone
@@ -129,11 +129,11 @@ cc.pm              sch   ss           63.462      60..- deg        3.462  pass  
 cc.pm              sch   ff           54.892      60..- deg       -5.108  UNMET  issue 5 milestone
 cc.pm              sch   sf           71.437      60..- deg        11.44  pass   issue 5 milestone
 cc.pm              sch   fs           62.349      60..- deg        2.349  pass   issue 5 milestone
-cc.pm              pex   tt           49.121      60..- deg       -10.88  UNMET  issue 5 milestone
-cc.pm              pex   ss           56.172      60..- deg       -3.828  UNMET  issue 5 milestone
-cc.pm              pex   ff           43.009      60..- deg       -16.99  UNMET  issue 5 milestone
-cc.pm              pex   sf           58.151      60..- deg       -1.849  UNMET  issue 5 milestone
-cc.pm              pex   fs           56.514      60..- deg       -3.486  UNMET  issue 5 milestone
+cc.pm              pex   tt           49.108      60..- deg       -10.89  UNMET  issue 5 milestone
+cc.pm              pex   ss           56.162      60..- deg       -3.838  UNMET  issue 5 milestone
+cc.pm              pex   ff           42.996      60..- deg          -17  UNMET  issue 5 milestone
+cc.pm              pex   sf            58.12      60..- deg        -1.88  UNMET  issue 5 milestone
+cc.pm              pex   fs           56.507      60..- deg       -3.493  UNMET  issue 5 milestone
 cc.idd             sch   tt          0.23253      -..0.3 mA      0.06747  pass   issue 5 milestone
 cc.idd             sch   ss           0.2308      -..0.3 mA       0.0692  pass   issue 5 milestone
 cc.idd             sch   ff          0.23522      -..0.3 mA      0.06478  pass   issue 5 milestone
@@ -149,41 +149,41 @@ cc.bw              sch   ss           54.371       -..- MHz            -  info  
 cc.bw              sch   ff           85.496       -..- MHz            -  info   reported
 cc.bw              sch   sf           59.929       -..- MHz            -  info   reported
 cc.bw              sch   fs           54.002       -..- MHz            -  info   reported
-cc.bw              pex   tt           49.266       -..- MHz            -  info   reported
-cc.bw              pex   ss           36.411       -..- MHz            -  info   reported
-cc.bw              pex   ff           63.538       -..- MHz            -  info   reported
-cc.bw              pex   sf           46.548       -..- MHz            -  info   reported
-cc.bw              pex   fs           35.624       -..- MHz            -  info   reported
+cc.bw              pex   tt           49.213       -..- MHz            -  info   reported
+cc.bw              pex   ss            36.37       -..- MHz            -  info   reported
+cc.bw              pex   ff           63.477       -..- MHz            -  info   reported
+cc.bw              pex   sf            46.53       -..- MHz            -  info   reported
+cc.bw              pex   fs           35.582       -..- MHz            -  info   reported
 cc.thd_x           sch   tt            2.008         -..- %            -  info   reported
 cc.thd_x           sch   ss            1.817         -..- %            -  info   reported
 cc.thd_x           sch   ff           3.2948         -..- %            -  info   reported
 cc.thd_x           sch   sf           2.9683         -..- %            -  info   reported
 cc.thd_x           sch   fs           2.2269         -..- %            -  info   reported
-cc.thd_x           pex   tt           2.7698         -..- %            -  info   reported
-cc.thd_x           pex   ss           2.6424         -..- %            -  info   reported
-cc.thd_x           pex   ff           4.0728         -..- %            -  info   reported
-cc.thd_x           pex   sf           4.0657         -..- %            -  info   reported
-cc.thd_x           pex   fs           3.1429         -..- %            -  info   reported
+cc.thd_x           pex   tt           2.7721         -..- %            -  info   reported
+cc.thd_x           pex   ss           2.6447         -..- %            -  info   reported
+cc.thd_x           pex   ff           4.0753         -..- %            -  info   reported
+cc.thd_x           pex   sf           4.0687         -..- %            -  info   reported
+cc.thd_x           pex   fs           3.1452         -..- %            -  info   reported
 cc.thd_z           sch   tt           2.3768         -..- %            -  info   reported
 cc.thd_z           sch   ss            2.123         -..- %            -  info   reported
 cc.thd_z           sch   ff            3.655         -..- %            -  info   reported
 cc.thd_z           sch   sf           5.2943         -..- %            -  info   reported
 cc.thd_z           sch   fs           2.3895         -..- %            -  info   reported
-cc.thd_z           pex   tt           3.2273         -..- %            -  info   reported
-cc.thd_z           pex   ss            3.079         -..- %            -  info   reported
-cc.thd_z           pex   ff           4.5047         -..- %            -  info   reported
-cc.thd_z           pex   sf            6.204         -..- %            -  info   reported
-cc.thd_z           pex   fs           3.3951         -..- %            -  info   reported
+cc.thd_z           pex   tt           3.2302         -..- %            -  info   reported
+cc.thd_z           pex   ss           3.0816         -..- %            -  info   reported
+cc.thd_z           pex   ff           4.5084         -..- %            -  info   reported
+cc.thd_z           pex   sf           6.2058         -..- %            -  info   reported
+cc.thd_z           pex   fs            3.398         -..- %            -  info   reported
 cc.overshoot       sch   tt           10.176         -..- %            -  info   reported
 cc.overshoot       sch   ss           6.7117         -..- %            -  info   reported
 cc.overshoot       sch   ff           15.326         -..- %            -  info   reported
 cc.overshoot       sch   sf          0.63942         -..- %            -  info   reported
 cc.overshoot       sch   fs           7.7057         -..- %            -  info   reported
-cc.overshoot       pex   tt           13.781         -..- %            -  info   reported
-cc.overshoot       pex   ss           8.6935         -..- %            -  info   reported
-cc.overshoot       pex   ff           16.876         -..- %            -  info   reported
-cc.overshoot       pex   sf            12.15         -..- %            -  info   reported
-cc.overshoot       pex   fs           8.2062         -..- %            -  info   reported
+cc.overshoot       pex   tt           13.759         -..- %            -  info   reported
+cc.overshoot       pex   ss           8.6766         -..- %            -  info   reported
+cc.overshoot       pex   ff           16.831         -..- %            -  info   reported
+cc.overshoot       pex   sf           12.168         -..- %            -  info   reported
+cc.overshoot       pex   fs           8.1834         -..- %            -  info   reported
 cc.xchk_rx         sch   tt          0.13353        -..10 %        9.866  pass   cross-check
 cc.xchk_rx         sch   ss          0.12326        -..10 %        9.877  pass   cross-check
 cc.xchk_rx         sch   ff           0.1624        -..10 %        9.838  pass   cross-check
@@ -202,38 +202,38 @@ cc.xchk_alpha      sch   fs          0.88852         -..3 %        2.111  pass  
 cc.xchk_alpha      pex   tt          0.79916         -..3 %        2.201  pass   cross-check
 cc.xchk_alpha      pex   ss           1.0172         -..3 %        1.983  pass   cross-check
 cc.xchk_alpha      pex   ff          0.66735         -..3 %        2.333  pass   cross-check
-cc.xchk_alpha      pex   sf          0.80999         -..3 %         2.19  pass   cross-check
-cc.xchk_alpha      pex   fs           1.0752         -..3 %        1.925  pass   cross-check
+cc.xchk_alpha      pex   sf          0.80989         -..3 %         2.19  pass   cross-check
+cc.xchk_alpha      pex   fs           1.0742         -..3 %        1.926  pass   cross-check
 cc.xchk_ph         sch   tt          0.00493     -..0.5 deg       0.4951  pass   cross-check
 cc.xchk_ph         sch   ss          0.01175     -..0.5 deg       0.4883  pass   cross-check
 cc.xchk_ph         sch   ff          0.00186     -..0.5 deg       0.4981  pass   cross-check
 cc.xchk_ph         sch   sf          0.00415     -..0.5 deg       0.4958  pass   cross-check
 cc.xchk_ph         sch   fs          0.01054     -..0.5 deg       0.4895  pass   cross-check
-cc.xchk_ph         pex   tt           0.0103     -..0.5 deg       0.4897  pass   cross-check
-cc.xchk_ph         pex   ss          0.02261     -..0.5 deg       0.4774  pass   cross-check
-cc.xchk_ph         pex   ff          0.00373     -..0.5 deg       0.4963  pass   cross-check
-cc.xchk_ph         pex   sf          0.00778     -..0.5 deg       0.4922  pass   cross-check
-cc.xchk_ph         pex   fs          0.02067     -..0.5 deg       0.4793  pass   cross-check
+cc.xchk_ph         pex   tt          0.01041     -..0.5 deg       0.4896  pass   cross-check
+cc.xchk_ph         pex   ss          0.02252     -..0.5 deg       0.4775  pass   cross-check
+cc.xchk_ph         pex   ff          0.00392     -..0.5 deg       0.4961  pass   cross-check
+cc.xchk_ph         pex   sf          0.00766     -..0.5 deg       0.4923  pass   cross-check
+cc.xchk_ph         pex   fs          0.02073     -..0.5 deg       0.4793  pass   cross-check
 cc.xchk_ilim       sch   tt           48.417        -..20 %       -28.42  UNMET  cross-check
 cc.xchk_ilim       sch   ss           47.478        -..20 %       -27.48  UNMET  cross-check
 cc.xchk_ilim       sch   ff           47.344        -..20 %       -27.34  UNMET  cross-check
 cc.xchk_ilim       sch   sf           36.466        -..20 %       -16.47  UNMET  cross-check
 cc.xchk_ilim       sch   fs           51.643        -..20 %       -31.64  UNMET  cross-check
-cc.xchk_ilim       pex   tt           47.733        -..20 %       -27.73  UNMET  cross-check
-cc.xchk_ilim       pex   ss            46.79        -..20 %       -26.79  UNMET  cross-check
-cc.xchk_ilim       pex   ff           46.215        -..20 %       -26.22  UNMET  cross-check
-cc.xchk_ilim       pex   sf           38.062        -..20 %       -18.06  UNMET  cross-check
-cc.xchk_ilim       pex   fs           48.787        -..20 %       -28.79  UNMET  cross-check
+cc.xchk_ilim       pex   tt           47.749        -..20 %       -27.75  UNMET  cross-check
+cc.xchk_ilim       pex   ss           46.772        -..20 %       -26.77  UNMET  cross-check
+cc.xchk_ilim       pex   ff           46.213        -..20 %       -26.21  UNMET  cross-check
+cc.xchk_ilim       pex   sf           38.048        -..20 %       -18.05  UNMET  cross-check
+cc.xchk_ilim       pex   fs           48.788        -..20 %       -28.79  UNMET  cross-check
 cc.xchk_pm         sch   tt            4.991      -..20 deg        15.01  pass   cross-check
 cc.xchk_pm         sch   ss            7.338      -..20 deg        12.66  pass   cross-check
 cc.xchk_pm         sch   ff           3.5794      -..20 deg        16.42  pass   cross-check
 cc.xchk_pm         sch   sf            8.734      -..20 deg        11.27  pass   cross-check
 cc.xchk_pm         sch   fs           6.9788      -..20 deg        13.02  pass   cross-check
-cc.xchk_pm         pex   tt           0.9901      -..20 deg        19.01  pass   cross-check
-cc.xchk_pm         pex   ss           4.0013      -..20 deg           16  pass   cross-check
-cc.xchk_pm         pex   ff            3.527      -..20 deg        16.47  pass   cross-check
-cc.xchk_pm         pex   sf           2.4222      -..20 deg        17.58  pass   cross-check
-cc.xchk_pm         pex   fs           4.4463      -..20 deg        15.55  pass   cross-check
+cc.xchk_pm         pex   tt           0.9941      -..20 deg        19.01  pass   cross-check
+cc.xchk_pm         pex   ss           3.9947      -..20 deg        16.01  pass   cross-check
+cc.xchk_pm         pex   ff           3.5408      -..20 deg        16.46  pass   cross-check
+cc.xchk_pm         pex   sf           2.4058      -..20 deg        17.59  pass   cross-check
+cc.xchk_pm         pex   fs           4.4399      -..20 deg        15.56  pass   cross-check
 cc.xchk_idd        sch   tt           2.2975        -..25 %         22.7  pass   cross-check
 cc.xchk_idd        sch   ss           3.0273        -..25 %        21.97  pass   cross-check
 cc.xchk_idd        sch   ff           1.1689        -..25 %        23.83  pass   cross-check
@@ -249,7 +249,7 @@ cc.mc_vos          pex   tt           12.607        -..- mV            -  info  
 cc.mc_beta         sch   tt          0.97566         -..- -            -  info   reported
 cc.mc_beta         pex   tt          0.97469         -..- -            -  info   reported
 cc.mc_alpha        sch   tt            4.827         -..- %            -  info   reported
-cc.mc_alpha        pex   tt           5.4991         -..- %            -  info   reported
+cc.mc_alpha        pex   tt           5.4993         -..- %            -  info   reported
 cc.mc_sym          sch   tt           24.566         -..- %            -  info   reported
 cc.mc_sym          pex   tt           22.435         -..- %            -  info   reported
 cc.mc_fails        sch   tt               53         -..- -            -  info   reported
@@ -259,31 +259,31 @@ cc.fu              sch   ss           50.746       -..- MHz            -  info  
 cc.fu              sch   ff           80.027       -..- MHz            -  info   reported
 cc.fu              sch   sf           50.137       -..- MHz            -  info   reported
 cc.fu              sch   fs           50.678       -..- MHz            -  info   reported
-cc.fu              pex   tt           42.339       -..- MHz            -  info   reported
-cc.fu              pex   ss           31.884       -..- MHz            -  info   reported
-cc.fu              pex   ff           53.534       -..- MHz            -  info   reported
-cc.fu              pex   sf           32.539       -..- MHz            -  info   reported
-cc.fu              pex   fs           31.591       -..- MHz            -  info   reported
+cc.fu              pex   tt           42.296       -..- MHz            -  info   reported
+cc.fu              pex   ss           31.849       -..- MHz            -  info   reported
+cc.fu              pex   ff           53.484       -..- MHz            -  info   reported
+cc.fu              pex   sf           32.506       -..- MHz            -  info   reported
+cc.fu              pex   fs           31.559       -..- MHz            -  info   reported
 cc.gm              sch   tt           10.949        -..- dB            -  info   reported
 cc.gm              sch   ss           11.582        -..- dB            -  info   reported
 cc.gm              sch   ff           10.521        -..- dB            -  info   reported
 cc.gm              sch   sf           17.557        -..- dB            -  info   reported
 cc.gm              sch   fs           10.934        -..- dB            -  info   reported
-cc.gm              pex   tt           11.935        -..- dB            -  info   reported
-cc.gm              pex   ss           13.572        -..- dB            -  info   reported
-cc.gm              pex   ff           10.737        -..- dB            -  info   reported
-cc.gm              pex   sf           15.929        -..- dB            -  info   reported
-cc.gm              pex   fs           13.305        -..- dB            -  info   reported
+cc.gm              pex   tt            11.96        -..- dB            -  info   reported
+cc.gm              pex   ss           13.608        -..- dB            -  info   reported
+cc.gm              pex   ff           10.757        -..- dB            -  info   reported
+cc.gm              pex   sf            15.96        -..- dB            -  info   reported
+cc.gm              pex   fs           13.341        -..- dB            -  info   reported
 cc.xchk_pm_step    sch   tt           3.4693       -..7 deg        3.531  pass   cross-check
 cc.xchk_pm_step    sch   ss           4.2134       -..7 deg        2.787  pass   cross-check
 cc.xchk_pm_step    sch   ff           3.5794       -..7 deg        3.421  pass   cross-check
 cc.xchk_pm_step    sch   sf                0       -..7 deg            7  pass   cross-check
 cc.xchk_pm_step    sch   fs           4.7779       -..7 deg        2.222  pass   cross-check
-cc.xchk_pm_step    pex   tt           0.9901       -..7 deg         6.01  pass   cross-check
-cc.xchk_pm_step    pex   ss           0.3108       -..7 deg        6.689  pass   cross-check
-cc.xchk_pm_step    pex   ff           2.1227       -..7 deg        4.877  pass   cross-check
-cc.xchk_pm_step    pex   sf           0.0801       -..7 deg         6.92  pass   cross-check
-cc.xchk_pm_step    pex   fs           0.6854       -..7 deg        6.315  pass   cross-check
+cc.xchk_pm_step    pex   tt           0.9941       -..7 deg        6.006  pass   cross-check
+cc.xchk_pm_step    pex   ss           0.3172       -..7 deg        6.683  pass   cross-check
+cc.xchk_pm_step    pex   ff            2.124       -..7 deg        4.876  pass   cross-check
+cc.xchk_pm_step    pex   sf             0.08       -..7 deg         6.92  pass   cross-check
+cc.xchk_pm_step    pex   fs           0.6899       -..7 deg         6.31  pass   cross-check
 cc.mcg_vos         sch   tt           15.995       -..10 mV       -5.995  UNMET  issue 15
 cc.mcg_vos         pex   tt            12.63       -..10 mV        -2.63  UNMET  issue 15
 cc.mcg_alpha       sch   tt           1.0483   0.98..1.02 -     -0.02827  UNMET  issue 15
