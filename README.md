@@ -571,9 +571,19 @@ CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`
   | ccii | 1 min 39 s (3 min 29 s beside another flow) | 72 | 35 / 134 | `cells/ccii/ccii_report.md` |
   | moccii | 6 min 35 s | 144 | 123 / 617 | `cells/moccii/moccii_report.md` |
   | mosc_pole | 22 s (8 cores, `-j 2`) | 19 | 6 / 9 | `cells/mosc_pole/mosc_pole_report.md` |
-  | mosc_agc | 15 s (schematic) | 5 | 24 | `cells/mosc_agc/mosc_agc_report.md`, `_datasheet.md` |
+  | mosc_agc | 6 min 48 s (issue 20: schematic, sign-off, extraction, every corner and the Monte Carlo at both stages; `taskset -c 6,7 tclsh bin/ipqosc flow tests/cases/ref_agc.in -j 2`) | 12 | 158 / 478 | `cells/mosc_agc/mosc_agc_report.md`, `_datasheet.md` |
   | mosc_osc | about 12 min at `-j 6` (`make characterise`) | | | `cells/mosc_osc/mosc_osc_report.md`, `_datasheet.md` |
 
+  The amplitude control's flow misses issue 20's benchmark of 5 minutes on 2
+  cores: its stages (`run/mosc_agc/stages.md` of that run) are size 0.4 s,
+  sim sch 90 s (158 ngspice CPU-s), layout 3.0, Magic DRC 2.2, KLayout DRC
+  11.8, guard 3.9, ties 5.2, extraction 0.9 + 1.2, LVS 0.1 s, sim pex 288 s
+  (478 CPU-s). The `det` bench (five 7.9 us transients at a 1.57 ns step, the
+  detector's mean output at four peaks and with the DC) takes 71 of the 77
+  CPU-s of an extracted corner (25 of 27 on the schematic): the extracted
+  netlist has every finger as a device of its own (163 against 64). The CI
+  short form (tt, ss, ff; `tests/mosc_agc.test`) took 4 min 46 s wall on 8
+  cores at `-j 2`.
   Before issue 15 the moccii's schematic stage alone took 25 min (ten DUTs in
   one deck, Newton restarting from a railed follower at every analysis) and
   its extracted stage did not finish. The extracted conveyors' DC decks take

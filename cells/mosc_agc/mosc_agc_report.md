@@ -140,40 +140,40 @@ agc.tau_z          sch   ff           1.7117    1.2..2.8 us       0.5117  pass  
 agc.tau_z          sch   sf           1.7587    1.2..2.8 us       0.5587  pass   loop filter
 agc.tau_z          sch   fs           1.1403    1.2..2.8 us     -0.05968  UNMET  loop filter
 agc.tau_z          pex   tt           1.5471    1.2..2.8 us       0.3471  pass   loop filter
-agc.tau_z          pex   ss            1.343    1.2..2.8 us        0.143  pass   loop filter
+agc.tau_z          pex   ss           1.3429    1.2..2.8 us       0.1429  pass   loop filter
 agc.tau_z          pex   ff           1.6243    1.2..2.8 us       0.4243  pass   loop filter
 agc.tau_z          pex   sf           1.6682    1.2..2.8 us       0.4682  pass   loop filter
-agc.tau_z          pex   fs           1.1321    1.2..2.8 us     -0.06793  FAIL   not listed
+agc.tau_z          pex   fs            1.132    1.2..2.8 us     -0.06802  UNMET  loop filter
 agc.xchk_tau       sch   tt          0.79961     0.6..1.4 -       0.1996  pass   cross-check
 agc.xchk_tau       sch   ss          0.68167     0.6..1.4 -      0.08167  pass   cross-check
 agc.xchk_tau       sch   ff          0.85577     0.6..1.4 -       0.2558  pass   cross-check
 agc.xchk_tau       sch   sf          0.87928     0.6..1.4 -       0.2793  pass   cross-check
 agc.xchk_tau       sch   fs          0.57011     0.6..1.4 -     -0.02989  UNMET  cross-check
 agc.xchk_tau       pex   tt          0.77348     0.6..1.4 -       0.1735  pass   cross-check
-agc.xchk_tau       pex   ss          0.67144     0.6..1.4 -      0.07144  pass   cross-check
+agc.xchk_tau       pex   ss          0.67138     0.6..1.4 -      0.07138  pass   cross-check
 agc.xchk_tau       pex   ff          0.81206     0.6..1.4 -       0.2121  pass   cross-check
 agc.xchk_tau       pex   sf          0.83404     0.6..1.4 -        0.234  pass   cross-check
-agc.xchk_tau       pex   fs          0.56599     0.6..1.4 -     -0.03401  FAIL   not listed
+agc.xchk_tau       pex   fs          0.56594     0.6..1.4 -     -0.03406  UNMET  cross-check
 agc.xchk_ctot      sch   tt            2.775        -..10 %        7.225  pass   cross-check
 agc.xchk_ctot      sch   ss          0.60418        -..10 %        9.396  pass   cross-check
 agc.xchk_ctot      sch   ff           4.8521        -..10 %        5.148  pass   cross-check
 agc.xchk_ctot      sch   sf           14.975        -..10 %       -4.975  UNMET  cross-check
 agc.xchk_ctot      sch   fs           2.1248        -..10 %        7.875  pass   cross-check
 agc.xchk_ctot      pex   tt           4.1943        -..10 %        5.806  pass   cross-check
-agc.xchk_ctot      pex   ss           1.2127        -..10 %        8.787  pass   cross-check
+agc.xchk_ctot      pex   ss           1.2163        -..10 %        8.784  pass   cross-check
 agc.xchk_ctot      pex   ff           7.1998        -..10 %          2.8  pass   cross-check
-agc.xchk_ctot      pex   sf           16.854        -..10 %       -6.854  FAIL   not listed
-agc.xchk_ctot      pex   fs           1.7653        -..10 %        8.235  pass   cross-check
+agc.xchk_ctot      pex   sf           16.854        -..10 %       -6.854  UNMET  cross-check
+agc.xchk_ctot      pex   fs           1.7622        -..10 %        8.238  pass   cross-check
 agc.xchk_rz        sch   tt           13.659        -..25 %        11.34  pass   cross-check
 agc.xchk_rz        sch   ss           16.808        -..25 %        8.192  pass   cross-check
 agc.xchk_rz        sch   ff           9.4065        -..25 %        15.59  pass   cross-check
 agc.xchk_rz        sch   sf           14.849        -..25 %        10.15  pass   cross-check
 agc.xchk_rz        sch   fs           20.427        -..25 %        4.573  pass   cross-check
 agc.xchk_rz        pex   tt           15.642        -..25 %        9.358  pass   cross-check
-agc.xchk_rz        pex   ss            18.02        -..25 %         6.98  pass   cross-check
+agc.xchk_rz        pex   ss           18.024        -..25 %        6.976  pass   cross-check
 agc.xchk_rz        pex   ff           12.318        -..25 %        12.68  pass   cross-check
 agc.xchk_rz        pex   sf           17.116        -..25 %        7.884  pass   cross-check
-agc.xchk_rz        pex   fs           21.376        -..25 %        3.624  pass   cross-check
+agc.xchk_rz        pex   fs            21.38        -..25 %         3.62  pass   cross-check
 agc.mc_out_dc      sch   tt           1.5267        -..2 uA       0.4733  pass   in every run
 agc.mc_out_dc      pex   tt           1.7546        -..2 uA       0.2454  pass   in every run
 agc.mc_differ      sch   tt          0.77945    0.0001..- %       0.7793  pass   two runs differ
