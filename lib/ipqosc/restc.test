@@ -171,7 +171,7 @@ test restc-1.2 {the trimmed includes load the restored copy, not the kit's resis
     # the LVS netlist of the AGC: the kit's device, no project model
     set n [::ipqosc::util::slurp [file join $::ipqosc_root cells mosc_agc mosc_agc.spice]]
     list $bad [llength $gone] [llength [lsearch -all -glob $gone "rbody t1 t2 resbody r = *"]] $other $hdr \
-        [regexp -all -line {^XR\S+ \S+ \S+ avss sky130_fd_pr__res_xhigh_po w=} $n] [regexp {ipqosc_tc} $n]
+        [regexp -all -line {^XR\S+ \S+ \S+ avss sky130_fd_pr__res_xhigh_po_0p35 l=} $n] [regexp {ipqosc_tc} $n]
 } -result {{} 2 1 {} 1 3 0}
 
 test restc-2.1 {restored at tt, -40 / 27 / 125 C: head and body of l 1, 10, 33 um = R(tnom) x (1 + tc1 dT + tc2 dT^2) within 0.001 %; identity at tnom} -constraints kit -body {
