@@ -24,7 +24,11 @@
 #   nomatch: "<gate> <glob>": they must not (e.g. a ring fault names no device
 #            of the other kind)
 #   why:     why that gate catches it (one or more lines)
-# Sourced by the suites after common.tcl; tests/fault.tcl runs one by hand.
+# Sourced by the suites after common.tcl; tests/fault.tcl runs one by hand;
+# ::fault::parallel runs this file as its worker (tclsh tests/faults.tcl worker ...).
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
+}
 package require ipqosc::util
 package require ipqosc::spec
 package require ipqosc::flow
@@ -297,4 +301,80 @@ proc ::fault::line {res} {
         return "FAULT $n: caught by $g"
     }
     return "FAULT $n: NOT caught: [join [dict get $res why] {; }]"
+}
+
+# ::fault::parallel --
+#   Run planted faults n at a time, each in a tclsh of its own (this file's
+#   worker mode: ::fault::run, its result dict written to a file), so a suite
+#   on 2 cores runs two faults at once. Each run copies the tree into its own
+#   folder and judges its own copy; the tree's files and the design's run
+#   folder, which every run stamps before and after, are not written by any.
+# Arguments:
+#   jobs   list of {file design}
+#   n      runs at a time
+#   dir    folder for the result files
+# Results:
+#   dict {file design} -> {res <the run's result dict> seconds <wall s>};
+#   a worker that left no result gives a result with caught 0 and its
+#   output as the reason (never a pass)
+proc ::fault::parallel {jobs n dir} {
+    variable pool
+    file delete -force $dir
+    file mkdir $dir
+    array unset pool
+    set pool(running) 0
+    set pool(done) 0
+    set queue {}
+    set k 0
+    foreach j $jobs { lappend queue [list $k {*}$j]; incr k }
+    set total $k
+    while {$pool(done) < $total} {
+        while {[llength $queue] && $pool(running) < $n} {
+            lassign [lindex $queue 0] k file design
+            set queue [lrange $queue 1 end]
+            set out [file join $dir $k.res]
+            set fh [open |[list [info nameofexecutable] [file join $::ipqosc_root tests faults.tcl] worker $file $design $out 2>@1] r]
+            fconfigure $fh -blocking 0
+            set pool(t0,$k) [clock milliseconds]
+            set pool(out,$k) ""
+            fileevent $fh readable [list ::fault::_done $fh $k]
+            incr pool(running)
+        }
+        vwait ::fault::pool(done)
+    }
+    set res [dict create]
+    set k 0
+    foreach j $jobs {
+        lassign $j file design
+        set f [file join $dir $k.res]
+        if {[file exists $f] && ![catch {dict size [set r [::ipqosc::util::slurp $f]]}] && [dict exists $r caught]} {
+            set one $r
+        } else {
+            set one [dict create name [file rootname [file tail $file]] design $design caught 0 untouched 0 gates {} \
+                why [list "FAIL: the worker left no result: [string trim $pool(out,$k)]"]]
+        }
+        dict set res $j [dict create res $one seconds $pool(sec,$k)]
+        incr k
+    }
+    return $res
+}
+
+proc ::fault::_done {fh k} {
+    variable pool
+    append pool(out,$k) [read $fh]
+    if {![eof $fh]} return
+    catch {close $fh}
+    set pool(sec,$k) [expr {([clock milliseconds] - $pool(t0,$k)) / 1e3}]
+    incr pool(running) -1
+    incr pool(done)
+}
+
+# worker mode: tclsh tests/faults.tcl worker FILE DESIGN OUT (::fault::parallel)
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]] && [lindex $::argv 0] eq "worker"} {
+    lassign $::argv - file design out
+    set r [::fault::run $file $design]
+    set fh [open $out.tmp w]
+    puts -nonewline $fh $r
+    close $fh
+    file rename -force $out.tmp $out
 }

@@ -167,20 +167,39 @@ test faults-1.4 {the right gate must be the one that fails: a sign-off fault tha
     list [dict get $r caught] [string match "*klayout_drc fails too*" $w]
 } -result {0 1}
 
+test faults-1.5 {the parallel runner: a run whose worker leaves no result (here a fault file that does not exist) is FAIL with the worker's output, never a catch} -body {
+    set r [::fault::parallel [list [list [file join $::ipqosc_root tests faults nosuch nosuch.patch] mosres_pair]] 1 [::ipqosc::util::path run test-faults parallel-bad]]
+    set one [dict get [lindex [dict values $r] 0] res]
+    set w [join [dict get $one why] "; "]
+    planted "fault runner: a worker that leaves no result" $w
+    list [dict get $one caught] [string match "FAIL: the worker left no result:*" $w]
+} -result {0 1}
+
 # ---- the fixed list on every design that has the part ----------------------------------------
+# every sign-off fault on each of its designs, two runs at a time (each a tclsh of its own
+# in its own copy of the tree: ::fault::parallel); each test judges its run's result
+set jobs {}
 foreach f [::fault::files] {
     set h [::fault::header $f]
     if {[lindex [dict get $h run] 0 0] ne "signoff"} continue
-    foreach d [dict get $h designs] {
-        test faults-2.[relname $f].$d "[relname $f] on $d: caught by [join [dict get $h gate] { and }] (exactly), with its findings; the tree untouched" -constraints kit -body {
-            set t0 [clock milliseconds]
-            set r [::fault::run $f $d]
-            set line [::fault::line $r]
-            puts [format "%s  (%.1f s)" $line [expr {([clock milliseconds] - $t0) / 1e3}]]
-            if {[dict get $r caught]} { planted "[relname $f] on $d" "[string range $line 6 end]; why: [dict get $h why]" }
-            list [dict get $r caught] [dict get $r untouched]
-        } -result {1 1}
-    }
+    foreach d [dict get $h designs] { lappend jobs [list $f $d] }
+}
+set t0 [clock milliseconds]
+set par [expr {[testConstraint kit] ? [::fault::parallel $jobs 2 [::ipqosc::util::path run test-faults parallel]] : {}}]
+if {[testConstraint kit]} {
+    puts [format "the %d sign-off fault runs, two at a time: %.1f s wall" [llength $jobs] [expr {([clock milliseconds] - $t0) / 1e3}]]
+}
+foreach j $jobs {
+    lassign $j f d
+    set h [::fault::header $f]
+    test faults-2.[relname $f].$d "[relname $f] on $d: caught by [join [dict get $h gate] { and }] (exactly), with its findings; the tree untouched" -constraints kit -body {
+        set one [dict get $par $j]
+        set r [dict get $one res]
+        set line [::fault::line $r]
+        puts [format "%s  (%.1f s)" $line [dict get $one seconds]]
+        if {[dict get $r caught]} { planted "[relname $f] on $d" "[string range $line 6 end]; why: [dict get $h why]" }
+        list [dict get $r caught] [dict get $r untouched]
+    } -result {1 1}
 }
 
 cleanupTests
