@@ -310,11 +310,11 @@ proc ::fault::line {res} {
 #   folder and judges its own copy; the tree's files and the design's run
 #   folder, which every run stamps before and after, are not written by any.
 # Arguments:
-#   jobs   list of {file design}
+#   jobs   list of {file design ?base? ?runs?} (::fault::run's arguments)
 #   n      runs at a time
 #   dir    folder for the result files
 # Results:
-#   dict {file design} -> {res <the run's result dict> seconds <wall s>};
+#   dict job -> {res <the run's result dict> seconds <wall s>};
 #   a worker that left no result gives a result with caught 0 and its
 #   output as the reason (never a pass)
 proc ::fault::parallel {jobs n dir} {
@@ -330,10 +330,10 @@ proc ::fault::parallel {jobs n dir} {
     set total $k
     while {$pool(done) < $total} {
         while {[llength $queue] && $pool(running) < $n} {
-            lassign [lindex $queue 0] k file design
+            set job [lassign [lindex $queue 0] k]
             set queue [lrange $queue 1 end]
             set out [file join $dir $k.res]
-            set fh [open |[list [info nameofexecutable] [file join $::ipqosc_root tests faults.tcl] worker $file $design $out 2>@1] r]
+            set fh [open |[list [info nameofexecutable] [file join $::ipqosc_root tests faults.tcl] worker $out {*}$job 2>@1] r]
             fconfigure $fh -blocking 0
             set pool(t0,$k) [clock milliseconds]
             set pool(out,$k) ""
@@ -350,7 +350,7 @@ proc ::fault::parallel {jobs n dir} {
         if {[file exists $f] && ![catch {dict size [set r [::ipqosc::util::slurp $f]]}] && [dict exists $r caught]} {
             set one $r
         } else {
-            set one [dict create name [file rootname [file tail $file]] design $design caught 0 untouched 0 gates {} \
+            set one [dict create name [file rootname [file tail $file]] design $design tree "" out "" caught 0 untouched 0 gates {} \
                 why [list "FAIL: the worker left no result: [string trim $pool(out,$k)]"]]
         }
         dict set res $j [dict create res $one seconds $pool(sec,$k)]
@@ -369,10 +369,10 @@ proc ::fault::_done {fh k} {
     incr pool(done)
 }
 
-# worker mode: tclsh tests/faults.tcl worker FILE DESIGN OUT (::fault::parallel)
+# worker mode: tclsh tests/faults.tcl worker OUT FILE DESIGN ?BASE? ?RUNS? (::fault::parallel)
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]] && [lindex $::argv 0] eq "worker"} {
-    lassign $::argv - file design out
-    set r [::fault::run $file $design]
+    set args [lassign $::argv - out]
+    set r [::fault::run {*}$args]
     set fh [open $out.tmp w]
     puts -nonewline $fh $r
     close $fh

@@ -525,18 +525,22 @@ test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fre
 # ---- the planted faults: tests/faults/mosc_osc/<fault>.patch on a copy of the test's tree and its finished
 # flow (run/mosc_osc), each rerun by the copy's own CLI (the patch header's run lines), judged from the copy's
 # stored figures (tests/faults.tcl); the test's tree and run folder must be left as they were -----------------
+# The three run two at a time (::fault::parallel: a tclsh worker each, in its own copy) when the
+# first is asked for.
 set FR [dict create]
 proc planted_run {name} {
     global FR tree cell
-    if {![dict exists $FR $name]} {
-        set file [file join $::ipqosc_root tests faults $cell $name.patch]
-        set t0 [clock milliseconds]
-        if {[catch {::fault::run $file $cell $tree [list run/$cell]} res]} {
-            set res [dict create name $name design $cell tree "" out "" gates {} caught 0 why [list "FAIL: $res"] untouched 0]
+    if {![dict size $FR]} {
+        set names {agcopen c4x2 r1half}
+        set jobs [lmap n $names {list [file join $::ipqosc_root tests faults $cell $n.patch] $cell $tree [list run/$cell]}]
+        set par [::fault::parallel $jobs 2 [file join $::ipqosc_root run test-osc parallel]]
+        foreach n $names j $jobs {
+            set one [dict get $par $j]
+            set res [dict get $one res]
+            puts "[::fault::line $res] ([format %.0f [dict get $one seconds]] s wall)"
+            if {![dict get $res caught] && [dict exists $res out]} { puts [dict get $res out] }
+            dict set FR $n $res
         }
-        puts "[::fault::line $res] ([format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s wall)"
-        if {![dict get $res caught]} { puts [dict get $res out] }
-        dict set FR $name $res
     }
     return [dict get $FR $name]
 }
