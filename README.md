@@ -214,7 +214,10 @@ FAULT ?DESIGN?` (FAULT `<cell>/<name>`, or `all`).
 
 The fixed list (every file under `tests/faults/`, each on every design that has
 the part; `tests/faults.test`, the oscillator's in `tests/mosc_osc.test` after
-its healthy flow):
+its healthy flow). Both suites run their faults two at a time
+(`::fault::parallel`: each run a tclsh worker of its own in its own copy of
+the tree; a worker that leaves no result is FAIL with its output,
+`faults-1.5`):
 
 | fault | designs | gate that must fail (and nothing else) |
 |---|---|---|
