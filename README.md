@@ -565,6 +565,16 @@ CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`
   passed; `flow.test` 49 s, `faults.test` 226 s, `mosc_osc.test` 613 s with
   the three faults at 70, 68 and 194 s). `make bench` ends with each planted fault's run on a copy
   (`FAULTS`, default all): its wall time and ngspice CPU-s (`FAULT-TIME` lines).
+- Measured for issue 20 (`.ci/run` on a clean clone of commit e93de80, empty
+  `HOME`, `taskset -c 0,1`): 40 min 53 s wall, 877 tests passed, 0 failed. The
+  longest suites: `mosc_osc.test` 909 s (its three planted faults two at a
+  time: 320, 340 and 134 s), `conveyor_flow.test` 552 s, `mosc_agc.test` 212 s
+  (the AGC's short flow with sign-off and extraction), `faults.test` 197 s (24
+  sign-off fault runs two at a time in 171 s, each 15-16 s), `kdrc.test` 124 s,
+  `lvs_damage.test` 103 s. The same suites took about twice as long in a run
+  of the commit before the faults ran two at a time (64 min 49 s, 876 passed)
+  while other ngspice jobs shared the machine: this machine's speed per core
+  varies with its load (the AGC's extracted `det` bench took 48 to 94 s).
 
 - Each cell's flow (`tclsh bin/ipqosc flow tests/cases/ref_<cell>.in -j 2`,
   pinned to 2 cores, full form: every corner and the Monte Carlo, issue 15):
