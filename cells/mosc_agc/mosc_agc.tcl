@@ -49,7 +49,6 @@ proc ::ipqosc::mag::draw_mosc_agc {params} {
     set pins [dict get $p pins]
     set sw    [dict get $p strap_w]
     set m4ws  [dict get $p m4_wide_space]
-    set m4s   [dict get $p m4_space]
     set gap   [dict get $p mim_gap]
     set ext   [dict get $p mim_bot_ext]
 
