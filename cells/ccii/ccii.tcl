@@ -67,7 +67,7 @@ proc ::ipqosc::mag::draw_conveyor {params} {
     set plan [::ipqosc::conveyor::plan $p $devs]
     set pins [dict get $p pins]
     set r [draw_rows $p $plan $pins]
-    return [rows_finish $pins [dict get $r pins] [dict get $r ties]]
+    return [rows_finish $pins [dict get $r pins] [dict get $r ties] [dict get $r labels]]
 }
 
 # ::ipqosc::mag::draw_ccii --

@@ -195,6 +195,6 @@ proc ::ipqosc::mag::draw_mosc_agc {params} {
         error "mosc_agc: the avss strap at y $ya misses the bottom sheet [lindex $sh 0]"
     }
 
-    set res [rows_finish $pins [dict get $r pins] [dict get $r ties]]
+    set res [rows_finish $pins [dict get $r pins] [dict get $r ties] [dict get $r labels]]
     return $res
 }

@@ -27,6 +27,7 @@ package require ipqosc::milestone
 package require ipqosc::osc
 package require ipqosc::netlist
 ::ipqosc::cell::load mosres_osc
+source [file join [file dirname [info script]] osc_plan.tcl]
 
 variable title "MOS-C third-order quadrature oscillator (top)"
 # the input file (::ipqosc::inputs::read): key kind
@@ -54,6 +55,12 @@ variable bench_keys {tmax tstep reltol kick_v tune_kick_v tune_settle tune_perio
 
 # pins of the top, in order
 variable pins {vo1 vo2 io2 vc vcb agnd ibias1 ibias2 ibias3 ibias4 avdd avss}
+# the sign-off's area row (the specification's stretch row, mm2)
+variable area_row osc.area
+# the nets whose extracted capacitance the flow prints after extraction: the
+# conveyors' x nodes (their capacitance sets the conveyors' phase margin) and
+# the loop's nodes (added to C2, C4, C5)
+variable pex_nets {x1 x2 x3 n2 vo2 vo1 izn1 idet3}
 
 # size --
 #   The oscillator from the milestone's analysis: R = 1/(2 pi f0 C), C5 = C/k,
@@ -167,6 +174,8 @@ proc size {in rundir} {
     lappend rep "[expr {int([dict get $b win_periods]) + 4}] periods at the expected f0: the f0, THD and quadrature window of [expr {int([dict get $b win_periods])}] periods and two amplitude windows of"
     lappend rep "[expr {int([dict get $b amp_periods])}] periods (settled when they agree within 2 %). Tuning and calibration runs start with [format %.3g [dict get $b tune_kick_v]] V on C5, settle"
     lappend rep "[format %.3g [expr {[dict get $b tune_settle] * 1e6}]] us and count [expr {int([dict get $b tune_periods])}] periods (f0 down to [format %.3g [expr {[dict get $b f_min] / 1e6}]] MHz)."
+    lappend rep ""
+    lappend rep {*}[::ipqosc::oscplan::report $p]
     return [dict create params [dict create [dict get $in cell] $p mosres_osc $pr] report $rep]
 }
 
@@ -220,6 +229,7 @@ proc body {p {opts {}}} {
     append t "XCC3 vo2 x3 io2 idet3 vo1 ibias3 $dd(3) avss $s3\n"
     append t "XR5 x3 agnd vc vcb avdd avss $res\n"
     append t "XC5 vo1 avss [dict get $cl c5]\n"
+    append t [::ipqosc::oscplan::dummies $p]
     return $t
 }
 

@@ -420,7 +420,15 @@ proc ::ipqosc::flow::signoff {cell {dir ""}} {
     dict set f [list sign.ties lay tt] [::ipqosc::ties::count $ti]
     dict set f [list sign.lvs lay tt] [expr {[dict get $l match] ? 0 : max(1, [llength [dict get $l reasons]])}]
     set arow [::ipqosc::cell::var $cell area_row]
-    if {$arow ne ""} { dict set f [list $arow lay tt] $area }
+    if {$arow ne ""} {
+        # in the row's unit: um2 (the measured unit) or mm2
+        set unit [dict get [::ipqosc::spec::row $arow] unit]
+        switch -- $unit {
+            um2     { dict set f [list $arow lay tt] $area }
+            mm2     { dict set f [list $arow lay tt] [expr {$area * 1e-6}] }
+            default { fail "cell $cell: its area row $arow has unit '$unit' (um2 or mm2)" }
+        }
+    }
     return [dict create figures $f drc $d kdrc $k guard $g ties $ti lvs $l gds $gds dir $dir]
 }
 
@@ -541,10 +549,76 @@ proc ::ipqosc::flow::guard_count {g} {
     return $n
 }
 
-# ::ipqosc::flow::pex --  C extraction of the built layout.
+# ::ipqosc::flow::pex --
+#   C extraction of the built layout; for a cell whose variable pex_nets names
+#   nets, their extracted capacitance (net_caps) printed and written to
+#   run/<cell>/pex_nets.tsv.
+# Results:
+#   the extracted netlist's path
 proc ::ipqosc::flow::pex {cell} {
     package require ipqosc::layout
-    return [::ipqosc::layout::extract $cell [rundir $cell layout] [::ipqosc::spec::cond pex_mode]]
+    set out [::ipqosc::layout::extract $cell [rundir $cell layout] [::ipqosc::spec::cond pex_mode]]
+    set nets [::ipqosc::cell::var $cell pex_nets {}]
+    if {[llength $nets]} {
+        set caps [net_caps $out $cell $nets]
+        set t "# $cell: extracted capacitance of its sensitive nets (cell variable pex_nets) in [::ipqosc::size::rel_path $out]:\n"
+        append t "# the sum of the capacitors on the net, to every other net (fF), and the three largest shares\nnet\ttotal_fF\tlargest\n"
+        puts "extracted capacitance of $cell's nets (fF; [::ipqosc::size::rel_path $out]):"
+        foreach n $nets {
+            lassign [dict get $caps $n] tot parts
+            set big [join [lmap {o c} [lrange $parts 0 5] {format "%s %.2f" $o $c}] ", "]
+            append t [format "%s\t%.3f\t%s\n" $n $tot $big]
+            puts [format "  %-8s %8.2f fF  (largest: %s)" $n $tot $big]
+        }
+        ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell pex_nets.tsv] $t
+    }
+    return $out
+}
+
+# ::ipqosc::flow::net_caps --
+#   The capacitance on some nets of an extracted netlist: the sum of the
+#   capacitors (C lines of the cell's .subckt block) with one terminal on the
+#   net, to any other net.
+# Arguments:
+#   file   extracted netlist (Magic ext2spice, values with SPICE suffixes)
+#   cell   the .subckt whose lines count
+#   nets   net names
+# Results:
+#   dict net -> {total_fF {other fF other fF ...}} (the others largest first).
+#   A net that no capacitor touches, a value that is no number and a missing
+#   .subckt block are one-line errors.
+proc ::ipqosc::flow::net_caps {file cell nets} {
+    set in 0
+    set seen 0
+    set acc [dict create]
+    foreach n $nets { dict set acc $n [dict create] }
+    foreach line [split [::ipqosc::util::slurp $file] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\M" $line]} { set in 1; set seen 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $line]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        if {![regexp -nocase {^([-+0-9.eE]+)([fpnua]?)$} $v -> num suf] || ![string is double -strict $num]} {
+            fail "net_caps: [file tail $file]: capacitor value '$v' is no number: $line"
+        }
+        set mult [dict get {f 1.0 p 1e3 n 1e6 u 1e9 a 1e-3 {} 1e15} [string tolower $suf]]
+        set ff [expr {$num * $mult}]
+        foreach {x y} [list $a $b $b $a] {
+            if {[dict exists $acc $x]} {
+                set prev [expr {[dict exists $acc $x $y] ? [dict get $acc $x $y] : 0.0}]
+                dict set acc $x $y [expr {$prev + $ff}]
+            }
+        }
+    }
+    if {!$seen} { fail "net_caps: [file tail $file] has no .subckt $cell" }
+    set out [dict create]
+    foreach n $nets {
+        set parts [dict get $acc $n]
+        if {![dict size $parts]} { fail "net_caps: no capacitor on net $n in [file tail $file] (a lost label?)" }
+        set tot 0.0
+        dict for {o c} $parts { set tot [expr {$tot + $c}] }
+        set l [lsort -real -decreasing -stride 2 -index 1 [dict get $acc $n]]
+        dict set out $n [list $tot $l]
+    }
+    return $out
 }
 
 # ::ipqosc::flow::check --

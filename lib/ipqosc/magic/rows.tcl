@@ -518,6 +518,7 @@ proc ::ipqosc::mag::draw_rows {p plan pins {east {}}} {
         rect m3 [- $x [/ $sw 2.0]] [min $y0 $y1] [+ $x [/ $sw 2.0]] [max $y0 $y1]
     }
     set pinrects [dict create]
+    set labels [dict create]
     dict for {n r} $track {
         lassign [dict get $span $n] lo hi
         set y [lindex $trk_y $r]
@@ -526,7 +527,9 @@ proc ::ipqosc::mag::draw_rows {p plan pins {east {}}} {
         if {$n in $sigpins} {
             dict set pinrects $n [list $lo [- $y [/ $sw 2.0]] [+ $lo $pinl] [+ $y [/ $sw 2.0]]]
         } else {
-            netlabel $n m2 [list [- $hi $pinl] [- $y [/ $sw 2.0]] $hi [+ $y [/ $sw 2.0]]]
+            set lr [list [- $hi $pinl] [- $y [/ $sw 2.0]] $hi [+ $y [/ $sw 2.0]]]
+            netlabel $n m2 $lr
+            dict set labels $n $lr
         }
     }
 
@@ -555,7 +558,7 @@ proc ::ipqosc::mag::draw_rows {p plan pins {east {}}} {
         dict set eastends $n [list $xr [lindex $trk_y [dict get $track $n]]]
     }
     return [dict create pins $pinrects ties $ties east $eastends right $xr bottom 0 top $Ptop \
-                chan [list $yc0 [expr {$yc0 + $CH}]] rings $rings]
+                chan [list $yc0 [expr {$yc0 + $CH}]] rings $rings labels $labels]
 }
 
 # ::ipqosc::mag::rows_finish --
@@ -565,9 +568,11 @@ proc ::ipqosc::mag::draw_rows {p plan pins {east {}}} {
 #   pins      the cell's pins in port order
 #   pinrects  dict name -> stub rectangle (um, before the move)
 #   ties      {{net x y} ...} (before the move)
+#   labels    optional dict net -> rectangle of the internal nets' labels (before the move)
 # Results:
-#   dict outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...}, ties {{net x y} ...} (um)
-proc ::ipqosc::mag::rows_finish {pins pinrects ties} {
+#   dict outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...}, ties {{net x y} ...},
+#   labels {net {x1 y1 x2 y2} ...} (um; a parent names these nets by them)
+proc ::ipqosc::mag::rows_finish {pins pinrects ties {labels {}}} {
     set i 1
     foreach n $pins {
         if {![dict exists $pinrects $n]} { error "rows: pin $n not drawn" }
@@ -589,6 +594,11 @@ proc ::ipqosc::mag::rows_finish {pins pinrects ties} {
         lassign $t net x y
         list $net [format %.3f [- $x $bx1]] [format %.3f [- $y $by1]]
     }]
+    set outlabels [dict create]
+    dict for {n rr} $labels {
+        lassign $rr a b c d
+        dict set outlabels $n [list [- $a $bx1] [- $b $by1] [- $c $bx1] [- $d $by1]]
+    }
     return [dict create outline [list 0 0 [format %.3f [- $bx2 $bx1]] [format %.3f [- $by2 $by1]]] \
-                pins $outpins ties $ties]
+                pins $outpins ties $ties labels $outlabels]
 }

@@ -98,6 +98,16 @@ namespace eval ::ipqosc::mag {
     dict set ruleset chan_margin      0.50   ;# ring outer edge to the nearest channel track (met2.2 to the ring's via pads,
                                              ;# the pfet row's n-well 0.18 beyond its ring, diff/tap.11 0.13 to the nfet ring)
 
+    # --- the oscillator top (cells/mosc_osc/mosc_osc.tcl) ------------------
+    dict set ruleset dnwell_space     6.30   ;# deep n-well to deep n-well spacing (dnwell.3): the resistor row's pairs
+    dict set ruleset cell_space       1.00   ;# a placed own cell's outline to the top's routing and to the next cell
+                                             ;# (their rings' met1 and via pads: met1.2/met2.2 0.14, met3.2 0.3, margin)
+    dict set ruleset chan_pitch       1.00   ;# top-level track pitch: a via2/via3 pad (0.5, the met3/met4 minimum area)
+                                             ;# plus the met3/met4 spacing 0.3, margin
+    dict set ruleset chan_w           0.40   ;# width of a signal track of the top (met3 vertical, met2 horizontal)
+    dict set ruleset rail_w           1.00   ;# width of the top's supply tracks (avdd, avss, agnd)
+    dict set ruleset feed_w           1.00   ;# width of the met4 feeds from the channel to the MiM block
+
     # --- pins --------------------------------------------------------------
     dict set ruleset pin_len          0.60   ;# length of a pin stub at the cell edge
     dict set ruleset edge_margin      0.30   ;# clearance of routing from the cell outline
@@ -368,14 +378,40 @@ set ::ipqosc::mag::here [file dirname [file normalize [info script]]]
 # Results:
 #   the generated cell name
 proc ::ipqosc::mag::device {dev params} {
+    variable generated
     set p [magic::gencell_defaults $dev sky130 $params]
     if {[info commands ::sky130::${dev}_check] ne ""} {
         catch {set p [::sky130::${dev}_check $p]}
     }
-    set gname ${dev}_[magic::get_gencell_hash $p]
-    if {[cellname list exists $gname] == 0 || [cellname list exists $gname] eq ""} {
-        set gname [magic::gencell_makecell sky130::$dev {*}$p]
+    set base ${dev}_[magic::get_gencell_hash $p]
+    # Magic's gencell hash (toolkit.tcl get_gencell_hash) folds the values
+    # alone into 30 bits: two parameter sets can share a name (a top that
+    # builds several cells in one process met it). A name already made here
+    # for other parameters takes a suffix _1, _2, ...
+    set gname $base
+    set k 0
+    while {[info exists generated($gname)] && $generated($gname) ne $p} {
+        incr k
+        set gname ${base}_$k
     }
+    if {[info exists generated($gname)]} { return $gname }
+    if {$gname eq $base} {
+        if {[cellname list exists $gname] == 0 || [cellname list exists $gname] eq ""} {
+            set gname [magic::gencell_makecell sky130::$dev {*}$p]
+        }
+    } else {
+        # the kit generator's own steps (gencell_makecell) under the suffixed name
+        suspendall
+        cellname create $gname
+        pushstack $gname
+        ::sky130::${dev}_draw $p
+        property library sky130
+        property gencell $dev
+        property parameters $p
+        popstack
+        resumeall
+    }
+    set generated($gname) $p
     return $gname
 }
 
