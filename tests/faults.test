@@ -15,17 +15,16 @@ package require ipqosc::spec
 package require ipqosc::cell
 kit_constraint {magic klayout netgen}
 
-# The fixed list: the specification's planted faults the built designs have (C4
-# doubled, R1's width halved, MiM spacing cut, guard ring removed; Vo1 shorted to
-# Vo2 waits for the top's layout: fault.vo1_vo2_short in spec/unmet.tsv) and the
-# issues' (the AGC opened, the conveyors' x-y short, spacing cut and ring side,
-# the pole's and the pair's shorts, opens, spacings, rings and ties, the
-# amplitude control's ring side, MiM spacing and its detector input shorted to
-# its loop-filter node).
+# The fixed list: the specification's planted faults (C4 doubled, R1's width
+# halved, MiM spacing cut, guard ring removed, Vo1 shorted to Vo2 in the top's
+# layout; the MiM spacing and the ring also on the top) and the issues' (the AGC
+# opened, the conveyors' x-y short, spacing cut and ring side, the pole's and the
+# pair's shorts, opens, spacings, rings and ties, the amplitude control's ring
+# side, MiM spacing and its detector input shorted to its loop-filter node).
 set fixed {
     ccii/noguard ccii/short_x_y ccii/space_cut
     mosc_agc/mim_space mosc_agc/noguard mosc_agc/short_idet_vagc
-    mosc_osc/agcopen mosc_osc/c4x2 mosc_osc/r1half
+    mosc_osc/agcopen mosc_osc/c4x2 mosc_osc/mim_space mosc_osc/r1half mosc_osc/short_vo1_vo2
     mosc_pole/mim_space mosc_pole/open_node
     mosres_pair/met_space mosres_pair/noguard_n mosres_pair/noguard_p
     mosres_pair/notie_avdd mosres_pair/notie_avss mosres_pair/short_node_vc
@@ -59,7 +58,7 @@ test faults-0.2 {every fault file: its first line says it is a deliberate test b
 } -result {}
 
 test faults-0.3 {no fault switch is left in the product: no fault name, fault key or fault variable in cells/, bin/, the Makefile or lib/ (tests aside)} -body {
-    set names {short_x_y space_cut noguard noguard_n noguard_p notie_avdd notie_avss short_node_vc open_node mim_space met_space c4x2 r1half agcopen r1w fault_cut}
+    set names {short_x_y short_vo1_vo2 space_cut noguard noguard_n noguard_p notie_avdd notie_avss short_node_vc open_node mim_space met_space c4x2 r1half agcopen r1w fault_cut}
     set files [split [exec git -C $::ipqosc_root ls-files -co --exclude-standard -- cells bin Makefile lib] \n]
     set hits {}
     foreach f $files {
@@ -86,18 +85,21 @@ test faults-0.4 {no planted bench is committed under cells/: no bench names or c
     set bad
 } -result {}
 
-test faults-0.5 {the specification's five: C4 doubled (the f0 row), R1's width halved (the start-up), MiM spacing cut (both DRC decks), guard ring removed (the guard check) are patches; Vo1 shorted to Vo2 stands in the unmet list until the top is laid out} -body {
+test faults-0.5 {the specification's five are patches: C4 doubled (the f0 row), R1's width halved (the start-up), MiM spacing cut (both DRC decks, on the pole and on the top), guard ring removed (the guard check, on the pair and on the top), Vo1 shorted to Vo2 in the top's layout (LVS); the unmet list holds none of them} -body {
     set g {}
-    foreach n {mosc_osc/c4x2 mosc_osc/r1half mosc_pole/mim_space mosres_pair/noguard_n mosres_pair/noguard_p} {
+    foreach n {mosc_osc/c4x2 mosc_osc/r1half mosc_pole/mim_space mosc_osc/mim_space mosres_pair/noguard_n mosc_agc/noguard mosc_osc/short_vo1_vo2} {
         set h [::fault::header [::fault::find $n]]
         lappend g [list $n [dict get $h gate] [dict get $h designs]]
     }
     set u [::ipqosc::util::slurp [file join $::ipqosc_root spec unmet.tsv]]
     list [lmap x $g {expr {[llength [lindex $x 1]] > 0}}] \
         [lindex [lsearch -inline -index 0 $g mosc_pole/mim_space] 1] \
+        [lrange [lsearch -inline -index 0 $g mosc_osc/mim_space] 1 2] \
         [lindex [lsearch -inline -index 0 $g mosres_pair/noguard_n] 1] [lindex [lsearch -inline -index 0 $g mosres_pair/noguard_n] 2] \
-        [regexp -line {^fault\.vo1_vo2_short\tmosc_osc\tlay\ttt\tnot built\t} $u]
-} -result {{1 1 1 1 1} {magic_drc klayout_drc} guard {mosres_pair mosc_pole} 1}
+        [lrange [lsearch -inline -index 0 $g mosc_agc/noguard] 1 2] \
+        [lrange [lsearch -inline -index 0 $g mosc_osc/short_vo1_vo2] 1 2] \
+        [regexp -line {^fault\.} $u]
+} -result {{1 1 1 1 1 1 1} {magic_drc klayout_drc} {{magic_drc klayout_drc} mosc_osc} guard {mosres_pair mosc_pole} {guard {mosc_agc mosc_osc}} {lvs mosc_osc} 0}
 
 test faults-0.6 {every fault is run by a suite: the sign-off faults here, the oscillator's (its healthy flow first) by tests/mosc_osc.test} -body {
     set osc [::ipqosc::util::slurp [file join $::ipqosc_root tests mosc_osc.test]]
