@@ -368,6 +368,56 @@ proc benches {p} {
     return $out
 }
 
+# the extracted top runs only its smoke bench (proc smoke_deck: from rest at tt at the schematic's
+# calibrated code, ::ipqosc::flow::smoke); its characterisation at every corner is not run yet (the
+# extracted rows stay in spec/unmet.tsv as not run). ::ipqosc::flow::all reads this instead of running
+# the pex benches.
+variable pex_run smoke
+
+# the smoke run's rows (::ipqosc::flow::smoke): the stored schematic figures at tt it starts from
+# (vov: the calibrated code's vov, V; f0: f0 in MHz, the deck's expected f0 = f0 * 1e6 Hz) and the rows
+# it compares with them, each by its formula of variable figures (f0 among them: the run's verdict)
+variable smoke {
+    vov  osc.vov_code
+    f0   osc.f0
+    rows {osc.f0 osc.amp_vo1 osc.thd_vo1 osc.startup osc.quad_err osc.idd}
+}
+
+# smoke_deck --
+#   The smoke bench of the top (analysis smoke): the tran bench's full run
+#   from rest alone, with no tuning and no calibration. The deck's head
+#   (proc head) with its .param vov and .param fest lines set to the given
+#   values; the control block measures agnd at the operating point as the
+#   tran bench does, reads vov (v(vc) - v(agnd)) and fest (v(nfest)) from the
+#   deck, moves vc and vcb to that vov (set_vov), keeps the deck's kick of
+#   kick_v on C5 and runs full_run (the same settings of the params' bench
+#   dict as the tran bench's full run; fe at least f_min, as there).
+# Arguments:
+#   p      the cell's params
+#   vov    the control voltage vc - agnd (V): the schematic's calibrated code's
+#   fest   the expected f0 (Hz): the run's length and windows
+# Results:
+#   the deck's text; a one-line error when vov or fest is no positive number
+proc smoke_deck {p vov fest} {
+    foreach {n v} [list vov $vov fest $fest] {
+        if {![::ipqosc::spec::finite $v] || $v <= 0} { ::ipqosc::util::fail "smoke deck: $n '$v' is no positive number" }
+    }
+    set t [head $p "smoke run: the tran bench's full run from rest at the given vov (the schematic's calibrated code), no tuning or calibration" smoke]
+    foreach {n v} [list vov [g $vov] fest [g $fest]] {
+        if {![regsub -line "^\\.param $n=\\S+\$" $t ".param $n=$v" t]} { ::ipqosc::util::fail "smoke deck: the head has no line '.param $n=...'" }
+    }
+    append t ".control\nsetplot const\nlet ag = 0\nlet vsm = 0\nlet fe = 0\nop\n"
+    append t "let ag = v(agnd)\nlet vsm = v(vc) - v(agnd)\nlet fe = v(nfest)\nset agv = \$&ag\nsetplot const\n"
+    append t "if fe < [b $p f_min]\n  let fe = [b $p f_min]\nend\n"
+    append t "echo RESULT smoke_vov \$&vsm\necho RESULT smoke_fe \$&fe\n"
+    append t "* the full run from rest at vov, the deck's kick ([b $p kick_v] V on C5), as the tran bench's step 3\n"
+    append t [set_vov vsm]
+    append t "alter @ikick\[pulse\] = [kick_pulse $p [b $p kick_v]]\n"
+    append t [full_run $p ""]
+    append t ".endc\n.end\n"
+    return $t
+}
+
 # derive --
 #   Computed names from a corner's raw measurements (formulas inline):
 #     tran: vov_pred: the sizing's predicted calibration vov at this corner (the window's analysis,
