@@ -807,10 +807,203 @@ proc ::ipqosc::flow::tb {file {corner ""} {dry 0}} {
     return [join [linsert $out 0 "# $name at $corner in $d"] \n]
 }
 
+# ::ipqosc::flow::smoke_spec --
+#   The smoke run's rows of a cell (its variable smoke {vov <row> f0 <row>
+#   rows {<row> ...}}: the stored schematic rows at tt the run starts from,
+#   vov in V and f0 in MHz, and the rows it compares, f0 among them); a
+#   one-line error when the cell has no smoke bench (proc smoke_deck), the
+#   variable is incomplete or a row's unit (spec/spec.tsv) is not V or MHz.
+# Results:
+#   dict {vov id f0 id rows ids}
+proc ::ipqosc::flow::smoke_spec {cell} {
+    set ns [::ipqosc::cell::load $cell]
+    if {![llength [info procs ${ns}::smoke_deck]]} {
+        fail "cell $cell has no smoke bench (proc smoke_deck of cells/$cell/${cell}_bench.tcl)"
+    }
+    set s [::ipqosc::cell::var $cell smoke]
+    if {[catch {dict size $s}] || ![dict exists $s vov] || ![dict exists $s f0] || ![dict exists $s rows] \
+            || [dict get $s f0] ni [dict get $s rows]} {
+        fail "cell $cell: its variable smoke needs vov, f0 and rows (f0 among them) (cells/$cell/${cell}_bench.tcl)"
+    }
+    foreach {k u} {vov V f0 MHz} {
+        set ru [dict get [::ipqosc::spec::row [dict get $s $k]] unit]
+        if {$ru ne $u} { fail "cell $cell: its smoke row $k ([dict get $s $k]) is in '$ru', not $u (spec/spec.tsv)" }
+    }
+    return $s
+}
+
+# ::ipqosc::flow::smoke_figures --
+#   The smoke run's raw results -> figures by the cell's own rules, without
+#   ngspice: the smoke bench is the tran bench's full run, so its error
+#   (_err:smoke) becomes _err:tran and _ran {tran}; a raw value that is no
+#   finite number (NaN, Inf) is taken out and named in _err:tran (so the
+#   derive rules never compute with it); the cell's derive at tt (a run that
+#   did not start: "did not start: ..."; a derive that fails on the raw set
+#   is named in _err:tran, never a crash); then each compared row
+#   (smoke_spec) by its formula of the cell's variable figures
+#   (::ipqosc::bench::figure: a missing value is a failure with its reason,
+#   never a number).
+# Arguments:
+#   cell   the cell
+#   raw    dict name -> value of the run's one ngspice process (_err:smoke: why it yielded nothing)
+# Results:
+#   dict {started 0|1 figures {id value ...} why reason}: why is "" when the
+#   run started and the f0 row is a finite number, else the reason
+proc ::ipqosc::flow::smoke_figures {cell raw} {
+    set s [smoke_spec $cell]
+    set rules [::ipqosc::cell::var $cell figures]
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    set m $raw
+    set errs {}
+    if {[dict exists $m _err:smoke]} {
+        lappend errs [dict get $m _err:smoke]
+        dict unset m _err:smoke
+    }
+    set nonfin {}
+    foreach k [dict keys $m] {
+        if {[string match _* $k]} continue
+        set v [dict get $m $k]
+        if {[::ipqosc::spec::finite $v]} continue
+        # (as text: expr refuses NaN)
+        if {$v eq ""} { set v nothing }
+        lappend nonfin "$k = $v"
+        dict unset m $k
+    }
+    if {[llength $nonfin]} { lappend errs "not a finite number: [join $nonfin {, }]" }
+    if {[llength $errs]} { dict set m _err:tran [join $errs "; "] }
+    dict set m _ran {tran}
+    if {[::ipqosc::cell::has $cell derive]} {
+        if {[catch {::ipqosc::cell::call $cell derive $p tt $m} d]} {
+            lappend errs "the cell's derive failed on the raw set: [lindex [split $d \n] 0]"
+            dict set m _err:tran [join $errs "; "]
+        } else {
+            set m $d
+        }
+    }
+    set f [dict create]
+    foreach id [dict get $s rows] {
+        set rule {}
+        foreach {rid - ans formula} $rules { if {$rid eq $id} { set rule [list $ans $formula]; break } }
+        if {![llength $rule]} { fail "cell $cell: its smoke row $id has no formula (variable figures)" }
+        dict set f $id [::ipqosc::bench::figure $m {*}$rule "tt (smoke)"]
+    }
+    set started [expr {[dict exists $m started] && [dict get $m started] > 0}]
+    set err [expr {[dict exists $m _err:tran] ? [dict get $m _err:tran] : ""}]
+    set why ""
+    if {![dict exists $m started]} {
+        set why "the run yielded no start flag (started)[expr {$err ne "" ? ": $err" : ""}]"
+    } elseif {!$started} {
+        set why [expr {$err ne "" ? $err : "did not start (started = [dict get $m started])"}]
+    } else {
+        set v [dict get $f [dict get $s f0]]
+        if {![::ipqosc::spec::finite $v]} { set why "no [dict get $s f0]: [::ipqosc::spec::why $v]" }
+    }
+    return [dict create started $started figures $f why $why]
+}
+
+# ::ipqosc::flow::smoke_verdict --
+#   The smoke run's verdict from its figures (smoke_figures).
+# Arguments:
+#   cell   the cell
+#   res    smoke_figures' result
+#   f0sch  the stored schematic f0 at tt (the f0 row's unit)
+# Results:
+#   {rc line}: 0 and "smoke: started at tt, f0 <f> MHz (schematic <f> MHz)"
+#   when the run started and its f0 is a finite number, else 1 and
+#   "smoke: FAIL: <reason>"
+proc ::ipqosc::flow::smoke_verdict {cell res f0sch} {
+    set id [dict get [smoke_spec $cell] f0]
+    set v [expr {[dict exists $res figures $id] ? [dict get $res figures $id] : ""}]
+    set why [dict get $res why]
+    if {$why eq "" && (![dict get $res started] || ![::ipqosc::spec::finite $v])} { set why "no $id: [::ipqosc::spec::why $v]" }
+    if {$why ne ""} { return [list 1 "smoke: FAIL: [string map {\n { }} $why]"] }
+    set u [dict get [::ipqosc::spec::row $id] unit]
+    return [list 0 [format "smoke: started at tt, f0 %.6g %s (schematic %s %s)" $v $u [smoke_num $f0sch] $u]]
+}
+
+# ::ipqosc::flow::smoke --
+#   The smoke run of a cell's top (its variable pex_run smoke: the extracted
+#   characterisation is not run yet): the cell's smoke bench (proc
+#   smoke_deck) once at tt, from rest at the schematic's calibrated code (the
+#   stored schematic figures at tt named by the cell's variable smoke: the
+#   code's vov, and f0 as the deck's expected f0), one ngspice process in
+#   run/<cell>/<stage>/tt-smoke; its figures by the cell's own rules
+#   (smoke_figures) beside the stored schematic ones in
+#   run/<cell>/smoke-<stage>.tsv (header: the DUT and the run folder; lines
+#   "id<TAB>schematic<TAB>smoke<TAB>unit", then "started<TAB>-<TAB>0|1");
+#   prints that table and one verdict line.
+# Arguments:
+#   cell   the cell
+#   stage  pex: the extracted top run/<cell>/layout/<cell>.pex.spice; sch: the
+#          schematic cells/<cell>/<cell>.spice
+# Results:
+#   0 when the run started and its f0 is a finite number, else 1; a one-line
+#   error, with nothing written, for a cell without a smoke bench, stale
+#   schematic results, no schematic calibration at tt or a missing DUT
+proc ::ipqosc::flow::smoke {cell {stage pex}} {
+    set s [smoke_spec $cell]
+    if {$stage ni {sch pex}} { fail "smoke: unknown stage '$stage' (sch or pex)" }
+    set st [stale $cell]
+    if {[dict exists $st sch]} { fail "smoke: [dict get $st sch]" }
+    set r [load_results $cell]
+    set in [dict create]
+    foreach k {vov f0} {
+        set id [dict get $s $k]
+        set v [expr {[dict exists $r [list $id sch tt]] ? [dict get $r [list $id sch tt]] : ""}]
+        if {![::ipqosc::spec::finite $v] || $v <= 0} {
+            fail "smoke: no schematic calibration at tt for $cell ($id is '[string range $v 0 80]' in run/$cell/results.tsv): run the schematic stage first (ipqosc sim $cell sch)"
+        }
+        dict set in $k $v
+    }
+    if {$stage eq "pex"} {
+        set dut [file join [rundir $cell layout] $cell.pex.spice]
+        if {![file exists $dut]} { fail "smoke: no extracted netlist [::ipqosc::size::rel_path $dut] (run: ipqosc pex $cell)" }
+    } else {
+        set dut [::ipqosc::util::path cells $cell $cell.spice]
+        if {![file exists $dut]} { fail "smoke: no schematic netlist [::ipqosc::size::rel_path $dut] (run: ipqosc netlist $cell)" }
+    }
+    set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
+    set vov [dict get $in vov]
+    set fest [expr {[dict get $in f0] * 1e6}]
+    set deck [::ipqosc::cell::call $cell smoke_deck $p $vov $fest]
+    set duttext [::ipqosc::bench::dut_text $cell [::ipqosc::netlist::flat $dut]]
+    # one ngspice process (its folder's .spiceinit sets one thread: util::rundir)
+    set out [dict create]
+    ::ipqosc::bench::run_groups $cell [dict create tt-smoke smoke] [dict create tt-smoke [dict create smoke $deck]] \
+        $duttext [rundir $cell $stage] 1 out 1
+    set raw [expr {[dict exists $out tt-smoke] ? [dict get $out tt-smoke] : [dict create _err:smoke "no result of the smoke run"]}]
+    set res [smoke_figures $cell $raw]
+    set dir [file join [rundir $cell $stage] tt-smoke]
+    set lines [list "# $cell smoke run at tt (stage $stage, vov [format %.6g $vov] V, fest [format %.6g $fest] Hz): DUT [::ipqosc::size::rel_path $dut], run folder [::ipqosc::size::rel_path $dir] (written by ipqosc smoke)" \
+                   "# id\tschematic\tsmoke\tunit"]
+    set tab [list [format "%-16s %-14s %-14s %s" row "schematic tt" smoke unit]]
+    dict for {id v} [dict get $res figures] {
+        set sv [expr {[dict exists $r [list $id sch tt]] ? [dict get $r [list $id sch tt]] : "-"}]
+        set unit [dict get [::ipqosc::spec::row $id] unit]
+        lappend lines [join [list $id $sv $v $unit] \t]
+        lappend tab [format "%-16s %-14s %-14s %s" $id [smoke_num $sv] [smoke_num $v] $unit]
+    }
+    lappend lines [join [list started - [dict get $res started]] \t]
+    ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell smoke-$stage.tsv] [join $lines \n]\n
+    puts [join $tab \n]
+    lassign [smoke_verdict $cell $res [dict get $in f0]] rc line
+    puts $line
+    flush stdout
+    return $rc
+}
+
+# ::ipqosc::flow::smoke_num --  a value for the smoke table: a number to 6 digits, else as it is.
+proc ::ipqosc::flow::smoke_num {v} {
+    return [expr {[::ipqosc::spec::finite $v] ? [format %.6g $v] : $v}]
+}
+
 # ::ipqosc::flow::all --
 #   The main job on an input file: table to re-simulation, then the check.
+#   A cell whose variable pex_run is "smoke" gets the smoke run of its
+#   extracted top (::ipqosc::flow::smoke) instead of the pex benches.
 # Results:
-#   exit status of the check (0 = every binding row met or listed unmet)
+#   exit status of the check (0 = every binding row met or listed unmet),
+#   1 also when the smoke run fails
 proc ::ipqosc::flow::all {infile} {
     variable current
     set in [::ipqosc::inputs::read $infile]
@@ -834,11 +1027,19 @@ proc ::ipqosc::flow::all {infile} {
     set s [signoff $cell]
     signed $cell $s
     timed pex {pex $cell}
-    timed sim_pex {sim $cell pex}
+    # a cell whose extracted top runs only its smoke bench (variable pex_run smoke): that run instead
+    # of the pex benches; its failure makes the flow's result 1 (after the report and the check)
+    set src 0
+    if {[::ipqosc::cell::var $cell pex_run ""] eq "smoke"} {
+        set src [timed smoke {smoke $cell pex}]
+    } else {
+        timed sim_pex {sim $cell pex}
+    }
     report $cell
     datasheet $cell
     total $cell
-    return [check $cell]
+    set rc [check $cell]
+    return [expr {$rc || $src}]
 }
 
 # ::ipqosc::flow::has_layout --  1 if the cell has a layout script (cells/<cell>/<cell>.tcl).
