@@ -522,6 +522,72 @@ test osc-2.4 {the committed tt table (tests/cases/mosc_osc_tt.tsv) is what a fre
     list [expr {$n > 20}] $bad
 } -result {1 {}}
 
+# ---- the laid-out top in the flow: sign-off, extraction, the nets' capacitance, the smoke run ------------
+test osc-2.5 {the top laid out whole and signed off by its flow: both DRC decks, LVS with sizes through the hierarchy, guard and ties at zero; its area in its row} -constraints kit -body {
+    set v [lmap g {sign.magic_drc sign.klayout_drc sign.lvs sign.guard sign.ties} {
+        expr {[dict exists $R [list $g lay tt]] ? [dict get $R [list $g lay tt]] : "missing"}
+    }]
+    set a [expr {[dict exists $R {osc.area lay tt}] ? [dict get $R {osc.area lay tt}] : "missing"}]
+    puts "mosc_osc sign-off (magic_drc klayout_drc lvs guard ties): $v; area $a mm2 (stretch row: <= 0.06)"
+    list $v [expr {[string is double -strict $a] && $a > 0.04 && $a < 0.2}]
+} -result {{0 0 0 0 0} 1}
+
+# capacitance on net n of a netlist's capacitors (C lines of the .subckt block of cell), measured by
+# ngspice: n driven by an AC source, every other node on ground, C = |Im I| / (2 pi f) (fF)
+proc ngspice_cap {file cell n dir} {
+    set in 0
+    set t "* capacitance of $n: the capacitors of [file tail $file], every node but $n on ground\n"
+    set k 0
+    foreach line [split [::ipqosc::util::slurp $file] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\M" $line]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $line]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name a b v]} continue
+        set a [expr {$a eq $n ? "t" : 0}]
+        set b [expr {$b eq $n ? "t" : 0}]
+        if {$a eq $b} continue
+        append t "C[incr k] $a $b $v\n"
+    }
+    append t "Vt t 0 dc 0 ac 1\n.control\nset num_threads=1\nac lin 1 1e6 1e6\nlet c = abs(imag(i(vt))) / (2 * pi * 1e6) * 1e15\necho RESULT cap \$&c\n.endc\n.end\n"
+    file mkdir $dir
+    ::ipqosc::util::atomic_write [file join $dir $n.spice] $t
+    set log [::ipqosc::util::ngspice $dir $n.spice]
+    if {![regexp -line {^RESULT cap (\S+)} $log -> c]} { return "no result ($k capacitors)" }
+    return $c
+}
+
+test osc-2.6 {the extracted capacitance of the top's sensitive nets (run/mosc_osc/pex_nets.tsv, printed by the flow) is what ngspice measures on the extracted netlist's capacitors, each net driven and every other node on ground: within 0.5 % (a factor of 2, a lost unit suffix or a net left out is far outside)} -constraints kit -body {
+    set f [file join $tree run $cell pex_nets.tsv]
+    set pex [file join $tree run $cell layout $cell.pex.spice]
+    set tab [dict create]
+    foreach line [split [::ipqosc::util::slurp $f] \n] {
+        if {$line eq "" || [string index $line 0] eq "#" || [string match net\t* $line]} continue
+        lassign [split $line \t] n tot
+        dict set tab $n $tot
+    }
+    set bad {}
+    dict for {n tot} $tab {
+        set c [ngspice_cap $pex $cell $n [file join $::ipqosc_root run test-osc caps]]
+        puts [format "  %-8s flow %9.3f fF   ngspice %s fF" $n $tot $c]
+        if {![string is double -strict $c] || abs($c - $tot) > 0.005 * $tot} { lappend bad "$n $tot $c" }
+    }
+    list [lsort [dict keys $tab]] $bad
+} -result [list [lsort [::ipqosc::cell::var mosc_osc pex_nets]] {}]
+
+test osc-2.7 {the extracted top starts at tt from rest at the schematic's calibrated code (the smoke run, run/mosc_osc/smoke-pex.tsv): started; f0 within 10 % of the schematic's (at the schematic's code the extracted top runs about 5 % slow: the calibration, not run here, takes that up), its amplitude within 25 %, THD on vo1 under the specification's 5 %} -constraints kit -body {
+    set f [file join $tree run $cell smoke-pex.tsv]
+    set v [dict create]
+    foreach line [split [::ipqosc::util::slurp $f] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] id sch smoke unit
+        dict set v $id [list $sch $smoke]
+        puts [format "  %-14s schematic %-12s extracted %-12s %s" $id $sch $smoke $unit]
+    }
+    lassign [dict get $v osc.f0] f0s f0p
+    lassign [dict get $v osc.amp_vo1] as ap
+    lassign [dict get $v osc.thd_vo1] ts tp
+    list [lindex [dict get $v started] 1] [expr {abs($f0p / $f0s - 1) < 0.10}] [expr {abs($ap / $as - 1) < 0.25}] [expr {$tp < 5}]
+} -result {1 1 1 1}
+
 # ---- the planted faults: tests/faults/mosc_osc/<fault>.patch on a copy of the test's tree and its finished
 # flow (run/mosc_osc), each rerun by the copy's own CLI (the patch header's run lines), judged from the copy's
 # stored figures (tests/faults.tcl); the test's tree and run folder must be left as they were -----------------

@@ -44,6 +44,9 @@ XC4 vo2 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=27.49 m=6
 XCC3 vo2 x3 io2 idet3 vo1 ibias3 avdd_cc3 avss moccii
 XR5 x3 agnd vc vcb avdd avss mosres_osc
 XC5 vo1 avss sky130_fd_pr__cap_mim_m3_1 W=30 L=23.54 m=2
+* dummy pairs at both ends of the layout's resistor row (cells/mosc_osc/osc_plan.tcl): node on agnd, no current
+XRD1 agnd agnd vc vcb avdd avss mosres_osc
+XRD2 agnd agnd vc vcb avdd avss mosres_osc
 .ends mosc_osc_view
 XOSC vo1 vo2 io2 vc vcb agnd ib1 ib2 ib3 ib4 avdd avss y1 dd1 dd2 dd3 dd4 mosc_osc_view
 * each cell's supply through an ammeter

@@ -126,6 +126,23 @@ proc ::ipqosc::flow::provenance {cell stage} {
                 set f [::ipqosc::util::path cells $c $c.tcl]
                 dict set text cells/$c/$c.tcl [expr {[file exists $f] ? [::ipqosc::util::slurp $f] : "missing"}]
             }
+            # every Tcl file of those cells' folders (plans: osc_plan.tcl, agc_plan.tcl, conveyor.tcl) and
+            # of the cells whose layout script one of them sources (mosres_osc.tcl: mosres_pair.tcl)
+            set todo [lmap c $cells {::ipqosc::util::path cells $c}]
+            set dirs {}
+            while {[llength $todo]} {
+                set d [lindex $todo 0]
+                set todo [lrange $todo 1 end]
+                if {$d in $dirs || ![file isdirectory $d]} continue
+                lappend dirs $d
+                foreach f [lsort [glob -nocomplain -directory $d *.tcl]] {
+                    set t [::ipqosc::util::slurp $f]
+                    dict set text [::ipqosc::size::rel_path $f] $t
+                    foreach {- c -} [regexp -all -inline {source \[file join [^\n]*?\m(\w+) (\w+)\.tcl\]} $t] {
+                        lappend todo [::ipqosc::util::path cells $c]
+                    }
+                }
+            }
             # the fault knobs and the area row live in the bench rules
             foreach {f t} [::ipqosc::cell::sources $cell] { dict set text $f $t }
             foreach f [lsort [glob -nocomplain [::ipqosc::util::path lib ipqosc magic *.tcl] [::ipqosc::util::path lib ipqosc klayout *.py]]] {
@@ -683,7 +700,11 @@ proc ::ipqosc::flow::report {cell} {
         if {[lindex $l 0] in $ids} { lappend lines $l }
     }
     set t "# $cell: measured figures\n\n"
-    append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv; the rows of $cell).\n\n"
+    if {[::ipqosc::cell::var $cell pex_run ""] eq "smoke"} {
+        append t "Written by `ipqosc flow` (the schematic netlist at the corners of spec/corners.tsv; the layout signed off and extracted, the extracted netlist run only by its smoke run at tt, below; limits from spec/spec.tsv; the rows of $cell).\n\n"
+    } else {
+        append t "Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv; the rows of $cell).\n\n"
+    }
     append t "```\n[join $lines \n]\n```\n"
     # why a sign-off gate failed (written by the real sign-off: signed)
     set nf [::ipqosc::util::path run $cell lay.notes]
@@ -700,6 +721,12 @@ proc ::ipqosc::flow::report {cell} {
         if {![file exists $nf]} continue
         set nl [lsearch -all -inline -not -regexp [split [::ipqosc::util::slurp $nf] \n] {^#|^\s*$}]
         if {[llength $nl]} { append t "\nNotes ($st, run/$cell/$st.notes):\n\n```\n[join $nl \n]\n```\n" }
+    }
+    # the extracted nets' capacitance (pex) and the smoke run of the extracted netlist (smoke)
+    foreach {fn what} [list pex_nets.tsv "Extracted capacitance of the sensitive nets" smoke-pex.tsv "Smoke run of the extracted netlist"] {
+        set nf [::ipqosc::util::path run $cell $fn]
+        if {![file exists $nf]} continue
+        append t "\n$what (run/$cell/$fn):\n\n```\n[string trimright [::ipqosc::util::slurp $nf] \n]\n```\n"
     }
     ::ipqosc::util::atomic_write [report_path $cell] $t
     # wall time and peak memory per stage: run/<cell>/stages.md (not committed: it varies run to run)

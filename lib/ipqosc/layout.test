@@ -276,7 +276,7 @@ if {[testConstraint kit] && ![testConstraint klayout]} {
 }
 set cvso [dict create]
 if {[testConstraint klayout]} {
-    foreach cell {ccii moccii} {
+    foreach cell {ccii moccii mosres_osc} {
         if {[catch {::ipqosc::flow::signoff $cell [rd $cell none]} s]} {
             puts "signoff $cell failed: $s"
         } else {
@@ -303,6 +303,16 @@ test layout-5.1 {ccii and moccii sign off clean: Magic DRC, KLayout DRC, guard, 
     }
     set out
 } -result {{0 0 0 0 0} {0 0 0 0 0}}
+
+test layout-5.4 {mosres_osc, the oscillator's pair (the pair's drawing at the oscillator's widths), signs off as a cell of its own: Magic DRC, KLayout DRC, guard, ties 0 and LVS match with sizes; its extracted W are the params'} -constraints klayout -body {
+    set g [gates mosres_osc none]
+    set p [params mosres_osc]
+    set f [::ipqosc::layout::extract mosres_osc [rd mosres_osc none] lvs]
+    set t [::ipqosc::util::slurp $f]
+    set wn [regexp -all -line {^X\d+ node vc agnd agnd sky130_fd_pr__nfet_01v8_lvt .* w=(\S+) l=} $t -> w1]
+    puts "mosres_osc sign-off (magic klayout guard ties lvs): $g, area [::ipqosc::layout::area mosres_osc [rd mosres_osc none]] um^2, active nfet W $w1 (params [dict get $p wn])"
+    list $g [expr {$wn == 1 && abs($w1 - [dict get $p wn]) < 1e-6}]
+} -result {{0 0 0 0 0} 1}
 
 test layout-5.2 {conveyor pins keep their net names and the schematic's order in the LVS and the C-extracted netlists} -constraints klayout -body {
     set out {}

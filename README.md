@@ -230,12 +230,13 @@ the tree; a worker that leaves no result is FAIL with its output,
 | `ccii/short_x_y` (x and y tracks joined by a met3 jumper past the pins' edge) | ccii, moccii | LVS |
 | `ccii/space_cut` (channel tracks one grid step under met2.2; a patch of the row engine `lib/ipqosc/magic/rows.tcl`) | ccii, moccii, mosc_agc | Magic DRC and KLayout DRC (met2.2 / m2.2) |
 | `ccii/noguard` (the input pair's ring without its far side's tap) | ccii, moccii | guard (the pair named, no nfet) |
-| `mosc_agc/noguard` (the steering unit's ring without its far side's tap: "guard ring removed") | mosc_agc | guard (the steering array, its replica diode and dummies named, no pfet) |
+| `mosc_agc/noguard` (the steering unit's ring without its far side's tap: "guard ring removed") | mosc_agc, mosc_osc (the AGC placed in the top: the top's guard check over its whole hierarchy) | guard (the steering array, its replica diode and dummies named, no pfet) |
 | `mosc_agc/mim_space` (the plates of each facing MiM pair one grid step under capm.2a: "MiM spacing cut") | mosc_agc | Magic DRC and KLayout DRC (capm.2a) |
 | `mosc_agc/short_idet_vagc` (the detector's input shorted to the loop-filter node by a met3 jumper past the pins' edge) | mosc_agc | LVS and ties (idet is the rectifier Mp's body: its well's tap then reaches two pins) |
+| `mosc_osc/short_vo1_vo2` (the specification's "Vo1 shorted to Vo2 in layout": a met3 bridge between the top's vo1 and vo2 channel tracks) | mosc_osc | LVS (one net fewer, the vo1 pin gone into vo2) |
+| `mosc_osc/mim_space` ("MiM spacing cut" in the top's arrays: the units of the first C2 column one grid step under capm.2a, the other columns as drawn) | mosc_osc | Magic DRC and KLayout DRC (capm.2a) |
 
-The specification's "Vo1 shorted to Vo2 in layout" waits for the top's layout
-(`fault.vo1_vo2_short` in `spec/unmet.tsv`). The runner's own failure cases
+The runner's own failure cases
 are planted too: a patch whose context changed (FAIL: no longer applies), a
 no-op patch (not caught: the gate's pass named), a stage that leaves no result
 (FAIL), a fault that fails another gate as well (not the fault planted).

@@ -1,6 +1,6 @@
 # mosc_osc: measured figures
 
-Written by `ipqosc flow` (schematic and extracted netlists at the corners of spec/corners.tsv; limits from spec/spec.tsv; the rows of mosc_osc).
+Written by `ipqosc flow` (the schematic netlist at the corners of spec/corners.tsv; the layout signed off and extracted, the extracted netlist run only by its smoke run at tt, below; limits from spec/spec.tsv; the rows of mosc_osc).
 
 ```
 row                stage corner     measured          limit       margin  result figure
@@ -74,7 +74,7 @@ osc.margin         pex   ss          not run      7.31..- %            -  UNMET 
 osc.margin         pex   ff          not run      7.31..- %            -  UNMET  held at every corner (invariant)
 osc.margin         pex   sf          not run      7.31..- %            -  UNMET  held at every corner (invariant)
 osc.margin         pex   fs          not run      7.31..- %            -  UNMET  held at every corner (invariant)
-osc.area           lay   tt          not run    -..0.06 mm2            -  UNMET  <= 0.06 mm2
+osc.area           lay   tt         0.080083    -..0.06 mm2     -0.02008  miss   <= 0.06 mm2
 osc.amp_ratio      sch   tt           3.5213         -..- -            -  ok     reported
 osc.amp_ratio      sch   ss            3.601         -..- -            -  ok     reported
 osc.amp_ratio      sch   ff           3.4739         -..- -            -  ok     reported
@@ -468,29 +468,29 @@ osc.xchk_idd       pex   sf          not run         -..5 %            -  UNMET 
 osc.xchk_idd       pex   fs          not run         -..5 %            -  UNMET  cross-check
 osc.mc_nostart     sch   tt                0         -..0 -            0  pass   every run starts
 osc.mc_nostart     pex   tt          not run         -..0 -            -  UNMET  every run starts
-osc.mc_thd         sch   tt          0.66364         -..5 %        4.336  pass   <= 5 % in every run
+osc.mc_thd         sch   tt          0.61975         -..5 %         4.38  pass   <= 5 % in every run
 osc.mc_thd         pex   tt          not run         -..5 %            -  UNMET  <= 5 % in every run
-osc.mc_quad        sch   tt           0.7529       -..3 deg        2.247  pass   <= 3 degrees in every run
+osc.mc_quad        sch   tt            0.818       -..3 deg        2.182  pass   <= 3 degrees in every run
 osc.mc_quad        pex   tt          not run       -..3 deg            -  UNMET  <= 3 degrees in every run
-osc.mc_t90         sch   tt           2.1643       -..20 us        17.84  pass   <= 20 us in every run
+osc.mc_t90         sch   tt           1.9015       -..20 us         18.1  pass   <= 20 us in every run
 osc.mc_t90         pex   tt          not run       -..20 us            -  UNMET  <= 20 us in every run
-osc.mc_thd_mean    sch   tt          0.40986         -..- %            -  info   reported
+osc.mc_thd_mean    sch   tt          0.41216         -..- %            -  info   reported
 osc.mc_thd_mean    pex   tt          not run         -..- %            -  -      reported
-osc.mc_thd_sigma   sch   tt          0.10849         -..- %            -  info   reported
+osc.mc_thd_sigma   sch   tt          0.10899         -..- %            -  info   reported
 osc.mc_thd_sigma   pex   tt          not run         -..- %            -  -      reported
-osc.mc_quad_mean   sch   tt          0.67321       -..- deg            -  info   reported
+osc.mc_quad_mean   sch   tt          0.71329       -..- deg            -  info   reported
 osc.mc_quad_mean   pex   tt          not run       -..- deg            -  -      reported
-osc.mc_quad_sigma  sch   tt         0.044246       -..- deg            -  info   reported
+osc.mc_quad_sigma  sch   tt         0.057612       -..- deg            -  info   reported
 osc.mc_quad_sigma  pex   tt          not run       -..- deg            -  -      reported
-osc.mc_f0_mean     sch   tt           3.1491       -..- MHz            -  info   reported
+osc.mc_f0_mean     sch   tt            3.148       -..- MHz            -  info   reported
 osc.mc_f0_mean     pex   tt          not run       -..- MHz            -  -      reported
-osc.mc_f0_sigma    sch   tt          0.49507         -..- %            -  info   reported
+osc.mc_f0_sigma    sch   tt          0.58895         -..- %            -  info   reported
 osc.mc_f0_sigma    pex   tt          not run         -..- %            -  -      reported
-osc.mc_amp_min     sch   tt           32.346        -..- mV            -  info   reported
+osc.mc_amp_min     sch   tt           32.537        -..- mV            -  info   reported
 osc.mc_amp_min     pex   tt          not run        -..- mV            -  -      reported
-osc.mc_amp_max     sch   tt            47.18        -..- mV            -  info   reported
+osc.mc_amp_max     sch   tt           48.402        -..- mV            -  info   reported
 osc.mc_amp_max     pex   tt          not run        -..- mV            -  -      reported
-osc.mc_differ      sch   tt          0.32868    0.0001..- %       0.3286  pass   two runs differ
+osc.mc_differ      sch   tt          0.40986    0.0001..- %       0.4098  pass   two runs differ
 osc.mc_differ      pex   tt          not run    0.0001..- %            -  UNMET  two runs differ
 osc.mc_fails       sch   tt                0         -..- -            -  info   reported
 osc.mc_fails       pex   tt          not run         -..- -            -  -      reported
@@ -566,12 +566,17 @@ osc.agc_vripple    pex   sf          not run        -..- mV            -  -     
 osc.agc_vripple    pex   fs          not run        -..- mV            -  -      reported
 osc.mc_settle      sch   tt           7.2917       -..20 us        12.71  pass   <= 20 us in every run
 osc.mc_settle      pex   tt          not run       -..20 us            -  UNMET  <= 20 us in every run
-osc.mc_linear      sch   tt          0.98376       0.9..- -      0.08376  pass   the clip a backstop in every run
+osc.mc_linear      sch   tt          0.97867       0.9..- -      0.07866  pass   the clip a backstop in every run
 osc.mc_linear      pex   tt          not run       0.9..- -            -  UNMET  the clip a backstop in every run
-osc.mc_agc_amp_min sch   tt           32.346       20..- mV        12.35  pass   inside the stated band in every run
+osc.mc_agc_amp_min sch   tt           32.537       20..- mV        12.54  pass   inside the stated band in every run
 osc.mc_agc_amp_min pex   tt          not run       20..- mV            -  UNMET  inside the stated band in every run
-osc.mc_agc_amp_max sch   tt            47.18       -..60 mV        12.82  pass   inside the stated band in every run
+osc.mc_agc_amp_max sch   tt           48.402       -..60 mV         11.6  pass   inside the stated band in every run
 osc.mc_agc_amp_max pex   tt          not run       -..60 mV            -  UNMET  inside the stated band in every run
+sign.magic_drc     lay   tt                0         -..0 -            0  pass   zero errors
+sign.klayout_drc   lay   tt                0         -..0 -            0  pass   zero errors
+sign.lvs           lay   tt                0         -..0 -            0  pass   match with sizes
+sign.guard         lay   tt                0         -..0 -            0  pass   every device ringed
+sign.ties          lay   tt                0         -..0 -            0  pass   every tie on its named net
 ```
 
 Notes (sch, run/mosc_osc/sch.notes):
@@ -583,4 +588,34 @@ ff: tune 0.6144 V 2.207 MHz, 0.6633 V 3.141 MHz, 0.7122 V 4.074 MHz, 0.7611 V 4.
 sf: tune 0.6144 V 1.211 MHz, 0.6633 V 1.684 MHz, 0.7122 V 2.199 MHz, 0.7611 V 2.762 MHz, 0.81 V 3.356 MHz; secant 0.79553 V 3.1793 MHz; code 29 (vov 0.7974 V)
 fs: tune 0.6144 V 3.028 MHz, 0.6633 V 3.481 MHz, 0.7122 V 3.915 MHz, 0.7611 V 4.324 MHz, 0.81 V 4.709 MHz; secant 0.63077 V 3.1815 MHz; code 3 (vov 0.6333 V)
 mc: 20 runs, 0 failing
+```
+
+Extracted capacitance of the sensitive nets (run/mosc_osc/pex_nets.tsv):
+
+```
+# mosc_osc: extracted capacitance of its sensitive nets (cell variable pex_nets) in run/mosc_osc/layout/mosc_osc.pex.spice:
+# the sum of the capacitors on the net, to every other net (fF), and the three largest shares
+net	total_fF	largest
+x1	95.011	XCC1/d3 18.78, XCC1/ta 15.86, n2 10.20
+x2	81.898	XCC2/ta 14.40, XCC2/d3 11.64, vo2 10.02
+x3	106.363	XCC3/d3 18.62, XCC3/ta 15.77, io2 10.17
+n2	251.458	avss 95.44, agnd 39.61, vo2 12.79
+vo2	200.572	avss 108.67, n2 12.79, XCC2/vbnc 11.34
+vo1	128.927	avss 31.70, idet3 24.79, XCC3/vbnc 18.43
+izn1	114.991	agnd 20.72, XCC1/vbnc 18.43, ibias4 12.56
+idet3	168.395	io2 27.48, avss 27.05, vo1 24.79
+```
+
+Smoke run of the extracted netlist (run/mosc_osc/smoke-pex.tsv):
+
+```
+# mosc_osc smoke run at tt (stage pex, vov 0.715355 V, fest 3.14639e+06 Hz): DUT run/mosc_osc/layout/mosc_osc.pex.spice, run folder run/mosc_osc/pex/tt-smoke (written by ipqosc smoke)
+# id	schematic	smoke	unit
+osc.f0	3.14639	2.99259	MHz
+osc.amp_vo1	39.6515	41.4126	mV
+osc.thd_vo1	0.449709	0.734174	%
+osc.startup	1.84325	1.65863	us
+osc.quad_err	0.6821999999999946	2.8074000000000012	deg
+osc.idd	0.701311	0.701336	mA
+started	-	1
 ```

@@ -23,3 +23,16 @@ settle_budget = 20 us (the specification's start-up budget; measured t90 1.3..2.
 24 periods at the expected f0: the f0, THD and quadrature window of 20 periods and two amplitude windows of
 8 periods (settled when they agree within 2 %). Tuning and calibration runs start with 0.05 V on C5, settle
 10 us and count 10 periods (f0 down to 1 MHz).
+
+## Layout (cells/mosc_osc/mosc_osc.tcl from cells/mosc_osc/osc_plan.tcl)
+
+| part | choice | why |
+|---|---|---|
+| resistor row | XRD1 XR1 XR3 XR5 XR2 XR4 XRD2, one orientation, every pair the signed-off mosres_osc | one matched row; a dummy pair (node on agnd) at each end, so the five see the same neighbours; the x nodes' (R1, R3, R5) nearest the channel, where their stubs are shortest |
+| vc, vcb | one met2 bus under the row (vc) and one over it (vcb), each pair's pin straight onto it | equal, symmetric routing: one VC tunes the loop and the five must stay equal |
+| C2, C4 | columns C2 C4 C4 C2, 3 units each, one unit cell 30.00 x 27.49 um | common centroid of both (f0 = 1/sqrt(R2 R4 C2 C4)); rows spaced by the MiM spacing, columns by the wide-met4 spacing |
+| C5 | one column of 2 units of its own cell 30.00 x 23.54 um, west of C2 | C5 is 1.713 of C2's unit: no whole number of it |
+| top plates | met4 column straps: C2's down to the n2 bus under the block, C4's up to the vo2 bus over it, C5's to the vo1 feed | no crossing of n2 and vo2; the bottom plates one met3 sheet on avss |
+| cells | bottom to top: XAGC, XCC1, ROW, XCC2, XCC3 (ROW: the resistor row), every west pin facing the channel | x1, x2, x3 each within a cell's height of its resistor; stage 1 next to the AGC (izn1) |
+| channel | met3 tracks west to east: avss, avdd, idet3, izn1, vo1, vo2, n2, agnd, x1, x2, x3; each pin's met2 stub runs west to its track | the x nodes' tracks nearest the cells, the agnd rail between them and the loop's nodes (n2, vo2, vo1); ibias1..4, io2, vc, vcb run straight to the west edge |
+| supplies | each cell's avdd and avss pin by a met2 feed in the gap beside it to the channel's avdd and avss tracks; agnd, avdd, avss pins at the bottom edge, vo1, vo2 at the top edge | one feed per cell: the cells' own rings carry the rails |
