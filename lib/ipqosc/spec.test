@@ -262,21 +262,24 @@ test spec-6.1 {the repository's unmet list reads: every entry names a row's cell
     list [expr {[dict size $u] > 0}] $bad
 } -result {1 {}}
 
-test spec-6.2 {the repository's list holds the specification's parts, views and planted fault not built yet, and the oscillator's binding and stretch rows at every corner of the extracted stage (no layout yet)} -body {
+test spec-6.2 {the repository's list holds the specification's parts and views not built yet, and the oscillator's binding and stretch rows at every corner of the extracted stage ("not run": the top is laid out and extracted, its characterisation is not run yet), the area of the laid-out top as measured} -body {
     set u [::ipqosc::spec::unmet]
     set ids [lsort -unique [lmap k [dict keys $u] {lindex $k 0}]]
     set missing {}
     # every item of the checklist spec/items.tsv not built yet is held by tests/items.test; these stand here too
     foreach id {part.bias part.calibration.clock part.calibration.counter part.calibration.dac part.calibration.model
                 part.calibration.icarus part.views.symbol part.views.lef part.views.veriloga part.views.datasheet
-                part.osc_layout fault.vo1_vo2_short} { if {$id ni $ids} { lappend missing $id } }
+                part.osc_layout} { if {$id ni $ids} { lappend missing $id } }
     foreach r [::ipqosc::spec::rows] {
         if {[dict get $r cell] ne "mosc_osc" || [dict get $r kind] eq "info"} continue
         foreach st [split [dict get $r stages] ,] {
             if {$st in {sch planted}} continue
             foreach c [::ipqosc::spec::row_corners $r] {
                 set k [list [dict get $r id] mosc_osc $st $c]
-                if {![dict exists $u $k] || [dict get $u $k measured] ne "not built"} { lappend missing $k }
+                set want [expr {$st eq "pex" ? "not run" : "number"}]
+                if {![dict exists $u $k]} { lappend missing $k; continue }
+                set m [dict get $u $k measured]
+                if {$want eq "number" ? ![string is double -strict $m] : $m ne $want} { lappend missing "$k $m" }
             }
         }
     }
