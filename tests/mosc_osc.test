@@ -299,7 +299,7 @@ test osc-1.14 {the product holds no planted fault: no fault name of tests/faults
     }
     set benches [lmap f [glob -nocomplain [file join $::ipqosc_root cells $cell ${cell}_tb-*.spice]] {file tail $f}]
     list [lsort $names] $hits [lsort $benches]
-} -result {{agcopen c4x2 r1half r1w} {} {mosc_osc_tb-ac.spice mosc_osc_tb-mc.spice mosc_osc_tb-tran.spice}}
+} -result {{agcopen c4x2 mim_space r1half r1w short_vo1_vo2} {} {mosc_osc_tb-ac.spice mosc_osc_tb-mc.spice mosc_osc_tb-tran.spice}}
 
 test osc-1.15 {the solver's margin of the design (ideal conveyors) passes osc.margin; the planted-fault runs judge the solver margin of R1's width halved against the same limit (osc-3.2)} -body {
     set m [expr {[dict get [::ipqosc::osc::solve [::ipqosc::cells::mosc_osc::solver_point $P]] margin] * 100}]

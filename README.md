@@ -15,12 +15,14 @@ Today it carries the oscillator at schematic level: the pole `mosc_pole`
 10 pF `cap_mim_m3_1` array, node to avss; from the table to the re-simulated
 extracted layout), the conveyors `ccii`/`moccii` and the amplitude control
 `mosc_agc` (each laid out, signed off and re-simulated extracted), and the top
-`mosc_osc` (three conveyors, five MOS resistors, three MiMs, the AGC), signed
-off at schematic level at every corner and in a 20-run Monte Carlo. With
-equal resistors and C2 = C4 = C the oscillator's f0 = 1/sqrt(R2 R4 C2 C4) =
-1/(2 pi R C), which is the pole's f_c. What is not built yet (the top's
-layout and extraction, the bias cell, mixer and biquad) stands in
-`spec/unmet.tsv`.
+`mosc_osc` (three conveyors, five MOS resistors, three MiMs, the AGC), met at
+schematic level at every corner and in a 20-run Monte Carlo, laid out whole
+and signed off (both DRC decks, LVS with sizes through the hierarchy, guard
+and ties), extracted, and started from rest at tt in a smoke run of the
+extracted netlist. With equal resistors and C2 = C4 = C the oscillator's f0 =
+1/sqrt(R2 R4 C2 C4) = 1/(2 pi R C), which is the pole's f_c. What is not built
+yet (the extracted top's characterisation, the bias cell, the calibration
+loop, the views, mixer and biquad) stands in `spec/unmet.tsv`.
 
 Beside it stand the first milestone (`spec/milestone.md`: the hand analysis
 that confirms the specification's rows, chooses k and C5, the amplitude limit and the
@@ -55,7 +57,9 @@ applies to a copy of the tree (see "Planted faults"); one runs by hand with
 `tclsh tests/fault.tcl mosres_pair/noguard_n mosc_pole` (the copy, its run
 folder and the verdict under `run/faults/`; exit 0 when caught).
 
-Other commands: `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
+Other commands: `tclsh bin/ipqosc smoke mosc_osc` (the extracted top from
+rest at tt at the schematic's calibrated code, beside the schematic; `sch`
+as a second word runs the schematic instead), `make milestone` (rewrite `spec/milestone.md` and `.tsv`),
 `make sympy` (the equation check), `make gmid` (the gm/ID tables),
 `tclsh bin/ipqosc solve r1 5e3 r2 5e3 r3 5e3 r4 5e3 r5 5e3 c2 10e-12 c4 10e-12 c5 2.857e-12 p 0.95`
 (roots, margin, Vo2/Vo1 of one point; exit 1 when it does not start).
@@ -413,6 +417,78 @@ fresh run to and `lib/ipqosc/amp.test` holds the analysis to; `make
 fixture-tuning` writes the tuning points (the window's input: rerunning it
 moves the window, a designer's iteration). Timings are under "Speed".
 
+### Its layout (issue 21)
+
+`cells/mosc_osc/mosc_osc.tcl` draws the top from its params and the plan
+`cells/mosc_osc/osc_plan.tcl`, which the netlist writer reads too (the row's
+dummy pairs); the sizing report `mosc_osc_sizing.md` ends with the plan's
+choices and their reasons. The signed-off cells are placed as instances,
+each built by its own script in the same Magic process (`make_cell`): the
+conveyors, the AGC, and `mosres_osc`, the pair's drawing
+(`cells/mosres_pair/mosres_pair.tcl`) at the oscillator's widths, signed off
+as a cell of its own (`lib/ipqosc/layout.test` layout-5.4). The picture
+(`make png CELL=mosc_osc`) is `cells/mosc_osc/mosc_osc_layout.png`.
+
+- A routing channel on the west: vertical met3 tracks (avss, avdd, idet3,
+  izn1, vo1, vo2, n2, agnd, x1, x2, x3; agnd, a quiet 1 um rail, between the
+  loop's nodes and the x nodes); every west pin of a cell reaches its track
+  by a met2 stub; ibias1..4 and io2 run on to the west edge.
+- East of it, bottom to top, every west edge on one line: the AGC, stage 1,
+  the resistor band, stage 2, the integrator; each x node within a cell's
+  height of its resistor. Each cell's avss and avdd pin has a met2 feed in
+  the gap under and over it to the channel's rails.
+- The resistor band: one row `XRD1 XR1 XR3 XR5 XR2 XR4 XRD2`, one
+  orientation, a dummy pair at each end (node on agnd; in the schematic too,
+  `XRD1`, `XRD2`), the x nodes' pairs nearest the channel; vc on one met2 bus
+  under the row and vcb on one over it, each pair's pin straight onto its bus;
+  between two pairs four met3 risers (the west pair's node and avss down to
+  their track and rail, the east pair's avdd and agnd up to theirs); the
+  pairs stand the deep n-well spacing (dnwell.3) apart.
+- The MiM block east of the stack: columns C5 | C2 C4 C4 C2 (C2 and C4 common
+  centroid, 3 units each, one unit cell; C5 two units of its own cell, 1.714
+  of C2's unit), the units of a column at the MiM spacing (capm.2a), the
+  columns at the wide-met4 spacing, one met3 bottom-plate sheet on avss; met4
+  straps on the top-plate contact strips, C2's down to the n2 bus under the
+  block, C4's up to the vo2 bus over it, C5's to the vo1 feed; the buses and
+  feeds run west in met4 over the cells (which use no met4) to the channel.
+- Pins: ibias1..4, io2, vc, vcb on the west edge (met2); agnd, avdd, avss on
+  the bottom edge and vo1, vo2 on the top edge (met3, the tracks' ends).
+- Ties: the cells' declarations, carried with their nets mapped to the top's;
+  a conveyor's internal ta (its input pair's well) is named in the top by a
+  label `ta_xcc<i>` on the conveyor's own ta label (a label of the top only:
+  Magic's extraction joins nothing to it; the tie check reads it).
+
+Measured (`tclsh bin/ipqosc flow tests/cases/ref_osc.in -j 6` at commit
+31a8b50, 11 min 38 s wall on 8 cores; then `ipqosc signoff`, `pex` and
+`smoke mosc_osc` again with the layout provenance of commit 52d6ac6): zero on both DRC decks, LVS matching with
+sizes (every own cell compared: ccii, moccii, mosc_agc, mosres_osc), guard
+and ties zero; 370.54 x 216.13 um = 0.0801 mm2 (stretch row `osc.area`,
+<= 0.06: the cells and the MiM block alone take 0.0574). Sign-off of the top
+25 s wall (layout 4 s, Magic DRC 3 s, KLayout 10 s, guard 3 s, ties 4 s,
+extraction and LVS 1 s). After extraction (`ipqosc pex mosc_osc`, written to
+`run/mosc_osc/pex_nets.tsv`; `tests/mosc_osc.test` holds each against
+ngspice's reading of the same capacitors), the nets' capacitance, fF (the
+conveyors' own wiring included):
+
+| x1 | x2 | x3 | n2 | vo2 | vo1 | izn1 | idet3 |
+|---|---|---|---|---|---|---|---|
+| 95.0 | 81.9 | 106.4 | 251.5 | 200.6 | 128.9 | 115.0 | 168.4 |
+
+The smoke run (`ipqosc smoke mosc_osc`: the extracted top at tt from rest at
+the schematic's calibrated code, vov 0.7154 V, 1 mV kick on C5; 87 s of
+ngspice), beside the schematic at the same code:
+
+| | f0 MHz | vo1 amplitude mV | THD vo1 % | t90 us | quadrature deg | idd mA |
+|---|---|---|---|---|---|---|
+| schematic | 3.1464 | 39.65 | 0.450 | 1.84 | 0.68 | 0.701 |
+| extracted | 2.9926 | 41.41 | 0.734 | 1.66 | 2.81 | 0.701 |
+
+At the schematic's code the extracted top runs 4.9 % slow (the calibration
+retunes it; at the 1.62 V corners the window's top reaches only +3 % (ss) and
++5.5 % (sf) above 3.18 MHz) and its quadrature error is 2.81 deg against the
+row's 3: the extracted characterisation at every corner (the extracted rows,
+"not run" in `spec/unmet.tsv`) is the next step.
+
 ## The amplitude control (issue 14)
 
 `mosc_agc` (`cells/mosc_agc/`, input `tests/cases/ref_agc.in`, sized before the
@@ -654,7 +730,8 @@ check for that cell. For the pole:
 
 - `cells/mosc_agc/mosc_agc_datasheet.md`, `mosc_agc_report.md`, `mosc_agc_sizing.md`, `mosc_agc_layout.png`: the amplitude control's rows by corner, schematic and extracted, its Monte Carlo, its sizing with the layout's arrangement of every matched group, the picture of its layout.
 - `cells/<cell>/<cell>_datasheet.md` of every laid-out cell: min/typ/max per row over the corners, schematic and extracted (written by the full flow; the short form writes `run/<cell>/datasheet-short.md`).
-- `cells/mosc_osc/mosc_osc_datasheet.md` (`make characterise`): the oscillator's rows by corner (min/typ/max, pass/fail/failed runs), the Monte Carlo, the calibration per corner and the seed of each failing run; `mosc_osc_sizing.md`, `mosc_osc_convergence.md`, `mosc_osc_report.md` (the check).
+- `cells/mosc_osc/mosc_osc_datasheet.md` (`make characterise`): the oscillator's rows by corner (min/typ/max, pass/fail/failed runs), the Monte Carlo, the calibration per corner and the seed of each failing run, the sign-off rows; `mosc_osc_sizing.md` (with the layout's choices), `mosc_osc_convergence.md`, `mosc_osc_report.md` (the check, the extracted nets' capacitance and the smoke run), `mosc_osc_layout.png`.
+- `run/mosc_osc/pex_nets.tsv` (`ipqosc pex mosc_osc`): the extracted capacitance of the top's sensitive nets with their largest shares; `run/mosc_osc/smoke-pex.tsv` (`ipqosc smoke mosc_osc`): the smoke run of the extracted top beside the schematic.
 - `cells/mosc_pole/mosc_pole_sizing.md`: why the lvt pair, the sizes, the predicted f_c per corner.
 - `cells/mosc_pole/mosc_pole_report.md`: every spec row at every stage and corner (schematic and extracted), as the checker prints it. Every cell's flow writes its `cells/<cell>/<cell>_report.md`, a tracked file (`tests/flow.test`; the conveyors' reports come with their next flow run).
 - `run/mosc_pole/stages.md` (after `make all`/`make bench`): wall time, peak memory, ngspice processes and CPU seconds per stage.
