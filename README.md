@@ -487,7 +487,16 @@ At the schematic's code the extracted top runs 4.9 % slow (the calibration
 retunes it; at the 1.62 V corners the window's top reaches only +3 % (ss) and
 +5.5 % (sf) above 3.18 MHz) and its quadrature error is 2.81 deg against the
 row's 3: the extracted characterisation at every corner (the extracted rows,
-"not run" in `spec/unmet.tsv`) is the next step.
+"not run" in `spec/unmet.tsv`) is the next step. Most of it is the cells' own
+extraction, not the top's wiring: a hand run of the same smoke deck (tt, the
+same vov; commit 4f9704d) on the schematic top with the conveyors' and the
+AGC's own extracted netlists (`ipqosc pex ccii`, `moccii`, `mosc_agc`) and
+schematic pairs gave f0 2.9989 MHz (-4.7 %), quadrature 2.48 deg (lag 87.52
+deg by zero crossings), THD 0.62 %, amplitude 41.5 mV: the top's routing and
+MiM wiring add -0.2 % and +0.3 deg. Of n2's 95 fF and vo2's 109 fF to avss,
+about 80 fF each is likely the six MiM units' own met4 contact strips over
+their met3 bottom plates, which Magic extracts though the capm plate shields
+them (the pole's six units of the same cell: 0.08 pF, "Design notes").
 
 ## The amplitude control (issue 14)
 
