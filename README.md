@@ -445,7 +445,7 @@ as a cell of its own (`lib/ipqosc/layout.test` layout-5.4). The picture
   their track and rail, the east pair's avdd and agnd up to theirs); the
   pairs stand the deep n-well spacing (dnwell.3) apart.
 - The MiM block east of the stack: columns C5 | C2 C4 C4 C2 (C2 and C4 common
-  centroid, 3 units each, one unit cell; C5 two units of its own cell, 1.714
+  centroid, 3 units each, one unit cell; C5 two units of its own cell, 1.713
   of C2's unit), the units of a column at the MiM spacing (capm.2a), the
   columns at the wide-met4 spacing, one met3 bottom-plate sheet on avss; met4
   straps on the top-plate contact strips, C2's down to the n2 bus under the
