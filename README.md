@@ -662,6 +662,16 @@ CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`
   while other ngspice jobs shared the machine: this machine's speed per core
   varies with its load (the AGC's extracted `det` bench took 48 to 94 s).
 
+- Measured for issue 21 (`.ci/run` on a clean clone of commit 4f9704d, empty
+  `HOME`, `taskset -c 0,1`): 48 min 1 s wall, 924 tests passed, 0 failed. The
+  longest suites: `mosc_osc.test` 1055 s (its short flow 633 s: the schematic
+  447 s, the top's sign-off 28 s, extraction 4 s, the smoke run of the
+  extracted top 122 s; its three planted faults two at a time: 391, 209 and
+  126 s), `conveyor_flow.test` 571 s, `faults.test` 254 s (27 sign-off fault
+  runs two at a time, the top's at about 25 s each), `mosc_agc.test` 229 s,
+  `kdrc.test` 149 s, `lvs_damage.test` 98 s (seven laid-out cells, the top
+  among them).
+
 - Each cell's flow (`tclsh bin/ipqosc flow tests/cases/ref_<cell>.in -j 2`,
   pinned to 2 cores, full form: every corner and the Monte Carlo, issue 15):
 
@@ -671,7 +681,7 @@ CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`
   | moccii | 6 min 35 s | 144 | 123 / 617 | `cells/moccii/moccii_report.md` |
   | mosc_pole | 22 s (8 cores, `-j 2`) | 19 | 6 / 9 | `cells/mosc_pole/mosc_pole_report.md` |
   | mosc_agc | 6 min 48 s (issue 20: schematic, sign-off, extraction, every corner and the Monte Carlo at both stages; `taskset -c 6,7 tclsh bin/ipqosc flow tests/cases/ref_agc.in -j 2`) | 12 | 158 / 478 | `cells/mosc_agc/mosc_agc_report.md`, `_datasheet.md` |
-  | mosc_osc | about 12 min at `-j 6` (`make characterise`) | | | `cells/mosc_osc/mosc_osc_report.md`, `_datasheet.md` |
+  | mosc_osc | 11 min 38 s at `-j 6` on 8 cores (issue 21, commit 31a8b50: every corner, the 20-run MC, the top's sign-off, extraction and smoke run; `tclsh bin/ipqosc flow tests/cases/ref_osc.in -j 6`) | | | `cells/mosc_osc/mosc_osc_report.md`, `_datasheet.md` |
 
   The amplitude control's flow misses issue 20's benchmark of 5 minutes on 2
   cores: its stages (`run/mosc_agc/stages.md` of that run) are size 0.4 s,
