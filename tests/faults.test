@@ -99,7 +99,7 @@ test faults-0.5 {the specification's five are patches: C4 doubled (the f0 row), 
         [lrange [lsearch -inline -index 0 $g mosc_agc/noguard] 1 2] \
         [lrange [lsearch -inline -index 0 $g mosc_osc/short_vo1_vo2] 1 2] \
         [regexp -line {^fault\.} $u]
-} -result {{1 1 1 1 1 1 1} {magic_drc klayout_drc} {{magic_drc klayout_drc} mosc_osc} guard {mosres_pair mosc_pole} {guard {mosc_agc mosc_osc}} {lvs mosc_osc} 0}
+} -result {{1 1 1 1 1 1 1} {magic_drc klayout_drc} {{magic_drc klayout_drc} mosc_osc} guard {mosres_pair mosc_pole mosres_osc} {guard {mosc_agc mosc_osc}} {lvs mosc_osc} 0}
 
 test faults-0.6 {every fault is run by a suite: the sign-off faults here, the oscillator's (its healthy flow first) by tests/mosc_osc.test} -body {
     set osc [::ipqosc::util::slurp [file join $::ipqosc_root tests mosc_osc.test]]

@@ -137,6 +137,24 @@ test smoke-1.4 {stage pex (the default) without an extracted netlist: one line n
     set out
 } -cleanup { file delete -force $rdir } -result {1 1 1 1 1 1 1 1}
 
+test smoke-1.6 {stage pex refuses an extracted netlist older than the layout, and layout results measured on other inputs (here one without its record): one line each, exit 1, nothing written} -constraints kit -body {
+    store_fixture
+    set ld [file join $rdir layout]
+    file mkdir $ld
+    ::ipqosc::util::atomic_write [file join $ld $cell.pex.spice] "* placeholder\n"
+    ::ipqosc::util::atomic_write [file join $ld $cell.gds] "x"
+    file mtime [file join $ld $cell.pex.spice] [expr {[clock seconds] - 100}]
+    lassign [bad smoke $cell pex] rc1 n1 un1 l1
+    file mtime [file join $ld $cell.gds] [expr {[clock seconds] - 200}]
+    set f [file join $rdir results.tsv]
+    ::ipqosc::util::atomic_write $f "[::ipqosc::util::slurp $f]sign.lvs\tlay\ttt\t0\n"
+    lassign [bad smoke $cell pex] rc2 n2 un2 l2
+    planted smoke-1.6 $l1
+    planted smoke-1.6 $l2
+    list $rc1 $n1 $un1 [string match "ipqosc: error: smoke: the extracted netlist run/mosc_osc/layout/mosc_osc.pex.spice is older than the layout (run: ipqosc pex mosc_osc)" $l1] \
+        $rc2 $n2 $un2 [string match "ipqosc: error: smoke: results of stage lay carry no record*(rerun: ipqosc signoff mosc_osc)" $l2]
+} -cleanup { file delete -force $rdir } -result {1 1 1 1 1 1 1 1}
+
 test smoke-1.5 {a cell without a smoke bench, a stage that is not sch or pex, no cell or too many arguments: one line, exit 1; ipqosc help names the command} -body {
     set out {}
     foreach {a pat} {{mosc_pole sch} "*cell mosc_pole has no smoke bench (proc smoke_deck of cells/mosc_pole/mosc_pole_bench.tcl)"

@@ -62,8 +62,7 @@ proc ::ipqosc::mag::vline {layer x y1 y2 w} {
 # Arguments:
 #   params  dict from mosc_osc.params
 # Results:
-#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...}, ties {{net x y} ...},
-#   nets {net {track x} ...} (the channel's tracks), mims {{name net x1 y1 x2 y2} ...}
+#   dict: outline {0 0 w h}, pins {name {x1 y1 x2 y2} ...}, ties {{net x y} ...}
 proc ::ipqosc::mag::draw_mosc_osc {params} {
     set p [dict merge [rules] $params]
     set sw    [dict get $p strap_w]
@@ -145,7 +144,6 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
     }
     # bottom to top: each item's lowest line the met2 spacing (pitch - pad, margin) over
     # the item below's highest
-    set y 0
     set prev ""
     foreach it $stack {
         if {$prev eq ""} {
@@ -301,10 +299,6 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
         via 2 $tx($n) $yv(n_$n)
         lappend ty($n) $yv(n_$n)
     }
-    set xstack [max $xlast $xend]
-    foreach it $stack {
-        if {$it ne "ROW"} { set xstack [max $xstack [expr {$xc + $wid($it)}]] }
-    }
     # the AGC spans under the MiM block: the stack above it sets the block's west edge
     set xabove $xc
     foreach it [lrange $stack 1 end] {
@@ -315,7 +309,6 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
     set m [::ipqosc::oscplan::mims $p]
     set s4 [dict get $p m4_strap_w]
     set cols {}
-    set uh 0
     foreach col [dict get $m cols] {
         lassign $col cap net n w l
         set ucell [device [dict get $p cap] [list w $w l $l nx 1 ny 1 ccov [dict get $p mim_ccov]]]
@@ -323,7 +316,7 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
     }
     # geometry of the C2 unit (the block's rows) and of any unit: bounding box,
     # capm, top-plate contact strip, met4, bottom-plate via3 column
-    set ref [lindex $cols 1 3]
+    set ref [lindex [lsearch -inline -index 0 $cols c2] 3]
     lassign [cellsize $ref] bx1 by1 bx2 by2
     lassign [layer_bbox $ref mimcap] kx1 ky1 kx2 ky2
     lassign [layer_bbox $ref m4] mx1 my1 mx2 my2
@@ -340,7 +333,6 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
     set yuN [expr {$yu0 + ($nrows - 1) * $rowpitch + ($by2 - $by1)}]
     set yB [snapv [expr {$yuN - ($by2 - $my2) + $m4ws + $fw / 2.0}] up]
     set x $xm0
-    set mims {}
     set strapx [dict create]
     set ylo 1e9
     set yhi -1e9
@@ -361,7 +353,6 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
             set yu [snapv [expr {$y0 + $j * $cpitch}]]
             set nm X[string toupper $cap]_[expr {$ci}]_$j
             set bb [place $ucell $nm $x $yu]
-            lappend mims [list $nm $net {*}$bb]
             lappend tops [list [expr {$yu + $cy1 - $ay1 - [dict get $p via3_top_enc]}] [expr {$yu + $cy2 - $ay1 + [dict get $p via3_top_enc]}]]
             set ylo [min $ylo [lindex $bb 1]]
             set yhi [max $yhi [lindex $bb 3]]
@@ -453,8 +444,5 @@ proc ::ipqosc::mag::draw_mosc_osc {params} {
         lassign $u inst net bb
         lappend ties {*}[carry_ties $res $bb [dict create agnd agnd avdd avdd avss avss node agnd vc vc vcb vcb]]
     }
-    set nets [dict create]
-    foreach t $tracks { dict set nets $t $tx($t) }
-    return [dict create outline [list 0 0 [format %.3f $xmax] [format %.3f $ytop]] pins $pins ties $ties \
-                nets $nets mims $mims]
+    return [dict create outline [list 0 0 [format %.3f $xmax] [format %.3f $ytop]] pins $pins ties $ties]
 }

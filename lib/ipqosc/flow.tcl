@@ -1059,6 +1059,12 @@ proc ::ipqosc::flow::smoke {cell {stage pex}} {
     if {$stage eq "pex"} {
         set dut [file join [rundir $cell layout] $cell.pex.spice]
         if {![file exists $dut]} { fail "smoke: no extracted netlist [::ipqosc::size::rel_path $dut] (run: ipqosc pex $cell)" }
+        # the extracted netlist of the signed-off layout: not of stale layout inputs, nor older than the layout
+        if {[dict exists $st lay]} { fail "smoke: [dict get $st lay]" }
+        set gds [file join [rundir $cell layout] $cell.gds]
+        if {[file exists $gds] && [file mtime $gds] > [file mtime $dut]} {
+            fail "smoke: the extracted netlist [::ipqosc::size::rel_path $dut] is older than the layout (run: ipqosc pex $cell)"
+        }
     } else {
         set dut [::ipqosc::util::path cells $cell $cell.spice]
         if {![file exists $dut]} { fail "smoke: no schematic netlist [::ipqosc::size::rel_path $dut] (run: ipqosc netlist $cell)" }

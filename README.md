@@ -225,10 +225,10 @@ the tree; a worker that leaves no result is FAIL with its output,
 
 | fault | designs | gate that must fail (and nothing else) |
 |---|---|---|
-| `mosres_pair/short_node_vc` (met3 bridge node-vc) | mosres_pair, mosc_pole | LVS (net mismatch) |
-| `mosres_pair/met_space` (met1 tab one grid step under met1.2) | mosres_pair, mosc_pole | Magic DRC and KLayout DRC (met1.2 / m1.2) |
-| `mosres_pair/noguard_n`, `noguard_p` (one side of the nfet's / pfet's ring without tap: the specification's "guard ring removed") | mosres_pair, mosc_pole | guard (only nfets / only pfets named) |
-| `mosres_pair/notie_avdd`, `notie_avss` (the via onto the deep-n-well ring / substrate ring left out) | mosres_pair, mosc_pole | ties (one floating tie, its expected net named) |
+| `mosres_pair/short_node_vc` (met3 bridge node-vc) | mosres_pair, mosc_pole, mosres_osc | LVS (net mismatch) |
+| `mosres_pair/met_space` (met1 tab one grid step under met1.2) | mosres_pair, mosc_pole, mosres_osc | Magic DRC and KLayout DRC (met1.2 / m1.2) |
+| `mosres_pair/noguard_n`, `noguard_p` (one side of the nfet's / pfet's ring without tap: the specification's "guard ring removed") | mosres_pair, mosc_pole, mosres_osc | guard (only nfets / only pfets named) |
+| `mosres_pair/notie_avdd`, `notie_avss` (the via onto the deep-n-well ring / substrate ring left out) | mosres_pair, mosc_pole, mosres_osc | ties (one floating tie, its expected net named) |
 | `mosc_pole/mim_space` (the specification's "MiM spacing cut": capm one grid step under capm.2a) | mosc_pole | Magic DRC and KLayout DRC (capm.2a) |
 | `mosc_pole/open_node` (the node's met2 to the MiM stack left out) | mosc_pole | LVS |
 | `ccii/short_x_y` (x and y tracks joined by a met3 jumper past the pins' edge) | ccii, moccii | LVS |
@@ -443,7 +443,7 @@ as a cell of its own (`lib/ipqosc/layout.test` layout-5.4). The picture
   under the row and vcb on one over it, each pair's pin straight onto its bus;
   between two pairs four met3 risers (the west pair's node and avss down to
   their track and rail, the east pair's avdd and agnd up to theirs); the
-  pairs stand the deep n-well spacing (dnwell.3) apart.
+  pairs' deep n-wells at least the deep n-well spacing (dnwell.3) apart.
 - The MiM block east of the stack: columns C5 | C2 C4 C4 C2 (C2 and C4 common
   centroid, 3 units each, one unit cell; C5 two units of its own cell, 1.713
   of C2's unit), the units of a column at the MiM spacing (capm.2a), the
