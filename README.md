@@ -662,8 +662,13 @@ CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`
   while other ngspice jobs shared the machine: this machine's speed per core
   varies with its load (the AGC's extracted `det` bench took 48 to 94 s).
 
-- Measured for issue 21 (`.ci/run` on a clean clone of commit 4f9704d, empty
-  `HOME`, `taskset -c 0,1`): 48 min 1 s wall, 924 tests passed, 0 failed. The
+- Measured for issue 21 (`.ci/run` on a clean clone of commit b743d6f, empty
+  `HOME`, `taskset -c 0,1`): 38 min 34 s wall, 931 tests passed, 0 failed
+  (`mosc_osc.test` 803 s: its short flow 472 s with the smoke run 88 s;
+  `conveyor_flow.test` 497 s; `faults.test` 234 s: the 33 sign-off fault runs,
+  the pair's six now also on `mosres_osc`, two at a time in 210 s). An earlier
+  run of commit 4f9704d, the same way, while the machine carried other jobs:
+  48 min 1 s wall, 924 tests passed, 0 failed. The
   longest suites: `mosc_osc.test` 1055 s (its short flow 633 s: the schematic
   447 s, the top's sign-off 28 s, extraction 4 s, the smoke run of the
   extracted top 122 s; its three planted faults two at a time: 391, 209 and
