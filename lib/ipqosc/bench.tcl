@@ -382,10 +382,12 @@ proc ::ipqosc::bench::run_groups {cell groups texts duttext rundir jobs outVar {
 #   ans      analyses the row reads
 #   formula  expr over $name
 #   where    "<corner> (<stage>)" for the reasons
+#   id       the row (worst() in the formula takes its limits)
 # Results:
 #   the number, or a ::ipqosc::spec::failure naming the name that is
-#   missing or not finite and the bench's own error
-proc ::ipqosc::bench::figure {m ans formula where} {
+#   missing or not finite and the bench's own error, or the N/A the
+#   formula gave (na(): the figure does not apply here, with its reason)
+proc ::ipqosc::bench::figure {m ans formula where {id ""}} {
     set vals [dict create]
     foreach name [lsort -unique [regexp -all -inline {\$\w+} $formula]] {
         set name [string range $name 1 end]
@@ -403,9 +405,13 @@ proc ::ipqosc::bench::figure {m ans formula where} {
         # as a double: a formula never divides integers (69 / 70 would be 0)
         dict set vals $name [expr {double($v)}]
     }
-    # the formula sees only the raw names it reads (no proc-local names)
-    if {[catch {apply {{vals formula} {dict with vals {}; expr $formula}} $vals $formula} v] || ![::ipqosc::spec::finite $v]} {
-        return [::ipqosc::spec::failure "[string trim $formula] gives no finite number at $where"]
+    # the formula sees only the raw names it reads (no proc-local names); worst() takes the row's limits
+    set ::ipqosc::spec::figrow [expr {$id ne "" ? [::ipqosc::spec::row $id] : ""}]
+    set rc [catch {apply {{vals formula} {dict with vals {}; expr $formula}} $vals $formula} v]
+    set ::ipqosc::spec::figrow ""
+    if {!$rc && ([::ipqosc::spec::is_na $v] || [string match "FAIL: *" $v])} { return $v }
+    if {$rc || ![::ipqosc::spec::finite $v]} {
+        return [::ipqosc::spec::failure "[string trim $formula] gives no finite number at $where[expr {$rc ? " ($v)" : ""}]"]
     }
     return $v
 }
@@ -439,7 +445,7 @@ proc ::ipqosc::bench::figures {cell stage raw} {
             foreach an $ans { if {$an ni $ran} { set run 0 } }
             if {!$run} continue
             set rc [expr {$c eq "mc" ? "tt" : $c}]
-            dict set f [list $id $stage $rc] [figure $m $ans $formula "$c ($stage)"]
+            dict set f [list $id $stage $rc] [figure $m $ans $formula "$c ($stage)" $id]
         }
     }
     return $f

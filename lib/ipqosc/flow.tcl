@@ -737,6 +737,14 @@ proc ::ipqosc::flow::report {cell} {
     ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell stages.md] $b
 }
 
+# ::ipqosc::flow::min_max --
+#   The datasheet's min and max over the corners' numbers (spec::extreme),
+#   each %.4g; "-" for both when there is none.
+proc ::ipqosc::flow::min_max {nums} {
+    if {![llength $nums]} { return {- -} }
+    return [list [format %.4g [::ipqosc::spec::least $nums]] [format %.4g [::ipqosc::spec::greatest $nums]]]
+}
+
 # ::ipqosc::flow::datasheet --
 #   The characterisation table of a cell: cells/<cell>/<cell>_datasheet.md.
 #   Per row of the cell (spec order) and stage: the spec's min/max, the
@@ -776,14 +784,14 @@ proc ::ipqosc::flow::datasheet {cell} {
                 set k [list $id $st $c]
                 if {![dict exists $r $k]} { lappend vals - ; continue }
                 set v [dict get $r $k]
+                if {[::ipqosc::spec::is_na $v]} { lappend vals n/a; continue }
                 lassign [::ipqosc::spec::judge $row $v] ok - why
                 if {$why ne ""} { incr nx; lappend vals FAIL; continue }
                 lappend nums $v
                 lappend vals [format %.4g $v]
                 if {[dict get $row kind] eq "info" || $ok} { incr np } else { incr nf; set vals [lreplace $vals end end "**[lindex $vals end]**"] }
             }
-            set mn [expr {[llength $nums] ? [format %.4g [tcl::mathfunc::min {*}$nums]] : "-"}]
-            set mx [expr {[llength $nums] ? [format %.4g [tcl::mathfunc::max {*}$nums]] : "-"}]
+            lassign [min_max $nums] mn mx
             set ty [expr {[dict exists $r [list $id $st tt]] && [::ipqosc::spec::finite [dict get $r [list $id $st tt]]] ? [format %.4g [dict get $r [list $id $st tt]]] : "-"}]
             append t "| $id | [dict get $row unit] | [dict get $row min] | [dict get $row max] | [join $vals { | }] | $mn | $ty | $mx | $np | $nf | $nx | [dict get $row kind] |\n"
         }

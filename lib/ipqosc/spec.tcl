@@ -514,11 +514,93 @@ proc ::ipqosc::spec::failure {reason} {
     return "FAIL: [string map {\n { } \t { }} $reason]"
 }
 
+# ::ipqosc::spec::na --
+#   A figure that does not apply (a cross-check whose condition no item
+#   meets, say): the value stored in its place, "N/A: <reason>" (one line).
+#   It is no number and no failure: the check prints it as n/a with its
+#   reason, never as a pass.
+proc ::ipqosc::spec::na {reason} {
+    return "N/A: [string map {\n { } \t { }} $reason]"
+}
+proc ::ipqosc::spec::is_na {v} { return [string match "N/A: *" $v] }
+
+# ::ipqosc::spec::margin --
+#   Signed distance of a finite value to the nearest limit of a row
+#   (positive inside); "" when the row has no limit.
+proc ::ipqosc::spec::margin {row v} {
+    set m ""
+    if {[dict get $row min] ne "-"} { set m [expr {$v - [dict get $row min]}] }
+    if {[dict get $row max] ne "-"} {
+        set d [expr {[dict get $row max] - $v}]
+        if {$m eq "" || $d < $m} { set m $d }
+    }
+    return $m
+}
+
+# ::ipqosc::spec::extreme --
+#   The one helper for every worst, least or greatest value that is judged
+#   or reported (over corners, bias points, z outputs, Monte Carlo runs, the
+#   datasheet's min/max). Values that are N/A are left out; a value that is no
+#   finite number (a failure, NaN, Inf, nothing) is returned at once as a
+#   failure with its reason: a worst over items holds only when every item
+#   gave a number.
+# Arguments:
+#   kind    least, greatest, or worst (the value with the least margin to
+#           the row's limits: the greatest for a row with a max only, the
+#           least for a row with a min only, the nearer either limit for a
+#           band; a row without limits is an error: say least or greatest)
+#   values  list of values
+#   row     the row dict (worst only)
+# Results:
+#   the chosen value (the first of equals), or a failure(), or the first
+#   N/A when every value is N/A; an empty list is an error
+proc ::ipqosc::spec::extreme {kind values {row ""}} {
+    if {$kind ni {least greatest worst}} { fail "extreme: kind '$kind' (least, greatest or worst)" }
+    if {![llength $values]} { fail "extreme: $kind of no values" }
+    if {$kind eq "worst"} {
+        if {$row eq "" || ([dict get $row min] eq "-" && [dict get $row max] eq "-")} {
+            fail "extreme: the worst needs a row with a limit[expr {$row ne "" ? " ([dict get $row id] has none): say least or greatest" : ""}]"
+        }
+    }
+    set best ""
+    set na ""
+    foreach v $values {
+        if {[is_na $v]} { if {$na eq ""} { set na $v }; continue }
+        if {![finite $v]} { return [expr {[string match "FAIL: *" $v] ? $v : [failure [why $v]]}] }
+        if {$best eq ""} { set best $v; continue }
+        switch $kind {
+            least    { if {$v < $best} { set best $v } }
+            greatest { if {$v > $best} { set best $v } }
+            worst    { if {[margin $row $v] < [margin $row $best]} { set best $v } }
+        }
+    }
+    if {$best eq ""} { return $na }
+    return $best
+}
+proc ::ipqosc::spec::least {values} { return [extreme least $values] }
+proc ::ipqosc::spec::greatest {values} { return [extreme greatest $values] }
+proc ::ipqosc::spec::worst {row values} { return [extreme worst $values $row] }
+
+# The same helper inside a figure's formula (bench::figure sets the row):
+#   worst(a, b, ..), least(a, b, ..), greatest(a, b, ..), na("reason").
+# An N/A or failure argument passes through them; arithmetic on one is an
+# error (bench::figure turns it into the row's failure), so a formula keeps
+# them outermost.
+namespace eval ::ipqosc::spec { variable figrow "" }
+proc ::tcl::mathfunc::worst {args} {
+    if {$::ipqosc::spec::figrow eq ""} { error "worst() outside a figure rule (no row to take its limits from)" }
+    return [::ipqosc::spec::extreme worst $args $::ipqosc::spec::figrow]
+}
+proc ::tcl::mathfunc::least {args} { return [::ipqosc::spec::extreme least $args] }
+proc ::tcl::mathfunc::greatest {args} { return [::ipqosc::spec::extreme greatest $args] }
+proc ::tcl::mathfunc::na {reason} { return [::ipqosc::spec::na $reason] }
+
 # ::ipqosc::spec::why --
 #   Why a stored value is no number: the reason of a failure() value, or
 #   what the value is (NaN, Inf, nothing).
 proc ::ipqosc::spec::why {value} {
     if {[string match "FAIL: *" $value]} { return [string range $value 6 end] }
+    if {[is_na $value]} { return "not applicable: [string range $value 5 end]" }
     if {[string trim $value] eq ""} { return "the measurement yielded nothing" }
     if {[string is double -strict $value]} {
         if {[catch {expr {$value + 0}} m]} { return "the measurement yielded NaN" }
@@ -708,6 +790,12 @@ proc ::ipqosc::spec::check {results {stages {sch pex lay planted}} {stale_stages
                 set stalestage [dict exists $stale_stages $st]
                 if {$stalestage} {
                     set v [failure "stale: [dict get $stale_stages $st]"]
+                }
+                if {[is_na $v]} {
+                    # the figure does not apply here (its reason): printed n/a, neither a pass nor a miss
+                    lappend lines [format $fmt $id $st $c n/a $lim - n/a [string range $v 5 end]]
+                    dict set verdicts $key [list n/a [string range $v 5 end]]
+                    continue
                 }
                 lassign [judge $r $v] ok margin why
                 if {$margin ne "-"} { set margin [format %.4g $margin] }

@@ -555,4 +555,55 @@ test spec-10.4 {a pinned row gone from spec.tsv fails too (pinned cross-checks a
     xchk_unpinned $::xchk_fixture
 } -cleanup spec_back -result {{agc.xchk_rz is pinned in tests/cases/xchk_limits.tsv but spec/spec.tsv has no such row}}
 
+# ---------------------------------------------------------------- the one min/max helper
+test spec-11.1 {extreme: least and greatest of unequal values in both orders (a swap of min and max fails)} -body {
+    set out {}
+    foreach vs {{1.5 -2 7} {7 -2 1.5} {-2 7 1.5}} {
+        lappend out [::ipqosc::spec::least $vs] [::ipqosc::spec::greatest $vs]
+    }
+    lappend out [expr {least(3, 1, 2)}] [expr {greatest(1, 3, 2)}] [expr {least(2, 3)}] [expr {greatest(3, 2)}]
+    set out
+} -result {-2 7 -2 7 -2 7 1 3 2 3}
+
+test spec-11.2 {extreme worst takes the direction from the row: the greatest under a max (cc.vos), the least over a min (cc.rz), the one nearer a limit in a band (cc.alpha, cc.ilim), in both orders; a row without a limit is an error} -body {
+    set out {}
+    foreach {id a b} {cc.vos 3 9 cc.rz 600 900 cc.alpha 0.995 1.019 cc.alpha 0.981 1.005 cc.ilim 13.0 17.0 cc.ilim 15.0 19.2} {
+        set r [::ipqosc::spec::row $id]
+        lappend out [::ipqosc::spec::worst $r [list $a $b]] [::ipqosc::spec::worst $r [list $b $a]]
+    }
+    lappend out [catch {::ipqosc::spec::worst [::ipqosc::spec::row cc.fu] {1 2}} m] [string match "*cc.fu has none*" $m]
+    set out
+} -result {9 9 600 600 1.019 1.019 0.981 0.981 13.0 13.0 19.2 19.2 1 1}
+
+test spec-11.3 {extreme: one item just past the limit among passing ones is the one chosen, wherever it stands, each side of a band (cc.alpha 0.98..1.02, cc.mcg_ilim 12.85..19.27)} -body {
+    set out {}
+    foreach {id bad good} {cc.alpha 0.9799 {0.99 1.0 1.01} cc.alpha 1.0201 {0.99 1.0 1.01} cc.mcg_ilim 12.849 {14 16 18} cc.mcg_ilim 19.271 {14 16 18} cc.vos 10.001 {1 -5 9.9} cc.mcg_ix 25.229 {30 26 40}} {
+        set r [::ipqosc::spec::row $id]
+        for {set i 0} {$i <= [llength $good]} {incr i} {
+            set w [::ipqosc::spec::worst $r [linsert $good $i $bad]]
+            lappend out [expr {$w == $bad && ![lindex [::ipqosc::spec::judge $r $w] 0]}]
+        }
+    }
+    lsort -unique $out
+} -result 1
+
+test spec-11.4 {extreme: a failure, NaN, Inf or nothing among numbers is the result (FAIL with its reason), never skipped; N/A values are left out, all N/A gives the first; no values is an error} -body {
+    set r [::ipqosc::spec::row cc.vos]
+    list [::ipqosc::spec::worst $r {1 {FAIL: no vos_b2} 3}] \
+        [string match FAIL:* [::ipqosc::spec::worst $r {1 NaN}]] [string match FAIL:* [::ipqosc::spec::greatest {1 Inf}]] \
+        [string match FAIL:* [::ipqosc::spec::least [list 1 {}]]] \
+        [::ipqosc::spec::worst $r [list 2 [::ipqosc::spec::na "pm above 65"] 1]] \
+        [::ipqosc::spec::worst $r [list [::ipqosc::spec::na a] [::ipqosc::spec::na b]]] \
+        [catch {::ipqosc::spec::least {}}]
+} -result {{FAIL: no vos_b2} 1 1 1 2 {N/A: a} 1}
+
+test spec-11.5 {an N/A result prints n/a with its reason in the check, neither pass nor a miss; judge gives no pass} -body {
+    set r [::ipqosc::spec::row cc.xchk_pm_step]
+    set res [fill $r [::ipqosc::spec::na "both readings above 65 deg at every bias point"]]
+    set c [::ipqosc::spec::check $res {sch pex} {} ccii]
+    set l [lsearch -inline -regexp [dict get $c lines] {^cc\.xchk_pm_step\s+sch\s+tt\s}]
+    list [regexp {\sn/a\s.*\sn/a\s+both readings above 65 deg} $l] [llength [lsearch -all -index 0 [dict get $c misses] cc.xchk_pm_step]] \
+        [lindex [::ipqosc::spec::judge $r [::ipqosc::spec::na x]] 0]
+} -result {1 0 0}
+
 cleanupTests
