@@ -23,15 +23,21 @@ if {[llength $argv]} {
 }
 set ci [expr {[info exists env(CI)] && $env(CI) in {true 1 yes}}]
 # make test rewrites no tracked file: modification time and size of each, before and after
+# (a git that fails turns the guard off: that is counted as a failure, never passed over)
 proc tracked_stamp {root} {
     set out [dict create]
-    if {[catch {exec git -C $root ls-files} files]} { return $out }
+    if {[catch {exec git -C $root ls-files} files] || ![llength $files]} {
+        puts "the guard against tests rewriting tracked files cannot run: git ls-files failed ([string range [lindex [split $files \n] 0] 0 160]) -- counted as failed"
+        incr ::guard_broken
+        return $out
+    }
     foreach f [split $files \n] {
         set p [file join $root $f]
         if {[file exists $p]} { dict set out $f [list [file mtime $p] [file size $p]] }
     }
     return $out
 }
+set guard_broken 0
 set stamp0 [tracked_stamp $root]
 set passed 0; set failed 0; set skipped 0
 foreach f $suites {
@@ -66,6 +72,7 @@ set rewritten {}
 dict for {f st} [tracked_stamp $root] {
     if {![dict exists $stamp0 $f] || [dict get $stamp0 $f] ne $st} { lappend rewritten $f }
 }
+if {$guard_broken} { incr failed }
 if {[llength $rewritten]} {
     puts "the tests rewrote tracked file(s): [join $rewritten {, }] -- counted as failed"
     incr failed

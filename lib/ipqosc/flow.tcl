@@ -40,9 +40,16 @@ proc ::ipqosc::flow::load_results {cell} {
     set f [results_file $cell]
     set r [dict create]
     if {![file exists $f]} { return $r }
+    set n 0
     foreach line [split [::ipqosc::util::slurp $f] \n] {
+        incr n
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] id st c v
+        # id stage corner value: a line that does not parse is refused, never read as a figure
+        set fs [split $line \t]
+        lassign $fs id st c v
+        if {[llength $fs] != 4 || $id eq "" || $st ni {sch pex lay planted} || $c eq ""} {
+            fail "[::ipqosc::size::rel_path $f] line $n does not parse (id, stage, corner, value; tab-separated): [string range $line 0 80]"
+        }
         dict set r [list $id $st $c] $v
     }
     return $r
@@ -470,10 +477,29 @@ proc ::ipqosc::flow::failing {s} {
     variable gates
     set out {}
     foreach {g row -} $gates {
+        # a gate without its figure did not run: it fails
+        if {![dict exists $s figures [list $row lay tt]]} { lappend out $g "no figure"; continue }
         set n [dict get $s figures [list $row lay tt]]
-        if {$n != 0} { lappend out $g $n }
+        if {![string is integer -strict $n] || $n != 0} { lappend out $g $n }
     }
     return $out
+}
+
+# ::ipqosc::flow::signoff_verdict --
+#   The exit status of ipqosc signoff: the check of the cell's lay rows, and
+#   1 when any gate failed, whether or not the cell has spec rows for it
+#   (prints one line naming the failing gates).
+# Arguments:
+#   cell  cell name
+#   s     its sign-off result (signoff), already stored (signed)
+proc ::ipqosc::flow::signoff_verdict {cell s} {
+    set rc [check $cell lay]
+    set fl [failing $s]
+    if {[llength $fl]} {
+        puts "signoff $cell: FAIL ([join [lmap {g n} $fl {expr {"$g $n"}}] {, }])"
+        set rc 1
+    }
+    return $rc
 }
 
 # ::ipqosc::flow::findings --
@@ -1141,6 +1167,8 @@ proc ::ipqosc::flow::all {infile} {
     }
     set s [signoff $cell]
     signed $cell $s
+    # a failing gate fails the flow whether or not the cell has spec rows for it
+    set gfail [llength [failing $s]]
     timed pex {pex $cell}
     # a cell whose extracted top runs only its smoke bench (variable pex_run smoke): that run instead
     # of the pex benches; its failure makes the flow's result 1 (after the report and the check)
@@ -1154,7 +1182,7 @@ proc ::ipqosc::flow::all {infile} {
     datasheet $cell
     total $cell
     set rc [check $cell]
-    return [expr {$rc || $src}]
+    return [expr {$rc || $src || $gfail}]
 }
 
 # ::ipqosc::flow::has_layout --  1 if the cell has a layout script (cells/<cell>/<cell>.tcl).

@@ -117,18 +117,41 @@ proc ::ipqosc::layout::drc {cell rundir {gds {}}} {
         return -code error -errorcode {IPQOSC DRC} \
             "drc: Magic left no report for $cell (see $rundir/$cell.drc.log)"
     }
+    return [drc_parse $rpt]
+}
+
+# ::ipqosc::layout::drc_parse --
+#   Read a Magic DRC report (drc_main.tcl): its total, count, rule and box
+#   lines. A report without its total or count line, a line of no known
+#   form, or rule counts that do not add up to the total is an error,
+#   never zero errors.
+# Results:
+#   dict errors rules boxes report
+proc ::ipqosc::layout::drc_parse {rpt} {
+    if {![file readable $rpt]} {
+        return -code error -errorcode {IPQOSC DRC} "drc: no report $rpt"
+    }
     set errors -1
-    set count 0
+    set count -1
     set rules [dict create]
     set boxes {}
+    set n 0
     foreach line [split [::ipqosc::util::slurp $rpt] \n] {
-        if {[regexp {^total (\d+)} $line -> n]} { set errors $n }
-        if {[regexp {^count (\d+)} $line -> n]} { set count $n }
-        if {[regexp {^rule (\d+) (.*)$} $line -> n text]} { dict set rules $text $n }
-        if {[regexp {^box (.*) (\S+) (\S+) (\S+) (\S+)$} $line -> text x1 y1 x2 y2]} { lappend boxes [list $text $x1 $y1 $x2 $y2] }
+        incr n
+        if {$line eq ""} continue
+        if {[regexp {^total (\d+)$} $line -> v]} { set errors $v; continue }
+        if {[regexp {^count (\d+)$} $line -> v]} { set count $v; continue }
+        if {[regexp {^rule (\d+) (.*)$} $line -> v text]} { dict set rules $text $v; continue }
+        if {[regexp {^box (.*) (\S+) (\S+) (\S+) (\S+)$} $line -> text x1 y1 x2 y2]} { lappend boxes [list $text $x1 $y1 $x2 $y2]; continue }
+        return -code error -errorcode {IPQOSC DRC} "drc: report $rpt line $n does not parse: [string range $line 0 80]"
     }
-    if {$errors < 0} {
-        return -code error -errorcode {IPQOSC DRC} "drc: unreadable report $rpt"
+    if {$errors < 0 || $count < 0} {
+        return -code error -errorcode {IPQOSC DRC} "drc: report $rpt has no [expr {$errors < 0 ? "total" : "count"}] line (Magic stopped before the end?)"
+    }
+    set sum 0
+    dict for {text v} $rules { incr sum $v }
+    if {$sum != $errors} {
+        return -code error -errorcode {IPQOSC DRC} "drc: report $rpt: its rule lines add up to $sum, its total says $errors"
     }
     # never report fewer errors than Magic's own top-cell count
     if {$count > $errors} { set errors $count }

@@ -225,15 +225,20 @@ proc ::ipqosc::lvs::judge {json cell} {
         if {[dict exists $c properties] && [llength [dict get $c properties]] > 0} {
             lappend reasons {*}[prop_reasons $nm [dict get $c properties]]
         }
-        if {[dict exists $c devices]} {
+        # every compared circuit carries its device and net counts: a report without them compared nothing
+        if {[dict exists $c devices] && [llength [dict get $c devices]] == 2} {
             lassign [dict get $c devices] d1 d2
             if {[lsort -index 0 $d1] ne [lsort -index 0 $d2]} {
                 lappend reasons "$nm: device counts differ: layout {$d1} schematic {$d2}"
             }
+        } else {
+            lappend reasons "$nm: no device comparison in the report"
         }
-        if {[dict exists $c nets]} {
+        if {[dict exists $c nets] && [llength [dict get $c nets]] == 2 && [string is integer -strict [lindex [dict get $c nets] 0]] && [string is integer -strict [lindex [dict get $c nets] 1]]} {
             lassign [dict get $c nets] n1 n2
             if {$n1 != $n2} { lappend reasons "$nm: net counts differ: layout $n1 schematic $n2" }
+        } else {
+            lappend reasons "$nm: no net comparison in the report"
         }
         if {[dict exists $c pins]} {
             lassign [dict get $c pins] p1 p2

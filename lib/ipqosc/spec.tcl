@@ -185,7 +185,8 @@ proc ::ipqosc::spec::unmet {} {
     set file [file join [dir] unmet.tsv]
     if {[dict exists $cache $file]} { return [dict get $cache $file] }
     set out [dict create]
-    if {![file exists $file]} { return $out }
+    # the list may be empty (its header alone), never missing: a check without it could hold nothing
+    if {![file exists $file]} { fail "malformed spec: the unmet list $file is missing (an empty list keeps its header line)" }
     set byid [dict create]
     foreach r [rows] { dict set byid [dict get $r id] $r }
     set n 0
