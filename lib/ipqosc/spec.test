@@ -606,4 +606,26 @@ test spec-11.5 {an N/A result prints n/a with its reason in the check, neither p
         [lindex [::ipqosc::spec::judge $r [::ipqosc::spec::na x]] 0]
 } -result {1 0 0}
 
+test spec-11.6 {the check over corners: one corner just past a limit among passing ones is a miss at that corner alone, for each side of a band (cc.ilim on moccii) and wherever it stands (first corner, last); each term of the verdict (a number past either limit, no number, a stale stage) fails on its own} -body {
+    set cs [::ipqosc::spec::corners]
+    set out {}
+    foreach bad {12.849 19.271 NaN {FAIL: no ilp_b1}} {
+        foreach c [list [lindex $cs 0] [lindex $cs end]] {
+            set res [dict create]
+            foreach k $cs { dict set res [list cc.ilim sch $k] 16.0 }
+            dict set res [list cc.ilim sch $c] $bad
+            set chk [::ipqosc::spec::check $res sch {} moccii]
+            lappend out [expr {[lsearch -all -inline -index 0 [dict get $chk misses] cc.ilim] eq [list [list cc.ilim sch $c]]}]
+        }
+    }
+    # every corner inside: no miss; the same passing values of a stale stage: a miss at every corner
+    set res [dict create]
+    foreach k $cs { dict set res [list cc.ilim sch $k] 16.0 }
+    lappend out [expr {[llength [lsearch -all -index 0 [dict get [::ipqosc::spec::check $res sch {} moccii] misses] cc.ilim]] == 0}]
+    set chk [::ipqosc::spec::check $res sch {sch {params changed}} moccii]
+    lappend out [expr {[llength [lsearch -all -index 0 [dict get $chk misses] cc.ilim]] == [llength $cs]}]
+    planted "check over corners" "cc.ilim at 12.849 and 19.271 uA, NaN and a failure, each at one corner (first, last) among 16 uA: a miss at that corner alone"
+    lsort -unique $out
+} -result 1
+
 cleanupTests
