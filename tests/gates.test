@@ -282,4 +282,69 @@ test gates-12.1 {datasheet: min and max over the corners on unequal values in bo
     list [::ipqosc::flow::min_max {3.1 2.9 3.3}] [::ipqosc::flow::min_max {3.3 2.9 3.1}] [::ipqosc::flow::min_max {2.9 3.3}] [::ipqosc::flow::min_max {}]
 } -result {{2.9 3.3} {2.9 3.3} {2.9 3.3} {- -}}
 
+# ---------------------------------------------------------------- a tool missing or crashing
+# a folder of fake tools: each prints a crash line, writes no report and exits 139
+proc crash_bin {} {
+    set bin [file join $::tmp crashbin]
+    file mkdir $bin
+    foreach t {magic klayout netgen} {
+        ::ipqosc::util::atomic_write [file join $bin $t] "#!/bin/sh\necho 'Segmentation fault (core dumped)'\nexit 139\n"
+        file attributes [file join $bin $t] -permissions 0755
+    }
+    return $bin
+}
+# run a script with PATH set to path alone (the tools found there and nowhere else)
+proc with_path {path script} {
+    set keep $::env(PATH)
+    set ::env(PATH) $path
+    # Tcl caches where it found each program (auto_execok): forget it both ways
+    unset -nocomplain ::auto_execs
+    try { return [uplevel 1 $script] } finally { set ::env(PATH) $keep; unset -nocomplain ::auto_execs }
+}
+
+test gates-13.1 {a tool missing from PATH: Magic DRC, KLayout DRC, the guard and tie checks and LVS each raise (nokit), never report zero} -body {
+    set gds [file join $::tmp any.gds]
+    ::ipqosc::util::atomic_write $gds x
+    ::ipqosc::util::atomic_write [file join $::tmp mosres_pair.ties] "# declarations\navss 0.145 10.477\n"
+    set net [::ipqosc::util::path cells mosres_pair mosres_pair.spice]
+    set empty [file join $::tmp emptybin]
+    file mkdir $empty
+    set out {}
+    foreach {gate script} {
+        "Magic DRC"   { ::ipqosc::layout::drc mosres_pair [file join $::tmp t_drc] $gds }
+        "KLayout DRC" { ::ipqosc::kdrc::run $gds mosres_pair [file join $::tmp t_kdrc] }
+        "guard"       { ::ipqosc::guard::check $gds mosres_pair [file join $::tmp t_guard] }
+        "ties"        { ::ipqosc::ties::check $gds mosres_pair [file join $::tmp t_ties] }
+        "LVS"         { ::ipqosc::lvs::run $net $net mosres_pair [file join $::tmp t_lvs] }
+    } {
+        set rc [catch {with_path $empty $script} m]
+        lappend out $rc
+        garbled $gate "its tool missing from PATH" $m
+    }
+    set out
+} -result {1 1 1 1 1}
+
+test gates-13.2 {a tool that crashes (prints a crash line, writes no report, exits 139): each gate raises or fails with its reason, never reports zero} -body {
+    set gds [file join $::tmp any.gds]
+    ::ipqosc::util::atomic_write $gds x
+    ::ipqosc::util::atomic_write [file join $::tmp mosres_pair.ties] "# declarations\navss 0.145 10.477\n"
+    set net [::ipqosc::util::path cells mosres_pair mosres_pair.spice]
+    set bin [crash_bin]
+    set out {}
+    foreach {gate script} {
+        "Magic DRC"   { ::ipqosc::layout::drc mosres_pair [file join $::tmp c_drc] $gds }
+        "KLayout DRC" { ::ipqosc::kdrc::run $gds mosres_pair [file join $::tmp c_kdrc] }
+        "guard"       { ::ipqosc::guard::check $gds mosres_pair [file join $::tmp c_guard] }
+        "ties"        { ::ipqosc::ties::check $gds mosres_pair [file join $::tmp c_ties] }
+    } {
+        set rc [catch {with_path $bin:/usr/bin:/bin $script} m]
+        lappend out $rc
+        garbled $gate "its tool crashing" $m
+    }
+    set r [with_path $bin:/usr/bin:/bin { ::ipqosc::lvs::run $net $net mosres_pair [file join $::tmp c_lvs] }]
+    lappend out [dict get $r match]
+    garbled LVS "netgen crashing" [join [dict get $r reasons] "; "]
+    set out
+} -result {1 1 1 1 0}
+
 cleanupTests
