@@ -164,12 +164,15 @@ proc table {res} {
     append t "error-box position. Each limit is the ruleset key's value (Magic's via sizes and via enclosures converted "
     append t "to the drawn cut and metal by the via borders the key's comment names). `<key>_ok` sits exactly at the limit, "
     append t "`<key>_cut` one grid step (0.005 um) past it, or for an area one grid square (0.000025 um^2) under it.\n\n"
+    append t "KLayout cut marker: the distance its edge-pair markers measure on the cut fixture (`-`: no edge-pair marker, "
+    append t "e.g. a rule that marks a polygon, or no marker); a test holds it equal to the drawn cut dimension where the "
+    append t "case's rule catches the cut.\n\n"
     append t "Verdicts: `clean`, or the rules reported with their marker counts. A cut must be caught by the case's rule "
     append t "alone (the deck's name for it in the rule column); **KNOWN MISS** marks a deck that does not "
     append t "(no such rule, or another rule at the same edge), with the reason; the test holds that behaviour.\n\n"
     append t "## Keys with an edge case\n\n"
-    append t "| ruleset key | value | sky130 rule (KLayout / Magic name) | limit drawn | ok / cut drawn | KLayout ok | KLayout cut | Magic ok | Magic cut | fixtures |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "| ruleset key | value | sky130 rule (KLayout / Magic name) | limit drawn | ok / cut drawn | KLayout ok | KLayout cut | KLayout cut marker (um) | Magic ok | Magic cut | fixtures |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
     set notes {}
     foreach c $cases {
         set base [dict get $c base]
@@ -191,6 +194,10 @@ proc table {res} {
                     set cell "**KNOWN MISS** ($n): $cell"
                 }
                 append row " $cell |"
+                if {$deck eq "klayout" && $side eq "cut"} {
+                    set dims [::drc_edge::marker_dims [dict get $res kvalues $f]]
+                    append row " [expr {$dims eq "" ? "-" : [join $dims {, }]}] |"
+                }
             }
         }
         append row " ${base}_ok, ${base}_cut |\n"
@@ -312,6 +319,17 @@ foreach c $cases {
         }
     }
 }
+
+test drc_edges-2.1 {every KLayout edge-pair marker of a cut that its rule catches measures the drawn dimension (a polygon marker has none)} -constraints ran -body {
+    set out {}
+    foreach c $cases {
+        set f [dict get $c base]_cut
+        if {[dict exists $known $f,klayout]} continue
+        set dims [::drc_edge::marker_dims [dict get $res kvalues $f]]
+        if {$dims ne "" && $dims ne [format %.3f [dict get $c cutdim]]} { lappend out "$f $dims" }
+    }
+    set out
+} -result {}
 
 # ---- garbled reports on the new path --------------------------------------
 

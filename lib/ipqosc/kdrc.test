@@ -6,12 +6,16 @@
 #
 # Fixtures are drawn by Magic (kit MiM generator and paint) from
 # tests/cases/kdrc_fixture.tcl into run/test_kdrc/ (built here, never
-# committed); both decks check the same GDS of each. The cases and their
+# committed), all placed in ONE top cell (kdrc_edges) of ONE GDS; each deck
+# runs once over it and every marker goes to its fixture (KLayout: the
+# report's cell; Magic: the error box's position), with the attribution of
+# tests/cases/drc_edge_run.tcl. The cases and their
 # limits, taken by name from the ruleset of lib/ipqosc/magic/rules.tcl, are
 # listed once in tests/cases/kdrc_cases.tcl. For every KIND of rule the
 # cells use there is a case exactly at the limit (0 errors on both decks)
 # and one 0.005 um past it (> 0 errors, the report names the rule and
-# nothing else; KLayout's edge-pair marker measures the cut dimension):
+# nothing else; KLayout's edge-pair marker measures the cut dimension;
+# tests/drc_edges.test covers every other rule limit of the ruleset):
 #   width      met1.1 0.140 / 0.135, met3.1 0.300 / 0.295,
 #              met4.1 0.300 / 0.295
 #   spacing    met1.2 0.140 / 0.135; capm.2a (shared bottom plate)
@@ -36,6 +40,7 @@ source [file join [file dirname [info script]] .. .. tests common.tcl]
 set root $::ipqosc_root
 package require ipqosc::kdrc
 package require ipqosc::layout
+source [file join $root tests cases drc_edge_run.tcl]
 
 testConstraint kit [::ipqosc::util::kit_ok {magic klayout}]
 if {![testConstraint kit]} {
@@ -46,57 +51,82 @@ file mkdir [file join $rd tmp]
 configure -tmpdir [file join $rd tmp]
 
 # build_fixtures --
-#   Draw the fixture cells with Magic into $dir.
+#   Draw the fixture cells with Magic into $dir, all in one top cell.
 # Arguments:
 #   dir    output folder (emptied first)
 #   cells  fixture cells (see tests/cases/kdrc_fixture.tcl)
 # Results:
-#   dict cell -> GDS path; error if Magic did not confirm a cell
+#   dict {gds <path> boxes {cell {x1 y1 x2 y2} ...}}: the GDS of the top
+#   cell kdrc_edges and each fixture's bounding box in it (um); error if
+#   Magic did not place a cell or the GDS lacks one
 proc build_fixtures {dir cells} {
-    global root
+    global root fxtop
     file delete -force $dir
     file mkdir $dir
     set drv [file join $dir draw.tcl]
     ::ipqosc::util::atomic_write $drv [join [list \
-        [list set fx_dir $dir] [list set fx_cells $cells] \
+        [list set fx_dir $dir] [list set fx_cells $cells] [list set fx_top $fxtop] \
         [list source [file join $root tests cases kdrc_fixture.tcl]] \
         "quit -noprompt"] \n]\n
     set rc [file join [::ipqosc::util::pdk_dir] libs.tech magic [::ipqosc::util::pdk].magicrc]
     set log [::ipqosc::util::run $dir magic.log magic -dnull -noconsole -rcfile $rc $drv]
-    set out {}
-    foreach c $cells {
-        set g [file join $dir $c.gds]
-        if {![regexp "FIXTURE $c OK" $log] || ![file exists $g]} {
-            error "fixture $c not built (see [file join $dir magic.log])"
-        }
-        dict set out $c $g
+    set g [file join $dir $fxtop.gds]
+    if {![regexp "FIXTURE $fxtop OK" $log] || ![file exists $g]} {
+        error "fixtures not built (see [file join $dir magic.log])"
     }
-    return $out
+    set boxes [dict create]
+    foreach c $cells {
+        if {![regexp -line "^PLACED $c (\\S+) (\\S+) (\\S+) (\\S+)\$" $log -> x1 y1 x2 y2]} {
+            error "fixture $c not placed (see [file join $dir magic.log])"
+        }
+        dict set boxes $c [list $x1 $y1 $x2 $y2]
+    }
+    ::drc_edge::check_gds $g $cells $fxtop
+    return [dict create gds $g boxes $boxes]
+}
+
+# run_decks --
+#   Both decks once over the GDS of all fixtures, markers per fixture.
+# Results:
+#   dict {klayout {cell {{rule value} ...}} magic {cell {{text x1 y1 x2
+#   y2} ...}} kseconds S mseconds S}
+proc run_decks {} {
+    global fx rd fxtop
+    set kr [::ipqosc::kdrc::run [dict get $fx gds] $fxtop [file join $rd kdrc]]
+    set k [::drc_edge::kassign [::drc_edge::kitems [dict get $kr report] $fxtop] [dict get $fx boxes] $fxtop]
+    set t0 [clock milliseconds]
+    set mr [::ipqosc::layout::drc $fxtop [file join $rd magic] [dict get $fx gds]]
+    set ms [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set m [::drc_edge::massign [::drc_edge::mboxes [dict get $mr report]] [dict get $fx boxes]]
+    return [dict create klayout $k magic $m kseconds [dict get $kr seconds] mseconds $ms]
 }
 
 # kdrc --
-#   Run the KLayout gate on one fixture and keep the timing.
+#   The KLayout result of one fixture (from the one run): dict {errors N
+#   rules {<rule> count ...} where {<rule> {<marker> ...}}}.
 proc kdrc {c} {
-    global fx rd ktimes
-    set r [::ipqosc::kdrc::run [dict get $fx $c] $c [file join $rd kdrc]]
-    lappend ktimes [dict get $r seconds]
+    global decks
+    set r [dict create errors 0 rules {} where {}]
+    foreach rv [dict get $decks klayout $c] {
+        lassign $rv rule val
+        dict incr r errors
+        set rules [dict get $r rules]; dict incr rules $rule; dict set r rules $rules
+        set w [dict get $r where]; dict lappend w $rule $val; dict set r where $w
+    }
     return $r
 }
 
 # mdrc --
-#   Run Magic's drc(full) gate (ipqosc::layout::drc, counted by
-#   drc_main.tcl) on the GDS of one fixture and keep the timing.
-# Results:
-#   the layout::drc dict plus names {<rule name> count ...}: the rule name
-#   is the last parenthesised part of Magic's rule text, e.g.
+#   The Magic result of one fixture (from the one run): dict {errors N
+#   rules {<rule text> count ...} names {<rule name> count ...}}: the rule
+#   name is the last parenthesised part of Magic's rule text, e.g.
 #   "Metal1 spacing < 0.14um (met1.2)" -> met1.2
 proc mdrc {c} {
-    global fx rd mtimes
-    set t0 [clock milliseconds]
-    set r [::ipqosc::layout::drc $c [file join $rd magic] [dict get $fx $c]]
-    lappend mtimes [expr {([clock milliseconds] - $t0) / 1000.0}]
-    dict set r names [mnames [dict get $r rules]]
-    return $r
+    global decks
+    set rules [dict create]
+    set n 0
+    foreach b [dict get $decks magic $c] { dict incr rules [lindex $b 0]; incr n }
+    return [dict create errors $n rules $rules names [mnames $rules]]
 }
 
 # mnames --
@@ -110,39 +140,14 @@ proc mnames {rules} {
     return $out
 }
 
-# segdist --
-#   Shortest distance between two segments {x1 y1 x2 y2} (um).
-proc segdist {a b} {
-    set d {}
-    foreach {p q} [list $a $b $b $a] {
-        lassign $q x1 y1 x2 y2
-        foreach {px py} [lrange $p 0 3] {
-            set dx [expr {$x2 - $x1}]; set dy [expr {$y2 - $y1}]
-            set l2 [expr {$dx * $dx + $dy * $dy}]
-            set t [expr {$l2 > 0 ? (($px - $x1) * $dx + ($py - $y1) * $dy) / $l2 : 0}]
-            set t [expr {min(1.0, max(0.0, $t))}]
-            lappend d [expr {hypot($px - $x1 - $t * $dx, $py - $y1 - $t * $dy)}]
-        }
-    }
-    return [tcl::mathfunc::min {*}$d]
-}
-
 # marker_dims --
 #   The distances (um, %.3f) measured by the edge-pair markers of a KLayout
 #   result, sorted and unique; "" when no marker is an edge pair (e.g.
-#   capm.2b reports a polygon).
+#   capm.2b reports a polygon). ::drc_edge::marker_dims measures them.
 proc marker_dims {res} {
-    set out {}
-    dict for {rule vals} [dict get $res where] {
-        foreach v $vals {
-            set n {-?[0-9.]+}
-            if {[regexp "^edge-pair: \\(($n),($n);($n),($n)\\)\[|/\]\\(($n),($n);($n),($n)\\)" $v \
-                     -> a1 a2 a3 a4 b1 b2 b3 b4]} {
-                lappend out [format %.3f [segdist [list $a1 $a2 $a3 $a4] [list $b1 $b2 $b3 $b4]]]
-            }
-        }
-    }
-    return [lsort -unique -real $out]
+    set vals {}
+    dict for {rule vs} [dict get $res where] { lappend vals {*}$vs }
+    return [::drc_edge::marker_dims $vals]
 }
 
 # ksummary / msummary --
@@ -162,8 +167,6 @@ proc msummary {r} {
     dict for {text n} [dict get $r rules] { lappend out "$text x$n" }
     return "Magic [dict get $r errors] error box(es): [join $out {; }]"
 }
-set ktimes {}
-set mtimes {}
 
 # The edge cases (tests/cases/kdrc_cases.tcl: fixture, limit from the
 # ruleset, drawn dimension). Per case base: what is drawn, and the rule
@@ -204,8 +207,12 @@ set notes {
     k_nwnt_cut,klayout    {the kit's KLayout deck has no diff/tap.10 rule; Magic is the only check}
 }
 
+set fxtop kdrc_edges
 if {[testConstraint kit]} {
+    set t0 [clock milliseconds]
     set fx [build_fixtures [file join $rd fx] [lmap {- c - - -} [kdrc_cases] {set c}]]
+    set drawsec [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set decks [run_decks]
 }
 
 # ---- report parsing (no kit needed) -------------------------------------
@@ -290,7 +297,7 @@ foreach {base c limit dim draw} [kdrc_cases] {
 }
 
 test kdrc-2.7 {a top cell absent from the GDS raises, never reports zero} -constraints kit -body {
-    ::ipqosc::kdrc::run [dict get $fx k_m1_ok] no_such_cell [file join $rd kdrc]
+    ::ipqosc::kdrc::run [dict get $fx gds] no_such_cell [file join $rd kdrc]
 } -returnCodes error -match glob -result {kdrc: no report for no_such_cell*}
 
 test kdrc-2.8 {a missing GDS raises} -constraints kit -body {
@@ -298,13 +305,18 @@ test kdrc-2.8 {a missing GDS raises} -constraints kit -body {
 } -returnCodes error -match glob -result {kdrc: GDS not found*}
 
 test kdrc-2.9 {Magic: a top cell absent from the GDS raises, never reports zero} -constraints kit -body {
-    ::ipqosc::layout::drc no_such_cell [file join $rd magic] [dict get $fx k_m1_ok]
+    ::ipqosc::layout::drc no_such_cell [file join $rd magic] [dict get $fx gds]
 } -returnCodes error -match glob -result {drc: Magic left no report for no_such_cell*}
+
+test kdrc-2.10 {every fixture is in the one GDS, each deck's markers all lie in fixtures, and each fixture has a result on both decks} -constraints kit -body {
+    ::drc_edge::check_gds [dict get $fx gds] [dict keys [dict get $fx boxes]] $fxtop
+    list [dict size [dict get $decks klayout]] [dict size [dict get $decks magic]]
+} -result [list [expr {[llength [kdrc_cases]] / 5}] [expr {[llength [kdrc_cases]] / 5}]]
 
 # runtimes are reported, not gated (limits go by count, never by seconds)
 if {[testConstraint kit]} {
-    puts "kdrc runtime per fixture (s), KLayout: $ktimes"
-    puts "kdrc runtime per fixture (s), Magic: $mtimes"
+    puts [format "kdrc runtime, all %d fixtures in one GDS: Magic draw %.1f s, KLayout %.1f s, Magic DRC %.1f s" \
+              [dict size [dict get $fx boxes]] $drawsec [dict get $decks kseconds] [dict get $decks mseconds]]
 }
 
 # ---- the real cells -------------------------------------------------------

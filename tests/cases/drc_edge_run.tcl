@@ -87,13 +87,18 @@ proc ::drc_edge::build {cases dir} {
 
 # ::drc_edge::check_gds --
 #   Every fixture is a structure of the GDS and placed in its top.
+# Arguments:
+#   gds    GDS path
+#   names  fixture cell names
+#   tp     top cell (default: drc_edges)
 # Results:
 #   none; an error naming the missing fixtures
-proc ::drc_edge::check_gds {gds names} {
+proc ::drc_edge::check_gds {gds names {tp ""}} {
     variable top
+    if {$tp eq ""} { set tp $top }
     set s [gds::structures $gds]
     set miss {}
-    foreach n [concat $names [list $top]] {
+    foreach n [concat $names [list $tp]] {
         if {$n ni [dict get $s defined]} { lappend miss $n }
     }
     foreach n $names {
@@ -119,9 +124,13 @@ proc ::drc_edge::locate {boxes x y} {
 #   The items of a complete KLayout report: {rule cell value} each.
 #   ipqosc::kdrc::parse is run first (a missing, truncated or foreign
 #   report, or an item without a category, raises there).
-proc ::drc_edge::kitems {report} {
+# Arguments:
+#   report  .lyrdb
+#   tp      its top cell (default: drc_edges)
+proc ::drc_edge::kitems {report {tp ""}} {
     variable top
-    set res [::ipqosc::kdrc::parse $report $top]
+    if {$tp eq ""} { set tp $top }
+    set res [::ipqosc::kdrc::parse $report $tp]
     set fh [open $report r]
     set x [read $fh]
     close $fh
@@ -133,6 +142,7 @@ proc ::drc_edge::kitems {report} {
         }
         set val ""
         regexp {<value>([^<]*)</value>} $body -> val
+        set val [string map {&lt; < &gt; > &amp; & &quot; \" &apos; '} $val]
         lappend out [list [string map {' ""} $cat] $cell $val]
     }
     if {[llength $out] != [dict get $res errors]} {
@@ -141,17 +151,24 @@ proc ::drc_edge::kitems {report} {
     return $out
 }
 
-# ::drc_edge::kattribute --
-#   KLayout markers per fixture.
+# ::drc_edge::kassign --
+#   KLayout markers per fixture: the item's cell when it is a fixture; an
+#   item of the top cell by its coordinates (top-cell um); any other cell
+#   is an error.
+# Arguments:
+#   items  kitems
+#   boxes  dict fixture -> placed bounding box
+#   tp     top cell (default: drc_edges)
 # Results:
-#   dict fixture -> {rule count ...}; every fixture present (empty = clean)
-proc ::drc_edge::kattribute {items boxes} {
+#   dict fixture -> {{rule value} ...}; every fixture present (empty = clean)
+proc ::drc_edge::kassign {items boxes {tp ""}} {
     variable top
+    if {$tp eq ""} { set tp $top }
     set out [dict create]
     dict for {name -} $boxes { dict set out $name {} }
     foreach it $items {
         lassign $it rule cell val
-        if {$cell ne $top} {
+        if {$cell ne $tp} {
             if {![dict exists $boxes $cell]} {
                 error "drc_edge: KLayout marker $rule in cell $cell, which is no fixture"
             }
@@ -165,11 +182,56 @@ proc ::drc_edge::kattribute {items boxes} {
                        [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
             if {$f eq ""} { error "drc_edge: KLayout marker $rule at $val lies in no fixture" }
         }
-        set d [dict get $out $f]
-        dict incr d $rule
+        dict lappend out $f [list $rule $val]
+    }
+    return $out
+}
+
+# ::drc_edge::kattribute --
+#   KLayout marker counts per fixture.
+# Results:
+#   dict fixture -> {rule count ...}; every fixture present (empty = clean)
+proc ::drc_edge::kattribute {items boxes {tp ""}} {
+    set out [dict create]
+    dict for {f l} [kassign $items $boxes $tp] {
+        set d {}
+        foreach rv $l { dict incr d [lindex $rv 0] }
         dict set out $f $d
     }
     return $out
+}
+
+# ::drc_edge::segdist --
+#   Shortest distance between two segments {x1 y1 x2 y2} (um).
+proc ::drc_edge::segdist {a b} {
+    set d {}
+    foreach {p q} [list $a $b $b $a] {
+        lassign $q x1 y1 x2 y2
+        foreach {px py} [lrange $p 0 3] {
+            set dx [expr {$x2 - $x1}]; set dy [expr {$y2 - $y1}]
+            set l2 [expr {$dx * $dx + $dy * $dy}]
+            set t [expr {$l2 > 0 ? (($px - $x1) * $dx + ($py - $y1) * $dy) / $l2 : 0}]
+            set t [expr {min(1.0, max(0.0, $t))}]
+            lappend d [expr {hypot($px - $x1 - $t * $dx, $py - $y1 - $t * $dy)}]
+        }
+    }
+    return [tcl::mathfunc::min {*}$d]
+}
+
+# ::drc_edge::marker_dims --
+#   The distances (um, %.3f) measured by the edge-pair markers among KLayout
+#   marker values, sorted and unique; "" when none is an edge pair (e.g. a
+#   rule that reports a polygon).
+proc ::drc_edge::marker_dims {vals} {
+    set out {}
+    set n {-?[0-9.]+}
+    foreach v $vals {
+        if {[regexp "^edge-pair: \\(($n),($n);($n),($n)\\)\[|/\](\\(($n),($n);($n),($n)\\))" $v \
+                 -> a1 a2 a3 a4 - b1 b2 b3 b4]} {
+            lappend out [format %.3f [segdist [list $a1 $a2 $a3 $a4] [list $b1 $b2 $b3 $b4]]]
+        }
+    }
+    return [lsort -unique -real $out]
 }
 
 # ::drc_edge::mboxes --
@@ -202,19 +264,31 @@ proc ::drc_edge::mrule {text} {
     return $text
 }
 
-# ::drc_edge::mattribute --
-#   Magic error boxes per fixture.
+# ::drc_edge::massign --
+#   Magic error boxes per fixture, by the box centre.
 # Results:
-#   dict fixture -> {rule count ...}; every fixture present (empty = clean)
-proc ::drc_edge::mattribute {boxes fxboxes} {
+#   dict fixture -> {{text x1 y1 x2 y2} ...}; every fixture present
+proc ::drc_edge::massign {boxes fxboxes} {
     set out [dict create]
     dict for {name -} $fxboxes { dict set out $name {} }
     foreach b $boxes {
         lassign $b text x1 y1 x2 y2
         set f [locate $fxboxes [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         if {$f eq ""} { error "drc_edge: Magic error '$text' at $x1 $y1 $x2 $y2 lies in no fixture" }
-        set d [dict get $out $f]
-        dict incr d [mrule $text]
+        dict lappend out $f $b
+    }
+    return $out
+}
+
+# ::drc_edge::mattribute --
+#   Magic error-box counts per fixture, by rule name.
+# Results:
+#   dict fixture -> {rule count ...}; every fixture present (empty = clean)
+proc ::drc_edge::mattribute {boxes fxboxes} {
+    set out [dict create]
+    dict for {f l} [massign $boxes $fxboxes] {
+        set d {}
+        foreach b $l { dict incr d [mrule [lindex $b 0]] }
         dict set out $f $d
     }
     return $out
@@ -227,20 +301,23 @@ proc ::drc_edge::mattribute {boxes fxboxes} {
 #   cases   drc_edge_cases
 #   dir     run folder
 # Results:
-#   dict {klayout {fixture {rule n ..}} magic {..} gds .. report .. rpt ..
-#   kseconds .. mseconds .. boxes ..}
+#   dict {klayout {fixture {rule n ..}} kvalues {fixture {marker ..}}
+#   magic {..} gds .. report .. rpt .. kseconds .. mseconds .. boxes ..}
 proc ::drc_edge::run_all {cases dir} {
     variable top
     set L [build $cases $dir]
     set names [dict keys [dict get $L boxes]]
     check_gds [dict get $L gds] $names
     set kr [::ipqosc::kdrc::run [dict get $L gds] $top [file join $dir kdrc]]
-    set k [kattribute [kitems [dict get $kr report]] [dict get $L boxes]]
+    set items [kitems [dict get $kr report]]
+    set k [kattribute $items [dict get $L boxes]]
+    set kvals [dict create]
+    dict for {f l} [kassign $items [dict get $L boxes]] { dict set kvals $f [lmap rv $l {lindex $rv 1}] }
     set t0 [clock milliseconds]
     set mr [::ipqosc::layout::drc $top [file join $dir magic] [dict get $L gds]]
     set msec [expr {([clock milliseconds] - $t0) / 1000.0}]
     set m [mattribute [mboxes [dict get $mr report]] [dict get $L boxes]]
-    return [dict create klayout $k magic $m gds [dict get $L gds] report [dict get $kr report] \
+    return [dict create klayout $k kvalues $kvals magic $m gds [dict get $L gds] report [dict get $kr report] \
                 rpt [dict get $mr report] kseconds [dict get $kr seconds] mseconds $msec \
                 boxes [dict get $L boxes]]
 }

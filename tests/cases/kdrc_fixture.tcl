@@ -9,10 +9,16 @@
 # The caller (the test) writes a small driver that sets
 #   fx_dir    output folder (absolute)
 #   fx_cells  list of fixture cells to build (default: all)
+#   fx_top    optional: one top cell that holds every fixture
 # and then sources this file inside
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-# Each built cell <c> is written to $fx_dir/<c>.gds and "FIXTURE <c> OK" is
-# printed; the driver ends with quit -noprompt.
+# Without fx_top each built cell <c> is written to $fx_dir/<c>.gds and
+# "FIXTURE <c> OK" is printed. With fx_top the fixtures are placed in a
+# row, fx_gap um apart (more than any rule distance of either deck), in
+# the new cell $fx_top, which is written with all of them to
+# $fx_dir/$fx_top.gds (one GDS, one run per deck); "PLACED <c> x1 y1 x2 y2"
+# gives each fixture's bounding box in the top (um) and "FIXTURE $fx_top
+# OK" ends it. The driver ends with quit -noprompt.
 #
 # Every fixture pair proves one rule edge at ONE manufacturing grid step
 # (0.005 um): <case>_ok sits exactly at the limit (must be clean),
@@ -167,7 +173,19 @@ source [file join [file dirname [info script]] kdrc_cases.tcl]
 set fx_all [dict create]
 foreach {base c limit dim draw} [kdrc_cases] { dict set fx_all $c $draw }
 if {![info exists fx_cells]} { set fx_cells [dict keys $fx_all] }
+set fx_gap 20.0
 foreach c $fx_cells {
     eval [dict get $fx_all $c]
-    fx_write $c
+    if {![info exists fx_top]} { fx_write $c }
+}
+if {[info exists fx_top]} {
+    load $fx_top
+    box values 0 0 0 0
+    set x 0.0
+    foreach c $fx_cells {
+        set b [::ipqosc::mag::place $c X$c $x 0]
+        puts "PLACED $c $b"
+        set x [expr {[lindex $b 2] + $fx_gap}]
+    }
+    fx_write $fx_top
 }
