@@ -108,7 +108,7 @@ set known {
     dnwell_to_nwell_cut,klayout {{} {the kit's KLayout deck has no deep n-well to n-well spacing (nwell.7)}}
     xres_to_diff_cut,klayout {{} {the kit's KLayout deck has no poly.9}}
     xres_space_cut,klayout {{} {the kit's KLayout deck has no poly.9 (its poly.2 spacing is 0.21 um)}}
-    xres_space_cut,magic {{} {Magic's poly.9 spaces a poly resistor from poly, FETs and diffusion, not from another resistor strip: 0.475 um passes}}
+    xres_space_cut,magic {{} {Magic spaces two precision resistors by 0.21 um (its poly.2 rule), its 0.48 um poly.9 holds only to poly, FETs and diffusion: 0.475 um passes, so xres_space (the kit generator's strip spacing) is above the decks' limit}}
     capm_plate_space_cut,magic {{capm.11} {Magic has no capm.2b; with plates enclosing their capm by 0.14 um its capm.11 (capm to unrelated met3, 1.34 um) falls on the same edge and catches it}}
     capm_m3_space_cut,klayout {{capm.2b_a} {KLayout's capm.11 is 0.5 um; its capm.2b_a (met3 1.2 um from a bottom plate grown 0.14 um from capm, i.e. 1.34 um from capm) falls on the same edge and catches it}}
     capm_via2_space_cut,klayout {{} {the kit's KLayout deck has no capm.8}}
@@ -171,8 +171,8 @@ proc table {res} {
     append t "alone (the deck's name for it in the rule column); **KNOWN MISS** marks a deck that does not "
     append t "(no such rule, or another rule at the same edge), with the reason; the test holds that behaviour.\n\n"
     append t "## Keys with an edge case\n\n"
-    append t "| ruleset key | value | sky130 rule (KLayout / Magic name) | limit drawn | ok / cut drawn | KLayout ok | KLayout cut | KLayout cut marker (um) | Magic ok | Magic cut | fixtures |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "| ruleset key | value | sky130 rule (KLayout / Magic name) | cut caught by its rule on | limit drawn | ok / cut drawn | KLayout ok | KLayout cut | KLayout cut marker (um) | Magic ok | Magic cut | fixtures |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     set notes {}
     foreach c $cases {
         set base [dict get $c base]
@@ -182,7 +182,12 @@ proc table {res} {
         lassign [dict get $names $base] kn mn
         set kn [expr {$kn eq "" ? "none" : $kn}]
         set mn [expr {$mn eq "" ? "none" : $mn}]
-        set row "| $key | $val | [dict get $c rule]: [dict get $c what] ($kn / $mn) | [dict get $c limit] | [dict get $c okdim] / [dict get $c cutdim] |"
+        set by {}
+        foreach deck {klayout magic} D {KLayout Magic} {
+            if {[lindex [verdict ${base}_cut $deck $res] 0] eq "ok"} { lappend by $D }
+        }
+        set by [expr {[llength $by] == 2 ? "both decks" : ([llength $by] ? "$by only" : "neither deck")}]
+        set row "| $key | $val | [dict get $c rule]: [dict get $c what] ($kn / $mn) | $by | [dict get $c limit] | [dict get $c okdim] / [dict get $c cutdim] |"
         foreach deck {klayout magic} {
             foreach side {ok cut} {
                 set f ${base}_$side

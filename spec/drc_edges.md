@@ -10,58 +10,58 @@ Verdicts: `clean`, or the rules reported with their marker counts. A cut must be
 
 ## Keys with an edge case
 
-| ruleset key | value | sky130 rule (KLayout / Magic name) | limit drawn | ok / cut drawn | KLayout ok | KLayout cut | KLayout cut marker (um) | Magic ok | Magic cut | fixtures |
-|---|---|---|---|---|---|---|---|---|---|---|
-| li_space | 0.17 | li.3: li spacing (li.3 / li.3) | 0.17 | 0.17 / 0.165 | clean | li.3 x1 | 0.165 | clean | li.3 x2 | li_space_ok, li_space_cut |
-| m1_w | 0.14 | met1.1: met1 width (m1.1 / met1.1) | 0.14 | 0.14 / 0.135 | clean | m1.1 x1 | 0.135 | clean | met1.1 x1 | m1_w_ok, m1_w_cut |
-| m1_space | 0.14 | met1.2: met1 spacing (m1.2 / met1.2) | 0.14 | 0.14 / 0.135 | clean | m1.2 x1 | 0.135 | clean | met1.2 x2 | m1_space_ok, m1_space_cut |
-| m2_w | 0.14 | met2.1: met2 width (m2.1 / met2.1) | 0.14 | 0.14 / 0.135 | clean | m2.1 x1 | 0.135 | clean | met2.1 x1 | m2_w_ok, m2_w_cut |
-| m2_space | 0.14 | met2.2: met2 spacing (m2.2 / met2.2) | 0.14 | 0.14 / 0.135 | clean | m2.2 x1 | 0.135 | clean | met2.2 x2 | m2_space_ok, m2_space_cut |
-| m3_w | 0.3 | met3.1: met3 width (m3.1 / met3.1) | 0.3 | 0.3 / 0.295 | clean | m3.1 x1 | 0.295 | clean | met3.1 x1 | m3_w_ok, m3_w_cut |
-| m3_space | 0.3 | met3.2: met3 spacing (m3.2 / met3.2) | 0.3 | 0.3 / 0.295 | clean | m3.2 x1 | 0.295 | clean | met3.2 x2 | m3_space_ok, m3_space_cut |
-| m4_w | 0.3 | met4.1: met4 width (m4.1 / met4.1) | 0.3 | 0.3 / 0.295 | clean | m4.1 x1 | 0.295 | clean | met4.1 x1 | m4_w_ok, m4_w_cut |
-| m4_space | 0.3 | met4.2: met4 spacing (m4.2 / met4.2) | 0.3 | 0.3 / 0.295 | clean | m4.2 x1 | 0.295 | clean | met4.2 x2 | m4_space_ok, m4_space_cut |
-| m3_wide_space | 0.4 | met3.3d: met3 spacing to met3 wider than 3 um (m3.3cd / met3.3d) | 0.4 | 0.4 / 0.395 | clean | m3.3cd x1 | 0.395 | clean | met3.3d x1 | m3_wide_space_ok, m3_wide_space_cut |
-| m4_wide_space | 0.4 | met4.5b: met4 spacing to met4 wider than 3 um (m4.5ab / met4.5b) | 0.4 | 0.4 / 0.395 | clean | m4.5ab x1 | 0.395 | clean | met4.5b x1 | m4_wide_space_ok, m4_wide_space_cut |
-| m1_min_area | 0.083 | met1.6: met1 minimum area (0.2 x 0.415 um) (m1.6 / met1.6) | 0.083 | 0.083 / 0.082975 | clean | m1.6 x1 | - | clean | met1.6 x2 | m1_min_area_ok, m1_min_area_cut |
-| m2_min_area | 0.0676 | met2.6: met2 minimum area (0.26 x 0.260 um) (m2.6 / met2.6) | 0.0676 | 0.0676 / 0.067575 | clean | m2.6 x1 | - | clean | met2.6 x2 | m2_min_area_ok, m2_min_area_cut |
-| m3_min_area | 0.24 | met3.6: met3 minimum area (0.4 x 0.600 um) (m3.6 / met3.6) | 0.24 | 0.24 / 0.239975 | clean | m3.6 x1 | - | clean | met3.6 x2 | m3_min_area_ok, m3_min_area_cut |
-| m4_min_area | 0.24 | met4.4a: met4 minimum area (0.4 x 0.600 um) (m4.4a / met4.4a) | 0.24 | 0.24 / 0.239975 | clean | m4.4a x1 | - | clean | met4.4a x2 | m4_min_area_ok, m4_min_area_cut |
-| contact_size | 0.17 | ct.1: mcon cut size (ct.1_a / mcon.1) | 0.17 | 0.17 / 0.165 | clean | ct.1_a x2 | 0.165 | clean | mcon.1 x2 | mcon_size_ok, mcon_size_cut |
-| via1_size | 0.26 | via.1a: via1 cut size (via1_size 0.26 - 2 x 0.055) (via.1a_a / via.1a + 2 * via.4a) | 0.15 | 0.15 / 0.145 | clean | via.1a_a x2 | 0.145 | clean | via.1a + 2 * via.4a x2 | via1_size_ok, via1_size_cut |
-| via2_size | 0.28 | via2.1a: via2 cut size (via2_size 0.28 - 2 x 0.04) (via2.1a_a / via2.1a + 2 * via2.4) | 0.2 | 0.2 / 0.195 | clean | via2.1a_a x2 | 0.195 | clean | via2.1a + 2 * via2.4 x2 | via2_size_ok, via2_size_cut |
-| via3_size | 0.32 | via3.1: via3 cut size (via3_size 0.32 - 2 x 0.06) (via3.1_a / via3.1 + 2 * via3.4) | 0.2 | 0.2 / 0.195 | clean | via3.1_a x2 | 0.195 | clean | via3.1 + 2 * via3.4 x2 | via3_size_ok, via3_size_cut |
-| mcon_m1_enc | 0.03 | met1.4: met1 enclosure of mcon, all sides (left side) (791_m1.4 / met1.4) | 0.03 | 0.03 / 0.025 | clean | 791_m1.4 x1 | 0.025 | clean | met1.4 x1 | mcon_m1_enc_ok, mcon_m1_enc_cut |
-| mcon_m1_enc_dir | 0.06 | met1.5: met1 enclosure of mcon in one direction (left, right, bottom) (m1.5 / met1.5) | 0.06 | 0.06 / 0.055 | clean | m1.5 x1 | - | clean | met1.5 x4 | mcon_m1_enc_dir_ok, mcon_m1_enc_dir_cut |
-| via1_bot_enc | 0.03 | via.5a: m1 enclosure of via1 in one direction (left, right, bottom; via1_bot_enc 0.03 + 0.055) (via.5a / via.5a - via.4a) | 0.085 | 0.085 / 0.08 | clean | via.5a x1 | - | clean | via.5a - via.4a x8 | via1_bot_enc_ok, via1_bot_enc_cut |
-| via1_top_enc | 0.03 | met2.5: m2 enclosure of via1 in one direction (left, right, bottom; via1_top_enc 0.03 + 0.055) (m2.5 / met2.5 - met2.4) | 0.085 | 0.085 / 0.08 | clean | m2.5 x1 | - | clean | met2.5 - met2.4 x8 | via1_top_enc_ok, via1_top_enc_cut |
-| via2_bot_enc | 0.045 | via2.4a: m2 enclosure of via2 in one direction (left, right, bottom; via2_bot_enc 0.045 + 0.04) (via2.5 / via2.4a - via2.4) | 0.085 | 0.085 / 0.08 | clean | via2.5 x1 | - | clean | via2.4a - via2.4 x8 | via2_bot_enc_ok, via2_bot_enc_cut |
-| via2_top_enc | 0.025 | met3.4: m3 enclosure of via2, all sides (left side; via2_top_enc 0.025 + 0.04) (m3.4 / met3.4) | 0.065 | 0.065 / 0.06 | clean | m3.4 x1 | 0.06 | clean | met3.4 x1 | via2_top_enc_ok, via2_top_enc_cut |
-| via3_bot_enc | 0.03 | via3.5: m3 enclosure of via3 in one direction (left, right, bottom; via3_bot_enc 0.03 + 0.06) (via3.5 / via3.5 - via3.4) | 0.09 | 0.09 / 0.085 | clean | via3.5 x1 | - | clean | via3.5 - via3.4 x4 | via3_bot_enc_ok, via3_bot_enc_cut |
-| via3_top_enc | 0.005 | met4.3: m4 enclosure of via3, all sides (left side; via3_top_enc 0.005 + 0.06) (m4.3 / met4.3 - via3.4) | 0.065 | 0.065 / 0.06 | clean | m4.3 x1 | 0.06 | clean | met4.3 - via3.4 x1 | via3_top_enc_ok, via3_top_enc_cut |
-| (none) | - | ct.2: mcon cut spacing (the kit's ct.2; no ruleset key) (ct.2 / mcon.2) | 0.19 | 0.19 / 0.185 | clean | ct.2 x1 | 0.185 | clean | mcon.2 x2 | mcon_space_ok, mcon_space_cut |
-| (none) | - | via.2: via1 cut spacing (the kit's via.2; no ruleset key) (via.2 / via.2 - 2 * via.4a) | 0.17 | 0.17 / 0.165 | clean | via.2 x1 | 0.165 | clean | via.2 - 2 * via.4a x2 | via1_space_ok, via1_space_cut |
-| (none) | - | via2.2: via2 cut spacing (the kit's via2.2; no ruleset key) (via2.2 / via2.2 - 2 * via2.4) | 0.2 | 0.2 / 0.195 | clean | via2.2 x1 | 0.195 | clean | via2.2 - 2 * via2.4 x2 | via2_space_ok, via2_space_cut |
-| (none) | - | via3.2: via3 cut spacing (the kit's via3.2; no ruleset key) (via3.2 / via3.2 - 2 * via3.4) | 0.2 | 0.2 / 0.195 | clean | via3.2 x1 | 0.195 | clean | via3.2 - 2 * via3.4 x2 | via3_space_ok, via3_space_cut |
-| diff_space | 0.27 | diff/tap.3: N+ diffusion spacing (difftap.3 / diff/tap.3) | 0.27 | 0.27 / 0.265 | clean | difftap.3 x1 | 0.265 | clean | diff/tap.3 x1 | diff_space_ok, diff_space_cut |
-| tap_w | 0.29 | licon.7: P+ tap strip width around a licon row (contact_size + 2 x diff_surround; left side) (none / licon.7) | 0.29 | 0.29 / 0.285 | clean | **KNOWN MISS** (1): clean | - | clean | **KNOWN MISS** (2): clean | tap_w_ok, tap_w_cut |
-| nwell_enc_tap | 0.18 | diff/tap.10: n-well enclosure of N+ tap (left side) (none / diff/tap.10) | 0.18 | 0.18 / 0.175 | clean | **KNOWN MISS** (3): clean | - | clean | diff/tap.10 x8 | nwell_enc_tap_ok, nwell_enc_tap_cut |
-| nwell_enc_pdiff | 0.18 | diff/tap.8: n-well enclosure of P+ diffusion (left side) (none / diff/tap.8) | 0.18 | 0.18 / 0.175 | clean | **KNOWN MISS** (4): clean | - | clean | diff/tap.8 x4 | nwell_enc_pdiff_ok, nwell_enc_pdiff_cut |
-| ptap_to_nwell | 0.13 | diff/tap.11: P+ tap to n-well spacing (none / diff/tap.11) | 0.13 | 0.13 / 0.125 | clean | **KNOWN MISS** (5): clean | - | clean | **KNOWN MISS** (6): nwell.1 x2, diff/tap.10 x9 | ptap_to_nwell_ok, ptap_to_nwell_cut |
-| ndiff_to_nwell | 0.34 | diff/tap.9: N+ diffusion to n-well spacing (none / diff/tap.9) | 0.34 | 0.34 / 0.335 | clean | **KNOWN MISS** (7): clean | - | clean | diff/tap.9 x2 | ndiff_to_nwell_ok, ndiff_to_nwell_cut |
-| nwell_space | 1.27 | nwell.2a: n-well spacing (nwell.2a / nwell.2a) | 1.27 | 1.27 / 1.265 | clean | nwell.2a x1 | 1.265 | clean | nwell.2a x1 | nwell_space_ok, nwell_space_cut |
-| dnwell_min_w | 3.0 | dnwell.2: deep n-well width (dnwell.1 / dnwell.2) | 3 | 3 / 2.995 | clean | dnwell.1 x1 | 2.995 | clean | dnwell.2 x1 | dnwell_min_w_ok, dnwell_min_w_cut |
-| dnwell_space | 6.3 | dnwell.3: deep n-well spacing (dnwell.2 / dnwell.3) | 6.3 | 6.3 / 6.295 | clean | dnwell.2 x1 | 6.295 | clean | dnwell.3 x1 | dnwell_space_ok, dnwell_space_cut |
-| dnwell_nw_out | 0.4 | nwell.5a: n-well enclosure of deep n-well outside its edge (left side) (none / nwell.5a, 7) | 0.4 | 0.4 / 0.395 | clean | **KNOWN MISS** (8): clean | - | clean | nwell.5a, 7 x1 | dnwell_nw_out_ok, dnwell_nw_out_cut |
-| dnwell_nw_in | 1.03 | nwell.7: n-well ring overlap of deep n-well inside its edge (left side) (nwell.6 / nwell.5a, 7) | 1.03 | 1.03 / 1.025 | clean | nwell.6 x1 | 1.025 | clean | nwell.5a, 7 x1 | dnwell_nw_in_ok, dnwell_nw_in_cut |
-| dnwell_to_nwell | 4.5 | nwell.7: deep n-well to unrelated n-well spacing (none / nwell.7) | 4.5 | 4.5 / 4.495 | clean | **KNOWN MISS** (9): clean | - | clean | nwell.7 x3 | dnwell_to_nwell_ok, dnwell_to_nwell_cut |
-| xres_to_diff | 0.48 | poly.9: P+ poly resistor to P+ tap spacing (none / poly.9) | 0.48 | 0.48 / 0.475 | clean | **KNOWN MISS** (10): clean | - | clean | poly.9 x8 | xres_to_diff_ok, xres_to_diff_cut |
-| xres_space | 0.48 | poly.9: P+ poly resistor strip to strip spacing (none / poly.9) | 0.48 | 0.48 / 0.475 | clean | **KNOWN MISS** (11): clean | - | clean | **KNOWN MISS** (12): clean | xres_space_ok, xres_space_cut |
-| capm_space | 0.84 | capm.2a: capm spacing on one shared met3 plate (capm.2a / capm.2a) | 0.84 | 0.84 / 0.835 | clean | capm.2a x1 | 0.835 | clean | capm.2a x1 | capm_space_ok, capm_space_cut |
-| capm_plate_space | 1.2 | capm.2b: met3 bottom plate spacing (plates enclose capm by capm_m3_enc) (capm.2b / none) | 1.2 | 1.2 / 1.195 | clean | capm.2b x1 | - | clean | **KNOWN MISS** (13): capm.11 x2 | capm_plate_space_ok, capm_plate_space_cut |
-| capm_m3_space | 1.34 | capm.11: capm to unrelated met3 spacing (none / capm.11) | 1.34 | 1.34 / 1.335 | clean | **KNOWN MISS** (14): capm.2b_a x1 | 1.195 | clean | capm.11 x3 | capm_m3_space_ok, capm_m3_space_cut |
-| capm_m3_enc | 0.14 | capm.3: met3 enclosure of capm (left side) (capm.3 / capm.3) | 0.14 | 0.14 / 0.135 | clean | capm.3 x1 | 0.135 | clean | capm.3 x4 | capm_m3_enc_ok, capm_m3_enc_cut |
-| capm_via2_space | 0.1 | capm.8: capm to via2 spacing (to Magic's via2 type: cut + 0.04) (none / capm.8 - via2.4) | 0.1 | 0.1 / 0.095 | clean | **KNOWN MISS** (15): clean | - | clean | capm.8 - via2.4 x2 | capm_via2_space_ok, capm_via2_space_cut |
+| ruleset key | value | sky130 rule (KLayout / Magic name) | cut caught by its rule on | limit drawn | ok / cut drawn | KLayout ok | KLayout cut | KLayout cut marker (um) | Magic ok | Magic cut | fixtures |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| li_space | 0.17 | li.3: li spacing (li.3 / li.3) | both decks | 0.17 | 0.17 / 0.165 | clean | li.3 x1 | 0.165 | clean | li.3 x2 | li_space_ok, li_space_cut |
+| m1_w | 0.14 | met1.1: met1 width (m1.1 / met1.1) | both decks | 0.14 | 0.14 / 0.135 | clean | m1.1 x1 | 0.135 | clean | met1.1 x1 | m1_w_ok, m1_w_cut |
+| m1_space | 0.14 | met1.2: met1 spacing (m1.2 / met1.2) | both decks | 0.14 | 0.14 / 0.135 | clean | m1.2 x1 | 0.135 | clean | met1.2 x2 | m1_space_ok, m1_space_cut |
+| m2_w | 0.14 | met2.1: met2 width (m2.1 / met2.1) | both decks | 0.14 | 0.14 / 0.135 | clean | m2.1 x1 | 0.135 | clean | met2.1 x1 | m2_w_ok, m2_w_cut |
+| m2_space | 0.14 | met2.2: met2 spacing (m2.2 / met2.2) | both decks | 0.14 | 0.14 / 0.135 | clean | m2.2 x1 | 0.135 | clean | met2.2 x2 | m2_space_ok, m2_space_cut |
+| m3_w | 0.3 | met3.1: met3 width (m3.1 / met3.1) | both decks | 0.3 | 0.3 / 0.295 | clean | m3.1 x1 | 0.295 | clean | met3.1 x1 | m3_w_ok, m3_w_cut |
+| m3_space | 0.3 | met3.2: met3 spacing (m3.2 / met3.2) | both decks | 0.3 | 0.3 / 0.295 | clean | m3.2 x1 | 0.295 | clean | met3.2 x2 | m3_space_ok, m3_space_cut |
+| m4_w | 0.3 | met4.1: met4 width (m4.1 / met4.1) | both decks | 0.3 | 0.3 / 0.295 | clean | m4.1 x1 | 0.295 | clean | met4.1 x1 | m4_w_ok, m4_w_cut |
+| m4_space | 0.3 | met4.2: met4 spacing (m4.2 / met4.2) | both decks | 0.3 | 0.3 / 0.295 | clean | m4.2 x1 | 0.295 | clean | met4.2 x2 | m4_space_ok, m4_space_cut |
+| m3_wide_space | 0.4 | met3.3d: met3 spacing to met3 wider than 3 um (m3.3cd / met3.3d) | both decks | 0.4 | 0.4 / 0.395 | clean | m3.3cd x1 | 0.395 | clean | met3.3d x1 | m3_wide_space_ok, m3_wide_space_cut |
+| m4_wide_space | 0.4 | met4.5b: met4 spacing to met4 wider than 3 um (m4.5ab / met4.5b) | both decks | 0.4 | 0.4 / 0.395 | clean | m4.5ab x1 | 0.395 | clean | met4.5b x1 | m4_wide_space_ok, m4_wide_space_cut |
+| m1_min_area | 0.083 | met1.6: met1 minimum area (0.2 x 0.415 um) (m1.6 / met1.6) | both decks | 0.083 | 0.083 / 0.082975 | clean | m1.6 x1 | - | clean | met1.6 x2 | m1_min_area_ok, m1_min_area_cut |
+| m2_min_area | 0.0676 | met2.6: met2 minimum area (0.26 x 0.260 um) (m2.6 / met2.6) | both decks | 0.0676 | 0.0676 / 0.067575 | clean | m2.6 x1 | - | clean | met2.6 x2 | m2_min_area_ok, m2_min_area_cut |
+| m3_min_area | 0.24 | met3.6: met3 minimum area (0.4 x 0.600 um) (m3.6 / met3.6) | both decks | 0.24 | 0.24 / 0.239975 | clean | m3.6 x1 | - | clean | met3.6 x2 | m3_min_area_ok, m3_min_area_cut |
+| m4_min_area | 0.24 | met4.4a: met4 minimum area (0.4 x 0.600 um) (m4.4a / met4.4a) | both decks | 0.24 | 0.24 / 0.239975 | clean | m4.4a x1 | - | clean | met4.4a x2 | m4_min_area_ok, m4_min_area_cut |
+| contact_size | 0.17 | ct.1: mcon cut size (ct.1_a / mcon.1) | both decks | 0.17 | 0.17 / 0.165 | clean | ct.1_a x2 | 0.165 | clean | mcon.1 x2 | mcon_size_ok, mcon_size_cut |
+| via1_size | 0.26 | via.1a: via1 cut size (via1_size 0.26 - 2 x 0.055) (via.1a_a / via.1a + 2 * via.4a) | both decks | 0.15 | 0.15 / 0.145 | clean | via.1a_a x2 | 0.145 | clean | via.1a + 2 * via.4a x2 | via1_size_ok, via1_size_cut |
+| via2_size | 0.28 | via2.1a: via2 cut size (via2_size 0.28 - 2 x 0.04) (via2.1a_a / via2.1a + 2 * via2.4) | both decks | 0.2 | 0.2 / 0.195 | clean | via2.1a_a x2 | 0.195 | clean | via2.1a + 2 * via2.4 x2 | via2_size_ok, via2_size_cut |
+| via3_size | 0.32 | via3.1: via3 cut size (via3_size 0.32 - 2 x 0.06) (via3.1_a / via3.1 + 2 * via3.4) | both decks | 0.2 | 0.2 / 0.195 | clean | via3.1_a x2 | 0.195 | clean | via3.1 + 2 * via3.4 x2 | via3_size_ok, via3_size_cut |
+| mcon_m1_enc | 0.03 | met1.4: met1 enclosure of mcon, all sides (left side) (791_m1.4 / met1.4) | both decks | 0.03 | 0.03 / 0.025 | clean | 791_m1.4 x1 | 0.025 | clean | met1.4 x1 | mcon_m1_enc_ok, mcon_m1_enc_cut |
+| mcon_m1_enc_dir | 0.06 | met1.5: met1 enclosure of mcon in one direction (left, right, bottom) (m1.5 / met1.5) | both decks | 0.06 | 0.06 / 0.055 | clean | m1.5 x1 | - | clean | met1.5 x4 | mcon_m1_enc_dir_ok, mcon_m1_enc_dir_cut |
+| via1_bot_enc | 0.03 | via.5a: m1 enclosure of via1 in one direction (left, right, bottom; via1_bot_enc 0.03 + 0.055) (via.5a / via.5a - via.4a) | both decks | 0.085 | 0.085 / 0.08 | clean | via.5a x1 | - | clean | via.5a - via.4a x8 | via1_bot_enc_ok, via1_bot_enc_cut |
+| via1_top_enc | 0.03 | met2.5: m2 enclosure of via1 in one direction (left, right, bottom; via1_top_enc 0.03 + 0.055) (m2.5 / met2.5 - met2.4) | both decks | 0.085 | 0.085 / 0.08 | clean | m2.5 x1 | - | clean | met2.5 - met2.4 x8 | via1_top_enc_ok, via1_top_enc_cut |
+| via2_bot_enc | 0.045 | via2.4a: m2 enclosure of via2 in one direction (left, right, bottom; via2_bot_enc 0.045 + 0.04) (via2.5 / via2.4a - via2.4) | both decks | 0.085 | 0.085 / 0.08 | clean | via2.5 x1 | - | clean | via2.4a - via2.4 x8 | via2_bot_enc_ok, via2_bot_enc_cut |
+| via2_top_enc | 0.025 | met3.4: m3 enclosure of via2, all sides (left side; via2_top_enc 0.025 + 0.04) (m3.4 / met3.4) | both decks | 0.065 | 0.065 / 0.06 | clean | m3.4 x1 | 0.06 | clean | met3.4 x1 | via2_top_enc_ok, via2_top_enc_cut |
+| via3_bot_enc | 0.03 | via3.5: m3 enclosure of via3 in one direction (left, right, bottom; via3_bot_enc 0.03 + 0.06) (via3.5 / via3.5 - via3.4) | both decks | 0.09 | 0.09 / 0.085 | clean | via3.5 x1 | - | clean | via3.5 - via3.4 x4 | via3_bot_enc_ok, via3_bot_enc_cut |
+| via3_top_enc | 0.005 | met4.3: m4 enclosure of via3, all sides (left side; via3_top_enc 0.005 + 0.06) (m4.3 / met4.3 - via3.4) | both decks | 0.065 | 0.065 / 0.06 | clean | m4.3 x1 | 0.06 | clean | met4.3 - via3.4 x1 | via3_top_enc_ok, via3_top_enc_cut |
+| (none) | - | ct.2: mcon cut spacing (the kit's ct.2; no ruleset key) (ct.2 / mcon.2) | both decks | 0.19 | 0.19 / 0.185 | clean | ct.2 x1 | 0.185 | clean | mcon.2 x2 | mcon_space_ok, mcon_space_cut |
+| (none) | - | via.2: via1 cut spacing (the kit's via.2; no ruleset key) (via.2 / via.2 - 2 * via.4a) | both decks | 0.17 | 0.17 / 0.165 | clean | via.2 x1 | 0.165 | clean | via.2 - 2 * via.4a x2 | via1_space_ok, via1_space_cut |
+| (none) | - | via2.2: via2 cut spacing (the kit's via2.2; no ruleset key) (via2.2 / via2.2 - 2 * via2.4) | both decks | 0.2 | 0.2 / 0.195 | clean | via2.2 x1 | 0.195 | clean | via2.2 - 2 * via2.4 x2 | via2_space_ok, via2_space_cut |
+| (none) | - | via3.2: via3 cut spacing (the kit's via3.2; no ruleset key) (via3.2 / via3.2 - 2 * via3.4) | both decks | 0.2 | 0.2 / 0.195 | clean | via3.2 x1 | 0.195 | clean | via3.2 - 2 * via3.4 x2 | via3_space_ok, via3_space_cut |
+| diff_space | 0.27 | diff/tap.3: N+ diffusion spacing (difftap.3 / diff/tap.3) | both decks | 0.27 | 0.27 / 0.265 | clean | difftap.3 x1 | 0.265 | clean | diff/tap.3 x1 | diff_space_ok, diff_space_cut |
+| tap_w | 0.29 | licon.7: P+ tap strip width around a licon row (contact_size + 2 x diff_surround; left side) (none / licon.7) | neither deck | 0.29 | 0.29 / 0.285 | clean | **KNOWN MISS** (1): clean | - | clean | **KNOWN MISS** (2): clean | tap_w_ok, tap_w_cut |
+| nwell_enc_tap | 0.18 | diff/tap.10: n-well enclosure of N+ tap (left side) (none / diff/tap.10) | Magic only | 0.18 | 0.18 / 0.175 | clean | **KNOWN MISS** (3): clean | - | clean | diff/tap.10 x8 | nwell_enc_tap_ok, nwell_enc_tap_cut |
+| nwell_enc_pdiff | 0.18 | diff/tap.8: n-well enclosure of P+ diffusion (left side) (none / diff/tap.8) | Magic only | 0.18 | 0.18 / 0.175 | clean | **KNOWN MISS** (4): clean | - | clean | diff/tap.8 x4 | nwell_enc_pdiff_ok, nwell_enc_pdiff_cut |
+| ptap_to_nwell | 0.13 | diff/tap.11: P+ tap to n-well spacing (none / diff/tap.11) | neither deck | 0.13 | 0.13 / 0.125 | clean | **KNOWN MISS** (5): clean | - | clean | **KNOWN MISS** (6): nwell.1 x2, diff/tap.10 x9 | ptap_to_nwell_ok, ptap_to_nwell_cut |
+| ndiff_to_nwell | 0.34 | diff/tap.9: N+ diffusion to n-well spacing (none / diff/tap.9) | Magic only | 0.34 | 0.34 / 0.335 | clean | **KNOWN MISS** (7): clean | - | clean | diff/tap.9 x2 | ndiff_to_nwell_ok, ndiff_to_nwell_cut |
+| nwell_space | 1.27 | nwell.2a: n-well spacing (nwell.2a / nwell.2a) | both decks | 1.27 | 1.27 / 1.265 | clean | nwell.2a x1 | 1.265 | clean | nwell.2a x1 | nwell_space_ok, nwell_space_cut |
+| dnwell_min_w | 3.0 | dnwell.2: deep n-well width (dnwell.1 / dnwell.2) | both decks | 3 | 3 / 2.995 | clean | dnwell.1 x1 | 2.995 | clean | dnwell.2 x1 | dnwell_min_w_ok, dnwell_min_w_cut |
+| dnwell_space | 6.3 | dnwell.3: deep n-well spacing (dnwell.2 / dnwell.3) | both decks | 6.3 | 6.3 / 6.295 | clean | dnwell.2 x1 | 6.295 | clean | dnwell.3 x1 | dnwell_space_ok, dnwell_space_cut |
+| dnwell_nw_out | 0.4 | nwell.5a: n-well enclosure of deep n-well outside its edge (left side) (none / nwell.5a, 7) | Magic only | 0.4 | 0.4 / 0.395 | clean | **KNOWN MISS** (8): clean | - | clean | nwell.5a, 7 x1 | dnwell_nw_out_ok, dnwell_nw_out_cut |
+| dnwell_nw_in | 1.03 | nwell.7: n-well ring overlap of deep n-well inside its edge (left side) (nwell.6 / nwell.5a, 7) | both decks | 1.03 | 1.03 / 1.025 | clean | nwell.6 x1 | 1.025 | clean | nwell.5a, 7 x1 | dnwell_nw_in_ok, dnwell_nw_in_cut |
+| dnwell_to_nwell | 4.5 | nwell.7: deep n-well to unrelated n-well spacing (none / nwell.7) | Magic only | 4.5 | 4.5 / 4.495 | clean | **KNOWN MISS** (9): clean | - | clean | nwell.7 x3 | dnwell_to_nwell_ok, dnwell_to_nwell_cut |
+| xres_to_diff | 0.48 | poly.9: P+ poly resistor to P+ tap spacing (none / poly.9) | Magic only | 0.48 | 0.48 / 0.475 | clean | **KNOWN MISS** (10): clean | - | clean | poly.9 x8 | xres_to_diff_ok, xres_to_diff_cut |
+| xres_space | 0.48 | poly.9: P+ poly resistor strip to strip spacing (none / poly.9) | neither deck | 0.48 | 0.48 / 0.475 | clean | **KNOWN MISS** (11): clean | - | clean | **KNOWN MISS** (12): clean | xres_space_ok, xres_space_cut |
+| capm_space | 0.84 | capm.2a: capm spacing on one shared met3 plate (capm.2a / capm.2a) | both decks | 0.84 | 0.84 / 0.835 | clean | capm.2a x1 | 0.835 | clean | capm.2a x1 | capm_space_ok, capm_space_cut |
+| capm_plate_space | 1.2 | capm.2b: met3 bottom plate spacing (plates enclose capm by capm_m3_enc) (capm.2b / none) | KLayout only | 1.2 | 1.2 / 1.195 | clean | capm.2b x1 | - | clean | **KNOWN MISS** (13): capm.11 x2 | capm_plate_space_ok, capm_plate_space_cut |
+| capm_m3_space | 1.34 | capm.11: capm to unrelated met3 spacing (none / capm.11) | Magic only | 1.34 | 1.34 / 1.335 | clean | **KNOWN MISS** (14): capm.2b_a x1 | 1.195 | clean | capm.11 x3 | capm_m3_space_ok, capm_m3_space_cut |
+| capm_m3_enc | 0.14 | capm.3: met3 enclosure of capm (left side) (capm.3 / capm.3) | both decks | 0.14 | 0.14 / 0.135 | clean | capm.3 x1 | 0.135 | clean | capm.3 x4 | capm_m3_enc_ok, capm_m3_enc_cut |
+| capm_via2_space | 0.1 | capm.8: capm to via2 spacing (to Magic's via2 type: cut + 0.04) (none / capm.8 - via2.4) | Magic only | 0.1 | 0.1 / 0.095 | clean | **KNOWN MISS** (15): clean | - | clean | capm.8 - via2.4 x2 | capm_via2_space_ok, capm_via2_space_cut |
 
 Known misses:
 
@@ -76,7 +76,7 @@ Known misses:
 9. dnwell_to_nwell_cut, KLayout: the kit's KLayout deck has no deep n-well to n-well spacing (nwell.7)
 10. xres_to_diff_cut, KLayout: the kit's KLayout deck has no poly.9
 11. xres_space_cut, KLayout: the kit's KLayout deck has no poly.9 (its poly.2 spacing is 0.21 um)
-12. xres_space_cut, Magic: Magic's poly.9 spaces a poly resistor from poly, FETs and diffusion, not from another resistor strip: 0.475 um passes
+12. xres_space_cut, Magic: Magic spaces two precision resistors by 0.21 um (its poly.2 rule), its 0.48 um poly.9 holds only to poly, FETs and diffusion: 0.475 um passes, so xres_space (the kit generator's strip spacing) is above the decks' limit
 13. capm_plate_space_cut, Magic: Magic has no capm.2b; with plates enclosing their capm by 0.14 um its capm.11 (capm to unrelated met3, 1.34 um) falls on the same edge and catches it
 14. capm_m3_space_cut, KLayout: KLayout's capm.11 is 0.5 um; its capm.2b_a (met3 1.2 um from a bottom plate grown 0.14 um from capm, i.e. 1.34 um from capm) falls on the same edge and catches it
 15. capm_via2_space_cut, KLayout: the kit's KLayout deck has no capm.8
