@@ -391,6 +391,18 @@ test drc_edges-4.1 {spec/drc_edges.md is the table of this run's results} -const
 
 # runtimes are reported, not gated (limits go by count, never by seconds)
 if {[testConstraint ran]} {
+    set tally [dict create]
+    foreach c $cases {
+        set by 0
+        foreach deck {klayout magic} {
+            if {[lindex [verdict [dict get $c base]_cut $deck $res] 0] eq "ok"} { incr by }
+        }
+        dict incr tally $by
+    }
+    puts [format "drc_edges: %d cases: cut caught by its rule on both decks %d, on one %d, on neither %d; %d known misses listed" \
+              [llength $cases] [expr {[dict exists $tally 2] ? [dict get $tally 2] : 0}] \
+              [expr {[dict exists $tally 1] ? [dict get $tally 1] : 0}] \
+              [expr {[dict exists $tally 0] ? [dict get $tally 0] : 0}] [dict size $known]]
     puts [format "drc_edges: %d fixtures in one GDS; KLayout %.1f s, Magic %.1f s, build + both decks + attribution %.1f s" \
               [expr {2 * [llength $cases]}] [dict get $res kseconds] [dict get $res mseconds] $wall]
 }

@@ -4,13 +4,16 @@
 # (tests/cases/drc_edge_gds.tcl writes them, all into ONE GDS):
 #   <base>_ok   exactly at the limit: clean on both decks
 #   <base>_cut  one manufacturing grid step (ruleset grid, 0.005 um) past
-#               it, with every other rule of the fixture met: caught by the
-#               named rule on both decks
-# Every limit is taken BY NAME from the ruleset (the key of each case);
+#               it, with every other rule of the fixture met: to be caught
+#               by the named rule on both decks (a deck that does not is a
+#               known miss that tests/drc_edges.test lists)
+# Every limit is taken BY NAME from the ruleset (the key of each case),
+# except the four cut spacings, which no key holds (their limits are the
+# kit's rules, named where they are set);
 # where the ruleset states a limit in Magic's terms (Magic's via types
 # include part of the metal enclosure), the fixture converts it to the
 # drawn GDS cut and metal by the sums the ruleset's comments name (noted per
-# case). Plain Tcl, sourced by the test (to draw and to judge).
+# case). Plain Tcl, sourced by tests/cases/drc_edge_run.tcl.
 #
 # The keys that need no edge case (generator geometry, floorplan margins,
 # widths chosen above a minimum, values derived from other keys) are
@@ -285,8 +288,9 @@ proc ::drc_edge::fx_mim {mode s enc} {
 # P+ poly resistor (the kit's res_xhigh_po body: poly, poly resistor
 # marker, rpm, P implant and npc over it): strips 0.35 x 3 um. mode tap:
 # one strip and a contacted 1 x 1 P+ tap s to its right (one P implant
-# over both, as in a resistor row's substrate ring); mode strip: two
-# strips s apart under one rpm, implant and npc
+# over both); mode strip: two strips s apart under one rpm, implant and
+# npc. The rpm reaches 0.46 um past the strips (rpm.1a: 1.27 um wide),
+# short of the tap at both dimensions of the case.
 proc ::drc_edge::fx_xres {mode s} {
     set w 0.35
     set xs [list 0]

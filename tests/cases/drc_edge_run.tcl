@@ -11,7 +11,9 @@
 #            fixture's placed bounding box grown by `margin`
 # A marker that lies in no fixture, a fixture missing from the GDS, a
 # missing or truncated report and a Magic report without its total line are
-# errors, never a clean result.
+# errors, never a clean result. lib/ipqosc/kdrc.test attributes the markers
+# of its Magic-drawn fixtures (one GDS, top cell kdrc_edges) with the same
+# procs.
 package require ipqosc::kdrc
 package require ipqosc::layout
 source [file join [file dirname [file normalize [info script]]] drc_edge_gds.tcl]
