@@ -369,6 +369,13 @@ test drc_edges-3.4 {a Magic report without its total line, or whose total differ
         [catch {::drc_edge::mboxes [file join $d none.rpt]} m3] [string match "*missing*" $m3]
 } -result {1 1 1 1 1 1}
 
+test drc_edges-3.6 {a Magic log that says its GDS input was snapped to its grid is an error} -constraints ran -body {
+    set f [file join [makeDirectory rep_tmp] snapped.drc.log]
+    ::ipqosc::util::atomic_write $f "CIF file read warning: Input off lambda grid by 3/5; snapped to grid.\n"
+    list [catch {::drc_edge::mread_check $f} m] [string match "*off lambda grid*" $m] \
+        [catch {::drc_edge::mread_check [file join $rd run magic drc_edges.drc.log]}]
+} -result {1 1 0}
+
 test drc_edges-3.5 {a Magic error box that lies in no fixture is an error} -constraints ran -body {
     list [catch {::drc_edge::mattribute {{{Metal1 width < 0.14um (met1.1)} -500 -500 -499 -499}} [dict get $res boxes]} m] \
         [string match "*lies in no fixture*" $m]

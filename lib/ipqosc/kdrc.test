@@ -97,6 +97,7 @@ proc run_decks {} {
     set t0 [clock milliseconds]
     set mr [::ipqosc::layout::drc $fxtop [file join $rd magic] [dict get $fx gds]]
     set ms [expr {([clock milliseconds] - $t0) / 1000.0}]
+    ::drc_edge::mread_check [file join $rd magic $fxtop.drc.log]
     set m [::drc_edge::massign [::drc_edge::mboxes [dict get $mr report]] [dict get $fx boxes]]
     return [dict create klayout $k magic $m kseconds [dict get $kr seconds] mseconds $ms]
 }

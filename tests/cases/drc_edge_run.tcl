@@ -296,6 +296,20 @@ proc ::drc_edge::mattribute {boxes fxboxes} {
     return $out
 }
 
+# ::drc_edge::mread_check --
+#   Magic read the GDS as drawn: its DRC log must not say that input was
+#   snapped to its grid (the check would then run on other dimensions than
+#   the fixtures'), nor that the GDS read failed.
+# Arguments:
+#   log   Magic's DRC log (<cell>.drc.log of ipqosc::layout::drc)
+proc ::drc_edge::mread_check {log} {
+    if {![file readable $log]} { error "drc_edge: Magic log missing: $log" }
+    set t [::ipqosc::util::slurp $log]
+    foreach pat {{off lambda grid} {snapped to grid} {drc_main error}} {
+        if {[string first $pat $t] >= 0} { error "drc_edge: Magic's log $log says '$pat'" }
+    }
+}
+
 # ::drc_edge::run_all --
 #   Build the GDS, check it holds every fixture, run both decks once and
 #   attribute their markers.
@@ -318,6 +332,7 @@ proc ::drc_edge::run_all {cases dir} {
     set t0 [clock milliseconds]
     set mr [::ipqosc::layout::drc $top [file join $dir magic] [dict get $L gds]]
     set msec [expr {([clock milliseconds] - $t0) / 1000.0}]
+    mread_check [file join $dir magic $top.drc.log]
     set m [mattribute [mboxes [dict get $mr report]] [dict get $L boxes]]
     return [dict create klayout $k kvalues $kvals magic $m gds [dict get $L gds] report [dict get $kr report] \
                 rpt [dict get $mr report] kseconds [dict get $kr seconds] mseconds $msec \
