@@ -768,7 +768,7 @@ check for that cell. For the pole:
 - The MiM top plates are contacted by a narrow via3/met4 strip (`mim_ccov` in `lib/ipqosc/magic/rules.tcl`): Magic's extraction counts met4 over the met3 bottom plate as node-avss capacitance although the capm plate shields it in silicon; a full-plate met4 added 0.4 pF (4.5 % f_c shift after extraction), the strip 0.08 pF.
 - The control voltages are referred to agnd (vc = agnd + vov, vcb = agnd - vov): R then depends on vov alone (row `pole.r_vdd`, < 0.01 % for avdd +-10 %), where a vc held absolute moves R by -24 %/+43 % and a ratiometric one by +36 %/-22 % (info rows). The benches drive it so at every corner's rail and never above avdd.
 - Well and substrate ties are checked by `ipqosc::ties` (`::ipqosc::ties::check gds top rundir`, figure `::ipqosc::ties::count`): every n-well (a deep n-well with its ring counts as one), isolated p-well and the substrate holds a tap, and every tap reaches, through the cell's own wiring, exactly the pin its cell declares. The declaration is the cell's: the draw proc returns `ties {{net x y} ...}` (a point on each tap ring), the build writes it to `<cell>.ties` beside the GDS, and `mosc_pole` carries its subcell's. DRC, LVS and the guard check do not see a floating tie (the planted `notie_avdd` and `notie_avss` pass all of them); a new tap ring needs a new declaration or the check names it as undeclared.
-- The layout gates are proven at one manufacturing grid step (0.005 um): `kdrc.test` draws for each kind of rule the cells use (width met1/met3/met4, spacing met1 and capm, enclosure capm.3 and n-well diff/tap.8/.10) a fixture at the limit and one 0.005 um past it (`tests/cases/kdrc_cases.tcl`, limits from `rules.tcl`) and runs Magic's `drc(full)` and KLayout's `sky130A_mr.drc` on the same GDS; the planted `mim_space`/`met_space`/`space_cut` patches sit one grid step (the ruleset's `grid`) under capm.2a/met1.2/met2.2; `guard.test` cuts a ring's tap by 0.005 um and puts devices in rings of the wrong tap type. Where the decks disagree: MiMs on separate bottom plates pass KLayout's capm.2b from a capm spacing of 1.48 um, but Magic's capm.11 (capm to the other plate's met3, 1.34 um) wants 1.54 um with the kit generator's 0.2 um plate margin; the kit's KLayout deck has no n-well enclosure rule (diff/tap.8 P+ diffusion, diff/tap.10 N+ tap, 0.18 um), so only Magic checks it.
+- The layout gates are proven at one manufacturing grid step (0.005 um): `tests/drc_edges.test` holds every key of the ruleset of `lib/ipqosc/magic/rules.tcl` (46 keys with an edge case, plus the four via/contact cut spacings; 26 keys that need none, each with its reason), draws for each a fixture exactly at the limit and one 0.005 um past it (an area one grid square under it) as rectangles on the kit's layers into one GDS (`tests/cases/drc_edge_cases.tcl`, `drc_edge_gds.tcl`), runs Magic's `drc(full)` and KLayout's `sky130A_mr.drc` once each over it and attributes each marker to its fixture; the table of rule, deck, inside/outside verdict and the decks' known misses is `spec/drc_edges.md`, written from that run (`IPQOSC_DRC_EDGES_WRITE=1 tclsh tests/drc_edges.test`; the suite fails when the committed table differs from its run). `kdrc.test` keeps its 20 earlier fixtures (`tests/cases/kdrc_cases.tcl`, drawn by Magic) in one GDS with one run per deck; the planted `mim_space`/`met_space`/`space_cut` patches sit one grid step (the ruleset's `grid`) under capm.2a/met1.2/met2.2; `guard.test` cuts a ring's tap by 0.005 um and puts devices in rings of the wrong tap type. Where the decks disagree: MiMs on separate bottom plates pass KLayout's capm.2b from a capm spacing of 1.48 um, but Magic's capm.11 (capm to the other plate's met3, 1.34 um) wants 1.54 um with the kit generator's 0.2 um plate margin; the kit's KLayout deck has no n-well enclosure rule (diff/tap.8 P+ diffusion, diff/tap.10 N+ tap, 0.18 um), so only Magic checks it.
 - The tie check's connectivity takes a poly resistor's body (poly.res, 66/13)
   out of the poly: the strips of the amplitude control's R_off would otherwise
   join agnd to vbs, and the tie of MRP's n-well (agnd) would read as reaching
