@@ -249,40 +249,43 @@ proc benches {p} {
     return $out
 }
 
-# worst --  expr text of the value farthest from c among the names.
-proc worst {c names} {
-    set e "\$[lindex $names 0]"
-    foreach n [lrange $names 1 end] {
-        set e "(abs(\$$n - $c) > abs($e - $c) ? \$$n : $e)"
-    }
-    return $e
-}
-proc emax {names} { return "max([join [lmap n $names {expr {"\$$n"}}] {, }])" }
-proc emin {names} { return "min([join [lmap n $names {expr {"\$$n"}}] {, }])" }
+# fn --  the formula text "name(a, b, ..)" of a figure function over items.
+proc fn {name items} { return "${name}([join $items {, }])" }
 
 # figure_table --
 #   The figure rules of a conveyor: {row corners analyses formula}. ks: the
-#   bias points every row takes its worst over; klim: the bias point of the
-#   limit rows (stage 1); kix: of the capability row; zs/sgn: outputs and
-#   their sign (+1 z+, -1 z-).
-#     beta, |phase|, pm (min over k); alpha = sign(Re) |Iz/Ix| s_z (worst over z, k);
-#     |alpha phase| = |phase - 180 round(phase/180)| for z- (else |phase|);
-#     gain per z; Rx = Re(Zx(f0)) (max); Rz (min, kohm); lin = min(up, down) (mV);
-#     ix = min(I+, I-) at kix; ilim = I+ and I- at klim (worst); sym = |I+ - I-|/mean*100;
-#     vos = |Vx - Vy| mV (max); idd = mA (max); pm = Tian's phase margin of the
-#     broken loop (min over k), fu and gain margin reported;
-#     cross-checks: Rx AC(1 kHz) vs DC slope; alpha AC vs DC transfer; beta phase AC vs zero
-#     crossings; limit DC vs transient; supply current vs the mirror ratios; PM by
-#     Tian's AC loop gain vs the 2nd-order PM of the injection step's overshoot.
-#     Monte Carlo (derive): each run gates offset, alpha, capability, limit, symmetry.
+#   bias points; klim: the bias point of the limit rows (stage 1; "" for
+#   none); kix: of the capability row; zs/sgn: outputs and their sign (+1 z+,
+#   -1 z-).
+#   Every gated row takes worst(..) over its items (each bias point, each z
+#   output, each direction): the item with the least margin to the row's own
+#   limits (::ipqosc::spec::extreme), i.e. the greatest under a max limit, the
+#   least over a min limit, and in a band (cc.beta 0.97..1.0, cc.alpha,
+#   cc.gain, cc.ilim) the item nearer either limit. In a band whose middle is
+#   not the ideal value that is not the item farthest from the ideal: for
+#   cc.beta, 0.999 (0.001 from 1.0) is worse than 0.975 (0.005 from 0.97),
+#   though 0.975 is farther from 1. A reported row (kind info) takes least(..)
+#   or greatest(..). No formula reduces with min() or max().
+#     beta; |beta phase|; alpha = sign(Re) |Iz/Ix| s_z per z; |alpha phase| =
+#     |phase - 180 round(phase/180)| for z- (else |phase|); gain |Iz R / Vy|
+#     per z; Rx = Re(Zx(f0)); Rz per z (kohm); lin: each side (mV); ix: each
+#     direction at kix; ilim: each direction at klim; ilim_sym = |I+ - I-| /
+#     mean * 100 at klim; vos = |Vx - Vy| (mV); idd (mA); pm = Tian's phase
+#     margin of the broken loop; fu, gm, bw (least) and THD, overshoot
+#     (greatest) reported;
+#     cross-checks: Rx AC(1 kHz) vs DC slope; alpha AC vs DC transfer; beta
+#     phase AC vs zero crossings; limit DC vs transient; supply current vs the
+#     mirror ratios; PM by Tian's AC loop gain vs the 2nd-order PM of the
+#     injection step's overshoot (cc.xchk_pm: only the bias points where
+#     either reading is below 76 deg, cc.xchk_pm_step: below 65 deg; the
+#     others are left out of the worst, and with none the figure is N/A).
+#     Monte Carlo (derive, mc_stats): each run gates offset, alpha,
+#     capability, limit, symmetry; a short Monte Carlo fails its rows.
 proc figure_table {zs sgn ks klim kix} {
     set f {}
-    set lc [expr {([::ipqosc::spec::limit cc.ilim min] + [::ipqosc::spec::limit cc.ilim max]) / 2.0}]
-    set gc [expr {([::ipqosc::spec::limit cc.gain min] + [::ipqosc::spec::limit cc.gain max]) / 2.0}]
     foreach an {ac dc loop thd zc step big} { set A($an) [lmap k $ks {expr {"$an$k"}}] }
-    set b [lmap k $ks {expr {"beta_b$k"}}]
-    lappend f cc.beta all $A(ac) [worst 1 $b]
-    lappend f cc.beta_ph all $A(ac) "max([join [lmap k $ks {expr {"abs(\$bph_b$k)"}}] {, }])"
+    lappend f cc.beta all $A(ac) [fn worst [lmap k $ks {expr {"\$beta_b$k"}}]]
+    lappend f cc.beta_ph all $A(ac) [fn worst [lmap k $ks {expr {"abs(\$bph_b$k)"}}]]
     set al {}; set ap {}; set gl {}; set rz {}; set ax {}
     foreach k $ks {
         foreach z $zs {
@@ -294,41 +297,47 @@ proc figure_table {zs sgn ks klim kix} {
             lappend ax "abs(\$am_${z}_b$k / abs(\$adc_${z}_b$k) - 1) * 100"
         }
     }
-    set e [lindex $al 0]
-    foreach a [lrange $al 1 end] { set e "(abs(($a) - 1) > abs(($e) - 1) ? ($a) : ($e))" }
-    lappend f cc.alpha all $A(ac) $e
-    lappend f cc.alpha_ph all $A(ac) "max([join $ap {, }])"
-    set e [lindex $gl 0]
-    foreach a [lrange $gl 1 end] { set e "(abs($a - $gc) > abs($e - $gc) ? $a : $e)" }
-    lappend f cc.gain all $A(ac) $e
-    lappend f cc.rx all $A(ac) [emax [lmap k $ks {expr {"rx_b$k"}}]]
-    lappend f cc.rz all $A(dc) "min([join $rz {, }])"
-    lappend f cc.lin all $A(dc) "min([join [lmap k $ks {expr {"\$lin_up_b$k, \$lin_dn_b$k"}}] {, }])"
-    lappend f cc.ix all dc$kix "min(\$ilp_b$kix, \$iln_b$kix)"
+    lappend f cc.alpha all $A(ac) [fn worst $al]
+    lappend f cc.alpha_ph all $A(ac) [fn worst $ap]
+    lappend f cc.gain all $A(ac) [fn worst $gl]
+    lappend f cc.rx all $A(ac) [fn worst [lmap k $ks {expr {"\$rx_b$k"}}]]
+    lappend f cc.rz all $A(dc) [fn worst $rz]
+    lappend f cc.lin all $A(dc) [fn worst [concat {*}[lmap k $ks {list "\$lin_up_b$k" "\$lin_dn_b$k"}]]]
+    lappend f cc.ix all dc$kix [fn worst [list "\$ilp_b$kix" "\$iln_b$kix"]]
     if {$klim ne ""} {
-        lappend f cc.ilim all dc$klim "(abs(\$ilp_b$klim - $lc) > abs(\$iln_b$klim - $lc) ? \$ilp_b$klim : \$iln_b$klim)"
+        lappend f cc.ilim all dc$klim [fn worst [list "\$ilp_b$klim" "\$iln_b$klim"]]
         lappend f cc.ilim_sym all dc$klim "abs(\$ilp_b$klim - \$iln_b$klim) / ((\$ilp_b$klim + \$iln_b$klim) / 2) * 100"
     }
-    lappend f cc.vos all $A(dc) "max([join [lmap k $ks {expr {"abs(\$vos_b$k)"}}] {, }])"
-    lappend f cc.pm all $A(loop) [emin [lmap k $ks {expr {"lg${k}_pm"}}]]
-    lappend f cc.fu all $A(loop) "min([join [lmap k $ks {expr {"\$lg${k}_fu"}}] {, }]) / 1e6"
-    lappend f cc.gm all $A(loop) [emin [lmap k $ks {expr {"lg${k}_gm_db"}}]]
-    lappend f cc.idd all $A(dc) "max([join [lmap k $ks {expr {"\$idd_b$k"}}] {, }]) / 1e3"
-    lappend f cc.bw all $A(ac) "min([join [lmap k $ks {expr {"\$bw_b$k"}}] {, }]) / 1e6"
-    lappend f cc.thd_x all $A(thd) "max([join [lmap k $ks {expr {"\$thdx_b$k"}}] {, }])"
-    lappend f cc.thd_z all $A(thd) "max([join [concat {*}[lmap k $ks {lmap z $zs {expr {"\$thdz_${z}_b$k"}}}]] {, }])"
-    lappend f cc.overshoot all $A(step) "max([join [lmap k $ks {expr {"\$os_b$k"}}] {, }])"
-    lappend f cc.xchk_rx all [concat $A(ac) $A(dc)] "max([join [lmap k $ks {expr {"abs(\$rx1k_b$k / \$rxdc_b$k - 1) * 100"}}] {, }])"
-    lappend f cc.xchk_alpha all [concat $A(ac) $A(dc)] "max([join $ax {, }])"
-    lappend f cc.xchk_ph all [concat $A(ac) $A(zc)] "max([join [lmap k $ks {expr {"abs(\$bph_b$k - (\$bph_tr_b$k - 360 * round(\$bph_tr_b$k / 360.0)))"}}] {, }])"
+    lappend f cc.vos all $A(dc) [fn worst [lmap k $ks {expr {"abs(\$vos_b$k)"}}]]
+    lappend f cc.pm all $A(loop) [fn worst [lmap k $ks {expr {"\$lg${k}_pm"}}]]
+    lappend f cc.fu all $A(loop) [fn least [lmap k $ks {expr {"\$lg${k}_fu / 1e6"}}]]
+    lappend f cc.gm all $A(loop) [fn least [lmap k $ks {expr {"\$lg${k}_gm_db"}}]]
+    lappend f cc.idd all $A(dc) [fn worst [lmap k $ks {expr {"\$idd_b$k / 1e3"}}]]
+    lappend f cc.bw all $A(ac) [fn least [lmap k $ks {expr {"\$bw_b$k / 1e6"}}]]
+    lappend f cc.thd_x all $A(thd) [fn greatest [lmap k $ks {expr {"\$thdx_b$k"}}]]
+    lappend f cc.thd_z all $A(thd) [fn greatest [concat {*}[lmap k $ks {lmap z $zs {expr {"\$thdz_${z}_b$k"}}}]]]
+    lappend f cc.overshoot all $A(step) [fn greatest [lmap k $ks {expr {"\$os_b$k"}}]]
+    lappend f cc.xchk_rx all [concat $A(ac) $A(dc)] [fn worst [lmap k $ks {expr {"abs(\$rx1k_b$k / \$rxdc_b$k - 1) * 100"}}]]
+    lappend f cc.xchk_alpha all [concat $A(ac) $A(dc)] [fn worst $ax]
+    lappend f cc.xchk_ph all [concat $A(ac) $A(zc)] [fn worst [lmap k $ks {expr {"abs(\$bph_b$k - (\$bph_tr_b$k - 360 * round(\$bph_tr_b$k / 360.0)))"}}]]
     set il {}
     foreach k $ks { lappend il "abs(\$ilpt_b$k / \$ilp_b$k - 1) * 100" "abs(\$ilnt_b$k / \$iln_b$k - 1) * 100" }
-    lappend f cc.xchk_ilim all [concat $A(dc) $A(big)] "max([join $il {, }])"
-    lappend f cc.xchk_pm all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 76 || \$lg${k}_pms < 76)"}}] {, }])"
-    # the tight reading: where 45 and 60 deg must not be confused (either below 65 deg); above it the overshoot
-    # is under 5 % and the 2nd-order reading of a loop with more than two poles loses its resolution
-    lappend f cc.xchk_pm_step all $A(loop) "max([join [lmap k $ks {expr {"abs(\$lg${k}_pm - \$lg${k}_pms) * (\$lg${k}_pm < 65 || \$lg${k}_pms < 65)"}}] {, }])"
-    lappend f cc.xchk_idd all $A(dc) "max([join [lmap k $ks {expr {"abs(\$idd_b$k / (\$idd_ratio * \$ib_b$k) - 1) * 100"}}] {, }])"
+    lappend f cc.xchk_ilim all [concat $A(dc) $A(big)] [fn worst $il]
+    # the phase-margin cross-checks count a bias point only when either reading is below the row's threshold
+    # (cc.xchk_pm 76 deg; cc.xchk_pm_step 65 deg, the tight reading: where 45 and 60 deg must not be confused;
+    # above 65 deg the overshoot is under 5 % and the 2nd-order reading of a loop with more than two poles loses
+    # its resolution): the others are N/A items, which worst() leaves out; with no bias point below, the figure
+    # is N/A with its reason (printed n/a, never a pass)
+    foreach {id th} {cc.xchk_pm 76 cc.xchk_pm_step 65} {
+        set its {}; set any {}
+        foreach k $ks {
+            set c "\$lg${k}_pm < $th || \$lg${k}_pms < $th"
+            lappend any "($c)"
+            lappend its "(($c) ? abs(\$lg${k}_pm - \$lg${k}_pms) : na(\"bias point $k: both readings at or above $th deg\"))"
+        }
+        lappend f $id all $A(loop) "([join $any { || }]) ? [fn worst $its] : na(\"no bias point has a phase margin below $th deg by Tian's loop gain or by the step's 2nd-order reading: the cross-check does not apply\")"
+    }
+    lappend f cc.xchk_idd all $A(dc) [fn worst [lmap k $ks {expr {"abs(\$idd_b$k / (\$idd_ratio * \$ib_b$k) - 1) * 100"}}]]
     set mcs [lmap k $ks {expr {"mc$k"}}]
     lappend f cc.mc_vos mc mc[lindex $ks 0] {$mc_vos}
     lappend f cc.mc_beta mc mc[lindex $ks 0] {$mc_beta}
@@ -365,106 +374,199 @@ proc derive {p corner raw {klim ""} {kix 1}} {
 }
 
 # mc_stats --
-#   The Monte Carlo's runs (names <what>_b<k>_<n>, seed mcseed_b<k>_<n>)
-#   into the rows' names. Every run gates: a run fails when |vos| > cc.vos,
-#   beta < cc.beta min, any z's alpha outside cc.alpha, min(ilp, iln) <
-#   cc.ix at kix, the limit outside cc.ilim or |ilp - iln|/mean*100 > cc.ilim_sym
-#   at klim. A run that yields nothing counts as failing.
-#     mcg_vos   = max over runs and k of |vos| (mV)
-#     mcg_alpha = the alpha (sign-corrected) farthest from 1 over runs, z, k
-#     mcg_ix    = min over runs of min(ilp, iln) at kix (uA)
-#     mcg_ilim  = the limit farthest from the band's middle at klim (uA)
-#     mcg_sym   = max over runs of |ilp - iln| / ((ilp + iln)/2) * 100 at klim
-#     mc_vos, mc_beta, mc_alpha (%), mc_sym: the first bias point (reported)
-#     mc_differ = sample sigma of vos over the first bias point's runs (mV): 0 when every draw is the same
-#     mc_nfail, mc_fails: failing runs and their seeds (notes)
+#   The Monte Carlo's runs (names <what>_b<k>_<n>, seed mcseed_b<k>_<n>, the
+#   deck's run count mcruns_b<k>) into the rows' names. A run is complete
+#   when it gave its seed, offset, beta, each z's alpha and both limits as
+#   finite numbers. A bias point is short when fewer than mc_runs (spec
+#   conditions) of its runs are complete, when its deck's count is not
+#   mc_runs, or when its deck yielded nothing: every row that reads that
+#   bias point is then a failure naming the bias point and how many runs of
+#   how many (a statistic of the runs that are there would pass a Monte
+#   Carlo that never ran). Every complete run gates: it fails when |vos| >
+#   cc.vos, beta < cc.beta min, any z's alpha outside cc.alpha, either
+#   direction < cc.ix at kix, either direction outside cc.ilim or
+#   |ilp - iln|/mean*100 > cc.ilim_sym at klim; an incomplete run fails too.
+#   Every value over runs goes through ::ipqosc::spec::worst / least /
+#   greatest (worst: the row's own limits, as in figure_table):
+#     mcg_vos   = worst of |vos| over runs and k (mV)
+#     mcg_alpha = worst alpha (sign-corrected) over runs, z, k (the band
+#                 0.98..1.02: the one nearer either limit)
+#     mcg_ix    = worst of ilp and iln over runs at kix (uA)
+#     mcg_ilim  = worst of ilp and iln over runs at klim (the band: nearer either limit, uA)
+#     mcg_sym   = worst of |ilp - iln| / ((ilp + iln)/2) * 100 over runs at klim
+#     mc_vos, mc_beta, mc_alpha (%), mc_sym: the first bias point (reported;
+#                 greatest |vos|, least beta, greatest |alpha - 1|, greatest symmetry)
+#     mc_differ = sample sigma of vos over the first bias point's runs (mV);
+#                 a failure when any bias point is short, when two runs of a
+#                 bias point gave the same draw (every value equal) or when
+#                 a bias point's sigma is under the row's min
+#     mc_nfail  = failing runs (a failure when any bias point is short);
+#     mc_nbad, mc_fails, mc_short: failing runs, their lines with the seeds
+#                 and the short bias points' reasons (notes)
 proc mc_stats {p raw klim kix} {
     set zs [nz $p]
     set sgn [dict create]
     foreach o [dict get $p outputs] { dict set sgn [lindex $o 0] [expr {[lindex $o 1] eq "p" ? 1 : -1}] }
+    set want [::ipqosc::spec::cond mc_runs]
     set vmax [::ipqosc::spec::limit cc.vos max]
     set bmin [::ipqosc::spec::limit cc.beta min]
     set alo [::ipqosc::spec::limit cc.alpha min]; set ahi [::ipqosc::spec::limit cc.alpha max]
     set ixmin [::ipqosc::spec::limit cc.ix min]
     set llo [::ipqosc::spec::limit cc.ilim min]; set lhi [::ipqosc::spec::limit cc.ilim max]
-    set lc [expr {($llo + $lhi) / 2.0}]
     set smax [::ipqosc::spec::limit cc.ilim_sym max]
-    set fails {}; set nfail 0
-    set gv -1; set ga ""; set gix Inf; set gl ""; set gs -1
+    set dmin [::ipqosc::spec::limit cc.mc_differ min]
+    set fails {}
+    # short: bias point -> why its Monte Carlo is short; same: bias point -> why its draws do not differ
+    set short [dict create]; set same [dict create]
+    # values over the complete runs: V(vos|alpha) every k; V(ix) at kix; V(ilim|sym) at klim; first bias point's
+    set V(vos) {}; set V(alpha) {}; set V(ix) {}; set V(ilim) {}; set V(sym) {}
+    set F(vos) {}; set F(beta) {}; set F(adev) {}; set F(sym) {}; set F(vs) {}
+    set ks {}
     set k 0
     foreach ib [dict get $p ib_uses] {
         incr k
-        if {![dict exists $raw mcruns_b$k]} continue
-        set n [expr {int([dict get $raw mcruns_b$k])}]
-        set vs {}; set bmn Inf; set aw 0; set sw 0
+        lappend ks $k
+        set got ""
+        if {[dict exists $raw mcruns_b$k] && [::ipqosc::spec::finite [dict get $raw mcruns_b$k]]} {
+            set got [expr {int([dict get $raw mcruns_b$k])}]
+        }
+        set n [expr {$got ne "" && $got > $want ? $got : $want}]
+        set good 0; set vs {}; set draws [dict create]; set reps {}
+        set any 0; set runfails {}
         for {set i 0} {$i < $n} {incr i} {
-            set seed [expr {[dict exists $raw mcseed_b${k}_$i] ? int([dict get $raw mcseed_b${k}_$i]) : "?"}]
-            set need [list mcvos_b${k}_$i mcbeta_b${k}_$i mcilp_b${k}_$i mciln_b${k}_$i]
+            set need [list mcseed_b${k}_$i mcvos_b${k}_$i mcbeta_b${k}_$i mcilp_b${k}_$i mciln_b${k}_$i]
             foreach z $zs { lappend need mcal_${z}_b${k}_$i }
-            set miss [lmap nm $need {expr {[dict exists $raw $nm] && [::ipqosc::spec::finite [dict get $raw $nm]] ? [continue] : $nm}}]
-            if {[llength $miss]} { incr nfail; lappend fails "bias $k run $i seed $seed: no [join $miss {, }]"; continue }
+            set miss {}
+            foreach nm $need {
+                if {[dict exists $raw $nm]} { set any 1 }
+                if {![dict exists $raw $nm] || ![::ipqosc::spec::finite [dict get $raw $nm]]} { lappend miss $nm }
+            }
+            set seed [expr {"mcseed_b${k}_$i" ni $miss ? int([dict get $raw mcseed_b${k}_$i]) : "?"}]
+            if {[llength $miss]} { lappend runfails "bias $k run $i seed $seed: no [join $miss {, }]"; continue }
+            incr good
+            set draw [lmap nm [lrange $need 1 end] {dict get $raw $nm}]
+            if {[dict exists $draws $draw]} {
+                lappend reps "[dict get $draws $draw] and $i"
+            } else {
+                dict set draws $draw $i
+            }
             set bad {}
             set v [dict get $raw mcvos_b${k}_$i]
             set bt [dict get $raw mcbeta_b${k}_$i]
             set ip [dict get $raw mcilp_b${k}_$i]
             set in [dict get $raw mciln_b${k}_$i]
             lappend vs $v
-            set gv [expr {max($gv, abs($v))}]
-            set bmn [expr {min($bmn, $bt)}]
+            lappend V(vos) [expr {abs($v)}]
             if {abs($v) > $vmax} { lappend bad [format "offset %.3g mV" $v] }
             if {$bt < $bmin} { lappend bad [format "beta %.4g" $bt] }
+            set as {}
             foreach z $zs {
                 set a [expr {[dict get $raw mcal_${z}_b${k}_$i] * [dict get $sgn $z]}]
-                if {$ga eq "" || abs($a - 1) > abs($ga - 1)} { set ga $a }
-                set aw [expr {max($aw, abs($a - 1))}]
+                lappend as $a
                 if {$a < $alo || $a > $ahi} { lappend bad [format "alpha %s %.4g" $z $a] }
             }
+            lappend V(alpha) {*}$as
             set sy [expr {abs($ip - $in) / (($ip + $in) / 2.0) * 100}]
-            set sw [expr {max($sw, $sy)}]
             if {$k == $kix} {
-                set gix [expr {min($gix, min($ip, $in))}]
-                if {min($ip, $in) < $ixmin} { lappend bad [format "x capability %.3g uA" [expr {min($ip, $in)}]] }
+                lappend V(ix) $ip $in
+                foreach l [list $ip $in] {
+                    if {$l < $ixmin} { lappend bad [format "x capability %.3g uA" $l] }
+                }
             }
             if {$klim ne "" && $k == $klim} {
+                lappend V(ilim) $ip $in
+                lappend V(sym) $sy
                 foreach l [list $ip $in] {
-                    if {$gl eq "" || abs($l - $lc) > abs($gl - $lc)} { set gl $l }
                     if {$l < $llo || $l > $lhi} { lappend bad [format "limit %.3g uA" $l] }
                 }
-                set gs [expr {max($gs, $sy)}]
                 if {$sy > $smax} { lappend bad [format "limit symmetry %.3g %%" $sy] }
             }
-            if {[llength $bad]} { incr nfail; lappend fails "bias $k run $i seed $seed: [join $bad {, }]" }
+            if {$k == [lindex $ks 0]} {
+                lappend F(vos) [expr {abs($v)}]
+                lappend F(beta) $bt
+                foreach a $as { lappend F(adev) [expr {abs($a - 1) * 100}] }
+                lappend F(sym) $sy
+            }
+            if {[llength $bad]} { lappend runfails "bias $k run $i seed $seed: [join $bad {, }]" }
         }
-        if {$k == 1 && [llength $vs] > 1} {
+        set err [expr {[dict exists $raw _err:mc$k] ? ": [dict get $raw _err:mc$k]" : ""}]
+        if {!$any && $got eq ""} {
+            # the deck yielded nothing: one line for the notes, every run counted as failing
+            dict set short $k "bias point $k: its Monte Carlo deck yielded nothing (0 of $want runs)$err"
+            lappend fails "bias $k: no run yielded a value$err"
+            set nb($k) $want
+            continue
+        }
+        lappend fails {*}$runfails
+        set nb($k) [llength $runfails]
+        if {$good < $want || $got ne $want} {
+            dict set short $k "bias point $k: $good of $want Monte Carlo runs complete (the deck counted [expr {$got eq "" ? "no runs" : "$got runs"}])$err"
+        }
+        if {[llength $reps]} {
+            set more [expr {[llength $reps] > 1 ? "; [llength $reps] repeated draws in all" : ""}]
+            dict lappend same $k "runs [lindex $reps 0] gave the same draw (every value equal$more)"
+        }
+        if {[llength $vs] > 1} {
             set m [expr {[::tcl::mathop::+ {*}$vs] / double([llength $vs])}]
             set ss 0
             foreach v $vs { set ss [expr {$ss + ($v - $m) ** 2}] }
-            dict set raw mc_differ [expr {sqrt($ss / ([llength $vs] - 1))}]
-            dict set raw mc_vos [::tcl::mathfunc::max {*}[lmap v $vs {expr {abs($v)}}]]
-            dict set raw mc_vos_sd [dict get $raw mc_differ]
-            dict set raw mc_beta $bmn
-            dict set raw mc_alpha [expr {$aw * 100}]
-            dict set raw mc_sym $sw
+            set sd [expr {sqrt($ss / ([llength $vs] - 1))}]
+            if {$k == [lindex $ks 0]} { set F(vs) $sd }
+            if {$sd < $dmin} { dict lappend same $k [format "the offset's sample sigma %.3g mV over its runs, under %s mV" $sd $dmin] }
         }
     }
-    if {$gv >= 0} { dict set raw mcg_vos $gv }
-    if {$ga ne ""} { dict set raw mcg_alpha $ga }
-    if {$gix < Inf} { dict set raw mcg_ix $gix }
-    if {$gl ne ""} { dict set raw mcg_ilim $gl }
-    if {$gs >= 0} { dict set raw mcg_sym $gs }
-    dict set raw mc_nfail $nfail
+    # rows: value over the runs of the bias points it reads, or the failure of the short ones
+    set put {{name kks kind what} {
+        upvar 1 raw raw short short
+        set why [lmap k $kks {expr {[dict exists $short $k] ? [dict get $short $k] : [continue]}}]
+        if {[llength $why]} {
+            dict set raw $name [::ipqosc::spec::failure "short Monte Carlo: [join $why {; }]"]
+        } elseif {![llength $what]} {
+            dict set raw $name [::ipqosc::spec::failure "no complete Monte Carlo run"]
+        } elseif {$kind in {least greatest}} {
+            dict set raw $name [::ipqosc::spec::extreme $kind $what]
+        } else {
+            dict set raw $name [::ipqosc::spec::worst [::ipqosc::spec::row $kind] $what]
+        }
+    }}
+    set k1 [lindex $ks 0]
+    apply $put mcg_vos $ks cc.mcg_vos $V(vos)
+    apply $put mcg_alpha $ks cc.mcg_alpha $V(alpha)
+    apply $put mcg_ix $kix cc.mcg_ix $V(ix)
+    if {$klim ne ""} {
+        apply $put mcg_ilim $klim cc.mcg_ilim $V(ilim)
+        apply $put mcg_sym $klim cc.mcg_sym $V(sym)
+    }
+    apply $put mc_vos $k1 greatest $F(vos)
+    apply $put mc_beta $k1 least $F(beta)
+    apply $put mc_alpha $k1 greatest $F(adev)
+    apply $put mc_sym $k1 greatest $F(sym)
+    # the runs differ: the first bias point's sigma; a short bias point, a repeated draw or a bias point whose
+    # offset does not vary fails it
+    apply $put mc_differ $ks greatest $F(vs)
+    if {[::ipqosc::spec::finite [dict get $raw mc_differ]] && [dict size $same]} {
+        set why {}
+        dict for {k l} $same { lappend why "bias point $k: [join $l {, }]" }
+        dict set raw mc_differ [::ipqosc::spec::failure "the runs do not differ: [join $why {; }]"]
+    }
+    set nbad [::tcl::mathop::+ 0 {*}[lmap k $ks {set nb($k)}]]
+    dict set raw mc_nbad $nbad
+    dict set raw mc_nfail [expr {[dict size $short] ? [::ipqosc::spec::failure "short Monte Carlo: [join [dict values $short] {; }]"] : $nbad}]
     dict set raw mc_fails $fails
+    dict set raw mc_short [dict values $short]
     return $raw
 }
 
-# notes --  the Monte Carlo's failing runs with their seeds (run/<cell>/<stage>.notes).
+# notes --  the Monte Carlo's failing runs with their seeds, and any short
+#   bias point's reason (run/<cell>/<stage>.notes).
 proc notes_for {cell stage raw klim kix} {
     set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
     set out [list "# $cell $stage: the Monte Carlo's failing runs, each with its bias point, run and seed (written by ipqosc sim)"]
     if {[dict exists $raw mc]} {
         set m [derive $p mc [dict get $raw mc] $klim $kix]
         set runs [::ipqosc::spec::cond mc_runs]
-        lappend out "mc: [llength [dict get $p ib_uses]] bias point(s) x $runs runs, [dict get $m mc_nfail] failing"
+        lappend out "mc: [llength [dict get $p ib_uses]] bias point(s) x $runs runs, [dict get $m mc_nbad] failing"
+        foreach l [dict get $m mc_short] { lappend out "  short: $l" }
         foreach l [dict get $m mc_fails] { lappend out "  $l" }
     }
     return $out
