@@ -501,14 +501,15 @@ test conveyor-4.6 {a short Monte Carlo (28 of 30 runs missing, one run missing, 
                 set r [mc_short $c $k $how]
                 set pat [string map [list %k $k] $pat]
                 set p [::ipqosc::size::read_params [::ipqosc::util::path cells $c $c.params]]
-                set m [::ipqosc::cell::call $c derive $p mc $r]
+                set failed {}; set why ""
                 dict for {id kk} $reads {
                     set f [mcv $c $id $r]
                     if {$k in $kk} {
                         if {[::ipqosc::spec::finite $f] || ![string match $pat $f]} {
                             lappend bad "$c $id $how at bias point $k: $f"
-                        } elseif {$id in {cc.mcg_vos cc.mc_differ}} {
-                            planted "conveyor-4.6 $c $id" "bias point $k $how: $f"
+                        } else {
+                            lappend failed $id
+                            if {$why eq ""} { set why $f }
                         }
                     } elseif {![::ipqosc::spec::finite $f] || [dict get [::ipqosc::spec::row $id] kind] eq "binding" && ![lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $f] 0]} {
                         lappend bad "$c $id (reads [join $kk ,]) $how at bias point $k: $f"
@@ -517,6 +518,7 @@ test conveyor-4.6 {a short Monte Carlo (28 of 30 runs missing, one run missing, 
                 if {![string match "*short: $pat" [join [::ipqosc::cells::ccii::notes_for $c sch [dict create mc $r] $klim $kix] \n]]} {
                     lappend bad "$c notes $how at bias point $k: no short line"
                 }
+                if {[llength $failed]} { planted "conveyor-4.6 $c" "bias point $k $how: [join $failed {, }] fail; $why" }
             }
         }
     }

@@ -523,8 +523,10 @@ proc mc_stats {p raw klim kix} {
             dict set raw $name [::ipqosc::spec::failure "short Monte Carlo: [join $why {; }]"]
         } elseif {![llength $what]} {
             dict set raw $name [::ipqosc::spec::failure "no complete Monte Carlo run"]
-        } elseif {$kind in {least greatest}} {
-            dict set raw $name [::ipqosc::spec::extreme $kind $what]
+        } elseif {$kind eq "least"} {
+            dict set raw $name [::ipqosc::spec::least $what]
+        } elseif {$kind eq "greatest"} {
+            dict set raw $name [::ipqosc::spec::greatest $what]
         } else {
             dict set raw $name [::ipqosc::spec::worst [::ipqosc::spec::row $kind] $what]
         }
