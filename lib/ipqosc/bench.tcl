@@ -147,16 +147,46 @@ proc ::ipqosc::bench::write {cell {root ""}} {
 
 # ::ipqosc::bench::parse --
 #   RESULT lines of a log -> dict name value; the THD that ngspice's
-#   fourier printed -> thd_four.
+#   fourier printed -> thd_four. A RESULT whose value is empty or no finite
+#   number (NaN, Inf, text) is stored as a ::ipqosc::spec::failure naming
+#   it, never as a number (and never dropped).
 proc ::ipqosc::bench::parse {log} {
     set r [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^RESULT\s+(\S+)\s+(\S+)} $line -> k v]} {
-            if {[string is double -strict $v]} { dict set r $k $v }
+        if {[regexp {^RESULT\s+(\S+)\s*(\S*)} $line -> k v]} {
+            if {[::ipqosc::spec::finite $v]} {
+                dict set r $k $v
+            } else {
+                dict set r $k [::ipqosc::spec::failure "RESULT $k [expr {$v eq "" ? "printed no value" : "= $v is no finite number"}]"]
+            }
         }
         if {[regexp {THD:\s*([-0-9.eE+]+)\s*%} $line -> v]} { dict set r thd_four $v }
     }
     return $r
+}
+
+# ::ipqosc::bench::checked --
+#   Run decks (util::parallel, under its guard) and judge each process as
+#   one analysis: its exit (util::ng_exit: a non-zero status or a kill at the
+#   guard) and its output (util::ng_judge: error lines, RESULTs that are no
+#   finite number, promised RESULTs missing, the promises read from the
+#   deck in its folder).
+# Arguments:
+#   runs   list of {dir deck}
+#   jobs   concurrent ngspice runs
+# Results:
+#   list of {log reason} in the order given; reason "" when the run can be used
+proc ::ipqosc::bench::checked {runs jobs} {
+    set logs [::ipqosc::util::parallel $runs $jobs st]
+    set out {}
+    foreach r $runs log $logs s $st {
+        lassign $r d deck
+        set why [::ipqosc::util::ng_judge $log [::ipqosc::util::ng_promised [::ipqosc::util::slurp [file join $d $deck]]]]
+        set x [::ipqosc::util::ng_exit $s]
+        if {$x ne ""} { set why [linsert $why 0 $x] }
+        lappend out [list $log [expr {[llength $why] ? "[join $why {; }] (see [file join $d [file rootname $deck].log])" : ""}]]
+    }
+    return $out
 }
 
 # ::ipqosc::bench::driver --
@@ -200,11 +230,95 @@ proc ::ipqosc::bench::driver {cell corner decks} {
 #   BEGIN and END lines (to the end of the log when ngspice stopped inside it).
 proc ::ipqosc::bench::segments {log} {
     set out [dict create]
+    dict for {an s} [segments_ended $log] { dict set out $an [lindex $s 0] }
+    return $out
+}
+
+# ::ipqosc::bench::segments_ended --
+#   segments, with whether each analysis reached its END line:
+#   dict analysis -> {text ended}.
+proc ::ipqosc::bench::segments_ended {log} {
+    set text [dict create]
+    set ended [dict create]
     set cur ""
     foreach line [split $log \n] {
-        if {[regexp {^IPQOSC-BEGIN (\w+)} $line -> an]} { set cur $an; dict set out $an ""; continue }
-        if {[regexp {^IPQOSC-END (\w+)} $line]} { set cur ""; continue }
-        if {$cur ne ""} { dict append out $cur $line \n }
+        if {[regexp {^IPQOSC-BEGIN (\w+)} $line -> an]} { set cur $an; dict set text $an ""; dict set ended $an 0; continue }
+        if {[regexp {^IPQOSC-END (\w+)} $line -> an]} {
+            if {$an eq $cur} { dict set ended $an 1 }
+            set cur ""
+            continue
+        }
+        if {$cur ne ""} { dict append text $cur $line \n }
+    }
+    set out [dict create]
+    dict for {an t} $text { dict set out $an [list $t [dict get $ended $an]] }
+    return $out
+}
+
+# ::ipqosc::bench::judge --
+#   The outcome of each analysis of one driver process, from its log, its
+#   exit status (util::parallel) and its decks' promised RESULTs
+#   (util::ng_promised). An analysis fails on an error line, a RESULT that
+#   is no finite number or a promised RESULT missing inside its own segment
+#   (util::ng_judge; the others of the process are not touched), on
+#   yielding no RESULT line, or when it did not reach its END line (ngspice
+#   stopped inside or before it). A non-zero exit or a kill at the guard
+#   fails every analysis of the process that did not finish cleanly (the
+#   reason names them); when every one did, it fails them all (the process
+#   ended badly after them, and no segment says why).
+# Arguments:
+#   log       the driver's log
+#   st        its status dict (util::parallel)
+#   promised  dict analysis -> promised names
+#   where     the log's path, for the reasons
+# Results:
+#   dict analysis -> {results reason}: results the analysis's parse (a
+#   non-numeric value a failure); reason "" when it finished cleanly
+proc ::ipqosc::bench::judge {log st promised where} {
+    set seg [segments_ended $log]
+    set x [::ipqosc::util::ng_exit $st]
+    set out [dict create]
+    set unclean {}
+    set at ""
+    dict for {an pr} $promised {
+        if {![dict exists $seg $an]} {
+            dict set out $an [list {} "ngspice stopped before the $an bench"]
+            lappend unclean $an
+            continue
+        }
+        lassign [dict get $seg $an] text ended
+        set r [parse $text]
+        set why [::ipqosc::util::ng_judge $text $pr]
+        if {![llength [regexp -all -line -inline {^RESULT\s} $text]] && ![llength $why]} { lappend why "no RESULT lines" }
+        if {!$ended} {
+            set at $an
+            set why [linsert $why 0 "ngspice stopped inside the $an bench"]
+        }
+        if {[llength $why]} { lappend unclean $an }
+        dict set out $an [list $r [join $why "; "]]
+    }
+    if {$x eq "" && [llength $unclean]} {
+        # ngspice stopped without a bad exit: the first error line of the whole log, if any
+        set e [lindex [::ipqosc::util::ng_error_lines $log] 0]
+        if {$e ne ""} { set x "($e)" }
+        foreach an $unclean {
+            lassign [dict get $out $an] r why
+            if {![dict exists $seg $an] || ![lindex [dict get $seg $an] 1]} { dict set out $an [list $r "$why $x"] }
+        }
+        set x ""
+    }
+    if {$x ne ""} {
+        set x "$x[expr {$at ne "" ? " during the $at bench" : ""}]"
+        set targets [expr {[llength $unclean] ? $unclean : [dict keys $promised]}]
+        set which [expr {[llength $unclean] ? "not finished cleanly: [join $unclean {, }]" : "after every analysis had ended: [join $targets {, }]"}]
+        foreach an $targets {
+            lassign [dict get $out $an] r why
+            dict set out $an [list $r [join [concat [list "$x ($which)"] [expr {$why eq "" ? {} : [list $why]}]] "; "]]
+        }
+    }
+    dict for {an v} $out {
+        lassign $v r why
+        if {$why ne ""} { dict set out $an [list $r "[string trim $why] (see $where, $an)"] }
     }
     return $out
 }
@@ -231,7 +345,8 @@ proc ::ipqosc::bench::segments {log} {
 #   analyses  the analyses to run (default: every bench of the cell)
 # Results:
 #   dict corner -> dict of raw measurements (mc results under corner "mc");
-#   _ran: the analyses that ran; _err:<analysis>: why one yielded nothing
+#   _ran: the analyses that ran; _err:<analysis>: why one yielded nothing;
+#   _ngerr:<analysis>: why its ngspice run failed (run_groups)
 proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses ""}} {
     set p [::ipqosc::size::read_params [::ipqosc::util::path cells $cell $cell.params]]
     set texts [texts $p]
@@ -279,7 +394,7 @@ proc ::ipqosc::bench::run {cell stage dut corners rundir {jobs 2} {analyses ""}}
             set text [dict get $texts $an]
             set miss ""
             foreach {raw par} $pairs {
-                if {![dict exists $out $sc $raw]} {
+                if {![dict exists $out $sc $raw] || ![::ipqosc::spec::finite [dict get $out $sc $raw]]} {
                     set why [expr {[dict exists $out $sc _err:$san] ? ": [dict get $out $sc _err:$san]" : ""}]
                     set miss "no $raw from the $san bench at $sc to carry into the $an bench$why"
                     break
@@ -325,6 +440,10 @@ proc ::ipqosc::bench::merge_groups {outVar got} {
 # ::ipqosc::bench::run_groups --
 #   One ngspice process per group (folder rundir/<group>): corner.spice of the
 #   group's corner, the DUT, its decks and the driver; raw results into outVar.
+#   Each analysis is judged (judge): one that failed gets its reason under
+#   _err:<analysis> and _ngerr:<analysis> (the ngspice run failed: every row
+#   reading the analysis fails, see figure), its non-numeric RESULTs are
+#   stored as the failures they are and none of its numbers is stored.
 # Arguments:
 #   groups   dict group -> analyses (group = corner, or corner-analysis when after is 1)
 #   texts    dict analysis -> deck text (after: dict group -> {analysis text})
@@ -347,30 +466,25 @@ proc ::ipqosc::bench::run_groups {cell groups texts duttext rundir jobs outVar {
         }
         ::ipqosc::util::atomic_write [file join $d run.spice] [driver $cell $c $decks]
         lappend runs [list $d run.spice]
-        lappend meta [list $c $ans $d]
+        lappend meta [list $c $ans $d [lmap x $decks {lindex $x 2}]]
     }
-    set logs [::ipqosc::util::parallel $runs $jobs]
-    foreach m $meta log $logs {
-        lassign $m c ans d
-        set seg [segments $log]
-        foreach an $ans {
+    set logs [::ipqosc::util::parallel $runs $jobs st]
+    foreach m $meta log $logs s $st {
+        lassign $m c ans d texts1
+        set promised [dict create]
+        foreach an $ans t $texts1 { dict set promised $an [::ipqosc::util::ng_promised $t] }
+        dict for {an v} [judge $log $s $promised $d/run.log] {
             set ran [expr {[dict exists $out $c _ran] ? [dict get $out $c _ran] : {}}]
             dict set out $c _ran [linsert $ran end $an]
-            if {![dict exists $seg $an]} {
-                set err [lsearch -inline -regexp [split $log \n] {(?i)error|abort|fault}]
-                dict set out $c _err:$an "ngspice stopped before the $an bench[expr {$err ne "" ? ": [string trim $err]" : ""}] (see $d/run.log)"
+            lassign $v r why
+            if {$why eq ""} {
+                foreach {k val} $r { dict set out $c $k $val }
                 continue
             }
-            set s [dict get $seg $an]
-            set r [parse $s]
-            if {![dict size $r]} {
-                # a bench that yields nothing is no crash: its rows FAIL with this reason
-                set err [lsearch -inline -regexp [split $s \n] {(?i)error|not found|singular|timestep too small}]
-                if {$err eq ""} { set err "no RESULT lines" }
-                dict set out $c _err:$an "[string trim $err] (see $d/run.log, $an)"
-                continue
-            }
-            foreach {k v} $r { dict set out $c $k $v }
+            # a failed analysis: its reason, its non-numeric RESULTs as the failures they are, no number of it used
+            dict set out $c _err:$an $why
+            dict set out $c _ngerr:$an $why
+            foreach {k val} $r { if {![::ipqosc::spec::finite $val]} { dict set out $c $k $val } }
         }
     }
 }
@@ -384,10 +498,16 @@ proc ::ipqosc::bench::run_groups {cell groups texts duttext rundir jobs outVar {
 #   where    "<corner> (<stage>)" for the reasons
 #   id       the row (worst() in the formula takes its limits)
 # Results:
-#   the number, or a ::ipqosc::spec::failure naming the name that is
-#   missing or not finite and the bench's own error, or the N/A the
-#   formula gave (na(): the figure does not apply here, with its reason)
+#   the number, or a ::ipqosc::spec::failure naming the analysis whose
+#   ngspice run failed (_ngerr:<analysis>) or the name that is missing or
+#   not finite and the bench's own error, or the N/A the formula gave
+#   (na(): the figure does not apply here, with its reason)
 proc ::ipqosc::bench::figure {m ans formula where {id ""}} {
+    foreach an $ans {
+        if {[dict exists $m _ngerr:$an]} {
+            return [::ipqosc::spec::failure "the $an bench at $where failed: [dict get $m _ngerr:$an]"]
+        }
+    }
     set vals [dict create]
     foreach name [lsort -unique [regexp -all -inline {\$\w+} $formula]] {
         set name [string range $name 1 end]
@@ -399,6 +519,9 @@ proc ::ipqosc::bench::figure {m ans formula where {id ""}} {
             return [::ipqosc::spec::failure "no $name from the [join $ans /] bench at $where$err"]
         }
         set v [dict get $m $name]
+        if {[string match "FAIL: *" $v]} {
+            return [::ipqosc::spec::failure "$name from the [join $ans /] bench at $where: [string range $v 6 end]"]
+        }
         if {![::ipqosc::spec::finite $v]} {
             return [::ipqosc::spec::failure "$name = $v from the [join $ans /] bench at $where"]
         }
@@ -421,8 +544,10 @@ proc ::ipqosc::bench::figure {m ans formula where {id ""}} {
 #   {row corners analyses formula ...}: corners tt (the tt run only), all,
 #   or mc (the Monte Carlo, stored at tt); formula an expr over $rawname;
 #   proc derive {p corner raw}, when the cell has one, adds computed names
-#   first). A row whose benches ran but yielded nothing, NaN or Inf is
-#   stored as a failure with its reason (never a number, never a crash).
+#   first; it sees only the finite values: one that is not, a failure from
+#   run_groups say, is put back after it when it did not set the name).
+#   A row whose benches ran but yielded nothing, NaN or Inf is stored as a
+#   failure with its reason (never a number, never a crash).
 # Arguments:
 #   cell   cell name
 #   stage  sch or pex
@@ -436,7 +561,12 @@ proc ::ipqosc::bench::figures {cell stage raw} {
     set f [dict create]
     dict for {c m} $raw {
         set ran [dict get $m _ran]
-        if {$derive} { set m [::ipqosc::cell::call $cell derive $p $c $m] }
+        if {$derive} {
+            set bad [dict create]
+            dict for {k v} $m { if {![string match _* $k] && ![::ipqosc::spec::finite $v]} { dict set bad $k $v; dict unset m $k } }
+            set m [::ipqosc::cell::call $cell derive $p $c $m]
+            dict for {k v} $bad { if {![dict exists $m $k]} { dict set m $k $v } }
+        }
         foreach {id cs ans formula} $rules {
             if {$cs ni {tt all mc}} { fail "cell $cell: figure $id has corners '$cs' (tt, all or mc)" }
             if {($cs eq "mc") != ($c eq "mc")} continue

@@ -50,9 +50,9 @@ test bench-1.4 {benches drive vc - agnd at the sized window (nominal agnd) and t
         [regexp -line "^let i0 = [::ipqosc::spec::cond thd_vpk] / zc\$" [dict get $b tran]]
 } -result {1 1 1}
 
-test bench-1.5 {RESULT and fourier THD lines are parsed} -body {
-    ::ipqosc::bench::parse "RESULT r_nom 4945.8\nfoo\n  No. Harmonics: 10, THD: 0.615142 %, Gridsize: 200\nRESULT bad xyz\n"
-} -result {r_nom 4945.8 thd_four 0.615142}
+test bench-1.5 {RESULT and fourier THD lines are parsed; a RESULT that is no finite number is stored as a failure naming it} -body {
+    ::ipqosc::bench::parse "RESULT r_nom 4945.8\nfoo\n  No. Harmonics: 10, THD: 0.615142 %, Gridsize: 200\nRESULT bad xyz\nRESULT none\n"
+} -result {r_nom 4945.8 thd_four 0.615142 bad {FAIL: RESULT bad = xyz is no finite number} none {FAIL: RESULT none printed no value}}
 
 # An ideal 5 kohm || 10 pF standing in for the cell: every bench must return
 # the hand values R = 5 kohm, f_c = 1/(2 pi R C) = 3.1831 MHz, THD ~ 0.
@@ -122,7 +122,7 @@ test bench-2.6 {a bench that yields nothing: its rows FAIL with the bench's own 
     set c [::ipqosc::spec::check $f sch]
     set missed [expr {{pole.r_nom sch tt} in [dict get $c misses] || [lsearch -index 0 [dict get $c misses] pole.r_nom] >= 0}]
     if {$missed} { planted "bench: DUT without the cell (ngspice error)" [::ipqosc::spec::why $v] }
-    list $missed [string match {FAIL: no r_nom from the dc bench at tt (sch)*} $v]
+    list $missed [string match {FAIL: the dc bench at tt (sch) failed: *Error: unknown subckt: x1 * mosc_pole*} $v]
 } -result {1 1}
 
 test bench-2.7 {NaN and Inf from a bench: FAIL with the name and value, never a number} -body {
@@ -158,9 +158,9 @@ proc driver_run {} {
     return $out
 }
 
-test bench-2.8 {one process, many benches: sourcing runs each deck's .control; a deck that does not parse or whose command fails yields no result and the next still runs; no vector or variable leaks from one deck to the next; errors land in their deck's segment} -constraints kit -body {
+test bench-2.8 {one process, many benches: sourcing runs each deck's .control; a deck that does not parse or whose command fails yields no number and the next still runs; no vector or variable leaks from one deck to the next; errors land in their deck's segment} -constraints kit -body {
     driver_run
-} -result {a {ia 0.001 left 42} 0 b {} 1 c {ic 0.0005} 0 d {} 0}
+} -result {a {ia 0.001 left 42} 0 b {} 1 c {ic 0.0005 left {FAIL: RESULT left printed no value} leftv {FAIL: RESULT leftv printed no value}} 0 d {id {FAIL: RESULT id printed no value}} 0}
 
 test bench-2.9 {a corner's benches run in one ngspice process: run/<cell>/<stage>/<corner>/run.spice sources each bench} -constraints kit -body {
     set d [file join $::ipqosc_root run test-bench ideal tt]

@@ -839,9 +839,12 @@ proc ::ipqosc::flow::converge {cell corner} {
         lappend runs [list $d $deck]
     }
     ::ipqosc::util::peak_reset
-    set logs [::ipqosc::util::parallel $runs $jobs]
-    lassign [lmap l $logs {::ipqosc::bench::parse $l}] a b
+    # each run judged as the benches are (bench::checked): a failed run yields no value, its reason is printed
+    set chk [::ipqosc::bench::checked $runs $jobs]
+    lassign [lmap l $chk {expr {[lindex $l 1] eq "" ? [::ipqosc::bench::parse [lindex $l 0]] : {}}}] a b
     set ok 1
+    set ngerr {}
+    foreach l $chk tag {committed halved} { if {[lindex $l 1] ne ""} { set ok 0; lappend ngerr "FAIL: the run at the $tag step: [lindex $l 1]" } }
     set t "# $cell: time-step convergence of the $an bench at $corner\n\n"
     append t "Written by `ipqosc converge $cell $corner`: the bench with the committed time step and with it halved (proc halve_step), "
     append t "one ngspice process each; the gated figures must agree within their tolerance (rel: |b/a - 1| in %, abs: |b - a|).\n\n"
@@ -867,6 +870,7 @@ proc ::ipqosc::flow::converge {cell corner} {
         }
         append t "| $n | [format %.6g $va] | [format %.6g $vb] | $d | $tol | $res |\n"
     }
+    foreach e $ngerr { append t "\n$e\n" }
     append t "\nCPU: [format %.1f [lindex [::ipqosc::util::peak_reset] 2]] ngspice CPU-s for both runs.\n"
     ::ipqosc::util::atomic_write [::ipqosc::util::path cells $cell ${cell}_convergence.md] $t
     puts $t

@@ -264,14 +264,17 @@ proc ::ipqosc::gmid::write {in {outdir ""} {rundir ""} {jobs 2} {corners ""}} {
             lappend meta [list $dev $corner $d $inst]
         }
     }
-    set logs [::ipqosc::util::parallel $runs $jobs]
+    set logs [::ipqosc::util::parallel $runs $jobs st]
     set version ngspice
     catch {regexp {ngspice-(\d+)} [exec ngspice -v] -> v}
     if {[info exists v]} { set version ngspice-$v }
     set body [dict create]
-    foreach m $meta log $logs {
+    foreach m $meta log $logs s $st {
         lassign $m dev corner d inst
-        if {[regexp -line {^(Error|ERROR).*$} $log e]} { fail "gm/ID sweep of $dev at corner $corner: $e" }
+        # judged as every ngspice run (exit status, guard, error lines: util::ng_exit, util::ng_judge)
+        set why [::ipqosc::util::ng_judge $log {}]
+        if {[set x [::ipqosc::util::ng_exit $s]] ne ""} { set why [linsert $why 0 $x] }
+        if {[llength $why]} { fail "gm/ID sweep of $dev at corner $corner: [join $why {; }] (see [file join $d gmid.log])" }
         dict lappend body $dev {*}[rows $in $dev $corner $d $inst]
     }
     file mkdir $outdir

@@ -19,6 +19,19 @@ namespace eval ::ipqosc::util {
     variable verbose 0
     # Kits ipqosc draws (rules, device names and decks are sky130A's).
     variable supported {sky130A}
+    # A lower ngspice guard for a test (seconds; "" = the spec's ngspice_guard, see ng_guard).
+    variable guard_test ""
+    # ngspice output lines that say a step did not run (ng_error_lines)
+    variable ng_error_res {
+        {\m(Error|ERROR)\M}
+        {(?i)no such vector}
+        {(?i)\mmeas(ure)?\M.*\mfailed}
+        {(?i)failed to load}
+        {(?i)unable to open}
+        {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted}
+        {(?i)simulation interrupted}
+    }
 }
 
 # ::ipqosc::util::note_rss --
@@ -564,30 +577,145 @@ proc ::ipqosc::util::run {dir log args} {
     return $text
 }
 
+# ::ipqosc::util::ng_guard --
+#   The wall-clock guard of one ngspice process, in seconds: the row
+#   ngspice_guard of spec/conditions.tsv. It only detects a hang (every
+#   bench's work is bounded by counts: its time steps and iteration
+#   limits); a process that runs past it is killed with its children and
+#   its analyses FAIL. A test may lower it (variable guard_test: the
+#   smaller of the two holds), never raise it.
+# Results:
+#   the guard in seconds
+proc ::ipqosc::util::ng_guard {} {
+    variable guard_test
+    package require ipqosc::spec
+    set g [::ipqosc::spec::cond ngspice_guard]
+    if {![string is double -strict $g] || $g <= 0} { fail "malformed spec: ngspice_guard '$g' in conditions.tsv is no positive number of seconds" }
+    if {[string is double -strict $guard_test] && $guard_test > 0 && $guard_test < $g} { set g $guard_test }
+    return $g
+}
+
+# ::ipqosc::util::ng_error_lines --
+#   The lines of an ngspice log (or of one analysis's segment) that say a
+#   step did not run: Error/ERROR lines, "no such vector", a measurement
+#   that failed ("meas ... failed!", "Error: measure"), "failed to load",
+#   "Unable to open", "timestep too small", an aborted or interrupted
+#   simulation. RESULT lines are judged by their values (ng_judge), not here.
+# Results:
+#   the lines, trimmed, in log order
+proc ::ipqosc::util::ng_error_lines {text} {
+    variable ng_error_res
+    set out {}
+    foreach line [split $text \n] {
+        if {[string match "RESULT *" $line] || [string match "IPQOSC-*" $line]} continue
+        foreach re $ng_error_res {
+            if {[regexp $re $line]} { lappend out [string trim $line]; break }
+        }
+    }
+    return $out
+}
+
+# ::ipqosc::util::ng_promised --
+#   The RESULT names a deck promises: every "echo RESULT <name> ..." line
+#   whose name holds no "$" (a name built in a loop, e.g. mcvos_b1_$nv, is
+#   no promise: its count is the loop's business).
+proc ::ipqosc::util::ng_promised {deck} {
+    set out {}
+    foreach {- n} [regexp -all -inline -line {^\s*echo\s+RESULT\s+(\S+)} $deck] {
+        if {[string first "\$" $n] < 0 && $n ni $out} { lappend out $n }
+    }
+    return $out
+}
+
+# ::ipqosc::util::ng_judge --
+#   Why one analysis's ngspice output cannot be used (empty when it can):
+#   its error lines (ng_error_lines: the first three and how many more), a
+#   RESULT that printed no value or a value that is no finite number (NaN,
+#   Inf, text), a RESULT the deck promised (ng_promised) and did not print.
+# Arguments:
+#   text      the analysis's output
+#   promised  the names its deck promised
+# Results:
+#   list of reasons
+proc ::ipqosc::util::ng_judge {text promised} {
+    set why {}
+    set err [ng_error_lines $text]
+    if {[llength $err]} {
+        set e "ngspice error: [join [lrange $err 0 2] { | }]"
+        if {[llength $err] > 3} { append e " (and [expr {[llength $err] - 3}] more error lines)" }
+        lappend why $e
+    }
+    set seen {}
+    set bad {}
+    foreach line [split $text \n] {
+        if {![regexp {^RESULT\s+(\S+)\s*(\S*)} $line -> k v]} continue
+        lappend seen $k
+        if {$v eq ""} {
+            lappend bad "RESULT $k printed no value"
+        } elseif {![string is double -strict $v] || [catch {expr {abs($v) < Inf}} ok] || !$ok} {
+            lappend bad "RESULT $k = $v is no finite number"
+        }
+    }
+    if {[llength $bad]} {
+        set e [join [lrange $bad 0 2] "; "]
+        if {[llength $bad] > 3} { append e " (and [expr {[llength $bad] - 3}] more)" }
+        lappend why $e
+    }
+    set miss [lmap n $promised {expr {$n in $seen ? [continue] : $n}}]
+    if {[llength $miss]} { lappend why "the bench promised RESULT [join $miss {, }] and did not print [expr {[llength $miss] > 1 ? {them} : {it}}]" }
+    return $why
+}
+
+# ::ipqosc::util::ng_exit --
+#   Why a process's exit cannot be trusted (empty when it exited 0 within
+#   the guard), from one status of parallel.
+proc ::ipqosc::util::ng_exit {st} {
+    if {[dict get $st hang]} { return "ngspice ran past the guard of [dict get $st guard] s (hang)" }
+    set rc [dict get $st rc]
+    if {$rc eq ""} { return "ngspice left no exit status" }
+    if {$rc == 0} { return "" }
+    if {$rc > 128} { return "ngspice was killed by signal [expr {$rc - 128}] (exit status $rc)" }
+    return "ngspice exited with status $rc"
+}
+
 # ::ipqosc::util::ngspice --
-#   Run one deck in batch mode in its run folder (one thread, see rundir).
+#   Run one deck in batch mode in its run folder (one thread, see rundir)
+#   through parallel (the same guard) and judge it as one analysis: a
+#   non-zero exit or a kill at the guard (ng_exit), an error line, a RESULT
+#   that is no finite number or a promised RESULT missing (ng_judge) is a
+#   one-line error naming the deck and the reason.
 # Results:
 #   the log text
 proc ::ipqosc::util::ngspice {dir deck} {
-    set log [file rootname [file tail $deck]].log
-    set text [run $dir $log ngspice -b [file tail $deck]]
-    if {[regexp -line {^(Error|ERROR).*$} $text m] && ![regexp {measure|no such vector} $m]} {
-        fail "ngspice failed on $deck: $m"
+    set text [lindex [parallel [list [list $dir $deck]] 1 st] 0]
+    set why [ng_judge $text [ng_promised [slurp [file join $dir [file tail $deck]]]]]
+    set x [ng_exit [lindex $st 0]]
+    if {$x ne ""} { set why [linsert $why 0 $x] }
+    if {[llength $why]} {
+        fail "ngspice failed on $deck: [join $why {; }] (see [file join $dir [file rootname [file tail $deck]].log])"
     }
     return $text
 }
 
 # ::ipqosc::util::parallel --
 #   Run ngspice on several decks, at most $n at a time, each in its own
-#   run folder (never two jobs in one folder).
+#   run folder (never two jobs in one folder). Each process runs under the
+#   wall-clock guard (ng_guard, through timeout: past it the process and
+#   its children are killed), only there to detect a hang.
 # Arguments:
-#   jobs   list of {dir deck}
-#   n      concurrency (cores)
+#   jobs       list of {dir deck}
+#   n          concurrency (cores)
+#   statusVar  when given: a variable of the caller set to the list (in the
+#              order given) of each process's status dict {rc <exit status,
+#              "" when none was read> hang <1: killed at the guard> guard
+#              <seconds> secs <wall seconds>} (ng_exit says why one is bad)
 # Results:
 #   list of log texts in the order given
-proc ::ipqosc::util::parallel {jobs {n 2}} {
+proc ::ipqosc::util::parallel {jobs {n 2} {statusVar ""}} {
     variable par
     tool_env
+    if {[auto_execok timeout] eq ""} { fail "no timeout on PATH: the ngspice guard cannot run" }
+    set guard [ng_guard]
     array unset par
     set par(running) 0
     set k 0
@@ -603,11 +731,15 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
             set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f '%M %U %S' -o '$log.rss' " : ""}]
             # unbuffered stdout: ngspice's errors (stderr) land in the log where they happened
             set sb [expr {[auto_execok stdbuf] ne "" ? "stdbuf -o0 -e0 " : ""}]
-            set fh [open |[list sh -c "cd '$dir' && ${tm}${sb}ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$?"] r]
+            # the guard: timeout kills ngspice's process group (TERM, KILL 10 s later) and exits 124 (137);
+            # no input (timeout's group is no foreground group: a read of a terminal would stop it)
+            set to "timeout -k 10 $guard "
+            set fh [open |[list sh -c "cd '$dir' && ${tm}${to}${sb}ngspice -b '[file tail $deck]' < /dev/null > '$log' 2>&1; echo \$?"] r]
             fconfigure $fh -blocking 0
             set par(log,$k) [file join $dir $log]
             set par(t0,$k) [clock milliseconds]
             set par(dir,$k) $dir
+            set par(out,$k) ""
             set par(total) $total
             fileevent $fh readable [list ::ipqosc::util::_pardone $fh $k]
             incr par(running)
@@ -615,29 +747,35 @@ proc ::ipqosc::util::parallel {jobs {n 2}} {
         vwait ::ipqosc::util::par(done)
     }
     set out {}
+    set st {}
     for {set k 0} {$k < $total} {incr k} {
         note_rss $par(log,$k).rss 1
         set t ""
         catch {set t [slurp $par(log,$k)]}
         lappend out $t
+        set rc [string trim $par(out,$k)]
+        if {![string is integer -strict $rc]} { set rc "" }
+        set secs $par(secs,$k)
+        lappend st [dict create rc $rc hang [expr {$rc in {124 137} && $secs >= $guard}] guard $guard secs $secs]
     }
+    if {$statusVar ne ""} { upvar 1 $statusVar sv; set sv $st }
     return $out
 }
 
 proc ::ipqosc::util::_pardone {fh k} {
     variable par
     variable verbose
-    read $fh
+    append par(out,$k) [read $fh]
     if {![eof $fh]} { return }
     catch {close $fh}
     incr par(running) -1
+    set par(secs,$k) [expr {([clock milliseconds] - $par(t0,$k)) / 1000.0}]
     if {$verbose} {
         # one line as each job ends: which, how long
         set d $par(dir,$k)
         set r [file normalize $::ipqosc::root]
         if {[string first $r/ $d] == 0} { set d [string range $d [string length $r/] end] }
-        puts [format "  ngspice %3d/%-3d %-44s %6.1f s" [expr {$par(done) + 1}] $par(total) $d \
-                  [expr {([clock milliseconds] - $par(t0,$k)) / 1000.0}]]
+        puts [format "  ngspice %3d/%-3d %-44s %6.1f s" [expr {$par(done) + 1}] $par(total) $d $par(secs,$k)]
         flush stdout
     }
     incr par(done)
