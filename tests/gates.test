@@ -347,4 +347,35 @@ test gates-13.2 {a tool that crashes (prints a crash line, writes no report, exi
     set out
 } -result {1 1 1 1 0}
 
+test gates-13.3 {a layout tool that hangs is killed at its guard (spec tool_guard, lowered to 2 s here) and the gate FAILs naming the hang; the guards of ngspice are the spec's by kind (long: a Monte Carlo or a convergence run; run: every other process)} -body {
+    set gds [file join $::tmp any.gds]
+    ::ipqosc::util::atomic_write $gds x
+    set bin [file join $::tmp hangbin]
+    file mkdir $bin
+    foreach t {magic klayout} {
+        ::ipqosc::util::atomic_write [file join $bin $t] "#!/bin/sh\nsleep 30\n"
+        file attributes [file join $bin $t] -permissions 0755
+    }
+    set out {}
+    set ::ipqosc::util::guard_test 2
+    try {
+        foreach {gate script} {
+            "Magic DRC"   { ::ipqosc::layout::drc mosres_pair [file join $::tmp h_drc] $gds }
+            "KLayout DRC" { ::ipqosc::kdrc::run $gds mosres_pair [file join $::tmp h_kdrc] }
+        } {
+            set t0 [clock seconds]
+            set rc [catch {with_path $bin:/usr/bin:/bin $script} m]
+            lappend out $rc [string match "*ran past the guard of 2 s (hang*" $m] [expr {[clock seconds] - $t0 < 20}]
+            garbled $gate "its tool hanging (guard lowered to 2 s)" $m
+        }
+    } finally {
+        set ::ipqosc::util::guard_test ""
+    }
+    lappend out [expr {[::ipqosc::util::tool_guard] == [::ipqosc::spec::cond tool_guard]}] \
+        [expr {[::ipqosc::util::ng_guard long] == [::ipqosc::spec::cond ngspice_guard]}] \
+        [expr {[::ipqosc::util::ng_guard run] == [::ipqosc::spec::cond ngspice_guard_run]}] \
+        [expr {[::ipqosc::spec::cond ngspice_guard_run] < [::ipqosc::spec::cond ngspice_guard]}]
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1}
+
 cleanupTests

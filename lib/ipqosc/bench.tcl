@@ -465,7 +465,10 @@ proc ::ipqosc::bench::run_groups {cell groups texts duttext rundir jobs outVar {
             lappend decks [list $an $deck $text]
         }
         ::ipqosc::util::atomic_write [file join $d run.spice] [driver $cell $c $decks]
-        lappend runs [list $d run.spice]
+        # a process that holds a Monte Carlo runs under the long guard
+        set kind run
+        foreach an $ans { if {[is_mc $an]} { set kind long } }
+        lappend runs [list $d run.spice $kind]
         lappend meta [list $c $ans $d [lmap x $decks {lindex $x 2}]]
     }
     set logs [::ipqosc::util::parallel $runs $jobs st]

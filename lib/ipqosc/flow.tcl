@@ -862,7 +862,8 @@ proc ::ipqosc::flow::converge {cell corner} {
         ::ipqosc::util::atomic_write [file join $d dut.spice] $dut
         set deck ${cell}_tb-$an.spice
         ::ipqosc::util::atomic_write [file join $d $deck] [dict get [::ipqosc::bench::texts $pp] $an]
-        lappend runs [list $d $deck]
+        # the halved step runs twice as long: the long guard
+        lappend runs [list $d $deck long]
     }
     ::ipqosc::util::peak_reset
     # each run judged as the benches are (bench::checked): a failed run yields no value, its reason is printed

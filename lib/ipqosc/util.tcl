@@ -562,14 +562,23 @@ proc ::ipqosc::util::run {dir log args} {
     set here [pwd]
     cd $dir
     set rss [file join $dir $log.rss]
+    # the wall-clock guard (spec tool_guard; only to detect a hang): timeout kills the tool
+    set guard [tool_guard]
+    if {[auto_execok timeout] eq ""} { fail "no timeout on PATH: the guard of [lindex $args 0] cannot run" }
+    set t0 [clock milliseconds]
     try {
         if {[file executable /usr/bin/time]} {
-            set rc [catch {exec /usr/bin/time -f "%M %U %S" -o $rss {*}$args >& $log} msg]
+            set rc [catch {exec /usr/bin/time -f "%M %U %S" -o $rss timeout -k 10 $guard {*}$args < /dev/null >& $log} msg opts]
         } else {
-            set rc [catch {exec {*}$args >& $log} msg]
+            set rc [catch {exec timeout -k 10 $guard {*}$args < /dev/null >& $log} msg opts]
         }
     } finally {
         cd $here
+    }
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    if {$rc && $code in {124 137} && $secs >= $guard} {
+        return -code error -errorcode {IPQOSC HANG} "[file tail [lindex $args 0]] ran past the guard of $guard s (hang; killed, see [file join $dir $log])"
     }
     note_rss $rss [expr {[file tail [lindex $args 0]] eq "ngspice"}]
     set text ""
@@ -586,11 +595,29 @@ proc ::ipqosc::util::run {dir log args} {
 #   smaller of the two holds), never raise it.
 # Results:
 #   the guard in seconds
-proc ::ipqosc::util::ng_guard {} {
+#   kind: long (a Monte Carlo process or a time-step convergence run:
+#   ngspice_guard) or run (every other process: ngspice_guard_run).
+proc ::ipqosc::util::ng_guard {{kind long}} {
     variable guard_test
     package require ipqosc::spec
-    set g [::ipqosc::spec::cond ngspice_guard]
-    if {![string is double -strict $g] || $g <= 0} { fail "malformed spec: ngspice_guard '$g' in conditions.tsv is no positive number of seconds" }
+    if {$kind ni {long run}} { fail "ng_guard: kind '$kind' (long or run)" }
+    set row [expr {$kind eq "long" ? "ngspice_guard" : "ngspice_guard_run"}]
+    set g [::ipqosc::spec::cond $row]
+    if {![string is double -strict $g] || $g <= 0} { fail "malformed spec: $row '$g' in conditions.tsv is no positive number of seconds" }
+    if {[string is double -strict $guard_test] && $guard_test > 0 && $guard_test < $g} { set g $guard_test }
+    return $g
+}
+
+# ::ipqosc::util::tool_guard --
+#   The wall-clock guard of one run of a layout tool (Magic, KLayout,
+#   netgen) or of a single deck run by util::run, in seconds: the row
+#   tool_guard of spec/conditions.tsv, only to detect a hang; a test may
+#   lower it (variable guard_test), never raise it.
+proc ::ipqosc::util::tool_guard {} {
+    variable guard_test
+    package require ipqosc::spec
+    set g [::ipqosc::spec::cond tool_guard]
+    if {![string is double -strict $g] || $g <= 0} { fail "malformed spec: tool_guard '$g' in conditions.tsv is no positive number of seconds" }
     if {[string is double -strict $guard_test] && $guard_test > 0 && $guard_test < $g} { set g $guard_test }
     return $g
 }
@@ -715,7 +742,6 @@ proc ::ipqosc::util::parallel {jobs {n 2} {statusVar ""}} {
     variable par
     tool_env
     if {[auto_execok timeout] eq ""} { fail "no timeout on PATH: the ngspice guard cannot run" }
-    set guard [ng_guard]
     array unset par
     set par(running) 0
     set k 0
@@ -725,8 +751,11 @@ proc ::ipqosc::util::parallel {jobs {n 2} {statusVar ""}} {
     set par(done) 0
     while {$par(done) < $total} {
         while {[llength $queue] && $par(running) < $n} {
-            lassign [lindex $queue 0] k dir deck
+            lassign [lindex $queue 0] k dir deck kind
             set queue [lrange $queue 1 end]
+            # the job's guard: run (default) or long (a Monte Carlo, a convergence run)
+            set guard [ng_guard [expr {$kind eq "" ? "run" : $kind}]]
+            set par(guard,$k) $guard
             set log [file rootname [file tail $deck]].log
             set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f '%M %U %S' -o '$log.rss' " : ""}]
             # unbuffered stdout: ngspice's errors (stderr) land in the log where they happened
@@ -756,6 +785,7 @@ proc ::ipqosc::util::parallel {jobs {n 2} {statusVar ""}} {
         set rc [string trim $par(out,$k)]
         if {![string is integer -strict $rc]} { set rc "" }
         set secs $par(secs,$k)
+        set guard $par(guard,$k)
         lappend st [dict create rc $rc hang [expr {$rc in {124 137} && $secs >= $guard}] guard $guard secs $secs]
     }
     if {$statusVar ne ""} { upvar 1 $statusVar sv; set sv $st }
