@@ -89,9 +89,9 @@ test ngrun-1.4 {no such vector fails its analysis} -constraints kit -body {
 } -match glob -result {1.5 {FAIL: the b bench at tt (sch) failed: ngspice error: no such vector v(nonode) *}}
 
 test ngrun-1.5 {a failed meas fails its analysis (both of ngspice's forms)} -constraints kit -body {
-    list [lindex [outcome [fake_run meas1 [two [linsert $okb 0 { meas tran fx when v(x)=0 cross=2 failed!}]]]] 1] \
-        [lindex [outcome [fake_run meas2 [two [linsert $okb 0 {Error: measure  fx  when(WHEN) : out of interval}]]]] 1]
-} -match glob -result {{FAIL: the b bench at tt (sch) failed: ngspice error: meas tran fx when v(x)=0 cross=2 failed! *} {FAIL: the b bench at tt (sch) failed: ngspice error: Error: measure  fx  when(WHEN) : out of interval *}}
+    concat [outcome [fake_run meas1 [two [linsert $okb 0 { meas tran fx when v(x)=0 cross=2 failed!}]]]] \
+        [outcome [fake_run meas2 [two [linsert $okb 0 {Error: measure  fx  when(WHEN) : out of interval}]]]]
+} -match glob -result {1.5 {FAIL: the b bench at tt (sch) failed: ngspice error: meas tran fx when v(x)=0 cross=2 failed! *} 1.5 {FAIL: the b bench at tt (sch) failed: ngspice error: Error: measure  fx  when(WHEN) : out of interval *}}
 
 test ngrun-1.6 {failed to load fails its analysis} -constraints kit -body {
     outcome [fake_run load [two [linsert $okb 0 {d_cosim: failed to load m.so}]]]
