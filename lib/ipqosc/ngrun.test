@@ -160,6 +160,34 @@ test ngrun-1.15 {the analysis a failure stays with: an error in a fails a only; 
     list [string match "FAIL: the a bench at tt (sch) failed: ngspice error: Error: no such vector v(q) *" [fig $m a xa]] [fig $m b xb] [dict exists $m xa]
 } -result {1 2.5 0}
 
+test ngrun-1.16 {no ngspice outlives its caller: a TERM or an INT to the caller's process group (Ctrl-C) ends the process under the guard too} -constraints kit -body {
+    global top fake
+    set out {}
+    foreach sig {TERM INT} {
+        set case orphan$sig
+        set d [file join $top $case tt]
+        file delete -force [file join $top $case]
+        file mkdir $d
+        ::ipqosc::util::atomic_write [file join $d b.spice] "* b\n"
+        foreach {k v} [list out "" rc 0\n sleep 961\n] { ::ipqosc::util::atomic_write [file join $fake $case.$k] $v }
+        set script [file join $top $case caller.tcl]
+        ::ipqosc::util::atomic_write $script [join [list \
+            [list lappend auto_path [file join $::ipqosc_root lib]] {package require ipqosc::util} \
+            [list set ::env(PATH) [file join $fake bin]:$::env(PATH)] [list set ::env(IPQOSC_FAKE_NG) $fake] \
+            [list ::ipqosc::util::parallel [list [list $d b.spice]] 1]] \n]\n
+        # the caller in a process group of its own (setsid), as a flow run from a terminal is
+        set pid [exec setsid [info nameofexecutable] $script > [file join $top $case caller.out] 2>@1 &]
+        set t0 [clock milliseconds]
+        while {[catch {exec pgrep -f {sleep 961}}] && [clock milliseconds] - $t0 < 20000} { after 200 }
+        set started [expr {![catch {exec pgrep -f {sleep 961}}]}]
+        exec kill -$sig -- -$pid
+        set t0 [clock milliseconds]
+        while {![catch {exec pgrep -f {sleep 961}}] && [clock milliseconds] - $t0 < 20000} { after 200 }
+        lappend out $sig $started [expr {[catch {exec pgrep -f {sleep 961}}] ? "gone" : "left"}]
+    }
+    set out
+} -result {TERM 1 gone INT 1 gone}
+
 # single decks (util::ngspice) and the converge path (bench::checked): the same judgement, a one-line error
 proc fake_single {case out {rc 0} {sleep 0} {proc ngspice}} {
     global top fake decks

@@ -731,10 +731,14 @@ proc ::ipqosc::util::parallel {jobs {n 2} {statusVar ""}} {
             set tm [expr {[file executable /usr/bin/time] ? "/usr/bin/time -f '%M %U %S' -o '$log.rss' " : ""}]
             # unbuffered stdout: ngspice's errors (stderr) land in the log where they happened
             set sb [expr {[auto_execok stdbuf] ne "" ? "stdbuf -o0 -e0 " : ""}]
-            # the guard: timeout kills ngspice's process group (TERM, KILL 10 s later) and exits 124 (137);
-            # no input (timeout's group is no foreground group: a read of a terminal would stop it)
+            # the guard: timeout runs ngspice in a process group of its own, kills that group (TERM, KILL
+            # 10 s later) past the guard and exits 124 (137). Its group gets no signal of the terminal's or
+            # of ours, so the shell passes an INT, TERM or HUP it gets on to that group (no ngspice outlives
+            # its caller); no input (a read of a terminal from that group would stop it).
             set to "timeout -k 10 $guard "
-            set fh [open |[list sh -c "cd '$dir' && ${tm}${to}${sb}ngspice -b '[file tail $deck]' < /dev/null > '$log' 2>&1; echo \$?"] r]
+            set sh "cd '$dir' || exit 1; ${to}${tm}${sb}ngspice -b '[file tail $deck]' < /dev/null > '$log' 2>&1 &"
+            append sh " p=\$!; trap 'kill -TERM -\$p 2>/dev/null; exit 143' INT TERM HUP; wait \$p; echo \$?"
+            set fh [open |[list sh -c $sh] r]
             fconfigure $fh -blocking 0
             set par(log,$k) [file join $dir $log]
             set par(t0,$k) [clock milliseconds]
