@@ -373,7 +373,9 @@ proc ::ipqosc::flow::sim {cell stage {corners ""} {analyses ""}} {
     store $cell $f $stage $corners
     if {[::ipqosc::cell::has $cell notes]} {
         # the cell's notes on this stage (e.g. the seed of each failing Monte Carlo run)
-        ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell $stage.notes] [join [::ipqosc::cell::call $cell notes $stage $raw] \n]\n
+        # (only finite numbers reach the cell's derive, as in bench::figures: a failure value is no operand)
+        set rawf [dict map {c m} $raw { dict filter $m script {k v} { expr {[string match _* $k] || [::ipqosc::spec::finite $v]} } }]
+        ::ipqosc::util::atomic_write [::ipqosc::util::path run $cell $stage.notes] [join [::ipqosc::cell::call $cell notes $stage $rawf] \n]\n
     }
     return $f
 }

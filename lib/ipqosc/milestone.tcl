@@ -863,6 +863,11 @@ proc ::ipqosc::milestone::beh_run {res dir} {
     ::ipqosc::util::atomic_write [file join $d milestone_tb-tran.spice] [beh_deck $res]
     # the log is judged here (a loop that never starts leaves the later measures undefined)
     set log [::ipqosc::util::run $d milestone_tb-tran.log ngspice -b milestone_tb-tran.spice]
+    # judged as every bench is: an error line, a RESULT that is no finite number or a promised one missing
+    set why [::ipqosc::util::ng_judge $log [::ipqosc::util::ng_promised [beh_deck $res]]]
+    if {[llength $why]} {
+        return [dict create started 0 reason "[join $why {; }] (see $d)"]
+    }
     set r [::ipqosc::bench::parse $log]
     set a0 [dict get $res in startup_a0]
     if {![dict exists $r amp1]} {

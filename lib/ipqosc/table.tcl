@@ -101,7 +101,14 @@ proc ::ipqosc::table::write {in {out ""} {rundir ""} {jobs 2}} {
         lappend runs [list $d table.spice]
         lappend meta [list $corner $d $vcs $probes]
     }
-    set logs [::ipqosc::util::parallel $runs $jobs]
+    set logs [::ipqosc::util::parallel $runs $jobs st]
+    # each sweep judged as every bench is: its exit (a non-zero status, a kill at the guard) and its error lines
+    foreach m $meta log $logs s $st {
+        set why [::ipqosc::util::ng_judge $log {}]
+        set x [::ipqosc::util::ng_exit $s]
+        if {$x ne ""} { set why [linsert $why 0 $x] }
+        if {[llength $why]} { fail "table sweep failed at corner [lindex $m 0]: [join $why {; }] (see [file join [lindex $m 1] table.log])" }
+    }
     set agnd [dict get $in agnd]
     set lines {}
     set version "ngspice"
