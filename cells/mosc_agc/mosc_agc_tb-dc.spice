@@ -27,32 +27,25 @@ set vddv = $&vdd0
 echo RESULT vb $&vbx
 destroy all
 setplot const
-* beta_k = (i(vout)[1] - i(vout)[0]) / 2 uA at vagc_k = vb + 0.05 (k - 8), k = 0..16; alpha = 1 - beta
-* alpha_max: the largest alpha (the AGC only lowers the gain: <= 1); alpha_min: the least alpha with vagc
-*   at most avdd - 0.3 V (the detector's pfet outputs keep 0.3 V)
-let alpha_max = -1
-let alpha_min = 2
+* beta_k = (i(vout)[1] - i(vout)[0]) / 2 uA at vagc_k = vb + 0.05 (k - 8), k = 0..16; alpha_k = 1 - beta_k,
+*   printed with vagc_k and vtop = avdd - 0.3 V (the detector's pfet outputs keep 0.3 V): the figure rules take the
+*   greatest alpha_k (alpha_max) and the least alpha_k with vagc_k at most vtop (alpha_min)
 let k = 0
 let vtop = $vddv - 0.3
 let bm = 0
 let bp = 0
 let va = 0
+echo RESULT vtop $&vtop
 while k < 17
   let va = $vbv + 0.05 * (k - 8)
   set vav = $&va
+  set kv = $&k
   alter vagc dc = $vav
   dc iin -1e-6 1e-6 2e-6
   let bk = (i(vout)[1] - i(vout)[0]) / 2e-6
   let ak = 1 - bk
-  echo ALPHA $vav $&ak
-  if ak > alpha_max
-    let alpha_max = ak
-  end
-  if va <= vtop
-    if ak < alpha_min
-      let alpha_min = ak
-    end
-  end
+  echo RESULT alpha_$kv $&ak
+  echo RESULT va_$kv $vav
   if k = 7
     let bm = bk
   end
@@ -66,20 +59,15 @@ end
 * G_beta = d beta / d vagc at vb: central difference over +-0.05 V
 let gbeta = (bp - bm) / 0.1
 * at vagc = vb, I(iin) = 0: iout's DC current (the replica's offset), supply current (ibias included), common source
+*   (node and source quantities only: the extracted netlist names its devices otherwise)
 alter vagc dc = $vbv
 op
 let out_dc = i(vout) * 1e6
 let idd = -i(vavdd) * 1e3
 let vs = v(iin) - v(agnd)
-let ibal = @m.x1.xma.msky130_fd_pr__nfet_01v8_lvt[id] / (@m.x1.xma.msky130_fd_pr__nfet_01v8_lvt[id] + @m.x1.xmb.msky130_fd_pr__nfet_01v8_lvt[id])
-echo RESULT alpha_max $&alpha_max
-echo RESULT alpha_min $&alpha_min
 echo RESULT gbeta $&gbeta
 echo RESULT out_dc $&out_dc
 echo RESULT idd $&idd
 echo RESULT vs $&vs
-echo RESULT beta_dc $&ibal
-let iref = @m.x1.xmref.msky130_fd_pr__nfet_01v8[id]
-echo RESULT iref $&iref
 .endc
 .end

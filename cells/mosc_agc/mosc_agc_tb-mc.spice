@@ -16,19 +16,16 @@ Vdet idet agnd 0
 Vagc vagc 0 dc 0.9
 X1 iin iout idet vagc ib agnd avdd avss mosc_agc
 .control
-* per run (setseed mc_seed + run before mc_source): vb by op, vagc = vb, iout's DC current with
-*   I(iin) = 0 (uA) and beta; gated in every run: the worst |out_dc|
+* per run n (setseed mc_seed + n before mc_source): vb by op, vagc = vb, iout's DC current with
+*   I(iin) = 0 (uA) and beta, printed per run with its seed; the figure rules gate every run (derive)
 let n = 0
-let worst = 0
-let s1 = 0
-let s2 = 0
-let b0 = 0
-let b1 = 0
 while n < 30
   let sd = 4242 + n
   set sdv = $&sd
+  set nv = $&n
   setseed $sdv
   mc_source
+  echo RESULT mcseed_$nv $sdv
   alter vagc dc = 0.9
   op
   let vbx = v(x1.vb)
@@ -39,30 +36,12 @@ while n < 30
   dc iin -1e-6 1e-6 1e-6
   let od = i(vout)[1] * 1e6
   let bk = (i(vout)[2] - i(vout)[0]) / 2e-6
-  echo MCRUN $&n seed $sdv out_dc $&od beta $&bk
-  set odv = $&od
-  set bkv = $&bk
+  echo RESULT mcod_$nv $&od
+  echo RESULT mcbeta_$nv $&bk
   destroy all
   setplot const
-  let odc = $odv
-  if abs(odc) > worst
-    let worst = abs(odc)
-  end
-  let s1 = s1 + odc
-  let s2 = s2 + odc^2
-  if n = 0
-    let b0 = $bkv
-  end
-  if n = 1
-    let b1 = $bkv
-  end
   let n = n + 1
 end
-let sig = sqrt((s2 - s1^2 / n) / (n - 1))
-let differ = abs(b1 / b0 - 1) * 100
 echo RESULT mc_runs $&n
-echo RESULT mc_out_worst $&worst
-echo RESULT mc_out_sigma $&sig
-echo RESULT mc_differ $&differ
 .endc
 .end

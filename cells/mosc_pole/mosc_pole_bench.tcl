@@ -171,21 +171,16 @@ proc benches {p} {
     append t "Vm1 node n1 0\nX1 n1 agnd vc vcb avdd avss $cell\n"
     append t "Vm2 node n2 0\nX2 n2 agnd vc vcb avdd avss $cell\n"
     append t ".control\n"
-    append t "* per run: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV))\n"
-    append t "* sigma_single = std(R1)/mean(R1); sigma_pair = std(R1 - R2)/mean(R1)/sqrt(2) (independent estimator)\n"
+    append t "* per run n: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV)), printed per run (mcr1_n, mcr2_n);\n"
+    append t "*   the figure rules take the statistics over the runs (derive)\n"
     append t [agnd_op]
     append t "setseed $seed\n"
-    append t "let n = 0\nlet s1 = 0\nlet s2 = 0\nlet d1 = 0\nlet d2 = 0\n"
-    append t "while n < $runs\n  mc_source\n  dc vn \$vsav \$vsbv 0.01\n"
+    append t "let n = 0\n"
+    append t "while n < $runs\n  mc_source\n  set nv = \$&n\n  dc vn \$vsav \$vsbv 0.01\n"
     append t "  let r1 = 0.02 / (i(vm1)\[2\] - i(vm1)\[0\])\n  let r2 = 0.02 / (i(vm2)\[2\] - i(vm2)\[0\])\n"
-    append t "  echo MCRUN \$&n \$&r1 \$&r2\n"
-    append t "  let s1 = s1 + r1\n  let s2 = s2 + r1^2\n  let d1 = d1 + (r1 - r2)\n  let d2 = d2 + (r1 - r2)^2\n"
-    append t "  let n = n + 1\nend\n"
-    append t "let mean1 = s1 / n\n"
-    append t "let mm_sigma = sqrt((s2 - s1^2 / n) / (n - 1)) / mean1 * 100\n"
-    append t "let mm_pair = sqrt((d2 - d1^2 / n) / (n - 1)) / mean1 / sqrt(2) * 100\n"
-    append t "echo RESULT mm_runs \$&n\necho RESULT mm_mean \$&mean1\n"
-    append t "echo RESULT mm_sigma \$&mm_sigma\necho RESULT mm_pair \$&mm_pair\n"
+    append t "  echo RESULT mcr1_\$nv \$&r1\n  echo RESULT mcr2_\$nv \$&r2\n"
+    append t "  destroy all\n  setplot const\n  let n = n + 1\nend\n"
+    append t "echo RESULT mm_runs \$&n\n"
     append t ".endc\n.end\n"
     dict set out mc $t
     return $out
@@ -197,7 +192,7 @@ proc benches {p} {
 #   only), all, or mc (the Monte Carlo, stored at tt). The formula is an
 #   expr over the raw names ($name), stated here once:
 #     r_nom (kohm); r_ratio = R(vc_lo) / R(vc_hi);
-#     r_vdd = max |R/R_nom - 1| in % for avdd -10 %/+10 %, vc - agnd held (the design);
+#     r_vdd = the worst |R/R_nom - 1| in % of avdd -10 % and +10 %, vc - agnd held (the design);
 #     r_vdd{m,p}_{vc,x}: the same, signed, with vc held absolute / ratiometric (info);
 #     fc = f_c (AC -3 dB) in MHz; fc_step = 1/(2 pi tau) of the step in MHz (independent of the sizing's AC);
 #     xchk_r = |R_ac(1 kHz) / R_dc - 1| in %;
@@ -205,11 +200,12 @@ proc benches {p} {
 #     xchk_fc_step = |f_c,step / f_c,ac - 1| in %;
 #     thd = coherent-DFT THD in %; thd_amp = the amplitude it was measured at, mV;
 #     xchk_thd = THD_fourier / THD_dft;
-#     r_mismatch = sigma(R)/mean(R) in %; xchk_mm = sigma_pair / sigma_single.
+#     r_mismatch = the worst of the two instances' sigma(R_j)/mean(R_j) in % (mm_sigma1, mm_sigma2);
+#     xchk_mm = sigma_pair / sigma_single, the worst of the two instances (derive: mc_stats).
 variable figures {
     pole.r_nom          tt  dc      {$r_nom / 1e3}
     pole.r_ratio        all dc      {$r_lo / $r_hi}
-    pole.r_vdd          all dc      {max(abs($dr_m_vov), abs($dr_p_vov))}
+    pole.r_vdd          all dc      {worst(abs($dr_m_vov), abs($dr_p_vov))}
     pole.r_vddm_vc      all dc      {$dr_m_vc}
     pole.r_vddp_vc      all dc      {$dr_p_vc}
     pole.r_vddm_x       all dc      {$dr_m_x}
@@ -224,8 +220,8 @@ variable figures {
     pole.thd            all tran    {$thd_dft}
     pole.thd_amp        all tran    {$vpk * 1e3}
     pole.xchk_thd       all tran    {$thd_four / $thd_dft}
-    pole.r_mismatch     mc  mc      {$mm_sigma}
-    pole.xchk_mm        mc  mc      {$mm_pair / $mm_sigma}
+    pole.r_mismatch     mc  mc      {worst($mm_sigma1, $mm_sigma2)}
+    pole.xchk_mm        mc  mc      {worst($mm_pair / $mm_sigma1, $mm_pair / $mm_sigma2)}
 }
 
 # derive --
@@ -240,7 +236,8 @@ variable figures {
 # Results:
 #   raw with fc_table (or _err:ac) added
 proc derive {p corner raw} {
-    if {$corner eq "mc" || ![dict exists $raw fc_ac]} { return $raw }
+    if {$corner eq "mc"} { return [mc_stats $raw] }
+    if {![dict exists $raw fc_ac]} { return $raw }
     if {[catch {
         set rp [::ipqosc::size::read_params [::ipqosc::util::path cells [dict get $p res] [dict get $p res].params]]
         set n [expr {[dict get $p cap_nx] * [dict get $p cap_ny]}]
@@ -251,6 +248,52 @@ proc derive {p corner raw} {
     } err]} {
         dict set raw _err:ac "table: $err"
     }
+    return $raw
+}
+
+# mc_stats --
+#   The Monte Carlo's runs (mcr1_<n>, mcr2_<n>: R of the two instances) into
+#   the rows' names, each in %: mm_sigma1 = sigma(R1)/mean(R1), mm_sigma2 =
+#   sigma(R2)/mean(R2), mm_pair = sigma(R1 - R2)/mean(R1)/sqrt(2) (an
+#   estimator of the single device's sigma independent of the means), the
+#   sample sigma over the runs. Fewer runs than spec/conditions.tsv's
+#   mc_runs, or a run without a number: every name is that failure.
+proc mc_stats {raw} {
+    set runs [::ipqosc::spec::cond mc_runs]
+    set names {mm_sigma1 mm_sigma2 mm_pair}
+    if {"mc" ni [dict get $raw _ran]} { return $raw }
+    set why [expr {[dict exists $raw _err:mc] ? ": [dict get $raw _err:mc]" : ""}]
+    set bad ""
+    if {![dict exists $raw mm_runs] || int([dict get $raw mm_runs]) < $runs} {
+        set bad "the Monte Carlo ran [expr {[dict exists $raw mm_runs] ? [dict get $raw mm_runs] : {no count of}}] runs of $runs$why"
+    }
+    set r1 {}; set r2 {}
+    for {set i 0} {$bad eq "" && $i < $runs} {incr i} {
+        foreach j {1 2} {
+            if {![dict exists $raw mcr${j}_$i] || ![::ipqosc::spec::finite [dict get $raw mcr${j}_$i]]} {
+                set bad "run $i: no number for mcr${j}_$i$why"
+                break
+            }
+            lappend r$j [dict get $raw mcr${j}_$i]
+        }
+    }
+    if {$bad ne ""} {
+        foreach nm $names { dict set raw $nm [::ipqosc::spec::failure $bad] }
+        return $raw
+    }
+    set sd {{xs} {
+        set m [expr {[::tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        set ss 0
+        foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+        return [list $m [expr {sqrt($ss / ([llength $xs] - 1))}]]
+    }}
+    lassign [apply $sd $r1] m1 s1
+    lassign [apply $sd $r2] m2 s2
+    lassign [apply $sd [lmap a $r1 b $r2 {expr {$a - $b}}]] - sp
+    dict set raw mm_sigma1 [expr {$s1 / $m1 * 100}]
+    dict set raw mm_sigma2 [expr {$s2 / $m2 * 100}]
+    dict set raw mm_pair [expr {$sp / $m1 / sqrt(2) * 100}]
+    dict set raw mm_mean $m1
     return $raw
 }
 

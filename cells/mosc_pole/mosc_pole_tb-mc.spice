@@ -16,8 +16,8 @@ X1 n1 agnd vc vcb avdd avss mosc_pole
 Vm2 node n2 0
 X2 n2 agnd vc vcb avdd avss mosc_pole
 .control
-* per run: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV))
-* sigma_single = std(R1)/mean(R1); sigma_pair = std(R1 - R2)/mean(R1)/sqrt(2) (independent estimator)
+* per run n: R_j = -(0.02 V) / (i(vm_j)(+10 mV) - i(vm_j)(-10 mV)), printed per run (mcr1_n, mcr2_n);
+*   the figure rules take the statistics over the runs (derive)
 op
 let ag = v(agnd)
 let vdd0 = v(avdd)
@@ -31,28 +31,18 @@ set vsbv = $&vsb
 setplot const
 setseed 4242
 let n = 0
-let s1 = 0
-let s2 = 0
-let d1 = 0
-let d2 = 0
 while n < 30
   mc_source
+  set nv = $&n
   dc vn $vsav $vsbv 0.01
   let r1 = 0.02 / (i(vm1)[2] - i(vm1)[0])
   let r2 = 0.02 / (i(vm2)[2] - i(vm2)[0])
-  echo MCRUN $&n $&r1 $&r2
-  let s1 = s1 + r1
-  let s2 = s2 + r1^2
-  let d1 = d1 + (r1 - r2)
-  let d2 = d2 + (r1 - r2)^2
+  echo RESULT mcr1_$nv $&r1
+  echo RESULT mcr2_$nv $&r2
+  destroy all
+  setplot const
   let n = n + 1
 end
-let mean1 = s1 / n
-let mm_sigma = sqrt((s2 - s1^2 / n) / (n - 1)) / mean1 * 100
-let mm_pair = sqrt((d2 - d1^2 / n) / (n - 1)) / mean1 / sqrt(2) * 100
 echo RESULT mm_runs $&n
-echo RESULT mm_mean $&mean1
-echo RESULT mm_sigma $&mm_sigma
-echo RESULT mm_pair $&mm_pair
 .endc
 .end

@@ -196,4 +196,130 @@ test bench-3.2 {planted fault: the MiM array doubled in the netlist drops f_c by
         [expr {abs([dict get $pp f0_target] / ([dict get $f {pole.fc sch tt}] * 1e6) / 2 - 1) < 0.05}]
 } -result {1 1}
 
+# ---- the pole's figure rules: the one helper for every worst, its Monte Carlo run by run ----------------------
+# figure of one pole row from one corner's raw set (derive applied by bench::figures): {pass value}
+proc pfig {id raw {corner tt}} {
+    set f [::ipqosc::bench::figures mosc_pole sch [dict create $corner $raw]]
+    set v [dict get $f [list $id sch tt]]
+    return [list [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0] $v]
+}
+proc pdc {m p} {
+    dict create _ran dc r_nom 4940 r_lo 6000 r_hi 3000 dr_m_vov $m dr_p_vov $p dr_m_vc 1 dr_p_vc 1 dr_m_x 1 dr_p_x 1
+}
+test bench-4.1 {pole.r_vdd: the worst of avdd -10 % and +10 % (either order, either sign); just past 2 % fails on either side, just inside passes} -body {
+    set out {}
+    foreach {m p} {-1.5 1.2 1.2 -1.5 0.3 -1.7} { lappend out [format %.2f [lindex [pfig pole.r_vdd [pdc $m $p]] 1]] }
+    foreach {m p} {-2.01 0.1 0.1 2.01 -1.99 0.1 0.1 1.99} { lappend out [lindex [pfig pole.r_vdd [pdc $m $p]] 0] }
+    set out
+} -result {1.50 1.50 1.70 0 0 1 1}
+
+# a Monte Carlo of the pole: n runs (30: spec/conditions.tsv mc_runs), R of the two instances per run, each
+# 5 kohm with its own spread (sigma about s1, s2 %)
+proc pmc {{n 30} {s1 0.4} {s2 0.4}} {
+    set r [dict create _ran mc mm_runs $n]
+    for {set i 0} {$i < $n} {incr i} {
+        dict set r mcr1_$i [expr {5000 * (1 + $s1 / 100.0 * 1.4 * sin(1.7 * $i + 0.3))}]
+        dict set r mcr2_$i [expr {5000 * (1 + $s2 / 100.0 * 1.4 * cos(2.9 * $i + 1.1))}]
+    }
+    return $r
+}
+proc swap12 {r} {
+    set o [dict create]
+    dict for {k v} $r { dict set o [string map {mcr1_ mcr2_ mcr2_ mcr1_} $k] $v }
+    return $o
+}
+test bench-4.2 {pole Monte Carlo: the nominal runs meet both rows; one bad run among good ones (an R 8 % off, first or last) fails both; a run without a number fails both, named} -body {
+    set out [list [lindex [pfig pole.r_mismatch [pmc] mc] 0] [lindex [pfig pole.xchk_mm [pmc] mc] 0]]
+    foreach i {0 29} {
+        set r [pmc]; dict set r mcr1_$i [expr {[dict get $r mcr1_$i] * 1.08}]
+        lappend out [lindex [pfig pole.r_mismatch $r mc] 0] [lindex [pfig pole.xchk_mm $r mc] 0]
+    }
+    set r [pmc]; dict unset r mcr2_29
+    foreach id {pole.r_mismatch pole.xchk_mm} {
+        lassign [pfig $id $r mc] k v
+        lappend out $k [string match "FAIL:*run 29: no number for mcr2_29*" $v]
+    }
+    planted bench-4.2 "one Monte Carlo run of 30 with an R 8 % off (run 0 or 29), a run without a number: pole.r_mismatch and pole.xchk_mm fail; [lindex [pfig pole.xchk_mm $r mc] 1]"
+    set out
+} -result {1 1 0 0 0 0 0 1 0 1}
+
+test bench-4.3 {pole Monte Carlo: unequal passing instances in either order give the worse (the greater sigma; the ratio nearer a limit)} -body {
+    set r [pmc 30 0.4 0.7]
+    set a [lindex [pfig pole.r_mismatch $r mc] 1]
+    set b [lindex [pfig pole.r_mismatch [swap12 $r] mc] 1]
+    set c [lindex [pfig pole.xchk_mm $r mc] 1]
+    set d [lindex [pfig pole.xchk_mm [swap12 $r] mc] 1]
+    set m [::ipqosc::cells::mosc_pole::mc_stats $r]
+    list [expr {$a == $b}] [expr {abs($a - [dict get $m mm_sigma2]) < 1e-12}] [expr {$a > [dict get $m mm_sigma1]}] \
+        [format %.3f [expr {$c / $d}]] [expr {$c < 1.6 && $c > 0.6}]
+} -result {1 1 1 1.000 1}
+
+test bench-4.4 {pole Monte Carlo: fewer runs than spec/conditions.tsv asks (29 of 30) fail every Monte Carlo row, with the reason} -body {
+    set out {}
+    foreach id {pole.r_mismatch pole.xchk_mm} {
+        lassign [pfig $id [pmc 29] mc] k v
+        lappend out $k [string match "FAIL:*the Monte Carlo ran 29 runs of 30*" $v]
+    }
+    planted bench-4.4 "a pole Monte Carlo of 29 runs of 30: [lindex [pfig pole.r_mismatch [pmc 29] mc] 1]"
+    set out
+} -result {0 1 0 1}
+
+# ---- the pole's committed views against what `ipqosc size tests/cases/ref_pole.in` writes --------------------
+# pole_views: the texts the size step writes (flow::size) for every cell the pole's sizing sizes (the pole and
+# its MOS-resistor pair: params, netlist; the pole's benches and sizing report), made here from ref_pole.in (the
+# sizing's ngspice runs in run/test-bench/size; nothing is written under cells/); pole_diff: the files of the
+# cells' folders (root: a folder holding them) that differ, are missing, or are benches no rule writes
+package require ipqosc::inputs
+package require ipqosc::netlist
+proc pole_views {} {
+    if {[info exists ::pole_views]} { return $::pole_views }
+    set in [::ipqosc::inputs::read [file join $::ipqosc_root tests cases ref_pole.in]]
+    set r [::ipqosc::size::size $in [file join $::ipqosc_root run test-bench size]]
+    set v [dict create]
+    dict for {c p} [dict get $r params] {
+        dict set v $c/$c.params [::ipqosc::size::params_text $p]
+        dict set v $c/$c.spice [::ipqosc::netlist::text $p]
+        if {[::ipqosc::cell::has $c benches]} {
+            dict for {an text} [::ipqosc::bench::texts $p] { dict set v $c/${c}_tb-$an.spice $text }
+        }
+    }
+    dict set v mosc_pole/mosc_pole_sizing.md [join [dict get $r report] \n]\n
+    set ::pole_views $v
+    return $v
+}
+proc pole_diff {root} {
+    set want [pole_views]
+    set diff {}
+    dict for {f text} $want {
+        if {![file exists [file join $root $f]] || [::ipqosc::util::slurp [file join $root $f]] ne $text} { lappend diff $f }
+    }
+    foreach f [lsort [glob -nocomplain -tails -directory $root mosc_pole/mosc_pole_tb-*.spice]] {
+        if {![dict exists $want $f]} { lappend diff "$f (no bench of the rules)" }
+    }
+    return $diff
+}
+test bench-1.6 {the committed views of the pole and its pair are what the size step writes from tests/cases/ref_pole.in: params, netlists, every bench, the sizing report} -constraints kit -body {
+    list [lsort [dict keys [pole_views]]] [pole_diff [file join $::ipqosc_root cells]]
+} -result {{mosc_pole/mosc_pole.params mosc_pole/mosc_pole.spice mosc_pole/mosc_pole_sizing.md mosc_pole/mosc_pole_tb-ac.spice mosc_pole/mosc_pole_tb-dc.spice mosc_pole/mosc_pole_tb-mc.spice mosc_pole/mosc_pole_tb-tran.spice mosres_pair/mosres_pair.params mosres_pair/mosres_pair.spice} {}}
+
+test bench-1.7 {planted: a MiM unit 1 um shorter (cap_l) in a copy of the pole's params, or a pair nfet 10 % narrower in a copy of the pair's: the views check fails on that params} -constraints kit -body {
+    set out {}
+    foreach {name f re to} {
+        capl mosc_pole/mosc_pole.params {cap_l +27.49} "cap_l      26.49"
+        wn   mosres_pair/mosres_pair.params {wn +(\S+)} ""
+    } {
+        set d [file join $::ipqosc_root run test-bench views $name]
+        file delete -force $d
+        foreach c {mosc_pole mosres_pair} { file mkdir $d; file copy [file join $::ipqosc_root cells $c] [file join $d $c] }
+        set t [::ipqosc::util::slurp [file join $d $f]]
+        if {$to eq ""} { regexp -line "^$re\$" $t -> w; set to [format "wn         %.2f" [expr {$w * 0.9}]] }
+        if {![regsub -line "^$re\$" $t $to t]} { error "no line '$re' in $f" }
+        ::ipqosc::util::atomic_write [file join $d $f] "# DELIBERATE TEST BUG: a planted fault of lib/ipqosc/bench.test ($name) in a copy of the params; never the product's\n$t"
+        set diff [pole_diff $d]
+        if {$f in $diff} { planted "bench-1.7 $name" "the views check names [join $diff {, }]" }
+        lappend out $name $diff
+    }
+    set out
+} -result {capl mosc_pole/mosc_pole.params wn mosres_pair/mosres_pair.params}
+
 cleanupTests

@@ -140,8 +140,8 @@ agc.tau_z          sch   ff           1.7117    1.2..2.8 us       0.5117  pass  
 agc.tau_z          sch   sf           1.7587    1.2..2.8 us       0.5587  pass   loop filter
 agc.tau_z          sch   fs           1.1403    1.2..2.8 us     -0.05968  UNMET  loop filter
 agc.tau_z          pex   tt           1.5471    1.2..2.8 us       0.3471  pass   loop filter
-agc.tau_z          pex   ss           1.3429    1.2..2.8 us       0.1429  pass   loop filter
-agc.tau_z          pex   ff           1.6243    1.2..2.8 us       0.4243  pass   loop filter
+agc.tau_z          pex   ss            1.343    1.2..2.8 us        0.143  pass   loop filter
+agc.tau_z          pex   ff           1.6242    1.2..2.8 us       0.4242  pass   loop filter
 agc.tau_z          pex   sf           1.6682    1.2..2.8 us       0.4682  pass   loop filter
 agc.tau_z          pex   fs            1.132    1.2..2.8 us     -0.06802  UNMET  loop filter
 agc.xchk_tau       sch   tt          0.79961     0.6..1.4 -       0.1996  pass   cross-check
@@ -150,9 +150,9 @@ agc.xchk_tau       sch   ff          0.85577     0.6..1.4 -       0.2558  pass  
 agc.xchk_tau       sch   sf          0.87928     0.6..1.4 -       0.2793  pass   cross-check
 agc.xchk_tau       sch   fs          0.57011     0.6..1.4 -     -0.02989  UNMET  cross-check
 agc.xchk_tau       pex   tt          0.77348     0.6..1.4 -       0.1735  pass   cross-check
-agc.xchk_tau       pex   ss          0.67138     0.6..1.4 -      0.07138  pass   cross-check
-agc.xchk_tau       pex   ff          0.81206     0.6..1.4 -       0.2121  pass   cross-check
-agc.xchk_tau       pex   sf          0.83404     0.6..1.4 -        0.234  pass   cross-check
+agc.xchk_tau       pex   ss          0.67144     0.6..1.4 -      0.07144  pass   cross-check
+agc.xchk_tau       pex   ff          0.81201     0.6..1.4 -        0.212  pass   cross-check
+agc.xchk_tau       pex   sf          0.83405     0.6..1.4 -        0.234  pass   cross-check
 agc.xchk_tau       pex   fs          0.56594     0.6..1.4 -     -0.03406  UNMET  cross-check
 agc.xchk_ctot      sch   tt            2.775        -..10 %        7.225  pass   cross-check
 agc.xchk_ctot      sch   ss          0.60418        -..10 %        9.396  pass   cross-check
@@ -160,8 +160,8 @@ agc.xchk_ctot      sch   ff           4.8521        -..10 %        5.148  pass  
 agc.xchk_ctot      sch   sf           14.975        -..10 %       -4.975  UNMET  cross-check
 agc.xchk_ctot      sch   fs           2.1248        -..10 %        7.875  pass   cross-check
 agc.xchk_ctot      pex   tt           4.1943        -..10 %        5.806  pass   cross-check
-agc.xchk_ctot      pex   ss           1.2163        -..10 %        8.784  pass   cross-check
-agc.xchk_ctot      pex   ff           7.1998        -..10 %          2.8  pass   cross-check
+agc.xchk_ctot      pex   ss           1.2127        -..10 %        8.787  pass   cross-check
+agc.xchk_ctot      pex   ff           7.2022        -..10 %        2.798  pass   cross-check
 agc.xchk_ctot      pex   sf           16.854        -..10 %       -6.854  UNMET  cross-check
 agc.xchk_ctot      pex   fs           1.7622        -..10 %        8.238  pass   cross-check
 agc.xchk_rz        sch   tt           13.659        -..25 %        11.34  pass   cross-check
@@ -170,18 +170,68 @@ agc.xchk_rz        sch   ff           9.4065        -..25 %        15.59  pass  
 agc.xchk_rz        sch   sf           14.849        -..25 %        10.15  pass   cross-check
 agc.xchk_rz        sch   fs           20.427        -..25 %        4.573  pass   cross-check
 agc.xchk_rz        pex   tt           15.642        -..25 %        9.358  pass   cross-check
-agc.xchk_rz        pex   ss           18.024        -..25 %        6.976  pass   cross-check
-agc.xchk_rz        pex   ff           12.318        -..25 %        12.68  pass   cross-check
+agc.xchk_rz        pex   ss            18.02        -..25 %         6.98  pass   cross-check
+agc.xchk_rz        pex   ff           12.321        -..25 %        12.68  pass   cross-check
 agc.xchk_rz        pex   sf           17.116        -..25 %        7.884  pass   cross-check
 agc.xchk_rz        pex   fs            21.38        -..25 %         3.62  pass   cross-check
 agc.mc_out_dc      sch   tt           1.5267        -..2 uA       0.4733  pass   in every run
 agc.mc_out_dc      pex   tt           1.7546        -..2 uA       0.2454  pass   in every run
-agc.mc_differ      sch   tt          0.77945    0.0001..- %       0.7793  pass   two runs differ
-agc.mc_differ      pex   tt          0.92837    0.0001..- %       0.9283  pass   two runs differ
+agc.mc_differ      sch   tt         0.055254    0.0001..- %      0.05515  pass   two runs differ
+agc.mc_differ      pex   tt         0.025476    0.0001..- %      0.02538  pass   two runs differ
 agc.area           lay   tt            23593       -..- um2            -  ok     reported
 sign.magic_drc     lay   tt                0         -..0 -            0  pass   zero errors
 sign.klayout_drc   lay   tt                0         -..0 -            0  pass   zero errors
 sign.lvs           lay   tt                0         -..0 -            0  pass   match with sizes
 sign.guard         lay   tt                0         -..0 -            0  pass   every device ringed
 sign.ties          lay   tt                0         -..0 -            0  pass   every tie on its named net
+agc.xchk_alpha_rest sch   tt         0.001043      -..0.01 -     0.008957  pass   cross-check
+agc.xchk_alpha_rest sch   ss         0.000797      -..0.01 -     0.009203  pass   cross-check
+agc.xchk_alpha_rest sch   ff         0.001208      -..0.01 -     0.008792  pass   cross-check
+agc.xchk_alpha_rest sch   sf         0.001261      -..0.01 -     0.008739  pass   cross-check
+agc.xchk_alpha_rest sch   fs         0.000712      -..0.01 -     0.009288  pass   cross-check
+agc.xchk_alpha_rest pex   tt         0.000965      -..0.01 -     0.009035  pass   cross-check
+agc.xchk_alpha_rest pex   ss         0.000748      -..0.01 -     0.009252  pass   cross-check
+agc.xchk_alpha_rest pex   ff         0.001028      -..0.01 -     0.008972  pass   cross-check
+agc.xchk_alpha_rest pex   sf          0.00099      -..0.01 -      0.00901  pass   cross-check
+agc.xchk_alpha_rest pex   fs         0.000726      -..0.01 -     0.009274  pass   cross-check
+agc.xchk_alpha_max sch   tt            2e-05      -..0.01 -      0.00998  pass   cross-check
+agc.xchk_alpha_max sch   ss            2e-05      -..0.01 -      0.00998  pass   cross-check
+agc.xchk_alpha_max sch   ff          1.3e-05      -..0.01 -     0.009987  pass   cross-check
+agc.xchk_alpha_max sch   sf          1.6e-05      -..0.01 -     0.009984  pass   cross-check
+agc.xchk_alpha_max sch   fs            1e-06      -..0.01 -     0.009999  pass   cross-check
+agc.xchk_alpha_max pex   tt          1.8e-05      -..0.01 -     0.009982  pass   cross-check
+agc.xchk_alpha_max pex   ss          1.8e-05      -..0.01 -     0.009982  pass   cross-check
+agc.xchk_alpha_max pex   ff          2.3e-05      -..0.01 -     0.009977  pass   cross-check
+agc.xchk_alpha_max pex   sf          2.3e-05      -..0.01 -     0.009977  pass   cross-check
+agc.xchk_alpha_max pex   fs          6.4e-05      -..0.01 -     0.009936  pass   cross-check
+agc.xchk_alpha_min sch   tt          0.33154        -..10 %        9.668  pass   cross-check
+agc.xchk_alpha_min sch   ss         0.089617        -..10 %         9.91  pass   cross-check
+agc.xchk_alpha_min sch   ff          0.53595        -..10 %        9.464  pass   cross-check
+agc.xchk_alpha_min sch   sf           2.3368        -..10 %        7.663  pass   cross-check
+agc.xchk_alpha_min sch   fs          0.01212        -..10 %        9.988  pass   cross-check
+agc.xchk_alpha_min pex   tt          0.50902        -..10 %        9.491  pass   cross-check
+agc.xchk_alpha_min pex   ss         0.029419        -..10 %        9.971  pass   cross-check
+agc.xchk_alpha_min pex   ff           0.4081        -..10 %        9.592  pass   cross-check
+agc.xchk_alpha_min pex   sf           1.3881        -..10 %        8.612  pass   cross-check
+agc.xchk_alpha_min pex   fs          0.45511        -..10 %        9.545  pass   cross-check
+agc.xchk_out_dc    sch   tt          2.5e-05     -..0.05 uA      0.04998  pass   cross-check
+agc.xchk_out_dc    sch   ss            1e-05     -..0.05 uA      0.04999  pass   cross-check
+agc.xchk_out_dc    sch   ff          6.4e-05     -..0.05 uA      0.04994  pass   cross-check
+agc.xchk_out_dc    sch   sf          6.7e-05     -..0.05 uA      0.04993  pass   cross-check
+agc.xchk_out_dc    sch   fs            2e-05     -..0.05 uA      0.04998  pass   cross-check
+agc.xchk_out_dc    pex   tt          5.8e-05     -..0.05 uA      0.04994  pass   cross-check
+agc.xchk_out_dc    pex   ss          3.1e-05     -..0.05 uA      0.04997  pass   cross-check
+agc.xchk_out_dc    pex   ff         0.000115     -..0.05 uA      0.04989  pass   cross-check
+agc.xchk_out_dc    pex   sf         0.000113     -..0.05 uA      0.04989  pass   cross-check
+agc.xchk_out_dc    pex   fs            4e-05     -..0.05 uA      0.04996  pass   cross-check
+agc.xchk_idd       sch   tt          0.48977         -..8 %         7.51  pass   cross-check
+agc.xchk_idd       sch   ss           0.8988         -..8 %        7.101  pass   cross-check
+agc.xchk_idd       sch   ff          0.39501         -..8 %        7.605  pass   cross-check
+agc.xchk_idd       sch   sf           4.9406         -..8 %        3.059  pass   cross-check
+agc.xchk_idd       sch   fs            4.925         -..8 %        3.075  pass   cross-check
+agc.xchk_idd       pex   tt          0.48977         -..8 %         7.51  pass   cross-check
+agc.xchk_idd       pex   ss           0.6417         -..8 %        7.358  pass   cross-check
+agc.xchk_idd       pex   ff          0.71607         -..8 %        7.284  pass   cross-check
+agc.xchk_idd       pex   sf           4.0895         -..8 %        3.911  pass   cross-check
+agc.xchk_idd       pex   fs            4.224         -..8 %        3.776  pass   cross-check
 ```
