@@ -40,6 +40,20 @@ proc fig {id raw {corner tt}} {
 }
 proc ok {id raw} { lindex [fig $id $raw] 0 }
 
+# figure of one row from a raw set after derive, with names then replaced (a rule or bench that went wrong in
+# one of the two methods: its derived value replaced)
+proc figd {id raw over} {
+    global cell P
+    set m [dict merge [::ipqosc::cell::call $cell derive $P tt $raw] $over]
+    foreach {rid cs ans formula} [::ipqosc::cell::var $cell figures] {
+        if {$rid eq $id} {
+            set v [::ipqosc::bench::figure $m $ans $formula "tt (test)" $id]
+            return [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0]
+        }
+    }
+    error "no rule $id"
+}
+
 # the dc bench's (and the tran bench's) 17 points: alpha_k = 1 - beta_k at vagc_k = vb + 0.05 (k - 8), beta a
 # logistic of slope G_beta = 4.5 /V; vtop = 1.5 V leaves out k = 14..16 (vagc above avdd - 0.3 V)
 proc points {pre {vb 1.204}} {
@@ -59,7 +73,7 @@ proc nominal {} {
     return [dict merge [dict create _ran {dc rest tran det filt} vb 1.204 gbeta 3.52 out_dc 0.61 idd 0.0946 \
         vs -0.345 vrest 1.07 delta 0.134 idd_rest 0.075 alpha_rest 0.926 \
         tr_vrest 1.07 tr_alpha_rest 0.927 tr_out_dc 0.6101 \
-        inet0 -2.7e-7 inet1 -1.2e-7 inet2 -1.2e-8 inet3 1.1e-7 det_gain 0.1225 ahold 0.28 inet_dc -1.15e-8 \
+        inet0 -2.7e-7 inet1 -1.2e-7 inet2 -1.2e-8 inet3 1.1e-7 det_gain 0.1225 ahold 0.28 inet_dc -1.15e-8 ahold_dc [expr {0.28 + 5e-10 / (0.1225 * 8e-6)}] \
         rz_ac [expr {$rz * 0.9}] ct_ac [expr {$ci * 1.2}] c_hf 1.2e-12 ct_step [expr {$ci * 1.2 * 1.03}] ci_step $ci rz_step $rz] \
         [points ""] [points tr_]]
 }
@@ -154,6 +168,18 @@ test agc-1.3b {the DC servo: a DC on the detector's input that moves its output 
     set out
 } -result {0 0 1}
 
+test agc-1.3c {the DC rejection's cross-check: twice or half the change at the held peak, the change taken at another peak (a1, wrong method) fail; the held peak's shift 25 % off (either side) fails, 24.9 % passes} -body {
+    set r [nominal]
+    set d [expr {[dict get $r inet_dc] - [dict get $r inet2]}]
+    set out {}
+    foreach v [list [expr {[dict get $r inet2] + 2 * $d}] [expr {[dict get $r inet2] + $d / 2}]] { lappend out [figd agc.xchk_dc_reject $r [list inet_dc $v]] }
+    lappend out [figd agc.xchk_dc_reject $r [list inet2 [dict get $r inet1]]]
+    set s [expr {[dict get $r ahold_dc] - [dict get $r ahold]}]
+    foreach f {1.251 0.749 1.249 0.751} { lappend out [figd agc.xchk_dc_reject $r [list ahold_dc [expr {[dict get $r ahold] + $s * $f}]]] }
+    planted agc-1.3c "the DC's change at the held peak doubled, halved or taken at another peak: agc.xchk_dc_reject fails"
+    set out
+} -result {0 0 0 0 0 1 1}
+
 test agc-1.4 {G_beta: the design's half or twice fails the cross-check; a swapped sign (beta falling with vagc) fails it} -body {
     global P
     set g [dict get $P g_beta]
@@ -218,20 +244,6 @@ test agc-1.6 {a bench that yields nothing is FAIL with its reason, never a numbe
     lassign [fig agc.ahold $r] k v
     list $k [string match "FAIL*no ahold*ngspice stopped*" $v]
 } -result {0 1}
-
-# figure of one row from a raw set after derive, with names then replaced (a rule or bench that went wrong in
-# one of the two methods: its derived value replaced)
-proc figd {id raw over} {
-    global cell P
-    set m [dict merge [::ipqosc::cell::call $cell derive $P tt $raw] $over]
-    foreach {rid cs ans formula} [::ipqosc::cell::var $cell figures] {
-        if {$rid eq $id} {
-            set v [::ipqosc::bench::figure $m $ans $formula "tt (test)" $id]
-            return [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0]
-        }
-    }
-    error "no rule $id"
-}
 
 test agc-1.12 {alpha_max and alpha_min through the one helper: the greatest of the 17 points, the least of those at most avdd - 0.3 V (a point above it is left out)} -body {
     set m [::ipqosc::cell::call $cell derive $P tt [nominal]]

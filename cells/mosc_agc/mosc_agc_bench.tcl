@@ -22,7 +22,10 @@
 #         into idet (the integrator's x current for a stage-1 peak a Ilim; a = 0,
 #         0.7, 1 and 1.4 times the sizing's held peak): the mean current the cell puts
 #         into vagc over whole periods, i_net(a) = |i_det| / m_det - I_ref. The
-#         detector gain is the slope, the held peak where i_net = 0.
+#         detector gain is the slope, the held peak where i_net = 0; with 1.5 uA DC
+#         on the input at the held peak (the DC servo's test) and at 0.7 and 1.4
+#         times it: the held peak with the DC (ahold_dc, the cross-check of the
+#         rejection).
 #   filt  (every corner) the loop filter: vagc held at vb through 1 MH (open
 #         above a few Hz): a current step (C_tot from the slope, R_z from the
 #         intercept) and its AC admittance (C_tot at 0.1/tau_z, R_z from the
@@ -181,6 +184,14 @@ proc benches {p} {
     append t "tran [g [expr {$tper / 200}]] [g [expr {($ns + $np) * $tper}]] 0 [g [expr {$tper / 200}]]\n"
     append t "meas tran inetd avg i(vagc) from=[g [expr {$ns * $tper}]] to=[g [expr {($ns + $np) * $tper}]]\n"
     append t "set ivd = \$&inetd\ndestroy all\nsetplot const\nlet idc55 = \$ivd\n"
+    append t "* the same DC at a1 and a3: the held peak with the DC on the input (ahold_dc), by the same bracketing\n"
+    lassign $as - a1 a2 a3
+    foreach {nm a} [list 1 $a1 3 $a3] {
+        append t "alter @idet\[sin\] = \[ 1.5e-6 [g [expr {$a * $iu}]] [g $f0] \]\n"
+        append t "tran [g [expr {$tper / 200}]] [g [expr {($ns + $np) * $tper}]] 0 [g [expr {$tper / 200}]]\n"
+        append t "meas tran inetd$nm avg i(vagc) from=[g [expr {$ns * $tper}]] to=[g [expr {($ns + $np) * $tper}]]\n"
+        append t "set ivd$nm = \$&inetd$nm\ndestroy all\nsetplot const\n"
+    }
     append t "* i(vagc): the current through Vagc from vagc to ground, i.e. what the cell puts into vagc\n"
     append t "let i0 = \$iv0\nlet i1 = \$iv1\nlet i2 = \$iv2\nlet i3 = \$iv3\n"
     lassign $as - a1 a2 a3
@@ -189,6 +200,9 @@ proc benches {p} {
     append t "let det_gain = (i3 - i1) / ([g [expr {$a3 - $a1}]] * [g $iu])\n"
     append t "let ahold = 0\n"
     append t "if i1 * i2 <= 0\n  let ahold = [g $a1] + [g [expr {$a2 - $a1}]] * i1 / (i1 - i2)\nelse\n  if i2 * i3 <= 0\n    let ahold = [g $a2] + [g [expr {$a3 - $a2}]] * i2 / (i2 - i3)\n  else\n    let ahold = [g $a1] - i1 / det_gain / [g $iu]\n  end\nend\n"
+    append t "let j1 = \$ivd1\nlet j2 = idc55\nlet j3 = \$ivd3\nlet jg = (j3 - j1) / ([g [expr {$a3 - $a1}]] * [g $iu])\nlet ahold_dc = 0\n"
+    append t "if j1 * j2 <= 0\n  let ahold_dc = [g $a1] + [g [expr {$a2 - $a1}]] * j1 / (j1 - j2)\nelse\n  if j2 * j3 <= 0\n    let ahold_dc = [g $a2] + [g [expr {$a3 - $a2}]] * j2 / (j2 - j3)\n  else\n    let ahold_dc = [g $a1] - j1 / jg / [g $iu]\n  end\nend\n"
+    append t "echo RESULT ahold_dc \$&ahold_dc\n"
     append t "echo RESULT inet0 \$&i0\necho RESULT inet1 \$&i1\necho RESULT inet2 \$&i2\necho RESULT inet3 \$&i3\n"
     append t "echo RESULT det_gain \$&det_gain\necho RESULT ahold \$&ahold\necho RESULT inet_dc \$&idc55\n"
     append t ".endc\n.end\n"
@@ -379,7 +393,9 @@ proc derive {p corner raw} {
 #   DC on the input - without| / (detector gain x that peak) in % (the DC servo: 0 when it takes the DC);
 #   xchk_alpha_rest, xchk_alpha_max = |transient - DC sweep|; xchk_alpha_min = |transient / DC sweep - 1| in %;
 #   xchk_out_dc = |iout's DC by the transient's mean - by the operating point| (uA); xchk_idd = |idd / the sum of
-#   the branch currents by the params' mirror ratios (idd_design) - 1| in %; mc_out_dc, mc_differ: mc_stats.
+#   the branch currents by the params' mirror ratios (idd_design) - 1| in %; xchk_dc_reject = |the held peak's shift
+#   with the DC (in units of Ilim) / (the change of i_net at the held peak / (detector gain Ilim/k)) - 1| in % (the
+#   same rejection read as an amplitude); mc_out_dc, mc_differ: mc_stats.
 variable figures {
     agc.alpha_rest   all rest  {$alpha_rest}
     agc.alpha_max    all dc    {$alpha_max}
@@ -403,6 +419,7 @@ variable figures {
     agc.xchk_alpha_min  all {dc tran}   {abs($tr_alpha_min / $alpha_min - 1) * 100}
     agc.xchk_out_dc     all {dc tran}   {abs($tr_out_dc - $out_dc)}
     agc.xchk_idd        all dc          {abs($idd / $idd_d - 1) * 100}
+    agc.xchk_dc_reject  all det         {abs(abs($ahold_dc - $ahold) / (abs($inet_dc - $inet2) / ($det_gain * $ilim / $kk)) - 1) * 100}
     agc.mc_out_dc    mc  mc    {$mc_out_worst}
     agc.mc_differ    mc  mc    {$mc_differ}
 }

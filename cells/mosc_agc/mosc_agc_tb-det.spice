@@ -63,6 +63,19 @@ set ivd = $&inetd
 destroy all
 setplot const
 let idc55 = $ivd
+* the same DC at a1 and a3: the held peak with the DC on the input (ahold_dc), by the same bracketing
+alter @idet[sin] = [ 1.5e-6 1.5708e-06 3.18e+06 ]
+tran 1.57233e-09 7.86164e-06 0 1.57233e-09
+meas tran inetd1 avg i(vagc) from=1.57233e-06 to=7.86164e-06
+set ivd1 = $&inetd1
+destroy all
+setplot const
+alter @idet[sin] = [ 1.5e-6 3.1416e-06 3.18e+06 ]
+tran 1.57233e-09 7.86164e-06 0 1.57233e-09
+meas tran inetd3 avg i(vagc) from=1.57233e-06 to=7.86164e-06
+set ivd3 = $&inetd3
+destroy all
+setplot const
 * i(vagc): the current through Vagc from vagc to ground, i.e. what the cell puts into vagc
 let i0 = $iv0
 let i1 = $iv1
@@ -81,6 +94,21 @@ else
     let ahold = 0.19635 - i1 / det_gain / 8e-06
   end
 end
+let j1 = $ivd1
+let j2 = idc55
+let j3 = $ivd3
+let jg = (j3 - j1) / (0.19635 * 8e-06)
+let ahold_dc = 0
+if j1 * j2 <= 0
+  let ahold_dc = 0.19635 + 0.08415 * j1 / (j1 - j2)
+else
+  if j2 * j3 <= 0
+    let ahold_dc = 0.2805 + 0.1122 * j2 / (j2 - j3)
+  else
+    let ahold_dc = 0.19635 - j1 / jg / 8e-06
+  end
+end
+echo RESULT ahold_dc $&ahold_dc
 echo RESULT inet0 $&i0
 echo RESULT inet1 $&i1
 echo RESULT inet2 $&i2

@@ -30,6 +30,7 @@ Written by `ipqosc flow` (full form: every corner of spec/corners.tsv, Monte Car
 | agc.xchk_alpha_min | % | - | 10 | 0.3315 | 0.08962 | 0.5359 | 2.337 | 0.01212 | 0.01212 | 0.3315 | 2.337 | 5 | 0 | 0 | binding |
 | agc.xchk_out_dc | uA | - | 0.05 | 2.5e-05 | 1e-05 | 6.4e-05 | 6.7e-05 | 2e-05 | 1e-05 | 2.5e-5 | 6.7e-05 | 5 | 0 | 0 | binding |
 | agc.xchk_idd | % | - | 8 | 0.4898 | 0.8988 | 0.395 | 4.941 | 4.925 | 0.395 | 0.4898 | 4.941 | 5 | 0 | 0 | binding |
+| agc.xchk_dc_reject | % | - | 25 | 0.6056 | 0.04664 | 0.5243 | 0.5756 | 9.664 | 0.04664 | 0.6056 | 9.664 | 5 | 0 | 0 | binding |
 
 ## Stage pex (corners run: tt, ss, ff, sf, fs)
 
@@ -50,7 +51,7 @@ Written by `ipqosc flow` (full form: every corner of spec/corners.tsv, Monte Car
 | agc.dc_reject | % | - | 5 | 0.5636 | 0.1063 | 0.9842 | 0.5997 | 0.424 | 0.1063 | 0.5636 | 0.9842 | 5 | 0 | 0 | binding |
 | agc.tau_z | us | 1.2 | 2.8 | 1.547 | 1.343 | 1.624 | 1.668 | **1.132** | 1.132 | 1.547 | 1.668 | 4 | 1 | 0 | binding |
 | agc.xchk_tau | - | 0.6 | 1.4 | 0.7735 | 0.6714 | 0.812 | 0.834 | **0.5659** | 0.5659 | 0.7735 | 0.834 | 4 | 1 | 0 | binding |
-| agc.xchk_ctot | % | - | 10 | 4.194 | 1.213 | 7.202 | **16.85** | 1.762 | 1.213 | 4.194 | 16.85 | 4 | 1 | 0 | binding |
+| agc.xchk_ctot | % | - | 10 | 4.191 | 1.216 | 7.202 | **16.85** | 1.762 | 1.216 | 4.191 | 16.85 | 4 | 1 | 0 | binding |
 | agc.xchk_rz | % | - | 25 | 15.64 | 18.02 | 12.32 | 17.12 | 21.38 | 12.32 | 15.64 | 21.38 | 5 | 0 | 0 | binding |
 | agc.mc_out_dc | uA | - | 2 | 1.755 | - | - | - | - | 1.755 | 1.755 | 1.755 | 1 | 0 | 0 | binding |
 | agc.mc_differ | % | 0.0001 | - | 0.02548 | - | - | - | - | 0.02548 | 0.02548 | 0.02548 | 1 | 0 | 0 | binding |
@@ -59,6 +60,7 @@ Written by `ipqosc flow` (full form: every corner of spec/corners.tsv, Monte Car
 | agc.xchk_alpha_min | % | - | 10 | 0.509 | 0.02942 | 0.4081 | 1.388 | 0.4551 | 0.02942 | 0.509 | 1.388 | 5 | 0 | 0 | binding |
 | agc.xchk_out_dc | uA | - | 0.05 | 5.8e-05 | 3.1e-05 | 0.000115 | 0.000113 | 4e-05 | 3.1e-05 | 5.8e-5 | 0.000115 | 5 | 0 | 0 | binding |
 | agc.xchk_idd | % | - | 8 | 0.4898 | 0.6417 | 0.7161 | 4.089 | 4.224 | 0.4898 | 0.4898 | 4.224 | 5 | 0 | 0 | binding |
+| agc.xchk_dc_reject | % | - | 25 | 3.155 | 0.2481 | 5.752 | 4.997 | 5.237 | 0.2481 | 3.155 | 5.752 | 5 | 0 | 0 | binding |
 
 ## Stage lay (corners run: tt, ss, ff, sf, fs)
 

@@ -139,8 +139,8 @@ agc.tau_z          sch   ss           1.3635    1.2..2.8 us       0.1635  pass  
 agc.tau_z          sch   ff           1.7117    1.2..2.8 us       0.5117  pass   loop filter
 agc.tau_z          sch   sf           1.7587    1.2..2.8 us       0.5587  pass   loop filter
 agc.tau_z          sch   fs           1.1403    1.2..2.8 us     -0.05968  UNMET  loop filter
-agc.tau_z          pex   tt           1.5471    1.2..2.8 us       0.3471  pass   loop filter
-agc.tau_z          pex   ss            1.343    1.2..2.8 us        0.143  pass   loop filter
+agc.tau_z          pex   tt           1.5472    1.2..2.8 us       0.3472  pass   loop filter
+agc.tau_z          pex   ss           1.3429    1.2..2.8 us       0.1429  pass   loop filter
 agc.tau_z          pex   ff           1.6242    1.2..2.8 us       0.4242  pass   loop filter
 agc.tau_z          pex   sf           1.6682    1.2..2.8 us       0.4682  pass   loop filter
 agc.tau_z          pex   fs            1.132    1.2..2.8 us     -0.06802  UNMET  loop filter
@@ -149,8 +149,8 @@ agc.xchk_tau       sch   ss          0.68167     0.6..1.4 -      0.08167  pass  
 agc.xchk_tau       sch   ff          0.85577     0.6..1.4 -       0.2558  pass   cross-check
 agc.xchk_tau       sch   sf          0.87928     0.6..1.4 -       0.2793  pass   cross-check
 agc.xchk_tau       sch   fs          0.57011     0.6..1.4 -     -0.02989  UNMET  cross-check
-agc.xchk_tau       pex   tt          0.77348     0.6..1.4 -       0.1735  pass   cross-check
-agc.xchk_tau       pex   ss          0.67144     0.6..1.4 -      0.07144  pass   cross-check
+agc.xchk_tau       pex   tt          0.77352     0.6..1.4 -       0.1735  pass   cross-check
+agc.xchk_tau       pex   ss          0.67138     0.6..1.4 -      0.07138  pass   cross-check
 agc.xchk_tau       pex   ff          0.81201     0.6..1.4 -        0.212  pass   cross-check
 agc.xchk_tau       pex   sf          0.83405     0.6..1.4 -        0.234  pass   cross-check
 agc.xchk_tau       pex   fs          0.56594     0.6..1.4 -     -0.03406  UNMET  cross-check
@@ -159,8 +159,8 @@ agc.xchk_ctot      sch   ss          0.60418        -..10 %        9.396  pass  
 agc.xchk_ctot      sch   ff           4.8521        -..10 %        5.148  pass   cross-check
 agc.xchk_ctot      sch   sf           14.975        -..10 %       -4.975  UNMET  cross-check
 agc.xchk_ctot      sch   fs           2.1248        -..10 %        7.875  pass   cross-check
-agc.xchk_ctot      pex   tt           4.1943        -..10 %        5.806  pass   cross-check
-agc.xchk_ctot      pex   ss           1.2127        -..10 %        8.787  pass   cross-check
+agc.xchk_ctot      pex   tt           4.1912        -..10 %        5.809  pass   cross-check
+agc.xchk_ctot      pex   ss           1.2163        -..10 %        8.784  pass   cross-check
 agc.xchk_ctot      pex   ff           7.2022        -..10 %        2.798  pass   cross-check
 agc.xchk_ctot      pex   sf           16.854        -..10 %       -6.854  UNMET  cross-check
 agc.xchk_ctot      pex   fs           1.7622        -..10 %        8.238  pass   cross-check
@@ -169,8 +169,8 @@ agc.xchk_rz        sch   ss           16.808        -..25 %        8.192  pass  
 agc.xchk_rz        sch   ff           9.4065        -..25 %        15.59  pass   cross-check
 agc.xchk_rz        sch   sf           14.849        -..25 %        10.15  pass   cross-check
 agc.xchk_rz        sch   fs           20.427        -..25 %        4.573  pass   cross-check
-agc.xchk_rz        pex   tt           15.642        -..25 %        9.358  pass   cross-check
-agc.xchk_rz        pex   ss            18.02        -..25 %         6.98  pass   cross-check
+agc.xchk_rz        pex   tt           15.641        -..25 %        9.359  pass   cross-check
+agc.xchk_rz        pex   ss           18.024        -..25 %        6.976  pass   cross-check
 agc.xchk_rz        pex   ff           12.321        -..25 %        12.68  pass   cross-check
 agc.xchk_rz        pex   sf           17.116        -..25 %        7.884  pass   cross-check
 agc.xchk_rz        pex   fs            21.38        -..25 %         3.62  pass   cross-check
@@ -234,4 +234,14 @@ agc.xchk_idd       pex   ss           0.6417         -..8 %        7.358  pass  
 agc.xchk_idd       pex   ff          0.71607         -..8 %        7.284  pass   cross-check
 agc.xchk_idd       pex   sf           4.0895         -..8 %        3.911  pass   cross-check
 agc.xchk_idd       pex   fs            4.224         -..8 %        3.776  pass   cross-check
+agc.xchk_dc_reject sch   tt          0.60561        -..25 %        24.39  pass   cross-check
+agc.xchk_dc_reject sch   ss         0.046639        -..25 %        24.95  pass   cross-check
+agc.xchk_dc_reject sch   ff          0.52429        -..25 %        24.48  pass   cross-check
+agc.xchk_dc_reject sch   sf          0.57561        -..25 %        24.42  pass   cross-check
+agc.xchk_dc_reject sch   fs           9.6636        -..25 %        15.34  pass   cross-check
+agc.xchk_dc_reject pex   tt           3.1546        -..25 %        21.85  pass   cross-check
+agc.xchk_dc_reject pex   ss          0.24812        -..25 %        24.75  pass   cross-check
+agc.xchk_dc_reject pex   ff            5.752        -..25 %        19.25  pass   cross-check
+agc.xchk_dc_reject pex   sf           4.9968        -..25 %           20  pass   cross-check
+agc.xchk_dc_reject pex   fs           5.2367        -..25 %        19.76  pass   cross-check
 ```
