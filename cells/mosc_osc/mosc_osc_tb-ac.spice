@@ -78,44 +78,84 @@ let tv = v(vo1) / v(m)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac lin 1501 795000 1.272e+07
+set pv2_ = $curplot
 let ti = -i(vinj) / i(vb)
 let tvv = {$pv_}.tv
 let tt = (tvv * ti - 1) / (tvv + ti - 2)
 let tim = imag(tt)
 let tre = real(tt)
 let tmg = mag(tt)
-* the phase of T crosses zero where imag(T) = 0 with real(T) > 0 (the first such crossing)
+* the phase of T crosses zero where imag(T) = 0 with real(T) > 0: the first crossing, or the second when the
+* first has real(T) < 0 (measured only then, so a healthy run asks for no crossing it does not have); a result
+* only when the chosen crossing was found and has real(T) > 0
+setplot const
+let okx = 0
+let fx = 0
+let tm = 0
+setplot $pv2_
 meas ac fx1 when tim=0 cross=1
-set fx1v = $&fx1
-meas ac tr1 find tre at=$fx1v
-meas ac tm1 find tmg at=$fx1v
-meas ac fx2 when tim=0 cross=2
-set fx2v = $&fx2
-meas ac tr2 find tre at=$fx2v
-meas ac tm2 find tmg at=$fx2v
-let fx = fx1
-let tm = tm1
-if tr1 < 0
-  let fx = fx2
-  let tm = tm2
+if length(fx1) > 0
+  set fx1v = $&fx1
+  meas ac tr1 find tre at=$fx1v
+  meas ac tm1 find tmg at=$fx1v
+  if (length(tr1) + length(tm1)) > 0
+    if tr1 > 0
+      let fx = fx1
+      let tm = tm1
+      let okx = 1
+    end
+  end
 end
-let marg = (tm - 1) * 100
-echo RESULT loop_f $&fx
-echo RESULT loop_margin $&marg
+if okx < 1
+  if length(tr1) > 0
+    if tr1 < 0
+      meas ac fx2 when tim=0 cross=2
+      if length(fx2) > 0
+        set fx2v = $&fx2
+        meas ac tr2 find tre at=$fx2v
+        meas ac tm2 find tmg at=$fx2v
+        if (length(tr2) + length(tm2)) > 0
+          if tr2 > 0
+            let fx = fx2
+            let tm = tm2
+            let okx = 1
+          end
+        end
+      end
+    end
+  end
+end
+if okx > 0
+  let marg = (tm - 1) * 100
+  echo RESULT loop_f $&fx
+  echo RESULT loop_margin $&marg
+end
 meas ac tv0 find tmg at=3.18e6
-echo RESULT loop_t_f0 $&tv0
-* Tv alone (the unilateral reading) at the crossing, for comparison
+if length(tv0) > 0
+  echo RESULT loop_t_f0 $&tv0
+end
+* Tv alone (the unilateral reading) at the chosen crossing, for comparison
 let tvm = mag(tvv)
-meas ac tvx find tvm at=$fx1v
-echo RESULT loop_tv $&tvx
+if okx > 0
+  set fxv = $&fx
+  meas ac tvx find tvm at=$fxv
+  if length(tvx) > 0
+    echo RESULT loop_tv $&tvx
+  end
+end
 destroy all
 setplot const
 * each cell's supply current: transient at the same vov, kicked near the amplitude, mean over
 * win_periods whole periods (rising zero crossings of vo1) of each ammeter and of the rail
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 3.2e-05 0 4e-9
+* results only from a transient that reached its stop time and crossings that were found
+let oki = 0
+let oki = time[length(time) - 1] >= 3.1998e-05
+if oki > 0
 meas tran ta when v(vo1)=$agv rise=1 td=1e-05
 meas tran tb when v(vo1)=$agv rise=21 td=1e-05
+if (length(ta) + length(tb)) > 0
 set tav = $&ta
 set tbv = $&tb
 meas tran a_vavdd avg i(vavdd) from=$tav to=$tbv
@@ -123,16 +163,28 @@ meas tran a_vdd1 avg i(vdd1) from=$tav to=$tbv
 meas tran a_vdd2 avg i(vdd2) from=$tav to=$tbv
 meas tran a_vdd3 avg i(vdd3) from=$tav to=$tbv
 meas tran a_vdd4 avg i(vdd4) from=$tav to=$tbv
-let idd_rail = -a_vavdd
-let idd_cc1 = a_vdd1
-let idd_cc2 = a_vdd2
-let idd_cc3 = a_vdd3
-let idd_agc = a_vdd4
-echo RESULT idd_rail $&idd_rail
-echo RESULT idd_cc1 $&idd_cc1
-echo RESULT idd_cc2 $&idd_cc2
-echo RESULT idd_cc3 $&idd_cc3
-echo RESULT idd_agc $&idd_agc
+if length(a_vavdd) > 0
+  let idd_rail = -a_vavdd
+  echo RESULT idd_rail $&idd_rail
+end
+if length(a_vdd1) > 0
+  let idd_cc1 = a_vdd1
+  echo RESULT idd_cc1 $&idd_cc1
+end
+if length(a_vdd2) > 0
+  let idd_cc2 = a_vdd2
+  echo RESULT idd_cc2 $&idd_cc2
+end
+if length(a_vdd3) > 0
+  let idd_cc3 = a_vdd3
+  echo RESULT idd_cc3 $&idd_cc3
+end
+if length(a_vdd4) > 0
+  let idd_agc = a_vdd4
+  echo RESULT idd_agc $&idd_agc
+end
+end
+end
 destroy all
 .endc
 .end

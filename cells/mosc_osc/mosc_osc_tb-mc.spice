@@ -65,6 +65,12 @@ let amax = 0
 let rmax = 0
 let rmin = 0
 let vgm = 0
+let okt = 0
+let oka = 0
+let okw = 0
+let okq = 0
+let okg = 0
+let okz = 0
 let tstop_ = 20e-6 + (20 + 4) / fe
 let tdw_ = tstop_ - (20 + 3) / fe
 let ta1_ = tstop_ - 8 / fe
@@ -76,31 +82,57 @@ set ta2v = $&ta2_
 let started = 0
 let a_ = 0
 let ap_ = 0
+echo RESULT t_end_$nv $tstopv
 tran 1e-9 $tstopv 0 4e-9
+* every RESULT below is printed only when what it reads was measured in this run: the transient reached
+* its stop time (okt), and each meas yielded its vector (a failed meas leaves none: length() of it fails
+* and the flag keeps the 0 it was set to; an if over a missing vector takes its else branch)
+let okt = time[length(time) - 1] >= tstop_ - 2e-09
+if okt > 0
 let v0 = v(vo1)[0]
 set v0v = $&v0
 meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
 meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
 meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
 meas tran mn0 min v(vo1) from=$ta2v to=$ta1v
+let oka = (length(mx1) + length(mn1) + length(mx0) + length(mn0)) > 0
+end
+if oka > 0
 let a_ = (mx1 - mn1) / 2
 let ap_ = (mx0 - mn0) / 2
 echo RESULT amp_end_$nv $&a_
 echo RESULT amp_prev_$nv $&ap_
-echo RESULT t_end_$nv $tstopv
 if a_ > 0.01
   if abs(a_ / ap_ - 1) < 0.02
     let started = 1
   end
 end
 echo RESULT started_$nv $&started
+end
 if started > 0
+meas tran mxv2 max v(vo2) from=$ta1v to=$tstopv
+meas tran mnv2 min v(vo2) from=$ta1v to=$tstopv
+meas tran mxx1 max v(xosc.x1) from=$ta1v to=$tstopv
+meas tran mnx1 min v(xosc.x1) from=$ta1v to=$tstopv
+echo RESULT amp1_$nv $&a_
+let a2 = (mxv2 - mnv2) / 2
+let ax1 = (mxx1 - mnx1) / 2
+if (length(mxv2) + length(mnv2)) > 0
+  echo RESULT amp2_$nv $&a2
+end
+if (length(mxx1) + length(mnx1)) > 0
+  let xy1 = ax1 / a_
+  echo RESULT x1_y1_$nv $&xy1
+end
 * the window's crossings at vo1's own mid level (max + min)/2 over the last amplitude window: a mismatch draw can
 * move vo1's DC by more than its amplitude off agnd
 let mid_ = (mx1 + mn1) / 2
 set midv = $&mid_
 meas tran mta when v(vo1)=$midv rise=1 td=$tdwv
 meas tran mtb when v(vo1)=$midv rise=21 td=$tdwv
+let okw = (length(mta) + length(mtb)) > 0
+end
+if okw > 0
 let ta = mta
 let tb = mtb
 let f0zc = 20 / (tb - ta)
@@ -110,37 +142,55 @@ set tbv = $&tb
 echo RESULT f0_zc_$nv $&f0zc
 meas tran mm1 avg v(vo1) from=$tav to=$tbv
 meas tran mm2 avg v(vo2) from=$tav to=$tbv
+let okw = 0
+let okw = (length(mm1) + length(mm2)) > 0
+end
+if okw > 0
 let m1 = mm1
 let m2 = mm2
 meas tran iavg avg i(vavdd) from=$tav to=$tbv
-let idd = -iavg
-echo RESULT idd_$nv $&idd
-meas tran mxv2 max v(vo2) from=$ta1v to=$tstopv
-meas tran mnv2 min v(vo2) from=$ta1v to=$tstopv
-meas tran mxx1 max v(xosc.x1) from=$ta1v to=$tstopv
-meas tran mnx1 min v(xosc.x1) from=$ta1v to=$tstopv
-let a2 = (mxv2 - mnv2) / 2
-let ax1 = (mxx1 - mnx1) / 2
-let xy1 = ax1 / a_
-echo RESULT amp1_$nv $&a_
-echo RESULT amp2_$nv $&a2
-echo RESULT x1_y1_$nv $&xy1
+if length(iavg) > 0
+  let idd = -iavg
+  echo RESULT idd_$nv $&idd
+end
 let lvp = m1 + 0.9 * a_
 let lvn = m1 - 0.9 * a_
 set lvpv = $&lvp
 set lvnv = $&lvn
 meas tran t90p when v(vo1)=$lvpv rise=1 td=20n
 meas tran t90n when v(vo1)=$lvnv fall=1 td=20n
-let t90 = t90p - 20n
-let t90m = t90n - 20n
-echo RESULT t90_$nv $&t90
-echo RESULT t90n_$nv $&t90m
+if length(t90p) > 0
+  let t90 = t90p - 20n
+  echo RESULT t90_$nv $&t90
+end
+if length(t90n) > 0
+  let t90m = t90n - 20n
+  echo RESULT t90n_$nv $&t90m
+end
+let lhp = m1 + 0.5 * a_
+set lhpv = $&lhp
+meas tran t50p when v(vo1)=$lhpv rise=1 td=20n
+if length(t50p) > 0
+  let t50 = t50p - 20n
+  echo RESULT t50_$nv $&t50
+end
+meas tran vgmx max v(xosc.vagc) from=$tav to=$tbv
+meas tran vgmn min v(xosc.vagc) from=$tav to=$tbv
+meas tran vgav avg v(xosc.vagc) from=$tav to=$tbv
+if (length(vgmx) + length(vgmn) + length(vgav)) > 0
+  let vgpp = (vgmx - vgmn) * 1e3
+  echo RESULT vagc_pp_$nv $&vgpp
+  echo RESULT vagc_$nv $&vgav
+end
+end
+if started > 0
 let nper = floor(tstop_ * fe) - 1
 let kq = 0
 let tset = 0
 let amax = 0
 let rmax = 0
 let rmin = 1e9
+let okq = 1
 while kq < nper
   let t0q = kq / fe
   let t1q = (kq + 1) / fe
@@ -148,6 +198,12 @@ while kq < nper
   set t1qv = $&t1q
   meas tran qmx max v(vo1) from=$t0qv to=$t1qv
   meas tran qmn min v(vo1) from=$t0qv to=$t1qv
+  let oki = 0
+  let oki = (length(qmx) + length(qmn)) > 0
+  if oki < 1
+    let okq = 0
+  end
+  if oki > 0
   let aq = (qmx - qmn) / 2
   if abs(aq / a_ - 1) > 0.1
     let tset = t1q
@@ -163,65 +219,160 @@ while kq < nper
       let rmin = aq
     end
   end
+  end
+  unlet qmx qmn
   let kq = kq + 1
 end
+if okq > 0
 let settle = tset - 20n
 let ovs = (amax / a_ - 1) * 100
-let rip = (rmax - rmin) / (2 * a_) * 100
 echo RESULT settle_$nv $&settle
 echo RESULT overshoot_$nv $&ovs
-echo RESULT ripple_$nv $&rip
-meas tran vgmx max v(xosc.vagc) from=$tav to=$tbv
-meas tran vgmn min v(xosc.vagc) from=$tav to=$tbv
-meas tran vgav avg v(xosc.vagc) from=$tav to=$tbv
-let vgpp = (vgmx - vgmn) * 1e3
-echo RESULT vagc_pp_$nv $&vgpp
-echo RESULT vagc_$nv $&vgav
+if okw > 0
+  let rip = (rmax - rmin) / (2 * a_) * 100
+  echo RESULT ripple_$nv $&rip
+end
+end
+end
+if okw > 0
 set m1v = $&m1
 set m2v = $&m2
 let qs = 0
+let okz = 1
 meas tran c1 when v(vo1)=$m1v rise=1 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=2 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=3 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=4 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=5 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=1 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=2 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=3 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=4 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=5 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-let qzc = qs / 10 * 360
-echo RESULT lag_zc_$nv $&qzc
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
+if okz > 0
+  let qzc = qs / 10 * 360
+  echo RESULT lag_zc_$nv $&qzc
+end
 linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)
 let dt_ = time[1] - time[0]
 let i0 = ceil(ta / dt_)
@@ -287,17 +438,17 @@ let d_ = d_ - 360 * floor((d_ + 180) / 360)
 echo RESULT ph_x1_$nv $&d_
 let clip = mean(abs(wx1 - wv1) gt 0.05 * a_)
 echo RESULT clip_$nv $&clip
+* f0 by the DFT peak: a Hann window of fixed length win/fe ending at the stop time, searched over f_min .. 2 f0
 let wd_ = 20 / fe
 let j0 = ceil((tstop_ - wd_) / dt_)
 let j1 = length(time) - 1
 set j0v = $&j0
 set j1v = $&j1
 let td_ = time[$j0v,$j1v] - time[$j0v]
-let wd_ = td_[length(td_) - 1]
 let xd = v(vo1)[$j0v,$j1v]
+let wd_ = td_[length(td_) - 1]
 let xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))
-* the peak: |X(k/W)| over k = floor(f_min W) .. ceil(2 f0 W), the largest and its neighbours
-let kk = floor(1.0e6 * wd_)
+let kk = floor(1e+06 * wd_)
 let kmax = ceil(6.36e+06 * wd_)
 let kb = kk
 let lb = -1e30

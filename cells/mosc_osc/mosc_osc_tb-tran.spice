@@ -49,6 +49,8 @@ echo RESULT vtop $&vtop
 let vk = vlo + 0 * (vtop - vlo) / 4
 setplot const
 let fz = 0
+let fd = 0
+let fzt = 0
 let mv_ = -vk
 set vv_ = $&vk
 set mvv_ = $&mv_
@@ -56,18 +58,60 @@ alter vvc dc = $vv_
 alter vvcb dc = $mvv_
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.2e-05 0 4e-9
+* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
+let fzt = time[length(time) - 1] >= 2.1998e-05
+if fzt > 0
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+if fz > 0
+linearize v(vo1)
+let dt_ = time[1] - time[0]
+let j0 = ceil(1e-05 / dt_)
+let j1 = length(time) - 1
+set j0v = $&j0
+set j1v = $&j1
+let td_ = time[$j0v,$j1v] - time[$j0v]
+let xd = v(vo1)[$j0v,$j1v]
+let wd_ = td_[length(td_) - 1]
+let xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))
+let kk = floor(1e+06 * wd_)
+let kmax = ceil(9.54e+06 * wd_)
+let kb = kk
+let lb = -1e30
+while kk <= kmax
+  let fk = kk / wd_
+  let lk = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+  if lk > lb
+    let lb = lk
+    let kb = kk
+  end
+  let kk = kk + 1
+end
+let fk = (kb - 1) / wd_
+let lm = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+let fk = (kb + 1) / wd_
+let lp = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+let del = (lm - lp) / (2 * (lm - 2 * lb + lp))
+let fd = (kb + del) / wd_
+end
+end
 destroy all
 setplot const
 let vt0 = vk
 let ft0 = fz
 echo RESULT tune_v0 $&vk
-echo RESULT tune_f0 $&fz
+if fz > 0
+  echo RESULT tune_f0 $&fz
+end
+if fd > 0
+  echo RESULT tune_fd0 $&fd
+end
 let vk = vlo + 1 * (vtop - vlo) / 4
 setplot const
 let fz = 0
+let fd = 0
+let fzt = 0
 let mv_ = -vk
 set vv_ = $&vk
 set mvv_ = $&mv_
@@ -75,18 +119,26 @@ alter vvc dc = $vv_
 alter vvcb dc = $mvv_
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.2e-05 0 4e-9
+* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
+let fzt = time[length(time) - 1] >= 2.1998e-05
+if fzt > 0
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 destroy all
 setplot const
 let vt1 = vk
 let ft1 = fz
 echo RESULT tune_v1 $&vk
-echo RESULT tune_f1 $&fz
+if fz > 0
+  echo RESULT tune_f1 $&fz
+end
 let vk = vlo + 2 * (vtop - vlo) / 4
 setplot const
 let fz = 0
+let fd = 0
+let fzt = 0
 let mv_ = -vk
 set vv_ = $&vk
 set mvv_ = $&mv_
@@ -94,18 +146,26 @@ alter vvc dc = $vv_
 alter vvcb dc = $mvv_
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.2e-05 0 4e-9
+* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
+let fzt = time[length(time) - 1] >= 2.1998e-05
+if fzt > 0
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 destroy all
 setplot const
 let vt2 = vk
 let ft2 = fz
 echo RESULT tune_v2 $&vk
-echo RESULT tune_f2 $&fz
+if fz > 0
+  echo RESULT tune_f2 $&fz
+end
 let vk = vlo + 3 * (vtop - vlo) / 4
 setplot const
 let fz = 0
+let fd = 0
+let fzt = 0
 let mv_ = -vk
 set vv_ = $&vk
 set mvv_ = $&mv_
@@ -113,18 +173,26 @@ alter vvc dc = $vv_
 alter vvcb dc = $mvv_
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.2e-05 0 4e-9
+* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
+let fzt = time[length(time) - 1] >= 2.1998e-05
+if fzt > 0
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 destroy all
 setplot const
 let vt3 = vk
 let ft3 = fz
 echo RESULT tune_v3 $&vk
-echo RESULT tune_f3 $&fz
+if fz > 0
+  echo RESULT tune_f3 $&fz
+end
 let vk = vlo + 4 * (vtop - vlo) / 4
 setplot const
 let fz = 0
+let fd = 0
+let fzt = 0
 let mv_ = -vk
 set vv_ = $&vk
 set mvv_ = $&mv_
@@ -132,15 +200,55 @@ alter vvc dc = $vv_
 alter vvcb dc = $mvv_
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.2e-05 0 4e-9
+* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
+let fzt = time[length(time) - 1] >= 2.1998e-05
+if fzt > 0
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+if fz > 0
+linearize v(vo1)
+let dt_ = time[1] - time[0]
+let j0 = ceil(1e-05 / dt_)
+let j1 = length(time) - 1
+set j0v = $&j0
+set j1v = $&j1
+let td_ = time[$j0v,$j1v] - time[$j0v]
+let xd = v(vo1)[$j0v,$j1v]
+let wd_ = td_[length(td_) - 1]
+let xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))
+let kk = floor(1e+06 * wd_)
+let kmax = ceil(9.54e+06 * wd_)
+let kb = kk
+let lb = -1e30
+while kk <= kmax
+  let fk = kk / wd_
+  let lk = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+  if lk > lb
+    let lb = lk
+    let kb = kk
+  end
+  let kk = kk + 1
+end
+let fk = (kb - 1) / wd_
+let lm = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+let fk = (kb + 1) / wd_
+let lp = ln(sqrt(mean(xd * cos(2 * pi * fk * td_))^2 + mean(xd * sin(2 * pi * fk * td_))^2))
+let del = (lm - lp) / (2 * (lm - 2 * lb + lp))
+let fd = (kb + del) / wd_
+end
+end
 destroy all
 setplot const
 let vt4 = vk
 let ft4 = fz
 echo RESULT tune_v4 $&vk
-echo RESULT tune_f4 $&fz
+if fz > 0
+  echo RESULT tune_f4 $&fz
+end
+if fd > 0
+  echo RESULT tune_fd4 $&fd
+end
 * 2. calibration: bracket f0 between adjacent tune points (f rises with vov), then the secant
 *    (regula falsi: the new point replaces the bracket end of its side) at most 4 steps
 let reach = 0
@@ -202,6 +310,8 @@ if reach > 0
     let vk = vcal
 setplot const
 let fz = 0
+let fd = 0
+let fzt = 0
 let mv_ = -vk
 set vv_ = $&vk
 set mvv_ = $&mv_
@@ -209,15 +319,21 @@ alter vvc dc = $vv_
 alter vvcb dc = $mvv_
 alter @ikick[pulse] = [ 0 0.000129868 20n 0.1n 0.1n 1n 1 ]
 tran 1e-9 2.2e-05 0 4e-9
+* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
+let fzt = time[length(time) - 1] >= 2.1998e-05
+if fzt > 0
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 destroy all
 setplot const
     let fcal = fz
     let it = it + 1
     echo RESULT cal_v$&it $&vcal
-    echo RESULT cal_f$&it $&fcal
+    if fcal > 0
+      echo RESULT cal_f$&it $&fcal
+    end
     let go = 0
     if abs(fcal / 3.18e6 - 1) > 1e-3
       if it < 4
@@ -244,8 +360,12 @@ echo RESULT cal_iters $&it
 if reach > 0
   echo RESULT vov_cal $&vcal
 end
-echo RESULT f_lo $&ft0
-echo RESULT f_top $&ft4
+if ft0 > 0
+  echo RESULT f_lo $&ft0
+end
+if ft4 > 0
+  echo RESULT f_top $&ft4
+end
 * the nearest code: code = round((v - vlo) / step), step = (vhi - vlo)/31, at most the last code <= vtop;
 * a target outside the window takes the window's end on its side
 let step = (vhi - vlo) / 31
@@ -266,27 +386,59 @@ end
 let vcode = vlo + code * step
 echo RESULT code $&code
 echo RESULT vov_code $&vcode
-* expected f0 at the code: linear between the tune points
+* expected f0 at the code: linear between the tune points when both were measured (fok), else f_min (the
+* deck's default: the lowest the windows hold); at least f_min
 let fe = ft4
+let fok = 0
+if ft4 > 0
+  let fok = 1
+end
 if vcode >= vt0
   if vcode <= vt1
     let fe = ft0 + (vcode - vt0) * (ft1 - ft0) / (vt1 - vt0)
+    let fok = 0
+    if ft0 > 0
+      if ft1 > 0
+        let fok = 1
+      end
+    end
   end
 end
 if vcode >= vt1
   if vcode <= vt2
     let fe = ft1 + (vcode - vt1) * (ft2 - ft1) / (vt2 - vt1)
+    let fok = 0
+    if ft1 > 0
+      if ft2 > 0
+        let fok = 1
+      end
+    end
   end
 end
 if vcode >= vt2
   if vcode <= vt3
     let fe = ft2 + (vcode - vt2) * (ft3 - ft2) / (vt3 - vt2)
+    let fok = 0
+    if ft2 > 0
+      if ft3 > 0
+        let fok = 1
+      end
+    end
   end
 end
 if vcode >= vt3
   if vcode <= vt4
     let fe = ft3 + (vcode - vt3) * (ft4 - ft3) / (vt4 - vt3)
+    let fok = 0
+    if ft3 > 0
+      if ft4 > 0
+        let fok = 1
+      end
+    end
   end
+end
+if fok < 1
+  let fe = 1.0e6
 end
 if fe < 1.0e6
   let fe = 1.0e6
@@ -318,6 +470,12 @@ let amax = 0
 let rmax = 0
 let rmin = 0
 let vgm = 0
+let okt = 0
+let oka = 0
+let okw = 0
+let okq = 0
+let okg = 0
+let okz = 0
 let tstop_ = 20e-6 + (20 + 4) / fe
 let tdw_ = tstop_ - (20 + 3) / fe
 let ta1_ = tstop_ - 8 / fe
@@ -329,31 +487,57 @@ set ta2v = $&ta2_
 let started = 0
 let a_ = 0
 let ap_ = 0
+echo RESULT t_end $tstopv
 tran 1e-9 $tstopv 0 4e-9
+* every RESULT below is printed only when what it reads was measured in this run: the transient reached
+* its stop time (okt), and each meas yielded its vector (a failed meas leaves none: length() of it fails
+* and the flag keeps the 0 it was set to; an if over a missing vector takes its else branch)
+let okt = time[length(time) - 1] >= tstop_ - 2e-09
+if okt > 0
 let v0 = v(vo1)[0]
 set v0v = $&v0
 meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
 meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
 meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
 meas tran mn0 min v(vo1) from=$ta2v to=$ta1v
+let oka = (length(mx1) + length(mn1) + length(mx0) + length(mn0)) > 0
+end
+if oka > 0
 let a_ = (mx1 - mn1) / 2
 let ap_ = (mx0 - mn0) / 2
 echo RESULT amp_end $&a_
 echo RESULT amp_prev $&ap_
-echo RESULT t_end $tstopv
 if a_ > 0.01
   if abs(a_ / ap_ - 1) < 0.02
     let started = 1
   end
 end
 echo RESULT started $&started
+end
 if started > 0
+meas tran mxv2 max v(vo2) from=$ta1v to=$tstopv
+meas tran mnv2 min v(vo2) from=$ta1v to=$tstopv
+meas tran mxx1 max v(xosc.x1) from=$ta1v to=$tstopv
+meas tran mnx1 min v(xosc.x1) from=$ta1v to=$tstopv
+echo RESULT amp1 $&a_
+let a2 = (mxv2 - mnv2) / 2
+let ax1 = (mxx1 - mnx1) / 2
+if (length(mxv2) + length(mnv2)) > 0
+  echo RESULT amp2 $&a2
+end
+if (length(mxx1) + length(mnx1)) > 0
+  let xy1 = ax1 / a_
+  echo RESULT x1_y1 $&xy1
+end
 * the window's crossings at vo1's own mid level (max + min)/2 over the last amplitude window: a mismatch draw can
 * move vo1's DC by more than its amplitude off agnd
 let mid_ = (mx1 + mn1) / 2
 set midv = $&mid_
 meas tran mta when v(vo1)=$midv rise=1 td=$tdwv
 meas tran mtb when v(vo1)=$midv rise=21 td=$tdwv
+let okw = (length(mta) + length(mtb)) > 0
+end
+if okw > 0
 let ta = mta
 let tb = mtb
 let f0zc = 20 / (tb - ta)
@@ -363,37 +547,55 @@ set tbv = $&tb
 echo RESULT f0_zc $&f0zc
 meas tran mm1 avg v(vo1) from=$tav to=$tbv
 meas tran mm2 avg v(vo2) from=$tav to=$tbv
+let okw = 0
+let okw = (length(mm1) + length(mm2)) > 0
+end
+if okw > 0
 let m1 = mm1
 let m2 = mm2
 meas tran iavg avg i(vavdd) from=$tav to=$tbv
-let idd = -iavg
-echo RESULT idd $&idd
-meas tran mxv2 max v(vo2) from=$ta1v to=$tstopv
-meas tran mnv2 min v(vo2) from=$ta1v to=$tstopv
-meas tran mxx1 max v(xosc.x1) from=$ta1v to=$tstopv
-meas tran mnx1 min v(xosc.x1) from=$ta1v to=$tstopv
-let a2 = (mxv2 - mnv2) / 2
-let ax1 = (mxx1 - mnx1) / 2
-let xy1 = ax1 / a_
-echo RESULT amp1 $&a_
-echo RESULT amp2 $&a2
-echo RESULT x1_y1 $&xy1
+if length(iavg) > 0
+  let idd = -iavg
+  echo RESULT idd $&idd
+end
 let lvp = m1 + 0.9 * a_
 let lvn = m1 - 0.9 * a_
 set lvpv = $&lvp
 set lvnv = $&lvn
 meas tran t90p when v(vo1)=$lvpv rise=1 td=20n
 meas tran t90n when v(vo1)=$lvnv fall=1 td=20n
-let t90 = t90p - 20n
-let t90m = t90n - 20n
-echo RESULT t90 $&t90
-echo RESULT t90n $&t90m
+if length(t90p) > 0
+  let t90 = t90p - 20n
+  echo RESULT t90 $&t90
+end
+if length(t90n) > 0
+  let t90m = t90n - 20n
+  echo RESULT t90n $&t90m
+end
+let lhp = m1 + 0.5 * a_
+set lhpv = $&lhp
+meas tran t50p when v(vo1)=$lhpv rise=1 td=20n
+if length(t50p) > 0
+  let t50 = t50p - 20n
+  echo RESULT t50 $&t50
+end
+meas tran vgmx max v(xosc.vagc) from=$tav to=$tbv
+meas tran vgmn min v(xosc.vagc) from=$tav to=$tbv
+meas tran vgav avg v(xosc.vagc) from=$tav to=$tbv
+if (length(vgmx) + length(vgmn) + length(vgav)) > 0
+  let vgpp = (vgmx - vgmn) * 1e3
+  echo RESULT vagc_pp $&vgpp
+  echo RESULT vagc $&vgav
+end
+end
+if started > 0
 let nper = floor(tstop_ * fe) - 1
 let kq = 0
 let tset = 0
 let amax = 0
 let rmax = 0
 let rmin = 1e9
+let okq = 1
 while kq < nper
   let t0q = kq / fe
   let t1q = (kq + 1) / fe
@@ -401,6 +603,12 @@ while kq < nper
   set t1qv = $&t1q
   meas tran qmx max v(vo1) from=$t0qv to=$t1qv
   meas tran qmn min v(vo1) from=$t0qv to=$t1qv
+  let oki = 0
+  let oki = (length(qmx) + length(qmn)) > 0
+  if oki < 1
+    let okq = 0
+  end
+  if oki > 0
   let aq = (qmx - qmn) / 2
   if abs(aq / a_ - 1) > 0.1
     let tset = t1q
@@ -416,20 +624,22 @@ while kq < nper
       let rmin = aq
     end
   end
+  end
+  unlet qmx qmn
   let kq = kq + 1
 end
+if okq > 0
 let settle = tset - 20n
 let ovs = (amax / a_ - 1) * 100
-let rip = (rmax - rmin) / (2 * a_) * 100
 echo RESULT settle $&settle
 echo RESULT overshoot $&ovs
-echo RESULT ripple $&rip
-meas tran vgmx max v(xosc.vagc) from=$tav to=$tbv
-meas tran vgmn min v(xosc.vagc) from=$tav to=$tbv
-meas tran vgav avg v(xosc.vagc) from=$tav to=$tbv
-let vgpp = (vgmx - vgmn) * 1e3
-echo RESULT vagc_pp $&vgpp
-echo RESULT vagc $&vgav
+if okw > 0
+  let rip = (rmax - rmin) / (2 * a_) * 100
+  echo RESULT ripple $&rip
+end
+end
+end
+if started > 0
 let gk = 1
 let gt = 20n
 let ga = 0
@@ -439,10 +649,17 @@ while gk <= 24
   set gk1v = $&gk1
   meas tran gc0 when v(vo1)=$v0v cross=$gkv td=20n
   meas tran gc1 when v(vo1)=$v0v cross=$gk1v td=20n
+  let okg = 0
+  let okg = (length(gc0) + length(gc1)) > 0
+  if okg > 0
   set gc0v = $&gc0
   set gc1v = $&gc1
   meas tran gmx max v(vo1) from=$gc0v to=$gc1v
   meas tran gmn min v(vo1) from=$gc0v to=$gc1v
+  let okg = 0
+  let okg = (length(gmx) + length(gmn)) > 0
+  end
+  if okg > 0
   let ga = abs(gmx - v0)
   if abs(gmn - v0) > ga
     let ga = abs(gmn - v0)
@@ -455,52 +672,151 @@ while gk <= 24
   if ga > 0.25 * a_
     let gk = 99
   end
+  else
+    let gk = 99
+  end
+  unlet gc0 gc1 gmx gmn
 end
+end
+if okw > 0
 set m1v = $&m1
 set m2v = $&m2
 let qs = 0
+let okz = 1
 meas tran c1 when v(vo1)=$m1v rise=1 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=2 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=3 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=4 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v rise=5 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=1 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=2 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=3 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=4 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
 meas tran c1 when v(vo1)=$m1v fall=5 td=$tav
-set c1v = $&c1
-meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
-let qs = qs + (c2 - c1) / per
-let qzc = qs / 10 * 360
-echo RESULT lag_zc $&qzc
+if length(c1) > 0
+  set c1v = $&c1
+  meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
+end
+let oki = 0
+let oki = (length(c1) + length(c2)) > 0
+if oki > 0
+  let qs = qs + (c2 - c1) / per
+else
+  let okz = 0
+end
+unlet c1 c2
+if okz > 0
+  let qzc = qs / 10 * 360
+  echo RESULT lag_zc $&qzc
+end
 set f0v = $&f0zc
 fourier $f0v v(vo1)
 linearize v(vo1) v(vo2) v(xosc.x1) v(xosc.n2) i(vavdd)
@@ -568,17 +884,17 @@ let d_ = d_ - 360 * floor((d_ + 180) / 360)
 echo RESULT ph_x1 $&d_
 let clip = mean(abs(wx1 - wv1) gt 0.05 * a_)
 echo RESULT clip $&clip
+* f0 by the DFT peak: a Hann window of fixed length win/fe ending at the stop time, searched over f_min .. 2 f0
 let wd_ = 20 / fe
 let j0 = ceil((tstop_ - wd_) / dt_)
 let j1 = length(time) - 1
 set j0v = $&j0
 set j1v = $&j1
 let td_ = time[$j0v,$j1v] - time[$j0v]
-let wd_ = td_[length(td_) - 1]
 let xd = v(vo1)[$j0v,$j1v]
+let wd_ = td_[length(td_) - 1]
 let xd = (xd - mean(xd)) * 0.5 * (1 - cos(2 * pi * td_ / wd_))
-* the peak: |X(k/W)| over k = floor(f_min W) .. ceil(2 f0 W), the largest and its neighbours
-let kk = floor(1.0e6 * wd_)
+let kk = floor(1e+06 * wd_)
 let kmax = ceil(6.36e+06 * wd_)
 let kb = kk
 let lb = -1e30
