@@ -32,7 +32,7 @@ proc fig {id raw {corner tt}} {
     set m [::ipqosc::cell::call $cell derive $P $corner $raw]
     foreach {rid cs ans formula} [::ipqosc::cell::var $cell figures] {
         if {$rid eq $id} {
-            set v [::ipqosc::bench::figure $m $ans $formula "$corner (test)"]
+            set v [::ipqosc::bench::figure $m $ans $formula "$corner (test)" $id]
             return [list [lindex [::ipqosc::spec::judge [::ipqosc::spec::row $id] $v] 0] $v]
         }
     }

@@ -793,8 +793,7 @@ proc mc_stats {p r} {
 }
 
 # figures: row corners analyses formula (an expr over raw and derived names; worst/least/greatest
-# through ::ipqosc::spec::extreme: osc.quad_err takes greatest(), its row's worst under a max limit,
-# because the smoke run's figures (::ipqosc::flow::smoke) pass no row for worst() to take limits from)
+# through ::ipqosc::spec::extreme: worst() takes the limits of the row being computed)
 variable figures {
     osc.f0            all tran    {$f0_zc / 1e6}
     osc.cal_reach     all tran    {$cal_pos}
@@ -813,7 +812,7 @@ variable figures {
     osc.tune_f3       all tran    {$tune_f3 / 1e6}
     osc.tune_v4       all tran    {$tune_v4}
     osc.tune_f4       all tran    {$tune_f4 / 1e6}
-    osc.quad_err      all tran    {greatest($quad_zc, $quad_dft)}
+    osc.quad_err      all tran    {worst($quad_zc, $quad_dft)}
     osc.quad_zc       all tran    {$quad_zc}
     osc.quad_dft      all tran    {$quad_dft}
     osc.thd_vo1       all tran    {$thd_v1}

@@ -1027,7 +1027,7 @@ proc ::ipqosc::flow::smoke_figures {cell raw} {
         set rule {}
         foreach {rid - ans formula} $rules { if {$rid eq $id} { set rule [list $ans $formula]; break } }
         if {![llength $rule]} { fail "cell $cell: its smoke row $id has no formula (variable figures)" }
-        dict set f $id [::ipqosc::bench::figure $m {*}$rule "tt (smoke)"]
+        dict set f $id [::ipqosc::bench::figure $m {*}$rule "tt (smoke)" $id]
     }
     set started [expr {[dict exists $m started] && [dict get $m started] > 0}]
     set err [expr {[dict exists $m _err:tran] ? [dict get $m _err:tran] : ""}]
