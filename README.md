@@ -575,6 +575,17 @@ the nfet ladder's bottom, avdd on the avdd ladder's top. The sign-off rows
 the tolerance, ports swapped) cover it. The picture (`make png
 CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`.
 
+## Gates that fail when they cannot run (issue 22)
+
+- **ngspice** (`lib/ipqosc/util.tcl`, `bench.tcl`): every process runs under `timeout`; each analysis (its segment between `IPQOSC-BEGIN/END`) is judged on its own: an error line (`Error`, no such vector, a failed `meas`, failed to load, timestep too small, an aborted run), a RESULT that is empty, NaN, Inf or text, or a RESULT the deck promised (a literal `echo RESULT <name>`) and did not print fails that analysis with its reason (`_err:<analysis>`); a non-zero exit or a kill fails every analysis the process did not finish. Its rows then FAIL with that reason. Single decks (`util::ngspice`), the convergence runs, the gm/ID and table sweeps and the first milestone's deck are judged the same way. `lib/ipqosc/ngrun.test` holds each kind with fake and real ngspice runs.
+- **Guards** (only to detect a hang; every bench's work is bounded by its time steps, iteration limits, secant steps and Monte Carlo runs): `spec/conditions.tsv` `ngspice_guard` 1800 s for a Monte Carlo or convergence process, `ngspice_guard_run` 600 s for every other ngspice process, `tool_guard` 600 s for each Magic, KLayout or netgen run; past it the process group is killed and the gate FAILs "... ran past the guard of N s (hang)". The rows' notes give the healthy times they were set from.
+- **Reports**: a Magic report without its total or count line, with a line of no known form, or whose rule counts do not add up; netgen's JSON missing or without a circuit's device or net counts; a stored results line that does not parse; results without their provenance record; a missing `spec/unmet.tsv`: each is an error, never zero. `ipqosc signoff` (and the flow) fail on any failing gate, whether or not the cell has `sign.*` rows (`mosres_pair` has none). `tests/all.tcl` fails when git cannot list the tracked files (its guard against rewritten files could not run).
+- **`tests/gates.test`** feeds every gate a removed or garbled input (a figure rule, the spec table and check, the unmet list, the stored results and stale check, Magic DRC, KLayout DRC, LVS, the guard and tie checks, the sign-off verdict, the planted-fault runner, the suites' guard; each layout tool missing from PATH, crashing and hanging) and prints `GARBLED <gate>: <damage> -> FAIL as it must: <reason>` for each.
+- **Min and max**: every worst, least or greatest value that is judged or reported goes through `::ipqosc::spec::extreme` (`least`, `greatest`, and `worst`, which takes the direction from the row's limits: the greatest under a max, the least over a min, the one nearer either limit in a band); figure formulas call it as `worst()`, `least()`, `greatest()`, and `na("reason")` stores a figure that does not apply as `N/A: reason`, printed `n/a`, never a pass (moccii's `cc.xchk_pm_step` at sch sf, where no bias point has a phase margin below 65 deg, was stored as 0 and printed pass). `spec.test` (spec-11.x) tests the helper on unequal inputs in both orders and one corner past either limit among passing ones; `conveyor.test` (4.x) one bad z output or bias point among good ones for every gated conveyor row, each side, and one bad Monte Carlo run at each bias point; `mosc_agc.test`, `bench.test` (the pole) and `mosc_osc.test` the same for their Monte Carlo rows. A Monte Carlo with fewer runs than it asked for fails every row it feeds.
+- **Cross-checks added**: `agc.xchk_alpha_rest`, `agc.xchk_alpha_max`, `agc.xchk_alpha_min`, `agc.xchk_out_dc`, `agc.xchk_idd`, `agc.xchk_dc_reject` (a transient bench `mosc_agc_tb-tran.spice`, the mirror ratios, the detector's held peak with DC on its input); `osc.xchk_quad`, `osc.xchk_tuning`, `osc.xchk_t50`, `osc.xchk_amp2`, `osc.xchk_amp_ratio`.
+- **Views held** to what `ipqosc size` writes from the reference inputs: the conveyors' (`conveyor.test` 2.3), the AGC's with a planted 1:4 detector mirror and a smaller tail (`mosc_agc.test` 3.1, 3.2), the pole's and its pair's (`bench.test` 1.6, 1.7), the oscillator's and `mosres_osc`'s (`mosc_osc.test`).
+- **DRC edges**: `spec/drc_edges.md` (see Design notes).
+
 ## Speed
 
 - Models: each `.lib sky130.lib.spice <section>` load costs seconds, almost
