@@ -378,4 +378,24 @@ test gates-13.3 {a layout tool that hangs is killed at its guard (spec tool_guar
     set out
 } -result {1 1 1 1 1 1 1 1 1 1}
 
+test gates-14.1 {no bench deck holds a bare > or < in a let (ngspice reads it as a redirection: the value is the left side, and a file is written), every committed deck of every cell} -body {
+    set bad {}
+    foreach f [lsort [glob [file join $::ipqosc_root cells * *_tb-*.spice] [file join $::ipqosc_root spec *_tb-*.spice]]] {
+        set n 0
+        foreach line [split [::ipqosc::util::slurp $f] \n] {
+            incr n
+            if {[regexp {^\s*let\s} $line] && [regexp {(^|[^<>=!])[<>]($|[^=])} $line]} { lappend bad "[file tail $f]:$n: [string trim $line]" }
+        }
+    }
+    set bad
+} -result {}
+
+test gates-14.2 {the check of gates-14.1 finds a planted let with a bare > (a copy of a deck line), and passes >= and if with >} -body {
+    set hits {}
+    foreach line {{let oka = (length(a) + length(b)) > 0} {let fzt = t >= 1e-6} {if oka > 0} {  let x = a<b}} {
+        lappend hits [expr {[regexp {^\s*let\s} $line] && [regexp {(^|[^<>=!])[<>]($|[^=])} $line]}]
+    }
+    set hits
+} -result {1 0 0 1}
+
 cleanupTests

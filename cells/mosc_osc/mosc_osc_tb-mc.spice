@@ -95,7 +95,7 @@ meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
 meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
 meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
 meas tran mn0 min v(vo1) from=$ta2v to=$ta1v
-let oka = (length(mx1) + length(mn1) + length(mx0) + length(mn0)) > 0
+let oka = (length(mx1) + length(mn1) + length(mx0) + length(mn0))
 end
 if oka > 0
 let a_ = (mx1 - mn1) / 2
@@ -130,7 +130,7 @@ let mid_ = (mx1 + mn1) / 2
 set midv = $&mid_
 meas tran mta when v(vo1)=$midv rise=1 td=$tdwv
 meas tran mtb when v(vo1)=$midv rise=21 td=$tdwv
-let okw = (length(mta) + length(mtb)) > 0
+let okw = (length(mta) + length(mtb))
 end
 if okw > 0
 let ta = mta
@@ -143,7 +143,7 @@ echo RESULT f0_zc_$nv $&f0zc
 meas tran mm1 avg v(vo1) from=$tav to=$tbv
 meas tran mm2 avg v(vo2) from=$tav to=$tbv
 let okw = 0
-let okw = (length(mm1) + length(mm2)) > 0
+let okw = (length(mm1) + length(mm2))
 end
 if okw > 0
 let m1 = mm1
@@ -199,7 +199,7 @@ while kq < nper
   meas tran qmx max v(vo1) from=$t0qv to=$t1qv
   meas tran qmn min v(vo1) from=$t0qv to=$t1qv
   let oki = 0
-  let oki = (length(qmx) + length(qmn)) > 0
+  let oki = (length(qmx) + length(qmn))
   if oki < 1
     let okq = 0
   end
@@ -245,7 +245,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -258,7 +258,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -271,7 +271,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -284,7 +284,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -297,7 +297,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -310,7 +310,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -323,7 +323,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -336,7 +336,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -349,7 +349,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -362,7 +362,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else

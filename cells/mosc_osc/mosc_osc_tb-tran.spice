@@ -500,7 +500,7 @@ meas tran mx1 max v(vo1) from=$ta1v to=$tstopv
 meas tran mn1 min v(vo1) from=$ta1v to=$tstopv
 meas tran mx0 max v(vo1) from=$ta2v to=$ta1v
 meas tran mn0 min v(vo1) from=$ta2v to=$ta1v
-let oka = (length(mx1) + length(mn1) + length(mx0) + length(mn0)) > 0
+let oka = (length(mx1) + length(mn1) + length(mx0) + length(mn0))
 end
 if oka > 0
 let a_ = (mx1 - mn1) / 2
@@ -535,7 +535,7 @@ let mid_ = (mx1 + mn1) / 2
 set midv = $&mid_
 meas tran mta when v(vo1)=$midv rise=1 td=$tdwv
 meas tran mtb when v(vo1)=$midv rise=21 td=$tdwv
-let okw = (length(mta) + length(mtb)) > 0
+let okw = (length(mta) + length(mtb))
 end
 if okw > 0
 let ta = mta
@@ -548,7 +548,7 @@ echo RESULT f0_zc $&f0zc
 meas tran mm1 avg v(vo1) from=$tav to=$tbv
 meas tran mm2 avg v(vo2) from=$tav to=$tbv
 let okw = 0
-let okw = (length(mm1) + length(mm2)) > 0
+let okw = (length(mm1) + length(mm2))
 end
 if okw > 0
 let m1 = mm1
@@ -604,7 +604,7 @@ while kq < nper
   meas tran qmx max v(vo1) from=$t0qv to=$t1qv
   meas tran qmn min v(vo1) from=$t0qv to=$t1qv
   let oki = 0
-  let oki = (length(qmx) + length(qmn)) > 0
+  let oki = (length(qmx) + length(qmn))
   if oki < 1
     let okq = 0
   end
@@ -650,14 +650,14 @@ while gk <= 24
   meas tran gc0 when v(vo1)=$v0v cross=$gkv td=20n
   meas tran gc1 when v(vo1)=$v0v cross=$gk1v td=20n
   let okg = 0
-  let okg = (length(gc0) + length(gc1)) > 0
+  let okg = (length(gc0) + length(gc1))
   if okg > 0
   set gc0v = $&gc0
   set gc1v = $&gc1
   meas tran gmx max v(vo1) from=$gc0v to=$gc1v
   meas tran gmn min v(vo1) from=$gc0v to=$gc1v
   let okg = 0
-  let okg = (length(gmx) + length(gmn)) > 0
+  let okg = (length(gmx) + length(gmn))
   end
   if okg > 0
   let ga = abs(gmx - v0)
@@ -689,7 +689,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -702,7 +702,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -715,7 +715,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -728,7 +728,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -741,7 +741,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v rise=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -754,7 +754,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -767,7 +767,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -780,7 +780,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -793,7 +793,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else
@@ -806,7 +806,7 @@ if length(c1) > 0
   meas tran c2 when v(vo2)=$m2v fall=1 td=$c1v
 end
 let oki = 0
-let oki = (length(c1) + length(c2)) > 0
+let oki = (length(c1) + length(c2))
 if oki > 0
   let qs = qs + (c2 - c1) / per
 else

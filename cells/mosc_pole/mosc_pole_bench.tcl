@@ -200,8 +200,9 @@ proc benches {p} {
 #     xchk_fc_step = |f_c,step / f_c,ac - 1| in %;
 #     thd = coherent-DFT THD in %; thd_amp = the amplitude it was measured at, mV;
 #     xchk_thd = THD_fourier / THD_dft;
-#     r_mismatch = the worst of the two instances' sigma(R_j)/mean(R_j) in % (mm_sigma1, mm_sigma2);
-#     xchk_mm = sigma_pair / sigma_single, the worst of the two instances (derive: mc_stats).
+#     r_mismatch = sigma(R1)/mean(R1) in % (mm_sigma1: the first instance, the sigma the first milestone
+#       takes as sigma_r; mc_stats computes the second's, mm_sigma2, which no row reads: the two estimate one device's
+#       sigma, 30 runs each, about 13 % apart at 1 sigma); xchk_mm = sigma_pair / sigma_single (derive: mc_stats).
 variable figures {
     pole.r_nom          tt  dc      {$r_nom / 1e3}
     pole.r_ratio        all dc      {$r_lo / $r_hi}
@@ -220,8 +221,8 @@ variable figures {
     pole.thd            all tran    {$thd_dft}
     pole.thd_amp        all tran    {$vpk * 1e3}
     pole.xchk_thd       all tran    {$thd_four / $thd_dft}
-    pole.r_mismatch     mc  mc      {worst($mm_sigma1, $mm_sigma2)}
-    pole.xchk_mm        mc  mc      {worst($mm_pair / $mm_sigma1, $mm_pair / $mm_sigma2)}
+    pole.r_mismatch     mc  mc      {$mm_sigma1}
+    pole.xchk_mm        mc  mc      {$mm_pair / $mm_sigma1}
 }
 
 # derive --

@@ -16,6 +16,7 @@
 # files the milestone input names: keys clip_fixture, agc).
 package require Tcl 8.6
 package require ipqosc::util
+package require ipqosc::spec
 package require ipqosc::osc
 package provide ipqosc::amp 0.1
 
@@ -411,7 +412,7 @@ proc ::ipqosc::amp::rest_alpha {in c} {
 
 # rng --  "lo..hi" of a list of numbers in a format
 proc ::ipqosc::amp::rng {vs fmt} {
-    return "[format $fmt [tcl::mathfunc::min {*}$vs]]..[format $fmt [tcl::mathfunc::max {*}$vs]]"
+    return "[format $fmt [::ipqosc::spec::least $vs]]..[format $fmt [::ipqosc::spec::greatest $vs]]"
 }
 
 # ::ipqosc::amp::analyse --
@@ -528,8 +529,8 @@ proc ::ipqosc::amp::analyse {in win} {
             }
         }
         set vs [lmap a $amps {lindex $a 2}]
-        dict set out hold [dict create ipk $ipk spread $sp amps $amps lo [expr {[tcl::mathfunc::min {*}$vs] * (1 - $sp)}] \
-            hi [expr {[tcl::mathfunc::max {*}$vs] * (1 + $sp)}] nom_lo [tcl::mathfunc::min {*}$vs] nom_hi [tcl::mathfunc::max {*}$vs]]
+        dict set out hold [dict create ipk $ipk spread $sp amps $amps lo [expr {[::ipqosc::spec::least $vs] * (1 - $sp)}] \
+            hi [expr {[::ipqosc::spec::greatest $vs] * (1 + $sp)}] nom_lo [::ipqosc::spec::least $vs] nom_hi [::ipqosc::spec::greatest $vs]]
     }
     return $out
 }
@@ -569,7 +570,7 @@ proc ::ipqosc::amp::section {in res {an ""}} {
         set trb [lmap {c e} $cl {expr {[dict get $fx $c thd_vo1] / [dict get $fx $c thd_vo2]}}]
         set trm [lmap {c e} $cl {expr {[dict get $e pred thd1] / [dict get $e pred thd2]}}]
         set oddr [lmap {c e} $cl {expr {[dict get $fx $c thd_vo1] / [dict get $e pred thd1]}}]
-        set oddc [lindex [dict keys $cl] [lsearch -real -exact $oddr [tcl::mathfunc::max {*}$oddr]]]
+        set oddc [lindex [dict keys $cl] [lsearch -real -exact $oddr [::ipqosc::spec::greatest $oddr]]]
         set sqr [lmap {c e} $cl {expr {(1 - 3 * [dict get $e pred h3]) * 100}}]
         set pulls [lmap {c e} $cl {expr {-[dict get $fx $c pull]}}]
         set margins [lmap {c e} $cl {expr {[dict get $e in margin] * 100}}]
@@ -684,8 +685,8 @@ proc ::ipqosc::amp::section {in res {an ""}} {
             set r [dict get $e ripple]
             set pt [expr {[dict exists $e pairs] ? [format %.3f [dict get $e pairs thd1]] : "-"}]
             set q [expr {[dict exists $e quad] ? [format %.2f [dict get $e quad]] : "-"}]
-            if {[dict exists $e quad]} { set qmin [expr {min($qmin, [dict get $e quad])}]; set qmax [expr {max($qmax, [dict get $e quad])}] }
-            set thdmax [expr {max($thdmax, [dict get $e thd1])}]
+            if {[dict exists $e quad]} { set qmin [::ipqosc::spec::extreme least [list $qmin [dict get $e quad]] "" 1]; set qmax [::ipqosc::spec::greatest [list $qmax [dict get $e quad]]] }
+            set thdmax [::ipqosc::spec::greatest [list $thdmax [dict get $e thd1]]]
             lappend L [format "| %s | %.1f | %.2f | %.3f | %s | %.3f | %.3f | %+.3f | %s |" $c [expr {[dict get $e run a_final] * 1e3}] [expr {[dict get $r v_rip] * 1e3}] \
                 [dict get $r thd1] $pt [dict get $e thd1] [dict get $r thd2] [dict get $r shift] $q]
         }

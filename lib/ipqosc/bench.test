@@ -228,11 +228,13 @@ proc swap12 {r} {
     dict for {k v} $r { dict set o [string map {mcr1_ mcr2_ mcr2_ mcr1_} $k] $v }
     return $o
 }
-test bench-4.2 {pole Monte Carlo: the nominal runs meet both rows; one bad run among good ones (an R 8 % off, first or last) fails both; a run without a number fails both, named} -body {
+test bench-4.2 {pole Monte Carlo: the nominal runs meet both rows; one bad run among good ones (an R 8 % off, first or last): in the first instance it fails pole.r_mismatch (the pair estimator follows it: xchk_mm holds), in the second it fails pole.xchk_mm (r_mismatch reads the first alone); a run without a number fails both, named} -body {
     set out [list [lindex [pfig pole.r_mismatch [pmc] mc] 0] [lindex [pfig pole.xchk_mm [pmc] mc] 0]]
-    foreach i {0 29} {
-        set r [pmc]; dict set r mcr1_$i [expr {[dict get $r mcr1_$i] * 1.08}]
-        lappend out [lindex [pfig pole.r_mismatch $r mc] 0] [lindex [pfig pole.xchk_mm $r mc] 0]
+    foreach j {1 2} {
+        foreach i {0 29} {
+            set r [pmc]; dict set r mcr${j}_$i [expr {[dict get $r mcr${j}_$i] * 1.08}]
+            lappend out [lindex [pfig pole.r_mismatch $r mc] 0] [lindex [pfig pole.xchk_mm $r mc] 0]
+        }
     }
     set r [pmc]; dict unset r mcr2_29
     foreach id {pole.r_mismatch pole.xchk_mm} {
@@ -241,18 +243,17 @@ test bench-4.2 {pole Monte Carlo: the nominal runs meet both rows; one bad run a
     }
     planted bench-4.2 "one Monte Carlo run of 30 with an R 8 % off (run 0 or 29), a run without a number: pole.r_mismatch and pole.xchk_mm fail; [lindex [pfig pole.xchk_mm $r mc] 1]"
     set out
-} -result {1 1 0 0 0 0 0 1 0 1}
+} -result {1 1 0 1 0 1 1 0 1 0 0 1 0 1}
 
-test bench-4.3 {pole Monte Carlo: unequal passing instances in either order give the worse (the greater sigma; the ratio nearer a limit)} -body {
+test bench-4.3 {pole Monte Carlo: r_mismatch is the first instance's sigma (the first milestone's sigma_r), xchk_mm the pair estimator over it; unequal instances swapped give the other instance's sigma (the rows read the first, by definition)} -body {
     set r [pmc 30 0.4 0.7]
     set a [lindex [pfig pole.r_mismatch $r mc] 1]
     set b [lindex [pfig pole.r_mismatch [swap12 $r] mc] 1]
     set c [lindex [pfig pole.xchk_mm $r mc] 1]
-    set d [lindex [pfig pole.xchk_mm [swap12 $r] mc] 1]
     set m [::ipqosc::cells::mosc_pole::mc_stats $r]
-    list [expr {$a == $b}] [expr {abs($a - [dict get $m mm_sigma2]) < 1e-12}] [expr {$a > [dict get $m mm_sigma1]}] \
-        [format %.3f [expr {$c / $d}]] [expr {$c < 1.6 && $c > 0.6}]
-} -result {1 1 1 1.000 1}
+    list [expr {abs($a - [dict get $m mm_sigma1]) < 1e-12}] [expr {abs($b - [dict get $m mm_sigma2]) < 1e-12}] [expr {$b > $a}] \
+        [expr {abs($c - [dict get $m mm_pair] / [dict get $m mm_sigma1]) < 1e-12}]
+} -result {1 1 1 1}
 
 test bench-4.4 {pole Monte Carlo: fewer runs than spec/conditions.tsv asks (29 of 30) fail every Monte Carlo row, with the reason} -body {
     set out {}

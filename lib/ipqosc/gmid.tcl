@@ -425,7 +425,7 @@ proc ::ipqosc::gmid::branch {pts} {
             if {$short > $ripple_max} {
                 lappend bands [list $dip $env $low [lindex $kept end 0]]
             } else {
-                set ripple [expr {max($ripple, $short)}]
+                set ripple [::ipqosc::spec::greatest [list $ripple $short]]
             }
             set dip ""
         }

@@ -39,6 +39,12 @@ namespace eval ::ipqosc::milestone {
 #   Read and check spec/milestone.in.
 # Results:
 #   the input dict; one-line error for a missing, unknown or non-numeric key
+
+# mx, mn --  the greatest and least of the values through the one helper
+#   (::ipqosc::spec::extreme; +-Inf count, as a design model's sweep may give them)
+proc ::ipqosc::milestone::mx {args} { return [::ipqosc::spec::extreme greatest $args "" 1] }
+proc ::ipqosc::milestone::mn {args} { return [::ipqosc::spec::extreme least $args "" 1] }
+
 proc ::ipqosc::milestone::read_in {file} {
     variable schema
     variable optional
@@ -324,13 +330,13 @@ proc ::ipqosc::milestone::cal_span {x in s vlo vhi vnom {kappa 1.0}} {
                 foreach v $codes rr $rc {
                     if {$v > $top + 1e-9 || $rr == Inf} { incr k; continue }
                     set f [expr {$kappa / (2 * $pi * $rr * $cc)}]
-                    if {$prevf ne ""} { set maxstep [expr {max($maxstep, ($f / $prevf - 1) * 100)}] }
+                    if {$prevf ne ""} { set maxstep [mx $maxstep [expr {($f / $prevf - 1) * 100}]] }
                     set prevf $f
                     if {$best eq "" || abs($f / $f0 - 1) < abs($bf / $f0 - 1)} { set best $k; set bf $f }
                     incr k
                 }
                 set err [expr {($bf / $f0 - 1) * 100}]
-                set maxerr [expr {max($maxerr, abs($err))}]
+                set maxerr [mx $maxerr [expr {abs($err)}]]
                 if {!$reach} { incr unreached }
                 lappend rows [dict create mos $c mim $m vdd $vdd fpre $fpre vneed $vneed reach $reach code $best fcode $bf err $err top $top]
             }
@@ -355,7 +361,7 @@ proc ::ipqosc::milestone::revise_window {x in {kappa 1.0}} {
         foreach m [dict get $in mim_corners] {
             set rneed [expr {[kap $kappa $c] / (2 * $pi * $f0 * [cm $x $m])}]
             foreach vdd [dict get $in supplies] {
-                set s [expr {max($s, [r $x $c [vtop $x $in $vdd]] / ($rneed * (1 - $g)))}]
+                set s [mx $s [expr {[r $x $c [vtop $x $in $vdd]] / ($rneed * (1 - $g))}]]
             }
         }
     }
@@ -366,8 +372,8 @@ proc ::ipqosc::milestone::revise_window {x in {kappa 1.0}} {
             set a [vov_for $x $c [expr {$rneed * (1 + $g)}] $s]
             set b [vov_for $x $c [expr {$rneed * (1 - $g)}] $s]
             if {$a eq "" || $b eq ""} { fail "calibration: corner $c, MiM $m needs a vov outside the table's grid at width scale $s" }
-            set lo [expr {min($lo, $a)}]
-            set hi [expr {max($hi, $b)}]
+            set lo [mn $lo $a]
+            set hi [mx $hi $b]
         }
     }
     return [list $s $lo $hi]
@@ -433,7 +439,7 @@ proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
     foreach k [dict get $in k_candidates] {
         set c5 [expr {[dict get $in c] / $k}]
         # Rz for quad_each at the smallest C5 (the low MiM corner)
-        set c5min [expr {$c5 * [tcl::mathfunc::min {*}[lmap m [dict get $in mim_corners] {cm $x $m}]] / [cm $x nom]}]
+        set c5min [expr {$c5 * [mn {*}[lmap m [dict get $in mim_corners] {cm $x $m}]] / [cm $x nom]}]
         set rzmin [expr {1.0 / ($w0 * $c5min * tan($qe))}]
         # nominal limit: Vo1 = amp_vo1 at tt, nominal P, Rx = rx_max/2, Rz = rz_min
         set dn [comps $x $in tt $k [expr {$ab_nom ** 3}] [expr {$rxm / 2.0}] $rzmin $kappa]
@@ -460,10 +466,10 @@ proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
                 foreach il [list [expr {$ilim * (1 - $sp)}] $ilim [expr {$ilim * (1 + $sp)}]] {
                     lassign [::ipqosc::osc::amp_final $d $il [expr {sqrt($ab)}]] av
                     if {$av <= 0} continue
-                    set amax [expr {max($amax, $av)}]; set amin [expr {min($amin, $av)}]
+                    set amax [mx $amax $av]; set amin [mn $amin $av]
                     set th [thd $d $ab $av $il [dict get $in ilim_asym] [dict get $coef $c] [dict get $in vos_max] $w0]
                     if {[dict get $th thd] > $thdw} { set thdw [dict get $th thd] }
-                    set v2m [expr {max($v2m, [dict get $th v2])}]; set v4m [expr {max($v4m, [dict get $th v4])}]
+                    set v2m [mx $v2m [dict get $th v2]]; set v4m [mx $v4m [dict get $th v4]]
                     if {$d eq $dnom && $il == $ilim} {
                         set thn [thd $d $ab $av $il 0.0 [dict get $coef $c] 0.0 $w0]
                         set thdn [dict get $thn thd]
@@ -474,13 +480,13 @@ proc ::ipqosc::milestone::eval_ks {x in coef kappa} {
                 }
             }
             # the worst case is never below the nominal one
-            set thdw [expr {max($thdw, $thdn)}]
+            set thdw [mx $thdw $thdn]
             dict set per $c [dict create mmin $mmin mnom [dict get $snom margin] mmax $mmax t90 $t90 tnom $tnom \
                 thd $thdw thdn $thdn thdlim [dict get $thl thd] amax $amax amin $amin anom $anom sg $sg \
                 qnom [dict get $snom quad_err] rnom [dict get $snom vo2_vo1] fosc [dict get $snom f_osc] v2 [dict get $thn v2] v4 [dict get $thn v4] v2max $v2m v4max $v4m rcal [dict get $dnom r3] \
                 sigma [dict get $snom sigma]]
-            foreach {key f} {mmin min mmax max t90 max thd max amax max amin min} {
-                dict set worst $key [expr "${f}([dict get $worst $key], [dict get $per $c $key])"]
+            foreach {key f} {mmin mn mmax mx t90 mx thd mx amax mx amin mn} {
+                dict set worst $key [$f [dict get $worst $key] [dict get $per $c $key]]
             }
         }
         set ok [expr {[dict get $worst mmin] > 0 && [dict get $worst t90] <= $tlim && [dict get $worst thd] <= [dict get $in thd_target]}]
@@ -588,13 +594,13 @@ proc ::ipqosc::milestone::rows {res} {
     # peak x currents of stage 2 (V2/R3) and the integrator (V4/R5) at the largest amplitude
     set ix 0.0
     dict for {c p} $per {
-        set ix [expr {max($ix, [dict get $p v2max] / [dict get $p rcal], [dict get $p v4max] / [dict get $p rcal])}]
+        set ix [mx $ix [expr {[dict get $p v2max] / [dict get $p rcal]}] [expr {[dict get $p v4max] / [dict get $p rcal]}]]
     }
     set ilim [dict get $kd ilim]
     set sp [dict get $in ilim_spread]
     set out {}
     lappend out [list osc.f0 3.0846 3.2754 MHz "confirmed: calibration error <= [format %.2f [dict get $res cal_rev max_err]] % (5-bit quantisation) + [dict get $in counter_err] % (counter)"]
-    lappend out [list osc.tuning 1.4 - - "confirmed: R ratio over the revised window >= [format %.2f [tcl::mathfunc::min {*}[dict values [dict get $res cal_rev ratio]]]] at every corner"]
+    lappend out [list osc.tuning 1.4 - - "confirmed: R ratio over the revised window >= [format %.2f [mn {*}[dict values [dict get $res cal_rev ratio]]]] at every corner"]
     lappend out [list osc.quad_err - 3 deg "confirmed: Rz and alpha3 beta3 each held to [dict get $in quad_each] deg, opposite in sign"]
     lappend out [list osc.thd_vo1 - 5 % "confirmed: first-order estimate <= [format %.2f [dict get $kd worst thd]] % at every corner"]
     lappend out [list osc.idd - 1.5 mA "confirmed: 3 conveyors + bias + DAC + counter = [format %.3g [expr {(3 * [dict get $in idd_conveyor] + [dict get $in idd_bias] + [dict get $in idd_dac] + [dict get $in idd_counter]) * 1e3}]] mA"]
@@ -705,7 +711,7 @@ proc ::ipqosc::milestone::report {res} {
         [expr {[dict get $in startup_a0] * 1e3}] [expr {[dict get $kd worst t90] * 1e6}] [expr {[dict get $in startup_settle] * 1e6}] [expr {[dict get $res m_req] * 100}]]
     lappend L [format "- **THD (the specification's 5 %%).** Target %s %% for the estimate; worst %.2f %%." [dict get $in thd_target] [dict get $kd worst thd]]
     lappend L [format "- **f0 after calibration (the specification's +-3 %%).** Quantisation %.2f %% + counter %s %% = %.2f %%." [dict get $rev max_err] [dict get $in counter_err] [expr {[dict get $rev max_err] + [dict get $in counter_err]}]]
-    lappend L [format "- **Tuning ratio (the specification's >= 1.4).** The revised window gives %.2f at the narrowest corner." [tcl::mathfunc::min {*}[dict values [dict get $rev ratio]]]]
+    lappend L [format "- **Tuning ratio (the specification's >= 1.4).** The revised window gives %.2f at the narrowest corner." [mn {*}[dict values [dict get $rev ratio]]]]
     # rows
     lappend L "" "## The rows it fixes" "" "Conveyor rows apply to both conveyor cells (ccii, moccii) at every corner, schematic and extracted; cc.ilim to the stage-1 conveyor. The specification's oscillator rows stand unchanged." ""
     lappend L "| row | min | max | unit | reason |" "|---|---|---|---|---|"
@@ -1047,10 +1053,10 @@ proc ::ipqosc::milestone::cal_span_kappa {x in s vlo vhi vnom kk} {
         foreach row [dict get $one rows] { if {[dict get $row mos] eq $c} { lappend rows $row } }
         foreach row [dict get $one rows] {
             if {[dict get $row mos] ne $c} continue
-            set maxerr [expr {max($maxerr, abs([dict get $row err]))}]
+            set maxerr [mx $maxerr [expr {abs([dict get $row err])}]]
             if {![dict get $row reach]} { incr unreached }
         }
-        set maxstep [expr {max($maxstep, [dict get $one max_step])}]
+        set maxstep [mx $maxstep [dict get $one max_step]]
         dict set ratio $c [dict get $one ratio $c]
     }
     return [dict create rows $rows max_err $maxerr max_step $maxstep unreached $unreached ratio $ratio]

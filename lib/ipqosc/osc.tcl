@@ -17,6 +17,7 @@
 # oscillator paper, Sect. III, eq. (17)).
 package require Tcl 8.6
 package require ipqosc::util
+package require ipqosc::spec
 package provide ipqosc::osc 0.1
 
 namespace eval ::ipqosc::osc {
@@ -606,7 +607,7 @@ proc ::ipqosc::osc::agc_run {d agc {opts {}}} {
             if {$dev > 0.1} { set ts10 $t }
             if {$dev > 0.05} { set ts5 $t }
         }
-        set amax [expr {max($amax, $a)}]
+        set amax [::ipqosc::spec::extreme greatest [list $amax $a] "" 1]
         if {[dict get $opts trace] && $i % $every == 0} { lappend trace [list $t $a [agc_alpha $agc $v] $v] }
         if {$i == $n} break
         lassign [apply $deriv $a $vi $v] k1a k1i k1v

@@ -552,10 +552,13 @@ proc ::ipqosc::spec::margin {row v} {
 #           band; a row without limits is an error: say least or greatest)
 #   values  list of values
 #   row     the row dict (worst only)
+#   inf     1: +-Inf count as numbers (a design model's sweep, where a
+#           resistance or a start-up time may be infinite); NaN, text or
+#           nothing still fail
 # Results:
 #   the chosen value (the first of equals), or a failure(), or the first
 #   N/A when every value is N/A; an empty list is an error
-proc ::ipqosc::spec::extreme {kind values {row ""}} {
+proc ::ipqosc::spec::extreme {kind values {row ""} {inf 0}} {
     if {$kind ni {least greatest worst}} { fail "extreme: kind '$kind' (least, greatest or worst)" }
     if {![llength $values]} { fail "extreme: $kind of no values" }
     if {$kind eq "worst"} {
@@ -567,7 +570,9 @@ proc ::ipqosc::spec::extreme {kind values {row ""}} {
     set na ""
     foreach v $values {
         if {[is_na $v]} { if {$na eq ""} { set na $v }; continue }
-        if {![finite $v]} { return [expr {[string match "FAIL: *" $v] ? $v : [failure [why $v]]}] }
+        if {![finite $v] && !($inf && [string is double -strict $v] && ![catch {expr {abs($v) == Inf}} isinf] && $isinf)} {
+            return [expr {[string match "FAIL: *" $v] ? $v : [failure [why $v]]}]
+        }
         if {$best eq ""} { set best $v; continue }
         switch $kind {
             least    { if {$v < $best} { set best $v } }

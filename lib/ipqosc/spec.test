@@ -628,4 +628,11 @@ test spec-11.6 {the check over corners: one corner just past a limit among passi
     lsort -unique $out
 } -result 1
 
+test spec-11.7 {extreme with inf (a design model's sweep): +-Inf count as numbers, in both orders; NaN and text still fail; without it Inf fails} -body {
+    list [::ipqosc::spec::extreme greatest {1 Inf 3} "" 1] [::ipqosc::spec::extreme greatest {Inf 1} "" 1] \
+        [::ipqosc::spec::extreme least {2 -Inf} "" 1] [::ipqosc::spec::extreme least {-Inf 2} "" 1] [::ipqosc::spec::extreme least {Inf 2} "" 1] \
+        [string match FAIL:* [::ipqosc::spec::extreme greatest {1 NaN} "" 1]] [string match FAIL:* [::ipqosc::spec::extreme greatest {1 x} "" 1]] \
+        [string match FAIL:* [::ipqosc::spec::greatest {1 Inf}]]
+} -result {Inf Inf -Inf -Inf 2 1 1 1}
+
 cleanupTests

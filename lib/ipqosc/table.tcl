@@ -338,7 +338,7 @@ proc ::ipqosc::table::nonlin {t s c vc vmax w} {
         if {$v == 0 || abs($v) > $vmax + 1e-9} continue
         set rc [r_at $t $s $c $best $w chord $v]
         if {$rc == Inf} { return Inf }
-        set worst [expr {max($worst, abs($rc / $r0 - 1))}]
+        set worst [::ipqosc::spec::greatest [list $worst [expr {abs($rc / $r0 - 1)}]]]
     }
     return $worst
 }

@@ -42,8 +42,8 @@ pole.thd           pex   ss             1.34         -..3 %         1.66  pass  
 pole.thd           pex   ff          0.44368         -..3 %        2.556  pass   <= 3 % at every corner
 pole.thd           pex   sf           1.9449         -..3 %        1.055  pass   <= 3 % at every corner
 pole.thd           pex   fs          0.97293         -..3 %        2.027  pass   <= 3 % at every corner
-pole.r_mismatch    sch   tt          0.59477         -..1 %       0.4052  pass   <= 1 %
-pole.r_mismatch    pex   tt           0.4489         -..1 %       0.5511  pass   <= 1 %
+pole.r_mismatch    sch   tt          0.49618         -..1 %       0.5038  pass   <= 1 %
+pole.r_mismatch    pex   tt          0.41417         -..1 %       0.5858  pass   <= 1 %
 pole.r_vdd         sch   tt       3.6758e-05         -..2 %            2  pass   R set by vc - agnd alone
 pole.r_vdd         sch   ss        7.172e-05         -..2 %            2  pass   R set by vc - agnd alone
 pole.r_vdd         sch   ff       8.1887e-05         -..2 %            2  pass   R set by vc - agnd alone
@@ -126,7 +126,7 @@ pole.xchk_thd      pex   ss          0.99998     0.9..1.1 -      0.09998  pass  
 pole.xchk_thd      pex   ff          0.99963     0.9..1.1 -      0.09963  pass   cross-check
 pole.xchk_thd      pex   sf          0.99991     0.9..1.1 -      0.09991  pass   cross-check
 pole.xchk_thd      pex   fs          0.99971     0.9..1.1 -      0.09971  pass   cross-check
-pole.xchk_mm       sch   tt          0.93185     0.6..1.6 -       0.3319  pass   cross-check
+pole.xchk_mm       sch   tt            1.117     0.6..1.6 -        0.483  pass   cross-check
 pole.xchk_mm       pex   tt            1.166     0.6..1.6 -        0.434  pass   cross-check
 sign.magic_drc     lay   tt                0         -..0 -            0  pass   zero errors
 sign.klayout_drc   lay   tt                0         -..0 -            0  pass   zero errors
