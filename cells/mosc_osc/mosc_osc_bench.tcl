@@ -100,9 +100,16 @@ proc fz_run {p v {dft 0}} {
     append t "* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)\n"
     append t "let fzt = time\[length(time) - 1\] >= [g [expr {$tstop - [b $p tmax] / 2}]]\n"
     append t "if fzt > 0\n"
+    # the rising crossings of agnd after tune_settle, counted on the samples (nup): the crossing measures run only
+    # when the run holds the $n + 1 they need (an oscillator that does not oscillate leaves fz at 0, no failed meas)
+    append t "let lt_ = length(time)\nlet k_ = time ge [g $ts]\nlet j0 = lt_ - mean(k_) * lt_\nlet j1 = lt_ - 1\nlet j2 = lt_ - 2\nlet j3 = j0 + 1\n"
+    append t "set j0v = \$&j0\nset j1v = \$&j1\nset j2v = \$&j2\nset j3v = \$&j3\n"
+    append t "let s_ = v(vo1) - \$agv\nlet up_ = (s_\[\$j0v,\$j2v\] lt 0) * (s_\[\$j3v,\$j1v\] ge 0)\nlet nup = mean(up_) * length(up_)\n"
+    append t "if nup > [expr {$n + 0.5}]\n"
     append t "meas tran za when v(vo1)=\$agv rise=1 td=[g $ts]\n"
     append t "meas tran zb when v(vo1)=\$agv rise=[expr {$n + 1}] td=[g $ts]\n"
     append t "let fz = $n / (zb - za)\n"
+    append t "end\n"
     if {$dft} {
         append t "if fz > 0\n"
         append t "linearize v(vo1)\nlet dt_ = time\[1\] - time\[0\]\nlet j0 = ceil([g $ts] / dt_)\nlet j1 = length(time) - 1\nset j0v = \$&j0\nset j1v = \$&j1\n"

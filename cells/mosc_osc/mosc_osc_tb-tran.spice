@@ -61,9 +61,24 @@ tran 1e-9 2.2e-05 0 4e-9
 * the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
 let fzt = time[length(time) - 1] >= 2.1998e-05
 if fzt > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 10.5
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 if fz > 0
 linearize v(vo1)
 let dt_ = time[1] - time[0]
@@ -122,9 +137,24 @@ tran 1e-9 2.2e-05 0 4e-9
 * the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
 let fzt = time[length(time) - 1] >= 2.1998e-05
 if fzt > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 10.5
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 end
 destroy all
 setplot const
@@ -149,9 +179,24 @@ tran 1e-9 2.2e-05 0 4e-9
 * the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
 let fzt = time[length(time) - 1] >= 2.1998e-05
 if fzt > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 10.5
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 end
 destroy all
 setplot const
@@ -176,9 +221,24 @@ tran 1e-9 2.2e-05 0 4e-9
 * the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
 let fzt = time[length(time) - 1] >= 2.1998e-05
 if fzt > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 10.5
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 end
 destroy all
 setplot const
@@ -203,9 +263,24 @@ tran 1e-9 2.2e-05 0 4e-9
 * the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
 let fzt = time[length(time) - 1] >= 2.1998e-05
 if fzt > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 10.5
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 if fz > 0
 linearize v(vo1)
 let dt_ = time[1] - time[0]
@@ -322,9 +397,24 @@ tran 1e-9 2.2e-05 0 4e-9
 * the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)
 let fzt = time[length(time) - 1] >= 2.1998e-05
 if fzt > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 10.5
 meas tran za when v(vo1)=$agv rise=1 td=1e-05
 meas tran zb when v(vo1)=$agv rise=11 td=1e-05
 let fz = 10 / (zb - za)
+end
 end
 destroy all
 setplot const

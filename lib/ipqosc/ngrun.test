@@ -263,4 +263,8 @@ test ngrun-3.2 {real ngspice: a healthy single deck passes util::ngspice with it
     ::ipqosc::bench::parse [::ipqosc::util::ngspice $d ok.spice]
 } -result {x 1}
 
+test ngrun-1.17 {promises: an echo RESULT outside every block is promised; one inside if/while/repeat (printed only when measured) is not, nor a name built in a loop} -body {
+    ::ipqosc::util::ng_promised ".control\nlet a = 1\necho RESULT a \$&a\nif a > 0\n  echo RESULT b \$&a\n  if a > 2\n    echo RESULT c 1\n  end\nend\necho RESULT d 2\nwhile n < 3\n  echo RESULT e_\$nv 1\n  echo RESULT f 1\nend\necho RESULT g_\$x 3\n.endc\n"
+} -result {a d}
+
 cleanupTests

@@ -646,10 +646,19 @@ proc ::ipqosc::util::ng_error_lines {text} {
 #   The RESULT names a deck promises: every "echo RESULT <name> ..." line
 #   whose name holds no "$" (a name built in a loop, e.g. mcvos_b1_$nv, is
 #   no promise: its count is the loop's business).
+#   Only a line outside every if/while/repeat/dowhile block of the .control
+#   section is a promise: a RESULT the deck prints under a condition (what it
+#   measured) is no promise, its absence fails the rows that read it alone.
 proc ::ipqosc::util::ng_promised {deck} {
     set out {}
-    foreach {- n} [regexp -all -inline -line {^\s*echo\s+RESULT\s+(\S+)} $deck] {
-        if {[string first "\$" $n] < 0 && $n ni $out} { lappend out $n }
+    set depth 0
+    foreach line [split $deck \n] {
+        set w [lindex [regexp -inline {^\s*(\S+)} $line] 1]
+        if {$w in {if while repeat dowhile foreach}} { incr depth; continue }
+        if {$w eq "end"} { if {$depth > 0} { incr depth -1 }; continue }
+        if {$depth == 0 && [regexp {^\s*echo\s+RESULT\s+(\S+)} $line -> n]} {
+            if {[string first "\$" $n] < 0 && $n ni $out} { lappend out $n }
+        }
     }
     return $out
 }
