@@ -100,11 +100,9 @@ proc fz_run {p v {dft 0}} {
     append t "* the transient reached its stop time (within tmax/2; a failed one leaves fz at 0)\n"
     append t "let fzt = time\[length(time) - 1\] >= [g [expr {$tstop - [b $p tmax] / 2}]]\n"
     append t "if fzt > 0\n"
-    # the rising crossings of agnd after tune_settle, counted on the samples (nup): the crossing measures run only
-    # when the run holds the $n + 1 they need (an oscillator that does not oscillate leaves fz at 0, no failed meas)
-    append t "let lt_ = length(time)\nlet k_ = time ge [g $ts]\nlet j0 = lt_ - mean(k_) * lt_\nlet j1 = lt_ - 1\nlet j2 = lt_ - 2\nlet j3 = j0 + 1\n"
-    append t "set j0v = \$&j0\nset j1v = \$&j1\nset j2v = \$&j2\nset j3v = \$&j3\n"
-    append t "let s_ = v(vo1) - \$agv\nlet up_ = (s_\[\$j0v,\$j2v\] lt 0) * (s_\[\$j3v,\$j1v\] ge 0)\nlet nup = mean(up_) * length(up_)\n"
+    # the crossing measures run only when the run holds the $n + 1 rises they need (rises_lines: an oscillator
+    # that does not oscillate leaves fz at 0, no failed meas)
+    append t [rises_lines $ts]
     append t "if nup > [expr {$n + 0.5}]\n"
     append t "meas tran za when v(vo1)=\$agv rise=1 td=[g $ts]\n"
     append t "meas tran zb when v(vo1)=\$agv rise=[expr {$n + 1}] td=[g $ts]\n"
@@ -119,6 +117,18 @@ proc fz_run {p v {dft 0}} {
     }
     append t "end\n"
     append t "destroy all\nsetplot const\n"
+    return $t
+}
+
+# rises_lines --
+#   Control lines: nup = the rising crossings of v(vo1) through agnd ($agv)
+#   after time ts, counted on the samples (a sample below agnd followed by one
+#   at or above it), so that a crossing measure runs only when the run holds
+#   the crossings it asks for (a meas that finds none is an error line).
+proc rises_lines {ts} {
+    set t "let lt_ = length(time)\nlet k_ = time ge [g $ts]\nlet j0 = lt_ - mean(k_) * lt_\nlet j1 = lt_ - 1\nlet j2 = lt_ - 2\nlet j3 = j0 + 1\n"
+    append t "set j0v = \$&j0\nset j1v = \$&j1\nset j2v = \$&j2\nset j3v = \$&j3\n"
+    append t "let s_ = v(vo1) - \$agv\nlet up_ = (s_\[\$j0v,\$j2v\] lt 0) * (s_\[\$j3v,\$j1v\] ge 0)\nlet nup = mean(up_) * length(up_)\n"
     return $t
 }
 
@@ -456,8 +466,9 @@ proc benches {p} {
     append t "let oki = 0\n"
     append t "let oki = time\[length(time) - 1\] >= [g [expr {$tsa - [b $p tmax] / 2}]]\n"
     append t "if oki > 0\n"
+    append t [rises_lines $ts]
+    append t "if nup > [expr {$n + 0.5}]\n"
     append t "meas tran ta when v(vo1)=\$agv rise=1 td=[g $ts]\nmeas tran tb when v(vo1)=\$agv rise=[expr {$n + 1}] td=[g $ts]\n"
-    append t "if (length(ta) + length(tb)) > 0\n"
     append t "set tav = \$&ta\nset tbv = \$&tb\n"
     foreach s {vavdd vdd1 vdd2 vdd3 vdd4} {
         append t "meas tran a_$s avg i($s) from=\$tav to=\$tbv\n"

@@ -153,9 +153,22 @@ tran 1e-9 3.2e-05 0 4e-9
 let oki = 0
 let oki = time[length(time) - 1] >= 3.1998e-05
 if oki > 0
+let lt_ = length(time)
+let k_ = time ge 1e-05
+let j0 = lt_ - mean(k_) * lt_
+let j1 = lt_ - 1
+let j2 = lt_ - 2
+let j3 = j0 + 1
+set j0v = $&j0
+set j1v = $&j1
+set j2v = $&j2
+set j3v = $&j3
+let s_ = v(vo1) - $agv
+let up_ = (s_[$j0v,$j2v] lt 0) * (s_[$j3v,$j1v] ge 0)
+let nup = mean(up_) * length(up_)
+if nup > 20.5
 meas tran ta when v(vo1)=$agv rise=1 td=1e-05
 meas tran tb when v(vo1)=$agv rise=21 td=1e-05
-if (length(ta) + length(tb)) > 0
 set tav = $&ta
 set tbv = $&tb
 meas tran a_vavdd avg i(vavdd) from=$tav to=$tbv
