@@ -673,6 +673,12 @@ CELL=mosc_agc`, from the GDS by KLayout) is `cells/mosc_agc/mosc_agc_layout.png`
   while other ngspice jobs shared the machine: this machine's speed per core
   varies with its load (the AGC's extracted `det` bench took 48 to 94 s).
 
+- Measured for issue 22 (`.ci/run` on a clean clone of commit 9882b33, empty
+  `HOME`, `taskset -c 0,1`): 42 min 31 s wall, 1249 tests passed, 0 failed
+  (`mosc_osc.test` 887 s, `conveyor_flow.test` 489 s, `mosc_agc.test` 384 s;
+  the log shows 54 `GARBLED` lines, 669 `PLANTED` lines and 30 `KNOWN MISS`
+  lines of the DRC edge cases; `kdrc.test` now about 27 s, `drc_edges.test` 6 s).
+
 - Measured for issue 21 (`.ci/run` on a clean clone of commit b743d6f, empty
   `HOME`, `taskset -c 0,1`): 38 min 34 s wall, 931 tests passed, 0 failed
   (`mosc_osc.test` 803 s: its short flow 472 s with the smoke run 88 s;
